@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""div bench: the feedback divider wacmd_div at one corner (command bench, cell wacmd_div).
+
+What it runs, in order, every figure from this run's own simulations:
+ 1. ring: wacmd_ring alone, band 7 (B2 B1 B0 = 111), CTRL = VRING - 0.4, VTRK = VRING/2,
+    INJ at VSS, VRING from an ideal source at vdd - 0.2 (wacmd_bias is used instead once it is
+    real and has the agreed ports VDD VSS EN VRING IREF). Its frequency from SHP - SHN's
+    crossings is the fastest band's; the divider is then clocked at 1.1 x that rate. While the
+    ring is a STUB or does not oscillate the bench fails: there is no fallback rate.
+ 2. count at f_max = 1.1 x f_ring and at 500 MHz: an ideal differential clock (0..VRING, 60 ps
+    edges, CKN the exact complement of CKP); for each D = 10..15, RSTB low for about 1 ns, then
+    at least 8 DIV periods. Each D passes when every interval between DIV rising edges is D
+    half-cycles, the number of DIV edges is the number expected in the window (no extra or
+    missing edge), the first edge comes within 4 cycles of reset, DIV shows no runt (the same
+    count of rising crossings at 20%, 50% and 80% of VDD) and stays low during reset.
+ 3. D = 15 at 750 MHz (N = 7.5): clock-to-DIV delay, DIV's rise time, the divider's power.
+
+Figures:
+  fring_max_mhz   the ring's fastest band, measured in step 1
+  fclk_max_mhz    the rate tested, 1.1 x fring_max_mhz
+  div_errors      count of D values (10..15) that miscount at either rate (row: 0)
+  tdiv_ps         clock edge (CKP or CKN rising, at VRING/2) to DIV rising (at VDD/2), D = 15,
+                  750 MHz, mean over the DIV edges (both swap edges)
+  tdiv_spread_ps  max - min of t_div over every D and every DIV edge (CKP and CKN edges) at one
+                  rate, the worst of the three rates
+  div_rise_ps     DIV's 20-80% rise time into 15 fF, D = 15, 750 MHz, worst edge
+  power_mw        divider power from VDD at D = 15, 750 MHz, whole DIV periods after reset
+
+Loads: DIV drives 15 fF (the PFD's FB input, ~5 fF, and ~10 fF of wire). The clock sources
+are ideal (the ring's shadow drives CKP/CKN in the loop).
+
+Option --f-clk HZ (by hand only, while the ring is not ready): skips step 1 and counts at HZ
+instead of 1.1 x the ring's rate; fclk_max_mhz then reports HZ and fring_max_mhz is not printed.
+"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from wacmd import meas, spice  # noqa: E402
+
+EDGE = 60e-12          # clock edge, 0..100%
+CLOAD = "15f"          # DIV load: PFD FB input (~5 fF) and a wire (~10 fF)
+N_PERIODS = 8          # DIV periods checked after each reset
+STEPS_COUNT = 50       # time steps a clock cycle in the counting runs (frequency rule)
+STEPS_TIMING = 100     # time steps a clock cycle in the 750 MHz timing/power run
+D_VALUES = list(range(10, 16))
+F_LOW = 500e6
+F_NOM = 750e6
+F_RING_MAX_SANE = 4e9  # a ring faster than this is a measurement fault
+
+
+def subckt(netlist_text, name):
+    """Ports and body lines of .subckt NAME in the netlist, or None when absent."""
+    m = re.search(r"^\s*\.subckt\s+" + re.escape(name) + r"\b(.*?)$(.*?)^\s*\.ends",
+                  netlist_text, re.I | re.M | re.S)
+    if not m:
+        return None
+    head = m.group(1)
+    body = m.group(2).splitlines()
+    # continuation lines of the .subckt line
+    ports = head.split()
+    for ln in body:
+        if ln.startswith("+"):
+            ports += ln[1:].split()
+        else:
+            break
+    ports = [p for p in ports if "=" not in p]
+    return ports, body
+
+
+def is_stub(cell):
+    if cell is None:
+        return True
+    _, body = cell
+    text = "\n".join(body)
+    devices = [ln for ln in body if ln.strip() and ln.strip()[0].upper() in "XMRCLDQ"]
+    return ("STUB" in text) or not devices
+
+
+def ring_frequency(c, netlist_text):
+    """Frequency of wacmd_ring's fastest band (band 7, CTRL at the window's top)."""
+    ring = subckt(netlist_text, "wacmd_ring")
+    if is_stub(ring):
+        spice.fail("cells/wacmd_ring.spice is still a STUB: the divider's test rate "
+                   "(1.1 x the ring's fastest band) cannot be measured; no fallback rate")
+    ports = [p.upper() for p in ring[0]]
+    want = ["VRING", "VSS", "CTRL", "VTRK", "B0", "B1", "B2", "INJ", "O1P", "O1N", "O2P", "O2N",
+            "O3P", "O3N", "O4P", "O4N", "SHP", "SHN"]
+    if ports != want:
+        spice.fail(f"wacmd_ring's ports are {' '.join(ports)}, not the agreed "
+                   f"{' '.join(want)}: update benches/div.py")
+    bias = subckt(netlist_text, "wacmd_bias")
+    lines = ["Vdd VDD 0 {vdd}"]
+    if not is_stub(bias) and [p.upper() for p in bias[0]] == ["VDD", "VSS", "EN", "VRING", "IREF"]:
+        # the real rail: IREF into a diode-connected nMOS, as the pump has it
+        lines += ["Xbias VDD 0 VDD VRING IREF wacmd_bias",
+                  "XMiref IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
+        rail = "wacmd_bias"
+    elif not is_stub(bias):
+        spice.fail("wacmd_bias is real but its ports are not VDD VSS EN VRING IREF: "
+                   "update benches/div.py")
+    else:
+        lines += ["Vring VRING 0 {vdd-0.2}"]
+        rail = "ideal"
+    t_stop, t_from, step = 20e-9, 6e-9, 10e-12   # <= 10 ps: >= 50 steps a cycle up to 2 GHz
+    lines += [
+        "Vctrl CTRL 0 {vdd-0.2-0.4}",
+        "Vtrk VTRK 0 {(vdd-0.2)/2}",
+        "Vb0 B0 0 {vdd}", "Vb1 B1 0 {vdd}", "Vb2 B2 0 {vdd}",
+        "Vinj INJ 0 0",
+        "Xring VRING 0 CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN wacmd_ring",
+        # a kick: the operating point is computed with stage 1 held apart, then released
+        ".ic v(O1P)={vdd-0.2} v(O1N)=0",
+        f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}",
+    ]
+    d = spice.run(c, "div_ring", "\n".join(lines), vectors=["v(shp)", "v(shn)", "v(vring)"])
+    t = d["x"]
+    diff = d["v(shp)"] - d["v(shn)"]
+    sel = t >= t_from
+    vr = float(np.mean(d["v(vring)"][sel]))
+    swing = float(np.max(diff[sel]) - np.min(diff[sel]))
+    if swing < 0.5 * vr:
+        spice.fail(f"wacmd_ring does not oscillate (SHP-SHN swings {swing:.3g} V after "
+                   f"{t_from * 1e9:.0f} ns, VRING {vr:.3g} V): no test rate")
+    edges = meas.crossings(t, diff, 0.0, "rise")
+    f = meas.mean_frequency(edges, t_from, t_stop)
+    if not (1e8 < f < F_RING_MAX_SANE):
+        spice.fail(f"ring frequency {f:.4g} Hz is not plausible")
+    if 1.0 / f < 50 * step:
+        spice.fail(f"ring at {f / 1e9:.3g} GHz is faster than the run's 50 steps a cycle")
+    print(f"note: ring band 7 at CTRL = VRING-0.4 runs at {f / 1e6:.1f} MHz "
+          f"(VRING {rail}, {vr:.3f} V)", file=sys.stderr)
+    return f
+
+
+def clock_lines(period):
+    """Ideal complementary clocks, 0..VRING, EDGE edges: CKP rises at k*T, CKN at k*T + T/2."""
+    pw = period / 2 - EDGE
+    # CKN = VRING - CKP through a VCVS: one source of breakpoints (two PULSEs with coincident
+    # edges can leave two breakpoints 1e-22 s apart, and ngspice stops: timestep too small)
+    return [f"Vckp CKP 0 PULSE(0 {{vdd-0.2}} 0 {EDGE:.4g} {EDGE:.4g} {pw:.12g} {period:.12g})",
+            "Vckr CKR 0 {vdd-0.2}",
+            "Eckn CKN CKR CKP 0 -1"]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.12g} {v}" for t, v in points) + ")"
+
+
+def plan_segments(period, d_values, n_periods):
+    """Each D: RSTB low for >= 1 ns (whole cycles), released mid-way in CKP's low phase, then
+    long enough for the first DIV edge and n_periods more. Returns a list of dicts."""
+    segs = []
+    t = 0.0
+    n_rst = max(1, int(np.ceil(1e-9 / period)))
+    for d in d_values:
+        t_rst = t
+        t_rel = t_rst + n_rst * period + 0.75 * period   # mid CKP-low phase
+        # first DIV edge about 2.25 cycles after release; n_periods D/2-cycle periods after it
+        t_end = t_rel + 3 * period + n_periods * d * period / 2 + 0.75 * period
+        segs.append(dict(D=d, t_rst=t_rst, t_rel=t_rel, t_end=t_end))
+        # next segment starts on a CKP rising edge
+        t = np.ceil(t_end / period) * period
+    return segs
+
+
+def divider_run(c, name, period, d_values, steps, n_periods):
+    """One deck: the divider at one clock rate, D stepping through d_values with a reset each."""
+    segs = plan_segments(period, d_values, n_periods)
+    t_stop = segs[-1]["t_end"]
+    tr = 50e-12   # edges of the static control inputs
+    rst = [(0, 0)]
+    bits = {b: [(0, "{vdd}" if (segs[0]["D"] >> b) & 1 else 0)] for b in range(4)}
+    for i, s in enumerate(segs):
+        if i > 0:
+            rst += [(s["t_rst"], "{vdd}"), (s["t_rst"] + tr, 0)]
+            prev = segs[i - 1]["D"]
+            for b in range(4):
+                if ((prev >> b) & 1) != ((s["D"] >> b) & 1):
+                    v0 = "{vdd}" if (prev >> b) & 1 else 0
+                    v1 = "{vdd}" if (s["D"] >> b) & 1 else 0
+                    t0 = s["t_rst"] + 0.3e-9   # while RSTB is low
+                    bits[b] += [(t0, v0), (t0 + tr, v1)]
+        rst += [(s["t_rel"], 0), (s["t_rel"] + tr, "{vdd}")]
+    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period),
+             f"Vrst RSTB 0 {pwl(rst)}",
+             *[f"Vd{b} D{b} 0 {pwl(bits[b])}" for b in range(4)],
+             "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
+             f"Cload DIV 0 {CLOAD}",
+             f".tran {period / steps / 10:.4g} {t_stop:.12g} 0 {period / steps:.6g}"]
+    d = spice.run(c, name, "\n".join(lines), vectors=["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"])
+    return d, segs
+
+
+def check_segment(d, seg, period, vdd, vring, n_periods):
+    """Errors (list of strings) and t_div values (s) of one D segment with n_periods periods."""
+    t, div = d["x"], d["v(div)"]
+    D = seg["D"]
+    errs = []
+    win = (t > seg["t_rel"]) & (t <= seg["t_end"])
+    tw, vw = t[win], div[win]
+    e50 = meas.crossings(tw, vw, 0.5 * vdd, "rise")
+    e20 = meas.crossings(tw, vw, 0.2 * vdd, "rise")
+    e80 = meas.crossings(tw, vw, 0.8 * vdd, "rise")
+    # DIV low during reset (after its first 0.5 ns)
+    rwin = (t > seg["t_rst"] + 0.5e-9) & (t < seg["t_rel"])
+    if rwin.any() and div[rwin].max() > 0.2 * vdd:
+        errs.append(f"DIV not low in reset ({div[rwin].max():.2f} V)")
+    if not (len(e20) == len(e50) == len(e80)):
+        errs.append(f"runt on DIV (rising crossings at 20/50/80%: {len(e20)}/{len(e50)}/{len(e80)})")
+    if len(e50) < n_periods + 1:
+        errs.append(f"only {len(e50)} DIV edges after reset, {n_periods + 1} needed")
+        return errs, []
+    if e50[0] - seg["t_rel"] > 4 * period:
+        errs.append(f"first DIV edge {(e50[0] - seg['t_rel']) / period:.2f} cycles after reset")
+    half = np.diff(e50) / (period / 2)
+    bad = np.abs(half - D) > 0.25
+    if bad.any():
+        errs.append("intervals of " + ", ".join(f"{h:.2f}" for h in half[bad][:4])
+                    + f" half-cycles, not {D}")
+    expected = int(np.floor((seg["t_end"] - e50[0]) / (D * period / 2) + 1e-6)) + 1
+    if len(e50) != expected:
+        errs.append(f"{len(e50)} DIV edges in the window, {expected} expected")
+    # t_div: from the last clock rising edge (CKP or CKN at VRING/2) before each DIV edge
+    ck = np.sort(np.concatenate([meas.crossings(t, d["v(ckp)"], vring / 2, "rise"),
+                                 meas.crossings(t, d["v(ckn)"], vring / 2, "rise")]))
+    tdiv = []
+    for e in e50:
+        prev = ck[ck < e]
+        if prev.size == 0:
+            raise meas.MeasureError("no clock edge before a DIV edge")
+        tdiv.append(e - prev[-1])
+    tdiv = np.array(tdiv)
+    if tdiv.max() > 0.45 * period:
+        errs.append(f"t_div {tdiv.max() * 1e12:.0f} ps is near half a cycle: edge ambiguous")
+    return errs, tdiv
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--f-clk", type=float, default=None,
+                    help="by hand only: count at this clock rate (Hz) instead of 1.1 x the ring")
+    args = ap.parse_args()
+    c = spice.Corner()
+    vdd = c.vdd
+    vring = vdd - 0.2
+    with open(c.netlist) as f:
+        netlist_text = f.read()
+    if is_stub(subckt(netlist_text, "wacmd_div")):
+        spice.fail("cells/wacmd_div.spice is a STUB")
+    try:
+        if args.f_clk is None:
+            f_ring = ring_frequency(c, netlist_text)
+            f_max = 1.1 * f_ring
+        else:
+            print(f"note: --f-clk {args.f_clk:.4g}: by hand, not the ring's rate", file=sys.stderr)
+            f_ring = None
+            f_max = args.f_clk
+
+        failed = {}
+        spreads = []
+        for tag, f in (("fmax", f_max), ("f500", F_LOW)):
+            period = 1.0 / f
+            d, segs = divider_run(c, f"div_count_{tag}", period, D_VALUES, STEPS_COUNT, N_PERIODS)
+            tdiv_all = []
+            for seg in segs:
+                errs, tdiv = check_segment(d, seg, period, vdd, vring, N_PERIODS)
+                if errs:
+                    failed.setdefault(seg["D"], []).append(f"{f / 1e6:.0f} MHz: " + "; ".join(errs))
+                tdiv_all += list(tdiv)
+            if tdiv_all:
+                spreads.append(max(tdiv_all) - min(tdiv_all))
+                print(f"note: {tag} {f / 1e6:.1f} MHz: t_div {min(tdiv_all) * 1e12:.1f} ... "
+                      f"{max(tdiv_all) * 1e12:.1f} ps over D and edges", file=sys.stderr)
+        for D in sorted(failed):
+            for msg in failed[D]:
+                print(f"note: D = {D} miscounts at {msg}", file=sys.stderr)
+
+        # D = 15 at 750 MHz: t_div, rise time, power
+        period = 1.0 / F_NOM
+        d, segs = divider_run(c, "div_nom", period, [15], STEPS_TIMING, 4)
+        seg = segs[0]
+        errs, tdiv = check_segment(d, seg, period, vdd, vring, 4)
+        if errs:
+            spice.fail("D = 15 at 750 MHz: " + "; ".join(errs))
+        spreads.append(tdiv.max() - tdiv.min())
+        t, div = d["x"], d["v(div)"]
+        win = (t > seg["t_rel"]) & (t <= seg["t_end"])
+        r20 = meas.crossings(t[win], div[win], 0.2 * vdd, "rise")
+        r80 = meas.crossings(t[win], div[win], 0.8 * vdd, "rise")
+        if len(r20) != len(r80) or len(r20) < 2:
+            raise meas.MeasureError("DIV rise times: unmatched 20/80% crossings")
+        rise = r80 - r20
+        e50 = meas.crossings(t[win], div[win], 0.5 * vdd, "rise")
+        t0, t1 = e50[0], e50[-1]
+        p = (t >= t0) & (t <= t1)
+        if p.sum() < 10:
+            raise meas.MeasureError("power window holds too few points")
+        i_avg = -np.trapezoid(d["i(vdd)"][p], t[p]) / (t[p][-1] - t[p][0])
+        power = i_avg * vdd
+
+        if f_ring is not None:
+            spice.figure("fring_max_mhz", f_ring / 1e6)
+        spice.figure("fclk_max_mhz", f_max / 1e6)
+        spice.figure("div_errors", len(failed))
+        spice.figure("tdiv_ps", float(np.mean(tdiv)) * 1e12)
+        spice.figure("tdiv_spread_ps", max(spreads) * 1e12)
+        spice.figure("div_rise_ps", float(rise.max()) * 1e12)
+        spice.figure("power_mw", power * 1e3)
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))
+
+
+if __name__ == "__main__":
+    main()

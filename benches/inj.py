@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Bench inj: wacmd_inj, the injection pulse generator and its REFD replica.
+
+One transient at the corner (from signoff's environment), nine copies of the cell side by side,
+each on its own ideal VRING source (vdd - 0.2 until wacmd_bias is real) and its own loads:
+  - copies k0..k7: EN = 1, trim codes 0..7 (T2 T1 T0 binary);
+  - copy off: EN = 0, trim code 4 (INJ must stay low, REFD must still run).
+All are driven by one REF: 100 MHz, 50 ps edges (0..VDD), 0..vdd levels. Loads: INJ drives the
+gate of a kit nMOS W = 4 L = 0.15 (the ring's injection switch, source and drain at VRING/2,
+where stage 1's outputs cross) plus 10 fF of wire; REFD drives 5 fF (the PFD's REF input).
+
+Printed figures (code 4 copy unless said; all REF rise at VDD/2 to the edge at VRING/2):
+  inj_width_ps, inj_delay_ps, inj_fall_ps, refd_delay_ps, refd_minus_injfall_ps,
+  trim_step_ps   (REFD delay at code 7 minus code 0, over 7: the mean step),
+  trim_min_step_ps (smallest step between adjacent codes: monotonic if > 0),
+  inj_off_pp_mv  (INJ of the EN = 0 copy, peak to peak after the first REF edge),
+  refd_en_off_delta_ps (REFD delay with EN = 0 minus with EN = 1),
+  power_mw       (mean VRING current of the code 4 copy x VRING, over whole REF periods).
+Each edge figure is the mean over the last two REF periods, which must agree within 0.5 ps.
+
+`inj.py mismatch` (bench inj_mm, run once a mismatch sample by signoff's samples rows): one copy,
+EN = 1, code 4, same loads and REF; prints refd_minus_injfall_ps and inj_width_ps only.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from wacmd import meas, spice  # noqa: E402
+
+FREF = 100e6
+TREF = 1.0 / FREF
+NCYC = 3                # REF periods simulated; the last two are measured
+TEDGE = 50e-12          # REF rise and fall time
+TSTEP = 5e-12           # max step: 2000 steps a REF period; 5 ps and 1 ps agree within 0.1 ps
+CODES = range(8)
+
+
+def deck(c, mismatch=False):
+    lines = [
+        f".param vr={{vdd-0.2}}",
+        # REF: starts low, first rise at 1 ns, 50 ps edges, 50% duty
+        f"VREF REF 0 PULSE(0 {{vdd}} 1n {TEDGE} {TEDGE} {TREF / 2 - TEDGE} {TREF})",
+        "VEN1 ENH 0 {vdd}",
+        "VEN0 ENL 0 0",
+        "VTH TH 0 {vdd}",
+        "VTL TL 0 0",
+        "VMID MID 0 {vr/2}",
+    ]
+    if mismatch:
+        copies = [("k4", "ENH", 4)]
+    else:
+        copies = [(f"k{k}", "ENH", k) for k in CODES] + [("off", "ENL", 4)]
+    for name, en, code in copies:
+        t = ["TH" if (code >> b) & 1 else "TL" for b in range(3)]
+        lines += [
+            f"VR_{name} VR_{name} 0 {{vr}}",
+            f"X{name} VR_{name} 0 REF {en} {t[0]} {t[1]} {t[2]} INJ_{name} REFD_{name} wacmd_inj",
+            # the ring's injection switch as INJ's load: gate only, channel at VRING/2
+            f"XL{name} MID INJ_{name} MID 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15",
+            f"CW{name} INJ_{name} 0 10f",
+            f"CP{name} REFD_{name} 0 5f",
+        ]
+    lines.append(f".tran {TSTEP} {NCYC * TREF + 1e-9} 0 {TSTEP}")
+    vecs = ["v(REF)"] + [f"v(INJ_{n})" for n, _, _ in copies] + \
+        [f"v(REFD_{n})" for n, _, _ in copies] + ["i(VR_k4)"]
+    return "\n".join(lines), copies, vecs
+
+
+def edge_set(t, v, level, edge, t_ref):
+    """For each REF rise in t_ref, the first `edge` crossing of v after it (within a period)."""
+    x = meas.crossings(t, v, level, edge)
+    out = []
+    for tr in t_ref:
+        after = x[(x > tr) & (x < tr + TREF)]
+        if after.size == 0:
+            raise meas.MeasureError(f"no {edge} crossing within a period after REF at {tr:.4g} s")
+        out.append(after[0] - tr)
+    return np.array(out)
+
+
+def steady(name, d):
+    """Mean of per-period delays; refuse when the last periods disagree (not settled)."""
+    if np.ptp(d) > 0.5e-12:
+        raise meas.MeasureError(f"{name} moves {np.ptp(d) * 1e12:.2f} ps over the measured periods")
+    return float(np.mean(d))
+
+
+def main():
+    mismatch = len(sys.argv) > 1 and sys.argv[1] == "mismatch"
+    c = spice.Corner()
+    vdd = c.vdd
+    vr = vdd - 0.2
+    body, copies, vecs = deck(c, mismatch)
+    d = spice.run(c, "inj_mm" if mismatch else "inj", body, vectors=vecs)
+    t = d["x"]
+    ref_rise = meas.crossings(t, d["v(ref)"], vdd / 2, "rise")
+    if ref_rise.size < 3:
+        raise meas.MeasureError(f"only {ref_rise.size} REF rises")
+    t_meas = ref_rise[1:3]          # the 2nd and 3rd REF rises (the 1st starts from DC)
+
+    res = {}
+    for name, _, _ in copies:
+        if name == "off":
+            continue
+        inj = d[f"v(inj_{name})"]
+        refd = d[f"v(refd_{name})"]
+        res[name] = dict(
+            rise=steady(f"INJ rise ({name})", edge_set(t, inj, vr / 2, "rise", t_meas)),
+            fall=steady(f"INJ fall ({name})", edge_set(t, inj, vr / 2, "fall", t_meas)),
+            refd=steady(f"REFD rise ({name})", edge_set(t, refd, vr / 2, "rise", t_meas)),
+        )
+    n = res["k4"]
+    width = n["fall"] - n["rise"]
+    if width <= 0:
+        raise meas.MeasureError("INJ falls before it rises")
+    if mismatch:
+        spice.figure("refd_minus_injfall_ps", (n["refd"] - n["fall"]) * 1e12)
+        spice.figure("inj_width_ps", width * 1e12)
+        return
+    refd = np.array([res[f"k{k}"]["refd"] for k in CODES])
+    steps = np.diff(refd)
+
+    # EN = 0: INJ must stay low; REFD must still run
+    sel = t > ref_rise[0] - 0.5e-9
+    inj_off = d["v(inj_off)"][sel]
+    off_pp = meas.peak_to_peak(inj_off)
+    refd_off = steady("REFD rise (EN = 0)", edge_set(t, d["v(refd_off)"], vr / 2, "rise", t_meas))
+
+    # power of the code 4 copy: whole REF periods starting at a REF rise less 1 ns (quiet time)
+    t0, t1 = t_meas[0] - 1e-9, t_meas[0] - 1e-9 + 2 * TREF
+    if t1 > t[-1]:
+        raise meas.MeasureError("run too short for two whole REF periods of power")
+    ts = np.linspace(t0, t1, 200001)
+    i = np.interp(ts, t, d["i(vr_k4)"])
+    p_w = -np.mean(i) * vr          # the source's current is negative when it delivers
+
+    spice.figure("inj_width_ps", width * 1e12)
+    spice.figure("inj_delay_ps", n["rise"] * 1e12)
+    spice.figure("inj_fall_ps", n["fall"] * 1e12)
+    spice.figure("refd_delay_ps", n["refd"] * 1e12)
+    spice.figure("refd_minus_injfall_ps", (n["refd"] - n["fall"]) * 1e12)
+    spice.figure("trim_step_ps", (refd[-1] - refd[0]) / 7 * 1e12)
+    spice.figure("trim_min_step_ps", steps.min() * 1e12)
+    spice.figure("inj_off_pp_mv", off_pp * 1e3)
+    spice.figure("refd_en_off_delta_ps", (refd_off - n["refd"]) * 1e12)
+    spice.figure("power_mw", p_w * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))

@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+"""Loop bench: the whole PLL (cells/wacmd_pll.spice) at one corner.
+
+Method (the architecture, "Benches", loop):
+  1. Band: the ring with its own wacmd_bias, free running, every band at the window centre
+     (one deck); the band whose frequency is nearest N x 100 MHz is kept, as the band search
+     would keep it. The chosen band at the window's two ends gives a first CTRL guess.
+  2. Steady state: the whole PLL with injection on and the loop opened (ideal sources hold the
+     pump's output CP and CTRL at one value): the divider's reset release is placed so that DIV
+     falls on the injected crossing of the reference's own cycle, then a bracketing search and
+     bisection find the CTRL at which the pump's net charge per reference cycle is zero.
+  3. Closed loop from that state (CP and CTRL start there): 10 reference cycles to settle, then
+     150 cycles (1.5 us) measured: mean CLKOUT frequency, spur from the FFT of CLKOUT (10 to
+     100 MHz offsets), supply power, and the injection's correction.
+  At N = 7.5 steps 2 and 3 run three times, with an ideal delay of 0, +13 ps (REFD later at the
+  PFD) and -13 ps (DIV later at the PFD) between the blocks and the PFD (the review's F4).
+  At N = 5 steps 1 and 2 run and the steady state gives the injection offset.
+
+Figures: freq_error_ppm (worst |error| of the three N = 7.5 runs), spur_dbc (worst run),
+power_mw (0 ps run), inj_offset_n75_ps and inj_offset_n5_ps (mean time by which each injection
+moves stage 1's crossing from the shadow's, less the two stages' skew without injection: zero
+when the PLL aims at the injection's lock point), and for information band_n75, ctrl_n75_v,
+band_n5, ctrl_n5_v.
+
+Options (by hand only; signoff runs it without): --behavioural uses the behavioural blocks of
+benches/behavioural in place of the cells; --only-nominal runs the 0 ps case alone.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wacmd import meas, spice  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PLL = os.path.join(ROOT, "cells", "wacmd_pll.spice")
+BEH = os.path.join(ROOT, "benches", "behavioural", "wacmd_beh.spice")
+FREF = 100e6
+TREF = 1.0 / FREF
+T0 = 2e-9            # first REF rising edge
+SETTLE = 8           # reference cycles before the charge is counted (search runs)
+COUNT = 4            # reference cycles counted (even: N = 7.5 repeats every two)
+CL_SETTLE = 10       # closed loop: cycles before measuring
+CL_COUNT = 150       # closed loop: cycles measured (1.5 us)
+OFFSET = 13e-12      # the budgeted 3-sigma REFD-to-PFD offset (F4)
+STEP_V = 0.01       # bracketing step of the CTRL search
+BRACKET_STEPS = 12   # bracketing steps at most, counted
+SEARCH_ITER = 5      # bisection steps at most, counted
+TOL_V = 1e-3         # CTRL tolerance of the search
+
+
+def bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+class Loop:
+    def __init__(self, corner, behavioural):
+        self.c = corner
+        self.vdd = corner.vdd
+        self.beh = behavioural
+        self.calls = 0
+
+    # ---- deck pieces ---------------------------------------------------------------------
+    def head(self, d):
+        lines = [f".include {PLL}"]
+        if self.beh:
+            lines.append(f".param beh_d = {d}")
+        return "\n".join(lines)
+
+    def level(self, name, on):
+        return f"V{name} {name} 0 {self.vdd if on else 0}"
+
+    def pll(self, band, d, t_rel, delay_ref, delay_fb, trim=4, t_cp=None):
+        """The whole PLL with its control pins, REF and the REFD/DIV-to-PFD delays."""
+        v = self.vdd
+        b = bits(band, 3)
+        dd = bits(d, 4)
+        t = bits(trim, 3)
+        lines = [
+            f"VDD vdd 0 {v}",
+            f"VREF ref 0 PULSE(0 {v} {T0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+            f"VRSTB rstb 0 PWL(0 0 {t_rel} 0 {t_rel + 20e-12} {v})",
+            self.level("en", 1), self.level("injen", 1),
+            self.level("cpen", 1) if t_cp is None else
+            f"Vcpen cpen 0 PWL(0 0 {t_cp} 0 {t_cp + 20e-12} {v})",
+            self.level("preset", 0), self.level("trken", 1), self.level("clken", 1),
+        ]
+        for i in range(3):
+            lines.append(self.level(f"b{i}", b[i]))
+            lines.append(self.level(f"t{i}", t[i]))
+        for i in range(4):
+            lines.append(self.level(f"d{i}", dd[i]))
+        lines.append("Xpll vdd 0 ref en rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
+                     "t0 t1 t2 clkout div pherr refd pref fbd cp ctrl vtrk vring wacmd_pll")
+        lines.append("Cclk clkout 0 100f")
+        # ideal delays, the same network both ways (1 ps in both paths for 0): a buffer, a 15 ps
+        # RC (the line is exact only for edges slower than the time step), a matched lossless
+        # line, and a buffer that restores the level
+        for src, dst, td in (("refd", "pref", delay_ref), ("div", "fbd", delay_fb)):
+            lines += [f"E{dst}a {dst}_a 0 {src} 0 1", f"R{dst}f {dst}_a {dst}_f 1k",
+                      f"C{dst}f {dst}_f 0 15f", f"E{dst}g {dst}_g 0 {dst}_f 0 1",
+                      f"R{dst}s {dst}_g {dst}_b 50",
+                      f"T{dst} {dst}_b 0 {dst}_c 0 Z0=50 TD={td}", f"R{dst}l {dst}_c 0 50",
+                      f"E{dst} {dst} 0 {dst}_c 0 2"]
+        return "\n".join(lines)
+
+    # ---- 1. band choice ----------------------------------------------------------------
+    def free_running(self, cases, name):
+        """Free-running frequency and shadow skew of the ring with its own bias, one instance a
+        case of (band, (a, b)) with CTRL = a + b * VRING; returns a list of (f, skew, vring)."""
+        v = self.vdd
+        lines = [f"VDD vdd 0 {v}", self.level("en", 1), self.level("hi", 1), "Vlo lo 0 0"]
+        vecs = []
+        for k, (band, ctrl) in enumerate(cases):
+            b = ["hi" if x else "lo" for x in bits(band, 3)]
+            lines += [
+                f"Xb{k} vdd 0 en vr{k} ir{k} wacmd_bias",
+                f"Vir{k} ir{k} 0 0.7",
+                f"Bc{k} c{k} 0 V = {ctrl[0]} + {ctrl[1]}*v(vr{k})",
+                f"Bt{k} t{k} 0 V = 0.5*v(vr{k})",
+                f"Xr{k} vr{k} 0 c{k} t{k} {b[0]} {b[1]} {b[2]} lo o1p{k} o1n{k} o2p{k} o2n{k} "
+                f"o3p{k} o3n{k} o4p{k} o4n{k} shp{k} shn{k} wacmd_ring",
+                # the ring's loads as in the loop: the buffer (off) and the divider (in reset)
+                f"Xo{k} vdd 0 o3p{k} o3n{k} lo obo{k} wacmd_obuf",
+                f"Xd{k} vdd 0 shp{k} shn{k} lo hi hi hi hi dv{k} wacmd_div",
+            ]
+            vecs += [f"v(o1p{k})", f"v(shp{k})", f"v(vr{k})"]
+        stop = 60e-9
+        lines.append(f".tran 10p {stop} 0 10p")
+        # a kick: start each ring off its metastable point
+        ics = " ".join(f"v(o1p{k})=0 v(o1n{k})={v - 0.3}" for k in range(len(cases)))
+        lines.append(f".ic {ics}")
+        d = spice.run(self.c, name, "\n".join(lines), vecs)
+        self.calls += 1
+        out = []
+        t = d["x"]
+        for k in range(len(cases)):
+            vr = float(np.mean(d[f"v(vr{k})"][t > 30e-9]))
+            e1 = meas.crossings(t, d[f"v(o1p{k})"], vr / 2, "rise")
+            es = meas.crossings(t, d[f"v(shp{k})"], vr / 2, "rise")
+            e1, es = e1[e1 > 30e-9], es[es > 30e-9]
+            f = meas.mean_frequency(e1)
+            n = min(e1.size, es.size)
+            if n < 3:
+                raise meas.MeasureError(f"case {k}: the ring did not run")
+            skew = float(np.median(e1[:n] - es[:n]))
+            out.append((f, skew, vr))
+        return out
+
+    def choose_band(self, n, tag):
+        """Every band at the window centre, then the chosen band at the window ends."""
+        target = n * FREF
+        cases = [(band, (0.0, 0.5)) for band in range(8)]
+        res = self.free_running(cases, f"bands_{tag}")
+        f = np.array([r[0] for r in res])
+        band = int(np.argmin(np.abs(f - target)))
+        ends = self.free_running([(band, (0.4, 0.0)), (band, (-0.4, 1.0))], f"ends_{tag}")
+        vr = res[band][2]
+        xs = [0.4, vr / 2, vr - 0.4]
+        ys = [ends[0][0], f[band], ends[1][0]]
+        if not (ys[0] <= target <= ys[2]):
+            raise meas.MeasureError(
+                f"N = {n}: band {band} spans {ys[0] / 1e6:.1f}..{ys[2] / 1e6:.1f} MHz over the "
+                f"window, which misses {target / 1e6:.1f} MHz")
+        ctrl0 = float(np.interp(target, ys, xs))
+        return band, ctrl0, res[band][1], f, vr
+
+    # ---- 2. steady state with the loop opened ---------------------------------------------
+    def kick(self, pol):
+        """The ring's start: stage 1 held one way during the operating point (pol 0 or 1), so
+        the run starts off the metastable point and the first injection meets a known crossing."""
+        hi = self.vdd - 0.2
+        return f"v(xpll.o1p)={hi if pol else 0} v(xpll.o1n)={0 if pol else hi}"
+
+    def open_loop(self, band, d, ctrl, t_rel, pol, dref, dfb, name):
+        """CP and CTRL held at ctrl, injection on. Returns (charge per cycle, phase error of FB
+        against REF at the PFD, data)."""
+        stop = T0 + (SETTLE + COUNT + 0.5) * TREF
+        body = "\n".join([
+            self.head(d), self.pll(band, d, t_rel, dref, dfb),
+            f"Vcp cp 0 {ctrl}", f"Vctrl ctrl 0 {ctrl}",
+            f".ic {self.kick(pol)}",
+            f".tran 20p {stop} 0 20p"])
+        vecs = ["i(vcp)", "v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)",
+                "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)"]
+        dd = spice.run(self.c, name, body, vecs)
+        self.calls += 1
+        t = dd["x"]
+        ta = T0 + (SETTLE - 0.5) * TREF
+        tb = ta + COUNT * TREF
+        sel = (t >= ta) & (t <= tb)
+        q = float(np.trapezoid(dd["i(vcp)"][sel], t[sel])) / COUNT
+        err = self.phase_error(dd, ta, tb)
+        print(f"# {name}: CTRL {ctrl:.4f} V, charge {q * 1e15:+.2f} fC/cycle, "
+              f"FB after REF {err * 1e12:+.1f} ps", flush=True)
+        return q, err, dd
+
+    def phase_error(self, dd, ta, tb):
+        """Mean time of FB's rising edges after REF's at the PFD, wrapped to +-TREF/2."""
+        t = dd["x"]
+        r = meas.crossings(t, dd["v(pref)"], np.max(dd["v(pref)"]) / 2, "rise")
+        f = meas.crossings(t, dd["v(fbd)"], self.vdd / 2, "rise")
+        r = r[(r >= ta) & (r <= tb)]
+        if r.size == 0 or f.size == 0:
+            raise meas.MeasureError("no REF or FB edges at the PFD in the counted window")
+        errs = []
+        for tr in r:
+            k = np.argmin(np.abs(f - tr))
+            errs.append((f[k] - tr + TREF / 2) % TREF - TREF / 2)
+        return float(np.mean(errs))
+
+    def steady_state(self, n, band, ctrl0, dref, dfb, tag, start=None, step_v=None):
+        """The CTRL of zero net pump charge; start = (t_rel, pol) from an earlier search, or
+        None to place the divider's reset release and the ring's start first."""
+        d = int(round(2 * n))
+        tring = 1.0 / (n * FREF)
+        if start is None:
+            # the divider's release and the ring's start polarity that put DIV on the
+            # injected crossing of REF's own cycle (within a quarter ring cycle)
+            found = None
+            for pol in (1, 0):
+                t_rel = T0 + 2.5 * TREF
+                for i in range(3):
+                    q, err, _ = self.open_loop(band, d, ctrl0, t_rel, pol, dref, dfb,
+                                               f"align_{tag}_{pol}{i}")
+                    if abs(err) < 0.25 * tring:
+                        found = (t_rel, pol)
+                        break
+                    t_rel -= err
+                if found:
+                    break
+            if not found:
+                raise meas.MeasureError(f"{tag}: DIV could not be brought onto the injected "
+                                        "crossing of REF's cycle")
+            start = found
+        t_rel, pol = start
+        # bracket the zero of the net charge in steps of STEP_V, then bisect it to TOL_V
+        lo_w, hi_w = 0.4, float(self.vring_guess) - 0.4
+        calls = [0]
+
+        sign0 = [0.0]
+
+        def charge(x):
+            """Net charge per cycle at CTRL = x. A run whose DIV left the injected crossing
+            (the injection slipped: x is past the lock range, beyond the zero when the search
+            walks towards it) counts as past the zero."""
+            calls[0] += 1
+            q, err, _ = self.open_loop(band, d, x, t_rel, pol, dref, dfb,
+                                       f"search_{tag}_{calls[0]}")
+            if abs(err) > 0.25 * tring and sign0[0]:
+                print(f"# {tag}: slipped at CTRL {x:.4f} V", flush=True)
+                return -sign0[0] * 1e-12
+            return q
+
+        xa = min(max(ctrl0, lo_w), hi_w)
+        qa = charge(xa)
+        sign0[0] = float(np.sign(qa))
+        step_v = step_v or STEP_V
+        step = step_v if qa > 0 else -step_v     # positive charge: CTRL must rise
+        for i in range(BRACKET_STEPS):
+            xb = min(max(xa + step, lo_w), hi_w)
+            if xb == xa:
+                raise meas.MeasureError(f"{tag}: no zero of the net charge inside the window")
+            qb = charge(xb)
+            if np.sign(qb) != np.sign(qa):
+                break
+            xa, qa = xb, qb
+        else:
+            raise meas.MeasureError(f"{tag}: no zero of the net charge within "
+                                    f"{BRACKET_STEPS} steps of {step_v * 1e3:.0f} mV")
+        if xa < xb:
+            x1, _, _ = meas.bisect(charge, xa, xb, TOL_V, SEARCH_ITER, flo=qa, fhi=qb)
+        else:
+            x1, _, _ = meas.bisect(charge, xb, xa, TOL_V, SEARCH_ITER, flo=qb, fhi=qa)
+        q, err, dd = self.open_loop(band, d, x1, t_rel, pol, dref, dfb, f"steady_{tag}")
+        if abs(err) > 0.25 * tring:
+            raise meas.MeasureError(f"{tag}: the steady state left the injected crossing "
+                                    f"(FB {err * 1e12:+.0f} ps from REF)")
+        return x1, start, q, err, dd
+
+    def injection_offset(self, dd, skew, ta, tb):
+        """Mean shift of stage 1's crossing from the shadow's at each injection, less the skew
+        that the two stages show without injection."""
+        t = dd["x"]
+        vr = float(np.mean(dd["v(vring)"][(t >= ta) & (t <= tb)]))
+        inj = meas.crossings(t, dd["v(xpll.inj)"], vr / 2, "fall")
+        inj = inj[(inj >= ta) & (inj <= tb)]
+        o1 = meas.crossings(t, dd["v(xpll.o1p)"] - dd["v(xpll.o1n)"], 0.0, "both")
+        sh = meas.crossings(t, dd["v(xpll.shp)"] - dd["v(xpll.shn)"], 0.0, "both")
+        shifts = []
+        for ti in inj:
+            # the shadow's crossing nearest the pulse's end, and stage 1's nearest to that
+            ks = np.argmin(np.abs(sh - ti))
+            k1 = np.argmin(np.abs(o1 - sh[ks]))
+            shifts.append(o1[k1] - sh[ks] - skew)
+        if not shifts:
+            raise meas.MeasureError("no injection pulses in the window")
+        return float(np.mean(shifts))
+
+    # ---- 3. closed loop ------------------------------------------------------------------------
+    def closed_loop(self, n, band, ctrl, start, dref, dfb, tag):
+        d = int(round(2 * n))
+        stop = T0 + (CL_SETTLE + CL_COUNT + 0.5) * TREF
+        tstep = min(20e-12, 1.0 / (n * FREF) / 50)
+        ta = T0 + (CL_SETTLE - 0.5) * TREF
+        # the pump waits, tri-stated, until the divider runs on REF's cycle (as in PLL_ACQ)
+        t_rel, pol = start
+        body = "\n".join([
+            self.head(d), self.pll(band, d, t_rel, dref, dfb,
+                                   t_cp=T0 + (SETTLE - 0.5) * TREF),
+            f".ic v(cp)={ctrl} v(ctrl)={ctrl} {self.kick(pol)}",
+            f".tran {tstep} {stop} 0 {tstep}"])
+        vecs = ["v(clkout)", "v(ctrl)", "v(cp)", "i(vdd)", "v(xpll.o1p)", "v(xpll.o1n)",
+                "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)", "v(pref)", "v(fbd)"]
+        dd = spice.run(self.c, f"closed_{tag}", body, vecs)
+        self.calls += 1
+        t = dd["x"]
+        tb = ta + CL_COUNT * TREF
+        edges = meas.crossings(t, dd["v(clkout)"], self.vdd / 2, "rise")
+        f = meas.mean_frequency(edges, ta, tb)
+        ppm = (f - n * FREF) / (n * FREF) * 1e6
+        spur, spur_off = meas.worst_spur_dbc(t, dd["v(clkout)"], n * FREF, 10e6, 100e6, ta, tb)
+        sel = (t >= ta) & (t <= tb)
+        power = -float(np.trapezoid(dd["i(vdd)"][sel], t[sel])) / (tb - ta) * self.vdd
+        return dict(f=f, ppm=ppm, spur=spur, spur_off=spur_off, power=power, data=dd,
+                    ta=ta, tb=tb)
+
+
+def lock_plot(res, path, corner):
+    """CTRL and CLKOUT's frequency (mean over each reference cycle) against time."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    dd = res["data"]
+    t = dd["x"]
+    edges = meas.crossings(t, dd["v(clkout)"], np.max(dd["v(clkout)"]) / 2, "rise")
+    tc = np.arange(T0, t[-1] - TREF, TREF)
+    fc, tm = [], []
+    for a in tc:
+        e = edges[(edges >= a) & (edges < a + TREF)]
+        if e.size >= 3:
+            fc.append((e.size - 1) / (e[-1] - e[0]))
+            tm.append(a + TREF / 2)
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    ax[0].plot(t * 1e6, dd["v(ctrl)"] * 1e3, lw=0.8)
+    ax[0].set_ylabel("CTRL (mV)")
+    ax[1].plot(np.array(tm) * 1e6, np.array(fc) / 1e6, ".", ms=2)
+    ax[1].axhline(750, color="k", lw=0.5)
+    ax[1].set_ylabel("CLKOUT (MHz)")
+    ax[1].set_xlabel("time (us)")
+    ax[0].set_title(f"wacmd closed loop, N = 7.5, {corner} (loop bench, 0 ps run)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--behavioural", action="store_true")
+    ap.add_argument("--only-nominal", action="store_true")
+    args = ap.parse_args()
+    c = spice.Corner()
+    if args.behavioural:
+        c.netlist = BEH
+    lp = Loop(c, args.behavioural)
+    try:
+        # N = 7.5
+        band, ctrl0, skew, fb, vr = lp.choose_band(7.5, "n75")
+        lp.vring_guess = vr
+        print(f"# bands at the window centre (MHz): {' '.join(f'{x / 1e6:.1f}' for x in fb)}",
+              flush=True)
+        runs = [(0.0, "0ps")] if args.only_nominal else [(0.0, "0ps"), (OFFSET, "p13ps"),
+                                                         (-OFFSET, "m13ps")]
+        results = {}
+        start = None
+        for off, tag in runs:
+            dref = 1e-12 + max(off, 0.0)
+            dfb = 1e-12 + max(-off, 0.0)
+            # the offset runs start from the 0 ps run's steady state, in finer steps
+            ctrl, start, q, err, _ = lp.steady_state(
+                7.5, band, ctrl0 if start is None else results["0ps"]["ctrl"], dref, dfb,
+                f"n75_{tag}", start=start, step_v=None if start is None else STEP_V / 2)
+            r = lp.closed_loop(7.5, band, ctrl, start, dref, dfb, f"n75_{tag}")
+            r["ctrl"] = ctrl
+            results[tag] = r
+            print(f"# N=7.5 {tag}: CTRL {ctrl:.4f} V, f {r['f'] / 1e6:.4f} MHz "
+                  f"({r['ppm']:+.2f} ppm), spur {r['spur']:.1f} dBc at {r['spur_off'] / 1e6:+.1f} MHz,"
+                  f" power {r['power'] * 1e3:.2f} mW", flush=True)
+        nom = results["0ps"]
+        off75 = lp.injection_offset(nom["data"], skew, nom["ta"], nom["tb"])
+        lock_plot(nom, os.path.join(c.dir, "loop_lock.png"), c.name)
+        # N = 5
+        band5, ctrl5, skew5, _, _ = lp.choose_band(5.0, "n5")
+        ctrl5, _, q5, err5, dd5 = lp.steady_state(5.0, band5, ctrl5, 1e-12, 1e-12, "n5_0ps")
+        ta = T0 + (SETTLE - 0.5) * TREF
+        off5 = lp.injection_offset(dd5, skew5, ta, ta + COUNT * TREF)
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))
+    spice.figure("freq_error_ppm", max(abs(r["ppm"]) for r in results.values()))
+    spice.figure("spur_dbc", max(r["spur"] for r in results.values()))
+    spice.figure("power_mw", nom["power"] * 1e3)
+    spice.figure("inj_offset_n75_ps", off75 * 1e12)
+    spice.figure("inj_offset_n5_ps", off5 * 1e12)
+    spice.figure("band_n75", band)
+    spice.figure("ctrl_n75_v", nom["ctrl"])
+    spice.figure("band_n5", band5)
+    spice.figure("ctrl_n5_v", ctrl5)
+    spice.figure("sim_runs", lp.calls)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""pfd bench: dead zone, reset pulse, PHERR window and power of wacmd_pfd (with wacmd_cp).
+
+One transient: wacmd_pfd drives wacmd_cp (ideal 10 uA IREF, D = 15, EN = 1, OUT held by an
+ideal source at VRING/2, VRING = vdd-0.2). REF (0..VRING) and FB (0..VDD) have 40 ps edges; the
+offset is t(REF rising) - t(FB rising), positive when REF is later (then DN is the long pulse).
+Edge pairs 1.5 ns apart, each with its own offset; a first pair at offset 0 sets the state.
+The pump settles within 0.5 ns of a pair and carries leakage only (pA) otherwise, so the charge
+into OUT over a window around a pair is the net charge of a whole reference cycle.
+(REF and FB stay high 0.5 ns, so the PWL stays monotonic at +-400 ps.)
+- charge against offset, -50..50 ps (2.5 ps steps within +-20 ps): nonmonotonic_count (steps
+  whose charge does not fall as the offset grows) and deadzone_ps, the offset lost around zero:
+  the integral over -20..20 ps of max(0, 1 - slope/gain), with gain the mean slope of the outer
+  points (|offset| >= 25 ps); a dead zone of width w gives w, an ideal detector 0.
+- reset_ps: the widths of UP and DN (at VDD/2) at offset 0, the larger.
+- PHERR (sampled 0.1 ns before the next pair): pherr_fail_count counts PHERR = 1 at +-100 ps or
+  PHERR = 0 at +-400 ps; pherr_threshold_ps is the first offset of a 150..350 ps sweep (10 ps
+  steps, DN side; REF later) at which PHERR reads 1, less 5 ps (the step's midpoint).
+- power_mw: the PFD's own supply, energy over the pair at offset 0 (one cycle's events) x 100
+  MHz; static leakage over the rest of the 10 ns cycle is ignored (nA).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from wacmd import spice, meas  # noqa: E402
+
+T0 = 0.3e-9
+PITCH = 1.5e-9
+HIGH = 0.5e-9
+TR = 40e-12
+PRE, POST = 0.3e-9, 1.2e-9
+FREF = 100e6
+
+
+def pwl(offsets, high, shift):
+    pts = ["0 0"]
+    for k, off in enumerate([0.0] + list(offsets)):
+        t = T0 + k * PITCH - shift * off
+        for dt, lev in ((0, "0"), (TR, high), (HIGH, high), (HIGH + TR, "0")):
+            pts.append(f"{t + dt:.6e} {{{lev}}}")
+    return " ".join(pts)
+
+
+def main():
+    c = spice.Corner()
+    vring = c.vdd - 0.2
+    ps = 1e-12
+    dz = sorted(set([-50, -40, -30, -25, 25, 30, 40, 50] + list(np.arange(-20, 20.01, 2.5))))
+    ph_checks = [100, -100, 400, -400]
+    sweep = list(range(150, 351, 10))
+    offs = [o * ps for o in dz] + [o * ps for o in ph_checks] + [o * ps for o in sweep]
+    n = len(offs)
+    t_stop = T0 + n * PITCH + POST
+    body = "\n".join([
+        "VDD vdd 0 {vdd}", "VCP vcp 0 {vdd}", "IREF vcp iref 10u",
+        f"VREF ref 0 pwl({pwl(offs, 'vdd-0.2', 0)})",
+        f"VFB fb 0 pwl({pwl(offs, 'vdd', 1)})",
+        "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
+        f"VO out 0 {vring / 2:.6g}",
+        "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
+        "XCP vcp 0 up upb dn dnb en pr d d d d iref out wacmd_cp",
+        f".tran 2p {t_stop:.6e} 0 5p"])
+    d = spice.run(c, "pfd", body, vectors=["i(vo)", "v(up)", "v(dn)", "v(pherr)", "i(vdd)"])
+    t = d["x"]
+    half = c.vdd / 2
+
+    def window(k):
+        tk = T0 + (k + 1) * PITCH
+        sel = (t >= tk - PRE) & (t <= tk + POST)
+        if sel.sum() < 100:
+            raise meas.MeasureError(f"only {sel.sum()} points around pair {k}")
+        return tk, sel
+
+    # charge against offset
+    q = []
+    for k in range(len(dz)):
+        _, sel = window(k)
+        q.append(float(np.trapezoid(d["i(vo)"][sel], t[sel])))
+    x = np.array(dz, float) * ps
+    q = np.array(q)
+    slope = np.diff(q) / np.diff(x)          # negative: charge falls as REF comes later
+    outer = [i for i in range(len(slope)) if abs(x[i]) >= 25 * ps and abs(x[i + 1]) >= 25 * ps]
+    gain = -np.mean(slope[outer])
+    if not gain > 0:
+        raise meas.MeasureError(f"the charge does not fall with the offset (gain {gain:.3g})")
+    nonmono = int(np.sum(slope >= 0))
+    lost = 0.0
+    for i in range(len(slope)):
+        if x[i] >= -20 * ps and x[i + 1] <= 20 * ps:
+            lost += (x[i + 1] - x[i]) * max(0.0, 1 + slope[i] / gain)
+    # reset pulse at offset 0
+    k0 = dz.index(0)
+    tk, sel = window(k0)
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        ts, vs = t[sel], d[name][sel]
+        r = meas.crossings(ts, vs, half, "rise")
+        f = meas.crossings(ts, vs, half, "fall")
+        if r.size != 1 or f.size != 1 or f[0] <= r[0]:
+            raise meas.MeasureError(f"{name}: no single pulse at offset 0")
+        widths.append(f[0] - r[0])
+    energy = -float(np.trapezoid(d["i(vdd)"][sel], t[sel])) * c.vdd
+    # PHERR after each pair, read 0.1 ns before the next pair
+    def pherr(k):
+        tk = T0 + (k + 1) * PITCH
+        return float(np.interp(tk + PITCH - 0.1e-9, t, d["v(pherr)"])) > half
+    base = len(dz)
+    fails = 0
+    for j, o in enumerate(ph_checks):
+        want = abs(o) >= 400
+        fails += int(pherr(base + j) != want)
+    base += len(ph_checks)
+    first = next((o for j, o in enumerate(sweep) if pherr(base + j)), None)
+    if first is None:
+        raise meas.MeasureError("PHERR never set between 150 and 350 ps")
+    thr = first - 5 if first > sweep[0] else first
+    spice.figure("deadzone_ps", lost / ps)
+    spice.figure("nonmonotonic_count", nonmono)
+    spice.figure("charge_gain_ua", gain * 1e6)
+    spice.figure("reset_ps", max(widths) / ps)
+    spice.figure("reset_up_ps", widths[0] / ps)
+    spice.figure("reset_dn_ps", widths[1] / ps)
+    spice.figure("pherr_threshold_ps", thr)
+    spice.figure("pherr_fail_count", fails)
+    spice.figure("power_mw", energy * FREF * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))

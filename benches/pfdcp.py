@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""pfdcp bench: static phase error of wacmd_pfd + wacmd_cp, one mismatch sample a run.
+
+Conditions: ideal 10 uA into IREF, D = 15, EN = 1, PRESET = 0, OUT held by an ideal source at
+0.4 V, VRING/2 and VRING-0.4 (VRING = vdd-0.2): three copies of PFD + pump, one per voltage,
+share REF (0..VRING) and FB (0..VDD), both with 40 ps edges.
+Sign: offset = t(REF rising) - t(FB rising) at the 50% points, positive when REF is later.
+Method: one transient with edge pairs 1.5 ns apart: the first (offset 0) sets the flip-flops'
+state, the next ones sit at offsets of -25 and +25 ps. The net charge into each OUT source over a
+window around each pair (from 0.3 ns before to 1.2 ns after it; outside it OUT carries leakage
+only, pA, so this is the net charge of a whole 10 ns reference cycle) gives charge against
+offset; the zero is interpolated (meas.secant_zero). If a voltage's zero lies outside +-25 ps, a
+second transient with pairs at -150 and +150 ps is added for it.
+Prints static_error_ps (the worst of the three voltages by magnitude, signed),
+static_error_centre_ps, static_error_low_ps, static_error_high_ps and charge_gain_ua (the
+charge slope at the centre: the pump current seen through the PFD, a check, expected ~30 uA).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from wacmd import spice, meas  # noqa: E402
+
+T0 = 0.3e-9         # first (state-setting) REF rising edge
+PITCH = 1.5e-9      # edge pairs 1.5 ns apart; the pump has settled 0.5 ns after a pair
+HIGH = 0.7e-9       # REF and FB stay high 0.7 ns
+TR = 40e-12         # 0-100% edges
+PRE, POST = 0.3e-9, 1.2e-9   # charge window around each measured pair
+
+
+def pwl(offsets, high, shift):
+    """PWL of rising edges at T0 + k*PITCH (k = 0 is the state-setting pair), each moved earlier
+    by shift*offset (shift 1 for FB: FB = REF - offset), with falls HIGH later."""
+    pts = ["0 0"]
+    for k, off in enumerate([0.0] + list(offsets)):
+        t = T0 + k * PITCH - shift * off
+        for dt, lev in ((0, "0"), (TR, high), (HIGH, high), (HIGH + TR, "0")):
+            pts.append(f"{t + dt:.6e} {{{lev}}}")
+    return " ".join(pts)
+
+
+def charges(c, tag, volts, offsets):
+    """Net charge into OUT around each measured pair, for each voltage: q[v][k]."""
+    n = len(offsets)
+    t_stop = T0 + n * PITCH + POST
+    lines = ["VDD vdd 0 {vdd}", "IREF vdd iref 10u",
+             f"VREF ref 0 pwl({pwl(offsets, 'vdd-0.2', 0)})",
+             f"VFB fb 0 pwl({pwl(offsets, 'vdd', 1)})",
+             "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}"]
+    for j, v in enumerate(volts):
+        lines += [f"VO{j} out{j} 0 {v:.6g}",
+                  f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
+                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref out{j} wacmd_cp"]
+    lines.append(f".tran 2p {t_stop:.6e} 0 4p")
+    d = spice.run(c, tag, "\n".join(lines), vectors=[f"i(vo{j})" for j in range(len(volts))])
+    t = d["x"]
+    q = []
+    for j in range(len(volts)):
+        i = d[f"i(vo{j})"]
+        row = []
+        for k in range(1, n + 1):
+            tk = T0 + k * PITCH
+            sel = (t >= tk - PRE) & (t <= tk + POST)
+            if sel.sum() < 200:
+                raise meas.MeasureError(f"{tag}: only {sel.sum()} points around pair {k}")
+            row.append(float(np.trapezoid(i[sel], t[sel])))
+        q.append(row)
+    return q
+
+
+def main():
+    c = spice.Corner()
+    vring = c.vdd - 0.2
+    names = ["low", "centre", "high"]
+    volts = [0.4, vring / 2, vring - 0.4]
+    offs = [-25e-12, 25e-12]
+    q = charges(c, "pfdcp", volts, offs)
+    res = {n: (list(offs), q[j]) for j, n in enumerate(names)}
+    wide_n = [n for n in names if np.sign(res[n][1][0]) == np.sign(res[n][1][1])]
+    if wide_n:
+        wide = [-150e-12, 150e-12]
+        q2 = charges(c, "pfdcp_wide", [volts[names.index(n)] for n in wide_n], wide)
+        for j, n in enumerate(wide_n):
+            res[n][0].extend(wide)
+            res[n][1].extend(q2[j])
+    err = {n: meas.secant_zero(*res[n]) * 1e12 for n in names}
+    worst = max(err.values(), key=abs)
+    spice.figure("static_error_ps", worst)
+    spice.figure("static_error_centre_ps", err["centre"])
+    spice.figure("static_error_low_ps", err["low"])
+    spice.figure("static_error_high_ps", err["high"])
+    xs, ys = res["centre"]
+    # charge falls as REF comes later (DN wins): the slope's magnitude is the pump current
+    spice.figure("charge_gain_ua", -(ys[1] - ys[0]) / (xs[1] - xs[0]) * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))

@@ -1,0 +1,1 @@
+"""Shared bench support for wacmd: running ngspice decks and measuring waveforms."""

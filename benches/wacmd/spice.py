@@ -1,0 +1,134 @@
+"""Run ngspice decks for a bench and read their results.
+
+A bench is either a plain deck run by `signoff`, or a Python command bench that writes its own
+decks. A command bench includes $SIGNOFF_HEADER (models, corner, temperature, vdd) and
+$SIGNOFF_NETLIST (the cells) in each deck, works in $SIGNOFF_DIR and exits non-zero when a
+simulation fails. Outside signoff (tests), the same variables may be set by hand.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+
+class SimError(RuntimeError):
+    """A simulation failed or a measurement found nothing."""
+
+
+def fail(msg):
+    """Print a clear error and exit non-zero: no figure follows a failed measurement."""
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        fail(f"${name} is not set: run this bench through `signoff sim` or `signoff run`")
+    return value
+
+
+class Corner:
+    """The corner a command bench runs at, from signoff's environment."""
+
+    def __init__(self):
+        self.name = env("SIGNOFF_CORNER")
+        self.process = env("SIGNOFF_PROCESS")
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.temp = float(env("SIGNOFF_TEMP"))
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.header = env("SIGNOFF_HEADER")
+        self.netlist = env("SIGNOFF_NETLIST")
+        self.dir = env("SIGNOFF_DIR")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                fail(f"{path} is missing")
+        os.makedirs(self.dir, exist_ok=True)
+
+
+_ERR = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|"
+                  r"could not find|no such vector|unknown subckt|aborted)", re.I)
+_IGNORE = re.compile(r"(warning|no error|error\s*=\s*0)", re.I)
+
+
+def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", control=None):
+    """Write deck NAME.sp in the corner's folder and run it in ngspice, one thread.
+
+    body holds the circuit and the analysis lines (e.g. '.tran ...'); the header, the cells and a
+    control block are added here. vectors are written with wrdata into NAME.dat, one shared time
+    (or frequency) column first, and returned as a dict of numpy arrays keyed by vector name
+    plus 'x' for the scale. Raises SimError when ngspice reports an error or writes no data.
+    control, when given, is a list of .control lines that replaces the default 'run' and
+    'wrdata' (for loops of alterparam/reset/tran); it may write its own files in the folder,
+    and vectors should then be empty.
+    """
+    deck = os.path.join(corner.dir, f"{name}.sp")
+    data = os.path.join(corner.dir, f"{name}.dat")
+    log = os.path.join(corner.dir, f"{name}.log")
+    if os.path.exists(data):
+        os.remove(data)
+    vec = " ".join(vectors)
+    text = [f"* wacmd bench deck {name} at {corner.name}",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            f".options {options}" if options else "",
+            body,
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            *(control if control is not None else
+              ["run", f"wrdata {data} {vec}" if vec else ""]),
+            ".endc",
+            ".end", ""]
+    with open(deck, "w") as f:
+        f.write("\n".join(text))
+    try:
+        p = subprocess.run(["ngspice", "-b", deck], cwd=corner.dir, capture_output=True,
+                           text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice timed out on {name} after {timeout_s} s")
+    with open(log, "w") as f:
+        f.write(p.stdout + "\n" + p.stderr)
+    bad = [ln for ln in (p.stdout + "\n" + p.stderr).splitlines()
+           if _ERR.search(ln) and not _IGNORE.search(ln)]
+    if p.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {name} (see {log}): " + "; ".join(bad[:3]))
+    if not vec:
+        return {}
+    if not os.path.isfile(data):
+        raise SimError(f"ngspice wrote no data for {name} (see {log})")
+    return read_wrdata(data)
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as f:
+        names = f.readline().split()
+    arr = np.loadtxt(path, skiprows=1, ndmin=2)
+    if arr.shape[0] < 2:
+        raise SimError(f"{path} holds no data")
+    out = {"x": arr[:, 0]}
+    cols = names[1:]
+    i = 0
+    while i < len(cols):
+        name = cols[i].lower()
+        if i + 1 < len(cols) and cols[i + 1].lower() == name:
+            # a complex vector (.ac, .noise): wrdata writes its real and imaginary parts
+            out[name] = arr[:, i + 1] + 1j * arr[:, i + 2]
+            i += 2
+        else:
+            out[name] = arr[:, i + 1]
+            i += 1
+    return out
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure as `name = number`; refuse a value that is not finite."""
+    value = float(value)
+    if not np.isfinite(value):
+        fail(f"figure {name} is not a number ({value})")
+    print(f"{name} = " + fmt.format(value), flush=True)

@@ -1,0 +1,232 @@
+* wacmd_cp: replica-matched current-steering charge pump
+*
+* What it does: a cascoded pMOS source (UP) and a cascoded nMOS sink (DN), each Icp = D x 2 uA
+* (D = D3..D0 binary, 10..15: 20..30 uA), are steered by transmission gates either to OUT or to
+* a dummy node DUM. A two-stage unity-gain OTA (native nMOS input pair) holds DUM at OUT's voltage, so
+* the sources' drains never jump when they are switched (no charge sharing) and always run at
+* OUT's voltage. Cascodes (self-biased, a res_high_po in each reference branch) give the output
+* resistance that keeps Iup and Idn within 3% over OUT = 0.4 ... VRING-0.4. The steering gates
+* are gated by EN (EN = 0: both sources steered to DUM, OUT sees only leakage). PRESET = 1
+* connects OUT to a switched res_high_po divider of VDD at 0.444 x VDD (= VRING/2 at every
+* corner: 0.80 V at 1.8 V).
+*
+* Ports: VDD VSS  supply (VDD domain)
+*        UP UPB DN DNB  from wacmd_pfd (CMOS)
+*        EN  1: pump on, 0: OUT tri-stated;  PRESET  1: OUT tied to the window centre
+*        D0 D1 D2 D3  Icp = (8 D3 + 4 D2 + 2 D1 + D0) x 2 uA (static CMOS)
+*        IREF  10 uA sourced into this pin by wacmd_bias (the pin is a cascoded nMOS diode,
+*              about 0.9 V)
+*        OUT  to the loop filter (CTRL's CP node)
+* Budget (architecture): pump and OTA 0.4 mW at tt; Iup/Idn match 3% over the control window;
+*        static phase error of PFD and pump <= 15 ps 3 sigma.
+*
+* Unit current cell: nMOS W=8 L=2 (2 uA), pMOS W=16 L=2; k units = one device of k x the width
+* (the kit's mult parameter only scales mismatch, so widths carry the ratios).
+.subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT
+
+* ---- nMOS reference: IREF (10 uA) into a self-biased cascode diode ----
+* cascode gate VBCN = VBN + 10 uA x 25 kOhm: 0.2 V over the main device's Vdsat (wide swing)
+* res_high_po 0.35 um x 23 um, ~25 kOhm at 10 uA: sets the mains' Vds ~0.2 V (saturated)
+XRN IREF VBN VSS sky130_fd_pr__res_high_po_0p35 L=23
+* reference cascode, 5 units (W = 5 x 8): L=0.5 is enough for a cascode; wide: low Vdsat
+XNCR VBN IREF NXR VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5
+* reference main device, 5 units of 2 uA (W = 5 x 8, L=2: area for match, low Vdsat ~0.12 V)
+XNMR NXR VBN NSR VSS sky130_fd_pr__nfet_01v8 W=40 L=2
+* replica of the bit switch (always on): same drop as in the legs, 5 units (W = 5 x 4)
+XNSR NSR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
+
+* ---- nMOS sink legs, binary 1,2,4,8 units, drains joined at NN ----
+* D0 leg main, 1 unit
+XNM0 NX0 VBN NS0 VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* D0 bit switch in the main's source: wide, ~1 mV drop; same cell as XNSR
+XNS0 NS0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
+* D0 leg cascode, as XNCR
+XNC0 NN IREF NX0 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5
+* D1 leg main, 2 units
+XNM1 NX1 VBN NS1 VSS sky130_fd_pr__nfet_01v8 W=16 L=2
+* D1 bit switch, 2 units
+XNS1 NS1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15
+* D1 leg cascode, 2 units
+XNC1 NN IREF NX1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5
+* D2 leg main, 4 units
+XNM2 NX2 VBN NS2 VSS sky130_fd_pr__nfet_01v8 W=32 L=2
+* D2 bit switch, 4 units
+XNS2 NS2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15
+* D2 leg cascode, 4 units
+XNC2 NN IREF NX2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5
+* D3 leg main, 8 units
+XNM3 NX3 VBN NS3 VSS sky130_fd_pr__nfet_01v8 W=64 L=2
+* D3 bit switch, 8 units
+XNS3 NS3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15
+* D3 leg cascode, 8 units
+XNC3 NN IREF NX3 VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5
+
+* ---- pMOS reference: a 10 uA copy of IREF pulls on a self-biased pMOS cascode diode ----
+* nMOS copy of the reference, 5 units, cascoded like the legs (same Vds as the reference)
+XNMP NXP VBN NSP VSS sky130_fd_pr__nfet_01v8 W=40 L=2
+* its always-on switch, as XNSR
+XNSP NSP VDD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
+* its cascode, as XNCR
+XNCP VBCP IREF NXP VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5
+* res_high_po ~25 kOhm: VBCP = VBP - 0.2 V, the pMOS cascode's wide-swing bias
+XRP VBP VBCP VSS sky130_fd_pr__res_high_po_0p35 L=23
+* pMOS reference cascode, 5 units (W = 5 x 16, L=0.5), wide for a low Vdsat
+XPCR VBP VBCP PXR VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5
+* pMOS reference main, 5 units of 2 uA (W = 5 x 16, L=2: pMOS is weaker, twice the nMOS width)
+XPMR PXR VBP PSR VDD sky130_fd_pr__pfet_01v8 W=80 L=2
+* replica of the pMOS bit switch (always on), 5 units (W = 5 x 8)
+XPSR PSR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15
+
+* ---- pMOS source legs, binary 1,2,4,8 units, drains joined at NP ----
+* D0 leg main, 1 unit
+XPM0 PX0 VBP PS0 VDD sky130_fd_pr__pfet_01v8 W=16 L=2
+* D0 bit switch (on when D0 = 1, gate D0B), as XPSR
+XPS0 PS0 D0B VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15
+* D0 leg cascode, as XPCR
+XPC0 NP VBCP PX0 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5
+* D1 leg main, 2 units
+XPM1 PX1 VBP PS1 VDD sky130_fd_pr__pfet_01v8 W=32 L=2
+* D1 bit switch, 2 units
+XPS1 PS1 D1B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15
+* D1 leg cascode, 2 units
+XPC1 NP VBCP PX1 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5
+* D2 leg main, 4 units
+XPM2 PX2 VBP PS2 VDD sky130_fd_pr__pfet_01v8 W=64 L=2
+* D2 bit switch, 4 units
+XPS2 PS2 D2B VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15
+* D2 leg cascode, 4 units
+XPC2 NP VBCP PX2 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5
+* D3 leg main, 8 units
+XPM3 PX3 VBP PS3 VDD sky130_fd_pr__pfet_01v8 W=128 L=2
+* D3 bit switch, 8 units
+XPS3 PS3 D3B VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15
+* D3 leg cascode, 8 units
+XPC3 NP VBCP PX3 VDD sky130_fd_pr__pfet_01v8 W=128 L=0.5
+
+* ---- bit inverters for the pMOS bit switches (static) ----
+* D0 inverter pMOS, min size: static control
+XID0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D0 inverter nMOS, min size
+XID0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* D1 inverter pMOS, min size
+XID1P D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D1 inverter nMOS, min size
+XID1N D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* D2 inverter pMOS, min size
+XID2P D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D2 inverter nMOS, min size
+XID2N D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* D3 inverter pMOS, min size
+XID3P D3B D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D3 inverter nMOS, min size
+XID3N D3B D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* ---- switch drives gated by EN: GUN = UP.EN, GUP = not GUN, GDN = DN.EN, GDP = not GDN ----
+* EN inverter pMOS, min size (static)
+XIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* EN inverter nMOS, min size
+XIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* GUP = NAND(UP, EN): pull-up pMOS (UP input), 1 um: ~25 ps edges into the small gates
+XGU1 GUP UP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* GUP pull-up pMOS (EN input)
+XGU2 GUP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* GUP series pull-down nMOS (UP input), 1 um (two in series)
+XGU3 GUP UP GUX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* GUP series pull-down nMOS (EN input)
+XGU4 GUX EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* GUN = NOR(UPB, ENB): series pull-up pMOS (UPB input), 2 um (two pMOS in series)
+XGU5 GUY UPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* GUN series pull-up pMOS (ENB input)
+XGU6 GUN ENB GUY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* GUN pull-down nMOS (UPB input), 0.5 um
+XGU7 GUN UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* GUN pull-down nMOS (ENB input)
+XGU8 GUN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* GDP = NAND(DN, EN): the DN copy of XGU1..4 (same sizes: symmetric timing)
+XGD1 GDP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* as XGU2
+XGD2 GDP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* as XGU3
+XGD3 GDP DN GDX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* as XGU4
+XGD4 GDX EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* GDN = NOR(DNB, ENB): as XGU5..8
+XGD5 GDY DNB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* as XGU6
+XGD6 GDN ENB GDY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* as XGU7
+XGD7 GDN DNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* as XGU8
+XGD8 GDN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+
+* ---- steering transmission gates: OUT is 0.4..1.3 V, so each switch needs both halves; low-Vt
+*      devices (the regular ones dropped 0.3-0.5 V at mid-window from body effect); W=1 keeps
+*      the channel charge small ----
+* UP to OUT, nMOS half (on at GUN = 1), low-Vt W=1 L=0.15
+XSPON NP GUN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* UP to OUT, pMOS half (on at GUP = 0)
+XSPOP NP GUP OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+* UP to DUM, nMOS half (on at GUP = 1)
+XSPDN NP GUP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* UP to DUM, pMOS half (on at GUN = 0)
+XSPDP NP GUN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+* DN from OUT, nMOS half (on at GDN = 1)
+XSNON NN GDN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* DN from OUT, pMOS half (on at GDP = 0)
+XSNOP NN GDP OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+* DN from DUM, nMOS half (on at GDP = 1)
+XSNDN NN GDP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* DN from DUM, pMOS half (on at GDN = 0)
+XSNDP NN GDN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+
+* ---- OTA: unity-gain follower DUM = OUT, two stages (a single stage's Vds asymmetry left tens
+*      of mV of offset across the window); native nMOS pair works down to OUT = 0.3 V ----
+* tail: 5 units of the nMOS main (10 uA) from VBN; its Vds is ~0.3 V at OUT = 0.4 V
+XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2
+* input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V; W=16 L=0.9 (largest L): ~3 mV sigma
+XOI1 OD1 DUM OTS VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.9
+* input on OUT, as XOI1
+XOI2 OD2 OUT OTS VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.9
+* mirror load diode, low-Vt pMOS: small Vsg leaves the pair headroom at OUT = 1.3 V; L=2 for gain
+XOL1 OD1 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2
+* mirror load output side, as XOL1
+XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2
+* second stage pMOS, 4x the load's W/L at 4x its current (20 uA): OD2 sits at OD1, no systematic offset
+XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+* second stage sink, 10 units (20 uA) from VBN: DUM can sink the 20 uA steering transients
+XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2
+* Miller capacitor, MIM 16 x 16 um (~0.5 pF): unity gain ~40 MHz, below the output pole
+XOCC OD2 OCZ sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* nulling resistor ~4 kOhm in series with the Miller capacitor (moves the right-half-plane zero)
+XORZ OCZ DUM VSS sky130_fd_pr__res_high_po_0p35 L=3.5
+* DUM reservoir: MIM 10 x 10 um (~0.2 pF) absorbs the steering transients
+XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* ---- PRESET: switched divider 0.444 x VDD (= VRING/2) onto OUT ----
+* PRESET inverter pMOS, min size (static)
+XIPRP PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* PRESET inverter nMOS, min size
+XIPRN PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* divider top switch: 4 um, ~150 Ohm against 11 kOhm (ratio error < 1.5%)
+XPRT PRT PRB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* divider top res_high_po, ~11.2 kOhm: with the bottom one 0.444 x VDD, Thevenin ~5 kOhm
+XRPT PRT PRM VSS sky130_fd_pr__res_high_po_0p35 L=10.3
+* divider bottom res_high_po, ~8.9 kOhm
+XRPB PRM PRN VSS sky130_fd_pr__res_high_po_0p35 L=8.1
+* divider bottom switch: 2 um nMOS, ~150 Ohm
+XPRB PRN PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* output switch, nMOS half: 2 um, well under the divider's 5 kOhm
+XPRON PRM PRESET OUT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* output switch, pMOS half: 2 um
+XPROP PRM PRB OUT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+
+* wire loads, floorplan sketch: steering nodes and the OUT stub (~20 um each)
+* wire load, floorplan sketch
+Cw1 NP VSS 2f
+* wire load, floorplan sketch
+Cw2 NN VSS 2f
+* wire load, floorplan sketch
+Cw3 OUT VSS 5f
+* wire load, floorplan sketch
+Cw4 DUM VSS 3f
+.ends wacmd_cp

@@ -1,0 +1,195 @@
+* wacmd_pfd: tri-state phase-frequency detector with a phase-window flag (PHERR)
+*
+* What it does: UP rises on REF's rising edge, DN on FB's rising edge; when both are high the
+* AND of UP and DN (a NOR of the flip-flops' inner nodes) resets both (reset pulse ~100 ps at tt,
+* longer than the pump's switch turn-on, so there is no dead zone). UP is high while REF's rising
+* edge leads FB's, DN while FB leads. UPB and DNB are complements with matched delay (a
+* transmission gate against the output inverter). PHERR: the OR of UP and DN is sampled by a
+* static D flip-flop clocked by the same OR delayed ~300 ps; PHERR is high for the next cycle
+* (until the next UP/DN pulse's sample) when UP or DN stayed high past the phase window.
+*
+* Ports: VDD VSS supply (VDD domain, 1.8 V +-5%)
+*        REF  reference (REFD of wacmd_inj, 0..VRING = VDD-0.2: the input inverter takes it)
+*        FB   divider output DIV (0..VDD)
+*        UP UPB DN DNB  pump switch drives (CMOS, 0..VDD)
+*        PHERR  phase-window flag (CMOS, REF-domain logic samples it)
+* Budget (architecture): PFD 0.1 mW at tt; reset width <= 150 ps; static error share <= 15 ps 3 sigma.
+*
+* Flip-flop of each side (dynamic TSPC-style, with a weak keeper on its output node):
+*   node A (armed): charged high while the input is low and RST low; discharged by RST.
+*   node B (= not UP): pulled low by input high AND A high; pulled high when A goes low (reset).
+.subckt wacmd_pfd VDD VSS REF FB UP UPB DN DNB PHERR
+
+* ---- input buffers: two inverters each, identical on REF and FB (equal delay) ----
+* REF high is only VDD-0.2: the first inverter's pMOS is then at Vsg 0.2 V (off); its nMOS wins
+* min-size nMOS, 2x pMOS: balanced trip point near VDD/2, small input load
+XRI1P RB REF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* first-inverter nMOS 0.55 um (FB side 0.42): its gate sees only VDD-0.2 on REF, the extra width
+* makes up the lower drive (the REF path was ~9 ps slower with equal sizes)
+XRI1N RB REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+* second inverter restores a full 0..VDD edge; 2:1 sizing for equal rise and fall
+XRI2P R RB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* second inverter nMOS, half the pMOS width
+XRI2N R RB VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+* FB buffer: same sizes as the REF buffer so the two paths match
+XFI1P FBB FB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* FB's first-inverter nMOS, 0.42 um: FB swings the full VDD (see XRI1N)
+XFI1N FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* same as XRI2P
+XFI2P F FBB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* same as XRI2N
+XFI2N F FBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+
+* ---- UP flip-flop ----
+* precharge of A: series pMOS (input low AND reset low); 1 um each: A charges within ~50 ps
+XUA1 UN1 R VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* second series pMOS of the precharge, gated by RST (no fight with the discharge)
+XUA2 UA RST UN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* discharge of A by RST; 0.84 um: part of the reset path, kept fast
+XUA3 UA RST VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* pull-up of B when A falls (ends the UP pulse); 1.5 um: fast reset, beats the weak keeper
+XUB1 UB UA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* pull-down of B: input high AND A high; 1 um each (series pair) sets UP fast on the edge
+XUB2 UB R UN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* second device of the series pull-down, gated by A
+XUB3 UN2 UA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* weak keeper of B high (UP low): long L, min W, so the set path overrides it easily
+XUK1 UB UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+* weak keeper of B low (UP high): long L, min W, overridden by XUB1 at reset
+XUK2 UB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* output inverter UP = not B; 2:1 sizing, drives the pump's gating logic and the reset NAND
+XUO1 UP UB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* output inverter nMOS
+XUO2 UP UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* UPB = B through an always-on transmission gate: delay matched to the inverter making UP
+XUT1 UB VDD UPB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* pMOS half of the matching transmission gate
+XUT2 UB VSS UPB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+
+* ---- DN flip-flop: a copy of the UP flip-flop on FB (same sizes: symmetric timing) ----
+* as XUA1
+XDA1 DN1 F VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* as XUA2
+XDA2 DA RST DN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* as XUA3
+XDA3 DA RST VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* as XUB1
+XDB1 DB DA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* as XUB2
+XDB2 DB F DN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* as XUB3
+XDB3 DN2 DA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* as XUK1
+XDK1 DB DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+* as XUK2
+XDK2 DB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* as XUO1
+XDO1 DN DB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* as XUO2
+XDO2 DN DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* as XUT1
+XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* as XUT2
+XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+
+* ---- reset: RST = NOR(B_up, B_dn) = UP AND DN, taken from the flip-flops' own nodes ----
+* three gate delays (NOR, A falls, B rises) make the reset pulse: ~100 ps at tt
+* NOR series pull-up pMOS (B_up input); 3 um: the two series pMOS drive four gates on RST
+XRN1 RN1 UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* NOR series pull-up pMOS (B_dn input), same size
+XRN2 RST DB RN1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* NOR pull-down nMOS (B_up input); 1 um: RST's fall only re-arms the flip-flops
+XRN3 RST UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* NOR pull-down nMOS (B_dn input)
+XRN4 RST DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+
+* ---- phase window: X = UP OR DN, CK = X delayed ~300 ps, PHERR = X sampled at CK's rise ----
+* NOR pull-up series pMOS (UP input); min-size logic
+XWN1 WN1 UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* NOR pull-up series pMOS (DN input)
+XWN2 XB DN WN1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* NOR pull-down nMOS (UP input); min size
+XWN3 XB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR pull-down nMOS (DN input)
+XWN4 XB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* X = UP OR DN, the flip-flop's data; min-size inverter
+XWX1 X XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* data inverter nMOS
+XWX2 X XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* window delay line: five inverters with 0.5 um channels (slow, low power), XB to CK (= X late)
+XWD1P W1 XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay nMOS, 0.5 um channel
+XWD1N W1 XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* delay stage 2
+XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay stage 2 nMOS
+XWD2N W2 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* delay stage 3
+XWD3P W3 W2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay stage 3 nMOS
+XWD3N W3 W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* delay stage 4
+XWD4P W4 W3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay stage 4 nMOS
+XWD4N W4 W3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* delay stage 5 gives CKB (X late, inverted)
+XWD5P CKB W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay stage 5 nMOS
+XWD5N CKB W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* CK = not CKB: sharp clock edge for the flip-flop; min-size inverter
+XWC1 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* clock inverter nMOS
+XWC2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* static master-slave flip-flop, positive edge: master open while CK low, slave while CK high
+* master input gate (open at CK low), min size
+XFM1 X CKB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* master input gate pMOS
+XFM2 X CK M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* master inverter M -> MB, min size
+XFM3 MB M VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* master inverter nMOS
+XFM4 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* master feedback inverter MB -> MF, weak (long L): static hold
+XFM5 MF MB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+* master feedback inverter nMOS, weak
+XFM6 MF MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* master feedback gate (closed at CK high), min size
+XFM7 MF CK M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* master feedback gate pMOS
+XFM8 MF CKB M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* slave input gate (open at CK high), min size
+XFS1 MB CK S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* slave input gate pMOS
+XFS2 MB CKB S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* slave inverter S -> SB, min size
+XFS3 SB S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* slave inverter nMOS
+XFS4 SB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* slave feedback inverter SB -> SF, weak (long L)
+XFS5 SF SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+* slave feedback inverter nMOS, weak
+XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* slave feedback gate (closed at CK low)
+XFS7 SF CKB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* slave feedback gate pMOS
+XFS8 SF CK S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* PHERR output inverter (S = not X sampled): drives the logic's synchroniser, 2:1 sizing
+XFO1 PHERR S VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* PHERR output nMOS
+XFO2 PHERR S VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+
+* wire loads, floorplan sketch: PFD outputs run ~30 um to the pump, reset net spans both halves
+* wire load, floorplan sketch
+Cw1 UP VSS 2f
+* wire load, floorplan sketch
+Cw2 UPB VSS 2f
+* wire load, floorplan sketch
+Cw3 DN VSS 2f
+* wire load, floorplan sketch
+Cw4 DNB VSS 2f
+* wire load, floorplan sketch
+Cw5 RST VSS 1f
+* wire load, floorplan sketch
+Cw6 PHERR VSS 5f
+.ends wacmd_pfd
