@@ -34,6 +34,7 @@ instead of 1.1 x the ring's rate; fclk_max_mhz then reports HZ and fring_max_mhz
 """
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
 
@@ -51,6 +52,7 @@ D_VALUES = list(range(10, 16))
 F_LOW = 500e6
 F_NOM = 750e6
 F_RING_MAX_SANE = 4e9  # a ring faster than this is a measurement fault
+MAX_JOBS = 2           # ngspice runs at a time (each one thread)
 
 
 def subckt(netlist_text, name):
@@ -153,18 +155,20 @@ def pwl(points):
 
 def plan_segments(period, d_values, n_periods):
     """Each D: RSTB low for >= 1 ns (whole cycles), released mid-way in CKP's low phase, then
-    long enough for the first DIV edge and n_periods more. Returns a list of dicts."""
+    long enough for the first DIV edge and n_periods more. Every control edge sits a quarter
+    cycle away from the clock's edges (coincident breakpoints of two sources stop ngspice).
+    Returns a list of dicts with the times in seconds."""
     segs = []
-    t = 0.0
-    n_rst = max(1, int(np.ceil(1e-9 / period)))
+    k = 0                                   # cycle index where the segment's reset starts
+    n_rst = max(2, int(np.ceil(1e-9 / period)))
     for d in d_values:
-        t_rst = t
-        t_rel = t_rst + n_rst * period + 0.75 * period   # mid CKP-low phase
-        # first DIV edge about 2.25 cycles after release; n_periods D/2-cycle periods after it
-        t_end = t_rel + 3 * period + n_periods * d * period / 2 + 0.75 * period
-        segs.append(dict(D=d, t_rst=t_rst, t_rel=t_rel, t_end=t_end))
-        # next segment starts on a CKP rising edge
-        t = np.ceil(t_end / period) * period
+        t_rst = (k + 0.25) * period          # mid CKP-high phase
+        t_bits = (k + 1.25) * period         # D changes while RSTB is low
+        t_rel = (k + n_rst + 0.75) * period  # mid CKP-low phase
+        # first DIV edge within about 3 cycles of release; then n_periods of D/2 cycles
+        t_end = t_rel + 3 * period + n_periods * d * period / 2 + 0.5 * period
+        segs.append(dict(D=d, t_rst=t_rst, t_bits=t_bits, t_rel=t_rel, t_end=t_end))
+        k = int(np.ceil(t_end / period))     # t_end is never on a clock edge (half cycles + 0.25)
     return segs
 
 
@@ -183,7 +187,7 @@ def divider_run(c, name, period, d_values, steps, n_periods):
                 if ((prev >> b) & 1) != ((s["D"] >> b) & 1):
                     v0 = "{vdd}" if (prev >> b) & 1 else 0
                     v1 = "{vdd}" if (s["D"] >> b) & 1 else 0
-                    t0 = s["t_rst"] + 0.3e-9   # while RSTB is low
+                    t0 = s["t_bits"]           # while RSTB is low
                     bits[b] += [(t0, v0), (t0 + tr, v1)]
         rst += [(s["t_rel"], 0), (s["t_rel"] + tr, "{vdd}")]
     lines = ["Vdd VDD 0 {vdd}", *clock_lines(period),
@@ -260,12 +264,20 @@ def main():
             print(f"note: --f-clk {args.f_clk:.4g}: by hand, not the ring's rate", file=sys.stderr)
             f_ring = None
             f_max = args.f_clk
+        # two single-threaded ngspice runs at a time (MAX_JOBS)
+        with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
+            fut_max = pool.submit(divider_run, c, "div_count_fmax", 1.0 / f_max, D_VALUES,
+                                  STEPS_COUNT, N_PERIODS)
+            fut_low = pool.submit(divider_run, c, "div_count_f500", 1.0 / F_LOW, D_VALUES,
+                                  STEPS_COUNT, N_PERIODS)
+            fut_nom = pool.submit(divider_run, c, "div_nom", 1.0 / F_NOM, [15], STEPS_TIMING, 4)
+            runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
+            nom = fut_nom.result()
 
         failed = {}
         spreads = []
-        for tag, f in (("fmax", f_max), ("f500", F_LOW)):
+        for tag, f, (d, segs) in runs:
             period = 1.0 / f
-            d, segs = divider_run(c, f"div_count_{tag}", period, D_VALUES, STEPS_COUNT, N_PERIODS)
             tdiv_all = []
             for seg in segs:
                 errs, tdiv = check_segment(d, seg, period, vdd, vring, N_PERIODS)
@@ -282,7 +294,7 @@ def main():
 
         # D = 15 at 750 MHz: t_div, rise time, power
         period = 1.0 / F_NOM
-        d, segs = divider_run(c, "div_nom", period, [15], STEPS_TIMING, 4)
+        d, segs = nom
         seg = segs[0]
         errs, tdiv = check_segment(d, seg, period, vdd, vring, 4)
         if errs:

@@ -11,12 +11,14 @@ where stage 1's outputs cross) plus 10 fF of wire; REFD drives 5 fF (the PFD's R
 
 Printed figures (code 4 copy unless said; all REF rise at VDD/2 to the edge at VRING/2):
   inj_width_ps, inj_delay_ps, inj_fall_ps, refd_delay_ps, refd_minus_injfall_ps,
+  inj_peak_pct   (INJ's highest point over the measured periods, % of VRING),
   trim_step_ps   (REFD delay at code 7 minus code 0, over 7: the mean step),
   trim_min_step_ps (smallest step between adjacent codes: monotonic if > 0),
   inj_off_pp_mv  (INJ of the EN = 0 copy, peak to peak after the first REF edge),
   refd_en_off_delta_ps (REFD delay with EN = 0 minus with EN = 1),
   power_mw       (mean VRING current of the code 4 copy x VRING, over whole REF periods).
-Each edge figure is the mean over the last two REF periods, which must agree within 0.5 ps.
+Each edge figure is the mean over the last two REF periods, which must agree within 0.5 ps;
+INJ must pulse and REFD rise exactly once a REF period, or the bench fails.
 
 `inj.py mismatch` (bench inj_mm, run once a mismatch sample by signoff's samples rows): one copy,
 EN = 1, code 4, same loads and REF; prints refd_minus_injfall_ps and inj_width_ps only.
@@ -111,6 +113,16 @@ def main():
             fall=steady(f"INJ fall ({name})", edge_set(t, inj, vr / 2, "fall", t_meas)),
             refd=steady(f"REFD rise ({name})", edge_set(t, refd, vr / 2, "rise", t_meas)),
         )
+    # one clean pulse (INJ) and one rising edge (REFD) a REF period, no runt or glitch
+    win = (t_meas[0], t_meas[-1] + TREF)
+    for name, _, _ in copies:
+        for sig in ("inj", "refd"):
+            if name == "off" and sig == "inj":
+                continue
+            x = meas.crossings(t, d[f"v({sig}_{name})"], vr / 2, "rise")
+            k = np.count_nonzero((x > win[0]) & (x < win[1]))
+            if k != len(t_meas):
+                raise meas.MeasureError(f"{sig.upper()} ({name}) rises {k} times in {len(t_meas)} REF periods")
     n = res["k4"]
     width = n["fall"] - n["rise"]
     if width <= 0:
@@ -136,9 +148,14 @@ def main():
     i = np.interp(ts, t, d["i(vr_k4)"])
     p_w = -np.mean(i) * vr          # the source's current is negative when it delivers
 
+    # INJ's peak as a share of VRING (rail to rail?)
+    sel = (t > win[0]) & (t < win[1])
+    peak_pct = 100 * d["v(inj_k4)"][sel].max() / vr
+
     spice.figure("inj_width_ps", width * 1e12)
     spice.figure("inj_delay_ps", n["rise"] * 1e12)
     spice.figure("inj_fall_ps", n["fall"] * 1e12)
+    spice.figure("inj_peak_pct", peak_pct)
     spice.figure("refd_delay_ps", n["refd"] * 1e12)
     spice.figure("refd_minus_injfall_ps", (n["refd"] - n["fall"]) * 1e12)
     spice.figure("trim_step_ps", (refd[-1] - refd[0]) / 7 * 1e12)

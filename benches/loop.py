@@ -6,14 +6,19 @@ Method (the architecture, "Benches", loop):
      (one deck); the band whose frequency is nearest N x 100 MHz is kept, as the band search
      would keep it. The chosen band at the window's two ends gives a first CTRL guess.
   2. Steady state: the whole PLL with injection on and the loop opened (ideal sources hold the
-     pump's output CP and CTRL at one value): the divider's reset release is placed so that DIV
+     pump's output CP and CTRL at one value; the tracking integrator holds VTRK at mid-range): the divider's reset release is placed so that DIV
      falls on the injected crossing of the reference's own cycle, then a bracketing search and
-     bisection find the CTRL at which the pump's net charge per reference cycle is zero.
-  3. Closed loop from that state (CP and CTRL start there): 10 reference cycles to settle, then
+     false position (Illinois) find the CTRL at which the pump's net charge per reference cycle
+     is zero.
+  3. Closed loop from that state (CP and CTRL start there, the tracking integrator runs from
+     mid-range): 10 reference cycles to settle, then
      150 cycles (1.5 us) measured: mean CLKOUT frequency, spur from the FFT of CLKOUT (10 to
      100 MHz offsets), supply power, and the injection's correction.
-  At N = 7.5 steps 2 and 3 run three times, with an ideal delay of 0, +13 ps (REFD later at the
-  PFD) and -13 ps (DIV later at the PFD) between the blocks and the PFD (the review's F4).
+  At N = 7.5 steps 2 and 3 run three times, with an ideal offset of 0, +13 ps and -13 ps between
+  REFD and the PFD (the review's F4): for 0, REFD drives the PFD as in the product; for +-13 ps
+  the PFD's reference input comes from a replica injector (same cell, same rail) fed with the
+  same REF edge moved by +-13 ps: no delay element stands between, so the offset is exact.
+  Power is taken from the 0 ps run, which has no replica.
   At N = 5 steps 1 and 2 run and the steady state gives the injection offset.
 
 Figures: freq_error_ppm (worst |error| of the three N = 7.5 runs), spur_dbc (worst run),
@@ -22,8 +27,9 @@ moves stage 1's crossing from the shadow's, less the two stages' skew without in
 when the PLL aims at the injection's lock point), and for information band_n75, ctrl_n75_v,
 band_n5, ctrl_n5_v.
 
-Options (by hand only; signoff runs it without): --behavioural uses the behavioural blocks of
-benches/behavioural in place of the cells; --only-nominal runs the 0 ps case alone.
+Options (by hand only; signoff runs it without): --behavioural [NETLIST] uses the behavioural
+blocks of benches/behavioural (or a netlist mixing them with cells) in place of the cells;
+--only-nominal runs the 0 ps case alone.
 """
 import argparse
 import os
@@ -40,14 +46,14 @@ BEH = os.path.join(ROOT, "benches", "behavioural", "wacmd_beh.spice")
 FREF = 100e6
 TREF = 1.0 / FREF
 T0 = 2e-9            # first REF rising edge
-SETTLE = 8           # reference cycles before the charge is counted (search runs)
+SETTLE = 6           # reference cycles before the charge is counted (search runs)
 COUNT = 4            # reference cycles counted (even: N = 7.5 repeats every two)
 CL_SETTLE = 10       # closed loop: cycles before measuring
 CL_COUNT = 150       # closed loop: cycles measured (1.5 us)
 OFFSET = 13e-12      # the budgeted 3-sigma REFD-to-PFD offset (F4)
 STEP_V = 0.01       # bracketing step of the CTRL search
 BRACKET_STEPS = 12   # bracketing steps at most, counted
-SEARCH_ITER = 5      # bisection steps at most, counted
+SEARCH_ITER = 6      # false-position steps at most, counted
 TOL_V = 1e-3         # CTRL tolerance of the search
 
 
@@ -72,8 +78,10 @@ class Loop:
     def level(self, name, on):
         return f"V{name} {name} 0 {self.vdd if on else 0}"
 
-    def pll(self, band, d, t_rel, delay_ref, delay_fb, trim=4, t_cp=None):
-        """The whole PLL with its control pins, REF and the REFD/DIV-to-PFD delays."""
+    def pll(self, band, d, t_rel, shift, trim=4, t_cp=None, trk=0):
+        """The whole PLL with its control pins and REF. shift None ties REFD to the PFD's
+        reference input (the product); shift s feeds that input from a replica injector whose
+        REF is the same edge moved by s: an exact offset of s between REFD and the PFD."""
         v = self.vdd
         b = bits(band, 3)
         dd = bits(d, 4)
@@ -85,7 +93,7 @@ class Loop:
             self.level("en", 1), self.level("injen", 1),
             self.level("cpen", 1) if t_cp is None else
             f"Vcpen cpen 0 PWL(0 0 {t_cp} 0 {t_cp + 20e-12} {v})",
-            self.level("preset", 0), self.level("trken", 1), self.level("clken", 1),
+            self.level("preset", 0), self.level("trken", trk), self.level("clken", 1),
         ]
         for i in range(3):
             lines.append(self.level(f"b{i}", b[i]))
@@ -95,15 +103,17 @@ class Loop:
         lines.append("Xpll vdd 0 ref en rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
                      "t0 t1 t2 clkout div pherr refd pref fbd cp ctrl vtrk vring wacmd_pll")
         lines.append("Cclk clkout 0 100f")
-        # ideal delays, the same network both ways (1 ps in both paths for 0): a buffer, a 15 ps
-        # RC (the line is exact only for edges slower than the time step), a matched lossless
-        # line, and a buffer that restores the level
-        for src, dst, td in (("refd", "pref", delay_ref), ("div", "fbd", delay_fb)):
-            lines += [f"E{dst}a {dst}_a 0 {src} 0 1", f"R{dst}f {dst}_a {dst}_f 1k",
-                      f"C{dst}f {dst}_f 0 15f", f"E{dst}g {dst}_g 0 {dst}_f 0 1",
-                      f"R{dst}s {dst}_g {dst}_b 50",
-                      f"T{dst} {dst}_b 0 {dst}_c 0 Z0=50 TD={td}", f"R{dst}l {dst}_c 0 50",
-                      f"E{dst} {dst} 0 {dst}_c 0 2"]
+        lines.append("Vfbd div fbd 0")
+        if shift is None:
+            lines.append("Vpref refd pref 0")
+        else:
+            lines += [
+                f"VREF2 ref2 0 PULSE(0 {v} {T0 + shift} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+                "Xinj2 vring 0 ref2 injen t0 t1 t2 inj2 pref wacmd_inj",
+                # the replica's INJ sees a switch gate like the ring's, so its REFD times alike
+                "Xsw2 0 inj2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15",
+                "Cw2 inj2 0 10f",
+            ]
         return "\n".join(lines)
 
     # ---- 1. band choice ----------------------------------------------------------------
@@ -174,12 +184,12 @@ class Loop:
         hi = self.vdd - 0.2
         return f"v(xpll.o1p)={hi if pol else 0} v(xpll.o1n)={0 if pol else hi}"
 
-    def open_loop(self, band, d, ctrl, t_rel, pol, dref, dfb, name):
+    def open_loop(self, band, d, ctrl, t_rel, pol, shift, name):
         """CP and CTRL held at ctrl, injection on. Returns (charge per cycle, phase error of FB
         against REF at the PFD, data)."""
         stop = T0 + (SETTLE + COUNT + 0.5) * TREF
         body = "\n".join([
-            self.head(d), self.pll(band, d, t_rel, dref, dfb),
+            self.head(d), self.pll(band, d, t_rel, shift),
             f"Vcp cp 0 {ctrl}", f"Vctrl ctrl 0 {ctrl}",
             f".ic {self.kick(pol)}",
             f".tran 20p {stop} 0 20p"])
@@ -211,7 +221,7 @@ class Loop:
             errs.append((f[k] - tr + TREF / 2) % TREF - TREF / 2)
         return float(np.mean(errs))
 
-    def steady_state(self, n, band, ctrl0, dref, dfb, tag, start=None, step_v=None):
+    def steady_state(self, n, band, ctrl0, shift, tag, start=None, step_v=None):
         """The CTRL of zero net pump charge; start = (t_rel, pol) from an earlier search, or
         None to place the divider's reset release and the ring's start first."""
         d = int(round(2 * n))
@@ -223,7 +233,7 @@ class Loop:
             for pol in (1, 0):
                 t_rel = T0 + 2.5 * TREF
                 for i in range(3):
-                    q, err, _ = self.open_loop(band, d, ctrl0, t_rel, pol, dref, dfb,
+                    q, err, _ = self.open_loop(band, d, ctrl0, t_rel, pol, shift,
                                                f"align_{tag}_{pol}{i}")
                     if abs(err) < 0.25 * tring:
                         found = (t_rel, pol)
@@ -247,7 +257,7 @@ class Loop:
             (the injection slipped: x is past the lock range, beyond the zero when the search
             walks towards it) counts as past the zero."""
             calls[0] += 1
-            q, err, _ = self.open_loop(band, d, x, t_rel, pol, dref, dfb,
+            q, err, _ = self.open_loop(band, d, x, t_rel, pol, shift,
                                        f"search_{tag}_{calls[0]}")
             if abs(err) > 0.25 * tring and sign0[0]:
                 print(f"# {tag}: slipped at CTRL {x:.4f} V", flush=True)
@@ -270,11 +280,8 @@ class Loop:
         else:
             raise meas.MeasureError(f"{tag}: no zero of the net charge within "
                                     f"{BRACKET_STEPS} steps of {step_v * 1e3:.0f} mV")
-        if xa < xb:
-            x1, _, _ = meas.bisect(charge, xa, xb, TOL_V, SEARCH_ITER, flo=qa, fhi=qb)
-        else:
-            x1, _, _ = meas.bisect(charge, xb, xa, TOL_V, SEARCH_ITER, flo=qb, fhi=qa)
-        q, err, dd = self.open_loop(band, d, x1, t_rel, pol, dref, dfb, f"steady_{tag}")
+        x1, _ = meas.regula_falsi(charge, xa, xb, qa, qb, TOL_V, SEARCH_ITER)
+        q, err, dd = self.open_loop(band, d, x1, t_rel, pol, shift, f"steady_{tag}")
         if abs(err) > 0.25 * tring:
             raise meas.MeasureError(f"{tag}: the steady state left the injected crossing "
                                     f"(FB {err * 1e12:+.0f} ps from REF)")
@@ -300,7 +307,7 @@ class Loop:
         return float(np.mean(shifts))
 
     # ---- 3. closed loop ------------------------------------------------------------------------
-    def closed_loop(self, n, band, ctrl, start, dref, dfb, tag):
+    def closed_loop(self, n, band, ctrl, start, shift, tag):
         d = int(round(2 * n))
         stop = T0 + (CL_SETTLE + CL_COUNT + 0.5) * TREF
         tstep = min(20e-12, 1.0 / (n * FREF) / 50)
@@ -308,9 +315,10 @@ class Loop:
         # the pump waits, tri-stated, until the divider runs on REF's cycle (as in PLL_ACQ)
         t_rel, pol = start
         body = "\n".join([
-            self.head(d), self.pll(band, d, t_rel, dref, dfb,
-                                   t_cp=T0 + (SETTLE - 0.5) * TREF),
-            f".ic v(cp)={ctrl} v(ctrl)={ctrl} {self.kick(pol)}",
+            self.head(d), self.pll(band, d, t_rel, shift,
+                                   t_cp=T0 + (SETTLE - 0.5) * TREF, trk=1),
+            # the tracking integrator starts at mid-range, where the search held it
+            f".ic v(cp)={ctrl} v(ctrl)={ctrl} v(vtrk)={self.vring_guess / 2} {self.kick(pol)}",
             f".tran {tstep} {stop} 0 {tstep}"])
         vecs = ["v(clkout)", "v(ctrl)", "v(cp)", "i(vdd)", "v(xpll.o1p)", "v(xpll.o1n)",
                 "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)", "v(pref)", "v(fbd)"]
@@ -357,31 +365,31 @@ def lock_plot(res, path, corner):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--behavioural", action="store_true")
+    ap.add_argument("--behavioural", nargs="?", const=BEH, default=None, metavar="NETLIST",
+                    help="cells of behavioural blocks (default benches/behavioural), which "
+                         "take the divide ratio from the parameter beh_d")
     ap.add_argument("--only-nominal", action="store_true")
     args = ap.parse_args()
     c = spice.Corner()
     if args.behavioural:
-        c.netlist = BEH
-    lp = Loop(c, args.behavioural)
+        c.netlist = os.path.abspath(args.behavioural)
+    lp = Loop(c, bool(args.behavioural))
     try:
         # N = 7.5
         band, ctrl0, skew, fb, vr = lp.choose_band(7.5, "n75")
         lp.vring_guess = vr
         print(f"# bands at the window centre (MHz): {' '.join(f'{x / 1e6:.1f}' for x in fb)}",
               flush=True)
-        runs = [(0.0, "0ps")] if args.only_nominal else [(0.0, "0ps"), (OFFSET, "p13ps"),
-                                                         (-OFFSET, "m13ps")]
+        runs = [(None, "0ps")] if args.only_nominal else [(None, "0ps"), (OFFSET, "p13ps"),
+                                                          (-OFFSET, "m13ps")]
         results = {}
         start = None
-        for off, tag in runs:
-            dref = 1e-12 + max(off, 0.0)
-            dfb = 1e-12 + max(-off, 0.0)
+        for shift, tag in runs:
             # the offset runs start from the 0 ps run's steady state, in finer steps
             ctrl, start, q, err, _ = lp.steady_state(
-                7.5, band, ctrl0 if start is None else results["0ps"]["ctrl"], dref, dfb,
+                7.5, band, ctrl0 if start is None else results["0ps"]["ctrl"], shift,
                 f"n75_{tag}", start=start, step_v=None if start is None else STEP_V / 2)
-            r = lp.closed_loop(7.5, band, ctrl, start, dref, dfb, f"n75_{tag}")
+            r = lp.closed_loop(7.5, band, ctrl, start, shift, f"n75_{tag}")
             r["ctrl"] = ctrl
             results[tag] = r
             print(f"# N=7.5 {tag}: CTRL {ctrl:.4f} V, f {r['f'] / 1e6:.4f} MHz "
@@ -392,7 +400,7 @@ def main():
         lock_plot(nom, os.path.join(c.dir, "loop_lock.png"), c.name)
         # N = 5
         band5, ctrl5, skew5, _, _ = lp.choose_band(5.0, "n5")
-        ctrl5, _, q5, err5, dd5 = lp.steady_state(5.0, band5, ctrl5, 1e-12, 1e-12, "n5_0ps")
+        ctrl5, _, q5, err5, dd5 = lp.steady_state(5.0, band5, ctrl5, None, "n5_0ps")
         ta = T0 + (SETTLE - 0.5) * TREF
         off5 = lp.injection_offset(dd5, skew5, ta, ta + COUNT * TREF)
     except (spice.SimError, meas.MeasureError) as e:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """pfdcp bench: static phase error of wacmd_pfd + wacmd_cp, one mismatch sample a run.
 
-Conditions: ideal 10 uA into IREF, D = 15, EN = 1, PRESET = 0, OUT held by an ideal source at
+Conditions: an ideal 10 uA into each copy's IREF, D = 15, EN = 1, PRESET = 0, OUT held by an ideal source at
 0.4 V, VRING/2 and VRING-0.4 (VRING = vdd-0.2): three copies of PFD + pump, one per voltage,
 share REF (0..VRING) and FB (0..VDD), both with 40 ps edges.
 Sign: offset = t(REF rising) - t(FB rising) at the 50% points, positive when REF is later.
@@ -45,14 +45,14 @@ def charges(c, tag, volts, offsets):
     """Net charge into OUT around each measured pair, for each voltage: q[v][k]."""
     n = len(offsets)
     t_stop = T0 + n * PITCH + POST
-    lines = ["VDD vdd 0 {vdd}", "IREF vdd iref 10u",
+    lines = ["VDD vdd 0 {vdd}",
              f"VREF ref 0 pwl({pwl(offsets, 'vdd-0.2', 0)})",
              f"VFB fb 0 pwl({pwl(offsets, 'vdd', 1)})",
              "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}"]
     for j, v in enumerate(volts):
-        lines += [f"VO{j} out{j} 0 {v:.6g}",
+        lines += [f"VO{j} out{j} 0 {v:.6g}", f"IREF{j} vdd iref{j} 10u",
                   f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
-                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref out{j} wacmd_cp"]
+                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} wacmd_cp"]
     lines.append(f".tran 2p {t_stop:.6e} 0 4p")
     d = spice.run(c, tag, "\n".join(lines), vectors=[f"i(vo{j})" for j in range(len(volts))])
     t = d["x"]

@@ -61,7 +61,8 @@ Cw4 D2 VSS 1.5f
 
 * ---- pulse gate PB = NAND2(REF, D2), shared by INJ and the replica. REF comes straight in at
 * VDD levels, so INJ rises only two stages after REF (the path subtracted from the width).
-* REF at the top (the late rising input nearest PB); W = 5 for the 2-stack into PB's ~35 fF
+* REF at the top (the late rising input nearest PB); W = 5 for the 2-stack into PB's load
+* (44 um of NOR2 gates, roughly 60 fF)
 XMG1N PB REF G1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 * D2 at the bottom; as the top device
 XMG2N G1 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15

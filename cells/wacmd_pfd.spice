@@ -5,7 +5,7 @@
 * longer than the pump's switch turn-on, so there is no dead zone). UP is high while REF's rising
 * edge leads FB's, DN while FB leads. UPB and DNB are complements with matched delay (a
 * transmission gate against the output inverter). PHERR: the OR of UP and DN is sampled by a
-* static D flip-flop clocked by the same OR delayed ~300 ps; PHERR is high for the next cycle
+* static D flip-flop clocked by the same OR delayed ~400 ps; PHERR is high for the next cycle
 * (until the next UP/DN pulse's sample) when UP or DN stayed high past the phase window.
 *
 * Ports: VDD VSS supply (VDD domain, 1.8 V +-5%)
@@ -104,10 +104,10 @@ XRN3 RST UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XRN4 RST DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
 * ---- phase window: X = UP OR DN, CK = X delayed ~300 ps, PHERR = X sampled at CK's rise ----
-* NOR pull-up series pMOS (UP input); min-size logic
-XWN1 WN1 UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* NOR pull-up series pMOS (UP input); 2 um: XB rises as fast as it falls, so X is not stretched
+XWN1 WN1 UP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * NOR pull-up series pMOS (DN input)
-XWN2 XB DN WN1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XWN2 XB DN WN1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * NOR pull-down nMOS (UP input); min size
 XWN3 XB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * NOR pull-down nMOS (DN input)
@@ -116,36 +116,42 @@ XWN4 XB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XWX1 X XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * data inverter nMOS
 XWX2 X XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* window delay line: five inverters with 0.5 um channels (slow, low power), XB to CK (= X late)
-XWD1P W1 XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
-* delay nMOS, 0.5 um channel
-XWD1N W1 XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* window delay line: four inverters with 0.35 um channels and one of 0.25 um (slow, low power), XB to CK (= X late);
+* the clock edge comes ~400 ps after X rises at tt: PHERR sets when the offset exceeds ~250 ps
+XWD1P W1 XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
+* delay nMOS, 0.35 um channel
+XWD1N W1 XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 * delay stage 2
-XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay stage 2 nMOS
-XWD2N W2 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XWD2N W2 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 * delay stage 3
-XWD3P W3 W2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+XWD3P W3 W2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay stage 3 nMOS
-XWD3N W3 W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XWD3N W3 W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 * delay stage 4
-XWD4P W4 W3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+XWD4P W4 W3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay stage 4 nMOS
-XWD4N W4 W3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* delay stage 5 gives CKB (X late, inverted)
-XWD5P CKB W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
-* delay stage 5 nMOS
-XWD5N CKB W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* CK = not CKB: sharp clock edge for the flip-flop; min-size inverter
-XWC1 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XWD4N W4 W3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
+* delay stage 5 gives CK (X late; XB inverted five times); L=0.25 trims the window to ~230 ps at tt
+XWD5P CK W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25
+* delay stage 5 nMOS, L=0.25
+XWD5N CK W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25
+* CKB = not CK: restores a sharp edge and is the flip-flop's complementary clock; min size
+XWC1 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * clock inverter nMOS
-XWC2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XWC2 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
+* CKD = not CKB: a sharp clock for the flip-flop (CK itself has the delay line's slow edge;
+* with slow clock edges the master's input and feedback gates overlapped and M hung mid-rail)
+XWC3 CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* sharp clock inverter nMOS, min size
+XWC4 CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * static master-slave flip-flop, positive edge: master open while CK low, slave while CK high
 * master input gate (open at CK low), min size
 XFM1 X CKB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * master input gate pMOS
-XFM2 X CK M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XFM2 X CKD M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * master inverter M -> MB, min size
 XFM3 MB M VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * master inverter nMOS
@@ -155,11 +161,11 @@ XFM5 MF MB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * master feedback inverter nMOS, weak
 XFM6 MF MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * master feedback gate (closed at CK high), min size
-XFM7 MF CK M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFM7 MF CKD M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * master feedback gate pMOS
 XFM8 MF CKB M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * slave input gate (open at CK high), min size
-XFS1 MB CK S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFS1 MB CKD S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * slave input gate pMOS
 XFS2 MB CKB S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * slave inverter S -> SB, min size
@@ -173,7 +179,7 @@ XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * slave feedback gate (closed at CK low)
 XFS7 SF CKB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * slave feedback gate pMOS
-XFS8 SF CK S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XFS8 SF CKD S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * PHERR output inverter (S = not X sampled): drives the logic's synchroniser, 2:1 sizing
 XFO1 PHERR S VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * PHERR output nMOS

@@ -92,3 +92,17 @@ def test_measurements_refuse_empty_waveforms():
         meas.bisect(lambda x: x + 1.0, 0.0, 1.0, 1e-3)
     with pytest.raises(meas.MeasureError):
         meas.secant_zero([0, 1, 2], [1, 2, 3])
+
+
+def test_false_position_search():
+    c = CASES["charge_curve"]
+    calls = []
+
+    def q(x):
+        calls.append(x)
+        return c["slope_c_per_v"] * (x - c["zero_v"]) * (1 + 2 * (x - c["zero_v"]) ** 2)
+
+    a, b = c["lo"], c["hi"]
+    x, n = meas.regula_falsi(q, a, b, q(a), q(b), c["tol_v"], max_iter=8)
+    assert abs(x - c["zero_v"]) < c["tol_v"]
+    assert n <= 8 and len(calls) == n + 2

@@ -158,3 +158,35 @@ def secant_zero(xs, ys):
         raise MeasureError("the curve does not cross zero")
     i = idx[0]
     return float(xs[i] - ys[i] * (xs[i + 1] - xs[i]) / (ys[i + 1] - ys[i]))
+
+
+def regula_falsi(func, a, b, fa, fb, tol, max_iter=8):
+    """Root of func inside the bracket [a, b] (fa, fb of opposite signs, already known) by the
+    Illinois false-position method: at most max_iter calls. Returns (x, calls) with x the last
+    estimate; stops when two estimates lie within tol or the bracket is narrower than tol."""
+    if np.sign(fa) == np.sign(fb):
+        raise MeasureError(f"no sign change between {a:.6g} ({fa:.4g}) and {b:.6g} ({fb:.4g})")
+    side = 0
+    x_prev = None
+    calls = 0
+    x = a - fa * (b - a) / (fb - fa)
+    for _ in range(max_iter):
+        x = a - fa * (b - a) / (fb - fa)
+        if (x_prev is not None and abs(x - x_prev) < tol) or abs(b - a) < tol:
+            return x, calls
+        fx = func(x)
+        calls += 1
+        if fx == 0:
+            return x, calls
+        if np.sign(fx) == np.sign(fb):
+            b, fb = x, fx
+            if side == -1:
+                fa /= 2
+            side = -1
+        else:
+            a, fa = x, fx
+            if side == 1:
+                fb /= 2
+            side = 1
+        x_prev = x
+    return a - fa * (b - a) / (fb - fa), calls
