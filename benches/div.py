@@ -3,12 +3,13 @@
 
 What it runs, in order, every figure from this run's own simulations:
  1. ring: wacmd_ring alone, band 7 (B2 B1 B0 = 111), CTRL = VRING - 0.4, VTRK = VRING/2,
-    INJ at VSS, VRING from an ideal source at vdd - 0.2 (wacmd_bias is used instead once it is
-    real and has the agreed ports VDD VSS EN VRING IREF). Its frequency from SHP - SHN's
-    crossings is the fastest band's; the divider is then clocked at 1.1 x that rate. While the
-    ring is a STUB or does not oscillate the bench fails: there is no fallback rate.
- 2. count at f_max = 1.1 x f_ring and at 500 MHz: an ideal differential clock (0..VRING, 60 ps
-    edges, CKN the exact complement of CKP); for each D = 10..15, RSTB low for about 1 ns, then
+    INJ at VSS, SHP/SHN unloaded (a bare ring runs faster: the test rate errs high). VRING
+    comes from wacmd_bias once it is real (ports VDD VSS EN VRING IREF, IREF into a
+    diode-connected nMOS as in the pump), else from an ideal source at vdd - 0.2. Its frequency
+    from SHP - SHN's crossings is the fastest band's; the divider is then clocked at 1.1 x that
+    rate. While the ring is a STUB or does not oscillate the bench fails: no fallback rate.
+ 2. count at f_max = 1.1 x f_ring and at 500 MHz: an ideal differential clock (0..VRING with
+    VRING as measured in step 1, 60 ps edges, CKN the exact complement of CKP); for each D = 10..15, RSTB low for about 1 ns, then
     at least 8 DIV periods. Each D passes when every interval between DIV rising edges is D
     half-cycles, the number of DIV edges is the number expected in the window (no extra or
     missing edge), the first edge comes within 4 cycles of reset, DIV shows no runt (the same
@@ -30,7 +31,11 @@ Loads: DIV drives 15 fF (the PFD's FB input, ~5 fF, and ~10 fF of wire). The clo
 are ideal (the ring's shadow drives CKP/CKN in the loop).
 
 Option --f-clk HZ (by hand only, while the ring is not ready): skips step 1 and counts at HZ
-instead of 1.1 x the ring's rate; fclk_max_mhz then reports HZ and fring_max_mhz is not printed.
+instead of 1.1 x the ring's rate, with clocks of 0..vdd-0.2; fclk_max_mhz then reports HZ and
+fring_max_mhz is not printed.
+
+Runs: the ring first, then the three divider decks, two ngspice runs at a time (MAX_JOBS), each
+one thread. Transient: trap, 50 steps a clock cycle in the counting runs, 100 in the timing run.
 """
 import argparse
 import os
@@ -86,6 +91,8 @@ def is_stub(cell):
 def ring_frequency(c, netlist_text):
     """Frequency of wacmd_ring's fastest band (band 7, CTRL at the window's top)."""
     ring = subckt(netlist_text, "wacmd_ring")
+    if ring is None:
+        spice.fail("wacmd_ring is not in $SIGNOFF_NETLIST: the bench's cell list must hold it")
     if is_stub(ring):
         spice.fail("cells/wacmd_ring.spice is still a STUB: the divider's test rate "
                    "(1.1 x the ring's fastest band) cannot be measured; no fallback rate")
@@ -110,8 +117,10 @@ def ring_frequency(c, netlist_text):
         rail = "ideal"
     t_stop, t_from, step = 20e-9, 6e-9, 10e-12   # <= 10 ps: >= 50 steps a cycle up to 2 GHz
     lines += [
-        "Vctrl CTRL 0 {vdd-0.2-0.4}",
-        "Vtrk VTRK 0 {(vdd-0.2)/2}",
+        # CTRL = VRING - 0.4 and VTRK = VRING/2, referred to the rail as it is (ideal buffers)
+        "Vofs VRING CTRLR 0.4",
+        "Ectrl CTRL 0 CTRLR 0 1",
+        "Etrk VTRK 0 VRING 0 0.5",
         "Vb0 B0 0 {vdd}", "Vb1 B1 0 {vdd}", "Vb2 B2 0 {vdd}",
         "Vinj INJ 0 0",
         "Xring VRING 0 CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN wacmd_ring",
@@ -136,16 +145,16 @@ def ring_frequency(c, netlist_text):
         spice.fail(f"ring at {f / 1e9:.3g} GHz is faster than the run's 50 steps a cycle")
     print(f"note: ring band 7 at CTRL = VRING-0.4 runs at {f / 1e6:.1f} MHz "
           f"(VRING {rail}, {vr:.3f} V)", file=sys.stderr)
-    return f
+    return f, vr
 
 
-def clock_lines(period):
-    """Ideal complementary clocks, 0..VRING, EDGE edges: CKP rises at k*T, CKN at k*T + T/2."""
+def clock_lines(period, vring):
+    """Ideal complementary clocks, 0..vring, EDGE edges: CKP rises at k*T, CKN at k*T + T/2."""
     pw = period / 2 - EDGE
     # CKN = VRING - CKP through a VCVS: one source of breakpoints (two PULSEs with coincident
     # edges can leave two breakpoints 1e-22 s apart, and ngspice stops: timestep too small)
-    return [f"Vckp CKP 0 PULSE(0 {{vdd-0.2}} 0 {EDGE:.4g} {EDGE:.4g} {pw:.12g} {period:.12g})",
-            "Vckr CKR 0 {vdd-0.2}",
+    return [f"Vckp CKP 0 PULSE(0 {vring:.6g} 0 {EDGE:.4g} {EDGE:.4g} {pw:.12g} {period:.12g})",
+            f"Vckr CKR 0 {vring:.6g}",
             "Eckn CKN CKR CKP 0 -1"]
 
 
@@ -165,14 +174,15 @@ def plan_segments(period, d_values, n_periods):
         t_rst = (k + 0.25) * period          # mid CKP-high phase
         t_bits = (k + 1.25) * period         # D changes while RSTB is low
         t_rel = (k + n_rst + 0.75) * period  # mid CKP-low phase
-        # first DIV edge within about 3 cycles of release; then n_periods of D/2 cycles
-        t_end = t_rel + 3 * period + n_periods * d * period / 2 + 0.5 * period
+        # first DIV edge on the third CKP rise after release (2.25 cycles; the fourth at a high
+        # rate or a late release): room for it, then n_periods of D/2 cycles
+        t_end = t_rel + 4.5 * period + n_periods * d * period / 2
         segs.append(dict(D=d, t_rst=t_rst, t_bits=t_bits, t_rel=t_rel, t_end=t_end))
         k = int(np.ceil(t_end / period))     # t_end is never on a clock edge (half cycles + 0.25)
     return segs
 
 
-def divider_run(c, name, period, d_values, steps, n_periods):
+def divider_run(c, name, period, d_values, steps, n_periods, vring):
     """One deck: the divider at one clock rate, D stepping through d_values with a reset each."""
     segs = plan_segments(period, d_values, n_periods)
     t_stop = segs[-1]["t_end"]
@@ -190,7 +200,7 @@ def divider_run(c, name, period, d_values, steps, n_periods):
                     t0 = s["t_bits"]           # while RSTB is low
                     bits[b] += [(t0, v0), (t0 + tr, v1)]
         rst += [(s["t_rel"], 0), (s["t_rel"] + tr, "{vdd}")]
-    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period),
+    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period, vring),
              f"Vrst RSTB 0 {pwl(rst)}",
              *[f"Vd{b} D{b} 0 {pwl(bits[b])}" for b in range(4)],
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
@@ -258,7 +268,7 @@ def main():
         spice.fail("cells/wacmd_div.spice is a STUB")
     try:
         if args.f_clk is None:
-            f_ring = ring_frequency(c, netlist_text)
+            f_ring, vring = ring_frequency(c, netlist_text)
             f_max = 1.1 * f_ring
         else:
             print(f"note: --f-clk {args.f_clk:.4g}: by hand, not the ring's rate", file=sys.stderr)
@@ -267,10 +277,11 @@ def main():
         # two single-threaded ngspice runs at a time (MAX_JOBS)
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
             fut_max = pool.submit(divider_run, c, "div_count_fmax", 1.0 / f_max, D_VALUES,
-                                  STEPS_COUNT, N_PERIODS)
+                                  STEPS_COUNT, N_PERIODS, vring)
             fut_low = pool.submit(divider_run, c, "div_count_f500", 1.0 / F_LOW, D_VALUES,
-                                  STEPS_COUNT, N_PERIODS)
-            fut_nom = pool.submit(divider_run, c, "div_nom", 1.0 / F_NOM, [15], STEPS_TIMING, 4)
+                                  STEPS_COUNT, N_PERIODS, vring)
+            fut_nom = pool.submit(divider_run, c, "div_nom", 1.0 / F_NOM, [15], STEPS_TIMING, 4,
+                                  vring)
             runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
             nom = fut_nom.result()
 

@@ -2,24 +2,25 @@
 """Loop bench: the whole PLL (cells/wacmd_pll.spice) at one corner.
 
 Method (the architecture, "Benches", loop):
-  1. Band: the ring with its own wacmd_bias, free running, every band at the window centre
-     (one deck); the band whose frequency is nearest N x 100 MHz is kept, as the band search
-     would keep it. The chosen band at the window's two ends gives a first CTRL guess.
+  1. Band: the ring with its own wacmd_bias and its loads (the buffer, the divider held in
+     reset), free running at the window centre, in a binary search over the eight bands and a
+     last look at the upper neighbour, the nearer kept (as the logic's band search runs, F6).
+     The chosen band at the window's two ends gives a first CTRL guess.
   2. Steady state: the whole PLL with injection on and the loop opened (ideal sources hold the
      pump's output CP and CTRL at one value; the tracking integrator holds VTRK at mid-range): the divider's reset release is placed so that DIV
      falls on the injected crossing of the reference's own cycle, then a bracketing search and
      false position (Illinois) find the CTRL at which the pump's net charge per reference cycle
      is zero.
   3. Closed loop from that state (CP and CTRL start there, the tracking integrator runs from
-     mid-range): 10 reference cycles to settle, then
-     150 cycles (1.5 us) measured: mean CLKOUT frequency, spur from the FFT of CLKOUT (10 to
+     mid-range), 1.5 us: 6 reference cycles to settle, then 144 cycles measured: mean CLKOUT frequency, spur from the FFT of CLKOUT (10 to
      100 MHz offsets), supply power, and the injection's correction.
   At N = 7.5 steps 2 and 3 run three times, with an ideal offset of 0, +13 ps and -13 ps between
   REFD and the PFD (the review's F4): for 0, REFD drives the PFD as in the product; for +-13 ps
   the PFD's reference input comes from a replica injector (same cell, same rail) fed with the
   same REF edge moved by +-13 ps: no delay element stands between, so the offset is exact.
   Power is taken from the 0 ps run, which has no replica.
-  At N = 5 steps 1 and 2 run and the steady state gives the injection offset.
+  At N = 5 steps 1 and 2 run and the steady state gives the injection offset. After the nominal
+  search, the closed loops, the offset runs and N = 5 run side by side (WORKERS at once).
 
 Figures: freq_error_ppm (worst |error| of the three N = 7.5 runs), spur_dbc (worst run),
 power_mw (0 ps run), inj_offset_n75_ps and inj_offset_n5_ps (mean time by which each injection
@@ -34,6 +35,7 @@ blocks of benches/behavioural (or a netlist mixing them with cells) in place of 
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -46,10 +48,14 @@ BEH = os.path.join(ROOT, "benches", "behavioural", "wacmd_beh.spice")
 FREF = 100e6
 TREF = 1.0 / FREF
 T0 = 2e-9            # first REF rising edge
-SETTLE = 6           # reference cycles before the charge is counted (search runs)
-COUNT = 4            # reference cycles counted (even: N = 7.5 repeats every two)
-CL_SETTLE = 10       # closed loop: cycles before measuring
-CL_COUNT = 150       # closed loop: cycles measured (1.5 us)
+SETTLE = 5           # reference cycles before the charge is counted (search runs)
+COUNT = 2            # reference cycles counted (even: N = 7.5 repeats every two)
+CL_SETTLE = 6        # closed loop: cycles before measuring
+CL_COUNT = 144       # closed loop: cycles measured (the run is 1.5 us closed)
+FR_STOP = 25e-9      # free-running runs: length, time from which they are measured, step
+FR_FROM = 8e-9
+FR_STEP = 20e-12
+WORKERS = 4          # simulations at once after the nominal search (one ngspice thread each)
 OFFSET = 13e-12      # the budgeted 3-sigma REFD-to-PFD offset (F4)
 STEP_V = 0.01       # bracketing step of the CTRL search
 BRACKET_STEPS = 12   # bracketing steps at most, counted
@@ -59,6 +65,11 @@ TOL_V = 1e-3         # CTRL tolerance of the search
 
 def bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
+
+
+def n_of(d):
+    """N from the divide ratio D = 2N."""
+    return d / 2.0
 
 
 class Loop:
@@ -111,6 +122,7 @@ class Loop:
                 f"VREF2 ref2 0 PULSE(0 {v} {T0 + shift} 50p 50p {TREF / 2 - 50e-12} {TREF})",
                 "Xinj2 vring 0 ref2 injen t0 t1 t2 inj2 pref wacmd_inj",
                 # the replica's INJ sees a switch gate like the ring's, so its REFD times alike
+                "Csw2 inj2 0 8f" if self.beh else
                 "Xsw2 0 inj2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15",
                 "Cw2 inj2 0 10f",
             ]
@@ -137,8 +149,8 @@ class Loop:
                 f"Xd{k} vdd 0 shp{k} shn{k} lo hi hi hi hi dv{k} wacmd_div",
             ]
             vecs += [f"v(o1p{k})", f"v(shp{k})", f"v(vr{k})"]
-        stop = 60e-9
-        lines.append(f".tran 10p {stop} 0 10p")
+        stop = FR_STOP
+        lines.append(f".tran {FR_STEP} {stop} 0 {FR_STEP}")
         # a kick: start each ring off its metastable point
         ics = " ".join(f"v(o1p{k})=0 v(o1n{k})={v - 0.3}" for k in range(len(cases)))
         lines.append(f".ic {ics}")
@@ -147,10 +159,10 @@ class Loop:
         out = []
         t = d["x"]
         for k in range(len(cases)):
-            vr = float(np.mean(d[f"v(vr{k})"][t > 30e-9]))
+            vr = float(np.mean(d[f"v(vr{k})"][t > FR_FROM]))
             e1 = meas.crossings(t, d[f"v(o1p{k})"], vr / 2, "rise")
             es = meas.crossings(t, d[f"v(shp{k})"], vr / 2, "rise")
-            e1, es = e1[e1 > 30e-9], es[es > 30e-9]
+            e1, es = e1[e1 > FR_FROM], es[es > FR_FROM]
             f = meas.mean_frequency(e1)
             n = min(e1.size, es.size)
             if n < 3:
@@ -160,22 +172,39 @@ class Loop:
         return out
 
     def choose_band(self, n, tag):
-        """Every band at the window centre, then the chosen band at the window ends."""
+        """The band search at the window centre, as the logic runs it (binary search over the
+        eight bands, then the chosen band's upper neighbour, the nearer kept: F6), then the
+        chosen band at the window's two ends. Returns (band, CTRL guess, shadow skew, the
+        frequencies seen {band: f}, VRING)."""
         target = n * FREF
-        cases = [(band, (0.0, 0.5)) for band in range(8)]
-        res = self.free_running(cases, f"bands_{tag}")
-        f = np.array([r[0] for r in res])
-        band = int(np.argmin(np.abs(f - target)))
+        seen = {}
+
+        def f_at(band):
+            if band not in seen:
+                seen[band] = self.free_running([(band, (0.0, 0.5))], f"band{band}_{tag}")[0]
+            return seen[band][0]
+
+        lo, hi = 0, 7
+        while lo < hi:                     # the highest band whose centre is below target
+            mid = (lo + hi + 1) // 2
+            if f_at(mid) <= target:
+                lo = mid
+            else:
+                hi = mid - 1
+        band = lo
+        if band < 7 and abs(f_at(band + 1) - target) < abs(f_at(band) - target):
+            band += 1
+        f_at(band)
         ends = self.free_running([(band, (0.4, 0.0)), (band, (-0.4, 1.0))], f"ends_{tag}")
-        vr = res[band][2]
+        vr = seen[band][2]
         xs = [0.4, vr / 2, vr - 0.4]
-        ys = [ends[0][0], f[band], ends[1][0]]
+        ys = [ends[0][0], seen[band][0], ends[1][0]]
         if not (ys[0] <= target <= ys[2]):
             raise meas.MeasureError(
                 f"N = {n}: band {band} spans {ys[0] / 1e6:.1f}..{ys[2] / 1e6:.1f} MHz over the "
                 f"window, which misses {target / 1e6:.1f} MHz")
         ctrl0 = float(np.interp(target, ys, xs))
-        return band, ctrl0, res[band][1], f, vr
+        return band, ctrl0, seen[band][1], {b: v[0] for b, v in seen.items()}, vr
 
     # ---- 2. steady state with the loop opened ---------------------------------------------
     def kick(self, pol):
@@ -192,7 +221,7 @@ class Loop:
             self.head(d), self.pll(band, d, t_rel, shift),
             f"Vcp cp 0 {ctrl}", f"Vctrl ctrl 0 {ctrl}",
             f".ic {self.kick(pol)}",
-            f".tran 20p {stop} 0 20p"])
+            f".tran {1.0 / (n_of(d) * FREF) / 50} {stop} 0 {1.0 / (n_of(d) * FREF) / 50}"])
         vecs = ["i(vcp)", "v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)",
                 "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)"]
         dd = spice.run(self.c, name, body, vecs)
@@ -310,7 +339,7 @@ class Loop:
     def closed_loop(self, n, band, ctrl, start, shift, tag):
         d = int(round(2 * n))
         stop = T0 + (CL_SETTLE + CL_COUNT + 0.5) * TREF
-        tstep = min(20e-12, 1.0 / (n * FREF) / 50)
+        tstep = 1.0 / (n * FREF) / 50      # 50 steps a ring cycle
         ta = T0 + (CL_SETTLE - 0.5) * TREF
         # the pump waits, tri-stated, until the divider runs on REF's cycle (as in PLL_ACQ)
         t_rel, pol = start
@@ -374,46 +403,62 @@ def main():
     if args.behavioural:
         c.netlist = os.path.abspath(args.behavioural)
     lp = Loop(c, bool(args.behavioural))
+
+    def offset_run(shift, tag, start, ctrl_nom):
+        ctrl, _, _, _, _ = lp.steady_state(7.5, band, ctrl_nom, shift, f"n75_{tag}",
+                                           start=start, step_v=STEP_V / 2)
+        r = lp.closed_loop(7.5, band, ctrl, start, shift, f"n75_{tag}")
+        r["ctrl"] = ctrl
+        return r
+
+    def n5_run():
+        b5, c5, sk5, _, _ = lp.choose_band(5.0, "n5")
+        c5, _, _, _, dd5 = lp.steady_state(5.0, b5, c5, None, "n5_0ps")
+        ta = T0 + (SETTLE - 0.5) * TREF
+        return b5, c5, lp.injection_offset(dd5, sk5, ta, ta + COUNT * TREF)
+
+    def report(tag, r):
+        print(f"# N=7.5 {tag}: CTRL {r['ctrl']:.4f} V, f {r['f'] / 1e6:.4f} MHz "
+              f"({r['ppm']:+.2f} ppm), spur {r['spur']:.1f} dBc at {r['spur_off'] / 1e6:+.1f} "
+              f"MHz, power {r['power'] * 1e3:.2f} mW", flush=True)
+
     try:
-        # N = 7.5
         band, ctrl0, skew, fb, vr = lp.choose_band(7.5, "n75")
         lp.vring_guess = vr
-        print(f"# bands at the window centre (MHz): {' '.join(f'{x / 1e6:.1f}' for x in fb)}",
-              flush=True)
-        runs = [(None, "0ps")] if args.only_nominal else [(None, "0ps"), (OFFSET, "p13ps"),
-                                                          (-OFFSET, "m13ps")]
-        results = {}
-        start = None
-        for shift, tag in runs:
-            # the offset runs start from the 0 ps run's steady state, in finer steps
-            ctrl, start, q, err, _ = lp.steady_state(
-                7.5, band, ctrl0 if start is None else results["0ps"]["ctrl"], shift,
-                f"n75_{tag}", start=start, step_v=None if start is None else STEP_V / 2)
-            r = lp.closed_loop(7.5, band, ctrl, start, shift, f"n75_{tag}")
-            r["ctrl"] = ctrl
-            results[tag] = r
-            print(f"# N=7.5 {tag}: CTRL {ctrl:.4f} V, f {r['f'] / 1e6:.4f} MHz "
-                  f"({r['ppm']:+.2f} ppm), spur {r['spur']:.1f} dBc at {r['spur_off'] / 1e6:+.1f} MHz,"
-                  f" power {r['power'] * 1e3:.2f} mW", flush=True)
+        print("# bands at the window centre (MHz): " +
+              " ".join(f"{b}:{f / 1e6:.1f}" for b, f in sorted(fb.items())), flush=True)
+        # the nominal steady state first; the rest starts from it, side by side
+        ctrl, start, _, _, _ = lp.steady_state(7.5, band, ctrl0, None, "n75_0ps")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {"0ps": pool.submit(lp.closed_loop, 7.5, band, ctrl, start, None, "n75_0ps")}
+            if not args.only_nominal:
+                jobs["p13ps"] = pool.submit(offset_run, OFFSET, "p13ps", start, ctrl)
+                jobs["m13ps"] = pool.submit(offset_run, -OFFSET, "m13ps", start, ctrl)
+                job5 = pool.submit(n5_run)
+            results = {tag: j.result() for tag, j in jobs.items()}
+            results["0ps"]["ctrl"] = ctrl
+            for tag, r in results.items():
+                report(tag, r)
+            if not args.only_nominal:
+                band5, ctrl5, off5 = job5.result()
         nom = results["0ps"]
         off75 = lp.injection_offset(nom["data"], skew, nom["ta"], nom["tb"])
         lock_plot(nom, os.path.join(c.dir, "loop_lock.png"), c.name)
-        # N = 5
-        band5, ctrl5, skew5, _, _ = lp.choose_band(5.0, "n5")
-        ctrl5, _, q5, err5, dd5 = lp.steady_state(5.0, band5, ctrl5, None, "n5_0ps")
-        ta = T0 + (SETTLE - 0.5) * TREF
-        off5 = lp.injection_offset(dd5, skew5, ta, ta + COUNT * TREF)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
+    if args.only_nominal:
+        band5, ctrl5, off5 = -1, float("nan"), float("nan")
     spice.figure("freq_error_ppm", max(abs(r["ppm"]) for r in results.values()))
     spice.figure("spur_dbc", max(r["spur"] for r in results.values()))
     spice.figure("power_mw", nom["power"] * 1e3)
     spice.figure("inj_offset_n75_ps", off75 * 1e12)
-    spice.figure("inj_offset_n5_ps", off5 * 1e12)
+    if not args.only_nominal:
+        spice.figure("inj_offset_n5_ps", off5 * 1e12)
     spice.figure("band_n75", band)
     spice.figure("ctrl_n75_v", nom["ctrl"])
-    spice.figure("band_n5", band5)
-    spice.figure("ctrl_n5_v", ctrl5)
+    if not args.only_nominal:
+        spice.figure("band_n5", band5)
+        spice.figure("ctrl_n5_v", ctrl5)
     spice.figure("sim_runs", lp.calls)
 
 

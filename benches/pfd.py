@@ -9,11 +9,13 @@ The pump settles within 0.5 ns of a pair and carries leakage only (pA) otherwise
 into OUT over a window around a pair is the net charge of a whole reference cycle.
 (REF and FB stay high 0.5 ns, so the PWL stays monotonic at +-400 ps.)
 - charge against offset, -50..50 ps (2.5 ps steps within +-20 ps): nonmonotonic_count (steps
-  whose charge does not fall as the offset grows) and deadzone_ps, the offset lost around zero:
-  the integral over -20..20 ps of max(0, 1 - slope/gain), with gain the mean slope of the outer
-  points (|offset| >= 25 ps); a dead zone of width w gives w, an ideal detector 0.
+  whose charge does not fall as the offset grows); with gain the mean slope of the outer points
+  (|offset| >= 25 ps): deadzone_ps, the width of the steps within +-20 ps whose slope is below half
+  the gain (a flat zone; 2.5 ps resolution); gain_min_pct, the least slope there over the gain;
+  gain_shortfall_ps, the integral over -20..20 ps of max(0, 1 - slope/gain) (a dead zone of width
+  w gives w, but gain ripple adds to it too).
 - reset_ps: the widths of UP and DN (at VDD/2) at offset 0, the larger.
-- PHERR (sampled 0.1 ns before the next pair): pherr_fail_count counts PHERR = 1 at +-100 ps or
+- PHERR, in a second transient with pairs 3 ns apart (sampled 0.1 ns before the next pair): pherr_fail_count counts PHERR = 1 at +-100 ps or
   PHERR = 0 at +-400 ps; pherr_threshold_ps is the first offset of a 150..350 ps sweep (10 ps
   steps, DN side; REF later) at which PHERR reads 1, less 5 ps (the step's midpoint).
 - power_mw: the PFD's own supply, energy over the pair at offset 0 (one cycle's events) x 100
@@ -29,16 +31,17 @@ from wacmd import spice, meas  # noqa: E402
 
 T0 = 0.3e-9
 PITCH = 1.5e-9
+PITCH_PH = 3.0e-9   # PHERR runs: a slower pitch, so PHERR has settled when it is read
 HIGH = 0.5e-9
 TR = 40e-12
 PRE, POST = 0.3e-9, 1.2e-9
 FREF = 100e6
 
 
-def pwl(offsets, high, shift):
+def pwl(offsets, high, shift, pitch=PITCH):
     pts = ["0 0"]
     for k, off in enumerate([0.0] + list(offsets)):
-        t = T0 + k * PITCH - shift * off
+        t = T0 + k * pitch - shift * off
         for dt, lev in ((0, "0"), (TR, high), (HIGH, high), (HIGH + TR, "0")):
             pts.append(f"{t + dt:.6e} {{{lev}}}")
     return " ".join(pts)
@@ -51,19 +54,23 @@ def main():
     dz = sorted(set([-50, -40, -30, -25, 25, 30, 40, 50] + list(np.arange(-20, 20.01, 2.5))))
     ph_checks = [100, -100, 400, -400]
     sweep = list(range(150, 351, 10))
-    offs = [o * ps for o in dz] + [o * ps for o in ph_checks] + [o * ps for o in sweep]
-    n = len(offs)
-    t_stop = T0 + n * PITCH + POST
-    body = "\n".join([
-        "VDD vdd 0 {vdd}", "VCP vcp 0 {vdd}", "IREF vcp iref 10u",
-        f"VREF ref 0 pwl({pwl(offs, 'vdd-0.2', 0)})",
-        f"VFB fb 0 pwl({pwl(offs, 'vdd', 1)})",
-        "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
-        f"VO out 0 {vring / 2:.6g}",
-        "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
-        "XCP vcp 0 up upb dn dnb en pr d d d d iref out wacmd_cp",
-        f".tran 2p {t_stop:.6e} 0 5p"])
-    d = spice.run(c, "pfd", body, vectors=["i(vo)", "v(up)", "v(dn)", "v(pherr)", "i(vdd)"])
+    def deck(offs, pitch):
+        t_stop = T0 + len(offs) * pitch + POST
+        return "\n".join([
+            "VDD vdd 0 {vdd}", "VCP vcp 0 {vdd}", "IREF vcp iref 10u",
+            f"VREF ref 0 pwl({pwl(offs, 'vdd-0.2', 0, pitch)})",
+            f"VFB fb 0 pwl({pwl(offs, 'vdd', 1, pitch)})",
+            "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
+            f"VO out 0 {vring / 2:.6g}",
+            "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
+            "XCP vcp 0 up upb dn dnb en pr d d d d iref out wacmd_cp",
+            # the PFD's output latches are bistable at the operating point: start them idle
+            ".nodeset v(xpfd.ub)={vdd} v(xpfd.db)={vdd}",
+            f".tran 2p {t_stop:.6e} 0 5p"])
+    offs = [o * ps for o in dz]
+    d = spice.run(c, "pfd", deck(offs, PITCH), vectors=["i(vo)", "v(up)", "v(dn)", "i(vdd)"])
+    ph_offs = [o * ps for o in ph_checks] + [o * ps for o in sweep]
+    dph = spice.run(c, "pfd_pherr", deck(ph_offs, PITCH_PH), vectors=["v(pherr)"])
     t = d["x"]
     half = c.vdd / 2
 
@@ -88,9 +95,15 @@ def main():
         raise meas.MeasureError(f"the charge does not fall with the offset (gain {gain:.3g})")
     nonmono = int(np.sum(slope >= 0))
     lost = 0.0
+    flat = 0.0
+    ratio = []
     for i in range(len(slope)):
         if x[i] >= -20 * ps and x[i + 1] <= 20 * ps:
-            lost += (x[i + 1] - x[i]) * max(0.0, 1 + slope[i] / gain)
+            r = -slope[i] / gain
+            ratio.append(r)
+            lost += (x[i + 1] - x[i]) * max(0.0, 1 - r)
+            if r < 0.5:
+                flat += x[i + 1] - x[i]
     # reset pulse at offset 0
     k0 = dz.index(0)
     tk, sel = window(k0)
@@ -105,19 +118,20 @@ def main():
     energy = -float(np.trapezoid(d["i(vdd)"][sel], t[sel])) * c.vdd
     # PHERR after each pair, read 0.1 ns before the next pair
     def pherr(k):
-        tk = T0 + (k + 1) * PITCH
-        return float(np.interp(tk + PITCH - 0.1e-9, t, d["v(pherr)"])) > half
-    base = len(dz)
+        tk = T0 + (k + 1) * PITCH_PH
+        return float(np.interp(tk + PITCH_PH - 0.1e-9, dph["x"], dph["v(pherr)"])) > half
     fails = 0
     for j, o in enumerate(ph_checks):
         want = abs(o) >= 400
-        fails += int(pherr(base + j) != want)
-    base += len(ph_checks)
+        fails += int(pherr(j) != want)
+    base = len(ph_checks)
     first = next((o for j, o in enumerate(sweep) if pherr(base + j)), None)
     if first is None:
         raise meas.MeasureError("PHERR never set between 150 and 350 ps")
     thr = first - 5 if first > sweep[0] else first
-    spice.figure("deadzone_ps", lost / ps)
+    spice.figure("deadzone_ps", flat / ps)
+    spice.figure("gain_shortfall_ps", lost / ps)
+    spice.figure("gain_min_pct", min(ratio) * 100)
     spice.figure("nonmonotonic_count", nonmono)
     spice.figure("charge_gain_ua", gain * 1e6)
     spice.figure("reset_ps", max(widths) / ps)

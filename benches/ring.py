@@ -14,7 +14,7 @@ ideal source at vdd-0.2 and the supply figures are kvring_bK_mhz_per_v (from VRI
 it is real, VRING comes from wacmd_bias (EN high, IREF into a diode-connected nMOS) and the
 figures are kvdd_bK_mhz_per_v (from VDD).
 Each ring starts from an .ic kick on stage 1. The frequency is the mean over the last >= 20
-rising zero crossings of O1P-O1N after >= 5 start-up cycles; trap, a time step of at most
+rising zero crossings of O1P-O1N after 3 start-up cycles; trap, a time step of at most
 1/50 of the fastest instance's period (checked after the run; the deck is run again finer
 or longer when the check fails, at most twice).
 Prints fmin_mhz, fmax_mhz, overlap_pct, kvco_bK_mhz_per_v, kvco_ratio, kvring_bK_mhz_per_v
@@ -36,7 +36,7 @@ from wacmd import meas, spice  # noqa: E402
 _trapz = getattr(np, "trapezoid", None) or np.trapz
 STEPS_PER_CYCLE = 50      # transient rule for frequency
 CYCLES = 20               # cycles measured
-SKIP_CYCLES = 5           # start-up cycles left out
+SKIP_CYCLES = 3           # start-up cycles left out
 MAX_RERUNS = 2
 DV = 0.05                 # supply step for the sensitivity, V
 CENTRE_BAND = 4
@@ -100,7 +100,7 @@ def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
     f_lo, f_hi: guesses of the slowest and fastest frequency, corrected and rerun if wrong."""
     for attempt in range(MAX_RERUNS + 1):
         step = 1.0 / (STEPS_PER_CYCLE * f_hi * 1.1)
-        t_stop = (SKIP_CYCLES + CYCLES + 2) / f_lo
+        t_stop = (SKIP_CYCLES + CYCLES + 1.5) / f_lo
         body = []
         vecs = []
         for i, p in enumerate(points):
@@ -152,7 +152,8 @@ def main():
     currents = {}        # band -> currents (A) at ctrls
     ksup = {}
     vtrk = None
-    f_lo, f_hi = 150e6, 900e6          # first guesses, checked and corrected by run_deck
+    f_lo, f_hi = 250e6, 620e6          # first guesses, checked and corrected by run_deck
+    prev_top = None
     for band in range(8):
         pts = [dict(band=band, ctrl_off=vr - x, vtrk_off=vr - trk_mid, dsup=0.0)
                for x in ctrls]
@@ -168,9 +169,13 @@ def main():
         if band == CENTRE_BAND:
             f_mid = f[2]
             vtrk = (f[7], f[8], f_mid)
-        # next band: at least as fast as this one (additive legs); fastest guessed 1.3x
-        f_lo = 0.9 * np.nanmin(f)
-        f_hi = 1.3 * np.nanmax(f)
+        # next band's guesses: its slowest point is at least this band's (additive legs), its
+        # fastest one band step higher (both checked after the run, the deck rerun if wrong)
+        top = np.nanmax(f)
+        step_up = (top - prev_top) if prev_top is not None else 0.2 * top
+        f_lo = 0.97 * np.nanmin(f)
+        f_hi = top + 1.3 * max(step_up, 0.03 * top)
+        prev_top = top
 
     # figures
     fmin = curves[0][0]
