@@ -9,11 +9,12 @@ What it runs, in order, every figure from this run's own simulations:
     from SHP - SHN's crossings is the fastest band's; the divider is then clocked at 1.1 x that
     rate. While the ring is a STUB or does not oscillate the bench fails: no fallback rate.
  2. count at f_max = 1.1 x f_ring and at 500 MHz: an ideal differential clock (0..VRING with
-    VRING as measured in step 1, 60 ps edges, CKN the exact complement of CKP); for each D = 10..15, RSTB low for about 1 ns, then
-    at least 8 DIV periods. Each D passes when every interval between DIV rising edges is D
-    half-cycles, the number of DIV edges is the number expected in the window (no extra or
-    missing edge), the first edge comes within 4 cycles of reset, DIV shows no runt (the same
-    count of rising crossings at 20%, 50% and 80% of VDD) and stays low during reset.
+    VRING as measured in step 1, edges like a 60 ps ramp's, CKN the exact complement of CKP);
+    for each D = 10..15, RSTB low for about 1 ns, then at least 8 DIV periods. Each D passes
+    when every interval between DIV rising edges is D half-cycles, the number of DIV edges is
+    the number expected in the window (no extra or missing edge), the first edge comes within
+    4 cycles of reset, DIV shows no runt (the same count of rising crossings at 20%, 50% and
+    80% of VDD) and stays low during reset.
  3. D = 15 at 750 MHz (N = 7.5): clock-to-DIV delay, DIV's rise time, the divider's power.
 
 Figures:
@@ -22,11 +23,14 @@ Figures:
   div_errors      count of D values (10..15) that miscount at either rate (row: 0)
   tdiv_ps         clock edge (CKP or CKN rising, at VRING/2) to DIV rising (at VDD/2), D = 15,
                   750 MHz, mean over the DIV edges (both swap edges)
-  tdiv_spread_ps  max - min of t_div over every D and every DIV edge (CKP and CKN edges) at one
-                  rate, the worst of the three rates
+  tdiv_spread_ps  max - min of t_div over every D and every DIV edge (CKP and CKN edges) at
+                  f_max, or over the DIV edges of the 750 MHz run if larger (the 500 MHz
+                  run's 40 ps steps are too coarse for ps timing: it only counts)
   div_rise_ps     DIV's 20-80% rise time into 15 fF, D = 15, 750 MHz, worst edge
   power_mw        divider power from VDD at D = 15, 750 MHz, whole DIV periods after reset
 
+Clock shape: CKP = VRING/2 (1 + tanh(k sin(w t))), 20-80% rise 36 ps (as a 60 ps linear edge),
+CKN = VRING - CKP.
 Loads: DIV drives 15 fF (the PFD's FB input, ~5 fF, and ~10 fF of wire). The clock sources
 are ideal (the ring's shadow drives CKP/CKN in the loop).
 
@@ -149,11 +153,14 @@ def ring_frequency(c, netlist_text):
 
 
 def clock_lines(period, vring):
-    """Ideal complementary clocks, 0..vring, EDGE edges: CKP rises at k*T, CKN at k*T + T/2."""
-    pw = period / 2 - EDGE
-    # CKN = VRING - CKP through a VCVS: one source of breakpoints (two PULSEs with coincident
-    # edges can leave two breakpoints 1e-22 s apart, and ngspice stops: timestep too small)
-    return [f"Vckp CKP 0 PULSE(0 {vring:.6g} 0 {EDGE:.4g} {EDGE:.4g} {pw:.12g} {period:.12g})",
+    """Ideal complementary clocks, 0..vring: CKP = vring/2 (1 + tanh(k sin(w t))), rising
+    through vring/2 at k*T, with a 20-80% rise of 0.6 EDGE (that of a 0-100% linear EDGE);
+    CKN = vring - CKP, rising at k*T + T/2. Smooth sources set no breakpoints: with PULSE
+    edges, trap runs here stopped now and then at an edge's corner ("timestep too small",
+    a step of 5e-23 s left short of the breakpoint)."""
+    w = 2 * np.pi / period
+    k = 2 * np.arctanh(0.6) / (w * 0.6 * EDGE)
+    return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * time)))",
             f"Vckr CKR 0 {vring:.6g}",
             "Eckn CKN CKR CKP 0 -1"]
 
@@ -296,9 +303,14 @@ def main():
                     failed.setdefault(seg["D"], []).append(f"{f / 1e6:.0f} MHz: " + "; ".join(errs))
                 tdiv_all += list(tdiv)
             if tdiv_all:
-                spreads.append(max(tdiv_all) - min(tdiv_all))
+                # the spread counts at f_max (>= 1 GHz: steps of <= 20 ps); at 500 MHz the
+                # 40 ps steps blur a ps-level timing, that run only counts
+                if tag == "fmax":
+                    spreads.append(max(tdiv_all) - min(tdiv_all))
                 print(f"note: {tag} {f / 1e6:.1f} MHz: t_div {min(tdiv_all) * 1e12:.1f} ... "
-                      f"{max(tdiv_all) * 1e12:.1f} ps over D and edges", file=sys.stderr)
+                      f"{max(tdiv_all) * 1e12:.1f} ps over D and edges"
+                      + ("" if tag == "fmax" else " (coarse steps: not in the spread)"),
+                      file=sys.stderr)
         for D in sorted(failed):
             for msg in failed[D]:
                 print(f"note: D = {D} miscounts at {msg}", file=sys.stderr)

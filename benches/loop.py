@@ -11,9 +11,11 @@ Method (the architecture, "Benches", loop):
      falls on the injected crossing of the reference's own cycle, then a bracketing search and
      false position (Illinois) find the CTRL at which the pump's net charge per reference cycle
      is zero.
-  3. Closed loop from that state (CP and CTRL start there, the tracking integrator runs from
-     mid-range), 1.5 us: 6 reference cycles to settle, then 144 cycles measured: mean CLKOUT frequency, spur from the FFT of CLKOUT (10 to
-     100 MHz offsets), supply power, and the injection's correction.
+  3. Closed loop from that state, 1.5 us: CP and CTRL start there (plus VRING's settling from
+     its operating point to the running ring, as the filter's capacitors return to VRING), the
+     tracking integrator runs from mid-range, the pump waits tri-stated for the divider as in
+     the search; 6 reference cycles to settle, then 144 measured: mean CLKOUT frequency, spur
+     from the FFT of CLKOUT (10 to 100 MHz offsets), supply power, the injection's correction.
   At N = 7.5 steps 2 and 3 run three times, with an ideal offset of 0, +13 ps and -13 ps between
   REFD and the PFD (the review's F4): for 0, REFD drives the PFD as in the product; for +-13 ps
   the PFD's reference input comes from a replica injector (same cell, same rail) fed with the
@@ -112,7 +114,7 @@ class Loop:
         for i in range(4):
             lines.append(self.level(f"d{i}", dd[i]))
         lines.append("Xpll vdd 0 ref en rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
-                     "t0 t1 t2 clkout div pherr refd pref fbd cp ctrl vtrk vring wacmd_pll")
+                     "t0 t1 t2 clkout div pherr refd pref fbd cpo cp ctrl vtrk vring wacmd_pll")
         lines.append("Cclk clkout 0 100f")
         lines.append("Vfbd div fbd 0")
         if shift is None:
@@ -164,10 +166,13 @@ class Loop:
             es = meas.crossings(t, d[f"v(shp{k})"], vr / 2, "rise")
             e1, es = e1[e1 > FR_FROM], es[es > FR_FROM]
             f = meas.mean_frequency(e1)
-            n = min(e1.size, es.size)
-            if n < 3:
-                raise meas.MeasureError(f"case {k}: the ring did not run")
-            skew = float(np.median(e1[:n] - es[:n]))
+            if es.size < 3:
+                raise meas.MeasureError(f"case {k}: the shadow stage did not run")
+            # each stage 1 edge against the shadow's nearest edge
+            near = es[np.clip(np.searchsorted(es, e1), 1, es.size - 1) - 1]
+            near2 = es[np.clip(np.searchsorted(es, e1), 0, es.size - 1)]
+            pick = np.where(np.abs(e1 - near) < np.abs(e1 - near2), near, near2)
+            skew = float(np.median(e1 - pick))
             out.append((f, skew, vr))
         return out
 
@@ -214,12 +219,14 @@ class Loop:
         return f"v(xpll.o1p)={hi if pol else 0} v(xpll.o1n)={0 if pol else hi}"
 
     def open_loop(self, band, d, ctrl, t_rel, pol, shift, name):
-        """CP and CTRL held at ctrl, injection on. Returns (charge per cycle, phase error of FB
-        against REF at the PFD, data)."""
+        """The pump's output, the filter's input CP and CTRL held at ctrl, injection on.
+        Returns (the pump's charge per cycle, phase error of FB against REF at the PFD, data);
+        the filter's own currents (its capacitors return to VRING, which settles) are not
+        counted."""
         stop = T0 + (SETTLE + COUNT + 0.5) * TREF
         body = "\n".join([
             self.head(d), self.pll(band, d, t_rel, shift),
-            f"Vcp cp 0 {ctrl}", f"Vctrl ctrl 0 {ctrl}",
+            f"Vcp cpo 0 {ctrl}", f"Vcpf cp 0 {ctrl}", f"Vctrl ctrl 0 {ctrl}",
             f".ic {self.kick(pol)}",
             f".tran {1.0 / (n_of(d) * FREF) / 50} {stop} 0 {1.0 / (n_of(d) * FREF) / 50}"])
         vecs = ["i(vcp)", "v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)",
@@ -259,14 +266,19 @@ class Loop:
             # the divider's release and the ring's start polarity that put DIV on the
             # injected crossing of REF's own cycle (within a quarter ring cycle)
             found = None
+            t_rel = T0 + 2.5 * TREF
             for pol in (1, 0):
-                t_rel = T0 + 2.5 * TREF
+                # the other polarity keeps the release found so far (DIV within a half cycle)
+                last = None
                 for i in range(3):
                     q, err, _ = self.open_loop(band, d, ctrl0, t_rel, pol, shift,
                                                f"align_{tag}_{pol}{i}")
                     if abs(err) < 0.25 * tring:
                         found = (t_rel, pol)
                         break
+                    if last is not None and abs(err - last) < 0.1 * tring:
+                        break          # the release moved nothing: the other start polarity
+                    last = err
                     t_rel -= err
                 if found:
                     break
@@ -274,8 +286,8 @@ class Loop:
                 raise meas.MeasureError(f"{tag}: DIV could not be brought onto the injected "
                                         "crossing of REF's cycle")
             start = found
-        t_rel, pol = start
-        # bracket the zero of the net charge in steps of STEP_V, then bisect it to TOL_V
+        t_rel, pol = start[:2]
+        # bracket the zero of the net charge (steps of STEP_V or more), then false position
         lo_w, hi_w = 0.4, float(self.vring_guess) - 0.4
         calls = [0]
 
@@ -305,6 +317,10 @@ class Loop:
             qb = charge(xb)
             if np.sign(qb) != np.sign(qa):
                 break
+            # next step: 1.3 x the secant's distance to the zero, one to five steps
+            if qb != qa and abs(qb) < abs(qa):
+                k = 1.3 * abs(qb * (xb - xa) / (qb - qa)) / step_v
+                step = np.sign(step) * step_v * min(max(k, 1.0), 5.0)
             xa, qa = xb, qb
         else:
             raise meas.MeasureError(f"{tag}: no zero of the net charge within "
@@ -314,7 +330,12 @@ class Loop:
         if abs(err) > 0.25 * tring:
             raise meas.MeasureError(f"{tag}: the steady state left the injected crossing "
                                     f"(FB {err * 1e12:+.0f} ps from REF)")
-        return x1, start, q, err, dd
+        # VRING at the operating point (ring not yet running) less VRING running: the filter's
+        # capacitors return to VRING, so a closed loop started at CTRL + this ends at CTRL
+        t = dd["x"]
+        ta = T0 + (SETTLE - 0.5) * TREF
+        settle = float(dd["v(vring)"][0] - np.mean(dd["v(vring)"][t >= ta]))
+        return x1, (start[0], start[1], settle), q, err, dd
 
     def injection_offset(self, dd, skew, ta, tb):
         """Mean shift of stage 1's crossing from the shadow's at each injection, less the skew
@@ -342,12 +363,14 @@ class Loop:
         tstep = 1.0 / (n * FREF) / 50      # 50 steps a ring cycle
         ta = T0 + (CL_SETTLE - 0.5) * TREF
         # the pump waits, tri-stated, until the divider runs on REF's cycle (as in PLL_ACQ)
-        t_rel, pol = start
+        t_rel, pol, settle = start
+        c0 = ctrl + settle
         body = "\n".join([
             self.head(d), self.pll(band, d, t_rel, shift,
                                    t_cp=T0 + (SETTLE - 0.5) * TREF, trk=1),
             # the tracking integrator starts at mid-range, where the search held it
-            f".ic v(cp)={ctrl} v(ctrl)={ctrl} v(vtrk)={self.vring_guess / 2} {self.kick(pol)}",
+            "Vcpm cpo cp 0",
+            f".ic v(cp)={c0} v(ctrl)={c0} v(vtrk)={self.vring_guess / 2} {self.kick(pol)}",
             f".tran {tstep} {stop} 0 {tstep}"])
         vecs = ["v(clkout)", "v(ctrl)", "v(cp)", "i(vdd)", "v(xpll.o1p)", "v(xpll.o1n)",
                 "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)", "v(pref)", "v(fbd)"]
@@ -398,6 +421,9 @@ def main():
                     help="cells of behavioural blocks (default benches/behavioural), which "
                          "take the divide ratio from the parameter beh_d")
     ap.add_argument("--only-nominal", action="store_true")
+    ap.add_argument("--search-shift-ps", type=float, default=None,
+                    help="design aid: the nominal search alone, with the PFD's reference moved "
+                         "by this many ps (replica path); prints the steady state and stops")
     args = ap.parse_args()
     c = spice.Corner()
     if args.behavioural:
@@ -427,6 +453,16 @@ def main():
         lp.vring_guess = vr
         print("# bands at the window centre (MHz): " +
               " ".join(f"{b}:{f / 1e6:.1f}" for b, f in sorted(fb.items())), flush=True)
+        if args.search_shift_ps is not None:
+            sh = args.search_shift_ps * 1e-12
+            ctrl, start, q, err, dd = lp.steady_state(7.5, band, ctrl0, sh, "n75_shift")
+            ta = T0 + (SETTLE - 0.5) * TREF
+            o1 = meas.crossings(dd["x"], dd["v(xpll.o1p)"] - dd["v(xpll.o1n)"], 0.0, "rise")
+            print(f"# shift {args.search_shift_ps:+.1f} ps: CTRL {ctrl:.4f} V, FB after REF "
+                  f"{err * 1e12:+.1f} ps, correction "
+                  f"{lp.injection_offset(dd, skew, ta, ta + COUNT * TREF) * 1e12:+.1f} ps, "
+                  f"free-running cycles (MHz) {np.round(1e-6 / np.diff(o1[-10:]), 1)}")
+            return
         # the nominal steady state first; the rest starts from it, side by side
         ctrl, start, _, _, _ = lp.steady_state(7.5, band, ctrl0, None, "n75_0ps")
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:

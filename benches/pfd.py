@@ -15,7 +15,8 @@ into OUT over a window around a pair is the net charge of a whole reference cycl
   gain_shortfall_ps, the integral over -20..20 ps of max(0, 1 - slope/gain) (a dead zone of width
   w gives w, but gain ripple adds to it too).
 - reset_ps: the widths of UP and DN (at VDD/2) at offset 0, the larger.
-- PHERR, in a second transient with pairs 3 ns apart (sampled 0.1 ns before the next pair): pherr_fail_count counts PHERR = 1 at +-100 ps or
+- PHERR, in a second transient with pairs 3 ns apart (sampled 0.1 ns before the next pair; the
+  150..350 ps sweep runs first, then the checks): pherr_fail_count counts PHERR = 1 at +-100 ps or
   PHERR = 0 at +-400 ps; pherr_threshold_ps is the first offset of a 150..350 ps sweep (10 ps
   steps, DN side; REF later) at which PHERR reads 1, less 5 ps (the step's midpoint).
 - power_mw: the PFD's own supply, energy over the pair at offset 0 (one cycle's events) x 100
@@ -65,11 +66,13 @@ def main():
             "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
             "XCP vcp 0 up upb dn dnb en pr d d d d iref out wacmd_cp",
             # the PFD's output latches are bistable at the operating point: start them idle
-            ".nodeset v(xpfd.ub)={vdd} v(xpfd.db)={vdd}",
+            f".ic v(xpfd.ub)={c.vdd:.4g} v(xpfd.db)={c.vdd:.4g}",
             f".tran 2p {t_stop:.6e} 0 5p"])
     offs = [o * ps for o in dz]
     d = spice.run(c, "pfd", deck(offs, PITCH), vectors=["i(vo)", "v(up)", "v(dn)", "i(vdd)"])
-    ph_offs = [o * ps for o in ph_checks] + [o * ps for o in sweep]
+    # the sweep first, then the checks: the flip-flop's operating-point state is not a state the
+    # running detector reaches, so the first pairs after it are not judged
+    ph_offs = [o * ps for o in sweep] + [o * ps for o in ph_checks]
     dph = spice.run(c, "pfd_pherr", deck(ph_offs, PITCH_PH), vectors=["v(pherr)"])
     t = d["x"]
     half = c.vdd / 2
@@ -123,9 +126,8 @@ def main():
     fails = 0
     for j, o in enumerate(ph_checks):
         want = abs(o) >= 400
-        fails += int(pherr(j) != want)
-    base = len(ph_checks)
-    first = next((o for j, o in enumerate(sweep) if pherr(base + j)), None)
+        fails += int(pherr(len(sweep) + j) != want)
+    first = next((o for j, o in enumerate(sweep) if pherr(j)), None)
     if first is None:
         raise meas.MeasureError("PHERR never set between 150 and 350 ps")
     thr = first - 5 if first > sweep[0] else first

@@ -63,9 +63,11 @@ def bias_is_real(netlist):
     return ports
 
 
-def instance_lines(i, c, band, ctrl_off, vtrk_off, dsup, real_bias):
-    """SPICE lines of ring instance i. ctrl_off, vtrk_off: CTRL and VTRK as offsets below the
-    nominal VRING (they move with the instance's VRING); dsup: supply step."""
+def instance_lines(i, c, band, ctrl, vtrk, dsup, real_bias):
+    """SPICE lines of ring instance i. ctrl and vtrk are (gain, offset): the voltage is
+    gain * VRING + offset, VRING being the instance's own rail (it moves with the supply step
+    dsup), so that CTRL and VTRK are referred to VRING as the filter's and the tracking
+    capacitor's plates are."""
     vr_nom = c.vdd - 0.2
     bits = [c.vdd if (band >> b) & 1 else 0.0 for b in range(3)]
     s = []
@@ -78,20 +80,21 @@ def instance_lines(i, c, band, ctrl_off, vtrk_off, dsup, real_bias):
         s.append(f"XIRD{i} iref{i} iref{i} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1")
         # ring current measured through a 0 V source between the bias output and the ring
         s.append(f"Vr{i} vrr{i} vr{i} 0")
-        s.append(f"Ec{i} c{i} co{i} vrr{i} 0 1")
-        s.append(f"Vco{i} co{i} 0 {-ctrl_off:.6g}")
-        s.append(f"Et{i} t{i} to{i} vrr{i} 0 1")
-        s.append(f"Vto{i} to{i} 0 {-vtrk_off:.6g}")
+        for name, (g, o) in (("c", ctrl), ("t", vtrk)):
+            s.append(f"E{name}{i} {name}{i} {name}o{i} vrr{i} 0 {g:.6g}")
+            s.append(f"V{name}o{i} {name}o{i} 0 {o:.6g}")
+        v0 = vr_nom + dsup   # only the start of the .ic kick
     else:
-        s.append(f"Vr{i} vrr{i} 0 {vr_nom + dsup:.6g}")
-        s.append(f"Vc{i} c{i} 0 {vr_nom + dsup - ctrl_off:.6g}")
-        s.append(f"Vt{i} t{i} 0 {vr_nom + dsup - vtrk_off:.6g}")
+        v0 = vr_nom + dsup
+        s.append(f"Vr{i} vrr{i} 0 {v0:.6g}")
+        s.append(f"Vc{i} c{i} 0 {ctrl[0] * v0 + ctrl[1]:.6g}")
+        s.append(f"Vt{i} t{i} 0 {vtrk[0] * v0 + vtrk[1]:.6g}")
     s.append(f"Vb{i}0 b{i}0 0 {bits[0]}")
     s.append(f"Vb{i}1 b{i}1 0 {bits[1]}")
     s.append(f"Vb{i}2 b{i}2 0 {bits[2]}")
     s.append(f"X{i} vrr{i} 0 c{i} t{i} b{i}0 b{i}1 b{i}2 0 o1p{i} o1n{i} o2p{i} o2n{i} "
              f"o3p{i} o3n{i} o4p{i} o4n{i} shp{i} shn{i} wacmd_ring")
-    s.append(f".ic v(o1p{i})={vr_nom + dsup:.6g} v(o1n{i})=0")
+    s.append(f".ic v(o1p{i})={v0:.6g} v(o1n{i})=0")
     return s
 
 
@@ -104,13 +107,12 @@ def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
         body = []
         vecs = []
         for i, p in enumerate(points):
-            body += instance_lines(i, c, p["band"], p["ctrl_off"], p["vtrk_off"], p["dsup"],
-                                   real_bias)
-            vecs += [f"v(o1p{i})", f"v(o1n{i})", f"i(vr{i})"]
+            body += instance_lines(i, c, p["band"], p["ctrl"], p["vtrk"], p["dsup"], real_bias)
+            vecs += [f"v(o1p{i})", f"v(o1n{i})", f"i(vr{i})", f"v(vrr{i})", f"v(c{i})"]
         body.append(f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}")
         d = spice.run(c, name, "\n".join(body), vectors=vecs + extra_vectors)
         t = d["x"]
-        freqs, currents, ok, fmeas = [], [], True, []
+        freqs, currents, ok, fmeas, vrings, ctrlv = [], [], True, [], [], []
         for i, p in enumerate(points):
             v = d[f"v(o1p{i})"] - d[f"v(o1n{i})"]
             e = meas.crossings(t, v, 0.0, "rise")
@@ -119,6 +121,8 @@ def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
                 fmeas.append(e.size / t_stop if e.size > 1 else f_lo * 0.5)
                 freqs.append(np.nan)
                 currents.append(np.nan)
+                vrings.append(np.nan)
+                ctrlv.append(np.nan)
                 continue
             e = e[SKIP_CYCLES:]
             f = meas.mean_frequency(e, e[-(CYCLES + 1)], e[-1])
@@ -126,12 +130,15 @@ def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
             # mean current over the measured whole cycles (time-weighted)
             tt, ii = t[sel & (t <= e[-1])], -d[f"i(vr{i})"][sel & (t <= e[-1])]
             currents.append(_trapz(ii, tt) / (tt[-1] - tt[0]))
+            win = sel & (t <= e[-1])
+            vrings.append(_trapz(d[f"v(vrr{i})"][win], tt) / (tt[-1] - tt[0]))
+            ctrlv.append(_trapz(d[f"v(c{i})"][win], tt) / (tt[-1] - tt[0]))
             freqs.append(f)
             fmeas.append(f)
             if 1.0 / (f * step) < STEPS_PER_CYCLE:
                 ok = False
         if ok:
-            return np.array(freqs), np.array(currents), d
+            return (np.array(freqs), np.array(currents), np.array(vrings), np.array(ctrlv), d)
         f_lo = min(f_lo, 0.9 * min(fmeas))
         f_hi = max(f_hi, 1.1 * max(fmeas))
     raise meas.MeasureError(f"deck {name}: no ring instance gave {CYCLES} cycles at "
@@ -148,23 +155,29 @@ def main():
     trk_mid = vr / 2
     sup_name = "kvdd" if real_bias else "kvring"
 
-    curves = {}          # band -> frequencies (Hz) at ctrls
+    curves = {}          # band -> frequencies (Hz) at the 5 CTRL points
+    ctrlvs = {}          # band -> CTRL voltages (V) of those points (as simulated)
     currents = {}        # band -> currents (A) at ctrls
+    vrings = {}          # band -> VRING (V) at ctrls
     ksup = {}
     vtrk = None
     f_lo, f_hi = 250e6, 620e6          # first guesses, checked and corrected by run_deck
     prev_top = None
+    # CTRL point j of the window 0.4 ... VRING-0.4: 0.4 + j/4 (VRING - 0.8)
+    sweep = [(j / 4, 0.4 - 0.2 * j) for j in range(5)]
+    mid = (0.5, 0.0)                    # VRING/2
+    centre_ref = (1.0, -vr / 2)         # the centre, then moving 1:1 with VRING
     for band in range(8):
-        pts = [dict(band=band, ctrl_off=vr - x, vtrk_off=vr - trk_mid, dsup=0.0)
-               for x in ctrls]
-        pts += [dict(band=band, ctrl_off=vr - centre, vtrk_off=vr - trk_mid, dsup=s)
-                for s in (-DV, DV)]
+        pts = [dict(band=band, ctrl=x, vtrk=mid, dsup=0.0) for x in sweep]
+        pts += [dict(band=band, ctrl=centre_ref, vtrk=centre_ref, dsup=s) for s in (-DV, DV)]
         if band == CENTRE_BAND:
-            pts += [dict(band=band, ctrl_off=vr - centre, vtrk_off=vr - v, dsup=0.0)
-                    for v in (0.3, vr - 0.3)]
-        f, i, _ = run_deck(c, f"ring_b{band}", pts, real_bias, f_lo, f_hi, [])
+            pts += [dict(band=band, ctrl=mid, vtrk=v, dsup=0.0)
+                    for v in ((0.0, 0.3), (1.0, -0.3))]
+        f, i, v, cv, _ = run_deck(c, f"ring_b{band}", pts, real_bias, f_lo, f_hi, [])
         curves[band] = f[:5]
+        ctrlvs[band] = cv[:5]
         currents[band] = i[:5]
+        vrings[band] = v[:5]
         ksup[band] = (f[6] - f[5]) / (2 * DV)
         if band == CENTRE_BAND:
             f_mid = f[2]
@@ -182,7 +195,7 @@ def main():
     fmax = curves[7][-1]
     ov = min((curves[k][-1] - curves[k + 1][0]) / (curves[k][-1] - curves[k][0])
              for k in range(7))
-    kvco = [(curves[k][-1] - curves[k][0]) / (hi - lo) for k in range(8)]
+    kvco = [(curves[k][-1] - curves[k][0]) / (ctrlvs[k][-1] - ctrlvs[k][0]) for k in range(8)]
     if min(kvco) <= 0:
         raise meas.MeasureError("a band does not tune upward with CTRL: "
                                 + ", ".join(f"{k / 1e6:.0f}" for k in kvco))
@@ -191,10 +204,10 @@ def main():
     best = min(((b, j) for b in range(8) for j in range(5)),
                key=lambda bj: abs(curves[bj[0]][bj[1]] - 750e6))
     b, j = best
-    pt = [dict(band=b, ctrl_off=vr - ctrls[j], vtrk_off=vr - trk_mid, dsup=0.0)]
+    pt = [dict(band=b, ctrl=sweep[j], vtrk=mid, dsup=0.0)]
     fx = curves[b][j]
-    f1, i1, d = run_deck(c, "ring_750", pt, real_bias, 0.9 * fx, 1.1 * fx,
-                         ["v(o2p0)", "v(o2n0)", "v(shp0)", "v(shn0)"])
+    f1, i1, v1, c1, d = run_deck(c, "ring_750", pt, real_bias, 0.9 * fx, 1.1 * fx,
+                                 ["v(o2p0)", "v(o2n0)", "v(shp0)", "v(shn0)"])
     t = d["x"]
     e1 = meas.crossings(t, d["v(o1p0)"] - d["v(o1n0)"], 0.0, "both")
     e2 = meas.crossings(t, d["v(o2p0)"] - d["v(o2n0)"], 0.0, "both")
@@ -225,17 +238,18 @@ def main():
     path = os.path.join(c.dir, "ring_tuning.csv")
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["corner", "band", "ctrl_v", "f_mhz", "i_ma"])
+        w.writerow(["corner", "band", "ctrl_v", "f_mhz", "i_ma", "vring_v"])
         for k in range(8):
-            for x, f, i in zip(ctrls, curves[k], currents[k]):
-                w.writerow([c.name, k, f"{x:.4f}", f"{f / 1e6:.3f}", f"{i * 1e3:.4f}"])
+            for x, f, i, v in zip(ctrlvs[k], curves[k], currents[k], vrings[k]):
+                w.writerow([c.name, k, f"{x:.4f}", f"{f / 1e6:.3f}", f"{i * 1e3:.4f}",
+                            f"{v:.4f}"])
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
         fig, ax = plt.subplots(figsize=(5, 3.5))
         for k in range(8):
-            ax.plot(ctrls, curves[k] / 1e6, "o-", ms=3, label=f"band {k}")
+            ax.plot(ctrlvs[k], curves[k] / 1e6, "o-", ms=3, label=f"band {k}")
         ax.axhline(500, color="k", lw=0.5, ls=":")
         ax.axhline(750, color="k", lw=0.5, ls=":")
         ax.set_xlabel("CTRL (V)")
@@ -256,10 +270,11 @@ def main():
     for k in range(8):
         spice.figure(f"{sup_name}_b{k}_mhz_per_v", ksup[k] / 1e6)
     spice.figure(f"{sup_name}_worst_mhz_per_v", max(abs(x) for x in ksup.values()) / 1e6)
-    spice.figure("power_mw", vr * i1[0] * 1e3)
+    spice.figure("power_mw", v1[0] * i1[0] * 1e3)
     spice.figure("power_f_mhz", f1[0] / 1e6)
     spice.figure("power_band", b)
-    spice.figure("power_ctrl_v", ctrls[j])
+    spice.figure("power_ctrl_v", c1[0])
+    spice.figure("vring_v", v1[0])
     f_trk_lo, f_trk_hi, f_mid = vtrk
     spice.figure("vtrk_range_pct", 100 * min(f_trk_hi - f_mid, f_mid - f_trk_lo) / f_mid)
     spice.figure("vtrk_up_pct", 100 * (f_trk_hi - f_mid) / f_mid)

@@ -50,7 +50,7 @@ def main():
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("f (MHz)", fontsize=8)
     axes[-1].legend(fontsize=6, ncol=2, loc="upper left")
-    fig.suptitle(f"wacmd_ring tuning curves, 8 bands (VTRK = VRING/2); run: {label}", fontsize=7)
+    fig.suptitle(f"wacmd_ring tuning curves, 8 bands (VTRK = VRING/2)\nrun: {label}", fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=120)
 

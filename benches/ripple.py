@@ -16,6 +16,7 @@ Figures: added_pp_ps (with ripple minus without), pp_quiet_ps, pp_ripple_ps, vri
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -85,9 +86,14 @@ def main():
     lp = Loop(c, behavioural=False)
     try:
         band, ctrl, _, _, _ = lp.choose_band(N, "ripple")
-        quiet = spice.run(c, "quiet", deck(lp, band, ctrl, False), ["v(clkout)", "v(vring)"])
+        # the two runs side by side, one ngspice thread each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jq = pool.submit(spice.run, c, "quiet", deck(lp, band, ctrl, False),
+                             ["v(clkout)", "v(vring)"])
+            jr = pool.submit(spice.run, c, "ripple", deck(lp, band, ctrl, True),
+                             ["v(clkout)", "v(vring)"])
+            quiet, rip = jq.result(), jr.result()
         pp0, _, _, _ = tie_pp(quiet, c.vdd)
-        rip = spice.run(c, "ripple", deck(lp, band, ctrl, True), ["v(clkout)", "v(vring)"])
         pp1, t, ta, tb = tie_pp(rip, c.vdd)
         sel = (t >= ta) & (t <= tb)
         vr = meas.peak_to_peak(rip["v(vring)"][sel])

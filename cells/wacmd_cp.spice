@@ -164,7 +164,7 @@ XGD8 GDN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 *      the channel charge small ----
 * UP to OUT, nMOS half (on at GUN = 1), low-Vt W=1 L=0.15
 XSPON NP GUN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
-* UP to OUT, pMOS half (on at GUP = 0)
+* UP to OUT, pMOS half (on at GUP = 0); L=0.35 is the low-Vt pMOS minimum
 XSPOP NP GUP OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
 * UP to DUM, nMOS half (on at GUP = 1)
 XSPDN NP GUP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15

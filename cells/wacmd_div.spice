@@ -1,3 +1,530 @@
-* STUB, not a design: ports only, to be replaced by the block owner
+* wacmd_div: feedback divider of the wacmd PLL, D = 2N = 10 ... 15 half-cycles of the ring
+* (release 0.1, first cut, schematic with floorplan wire loads)
+*
+* What it does: divides the ring's shadow clock (CKP/CKN = SHP/SHN) by D/2. A glitch-free clock
+* selector picks CKP or CKN; the selected clock CK runs a TSPC Johnson-type counter of modulus
+* M = (D - D0)/2 = 5, 6, 7 (D2 D1 = 01, 10, 11). For odd D (D0 = 1) the selector swaps
+* CKP <-> CKN once a DIV period: the swap swallows one rising edge of the old clock and passes
+* the next rising edge of the new one, half a cycle later, so one CK interval a period lasts
+* 1.5 cycles and the DIV period is M + 0.5 = D/2 cycles (N = 7.5 at D = 15).
+*   Selector: CK = NAND(NAND(CKP, SELP), NAND(CKN, SELN)). SELP comes from a static latch that
+*   is transparent only while CKP is low, SELN from one transparent only while CKN is low, and
+*   each is held off while the other is on (DP = NOR(WANT, SELN), DN = NOR(WANTB, SELP)): both
+*   gated clocks are low whenever a select changes, so CK cannot glitch (break before make).
+*   Counter: four positive-edge TSPC flip-flops F1..F4 on CK, logical states q1..q4,
+*   q1 <- NOR(q3, D1.D2.q4 + NOT(D2).q2): /6 (3-flop Johnson) at D2 D1 = 10, /7 at 11, /5 at 01.
+*   Each TSPC flip-flop has a weak static keeper on its output (an inverter and a long-L
+*   feedback inverter): the output does not float while its clock is low, so charge sharing
+*   with the output stack and clock feed-through cannot move it.
+*   DIV: an output latch set straight from the ring clock: DIVX = NOT((CKP.SELP + CKN.SELN).G
+*   + DIV.RB.RSTB), DIV = NOT DIVX. G (state 1100 of the counter, once a cycle) is latched
+*   while CK is low, so it is steady through the set edge; the set path is one complex gate and
+*   the output inverter (t_div about 115 ps at tt), the same for every D and for CKP and CKN
+*   edges. RB resets the latch in the CK low phase of state 0001: DIV is high for 3 of 5, 4 of
+*   6 or 4 of 7 cycles (+ half a cycle for odd D), its rising edge is the only timed one.
+*   WANT (the clock wanted, 0 = CKP) is a TSPC flip-flop clocked by DIV: it toggles just after
+*   each DIV rising edge when D0 = 1, and the selector swaps within the next clock cycle.
+*   D3 is not used: D3 = 1 for every allowed D = 10..15 (the logic refuses other codes).
+* Reset: RSTB = 0 forces SELP = SELN = 0, so CK stays low, and sets every flip-flop output
+*   through a small device (fighting only its weak keeper): q = 0, WANT = 0 (CKP), DIV low.
+*   It works with the ring running or stopped. After RSTB rises, SELP turns on in the next
+*   CKP-low phase; DIV's first rising edge comes on the third CKP rising edge, then one every
+*   D half-cycles. An RSTB edge right at a CKP rising edge may give CK one runt edge; the
+*   counter can then only start one state later (every state reached from reset is legal).
+*
+* Ports: VDD   1.8 V supply (the divider runs on VDD)
+*        VSS   ground
+*        CKP   ring shadow output SHP, 0...VRING (VRING = VDD - 0.2 V), the true clock
+*        CKN   ring shadow output SHN, its complement (the same gate load as CKP, about 6 fF)
+*        RSTB  reset, active low, static CMOS 0/VDD
+*        D0..D3 divide ratio D = 2N, binary, D0 the LSB, static CMOS; D = 10...15
+*        DIV   divided clock, 0...VDD, to the PFD's FB input (~5 fF) plus a wire
+*
+* Budget (shared/architecture.md): 1.2 mW at tt, 750 MHz, D = 15; counts right for every
+* D = 10..15 up to 1.1 x the ring's fastest band at each corner and at 500 MHz; DIV's rising
+* edge clean (< 100 ps) and a fixed clock-to-DIV delay t_div, small and the same for every D
+* and for CKP and CKN edges (REFD in wacmd_inj replicates it).
+*
+* Sizes: L = 0.15 (minimum: speed; the divider's noise is not a budget item, its jitter sits
+* inside the injection lock's correction) except the keepers' weak feedback (L = 1). nMOS
+* 0.42 ... 1 um for internal nodes of a few fF, pMOS about 2x nMOS. The set path (output gate
+* and DIV inverter) is sized up for a fast, steady t_div; the CK NAND drives the CK tree.
+* Wire loads Cw...: floorplan sketch of a ~30 um x 15 um block: 0.5 fF on flip-flop internal
+* nodes, 1 fF on local logic nets, 6 fF on the CK tree (four flip-flops and the G latch).
+
 .subckt wacmd_div VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV
+
+* ================= static decode (static CMOS, no speed needed) ===============================
+* RST = NOT RSTB: min n; it fans out to two NOR2s and three reset nMOS
+XR1N RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XR1P RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D0B = NOT D0: min n (static)
+XD0N D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XD0P D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* D2B = NOT D2: min n (static)
+XD2N D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XD2P D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch (RST runs along the flip-flop row)
+Cw1 RST VSS 2f
+
+* ================= clock selector ============================================================
+* NP = NAND(CKP, SELP). CKP's high level is VRING = VDD - 0.2: its pMOS sees Vsg = 0.2 V, off.
+* n 1.0 (two in series): pulls NP down fast on CKP's rise (CK's edge); small CKP load
+XNP1 NP CKP npm VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* series nMOS on SELP, same size as its partner
+XNP2 npm SELP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* pull-up on CKP: 0.84, a few fF on the ring's shadow
+XNP3 NP CKP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELP: keeps NP high while deselected, same size
+XNP4 NP SELP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* NN = NAND(CKN, SELN): the exact mirror of NP (equal loads on CKP and CKN, equal t_div)
+XNN1 NN CKN nnm VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* series nMOS on SELN, as XNP2
+XNN2 nnm SELN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* pull-up on CKN, as XNP3
+XNN3 NN CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELN, as XNP4
+XNN4 NN SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* CK = NAND(NP, NN) drives the CK tree (~25 fF): pMOS 3 um, a sharp edge for the counter
+XCK1 CK NP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* the other pull-up, equal, so CKN edges see the same drive as CKP edges
+XCK2 CK NN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* pull-down stack 2 x 3 um: CK's falling edge about as fast as its rising one
+XCK3 CK NP ckm VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+* second nMOS of the stack, same size
+XCK4 ckm NN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+* wire load, floorplan sketch
+Cw2 NP VSS 1f
+* wire load, floorplan sketch
+Cw3 NN VSS 1f
+* wire load, floorplan sketch (CK tree to four flip-flops and the G latch)
+Cw4 CK VSS 6f
+
+* ---- SELP latch: transparent while CKP is low (pMOS on CKP, nMOS on CKN), SELP = NOR(LP, RST)
+* DP = NOR(WANT, SELN): series pMOS 1.0 (two in series, static-rate), min nMOS
+XDP1 DP WANT dpm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* second series pMOS of the NOR, same size
+XDP2 dpm SELN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* NOR pull-down, min
+XDP3 DP WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR pull-down, min
+XDP4 DP SELN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* forward clocked inverter LP = NOT DP while CKP is low: pMOS on DP, 0.84 (two in series)
+XLP1 lpa DP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock pMOS on CKP (on while CKP is low), 0.84: small load on CKP
+XLP2 LP CKP lpa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock nMOS on CKN (on while CKN is high = CKP low), min: small load on CKN
+XLP3 LP CKN lpb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* nMOS on DP, min
+XLP4 lpb DP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* feedback clocked inverter LP = NOT SELP while CKP is high (holds; in reset it clears the
+* latch): min sizes, a keeper
+XLP5 lpc SELP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock pMOS on CKN (on while CKP is high), min
+XLP6 LP CKN lpc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock nMOS on CKP, min
+XLP7 LP CKP lpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* nMOS on SELP, min
+XLP8 lpd SELP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* SELP = NOR(LP, RST): series pMOS 1.0, drives the NAND's two gates and DN's NOR
+XSP1 spm RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* second series pMOS of the NOR, same size
+XSP2 SELP LP spm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* NOR pull-down, min
+XSP3 SELP LP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR pull-down (reset), min
+XSP4 SELP RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw5 DP VSS 1f
+* wire load, floorplan sketch
+Cw6 LP VSS 0.5f
+* wire load, floorplan sketch
+Cw7 SELP VSS 1f
+
+* ---- SELN latch: the mirror, transparent while CKN is low (pMOS on CKN, nMOS on CKP)
+* DN = NOR(WANTB, SELP): series pMOS 1.0 (two in series, static-rate)
+XDN1 DN WANTB dnm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* second series pMOS of the NOR, same size
+XDN2 dnm SELP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* NOR pull-down, min
+XDN3 DN WANTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR pull-down, min
+XDN4 DN SELP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* forward clocked inverter LN = NOT DN while CKN is low: pMOS on DN, as XLP1
+XLN1 lna DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock pMOS on CKN, as XLP2 (equal CKP/CKN loads)
+XLN2 LN CKN lna VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock nMOS on CKP, as XLP3
+XLN3 LN CKP lnb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* nMOS on DN, min
+XLN4 lnb DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* feedback keeper LN = NOT SELN while CKN is high, min sizes
+XLN5 lnc SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock pMOS on CKP, min
+XLN6 LN CKP lnc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock nMOS on CKN, min
+XLN7 LN CKN lnd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* nMOS on SELN, min
+XLN8 lnd SELN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* SELN = NOR(LN, RST): as SELP
+XSN1 snm RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* second series pMOS of the NOR, same size
+XSN2 SELN LN snm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* NOR pull-down, min
+XSN3 SELN LN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR pull-down (reset), min
+XSN4 SELN RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw8 DN VSS 1f
+* wire load, floorplan sketch
+Cw9 LN VSS 0.5f
+* wire load, floorplan sketch
+Cw10 SELN VSS 1f
+
+* ================= counter: TSPC flip-flops on CK ============================================
+* Each flip-flop (positive edge): stage 1 X = NOT(in) while CK is low (pMOS 1.0 in series with
+* the CK pMOS 1.0, nMOS min); stage 2 Y precharged high while CK is low, Y = in after CK rises
+* (pMOS 1.0, nMOS stack 0.84); stage 3 out = NOT Y while CK is high (pMOS 1.0, nMOS stack
+* 0.84); a keeper inverter (min) and a weak feedback inverter (W 0.42, L 1) hold the output
+* while CK is low. Sizes: small for power, settling a 1.5 GHz cycle at ss_hot with margin.
+
+* ---- F1: in = q1_next = NAND(Q3B, PB) made in stage 1, out Q1B (= NOT q1), keeper output Q1
+* stage 1 NAND pull-up on Q3B, 1.0 (in series with the CK pMOS)
+XF1A f1a Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 NAND pull-up on PB, 1.0, parallel to XF1A
+XF1B f1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS, 1.0
+XF1C X1 CK f1a VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 NAND pull-down on Q3B, 0.84 (two in series)
+XF1D X1 Q3B f1b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 1 NAND pull-down on PB, 0.84
+XF1E f1b PB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 2 precharge pMOS, 1.0
+XF1F Y1 CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 2 evaluate nMOS on X1, 0.84 (two in series)
+XF1G Y1 X1 f1c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 2 clock nMOS, 0.84
+XF1H f1c CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 pull-up on Y1, 1.0
+XF1I Q1B Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 3 pull-down on Y1, 0.84 (two in series)
+XF1J Q1B Y1 f1d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 clock nMOS, 0.84
+XF1L f1d CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* keeper inverter Q1 = NOT Q1B: min n
+XF1M Q1 Q1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XF1N Q1 Q1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* weak feedback nMOS, L = 1: holds Q1B while CK is low, far weaker than stage 3
+XF1O Q1B Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* weak feedback pMOS, L = 1: as XF1O
+XF1P Q1B Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+* reset pMOS 0.84: Q1B = 1 while RSTB = 0 (CK held low), beats the weak keeper
+XF1R Q1B RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw11 X1 VSS 0.5f
+* wire load, floorplan sketch
+Cw12 Y1 VSS 0.5f
+* wire load, floorplan sketch (Q1B to F2 and T)
+Cw13 Q1B VSS 1f
+* wire load, floorplan sketch
+Cw14 Q1 VSS 0.5f
+
+* ---- F2: in Q1B, out Q2 (= q2), keeper output Q2B
+* stage 1 pull-up on Q1B, 1.0 (in series with the CK pMOS)
+XF2A f2a Q1B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS, 1.0
+XF2C X2 CK f2a VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 pull-down on Q1B, min
+XF2D X2 Q1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 precharge pMOS, 1.0
+XF2F Y2 CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 2 evaluate nMOS on X2, 0.84 (two in series)
+XF2G Y2 X2 f2c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 2 clock nMOS, 0.84
+XF2H f2c CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 pull-up on Y2, 1.0
+XF2I Q2 Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 3 pull-down on Y2, 0.84 (two in series)
+XF2J Q2 Y2 f2d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 clock nMOS, 0.84
+XF2L f2d CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* keeper inverter Q2B = NOT Q2: min n
+XF2M Q2B Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XF2N Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* weak feedback nMOS, L = 1: holds Q2 while CK is low
+XF2O Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* weak feedback pMOS, L = 1: as XF2O
+XF2P Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+* reset nMOS 0.42: Q2 = 0 while RST = 1 (CK held low), beats the weak keeper
+XF2R Q2 RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw15 X2 VSS 0.5f
+* wire load, floorplan sketch
+Cw16 Y2 VSS 0.5f
+* wire load, floorplan sketch (Q2 to F3, PB and T)
+Cw17 Q2 VSS 1.5f
+* wire load, floorplan sketch
+Cw18 Q2B VSS 0.5f
+
+* ---- F3: in Q2, out Q3B (= NOT q3), keeper output Q3
+* stage 1 pull-up on Q2, 1.0 (in series with the CK pMOS)
+XF3A f3a Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS, 1.0
+XF3C X3 CK f3a VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 pull-down on Q2, min
+XF3D X3 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 precharge pMOS, 1.0
+XF3F Y3 CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 2 evaluate nMOS on X3, 0.84 (two in series)
+XF3G Y3 X3 f3c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 2 clock nMOS, 0.84
+XF3H f3c CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 pull-up on Y3, 1.0
+XF3I Q3B Y3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 3 pull-down on Y3, 0.84 (two in series)
+XF3J Q3B Y3 f3d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 clock nMOS, 0.84
+XF3L f3d CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* keeper inverter Q3 = NOT Q3B: min n
+XF3M Q3 Q3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XF3N Q3 Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* weak feedback nMOS, L = 1: holds Q3B while CK is low
+XF3O Q3B Q3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* weak feedback pMOS, L = 1: as XF3O
+XF3P Q3B Q3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+* reset pMOS 0.84: Q3B = 1 while RSTB = 0 (CK held low), beats the weak keeper
+XF3R Q3B RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw19 X3 VSS 0.5f
+* wire load, floorplan sketch
+Cw20 Y3 VSS 0.5f
+* wire load, floorplan sketch (Q3B to F4 and F1)
+Cw21 Q3B VSS 1f
+* wire load, floorplan sketch
+Cw22 Q3 VSS 0.5f
+
+* ---- F4: in Q3B, out Q4 (= q4), keeper output Q4B
+* stage 1 pull-up on Q3B, 1.0 (in series with the CK pMOS)
+XF4A f4a Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS, 1.0
+XF4C X4 CK f4a VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 pull-down on Q3B, min
+XF4D X4 Q3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 precharge pMOS, 1.0
+XF4F Y4 CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 2 evaluate nMOS on X4, 0.84 (two in series)
+XF4G Y4 X4 f4c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 2 clock nMOS, 0.84
+XF4H f4c CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 pull-up on Y4, 1.0
+XF4I Q4 Y4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 3 pull-down on Y4, 0.84 (two in series)
+XF4J Q4 Y4 f4d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* stage 3 clock nMOS, 0.84
+XF4L f4d CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* keeper inverter Q4B = NOT Q4: min n
+XF4M Q4B Q4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XF4N Q4B Q4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* weak feedback nMOS, L = 1: holds Q4 while CK is low
+XF4O Q4 Q4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* weak feedback pMOS, L = 1: as XF4O
+XF4P Q4 Q4B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+* reset nMOS 0.42: Q4 = 0 while RST = 1 (CK held low), beats the weak keeper
+XF4R Q4 RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw23 X4 VSS 0.5f
+* wire load, floorplan sketch
+Cw24 Y4 VSS 0.5f
+* wire load, floorplan sketch
+Cw25 Q4 VSS 1f
+* wire load, floorplan sketch
+Cw26 Q4B VSS 0.5f
+
+* ---- modulus select PB = NOT(D1.D2.q4 + D2B.q2) (in the counter loop, one gate):
+* /7 (D2 D1 = 11) feeds q4 back, /5 (D2 = 0) feeds q2 back, /6 (D2 D1 = 10) neither
+* pull-up level 1: P(D1) || P(D2) || P(Q4), 1.26 each (two levels in series)
+XPB1 pbm D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up on D2, parallel to XPB1, 1.26
+XPB2 pbm D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up on Q4, parallel to XPB1, 1.26
+XPB3 pbm Q4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up level 2 on D2B, 1.26
+XPB4 PB D2B pbm VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up level 2 on Q2, parallel to XPB4, 1.26
+XPB5 PB Q2 pbm VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-down D1 . D2 . Q4, 0.84 each (three in series; the static selects at the top)
+XPB6 PB D1 pbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* second nMOS of the branch, on D2 (static), 0.84
+XPB7 pbn D2 pbo VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* third nMOS of the branch, on Q4, 0.84
+XPB8 pbo Q4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* pull-down D2B . Q2, 0.84 (two in series)
+XPB9 PB D2B pbp VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* second nMOS of the branch, on Q2, 0.84
+XPB10 pbp Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw27 PB VSS 1f
+
+* ================= WANT: toggles on each DIV rising edge when D0 = 1 ======================
+* FW is a TSPC flip-flop clocked by DIV: WANT <- D0 . NOT WANT (stage 1 makes NOR(D0B, WANT)
+* inverted), so WANT toggles just after each DIV edge, and the selector swaps within the next
+* clock cycle (one swap a DIV period). D0 = 0 holds WANT = 0 (CKP).
+* stage 1 pull-up on D0B, 1.0 (in series with WANT's pMOS and the clock pMOS)
+XFWA fwa D0B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 pull-up on WANT, 1.0
+XFWB fwb WANT fwa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS on DIV, 1.0
+XFWC XW DIV fwb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 pull-down on D0B, min
+XFWD XW D0B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 1 pull-down on WANT, min
+XFWE XW WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 precharge pMOS on DIV, min (DIV-rate flip-flop: small load on DIV)
+XFWF YW DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* stage 2 evaluate nMOS on XW, 0.42 (two in series)
+XFWG YW XW fwc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 clock nMOS on DIV, 0.42
+XFWH fwc DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 3 pull-up on YW, 0.84
+XFWI WANT YW VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* stage 3 pull-down on YW, 0.42 (two in series)
+XFWJ WANT YW fwd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 3 clock nMOS on DIV, 0.42
+XFWL fwd DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* keeper inverter WANTB = NOT WANT: min n (it also drives DN's NOR)
+XFWM WANTB WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XFWN WANTB WANT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* weak feedback nMOS, L = 1: holds WANT while DIV is low (several cycles)
+XFWO WANT WANTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+* weak feedback pMOS, L = 1: as XFWO
+XFWP WANT WANTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+* reset nMOS 0.42: WANT = 0 (CKP) while RST = 1 (DIV held low), beats the weak keeper
+XFWR WANT RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw31 XW VSS 0.5f
+* wire load, floorplan sketch
+Cw32 YW VSS 0.5f
+* wire load, floorplan sketch (WANT to DP's NOR and its own stage 1)
+Cw33 WANT VSS 1f
+* wire load, floorplan sketch
+Cw34 WANTB VSS 1f
+
+* ================= DIV output: set straight from the selected ring clock ===================
+* SET: DIV rises on the rising edge of CKP (SELP = 1) or of CKN (SELN = 1) in the cycle where
+* G = 1; the output gate takes CKP/CKN directly, so the clock-to-DIV delay t_div is one complex
+* gate and the output inverter, the same for every D and for both clocks.
+* G = q2.NOT(q3) (state 1100 of the counter, once a cycle), latched while CK is low: it is
+* steady from half a cycle before the set edge until half a cycle after it.
+* RESET: in the CK low phase of state 0001 (q4.NOT(q3)), DIV falls:
+* DIV is high for 3 of 5, 4 of 6 or 4 of 7 CK cycles (plus the half cycle for odd D).
+* RSTB = 0 forces DIV low (the set terms are idle then, as CK and the selects are off).
+
+* CKB = NOT CK for the G latch and RB: min n
+XCB1 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XCB2 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw35 CKB VSS 1f
+
+* ---- G latch: G = q2.NOT(q3) (state 1100), transparent while CK is low, so G is steady
+* through the CK high phase of the set edge (the counter changes just after CK rises)
+* forward clocked NAND LG = NAND(Q2, Q3B) while CK is low: pull-up on Q2, 0.84
+XLG1 lga Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on Q3B, parallel, 0.84
+XLG2 lga Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock pMOS on CK, 0.84
+XLG3 LG CK lga VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* its clock nMOS on CKB, 0.84 (three in series)
+XLG4 LG CKB lgb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q2, 0.84
+XLG5 lgb Q2 lge VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q3B, 0.84
+XLG6 lge Q3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* G = NOT LG: n 0.84, it drives the output gate's set stack and the feedback
+XLG7 G LG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* p 2x n: balanced edges
+XLG8 G LG VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+* feedback clocked inverter LG = NOT G while CK is high (holds): min sizes
+XLG9 lgc G VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock pMOS on CKB, min
+XLG10 LG CKB lgc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* its clock nMOS on CK, min
+XLG11 LG CK lgd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* nMOS on G, min
+XLG12 lgd G VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* wire load, floorplan sketch
+Cw37 LG VSS 0.5f
+* wire load, floorplan sketch (G to the output gate)
+Cw38 G VSS 1.5f
+
+* ---- reset gate RB = NAND3(CKB, Q4, Q3B): low for the CK low phase of state 0001 (q4 = 1,
+* q3 = 0), a full half cycle wide at any rate (the state changes just after CK rises)
+* nMOS on CKB, 0.84 (three in series; DIV's fall is not timed)
+XRB1 RB CKB rba VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q4, 0.84
+XRB2 rba Q4 rbb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q3B, 0.84
+XRB5 rbb Q3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* pull-up on CKB, 0.84
+XRB3 RB CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on Q4, 0.84
+XRB4 RB Q4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on Q3B, 0.84
+XRB6 RB Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw42 RB VSS 0.5f
+
+* ---- output latch: DIVX = NOT((CKP.SELP + CKN.SELN).G + DIV.RB.RSTB), DIV = NOT DIVX
+* Set: DIVX falls as soon as CKP (or CKN) rises with its select and G (the t_div path, one
+* complex gate and the output inverter). Hold: DIV.RB.RSTB keeps DIVX low after the clock
+* falls. Reset: RB's low pulse (or RSTB = 0) lets DIVX rise, DIV falls.
+* set nMOS on CKP at the top (the last input to arrive), 1.5: fast fall of DIVX
+XOX1 DIVX CKP oxa VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on SELP, 1.5
+XOX2 oxa SELP oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on CKN at the top, 1.5: the mirror of XOX1 (equal t_div for CKN edges)
+XOX3 DIVX CKN oxb VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on SELN, 1.5
+XOX4 oxb SELN oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on G, shared by both branches at the bottom, 2.0
+XOX5 oxg G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* hold nMOS on DIV, 0.42 (three in series: only holds, never races the set)
+XOX6 DIVX DIV oxh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* hold nMOS on RB, 0.42
+XOX7 oxh RB oxi VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* hold nMOS on RSTB, 0.42
+XOX8 oxi RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* pull-up (dual): P(DIV) || P(RB) || P(RSTB) next to DIVX, 0.84 each (DIV's fall, not timed)
+XOX9 DIVX DIV oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on RB, 0.84 (the reset)
+XOX10 DIVX RB oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on RSTB, 0.84 (the global reset)
+XOX11 DIVX RSTB oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* then P(G) in parallel with [P(CKP) || P(SELP)] in series with [P(CKN) || P(SELN)]: 0.84 each
+XOX12 oxp G VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on CKP, 0.84 (Vsg = 0.2 V when CKP is high: off)
+XOX13 oxp CKP oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELP, 0.84
+XOX14 oxp SELP oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on CKN, 0.84 (the mirror of XOX13)
+XOX15 oxq CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELN, 0.84
+XOX16 oxq SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* DIV = NOT DIVX: p 3.0 for a fast, clean rise into ~15 fF (PFD input and wire)
+XDV1 DIV DIVX VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* n 1.5: balanced fall
+XDV2 DIV DIVX VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* wire load, floorplan sketch
+Cw43 DIVX VSS 1f
+* wire load, floorplan sketch (inside the block; the route to the PFD is the integrator's)
+Cw44 DIV VSS 1f
+
 .ends wacmd_div

@@ -5,8 +5,9 @@
 * longer than the pump's switch turn-on, so there is no dead zone). UP is high while REF's rising
 * edge leads FB's, DN while FB leads. UPB and DNB are complements with matched delay (a
 * transmission gate against the output inverter). PHERR: the OR of UP and DN is sampled by a
-* static D flip-flop clocked by the same OR delayed ~400 ps; PHERR is high for the next cycle
-* (until the next UP/DN pulse's sample) when UP or DN stayed high past the phase window.
+* static D flip-flop clocked by the earlier input edge delayed by five inverters; PHERR is high until the
+* next UP/DN pulse's sample when UP or DN outlasted the window: it sets at a REF-FB offset of
+* ~235 ps at tt (175 ps ff_cold, 325 ps ss_hot).
 *
 * Ports: VDD VSS supply (VDD domain, 1.8 V +-5%)
 *        REF  reference (REFD of wacmd_inj, 0..VRING = VDD-0.2: the input inverter takes it)
@@ -20,7 +21,7 @@
 *   node B (= not UP): pulled low by input high AND A high; pulled high when A goes low (reset).
 .subckt wacmd_pfd VDD VSS REF FB UP UPB DN DNB PHERR
 
-* ---- input buffers: two inverters each, identical on REF and FB (equal delay) ----
+* ---- input buffers: two inverters each, the same on REF and FB but for XRI1N (equal delay) ----
 * REF high is only VDD-0.2: the first inverter's pMOS is then at Vsg 0.2 V (off); its nMOS wins
 * min-size nMOS, 2x pMOS: balanced trip point near VDD/2, small input load
 XRI1P RB REF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
@@ -103,7 +104,7 @@ XRN3 RST UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * NOR pull-down nMOS (B_dn input)
 XRN4 RST DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
-* ---- phase window: X = UP OR DN, CK = X delayed ~300 ps, PHERR = X sampled at CK's rise ----
+* ---- phase window: X = UP OR DN, CK = (REF OR FB) delayed, PHERR = X sampled at CK's rise ----
 * NOR pull-up series pMOS (UP input); 2 um: XB rises as fast as it falls, so X is not stretched
 XWN1 WN1 UP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * NOR pull-up series pMOS (DN input)
@@ -116,11 +117,21 @@ XWN4 XB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XWX1 X XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * data inverter nMOS
 XWX2 X XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* window delay line: four inverters with 0.35 um channels and one of 0.25 um (slow, low power), XB to CK (= X late);
-* the clock edge comes ~400 ps after X rises at tt: PHERR sets when the offset exceeds ~250 ps
-XWD1P W1 XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
+* the delay line starts from the input edges, NOR(R, F), not from UP OR DN: those last only the
+* ~100 ps reset pulse at lock, which the slow line swallowed (CK never rose, PHERR stuck once set)
+* NOR(R, F) series pull-up pMOS (R input), 2 um: symmetric edges
+XWE1 WE1 R VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* NOR(R, F) series pull-up pMOS (F input)
+XWE2 RFB F WE1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* NOR(R, F) pull-down nMOS (R input), min size
+XWE3 RFB R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* NOR(R, F) pull-down nMOS (F input), min size
+XWE4 RFB F VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* window delay line: four inverters with 0.35 um channels and one of 0.25 um (slow, low power),
+* RFB to CK (= the earlier input edge, late): X is sampled at CK's rise
+XWD1P W1 RFB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay nMOS, 0.35 um channel
-XWD1N W1 XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
+XWD1N W1 RFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 * delay stage 2
 XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay stage 2 nMOS
@@ -156,10 +167,11 @@ XFM2 X CKD M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XFM3 MB M VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * master inverter nMOS
 XFM4 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* master feedback inverter MB -> MF, weak (long L): static hold
-XFM5 MF MB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-* master feedback inverter nMOS, weak
-XFM6 MF MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* master feedback inverter MB -> MF, min size: static hold that regenerates fast (a long-L one
+* left M near mid-rail for ~0.5 ns at ss_hot)
+XFM5 MF MB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* master feedback inverter nMOS, min size
+XFM6 MF MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * master feedback gate (closed at CK high), min size
 XFM7 MF CKD M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * master feedback gate pMOS
@@ -172,10 +184,10 @@ XFS2 MB CKB S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XFS3 SB S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * slave inverter nMOS
 XFS4 SB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* slave feedback inverter SB -> SF, weak (long L)
-XFS5 SF SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-* slave feedback inverter nMOS, weak
-XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* slave feedback inverter SB -> SF, min size (as XFM5)
+XFS5 SF SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* slave feedback inverter nMOS, min size
+XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * slave feedback gate (closed at CK low)
 XFS7 SF CKB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * slave feedback gate pMOS

@@ -14,12 +14,14 @@
 *   CLKOUT DIV PHERR  output clock, divided clock, phase-window flag (to the logic)
 *   REFD PREF      REFD leaves the injector; PREF is the PFD's reference input
 *   FBD            the PFD's feedback input (DIV leaves the divider)
-*                  A chip's top level ties REFD to PREF and DIV to FBD; the loop bench puts its
-*                  ideal REFD-to-PFD offset (the review's F4 runs) between them.
+*   CPO            the pump's output (CP is the filter's input)
+*                  A chip's top level ties REFD to PREF, DIV to FBD and CPO to CP; the loop
+*                  bench puts its ideal REFD-to-PFD offset (the review's F4 runs) between the
+*                  first pair, and counts the pump's own charge between the last.
 *   CP CTRL VTRK VRING  the pump/filter node, the control voltage, the tracking voltage, the ring
 *                  rail: brought out for benches and for observing, loaded by nothing outside.
 .subckt wacmd_pll VDD VSS REF EN RSTB INJ_EN CP_EN PRESET TRK_EN CLK_EN B0 B1 B2 D0 D1 D2 D3
-+ T0 T1 T2 CLKOUT DIV PHERR REFD PREF FBD CP CTRL VTRK VRING
++ T0 T1 T2 CLKOUT DIV PHERR REFD PREF FBD CPO CP CTRL VTRK VRING
 * supply-referred bias: the quiet ring rail and the pump's reference current
 Xbias VDD VSS EN VRING IREF wacmd_bias
 * injection pulse generator and its REFD replica, on VRING
@@ -31,7 +33,7 @@ Xdiv VDD VSS SHP SHN RSTB D0 D1 D2 D3 DIV wacmd_div
 * phase-frequency detector with the phase window
 Xpfd VDD VSS PREF FBD UP UPB DN DNB PHERR wacmd_pfd
 * replica-matched pump, Icp = D x 2 uA
-Xcp VDD VSS UP UPB DN DNB CP_EN PRESET D0 D1 D2 D3 IREF CP wacmd_cp
+Xcp VDD VSS UP UPB DN DNB CP_EN PRESET D0 D1 D2 D3 IREF CPO wacmd_cp
 * passive loop filter, capacitors to VRING
 Xlpf VRING CP CTRL wacmd_lpf
 * slow CTRL-centring integrator onto VTRK

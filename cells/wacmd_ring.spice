@@ -73,9 +73,10 @@ XLSD BIAS BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5
 Cw_bias BIAS VSS 20f
 *
 * ---- VTRK -> TBIAS, the same shifter, smaller ------------------------------------------------
-* sink: 3x the reference
+* sink: 3x the reference (about 75 uA), the most the VTRK leg can take
 XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
-* V-to-I resistor about 12 kohm: sets the VTRK gain (+-12 % over 0.3 ... VRING-0.3)
+* V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops conducting near VTRK = VRING-0.65 V,
+* so the upward move is short of the +12 % asked: see the design notes)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 * V-to-I pMOS, as XLSP
 XTSP TBIAS VTRK TSS TSS sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5
@@ -138,24 +139,24 @@ XLN2_1 O1P O1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_1_O1P O1P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O1P: mirror of XTSD, 2/4 of its current
 XV_1_O1P O1P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1P: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_1_O1P O1P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O1P: two unit legs (binary weight)
-XB1_1_O1P O1P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O1P: four unit legs (binary weight)
-XB2_1_O1P O1P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O1P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_1_O1P O1P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O1P: twice the unit leg's width (binary weight)
+XB1_1_O1P O1P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O1P: four times the unit leg's width (binary weight)
+XB2_1_O1P O1P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_1_O1P O1P VSS 12f
 * tuning leg of O1N: mirror of XLSD, 5/8 of the diode current (Kvco)
 XT_1_O1N O1N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O1N: mirror of XTSD, 2/4 of its current
 XV_1_O1N O1N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1N: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_1_O1N O1N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O1N: two unit legs (binary weight)
-XB1_1_O1N O1N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O1N: four unit legs (binary weight)
-XB2_1_O1N O1N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O1N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_1_O1N O1N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O1N: twice the unit leg's width (binary weight)
+XB1_1_O1N O1N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O1N: four times the unit leg's width (binary weight)
+XB2_1_O1N O1N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_1_O1N O1N VSS 12f
 * injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate INJ)
@@ -183,24 +184,24 @@ XLN2_2 O2P O2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_2_O2P O2P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O2P: mirror of XTSD, 2/4 of its current
 XV_2_O2P O2P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2P: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_2_O2P O2P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O2P: two unit legs (binary weight)
-XB1_2_O2P O2P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O2P: four unit legs (binary weight)
-XB2_2_O2P O2P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O2P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_2_O2P O2P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O2P: twice the unit leg's width (binary weight)
+XB1_2_O2P O2P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O2P: four times the unit leg's width (binary weight)
+XB2_2_O2P O2P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_2_O2P O2P VSS 12f
 * tuning leg of O2N: mirror of XLSD, 5/8 of the diode current (Kvco)
 XT_2_O2N O2N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O2N: mirror of XTSD, 2/4 of its current
 XV_2_O2N O2N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2N: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_2_O2N O2N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O2N: two unit legs (binary weight)
-XB1_2_O2N O2N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O2N: four unit legs (binary weight)
-XB2_2_O2N O2N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O2N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_2_O2N O2N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O2N: twice the unit leg's width (binary weight)
+XB1_2_O2N O2N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O2N: four times the unit leg's width (binary weight)
+XB2_2_O2N O2N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_2_O2N O2N VSS 12f
 * injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
@@ -228,24 +229,24 @@ XLN2_3 O3P O3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_3_O3P O3P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O3P: mirror of XTSD, 2/4 of its current
 XV_3_O3P O3P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3P: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_3_O3P O3P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O3P: two unit legs (binary weight)
-XB1_3_O3P O3P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O3P: four unit legs (binary weight)
-XB2_3_O3P O3P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O3P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_3_O3P O3P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O3P: twice the unit leg's width (binary weight)
+XB1_3_O3P O3P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O3P: four times the unit leg's width (binary weight)
+XB2_3_O3P O3P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_3_O3P O3P VSS 12f
 * tuning leg of O3N: mirror of XLSD, 5/8 of the diode current (Kvco)
 XT_3_O3N O3N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O3N: mirror of XTSD, 2/4 of its current
 XV_3_O3N O3N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3N: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_3_O3N O3N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O3N: two unit legs (binary weight)
-XB1_3_O3N O3N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O3N: four unit legs (binary weight)
-XB2_3_O3N O3N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O3N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_3_O3N O3N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O3N: twice the unit leg's width (binary weight)
+XB1_3_O3N O3N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O3N: four times the unit leg's width (binary weight)
+XB2_3_O3N O3N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_3_O3N O3N VSS 12f
 * injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
@@ -273,24 +274,24 @@ XLN2_4 O4P O4N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_4_O4P O4P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O4P: mirror of XTSD, 2/4 of its current
 XV_4_O4P O4P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4P: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_4_O4P O4P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O4P: two unit legs (binary weight)
-XB1_4_O4P O4P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O4P: four unit legs (binary weight)
-XB2_4_O4P O4P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O4P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_4_O4P O4P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O4P: twice the unit leg's width (binary weight)
+XB1_4_O4P O4P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O4P: four times the unit leg's width (binary weight)
+XB2_4_O4P O4P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_4_O4P O4P VSS 12f
 * tuning leg of O4N: mirror of XLSD, 5/8 of the diode current (Kvco)
 XT_4_O4N O4N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O4N: mirror of XTSD, 2/4 of its current
 XV_4_O4N O4N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4N: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_4_O4N O4N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of O4N: two unit legs (binary weight)
-XB1_4_O4N O4N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of O4N: four unit legs (binary weight)
-XB2_4_O4N O4N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of O4N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_4_O4N O4N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O4N: twice the unit leg's width (binary weight)
+XB1_4_O4N O4N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O4N: four times the unit leg's width (binary weight)
+XB2_4_O4N O4N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_4_O4N O4N VSS 12f
 * injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
@@ -318,24 +319,24 @@ XLN2_5 SHP SHN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_5_SHP SHP BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of SHP: mirror of XTSD, 2/4 of its current
 XV_5_SHP SHP TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of SHP: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_5_SHP SHP BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of SHP: two unit legs (binary weight)
-XB1_5_SHP SHP BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of SHP: four unit legs (binary weight)
-XB2_5_SHP SHP BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of SHP: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_5_SHP SHP BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of SHP: twice the unit leg's width (binary weight)
+XB1_5_SHP SHP BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of SHP: four times the unit leg's width (binary weight)
+XB2_5_SHP SHP BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_5_SHP SHP VSS 12f
 * tuning leg of SHN: mirror of XLSD, 5/8 of the diode current (Kvco)
 XT_5_SHN SHN BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of SHN: mirror of XTSD, 2/4 of its current
 XV_5_SHN SHN TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of SHN: unit leg, mirror of XCM3 (about 1.0x the reference at equal Vt)
-XB0_5_SHN SHN BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B1 of SHN: two unit legs (binary weight)
-XB1_5_SHN SHN BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=2
-* band leg B2 of SHN: four unit legs (binary weight)
-XB2_5_SHN SHN BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 mult=4
+* band leg B0 of SHN: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+XB0_5_SHN SHN BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of SHN: twice the unit leg's width (binary weight)
+XB1_5_SHN SHN BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of SHN: four times the unit leg's width (binary weight)
+XB2_5_SHN SHN BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
 * wire load, floorplan sketch
 Cw_5_SHN SHN VSS 12f
 * injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)

@@ -19,3 +19,91 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 - A secant search of zero net charge wandered (the charge of a 4-cycle count moves by about
   0.3 fC from run to run at N = 7.5) and left the lock range. Fix: bracketing in 10 mV steps,
   then bisection to 1 mV; a run whose DIV left the injected crossing counts as past the zero.
+
+### wacmd_lpf
+- Zero over corners: C1 = 46 pF (the architecture's figure) with R = 14 kOhm gives 0.247 MHz at
+  tt, but the resistor corner (-16 %/+20 % with temperature) and the MIM corner (+-11 %) move
+  R*C1 by -26 %/+35 %: 0.33 MHz at ff_cold, over 0.25. Fix: C1 = 36 x (30 x 30 um) = 65.5 pF,
+  zero 0.174 MHz at tt, 0.235 MHz at ff_cold (lpf bench, `signoff sim signoff/wacmd.toml lpf
+  --corner tt,ss_hot,ff_cold`).
+- First ripple pole: with C2 = 0.4 pF, C3 = 0.3 pF, R3 = 7 kOhm, the true pole of the CP-to-CTRL
+  transimpedance was 14.4 MHz at tt (C3 loads CP through R3) and about 10.7 MHz at ss_hot: no
+  margin. Fix: C2 = 0.30 pF, C3 = 0.20 pF, R3 = 10 kOhm: 14.1 MHz at ss_hot, p3 >= 105 MHz.
+- Cost: C1 is about 33,000 um2 of MIM, and it slews 1 V in about 2.2 us at 30 uA.
+
+### wacmd_obuf
+- First cut (input inverters, a second cross-coupled stage, NAND2, driver): duty within 1.6 %,
+  no runt, but 231 ps delay and d(tpd)/dVDD of -130 to -170 ps/V (6 ps pp from 20 mV peak).
+  Fix: the second stage dropped, the NAND2 and the enable flip-flops clocked from the
+  cross-coupled input stage: 199 ps, duty 49.7-50.5 %, kvdd -145/-88 ps/V.
+- The buffer's 2 ps share of the ripple budget is still missed (estimate 4.0-7.6 ps from kvdd x
+  40 mV pp; project row obuf_ripple_share, printed as a stretch row). Attempts: (1) a latch-type
+  level-shifter front end: duty 56-59 %, kvdd -210 ps/V, dropped; (2) sizing: kvdd within 10 %;
+  (3) nfet_01v8_lvt in the gate and driver: 12 % better, not worth it; (4) the NAND2 gated
+  directly by INP: rise -44 ps/V but fall -117 ps/V and 11 fF on each ring output, dropped.
+  Cause: any CMOS driver on VDD into 100 fF moves about -70 ps/V by itself. The ripple bench
+  gives the real figure; moving the front end onto VRING (a new port) is the way left, for 0.2.
+- The runt detector was checked on a deliberately wrong variant (the NAND2 gated by EN
+  directly): 11 runts found; the design has none over a 12.5 ps sweep of EN's phase.
+
+### wacmd_bias
+- A native follower at L = 0.5 um rejected only about 16 dB (gm/gds 5.6 at 0.2 V). Fix: L = 0.9
+  um (gm/gds about 16, 24 dB), W = 10 mm to hold the drop under 0.3 V at 5 mA, ff_cold.
+- With a 73 pF MIM gate capacitor the gate carried -26 dB of VDD ripple through the follower's
+  Cgd, -19.6 dB in all. Fix: a 0.27 nF nMOS gate capacitor: 22.2-22.5 dB.
+- The first beta multiplier latched high (R 4.6 kOhm, pMOS W/L 1). Fix: W/L 8, R about 8.7 kOhm.
+- Start-up: a 100 kHz RC alone reaches 52 % in 2 us. Fix: a native diode from VDD to the gate
+  (300 um): 1.37 us worst.
+- Light load: the drop at 1 mA, ss_hot, was 0.129 V (under 0.15). Sizing cannot fit both ends
+  (0.129 V at ss_hot 1 mA to 0.284 V at ff_cold 5 mA). Fix: a drop-floor loop (VRING against
+  11/12 VDD pulls the gate down through the filter resistor): 0.182 V, +60 uW.
+- Bench artefact: under trap a 0 V source's current decayed for microseconds after a 100 ps EN
+  edge while every node had settled. Fix: IREF measured across a 1 kOhm sense resistor.
+- IREF mismatch was 5 % (1 sigma) with small devices; 2.6 % with 4x the areas (scratch Monte
+  Carlo at tt, not a bench).
+
+### wacmd_trk
+- A long-pMOS bias gave ki from 4.4e3 to 1.8e4 /s: 2.89 kHz at ff_cold against 3 kHz. Fix: a
+  weak-inversion constant-gm core: 0.84-1.38 kHz.
+- The core's start-up node sat at 0.62 V and kept injecting current (tail 27 nA, not 10). Fix:
+  three pull-up devices and a W/L 40 sense: the node sits at 10-20 mV.
+- Hold too slow with a 2 x 140 kOhm divider (1.4 us time constant). Fix: 2 x 50 kOhm and a
+  wider transmission gate: 1.6-2.7 us to within 20 mV from 0.5 V away.
+- Open: the integrator slews about 0.5 mV/us once |CTRL - mid| passes 70 mV, which tracks 0.06
+  to 0.12 K/us of drift; the review's F7 ramp (1 K/us) needs 4-8 mV/us. Left for release 0.2
+  (the ramp test is the model's and logic's).
+
+### wacmd_inj
+- Width spread too large in the first cut (170/223/315 ps at ff/tt/ss). Cause: nMOS edges and
+  slow slopes spread about 2x from ff_cold to ss_hot in this kit; a pMOS at L = 0.15 spreads
+  1.27x. Fix: the width is made of pMOS edges and REF drives the pulse gate directly: 96/117/130 ps.
+- The replica was 5-15 ps off, varying with corner: a copy NAND with tied inputs did not copy a
+  short pulse's settling. Fix: the pulse node is shared and the REFD path starts from an exact
+  copy of the INJ driver with INJ's load: 1.6-2.1 ps at every corner.
+- REFD was timed by the wrong edge (the K chain fell after RF). Fix: K from D2 through two
+  strong inverters, 50-67 ps clear of both edges.
+- The trim on the NOR output gave 12-22 ps steps (1.9x spread). Moved to E2: 5.4-8.1 ps.
+- INJ-to-REFD mismatch 3 sigma was 12.9 ps (budget 7). Cause: small nMOS at L = 0.15 mismatch
+  about 29 mV in this kit. Fix: shared pulse node, E2 at W 2 L 0.3, trim switches at L 0.3, REFD
+  pMOS W 5: sigma 1.42 ps, 3 sigma 4.3 ps (inj_mm, 30 samples at tt).
+- A first mismatch deck read the first edge after the operating point, where the trim
+  capacitors' charge moved it by 10 ps. Fix: measure the 2nd and 3rd edges; the bench fails
+  when they differ by more than 0.5 ps.
+- INJ with EN = 0 bumped 141 mV (coupling from the pulse node). Fix: a W 5 hold nMOS: 40 mV.
+- Open: the width and trim step grow as VRING falls (160 ps at VRING = VDD - 0.3 at ss_hot);
+  inside 80-150 ps down to VDD - 0.25. wacmd_bias gives VDD - 0.22 to 0.28 V.
+
+### wacmd_div
+- Outputs floated in the first cut: a retiming TSPC flip-flop with a delayed-clock nMOS in its
+  output stack shared charge while CK was low (1.8 V fell to 0.95 V). Fix: a weak keeper on
+  every TSPC output; the delayed clock removed.
+- ngspice does not tell net names apart by case: an internal `wnb` was the port `WNB`, which
+  shorted the toggle gate. Fix: renamed, and a check for such collisions.
+- Clock-to-DIV was 350 ps through selector, tree, flip-flop and two inverters. Fix: DIV set
+  straight from CKP/CKN by one complex gate and an inverter: 107-118 ps at tt.
+- A falling-edge counter (to drop the G latch) left G settling 490 ps after CKP fell, more than
+  half a cycle at 1.4 GHz. Fix: back to the rising-edge counter with G latched.
+- The DIV reset pulse, gated by CK high, was 100 ps wide at 1.4 GHz and half-reset the latch.
+  Fix: gated by CK low, a full half cycle at any rate.
+- Bench: ngspice under trap stopped with a 5e-23 s step at pulse-edge corners. Fix: control
+  edges a quarter cycle from clock edges, and a smooth clock with no breakpoints.

@@ -1,0 +1,40 @@
+# wacmd: the project's review table
+
+The design review of the plan (the design-review document, findings F1 to F12) and the second
+review of the plan (cases 1 and 2) each owe a test or a run. This table names it and gives its
+result; a finding whose release is later says so and has not been run. Figures name their run.
+
+## Findings of the design review (F1 to F12)
+
+| Finding | Test or run | Release | Result |
+|---|---|---|---|
+| F1: the PFD aimed one stage away from the injected crossing | loop bench: the divider is clocked by the shadow of stage 1; inj_offset_n75_ps and inj_offset_n5_ps (project rows inj_offset_n75, inj_offset_n5, within ±20 ps); the spur row | 0.1 | F1_RESULT |
+| F2: no mechanism for the ring's supply sensitivity | ring bench: kvdd_bK_mhz_per_v of every band through wacmd_bias (project row ring_kvdd, ≤ 150 MHz/V); bias bench: rejection_db ≥ 20 at 10 MHz; ripple bench: added_pp_ps (ripple_jitter, ripple_jitter_stretch) | 0.1 | F2_RESULT |
+| F3: the replica aimed at the pulse centre | model bench: prc_zero_ps and beta per corner; a block row on the untrimmed residual ≤ 8 ps | 0.2 | not run (the model bench is not built); the injector's REFD is built from the gates that make INJ's falling edge (inj bench: refd_minus_injfall_ps) |
+| F4: the spur budget ignored the PFD and pump offset | loop bench: runs with 0 and ±13 ps between REFD and the PFD, worst spur (row spur); pfdcp bench: static_error_ps 3σ of 30 samples ≤ 15 ps (project row pfdcp_3sigma) | 0.1 | F4_RESULT |
+| F5: phase margin below 55° at the top of the bandwidth spread | model bench: pm_deg and bw_mhz for every N at every corner | 0.2 | not run (the model is not built); the filter bench gives the zero and poles at each corner (lpf rows) |
+| F6: the band search could land on a band that cannot reach the target | logic test at each corner's measured band curves, target just below the next band's centre | 0.2 | not run (the logic is not built); the loop bench's band choice already looks at the upper neighbour |
+| F7: drift after lock pushed CTRL out of the window | model and logic test with a ±1 K/µs ramp; obuf bench: no runt pulse at enable | 0.2 (ramp), 0.1 (obuf) | ramp not run; obuf bench runt_count = 0 (F7_OBUF); the trk bench shows the integrator slews about 0.5 mV/µs, short of what a 1 K/µs ramp needs (design notes, wacmd_trk) |
+| F8: count-based lock and REF-loss detection fired at random | model synchronisers with random values; logic tests over 10^4 windows | 0.2 | not run (the logic is not built) |
+| F9: injection enabled after a frequency-only test | logic tests turning injection on at the worst and random phases | 0.2 | not run (the logic is not built) |
+| F10: N and mode in different registers | logic tests of every pair of settings and bad writes | 0.2 | not run (the logic is not built) |
+| F11: the lock-time split could not hold its windows | lock_time row at every corner and N | 0.2 | not run (the model is not built) |
+| F12: range margin thin against extraction | ring bench: fmin_mhz, fmax_mhz at each corner against the design targets (≤ 450 MHz at ff_cold, ≥ 825 MHz at ss_hot); the range rows on the extracted ring in 0.3 | 0.1 (schematic), 0.3 (extracted) | F12_RESULT |
+
+## Cases of the second review of the plan
+
+Both cases concern the logic, which release 0.2 builds; each was checked against the plan by
+reading it, and each held. The rule each adds is part of the logic's description below and the
+case stands on the pending list until the logic and its test exist.
+
+| Case | What holds for the plan | Rule for the logic | Status |
+|---|---|---|---|
+| 1: PLL_ACQ can hang after a change of N, because the logic cannot see CTRL | With CTRL at its rail the ring stops short of the target, the 32-cycle count still reads within one of 32, and PHERR never stays clear for 16 cycles: the sequencer waits in PLL_ACQ with CLKOUT gated, and the band search never starts because "CTRL runs away" is not visible to the logic. | Two comparator flags from CTRL against the control window (above, below) go to the logic; PLL_ACQ leaves for BAND_SEARCH when either flag persists, or after a fixed number of REF cycles without 16 clear PHERR cycles. Test: a CFG write from N = 5 to N = 6.5 with the ring's measured gain, and a step that locks outside the window. | not built yet (pending: logic-case-1) |
+| 2: loss of reference trips on a good reference when DIV runs fast | Eight DIV cycles at 2.6 x REF last about 3.1 REF periods, so they hold 3 REF counts, fewer than 4: REF_LOST sets on a healthy reference in band search, and the sequencer restarts the same band for ever. | REF_LOST sets on fewer than 2 REF counts in 8 DIV cycles; a logic test with a good REF and DIV at 1.1 x the fastest band-search rate (the ring bench's fastest band at each corner, divided by the N searched). | not built yet (pending: logic-case-2) |
+
+## The logic's description (release 0.2), with the rules above
+
+The sequencer, band search, lock and loss-of-lock detection, loss-of-reference detection and
+registers are as the architecture's "Logic" section gives them, with these additions from the
+second review: the CTRL-window flags and the PLL_ACQ time-out (case 1), and REF_LOST on fewer
+than 2 counts in 8 DIV cycles (case 2).
