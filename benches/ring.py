@@ -2,8 +2,8 @@
 VTRK range and power, at the corner signoff gives ($SIGNOFF_CORNER).
 
 Command bench (cell = wacmd_ring, wacmd_bias). Every figure comes from this run's own
-transients; nothing is cached. Method: one ngspice deck a band, each deck holding several
-ring instances (each with its own VRING source, so each instance's current is known):
+transients; nothing is cached. Method: for each band, several ring instances, one small deck
+each, WORKERS decks at once (each instance with its own VRING, so its current is known):
   - 5 CTRL points over the control window 0.4 V ... VRING-0.4 V (VTRK = VRING/2),
   - 2 supply points at the window centre with the supply stepped -50 mV and +50 mV
     (CTRL and VTRK referred to VRING: they move with it, as the filter's and the tracking
@@ -27,6 +27,7 @@ import csv
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -39,6 +40,7 @@ CYCLES = 20               # cycles measured
 SKIP_CYCLES = 3           # start-up cycles left out
 MAX_RERUNS = 2
 DV = 0.05                 # supply step for the sensitivity, V
+WORKERS = 4               # decks at once (one ngspice thread each)
 CENTRE_BAND = 4
 
 
@@ -99,22 +101,30 @@ def instance_lines(i, c, band, ctrl, vtrk, dsup, real_bias):
 
 
 def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
-    """Simulate the points (dicts) in one deck; returns (freqs Hz, mean currents A, data).
-    f_lo, f_hi: guesses of the slowest and fastest frequency, corrected and rerun if wrong."""
+    """Simulate the points (dicts), one small deck each, WORKERS at once (the instances do not
+    interact, so one deck a point gives what one deck of all would); returns (freqs Hz, mean
+    currents A, VRING, CTRL, data of the first point). f_lo, f_hi: guesses of the slowest and
+    fastest frequency, corrected and rerun if wrong."""
     for attempt in range(MAX_RERUNS + 1):
         step = 1.0 / (STEPS_PER_CYCLE * f_hi * 1.1)
         t_stop = (SKIP_CYCLES + CYCLES + 1.5) / f_lo
-        body = []
-        vecs = []
-        for i, p in enumerate(points):
-            body += instance_lines(i, c, p["band"], p["ctrl"], p["vtrk"], p["dsup"], real_bias)
-            vecs += [f"v(o1p{i})", f"v(o1n{i})", f"i(vr{i})", f"v(vrr{i})", f"v(c{i})"]
-        body.append(f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}")
-        d = spice.run(c, name, "\n".join(body), vectors=vecs + extra_vectors)
-        t = d["x"]
+
+        def one(ip):
+            i, p = ip
+            body = instance_lines(0, c, p["band"], p["ctrl"], p["vtrk"], p["dsup"], real_bias)
+            body.append(f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}")
+            vecs = ["v(o1p0)", "v(o1n0)", "i(vr0)", "v(vrr0)", "v(c0)"]
+            return spice.run(c, f"{name}_p{i}", "\n".join(body),
+                             vectors=vecs + (extra_vectors if i == 0 else []))
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            datas = list(pool.map(one, enumerate(points)))
+        d = datas[0]
         freqs, currents, ok, fmeas, vrings, ctrlv = [], [], True, [], [], []
         for i, p in enumerate(points):
-            v = d[f"v(o1p{i})"] - d[f"v(o1n{i})"]
+            di = datas[i]
+            t = di["x"]
+            v = di["v(o1p0)"] - di["v(o1n0)"]
             e = meas.crossings(t, v, 0.0, "rise")
             if e.size < SKIP_CYCLES + CYCLES + 1:
                 ok = False
@@ -128,11 +138,11 @@ def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
             f = meas.mean_frequency(e, e[-(CYCLES + 1)], e[-1])
             sel = t >= e[-(CYCLES + 1)]
             # mean current over the measured whole cycles (time-weighted)
-            tt, ii = t[sel & (t <= e[-1])], -d[f"i(vr{i})"][sel & (t <= e[-1])]
+            tt, ii = t[sel & (t <= e[-1])], -di["i(vr0)"][sel & (t <= e[-1])]
             currents.append(_trapz(ii, tt) / (tt[-1] - tt[0]))
             win = sel & (t <= e[-1])
-            vrings.append(_trapz(d[f"v(vrr{i})"][win], tt) / (tt[-1] - tt[0]))
-            ctrlv.append(_trapz(d[f"v(c{i})"][win], tt) / (tt[-1] - tt[0]))
+            vrings.append(_trapz(di["v(vrr0)"][win], tt) / (tt[-1] - tt[0]))
+            ctrlv.append(_trapz(di["v(c0)"][win], tt) / (tt[-1] - tt[0]))
             freqs.append(f)
             fmeas.append(f)
             if 1.0 / (f * step) < STEPS_PER_CYCLE:

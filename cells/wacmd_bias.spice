@@ -80,8 +80,9 @@ XMP3 IO PG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4
 * pump's diode pulls IREF to VSS and no current flows; the core keeps running, so VRING's drop
 * floor (below) and IREF's restart do not wait for the core
 XMSW IREF ENB IO VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* start-up pull-up: weak long pMOS (~0.1 uA), always on
-XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+* start-up pull-up: weak long pMOS (~0.1 uA), always on; W = 0.6: the kit's ss model bin for
+* W 0.42-0.55 at L = 20 has a negative Pclm (ngspice stops), the next bin is sound
+XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * start-up sense: NB at ~0.7 V pulls SU to ~10 mV once the reference runs
 XMS2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 * start-up kick: pulls PG down while SU is high (reference off)

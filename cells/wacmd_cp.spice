@@ -122,42 +122,83 @@ XID3P D3B D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XID3N D3B D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ---- switch drives gated by EN: GUN = UP.EN, GUP = not GUN, GDN = DN.EN, GDP = not GDN ----
+*      First stage: GUA = NAND(UP, EN), GUB = NOR(UPB, ENB) (and GDA, GDB); second stage: a strong
+*      inverter each (GUN = not GUA, GUP = not GUB), tied by a cross-coupled inverter pair so GUN
+*      and GUP cross at mid-rail at the same instant. Without it the NAND and NOR edges were
+*      25-48 ps slow and 13 ps apart: each steering gate's halves opened and closed at different
+*      times, so the OUT switch's effective window depended on OUT's level (+-0.47 fC, +-16 ps
+*      with ideal equal UP/DN pulses; static error +13 ps at VRING-0.4, -8 at the centre).
 * EN inverter pMOS, min size (static)
 XIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * EN inverter nMOS, min size
 XIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* GUP = NAND(UP, EN): pull-up pMOS (UP input), 1 um: ~25 ps edges into the small gates
-XGU1 GUP UP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* GUP pull-up pMOS (EN input)
-XGU2 GUP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* GUP series pull-down nMOS (UP input), 1 um (two in series)
-XGU3 GUP UP GUX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* GUA = NAND(UP, EN): pull-up pMOS (UP input), 1 um: ~25 ps edges into the small gates
+XGU1 GUA UP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* GUA pull-up pMOS (EN input)
+XGU2 GUA EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* GUA series pull-down nMOS (UP input), 1 um (two in series)
+XGU3 GUA UP GUX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * GUP series pull-down nMOS (EN input)
 XGU4 GUX EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* GUN = NOR(UPB, ENB): series pull-up pMOS (UPB input), 2 um (two pMOS in series)
+* GUB = NOR(UPB, ENB): series pull-up pMOS (UPB input), 2 um (two pMOS in series)
 XGU5 GUY UPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-* GUN series pull-up pMOS (ENB input)
-XGU6 GUN ENB GUY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-* GUN pull-down nMOS (UPB input), 0.5 um
-XGU7 GUN UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-* GUN pull-down nMOS (ENB input)
-XGU8 GUN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-* GDP = NAND(DN, EN): the DN copy of XGU1..4 (same sizes: symmetric timing)
-XGD1 GDP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* GUB series pull-up pMOS (ENB input)
+XGU6 GUB ENB GUY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* GUB pull-down nMOS (UPB input), 0.5 um
+XGU7 GUB UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* GUB pull-down nMOS (ENB input)
+XGU8 GUB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* GDA = NAND(DN, EN): the DN copy of XGU1..4 (same sizes: symmetric timing)
+XGD1 GDA DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * as XGU2
-XGD2 GDP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XGD2 GDA EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * as XGU3
-XGD3 GDP DN GDX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XGD3 GDA DN GDX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * as XGU4
 XGD4 GDX EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* GDN = NOR(DNB, ENB): as XGU5..8
+* GDB = NOR(DNB, ENB): as XGU5..8
 XGD5 GDY DNB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * as XGU6
-XGD6 GDN ENB GDY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XGD6 GDB ENB GDY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * as XGU7
-XGD7 GDN DNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XGD7 GDB DNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 * as XGU8
-XGD8 GDN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XGD8 GDB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+
+* UP side second stage: GUN = not GUA, pMOS 3 um: ~10 ps edges into the four steering gates
+XGU9 GUN GUA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* GUN inverter nMOS, 1.5 um (2:1 for equal rise and fall)
+XGU10 GUN GUA VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* GUP = not GUB, same size as XGU9: the two edges are made alike
+XGU11 GUP GUB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* GUP inverter nMOS, as XGU10
+XGU12 GUP GUB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* cross-coupled aligner GUP -> GUN, 0.4x the drive inverters: pulls the crossing of GUN
+* and GUP together (NAND vs NOR skew), weak enough to flip with them
+XGU13 GUN GUP VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+* aligner nMOS
+XGU14 GUN GUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+* aligner GUN -> GUP, as XGU13
+XGU15 GUP GUN VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+* aligner nMOS
+XGU16 GUP GUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+* DN side second stage: GDN = not GDA, pMOS 3 um: ~10 ps edges into the four steering gates
+XGD9 GDN GDA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* GDN inverter nMOS, 1.5 um (2:1 for equal rise and fall)
+XGD10 GDN GDA VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* GDP = not GDB, same size as XGD9: the two edges are made alike
+XGD11 GDP GDB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* GDP inverter nMOS, as XGD10
+XGD12 GDP GDB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* cross-coupled aligner GDP -> GDN, 0.4x the drive inverters: pulls the crossing of GDN
+* and GDP together (NAND vs NOR skew), weak enough to flip with them
+XGD13 GDN GDP VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+* aligner nMOS
+XGD14 GDN GDP VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+* aligner GDN -> GDP, as XGD13
+XGD15 GDP GDN VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+* aligner nMOS
+XGD16 GDP GDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
 
 * ---- steering transmission gates: OUT is 0.4..1.3 V, so each switch needs both halves; low-Vt
 *      devices (the regular ones dropped 0.3-0.5 V at mid-window from body effect); W=1 keeps
@@ -183,16 +224,19 @@ XSNDP NN GDN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
 *      of mV of offset across the window); native nMOS pair works down to OUT = 0.3 V ----
 * tail: 5 units of the nMOS main (10 uA) from VBN; its Vds is ~0.3 V at OUT = 0.4 V
 XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2
-* input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V; W=16 L=0.9 (largest L): ~3 mV sigma
-XOI1 OD1 DUM OTS VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.9
+* input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V; W=64 L=0.9: 0.8 mV sigma a device
+* (the OTA's offset times the steering nodes' capacitance is a charge error every cycle: ~2 ps/mV
+* at OUT = 0.4 V, 1.4 at the centre, 0.5 at VRING-0.4)
+XOI1 OD1 DUM OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
 * input on OUT, as XOI1
-XOI2 OD2 OUT OTS VSS sky130_fd_pr__nfet_03v3_nvt W=16 L=0.9
-* mirror load diode, low-Vt pMOS: small Vsg leaves the pair headroom at OUT = 1.3 V; L=2 for gain
-XOL1 OD1 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2
+XOI2 OD2 OUT OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
+* mirror load diode, low-Vt pMOS: small Vsg leaves the pair headroom at OUT = 1.3 V; L=2 for gain;
+* W=32 (4x the first cut): low-Vt pMOS mismatch is large (1.4 mV sigma at 64 um2)
+XOL1 OD1 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
 * mirror load output side, as XOL1
-XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2
+XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
 * second stage pMOS, 4x the load's W/L at 4x its current (20 uA): OD2 sits at OD1, no systematic offset
-XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=2
 * second stage sink, 10 units (20 uA) from VBN: DUM can sink the 20 uA steering transients
 XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2
 * Miller capacitor, MIM 16 x 16 um (~0.5 pF): unity gain ~40 MHz, below the output pole

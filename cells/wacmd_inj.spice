@@ -8,14 +8,13 @@
 *   PB  = NAND2(REF, D2): low for the pulse, from REF's rise to D2's fall. Shared by INJ and
 *         the replica, so the pulse itself has no mismatch between them.
 *   INJ = NOR2(PB, ENB) = NOT(PB) AND EN: EN = 0 holds INJ low.
-*   RF  = NOR2(PB, 0): the replica driver, a copy of INJ's driver with its enable tied on and a
-*         copy of INJ's load; RF falls when INJ falls (review F1/F3: the lock point is near the
-*         pulse's trailing edge), with or without EN.
-* REFD = REF delayed to INJ's fall and then by the t_div section (replica of the divider's
-* clock-to-DIV delay, first cut 150 ps at tt, to be fixed at integration): Y = NOR2(RF, K2)
-* rises when RF falls, E2 falls with the binary-weighted trim load (T2 T1 T0, ~8 ps a step,
-* code 4 nominal), then the REFD driver. REFD is not gated by EN: the PFD needs it with
-* injection off (band search, PLL_ACQ).
+* REFD = REF delayed through the pulse's own chain to its end: X = NOT NOT D2 falls on the D2
+* edge that makes INJ fall (the lock point is near the pulse's trailing edge, review F1/F3), then the REFD
+* driver. The delay after INJ's fall is short: it was set in the closed loop (loop bench) so
+* that the PLL's aim, through the divider's clock-to-DIV, the PFD's offset and the shadow's
+* skew, meets the injection's lock point. TRIM (T2 T1 T0, binary-weighted loads on X, ~8 ps a
+* step, code 4 nominal) moves it. REFD is not gated by EN: the PFD needs it with injection off
+* (band search, PLL_ACQ).
 *
 * Ports: VRING (quiet ring rail, supply of the whole cell), VSS, REF (0..VDD, VDD = VRING+0.2 V),
 *        EN (0/VDD), T0 T1 T2 (trim, 0/VDD, T0 LSB), INJ (0..VRING pulse; load: the ring's
@@ -85,88 +84,53 @@ XMJ2N INJ ENB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 * wire load, floorplan sketch (internal node of the series pair)
 Cw6 J1 VSS 0.5f
 
-* ---- replica driver RF = NOR2(PB, 0): a copy of the INJ driver with its enable tied on, and a
-* copy of INJ's load. RF falls when INJ falls.
-* copy of XMJ1P, gate tied on
-XMR1P R1 VSS VRING VRING sky130_fd_pr__pfet_01v8 W=12 L=0.15
-* copy of XMJ2P
-XMR2P RF PB R1 VRING sky130_fd_pr__pfet_01v8 W=12 L=0.15
-* copy of XMJ1N: makes the replica edge
-XMR1N RF PB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
-* copy of XMJ2N, gate tied off, kept for its drain load
-XMR2N RF VSS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
-* copy of the injection switch's gate: W = 4 L = 0.15 less the NOR2 input (~4.4 um of gate)
-* that RF also drives; W = 1.5 brings RF's fall within 2 ps of INJ's at every corner
-XMRL VSS RF VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* wire load, floorplan sketch (copy of J1's)
-Cw7 R1 VSS 0.5f
-* wire load, floorplan sketch: copy of INJ's ~10 fF wire to the ring (a dummy wire)
-Cw8 RF VSS 10f
-
-* ---- REFD edge former: Y = NOR2(RF, K2) rises when RF falls. K2 = D2 delayed by two fast
-* inverters: it falls well after RF has risen (no glitch at RF's rise) and well before RF falls,
-* and returns high after REF's fall, which drops Y (REFD's fall is not timed).
-* K1 n: resets K1 after REF's fall, not timed
+* ---- REFD edge former: K1 = NOT D2, X = NOT K1 with the trim load, then the REFD driver. D2's
+* fall is the edge that ends the pulse (PB, then INJ, fall one and two gates after it), so REFD
+* shares the pulse's delay chain (RB, D1, D2) and follows its trailing edge over the corners.
+* REFD rises about 25 ps after INJ's fall at tt, where the loop bench found the PLL's aim
+* (through the divider's clock-to-DIV, the PFD's own offset and the shadow's skew) meets the
+* injection's lock point (design notes, release 0.1: REFD moved about 129 ps earlier than the
+* first cut's). REFD is REF delayed (K1 low from REF's fall on): no gating, no glitch; its fall
+* is not timed.
+* K1 n: K1's fall after REF's fall, not timed; minimum
 XMK1N K1 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* K1 p: strong (W = 3), rises fast off D2's fall
-XMK1P K1 D2 VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15
-* K2 n: strong (W = 3), falls fast into the NOR2
-XMK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
-* K2 p: resets K2 after REF's fall, not timed
-XMK2P K2 K1 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* K1 p: K1's timed rise on D2's fall; W = 5: fast, a light load on D2 (driven by W = 8)
+XMK1P K1 D2 VRING VRING sky130_fd_pr__pfet_01v8 W=5 L=0.15
 * wire load, floorplan sketch
 Cw9 K1 VSS 1f
-* wire load, floorplan sketch
-Cw10 K2 VSS 1f
-
-* ---- t_div section: replica of the divider's clock-to-DIV delay, first cut 150 ps at tt with
-* trim code 4 (to be fixed at integration): RF falls -> Y rises (NOR2) -> E2 falls (trim load)
-* -> REFD rises.
-* NOR2 pMOS on K2, at the rail side of the series pair (K2 is low first); W = 4 for the pair
-XMY1P Y1 K2 VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* NOR2 pMOS on RF, at the output side (the late input nearest Y); W = 4: Y's timed rise
-XMY2P Y RF Y1 VRING sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* NOR2 nMOS on RF: minimum, light load on RF
-XMY1N Y RF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* NOR2 nMOS on K2: drops Y after REF's fall
-XMY2N Y K2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* E2 n: pulls E2 down into the trim load (the step is ~8 ps); L = 0.3, W = 2: a small nMOS at
-* L = 0.15 mismatches ~30 mV in this kit, this one ~6 mV (INJ-to-REFD 3 sigma <= 7 ps)
-XMT2N E2 Y VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3
-* E2 p: resets E2 after REF's fall, not timed; small, a light load on Y
-XMT2P E2 Y VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* REFD driver n: REFD's fall, not timed; small, a light load on E2
-XMT3N REFD E2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+* X n: X's timed fall into the trim load; L = 0.3 for match (a small nMOS at L = 0.15
+* mismatches ~30 mV in this kit); W = 6 sets REFD's place (the loop bench's alignment)
+XMX1N X K1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3
+* X p: resets X after REF's fall, not timed; minimum
+XMX1P X K1 VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* REFD driver n: REFD's fall, not timed; small, a light load on X
+XMT3N REFD X VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
 * REFD driver p: REFD's timed rise into ~5 fF PFD input + wire; W = 5 for small mismatch
-XMT3P REFD E2 VRING VRING sky130_fd_pr__pfet_01v8 W=5 L=0.15
+XMT3P REFD X VRING VRING sky130_fd_pr__pfet_01v8 W=5 L=0.15
 * wire load, floorplan sketch
-Cw11 Y1 VSS 0.5f
-* wire load, floorplan sketch
-Cw12 Y VSS 1f
-* wire load, floorplan sketch
-Cw13 E2 VSS 1f
+Cw13 X VSS 1f
 
-* ---- TRIM: binary-weighted switched MIM loads on E2; T0 1 unit, T1 2, T2 4 (code 4 nominal)
-* T0 switch: nMOS, gate at VDD level; L = 0.3 for mismatch, W = 1.5 so that its on-resistance
-* lets the unit cap load E2 (step ~8 ps at tt)
-XMS0 E2 T0 C0 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.3
-* T0 unit load: 1 um x 1.6 um MIM (~4 fF), linear over the swing
-XC0 C0 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+* ---- TRIM: binary-weighted switched MIM loads on X; T0 1 unit, T1 2, T2 4 (code 4 nominal)
+* T0 switch: nMOS, gate at VDD level; L = 0.3 for mismatch, W = 3 so that its on-resistance
+* lets the unit cap load X (step ~6 ps at tt, over 4 ps at ff_cold: X's pull-down is strong)
+XMS0 X T0 C0 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3
+* T0 unit load: 1.5 um x 1.6 um MIM (~5 fF), linear over the swing
+XC0 C0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T1 switch: 2 units (2x the T0 switch)
-XMS1 E2 T1 C1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3
+XMS1 X T1 C1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3
 * T1 load: unit MIM (units, not one larger plate: binary weights)
-XC1A C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC1A C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T1 load, second unit
-XC1B C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC1B C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T2 switch: 4 units (4x the T0 switch)
-XMS2 E2 T2 C2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3
+XMS2 X T2 C2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3
 * T2 load: unit MIM
-XC2A C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC2A C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T2 load, second unit
-XC2B C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC2B C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T2 load, third unit
-XC2C C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC2C C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 * T2 load, fourth unit
-XC2D C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1.6
+XC2D C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
 
 .ends wacmd_inj

@@ -23,23 +23,24 @@
 
 * ---- input buffers: two inverters each, the same on REF and FB but for XRI1N (equal delay) ----
 * REF high is only VDD-0.2: the first inverter's pMOS is then at Vsg 0.2 V (off); its nMOS wins
-* min-size nMOS, 2x pMOS: balanced trip point near VDD/2, small input load
-XRI1P RB REF VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* first-inverter nMOS 0.55 um (FB side 0.42): its gate sees only VDD-0.2 on REF, the extra width
-* makes up the lower drive (the REF path was ~9 ps slower with equal sizes)
-XRI1N RB REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
-* second inverter restores a full 0..VDD edge; 2:1 sizing for equal rise and fall
-XRI2P R RB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* 3x the first cut's widths in both input inverters (area for delay matching: their Vt mismatch
+* at min size gave ~3-5 ps of the REF-FB offset per sample); 2:1 pMOS: trip near VDD/2
+XRI1P RB REF VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15
+* first-inverter nMOS 1.65 um (FB side 1.26): its gate sees only VDD-0.2 on REF, the extra width
+* makes up the lower drive (the REF path was ~9 ps slower with equal sizes); 3x for matching
+XRI1N RB REF VSS VSS sky130_fd_pr__nfet_01v8 W=1.65 L=0.15
+* second inverter restores a full 0..VDD edge; 2:1 sizing for equal rise and fall, 3x for matching
+XRI2P R RB VDD VDD sky130_fd_pr__pfet_01v8 W=3.78 L=0.15
 * second inverter nMOS, half the pMOS width
-XRI2N R RB VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+XRI2N R RB VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.15
 * FB buffer: same sizes as the REF buffer so the two paths match
-XFI1P FBB FB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* FB's first-inverter nMOS, 0.42 um: FB swings the full VDD (see XRI1N)
-XFI1N FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFI1P FBB FB VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15
+* FB's first-inverter nMOS, 1.26 um: FB swings the full VDD (see XRI1N)
+XFI1N FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
 * same as XRI2P
-XFI2P F FBB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+XFI2P F FBB VDD VDD sky130_fd_pr__pfet_01v8 W=3.78 L=0.15
 * same as XRI2N
-XFI2N F FBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+XFI2N F FBB VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.15
 
 * ---- UP flip-flop ----
 * precharge of A: series pMOS (input low AND reset low); 1 um each: A charges within ~50 ps
@@ -58,14 +59,15 @@ XUB3 UN2 UA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XUK1 UB UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * weak keeper of B low (UP high): long L, min W, overridden by XUB1 at reset
 XUK2 UB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* output inverter UP = not B; 2:1 sizing, drives the pump's gating logic and the reset NAND
-XUO1 UP UB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* output inverter UP = not B; 2:1 sizing, drives the pump's gating logic and the reset NAND;
+* 2x the first cut (4/2 um): its delay mismatch against the UPB gate skewed the pump's switches
+XUO1 UP UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * output inverter nMOS
-XUO2 UP UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* UPB = B through an always-on transmission gate: delay matched to the inverter making UP
-XUT1 UB VDD UPB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XUO2 UP UB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* UPB = B through an always-on transmission gate: delay matched to the inverter making UP (2x, as XUO1)
+XUT1 UB VDD UPB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * pMOS half of the matching transmission gate
-XUT2 UB VSS UPB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XUT2 UB VSS UPB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 * ---- DN flip-flop: a copy of the UP flip-flop on FB (same sizes: symmetric timing) ----
 * as XUA1
@@ -85,13 +87,13 @@ XDK1 DB DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * as XUK2
 XDK2 DB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * as XUO1
-XDO1 DN DB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XDO1 DN DB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * as XUO2
-XDO2 DN DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XDO2 DN DB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * as XUT1
-XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * as XUT2
-XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 * ---- reset: RST = NOR(B_up, B_dn) = UP AND DN, taken from the flip-flops' own nodes ----
 * three gate delays (NOR, A falls, B rises) make the reset pulse: ~100 ps at tt

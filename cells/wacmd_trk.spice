@@ -50,12 +50,13 @@ XRC RC VSS VSS sky130_fd_pr__res_high_po W=0.35 L=540
 XMC3 NB NB VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=4
 * core pMOS mirror output into the unit side, 1:1
 XMC4 NA NB VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=4
-* start-up pull-up: three long pMOS in series (~0.05 uA), off when EN = 0 (gate at ENB = VRING)
-XMS1 SU1 ENB VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=20
+* start-up pull-up: three long pMOS in series (~0.05 uA), off when EN = 0 (gate at ENB = VRING);
+* W = 0.6: the kit's ss model bin for W 0.42-0.55 at L = 20 has a negative Pclm (ngspice stops)
+XMS1 SU1 ENB VRING VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * second long pMOS of the start-up pull-up
-XMS2 SU2 ENB SU1 VRING sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XMS2 SU2 ENB SU1 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * third long pMOS of the start-up pull-up
-XMS5 SU ENB SU2 VRING sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XMS5 SU ENB SU2 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * start-up sense: W/L = 40, at the core's VGS it sinks ~10x the pull-up: SU near VSS
 XMS3 SU NA VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1
 * start-up kick: pulls the pMOS mirror gate down while SU is high (core off); long L: weak

@@ -17,8 +17,46 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   sets the ring's start polarity (an .ic on stage 1 during the operating point), and accepts an
   alignment within a quarter ring cycle.
 - A secant search of zero net charge wandered (the charge of a 4-cycle count moves by about
-  0.3 fC from run to run at N = 7.5) and left the lock range. Fix: bracketing in 10 mV steps,
-  then bisection to 1 mV; a run whose DIV left the injected crossing counts as past the zero.
+  0.3 fC from run to run at N = 7.5) and left the lock range. Fix: bracketing (steps of 10 mV or
+  more, from the measured slope), then false position to 1 mV; a run whose DIV left the
+  injected crossing counts as past the zero.
+- The lossless-line delay also stopped the transistor loop ("timestep too small" at its
+  controlled source). Fix: no delay element at all: for the +-13 ps runs the PFD's reference
+  comes from a replica injector fed with REF moved by +-13 ps; the 0 ps run ties REFD to the PFD.
+
+### Loop bench on the transistor blocks (integration)
+- The first full-loop band step took over 6 minutes (eight rings with bias, buffer and divider
+  in one deck, about 0.5 s a simulated ns each). Fix: a binary band search (four or five single
+  rings, 25 ns each) as the logic runs it; after the nominal search the offset runs, the closed
+  loops and N = 5 run side by side.
+- The search counted the filter's currents with the pump's: the filter's capacitors return to
+  VRING, which settles over microseconds once the ring runs, and a charge of about -17 fC a
+  cycle appeared with no pump cause. Fix: the top level brings the pump's output (CPO) apart
+  from the filter's input (CP); the search holds both and counts the pump's current alone.
+- The closed loop started about 10 mV below the searched CTRL and lost lock: the operating
+  point is found with the ring stopped, and VRING falls about 10 mV when the ring runs, taking
+  CP and CTRL with it (the capacitors return to VRING, as designed). Fix: the closed loop starts
+  at the searched CTRL plus VRING's settling measured in the search's own run.
+- The tracking integrator railed at the operating point (CTRL off VRING/2 while it integrates),
+  moving the ring by tens of MHz. Fix: the search holds VTRK (TRK_EN = 0, as in acquisition);
+  the closed loop starts VTRK at mid-range and lets it run.
+- The free-running skew between stage 1 and the shadow paired edges by index and came out a
+  whole period off (-1286 ps for +31 ps). Fix: each edge against the nearest.
+- F1/F3 alignment, first cut: at the zero of the pump's charge the ring ran free at 745.6 MHz
+  between injections (tt), so every injection corrected about 59 ps: the PLL's aim and the
+  injection's lock point were far apart. Searches with the PFD's reference moved by -120 and
+  -196 ps (the replica path) left the ring free-running at 749.6 and 753.3 MHz: REFD had to
+  come about 129 ps earlier. The sum of what the first replica left out agrees within about
+  10 ps: the shadow leads stage 1 by 31 ps, the PFD's zero of charge needs FB 34 ps after REF,
+  the replica's t_div (153 ps) exceeded the divider's (118 ps) by 35 ps, and the lock point
+  sits about 20 ps before INJ's fall (the ring designer's phase-response check). Fix: REFD is
+  now REF through the pulse's own delay chain to D2's fall and two gates (NOT NOT D2 with the
+  trim load): 18 ps after INJ's fall at tt. The trim step fell to 3.1 ps at ff_cold with the
+  faster node; the unit capacitor went 1.5x and the K1 and X devices were resized to keep the
+  place.
+- ngspice stopped at ss_hot on wacmd_bias ("Pclm is not positive"): the kit's ss pMOS bin for
+  W 0.42-0.55 um at L 8-20 um has a negative Pclm. The start-up pull-ups of wacmd_bias and
+  wacmd_trk (W 0.42, L 20) moved to W 0.6 (the next bin). The bias and trk benches were rerun.
 
 ### wacmd_lpf
 - Zero over corners: C1 = 46 pF (the architecture's figure) with R = 14 kOhm gives 0.247 MHz at
@@ -107,3 +145,32 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   Fix: gated by CK low, a full half cycle at any rate.
 - Bench: ngspice under trap stopped with a 5e-23 s step at pulse-edge corners. Fix: control
   edges a quarter cycle from clock edges, and a smooth clock with no breakpoints.
+
+### wacmd_ring
+- Too slow at first (160-320 MHz): devices too small for the 12 fF wire loads. Fix: sizing.
+- Supply sensitivity of 600-900 MHz/V with resistive legs and a CTRL V-to-I referred to VSS.
+  Cause: the rail-to-rail swing and drive, and a CTRL that moves with VRING. Fix: mirror legs
+  fed by an in-cell constant-gm reference, a starving foot whose fixed current balances the
+  positive term, and CTRL -> BIAS referred to VRING (subtracted from a constant-gm sink). This
+  departs from the architecture's resistive loads at BIAS and BIASN with a 1 V level shift.
+- The constant-gm reference stuck near 1.6 uA at tt (no headroom with regular-Vt pMOS). Fix:
+  lvt pMOS.
+- The level shifter had almost no tuning range (Vsg and body effect of the V-to-I pMOS). Fix:
+  lvt, W 16, body tied to its source. It still turns off for VRING - CTRL under about 0.65 V,
+  which is why Kvco falls at the top of the window.
+- Supply sensitivity +190...+212 MHz/V at ss_hot: the reference current moved 2.4 % per 50 mV
+  hot. Fix: L = 2 on every device mirrored from the reference.
+- Bands 1 and 2 came out equal: the kit's subcircuits ignore `mult=`. Fix: binary widths.
+- Band legs too strong (band 7 at ss_hot oscillated with a 10 mV swing). Fix: unit leg W 0.86.
+- VTRK range (project row ring_vtrk_range, >= 12 %) missed, three attempts: (1) 4.9 % at tt;
+  (2) a larger sink and a 4 kOhm resistor: up 6.5 %, down 11.7 % (scratch), but fmin at ss_hot
+  rose to 500.35 MHz and failed range_low; (3) back to (1): 4.6 % tt, 3.5 % ss_hot, 5.9 %
+  ff_cold (ring bench, `signoff sim signoff/wacmd.toml ring --corner ...`). Cause: the V-to-I
+  pMOS dies near VTRK = VRING - 0.65 V and added pull-up current saturates at high frequency.
+  Next: a down-shifted VTRK (a native follower) or a VTRK that also acts on the foot. The row
+  stays pending with its best figure.
+- The ring bench took 13-19 minutes a corner (58 instances in 8 sequential decks). Fix (lead):
+  one small deck a point, four at once: about 6 minutes a corner at ff_cold.
+- Open: the shadow's crossing leads stage 1's by about 31 ps in free run at tt (the loop
+  bench's band step measures it): their loads differ. The loop's REFD alignment absorbs it for
+  now; the architecture wants the shadow loaded like stage 1.
