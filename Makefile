@@ -52,7 +52,9 @@ loop-behavioural: setup
 
 plots: setup
 	signoff sim $(CONFIG) ring --corner tt,ss_hot,ff_cold -j 3 --out build/plots
-	$(PYTHON) benches/ring_plot.py build/plots/spec/ring docs/plots/ring_tuning.png
+	$(PYTHON) benches/ring_plot.py docs/plots/ring_tuning.png \
+	  "signoff sim $(CONFIG) ring --corner tt,ss_hot,ff_cold, commit $$(git rev-parse --short HEAD)" \
+	  build/plots/spec/ring/*/ring_tuning.csv
 
 clean:
 	rm -rf build

@@ -266,8 +266,10 @@ class Loop:
             # the divider's release and the ring's start polarity that put DIV on the
             # injected crossing of REF's own cycle (within a quarter ring cycle)
             found = None
-            t_rel = T0 + 2.5 * TREF
-            for pol in (1, 0):
+            # first guess: DIV's first edge comes about two ring cycles after the release (the
+            # transistor divider at N = 7.5, every corner: 1.37 ns later than three cycles)
+            t_rel = T0 + 3 * TREF - 2.0 / (n * FREF)
+            for pol in (0, 1):
                 # the other polarity keeps the release found so far (DIV within a half cycle)
                 last = None
                 for i in range(3):

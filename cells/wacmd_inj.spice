@@ -101,8 +101,8 @@ Cw9 K1 VSS 1f
 * X n: X's timed fall into the trim load; L = 0.3 for match (a small nMOS at L = 0.15
 * mismatches ~30 mV in this kit); W = 6 sets REFD's place (the loop bench's alignment)
 XMX1N X K1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3
-* X p: resets X after REF's fall, not timed; minimum
-XMX1P X K1 VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* X p: resets X after REF's fall, not timed; W = 2: recharges the trim load within REF's low half
+XMX1P X K1 VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * REFD driver n: REFD's fall, not timed; small, a light load on X
 XMT3N REFD X VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
 * REFD driver p: REFD's timed rise into ~5 fF PFD input + wire; W = 5 for small mismatch
@@ -114,23 +114,23 @@ Cw13 X VSS 1f
 * T0 switch: nMOS, gate at VDD level; L = 0.3 for mismatch, W = 3 so that its on-resistance
 * lets the unit cap load X (step ~6 ps at tt, over 4 ps at ff_cold: X's pull-down is strong)
 XMS0 X T0 C0 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3
-* T0 unit load: 1.5 um x 1.6 um MIM (~5 fF), linear over the swing
-XC0 C0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+* T0 unit load: 3 um x 1.6 um MIM (~10 fF), linear over the swing
+XC0 C0 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T1 switch: 2 units (2x the T0 switch)
 XMS1 X T1 C1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3
 * T1 load: unit MIM (units, not one larger plate: binary weights)
-XC1A C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC1A C1 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T1 load, second unit
-XC1B C1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC1B C1 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T2 switch: 4 units (4x the T0 switch)
 XMS2 X T2 C2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3
 * T2 load: unit MIM
-XC2A C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC2A C2 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T2 load, second unit
-XC2B C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC2B C2 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T2 load, third unit
-XC2C C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC2C C2 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 * T2 load, fourth unit
-XC2D C2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.6
+XC2D C2 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.6
 
 .ends wacmd_inj

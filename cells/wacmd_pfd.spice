@@ -15,6 +15,9 @@
 *        UP UPB DN DNB  pump switch drives (CMOS, 0..VDD)
 *        PHERR  phase-window flag (CMOS, REF-domain logic samples it)
 * Budget (architecture): PFD 0.1 mW at tt; reset width <= 150 ps; static error share <= 15 ps 3 sigma.
+* Matching: the REF and FB input inverters are 3x the first cut's widths (their delay mismatch was
+* a few ps of static error per sample). Wider output inverters (2x) were tried: they slowed the
+* reset to 125 ps and opened a 5 ps dead zone, so they stay at the first cut's size.
 *
 * Flip-flop of each side (dynamic TSPC-style, with a weak keeper on its output node):
 *   node A (armed): charged high while the input is low and RST low; discharged by RST.
@@ -59,15 +62,14 @@ XUB3 UN2 UA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XUK1 UB UP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * weak keeper of B low (UP high): long L, min W, overridden by XUB1 at reset
 XUK2 UB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* output inverter UP = not B; 2:1 sizing, drives the pump's gating logic and the reset NAND;
-* 2x the first cut (4/2 um): its delay mismatch against the UPB gate skewed the pump's switches
-XUO1 UP UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* output inverter UP = not B; 2:1 sizing, drives the pump's gating logic and the reset NAND
+XUO1 UP UB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * output inverter nMOS
-XUO2 UP UB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* UPB = B through an always-on transmission gate: delay matched to the inverter making UP (2x, as XUO1)
-XUT1 UB VDD UPB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XUO2 UP UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* UPB = B through an always-on transmission gate: delay matched to the inverter making UP
+XUT1 UB VDD UPB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 * pMOS half of the matching transmission gate
-XUT2 UB VSS UPB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XUT2 UB VSS UPB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 * ---- DN flip-flop: a copy of the UP flip-flop on FB (same sizes: symmetric timing) ----
 * as XUA1
@@ -87,13 +89,13 @@ XDK1 DB DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * as XUK2
 XDK2 DB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * as XUO1
-XDO1 DN DB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+XDO1 DN DB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * as XUO2
-XDO2 DN DB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XDO2 DN DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * as XUT1
-XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 * as XUT2
-XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 * ---- reset: RST = NOR(B_up, B_dn) = UP AND DN, taken from the flip-flops' own nodes ----
 * three gate delays (NOR, A falls, B rises) make the reset pulse: ~100 ps at tt
