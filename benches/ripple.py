@@ -2,7 +2,8 @@
 """Ripple bench: added jitter of CLKOUT under 20 mV peak, 10 MHz ripple on VDD (the
 architecture, "Benches", ripple; the review's F2).
 
-The bias, ring, injector, filter and buffer (the tracking integrator holding VTRK at mid-range),
+The bias, ring, injector, filter and buffer (the tracking integrator holding VTRK at mid-range;
+the divider is not in this bench, as the architecture lists it, so the shadow drives no load),
 REF at 100 MHz and injection on, the pump's side of the filter held at the N = 7.5 point through
 10 MOhm (a pump is a current source: at 10 MHz the filter's node moves with its capacitors, as in
 the loop). The N = 7.5 point is found here: the band nearest 750 MHz at the window centre, and its
@@ -38,7 +39,9 @@ def deck(lp, band, ctrl, ripple):
     vdd = f"SIN({v} {A_RIPPLE} {F_RIPPLE} {T0 + SETTLE * TREF})" if ripple else f"{v}"
     lines = [
         f"VDD vdd 0 {vdd}",
-        f"VREF ref 0 PULSE(0 {v} {T0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+        # REF as a smooth square (20-80 % in 50 ps, rising at T0 + k TREF): a PULSE source's
+        # breakpoints stopped this deck at 200 steps a cycle ("timestep too small")
+        f"BREF ref 0 V = {v / 2} * (1 + tanh(44 * sin(6.283185307 * {FREF} * (time - {T0}))))",
         lp.level("en", 1), lp.level("injen", 1), lp.level("trken", 0), lp.level("clken", 1),
     ]
     for i in range(3):
@@ -55,9 +58,6 @@ def deck(lp, band, ctrl, ripple):
         "Xtrk vring 0 ctrl vtrk trken wacmd_trk",
         "Xobuf vdd 0 o3p o3n clken clkout wacmd_obuf",
         "Cload clkout 0 100f",
-        # the divider's clock load on the shadow, held in reset
-        "Xdiv vdd 0 shp shn lo hi hi hi hi div wacmd_div",
-        "Vlo lo 0 0", f"Vhi hi 0 {v}",
     ]
     stop = T0 + (SETTLE + COUNT + 0.5) * TREF
     step = 1.0 / (N * FREF) / 200

@@ -381,23 +381,23 @@ XFWA fwa D0B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * stage 1 pull-up on WANT, 1.0
 XFWB fwb WANT fwa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * stage 1 clock pMOS on DIV, 1.0
-XFWC XW DIV fwb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XFWC XW DIVI fwb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * stage 1 pull-down on D0B, min
 XFWD XW D0B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 1 pull-down on WANT, min
 XFWE XW WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 2 precharge pMOS on DIV, min (DIV-rate flip-flop: small load on DIV)
-XFWF YW DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XFWF YW DIVI VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * stage 2 evaluate nMOS on XW, 0.42 (two in series)
 XFWG YW XW fwc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 2 clock nMOS on DIV, 0.42
-XFWH fwc DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFWH fwc DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 3 pull-up on YW, 0.84
 XFWI WANT YW VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * stage 3 pull-down on YW, 0.42 (two in series)
 XFWJ WANT YW fwd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 3 clock nMOS on DIV, 0.42
-XFWL fwd DIV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XFWL fwd DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * keeper inverter WANTB = NOT WANT: min n (it also drives DN's NOR)
 XFWM WANTB WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * p 2x n: balanced edges
@@ -497,13 +497,13 @@ XOX4 oxb SELN oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * set nMOS on G, shared by both branches at the bottom, 2.0
 XOX5 oxg G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * hold nMOS on DIV, 0.42 (three in series: only holds, never races the set)
-XOX6 DIVX DIV oxh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XOX6 DIVX DIVI oxh VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * hold nMOS on RB, 0.42
 XOX7 oxh RB oxi VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * hold nMOS on RSTB, 0.42
 XOX8 oxi RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pull-up (dual): P(DIV) || P(RB) || P(RSTB) next to DIVX, 0.84 each (DIV's fall, not timed)
-XOX9 DIVX DIV oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XOX9 DIVX DIVI oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on RB, 0.84 (the reset)
 XOX10 DIVX RB oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on RSTB, 0.84 (the global reset)
@@ -519,12 +519,27 @@ XOX15 oxq CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on SELN, 0.84
 XOX16 oxq SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * DIV = NOT DIVX: p 3.0 for a fast, clean rise into ~15 fF (PFD input and wire)
-XDV1 DIV DIVX VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+XDV1 DIVI DIVX VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
 * n 1.5: balanced fall
-XDV2 DIV DIVX VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+XDV2 DIVI DIVX VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * wire load, floorplan sketch
 Cw43 DIVX VSS 1f
 * wire load, floorplan sketch (inside the block; the route to the PFD is the integrator's)
-Cw44 DIV VSS 1f
+Cw44 DIVI VSS 1f
 
+* ---- output delay: two inverters from the internal DIVI to the port DIV. The loop bench
+* found the PLL's aim ahead of the injection's lock point (the ring ran slow between
+* injections at the zero of the pump's charge, 748.2 MHz at tt, 746.5 MHz at ss_hot): DIV, the
+* PFD's FB, comes about 35 ps later at tt, more at ss_hot, where more was wanted. The counter
+* and the swap keep the undelayed DIVI.
+* first inverter n: DIVB's timed fall; W = 1.5 sets the added delay (about 35 ps at tt)
+XDB1N DIVB DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* first inverter p: DIVB's rise, not timed
+XDB1P DIVB DIVI VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
+* output inverter n: DIV's fall, not timed
+XDB2N DIV DIVB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* output inverter p: DIV's timed rise into the PFD's FB input and wire, as the old output stage
+XDB2P DIV DIVB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* wire load, floorplan sketch
+Cw45 DIVB VSS 1f
 .ends wacmd_div

@@ -174,3 +174,40 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 - Open: the shadow's crossing leads stage 1's by about 31 ps in free run at tt (the loop
   bench's band step measures it): their loads differ. The loop's REFD alignment absorbs it for
   now; the architecture wants the shadow loaded like stage 1.
+
+### wacmd_pfd and wacmd_cp
+- Reset pulse too long (167-307 ps at tt in early versions): an AND and an inverter chain on
+  heavily loaded nodes. Fix: RST as a NOR of the inner nodes, wider pull-downs, keepers at
+  L = 0.5: 102 ps at tt, 131 ps at ss_hot.
+- Pump currents 40 uA, not 30: the kit's `mult` does not multiply the device. Fix: widths.
+- Cascode mains in triode (Vds 37 mV): the self-bias resistor too short. Fix: 25 kOhm.
+- Steering switches dropped 0.2-0.56 V mid-window (body effect on regular-Vt gates), pushing
+  the cascodes out of saturation. Fix: low-Vt transmission gates.
+- The dummy node sat 40-60 mV off OUT with a one-stage OTA. Fix: a two-stage OTA, within 5 mV.
+- PHERR never set (delay line of the wrong polarity, 800 ps), then hung mid-rail (slow clock
+  edges), then stuck once set (clocked by UP OR DN, whose 100 ps lock pulses never passed the
+  line). Fixes: corrected and shortened line, sharp clock inverter, clock from NOR of the
+  buffered REF and FB.
+- Static phase error under mismatch (locked row static_phase_error, +-50 ps, mean +- 3 sigma of
+  30 samples; project row pfdcp_3sigma, +-15 ps). Attempt 1 (first designer): a 1 pF dummy
+  reservoir, cascodes 4x narrower, OTA input 3x wider, half-size dummy switches on OUT, PFD and
+  gating logic 2-3x wider: none helped (4 seeds at tt); the cells gave mean +- 3 sigma of 49.8,
+  72.7 and 35.7 ps at tt, ss_hot, ff_cold (`signoff sim signoff/wacmd.toml pfdcp --corner
+  tt,ss_hot,ff_cold`): the locked row failed at ss_hot.
+- Attempt 2 (second designer): the systematic part (+13 ps at the window's top, -8 at its
+  centre, tt) came from the pump's switch drives: the NAND/NOR edges took 25-48 ps and the two
+  halves of one steering gate switched 13 ps apart, so the conduction time depended on OUT's
+  level. Fix: a strong inverter stage and a cross-coupled pair that make each complementary
+  gate pair cross together; nominal error now +2.3/+3.3/+3.4 ps (tt/ss_hot/ff_cold). Mismatch,
+  removed group by group: the OTA (input pair and mirror) carried most, then the PFD's input
+  inverters. Fix: OTA 4x area, PFD input inverters 3x wider. Result, 30 samples: mean +- 3 sigma
+  -16.6...18.3 (tt), -20.2...24.3 (ss_hot), -4.0...13.6 ps (ff_cold): the locked row is met
+  at every corner; pfdcp_3sigma (15 ps) still missed at tt and ss_hot and stays pending.
+  Rejected on the way: NOR pull-downs 2x (no change), a symmetric reset NOR (no change),
+  narrower cascodes with 3 um switches (worse), PFD outputs 2x (reset 125 ps, 5 ps dead zone).
+- The new drives lowered the near-zero gain: the dead zone at ff_cold is 2.5 ps against the
+  project row pfd_deadzone (2 ps), pending. Next levers: longer-L drive and aligner devices,
+  larger transmission gates, the nMOS cascode kept saturated at OUT = 0.4 V.
+- The charge-versus-offset slope is about twice Icp: the PFD releases its two sides in an
+  order that depends on which edge came last (its inner node has not settled when RST
+  arrives). It changes the slope, not the zero; not fixed.
