@@ -58,6 +58,11 @@ FR_STOP = 25e-9      # free-running runs: length, time from which they are measu
 FR_FROM = 8e-9
 FR_STEP = 20e-12
 WORKERS = 4          # simulations at once after the nominal search (one ngspice thread each)
+# guards, not design limits: a search run takes 1 to 5 minutes and a closed loop 15 to 40 on a
+# loaded 8-core machine; a run past its guard has stalled, and the bench fails (a time-out is
+# never a figure)
+SEARCH_TIMEOUT_S = 1200
+CLOSED_TIMEOUT_S = 3600
 OFFSET = 13e-12      # the budgeted 3-sigma REFD-to-PFD offset (F4)
 STEP_V = 0.01       # bracketing step of the CTRL search
 BRACKET_STEPS = 12   # bracketing steps at most, counted
@@ -231,7 +236,7 @@ class Loop:
             f".tran {1.0 / (n_of(d) * FREF) / 50} {stop} 0 {1.0 / (n_of(d) * FREF) / 50}"])
         vecs = ["i(vcp)", "v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)",
                 "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)"]
-        dd = spice.run(self.c, name, body, vecs)
+        dd = spice.run(self.c, name, body, vecs, timeout_s=SEARCH_TIMEOUT_S)
         self.calls += 1
         t = dd["x"]
         ta = T0 + (SETTLE - 0.5) * TREF
@@ -376,7 +381,7 @@ class Loop:
             f".tran {tstep} {stop} 0 {tstep}"])
         vecs = ["v(clkout)", "v(ctrl)", "v(cp)", "i(vdd)", "v(xpll.o1p)", "v(xpll.o1n)",
                 "v(xpll.shp)", "v(xpll.shn)", "v(xpll.inj)", "v(vring)", "v(pref)", "v(fbd)"]
-        dd = spice.run(self.c, f"closed_{tag}", body, vecs)
+        dd = spice.run(self.c, f"closed_{tag}", body, vecs, timeout_s=CLOSED_TIMEOUT_S)
         self.calls += 1
         t = dd["x"]
         tb = ta + CL_COUNT * TREF

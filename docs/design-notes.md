@@ -54,6 +54,17 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   trim load): 18 ps after INJ's fall at tt. The trim step fell to 3.1 ps at ff_cold with the
   faster node; the unit capacitor went 1.5x and the K1 and X devices were resized to keep the
   place.
+- With the new REFD and the second PFD/pump, a preview of the loop bench (`signoff sim
+  signoff/wacmd.toml loop --corner tt,ss_hot,ff_cold`, stopped before its closed loops ended)
+  still found the ring free-running below 750 MHz at the zero of the pump's charge: 748.2 MHz
+  at tt, 746.5 MHz at ss_hot (each injection correcting about 18 and 35 ps a reference
+  period). By the first calibration (0.049 MHz a ps of the PFD's reference at tt), REFD had to
+  come about 37 ps earlier at tt and more at ss_hot. REFD could not come earlier without
+  shrinking the trim step below its row (at ff_cold it fell to 3.7 ps with a faster node). Fix:
+  DIV, the PFD's other input, leaves the divider through two more inverters (the counter and
+  the swap keep the inner node): the divider's clock-to-DIV went from 118 to 160 ps at tt,
+  from 150 to 203 ps at ss_hot and from 94 to 128 ps at ff_cold (div bench); counting is still
+  right at every D and corner.
 - ngspice stopped at ss_hot on wacmd_bias ("Pclm is not positive"): the kit's ss pMOS bin for
   W 0.42-0.55 um at L 8-20 um has a negative Pclm. The start-up pull-ups of wacmd_bias and
   wacmd_trk (W 0.42, L 20) moved to W 0.6 (the next bin). The bias and trk benches were rerun.
@@ -211,3 +222,20 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 - The charge-versus-offset slope is about twice Icp: the PFD releases its two sides in an
   order that depends on which edge came last (its inner node has not settled when RST
   arrives). It changes the slope, not the zero; not fixed.
+
+### Loop bench, the release run (`make test` on commit a851d6f)
+- Closed loop at N = 7.5, 0 ps run: tt -75.2 ppm, spur -34.8 dBc (at -100 MHz), 3.70 mW;
+  ss_hot -246 ppm, spur -41.7 dBc. CTRL drifted through the 1.5 us (tt 0.729 -> 0.750 V,
+  ss_hot 0.689 -> 0.761 V): the search's steady state was not the loop's. Cause: the search
+  counts the pump's charge over two reference cycles after five to settle (shortened from four
+  after eight to save time); near the zero the count moved by +-3 fC between runs 0.1 mV apart
+  at tt (the pump's dummy-node OTA still recovers from the divider's start), so the search
+  stopped up to tens of mV away, and the tracking loop (crossover near 30 kHz with injection
+  on) cannot settle that within 1.5 us. Next: count four cycles after eight, and release the
+  divider before the pump wakes.
+- At ff_cold one search run stalled (over 26 minutes of one core where 1 to 5 are usual), so the
+  loop bench gave no figure there; the ripple bench's held CTRL (the free-running estimate for
+  750 MHz) missed the injection's lock range at ss_hot and ff_cold (CLKOUT at 742.4 and 756.4
+  MHz). Fix for the first, not verified in a whole run: each loop run has a time-out (a stalled
+  run fails the bench instead of holding CI to its limit); for the second, next: find the
+  held CTRL in the ripple deck itself, with short locked runs, before the two long ones.
