@@ -396,26 +396,30 @@ class Loop:
 
 
 def lock_plot(res, path, corner):
-    """CTRL and CLKOUT's frequency (mean over each reference cycle) against time."""
+    """CTRL and CLKOUT's frequency against time; the frequency is the mean over ten reference
+    cycles (75 ring cycles at N = 7.5: one injection's correction moves it little), taken every
+    two cycles."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     dd = res["data"]
     t = dd["x"]
     edges = meas.crossings(t, dd["v(clkout)"], np.max(dd["v(clkout)"]) / 2, "rise")
-    tc = np.arange(T0, t[-1] - TREF, TREF)
+    win = 10 * TREF
+    tc = np.arange(T0, t[-1] - win, 2 * TREF)
     fc, tm = [], []
     for a in tc:
-        e = edges[(edges >= a) & (edges < a + TREF)]
+        e = edges[(edges >= a) & (edges < a + win)]
         if e.size >= 3:
             fc.append((e.size - 1) / (e[-1] - e[0]))
-            tm.append(a + TREF / 2)
+            tm.append(a + win / 2)
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     ax[0].plot(t * 1e6, dd["v(ctrl)"] * 1e3, lw=0.8)
     ax[0].set_ylabel("CTRL (mV)")
     ax[1].plot(np.array(tm) * 1e6, np.array(fc) / 1e6, ".", ms=2)
     ax[1].axhline(750, color="k", lw=0.5)
     ax[1].set_ylabel("CLKOUT (MHz)")
+    ax[1].ticklabel_format(axis="y", useOffset=False)
     ax[1].set_xlabel("time (us)")
     ax[0].set_title(f"wacmd closed loop, N = 7.5, {corner} (loop bench, 0 ps run)", fontsize=9)
     fig.tight_layout()
