@@ -28,17 +28,19 @@ lists each, with every figure not yet met.
 ## Results
 
 All figures below come from one run, `make test` (pytest, then `signoff run signoff/wacmd.toml
--j 8`) on commit a851d6f, on 2026-12-20, in a fresh clone on this project's 8-core machine;
-"met" and "unmet" are signoff's verdicts on each row at every corner the row names. The blocks
+-j 8`) on commit a851d6f, on 2026-12-20, in a fresh clone on this project's 8-core machine.
+That run had not ended when this release was cut (its ff_cold loop bench was still held by a
+stalled transient), so "met" and "unmet" below are each bench's printed figure read against the
+row's limit at every corner the row names; signoff's own verdict is CI's on this commit. The blocks
 are schematics with floorplan wire loads (no layout yet). signoff/pending lists every row not met.
 
 | Row (limit) | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|
-| lock_typical: loop.freq_error_ppm at tt, worst of the 0 and ±13 ps runs (≤ 100) | LT_TT | | | LT_STATUS |
-| lock: the same at every corner (≤ 100) | LT_TT | 246 (0 ps run) | no figure | unmet (pending) |
-| spur: loop.spur_dbc, worst run, 10–100 MHz offsets (≤ −32) | SP_TT | −41.7 (0 ps run) | no figure | pending (no figure at ff_cold) |
+| lock_typical: loop.freq_error_ppm at tt, worst of the 0 and ±13 ps runs (≤ 100) | 463 (0 ps run: 75; −13 ps: 86) | | | unmet (pending) |
+| lock: the same at every corner (≤ 100) | 463 | 394 (0 ps run: 246) | no figure (search stalled) | unmet (pending) |
+| spur: loop.spur_dbc, worst run, 10–100 MHz offsets (≤ −32) | −26.1 (0 ps run: −34.8) | −41.7 | no figure | unmet at tt (pending) |
 | power: loop.power_mw at tt (≤ 12) | 3.70 | | | met |
-| inj_offset_n75, inj_offset_n5 (project, F1: ±20 ps) | −16.8, −18.4 (0 ps run) | 0.1, −14.2 (0 ps run) | no figure | pending (no figure at ff_cold) |
+| inj_offset_n75, inj_offset_n5 (project, F1: ±20 ps) | −16.8, −18.4 | 0.1, −14.2 | no figure | pending (no figure at ff_cold) |
 | range_low: ring.fmin_mhz (≤ 500) | 357.6 | 427.6 | 297.6 | met |
 | range_high: ring.fmax_mhz (≥ 750) | 952.3 | 913.8 | 982.3 | met |
 | band_overlap: ring.overlap_pct (≥ 10) | 48.6 | 41.9 | 55.7 | met |
@@ -108,8 +110,6 @@ CI prints; SIGNOFF FAIL fails CI.
 | tests/ | pytest: the measurements on known waveforms (tests/cases/), the leaf-cell rule, the bench runner's failures |
 | docs/ | design-notes.md (each design failure, its cause and fix), review.md (the design review's findings and their runs), plots/ |
 
-Where a cell above says "0 ps run", the figure was computed from that run's own data (the loop
-bench's closed loop without offset, and its N = 5 steady state) with the bench's own
-measurement functions, because the run had not finished printing when this release was cut;
-the worst of the three runs is the row's figure, and signoff's own verdicts come from the CI
-run of this commit.
+The loop's figures are the loop bench's own prints in that run (tt and ss_hot); its ff_cold run
+stalled in one search transient and gave none. Figures marked "0 ps run" are that one of the
+three closed-loop runs, computed from the run's data with the bench's own functions.
