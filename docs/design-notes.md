@@ -224,6 +224,14 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   arrives). It changes the slope, not the zero; not fixed.
 
 ### Loop bench, the release run (`make test` on commit a851d6f)
+- The loop bench's prints: tt freq_error_ppm 463 (worst of three runs), spur_dbc -26.1, power
+  3.70 mW, inj_offset_n75 -16.8 ps, inj_offset_n5 -18.4 ps; ss_hot 394 ppm, -41.7 dBc,
+  0.1 ps, -14.2 ps; ff_cold none. Per run at tt: 0 ps -75 ppm and -34.8 dBc, +13 ps -463 ppm
+  and -26.1 dBc, -13 ps -86 ppm and -29.0 dBc. The rows lock_typical, lock and spur are unmet
+  and pending. Attempts at them so far, each recorded above: (1) the first REFD replica (the
+  ring ran free at 745.6 MHz at the zero of charge); (2) REFD from the pulse's own chain,
+  about 129 ps earlier; (3) DIV 42 ps later. The alignment is now near (inj_offset within
+  +-20 ps, the 0 ps run locked at tt); what is left is the search's noise below.
 - Closed loop at N = 7.5, 0 ps run: tt -75.2 ppm, spur -34.8 dBc (at -100 MHz), 3.70 mW;
   ss_hot -246 ppm, spur -41.7 dBc. CTRL drifted through the 1.5 us (tt 0.729 -> 0.750 V,
   ss_hot 0.689 -> 0.761 V): the search's steady state was not the loop's. Cause: the search
