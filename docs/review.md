@@ -23,14 +23,10 @@ result; a finding whose release is later says so and has not been run. Figures n
 
 ## Cases of the second review of the plan
 
-Both cases concern the logic, which release 0.2 builds; each was checked against the plan by
-reading it, and each held. The rule each adds is part of the logic's description below and the
-case stands on the pending list until the logic and its test exist.
-
-| Case | What holds for the plan | Rule for the logic | Status |
-|---|---|---|---|
-| 1: PLL_ACQ can hang after a change of N, because the logic cannot see CTRL | With CTRL at its rail the ring stops short of the target, the 32-cycle count still reads within one of 32, and PHERR never stays clear for 16 cycles: the sequencer waits in PLL_ACQ with CLKOUT gated, and the band search never starts because "CTRL runs away" is not visible to the logic. | Two comparator flags from CTRL against the control window (above, below) go to the logic; PLL_ACQ leaves for BAND_SEARCH when either flag persists, or after a fixed number of REF cycles without 16 clear PHERR cycles. Test: a CFG write from N = 5 to N = 6.5 with the ring's measured gain, and a step that locks outside the window. | not built yet (pending: logic-case-1) |
-| 2: loss of reference trips on a good reference when DIV runs fast | Eight DIV cycles at 2.6 x REF last about 3.1 REF periods, so they hold 3 REF counts, fewer than 4: REF_LOST sets on a healthy reference in band search, and the sequencer restarts the same band for ever. | REF_LOST sets on fewer than 2 REF counts in 8 DIV cycles; a logic test with a good REF and DIV at 1.1 x the fastest band-search rate (the ring bench's fastest band at each corner, divided by the N searched). | not built yet (pending: logic-case-2) |
+Both cases (1: PLL_ACQ can hang after a change of N; 2: loss of reference trips on a good
+reference when DIV runs fast) concern the logic, which release 0.2 builds. Each held for the
+plan; they, their rules for the logic and their status stand in "wacmd: cases from the second
+review of the plan", and on the pending list as logic-case-1 and logic-case-2.
 
 ## The logic's description (release 0.2), with the rules above
 
