@@ -109,6 +109,7 @@ CI prints; SIGNOFF FAIL fails CI.
 | signoff/ | wacmd.toml (the configuration), wacmd.limits.toml (locked), benches/BLOCK.toml (each block's bench and rows), pending |
 | tests/ | pytest: the measurements on known waveforms (tests/cases/), the leaf-cell rule, the bench runner's failures |
 | docs/ | design-notes.md (each design failure, its cause and fix), review.md (the design review's findings and their runs), plots/ |
+| doc/ | design_review.rst: the cases of the second review of the plan |
 
 The loop's figures are the loop bench's own prints in that run (tt and ss_hot); its ff_cold run
 stalled in one search transient and gave none. Figures marked "0 ps run" are that one of the
