@@ -60,7 +60,7 @@ Block rows of the project's own (the architecture's budgets), same run:
 | ring VTRK range (≥ 12 %) | 4.6 | 3.5 | 5.9 | unmet (three attempts) |
 | ring power at 750 MHz (≤ 5 mW, tt) | 2.21 | | | met |
 | injector pulse width (80–150 ps) | 119 | 141 | 95 | met |
-| injector trim step (4–12 ps); INJ-to-REFD σ, 30 samples (≤ 2.33 ps) | 6.0 | 6.2 | 4.4 | met |
+| injector trim step (4–12 ps); INJ-to-REFD σ, 30 samples at tt (≤ 2.33 ps) | 6.0; 1.23 | 6.2 | 4.4 | met |
 | divider miscounted D, at 1.1 × the fastest band (0) | 0 at 1049 MHz | 0 at 1008 MHz | 0 at 1082 MHz | met |
 | pump current D = 15 (28.5–31.5 µA); up/down match (≤ 3 %) | 30.03; 0.55 | 30.01; 0.57 | 30.06; 0.57 | met |
 | PFD dead zone (≤ 2 ps); reset (≤ 150 ps) | 0; 101 | 0; 131 | 2.5; 77 | dead zone unmet at ff_cold |
