@@ -1,11 +1,11 @@
 # wacmd: set-up, the closed loop at the typical corner, the tests and the sign-off.
 #   make loop    the whole PLL locked at N = 7.5, tt: prints the loop's figures and writes
-#                docs/plots/loop_lock.png (the lock transient)
+#                doc/plots/loop_lock.png (the lock transient)
 #   make test    pytest on the benches' measurements and the cells, then the sign-off
 #                (signoff run signoff/wacmd.toml), then the pending list
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make loop-behavioural           the loop bench on the behavioural blocks (benches/behavioural)
-#   make plots   the ring's tuning curves at the three corners (docs/plots/ring_tuning.png)
+#   make plots   the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
 
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
@@ -23,8 +23,8 @@ $(STAMP): requirements.txt
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt --out build/loop
-	@cp build/loop/spec/loop/tt/loop_lock.png docs/plots/loop_lock.png
-	@echo "lock transient: docs/plots/loop_lock.png"
+	@cp build/loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock.png
+	@echo "lock transient: doc/plots/loop_lock.png"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +52,7 @@ loop-behavioural: setup
 
 plots: setup
 	signoff sim $(CONFIG) ring --corner tt,ss_hot,ff_cold -j 3 --out build/plots
-	$(PYTHON) benches/ring_plot.py docs/plots/ring_tuning.png \
+	$(PYTHON) benches/ring_plot.py doc/plots/ring_tuning.png \
 	  "signoff sim $(CONFIG) ring --corner tt,ss_hot,ff_cold, commit $$(git rev-parse --short HEAD)" \
 	  build/plots/spec/ring/*/ring_tuning.csv
 

@@ -40,7 +40,7 @@ ISQ = 1.75e-3           # half of the 3.5 mA pp square, A
 FSQ = 750e6             # ring frequency of the square load
 FRIP = 10e6             # VDD ripple frequency
 ARIP = 0.02             # VDD ripple, V peak
-DUT = "XB VDD 0 EN VRING IREF wacmd_bias"
+DUT = "XB VDD 0 EN 0 VRING IREF wacmd_bias"
 RSENSE = 1e3
 IREF_LOAD = ("RM IREF DIO 1k\n"
              "XMD DIO DIO 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2\n")

@@ -40,7 +40,7 @@ def main():
         upb = "lo" if up == "hi" else "hi"
         dnb = "lo" if dn == "hi" else "hi"
         lines += [f"VS{j} vs{j} 0 {{vdd}}", f"IR{j} vs{j} iref{j} 10u",
-                  f"XC{j} vs{j} 0 {up} {upb} {dn} {dnb} {en} {pr} {CODES[d]} iref{j} out{j} wacmd_cp"]
+                  f"XC{j} vs{j} 0 {up} {upb} {dn} {dnb} {en} {pr} {CODES[d]} iref{j} out{j} nz{j} wacmd_cp"]
         if v is None:
             vecs.append(f"v(out{j})")
         else:

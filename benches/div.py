@@ -110,7 +110,7 @@ def ring_frequency(c, netlist_text):
     lines = ["Vdd VDD 0 {vdd}"]
     if not is_stub(bias) and [p.upper() for p in bias[0]] == ["VDD", "VSS", "EN", "VRING", "IREF"]:
         # the real rail: IREF into a diode-connected nMOS, as the pump has it
-        lines += ["Xbias VDD 0 VDD VRING IREF wacmd_bias",
+        lines += ["Xbias VDD 0 VDD 0 VRING IREF wacmd_bias",
                   "XMiref IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
         rail = "wacmd_bias"
     elif not is_stub(bias):

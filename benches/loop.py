@@ -118,8 +118,8 @@ class Loop:
             lines.append(self.level(f"t{i}", t[i]))
         for i in range(4):
             lines.append(self.level(f"d{i}", dd[i]))
-        lines.append("Xpll vdd 0 ref en rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
-                     "t0 t1 t2 clkout div pherr refd pref fbd cpo cp ctrl vtrk vring wacmd_pll")
+        lines.append("Xpll vdd 0 ref en 0 rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
+                     "t0 t1 t2 clkout div pherr chi clo refd pref fbd cpo cp ctrl vtrk vring wacmd_pll")
         lines.append("Cclk clkout 0 100f")
         lines.append("Vfbd div fbd 0")
         if shift is None:
@@ -145,7 +145,7 @@ class Loop:
         for k, (band, ctrl) in enumerate(cases):
             b = ["hi" if x else "lo" for x in bits(band, 3)]
             lines += [
-                f"Xb{k} vdd 0 en vr{k} ir{k} wacmd_bias",
+                f"Xb{k} vdd 0 en 0 vr{k} ir{k} wacmd_bias",
                 f"Vir{k} ir{k} 0 0.7",
                 f"Bc{k} c{k} 0 V = {ctrl[0]} + {ctrl[1]}*v(vr{k})",
                 f"Bt{k} t{k} 0 V = 0.5*v(vr{k})",

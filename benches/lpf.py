@@ -30,7 +30,7 @@ RDC = 1e12  # bench-only DC path from CP to VRING (the filter alone has none)
 
 BODY = f"""
 VRING vr 0 {{vdd-0.2}} AC 0
-XDUT vr cp ctrl wacmd_lpf
+XDUT vr cp ctrl nz wacmd_lpf
 * bench-only DC path, so that the operating point exists
 RDC cp vr {RDC:g}
 * 1 A AC into CP (current flows from vr through the source into cp)

@@ -64,7 +64,7 @@ def main():
             "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
             f"VO out 0 {vring / 2:.6g}",
             "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
-            "XCP vcp 0 up upb dn dnb en pr d d d d iref out wacmd_cp",
+            "XCP vcp 0 up upb dn dnb en pr d d d d iref out nz wacmd_cp",
             # the PFD's output latches are bistable at the operating point: start them idle
             f".ic v(xpfd.ub)={c.vdd:.4g} v(xpfd.db)={c.vdd:.4g}",
             f".tran 2p {t_stop:.6e} 0 5p"])

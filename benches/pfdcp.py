@@ -52,7 +52,7 @@ def charges(c, tag, volts, offsets):
     for j, v in enumerate(volts):
         lines += [f"VO{j} out{j} 0 {v:.6g}", f"IREF{j} vdd iref{j} 10u",
                   f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
-                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} wacmd_cp",
+                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} nz{j} wacmd_cp",
                   # the PFD's output latches are bistable at the operating point (.nodeset did not
                   # hold): .ic starts them idle (UP = DN = 0), as after a reset, so the pump starts settled
                   f".ic v(xpfd{j}.ub)={c.vdd:.4g} v(xpfd{j}.db)={c.vdd:.4g}"]

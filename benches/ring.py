@@ -58,7 +58,7 @@ def bias_is_real(netlist):
     if not body:
         return None
     ports = [p.upper() for p in ports if "=" not in p]
-    unknown = [p for p in ports if p not in ("VDD", "VSS", "EN", "VRING", "IREF")]
+    unknown = [p for p in ports if p not in ("VDD", "VSS", "EN", "SU", "VRING", "IREF")]
     if unknown:
         raise spice.SimError("wacmd_bias has ports this bench does not know how to tie: "
                              + " ".join(unknown))
@@ -75,7 +75,7 @@ def instance_lines(i, c, band, ctrl, vtrk, dsup, real_bias):
     s = []
     if real_bias:
         s.append(f"Vdd{i} vdd{i} 0 {c.vdd + dsup:.6g}")
-        nets = {"VDD": f"vdd{i}", "VSS": "0", "EN": f"vdd{i}", "VRING": f"vr{i}",
+        nets = {"VDD": f"vdd{i}", "VSS": "0", "EN": f"vdd{i}", "SU": "0", "VRING": f"vr{i}",
                 "IREF": f"iref{i}"}
         s.append(f"Xbias{i} " + " ".join(nets[p] for p in real_bias) + " wacmd_bias")
         # the pump's diode-connected nMOS takes IREF in the loop; here a kit nMOS does

@@ -2,7 +2,7 @@
 
 Reads the ring_tuning.csv files that benches/ring.py wrote (one a corner) and writes a PNG.
 Usage: python3 benches/ring_plot.py OUT.png RUN_LABEL CSV [CSV ...]
-e.g.   python3 benches/ring_plot.py docs/plots/ring_tuning.png "signoff sim ... --out build/dev/ring" \
+e.g.   python3 benches/ring_plot.py doc/plots/ring_tuning.png "signoff sim ... --out build/dev/ring" \
            build/dev/ring/spec/ring/*/ring_tuning.csv
 RUN_LABEL goes into the title: it says which run made the curves. No simulation here.
 """

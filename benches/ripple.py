@@ -48,14 +48,14 @@ def deck(lp, band, ctrl, ripple):
         lines.append(lp.level(f"b{i}", b[i]))
         lines.append(lp.level(f"t{i}", t[i]))
     lines += [
-        "Xbias vdd 0 en vring iref wacmd_bias",
+        "Xbias vdd 0 en 0 vring iref wacmd_bias",
         "Vir iref 0 0.7",
         "Xinj vring 0 ref injen t0 t1 t2 inj refd wacmd_inj",
         "Xring vring 0 ctrl vtrk b0 b1 b2 inj o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring",
-        "Xlpf vring cp ctrl wacmd_lpf",
+        "Xlpf vring cp ctrl nz wacmd_lpf",
         f"Vset cpset 0 {ctrl}",
         "Rhold cpset cp 10meg",
-        "Xtrk vring 0 ctrl vtrk trken wacmd_trk",
+        "Xtrk vring 0 vdd ctrl vtrk trken chi clo wacmd_trk",
         "Xobuf vdd 0 o3p o3n clken clkout wacmd_obuf",
         "Cload clkout 0 100f",
     ]

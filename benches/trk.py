@@ -42,7 +42,7 @@ def dc_runs(c, vring):
     out = {}
     # EN = 0: hold value, VTRK free
     body = "\n".join([HEAD, "VEN EN 0 0", "VC CTRL 0 {vr/2}",
-                      "X1 VRING 0 CTRL VTRK EN wacmd_trk",
+                      "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
                       "VDUM DUM 0 0", "RDUM DUM 0 1k"])
     ctl = ["dc VDUM 0 1 1", "wrdata hold.dat v(vtrk) i(vr)"]
     spice.run(c, "trk_hold", body, control=ctl)
@@ -50,14 +50,14 @@ def dc_runs(c, vring):
     # EN = 1, VTRK forced: zero of the output current against CTRL
     for tag, vt in (("mid", "{vr/2}"), ("top", "{vr-0.3}"), ("bot", "0.3")):
         body = "\n".join([HEAD, "VEN EN VDDS 0", "VC CTRL 0 {vr/2}",
-                          f"VF VTRK 0 {vt}", "X1 VRING 0 CTRL VTRK EN wacmd_trk"])
+                          f"VF VTRK 0 {vt}", "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"])
         lo, hi = centre - 0.1, centre + 0.1
         ctl = [f"dc VC {lo:.5f} {hi:.5f} 0.0005", f"wrdata off_{tag}.dat v(ctrl) i(vf) i(vr)"]
         spice.run(c, f"trk_off_{tag}", body, control=ctl)
         out[tag] = spice.read_wrdata(os.path.join(c.dir, f"off_{tag}.dat"))
     # EN = 1, VTRK free, CTRL at the window's ends (two points of one sweep)
     body = "\n".join([HEAD, "VEN EN VDDS 0", "VC CTRL 0 0.4",
-                      "X1 VRING 0 CTRL VTRK EN wacmd_trk"])
+                      "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"])
     ctl = [f"dc VC 0.4 {vring - 0.4:.5f} {vring - 0.8:.5f}", "wrdata ends.dat v(vtrk)"]
     spice.run(c, "trk_ends", body, control=ctl)
     out["ends"] = spice.read_wrdata(os.path.join(c.dir, "ends.dat"))
@@ -82,7 +82,7 @@ def tran_run(c, ctrl_zero, vring):
     cases = [("p", ctrl_zero + 0.01), ("n", ctrl_zero - 0.01),
              ("u", vring - 0.4), ("d", 0.4)]
     for tag, v in cases:
-        lines += [f"VC{tag} C{tag} 0 {v:.6f}", f"X{tag} VRING 0 C{tag} T{tag} EN wacmd_trk",
+        lines += [f"VC{tag} C{tag} 0 {v:.6f}", f"X{tag} VRING 0 VDDS C{tag} T{tag} EN CHI CLO wacmd_trk",
                   f".ic v(T{tag})={vring / 2:.6f}"]
     lines.append(".tran 0.2u 200u 0 0.2u")
     d = spice.run(c, "trk_tran", "\n".join(lines),
@@ -94,7 +94,7 @@ def powerup_run(c, vring):
     lines = ["VR VRING 0 PWL(0 0 1u {vdd-0.2} 100u {vdd-0.2})",
              "VEN EN 0 PWL(0 0 1u {vdd} 100u {vdd})",
              f"VC CTRL 0 {vring - 0.4:.6f}",
-             "X1 VRING 0 CTRL VTRK EN wacmd_trk",
+             "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
              ".tran 0.1u 100u 0 0.1u"]
     return spice.run(c, "trk_powerup", "\n".join(lines), vectors=["v(vtrk)"])
 
@@ -102,7 +102,7 @@ def powerup_run(c, vring):
 def hold_run(c, vring):
     lines = [HEAD, "VEN EN 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 10u 0)",
              "VC CTRL 0 {vr/2}",
-             "X1 VRING 0 CTRL VTRK EN wacmd_trk",
+             "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
              ".ic v(VTRK)=0.3",
              ".tran 5n 10u 0 5n"]
     return spice.run(c, "trk_holdstep", "\n".join(lines), vectors=["v(vtrk)"])

@@ -39,7 +39,9 @@
 * This block: ~0.12 mW at VDD (reference core 20 uA, IREF 10 uA, floor tail 30 uA, VREF 4 uA).
 * Area (estimate, not drawn): gate MOS capacitor ~30000 um2, VRING MIM ~50000 um2 (can sit over
 * the MOS capacitor and the follower), native follower ~15000 um2: footprint ~0.05 mm2.
-.subckt wacmd_bias VDD VSS EN VRING IREF
+.subckt wacmd_bias VDD VSS EN SU VRING IREF
+* start-up input: placeholder gate load until the start-up switch is drawn (minimum nMOS)
+XSUL VSS SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ---- EN inverter (on VDD) ----
 * min-size inverter: drives only the IREF switch gate

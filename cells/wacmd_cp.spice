@@ -22,7 +22,7 @@
 *
 * Unit current cell: nMOS W=8 L=2 (2 uA), pMOS W=16 L=2; k units = one device of k x the width
 * (the kit's mult parameter only scales mismatch, so widths carry the ratios).
-.subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT
+.subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ
 
 * ---- nMOS reference: IREF (10 uA) into a self-biased cascode diode ----
 * cascode gate VBCN = VBN + 10 uA x 25 kOhm: 0.2 V over the main device's Vdsat (wide swing)
@@ -263,6 +263,10 @@ XPRB PRN PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XPRON PRM PRESET OUT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * output switch, pMOS half: 2 um
 XPROP PRM PRB OUT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* NZ switch, nMOS half: as XPRON, onto the filter capacitor C1
+XPRZN PRM PRESET NZ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* NZ switch, pMOS half: as XPROP
+XPRZP PRM PRB NZ VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 * wire loads, floorplan sketch: steering nodes and the OUT stub (~20 um each)
 * wire load, floorplan sketch

@@ -33,7 +33,7 @@
 *   R3 = lpf_r3_l  : res_high_po_1p41 length (um)
 *   C3 = lpf_c3_w  : side (um) of one square MIM unit
 * ---------------------------------------------------------------------------------------------
-.subckt wacmd_lpf VRING CP CTRL
+.subckt wacmd_lpf VRING CP CTRL NZ
 * R = 14.0 kOhm at tt
 .param lpf_r_l = 59.5
 * C1 = 36 x 1.82 pF = 65.4 pF at tt: zero 0.174 MHz at tt, <= 0.25 MHz at ff_cold

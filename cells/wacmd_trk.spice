@@ -22,7 +22,11 @@
 *
 * Budget (shared/architecture.md, F7): 0.1 mW; unity gain of the trk loop <= 3 kHz; VTRK range at
 * least 0.3 ... VRING - 0.3 V; offset |CTRL - VRING/2| where VTRK stops <= 20 mV.
-.subckt wacmd_trk VRING VSS CTRL VTRK EN
+.subckt wacmd_trk VRING VSS VDD CTRL VTRK EN CTRL_HI CTRL_LO
+* window flags: placeholder pull-downs (flags held low) until the comparators are drawn
+XFH CTRL_HI VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* as XFH
+XFL CTRL_LO VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ---- EN inverter (on VRING; EN at VDD keeps the pMOS off) ----
 * min-size inverter pMOS: drives only gate loads

@@ -13,10 +13,10 @@ PORTS = {
     "wacmd_inj": "VRING VSS REF EN T0 T1 T2 INJ REFD",
     "wacmd_div": "VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV",
     "wacmd_pfd": "VDD VSS REF FB UP UPB DN DNB PHERR",
-    "wacmd_cp": "VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT",
-    "wacmd_lpf": "VRING CP CTRL",
-    "wacmd_bias": "VDD VSS EN VRING IREF",
-    "wacmd_trk": "VRING VSS CTRL VTRK EN",
+    "wacmd_cp": "VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ",
+    "wacmd_lpf": "VRING CP CTRL NZ",
+    "wacmd_bias": "VDD VSS EN SU VRING IREF",
+    "wacmd_trk": "VRING VSS VDD CTRL VTRK EN CTRL_HI CTRL_LO",
     "wacmd_obuf": "VDD VSS INP INN EN OUT",
 }
 

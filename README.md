@@ -70,8 +70,8 @@ Block rows of the project's own (the architecture's budgets), same run:
 | buffer duty error into 100 fF (≤ 5 %); runt pulses at enable (0) | 0.27; 0 | 0.52; 0 | 1.08; 0 | met |
 | trk: VTRK reaches 0.3 V and VRING − 0.3 V; offset (±20 mV) | yes; 1.4 | yes; 1.6 | yes; 1.3 | met |
 
-Plots: docs/plots/ring_tuning.png (every band at the three corners, from the run above) and
-docs/plots/loop_lock.png (CTRL and CLKOUT's frequency in the closed loop at tt, 0 ps run, from
+Plots: doc/plots/ring_tuning.png (every band at the three corners, from the run above) and
+doc/plots/loop_lock.png (CTRL and CLKOUT's frequency in the closed loop at tt, 0 ps run, from
 the run above).
 
 
@@ -81,7 +81,7 @@ On a fresh machine of this project's kind (Python 3.11, ngspice and `signoff` on
 SKY130 kit under $PDK_ROOT), from the project's root:
 
     make loop     # set-up, then the closed loop at N = 7.5, tt: prints the loop's figures and
-                  # writes the lock transient, docs/plots/loop_lock.png
+                  # writes the lock transient, doc/plots/loop_lock.png
     make test     # set-up, then pytest, the whole sign-off and the pending list
 
 Both install the Python packages of requirements.txt first (`make setup`). `make test` is what
