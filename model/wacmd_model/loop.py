@@ -1,0 +1,469 @@
+"""wacmd_model loop: the PLL edge by edge in time.
+
+Between events the ring's phase (ring cycles) advances at f(CTRL, VTRK, band, VDD, T) and the
+filter moves by its exact solution. Events: REF edges; the injection pulse at REF + t_inj,
+which moves the ring's phase by the PRC; REFD at REF + t_refd; the shadow's crossings (the
+ring's phase before the last correction) counted by the divider, DIV at crossing + t_div; the
+PFD's edges, its pump current while UP or DN is high and the rest of the measured charge at
+its reset; the PHERR sample; the window flags.
+Stage 1 and the shadow cross at whole and half ring cycles of phase (CKP rises at whole ones).
+"""
+import bisect
+import heapq
+import math
+import random
+
+from .lpf import Modes
+from .params import wrap
+
+INPUTS = ("bias_en", "bias_su", "preset", "trk_en", "cp_en", "inj_en", "rstb", "clk_en",
+          "band", "d", "trim")
+EVENTS = ("div", "pherr", "ctrl_hi", "ctrl_lo")
+
+
+class Loop:
+    """The loop at one corner. Inputs by set(), effective from lp.t; advance(t_end) returns
+    the time-ordered output events (t, name, value) before t_end."""
+
+    def __init__(self, p, seed=1, emit=EVENTS, powered=False):
+        self.p = p
+        self.rng = random.Random(seed)
+        self.emit = set(emit)
+        self.t = 0.0
+        self.inp = dict(bias_en=0, bias_su=0, preset=1, trk_en=0, cp_en=0, inj_en=0, rstb=0,
+                        clk_en=0, band=4, d=15, trim=p.trim_mid)
+        self.temp = p.temp0
+        self.vdd = p.vdd0
+        self.mid = p.vring / 2
+        self._modes = {0: Modes(p, False), 1: Modes(p, True)}
+        self._m = self._modes[1]
+        self.z = [0.0, 0.0, 0.0]
+        self.vtrk = 0.0                      # VTRK - VRING/2
+        self.deficit = 0.0 if powered else p.vring
+        self._curves = [p.band_curve(b) for b in range(len(p.ring_f))]
+        self._drift = 0.0
+        self._update_drift()
+        # ring and shadow: shadow = ring phase before the pending correction
+        self.phi_s = self.rng.random()
+        self.pend = 0.0
+        self.sync_at = None
+        # injection: PRC table
+        order = sorted(range(len(p.prc_x)), key=lambda i: p.prc_x[i])
+        self._px = [float(p.prc_x[i]) for i in order]
+        self._pc = [float(p.prc_c[i]) for i in order]
+        self.x0, self.beta = p.prc_zero()
+        # pump: w(x) table
+        self._cx = [float(v) for v in p.cp_x]
+        self._cw = [float(v) for v in p.cp_w]
+        # REF timebase: rising edges at k Tref + offset
+        self.ref_on = True
+        self.ref_offset = 0.0
+        self.ref_k = 0
+        self.ref_next = 0.0
+        # divider
+        self.div = 0
+        self.div_rise = None
+        self.div_fall = None
+        self._div_gen = 0
+        # PFD: 0 idle, +1 UP, -1 DN
+        self.pfd = 0
+        self.pfd_t0 = 0.0
+        self.pfd_id = 0
+        self._pfd_end = {}
+        self.pherr = 0
+        self.ctrl_hi = 0
+        self.ctrl_lo = 0
+        # events
+        self._heap = []
+        self._seq = 0
+        self._out = []
+        self._cur = None
+        # records
+        self.last_offset = None
+        self.last_inj = None
+        self.pfd_log = []                    # (t at reset, DIV - REFD (s), charge (C))
+        self.inj_log = []                    # (t, crossing - lock point (s), correction (s))
+        self.charge = 0.0                    # pump charge delivered since start (C)
+
+    # ---- inputs ----
+    def set(self, **kw):
+        for k in kw:
+            if k not in INPUTS:
+                raise KeyError(f"unknown input {k!r}: one of {INPUTS}")
+        old = dict(self.inp)
+        for k, v in kw.items():
+            self.inp[k] = int(v)
+        for k, top in (("d", 15), ("band", len(self._curves) - 1), ("trim", 7)):
+            if not 0 <= self.inp[k] <= top:
+                raise ValueError(f"{k} = {self.inp[k]}: 0..{top}")
+        if self.inp["preset"] != old["preset"]:
+            x = self._m.to_nodes(self.z)
+            self._m = self._modes[self.inp["preset"]]
+            self.z = self._m.to_modal(x)
+        if old["bias_en"] and not self.inp["bias_en"]:
+            self.deficit = self.p.vring
+        if old["rstb"] and not self.inp["rstb"]:
+            self._div_gen += 1
+            self.div_rise = self.div_fall = None
+            if self.div:
+                self.div = 0
+                self._emit(self.t, "div", 0)
+        if not old["rstb"] and self.inp["rstb"]:
+            self._release_divider()
+        if self.inp["band"] != old["band"]:
+            self._update_drift()
+
+    def set_temperature(self, temp):
+        self.temp = float(temp)
+        self._update_drift()
+
+    def set_supply(self, vdd):
+        self.vdd = float(vdd)
+        self._update_drift()
+
+    def ref_phase_step(self, dt):
+        """Every REF edge from now on comes dt later."""
+        self.ref_offset += dt
+        if self.ref_on:
+            self.ref_next = max(self.ref_k * self.p.tref + self.ref_offset, self.t)
+
+    def ref_enable(self, flag):
+        flag = bool(flag)
+        if flag and not self.ref_on:
+            tr = self.p.tref
+            self.ref_k = math.floor((self.t - self.ref_offset) / tr) + 1
+            self.ref_next = self.ref_k * tr + self.ref_offset
+        self.ref_on = flag
+
+    def next_ref_time(self):
+        """The next REF edge not yet run (it may be due at lp.t itself); inf while REF is off."""
+        return self.ref_next if self.ref_on else math.inf
+
+    def advance_ref(self):
+        """advance() through the REF edge due now (if any) to the next one (or one Tref
+        while REF is off)."""
+        tr = self.p.tref
+        if not self.ref_on:
+            return self.advance(self.t + tr)
+        t1 = self.ref_next
+        if t1 <= self.t:
+            t1 = (self.ref_k + 1) * tr + self.ref_offset
+        return self.advance(t1)
+
+    # ---- the ring ----
+    def _update_drift(self):
+        p = self.p
+        self._drift = p.kvdd * (self.vdd - p.vdd0) + p.dfdt * (self.temp - p.temp0)
+
+    def running(self):
+        return bool(self.inp["bias_en"]) and self.deficit < self.p.vring / 2
+
+    def _freq(self, ctrl):
+        if not self.running():
+            return 0.0
+        p = self.p
+        c = min(max(ctrl, 0.0), p.vring)
+        f = (self._curves[self.inp["band"]](c) + p.kvtrk * self.vtrk + self._drift
+             - p.kvring * self.deficit)
+        return max(f, p.f_min)
+
+    def ctrl(self):
+        r = self._m.row[2]
+        return self.mid + r[0] * self.z[0] + r[1] * self.z[1] + r[2] * self.z[2]
+
+    def f_ring(self):
+        return self._freq(self.ctrl())
+
+    # ---- pump ----
+    def _d(self):
+        d = self.inp["d"]
+        if d not in range(10, 16):
+            raise ValueError(f"d = {d} with the divider or the pump running: D = 2N is 10..15")
+        return d
+
+    def _pump(self):
+        if not self.pfd or not self.inp["cp_en"]:
+            return 0.0
+        u = self.pfd * self.p.icp(self._d())
+        vcp = self.mid + sum(a * b for a, b in zip(self._m.row[0], self.z))
+        if (u > 0 and vcp >= self.p.cp_out_max) or (u < 0 and vcp <= self.p.cp_out_min):
+            return 0.0
+        return u
+
+    def _w(self, x):
+        cx, cw = self._cx, self._cw
+        if x <= cx[0]:
+            return cw[0] + (x - cx[0])
+        if x >= cx[-1]:
+            return cw[-1] + (x - cx[-1])
+        i = bisect.bisect_right(cx, x) - 1
+        return cw[i] + (cw[i + 1] - cw[i]) * (x - cx[i]) / (cx[i + 1] - cx[i])
+
+    # ---- time ----
+    def _segment(self, h, u):
+        zn, iz = self._m.step(self.z, u, h)
+        r = self._m.row[2]
+        cbar = self.mid + (r[0] * iz[0] + r[1] * iz[1] + r[2] * iz[2]) / h
+        return zn, cbar
+
+    def _advance_to(self, t1):
+        h = t1 - self.t
+        if h <= 0:
+            return
+        u = self._pump()
+        zn, cbar = self._segment(h, u)
+        self.phi_s += self._freq(cbar) * h
+        self.z = zn
+        self.charge += u * h
+        p = self.p
+        if self.inp["trk_en"]:
+            lim = p.vring / 2 - p.vtrk_margin
+            self.vtrk = min(max(self.vtrk + p.ki_trk * (cbar - self.mid) * h, -lim), lim)
+        else:
+            self.vtrk *= math.exp(-h / p.tau_trk_hold)
+        if self.inp["bias_en"] and self.deficit > 0:
+            tau = p.tau_vring_su if self.inp["bias_su"] else p.tau_vring
+            self.deficit *= math.exp(-h / tau)
+        self.t = t1
+        self._flags()
+
+    def _flags(self):
+        c = self.ctrl()
+        hi = int(c > self.p.vring - self.p.ctrl_margin)
+        lo = int(c < self.p.ctrl_margin)
+        if hi != self.ctrl_hi:
+            self.ctrl_hi = hi
+            self._emit(self.t, "ctrl_hi", hi)
+        if lo != self.ctrl_lo:
+            self.ctrl_lo = lo
+            self._emit(self.t, "ctrl_lo", lo)
+
+    def _next_phase_event(self, t_lim):
+        """(time, kind) of the first shadow-phase threshold before t_lim, else None."""
+        cand = [(v, k) for v, k in ((self.div_rise, "rise"), (self.div_fall, "fall"),
+                                    (self.sync_at, "sync")) if v is not None]
+        if not cand or not self.running():
+            return None
+        target, kind = min(cand)
+        need = target - self.phi_s
+        h = t_lim - self.t
+        if h <= 0:
+            return None
+        u = self._pump()
+        if need > 0:
+            _, cbar = self._segment(h, u)
+            if self._freq(cbar) * h < need:
+                return None
+            hh = min(need / self._freq(self.ctrl()), h)
+            r = self._m.row[2]
+            for _ in range(30):
+                zn, cbar = self._segment(hh, u)
+                g = hh * self._freq(cbar) - need
+                fe = self._freq(self.mid + r[0] * zn[0] + r[1] * zn[1] + r[2] * zn[2])
+                dh = -g / fe
+                hh = min(max(hh + dh, 0.0), h)
+                if abs(dh) < 1e-18:
+                    break
+        else:
+            hh = 0.0
+        return self.t + hh, kind, target
+
+    def advance(self, t_end):
+        """Run to t_end (s); the output events before it, time-ordered."""
+        out = self._out
+        self._out = []
+        if t_end < self.t:
+            raise ValueError(f"t_end {t_end} is before lp.t {self.t}")
+        self._cur = out
+        while True:
+            t_heap = self._heap[0][0] if self._heap else math.inf
+            t_ref = self.ref_next if self.ref_on else math.inf
+            tn = min(t_heap, t_ref)
+            ev = self._next_phase_event(min(tn, t_end))
+            if ev is not None and ev[0] < t_end:
+                self._advance_to(ev[0])
+                self.phi_s = max(self.phi_s, ev[2])
+                self._phase_event(ev[1], ev[2])
+                continue
+            if tn >= t_end:
+                self._advance_to(t_end)
+                break
+            self._advance_to(tn)
+            if t_ref <= t_heap:
+                self._ref_edge()
+            else:
+                _, _, kind, data = heapq.heappop(self._heap)
+                self._event(kind, data)
+        self.t = max(self.t, t_end)
+        self._cur = None
+        return out
+
+    # ---- events ----
+    def _emit(self, t, name, value):
+        if name in self.emit:
+            (self._out if self._cur is None else self._cur).append((t, name, value))
+
+    def _push(self, t, kind, data=None):
+        self._seq += 1
+        heapq.heappush(self._heap, (t, self._seq, kind, data))
+
+    def _ref_edge(self):
+        t = self.t
+        p = self.p
+        self._emit(t, "ref", 1)
+        self._push(t + p.tref / 2, "ref_fall")
+        self._push(t + p.t_inj, "pulse")
+        self._push(t + p.t_refd + p.trim_step * (self.inp["trim"] - p.trim_mid), "refd")
+        self.ref_k += 1
+        self.ref_next = self.ref_k * p.tref + self.ref_offset
+
+    def _event(self, kind, data):
+        t = self.t
+        if kind == "ref_fall":
+            self._emit(t, "ref", 0)
+        elif kind == "pulse":
+            self._inject()
+        elif kind == "refd":
+            self._emit(t, "refd", 1)
+            self._pfd_edge(+1)
+        elif kind == "div_rise":
+            if data == self._div_gen:
+                self.div = 1
+                self._emit(t, "div", 1)
+                self._pfd_edge(-1)
+        elif kind == "div_fall":
+            if data == self._div_gen and self.div:
+                self.div = 0
+                self._emit(t, "div", 0)
+        elif kind == "pherr_sample":
+            self._push(t + self.p.sync_window, "pherr_decide", (data, t))
+        elif kind == "pherr_decide":
+            pid, ts = data
+            w = self.p.sync_window
+            if pid == self.pfd_id and self.pfd:
+                val = 1
+            else:
+                te = self._pfd_end.get(pid, -math.inf)
+                if abs(te - ts) < w:
+                    val = self.rng.randint(0, 1)
+                else:
+                    val = int(te > ts)
+            if val != self.pherr:
+                self.pherr = val
+                self._emit(t, "pherr", val)
+
+    def _phase_event(self, kind, target):
+        t = self.t
+        if kind == "sync":
+            self.phi_s += self.pend
+            self.pend = 0.0
+            self.sync_at = None
+        elif kind == "rise":
+            d = self._d()
+            self.div_rise = target + d / 2
+            self.div_fall = target + self.p.div_high_half(d) / 2
+            self._push(t + self.p.t_div, "div_rise", self._div_gen)
+        elif kind == "fall":
+            self.div_fall = None
+            self._push(t + self.p.t_div, "div_fall", self._div_gen)
+
+    def _release_divider(self):
+        """RSTB rises: DIV's first edge on the div_first_rise-th CKP rise (whole phase)."""
+        phi = self.phi_s
+        k = math.floor(phi)
+        f = self._freq(self.ctrl())
+        base = k
+        if f > 0:
+            w = self.p.sync_window
+            if (k + 1 - phi) / f < w:
+                base = k + self.rng.randint(0, 1)
+            elif (phi - k) / f < w:
+                base = k - self.rng.randint(0, 1)
+        self.div_rise = base + self.p.div_first_rise
+        self.div_fall = None
+
+    def _prc(self, x, th):
+        px, pc = self._px, self._pc
+        xw = wrap(x, px[0], th)
+        if xw <= px[-1]:
+            i = min(bisect.bisect_right(px, xw) - 1, len(px) - 2)
+            return pc[i] + (pc[i + 1] - pc[i]) * (xw - px[i]) / (px[i + 1] - px[i])
+        return pc[-1] + (pc[0] - pc[-1]) * (xw - px[-1]) / (px[0] + th - px[-1])
+
+    def _inject(self):
+        if not self.inp["inj_en"] or not self.running():
+            return
+        self._emit(self.t, "inj", 1)
+        if self.pend:
+            self.phi_s += self.pend
+            self.pend = 0.0
+            self.sync_at = None
+        f = self.f_ring()
+        phi = self.phi_s
+        th = 0.5 / f
+        m = math.ceil(2 * (phi + self.x0 * f - 0.25))
+        x = (m / 2 - phi) / f
+        c = self._prc(x, th)
+        c = min(max(c, -0.24 / f), 0.24 / f)
+        self.pend = -c * f
+        self.last_inj = (self.t, x - self.x0, c)
+        self.inj_log.append(self.last_inj)
+        sync = m / 2 + 0.25
+        if sync <= self.phi_s:
+            self.phi_s += self.pend
+            self.pend = 0.0
+        else:
+            self.sync_at = sync
+
+    def _pfd_edge(self, side):
+        """side +1: REFD (UP), -1: DIV (DN)."""
+        t = self.t
+        if self.pfd == 0:
+            self.pfd = side
+            self.pfd_t0 = t
+            self.pfd_id += 1
+            self._push(t + self.p.pherr_window, "pherr_sample", self.pfd_id)
+        elif self.pfd == -side:
+            # reset: offset x = DIV - REFD; the charge beyond Icp x comes as one impulse
+            x = (t - self.pfd_t0) if side == -1 else -(t - self.pfd_t0)
+            self.pfd = 0
+            self._pfd_end[self.pfd_id] = t
+            self._pfd_end.pop(self.pfd_id - 8, None)
+            q = 0.0
+            if self.inp["cp_en"]:
+                icp = self.p.icp(self._d())
+                q = icp * self._w(x)
+                extra = q - icp * x
+                self.z = self._m.impulse(self.z, extra)
+                self.charge += extra
+            self.last_offset = x
+            self.pfd_log.append((t, x, q))
+
+    def sample(self, t_sample, t_change, before, after):
+        """A synchroniser: the value a flop clocked at t_sample takes from an input changing
+        from before to after at t_change; random (seeded) when they fall within sync_window."""
+        if abs(t_sample - t_change) < self.p.sync_window:
+            return before if self.rng.random() < 0.5 else after
+        return after if t_change < t_sample else before
+
+    # ---- read-out ----
+    def settle_constant(self, t0, t1, step, source="inj"):
+        """Integral of |phase error| dt over [t0, t1) per |step| (s): one error a REF period,
+        the shadow's crossing against the lock point ("inj") or DIV against REFD ("pfd")."""
+        log = self.inj_log if source == "inj" else self.pfd_log
+        e = [abs(r[1]) for r in log if t0 <= r[0] < t1]
+        return sum(e) * self.p.tref / abs(step)
+
+    def phi_ring(self):
+        return self.phi_s + self.pend
+
+    def state(self):
+        x = self._m.to_nodes(self.z)
+        return dict(t=self.t, ctrl=self.mid + x[2], cp=self.mid + x[0], nz=self.mid + x[1],
+                    vtrk=self.mid + self.vtrk, vring=self.p.vring - self.deficit,
+                    f_ring=self.f_ring(), phase_ring=self.phi_ring(),
+                    phase_error=self.last_offset,
+                    inj_error=None if self.last_inj is None else self.last_inj[1],
+                    inj_correction=None if self.last_inj is None else self.last_inj[2],
+                    pherr=self.pherr, ctrl_hi=self.ctrl_hi, ctrl_lo=self.ctrl_lo, div=self.div,
+                    temperature=self.temp, vdd=self.vdd, charge=self.charge, **self.inp)

@@ -1,0 +1,309 @@
+"""wacmd_model parameters: one corner's measured (or estimated) loop figures.
+
+Every field is a first estimate from release 0.1 (the design notes, the README's table and the
+release run's tuning plot) until the model bench measures it at the corner; `source` says where
+each estimate comes from. Times in s, frequencies in Hz, voltages in V, charges in C.
+"""
+import bisect
+import dataclasses
+import json
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# corner conditions of the locked limits: (vdd, temperature, R factor, C factor)
+_COND = {"tt": (1.8, 25.0, 1.0, 1.0),
+         "ss_hot": (1.71, 125.0, 1.215, 1.11),
+         "ff_cold": (1.89, -40.0, 0.832, 0.89)}
+
+# ring tuning, VTRK at mid-range: CTRL points (V) and f (MHz) for bands 0..7, read off the
+# release run's tuning plot (ring bench at a851d6f, 5 points over the control window)
+_RING = {
+    "tt": ([0.40, 0.59, 0.78, 0.97, 1.16],
+           [[358, 405, 452, 492, 516], [427, 474, 520, 558, 582],
+            [503, 550, 594, 630, 652], [574, 618, 659, 694, 717],
+            [636, 680, 720, 755, 775], [703, 743, 782, 815, 835],
+            [770, 810, 848, 878, 897], [830, 868, 905, 935, 952]]),
+    "ss_hot": ([0.40, 0.58, 0.76, 0.94, 1.11],
+               [[428, 464, 499, 528, 552], [487, 523, 555, 585, 606],
+                [555, 588, 620, 646, 666], [612, 643, 672, 700, 720],
+                [671, 703, 730, 755, 773], [725, 753, 780, 803, 820],
+                [781, 808, 833, 855, 871], [828, 854, 877, 898, 914]]),
+    "ff_cold": ([0.40, 0.61, 0.82, 1.03, 1.23],
+                [[298, 353, 409, 457, 486], [372, 428, 484, 532, 562],
+                 [451, 507, 562, 612, 640], [528, 584, 639, 686, 713],
+                 [591, 647, 700, 748, 772], [668, 722, 773, 818, 844],
+                 [746, 798, 848, 891, 915], [825, 870, 918, 958, 982]]),
+}
+
+# per corner: (VRING, t_div, PHERR window, INJ width, t_inj, beta, Kvtrk, kvdd, df/dT, ki, trim)
+_CORNER = {
+    "tt": (1.56, 160e-12, 235e-12, 119e-12, 45e-12, 0.65, 69e6, 66e6, -0.6e6, 6.5e3, 6.0e-12),
+    "ss_hot": (1.51, 203e-12, 325e-12, 141e-12, 60e-12, 0.55, 56e6, 148e6, -0.9e6, 4.8e3,
+               6.2e-12),
+    "ff_cold": (1.63, 128e-12, 175e-12, 95e-12, 35e-12, 0.75, 81e6, 126e6, -0.4e6, 8.8e3,
+                4.4e-12),
+}
+
+# DIV high time in shadow half-cycles for D = 10..15 (the divider: 3 of 5, 4 of 6, 4 of 7 CK
+# cycles, plus the half cycle for odd D)
+_DIV_HIGH = {10: 6, 11: 7, 12: 8, 13: 9, 14: 8, 15: 9}
+
+_SOURCE = {
+    "ring_ctrl": "estimate: release run's tuning plot (ring bench, a851d6f)",
+    "ring_f": "estimate: release run's tuning plot (ring bench, a851d6f)",
+    "vring": "estimate: top of the plotted control window + 0.4 V",
+    "kvtrk": "estimate: VTRK range 4.6/3.5/5.9 % over VRING/2 - 0.3 V (ring bench)",
+    "kvdd": "estimate: ring kvdd through wacmd_bias, worst band (README)",
+    "dfdt": "estimate: ring slows 8-20 % from -40 to 125 C (review F7)",
+    "ki_trk": "estimate: trk_fu 0.84-1.38 kHz (design notes, wacmd_trk)",
+    "tau_trk_hold": "estimate: hold settles in 1.6-2.7 us to 20 mV from 0.5 V (wacmd_trk)",
+    "t_inj": "estimate: REF to INJ's rise, not measured yet",
+    "prc_x": "estimate: sine PRC, lock point 20 ps before INJ's fall (design notes)",
+    "prc_c": "estimate: sine PRC, beta 0.55-0.75 (architecture: 0.5-0.8)",
+    "t_refd": "estimate: the replica's aim, t_inj + lock point + t_div (untrimmed residual 0)",
+    "trim_step": "estimate: injector trim step (README, inj bench)",
+    "t_div": "estimate: clock-to-DIV 160/203/128 ps (design notes, wacmd_div)",
+    "div_first_rise": "wacmd_div: DIV's first edge on the third CKP rise after RSTB",
+    "icp_unit": "estimate: Icp = D x 2 uA (pump bench: 30.0 uA at D = 15)",
+    "cp_x": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
+    "cp_w": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
+    "pherr_window": "estimate: PHERR at 235/325/175 ps (wacmd_pfd)",
+    "lpf": "wacmd_lpf values with their wire loads, R and C scaled by corner (lpf bench zero)",
+    "preset_r": "wacmd_cp: PRESET through about 1.3 kOhm (review R15, tau about 85 ns)",
+    "noise": "estimates until the model bench's ISF and .noise runs",
+}
+
+
+@dataclasses.dataclass
+class Params:
+    corner: str = "tt"
+    fref: float = 100e6
+    vdd0: float = 1.8
+    temp0: float = 25.0
+    vring: float = 1.56
+    # ring: f(CTRL) of each band at VTRK mid, vdd0, temp0
+    ring_ctrl: list = None
+    ring_f: list = None
+    kvtrk: float = 69e6
+    kvdd: float = 66e6
+    dfdt: float = -0.6e6
+    f_min: float = 10e6
+    # tracking integrator
+    ki_trk: float = 6.5e3
+    tau_trk_hold: float = 0.5e-6
+    vtrk_margin: float = 0.3
+    ctrl_margin: float = 0.4
+    # injection: pulse at REF + t_inj; PRC correction (s) against crossing - pulse (s)
+    t_inj: float = 45e-12
+    inj_width: float = 119e-12
+    prc_x: list = None
+    prc_c: list = None
+    prc_half_period: float = 1 / 1.5e9
+    # REFD and divider
+    t_refd: float = None
+    trim_step: float = 6.0e-12
+    trim_mid: int = 4
+    t_div: float = 160e-12
+    div_first_rise: int = 3
+    # PFD and pump: charge = Icp x w(offset), w tabulated, slope 1 outside the table
+    icp_unit: float = 2e-6
+    cp_x: list = None
+    cp_w: list = None
+    cp_out_min: float = 0.15
+    cp_out_max: float = 1.45
+    pherr_window: float = 235e-12
+    # filter (capacitors to VRING) and preset
+    lpf_r: float = 14.0e3
+    lpf_c1: float = 65.4e-12
+    lpf_c2: float = 0.308e-12
+    lpf_r3: float = 10.0e3
+    lpf_c3: float = 0.208e-12
+    preset_r: float = 1.3e3
+    # bias: VRING's approach after EN (with and without the start-up switch)
+    tau_vring_su: float = 0.2e-6
+    tau_vring: float = 2.5e-6
+    kvring: float = 480e6
+    # synchronisers: sampled value random when two asynchronous edges fall this close
+    sync_window: float = 50e-12
+    # random-jitter inputs (jitter.py)
+    ring_l1m_dbc: float = -94.0
+    ring_flicker_hz: float = 1e6
+    inj_l_dbc: float = -150.0
+    ref_l_dbc: float = -150.0
+    cp_in2: float = 1e-25
+    cp_flicker_hz: float = 1e5
+    bias_vn2: float = 1e-16
+    bias_flicker_hz: float = 1e5
+    source: dict = None
+
+    # ---- construction and files ----
+    @classmethod
+    def nominal(cls, corner="tt"):
+        """First estimates at a corner (tt, ss_hot, ff_cold)."""
+        if corner not in CORNERS:
+            raise ValueError(f"unknown corner {corner!r}: one of {CORNERS}")
+        vdd, temp, rf, cf = _COND[corner]
+        vring, t_div, win, width, t_inj, beta, kvtrk, kvdd, dfdt, ki, trim = _CORNER[corner]
+        ctrl, fmhz = _RING[corner]
+        th = 1 / (2 * 750e6)
+        x0 = width - 20e-12
+        # sine PRC through its zero x0 with slope -beta, one half ring period at 750 MHz
+        xs = x0 - th / 2 + th * np.arange(48) / 48
+        cs = -beta * th / (2 * np.pi) * np.sin(2 * np.pi * (xs - x0) / th)
+        # w(x) = x + xe tanh(x / xe): slope 2 near zero, 1 beyond a few xe
+        xe = 25e-12
+        cx = np.linspace(-300e-12, 300e-12, 31)
+        cw = cx + xe * np.tanh(cx / xe)
+        p = cls(corner=corner, vdd0=vdd, temp0=temp, vring=vring,
+                ring_ctrl=list(ctrl), ring_f=[[v * 1e6 for v in row] for row in fmhz],
+                kvtrk=kvtrk, kvdd=kvdd, dfdt=dfdt, ki_trk=ki, t_inj=t_inj, inj_width=width,
+                prc_x=[float(v) for v in xs], prc_c=[float(v) for v in cs],
+                prc_half_period=th, t_refd=t_inj + x0 + t_div, trim_step=trim, t_div=t_div,
+                cp_x=[float(v) for v in cx], cp_w=[float(v) for v in cw],
+                cp_out_max=vring - 0.1, pherr_window=win,
+                lpf_r=14.0e3 * rf, lpf_c1=(65.4e-12 + 5e-15) * cf,
+                lpf_c2=(0.30e-12 + 8e-15) * cf, lpf_r3=10.0e3 * rf,
+                lpf_c3=(0.20e-12 + 8e-15) * cf, source=dict(_SOURCE))
+        return p
+
+    def to_dict(self):
+        return dataclasses.asdict(self)
+
+    @classmethod
+    def from_dict(cls, d):
+        known = {f.name for f in dataclasses.fields(cls)}
+        unknown = set(d) - known
+        if unknown:
+            raise ValueError(f"unknown parameters: {sorted(unknown)}")
+        return cls(**d)
+
+    def save(self, path):
+        with open(path, "w") as fh:
+            json.dump(self.to_dict(), fh, indent=1)
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as fh:
+            return cls.from_dict(json.load(fh))
+
+    def replace(self, **kw):
+        return dataclasses.replace(self, **kw)
+
+    # ---- derived figures ----
+    @property
+    def tref(self):
+        return 1.0 / self.fref
+
+    @property
+    def mid(self):
+        return self.vring / 2
+
+    @property
+    def tau_preset(self):
+        return self.preset_r * self.lpf_c1
+
+    def icp(self, d):
+        return d * self.icp_unit
+
+    def prc_zero(self):
+        """Lock point (s after the pulse) and beta: the PRC's zero with a falling slope."""
+        x, c = np.asarray(self.prc_x, float), np.asarray(self.prc_c, float)
+        order = np.argsort(x)
+        x, c = x[order], c[order]
+        for i in range(len(x) - 1):
+            if c[i] >= 0 > c[i + 1] or (c[i] > 0 >= c[i + 1]):
+                if c[i + 1] == 0 and i + 2 < len(x):
+                    s = ((c[i + 1] - c[i]) / (x[i + 1] - x[i])
+                         + (c[i + 2] - c[i + 1]) / (x[i + 2] - x[i + 1])) / 2
+                    return float(x[i + 1]), float(-s)
+                s = (c[i + 1] - c[i]) / (x[i + 1] - x[i])
+                x0 = x[i] - c[i] / s
+                return float(x0), float(-s)
+        raise ValueError("the PRC table has no zero with a falling slope")
+
+    @property
+    def beta(self):
+        return self.prc_zero()[1]
+
+    def cp_slope0(self):
+        """Slope of w(x) at zero offset (1 = Icp; review R5: about 2)."""
+        x, w = np.asarray(self.cp_x, float), np.asarray(self.cp_w, float)
+        return float(np.interp(0.0, 0.5 * (x[1:] + x[:-1]), np.diff(w) / np.diff(x)))
+
+    def band_curve(self, band):
+        return BandCurve(self.ring_ctrl, self.ring_f[band])
+
+    def ring_freq(self, band, ctrl):
+        return self.band_curve(band)(ctrl)
+
+    def kvco(self, band, ctrl):
+        return self.band_curve(band).slope(ctrl)
+
+    def ctrl_for(self, band, f):
+        """CTRL at which the band runs free at f (VTRK mid), or None if out of its reach."""
+        return self.band_curve(band).inverse(f)
+
+    def band_for(self, f):
+        """The band a band search at the window centre would keep: f(mid) nearest f."""
+        return int(np.argmin([abs(self.ring_freq(b, self.mid) - f) for b in range(8)]))
+
+    def div_high_half(self, d):
+        return _DIV_HIGH[int(d)]
+
+
+class BandCurve:
+    """One band's f(CTRL): monotone cubic through the table, straight beyond its ends."""
+
+    def __init__(self, ctrl, f):
+        x = np.asarray(ctrl, float)
+        y = np.asarray(f, float)
+        pc = PchipInterpolator(x, y)
+        self.x = [float(v) for v in x]
+        self.c = [[float(pc.c[k, i]) for k in range(4)] for i in range(len(x) - 1)]
+        d = pc.derivative()
+        self.y0, self.y1 = float(y[0]), float(y[-1])
+        self.s0, self.s1 = float(d(x[0])), float(d(x[-1]))
+
+    def __call__(self, v):
+        x = self.x
+        if v <= x[0]:
+            return self.y0 + self.s0 * (v - x[0])
+        if v >= x[-1]:
+            return self.y1 + self.s1 * (v - x[-1])
+        i = bisect.bisect_right(x, v) - 1
+        a, b, c, d = self.c[i]
+        u = v - x[i]
+        return ((a * u + b) * u + c) * u + d
+
+    def slope(self, v):
+        x = self.x
+        if v <= x[0]:
+            return self.s0
+        if v >= x[-1]:
+            return self.s1
+        i = bisect.bisect_right(x, v) - 1
+        a, b, c, _ = self.c[i]
+        u = v - x[i]
+        return (3 * a * u + 2 * b) * u + c
+
+    def inverse(self, f, lo=0.0, hi=None):
+        hi = self.x[-1] + 0.4 if hi is None else hi
+        lo = max(lo, self.x[0] - 0.4)
+        if not (self(lo) <= f <= self(hi)):
+            return None
+        for _ in range(60):
+            m = 0.5 * (lo + hi)
+            if self(m) < f:
+                lo = m
+            else:
+                hi = m
+        return 0.5 * (lo + hi)
+
+
+def wrap(x, lo, period):
+    """x moved by whole periods into [lo, lo + period)."""
+    return x - period * math.floor((x - lo) / period)
