@@ -94,36 +94,39 @@ module wacmd_cdc (
   end
 
   // ---- loss-of-reference detector (DIV domain) ------------------------------------------------
-  logic [3:0] ref_seen;        // REF count as last seen, binary
-  logic [3:0] ref_now;         // REF count now, binary
-  logic [3:0] ref_step;        // REF counts since the last DIV edge
-  logic [1:0] ref_acc;         // REF counts in this window, saturating at 2
+  // Pipelined for the DIV rate: the binary count, then its step since the last DIV edge, then
+  // the window's sum (saturating at 2).
+  logic [3:0] ref_now;         // REF count, binary
+  logic [3:0] ref_seen;        // the same, one DIV edge earlier
+  logic [3:0] ref_step;        // REF counts between those two DIV edges
+  logic [1:0] ref_acc;         // REF counts in this window so far, saturating at 2
   logic [1:0] ref_acc_next;
   logic [2:0] div_cyc;         // DIV cycles into the window
   logic       ref_armed;       // REF's count has moved since reset
 
-  assign ref_now  = ref_gray_s ^ (ref_gray_s >> 1) ^ (ref_gray_s >> 2) ^ (ref_gray_s >> 3);
-
-  assign ref_step     = ref_now - ref_seen;
-  assign ref_acc_next = (ref_step >= 4'd2 || ({2'b00, ref_acc} + ref_step) >= 4'd2)
-                        ? 2'd2 : ref_acc + ref_step[1:0];
+  assign ref_acc_next = (|ref_step[3:1] || ref_acc[1] || (ref_acc[0] && ref_step[0]))
+                        ? 2'd2 : {1'b0, ref_acc[0] | ref_step[0]};
 
   always_ff @(posedge div or negedge div_rst_n) begin
     if (!div_rst_n) begin
+      ref_now   <= 4'd0;
       ref_seen  <= 4'd0;
+      ref_step  <= 4'd0;
       ref_acc   <= 2'd0;
       div_cyc   <= 3'd0;
       ref_armed <= 1'b0;
       ref_lost  <= 1'b0;
     end else begin
-      ref_seen  <= ref_now;
+      ref_now  <= ref_gray_s ^ (ref_gray_s >> 1) ^ (ref_gray_s >> 2) ^ (ref_gray_s >> 3);
+      ref_seen <= ref_now;
+      ref_step <= ref_now - ref_seen;
       if (!ref_armed) begin
         // after reset, windows start once REF's count is seen to move
         ref_armed <= (ref_step != 4'd0);
       end else begin
         div_cyc <= div_cyc + 3'd1;
         if (div_cyc == 3'd7) begin
-          ref_lost <= (ref_acc_next < 2'd2);
+          ref_lost <= (ref_acc_next != 2'd2);
           ref_acc  <= 2'd0;
         end else begin
           ref_acc  <= ref_acc_next;

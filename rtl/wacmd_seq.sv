@@ -1,15 +1,11 @@
 `timescale 1ns/1ps
 // wacmd_seq: start-up sequencer, band search and lock detection
 //
-// REF domain. States: OFF, RESET, BIAS_WAIT, BAND_SEARCH, PLL_ACQ, INJ_ON, LOCKED, CLK_EN,
-// CAL_FAIL. DIV edges are counted in 32-cycle windows from the synchronised Gray count (a
-// window after a band change first waits SETTLE_CYCLES). BAND_SEARCH runs a full search
-// (binary over the 8 bands, then the chosen band and its upper neighbour counted once more,
-// the count nearer 32 kept: F6) or one step to a neighbour band. Lock: PHERR clear for 16
-// cycles in PLL_ACQ and again in INJ_ON, then |count - 32| <= 1 in LOCKED. Loss of lock:
-// |count - 32| >= 2, PHERR in 8 of the last 16 cycles (F8), or a window flag held 8
-// cycles (R13). Outputs are registered; the top level gates CP_EN, INJ_EN, CLK_EN and LOCKED
-// with ref_ok.
+// DIV edges are counted in 32-cycle windows from the synchronised Gray count, after
+// SETTLE_CYCLES when the band has just changed. BAND_SEARCH is a full search (binary, then
+// the chosen band and its upper neighbour counted again, the count nearer 32 kept: F6) or a
+// step to a neighbour band (CTRL re-centred by PRESET for one window, then PLL_ACQ). Outputs
+// are registered; the top level gates CP_EN, INJ_EN, CLK_EN and LOCKED with ref_ok.
 module wacmd_seq #(
   parameter int BIAS_WAIT_CYCLES   = 100,   // 1.0 us: VRING within 5 mV (R16)
   parameter int SETTLE_CYCLES      = 10,    // after a band change, before a count window

@@ -1,5 +1,4 @@
 """wacmd_logic closed around the loop model (model/wacmd_model), at each corner's parameters."""
-import math
 import os
 import random
 import sys
@@ -7,21 +6,17 @@ import sys
 import cocotb
 
 from harness import (BAND, CFG, CONTROLS, CTRL, FREF, M_HALF, M_INT, ROOT, S_BAND_SEARCH,
-                     S_CLK_EN, S_INJ_ON, S_LOCKED, S_PLL_ACQ, STATE_NAMES, STATUS, TREF, Tb,
-                     now_ps)
+                     S_CLK_EN, S_LOCKED, S_PLL_ACQ, STATE_NAMES, STATUS, TREF, Tb)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from wacmd_model import CORNERS, Loop, Params  # noqa: E402
 
 LOCK_US = 10.0                # the specification's lock time from reset
 DETECT = 2 + 4 + 8 + 1        # cycles from a window flag to its action: sync, filter, hold
-PARAMS = os.environ.get("WACMD_MODEL_PARAMS")   # a file per corner: PARAMS % corner
 
 
 def params(corner):
-    """The model bench's measured parameters when given, else the model's first estimates."""
-    if PARAMS:
-        return Params.load(PARAMS % corner)
+    """The model's parameters of a corner (its nominal set: this bench measures nothing)."""
     return Params.nominal(corner)
 
 

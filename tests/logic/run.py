@@ -6,6 +6,7 @@ Prints one line a test and `tests = N`, `failures = N`; exits 0 when the suite r
 """
 import argparse
 import os
+import re
 import sys
 import xml.etree.ElementTree as ET
 
@@ -42,7 +43,9 @@ def run(out, tests=None, windows=None, modules=None, rtl=None):
     if not os.path.exists(xml):
         raise RuntimeError(f"the simulation wrote no results ({out}/sim.log)")
     rows = []
+    seen = set()
     for case in ET.parse(xml).getroot().iter("testcase"):
+        seen.add(case.get("name"))
         bad = case.find("failure")
         if bad is None:
             bad = case.find("error")
@@ -52,7 +55,19 @@ def run(out, tests=None, windows=None, modules=None, rtl=None):
                 continue                    # not selected
             bad, msg = True, "skipped"
         rows.append((case.get("name"), bad is None, msg))
+    for name in declared(modules or MODULES):
+        if name not in seen and (not tests or name in tests):
+            rows.append((name, False, "not run"))
     return rows
+
+
+def declared(modules):
+    """The tests each module declares (a test that never ran counts as failed)."""
+    names = []
+    for m in modules:
+        src = open(os.path.join(HERE, m + ".py")).read()
+        names += re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", src)
+    return names
 
 
 def main():
