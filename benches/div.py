@@ -1,45 +1,14 @@
 #!/usr/bin/env python3
-"""div bench: the feedback divider wacmd_div at one corner (command bench, cell wacmd_div).
+"""wacmd_div bench: count, unused states, timing and power.
 
-What it runs, in order, every figure from this run's own simulations:
- 1. ring: wacmd_ring alone, band 7 (B2 B1 B0 = 111), CTRL = VRING - 0.4, VTRK = VRING/2,
-    INJ at VSS, SHP/SHN unloaded (a bare ring runs faster: the test rate errs high). VRING
-    comes from wacmd_bias once it is real (ports VDD VSS EN VRING IREF, IREF into a
-    diode-connected nMOS as in the pump), else from an ideal source at vdd - 0.2. Its frequency
-    from SHP - SHN's crossings is the fastest band's; the divider is then clocked at 1.1 x that
-    rate. While the ring is a STUB or does not oscillate the bench fails: no fallback rate.
- 2. count at f_max = 1.1 x f_ring and at 500 MHz: an ideal differential clock (0..VRING with
-    VRING as measured in step 1, edges like a 60 ps ramp's, CKN the exact complement of CKP);
-    for each D = 10..15, RSTB low for about 1 ns, then at least 8 DIV periods. Each D passes
-    when every interval between DIV rising edges is D half-cycles, the number of DIV edges is
-    the number expected in the window (no extra or missing edge), the first edge comes within
-    4 cycles of reset, DIV shows no runt (the same count of rising crossings at 20%, 50% and
-    80% of VDD) and stays low during reset.
- 3. D = 15 at 750 MHz (N = 7.5): clock-to-DIV delay, DIV's rise time, the divider's power.
-
-Figures:
-  fring_max_mhz   the ring's fastest band, measured in step 1
-  fclk_max_mhz    the rate tested, 1.1 x fring_max_mhz
-  div_errors      count of D values (10..15) that miscount at either rate (row: 0)
-  tdiv_ps         clock edge (CKP or CKN rising, at VRING/2) to DIV rising (at VDD/2), D = 15,
-                  750 MHz, mean over the DIV edges (both swap edges)
-  tdiv_spread_ps  max - min of t_div over every D and every DIV edge (CKP and CKN edges) at
-                  f_max, or over the DIV edges of the 750 MHz run if larger (the 500 MHz
-                  run's 40 ps steps are too coarse for ps timing: it only counts)
-  div_rise_ps     DIV's 20-80% rise time into 15 fF, D = 15, 750 MHz, worst edge
-  power_mw        divider power from VDD at D = 15, 750 MHz, whole DIV periods after reset
-
-Clock shape: CKP = VRING/2 (1 + tanh(k sin(w t))), 20-80% rise 36 ps (as a 60 ps linear edge),
-CKN = VRING - CKP.
-Loads: DIV drives 15 fF (the PFD's FB input, ~5 fF, and ~10 fF of wire). The clock sources
-are ideal (the ring's shadow drives CKP/CKN in the loop).
-
-Option --f-clk HZ (by hand only, while the ring is not ready): skips step 1 and counts at HZ
-instead of 1.1 x the ring's rate, with clocks of 0..vdd-0.2; fclk_max_mhz then reports HZ and
-fring_max_mhz is not printed.
-
-Runs: the ring first, then the three divider decks, two ngspice runs at a time (MAX_JOBS), each
-one thread. Transient: trap, 50 steps a clock cycle in the counting runs, 100 in the timing run.
+The real wacmd_ring (band 7, CTRL = VRING - 0.4, on wacmd_bias) gives the fastest rate; the
+divider then runs from ideal complementary clocks of the ring's swing, DIV into 15 fF:
+- count: each D = 10..15 from reset, 8 DIV periods, at 1.1 x the ring's rate and at 500 MHz;
+- unused states: each D from every state of its counter outside the count (.ic, RSTB high
+  from t = 0), one divider in a .control loop at 1.1 x the ring's rate: every DIV edge from
+  one DIV period on comes D half-cycles after the edge before it;
+- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power.
+--f-clk HZ (by hand only) counts at HZ instead of the ring's rate.
 """
 import argparse
 import os
@@ -62,6 +31,13 @@ F_LOW = 500e6
 F_NOM = 750e6
 F_RING_MAX_SANE = 4e9  # a ring faster than this is a measurement fault
 MAX_JOBS = 2           # ngspice runs at a time (each one thread)
+TIMEOUT_S = 900        # each ngspice run; a run past it fails the bench
+LOCKUP_SPAN = 3        # DIV periods run from an unused state: recovery, then >= 1 whole period
+# the counter's states in its count (q1 q2 q3 q4) at each modulus D // 2, as the cell counts
+# them after reset (0000 -> 1000 -> ...); every other state of the four flip-flops is a case
+COUNT_STATES = {5: ("1000", "1100", "0110", "0011", "0001"),
+                6: ("1000", "1100", "1110", "0111", "0011", "0001"),
+                7: ("1000", "1100", "1110", "0111", "0011", "0001", "0000")}
 
 
 def subckt(netlist_text, name):
@@ -108,13 +84,14 @@ def ring_frequency(c, netlist_text):
                    f"{' '.join(want)}: update benches/div.py")
     bias = subckt(netlist_text, "wacmd_bias")
     lines = ["Vdd VDD 0 {vdd}"]
-    if not is_stub(bias) and [p.upper() for p in bias[0]] == ["VDD", "VSS", "EN", "VRING", "IREF"]:
+    if not is_stub(bias) and [p.upper() for p in bias[0]] == ["VDD", "VSS", "EN", "SU", "VRING",
+                                                              "IREF"]:
         # the real rail: IREF into a diode-connected nMOS, as the pump has it
         lines += ["Xbias VDD 0 VDD 0 VRING IREF wacmd_bias",
                   "XMiref IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
         rail = "wacmd_bias"
     elif not is_stub(bias):
-        spice.fail("wacmd_bias is real but its ports are not VDD VSS EN VRING IREF: "
+        spice.fail("wacmd_bias is real but its ports are not VDD VSS EN SU VRING IREF: "
                    "update benches/div.py")
     else:
         lines += ["Vring VRING 0 {vdd-0.2}"]
@@ -132,7 +109,8 @@ def ring_frequency(c, netlist_text):
         ".ic v(O1P)={vdd-0.2} v(O1N)=0",
         f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}",
     ]
-    d = spice.run(c, "div_ring", "\n".join(lines), vectors=["v(shp)", "v(shn)", "v(vring)"])
+    d = spice.run(c, "div_ring", "\n".join(lines), vectors=["v(shp)", "v(shn)", "v(vring)"],
+                  timeout_s=TIMEOUT_S)
     t = d["x"]
     diff = d["v(shp)"] - d["v(shn)"]
     sel = t >= t_from
@@ -152,7 +130,7 @@ def ring_frequency(c, netlist_text):
     return f, vr
 
 
-def clock_lines(period, vring):
+def clock_lines(period, vring, t0=0.0):
     """Ideal complementary clocks, 0..vring: CKP = vring/2 (1 + tanh(k sin(w t))), rising
     through vring/2 at k*T, with a 20-80% rise of 0.6 EDGE (that of a 0-100% linear EDGE);
     CKN = vring - CKP, rising at k*T + T/2. Smooth sources set no breakpoints: with PULSE
@@ -160,7 +138,7 @@ def clock_lines(period, vring):
     a step of 5e-23 s left short of the breakpoint)."""
     w = 2 * np.pi / period
     k = 2 * np.arctanh(0.6) / (w * 0.6 * EDGE)
-    return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * time)))",
+    return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * (time - {t0:.6g}))))",
             f"Vckr CKR 0 {vring:.6g}",
             "Eckn CKN CKR CKP 0 -1"]
 
@@ -213,7 +191,8 @@ def divider_run(c, name, period, d_values, steps, n_periods, vring):
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
              f"Cload DIV 0 {CLOAD}",
              f".tran {period / steps / 10:.4g} {t_stop:.12g} 0 {period / steps:.6g}"]
-    d = spice.run(c, name, "\n".join(lines), vectors=["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"])
+    d = spice.run(c, name, "\n".join(lines), vectors=["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"],
+                  timeout_s=TIMEOUT_S)
     return d, segs
 
 
@@ -261,6 +240,98 @@ def check_segment(d, seg, period, vdd, vring, n_periods):
     return errs, tdiv
 
 
+def lockup_cases():
+    """(D, state) for every D = 10..15 and every state of the counter outside its count."""
+    cases = []
+    for D in D_VALUES:
+        used = COUNT_STATES[D // 2]
+        for k in range(16):
+            st = format(k, "04b")
+            if st not in used:
+                cases.append((D, st))
+    return cases
+
+
+def lockup_run(c, name, period, vring, cases):
+    """One deck, one divider: a .control loop over the cases (alterparam and reset), each
+    started by .ic in its unused counter state (selector on CKP, WANT and DIV low) with RSTB
+    high from t = 0, and run for LOCKUP_SPAN DIV periods. CKP starts mid-way through its low
+    phase, so CK is low at t = 0 and its first edge comes a quarter cycle on."""
+    nodes = {"q1": "{q1}", "q1b": "{1-q1}", "q2": "{q2}", "q2b": "{1-q2}", "q3": "{q3}",
+             "q3b": "{1-q3}", "q4": "{q4}", "q4b": "{1-q4}",
+             "seln": 0, "ln": 1, "want": 0, "wantb": 1, "divi": 0, "divx": 1}
+    ic = " ".join(f"v(xl.{n})={{vdd*{str(v).strip('{}')}}}" for n, v in nodes.items())
+    lines = [".param q1=0 q2=0 q3=0 q4=0 b0=0 b1=0 b2=0",
+             "Vdd VDD 0 {vdd}", *clock_lines(period, vring, t0=period / 4),
+             "Vrst RSTB 0 {vdd}",
+             *[f"Vb{b} D{b} 0 {{vdd*b{b}}}" for b in range(3)],
+             "Xl VDD 0 CKP CKN RSTB D0 D1 D2 VDD DIVL wacmd_div",
+             f"Cl DIVL 0 {CLOAD}",
+             ".ic " + ic]
+    step = period / STEPS_COUNT
+    control, files = [], []
+    for i, (D, st) in enumerate(cases):
+        t_stop = period / 4 + LOCKUP_SPAN * D * period / 2
+        data = os.path.join(c.dir, f"{name}_{i}.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        files.append((data, t_stop))
+        control += [f"alterparam q{k + 1}={ch}" for k, ch in enumerate(st)]
+        control += [f"alterparam b{b}={(D >> b) & 1}" for b in range(3)]
+        control += ["reset", f"tran {step / 10:.4g} {t_stop:.12g} 0 {step:.6g}",
+                    f"wrdata {data} v(divl)", "destroy all"]
+    spice.run(c, name, "\n".join(lines), timeout_s=TIMEOUT_S, control=control)
+    out = []
+    for data, t_stop in files:
+        if not os.path.isfile(data):
+            raise spice.SimError(f"ngspice wrote no data for a case of {name}")
+        d = spice.read_wrdata(data)
+        out.append((d["x"], d["v(divl)"], t_stop))
+    return out
+
+
+def check_lockup(t, div, D, period, vdd, t_stop):
+    """Errors of one case: every DIV rising edge from one DIV period after t = 0 to
+    t_stop - T/4 comes D half-cycles after the edge before it (that one may come earlier), no
+    DIV period passes without an edge, and DIV shows no runt. Also returns the time, in DIV
+    periods, of the first edge from which every interval is right."""
+    t_dp = D * period / 2
+    t_ok, t_end = t_dp, t_stop - period / 4
+    e50 = meas.crossings(t, div, 0.5 * vdd, "rise")
+    e20 = meas.crossings(t, div, 0.2 * vdd, "rise")
+    e80 = meas.crossings(t, div, 0.8 * vdd, "rise")
+    good = np.abs(np.diff(e50) / (period / 2) - D) <= 0.25
+    k = len(good)
+    while k > 0 and good[k - 1]:
+        k -= 1
+    t_rec = e50[k] / t_dp if len(e50) else float("inf")
+    after = e50[(e50 >= t_ok) & (e50 <= t_end)]
+    before = e50[e50 < t_ok]
+    if len(after) < 2:
+        return [f"only {len(after)} DIV edges from one DIV period on"], t_rec
+    errs = []
+    if after[0] - t_ok > t_dp + period / 8:
+        errs.append(f"no DIV edge for {(after[0] - t_ok) / period:.2f} cycles")
+    timed = np.concatenate([before[-1:], after])
+    half = np.diff(timed) / (period / 2)
+    bad = np.abs(half - D) > 0.25
+    if bad.any():
+        errs.append("intervals of " + ", ".join(f"{h:.2f}" for h in half[bad][:4])
+                    + f" half-cycles, not {D}")
+    expected = int(np.floor((t_end - after[0]) / t_dp + 1e-6)) + 1
+    if len(after) != expected:
+        errs.append(f"{len(after)} DIV edges, {expected} expected")
+    runt = np.count_nonzero((e20 > timed[0]) & (e20 <= after[0])) > 1
+    for a, b in zip(timed[:-1], timed[1:]):
+        runt |= (np.count_nonzero((e20 > a) & (e20 <= b)) != 1
+                 or np.count_nonzero((e80 > a) & (e80 <= b)) != 1)
+    runt |= (np.count_nonzero((e20 > after[-1]) & (e20 <= t_end)) > 0
+             or np.count_nonzero((e80 > after[-1]) & (e80 <= t_end)) > 1)
+    if runt:
+        errs.append("runt on DIV")
+    return errs, t_rec
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--f-clk", type=float, default=None,
@@ -281,8 +352,12 @@ def main():
             print(f"note: --f-clk {args.f_clk:.4g}: by hand, not the ring's rate", file=sys.stderr)
             f_ring = None
             f_max = args.f_clk
+        cases = lockup_cases()
+        halves = [cases[:len(cases) // 2], cases[len(cases) // 2:]]
         # two single-threaded ngspice runs at a time (MAX_JOBS)
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
+            fut_lock = [pool.submit(lockup_run, c, f"div_lockup{k}", 1.0 / f_max, vring, h)
+                        for k, h in enumerate(halves)]
             fut_max = pool.submit(divider_run, c, "div_count_fmax", 1.0 / f_max, D_VALUES,
                                   STEPS_COUNT, N_PERIODS, vring)
             fut_low = pool.submit(divider_run, c, "div_count_f500", 1.0 / F_LOW, D_VALUES,
@@ -291,6 +366,22 @@ def main():
                                   vring)
             runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
             nom = fut_nom.result()
+            lock = [r for fut in fut_lock for r in fut.result()]
+
+        # unused counter states: the right DIV period from one DIV period on
+        lock_failed = 0
+        worst = {}
+        for (D, st), (t, v, t_stop) in zip(cases, lock):
+            errs, t_rec = check_lockup(t, v, D, 1.0 / f_max, vdd, t_stop)
+            if errs:
+                lock_failed += 1
+                print(f"note: D = {D} from state {st} (q1..q4) fails: " + "; ".join(errs),
+                      file=sys.stderr)
+            if t_rec > worst.get(D, (-1.0, ""))[0]:
+                worst[D] = (t_rec, st)
+        print("note: unused states: DIV on its right grid from (DIV periods, latest state): "
+              + ", ".join(f"D = {D}: {w:.2f} ({st})" for D, (w, st) in sorted(worst.items())),
+              file=sys.stderr)
 
         failed = {}
         spreads = []
@@ -342,6 +433,8 @@ def main():
             spice.figure("fring_max_mhz", f_ring / 1e6)
         spice.figure("fclk_max_mhz", f_max / 1e6)
         spice.figure("div_errors", len(failed))
+        spice.figure("lockup_cases", len(cases))
+        spice.figure("lockup_failures", lock_failed)
         spice.figure("tdiv_ps", float(np.mean(tdiv)) * 1e12)
         spice.figure("tdiv_spread_ps", max(spreads) * 1e12)
         spice.figure("div_rise_ps", float(rise.max()) * 1e12)

@@ -1,56 +1,13 @@
-* wacmd_div: feedback divider of the wacmd PLL, D = 2N = 10 ... 15 half-cycles of the ring
-* (release 0.1, first cut, schematic with floorplan wire loads)
-*
-* What it does: divides the ring's shadow clock (CKP/CKN = SHP/SHN) by D/2. A glitch-free clock
-* selector picks CKP or CKN; the selected clock CK runs a TSPC Johnson-type counter of modulus
-* M = (D - D0)/2 = 5, 6, 7 (D2 D1 = 01, 10, 11). For odd D (D0 = 1) the selector swaps
-* CKP <-> CKN once a DIV period: the swap swallows one rising edge of the old clock and passes
-* the next rising edge of the new one, half a cycle later, so one CK interval a period lasts
-* 1.5 cycles and the DIV period is M + 0.5 = D/2 cycles (N = 7.5 at D = 15).
-*   Selector: CK = NAND(NAND(CKP, SELP), NAND(CKN, SELN)). SELP comes from a static latch that
-*   is transparent only while CKP is low, SELN from one transparent only while CKN is low, and
-*   each is held off while the other is on (DP = NOR(WANT, SELN), DN = NOR(WANTB, SELP)): both
-*   gated clocks are low whenever a select changes, so CK cannot glitch (break before make).
-*   Counter: four positive-edge TSPC flip-flops F1..F4 on CK, logical states q1..q4,
-*   q1 <- NOR(q3, D1.D2.q4 + NOT(D2).q2): /6 (3-flop Johnson) at D2 D1 = 10, /7 at 11, /5 at 01.
-*   Each TSPC flip-flop has a weak static keeper on its output (an inverter and a long-L
-*   feedback inverter): the output does not float while its clock is low, so charge sharing
-*   with the output stack and clock feed-through cannot move it.
-*   DIV: an output latch set straight from the ring clock: DIVX = NOT((CKP.SELP + CKN.SELN).G
-*   + DIV.RB.RSTB), DIV = NOT DIVX. G (state 1100 of the counter, once a cycle) is latched
-*   while CK is low, so it is steady through the set edge; the set path is one complex gate and
-*   the output inverter (t_div about 115 ps at tt), the same for every D and for CKP and CKN
-*   edges. RB resets the latch in the CK low phase of state 0001: DIV is high for 3 of 5, 4 of
-*   6 or 4 of 7 cycles (+ half a cycle for odd D), its rising edge is the only timed one.
-*   WANT (the clock wanted, 0 = CKP) is a TSPC flip-flop clocked by DIV: it toggles just after
-*   each DIV rising edge when D0 = 1, and the selector swaps within the next clock cycle.
-*   D3 is not used: D3 = 1 for every allowed D = 10..15 (the logic refuses other codes).
-* Reset: RSTB = 0 forces SELP = SELN = 0, so CK stays low, and sets every flip-flop output
-*   through a small device (fighting only its weak keeper): q = 0, WANT = 0 (CKP), DIV low.
-*   It works with the ring running or stopped. After RSTB rises, SELP turns on in the next
-*   CKP-low phase; DIV's first rising edge comes on the third CKP rising edge, then one every
-*   D half-cycles. An RSTB edge right at a CKP rising edge may give CK one runt edge; the
-*   counter can then only start one state later (every state reached from reset is legal).
-*
-* Ports: VDD   1.8 V supply (the divider runs on VDD)
-*        VSS   ground
-*        CKP   ring shadow output SHP, 0...VRING (VRING = VDD - 0.2 V), the true clock
-*        CKN   ring shadow output SHN, its complement (the same gate load as CKP, about 6 fF)
-*        RSTB  reset, active low, static CMOS 0/VDD
-*        D0..D3 divide ratio D = 2N, binary, D0 the LSB, static CMOS; D = 10...15
-*        DIV   divided clock, 0...VDD, to the PFD's FB input (~5 fF) plus a wire
-*
-* Budget (shared/architecture.md): 1.2 mW at tt, 750 MHz, D = 15; counts right for every
-* D = 10..15 up to 1.1 x the ring's fastest band at each corner and at 500 MHz; DIV's rising
-* edge clean (< 100 ps) and a fixed clock-to-DIV delay t_div, small and the same for every D
-* and for CKP and CKN edges (REFD in wacmd_inj replicates it).
-*
-* Sizes: L = 0.15 (minimum: speed; the divider's noise is not a budget item, its jitter sits
-* inside the injection lock's correction) except the keepers' weak feedback (L = 1). nMOS
-* 0.42 ... 1 um for internal nodes of a few fF, pMOS about 2x nMOS. The set path (output gate
-* and DIV inverter) is sized up for a fast, steady t_div; the CK NAND drives the CK tree.
-* Wire loads Cw...: floorplan sketch of a ~30 um x 15 um block: 0.5 fF on flip-flop internal
-* nodes, 1 fF on local logic nets, 6 fF on the CK tree (four flip-flops and the G latch).
+* wacmd_div: TSPC feedback divider
+* Divides the ring's shadow clock by D/2, D = 2N = 10..15. A break-before-make selector passes
+* CKP or CKN as CK to a four-flop TSPC shift counter (q1 -> q2 -> q3 -> q4) of modulus 5, 6 or 7
+* (D2 D1 = 01, 10, 11), q1 <- NOR(q3, F) with F = q2, q2.q4 or q4: every unused state returns
+* to the count within five clocks. For odd D the selector swaps CKP and CKN once a DIV period
+* (WANT toggles on DIV), so one CK interval lasts 1.5 cycles.
+* DIV is set straight from the selected ring clock by one complex gate in the cycle after state
+* 1100 (G, latched while CK is low; no unused state sets it), the same path for every D and
+* both clocks, and is reset in state 0001; two inverters then delay it for the loop's alignment.
+* RSTB = 0 holds CK low and clears the counter, WANT and DIV. D3 is not used (1 at D = 10..15).
 
 .subckt wacmd_div VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV
 
@@ -230,8 +187,8 @@ Cw11 X1 VSS 0.5f
 Cw12 Y1 VSS 0.5f
 * wire load, floorplan sketch (Q1B to F2 and T)
 Cw13 Q1B VSS 1f
-* wire load, floorplan sketch
-Cw14 Q1 VSS 0.5f
+* wire load, floorplan sketch (Q1 to the G latch)
+Cw14 Q1 VSS 1f
 
 * ---- F2: in Q1B, out Q2 (= q2), keeper output Q2B
 * stage 1 pull-up on Q1B, 1.0 (in series with the CK pMOS)
@@ -344,31 +301,33 @@ Cw23 X4 VSS 0.5f
 Cw24 Y4 VSS 0.5f
 * wire load, floorplan sketch
 Cw25 Q4 VSS 1f
-* wire load, floorplan sketch
-Cw26 Q4B VSS 0.5f
+* wire load, floorplan sketch (Q4B to the G latch)
+Cw26 Q4B VSS 1f
 
-* ---- modulus select PB = NOT(D1.D2.q4 + D2B.q2) (in the counter loop, one gate):
-* /7 (D2 D1 = 11) feeds q4 back, /5 (D2 = 0) feeds q2 back, /6 (D2 D1 = 10) neither
-* pull-up level 1: P(D1) || P(D2) || P(Q4), 1.26 each (two levels in series)
-XPB1 pbm D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* pull-up on D2, parallel to XPB1, 1.26
-XPB2 pbm D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* pull-up on Q4, parallel to XPB1, 1.26
-XPB3 pbm Q4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* pull-up level 2 on D2B, 1.26
-XPB4 PB D2B pbm VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* pull-up level 2 on Q2, parallel to XPB4, 1.26
-XPB5 PB Q2 pbm VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* pull-down D1 . D2 . Q4, 0.84 each (three in series; the static selects at the top)
-XPB6 PB D1 pbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-* second nMOS of the branch, on D2 (static), 0.84
-XPB7 pbn D2 pbo VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-* third nMOS of the branch, on Q4, 0.84
-XPB8 pbo Q4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-* pull-down D2B . Q2, 0.84 (two in series)
-XPB9 PB D2B pbp VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-* second nMOS of the branch, on Q2, 0.84
-XPB10 pbp Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* ---- modulus select PB = NOT F, F = (D2B + q4).(q2 + D1.D2), in the counter loop, one gate:
+* F = q2 at /5 (D2 = 0), q2.q4 at /6 (D2 D1 = 10), q4 at /7 (D2 D1 = 11). At /6 the q2.q4 term
+* sends the Johnson counter's unused pair 010/101 back to the count (design review, R17).
+* pull-down on D2B, 0.84 (first level, parallel to XPB7; two levels in series)
+XPB6 PB D2B pbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* pull-down on Q4, 0.84, parallel to XPB6
+XPB7 PB Q4 pbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* pull-down on Q2, 0.84 (second level)
+XPB8 pbn Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* pull-down D1 . D2 parallel to XPB8: static, 1.26 so that /7's three in series (Q4, D1, D2)
+* pull PB down about as fast as two of 0.84
+XPB9 pbn D1 pbo VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+* second nMOS of the static branch, on D2, 1.26
+XPB10 pbo D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+* pull-up P(D2B) . P(Q4): 1.26 each (two in series)
+XPB1 pua D2B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up on Q4 in series with XPB1, 1.26
+XPB2 PB Q4 pua VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up P(D1) || P(D2), then P(Q2) in series: static pair 1.26 each
+XPB3 pub D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up on D2, parallel to XPB3, 1.26
+XPB4 pub D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+* pull-up on Q2 in series with XPB3/XPB4, 1.26
+XPB5 PB Q2 pub VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 * wire load, floorplan sketch
 Cw27 PB VSS 1f
 
@@ -421,8 +380,9 @@ Cw34 WANTB VSS 1f
 * SET: DIV rises on the rising edge of CKP (SELP = 1) or of CKN (SELN = 1) in the cycle where
 * G = 1; the output gate takes CKP/CKN directly, so the clock-to-DIV delay t_div is one complex
 * gate and the output inverter, the same for every D and for both clocks.
-* G = q2.NOT(q3) (state 1100 of the counter, once a cycle), latched while CK is low: it is
-* steady from half a cycle before the set edge until half a cycle after it.
+* G = q1.q2.NOT(q3).NOT(q4) (state 1100 of the count, once a cycle, and no unused state),
+* latched while CK is low: it is steady from half a cycle before the set edge until half a
+* cycle after it.
 * RESET: in the CK low phase of state 0001 (q4.NOT(q3)), DIV falls:
 * DIV is high for 3 of 5, 4 of 6 or 4 of 7 CK cycles (plus the half cycle for odd D).
 * RSTB = 0 forces DIV low (the set terms are idle then, as CK and the selects are off).
@@ -434,20 +394,29 @@ XCB2 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * wire load, floorplan sketch
 Cw35 CKB VSS 1f
 
-* ---- G latch: G = q2.NOT(q3) (state 1100), transparent while CK is low, so G is steady
-* through the CK high phase of the set edge (the counter changes just after CK rises)
-* forward clocked NAND LG = NAND(Q2, Q3B) while CK is low: pull-up on Q2, 0.84
+* ---- G latch: G = q1.q2.NOT(q3).NOT(q4) (state 1100 alone: DIV never rises from an unused
+* state), transparent while CK is low, so G is steady through the CK high phase of the set
+* edge (the counter changes just after CK rises)
+* forward clocked NAND LG = NAND(Q1, Q2, Q3B, Q4B) while CK is low: pull-up on Q2, 0.84
 XLG1 lga Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on Q3B, parallel, 0.84
 XLG2 lga Q3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on Q1, parallel, 0.84
+XLG13 lga Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on Q4B, parallel, 0.84
+XLG14 lga Q4B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * its clock pMOS on CK, 0.84
 XLG3 LG CK lga VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* its clock nMOS on CKB, 0.84 (three in series)
+* its clock nMOS on CKB, 0.84 (five in series; LG has the whole CK low phase to fall)
 XLG4 LG CKB lgb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * nMOS on Q2, 0.84
 XLG5 lgb Q2 lge VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * nMOS on Q3B, 0.84
-XLG6 lge Q3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XLG6 lge Q3B lgf VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q1, 0.84 (Q1 and Q4B are keeper outputs, settled well before CK falls)
+XLG15 lgf Q1 lgh VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* nMOS on Q4B, 0.84
+XLG16 lgh Q4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * G = NOT LG: n 0.84, it drives the output gate's set stack and the feedback
 XLG7 G LG VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * p 2x n: balanced edges
