@@ -6,7 +6,7 @@
 // CP_EN, INJ_EN, CLK_EN and LOCKED are registered and then gated by ref_ok, which drops
 // directly when the DIV domain finds the reference lost (R8).
 module wacmd_logic #(
-  parameter int BIAS_WAIT_CYCLES   = 100,
+  parameter int BIAS_WAIT_CYCLES   = 50,
   parameter int SETTLE_CYCLES      = 10,
   parameter int ACQ_TIMEOUT_CYCLES = 512,
   parameter int CAL_TOL            = 8,

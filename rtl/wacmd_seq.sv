@@ -7,7 +7,7 @@
 // step to a neighbour band (CTRL re-centred by PRESET for one window, then PLL_ACQ). Outputs
 // are registered; the top level gates CP_EN, INJ_EN, CLK_EN and LOCKED with ref_ok.
 module wacmd_seq #(
-  parameter int BIAS_WAIT_CYCLES   = 100,   // 1.0 us: VRING within 5 mV (R16)
+  parameter int BIAS_WAIT_CYCLES   = 50,    // 0.5 us: VRING within 5 mV (R16; bias bench)
   parameter int SETTLE_CYCLES      = 10,    // after a band change, before a count window
   parameter int ACQ_TIMEOUT_CYCLES = 512,   // PLL_ACQ without 16 clear cycles (R10)
   parameter int CAL_TOL            = 8,     // kept count further than this from 32: no band
