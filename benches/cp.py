@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
-"""cp bench: DC figures of wacmd_cp, one operating point of many independent copies.
+"""cp bench: DC figures of wacmd_cp.
 
-Each copy has its own ideal 10 uA IREF source, control levels and an ideal source on OUT
-(VRING = vdd-0.2; window 0.4 V ... VRING-0.4, centre VRING/2). Sign: Iup is the current the
-pump sources into OUT with UP = 1, DN = 0; Idn the current it sinks with DN = 1, UP = 0.
-Prints icp_ua (D = 15, centre, mean of Iup and Idn), icp_d10_ua (D = 10, centre),
-cp_mismatch_pct (worst |Iup - Idn| / mean over the three voltages and both codes),
-tristate_leak_na (EN = 0, UP = DN = 1, worst |I(OUT)| over the three voltages),
-preset_v (PRESET = 1, EN = 0, OUT loaded only by the operating point: its voltage),
-preset_error_mv (preset_v - VRING/2) and power_mw (EN = 1, UP = DN = 0, D = 15, OUT at the
-centre: VDD x the cell's supply current plus VDD x the 10 uA IREF, which wacmd_bias draws from
-VDD; static, switching adds a few uW).
+One operating point of many copies, each with its own ideal 10 uA IREF and an ideal source on OUT
+at 0.4 V, VRING/2 or VRING - 0.4 (VRING = vdd - 0.2). Iup is sourced into OUT with UP alone, Idn
+sunk with DN alone. Prints icp_ua (D = 15, centre), icp_d10_ua, cp_mismatch_pct (worst
+|Iup - Idn| / mean), the currents, tristate_leak_na (EN = 0), preset_v and preset_error_mv
+(PRESET = 1, OUT unloaded; against VRING/2) and power_mw (EN = 1, idle, D = 15, with IREF at VDD).
 """
 import os
 import sys

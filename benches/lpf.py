@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Bench lpf: the loop filter wacmd_lpf alone, at the corner signoff gives.
+"""lpf bench: poles and zero of wacmd_lpf.
 
-One .ac run: 1 A AC current into CP, VRING at AC ground (an ideal VRING source at vdd - 0.2),
-CTRL unloaded. It records the impedance at CP, Z(f) = v(cp), and the transimpedance to CTRL,
-T(f) = v(ctrl) (so the transfer CP->CTRL is T/Z). The filter's element values are fitted to both
-curves at once (least squares on log magnitude and phase, 1 kHz to 10 GHz, 20 points a decade):
-    Z = 1 / ( sC1/(1+sRC1) + sC2 + sC3/(1+sR3C3) + 1/Rdc ),   T = Z / (1 + sR3C3)
-Rdc is the bench's own 1 TOhm DC path (the filter has no DC path). The kit's parasitics (poly
-body capacitance, the cell's wire loads) fold into C2 and C3; fit_err_pct says how well the
-model holds. Figures:
-  r_kohm, c1_pf, c2_pf, r3_kohm, c3_pf  the fitted elements
-  zero_mhz  1/(2 pi R C1)
-  p2_mhz, p3_mhz  the two non-zero poles of the transimpedance CP current -> CTRL voltage, the
-            loop's own filter poles (they include C3's load on CP, so p2 is a little below
-            1/(2 pi R C2)); p2_simple_mhz = 1/(2 pi R C2) and p3_simple_mhz = 1/(2 pi R3 C3)
-  fit_err_pct  worst relative error of the fitted model over the sweep, Z and T
-The bench exits non-zero if ngspice fails or the fit is worse than 3 %.
+One .ac run: 1 A into CP, VRING at AC ground, CTRL unloaded. R, C1, C2, R3 and C3 are fitted to
+the impedance at CP and the transimpedance to CTRL at once (a 1 TOhm bench resistor gives the
+operating point). Prints the elements, zero_mhz = 1/(2 pi R C1), p2_mhz and p3_mhz (the
+transimpedance's poles), the simple RC poles and fit_err_pct; a fit worse than 3 % fails.
 """
 import os
 import sys

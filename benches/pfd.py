@@ -1,26 +1,13 @@
 #!/usr/bin/env python3
-"""pfd bench: dead zone, reset pulse, PHERR window and power of wacmd_pfd (with wacmd_cp).
+"""pfd bench: dead zone, reset pulse, phase window and power of wacmd_pfd with wacmd_cp.
 
-One transient: wacmd_pfd drives wacmd_cp (ideal 10 uA IREF, D = 15, EN = 1, OUT held by an
-ideal source at VRING/2, VRING = vdd-0.2). REF (0..VRING) and FB (0..VDD) have 40 ps edges; the
-offset is t(REF rising) - t(FB rising), positive when REF is later (then DN is the long pulse).
-Edge pairs 1.5 ns apart, each with its own offset; a first pair at offset 0 sets the state.
-The pump settles within 0.5 ns of a pair and carries leakage only (pA) otherwise, so the charge
-into OUT over a window around a pair is the net charge of a whole reference cycle.
-(REF and FB stay high 0.5 ns, so the PWL stays monotonic at +-400 ps.)
-- charge against offset, -50..50 ps (2.5 ps steps within +-20 ps): nonmonotonic_count (steps
-  whose charge does not fall as the offset grows); with gain the mean slope of the outer points
-  (|offset| >= 25 ps): deadzone_ps, the width of the steps within +-20 ps whose slope is below half
-  the gain (a flat zone; 2.5 ps resolution); gain_min_pct, the least slope there over the gain;
-  gain_shortfall_ps, the integral over -20..20 ps of max(0, 1 - slope/gain) (a dead zone of width
-  w gives w, but gain ripple adds to it too).
-- reset_ps: the widths of UP and DN (at VDD/2) at offset 0, the larger.
-- PHERR, in a second transient with pairs 3 ns apart (sampled 0.1 ns before the next pair; the
-  150..350 ps sweep runs first, then the checks): pherr_fail_count counts PHERR = 1 at +-100 ps or
-  PHERR = 0 at +-400 ps; pherr_threshold_ps is the first offset of a 150..350 ps sweep (10 ps
-  steps, DN side; REF later) at which PHERR reads 1, less 5 ps (the step's midpoint).
-- power_mw: the PFD's own supply, energy over the pair at offset 0 (one cycle's events) x 100
-  MHz; static leakage over the rest of the 10 ns cycle is ignored (nA).
+The PFD drives the pump (D = 15, OUT held at VRING/2); edge pairs 1.5 ns apart, each with its own
+REF - FB offset, after a zero-offset pair. Charge against offset (-50..50 ps): nonmonotonic_count,
+deadzone_ps (steps within +-20 ps under half the outer gain), gain_shortfall_ps, gain_min_pct.
+reset_ps: the wider of UP and DN at zero offset. A second run, pairs 3 ns apart:
+pherr_threshold_ps (first offset of a 110..350 ps sweep that sets PHERR, less half a step) and
+pherr_fail_count (PHERR set at +-100 ps or clear at +-400 ps). power_mw: the PFD's energy over
+one zero-offset pair at 100 MHz.
 """
 import os
 import sys
@@ -54,7 +41,7 @@ def main():
     ps = 1e-12
     dz = sorted(set([-50, -40, -30, -25, 25, 30, 40, 50] + list(np.arange(-20, 20.01, 2.5))))
     ph_checks = [100, -100, 400, -400]
-    sweep = list(range(150, 351, 10))
+    sweep = list(range(110, 351, 10))
     def deck(offs, pitch):
         t_stop = T0 + len(offs) * pitch + POST
         return "\n".join([
@@ -129,8 +116,8 @@ def main():
         fails += int(pherr(len(sweep) + j) != want)
     first = next((o for j, o in enumerate(sweep) if pherr(j)), None)
     if first is None:
-        raise meas.MeasureError("PHERR never set between 150 and 350 ps")
-    thr = first - 5 if first > sweep[0] else first
+        raise meas.MeasureError("PHERR never set between 110 and 350 ps")
+    thr = first - 5
     spice.figure("deadzone_ps", flat / ps)
     spice.figure("gain_shortfall_ps", lost / ps)
     spice.figure("gain_min_pct", min(ratio) * 100)

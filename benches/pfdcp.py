@@ -1,19 +1,11 @@
 #!/usr/bin/env python3
-"""pfdcp bench: static phase error of wacmd_pfd + wacmd_cp, one mismatch sample a run.
+"""pfdcp bench: static phase error of wacmd_pfd and wacmd_cp, one mismatch sample a run.
 
-Conditions: an ideal 10 uA into each copy's IREF, D = 15, EN = 1, PRESET = 0, OUT held by an ideal source at
-0.4 V, VRING/2 and VRING-0.4 (VRING = vdd-0.2): three copies of PFD + pump, one per voltage,
-share REF (0..VRING) and FB (0..VDD), both with 40 ps edges.
-Sign: offset = t(REF rising) - t(FB rising) at the 50% points, positive when REF is later.
-Method: one transient with edge pairs 1.5 ns apart: the first (offset 0) sets the flip-flops'
-state, the next ones sit at offsets of -25 and +25 ps. The net charge into each OUT source over a
-window around each pair (from 0.3 ns before to 1.2 ns after it; outside it OUT carries leakage
-only, pA, so this is the net charge of a whole 10 ns reference cycle) gives charge against
-offset; the zero is interpolated (meas.secant_zero). If a voltage's zero lies outside +-25 ps, a
-second transient with pairs at -150 and +150 ps is added for it.
-Prints static_error_ps (the worst of the three voltages by magnitude, signed),
-static_error_centre_ps, static_error_low_ps, static_error_high_ps and charge_gain_ua (the
-charge slope at the centre: the pump current seen through the PFD, a check, expected ~30 uA).
+Three PFD and pump copies (D = 15, ideal 10 uA IREF) hold OUT at 0.4 V, VRING/2 and VRING - 0.4
+and share REF (0..VRING) and FB. Edge pairs 1.5 ns apart: a zero-offset pair sets the state,
+then REF - FB = -25 and +25 ps; the net charge into OUT around each pair gives charge against
+offset, and its zero the static error (a wider pair at +-150 ps if the zero lies outside).
+Prints static_error_ps (the worst of the three, signed), the three errors and charge_gain_ua.
 """
 import os
 import sys
@@ -27,6 +19,7 @@ T0 = 0.3e-9         # first (state-setting) REF rising edge
 PITCH = 1.5e-9      # edge pairs 1.5 ns apart; the pump has settled 0.5 ns after a pair
 HIGH = 0.7e-9       # REF and FB stay high 0.7 ns
 TR = 40e-12         # 0-100% edges
+MAXSTEP = "6p"      # largest time step: within 0.05 ps of 4p on the zero, 15 % less CPU
 PRE, POST = 0.3e-9, 1.2e-9   # charge window around each measured pair
 
 
@@ -56,7 +49,7 @@ def charges(c, tag, volts, offsets):
                   # the PFD's output latches are bistable at the operating point (.nodeset did not
                   # hold): .ic starts them idle (UP = DN = 0), as after a reset, so the pump starts settled
                   f".ic v(xpfd{j}.ub)={c.vdd:.4g} v(xpfd{j}.db)={c.vdd:.4g}"]
-    lines.append(f".tran 2p {t_stop:.6e} 0 4p")
+    lines.append(f".tran 2p {t_stop:.6e} 0 {MAXSTEP}")
     d = spice.run(c, tag, "\n".join(lines), vectors=[f"i(vo{j})" for j in range(len(volts))])
     t = d["x"]
     q = []

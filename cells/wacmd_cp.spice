@@ -1,27 +1,12 @@
-* wacmd_cp: replica-matched current-steering charge pump
+* wacmd_cp: replica-matched charge pump
 *
-* What it does: a cascoded pMOS source (UP) and a cascoded nMOS sink (DN), each Icp = D x 2 uA
-* (D = D3..D0 binary, 10..15: 20..30 uA), are steered by transmission gates either to OUT or to
-* a dummy node DUM. A two-stage unity-gain OTA (native nMOS input pair) holds DUM at OUT's voltage, so
-* the sources' drains never jump when they are switched (no charge sharing) and always run at
-* OUT's voltage. Cascodes (self-biased, a res_high_po in each reference branch) give the output
-* resistance that keeps Iup and Idn within 3% over OUT = 0.4 ... VRING-0.4. The steering gates
-* are gated by EN (EN = 0: both sources steered to DUM, OUT sees only leakage). PRESET = 1
-* connects OUT to a switched res_high_po divider of VDD at 0.444 x VDD (= VRING/2 at every
-* corner: 0.80 V at 1.8 V).
-*
-* Ports: VDD VSS  supply (VDD domain)
-*        UP UPB DN DNB  from wacmd_pfd (CMOS)
-*        EN  1: pump on, 0: OUT tri-stated;  PRESET  1: OUT tied to the window centre
-*        D0 D1 D2 D3  Icp = (8 D3 + 4 D2 + 2 D1 + D0) x 2 uA (static CMOS)
-*        IREF  10 uA sourced into this pin by wacmd_bias (the pin is a cascoded nMOS diode,
-*              about 0.9 V)
-*        OUT  to the loop filter (CTRL's CP node)
-* Budget (architecture): pump and OTA 0.4 mW at tt; Iup/Idn match 3% over the control window;
-*        static phase error of PFD and pump <= 15 ps 3 sigma.
-*
-* Unit current cell: nMOS W=8 L=2 (2 uA), pMOS W=16 L=2; k units = one device of k x the width
-* (the kit's mult parameter only scales mismatch, so widths carry the ratios).
+* A cascoded pMOS source (UP) and nMOS sink (DN), each Icp = D x 2 uA, are steered by
+* transmission gates to OUT or to a dummy node DUM. A two-stage OTA holds DUM at OUT, so the
+* sources' drains never jump when switched; a fixed sink lets it carry a whole Icp either way,
+* and a feed-forward kick from the switch drives helps it through one-sided intervals. EN = 0
+* steers both sources to DUM. PRESET ties OUT and NZ to 0.444 x VDD (VRING/2) through two
+* switched dividers of about 1.1 kOhm each. Units: nMOS W=8 L=2 (2 uA), pMOS W=16 L=2; widths
+* carry the ratios (the kit's mult scales mismatch only).
 .subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ
 
 * ---- nMOS reference: IREF (10 uA) into a self-biased cascode diode ----
@@ -121,13 +106,9 @@ XID3P D3B D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * D3 inverter nMOS, min size
 XID3N D3B D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
-* ---- switch drives gated by EN: GUN = UP.EN, GUP = not GUN, GDN = DN.EN, GDP = not GDN ----
-*      First stage: GUA = NAND(UP, EN), GUB = NOR(UPB, ENB) (and GDA, GDB); second stage: a strong
-*      inverter each (GUN = not GUA, GUP = not GUB), tied by a cross-coupled inverter pair so GUN
-*      and GUP cross at mid-rail at the same instant. Without it the NAND and NOR edges were
-*      25-48 ps slow and 13 ps apart: each steering gate's halves opened and closed at different
-*      times, so the OUT switch's effective window depended on OUT's level (+-0.47 fC, +-16 ps
-*      with ideal equal UP/DN pulses; static error +13 ps at VRING-0.4, -8 at the centre).
+* ---- switch drives gated by EN: GUN = UP.EN, GUP = not GUN, GDN = DN.EN, GDP = not GDN;
+*      NAND and NOR, then a strong inverter each, the pair tied by a cross-coupled aligner so
+*      both halves of each steering gate switch at the same instant ----
 * EN inverter pMOS, min size (static)
 XIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * EN inverter nMOS, min size
@@ -138,7 +119,7 @@ XGU1 GUA UP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XGU2 GUA EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * GUA series pull-down nMOS (UP input), 1 um (two in series)
 XGU3 GUA UP GUX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* GUP series pull-down nMOS (EN input)
+* GUA series pull-down nMOS (EN input)
 XGU4 GUX EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * GUB = NOR(UPB, ENB): series pull-up pMOS (UPB input), 2 um (two pMOS in series)
 XGU5 GUY UPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
@@ -200,9 +181,8 @@ XGD15 GDP GDN VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
 * aligner nMOS
 XGD16 GDP GDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
 
-* ---- steering transmission gates: OUT is 0.4..1.3 V, so each switch needs both halves; low-Vt
-*      devices (the regular ones dropped 0.3-0.5 V at mid-window from body effect); W=1 keeps
-*      the channel charge small ----
+* ---- steering transmission gates: OUT spans 0.4..1.3 V, so both halves; low-Vt (regular
+*      devices dropped 0.3-0.5 V mid-window from body effect); W=1 keeps channel charge small ----
 * UP to OUT, nMOS half (on at GUN = 1), low-Vt W=1 L=0.15
 XSPON NP GUN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 * UP to OUT, pMOS half (on at GUP = 0); L=0.35 is the low-Vt pMOS minimum
@@ -220,53 +200,69 @@ XSNDN NN GDP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
 * DN from DUM, pMOS half (on at GDN = 0)
 XSNDP NN GDN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
 
-* ---- OTA: unity-gain follower DUM = OUT, two stages (a single stage's Vds asymmetry left tens
-*      of mV of offset across the window); native nMOS pair works down to OUT = 0.3 V ----
-* tail: 5 units of the nMOS main (10 uA) from VBN; its Vds is ~0.3 V at OUT = 0.4 V
-XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2
-* input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V; W=64 L=0.9: 0.8 mV sigma a device
-* (the OTA's offset times the steering nodes' capacitance is a charge error every cycle: ~2 ps/mV
-* at OUT = 0.4 V, 1.4 at the centre, 0.5 at VRING-0.4)
+* ---- OTA: unity-gain follower DUM = OUT, two stages (one stage left tens of mV of offset) ----
+* tail: 10 units of the nMOS main (20 uA) from VBN: gm and slew for the follower
+XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2
+* input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V, works down to OUT = 0.3 V;
+* W=64 L=0.9 (the longest binned L): 0.8 mV sigma (offset x steering-node C is charge each cycle)
 XOI1 OD1 DUM OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
 * input on OUT, as XOI1
 XOI2 OD2 OUT OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
-* mirror load diode, low-Vt pMOS: small Vsg leaves the pair headroom at OUT = 1.3 V; L=2 for gain;
-* W=32 (4x the first cut): low-Vt pMOS mismatch is large (1.4 mV sigma at 64 um2)
-XOL1 OD1 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+* mirror load diode, low-Vt pMOS: small Vsg leaves the pair headroom at OUT = 1.3 V; L=2 for
+* gain; W=64: Vsg ~0.57 V at 10 uA and area for match (low-Vt pMOS mismatch is large)
+XOL1 OD1 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2
 * mirror load output side, as XOL1
-XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2
-* second stage pMOS, 4x the load's W/L at 4x its current (20 uA): OD2 sits at OD1, no systematic offset
-XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=2
-* second stage sink, 10 units (20 uA) from VBN: DUM can sink the 20 uA steering transients
-XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2
-* Miller capacitor, MIM 16 x 16 um (~0.5 pF): unity gain ~40 MHz, below the output pole
-XOCC OD2 OCZ sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-* nulling resistor ~4 kOhm in series with the Miller capacitor (moves the right-half-plane zero)
-XORZ OCZ DUM VSS sky130_fd_pr__res_high_po_0p35 L=3.5
-* DUM reservoir: MIM 10 x 10 um (~0.2 pF) absorbs the steering transients
-XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2
+* second stage pMOS at 100 uA: L=0.5 keeps OD2's capacitance small (a W=128 L=2 device made the
+* follower slew-bound); W=60 puts OD2 at OD1 at the window's centre (offset within 2 mV)
+XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5
+* second stage sink, 50 units (100 uA) from VBN: sinks over 1.5 x the largest Icp (45 uA) and
+* sets XO2P's gm (the follower's step error is about Icp/gm)
+XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=2
+* feed-forward kick: GDN rises when DN conducts (UP's current then runs into DUM), GUP falls when
+* UP conducts; each MIM (~7 fF) steps OD2 by about what moves XO2P's current by Icp at D = 15,
+* and the two cancel when UP and DN switch together
+XOF1 GDN OD2 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+* feed-forward kick from GUP, as XOF1
+XOF2 GUP OD2 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+* Miller capacitor, MIM 10 x 10 um (~0.2 pF): unity gain below the output pole at every corner
+XOCC OD2 OCZ sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* nulling resistor ~2.3 kOhm, res_high_po 1.41 um: moves the Miller zero into the left half-plane
+XORZ OCZ DUM VSS sky130_fd_pr__res_high_po_1p41 L=9
 
-* ---- PRESET: switched divider 0.444 x VDD (= VRING/2) onto OUT ----
-* PRESET inverter pMOS, min size (static)
-XIPRP PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* PRESET inverter nMOS, min size
-XIPRN PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* divider top switch: 4 um, ~150 Ohm against 11 kOhm (ratio error < 1.5%)
-XPRT PRT PRB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* divider top res_high_po, ~11.2 kOhm: with the bottom one 0.444 x VDD, Thevenin ~5 kOhm
-XRPT PRT PRM VSS sky130_fd_pr__res_high_po_0p35 L=10.3
-* divider bottom res_high_po, ~8.9 kOhm
-XRPB PRM PRN VSS sky130_fd_pr__res_high_po_0p35 L=8.1
-* divider bottom switch: 2 um nMOS, ~150 Ohm
-XPRB PRN PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* output switch, nMOS half: 2 um, well under the divider's 5 kOhm
-XPRON PRM PRESET OUT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* output switch, pMOS half: 2 um
-XPROP PRM PRB OUT VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-* NZ switch, nMOS half: as XPRON, onto the filter capacitor C1
-XPRZN PRM PRESET NZ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* NZ switch, pMOS half: as XPROP
-XPRZP PRM PRB NZ VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* ---- PRESET: two switched dividers at 0.444 x VDD, one onto OUT, one onto NZ (C1's plate);
+*      current flows only while PRESET ----
+* PRESET inverter pMOS, 4 um: the switches' gates (~0.3 pF) within a few ns
+XIPRP PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+* PRESET inverter nMOS, 2 um
+XIPRN PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+* OUT divider top switch, pMOS 32 um: a few % of the top resistor, as XPOB of the bottom one
+* (equal shares keep the ratio over corners)
+XPOT POT PRB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15
+* OUT divider top res_high_po, 2.85 um wide (0.15 mA/um): ~1.95 kOhm
+XROT POT POM VSS sky130_fd_pr__res_high_po_2p85 L=15.9
+* OUT divider bottom res_high_po: ~1.58 kOhm, 0.444 x VDD at POM with the switches, ~0.9 kOhm
+* Thevenin
+XROB POM POB VSS sky130_fd_pr__res_high_po_2p85 L=12.6
+* OUT divider bottom switch, nMOS 12 um: the same share of its resistor as XPOT
+XPOB POB PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15
+* OUT tie, nMOS half, 20 um: with XPOP ~0.15-0.3 kOhm over the window (4 and 8 um gave a
+* 92 ns time constant from VRING, both halves weak near the centre)
+XPON POM PRESET OUT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
+* OUT tie, pMOS half, 40 um
+XPOP POM PRB OUT VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15
+* NZ divider top switch, as XPOT
+XPZT PZT PRB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15
+* NZ divider top resistor, as XROT
+XRZT PZT PZM VSS sky130_fd_pr__res_high_po_2p85 L=15.9
+* NZ divider bottom resistor, as XROB
+XRZB PZM PZB VSS sky130_fd_pr__res_high_po_2p85 L=12.6
+* NZ divider bottom switch, as XPOB
+XPZB PZB PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15
+* NZ tie onto C1's top plate, nMOS half, as XPON: C1 through about 1.1 kOhm, tau ~70 ns (tt)
+XPZN PZM PRESET NZ VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
+* NZ tie, pMOS half, as XPOP
+XPZP PZM PRB NZ VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15
 
 * wire loads, floorplan sketch: steering nodes and the OUT stub (~20 um each)
 * wire load, floorplan sketch

@@ -1,38 +1,14 @@
-* wacmd_lpf: passive loop filter of the frequency-tracking PLL (third order, type II)
+* wacmd_lpf: passive loop filter
 *
-* What it does: the charge pump's current into CP sees R in series with C1 (the integrator
-* plus the stabilising zero), with C2 in parallel (first ripple pole); R3 and C3 then make a
-* second ripple pole from CP to CTRL, the ring's control input. Every capacitor returns to
-* VRING, the quiet supply-referred ring rail, so that CTRL moves with VRING and the ring's
-* pMOS loads see no supply step through the filter (architecture, F2).
+* The pump's current into CP sees R in series with C1 (integrator and zero) and C2 across them
+* (first ripple pole); R3 and C3 make a second pole from CP to CTRL. Every capacitor returns to
+* VRING, so CTRL moves with the ring's rail. NZ, C1's top plate, is brought out for the pump's
+* preset. res_high_po and cap_mim_m3_1 move R x C1 by about -26 %/+35 % over corners: C1 keeps
+* the zero low enough at ff_cold, C2, C3 and R3 the poles high enough at ss_hot.
 *
-* Ports: VRING  quiet ring rail (AC ground of the filter; every capacitor's bottom plate)
-*        CP     charge-pump output node (pump OUT)
-*        CTRL   filtered control voltage to the ring's level shifter and to wacmd_trk
-*
-* Budget (architecture, Budgets "Bandwidth"): zero 1/(2 pi R C1) <= 0.25 MHz, C2 pole
-* 1/(2 pi R C2) >= 10 MHz, R3-C3 pole 1/(2 pi R3 C3) >= 40 MHz, at every corner;
-* R ~ 14 kOhm sets the crossover (fc ~ Icp/N * R * Kvco = 4 uA * 14 kOhm * 180 MHz/V ~ 1.6 MHz).
-* Passive: no current from any supply.
-*
-* Devices: res_high_po (about 325 ohm/sq, +14/-15% over the res corners, +0.05%/K) and
-* cap_mim_m3_1 (about 2 fF/um2, +-11% over the cap corners). The RC product therefore spans
-* about 0.74x (ff_cold) ... 1.35x (ss_hot) of nominal: C1 is sized so that the zero stays
-* <= 0.25 MHz at ff_cold (0.18 MHz nominal), and C2, C3, R3 so that the poles stay >= 10 and
-* >= 40 MHz at ss_hot.
-*
-* Layout intent: MIM top plate (c0) on the signal node, bottom plate (c1, the plate with the
-* substrate parasitic) on VRING; the poly resistors lie over an n-well tied to VRING, so their
-* body terminal is VRING (quiet shield, no VSS port on this block).
-*
-* ---------------------------------------------------------------------------------------------
-* FILTER VALUES: the one place to retune them once the ring's Kvco is measured.
-*   R  = lpf_r_l   : res_high_po_1p41 length (um); R  = 221 + 325*(L+0.247)/1.409 ohm (tt)
-*   C1 = lpf_c1_n  : number of 30 um x 30 um MIM units; about 1.82 pF each (tt)
-*   C2 = lpf_c2_w  : side (um) of one square MIM unit; C2 = 2 fF/um2 * (W+0.15)^2
-*   R3 = lpf_r3_l  : res_high_po_1p41 length (um)
-*   C3 = lpf_c3_w  : side (um) of one square MIM unit
-* ---------------------------------------------------------------------------------------------
+* Values as parameters: R and R3 are res_high_po_1p41 lengths, C1 a count of 30 x 30 um MIM
+* units, C2 and C3 sides of square MIM units. The resistors' bodies sit on VRING (an n-well
+* shield), so the block has no VSS.
 .subckt wacmd_lpf VRING CP CTRL NZ
 * R = 14.0 kOhm at tt
 .param lpf_r_l = 59.5

@@ -1,27 +1,12 @@
-* wacmd_pfd: tri-state phase-frequency detector with a phase-window flag (PHERR)
+* wacmd_pfd: tri-state PFD with a phase window
 *
-* What it does: UP rises on REF's rising edge, DN on FB's rising edge; when both are high the
-* AND of UP and DN (a NOR of the flip-flops' inner nodes) resets both (reset pulse ~100 ps at tt,
-* longer than the pump's switch turn-on, so there is no dead zone). UP is high while REF's rising
-* edge leads FB's, DN while FB leads. UPB and DNB are complements with matched delay (a
-* transmission gate against the output inverter). PHERR: the OR of UP and DN is sampled by a
-* static D flip-flop clocked by the earlier input edge delayed by five inverters; PHERR is high until the
-* next UP/DN pulse's sample when UP or DN outlasted the window: it sets at a REF-FB offset of
-* ~235 ps at tt (175 ps ff_cold, 325 ps ss_hot).
-*
-* Ports: VDD VSS supply (VDD domain, 1.8 V +-5%)
-*        REF  reference (REFD of wacmd_inj, 0..VRING = VDD-0.2: the input inverter takes it)
-*        FB   divider output DIV (0..VDD)
-*        UP UPB DN DNB  pump switch drives (CMOS, 0..VDD)
-*        PHERR  phase-window flag (CMOS, REF-domain logic samples it)
-* Budget (architecture): PFD 0.1 mW at tt; reset width <= 150 ps; static error share <= 15 ps 3 sigma.
-* Matching: the REF and FB input inverters are 3x the first cut's widths (their delay mismatch was
-* a few ps of static error per sample). Wider output inverters (2x) were tried: they slowed the
-* reset to 125 ps and opened a 5 ps dead zone, so they stay at the first cut's size.
-*
-* Flip-flop of each side (dynamic TSPC-style, with a weak keeper on its output node):
-*   node A (armed): charged high while the input is low and RST low; discharged by RST.
-*   node B (= not UP): pulled low by input high AND A high; pulled high when A goes low (reset).
+* UP rises on REF's rising edge, DN on FB's; when both are high, RST (a NOR of the flip-flops'
+* inner nodes) clears them after about 100 ps, longer than the pump's switch turn-on (no dead
+* zone). UPB and DNB come through transmission gates matched to the output inverters. PHERR:
+* UP OR DN, sampled by a static flip-flop at the earlier input edge delayed by five inverters,
+* is high when a pulse outlasts the window (about 165-315 ps over corners).
+* Each flip-flop: node A is charged while the input and RST are low and discharged by RST;
+* node B (not UP) falls on the input edge while A is high and rises when A falls.
 .subckt wacmd_pfd VDD VSS REF FB UP UPB DN DNB PHERR
 
 * ---- input buffers: two inverters each, the same on REF and FB but for XRI1N (equal delay) ----
@@ -46,15 +31,15 @@ XFI2P F FBB VDD VDD sky130_fd_pr__pfet_01v8 W=3.78 L=0.15
 XFI2N F FBB VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.15
 
 * ---- UP flip-flop ----
-* precharge of A: series pMOS (input low AND reset low); 1 um each: A charges within ~50 ps
+* precharge of A: series pMOS (input low AND reset low); min size: A has the rest of the cycle
 XUA1 UN1 R VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * second series pMOS of the precharge, gated by RST (no fight with the discharge)
 XUA2 UA RST UN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* discharge of A by RST; 0.84 um: part of the reset path, kept fast
+* discharge of A by RST; 1.5 um: part of the reset path, kept fast
 XUA3 UA RST VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* pull-up of B when A falls (ends the UP pulse); 1.5 um: fast reset, beats the weak keeper
+* pull-up of B when A falls (ends the UP pulse); 4 um: fast reset, beats the weak keeper
 XUB1 UB UA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* pull-down of B: input high AND A high; 1 um each (series pair) sets UP fast on the edge
+* pull-down of B: input high AND A high; 2 um each (series pair) sets UP fast on the edge
 XUB2 UB R UN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * second device of the series pull-down, gated by A
 XUB3 UN2 UA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
@@ -99,7 +84,7 @@ XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 * ---- reset: RST = NOR(B_up, B_dn) = UP AND DN, taken from the flip-flops' own nodes ----
 * three gate delays (NOR, A falls, B rises) make the reset pulse: ~100 ps at tt
-* NOR series pull-up pMOS (B_up input); 3 um: the two series pMOS drive four gates on RST
+* NOR series pull-up pMOS (B_up input); 4 um: the two series pMOS drive four gates on RST
 XRN1 RN1 UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * NOR series pull-up pMOS (B_dn input), same size
 XRN2 RST DB RN1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
@@ -148,10 +133,11 @@ XWD3N W3 W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 XWD4P W4 W3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 * delay stage 4 nMOS
 XWD4N W4 W3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
-* delay stage 5 gives CK (X late; XB inverted five times); L=0.25 trims the window to ~230 ps at tt
-XWD5P CK W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25
-* delay stage 5 nMOS, L=0.25
-XWD5N CK W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25
+* delay stage 5 gives CK; L=0.5 sets the window (L=0.25 let PHERR set at 105 ps at ff_cold,
+* L=0.35 at 135)
+XWD5P CK W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+* delay stage 5 nMOS, L=0.5
+XWD5N CK W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * CKB = not CK: restores a sharp edge and is the flip-flop's complementary clock; min size
 XWC1 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * clock inverter nMOS
