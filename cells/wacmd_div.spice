@@ -487,6 +487,9 @@ XOX14 oxp SELP oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XOX15 oxq CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on SELN, 0.84
 XOX16 oxq SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* reset pull-up straight from VDD on RSTB: min (0.42), DIV low within 0.37 ns of RSTB at ss_hot
+* (0.51 ns through XOX11 and XOX12 alone) for under 1 ps more clock-to-DIV
+XOX17 DIVX RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * DIV = NOT DIVX: p 3.0 for a fast, clean rise into ~15 fF (PFD input and wire)
 XDV1 DIVI DIVX VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
 * n 1.5: balanced fall
