@@ -1,31 +1,14 @@
-"""Ring bench (wacmd_ring): tuning curves of every band, Kvco, band overlap, supply sensitivity,
-VTRK range and power, at the corner signoff gives ($SIGNOFF_CORNER).
+"""Ring bench: tuning, gains, shadow skew and power of wacmd_ring.
 
-Command bench (cell = wacmd_ring, wacmd_bias). Every figure comes from this run's own
-transients; nothing is cached. Method: for each band, several ring instances, one small deck
-each, WORKERS decks at once (each instance with its own VRING, so its current is known):
-  - 5 CTRL points over the control window 0.4 V ... VRING-0.4 V (VTRK = VRING/2),
-  - 2 supply points at the window centre with the supply stepped -50 mV and +50 mV
-    (CTRL and VTRK referred to VRING: they move with it, as the filter's and the tracking
-    capacitor's plates do),
-  - in the centre band (code 4), 2 more points with VTRK at 0.3 V and at VRING-0.3 V.
-Until wacmd_bias is real (its subcircuit in $SIGNOFF_NETLIST holds no element), VRING is an
-ideal source at vdd-0.2 and the supply figures are kvring_bK_mhz_per_v (from VRING); once
-it is real, VRING comes from wacmd_bias (EN high, IREF into a diode-connected nMOS) and the
-figures are kvdd_bK_mhz_per_v (from VDD).
-Each ring starts from an .ic kick on stage 1. The frequency is the mean over the last >= 20
-rising zero crossings of O1P-O1N after 3 start-up cycles; trap, a time step of at most
-1/50 of the fastest instance's period (checked after the run; the deck is run again finer
-or longer when the check fails, at most twice).
-Prints fmin_mhz, fmax_mhz, overlap_pct, kvco_bK_mhz_per_v, kvco_ratio, kvring_bK_mhz_per_v
-(or kvdd_bK_mhz_per_v), kvdd_worst_mhz_per_v, power_mw (the point of the sweep nearest
-750 MHz), power_f_mhz (its frequency), vtrk_range_pct, and facts for the integrator
-(stage_delay_ps, shp_low_v, shp_high_v, shp_rise_ps, shp_fall_ps, ring_current_ma, all at the
-point nearest 750 MHz). Writes ring_tuning.csv and ring_tuning.png in $SIGNOFF_DIR.
+One deck a band: the ring on wacmd_bias, its points run one after another in a .control loop
+that alters the sources and the temperature (five CTRL points over the window, VDD -+50 mV,
+T -+10 K, and in band 4 VTRK at its ends). Bands 0 and 7 run first; the others' time steps
+come from them, and a point whose check fails (50 steps a cycle, enough cycles) runs again.
+Writes ring_tuning.csv and ring_tuning.png.
 """
 import csv
 import os
-import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -36,230 +19,285 @@ from wacmd import meas, spice  # noqa: E402
 
 _trapz = getattr(np, "trapezoid", None) or np.trapz
 STEPS_PER_CYCLE = 50      # transient rule for frequency
-CYCLES = 20               # cycles measured
-SKIP_CYCLES = 3           # start-up cycles left out
+SKIP = 4                  # start-up cycles left out
+CYCLES = 12               # cycles measured
+MARGIN = 0.12             # frequency guess margin either way, interpolated bands
 MAX_RERUNS = 2
-DV = 0.05                 # supply step for the sensitivity, V
-WORKERS = 4               # decks at once (one ngspice thread each)
+WORKERS = 2               # decks at once, one ngspice thread each
+DECK_TIMEOUT_S = 600      # a deck past this fails the bench
+DV = 0.05                 # supply step, V
+DT = 10.0                 # temperature step, K
 CENTRE_BAND = 4
+CDIV = "6f"               # the divider's clock inputs on SHP and SHN
+VECS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(xr.o5p)", "v(xr.o5n)", "v(shp)", "v(shn)",
+        "i(vr)", "v(vrr)", "v(c)"]
 
 
-def bias_is_real(netlist):
-    """The port list of wacmd_bias when its subcircuit in the netlist holds at least one
-    element (it is real), else None (a STUB, or not in the netlist)."""
-    text = open(netlist).read()
-    m = re.search(r"^\s*\.subckt\s+wacmd_bias\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
-    if not m:
+def bias_ports(netlist):
+    """Port list of wacmd_bias when it holds a device, else None (the rail is then ideal)."""
+    text = open(netlist).read().splitlines()
+    ports, body, inside = None, 0, False
+    for ln in text:
+        words = ln.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "wacmd_bias":
+            ports, inside = [w.upper() for w in words[2:] if "=" not in w], True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and not words[0].startswith(("*", "+", ".")):
+            body += 1
+    if ports is None or body == 0:
         return None
-    lines = m.group(1).splitlines()
-    ports = lines[0].split()
-    body = [ln for ln in lines[1:]
-            if ln.strip() and not ln.strip().startswith(("*", "+", "."))]
-    if not body:
-        return None
-    ports = [p.upper() for p in ports if "=" not in p]
     unknown = [p for p in ports if p not in ("VDD", "VSS", "EN", "SU", "VRING", "IREF")]
     if unknown:
-        raise spice.SimError("wacmd_bias has ports this bench does not know how to tie: "
-                             + " ".join(unknown))
+        raise spice.SimError("wacmd_bias has ports this bench cannot tie: " + " ".join(unknown))
     return ports
 
 
-def instance_lines(i, c, band, ctrl, vtrk, dsup, real_bias):
-    """SPICE lines of ring instance i. ctrl and vtrk are (gain, offset): the voltage is
-    gain * VRING + offset, VRING being the instance's own rail (it moves with the supply step
-    dsup), so that CTRL and VTRK are referred to VRING as the filter's and the tracking
-    capacitor's plates are."""
-    vr_nom = c.vdd - 0.2
+def points(c, band):
+    """The runs of a band's deck: dicts of kind, CTRL and VTRK as (gain, offset) on VRING,
+    supply step and temperature."""
+    vr = c.vdd - 0.2
+    mid = (0.5, 0.0)                   # VRING/2
+    centre = (1.0, -vr / 2)            # the window centre, then moving 1:1 with VRING
+    pts = [dict(kind=f"j{j}", ctrl=(j / 4, 0.4 - 0.2 * j), vtrk=mid, dv=0.0, temp=c.temp)
+           for j in range(5)]          # 0.4 + j/4 (VRING - 0.8)
+    if band == CENTRE_BAND:
+        pts += [dict(kind="trk_lo", ctrl=mid, vtrk=(0.0, 0.3), dv=0.0, temp=c.temp),
+                dict(kind="trk_hi", ctrl=mid, vtrk=(1.0, -0.3), dv=0.0, temp=c.temp)]
+    pts += [dict(kind="sup_lo", ctrl=centre, vtrk=centre, dv=-DV, temp=c.temp),
+            dict(kind="sup_hi", ctrl=centre, vtrk=centre, dv=DV, temp=c.temp),
+            dict(kind="t_lo", ctrl=mid, vtrk=mid, dv=0.0, temp=c.temp - DT),
+            dict(kind="t_hi", ctrl=mid, vtrk=mid, dv=0.0, temp=c.temp + DT)]
+    return pts
+
+
+def deck_body(c, band, ports):
+    """The ring, its rail and sources; CTRL and VTRK follow VRING through B sources."""
     bits = [c.vdd if (band >> b) & 1 else 0.0 for b in range(3)]
-    s = []
-    if real_bias:
-        s.append(f"Vdd{i} vdd{i} 0 {c.vdd + dsup:.6g}")
-        nets = {"VDD": f"vdd{i}", "VSS": "0", "EN": f"vdd{i}", "SU": "0", "VRING": f"vr{i}",
-                "IREF": f"iref{i}"}
-        s.append(f"Xbias{i} " + " ".join(nets[p] for p in real_bias) + " wacmd_bias")
-        # the pump's diode-connected nMOS takes IREF in the loop; here a kit nMOS does
-        s.append(f"XIRD{i} iref{i} iref{i} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1")
-        # ring current measured through a 0 V source between the bias output and the ring
-        s.append(f"Vr{i} vrr{i} vr{i} 0")
-        for name, (g, o) in (("c", ctrl), ("t", vtrk)):
-            s.append(f"E{name}{i} {name}{i} {name}o{i} vrr{i} 0 {g:.6g}")
-            s.append(f"V{name}o{i} {name}o{i} 0 {o:.6g}")
-        v0 = vr_nom + dsup   # only the start of the .ic kick
+    s = [f"Vdd vdd 0 {c.vdd:.6g}"]
+    if ports:
+        nets = {"VDD": "vdd", "VSS": "0", "EN": "vdd", "SU": "0", "VRING": "vr", "IREF": "iref"}
+        s.append("Xbias " + " ".join(nets[p] for p in ports) + " wacmd_bias")
+        # IREF into a diode-connected nMOS, as the pump takes it
+        s.append("XIRD iref iref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1")
     else:
-        v0 = vr_nom + dsup
-        s.append(f"Vr{i} vrr{i} 0 {v0:.6g}")
-        s.append(f"Vc{i} c{i} 0 {ctrl[0] * v0 + ctrl[1]:.6g}")
-        s.append(f"Vt{i} t{i} 0 {vtrk[0] * v0 + vtrk[1]:.6g}")
-    s.append(f"Vb{i}0 b{i}0 0 {bits[0]}")
-    s.append(f"Vb{i}1 b{i}1 0 {bits[1]}")
-    s.append(f"Vb{i}2 b{i}2 0 {bits[2]}")
-    s.append(f"X{i} vrr{i} 0 c{i} t{i} b{i}0 b{i}1 b{i}2 0 o1p{i} o1n{i} o2p{i} o2n{i} "
-             f"o3p{i} o3n{i} o4p{i} o4n{i} shp{i} shn{i} wacmd_ring")
-    s.append(f".ic v(o1p{i})={v0:.6g} v(o1n{i})=0")
+        s.append("Bvr vr 0 V = v(vdd) - 0.2")
+    # ring current through a 0 V source between the rail and the ring
+    s.append("Vr vr vrr 0")
+    s += ["Vcg cg 0 0.5", "Vco co 0 0", "Vtg tg 0 0.5", "Vto to 0 0",
+          "Bc c 0 V = v(cg) * v(vrr) + v(co)", "Bt t 0 V = v(tg) * v(vrr) + v(to)"]
+    s += [f"Vb{b} b{b} 0 {bits[b]}" for b in range(3)]
+    s.append("Xr vrr 0 c t b0 b1 b2 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
+    s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
     return s
 
 
-def run_deck(c, name, points, real_bias, f_lo, f_hi, extra_vectors):
-    """Simulate the points (dicts), one small deck each, WORKERS at once (the instances do not
-    interact, so one deck a point gives what one deck of all would); returns (freqs Hz, mean
-    currents A, VRING, CTRL, data of the first point). f_lo, f_hi: guesses of the slowest and
-    fastest frequency, corrected and rerun if wrong."""
-    for attempt in range(MAX_RERUNS + 1):
-        step = 1.0 / (STEPS_PER_CYCLE * f_hi * 1.1)
-        t_stop = (SKIP_CYCLES + CYCLES + 1.5) / f_lo
+def control(c, name, pts, guesses):
+    """.control lines: for each point alter the sources and temperature, run, write."""
+    lines, files = [], []
+    for p, (f_lo, f_hi) in zip(pts, guesses):
+        step = 1.0 / (STEPS_PER_CYCLE * f_hi)
+        t_stop = (SKIP + CYCLES + 1.5) / f_lo
+        data = os.path.join(c.dir, f"{name}_{p['kind']}.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        files.append(data)
+        lines += [f"alter vdd dc={c.vdd + p['dv']:.6g}",
+                  f"alter vcg dc={p['ctrl'][0]:.6g}", f"alter vco dc={p['ctrl'][1]:.6g}",
+                  f"alter vtg dc={p['vtrk'][0]:.6g}", f"alter vto dc={p['vtrk'][1]:.6g}",
+                  f"option temp={p['temp']:.6g}",
+                  f"tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+                  f"wrdata {data} {' '.join(VECS)}",
+                  "destroy all"]
+    return lines, files
 
-        def one(ip):
-            i, p = ip
-            body = instance_lines(0, c, p["band"], p["ctrl"], p["vtrk"], p["dsup"], real_bias)
-            body.append(f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}")
-            vecs = ["v(o1p0)", "v(o1n0)", "i(vr0)", "v(vrr0)", "v(c0)"]
-            return spice.run(c, f"{name}_p{i}", "\n".join(body),
-                             vectors=vecs + (extra_vectors if i == 0 else []))
 
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            datas = list(pool.map(one, enumerate(points)))
-        d = datas[0]
-        freqs, currents, ok, fmeas, vrings, ctrlv = [], [], True, [], [], []
-        for i, p in enumerate(points):
-            di = datas[i]
-            t = di["x"]
-            v = di["v(o1p0)"] - di["v(o1n0)"]
-            e = meas.crossings(t, v, 0.0, "rise")
-            if e.size < SKIP_CYCLES + CYCLES + 1:
-                ok = False
-                fmeas.append(e.size / t_stop if e.size > 1 else f_lo * 0.5)
-                freqs.append(np.nan)
-                currents.append(np.nan)
-                vrings.append(np.nan)
-                ctrlv.append(np.nan)
-                continue
-            e = e[SKIP_CYCLES:]
-            f = meas.mean_frequency(e, e[-(CYCLES + 1)], e[-1])
-            sel = t >= e[-(CYCLES + 1)]
-            # mean current over the measured whole cycles (time-weighted)
-            tt, ii = t[sel & (t <= e[-1])], -di["i(vr0)"][sel & (t <= e[-1])]
-            currents.append(_trapz(ii, tt) / (tt[-1] - tt[0]))
-            win = sel & (t <= e[-1])
-            vrings.append(_trapz(di["v(vrr0)"][win], tt) / (tt[-1] - tt[0]))
-            ctrlv.append(_trapz(di["v(c0)"][win], tt) / (tt[-1] - tt[0]))
-            freqs.append(f)
-            fmeas.append(f)
-            if 1.0 / (f * step) < STEPS_PER_CYCLE:
-                ok = False
-        if ok:
-            return (np.array(freqs), np.array(currents), np.array(vrings), np.array(ctrlv), d)
-        f_lo = min(f_lo, 0.9 * min(fmeas))
-        f_hi = max(f_hi, 1.1 * max(fmeas))
-    raise meas.MeasureError(f"deck {name}: no ring instance gave {CYCLES} cycles at "
-                            f"{STEPS_PER_CYCLE} steps a cycle after {MAX_RERUNS} reruns")
+def measure(d):
+    """Frequency, mean ring current, VRING and CTRL over the last CYCLES whole cycles."""
+    t = d["x"]
+    e = meas.crossings(t, d["v(o1p)"] - d["v(o1n)"], 0.0, "rise")
+    if e.size < SKIP + CYCLES + 1:
+        return None, e.size
+    e = e[-(CYCLES + 1):]
+    win = (t >= e[0]) & (t <= e[-1])
+    tt = t[win]
+    span = tt[-1] - tt[0]
+    return dict(f=CYCLES / (e[-1] - e[0]), i=_trapz(d["i(vr)"][win], tt) / span,
+                vring=_trapz(d["v(vrr)"][win], tt) / span, ctrl=_trapz(d["v(c)"][win], tt) / span,
+                t0=e[0], t1=e[-1], d=d), e.size
+
+
+def run_band(c, band, ports, pts, guesses, tag=""):
+    """Run a band's deck (the given points) and return {kind: measurement or None}."""
+    name = f"ring_b{band}{tag}"
+    ctl, files = control(c, name, pts, guesses)
+    spice.run(c, name, "\n".join(deck_body(c, band, ports)), control=ctl,
+              timeout_s=DECK_TIMEOUT_S)
+    out = {}
+    for p, path, (_, f_hi) in zip(pts, files, guesses):
+        if not os.path.isfile(path):
+            raise spice.SimError(f"ngspice wrote no data for {name} point {p['kind']}")
+        d = spice.read_wrdata(path)
+        m, n = measure(d)
+        step = 1.0 / (STEPS_PER_CYCLE * f_hi)
+        if m is not None and 1.0 / (m["f"] * step) >= STEPS_PER_CYCLE:
+            out[p["kind"]] = m
+        else:
+            # too few cycles or too coarse a step: the point runs again with a new guess
+            f_est = m["f"] if m is not None else max(n, 1) / d["x"][-1]
+            out[p["kind"]] = None
+            p["retry"] = f_est
+    return out
+
+
+def run_bands(c, bands, ports, guess_of):
+    """Run the bands' decks (WORKERS at once), rerunning failed points; {band: {kind: m}}."""
+    def one(band):
+        pts = points(c, band)
+        res = run_band(c, band, ports, pts, [guess_of(band, p["kind"]) for p in pts])
+        for attempt in range(MAX_RERUNS):
+            bad = [p for p in pts if res[p["kind"]] is None]
+            if not bad:
+                break
+            g = []
+            for p in bad:
+                f = p.pop("retry")
+                g.append((0.8 * f, 1.25 * f) if attempt else (0.9 * f, 1.1 * f))
+            res.update(run_band(c, band, ports, bad, g, tag=f"_r{attempt + 1}"))
+        missing = [k for k, m in res.items() if m is None]
+        if missing:
+            raise meas.MeasureError(f"band {band}: no {CYCLES} cycles at {STEPS_PER_CYCLE} "
+                                    f"steps a cycle for {', '.join(missing)} after "
+                                    f"{MAX_RERUNS} reruns")
+        return band, res
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(one, bands))
+
+
+def nearest(a, b):
+    """Each time of b minus the nearest time of a."""
+    idx = np.clip(np.searchsorted(a, b), 1, a.size - 1)
+    left, right = a[idx - 1], a[idx]
+    return np.where(b - left < right - b, b - left, b - right)
+
+
+def crossings(m, p, n=None, level=0.0, edge="rise", window=True):
+    """Crossings of v(p) - v(n) (or v(p) - level) within the measured cycles, or all."""
+    t = m["d"]["x"]
+    v = m["d"][p] - (m["d"][n] if n else level)
+    e = meas.crossings(t, v, 0.0, edge)
+    return e[(e >= m["t0"]) & (e <= m["t1"])] if window else e
+
+
+def timing(m):
+    """Shadow skew, the buffer's delays and the stage delay at one measured point (ps). Edges
+    are paired with the nearest edge of the same direction."""
+    o1 = [crossings(m, "v(o1p)", "v(o1n)", edge=e, window=False) for e in ("rise", "fall")]
+    o5 = [crossings(m, "v(xr.o5p)", "v(xr.o5n)", edge=e, window=False) for e in ("rise", "fall")]
+    o5w = [crossings(m, "v(xr.o5p)", "v(xr.o5n)", edge=e) for e in ("rise", "fall")]
+    shw = [crossings(m, "v(shp)", "v(shn)", edge=e) for e in ("rise", "fall")]
+    # SHP rises on the shadow's rising crossing, SHN on its falling one (at VRING/2)
+    half = 0.5 * m["vring"]
+    shr = [crossings(m, n, level=half) for n in ("v(shp)", "v(shn)")]
+    if min(x.size for x in o5w + shw + shr) < 5 or min(x.size for x in o1) < 3:
+        raise meas.MeasureError("too few crossings of stage 1, the shadow or SHP/SHN")
+    skew = np.concatenate([nearest(o1[i], o5w[i]) for i in (0, 1)])
+    buf = np.concatenate([nearest(o5[i], shw[i]) for i in (0, 1)])
+    rise = np.concatenate([nearest(o5[i], shr[i]) for i in (0, 1)])
+    o1a = np.sort(np.concatenate(o1))
+    o1a = o1a[(o1a >= m["t0"]) & (o1a <= m["t1"])]
+    o2 = crossings(m, "v(o2p)", "v(o2n)", edge="both", window=False)
+    stage = [o2[o2 > x][0] - x for x in o1a if (o2 > x).any()]
+    if len(stage) < 5:
+        raise meas.MeasureError("too few stage-2 crossings")
+    return dict(skew=1e12 * skew.mean(), skew_pp=1e12 * np.ptp(skew), buf=1e12 * buf.mean(),
+                buf_rise=1e12 * rise.mean(), stage=1e12 * np.mean(stage))
+
+
+def edges(m, node):
+    """Low and high levels (1 and 99 %) and mean 20-80 % rise and fall times (ps) of a node."""
+    t, v = m["d"]["x"], m["d"][node]
+    sel = (t >= m["t0"]) & (t <= m["t1"])
+    ts, vs = t[sel], v[sel]
+    lo, hi = np.percentile(vs, 1), np.percentile(vs, 99)
+    l20, l80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+    r20, r80 = meas.crossings(ts, vs, l20, "rise"), meas.crossings(ts, vs, l80, "rise")
+    f80, f20 = meas.crossings(ts, vs, l80, "fall"), meas.crossings(ts, vs, l20, "fall")
+    rise = [r80[r80 > x][0] - x for x in r20 if (r80 > x).any()]
+    fall = [f20[f20 > x][0] - x for x in f80 if (f20 > x).any()]
+    if len(rise) < 5 or len(fall) < 5 or hi - lo < 0.5 * m["vring"]:
+        raise meas.MeasureError(f"{node}: no clean swing ({lo:.3g} to {hi:.3g} V)")
+    return lo, hi, 1e12 * np.mean(rise), 1e12 * np.mean(fall)
 
 
 def main():
     c = spice.Corner()
-    real_bias = bias_is_real(c.netlist)
-    vr = c.vdd - 0.2
-    lo, hi = 0.4, vr - 0.4
-    ctrls = np.linspace(lo, hi, 5)
-    centre = 0.5 * (lo + hi)
-    trk_mid = vr / 2
-    sup_name = "kvdd" if real_bias else "kvring"
+    ports = bias_ports(c.netlist)
+    sup = "kvdd" if ports else "kvring"
 
-    curves = {}          # band -> frequencies (Hz) at the 5 CTRL points
-    ctrlvs = {}          # band -> CTRL voltages (V) of those points (as simulated)
-    currents = {}        # band -> currents (A) at ctrls
-    vrings = {}          # band -> VRING (V) at ctrls
-    ksup = {}
-    vtrk = None
-    f_lo, f_hi = 250e6, 620e6          # first guesses, checked and corrected by run_deck
-    prev_top = None
-    # CTRL point j of the window 0.4 ... VRING-0.4: 0.4 + j/4 (VRING - 0.8)
-    sweep = [(j / 4, 0.4 - 0.2 * j) for j in range(5)]
-    mid = (0.5, 0.0)                    # VRING/2
-    centre_ref = (1.0, -vr / 2)         # the centre, then moving 1:1 with VRING
-    for band in range(8):
-        pts = [dict(band=band, ctrl=x, vtrk=mid, dsup=0.0) for x in sweep]
-        pts += [dict(band=band, ctrl=centre_ref, vtrk=centre_ref, dsup=s) for s in (-DV, DV)]
-        if band == CENTRE_BAND:
-            pts += [dict(band=band, ctrl=mid, vtrk=v, dsup=0.0)
-                    for v in ((0.0, 0.3), (1.0, -0.3))]
-        f, i, v, cv, _ = run_deck(c, f"ring_b{band}", pts, real_bias, f_lo, f_hi, [])
-        curves[band] = f[:5]
-        ctrlvs[band] = cv[:5]
-        currents[band] = i[:5]
-        vrings[band] = v[:5]
-        ksup[band] = (f[6] - f[5]) / (2 * DV)
-        if band == CENTRE_BAND:
-            f_mid = f[2]
-            vtrk = (f[7], f[8], f_mid)
-        # next band's guesses: its slowest point is at least this band's (additive legs), its
-        # fastest one band step higher (both checked after the run, the deck rerun if wrong)
-        top = np.nanmax(f)
-        step_up = (top - prev_top) if prev_top is not None else 0.2 * top
-        f_lo = 0.97 * np.nanmin(f)
-        f_hi = top + 1.3 * max(step_up, 0.03 * top)
-        prev_top = top
+    # bands 0 and 7 with wide guesses, then the others interpolated between them
+    wide = {0: (250e6, 650e6), 7: (550e6, 1300e6)}
+    res = run_bands(c, [0, 7], ports, lambda b, k: wide[b])
 
-    # figures
-    fmin = curves[0][0]
-    fmax = curves[7][-1]
+    def guess(band, kind):
+        key = "j2" if kind.startswith("trk") else kind
+        f = res[0][key]["f"] + (res[7][key]["f"] - res[0][key]["f"]) * band / 7
+        if kind.startswith("trk"):
+            return 0.85 * f, 1.15 * f
+        return (1 - MARGIN) * f, (1 + MARGIN) * f
+
+    res.update(run_bands(c, [1, 2, 3, 4, 5, 6], ports, guess))
+
+    js = [f"j{j}" for j in range(5)]
+    curves = {b: np.array([res[b][k]["f"] for k in js]) for b in range(8)}
+    ctrlv = {b: np.array([res[b][k]["ctrl"] for k in js]) for b in range(8)}
+    fmin, fmax = curves[0][0], curves[7][-1]
     ov = min((curves[k][-1] - curves[k + 1][0]) / (curves[k][-1] - curves[k][0])
              for k in range(7))
-    kvco = [(curves[k][-1] - curves[k][0]) / (ctrlvs[k][-1] - ctrlvs[k][0]) for k in range(8)]
+    kvco = [(curves[k][-1] - curves[k][0]) / (ctrlv[k][-1] - ctrlv[k][0]) for k in range(8)]
     if min(kvco) <= 0:
         raise meas.MeasureError("a band does not tune upward with CTRL: "
                                 + ", ".join(f"{k / 1e6:.0f}" for k in kvco))
+    ksup = [(res[b]["sup_hi"]["f"] - res[b]["sup_lo"]["f"]) / (2 * DV) for b in range(8)]
+    dfdt = [(res[b]["t_hi"]["f"] - res[b]["t_lo"]["f"]) / (2 * DT) / res[b]["j2"]["f"]
+            for b in range(8)]
+    f_mid = res[CENTRE_BAND]["j2"]["f"]
+    up = (res[CENTRE_BAND]["trk_hi"]["f"] - f_mid) / f_mid
+    down = (f_mid - res[CENTRE_BAND]["trk_lo"]["f"]) / f_mid
 
-    # point nearest 750 MHz: power and the integrator's facts (own deck with waveforms)
-    best = min(((b, j) for b in range(8) for j in range(5)),
-               key=lambda bj: abs(curves[bj[0]][bj[1]] - 750e6))
-    b, j = best
-    pt = [dict(band=b, ctrl=sweep[j], vtrk=mid, dsup=0.0)]
-    fx = curves[b][j]
-    f1, i1, v1, c1, d = run_deck(c, "ring_750", pt, real_bias, 0.9 * fx, 1.1 * fx,
-                                 ["v(o2p0)", "v(o2n0)", "v(shp0)", "v(shn0)"])
-    t = d["x"]
-    e1 = meas.crossings(t, d["v(o1p0)"] - d["v(o1n0)"], 0.0, "both")
-    e2 = meas.crossings(t, d["v(o2p0)"] - d["v(o2n0)"], 0.0, "both")
-    t0 = t[-1] - CYCLES / f1[0]
-    e1 = e1[e1 > t0]
-    delays = []
-    for x in e1:
-        later = e2[e2 > x]
-        if later.size:
-            delays.append(later[0] - x)
-    if len(delays) < 10:
-        raise meas.MeasureError("stage delay: too few crossings")
-    sel = t > t0
-    shp = d["v(shp0)"][sel]
-    ts = t[sel]
-    s_lo, s_hi = np.percentile(shp, 1), np.percentile(shp, 99)
-    l20, l80 = s_lo + 0.2 * (s_hi - s_lo), s_lo + 0.8 * (s_hi - s_lo)
-    r20 = meas.crossings(ts, shp, l20, "rise")
-    r80 = meas.crossings(ts, shp, l80, "rise")
-    f80 = meas.crossings(ts, shp, l80, "fall")
-    f20 = meas.crossings(ts, shp, l20, "fall")
-    rise = [r80[r80 > x][0] - x for x in r20 if (r80 > x).any()]
-    fall = [f20[f20 > x][0] - x for x in f80 if (f20 > x).any()]
-    if len(rise) < 5 or len(fall) < 5:
-        raise meas.MeasureError("SHP edges: too few")
+    def nearest_point(f0):
+        return min(((b, k) for b in range(8) for k in js),
+                   key=lambda bk: abs(res[bk[0]][bk[1]]["f"] - f0))
+
+    b75, k75 = nearest_point(750e6)
+    m75 = res[b75][k75]
+    t75 = timing(m75)
+    b50, k50 = nearest_point(500e6)
+    t50 = timing(res[b50][k50])
+    skew_all = [timing(res[b][k])["skew"] for b in range(8) for k in js]
+    shp_lo, shp_hi, shp_rise, shp_fall = edges(m75, "v(shp)")
+    fast = res[7]["j4"]
+    _, _, fast_rise, fast_fall = edges(fast, "v(shp)")
+    fast_lo, fast_hi = (np.percentile(fast["d"]["v(shp)"], q) for q in (1, 99))
 
     # CSV and PNG of the tuning curves
-    path = os.path.join(c.dir, "ring_tuning.csv")
-    with open(path, "w", newline="") as fh:
+    with open(os.path.join(c.dir, "ring_tuning.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["corner", "band", "ctrl_v", "f_mhz", "i_ma", "vring_v"])
-        for k in range(8):
-            for x, f, i, v in zip(ctrlvs[k], curves[k], currents[k], vrings[k]):
-                w.writerow([c.name, k, f"{x:.4f}", f"{f / 1e6:.3f}", f"{i * 1e3:.4f}",
-                            f"{v:.4f}"])
+        for b in range(8):
+            for k in js:
+                m = res[b][k]
+                w.writerow([c.name, b, f"{m['ctrl']:.4f}", f"{m['f'] / 1e6:.3f}",
+                            f"{m['i'] * 1e3:.4f}", f"{m['vring']:.4f}"])
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
         fig, ax = plt.subplots(figsize=(5, 3.5))
-        for k in range(8):
-            ax.plot(ctrlvs[k], curves[k] / 1e6, "o-", ms=3, label=f"band {k}")
+        for b in range(8):
+            ax.plot(ctrlv[b], curves[b] / 1e6, "o-", ms=3, label=f"band {b}")
         ax.axhline(500, color="k", lw=0.5, ls=":")
         ax.axhline(750, color="k", lw=0.5, ls=":")
         ax.set_xlabel("CTRL (V)")
@@ -271,30 +309,47 @@ def main():
     except ImportError:
         print("note: matplotlib missing, no PNG", file=sys.stderr)
 
-    spice.figure("fmin_mhz", fmin / 1e6)
-    spice.figure("fmax_mhz", fmax / 1e6)
-    spice.figure("overlap_pct", 100 * ov)
-    for k in range(8):
-        spice.figure(f"kvco_b{k}_mhz_per_v", kvco[k] / 1e6)
-    spice.figure("kvco_ratio", max(kvco) / min(kvco))
-    for k in range(8):
-        spice.figure(f"{sup_name}_b{k}_mhz_per_v", ksup[k] / 1e6)
-    spice.figure(f"{sup_name}_worst_mhz_per_v", max(abs(x) for x in ksup.values()) / 1e6)
-    spice.figure("power_mw", v1[0] * i1[0] * 1e3)
-    spice.figure("power_f_mhz", f1[0] / 1e6)
-    spice.figure("power_band", b)
-    spice.figure("power_ctrl_v", c1[0])
-    spice.figure("vring_v", v1[0])
-    f_trk_lo, f_trk_hi, f_mid = vtrk
-    spice.figure("vtrk_range_pct", 100 * min(f_trk_hi - f_mid, f_mid - f_trk_lo) / f_mid)
-    spice.figure("vtrk_up_pct", 100 * (f_trk_hi - f_mid) / f_mid)
-    spice.figure("vtrk_down_pct", 100 * (f_mid - f_trk_lo) / f_mid)
-    spice.figure("stage_delay_ps", np.mean(delays) * 1e12)
-    spice.figure("shp_low_v", s_lo)
-    spice.figure("shp_high_v", s_hi)
-    spice.figure("shp_rise_ps", np.mean(rise) * 1e12)
-    spice.figure("shp_fall_ps", np.mean(fall) * 1e12)
-    spice.figure("ring_current_ma", i1[0] * 1e3)
+    fig_ = spice.figure
+    fig_("fmin_mhz", fmin / 1e6)
+    fig_("fmax_mhz", fmax / 1e6)
+    fig_("overlap_pct", 100 * ov)
+    for b in range(8):
+        fig_(f"kvco_b{b}_mhz_per_v", kvco[b] / 1e6)
+    fig_("kvco_ratio", max(kvco) / min(kvco))
+    for b in range(8):
+        fig_(f"{sup}_b{b}_mhz_per_v", ksup[b] / 1e6)
+    fig_(f"{sup}_worst_mhz_per_v", max(abs(x) for x in ksup) / 1e6)
+    for b in range(8):
+        fig_(f"dfdt_b{b}_ppm_per_k", 1e6 * dfdt[b])
+    fig_("vtrk_range_pct", 100 * min(up, down))
+    fig_("vtrk_up_pct", 100 * up)
+    fig_("vtrk_down_pct", 100 * down)
+    fig_("power_mw", m75["vring"] * m75["i"] * 1e3)
+    fig_("power_f_mhz", m75["f"] / 1e6)
+    fig_("power_band", b75)
+    fig_("power_ctrl_v", m75["ctrl"])
+    fig_("vring_v", m75["vring"])
+    fig_("ring_current_ma", m75["i"] * 1e3)
+    fig_("stage_delay_ps", t75["stage"])
+    fig_("shadow_skew_ps", t75["skew"])
+    fig_("shadow_skew_pp_ps", t75["skew_pp"])
+    fig_("shadow_skew_worst_ps", max(skew_all, key=abs))
+    fig_("buf_delay_ps", t75["buf"])
+    fig_("buf_rise_delay_ps", t75["buf_rise"])
+    fig_("buf_delay_500_ps", t50["buf"])
+    fig_("buf_rise_delay_500_ps", t50["buf_rise"])
+    fig_("buf_500_f_mhz", res[b50][k50]["f"] / 1e6)
+    fig_("shp_low_v", shp_lo)
+    fig_("shp_high_v", shp_hi)
+    fig_("shp_rise_ps", shp_rise)
+    fig_("shp_fall_ps", shp_fall)
+    fig_("shp_fast_f_mhz", fast["f"] / 1e6)
+    fig_("shp_fast_low_v", fast_lo)
+    fig_("shp_fast_high_v", fast_hi)
+    fig_("shp_fast_rise_ps", fast_rise)
+    fig_("shp_fast_fall_ps", fast_fall)
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    fig_("cpu_min", sum(r.ru_utime + r.ru_stime for r in ru) / 60)
 
 
 if __name__ == "__main__":

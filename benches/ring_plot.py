@@ -1,10 +1,7 @@
-"""Plot the ring's tuning curves of every band at the three corners into one small figure.
+"""Ring tuning plot: every band at each corner, from the ring bench's CSV files.
 
-Reads the ring_tuning.csv files that benches/ring.py wrote (one a corner) and writes a PNG.
 Usage: python3 benches/ring_plot.py OUT.png RUN_LABEL CSV [CSV ...]
-e.g.   python3 benches/ring_plot.py doc/plots/ring_tuning.png "signoff sim ... --out build/dev/ring" \
-           build/dev/ring/spec/ring/*/ring_tuning.csv
-RUN_LABEL goes into the title: it says which run made the curves. No simulation here.
+RUN_LABEL, the run that wrote the CSV files, goes into the title.
 """
 import csv
 import sys

@@ -1,45 +1,23 @@
-* wacmd_ring: the fabric-clock ring of wacmd (release 0.1, schematic with floorplan wire loads)
+* wacmd_ring: latch ring, shadow stage and its buffer
 *
-* What it does: four differential latch delay cells in a ring (O1..O4) and a fifth "shadow"
-* stage, identical to stage 1 and driven by O4 like it, never shorted (SHP/SHN clock the
-* divider). Each cell: an nMOS input pair pulling the outputs down through a starving nMOS foot,
-* cross-coupled inverters between the outputs (rail-to-rail swing), and pMOS load legs from
-* VRING to each output, all of them current mirrors (gates referred to VRING):
-*   - tuning leg, gate BIAS, from the level shifter CTRL -> BIAS (frequency rises with CTRL);
-*   - VTRK leg, gate TBIAS, from an identical shifter VTRK -> TBIAS (rises with VTRK);
-*   - three switched band legs (B0 x1, B1 x2, B2 x4), gates steered to PB or to VRING; the legs
-*     add a fixed current each, so each band adds frequency (additive bands).
-* An nMOS injection switch sits across every stage's outputs: gate INJ on stage 1, VSS on
-* stages 2-4 and the shadow (equal loading).
-* Supply rejection (review F2): the feet and the band legs take their currents from a
-* constant-gm reference on res_high_po inside the cell (PB, NB), nearly independent of VRING;
-* the two shifters take the control voltage against VRING (pMOS V-to-I from VRING subtracted
-* from a constant-gm sink), so CTRL and VTRK that move with VRING do not move the legs.
-* Deviation from the architecture text: one tuning gate BIAS per leg, no second gate BIASN;
-* the shifter is a current-mode (V-to-I) shifter, not a ~1 V level shift (see the design notes).
-*
-* Ports (agreed order): VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
-*   VRING  quiet ring rail (VDD - 0.2 V nominal), VSS ground
-*   CTRL   control voltage, window 0.4 V ... VRING - 0.4 V, frequency rises with it
-*   VTRK   tracking voltage, mid VRING/2, range 0.3 ... VRING - 0.3 V, frequency rises with it
-*   B0..B2 band code (CMOS levels 0 / VDD), frequency rises with the code
-*   INJ    injection pulse (0 ... VRING), shorts O1P-O1N while high
-*   O1P..O4N ring stage outputs (0 ... VRING), O3P/O3N to the output buffer
-*   SHP/SHN shadow of stage 1, to the divider
-* Budget (shared/architecture.md): ring with shadow <= 5 mW at 750 MHz (tt); range: lowest band
-* at the window's low end <= 450 MHz (ff_cold), highest band at the high end >= 825 MHz (ss_hot),
-* band overlap >= 30 % (design), Kvco about 180 MHz/V in every band, ring kvdd <= 150 MHz/V,
-* VTRK range >= +-12 %. Measured figures: benches/ring.py.
-*
-* Floorplan sketch for the wire loads (Cw...): stages in a row, 15 um pitch, the shifters and
-* the reference at one end: stage outputs 12 fF, the long bias rails (BIAS, TBIAS, PB, NB,
-* BG0..2) 20 fF, the feet 3 fF.
+* Four differential latch delay cells in a ring (O1..O4) and a shadow stage (O5), a copy of
+* stage 1 driven by O4 like it and never shorted; the shadow's buffer clocks the divider (SHP,
+* SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
+* latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
+* and three switched band legs (additive bands). Feet, band legs and the shifters' sinks come
+* from an in-cell constant-gm reference, so the legs barely move with VRING. An nMOS switch
+* across each stage's outputs takes INJ on stage 1 and VSS elsewhere (equal loads).
+* Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
+* shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
+* side, so the shadow carries stage 1's load and crosses with it.
+* Against the architecture's text: one current-mode shifter per control (no BIAS/BIASN pair).
+* Wire loads Cw from a floorplan sketch: stages in a row at 15 um pitch, the reference and the
+* shifters at one end, the shadow's buffer at the other next to the divider.
 *
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
-*
-* ---- constant-gm reference (beta multiplier): I about 25 uA, set by R and the nMOS beta -----
-* pMOS mirror of the reference: lvt for headroom at VRING = 1.51 V, L = 2 um for output
-* resistance (the reference current then moves about 2 % per 50 mV of VRING)
+* ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
+* pMOS diode of the reference: lvt for headroom at the lowest VRING (1.51 V); L = 2 um for
+* output resistance (the current moves about 2 % per 50 mV of VRING)
 XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2
 * mirror output into the nMOS diode NB, same size as XCM3: 1:1
 XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2
@@ -55,12 +33,12 @@ XSU1 SU VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=8
 XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * start-up: injects current from PB into NB while SU is high (off in operation)
 XSU3 PB SU NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* wire load, floorplan sketch
+* wire load of a rail along the stages, floorplan sketch
 Cw_pb PB VSS 20f
 * wire load, floorplan sketch
 Cw_nb NB VSS 20f
 *
-* ---- level shifter CTRL -> BIAS (VRING-referred V-to-I, subtracted from a fixed sink) -------
+* ---- level shifter CTRL -> BIAS (V-to-I from VRING, subtracted from a fixed sink) ----
 * sink: 5x the reference (about 120 uA), the most the tuning leg can take
 XLSI BIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2
 * V-to-I resistor about 6 kohm from VRING: sets Kvco (I = (VRING-CTRL-Vsg)/R)
@@ -72,11 +50,10 @@ XLSD BIAS BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5
 * wire load, floorplan sketch
 Cw_bias BIAS VSS 20f
 *
-* ---- VTRK -> TBIAS, the same shifter, smaller ------------------------------------------------
+* ---- VTRK -> TBIAS, the same shifter, smaller ----
 * sink: 3x the reference (about 75 uA), the most the VTRK leg can take
 XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
-* V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops conducting near VTRK = VRING-0.65 V,
-* so the upward move is short of the +12 % asked: see the design notes)
+* V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops near VTRK = VRING - 0.65 V)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 * V-to-I pMOS, as XLSP
 XTSP TBIAS VTRK TSS TSS sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5
@@ -85,7 +62,7 @@ XTSD TBIAS TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5
 * wire load, floorplan sketch
 Cw_tbias TBIAS VSS 20f
 *
-* ---- band gate steering: BGk = PB when Bk = 1 (legs on), VRING when Bk = 0 (legs off) --------
+* ---- band gate steering: BGk = PB when Bk = 1 (legs on), VRING when Bk = 0 (legs off) ----
 * band 0 inverter (Bk is a VDD level; its output BB0 is a VRING level), minimum size
 XBP0 BB0 B0 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * band 0 inverter nMOS, minimum size
@@ -117,239 +94,284 @@ XBU2 BG2 B2 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * wire load, floorplan sketch
 Cw_bg2 BG2 VSS 20f
 *
-* ---- stage 1 (injected; the crossing O4 -> O1 inverts the ring): inputs O4N/O4P, outputs O1P/O1N ----
-* foot: 22x the reference (at most about 550 uA): starves the pull-down lightly; its
-* VRING-independent limit balances the swing's supply sensitivity; L = 2 um as XCM1
+* ---- stage 1 (injected; O4 -> O1 crossed, which inverts the ring): outputs O1P/O1N ----
+* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
 XF1 FT1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft1 FT1 VSS 3f
-* input pair: 2x minimum L (flicker noise), W = 4 um for the speed at ss_hot
+* input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_1 O1N O4N FT1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
 XN2_1 O1P O4P FT1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* cross-coupled inverter pMOS: minimum W, 2x minimum L: a weak latch, so the legs set the speed
+* latch pMOS: minimum W at twice the minimum L, a weak latch so that the legs set the speed
 XLP1_1 O1N O1P VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* cross-coupled inverter nMOS: minimum W, 2x minimum L
+* latch nMOS: minimum W at twice the minimum L, as the latch pMOS
 XLN1_1 O1N O1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, pMOS
+* other latch inverter, pMOS
 XLP2_1 O1P O1N VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, nMOS
+* other latch inverter, nMOS
 XLN2_1 O1P O1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* tuning leg of O1P: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O1P: 5/8 of the diode XLSD's width, sets Kvco
 XT_1_O1P O1P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O1P: mirror of XTSD, 2/4 of its current
+* VTRK leg of O1P: half the width of the diode XTSD
 XV_1_O1P O1P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O1P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_1_O1P O1P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O1P: twice the unit leg's width (binary weight)
+* band leg B1 of O1P: twice the unit width (binary weight)
 XB1_1_O1P O1P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O1P: four times the unit leg's width (binary weight)
+* band leg B2 of O1P: four times the unit width (binary weight)
 XB2_1_O1P O1P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_1_O1P O1P VSS 12f
-* tuning leg of O1N: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O1N: 5/8 of the diode XLSD's width, sets Kvco
 XT_1_O1N O1N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O1N: mirror of XTSD, 2/4 of its current
+* VTRK leg of O1N: half the width of the diode XTSD
 XV_1_O1N O1N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O1N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_1_O1N O1N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O1N: twice the unit leg's width (binary weight)
+* band leg B1 of O1N: twice the unit width (binary weight)
 XB1_1_O1N O1N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O1N: four times the unit leg's width (binary weight)
+* band leg B2 of O1N: four times the unit width (binary weight)
 XB2_1_O1N O1N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_1_O1N O1N VSS 12f
-* injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate INJ)
+* injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate INJ)
 XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
-* ---- stage 2: inputs O1P/O1N, outputs O2P/O2N ----
-* foot: 22x the reference (at most about 550 uA): starves the pull-down lightly; its
-* VRING-independent limit balances the swing's supply sensitivity; L = 2 um as XCM1
+* ---- stage 2: outputs O2P/O2N ----
+* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
 XF2 FT2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft2 FT2 VSS 3f
-* input pair: 2x minimum L (flicker noise), W = 4 um for the speed at ss_hot
+* input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_2 O2N O1P FT2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
 XN2_2 O2P O1N FT2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* cross-coupled inverter pMOS: minimum W, 2x minimum L: a weak latch, so the legs set the speed
+* latch pMOS: minimum W at twice the minimum L, a weak latch so that the legs set the speed
 XLP1_2 O2N O2P VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* cross-coupled inverter nMOS: minimum W, 2x minimum L
+* latch nMOS: minimum W at twice the minimum L, as the latch pMOS
 XLN1_2 O2N O2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, pMOS
+* other latch inverter, pMOS
 XLP2_2 O2P O2N VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, nMOS
+* other latch inverter, nMOS
 XLN2_2 O2P O2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* tuning leg of O2P: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O2P: 5/8 of the diode XLSD's width, sets Kvco
 XT_2_O2P O2P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O2P: mirror of XTSD, 2/4 of its current
+* VTRK leg of O2P: half the width of the diode XTSD
 XV_2_O2P O2P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O2P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_2_O2P O2P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O2P: twice the unit leg's width (binary weight)
+* band leg B1 of O2P: twice the unit width (binary weight)
 XB1_2_O2P O2P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O2P: four times the unit leg's width (binary weight)
+* band leg B2 of O2P: four times the unit width (binary weight)
 XB2_2_O2P O2P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_2_O2P O2P VSS 12f
-* tuning leg of O2N: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O2N: 5/8 of the diode XLSD's width, sets Kvco
 XT_2_O2N O2N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O2N: mirror of XTSD, 2/4 of its current
+* VTRK leg of O2N: half the width of the diode XTSD
 XV_2_O2N O2N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O2N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_2_O2N O2N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O2N: twice the unit leg's width (binary weight)
+* band leg B1 of O2N: twice the unit width (binary weight)
 XB1_2_O2N O2N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O2N: four times the unit leg's width (binary weight)
+* band leg B2 of O2N: four times the unit width (binary weight)
 XB2_2_O2N O2N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_2_O2N O2N VSS 12f
-* injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
+* injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
-* ---- stage 3: inputs O2P/O2N, outputs O3P/O3N ----
-* foot: 22x the reference (at most about 550 uA): starves the pull-down lightly; its
-* VRING-independent limit balances the swing's supply sensitivity; L = 2 um as XCM1
+* ---- stage 3: outputs O3P/O3N ----
+* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
 XF3 FT3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft3 FT3 VSS 3f
-* input pair: 2x minimum L (flicker noise), W = 4 um for the speed at ss_hot
+* input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_3 O3N O2P FT3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
 XN2_3 O3P O2N FT3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* cross-coupled inverter pMOS: minimum W, 2x minimum L: a weak latch, so the legs set the speed
+* latch pMOS: minimum W at twice the minimum L, a weak latch so that the legs set the speed
 XLP1_3 O3N O3P VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* cross-coupled inverter nMOS: minimum W, 2x minimum L
+* latch nMOS: minimum W at twice the minimum L, as the latch pMOS
 XLN1_3 O3N O3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, pMOS
+* other latch inverter, pMOS
 XLP2_3 O3P O3N VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, nMOS
+* other latch inverter, nMOS
 XLN2_3 O3P O3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* tuning leg of O3P: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O3P: 5/8 of the diode XLSD's width, sets Kvco
 XT_3_O3P O3P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O3P: mirror of XTSD, 2/4 of its current
+* VTRK leg of O3P: half the width of the diode XTSD
 XV_3_O3P O3P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O3P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_3_O3P O3P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O3P: twice the unit leg's width (binary weight)
+* band leg B1 of O3P: twice the unit width (binary weight)
 XB1_3_O3P O3P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O3P: four times the unit leg's width (binary weight)
+* band leg B2 of O3P: four times the unit width (binary weight)
 XB2_3_O3P O3P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_3_O3P O3P VSS 12f
-* tuning leg of O3N: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O3N: 5/8 of the diode XLSD's width, sets Kvco
 XT_3_O3N O3N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O3N: mirror of XTSD, 2/4 of its current
+* VTRK leg of O3N: half the width of the diode XTSD
 XV_3_O3N O3N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O3N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_3_O3N O3N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O3N: twice the unit leg's width (binary weight)
+* band leg B1 of O3N: twice the unit width (binary weight)
 XB1_3_O3N O3N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O3N: four times the unit leg's width (binary weight)
+* band leg B2 of O3N: four times the unit width (binary weight)
 XB2_3_O3N O3N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_3_O3N O3N VSS 12f
-* injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
+* injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
-* ---- stage 4: inputs O3P/O3N, outputs O4P/O4N ----
-* foot: 22x the reference (at most about 550 uA): starves the pull-down lightly; its
-* VRING-independent limit balances the swing's supply sensitivity; L = 2 um as XCM1
+* ---- stage 4: outputs O4P/O4N ----
+* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
 XF4 FT4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft4 FT4 VSS 3f
-* input pair: 2x minimum L (flicker noise), W = 4 um for the speed at ss_hot
+* input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_4 O4N O3P FT4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
 XN2_4 O4P O3N FT4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* cross-coupled inverter pMOS: minimum W, 2x minimum L: a weak latch, so the legs set the speed
+* latch pMOS: minimum W at twice the minimum L, a weak latch so that the legs set the speed
 XLP1_4 O4N O4P VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* cross-coupled inverter nMOS: minimum W, 2x minimum L
+* latch nMOS: minimum W at twice the minimum L, as the latch pMOS
 XLN1_4 O4N O4P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, pMOS
+* other latch inverter, pMOS
 XLP2_4 O4P O4N VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, nMOS
+* other latch inverter, nMOS
 XLN2_4 O4P O4N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* tuning leg of O4P: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O4P: 5/8 of the diode XLSD's width, sets Kvco
 XT_4_O4P O4P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O4P: mirror of XTSD, 2/4 of its current
+* VTRK leg of O4P: half the width of the diode XTSD
 XV_4_O4P O4P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4P: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O4P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_4_O4P O4P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O4P: twice the unit leg's width (binary weight)
+* band leg B1 of O4P: twice the unit width (binary weight)
 XB1_4_O4P O4P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O4P: four times the unit leg's width (binary weight)
+* band leg B2 of O4P: four times the unit width (binary weight)
 XB2_4_O4P O4P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_4_O4P O4P VSS 12f
-* tuning leg of O4N: mirror of XLSD, 5/8 of the diode current (Kvco)
+* tuning leg of O4N: 5/8 of the diode XLSD's width, sets Kvco
 XT_4_O4N O4N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of O4N: mirror of XTSD, 2/4 of its current
+* VTRK leg of O4N: half the width of the diode XTSD
 XV_4_O4N O4N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4N: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
+* band leg B0 of O4N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
 XB0_4_O4N O4N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of O4N: twice the unit leg's width (binary weight)
+* band leg B1 of O4N: twice the unit width (binary weight)
 XB1_4_O4N O4N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of O4N: four times the unit leg's width (binary weight)
+* band leg B2 of O4N: four times the unit width (binary weight)
 XB2_4_O4N O4N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
+* wire load of a stage output, floorplan sketch (15 um pitch)
 Cw_4_O4N O4N VSS 12f
-* injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
+* injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
-* ---- shadow stage (copy of stage 1, never shorted): inputs O4N/O4P, outputs SHP/SHN ----
-* foot: 22x the reference (at most about 550 uA): starves the pull-down lightly; its
-* VRING-independent limit balances the swing's supply sensitivity; L = 2 um as XCM1
+* ---- shadow stage (a copy of stage 1, never shorted): outputs O5P/O5N ----
+* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
 XF5 FT5 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft5 FT5 VSS 3f
-* input pair: 2x minimum L (flicker noise), W = 4 um for the speed at ss_hot
-XN1_5 SHN O4N FT5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
+XN1_5 O5N O4N FT5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
-XN2_5 SHP O4P FT5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* cross-coupled inverter pMOS: minimum W, 2x minimum L: a weak latch, so the legs set the speed
-XLP1_5 SHN SHP VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* cross-coupled inverter nMOS: minimum W, 2x minimum L
-XLN1_5 SHN SHP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, pMOS
-XLP2_5 SHP SHN VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
-* other inverter of the latch, nMOS
-XLN2_5 SHP SHN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
-* tuning leg of SHP: mirror of XLSD, 5/8 of the diode current (Kvco)
-XT_5_SHP SHP BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of SHP: mirror of XTSD, 2/4 of its current
-XV_5_SHP SHP TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of SHP: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
-XB0_5_SHP SHP BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of SHP: twice the unit leg's width (binary weight)
-XB1_5_SHP SHP BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of SHP: four times the unit leg's width (binary weight)
-XB2_5_SHP SHP BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
-Cw_5_SHP SHP VSS 12f
-* tuning leg of SHN: mirror of XLSD, 5/8 of the diode current (Kvco)
-XT_5_SHN SHN BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
-* VTRK leg of SHN: mirror of XTSD, 2/4 of its current
-XV_5_SHN SHN TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of SHN: unit leg, mirror of XCM3 (W/L 0.43x XCM3's; the shorter L makes it carry more)
-XB0_5_SHN SHN BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
-* band leg B1 of SHN: twice the unit leg's width (binary weight)
-XB1_5_SHN SHN BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
-* band leg B2 of SHN: four times the unit leg's width (binary weight)
-XB2_5_SHN SHN BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
-* wire load, floorplan sketch
-Cw_5_SHN SHN VSS 12f
-* injection switch across the outputs: W = 2, minimum L for the lowest on-resistance (gate VSS)
-XS5 SHP VSS SHN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XN2_5 O5P O4P FT5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* latch pMOS: minimum W at twice the minimum L, a weak latch so that the legs set the speed
+XLP1_5 O5N O5P VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
+* latch nMOS: minimum W at twice the minimum L, as the latch pMOS
+XLN1_5 O5N O5P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
+* other latch inverter, pMOS
+XLP2_5 O5P O5N VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.3
+* other latch inverter, nMOS
+XLN2_5 O5P O5N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
+* tuning leg of O5P: 5/8 of the diode XLSD's width, sets Kvco
+XT_5_O5P O5P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
+* VTRK leg of O5P: half the width of the diode XTSD
+XV_5_O5P O5P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
+* band leg B0 of O5P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+XB0_5_O5P O5P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O5P: twice the unit width (binary weight)
+XB1_5_O5P O5P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O5P: four times the unit width (binary weight)
+XB2_5_O5P O5P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_5_O5P O5P VSS 12f
+* tuning leg of O5N: 5/8 of the diode XLSD's width, sets Kvco
+XT_5_O5N O5N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
+* VTRK leg of O5N: half the width of the diode XTSD
+XV_5_O5N O5N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
+* band leg B0 of O5N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+XB0_5_O5N O5N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
+* band leg B1 of O5N: twice the unit width (binary weight)
+XB1_5_O5N O5N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
+* band leg B2 of O5N: four times the unit width (binary weight)
+XB2_5_O5N O5N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_5_O5N O5N VSS 12f
+* injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's off)
+XS5 O5P VSS O5N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
-* ---- dummy cell inputs: O1 and O2 carry one cell-input load beyond their next stage, as O3 (buffer)
-* and O4 (shadow) do
-* dummy input of O1P: the gate of an input-pair nMOS, same size, drain and source at VSS
+* ---- shadow buffer: O5P/O5N -> SHP/SHN, the divider's CKP/CKN ----
+* Each side: one input device on a shadow output, a pseudo-nMOS load, two inverters. A side trips
+* on its input's fast falling edge, so SHP rises as O5N falls and SHN rises as O5P falls.
+* input of the SHN side: a stage's input device (W = 4, L = 0.3), so O5P carries a stage input
+XBI1 BFN O5P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* input of the SHP side, the same
+XBI2 BFP O5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* load: W = 2 at minimum L (about 0.4 mA on): the input trips it near the crossing level and it
+* pulls up in about 40 ps; the input device at full gate voltage holds it under 0.1 V
+XBL1 BFN VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* load of the SHP side, the same
+XBL2 BFP VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* wire load, floorplan sketch (local)
+Cw_bfn BFN VSS 2f
+* wire load, floorplan sketch (local)
+Cw_bfp BFP VSS 2f
+* first inverter pMOS: small (W = 1.5, twice the nMOS), a light load on the pseudo-nMOS node
+XBA1P BGN BFN VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
+* first inverter nMOS
+XBA1N BGN BFN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
+* first inverter of the SHP side, pMOS
+XBA2P BGP BFP VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
+* first inverter of the SHP side, nMOS
+XBA2N BGP BFP VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
+* wire load, floorplan sketch (local)
+Cw_bgn BGN VSS 1f
+* wire load, floorplan sketch (local)
+Cw_bgp BGP VSS 1f
+* output inverter pMOS: W = 3 drives the divider's clock input (about 6 fF) and the wire with
+* 60-70 ps edges at every corner
+XBO1P SHN BGN VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* output inverter nMOS: half the pMOS
+XBO1N SHN BGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* output inverter of SHP, pMOS
+XBO2P SHP BGP VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15
+* output inverter of SHP, nMOS
+XBO2N SHP BGP VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* wire load to the divider beside the shadow, floorplan sketch
+Cw_shp SHP VSS 10f
+* wire load to the divider beside the shadow, floorplan sketch
+Cw_shn SHN VSS 10f
+*
+* ---- dummy cell inputs: O1, O2 and O5 carry one cell input beyond their next stage ----
+* dummy input of O1P: an input-pair nMOS of the same size, drain and source at VSS
 XD_O1P VSS O1P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* dummy input of O1N: the gate of an input-pair nMOS, same size, drain and source at VSS
+* dummy input of O1N: an input-pair nMOS of the same size, drain and source at VSS
 XD_O1N VSS O1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* dummy input of O2P: the gate of an input-pair nMOS, same size, drain and source at VSS
+* dummy input of O2P: an input-pair nMOS of the same size, drain and source at VSS
 XD_O2P VSS O2P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
-* dummy input of O2N: the gate of an input-pair nMOS, same size, drain and source at VSS
+* dummy input of O2N: an input-pair nMOS of the same size, drain and source at VSS
 XD_O2N VSS O2N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* dummy input of O5P: an input-pair nMOS of the same size, drain and source at VSS
+XD_O5P VSS O5P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
+* dummy input of O5N: an input-pair nMOS of the same size, drain and source at VSS
+XD_O5N VSS O5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 .ends wacmd_ring
