@@ -104,6 +104,30 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
     return read_wrdata(data)
 
 
+def run_points(corner, name, body, points, analysis, vectors, timeout_s=3600,
+               options="method=trap"):
+    """Several points of one circuit in one deck, one after another: a .control loop of
+    alterparam, reset and the analysis. body declares every parameter of points with .param;
+    points is a list of {param: value}; analysis is e.g. 'tran 20p 25n 0 20p'. Returns a list
+    of dicts of arrays, one a point (as run() returns)."""
+    ctl = []
+    files = []
+    for k, p in enumerate(points):
+        data = os.path.join(corner.dir, f"{name}_{k}.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        files.append(data)
+        ctl += [f"alterparam {key}={val}" for key, val in p.items()]
+        ctl += ["reset", analysis, f"wrdata {data} {' '.join(vectors)}", "destroy all"]
+    run(corner, name, body, (), timeout_s=timeout_s, options=options, control=ctl)
+    out = []
+    for data in files:
+        if not os.path.isfile(data):
+            raise SimError(f"ngspice wrote no data for {name} ({data})")
+        out.append(read_wrdata(data))
+    return out
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as f:
