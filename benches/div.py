@@ -257,10 +257,11 @@ def lockup_run(c, name, period, vring, cases):
     started by .ic in its unused counter state (selector on CKP, WANT and DIV low) with RSTB
     high from t = 0, and run for LOCKUP_SPAN DIV periods. CKP starts mid-way through its low
     phase, so CK is low at t = 0 and its first edge comes a quarter cycle on."""
-    nodes = {"q1": "{q1}", "q1b": "{1-q1}", "q2": "{q2}", "q2b": "{1-q2}", "q3": "{q3}",
-             "q3b": "{1-q3}", "q4": "{q4}", "q4b": "{1-q4}",
-             "seln": 0, "ln": 1, "want": 0, "wantb": 1, "divi": 0, "divx": 1}
-    ic = " ".join(f"v(xl.{n})={{vdd*{str(v).strip('{}')}}}" for n, v in nodes.items())
+    # each node's level as a fraction of vdd, from the case's parameters q1..q4
+    nodes = {"q1": "q1", "q1b": "1-q1", "q2": "q2", "q2b": "1-q2", "q3": "q3", "q3b": "1-q3",
+             "q4": "q4", "q4b": "1-q4",
+             "seln": "0", "ln": "1", "want": "0", "wantb": "1", "divi": "0", "divx": "1"}
+    ic = " ".join(f"v(xl.{n})={{vdd*({e})}}" for n, e in nodes.items())
     lines = [".param q1=0 q2=0 q3=0 q4=0 b0=0 b1=0 b2=0",
              "Vdd VDD 0 {vdd}", *clock_lines(period, vring, t0=period / 4),
              "Vrst RSTB 0 {vdd}",
