@@ -1,25 +1,14 @@
-"""Bench of wacmd_trk: the slow CTRL-centring integrator, at the corner signoff gives.
+"""Trk bench: the CTRL-centring integrator and the window flags.
 
-VRING is an ideal source at vdd - 0.2 V (the contract's nominal rail), EN is a VDD-level input.
-Figures (each from this run's own simulations):
-  vtrk_hold_v, vtrk_hold_err_mv   EN = 0, DC: VTRK and VTRK - VRING/2
-  offset_mv        EN = 1, VTRK forced to VRING/2 by a source, CTRL swept: CTRL where the
-                   integrator's output current is zero, minus VRING/2
-  offset_top_mv, offset_bottom_mv  the same with VTRK forced to VRING - 0.3 and to 0.3 V
-  offset_worst_mv  the largest magnitude of the three
-  gm_na_per_v      dIout/dCTRL at the zero (VTRK at VRING/2), from the same sweep
-  ki_per_s         small signal, transient: VTRK starts at VRING/2, CTRL at the zero +-10 mV;
-                   (slope(+10 mV) - slope(-10 mV)) / 20 mV, slopes fitted over 20...200 us
-  trk_fu_khz       ki / (2 pi): the trk loop's unity gain if Kvtrk = Kvco (scale by Kvtrk/Kvco)
-  slew_up_mv_per_us, slew_down_mv_per_us  same transient, CTRL at the window's ends
-  hold_settle_us   VTRK starts at 0.3 V with EN = 1, EN falls to 0 at 1 us: time until VTRK
-                   stays within 20 mV of VRING/2 (what a band search after EN = 0 waits for)
-  powerup_slew_mv_per_us  VRING and EN ramp 0 -> final in 1 us, CTRL at VRING - 0.4 V, VTRK
-                   from 0: VTRK's slope over 20...100 us (shows the bias core starts by itself)
-  vtrk_max_v, vtrk_min_v   DC, VTRK free (its capacitor open), CTRL at VRING - 0.4 and at 0.4 V
-  vtrk_top_margin_v = vtrk_max - (VRING - 0.3), vtrk_bottom_margin_v = 0.3 - vtrk_min
-  power_mw         vdd x VRING current, EN = 1, CTRL and VTRK at VRING/2 (the rail's current is
-                   drawn from VDD through the follower, so VDD, not VRING, multiplies it)
+VRING is an ideal source at vdd - 0.2 V. Copies of wacmd_trk sit side by side, each on its own
+VRING and VDD sources where its current is read.
+  trk_dc     DC sweeps of CTRL: the integrator's output current into a source holding VTRK at
+             VRING/2, VRING - 0.3 V and 0.3 V (offsets, gm, power); VTRK free at the window's
+             ends; VTRK held (EN = 0); the flags swept up and down with EN = 1 and EN = 0.
+  trk_tran   VTRK from VRING/2 with CTRL at the zero +-10 mV (ki), at the centre +-0.2 V and at
+             the window's ends (slew).
+  trk_flags  CTRL steps 30 mV past each flag's set and clear levels (EN = 1 and 0): delays.
+  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp.
 """
 import os
 import sys
@@ -29,45 +18,71 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from wacmd import spice, meas  # noqa: E402
 
-HEAD = "\n".join([
-    ".param vr={vdd-0.2}",
-    "VR VRING 0 {vr}",
-    "VDDS VDDS 0 {vdd}",
-])
+WIN = 0.4           # control window: 0.4 V above VSS, 0.4 V below VRING
+OVERDRIVE = 0.03    # flag steps: this far past the measured set and clear levels
+SPAN = 0.06         # flag ramps: this far either side of each target ...
+RAMP = 20e3         # ... at 20 mV/us (a flag's lag of ~10 ns is 0.2 mV)
+OFF_SPAN, OFF_STEP = 0.04, 0.01   # offset points: centre +-40 mV
+T_SET, T_CLR, T_END = 20e-9, 60e-9, 100e-9
+EDGE = 0.1e-9
+DC_TIMEOUT_S = 300
+TRAN_TIMEOUT_S = 300
+
+HEAD = "\n".join([".param vr={vdd-0.2}", "VDDS VDDS 0 {vdd}", "VR VRING 0 {vr}"])
 
 
-def dc_runs(c, vring):
-    """Hold (EN = 0), offset sweeps at three VTRK values, power and the free-VTRK ends."""
+def inst(tag, ctrl, vtrk, en, hi="", lo=""):
+    """One copy on its own VRING and VDD sources (VR<tag>, VD<tag>)."""
+    return "\n".join([f"VR{tag} VR{tag} 0 {{vr}}", f"VD{tag} VD{tag} 0 {{vdd}}",
+                      f"X{tag} VR{tag} 0 VD{tag} {ctrl} {vtrk} {en} "
+                      f"{hi or 'HI' + tag} {lo or 'LO' + tag} wacmd_trk"])
+
+
+def dc_run(c, vring):
+    """Offset points (VTRK held at three values), the hold (EN = 0) and the window's ends.
+
+    Few points: under signoff's HSPICE-compatible mode every DC point of the cell starts over
+    in gmin stepping."""
     centre = vring / 2
-    out = {}
-    # EN = 0: hold value, VTRK free
-    body = "\n".join([HEAD, "VEN EN 0 0", "VC CTRL 0 {vr/2}",
-                      "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
-                      "VDUM DUM 0 0", "RDUM DUM 0 1k"])
-    ctl = ["dc VDUM 0 1 1", "wrdata hold.dat v(vtrk) i(vr)"]
-    spice.run(c, "trk_hold", body, control=ctl)
-    out["hold"] = spice.read_wrdata(os.path.join(c.dir, "hold.dat"))
-    # EN = 1, VTRK forced: zero of the output current against CTRL
-    for tag, vt in (("mid", "{vr/2}"), ("top", "{vr-0.3}"), ("bot", "0.3")):
-        body = "\n".join([HEAD, "VEN EN VDDS 0", "VC CTRL 0 {vr/2}",
-                          f"VF VTRK 0 {vt}", "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"])
-        lo, hi = centre - 0.1, centre + 0.1
-        ctl = [f"dc VC {lo:.5f} {hi:.5f} 0.0005", f"wrdata off_{tag}.dat v(ctrl) i(vf) i(vr)"]
-        spice.run(c, f"trk_off_{tag}", body, control=ctl)
-        out[tag] = spice.read_wrdata(os.path.join(c.dir, f"off_{tag}.dat"))
-    # EN = 1, VTRK free, CTRL at the window's ends (two points of one sweep)
-    body = "\n".join([HEAD, "VEN EN VDDS 0", "VC CTRL 0 0.4",
-                      "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"])
-    ctl = [f"dc VC 0.4 {vring - 0.4:.5f} {vring - 0.8:.5f}", "wrdata ends.dat v(vtrk)"]
-    spice.run(c, "trk_ends", body, control=ctl)
-    out["ends"] = spice.read_wrdata(os.path.join(c.dir, "ends.dat"))
-    return out
+    lines = [HEAD, "VEN1 EN1 0 {vdd}", "VEN0 EN0 0 0",
+             "VC CTRL 0 {vr/2}", "VCE CE 0 0.4", "VCH CH 0 {vr/2}",
+             "VFM TM 0 {vr/2}", "VFT TT 0 {vr-0.3}", "VFB TB 0 0.3",
+             inst("m", "CTRL", "TM", "EN1"), inst("t", "CTRL", "TT", "EN1"),
+             inst("b", "CTRL", "TB", "EN1"), inst("h", "CH", "VTH", "EN0"),
+             inst("e", "CE", "VTE", "EN1")]
+    ctl = [f"dc VC {centre - OFF_SPAN:.5f} {centre + OFF_SPAN:.5f} {OFF_STEP}",
+           "wrdata off.dat v(ctrl) i(vfm) i(vft) i(vfb) i(vrm) i(vdm) v(vth)",
+           f"dc VCE 0.4 {vring - 0.4:.5f} {vring - 0.8:.5f}", "wrdata ends.dat v(vte)"]
+    spice.run(c, "trk_dc", "\n".join(lines), control=ctl, timeout_s=DC_TIMEOUT_S)
+    return {k: spice.read_wrdata(os.path.join(c.dir, f"{k}.dat")) for k in ("off", "ends")}
 
 
-def zero_of(d, centre):
+def flag_ramp_run(c, vring):
+    """Both flags, EN = 1 and EN = 0: CTRL ramps up and down across each target at RAMP."""
+    hi, lo = vring - WIN, WIN
+    leg = 2 * SPAN / RAMP
+    t = [0, 1e-6]
+    v = [hi - SPAN, hi - SPAN]
+    for target in (hi, lo):
+        if target == lo:
+            t += [t[-1] + 0.1e-6, t[-1] + 1e-6]
+            v += [lo + SPAN, lo + SPAN]
+        sign = 1 if target == hi else -1
+        t += [t[-1] + leg, t[-1] + 2 * leg]
+        v += [target + sign * SPAN, target - sign * SPAN]
+    pwl = " ".join(f"{a:.6g} {b:.6f}" for a, b in zip(t, v))
+    lines = [HEAD, "VEN1 EN1 0 {vdd}", "VEN0 EN0 0 0", f"VCF CF 0 PWL({pwl})",
+             "X1 VRING 0 VDDS CF VT1 EN1 HI1 LO1 wacmd_trk",
+             "X0 VRING 0 VDDS CF VT0 EN0 HI0 LO0 wacmd_trk",
+             f".tran 1n {t[-1]:.6g} 0 2n"]
+    d = spice.run(c, "trk_flagramp", "\n".join(lines),
+                  vectors=["v(cf)", "v(hi1)", "v(lo1)", "v(hi0)", "v(lo0)"], timeout_s=TRAN_TIMEOUT_S)
+    # the four legs: HI up, HI down, LO down, LO up
+    return d, [(t[1], t[2]), (t[2], t[3]), (t[5], t[6]), (t[6], t[7])]
+
+
+def zero_of(x, iout, centre):
     """CTRL where the current into the forcing source crosses zero, and the slope there."""
-    x = d["x"]
-    iout = d["i(vf)"]           # current the integrator pushes into VTRK (into VF's + node)
     z = meas.crossings(x, iout, 0.0, "both")
     if z.size != 1:
         raise meas.MeasureError(f"{z.size} zero crossings of the output current (want 1)")
@@ -76,36 +91,105 @@ def zero_of(d, centre):
     return z[0] - centre, gm
 
 
+def flag_levels(d, legs, vdd):
+    """CTRL at each flag's set and clear crossings, EN = 1 and EN = 0, from the ramps."""
+    t, ctrl = d["x"], d["v(cf)"]
+    out = {}
+    for en in ("1", "0"):
+        for name, (set_leg, clr_leg) in (("hi", (legs[0], legs[1])), ("lo", (legs[2], legs[3]))):
+            v = d[f"v({name}{en})"]
+            r = meas.crossings(t, v, vdd / 2, "rise")
+            f = meas.crossings(t, v, vdd / 2, "fall")
+            if r.size != 1 or f.size != 1:
+                raise meas.MeasureError(f"{name} flag (EN = {en}): {r.size} rises and {f.size} "
+                                        "falls over the ramps, want one of each")
+            if not (set_leg[0] < r[0] < set_leg[1] and clr_leg[0] < f[0] < clr_leg[1]):
+                raise meas.MeasureError(f"{name} flag (EN = {en}) sets or clears outside its ramp")
+            out[f"{name}_set", en] = float(np.interp(r[0], t, ctrl))
+            out[f"{name}_clr", en] = float(np.interp(f[0], t, ctrl))
+    return out
+
+
+def worst(errors):
+    """The signed error of largest magnitude."""
+    return max(errors, key=abs)
+
+
 def tran_run(c, ctrl_zero, vring):
-    """Four copies: CTRL at zero +-10 mV (ki) and at the window's ends (slew)."""
+    """Copies from VTRK = VRING/2: CTRL at the zero +-10 mV (ki), the centre +-0.2 V and the
+    window's ends (slew)."""
+    centre = vring / 2
     lines = [HEAD, "VEN EN VDDS 0"]
     cases = [("p", ctrl_zero + 0.01), ("n", ctrl_zero - 0.01),
-             ("u", vring - 0.4), ("d", 0.4)]
+             ("su", centre + 0.2), ("sd", centre - 0.2),
+             ("u", vring - WIN), ("d", WIN)]
     for tag, v in cases:
-        lines += [f"VC{tag} C{tag} 0 {v:.6f}", f"X{tag} VRING 0 VDDS C{tag} T{tag} EN CHI CLO wacmd_trk",
-                  f".ic v(T{tag})={vring / 2:.6f}"]
+        lines += [f"VC{tag} C{tag} 0 {v:.6f}",
+                  f"X{tag} VRING 0 VDDS C{tag} T{tag} EN HI{tag} LO{tag} wacmd_trk",
+                  f".ic v(T{tag})={centre:.6f}"]
     lines.append(".tran 0.2u 200u 0 0.2u")
-    d = spice.run(c, "trk_tran", "\n".join(lines),
-                  vectors=[f"v(t{tag})" for tag, _ in cases])
-    return d
+    return spice.run(c, "trk_tran", "\n".join(lines),
+                     vectors=[f"v(t{tag})" for tag, _ in cases], timeout_s=TRAN_TIMEOUT_S)
+
+
+def flag_run(c, lv, vring):
+    """CTRL steps across each flag's levels at T_SET and back at T_CLR, EN = 1 and EN = 0."""
+    def pwl(a, b):
+        return (f"PWL(0 {a:.6f} {T_SET:.4g} {a:.6f} {T_SET + EDGE:.4g} {b:.6f} "
+                f"{T_CLR:.4g} {b:.6f} {T_CLR + EDGE:.4g} {a:.6f})")
+    lines = [HEAD, "VEN1 EN1 0 {vdd}", "VEN0 EN0 0 0"]
+    vecs = []
+    for en in ("1", "0"):
+        hs, hc = lv["hi_set", en], lv["hi_clr", en]
+        ls, lc = lv["lo_set", en], lv["lo_clr", en]
+        lines += [f"VCH{en} CH{en} 0 " + pwl(min(hs, hc) - OVERDRIVE, max(hs, hc) + OVERDRIVE),
+                  f"VCL{en} CL{en} 0 " + pwl(max(ls, lc) + OVERDRIVE, min(ls, lc) - OVERDRIVE),
+                  f"XH{en} VRING 0 VDDS CH{en} TH{en} EN{en} HI{en} NCL{en} wacmd_trk",
+                  f"XL{en} VRING 0 VDDS CL{en} TL{en} EN{en} NCH{en} LO{en} wacmd_trk"]
+        vecs += [f"v(hi{en})", f"v(lo{en})"]
+    lines.append(f".tran 20p {T_END:.4g} 0 20p")
+    return spice.run(c, "trk_flags", "\n".join(lines), vectors=vecs, timeout_s=TRAN_TIMEOUT_S)
+
+
+def flag_delays(d, vdd):
+    """Delay from each CTRL step's mid-edge to the flag's crossing of vdd/2."""
+    t = d["x"]
+    out = {}
+    for name in ("hi", "lo"):
+        for en in ("1", "0"):
+            v = d[f"v({name}{en})"]
+            if v[0] > vdd / 2:
+                raise meas.MeasureError(f"{name} flag set before its step (EN = {en})")
+            r = meas.crossings(t, v, vdd / 2, "rise")
+            f = meas.crossings(t, v, vdd / 2, "fall")
+            if r.size != 1 or f.size != 1 or not T_SET < r[0] < T_CLR < f[0]:
+                raise meas.MeasureError(f"{name} flag (EN = {en}): {r.size} rises and {f.size} "
+                                        "falls, want one set after the step and one clear after "
+                                        "the step back")
+            out[name, "set", en] = r[0] - (T_SET + EDGE / 2)
+            out[name, "clr", en] = f[0] - (T_CLR + EDGE / 2)
+    return out
 
 
 def powerup_run(c, vring):
     lines = ["VR VRING 0 PWL(0 0 1u {vdd-0.2} 100u {vdd-0.2})",
+             "VDDS VDDS 0 PWL(0 0 1u {vdd} 100u {vdd})",
              "VEN EN 0 PWL(0 0 1u {vdd} 100u {vdd})",
-             f"VC CTRL 0 {vring - 0.4:.6f}",
+             f"VC CTRL 0 {vring - WIN:.6f}",
              "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
              ".tran 0.1u 100u 0 0.1u"]
-    return spice.run(c, "trk_powerup", "\n".join(lines), vectors=["v(vtrk)"])
+    return spice.run(c, "trk_powerup", "\n".join(lines), vectors=["v(vtrk)"],
+                     timeout_s=TRAN_TIMEOUT_S)
 
 
-def hold_run(c, vring):
+def hold_run(c):
     lines = [HEAD, "VEN EN 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 10u 0)",
              "VC CTRL 0 {vr/2}",
              "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
              ".ic v(VTRK)=0.3",
              ".tran 5n 10u 0 5n"]
-    return spice.run(c, "trk_holdstep", "\n".join(lines), vectors=["v(vtrk)"])
+    return spice.run(c, "trk_hold", "\n".join(lines), vectors=["v(vtrk)"],
+                     timeout_s=TRAN_TIMEOUT_S)
 
 
 def slope(t, v, t0, t1):
@@ -120,30 +204,35 @@ def main():
     vring = c.vdd - 0.2
     centre = vring / 2
     try:
-        d = dc_runs(c, vring)
-        hold = d["hold"]["v(vtrk)"][0]
-        off_mid, gm = zero_of(d["mid"], centre)
-        off_top, _ = zero_of(d["top"], centre)
-        off_bot, _ = zero_of(d["bot"], centre)
+        d = dc_run(c, vring)
+        off = d["off"]
+        x = off["x"]
+        # current the integrator pushes into VTRK, i.e. into each forcing source's + node
+        off_mid, gm = zero_of(x, off["i(vfm)"], centre)
+        off_top, _ = zero_of(x, off["i(vft)"], centre)
+        off_bot, _ = zero_of(x, off["i(vfb)"], centre)
         if gm <= 0:
             raise meas.MeasureError(f"integrator has the wrong sign (gm = {gm:.3g} A/V)")
-        k = int(np.argmin(np.abs(d["mid"]["x"] - centre)))
-        i_ring = -d["mid"]["i(vr)"][k]
+        k = int(np.argmin(np.abs(x - centre)))
+        i_supply = -(off["i(vrm)"][k] + off["i(vdm)"][k])
+        hold = off["v(vth)"][k]
         ends = d["ends"]
         if ends["x"].size != 2:
             raise meas.MeasureError("the window-end sweep did not give two points")
-        vmin, vmax = ends["v(vtrk)"][0], ends["v(vtrk)"][1]
+        vmin, vmax = ends["v(vte)"][0], ends["v(vte)"][1]
+        lv = flag_levels(*flag_ramp_run(c, vring), c.vdd)
 
         tr = tran_run(c, centre + off_mid, vring)
         t = tr["x"]
-        sp = slope(t, tr["v(tp)"], 20e-6, 200e-6)
-        sn = slope(t, tr["v(tn)"], 20e-6, 200e-6)
-        ki = (sp - sn) / 0.02
-        su = slope(t, tr["v(tu)"], 20e-6, 200e-6)
-        sd = slope(t, tr["v(td)"], 20e-6, 200e-6)
-        if ki <= 0 or su <= 0 or sd >= 0:
+        ki = (slope(t, tr["v(tp)"], 20e-6, 200e-6) - slope(t, tr["v(tn)"], 20e-6, 200e-6)) / 0.02
+        # slews over 2...12 us: VTRK stays well inside its range
+        s = {tag: slope(t, tr[f"v(t{tag})"], 2e-6, 12e-6) for tag in ("su", "sd", "u", "d")}
+        if ki <= 0 or s["su"] <= 0 or s["u"] <= 0 or s["sd"] >= 0 or s["d"] >= 0:
             raise meas.MeasureError("VTRK does not move the right way in the transient")
-        hs = hold_run(c, vring)
+
+        fl = flag_delays(flag_run(c, lv, vring), c.vdd)
+
+        hs = hold_run(c)
         far = np.nonzero(np.abs(hs["v(vtrk)"] - centre) > 0.02)[0]
         if far.size == 0 or far[-1] + 1 >= hs["x"].size:
             raise meas.MeasureError("VTRK does not settle to VRING/2 within 9 us of EN = 0")
@@ -162,15 +251,29 @@ def main():
     spice.figure("gm_na_per_v", gm * 1e9)
     spice.figure("ki_per_s", ki)
     spice.figure("trk_fu_khz", ki / (2 * np.pi) / 1e3)
-    spice.figure("slew_up_mv_per_us", su * 1e-3)
-    spice.figure("slew_down_mv_per_us", -sd * 1e-3)
+    spice.figure("slew_200mv_up_mv_per_us", s["su"] * 1e-3)
+    spice.figure("slew_200mv_down_mv_per_us", -s["sd"] * 1e-3)
+    spice.figure("slew_200mv_mv_per_us", min(s["su"], -s["sd"]) * 1e-3)
+    spice.figure("slew_up_mv_per_us", s["u"] * 1e-3)
+    spice.figure("slew_down_mv_per_us", -s["d"] * 1e-3)
     spice.figure("powerup_slew_mv_per_us", spu * 1e-3)
     spice.figure("hold_settle_us", t_hold * 1e6)
     spice.figure("vtrk_max_v", vmax)
     spice.figure("vtrk_min_v", vmin)
     spice.figure("vtrk_top_margin_v", vmax - (vring - 0.3))
     spice.figure("vtrk_bottom_margin_v", 0.3 - vmin)
-    spice.figure("power_mw", c.vdd * i_ring * 1e3)
+    for name, target in (("hi", vring - WIN), ("lo", WIN)):
+        spice.figure(f"ctrl_{name}_set_v", lv[f"{name}_set", "1"])
+        spice.figure(f"ctrl_{name}_clear_v", lv[f"{name}_clr", "1"])
+        spice.figure(f"ctrl_{name}_hyst_mv",
+                     abs(lv[f"{name}_set", "1"] - lv[f"{name}_clr", "1"]) * 1e3)
+        spice.figure(f"ctrl_{name}_err_mv",
+                     worst([lv[f"{name}_{e}", en] - target
+                            for e in ("set", "clr") for en in ("1", "0")]) * 1e3)
+        for e, word in (("set", "set"), ("clr", "clear")):
+            spice.figure(f"flag_{name}_{word}_ns", max(fl[name, e, en] for en in ("1", "0")) * 1e9)
+    spice.figure("flag_delay_ns", max(fl.values()) * 1e9)
+    spice.figure("power_mw", c.vdd * i_supply * 1e3)
 
 
 if __name__ == "__main__":

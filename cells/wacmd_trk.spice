@@ -1,32 +1,12 @@
-* wacmd_trk: slow CTRL-centring integrator of wacmd (release 0.1, schematic, not drawn)
+* wacmd_trk: CTRL-centring integrator and window flags
 *
-* What it does
-*   With EN = 1 it integrates CTRL - VRING/2 onto VTRK: VTRK rises while CTRL > VRING/2 (the
-*   ring's frequency rises with VTRK, so the PLL brings CTRL back to the window centre).
-*   A symmetrical (current-mirror) OTA in weak inversion: nMOS pair (CTRL against MID), pMOS diode
-*   loads copied 1:1 to the output, one of them through an nMOS mirror, so VTRK swings to within
-*   ~0.1 V of either rail. Tail ~10 nA: Gm = Itail / (2 n Vt) ~ 0.12...0.16 uS into a 20 pF MIM
-*   integrating capacitor: ki = dVTRK/dt per volt of (CTRL - VRING/2) ~ 5e3...9e3 /s, unity gain
-*   of the trk loop ki/(2 pi) x Kvtrk/Kvco ~ 0.8...1.4 kHz x Kvtrk/Kvco; slew ~0.5 mV/us.
-*   The tail is 1/12 of a weak-inversion constant-gm core (I = n Vt ln 8 / R, R ~ 0.5 Mohm), so
-*   Gm = ln 8 / (24 R) and ki moves with R and C only, not with temperature or the MOS corner.
-*   MID = VRING/2 comes from a matched res_high_po divider (~16 uA); it is the OTA's reference
-*   and, with EN = 0, a transmission gate ties VTRK to it (the OTA's bias is then off).
-*
-* Ports (agreed order): VRING VSS CTRL VTRK EN
-*   VRING quiet ring rail (nominal VDD - 0.2 V), the block's supply
-*   VSS   ground
-*   CTRL  loop-filter control voltage, window 0.4 ... VRING - 0.4 V (gate load only)
-*   VTRK  tracking voltage to the ring's VTRK leg (gate load only); mid-range VRING/2
-*   EN    static CMOS enable, 0 or VDD: 1 integrates, 0 holds VTRK at VRING/2
-*
-* Budget (shared/architecture.md, F7): 0.1 mW; unity gain of the trk loop <= 3 kHz; VTRK range at
-* least 0.3 ... VRING - 0.3 V; offset |CTRL - VRING/2| where VTRK stops <= 20 mV.
+* Integrator: a weak-inversion symmetrical OTA integrates CTRL - VRING/2 onto a 20 pF capacitor
+* (VTRK). Its tail is 1/12 of a weak-inversion constant-gm core, so ki = Gm/C moves with R and C
+* only. EN = 0 ties VTRK to the VRING/2 divider; everything else keeps running.
+* Flags: a current-mode bandgap (pnp pair 1:8, res_high_po) sets a current IBG whose drop across
+* matched resistors gives REFL = 0.4 V above VSS and REFH = 0.4 V below VRING. Two comparators
+* (pMOS pair at REFL, nMOS pair at REFH) drive nMOS stages loaded by pMOS sources on VDD.
 .subckt wacmd_trk VRING VSS VDD CTRL VTRK EN CTRL_HI CTRL_LO
-* window flags: placeholder pull-downs (flags held low) until the comparators are drawn
-XFH CTRL_HI VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* as XFH
-XFL CTRL_LO VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ---- EN inverter (on VRING; EN at VDD keeps the pMOS off) ----
 * min-size inverter pMOS: drives only gate loads
@@ -41,9 +21,7 @@ XRD1 VRING MID VSS sky130_fd_pr__res_high_po W=0.35 L=54
 * lower half: identical, so MID = VRING/2 within resistor mismatch
 XRD2 MID VSS VSS sky130_fd_pr__res_high_po W=0.35 L=54
 
-* ---- bias: weak-inversion constant-gm core, I = n Vt ln(8) / R ~ 0.15 uA, 12:1 to the tail ----
-* The tail then has gm = ln(8) / (2 x 12 x R): ki = Gm / C moves only with R and C, not with
-* temperature or the MOS corner.
+* ---- bias: weak-inversion constant-gm core, I = n Vt ln(8) / R ~ 0.15 uA ----
 * core unit side: 12 units (W/L = 1, L = 2 um), deep weak inversion at ~12 nA a unit
 XMC1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=12
 * core K side: K = 8 times the unit side (96 units), source on the resistor
@@ -54,23 +32,17 @@ XRC RC VSS VSS sky130_fd_pr__res_high_po W=0.35 L=540
 XMC3 NB NB VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=4
 * core pMOS mirror output into the unit side, 1:1
 XMC4 NA NB VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=4
-* start-up pull-up: three long pMOS in series (~0.05 uA), off when EN = 0 (gate at ENB = VRING);
+* start-up pull-up: three long pMOS in series (~0.05 uA), always on;
 * W = 0.6: the kit's ss model bin for W 0.42-0.55 at L = 20 has a negative Pclm (ngspice stops)
-XMS1 SU1 ENB VRING VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
+XMS1 SU1 VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * second long pMOS of the start-up pull-up
-XMS2 SU2 ENB SU1 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
+XMS2 SU2 VSS SU1 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * third long pMOS of the start-up pull-up
-XMS5 SU ENB SU2 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
+XMS5 SU VSS SU2 VRING sky130_fd_pr__pfet_01v8 W=0.6 L=20
 * start-up sense: W/L = 40, at the core's VGS it sinks ~10x the pull-up: SU near VSS
 XMS3 SU NA VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1
 * start-up kick: pulls the pMOS mirror gate down while SU is high (core off); long L: weak
 XMS4 NB SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
-* power-down: pMOS mirror gate to VRING when EN = 0 (EN at VDD keeps it off); minimum switch
-XMD1 NB EN VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* power-down: core and tail gates to VSS when EN = 0; minimum switch
-XMD2 NA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* power-down: start-up kick held off when EN = 0; minimum switch
-XMD3 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ---- OTA ----
 * tail: one core unit (W/L = 1, L = 2 um), 1/12 of the core current, ~10 nA
@@ -101,6 +73,133 @@ XMH1 VTRK ENB MID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5
 * transmission gate pMOS (gate EN = 0 when EN = 0, VDD above VRING when EN = 1), same reasons
 XMH2 VTRK EN MID VRING sky130_fd_pr__pfet_01v8 W=4 L=0.5
 
+* ---- bandgap current: IBG = Vbe / R1 + Vt ln(8) / R0 ~ 1.3 uA ----
+* An amplifier holds A (Q1 with R1) and B (R0 and Q2 with R1) at one voltage; the mirror at PG
+* feeds both. R1 / R0 = 9.25 cancels Vbe's slope with the pair's ln(8) Vt.
+* mirror into A: W/L = 2, L = 2 um, ~1.3 uA
+XMB1 A PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* mirror into B, as XMB1
+XMB2 B PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* Q1: one pnp unit
+XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W0p68L0p68
+* Q2: eight pnp units, Vbe(Q1) - Vbe(Q2) = Vt ln(8)
+XQ2 VSS VSS C sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8
+* R0: res_high_po 0.35 x 100 um (~100 kohm) carries Vt ln(8)
+XR0 B C VSS sky130_fd_pr__res_high_po W=0.35 L=100
+* R1 across Q1: 9.25 x R0 (~0.93 Mohm), matched to R0
+XR1A A VSS VSS sky130_fd_pr__res_high_po W=0.35 L=925
+* R1 across the B branch, as XR1A
+XR1B B VSS VSS sky130_fd_pr__res_high_po W=0.35 L=925
+* amplifier tail: 2 core units of current (~0.3 uA) from the core's pMOS gate
+XMO5 OS NB VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=4
+* amplifier input on B (diode side); pMOS: A and B sit at 0.55...0.84 V
+XMO1 O1 B OS VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* amplifier input on A (output side): PG rises when B rises above A
+XMO2 PG A OS VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* amplifier nMOS mirror diode; long L for low systematic offset
+XMO3 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4
+* amplifier nMOS mirror output
+XMO4 PG O1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4
+* start-up: ~18 nA from the core into A (A sits ~17 mV above B until the pnp pair conducts,
+* so the amplifier pulls PG down out of the zero-current state)
+XMK A NB VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=8
+* PG compensation: MOS capacitor, ~2 pF beside the mirror gates' own
+XCC VRING PG VRING VRING sky130_fd_pr__pfet_01v8 W=10 L=20
+
+* ---- window references ----
+* IBG into RL (matched to R0 and R1): REFL = IBG x RL = 0.4 V
+XMB3 REFL PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* RL: res_high_po 0.35 x 294 um
+XRL REFL VSS VSS sky130_fd_pr__res_high_po W=0.35 L=294
+* REFL decoupling to VSS: MIM 16 x 16 um2 (~0.5 pF) takes the comparator's kick from a CTRL step
+XCL REFL VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* IBG into the nMOS diode of the sinks
+XMB4 ND PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* nMOS diode of IBG; L = 4 um for matching
+XMN1 ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+* IBG sunk through RH from VRING: REFH = VRING - 0.4 V
+XMN2 M2 ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+* cascode of the sink: holds XMN2's drain near ND's voltage whatever REFH is
+XMN2C REFH NC M2 VSS sky130_fd_pr__nfet_01v8 W=4 L=1
+* cascode gate bias: IBG / 8 ...
+XMB6 NC PG VRING VRING sky130_fd_pr__pfet_01v8 W=0.5 L=2
+* ... into two stacked diodes at XMN1's current density (W/L = 1/8 of it): NC ~ 2 VGS
+XMN4 NC NC N4 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+* lower diode of the stack
+XMN5 N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+* RH: as RL
+XRH VRING REFH VSS sky130_fd_pr__res_high_po W=0.35 L=294
+* REFH decoupling to VRING (REFH follows VRING): as XCL
+XCH REFH VRING sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* IBG out of a pMOS diode on VDD: the gate of the flags' VDD-side sources
+XMN3 PV ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+* pMOS diode on VDD, W/L = 2
+XMPV PV PV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1
+* PV decoupling to VDD: pMOS gate capacitor (~0.2 pF) against the sources' drain kicks
+XCPV VDD PV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5
+
+* ---- CTRL_LO: CTRL < REFL ----
+* Symmetrical comparator: pMOS pair with nMOS diode loads, each side copied 3:1 into XL.
+* tail: 2 x IBG (~2.6 uA)
+XML5 LS PG VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=2
+* input pMOS on REFL; W/L = 32: weak inversion at ~1.3 uA, high gm
+XML1 L1 REFL LS VRING sky130_fd_pr__pfet_01v8 W=8 L=0.5
+* input pMOS on CTRL
+XML2 L2 CTRL LS VRING sky130_fd_pr__pfet_01v8 W=8 L=0.5
+* nMOS diode load, REFL side; small gates: the mirrors' poles well above 100 MHz
+XML3 L1 L1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5
+* nMOS diode load, CTRL side
+XML4 L2 L2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5
+* 3 x copy of the CTRL side into the pMOS mirror
+XML10 L3 L2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m=3
+* pMOS mirror diode; standard VT: L3 sits near XL's trip level, so both copies see one VDS
+XML11 L3 L3 VRING VRING sky130_fd_pr__pfet_01v8 W=2.8 L=0.5
+* pMOS mirror output: XL rises when CTRL falls below REFL
+XML12 XL L3 VRING VRING sky130_fd_pr__pfet_01v8 W=2.8 L=0.5
+* clamp: XL stops near |VT| of a pMOS (~0.9 V), above XML6's trip, so it falls back fast
+XML16 VSS VSS XL XL sky130_fd_pr__pfet_01v8 W=1 L=0.5
+* 3 x copy of the REFL side out of XL
+XML13 XL L1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 m=3
+* second stage: pulls YL down while XL is high; minimum L: small gate, trips near 0.55 V
+XML6 YL XL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+* VDD-side source of YL: ~4 x IBG, only while the flag is set; short L: small drain
+XML7 YL PV VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1
+* output inverter pMOS (VDD levels)
+XML8 CTRL_LO YL VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* output inverter nMOS
+XML9 CTRL_LO YL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+
+* ---- CTRL_HI: CTRL > REFH ----
+* Symmetrical comparator: nMOS pair with pMOS diode loads, each side copied 3:1 into XH.
+* tail: 2 x IBG (~2.6 uA)
+XMH5 HS ND VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+* input nMOS on CTRL; W/L = 16: weak inversion at ~1.3 uA, high gm
+XMH6 H1 CTRL HS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5
+* input nMOS on REFH
+XMH7 H2 REFH HS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5
+* pMOS diode load, CTRL side; small gates: the mirrors' poles well above 100 MHz
+XMH8 H1 H1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5
+* pMOS diode load, REFH side
+XMH9 H2 H2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5
+* 3 x copy of the CTRL side into XH
+XMH10 XH H1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5 m=3
+* 3 x copy of the REFH side into the nMOS mirror
+XMH11 H3 H2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5 m=3
+* nMOS mirror diode
+XMH12 H3 H3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+* nMOS mirror output: XH rises when CTRL rises above REFH
+XMH13 XH H3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+* clamp of XH, as XML16
+XMH20 VSS VSS XH XH sky130_fd_pr__pfet_01v8 W=1 L=0.5
+* second stage: pulls YH down while XH is high, as XML6
+XMH14 YH XH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+* VDD-side source of YH, as XML7
+XMH15 YH PV VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1
+* output inverter pMOS (VDD levels)
+XMH16 CTRL_HI YH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* output inverter nMOS
+XMH17 CTRL_HI YH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+
 * ---- wire loads, floorplan sketch ----
 * wire load, floorplan sketch: VTRK runs to the VTRK leg of the four ring stages and the shadow
 Cw1 VTRK VSS 30f
@@ -119,5 +218,57 @@ Cw7 N6 VSS 2f
 * wire load, floorplan sketch
 Cw8 NA VSS 3f
 * wire load, floorplan sketch
-Cw9 NB VSS 3f
+Cw9 NB VSS 5f
+* wire load, floorplan sketch: PG runs to every IBG copy
+Cw10 PG VSS 10f
+* wire load, floorplan sketch: bandgap nodes
+Cw11 A VSS 3f
+* wire load, floorplan sketch
+Cw12 B VSS 3f
+* wire load, floorplan sketch
+Cw13 C VSS 2f
+* wire load, floorplan sketch
+Cw14 O1 VSS 2f
+* wire load, floorplan sketch: references to the comparators
+Cw15 REFL VSS 5f
+* wire load, floorplan sketch
+Cw16 REFH VSS 5f
+* wire load, floorplan sketch: IBG's nMOS and VDD gates
+Cw17 ND VSS 5f
+* wire load, floorplan sketch
+Cw31 NC VSS 2f
+* wire load, floorplan sketch
+Cw32 M2 VSS 2f
+* wire load, floorplan sketch
+Cw33 N4 VSS 2f
+* wire load, floorplan sketch
+Cw18 PV VSS 5f
+* wire load, floorplan sketch: comparator internal nets
+Cw19 LS VSS 2f
+* wire load, floorplan sketch
+Cw20 L1 VSS 2f
+* wire load, floorplan sketch
+Cw34 L2 VSS 2f
+* wire load, floorplan sketch
+Cw35 L3 VSS 2f
+* wire load, floorplan sketch
+Cw21 XL VSS 2f
+* wire load, floorplan sketch
+Cw22 YL VSS 3f
+* wire load, floorplan sketch
+Cw23 HS VSS 2f
+* wire load, floorplan sketch
+Cw24 H1 VSS 2f
+* wire load, floorplan sketch
+Cw25 H2 VSS 2f
+* wire load, floorplan sketch
+Cw26 H3 VSS 2f
+* wire load, floorplan sketch
+Cw27 XH VSS 2f
+* wire load, floorplan sketch
+Cw28 YH VSS 3f
+* wire load, floorplan sketch: the flags run to the logic's synchronisers
+Cw29 CTRL_LO VSS 20f
+* wire load, floorplan sketch
+Cw30 CTRL_HI VSS 20f
 .ends wacmd_trk
