@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
-"""Ripple bench: added jitter of CLKOUT under 20 mV peak, 10 MHz ripple on VDD (the
-architecture, "Benches", ripple; the review's F2).
+"""Ripple bench: CLKOUT's added jitter under 20 mV peak, 10 MHz on VDD
 
-The bias, ring, injector, filter and buffer (the tracking integrator holding VTRK at mid-range;
-the divider is not in this bench, as the architecture lists it, so the shadow drives no load),
-REF at 100 MHz and injection on, the pump's side of the filter held at the N = 7.5 point through
-10 MOhm (a pump is a current source: at 10 MHz the filter's node moves with its capacitors, as in
-the loop). The N = 7.5 point is found here: the band nearest 750 MHz at the window centre, and its
-CTRL for 750 MHz free running (the loop bench's band step). Two transients, without and with the
-ripple, the same otherwise: 10 reference cycles to settle, then 40 (four ripple periods); the
-time-interval error of CLKOUT's rising edges against the ideal 750 MHz grid (phase removed),
-peak to peak. Transient steps: 200 a ring cycle.
+Bias, ring, injector, filter, tracking integrator and buffer at N = 7.5, REF at 100 MHz. The
+divider, PFD and pump are left out and the loop is open: the pump's side of the filter (CP) is
+held at the lock point through 10 MOhm, because a pump is a current source, so at 10 MHz CP and
+CTRL move with the filter's capacitors (to VRING) as in the loop. The integrator's EN = 0 holds
+VTRK at mid-range.
 
-Figures: added_pp_ps (with ripple minus without), pp_quiet_ps, pp_ripple_ps, vring_ripple_mv
-(peak to peak), ctrl_v, band.
+Lock point, on this deck with injection off: the band search at the window's centre, then a
+secant to 750 MHz on short free-running runs at 200 steps a cycle (each run placed by the last).
+The ring's bias nodes settle for microseconds from the operating point, so a long free-running
+run gives the drift from the short runs' window to the measured one, and CTRL is moved by it.
+Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
+every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
+CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
+
+Figures: added_pp_ps, pp_quiet_ps, pp_ripple_ps, vring_ripple_mv (VRING's 10 MHz part, peak
+to peak), ctrl_v, band, count_errors; for information f_free_mhz, drift_mhz, cpu_min.
 """
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -23,88 +27,241 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wacmd import meas, spice  # noqa: E402
-from loop import FREF, TREF, T0, Loop, bits  # noqa: E402
 
 N = 7.5
+FREF = 100e6
+TREF = 1.0 / FREF
+FOUT = N * FREF
+TOUT = 1.0 / FOUT
+T0 = 2e-9                  # REF's first rising edge
 F_RIPPLE = 10e6
 A_RIPPLE = 0.02
-SETTLE = 10
-COUNT = 40
+K_GUESS = 180e6            # Hz/V, the architecture's Kvco: the secant's first step only
+# free-running runs: length, measured window
+FR_STOP = 30e-9
+FR_FROM = 10e-9
+# secant: frequency tolerance and runs at most
+TOL_PPM = 50
+SECANT_RUNS = 6
+# locked runs, in REF periods from T0: injection pulls in, counted before the ripple, the
+# ripple settles, measured (three ripple periods)
+SETTLE = 12
+BEFORE = 2
+RIP_SETTLE = 4
+MEASURE = 30
+T_COUNT = T0 + SETTLE * TREF
+T_RIP = T_COUNT + BEFORE * TREF
+T_MEAS = T_RIP + RIP_SETTLE * TREF
+T_END = T_MEAS + MEASURE * TREF
+STOP = T_END + TOUT
+# guards (not design limits): a run past its guard has stalled and the bench fails
+SHORT_TIMEOUT_S = 600
+LONG_TIMEOUT_S = 2400
 
 
-def deck(lp, band, ctrl, ripple):
-    v = lp.vdd
-    b = bits(band, 3)
-    t = bits(4, 3)
-    vdd = f"SIN({v} {A_RIPPLE} {F_RIPPLE} {T0 + SETTLE * TREF})" if ripple else f"{v}"
-    lines = [
-        f"VDD vdd 0 {vdd}",
-        # REF as a smooth square (20-80 % in 50 ps, rising at T0 + k TREF): a PULSE source's
-        # breakpoints stopped this deck at 200 steps a cycle ("timestep too small")
-        f"BREF ref 0 V = {v / 2} * (1 + tanh(44 * sin(6.283185307 * {FREF} * (time - {T0}))))",
-        lp.level("en", 1), lp.level("injen", 1), lp.level("trken", 0), lp.level("clken", 1),
-    ]
-    for i in range(3):
-        lines.append(lp.level(f"b{i}", b[i]))
-        lines.append(lp.level(f"t{i}", t[i]))
-    lines += [
-        "Xbias vdd 0 en 0 vring iref wacmd_bias",
+def bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+def params(vdd, band, ctrl, inj, amp=0.0):
+    """One point of the deck: band code, CTRL = ctrl[0] + ctrl[1] VRING, injection on or off,
+    the ripple's amplitude."""
+    p = {f"pb{i}": vdd * x for i, x in enumerate(bits(band, 3))}
+    p.update(pca=ctrl[0], pcb=ctrl[1], pinj=vdd if inj else 0.0, pamp=amp)
+    return p
+
+
+def body(vdd, p):
+    """The bench's circuit, one instance of each block; the point's values as .params."""
+    w = 2 * np.pi
+    return "\n".join([
+        ".param " + " ".join(f"{k}={v}" for k, v in p.items()),
+        # the ripple from T_RIP, no breakpoint
+        f"BVDD vdd 0 V = {vdd} + {{pamp}} * sin({w * F_RIPPLE} * (time - {T_RIP})) "
+        f"* u(time - {T_RIP})",
+        # REF as a smooth square (20-80 % in about 50 ps, rising at T0 + k TREF): no breakpoints
+        f"BREF ref 0 V = {vdd / 2} * (1 + tanh(44 * sin({w * FREF} * (time - {T0}))))",
+        f"Ven en 0 {vdd}", "Vlo lo 0 0", f"Vt2 t2 0 {vdd}",
+        "Vinj injen 0 {pinj}",
+        "Vb0 b0 0 {pb0}", "Vb1 b1 0 {pb1}", "Vb2 b2 0 {pb2}",
+        "Xbias vdd 0 en lo vring iref wacmd_bias",
+        # the pump's reference input, a diode near 0.7 V
         "Vir iref 0 0.7",
-        "Xinj vring 0 ref injen t0 t1 t2 inj refd wacmd_inj",
-        "Xring vring 0 ctrl vtrk b0 b1 b2 inj o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring",
+        # trim at mid code 4
+        "Xinj vring 0 ref injen lo lo t2 inj refd wacmd_inj",
+        # the PFD's REF input
+        "Cpfd refd 0 5f",
+        "Xring vring 0 ctrl vtrk b0 b1 b2 inj o1p o1n o2p o2n o3p o3n o4p o4n shp shn "
+        "wacmd_ring",
         "Xlpf vring cp ctrl nz wacmd_lpf",
-        f"Vset cpset 0 {ctrl}",
+        # the pump's side held at the point through 10 MOhm
+        "Bset cpset 0 V = {pca} + {pcb}*v(vring)",
         "Rhold cpset cp 10meg",
-        "Xtrk vring 0 vdd ctrl vtrk trken chi clo wacmd_trk",
-        "Xobuf vdd 0 o3p o3n clken clkout wacmd_obuf",
+        "Xtrk vring 0 vdd ctrl vtrk lo chi clo wacmd_trk",
+        "Xobuf vdd 0 o3p o3n en clkout wacmd_obuf",
         "Cload clkout 0 100f",
-    ]
-    stop = T0 + (SETTLE + COUNT + 0.5) * TREF
-    step = 1.0 / (N * FREF) / 200
-    lines.append(f".ic v(o1p)={v - 0.2} v(o1n)=0")
-    lines.append(f".tran {step} {stop} 0 {step}")
-    return "\n".join(lines)
+        # the ring's start, off its metastable point
+        f".ic v(o1p)={vdd - 0.3} v(o1n)=0",
+    ])
 
 
-def tie_pp(d, vdd):
+def step(per_cycle):
+    return TOUT / per_cycle
+
+
+def free_running(c, name, pt, per_cycle, stop, windows, timeout_s):
+    """One free-running point (injection off): the ring's mean frequency over each window, and
+    VRING and CTRL over the first."""
+    h = step(per_cycle)
+    d = spice.run(c, name, body(c.vdd, pt) + f"\n.tran {h} {stop} 0 {h}",
+                  ["v(o1p)", "v(o1n)", "v(vring)", "v(ctrl)"], timeout_s=timeout_s)
     t = d["x"]
-    ta = T0 + SETTLE * TREF
-    tb = ta + COUNT * TREF
-    e = meas.crossings(t, d["v(clkout)"], vdd / 2, "rise")
-    e = e[(e >= ta) & (e <= tb)]
-    if e.size < COUNT * N * 0.9:
-        raise meas.MeasureError(f"only {e.size} CLKOUT edges in {COUNT} reference cycles")
-    f = meas.mean_frequency(e)
-    if abs(f / (N * FREF) - 1) > 1e-4:
-        raise meas.MeasureError(f"CLKOUT runs at {f / 1e6:.3f} MHz: the ring is not "
-                                "injection-locked at 750 MHz")
-    return meas.peak_to_peak(meas.tie(e, 1.0 / (N * FREF))), t, ta, tb
+    e = meas.crossings(t, d["v(o1p)"] - d["v(o1n)"], 0.0, "rise")
+    fs = [meas.mean_frequency(e, a, b) for a, b in windows]
+    print(f"{name}: " + " ".join(f"{x / 1e6:.3f}" for x in fs) + " MHz", file=sys.stderr)
+    sel = (t >= windows[0][0]) & (t <= windows[0][1])
+    return dict(f=fs, vring=float(d["v(vring)"][sel].mean()), ctrl=float(d["v(ctrl)"][sel].mean()))
+
+
+def choose_band(c):
+    """The band search as the logic runs it, at the window's centre (CTRL = VRING/2): the
+    highest band whose frequency is below 750 MHz, then its upper neighbour, the nearer kept
+    (F6). Returns (band, its point)."""
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            pt = params(c.vdd, band, (0.0, 0.5), False)
+            seen[band] = free_running(c, f"band{band}", pt, 50, FR_STOP, [(FR_FROM, FR_STOP)],
+                                      SHORT_TIMEOUT_S)
+        return seen[band]["f"][0]
+
+    lo, hi = 0, 7
+    while lo < hi:
+        mid = (lo + hi + 1) // 2
+        if at(mid) <= FOUT:
+            lo = mid
+        else:
+            hi = mid - 1
+    band = lo
+    if band < 7 and abs(at(band + 1) - FOUT) < abs(at(band) - FOUT):
+        band += 1
+    at(band)
+    return band, seen[band]
+
+
+def secant(c, band, u1, vring):
+    """u = CTRL - VRING at which the band runs free at 750 MHz over the short runs' window,
+    at 200 steps a cycle: a Newton step on the architecture's Kvco, then secant steps.
+    Returns (u, Kvco measured, f at u)."""
+    lo, hi = 0.4 - vring, -0.4
+    xs, ys = [], []
+    u = u1
+    for k in range(SECANT_RUNS):
+        if not lo <= u <= hi:
+            raise meas.MeasureError(f"band {band} needs CTRL - VRING = {u:.3f} V for 750 MHz, "
+                                    "outside the control window")
+        pt = params(c.vdd, band, (u, 1.0), False)
+        f = free_running(c, f"secant{k}", pt, 200, FR_STOP, [(FR_FROM, FR_STOP)],
+                         SHORT_TIMEOUT_S)["f"][0]
+        xs.append(u)
+        ys.append(f)
+        if abs(f / FOUT - 1) * 1e6 < TOL_PPM and len(xs) >= 2:
+            break
+        if len(xs) == 1:
+            u = u + (FOUT - f) / K_GUESS
+        else:
+            slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+            if slope <= 0:
+                raise meas.MeasureError(f"band {band}: frequency does not rise with CTRL "
+                                        f"({xs[-2]:.4f} V: {ys[-2] / 1e6:.3f} MHz, "
+                                        f"{xs[-1]:.4f} V: {ys[-1] / 1e6:.3f} MHz)")
+            u = u + (FOUT - f) / slope
+    else:
+        raise meas.MeasureError(f"the secant left {abs(ys[-1] / FOUT - 1) * 1e6:.0f} ppm "
+                                f"after {SECANT_RUNS} runs")
+    # Kvco over all the runs' span
+    return xs[-1], float(np.polyfit(xs, ys, 1)[0]), ys[-1]
+
+
+def locked(c, band, u, amp, name):
+    pt = params(c.vdd, band, (u, 1.0), True, amp)
+    h = step(200)
+    return spice.run(c, name, body(c.vdd, pt) + f"\n.tran {h} {STOP} 0 {h}",
+                     ["v(clkout)", "v(vring)", "v(ctrl)"], timeout_s=LONG_TIMEOUT_S)
 
 
 def main():
     c = spice.Corner()
-    lp = Loop(c, behavioural=False)
+    v = c.vdd
     try:
-        band, ctrl, _, _, _ = lp.choose_band(N, "ripple")
-        # the two runs side by side, one ngspice thread each
+        band, centre = choose_band(c)
+        u_c = centre["ctrl"] - centre["vring"]
+        u1 = u_c + (FOUT - centre["f"][0]) / K_GUESS
+        # the secant, and beside it the drift of the free-running ring from the short runs'
+        # window to the measured one (50 steps a cycle: the drift, not the frequency)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jq = pool.submit(spice.run, c, "quiet", deck(lp, band, ctrl, False),
-                             ["v(clkout)", "v(vring)"])
-            jr = pool.submit(spice.run, c, "ripple", deck(lp, band, ctrl, True),
-                             ["v(clkout)", "v(vring)"])
+            jd = pool.submit(free_running, c, "drift", params(v, band, (u1, 1.0), False), 50,
+                             STOP, [(FR_FROM, FR_STOP), (T_MEAS, T_END)], LONG_TIMEOUT_S)
+            js = pool.submit(secant, c, band, u1, centre["vring"])
+            drift_pt = jd.result()
+            u_s, kvco, f_s = js.result()
+        drift = drift_pt["f"][1] - drift_pt["f"][0]
+        u = u_s - drift / kvco
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jq = pool.submit(locked, c, band, u, 0.0, "quiet")
+            jr = pool.submit(locked, c, band, u, A_RIPPLE, "ripple")
             quiet, rip = jq.result(), jr.result()
-        pp0, _, _, _ = tie_pp(quiet, c.vdd)
-        pp1, t, ta, tb = tie_pp(rip, c.vdd)
-        sel = (t >= ta) & (t <= tb)
-        vr = meas.peak_to_peak(rip["v(vring)"][sel])
+
+        edges = {}
+        for tag, d in (("quiet", quiet), ("ripple", rip)):
+            edges[tag] = meas.crossings(d["x"], d["v(clkout)"], v / 2, "rise")
+        # count windows start midway between the quiet run's edges; the last ends before STOP
+        nwin = int(round((T_END - T_COUNT) / (2 * TREF)))
+        e_q = edges["quiet"]
+        ph = meas.grid_phase(e_q[(e_q >= T_COUNT) & (e_q < T_END)], TOUT, T0)
+        t_win = T_COUNT + (ph + TOUT / 2) % TOUT
+        errors = 0
+        for tag in ("quiet", "ripple"):
+            n = meas.window_counts(edges[tag], t_win, 2 * TREF, nwin)
+            bad = np.nonzero(n != 15)[0]
+            errors += bad.size
+            if bad.size:
+                print(f"{tag}: counts {n.tolist()}", file=sys.stderr)
+        if errors:
+            raise meas.MeasureError(f"{errors} windows of 2 REF periods without 15 CLKOUT "
+                                    "edges: CLKOUT is not injection-locked at 750 MHz")
+
+        def window(e, a, b):
+            return e[(e >= a) & (e < b)]
+
+        # before the ripple the two runs are the same circuit and time: their edges agree
+        pre = meas.added_tie(window(edges["quiet"], T_COUNT, T_RIP),
+                             window(edges["ripple"], T_COUNT, T_RIP), TOUT)
+        if meas.peak_to_peak(pre) > 0.05e-12:
+            raise meas.MeasureError(f"the runs differ by {meas.peak_to_peak(pre) * 1e12:.3f} ps "
+                                    "before the ripple starts")
+        eq = window(edges["quiet"], T_MEAS, T_END)
+        er = window(edges["ripple"], T_MEAS, T_END)
+        added = meas.added_tie(eq, er, TOUT)
+        pp_q = meas.peak_to_peak(meas.tie(eq, TOUT))
+        pp_r = meas.peak_to_peak(meas.tie(er, TOUT))
+        vr = meas.tone_pp(rip["x"], rip["v(vring)"], F_RIPPLE, T_MEAS, T_END)
+        sel = (quiet["x"] >= T_MEAS) & (quiet["x"] <= T_END)
+        ctrl = float(np.mean(quiet["v(ctrl)"][sel]))
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
-    spice.figure("added_pp_ps", (pp1 - pp0) * 1e12)
-    spice.figure("pp_quiet_ps", pp0 * 1e12)
-    spice.figure("pp_ripple_ps", pp1 * 1e12)
+    spice.figure("count_errors", errors)
+    spice.figure("added_pp_ps", meas.peak_to_peak(added) * 1e12)
+    spice.figure("pp_quiet_ps", pp_q * 1e12)
+    spice.figure("pp_ripple_ps", pp_r * 1e12)
     spice.figure("vring_ripple_mv", vr * 1e3)
     spice.figure("ctrl_v", ctrl)
     spice.figure("band", band)
+    spice.figure("f_free_mhz", f_s / 1e6)
+    spice.figure("drift_mhz", drift / 1e6)
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    spice.figure("cpu_min", sum(r.ru_utime + r.ru_stime for r in ru) / 60)
 
 
 if __name__ == "__main__":

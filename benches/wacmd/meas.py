@@ -190,3 +190,63 @@ def regula_falsi(func, a, b, fa, fb, tol, max_iter=8):
             side = 1
         x_prev = x
     return a - fa * (b - a) / (fb - fa), calls
+
+
+def window_counts(edges, t_start, width, n):
+    """Number of edges in each of n windows [t_start + k width, t_start + (k + 1) width)."""
+    e = np.asarray(edges, float)
+    bounds = t_start + width * np.arange(n + 1)
+    return np.histogram(e, bins=bounds)[0]
+
+
+def grid_phase(edges, period, t_ref=0.0):
+    """Where a train of edges sits on a grid of the given period: the circular mean of
+    (edge - t_ref) mod period, in [0, period)."""
+    e = np.asarray(edges, float)
+    if e.size == 0:
+        raise MeasureError("no edges: no phase")
+    z = np.exp(2j * np.pi * (e - t_ref) / period).mean()
+    if abs(z) < 0.5:
+        raise MeasureError("the edges hold no steady phase on the grid")
+    return float((np.angle(z) / (2 * np.pi)) % 1.0 * period)
+
+
+def pair_edges(a, b, period):
+    """The edges of two runs paired one to one, each edge of a with the nearest of b. Raises
+    MeasureError unless both hold the same number of edges and every pair lies within a
+    quarter period."""
+    a = np.asarray(a, float)
+    b = np.asarray(b, float)
+    if a.size == 0 or a.size != b.size:
+        raise MeasureError(f"{a.size} and {b.size} edges: the runs' edges do not pair")
+    idx = np.clip(np.searchsorted(b, a), 1, b.size - 1)
+    idx = np.where(np.abs(b[idx - 1] - a) < np.abs(b[idx] - a), idx - 1, idx)
+    if np.unique(idx).size != a.size or np.max(np.abs(b[idx] - a)) > period / 4:
+        raise MeasureError("the runs' edges do not pair one to one within a quarter period")
+    return a, b[idx]
+
+
+def added_tie(quiet, ripple, period):
+    """The ripple run's time-interval error minus the quiet run's, edge by edge on the same
+    edges (each against the ideal grid of the given period, phase removed): the jitter that the
+    ripple adds, with the quiet run's own pattern taken out. Returns the difference (s)."""
+    q, r = pair_edges(quiet, ripple, period)
+    return tie(r, period) - tie(q, period)
+
+
+def tone_pp(t, v, f, t_from, t_to):
+    """Peak to peak (2 x amplitude) of the component of v at frequency f over [t_from, t_to],
+    which should hold a whole number of its periods: v's projection on a sine and a cosine,
+    integrated over the simulator's own time points (no resampling, so nothing aliases)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    sel = (t >= t_from) & (t <= t_to)
+    if t_from < t[0] or t_to > t[-1] + 1e-15 or np.count_nonzero(sel) < 16:
+        raise MeasureError(f"window {t_from:.4g}..{t_to:.4g} s is outside the waveform")
+    ts, vs = t[sel], v[sel]
+    span = ts[-1] - ts[0]
+    w = 2 * np.pi * f * ts
+    vs = vs - np.trapezoid(vs, ts) / span
+    c = 2 * np.trapezoid(vs * np.cos(w), ts) / span
+    s = 2 * np.trapezoid(vs * np.sin(w), ts) / span
+    return float(2 * np.hypot(c, s))
