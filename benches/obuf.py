@@ -1,36 +1,12 @@
 #!/usr/bin/env python3
-"""Bench obuf: the output buffer wacmd_obuf alone, at the corner signoff gives.
+"""obuf bench: the output buffer alone.
 
-Stimulus: an ideal differential clock on INP/INN, 0 ... VRING (VRING = vdd - 0.2, the agreed
-nominal rail), 60 ps linear edges, crossing at a 50 % duty cycle; 100 fF from OUT to ground;
-VDD from an ideal source. Transient: trap, at most 200 steps a clock cycle.
-
-Runs and figures (each from this run's own simulations):
-  duty at 750 MHz, EN = 1, 30 cycles (the first 6 dropped, 24 measured):
-      duty_pct        OUT's high time at VDD/2 over its period, mean over the measured cycles
-      tpd_ps          mean of the rising and falling delays, input differential crossing to
-                      OUT at VDD/2; tpd_rise_ps, tpd_fall_ps each
-      power_mw        mean VDD power over whole measured cycles, load included
-      input_cap_ff    the larger of INP's and INN's effective capacitance: charge from the
-                      input source over a rising edge / swing (Miller included)
-  duty at 500 MHz and 1200 MHz, EN = 1: duty_500_pct, duty_1200_pct
-      duty_err_pct    the worst |duty - 50| of the three frequencies
-  enable test at 750 MHz and 1200 MHz: EN toggled 14 times, 6 cycles + T/14 apart, so that it
-      rises at 7 and falls at 7 different phases of the clock (50 ps edges):
-      runt_count      OUT high pulses (OUT above 10 % of VDD) that do not reach 90 % of VDD or
-                      whose width at VDD/2 differs from the run's median by more than 10 %
-      en_latency_max_cycles  the longest time from EN's rise to OUT's first rising edge
-  EN = 0 throughout, 750 MHz, 30 cycles:
-      off_pulses      OUT pulses above 10 % of VDD after the first 3 cycles (the flip-flops
-                      power up in any state; two clock cycles clear them)
-      power_off_mw    VDD power with the clock running and the output gated
-  VDD sensitivity, 750 MHz, EN = 1, VDD at vdd -20 mV and +20 mV, the inputs unchanged (they
-      come from the quiet VRING domain); OUT's edges measured at each run's own VDD/2:
-      kvdd_rise_ps_per_v, kvdd_fall_ps_per_v   d(tpd)/d(VDD) of OUT's rising, falling edges
-      ripple_tie_pp_est_ps  quasi-static estimate of the buffer's share of the ripple row: the
-                      larger |kvdd| times 40 mV (20 mV peak at 10 MHz on VDD; the buffer's
-                      delay, ~0.2 ns, is short against the 100 ns ripple period)
-The bench exits non-zero if ngspice fails or a waveform lacks what is measured.
+An ideal differential clock, 0..VRING (vdd - 0.2), 60 ps edges, into wacmd_obuf with 100 fF on
+OUT. Duty cycle at 500, 750 and 1200 MHz (duty_err_pct, the worst), delay, power and input
+capacitance at 750 MHz; EN toggled at 7 rising and 7 falling clock phases at 750 and 1200 MHz
+(runt_count, en_latency_max_cycles); EN = 0 (off_pulses, power_off_mw); VDD +-20 mV with the
+inputs unchanged (kvdd_rise_ps_per_v, kvdd_fall_ps_per_v, and ripple_tie_pp_est_ps = the larger
+|kvdd| x 40 mV, a quasi-static estimate of the buffer's share of the ripple row).
 """
 import os
 import sys

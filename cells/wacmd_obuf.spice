@@ -1,37 +1,15 @@
-* wacmd_obuf: output clock buffer, differential ring outputs to CMOS, with a glitch-free enable
+* wacmd_obuf: output clock buffer
 *
-* What it does: O3P/O3N of the ring (0..VRING swing, 500...1200 MHz) enter two equal inverters
-* (pseudo-differential, so both ring outputs see the same gate load); a weaker cross-coupled
-* inverter pair across their outputs forces the two sides to cross together, so the clock CK
-* (in phase with INP) and CKB keep the input's differential crossing and its duty cycle.
-* EN (static CMOS, asynchronous to the clock) is taken by two static master-slave flip-flops:
-* FF1 samples EN on CK's rising edge, FF2 passes FF1 on CK's falling edge, so the gate signal ENL
-* changes only just after CK falls, while CK is low, and FF1 has half a clock to leave any
-* metastable state. OUT = CK AND ENL (NAND2 and a 100 fF driver): OUT starts and stops with whole
-* pulses only, and stays low while EN = 0 (ENL clears within two clock cycles of power-up or of
-* EN falling). A dummy NAND2 on CKB keeps the load of CK and CKB equal.
-*
-* Ports: VDD  1.8 V supply (the buffer runs on VDD, not VRING)
-*        VSS  ground
-*        INP  ring output O3P (0...VRING), the true clock input
-*        INN  ring output O3N (0...VRING), its complement
-*        EN   clock enable (CLK_EN from the logic), static CMOS level 0 or VDD, asynchronous
-*        OUT  CLKOUT, CMOS 0...VDD, in phase with INP, gated by EN; drives 100 fF
-*
-* Budget (architecture): 2.0 mW at tt, 750 MHz, 100 fF load; duty cycle 50 +- 5 % into 100 fF
-* at every corner (500, 750, 1200 MHz); no runt pulse at EN's changes; input capacitance close to
-* a ring stage's input (a few fF on each of INP, INN).
-*
-* All devices L = 0.15 um (minimum: speed, and the low-frequency noise of a clock buffer after
-* an injection-locked ring is not a budget item); pMOS about 1.5 ... 2.2 x nMOS for equal edges.
+* Two equal inverters take the ring's O3P and O3N; a weaker cross-coupled pair across their
+* outputs makes CK and CKB cross together, so CK keeps the input's crossing and duty cycle.
+* Two flip-flops retime EN (FF1 on CK's rise, FF2 on its fall), so the gate ENL changes only
+* while CK is low: OUT = CK AND ENL starts and stops with whole pulses. A dummy NAND2 on CKB
+* matches CK's load. All devices at minimum L, for speed.
 .subckt wacmd_obuf VDD VSS INP INN EN OUT
 
 * ---- input stage: one inverter per ring output (equal ring loading), cross-coupled --------
-* CKB = NOT INP and CK = NOT INN: CK is in phase with INP. Three inversions from INP to OUT
-* (this stage, the NAND2, the driver) keep the delay, and with it the VDD sensitivity, short.
-* Wn 1.2, Wp 1.8: about 4 fF on each ring output; it drives the NAND2 and both flip-flops'
-* clocks directly; p/n only 1.5 so that the trip point sits near VRING/2 (the input's high
-* level is VRING, 0.2 V below this stage's VDD)
+* CKB = NOT INP, CK = NOT INN: three inversions to OUT keep the delay and its VDD sensitivity short
+* CKB's nMOS, 1.2 um: about 4 fF on a ring output, yet it drives the NAND2 and both flops' clocks
 XA1N CKB INP VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15
 * its pMOS, 1.8 um = 1.5 x nMOS: trip point near VRING/2
 XA1P CKB INP VDD VDD sky130_fd_pr__pfet_01v8 W=1.8 L=0.15
@@ -50,59 +28,58 @@ XAK2N CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 XAK2P CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.75 L=0.15
 
 * ---- FF1: positive-edge static master-slave flip-flop, D = EN, Q = Q1 ------------------------
-* all minimum-width: it drives only FF2; transmission gates Wn 0.42 / Wp 0.42
-* master input gate, open while CK is low
+* master input gate, open while CK is low; minimum width: it only moves a small flop node
 XF1T1N EN CKB M1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF1T1P EN CK M1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* master inverter M1 -> M1B, minimum
+* master inverter M1 -> M1B, minimum: it drives only flop nodes
 XF1I1N M1B M1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF1I1P M1B M1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* master feedback inverter M1B -> M1F, minimum
+* master feedback inverter M1B -> M1F, minimum: a keeper, weaker than the input gate
 XF1I2N M1F M1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF1I2P M1F M1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* master feedback gate, closed loop while CK is high (holds the sample)
+* master feedback gate, closed while CK is high (holds the sample); minimum: a keeper's path
 XF1T2N M1F CK M1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF1T2P M1F CKB M1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* slave input gate, open while CK is high
+* slave input gate, open while CK is high; minimum width: it only moves a small flop node
 XF1T3N M1B CK S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF1T3P M1B CKB S1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* slave inverter S1 -> Q1 (Q1 = EN sampled), minimum
+* slave inverter S1 -> Q1 (EN sampled), minimum: it drives only FF2's input gate
 XF1I3N Q1 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF1I3P Q1 S1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* slave feedback inverter Q1 -> S1F, minimum
+* slave feedback inverter Q1 -> S1F, minimum: a keeper, weaker than the input gate
 XF1I4N S1F Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF1I4P S1F Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* slave feedback gate, closed loop while CK is low
+* slave feedback gate, closed while CK is low; minimum: a keeper's path
 XF1T4N S1F CKB S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF1T4P S1F CK S1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 
 * ---- FF2: negative-edge static master-slave flip-flop, D = Q1, Q = ENL -----------------------
 * the same cell with CK and CKB swapped: ENL changes just after CK falls (CK low)
-* master input gate, open while CK is high
+* master input gate, open while CK is high; minimum width: it only moves a small flop node
 XF2T1N Q1 CK M2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF2T1P Q1 CKB M2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* master inverter M2 -> M2B, minimum
+* master inverter M2 -> M2B, minimum: it drives only flop nodes
 XF2I1N M2B M2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF2I1P M2B M2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* master feedback inverter M2B -> M2F, minimum
+* master feedback inverter M2B -> M2F, minimum: a keeper, weaker than the input gate
 XF2I2N M2F M2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF2I2P M2F M2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* master feedback gate, closed loop while CK is low
+* master feedback gate, closed while CK is low; minimum: a keeper's path
 XF2T2N M2F CKB M2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF2T2P M2F CK M2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-* slave input gate, open while CK is low
+* slave input gate, open while CK is low; minimum width: it only moves a small flop node
 XF2T3N M2B CKB S2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF2T3P M2B CK S2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -110,24 +87,24 @@ XF2T3P M2B CK S2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XF2I3N ENL S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * its pMOS, 1.5 x nMOS: equal edges on ENL
 XF2I3P ENL S2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-* slave feedback inverter ENL -> S2F, minimum
+* slave feedback inverter ENL -> S2F, minimum: a keeper, weaker than the input gate
 XF2I4N S2F ENL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * its pMOS, 1.5 x minimum nMOS: about equal edges inside the flop
 XF2I4P S2F ENL VDD VDD sky130_fd_pr__pfet_01v8 W=0.63 L=0.15
-* slave feedback gate, closed loop while CK is high
+* slave feedback gate, closed while CK is high; minimum: a keeper's path
 XF2T4N S2F CK S2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * pMOS half of the transmission gate, minimum width: it only moves a small flop node
 XF2T4P S2F CKB S2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 
 * ---- gate: X = NAND(CK, ENL), OUT = NOT X ----------------------------------------------------
-* CK on the top nMOS (nearest X) for speed; two series nMOS of 2.5 um act as one of 1.25 um,
-* pMOS 3 um each: fan-out about 3 into the output driver, rise and fall of X about equal
+* CK on the top nMOS (nearest X) for speed; 2.5 um, two in series act as one of 1.25 um:
+* fan-out about 3 into the output driver
 XG1N X CK NG VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15
-* series nMOS on ENL (static while CK is high), same width as the CK one
+* series nMOS on ENL (static while CK is high), as XG1N: the stack's strength
 XG2N NG ENL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15
 * pull-up on CK, 3 um: rise of X about equal to its fall
 XG1P X CK VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
-* pull-up on ENL (holds X high while the clock is gated), same as the CK one
+* pull-up on ENL (holds X high while the clock is gated), as XG1P: X's rise the same either way
 XG2P X ENL VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
 * dummy NAND2 on CKB: the same gate load on CKB as the real NAND2 puts on CK
 XD1N XD CKB ND VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15
