@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""pfdcp bench: static phase error of wacmd_pfd and wacmd_cp, one mismatch sample a run.
+"""pfdcp bench: static phase error of wacmd_pfd and wacmd_cp.
 
-Three PFD and pump copies (D = 15, ideal 10 uA IREF) hold OUT at 0.4 V, VRING/2 and VRING - 0.4
-and share REF (0..VRING) and FB. Edge pairs 1.5 ns apart: a zero-offset pair sets the state,
-then REF - FB = -25 and +25 ps; the net charge into OUT around each pair gives charge against
+A run is one mismatch sample, one part: one PFD and one pump (D = 15, ideal 10 uA IREF) with OUT
+held at 0.4 V, VRING/2 and VRING - 0.4 in turn (a .control loop; the sample's mismatch stays).
+REF (0..VRING) and FB come in pairs 1.5 ns apart: a zero-offset pair sets the state, then
+REF - FB = -25 and +25 ps; the net charge into OUT around each pair gives charge against
 offset, and its zero the static error (a wider pair at +-150 ps if the zero lies outside).
 Prints static_error_ps (the worst of the three, signed), the three errors and charge_gain_ua.
 """
@@ -21,6 +22,7 @@ HIGH = 0.7e-9       # REF and FB stay high 0.7 ns
 TR = 40e-12         # 0-100% edges
 MAXSTEP = "6p"      # largest time step: within 0.05 ps of 4p on the zero, 15 % less CPU
 PRE, POST = 0.3e-9, 1.2e-9   # charge window around each measured pair
+TIMEOUT_S = 600
 
 
 def pwl(offsets, high, shift):
@@ -35,26 +37,26 @@ def pwl(offsets, high, shift):
 
 
 def charges(c, tag, volts, offsets):
-    """Net charge into OUT around each measured pair, for each voltage: q[v][k]."""
+    """Net charge into OUT around each measured pair, for each OUT voltage: q[v][k]. One PFD
+    and pump, one transient a voltage in one deck."""
     n = len(offsets)
     t_stop = T0 + n * PITCH + POST
-    lines = ["VDD vdd 0 {vdd}",
+    lines = [f".param pout={volts[0]:.6g}",
+             "VDD vdd 0 {vdd}",
              f"VREF ref 0 pwl({pwl(offsets, 'vdd-0.2', 0)})",
              f"VFB fb 0 pwl({pwl(offsets, 'vdd', 1)})",
-             "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}"]
-    for j, v in enumerate(volts):
-        lines += [f"VO{j} out{j} 0 {v:.6g}", f"IREF{j} vdd iref{j} 10u",
-                  f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
-                  f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} nz{j} wacmd_cp",
-                  # the PFD's output latches are bistable at the operating point (.nodeset did not
-                  # hold): .ic starts them idle (UP = DN = 0), as after a reset, so the pump starts settled
-                  f".ic v(xpfd{j}.ub)={c.vdd:.4g} v(xpfd{j}.db)={c.vdd:.4g}"]
-    lines.append(f".tran 2p {t_stop:.6e} 0 {MAXSTEP}")
-    d = spice.run(c, tag, "\n".join(lines), vectors=[f"i(vo{j})" for j in range(len(volts))])
-    t = d["x"]
+             "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
+             "VO out 0 {pout}", "IREF vdd iref 10u",
+             "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
+             "XCP vdd 0 up upb dn dnb en pr d d d d iref out nz wacmd_cp",
+             # the PFD's output latches are bistable at the operating point (.nodeset did not
+             # hold): .ic starts them idle (UP = DN = 0), as after a reset, so the pump starts settled
+             f".ic v(xpfd.ub)={c.vdd:.4g} v(xpfd.db)={c.vdd:.4g}"]
+    res = spice.run_points(c, tag, "\n".join(lines), [{"pout": f"{v:.6g}"} for v in volts],
+                           f"tran 2p {t_stop:.6e} 0 {MAXSTEP}", ["i(vo)"], timeout_s=TIMEOUT_S)
     q = []
-    for j in range(len(volts)):
-        i = d[f"i(vo{j})"]
+    for d in res:
+        t, i = d["x"], d["i(vo)"]
         row = []
         for k in range(1, n + 1):
             tk = T0 + k * PITCH
