@@ -4,7 +4,9 @@ The transistor ring's free-running points, its band choice, its injection phase-
 and the injection model fitted to it: what the loop bench's settle run and the model bench
 take from the transistors at their corner. Each call simulates; nothing is cached.
 """
+import os
 import re
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -234,7 +236,7 @@ def prc_run(c, band, fit, n, tag, npts=12, t_first=4e-9, decks=3):
     step = tr / 50
     stop = t_first + tr / 2 + 8 * tr
     res = split_runs(c, f"prc_{tag}", lines, pts, f"tran {step} {stop} 0 {step}",
-                     ["v(o1p)", "v(o1n)", "v(inj)"], decks, 1200)
+                     ["v(o1p)", "v(o1n)", "v(inj)", "v(refd)"], decks, 1200)
     d0 = res[-1]
     ref = meas.crossings(d0["x"], d0["v(o1p)"] - d0["v(o1n)"], 0.0, "both")
     xs, deltas, thetas = [], [], []
@@ -264,10 +266,16 @@ def prc_run(c, band, fit, n, tag, npts=12, t_first=4e-9, decks=3):
     rise = meas.crossings(t, d["v(inj)"], HOLD * vr, "rise")
     ts = rise[rise > times[0]][0]
     sel = (t > ts - 20e-12) & (t < ts + 0.4e-9)
-    # REF's rise (its PWL edge's middle) to INJ's HOLD crossing
+    # REF's rise (its PWL edge's middle) to INJ's HOLD crossing; REFD's rise after INJ's fall
     d_hold = ts - (times[0] + 25e-12)
+    fall = meas.crossings(t, d["v(inj)"], vr / 2, "fall")
+    rd = meas.crossings(t, d["v(refd)"], vr / 2, "rise")
+    fall, rd = fall[fall > times[0]], rd[rd > times[0]]
+    if rd.size == 0:
+        raise meas.MeasureError("prc: REFD never rose")
     return dict(x=np.array(xs), delta=np.array(deltas), theta=np.array(thetas), f=f, u=u,
-                vring=vr, inj_t=t[sel] - ts, inj_v=d["v(inj)"][sel], d_hold=d_hold)
+                vring=vr, inj_t=t[sel] - ts, inj_v=d["v(inj)"][sel], d_hold=d_hold,
+                refd_after_fall=rd[0] - fall[0])
 
 
 def prc_zero(x, delta):
@@ -313,3 +321,24 @@ def pulse_area(inj_t, inj_v, vring):
     run spreads each correction over."""
     s = np.clip(2 * np.asarray(inj_v) / vring - 1.0, 0.0, 1.0)
     return float(np.trapezoid(s, inj_t))
+
+
+def pfd_zero(c, tag):
+    """FB - REF (s) at which the PFD and pump (D = 15, OUT at the window's centre, REF at VRING
+    levels) give no net charge: the PFD's own aim."""
+    sys_path = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    if sys_path not in sys.path:
+        sys.path.insert(0, sys_path)
+    import pfdcp
+    offs = [-20e-12, 0.0, 20e-12]
+    q = pfdcp.charges(c, f"pfdzero_{tag}", [(c.vdd - 0.2) / 2], offs)[0]
+    # offsets are REF - FB
+    return -meas.secant_zero(offs, q)
+
+
+def aim_error(fit_, prc, x0, z=0.0):
+    """REFD's time less the time at which the PLL's aim meets the injection's lock point (s):
+    REFD should come x0 + t_div - z after INJ's fall (the unperturbed crossing at the lock
+    point, DIV t_div after it, the PFD's zero at FB - REF = z). With z = 0 it is the replica's
+    own residual (review F3); the PFD's zero is its own budget."""
+    return prc["refd_after_fall"] - (x0 + fit_.t_div - z)

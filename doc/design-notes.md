@@ -49,7 +49,7 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   come about 129 ps earlier. The sum of what the first replica left out agrees within about
   10 ps: the shadow leads stage 1 by 31 ps, the PFD's zero of charge needs FB 34 ps after REF,
   the replica's t_div (153 ps) exceeded the divider's (118 ps) by 35 ps, and the lock point
-  sits about 20 ps before INJ's fall (the ring designer's phase-response check). Fix: REFD is
+  sits about 20 ps before INJ's fall. Fix: REFD is
   now REF through the pulse's own delay chain to D2's fall and two gates (NOT NOT D2 with the
   trim load): 18 ps after INJ's fall at tt. The trim step fell to 3.1 ps at ff_cold with the
   faster node; the unit capacitor went 1.5x and the K1 and X devices were resized to keep the
@@ -180,7 +180,7 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   pMOS dies near VTRK = VRING - 0.65 V and added pull-up current saturates at high frequency.
   Next: a down-shifted VTRK (a native follower) or a VTRK that also acts on the foot. The row
   stays pending with its best figure.
-- The ring bench took 13-19 minutes a corner (58 instances in 8 sequential decks). Fix (lead):
+- The ring bench took 13-19 minutes a corner (58 instances in 8 sequential decks). Fix:
   one small deck a point, four at once: about 6 minutes a corner at ff_cold.
 - Open: the shadow's crossing leads stage 1's by about 31 ps in free run at tt (the loop
   bench's band step measures it): their loads differ. The loop's REFD alignment absorbs it for
@@ -200,12 +200,12 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   line). Fixes: corrected and shortened line, sharp clock inverter, clock from NOR of the
   buffered REF and FB.
 - Static phase error under mismatch (locked row static_phase_error, +-50 ps, mean +- 3 sigma of
-  30 samples; project row pfdcp_3sigma, +-15 ps). Attempt 1 (first designer): a 1 pF dummy
+  30 samples; project row pfdcp_3sigma, +-15 ps). Attempt 1: a 1 pF dummy
   reservoir, cascodes 4x narrower, OTA input 3x wider, half-size dummy switches on OUT, PFD and
   gating logic 2-3x wider: none helped (4 seeds at tt); the cells gave mean +- 3 sigma of 49.8,
   72.7 and 35.7 ps at tt, ss_hot, ff_cold (`signoff sim signoff/wacmd.toml pfdcp --corner
   tt,ss_hot,ff_cold`): the locked row failed at ss_hot.
-- Attempt 2 (second designer): the systematic part (+13 ps at the window's top, -8 at its
+- Attempt 2: the systematic part (+13 ps at the window's top, -8 at its
   centre, tt) came from the pump's switch drives: the NAND/NOR edges took 25-48 ps and the two
   halves of one steering gate switched 13 ps apart, so the conduction time depended on OUT's
   level. Fix: a strong inverter stage and a cross-coupled pair that make each complementary
