@@ -1,14 +1,11 @@
-"""Trk bench: the CTRL-centring integrator and the window flags.
+"""Trk bench: CTRL-centring integrator and window flags.
 
-VRING is an ideal source at vdd - 0.2 V. Copies of wacmd_trk sit side by side, each on its own
-VRING and VDD sources where its current is read.
-  trk_dc     DC sweeps of CTRL: the integrator's output current into a source holding VTRK at
-             VRING/2, VRING - 0.3 V and 0.3 V (offsets, gm, power); VTRK free at the window's
-             ends; VTRK held (EN = 0); the flags swept up and down with EN = 1 and EN = 0.
-  trk_tran   VTRK from VRING/2 with CTRL at the zero +-10 mV (ki), at the centre +-0.2 V and at
-             the window's ends (slew).
-  trk_flags  CTRL steps 30 mV past each flag's set and clear levels (EN = 1 and 0): delays.
-  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp.
+Copies of wacmd_trk side by side; VRING an ideal source at vdd - 0.2 V.
+  trk_dc        offset points with VTRK held at 0.3 V, VRING/2, VRING - 0.3 V; hold; window ends
+  trk_flagramp  CTRL ramps across each flag's level, EN = 1 and 0: set and clear levels
+  trk_tran      ki (CTRL at the zero +-10 mV); slews (centre +-0.2 V, window ends)
+  trk_flags     CTRL steps 30 mV past each level: delays
+  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp
 """
 import os
 import sys
@@ -172,14 +169,32 @@ def flag_delays(d, vdd):
 
 
 def powerup_run(c, vring):
+    """VRING, VDD and EN ramp 0 -> final in 1 us: VTRK with CTRL at the window top, and the
+    flags of two copies with CTRL 0.2 V outside the window at either end."""
     lines = ["VR VRING 0 PWL(0 0 1u {vdd-0.2} 100u {vdd-0.2})",
              "VDDS VDDS 0 PWL(0 0 1u {vdd} 100u {vdd})",
              "VEN EN 0 PWL(0 0 1u {vdd} 100u {vdd})",
              f"VC CTRL 0 {vring - WIN:.6f}",
              "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
+             "VCL CL 0 PWL(0 0 1u 0.2 100u 0.2)",
+             "XL VRING 0 VDDS CL VTL EN HIL LOL wacmd_trk",
+             "VCH CH 0 PWL(0 0 1u {vdd-0.4} 100u {vdd-0.4})",
+             "XH VRING 0 VDDS CH VTH EN HIH LOH wacmd_trk",
              ".tran 0.1u 100u 0 0.1u"]
-    return spice.run(c, "trk_powerup", "\n".join(lines), vectors=["v(vtrk)"],
+    return spice.run(c, "trk_powerup", "\n".join(lines),
+                     vectors=["v(vtrk)", "v(hil)", "v(lol)", "v(hih)", "v(loh)"],
                      timeout_s=TRAN_TIMEOUT_S)
+
+
+def flags_right_from(d, vdd):
+    """Time from which both copies' flags stay right (LO only below, HI only above)."""
+    t = d["x"]
+    right = ((d["v(lol)"] > 0.9 * vdd) & (d["v(hil)"] < 0.1 * vdd)
+             & (d["v(hih)"] > 0.9 * vdd) & (d["v(loh)"] < 0.1 * vdd))
+    if not right[-1]:
+        raise meas.MeasureError("the flags are wrong at the end of the power-up run")
+    wrong = np.nonzero(~right)[0]
+    return float(t[wrong[-1] + 1]) if wrong.size else 0.0
 
 
 def hold_run(c):
@@ -239,6 +254,7 @@ def main():
         t_hold = float(hs["x"][far[-1] + 1]) - 1e-6
         pu = powerup_run(c, vring)
         spu = slope(pu["x"], pu["v(vtrk)"], 20e-6, 100e-6)
+        t_flags = flags_right_from(pu, c.vdd)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
 
@@ -273,6 +289,7 @@ def main():
         for e, word in (("set", "set"), ("clr", "clear")):
             spice.figure(f"flag_{name}_{word}_ns", max(fl[name, e, en] for en in ("1", "0")) * 1e9)
     spice.figure("flag_delay_ns", max(fl.values()) * 1e9)
+    spice.figure("flag_startup_us", t_flags * 1e6)
     spice.figure("power_mw", c.vdd * i_supply * 1e3)
 
 

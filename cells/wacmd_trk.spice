@@ -2,7 +2,8 @@
 *
 * Integrator: a weak-inversion symmetrical OTA integrates CTRL - VRING/2 onto a 20 pF capacitor
 * (VTRK). Its tail is 1/12 of a weak-inversion constant-gm core, so ki = Gm/C moves with R and C
-* only. EN = 0 ties VTRK to the VRING/2 divider; everything else keeps running.
+* only. Two offset pairs add output current past |CTRL - VRING/2| ~ 0.16 V (slew). EN = 0 ties
+* VTRK to the VRING/2 divider; everything else keeps running.
 * Flags: a current-mode bandgap (pnp pair 1:8, res_high_po) sets a current IBG whose drop across
 * matched resistors gives REFL = 0.4 V above VSS and REFH = 0.4 V below VRING. Two comparators
 * (pMOS pair at REFL, nMOS pair at REFH) drive nMOS stages loaded by pMOS sources on VDD.
@@ -14,12 +15,16 @@ XMI1 ENB EN VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * min-size inverter nMOS
 XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 
-* ---- VRING/2 reference divider ----
-* upper half: res_high_po 0.35 x 54 um (~50 kohm), matched to the lower half; 16 uA in the
-* divider buys a ~0.5 us hold time constant on the 20 pF (VTRK back to mid for a band search)
-XRD1 VRING MID VSS sky130_fd_pr__res_high_po W=0.35 L=54
-* lower half: identical, so MID = VRING/2 within resistor mismatch
-XRD2 MID VSS VSS sky130_fd_pr__res_high_po W=0.35 L=54
+* ---- VRING/2 reference divider, taps MIDP and MIDN ~0.16 V either side ----
+* top: res_high_po 0.35 x 43 um; with XRD3 ~50 kohm a half, matched to the lower half; 16 uA in
+* the divider buys a ~0.5 us hold time constant on the 20 pF (VTRK back to mid for a band search)
+XRD1 VRING MIDP VSS sky130_fd_pr__res_high_po W=0.35 L=43
+* MIDP to MID: 11 um of the 54, so MIDP - MID ~ 0.1 x VRING (~0.16 V)
+XRD3 MIDP MID VSS sky130_fd_pr__res_high_po W=0.35 L=11
+* MID to MIDN: as XRD3, so MID = VRING/2 within resistor mismatch
+XRD4 MID MIDN VSS sky130_fd_pr__res_high_po W=0.35 L=11
+* bottom: as XRD1
+XRD2 MIDN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=43
 
 * ---- bias: weak-inversion constant-gm core, I = n Vt ln(8) / R ~ 0.15 uA ----
 * core unit side: 12 units (W/L = 1, L = 2 um), deep weak inversion at ~12 nA a unit
@@ -51,6 +56,21 @@ XM5 S NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 XM1 D1 CTRL S VSS sky130_fd_pr__nfet_01v8 W=8 L=4
 * input pair, reference side (MID = VRING/2)
 XM2 D2 MID S VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+* slew pairs: CTRL against MIDP and MIDN, 14 core units of tail each, the far side into VRING;
+* at zero each is ~4 n Vt off and adds little gm; past ~0.16 V it adds up to 14 units to the
+* output (F7). A resistor offset, not a PTAT one, so the slew holds when hot.
+* slew pair A tail: 14 core units
+XM10 SA NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=14
+* slew pair A, CTRL side, into D1: as XM1
+XM11 D1 CTRL SA VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+* slew pair A, MIDP side, into VRING
+XM12 VRING MIDP SA VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+* slew pair B tail, as XM10
+XM13 SB NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=14
+* slew pair B, CTRL side, into VRING
+XM14 VRING CTRL SB VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+* slew pair B, MIDN side, into D2
+XM15 D2 MIDN SB VSS sky130_fd_pr__nfet_01v8 W=8 L=4
 * pMOS diode load of the CTRL side; L = 8 um: matching and low channel-length modulation
 XM3 D1 D1 VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=8
 * pMOS diode load of the reference side
@@ -209,6 +229,14 @@ Cw2 CTRL VSS 10f
 Cw3 MID VSS 3f
 * wire load, floorplan sketch
 Cw4 S VSS 2f
+* wire load, floorplan sketch
+Cw38 MIDP VSS 2f
+* wire load, floorplan sketch
+Cw39 MIDN VSS 2f
+* wire load, floorplan sketch
+Cw36 SA VSS 2f
+* wire load, floorplan sketch
+Cw37 SB VSS 2f
 * wire load, floorplan sketch
 Cw5 D1 VSS 2f
 * wire load, floorplan sketch
