@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""startup bench: power-up to the band search's first count.
+
+VDD ramps 0 -> vdd in 1 us and reset is released at the ramp's end; the bias's SU stays high
+through BIAS_WAIT (50 REF periods), PRESET from reset, the pump off, VTRK held. The filter's
+capacitors (to VRING) start with the charge a railed loop leaves: none (CTRL at VRING) or
+VRING's (CTRL at 0 V). wacmd_bias, wacmd_cp, wacmd_lpf and wacmd_trk are transistors; the ring
+is its current into VRING and its frequency f(CTRL - VRING, VTRK), from free-running points of
+band 4 (the search's first): the window's centre, +-0.1 V, and VTRK 0.1 and 0.3 V below mid.
+The count is DIV's edges (N = 7.5) in the first count window, f integrated; the settled count
+is f at the operating point of the same blocks with SU low, in the same deck. Prints
+count_error_pct (the worse start), and VRING's, CTRL's and VTRK's errors at the window's start.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+from wacmd import spice, meas, fit  # noqa: E402
+
+TREF = 10e-9
+T_REL = 1e-6                  # reset release, the ramp's end
+T_SU = T_REL + 50 * TREF      # BIAS_WAIT ends (the reset synchroniser's cycles left out: earlier)
+# the first window: SETTLE_CYCLES (10) after BIAS_WAIT, less the DIV count's two-flop
+# synchroniser and its step register, so DIV's edges from 8 to 40 REF periods after SU falls
+W0, W1 = T_SU + 8 * TREF, T_SU + 40 * TREF
+T_END = W1 + 2 * TREF
+STEP = 1e-9
+BAND, N = 4, 7.5
+DU = 0.1                      # fit points: CTRL +-0.1 V about the window's centre ...
+DVTRK = (-0.1, -0.3)          # ... and VTRK below mid, where it lags at power-up
+TIMEOUT_S = 600
+
+
+def quad(x, y):
+    """Coefficients (a1, a2) of y = a1 x + a2 x^2 through the points, and the span of x."""
+    a2, a1, _ = np.polyfit(x, y, 2)
+    return dict(a1=a1, a2=a2, lo=min(x), hi=max(x))
+
+
+def along(q, x):
+    """The parabola within its span, carried on straight past it (no turning back)."""
+    x = np.asarray(x, float)
+    xc = np.clip(x, q["lo"], q["hi"])
+    return q["a1"] * xc + q["a2"] * xc ** 2 + (q["a1"] + 2 * q["a2"] * xc) * (x - xc)
+
+
+def ring_fit(c):
+    """f = f0 + g(u - u0) + h(VTRK - VRING/2), parabolas through free-running points, and the
+    ring's current i0 + ki (u - u0)."""
+    cases = [(BAND, (-DU, 0.5), 0.0), (BAND, (0.0, 0.5), 0.0), (BAND, (DU, 0.5), 0.0)]
+    cases += [(BAND, (0.0, 0.5), dv) for dv in DVTRK]
+    pts = fit.free_running(c, "su_band", cases, decks=2, timeout_s=TIMEOUT_S)
+    u = np.array([p["u"] for p in pts[:3]])
+    f = np.array([p["f"] for p in pts[:3]])
+    i = np.array([p["i_ring"] for p in pts[:3]])
+    u0, f0 = float(u[1]), float(f[1])
+    g = quad(u - u0, f - f0)
+    # the VTRK points' own u differs a little from u0: take g's part out
+    ft = [p["f"] - f0 - float(along(g, p["u"] - u0)) for p in pts[3:]]
+    h = quad([0.0, *DVTRK], [0.0, *ft])
+    ki, i0 = np.polyfit(u - u0, i, 1)
+    return dict(u0=u0, f0=f0, g=g, h=h, i0=i0, ki=ki,
+                vring=float(np.mean([p["vring"] for p in pts])))
+
+
+def freq(r, u, dvtrk):
+    return r["f0"] + along(r["g"], np.asarray(u, float) - r["u0"]) + along(r["h"], dvtrk)
+
+
+def blocks(tag, vdd, su, ic=None):
+    """Bias, pump, filter and trk on one supply, the ring as its current into VRING."""
+    lines = [f"VDD{tag} vdd{tag} 0 {vdd}",
+             f"VSU{tag} su{tag} 0 {su}",
+             f"Xb{tag} vdd{tag} 0 vdd{tag} su{tag} vr{tag} ir{tag} wacmd_bias",
+             # PFD idle, pump off (CP_EN = 0), PRESET high, D = 15
+             f"Xcp{tag} vdd{tag} 0 0 vdd{tag} 0 vdd{tag} 0 vdd{tag} vdd{tag} vdd{tag} vdd{tag} "
+             f"vdd{tag} ir{tag} cp{tag} nz{tag} wacmd_cp",
+             f"Xf{tag} vr{tag} cp{tag} ct{tag} nz{tag} wacmd_lpf",
+             # VTRK held (EN = 0); the flags unloaded
+             f"Xt{tag} vr{tag} 0 vdd{tag} ct{tag} vt{tag} 0 hi{tag} lo{tag} wacmd_trk",
+             # the ring's current: the fit within its points, zero with VRING
+             f"Br{tag} vr{tag} 0 I = max(0, {{pi0}} + {{pki}}*max(-{DU}, min({DU}, "
+             f"v(ct{tag}) - v(vr{tag}) - {{pu0}}))) * (1 - exp(-max(v(vr{tag}), 0)/0.1))"]
+    if ic is not None:
+        lines.append(f".ic v(cp{tag})={ic:.4g} v(nz{tag})={ic:.4g} v(ct{tag})={ic:.4g}")
+    return lines
+
+
+def main():
+    c = spice.Corner()
+    v = c.vdd
+    r = ring_fit(c)
+    ramp = f"PWL(0 0 {T_REL:.6g} {v})"
+    su = f"PWL(0 0 {T_REL:.6g} {v} {T_SU:.6g} {v} {T_SU + 1e-10:.6g} 0)"
+    cases = {"rail_vring": 0.0, "rail_0": -r["vring"]}
+    lines = [f".param pi0={r['i0']:.6g} pki={r['ki']:.6g} pu0={r['u0']:.6g}"]
+    for k, ic in enumerate(cases.values()):
+        lines += blocks(f"s{k}", ramp, su, ic)
+    lines += blocks("f", v, 0)
+    lines.append(f".tran {STEP:g} {T_END:.6g} 0 {STEP:g}")
+    vecs = [f"v({n}{t})" for t in ("s0", "s1", "f") for n in ("vr", "ct", "vt")]
+    d = spice.run(c, "startup", "\n".join(lines), vecs, timeout_s=TIMEOUT_S)
+    t = d["x"]
+    if t[-1] < W1:
+        raise meas.MeasureError("the run ended before the window")
+    sel = (t >= W0) & (t <= W1)
+    tw = np.concatenate([[W0], t[sel], [W1]])
+
+    def at(name, x):
+        return np.interp(x, t, d[name])
+
+    vr_f, ct_f, vt_f = (float(np.mean(d[f"v({n}f)"][sel])) for n in ("vr", "ct", "vt"))
+    if np.ptp(d["v(vrf)"][sel]) > 1e-4 or np.ptp(d["v(ctf)"][sel]) > 1e-4:
+        raise meas.MeasureError("the settled copy moves in the window")
+    f_set = float(freq(r, ct_f - vr_f, vt_f - vr_f / 2))
+    n_set = f_set * (W1 - W0) / N
+    errs, errs_c, e_vr, e_ct, e_vt = [], [], [], [], []
+    for k, name in enumerate(cases):
+        vr, ct, vt = (at(f"v({n}s{k})", tw) for n in ("vr", "ct", "vt"))
+        n_k = float(np.trapezoid(freq(r, ct - vr, vt - vr / 2), tw)) / N
+        errs.append(abs(n_k - n_set) / n_set * 100)
+        # the same with VTRK settled: what CTRL and VRING alone leave (R15, R16)
+        n_c = float(np.trapezoid(freq(r, ct - vr, vt_f - vr_f / 2), tw)) / N
+        errs_c.append(abs(n_c - n_set) / n_set * 100)
+        e_vr.append(vr[0] - vr_f)
+        e_ct.append(ct[0] - ct_f)
+        e_vt.append(vt[0] - vt_f)
+        spice.figure(f"count_{name}", n_k)
+        spice.figure(f"count_error_{name}_pct", errs[-1])
+    spice.figure("count_settled", n_set)
+    spice.figure("f_settled_mhz", f_set / 1e6)
+    spice.figure("kvco_mhz_per_v", r["g"]["a1"] / 1e6)
+    spice.figure("ktrk_mhz_per_v", r["h"]["a1"] / 1e6)
+    spice.figure("count_error_vtrk_settled_pct", max(errs_c))
+    spice.figure("vring_error_mv", max(e_vr, key=abs) * 1e3)
+    spice.figure("ctrl_error_mv", max(e_ct, key=abs) * 1e3)
+    spice.figure("vtrk_error_mv", max(e_vt, key=abs) * 1e3)
+    spice.figure("count_error_pct", max(errs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, meas.MeasureError) as e:
+        spice.fail(str(e))
