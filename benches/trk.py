@@ -168,29 +168,37 @@ def flag_delays(d, vdd):
     return out
 
 
+def startup_cases(vring):
+    """Power-up copies: CTRL 30 mV outside and inside each level, and the flag that must be set."""
+    return (("a", WIN - OVERDRIVE, "lo"), ("b", WIN + OVERDRIVE, None),
+            ("c", vring - WIN - OVERDRIVE, None), ("d", vring - WIN + OVERDRIVE, "hi"))
+
+
 def powerup_run(c, vring):
     """VRING, VDD and EN ramp 0 -> final in 1 us: VTRK with CTRL at the window top, and the
-    flags of two copies with CTRL 0.2 V outside the window at either end."""
+    flags of the start-up copies."""
     lines = ["VR VRING 0 PWL(0 0 1u {vdd-0.2} 100u {vdd-0.2})",
              "VDDS VDDS 0 PWL(0 0 1u {vdd} 100u {vdd})",
              "VEN EN 0 PWL(0 0 1u {vdd} 100u {vdd})",
              f"VC CTRL 0 {vring - WIN:.6f}",
-             "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk",
-             "VCL CL 0 PWL(0 0 1u 0.2 100u 0.2)",
-             "XL VRING 0 VDDS CL VTL EN HIL LOL wacmd_trk",
-             "VCH CH 0 PWL(0 0 1u {vdd-0.4} 100u {vdd-0.4})",
-             "XH VRING 0 VDDS CH VTH EN HIH LOH wacmd_trk",
-             ".tran 0.1u 100u 0 0.1u"]
-    return spice.run(c, "trk_powerup", "\n".join(lines),
-                     vectors=["v(vtrk)", "v(hil)", "v(lol)", "v(hih)", "v(loh)"],
-                     timeout_s=TRAN_TIMEOUT_S)
+             "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"]
+    vecs = ["v(vtrk)"]
+    for tag, level, _ in startup_cases(vring):
+        lines += [f"VC{tag} C{tag} 0 PWL(0 0 1u {level:.6f} 100u {level:.6f})",
+                  f"X{tag} VRING 0 VDDS C{tag} T{tag} EN HI{tag} LO{tag} wacmd_trk"]
+        vecs += [f"v(hi{tag})", f"v(lo{tag})"]
+    lines.append(".tran 0.1u 100u 0 0.1u")
+    return spice.run(c, "trk_powerup", "\n".join(lines), vectors=vecs, timeout_s=TRAN_TIMEOUT_S)
 
 
-def flags_right_from(d, vdd):
-    """Time from which both copies' flags stay right (LO only below, HI only above)."""
+def flags_right_from(d, vring, vdd):
+    """Time from which every start-up copy's flags stay right."""
     t = d["x"]
-    right = ((d["v(lol)"] > 0.9 * vdd) & (d["v(hil)"] < 0.1 * vdd)
-             & (d["v(hih)"] > 0.9 * vdd) & (d["v(loh)"] < 0.1 * vdd))
+    right = np.ones(t.size, bool)
+    for tag, _, flag in startup_cases(vring):
+        for name in ("hi", "lo"):
+            x = d[f"v({name}{tag})"]
+            right &= (x > 0.9 * vdd) if name == flag else (x < 0.1 * vdd)
     if not right[-1]:
         raise meas.MeasureError("the flags are wrong at the end of the power-up run")
     wrong = np.nonzero(~right)[0]
@@ -254,7 +262,7 @@ def main():
         t_hold = float(hs["x"][far[-1] + 1]) - 1e-6
         pu = powerup_run(c, vring)
         spu = slope(pu["x"], pu["v(vtrk)"], 20e-6, 100e-6)
-        t_flags = flags_right_from(pu, c.vdd)
+        t_flags = flags_right_from(pu, vring, c.vdd)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
 

@@ -96,10 +96,10 @@ XMH2 VTRK EN MID VRING sky130_fd_pr__pfet_01v8 W=4 L=0.5
 * ---- bandgap current: IBG = Vbe / R1 + Vt ln(8) / R0 ~ 1.3 uA ----
 * An amplifier holds A (Q1 with R1) and B (R0 and Q2 with R1) at one voltage; the mirror at PG
 * feeds both. R1 / R0 = 9.25 cancels Vbe's slope with the pair's ln(8) Vt.
-* mirror into A: W/L = 2, L = 2 um, ~1.3 uA
-XMB1 A PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* mirror into A: W/L = 2, ~1.3 uA; 128 um2: the mirrors' mismatch reaches REFL and REFH whole
+XMB1 A PG VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=8
 * mirror into B, as XMB1
-XMB2 B PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+XMB2 B PG VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=8
 * Q1: one pnp unit
 XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W0p68L0p68
 * Q2: eight pnp units, Vbe(Q1) - Vbe(Q2) = Vt ln(8)
@@ -110,40 +110,41 @@ XR0 B C VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XR1A A VSS VSS sky130_fd_pr__res_high_po W=0.35 L=925
 * R1 across the B branch, as XR1A
 XR1B B VSS VSS sky130_fd_pr__res_high_po W=0.35 L=925
-* amplifier tail: 2 core units of current (~0.3 uA) from the core's pMOS gate
-XMO5 OS NB VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=4
-* amplifier input on B (diode side); pMOS: A and B sit at 0.55...0.84 V
-XMO1 O1 B OS VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+* amplifier tail: 4 core units of current (~0.4 uA) from the core's pMOS gate: slews the
+* mirror gates' ~4 pF at start-up
+XMO5 OS NB VRING VRING sky130_fd_pr__pfet_01v8 W=32 L=4
+* amplifier input on B (diode side); low-VT pMOS: A and B sit at 0.55...0.84 V, too high for a
+* standard pMOS pair's tail; 64 um2: its offset reaches REFL and REFH ~3x (RL / R0) and must
+* stay well under the start-up's ~25 mV
+XMO1 O1 B OS VRING sky130_fd_pr__pfet_01v8_lvt W=16 L=4
 * amplifier input on A (output side): PG rises when B rises above A
-XMO2 PG A OS VRING sky130_fd_pr__pfet_01v8 W=4 L=2
-* amplifier nMOS mirror diode; long L for low systematic offset
-XMO3 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4
+XMO2 PG A OS VRING sky130_fd_pr__pfet_01v8_lvt W=16 L=4
+* amplifier nMOS mirror diode; long L for low systematic offset, 32 um2 for matching
+XMO3 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8
 * amplifier nMOS mirror output
-XMO4 PG O1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4
-* start-up: ~18 nA from the core into A (A sits ~17 mV above B until the pnp pair conducts,
+XMO4 PG O1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8
+* start-up: ~27 nA from the core into A (A sits ~25 mV above B until the pnp pair conducts,
 * so the amplifier pulls PG down out of the zero-current state)
 XMK A NB VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=8
-* PG compensation: MOS capacitor, ~2 pF beside the mirror gates' own
-XCC VRING PG VRING VRING sky130_fd_pr__pfet_01v8 W=10 L=20
 
 * ---- window references ----
 * IBG into RL (matched to R0 and R1): REFL = IBG x RL = 0.4 V
-XMB3 REFL PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
+XMB3 REFL PG VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=8
 * RL: res_high_po 0.35 x 294 um
 XRL REFL VSS VSS sky130_fd_pr__res_high_po W=0.35 L=294
 * REFL decoupling to VSS: MIM 16 x 16 um2 (~0.5 pF) takes the comparator's kick from a CTRL step
 XCL REFL VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * IBG into the nMOS diode of the sinks
-XMB4 ND PG VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=2
-* nMOS diode of IBG; L = 4 um for matching
-XMN1 ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XMB4 ND PG VRING VRING sky130_fd_pr__pfet_01v8 W=16 L=8
+* nMOS diode of IBG; 64 um2 for matching (its mismatch reaches REFH whole)
+XMN1 ND ND VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8
 * IBG sunk through RH from VRING: REFH = VRING - 0.4 V
-XMN2 M2 ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XMN2 M2 ND VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8
 * cascode of the sink: holds XMN2's drain near ND's voltage whatever REFH is
 XMN2C REFH NC M2 VSS sky130_fd_pr__nfet_01v8 W=4 L=1
 * cascode gate bias: IBG / 8 ...
-XMB6 NC PG VRING VRING sky130_fd_pr__pfet_01v8 W=0.5 L=2
-* ... into two stacked diodes at XMN1's current density (W/L = 1/8 of it): NC ~ 2 VGS
+XMB6 NC PG VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=8
+* ... into two stacked diodes (W/L = 1/4 of XMN1's, half its current density): NC ~ 2 VGS
 XMN4 NC NC N4 VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 * lower diode of the stack
 XMN5 N4 N4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
@@ -152,7 +153,7 @@ XRH VRING REFH VSS sky130_fd_pr__res_high_po W=0.35 L=294
 * REFH decoupling to VRING (REFH follows VRING): as XCL
 XCH REFH VRING sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * IBG out of a pMOS diode on VDD: the gate of the flags' VDD-side sources
-XMN3 PV ND VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XMN3 PV ND VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8
 * pMOS diode on VDD, W/L = 2
 XMPV PV PV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1
 * PV decoupling to VDD: pMOS gate capacitor (~0.2 pF) against the sources' drain kicks
@@ -160,7 +161,7 @@ XCPV VDD PV VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5
 
 * ---- CTRL_LO: CTRL < REFL ----
 * Symmetrical comparator: pMOS pair with nMOS diode loads, each side copied 3:1 into XL.
-* tail: 2 x IBG (~2.6 uA)
+* tail: ~3 uA (a short copy of IBG's mirror)
 XML5 LS PG VRING VRING sky130_fd_pr__pfet_01v8 W=8 L=2
 * input pMOS on REFL; W/L = 32: weak inversion at ~1.3 uA, high gm
 XML1 L1 REFL LS VRING sky130_fd_pr__pfet_01v8 W=8 L=0.5
@@ -192,7 +193,7 @@ XML9 CTRL_LO YL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 * ---- CTRL_HI: CTRL > REFH ----
 * Symmetrical comparator: nMOS pair with pMOS diode loads, each side copied 3:1 into XH.
 * tail: 2 x IBG (~2.6 uA)
-XMH5 HS ND VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4
+XMH5 HS ND VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8
 * input nMOS on CTRL; W/L = 16: weak inversion at ~1.3 uA, high gm
 XMH6 H1 CTRL HS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5
 * input nMOS on REFH
