@@ -180,7 +180,8 @@ K_DIV = 2                # REF edge whose injected crossing DIV's first rise lan
 K_CP = 2.5               # the pump wakes half a REF period after it
 LINE_FROM, LINE_TO = 11, 19      # REF cycles counted in an open-loop run (8, after 8 pumped)
 RUN_FROM, RUN_TO = 5, 25         # REF cycles counted in a transistor run (20)
-DU_LINE = 0.008          # CTRL steps of the equilibrium line, V
+LINE_POINTS = 3          # open-loop counts of the equilibrium line
+LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
 OFFSET = 13e-12          # the budgeted 3-sigma REFD-to-PFD offset (F4)
 Q_TOL = 0.1e-15          # a run counts only if its mean net charge is within this, C a cycle
 ALIGN_TIMEOUT_S = 600
@@ -201,6 +202,7 @@ class Transistor:
         self.step = self.tring / 50
         self.t_rel = None
         self.vring_op = None
+        self.beta = 0.6
 
     def controls(self, t_cp, trk, shift):
         c, v = self.c, self.c.vdd
@@ -316,8 +318,8 @@ class Transistor:
         f = meas.mean_frequency(edges, ta, tb)
         r["f"] = f
         r["ppm"] = (f - self.n * FREF) / (self.n * FREF) * 1e6
-        r["spur"], r["spur_off"] = meas.worst_spur_dbc(t, d["v(clkout)"], self.n * FREF, 10e6,
-                                                      100e6, ta, tb)
+        r["spur"], r["spur_off"] = meas.periodic_spur_dbc(t, d["v(clkout)"], self.n * FREF,
+                                                          10e6, 100e6, ta, tb)
         r["data"] = d
         return r
 
@@ -376,9 +378,38 @@ class Transistor:
 
 
 def line_zero(us, qs):
-    """Least-squares line of net charge against u: (slope C/V, zero u)."""
-    slope, icpt = np.polyfit(us, qs, 1)
+    """Line of net charge against u through the counts, weighted towards those nearest zero
+    (the charge's slope doubles near its zero, R5): (slope C/V, zero u)."""
+    us, qs = np.asarray(us, float), np.asarray(qs, float)
+    w = 1.0 / (0.2e-15 + np.abs(qs))
+    slope, icpt = np.polyfit(us, qs, 1, w=w)
+    if slope >= 0:
+        raise meas.MeasureError(f"the net charge does not fall as CTRL rises (slope "
+                                f"{slope * 1e12:+.3f} fC/mV)")
     return float(slope), float(-icpt / slope)
+
+
+def equilibrium(tr, u_start, tag):
+    """The equilibrium line: an open-loop count at u_start, then each count at the zero of a
+    line through the counts so far (the first step from the architecture's gain,
+    Icp Kvco Tref / (f0 beta), doubled near zero), LINE_POINTS in all. Returns (counts, slope,
+    zero)."""
+    rf = tr.rf
+    gain = -2.0 * (tr.d * 2e-6) * rf.k1 * TREF / (tr.n * FREF * max(tr.beta, 0.3))
+    pts, u = [], u_start
+    for i in range(LINE_POINTS):
+        r = tr.open_loop(u, f"line_{tag}_{i}")
+        pts.append(r)
+        print(f"# line {tag} {i}: u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle, "
+              f"correction {np.mean(r['corr']) * 1e12:+.1f} ps", flush=True)
+        if len(pts) == 1:
+            step = -r["q"] / gain
+        else:
+            slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
+            step = zero - r["ctrl"]
+        u = r["ctrl"] + float(np.clip(step, -LINE_STEP_MAX, LINE_STEP_MAX))
+    slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
+    return pts, slope, zero
 
 
 def lock_plot(settle, run, path, corner):
@@ -416,21 +447,19 @@ def lock_plot(settle, run, path, corner):
 
 
 def n5_offset(c):
-    """N = 5: the band, its fit, and the injection's correction at the zero of the equilibrium
-    line (three open-loop counts)."""
+    """N = 5: the band, its fit, its phase-response curve's beta, and the injection's correction
+    at the zero of the equilibrium line."""
     band, _, pc = fit.choose_band(c, 5.0, "n5")
     rf = fit.fit_band(c, band, 5.0, pc, "n5")
     tr = Transistor(c, 5.0, band, rf, "n5")
     u_f = rf.u_for(5.0 * FREF)
     tr.align(u_f)
-    us = [u_f - 2 * DU_LINE, u_f, u_f + 2 * DU_LINE]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        res = list(pool.map(lambda iu: tr.open_loop(iu[1], f"line_n5_{iu[0]}"), enumerate(us)))
-    slope, u0 = line_zero([r["ctrl"] for r in res], [r["q"] for r in res])
-    corr = float(np.polyval(np.polyfit([r["ctrl"] for r in res],
-                                       [np.mean(r["corr"]) for r in res], 1), u0))
+    pts, slope, u0 = equilibrium(tr, u_f, "n5")
+    us = [p["ctrl"] for p in pts]
+    w = 1.0 / (0.2e-15 + np.abs([p["q"] for p in pts]))
+    corr = float(np.polyval(np.polyfit(us, [np.mean(p["corr"]) for p in pts], 1, w=w), u0))
     return dict(band=band, u0=u0, slope=slope, corr=corr,
-                count_errors=sum(r["count_errors"] for r in res))
+                count_errors=sum(p["count_errors"] for p in pts))
 
 
 def main():
@@ -459,20 +488,17 @@ def main():
         with ThreadPoolExecutor(max_workers=1) as side:
             job5 = side.submit(n5_offset, c)
             tr = Transistor(c, 7.5, s.band, s.rf, "n75")
+            tr.beta = s.beta
             tr.align(rs["u"])
-            us = [rs["u"] - DU_LINE, rs["u"], rs["u"] + DU_LINE]
-            with ThreadPoolExecutor(max_workers=3) as pool:
-                line = list(pool.map(lambda iu: tr.open_loop(iu[1], f"line_n75_{iu[0]}"),
-                                     enumerate(us)))
+            line, slope, u0 = equilibrium(tr, rs["u"], "n75")
             uq = [r["ctrl"] for r in line]
-            slope, u0 = line_zero(uq, [r["q"] for r in line])
             corr_gain = float(np.polyfit(uq, [np.mean(r["corr"]) for r in line], 1)[0])
-            # each injection of the run above the zero against the same one below it
-            lo, hi = line[0]["corr"], line[-1]["corr"]
+            # each injection of the count above the zero against the same one below it
+            lo = min(line, key=lambda r: r["ctrl"])["corr"]
+            hi = max(line, key=lambda r: r["ctrl"])["corr"]
             m = min(lo.size, hi.size)
             sign_errors = int(np.sum(hi[:m] <= lo[:m]))
-            print(f"# line: q {[round(r['q'] * 1e15, 3) for r in line]} fC at u "
-                  f"{[round(x, 4) for x in uq]}; zero {u0:.4f} V; cpu {cpu_s():.0f} s",
+            print(f"# line: zero {u0:.4f} V, slope {slope * 1e12:+.3f} fC/mV; cpu {cpu_s():.0f} s",
                   flush=True)
             with ThreadPoolExecutor(max_workers=2) as pool:
                 offs = list(pool.map(lambda sh: tr.open_loop(u0, f"off_n75_{sh[0]}", sh[1]),

@@ -106,3 +106,22 @@ def test_false_position_search():
     x, n = meas.regula_falsi(q, a, b, q(a), q(b), c["tol_v"], max_iter=8)
     assert abs(x - c["zero_v"]) < c["tol_v"]
     assert n <= 8 and len(calls) == n + 2
+
+
+def test_periodic_spur_on_a_short_window():
+    # a clock at 750 MHz with 50 MHz phase modulation, 20 REF periods (200 ns): the sidebands of
+    # a peak deviation b are 20 log10(b / 2) dBc; a Hann window's lobe would read the carrier
+    # itself at the nearest offsets (10 MHz, two bins)
+    fs = 750e6 * 400
+    t = np.arange(0, 210e-9, 1 / fs)
+    for b in (0.01, 0.02):
+        phase = 2 * np.pi * 750e6 * t + b * np.sin(2 * np.pi * 50e6 * t)
+        v = 0.9 * (1 + np.tanh(12 * np.sin(phase)))
+        dbc, off = meas.periodic_spur_dbc(t, v, 750e6, 10e6, 100e6, 0.0, 200e-9)
+        assert abs(dbc - 20 * np.log10(b / 2)) < 0.5
+        assert abs(abs(off) - 50e6) < 1.0
+    clean = 0.9 * (1 + np.tanh(12 * np.sin(2 * np.pi * 750e6 * t)))
+    dbc, _ = meas.periodic_spur_dbc(t, clean, 750e6, 10e6, 100e6, 0.0, 200e-9)
+    assert dbc < -100
+    with pytest.raises(meas.MeasureError):
+        meas.periodic_spur_dbc(t, clean, 750e6, 10e6, 100e6, 0.0, 200.5e-9)

@@ -250,3 +250,30 @@ def tone_pp(t, v, f, t_from, t_to):
     c = 2 * np.trapezoid(vs * np.cos(w), ts) / span
     s = 2 * np.trapezoid(vs * np.sin(w), ts) / span
     return float(2 * np.hypot(c, s))
+
+
+def periodic_spur_dbc(t, v, f0, f_lo, f_hi, t_from, t_to, fs=None):
+    """Largest spur with offset f_lo..f_hi from the carrier f0, in dBc, for a waveform that
+    repeats over the window [t_from, t_to): a rectangular window, so that the carrier and the
+    reference's spurs, whole numbers of cycles in the window, fall on bins with no leakage (a
+    short window's Hann lobe would reach the nearest offsets). The carrier's power is its bin
+    and the two beside it (a slow drift). Returns (dBc, offset Hz)."""
+    if fs is None:
+        fs = 64 * f0      # edges of some tens of ps: the harmonics that fold back stay small
+    _, vs = resample(t, v, fs, t_from, t_to)
+    vs = vs - vs.mean()
+    spec = np.abs(np.fft.rfft(vs)) ** 2
+    f = np.fft.rfftfreq(vs.size, 1.0 / fs)
+    df = f[1] - f[0]
+    k0 = int(round(f0 / df))
+    if abs(k0 * df - f0) > 1e-6 * f0:
+        raise MeasureError("the window does not hold a whole number of carrier cycles")
+    carrier = spec[k0 - 1:k0 + 2].sum()
+    if carrier <= 0:
+        raise MeasureError("no carrier in the spectrum")
+    off = np.abs(f - f[k0])
+    sel = (off >= f_lo - 1e-3) & (off <= f_hi + 1e-3)
+    if not sel.any():
+        raise MeasureError("no spectrum bins in the offset range")
+    i = np.nonzero(sel)[0][np.argmax(spec[sel])]
+    return float(10 * np.log10(max(spec[i], 1e-300) / carrier)), float(f[i] - f[k0])
