@@ -4,6 +4,41 @@ Each design failure met while building wacmd: what failed, its cause, its fix; a
 at a limit still missed. Newest release first; within a release, block by block. A figure names
 the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
+## Release 0.2
+
+### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
+- Free-running rings side by side in one deck cost three times as much as the same points run
+  apart: the time step follows every instance's edges, and none are in step (eight bands,
+  15 ns: 136 s of CPU in one deck against 5.4 s each alone, tt). Fix: every set of points is one
+  circuit in a .control loop of alterparam, reset and tran (benches/wacmd/spice.py,
+  run_points), a few such decks at once.
+- The phase-domain ring first evaluated the phase-response curve continuously on the ring's
+  phase, a waveform at 1.5 to 6 GHz: the time step stayed near 10 ps (754 points a REF period).
+  Fix: the curve's argument is the ring's phase at the sample instant, a fixed time after each
+  REF edge, which moves only with the phase error: psi + phs.
+- The phase integrator (1 F) had no path to ground at the operating point; ngspice fell back to
+  a transient operating point. Fix: .ic on it.
+- Any XSPICE device (d_cosim, its bridges, the delay line) makes ngspice cut trtol from 7 to 1:
+  2.5 times the time points (tt, 100 ns: 2909 against 1147). Fix: xtrtol=7, the tolerance every
+  transistor bench runs at; over the first 150 ns of acquisition the two agreed within
+  0.04 cycles of phase and 3 mV of CTRL (pump charge 116 against 103 fC). bypass=1 was tried
+  and dropped: 2.4 times faster but wrong (charge -738 against +313 fC over 100 ns).
+- The PFD's operating point had UP and DN both high; the first REF edge only reset it and the
+  hand-over started a REF period off. Fix: .ic on the PFD's inner nodes (both outputs low), as
+  the pfdcp bench does.
+- The behavioural divider's first version counted from a fixed phase origin, a fraction of a
+  ring cycle off the shadow's crossings: the PLL aimed about a quarter cycle away from the
+  injection's lock point. Fix: the count starts at RSTB's release, on the shadow's third rising
+  crossing after it (the transistor divider's rule), so every DIV edge falls on a crossing.
+- The hold of RSTB's release time leaked through a tanh-shaped conductance (2e-9 S): after
+  2.3 us the count's origin had moved a whole ring cycle and DIV jumped 1.3 ns. Fix: clipped
+  conductances, exactly zero while holding.
+- After the ring's shadow buffer (R4) the settle run slipped a cycle after injection on: the
+  divider's clock-to-DIV from stage 1's crossing went from about 160 to 297 ps, so REFD came
+  251 ps early (aim bench, tt). Fix: REFD placed again (wacmd_inj); until then the loop bench
+  was run with the PFD's reference moved 251 ps (a design aid, --aim-shift-ps, not used in
+  sign-off).
+
 ## Release 0.1
 
 ### Loop bench (benches/loop.py) on the behavioural blocks
