@@ -5,7 +5,8 @@ Copies of wacmd_trk side by side; VRING an ideal source at vdd - 0.2 V.
   trk_flagramp  CTRL ramps across each flag's level, EN = 1 and 0: set and clear levels
   trk_tran      ki (CTRL at the zero +-10 mV); slews (centre +-0.2 V, window ends)
   trk_flags     CTRL steps 30 mV past each level: delays
-  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp
+  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp,
+                        EN = 1 (the integrator runs) and EN = 0 (VTRK held from power-up)
 """
 import os
 import sys
@@ -22,6 +23,7 @@ RAMP = 20e3         # ... at 20 mV/us (a flag's lag of ~10 ns is 0.2 mV)
 OFF_SPAN, OFF_STEP = 0.04, 0.01   # offset points: centre +-40 mV
 T_SET, T_CLR, T_END = 20e-9, 60e-9, 100e-9
 EDGE = 0.1e-9
+T_HOLD_UP = 1.5e-6  # VTRK's hold from power-up read 0.5 us after the 1 us ramp (BIAS_WAIT)
 DC_TIMEOUT_S = 300
 TRAN_TIMEOUT_S = 300
 
@@ -174,15 +176,25 @@ def startup_cases(vring):
             ("c", vring - WIN - OVERDRIVE, None), ("d", vring - WIN + OVERDRIVE, "hi"))
 
 
+def hold_up_cases(vring):
+    """Power-up copies held (EN = 0): CTRL at the centre (as PRESET holds it: the row) and at
+    the window's ends (the slew pairs against the hold, read settled)."""
+    return (("hc", vring / 2), ("ht", vring - WIN), ("hb", WIN))
+
+
 def powerup_run(c, vring):
     """VRING, VDD and EN ramp 0 -> final in 1 us: VTRK with CTRL at the window top, and the
-    flags of the start-up copies."""
+    flags of the start-up copies; copies with EN = 0: VTRK's hold from power-up."""
     lines = ["VR VRING 0 PWL(0 0 1u {vdd-0.2} 100u {vdd-0.2})",
              "VDDS VDDS 0 PWL(0 0 1u {vdd} 100u {vdd})",
              "VEN EN 0 PWL(0 0 1u {vdd} 100u {vdd})",
              f"VC CTRL 0 {vring - WIN:.6f}",
              "X1 VRING 0 VDDS CTRL VTRK EN CHI CLO wacmd_trk"]
-    vecs = ["v(vtrk)"]
+    vecs = ["v(vtrk)", "v(vring)"]
+    for tag, level in hold_up_cases(vring):
+        lines += [f"VC{tag} C{tag} 0 PWL(0 0 1u {level:.6f} 100u {level:.6f})",
+                  f"X{tag} VRING 0 VDDS C{tag} T{tag} 0 HI{tag} LO{tag} wacmd_trk"]
+        vecs.append(f"v(t{tag})")
     for tag, level, _ in startup_cases(vring):
         lines += [f"VC{tag} C{tag} 0 PWL(0 0 1u {level:.6f} 100u {level:.6f})",
                   f"X{tag} VRING 0 VDDS C{tag} T{tag} EN HI{tag} LO{tag} wacmd_trk"]
@@ -262,6 +274,11 @@ def main():
         t_hold = float(hs["x"][far[-1] + 1]) - 1e-6
         pu = powerup_run(c, vring)
         spu = slope(pu["x"], pu["v(vtrk)"], 20e-6, 100e-6)
+        if pu["x"][-1] < T_HOLD_UP:
+            raise meas.MeasureError("the power-up run ended before the hold's reading")
+        vr_up = float(np.interp(T_HOLD_UP, pu["x"], pu["v(vring)"]))
+        hold_up = float(np.interp(T_HOLD_UP, pu["x"], pu["v(thc)"])) - vr_up / 2
+        hold_ends = worst([pu[f"v(t{tag})"][-1] - pu["v(vring)"][-1] / 2 for tag in ("ht", "hb")])
         t_flags = flags_right_from(pu, vring, c.vdd)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
@@ -281,6 +298,8 @@ def main():
     spice.figure("slew_up_mv_per_us", s["u"] * 1e-3)
     spice.figure("slew_down_mv_per_us", -s["d"] * 1e-3)
     spice.figure("powerup_slew_mv_per_us", spu * 1e-3)
+    spice.figure("hold_up_err_mv", hold_up * 1e3)
+    spice.figure("hold_ends_err_mv", hold_ends * 1e3)
     spice.figure("hold_settle_us", t_hold * 1e6)
     spice.figure("vtrk_max_v", vmax)
     spice.figure("vtrk_min_v", vmin)

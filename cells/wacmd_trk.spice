@@ -3,7 +3,8 @@
 * Integrator: a weak-inversion symmetrical OTA integrates CTRL - VRING/2 onto a 20 pF capacitor
 * (VTRK). Its tail is 1/12 of a weak-inversion constant-gm core, so ki = Gm/C moves with R and C
 * only. Two offset pairs add output current past |CTRL - VRING/2| ~ 0.16 V (slew). EN = 0 ties
-* VTRK to the VRING/2 divider; everything else keeps running.
+* VTRK to the VRING/2 divider; everything else keeps running. The capacitor is split equally to
+* VSS and VRING, so VTRK rides at VRING/2 from power-up before the hold conducts.
 * Flags: a current-mode bandgap (pnp pair 1:8, res_high_po) sets a current IBG whose drop across
 * matched resistors gives REFL = 0.4 V above VSS and REFH = 0.4 V below VRING. Two comparators
 * (pMOS pair at REFL, nMOS pair at REFH) drive nMOS stages loaded by pMOS sources on VDD.
@@ -83,8 +84,11 @@ XM6 N6 D2 VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=8
 XM8 N6 N6 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8
 * output sink: 1:1 copy of the reference side's current out of VTRK
 XM9 VTRK N6 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8
-* integrating capacitor: MIM 11 x 30 x 30 um2 = ~20 pF, sets ki with the OTA's Gm
-XCI VTRK VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
+* integrating capacitor, half to VSS: MIM 5 x 30 x 33 um2 (~10 pF); with XCI2 ~20 pF, sets ki
+* with the OTA's Gm; equal halves hold VTRK at VRING/2 through a power-up ramp (R15)
+XCI VTRK VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=33 m=5
+* integrating capacitor, half to VRING: as XCI
+XCI2 VRING VTRK sky130_fd_pr__cap_mim_m3_1 W=30 L=33 m=5
 
 * ---- hold: VTRK to MID when EN = 0 ----
 * transmission gate nMOS (gate ENB = VRING when EN = 0); W = 4: ~2 kohm, small against the
