@@ -64,9 +64,10 @@ def test_filter_exact_solution_against_fine_integration(preset):
 # ---- injection ----
 def test_prc_zero_and_beta_from_a_table():
     p = Params.nominal("tt")
-    # a straight table through 80 ps with slope -0.4, closed by a return branch
+    # a straight table through 80 ps with slope -0.4 (the four points around the zero, which
+    # give beta), closed by a return branch
     xs = [-200e-12, 0.0, 80e-12, 200e-12, 300e-12]
-    cs = [50e-12, 32e-12, 0.0, -48e-12, 0.0]
+    cs = [112e-12, 32e-12, 0.0, -48e-12, 0.0]
     q = p.replace(prc_x=xs, prc_c=cs)
     x0, beta = q.prc_zero()
     assert x0 == pytest.approx(80e-12, abs=1e-18)
@@ -175,8 +176,9 @@ def test_ten_microseconds_at_n_7_5_in_well_under_a_second():
 def test_phase_step_settles_with_injection_on():
     lp, _ = locked("tt", d=15)
     lp.set(trk_en=0)
-    # the step half a REF period from any edge
-    lp.advance(lp.t + 20e-6 + 5e-9)
+    # the tracking loop settled (its time constant is a few us), the step half a REF period
+    # from any edge
+    lp.advance(lp.t + 40e-6 + 5e-9)
     lp.inj_log.clear()
     t0 = lp.t
     lp.ref_phase_step(100e-12)

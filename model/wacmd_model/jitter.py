@@ -63,12 +63,13 @@ def random_jitter(p, n, band=None, f_lo=1e4, f_hi=50e6, points=600):
     """Integrated random jitter (ps rms) with injection on, and each source's share."""
     b, ctrl, kvco = linear.operating_point(p, n, band)
     f0 = n * p.fref
-    beta = p.beta
+    beta = p.beta_at(n)
+    l1m, f_fl = p.ring_noise_at(n)
     f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
     zi = np.exp(-2j * np.pi * f * p.tref)
     h_lp = np.abs(beta / (1 - (1 - beta) * zi)) ** 2
     h_hp = np.abs((1 - zi) / (1 - (1 - beta) * zi)) ** 2
-    s_ring = _l_to_s(p.ring_l1m_dbc) * (1e6 / f) ** 2 * (1 + p.ring_flicker_hz / f)
+    s_ring = _l_to_s(l1m) * (1e6 / f) ** 2 * (1 + f_fl / f)
     s_inj = n * n * _l_to_s(p.inj_l_dbc) * np.ones_like(f)
     s_ref = n * n * _l_to_s(p.ref_l_dbc) * np.ones_like(f)
     g = linear.tracking(p, n, b)["g_s"]

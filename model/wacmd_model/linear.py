@@ -64,10 +64,11 @@ def tracking(p, n, band=None, slope=None):
     b, ctrl, kvco = operating_point(p, n, band)
     sl = p.cp_slope0() if slope is None else slope
     f0 = n * p.fref
-    g = sl * p.icp(round(2 * n)) * kvco / (f0 * p.beta)
+    beta = p.beta_at(n)
+    g = sl * p.icp(round(2 * n)) * kvco / (f0 * beta)
     tau = p.lpf_c1 / g + p.lpf_r * p.lpf_c1
     return dict(tau_us=tau * 1e6, f_khz=1 / (2 * math.pi * tau) / 1e3, g_s=g, band=b,
-                ctrl=ctrl, beta=p.beta, charge_fc_per_mv=g * p.tref * 1e15 * 1e-3)
+                ctrl=ctrl, beta=beta, charge_fc_per_mv=g * p.tref * 1e15 * 1e-3)
 
 
 def hold_range(p, n, band=None):

@@ -47,11 +47,9 @@ class Loop:
         self.phi_s = self.rng.random()
         self.pend = 0.0
         self.sync_at = None
-        # injection: PRC table
-        order = sorted(range(len(p.prc_x)), key=lambda i: p.prc_x[i])
-        self._px = [float(p.prc_x[i]) for i in order]
-        self._pc = [float(p.prc_c[i]) for i in order]
-        self.x0, self.beta = p.prc_zero()
+        # injection: PRC table (for the N of D when measured per N)
+        self._prc_d = None
+        self._load_prc()
         # pump: w(x) table
         self._cx = [float(v) for v in p.cp_x]
         self._cw = [float(v) for v in p.cp_w]
@@ -112,6 +110,23 @@ class Loop:
             self._release_divider()
         if self.inp["band"] != old["band"]:
             self._update_drift()
+        if self.inp["d"] != old["d"]:
+            self._load_prc()
+
+    def _load_prc(self):
+        """The PRC table and clock-to-DIV for the present D."""
+        d = self.inp["d"]
+        if d == self._prc_d and hasattr(self, "_px"):
+            return
+        self._prc_d = d
+        p = self.p
+        n = d / 2 if d in range(10, 16) else None
+        xs, cs = p.prc_table(n)
+        order = sorted(range(len(xs)), key=lambda i: xs[i])
+        self._px = [float(xs[i]) for i in order]
+        self._pc = [float(cs[i]) for i in order]
+        self.x0, self.beta = p.prc_zero(n)
+        self._t_div = p.t_div_at(d)
 
     def set_temperature(self, temp):
         self.temp = float(temp)
@@ -362,10 +377,10 @@ class Loop:
             d = self._d()
             self.div_rise = target + d / 2
             self.div_fall = target + self.p.div_high_half(d) / 2
-            self._push(t + self.p.t_div, "div_rise", self._div_gen)
+            self._push(t + self._t_div, "div_rise", self._div_gen)
         elif kind == "fall":
             self.div_fall = None
-            self._push(t + self.p.t_div, "div_fall", self._div_gen)
+            self._push(t + self._t_div, "div_fall", self._div_gen)
 
     def _release_divider(self):
         """RSTB rises: DIV's first edge on the div_first_rise-th CKP rise (whole phase)."""

@@ -75,6 +75,8 @@ _SOURCE = {
     "lpf": "wacmd_lpf values with their wire loads, R and C scaled by corner (lpf bench zero)",
     "preset_r": "wacmd_cp: PRESET through about 1.3 kOhm (review R15, tau about 85 ns)",
     "noise": "estimates until the model bench's ISF and .noise runs",
+    "tau_vring_su": "estimate: VRING within 5 mV 0.21 us after EN with SU (bias bench, R16)",
+    "tau_vring": "estimate: the gate filter's corner near 65 kHz (wacmd_bias)",
 }
 
 
@@ -103,12 +105,19 @@ class Params:
     prc_x: list = None
     prc_c: list = None
     prc_half_period: float = 1 / 1.5e9
+    # PRC tables measured at several N (the model bench): N, x, c and half period of each
+    prc_n: list = None
+    prc_xn: list = None
+    prc_cn: list = None
+    prc_thn: list = None
     # REFD and divider
     t_refd: float = None
     trim_step: float = 6.0e-12
     trim_mid: int = 4
     t_div: float = 160e-12
     div_first_rise: int = 3
+    # clock-to-DIV measured at some D: [[D, t_div], ...] (else t_div at every D)
+    t_div_d: list = None
     # PFD and pump: charge = Icp x w(offset), w tabulated, slope 1 outside the table
     icp_unit: float = 2e-6
     cp_x: list = None
@@ -124,7 +133,7 @@ class Params:
     lpf_c3: float = 0.208e-12
     preset_r: float = 1.3e3
     # bias: VRING's approach after EN (with and without the start-up switch)
-    tau_vring_su: float = 0.2e-6
+    tau_vring_su: float = 37e-9
     tau_vring: float = 2.5e-6
     kvring: float = 480e6
     # synchronisers: sampled value random when two asynchronous edges fall this close
@@ -132,6 +141,8 @@ class Params:
     # random-jitter inputs (jitter.py)
     ring_l1m_dbc: float = -94.0
     ring_flicker_hz: float = 1e6
+    # the ring's noise measured at some N: [[N, L at 1 MHz (dBc/Hz), flicker corner (Hz)], ...]
+    ring_noise_n: list = None
     inj_l_dbc: float = -150.0
     ref_l_dbc: float = -150.0
     cp_in2: float = 1e-25
@@ -209,25 +220,69 @@ class Params:
     def icp(self, d):
         return d * self.icp_unit
 
-    def prc_zero(self):
-        """Lock point (s after the pulse) and beta: the PRC's zero with a falling slope."""
-        x, c = np.asarray(self.prc_x, float), np.asarray(self.prc_c, float)
+    def prc_table(self, n=None):
+        """The PRC table (x, c) for N: the table measured at N; between two measured N, both
+        tables in half periods blended linearly in N; outside them the nearest; prc_x, prc_c
+        when no table is per N (or n is None)."""
+        if not self.prc_n or n is None:
+            return list(self.prc_x), list(self.prc_c)
+        ns = [float(v) for v in self.prc_n]
+        order = sorted(range(len(ns)), key=lambda i: ns[i])
+        ns = [ns[i] for i in order]
+        if n <= ns[0] or n >= ns[-1] or any(abs(n - v) < 1e-9 for v in ns):
+            k = order[int(np.argmin([abs(n - v) for v in ns]))]
+            return list(self.prc_xn[k]), list(self.prc_cn[k])
+        j = next(i for i in range(len(ns)) if ns[i] > n)
+        lo, hi = order[j - 1], order[j]
+        a = (n - ns[j - 1]) / (ns[j] - ns[j - 1])
+        th = 0.5 / (n * self.fref)
+        ul, cl = _normalised(self.prc_xn[lo], self.prc_cn[lo], self.prc_thn[lo])
+        uh, ch = _normalised(self.prc_xn[hi], self.prc_cn[hi], self.prc_thn[hi])
+        u = np.asarray(ul)
+        c = (1 - a) * np.asarray(cl) + a * _periodic(u, uh, ch)
+        return [float(v * th) for v in u], [float(v * th) for v in c]
+
+    def prc_zero(self, n=None):
+        """Lock point (s after the pulse) and beta (the table for N when given): the falling
+        zero nearest the pulse, and minus the slope of a straight line through the points
+        from the one before the zero's pair to the one after it (the loop bench's estimate,
+        fit.prc_zero)."""
+        px, pc = self.prc_table(n)
+        x, c = np.asarray(px, float), np.asarray(pc, float)
         order = np.argsort(x)
         x, c = x[order], c[order]
-        for i in range(len(x) - 1):
-            if c[i] >= 0 > c[i + 1] or (c[i] > 0 >= c[i + 1]):
-                if c[i + 1] == 0 and i + 2 < len(x):
-                    s = ((c[i + 1] - c[i]) / (x[i + 1] - x[i])
-                         + (c[i + 2] - c[i + 1]) / (x[i + 2] - x[i + 1])) / 2
-                    return float(x[i + 1]), float(-s)
-                s = (c[i + 1] - c[i]) / (x[i + 1] - x[i])
-                x0 = x[i] - c[i] / s
-                return float(x0), float(-s)
-        raise ValueError("the PRC table has no zero with a falling slope")
+        idx = np.nonzero((c[:-1] > 0) & (c[1:] <= 0))[0]
+        if idx.size == 0:
+            raise ValueError("the PRC table has no zero with a falling slope")
+        i = int(idx[np.argmin(np.abs(x[idx]))])
+        x0 = x[i] - c[i] * (x[i + 1] - x[i]) / (c[i + 1] - c[i])
+        lo, hi = max(i - 1, 0), min(i + 3, x.size)
+        s = np.polyfit(x[lo:hi], c[lo:hi], 1)[0]
+        return float(x0), float(-s)
 
     @property
     def beta(self):
         return self.prc_zero()[1]
+
+    def beta_at(self, n):
+        return self.prc_zero(n)[1]
+
+    def t_div_at(self, d):
+        """Clock-to-DIV at D: the value measured at the nearest D, else t_div."""
+        if not self.t_div_d:
+            return self.t_div
+        return float(min(self.t_div_d, key=lambda r: abs(r[0] - d))[1])
+
+    def ring_noise_at(self, n):
+        """(L at 1 MHz, flicker corner) of the free-running ring at N: linear in N (dB and
+        log Hz) between the measured N, the nearest outside them; the scalars when none."""
+        if not self.ring_noise_n:
+            return self.ring_l1m_dbc, self.ring_flicker_hz
+        rows = sorted(self.ring_noise_n)
+        ns = [r[0] for r in rows]
+        l1 = float(np.interp(n, ns, [r[1] for r in rows]))
+        fc = float(np.exp(np.interp(n, ns, [math.log(max(r[2], 1.0)) for r in rows])))
+        return l1, fc
 
     def cp_slope0(self):
         """Slope of w(x) at zero offset (1 = Icp; review R5: about 2)."""
@@ -302,6 +357,20 @@ class BandCurve:
             else:
                 hi = m
         return 0.5 * (lo + hi)
+
+
+def _normalised(x, c, th):
+    """A PRC table in half periods, sorted."""
+    order = np.argsort(np.asarray(x, float))
+    return ([float(x[i]) / th for i in order], [float(c[i]) / th for i in order])
+
+
+def _periodic(u, us, cs):
+    """The table (us, cs), periodic with period 1, linearly interpolated at u."""
+    us = np.asarray(us, float)
+    cs = np.asarray(cs, float)
+    uu = np.concatenate([us - 1, us, us + 1])
+    return np.interp(u, uu, np.tile(cs, 3))
 
 
 def wrap(x, lo, period):
