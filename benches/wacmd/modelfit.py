@@ -556,8 +556,8 @@ ISF_KICKS = 20                  # charge kicks, spread over one cycle
 ISF_GAP = 2                     # ring cycles from one kick to the next
 ISF_Q = 1.5e-15                 # each kick's charge into O1P (C)
 ISF_W = 10e-12                  # each kick's half width (triangle)
-ISF_START = 1.5e-9              # crossings used from here
-ISF_CYCLES0 = 4                 # cycles before the first kick
+ISF_CYCLES0 = 7                 # cycles before the first kick (the ring settles in about 5)
+ISF_PRE = 3                     # of which the last ones are fitted and give the period
 ISF_SKIP = 1.0                  # cycles after a kick whose crossings are not used
 NOISE_PHASES = 10               # bias points over one cycle for .noise
 RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
@@ -567,13 +567,15 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     """The ring with its buffer on an ideal VRING (as fit.prc_run), band and CTRL = VRING + u,
     free running; ISF_KICKS small charge kicks into O1P, ISF_GAP cycles apart, stepping over
     one cycle; 200 steps a cycle. Each kick's shift of the crossings comes from a least-squares
-    fit of all O1P - O1N crossings to a smooth cubic (the ring's own slow drift) plus one step
-    a kick (crossings within ISF_SKIP cycles after a kick left out). Returns dict theta (kick
+    fit of the O1P - O1N crossings from ISF_PRE cycles before the first kick to a smooth cubic
+    (the ring's own slow drift) plus one step a kick (crossings within ISF_SKIP cycles after a
+    kick left out). Returns dict theta (kick
     phase after O1P - O1N's rise, cycles), h (s/C, + = later), f (Hz), and the waveforms of
     one cycle before the first kick (bias points for .noise)."""
     v = c.vdd
     tr = 1.0 / f_est
-    t0 = ISF_START + ISF_CYCLES0 * tr
+    t0 = ISF_CYCLES0 * tr
+    t_fit = t0 - ISF_PRE * tr
     kicks = [t0 + (k * ISF_GAP + k / ISF_KICKS) * tr for k in range(ISF_KICKS)]
     stop = kicks[-1] + (ISF_GAP + 0.5) * tr
     pts = ["0 0"]
@@ -591,11 +593,11 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     diff = d["v(o1p)"] - d["v(o1n)"]
     e = meas.crossings(t, diff, 0.0, "both")
     rise = meas.crossings(t, diff, 0.0, "rise")
-    e = e[e > ISF_START]
+    e = e[e > t_fit]
     if e.size < 2 * ISF_GAP * ISF_KICKS:
         raise meas.MeasureError(f"isf {tag}: {e.size} crossings, the ring did not run")
     fall = np.isin(e, meas.crossings(t, diff, 0.0, "fall"))
-    pre = rise[(rise > ISF_START) & (rise < kicks[0])]
+    pre = rise[(rise > t_fit) & (rise < kicks[0])]
     if pre.size < 3:
         raise meas.MeasureError(f"isf {tag}: fewer than 3 cycles before the first kick")
     t_per = float(np.mean(np.diff(pre)))
