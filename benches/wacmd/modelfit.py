@@ -556,8 +556,8 @@ ISF_KICKS = 20                  # charge kicks, spread over one cycle
 ISF_GAP = 2                     # ring cycles from one kick to the next
 ISF_Q = 1.5e-15                 # each kick's charge into O1P (C)
 ISF_W = 10e-12                  # each kick's half width (triangle)
-ISF_CYCLES0 = 7                 # cycles before the first kick (the ring settles in about 5)
-ISF_PRE = 3                     # of which the last ones are fitted and give the period
+ISF_CYCLES0 = 4                 # cycles before the first kick
+ISF_START = 1.0e-9              # crossings used from here
 ISF_SKIP = 1.0                  # cycles after a kick whose crossings are not used
 NOISE_PHASES = 10               # bias points over one cycle for .noise
 RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
@@ -566,65 +566,75 @@ RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
 def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     """The ring with its buffer on an ideal VRING (as fit.prc_run), band and CTRL = VRING + u,
     free running; ISF_KICKS small charge kicks into O1P, ISF_GAP cycles apart, stepping over
-    one cycle; 200 steps a cycle. Each kick's shift of the crossings comes from a least-squares
-    fit of the O1P - O1N crossings from ISF_PRE cycles before the first kick to a smooth cubic
-    (the ring's own slow drift) plus one step a kick (crossings within ISF_SKIP cycles after a
-    kick left out). Returns dict theta (kick
-    phase after O1P - O1N's rise, cycles), h (s/C, + = later), f (Hz), and the waveforms of
-    one cycle before the first kick (bias points for .noise)."""
+    one cycle of the same run without kicks, which runs first (the ring settles for tens of ns
+    after its start, more at ss_hot and ff_cold: the kicked run's crossings are taken against
+    it); 200 steps a cycle. Each kick's shift comes from a least-squares fit of the
+    crossings' differences to one step a kick (crossings within ISF_SKIP cycles after a kick
+    left out). Returns dict theta (kick phase after O1P - O1N's rise, cycles), h (s/C, + =
+    later), f (Hz), fit_rms (s), and one cycle of the unkicked run's waveforms at its end
+    (bias points for .noise)."""
     v = c.vdd
     tr = 1.0 / f_est
-    t0 = ISF_CYCLES0 * tr
-    t_fit = t0 - ISF_PRE * tr
-    kicks = [t0 + (k * ISF_GAP + k / ISF_KICKS) * tr for k in range(ISF_KICKS)]
-    stop = kicks[-1] + (ISF_GAP + 0.5) * tr
-    pts = ["0 0"]
-    for tk in kicks:
-        pts += [f"{tk - ISF_W:.6e} 0", f"{tk:.6e} {ISF_Q / ISF_W:.6g}", f"{tk + ISF_W:.6e} 0"]
+    stop = (ISF_CYCLES0 + ISF_GAP * ISF_KICKS + 2.5) * tr
     p = fit.params(v, band, (u, 1.0), 0.0)
     lines = fit.supplies(v) + [fit.declare(p)] + \
-        [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")] + \
-        [f"Ik 0 o1p PWL({' '.join(pts)})"]
+        [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")]
     step = tr / 200
-    lines.append(f".tran {step:.4g} {stop:.6e} 0 {step:.4g}")
+    tran = f".tran {step:.4g} {stop:.6e} 0 {step:.4g}"
     vecs = [f"v({n})" for n in RING_NODES] + ["v(xr.bias)", "v(xr.tbias)"]
-    d = spice.run(c, f"isf_{tag}", "\n".join(lines), vectors=vecs, timeout_s=timeout_s)
-    t = d["x"]
-    diff = d["v(o1p)"] - d["v(o1n)"]
-    e = meas.crossings(t, diff, 0.0, "both")
-    rise = meas.crossings(t, diff, 0.0, "rise")
-    e = e[e > t_fit]
-    if e.size < 2 * ISF_GAP * ISF_KICKS:
-        raise meas.MeasureError(f"isf {tag}: {e.size} crossings, the ring did not run")
-    fall = np.isin(e, meas.crossings(t, diff, 0.0, "fall"))
-    pre = rise[(rise > t_fit) & (rise < kicks[0])]
-    if pre.size < 3:
-        raise meas.MeasureError(f"isf {tag}: fewer than 3 cycles before the first kick")
-    t_per = float(np.mean(np.diff(pre)))
-    keep = np.ones(e.size, bool)
+
+    def edges(d, kind):
+        e = meas.crossings(d["x"], d["v(o1p)"] - d["v(o1n)"], 0.0, kind)
+        return e[e > ISF_START]
+    # the unkicked run first: the kicks go at phases of its own cycles
+    dr = spice.run(c, f"isf_{tag}_ref", "\n".join(lines + [tran]), vectors=vecs,
+                   timeout_s=timeout_s)
+    rise = edges(dr, "rise")
+    i0 = int(np.searchsorted(rise, ISF_CYCLES0 * tr))
+    if i0 + ISF_GAP * ISF_KICKS + 1 >= rise.size:
+        raise meas.MeasureError(f"isf {tag}: {rise.size} cycles, the ring did not run")
+    kicks = []
+    for k in range(ISF_KICKS):
+        r0, r1 = rise[i0 + ISF_GAP * k], rise[i0 + ISF_GAP * k + 1]
+        kicks.append(r0 + (k / ISF_KICKS) * (r1 - r0))
+    pts = ["0 0"]
     for tk in kicks:
-        keep &= ~((e > tk - ISF_W) & (e < tk + ISF_SKIP * t_per))
-    i = np.arange(e.size)
-    x = (i - i.mean()) / i.size
-    cols = [np.ones(e.size), x, x * x, x ** 3, fall.astype(float)]
-    cols += [(e > tk).astype(float) for tk in kicks]
-    a = np.stack(cols, axis=1)[keep]
-    coef, *_ = np.linalg.lstsq(a, e[keep], rcond=None)
-    resid = e[keep] - a @ coef
-    shifts = coef[5:]
+        pts += [f"{tk - ISF_W:.9e} 0", f"{tk:.9e} {ISF_Q / ISF_W:.6g}",
+                f"{tk + ISF_W:.9e} 0"]
+    dk = spice.run(c, f"isf_{tag}", "\n".join(lines + [f"Ik 0 o1p PWL({' '.join(pts)})",
+                                                      tran]),
+                   vectors=["v(o1p)", "v(o1n)"], timeout_s=timeout_s)
+    ek, er = edges(dk, "both"), edges(dr, "both")
+    rise = edges(dr, "rise")
+    m = min(ek.size, er.size)
+    if m < 2 * ISF_GAP * ISF_KICKS:
+        raise meas.MeasureError(f"isf {tag}: {m} crossings, the ring did not run")
+    ek, er = ek[:m], er[:m]
+    dt = ek - er
+    if np.max(np.abs(dt)) > tr / 8:
+        raise meas.MeasureError(f"isf {tag}: the kicked run's crossings do not pair with the "
+                                "unkicked run's")
+    t_per = float(np.median(np.diff(rise)))
+    keep = np.ones(m, bool)
+    for tk in kicks:
+        keep &= ~((er > tk - ISF_W) & (er < tk + ISF_SKIP * t_per))
+    a = np.stack([(er > tk).astype(float) for tk in kicks], axis=1)[keep]
+    shifts, *_ = np.linalg.lstsq(a, dt[keep], rcond=None)
+    resid = dt[keep] - a @ shifts
     theta = []
     for tk in kicks:
-        r = rise[rise <= tk]
-        theta.append(((tk - r[-1]) / t_per) % 1.0)
-    # one cycle of bias points before the first kick
-    t1 = pre[-1]
+        r0, r1 = rise[rise <= tk][-1], rise[rise > tk][0]
+        theta.append((tk - r0) / (r1 - r0))
+    # one cycle of bias points at the end of the unkicked run
+    t = dr["x"]
+    t1 = rise[-1]
     bias = {}
     for j in range(NOISE_PHASES):
         tj = t1 - t_per + j * t_per / NOISE_PHASES
-        bias[j] = {n: float(np.interp(tj, t, d[f"v({n})"])) for n in RING_NODES}
-        bias[j]["bias"] = float(np.interp(tj, t, d["v(xr.bias)"]))
-        bias[j]["tbias"] = float(np.interp(tj, t, d["v(xr.tbias)"]))
-    return dict(theta=np.array(theta), h=shifts / ISF_Q, f=1.0 / t_per,
+        bias[j] = {n: float(np.interp(tj, t, dr[f"v({n})"])) for n in RING_NODES}
+        bias[j]["bias"] = float(np.interp(tj, t, dr["v(xr.bias)"]))
+        bias[j]["tbias"] = float(np.interp(tj, t, dr["v(xr.tbias)"]))
+    return dict(theta=np.array(theta), h=np.asarray(shifts) / ISF_Q, f=1.0 / t_per,
                 fit_rms=float(np.sqrt(np.mean(resid ** 2))), bias=bias,
                 bias_theta=[j / NOISE_PHASES for j in range(NOISE_PHASES)])
 
