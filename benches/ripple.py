@@ -9,14 +9,16 @@ VTRK at mid-range.
 
 Lock point, on this deck with injection off: the band search at the window's centre, then a
 secant to 750 MHz on short free-running runs at 200 steps a cycle (each run placed by the last).
-The ring's bias nodes settle for microseconds from the operating point, so a long free-running
-run gives the drift from the short runs' window to the measured one, and CTRL is moved by it.
+The ring's bias nodes may settle for microseconds from the operating point, so the last step
+is taken on a free-running run as long as the locked ones, over their measured window.
 Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
 every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
 CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
 
 Figures: added_pp_ps, pp_quiet_ps, pp_ripple_ps, vring_ripple_mv (VRING's 10 MHz part, peak
-to peak), ctrl_v, band, count_errors; for information f_free_mhz, drift_mhz, cpu_min.
+to peak), ctrl_v, band, count_errors; for information f_free_mhz (the long run's early window),
+drift_mhz (from there to the measured window), detune_ppm (the quiet run's ring between injections, from the median
+spacing of its edges: zero at the lock point) and cpu_min.
 """
 import os
 import resource
@@ -38,14 +40,14 @@ F_RIPPLE = 10e6
 A_RIPPLE = 0.02
 K_GUESS = 180e6            # Hz/V, the architecture's Kvco: the secant's first step only
 # free-running runs: length, measured window
-FR_STOP = 30e-9
-FR_FROM = 10e-9
-# secant: frequency tolerance and runs at most
-TOL_PPM = 50
+FR_STOP = 25e-9
+FR_FROM = 8e-9
+# secant: short runs until this near, at most this many
+COARSE_PPM = 2000
 SECANT_RUNS = 6
 # locked runs, in REF periods from T0: injection pulls in, counted before the ripple, the
 # ripple settles, measured (three ripple periods)
-SETTLE = 12
+SETTLE = 10
 BEFORE = 2
 RIP_SETTLE = 4
 MEASURE = 30
@@ -54,9 +56,12 @@ T_RIP = T_COUNT + BEFORE * TREF
 T_MEAS = T_RIP + RIP_SETTLE * TREF
 T_END = T_MEAS + MEASURE * TREF
 STOP = T_END + TOUT
+# the count's windows of 2 REF periods fill T_COUNT..T_END
+NWIN = (BEFORE + RIP_SETTLE + MEASURE) // 2
+assert 2 * NWIN == BEFORE + RIP_SETTLE + MEASURE
 # guards (not design limits): a run past its guard has stalled and the bench fails
 SHORT_TIMEOUT_S = 600
-LONG_TIMEOUT_S = 2400
+LONG_TIMEOUT_S = 1500
 
 
 def bits(value, n):
@@ -150,38 +155,52 @@ def choose_band(c):
     return band, seen[band]
 
 
-def secant(c, band, u1, vring):
-    """u = CTRL - VRING at which the band runs free at 750 MHz over the short runs' window,
-    at 200 steps a cycle: a Newton step on the architecture's Kvco, then secant steps.
-    Returns (u, Kvco measured, f at u)."""
+def lock_point(c, band, u1, vring):
+    """u = CTRL - VRING at which the band runs free at 750 MHz over the measured window: a
+    secant on free-running runs at 200 steps a cycle (a Newton step on the architecture's Kvco
+    first), short ones until within COARSE_PPM, then one as long as the locked runs. Its early
+    window is one more point of the curve, and its measured window gives the last step.
+    Returns (u, Kvco, the long run's frequencies over the two windows)."""
     lo, hi = 0.4 - vring, -0.4
-    xs, ys = [], []
-    u = u1
-    for k in range(SECANT_RUNS):
+
+    def inside(u):
         if not lo <= u <= hi:
             raise meas.MeasureError(f"band {band} needs CTRL - VRING = {u:.3f} V for 750 MHz, "
                                     "outside the control window")
-        pt = params(c.vdd, band, (u, 1.0), False)
-        f = free_running(c, f"secant{k}", pt, 200, FR_STOP, [(FR_FROM, FR_STOP)],
+        return params(c.vdd, band, (u, 1.0), False)
+
+    def slope(xs, ys):
+        k = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+        if k <= 0:
+            raise meas.MeasureError(f"band {band}: frequency does not rise with CTRL "
+                                    f"({xs[-2]:.4f} V: {ys[-2] / 1e6:.3f} MHz, "
+                                    f"{xs[-1]:.4f} V: {ys[-1] / 1e6:.3f} MHz)")
+        return k
+
+    xs, ys = [], []
+    u = u1
+    for k in range(SECANT_RUNS):
+        f = free_running(c, f"secant{k}", inside(u), 200, FR_STOP, [(FR_FROM, FR_STOP)],
                          SHORT_TIMEOUT_S)["f"][0]
         xs.append(u)
         ys.append(f)
-        if abs(f / FOUT - 1) * 1e6 < TOL_PPM and len(xs) >= 2:
+        u = u + (FOUT - f) / (K_GUESS if len(xs) == 1 else slope(xs, ys))
+        if len(xs) >= 2 and abs(f / FOUT - 1) * 1e6 < COARSE_PPM:
             break
-        if len(xs) == 1:
-            u = u + (FOUT - f) / K_GUESS
-        else:
-            slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
-            if slope <= 0:
-                raise meas.MeasureError(f"band {band}: frequency does not rise with CTRL "
-                                        f"({xs[-2]:.4f} V: {ys[-2] / 1e6:.3f} MHz, "
-                                        f"{xs[-1]:.4f} V: {ys[-1] / 1e6:.3f} MHz)")
-            u = u + (FOUT - f) / slope
     else:
         raise meas.MeasureError(f"the secant left {abs(ys[-1] / FOUT - 1) * 1e6:.0f} ppm "
                                 f"after {SECANT_RUNS} runs")
-    # Kvco over all the runs' span
-    return xs[-1], float(np.polyfit(xs, ys, 1)[0]), ys[-1]
+    long = free_running(c, "long", inside(u), 200, STOP, [(FR_FROM, FR_STOP), (T_MEAS, T_END)],
+                        LONG_TIMEOUT_S)["f"]
+    xs.append(u)
+    ys.append(long[0])
+    # Kvco over the runs' whole span
+    kvco = float(np.polyfit(xs, ys, 1)[0])
+    if kvco <= 0:
+        raise meas.MeasureError(f"band {band}: frequency does not rise with CTRL")
+    u_lock = u + (FOUT - long[1]) / kvco
+    inside(u_lock)
+    return u_lock, kvco, long
 
 
 def locked(c, band, u, amp, name):
@@ -198,16 +217,7 @@ def main():
         band, centre = choose_band(c)
         u_c = centre["ctrl"] - centre["vring"]
         u1 = u_c + (FOUT - centre["f"][0]) / K_GUESS
-        # the secant, and beside it the drift of the free-running ring from the short runs'
-        # window to the measured one (50 steps a cycle: the drift, not the frequency)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jd = pool.submit(free_running, c, "drift", params(v, band, (u1, 1.0), False), 50,
-                             STOP, [(FR_FROM, FR_STOP), (T_MEAS, T_END)], LONG_TIMEOUT_S)
-            js = pool.submit(secant, c, band, u1, centre["vring"])
-            drift_pt = jd.result()
-            u_s, kvco, f_s = js.result()
-        drift = drift_pt["f"][1] - drift_pt["f"][0]
-        u = u_s - drift / kvco
+        u, kvco, f_long = lock_point(c, band, u1, centre["vring"])
         with ThreadPoolExecutor(max_workers=2) as pool:
             jq = pool.submit(locked, c, band, u, 0.0, "quiet")
             jr = pool.submit(locked, c, band, u, A_RIPPLE, "ripple")
@@ -217,13 +227,11 @@ def main():
         for tag, d in (("quiet", quiet), ("ripple", rip)):
             edges[tag] = meas.crossings(d["x"], d["v(clkout)"], v / 2, "rise")
         # count windows start midway between the quiet run's edges; the last ends before STOP
-        nwin = int(round((T_END - T_COUNT) / (2 * TREF)))
         e_q = edges["quiet"]
-        ph = meas.grid_phase(e_q[(e_q >= T_COUNT) & (e_q < T_END)], TOUT, T0)
-        t_win = T_COUNT + (ph + TOUT / 2) % TOUT
+        t_win = meas.midway_after(e_q[(e_q >= T_COUNT) & (e_q < T_END)], TOUT, T_COUNT)
         errors = 0
         for tag in ("quiet", "ripple"):
-            n = meas.window_counts(edges[tag], t_win, 2 * TREF, nwin)
+            n = meas.window_counts(edges[tag], t_win, 2 * TREF, NWIN)
             bad = np.nonzero(n != 15)[0]
             errors += bad.size
             if bad.size:
@@ -249,6 +257,8 @@ def main():
         vr = meas.tone_pp(rip["x"], rip["v(vring)"], F_RIPPLE, T_MEAS, T_END)
         sel = (quiet["x"] >= T_MEAS) & (quiet["x"] <= T_END)
         ctrl = float(np.mean(quiet["v(ctrl)"][sel]))
+        # between injections the ring runs free: most spacings of the quiet run's edges
+        detune = TOUT / np.median(np.diff(eq)) - 1
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
     spice.figure("count_errors", errors)
@@ -258,8 +268,9 @@ def main():
     spice.figure("vring_ripple_mv", vr * 1e3)
     spice.figure("ctrl_v", ctrl)
     spice.figure("band", band)
-    spice.figure("f_free_mhz", f_s / 1e6)
-    spice.figure("drift_mhz", drift / 1e6)
+    spice.figure("f_free_mhz", f_long[0] / 1e6)
+    spice.figure("drift_mhz", (f_long[1] - f_long[0]) / 1e6)
+    spice.figure("detune_ppm", detune * 1e6)
     ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     spice.figure("cpu_min", sum(r.ru_utime + r.ru_stime for r in ru) / 60)
 

@@ -62,11 +62,17 @@ def test_count_of_a_locked_and_of_a_slipping_clock():
     c = CASES["count"]
     period = 1 / c["f0"]
     width = 2 / c["fref"]
-    locked = edges(dict(c, t_to=c["t_stop"]), c["f0"], lambda t: 0 * t)
-    start = c["t_from"] + (meas.grid_phase(locked, period) + period / 2) % period
-    n = meas.window_counts(locked, start, width, c["windows"])
-    assert n.tolist() == [c["per_window"]] * c["windows"]
-    slipping = edges(dict(c, t_to=c["t_stop"]), c["f_off"], lambda t: 0 * t)
+    shift = lambda t: 0 * t + c["t_edge"]  # noqa: E731
+    locked = edges(dict(c, t_to=c["t_stop"]), c["f0"], shift)
+    # the windows start between edges, also when t_from is no whole number of periods after them
+    for t_from in c["t_from_list"]:
+        start = meas.midway_after(locked[locked >= t_from], period, t_from)
+        assert t_from <= start < t_from + period
+        gap = np.min(np.abs(locked - start))
+        assert abs(gap - period / 2) < 0.01 * period
+        n = meas.window_counts(locked, start, width, c["windows"])
+        assert n.tolist() == [c["per_window"]] * c["windows"]
+    slipping = edges(dict(c, t_to=c["t_stop"]), c["f_off"], shift)
     n = meas.window_counts(slipping, start, width, c["windows"])
     assert np.count_nonzero(n != c["per_window"]) > 0
 

@@ -277,3 +277,12 @@ def periodic_spur_dbc(t, v, f0, f_lo, f_hi, t_from, t_to, fs=None):
         raise MeasureError("no spectrum bins in the offset range")
     i = np.nonzero(sel)[0][np.argmax(spec[sel])]
     return float(10 * np.log10(max(spec[i], 1e-300) / carrier)), float(f[i] - f[k0])
+
+
+def midway_after(edges, period, t_from):
+    """The first time at or after t_from that lies midway between two edges of a train on a grid
+    of the given period: where windows of whole periods should start, so that no edge sits on
+    their bounds."""
+    e = np.asarray(edges, float)
+    mid = grid_phase(e, period, e[0]) + e[0] + period / 2
+    return float(mid + period * np.ceil((t_from - mid) / period))
