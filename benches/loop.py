@@ -204,15 +204,17 @@ class Transistor:
         self.vring_op = None
         self.beta = 0.6
 
-    def controls(self, t_cp, trk, shift):
+    def controls(self, t_cp, trk, shift, inj=1, ref=None):
+        """The PLL's sources: REF a pulse train from T0 unless ref gives its source line, the
+        injection on unless inj is 0."""
         c, v = self.c, self.c.vdd
         b, dd, tr = bits(self.band, 3), bits(self.d, 4), bits(4, 3)
         lines = [
             f".include {PLL}",
             f"VDD vdd 0 {v}",
-            f"VREF ref 0 PULSE(0 {v} {T0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+            ref or f"VREF ref 0 PULSE(0 {v} {T0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
             f"VRSTB rstb 0 PWL(0 0 {self.t_rel} 0 {self.t_rel + 20e-12} {v})",
-            f"Ven en 0 {v}", "Vsu su 0 0", f"Vinj injen 0 {v}",
+            f"Ven en 0 {v}", "Vsu su 0 0", f"Vinj injen 0 {v * inj}",
             f"Vcpen cpen 0 PWL(0 0 {t_cp} 0 {t_cp + 20e-12} {v})",
             "Vpre preset 0 0", f"Vtrk trken 0 {v * trk}", f"Vclk clken 0 {v}",
         ] + [f"Vb{i} b{i} 0 {v * b[i]}" for i in range(3)] \

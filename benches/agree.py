@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Agree bench
+
+The model bench's measurements at this corner, then the whole transistor loop given a 100 ps
+REF phase step, injection on and injection off, against the model started alike.
+"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import loop  # noqa: E402
+import model as mb  # noqa: E402
+from wacmd import fit, meas, spice  # noqa: E402
+from wacmd_model import Loop  # noqa: E402
+
+FREF, TREF = fit.FREF, fit.TREF
+N = 7.5
+STEP = 100e-12           # REF's phase step
+K_STEP = 8               # the first REF edge that comes STEP late
+ON_AFTER = 30            # REF cycles after the step, injection on
+OFF_AFTER = 100          # REF cycles after the step, injection off (1 us)
+TAIL = 8                 # the last cycles: each run's own settled error
+SETTLE_ON_S = 60e-6      # the model's run to its equilibrium before the step, injection on
+SETTLE_OFF_S = 20e-6     # the same, injection off
+RUN_TIMEOUT_S = 2400
+
+
+def ref_source(v, t0, edges):
+    """REF rising at t0 + k TREF, STEP later from edge K_STEP on (a PWL of 50 ps edges)."""
+    pts = ["0 0"]
+    for k in range(edges):
+        t = t0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+        pts += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {v}", f"{t + TREF / 2:.6e} {v}",
+                f"{t + TREF / 2 + 50e-12:.6e} 0"]
+    return "VREF ref 0 PWL(" + " ".join(pts) + ")"
+
+
+def settling(errors, times, t_step):
+    """Integral of |error| dt over the cycles from the step on, per STEP (s); each run's error
+    taken against its own settled level (the mean of its last TAIL cycles), so that a start a
+    little off the equilibrium does not count as settling."""
+    e = np.asarray(errors, float)
+    t = np.asarray(times, float)
+    sel = t >= t_step
+    if sel.sum() <= TAIL:
+        raise meas.MeasureError("too few cycles after the step")
+    e = e[sel] - np.mean(e[sel][-TAIL:])
+    return float(np.sum(np.abs(e)) * TREF / STEP)
+
+
+def transistor_on(tr, u):
+    """Injection on: the shadow's crossing at each injection against REF, before and after."""
+    c, v = tr.c, tr.c.vdd
+    edges = K_STEP + ON_AFTER + 1
+    t_cp = loop.T0 + loop.K_CP * TREF
+    c0 = tr.vring_op + u
+    body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, loop.T0, edges)) + [
+        "Vcpm cpo cp 0",
+        f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
+        f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
+    d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S)
+    t = d["x"]
+    vr = float(np.mean(d["v(vring)"]))
+    inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
+    sh = meas.crossings(t, d[f"v({loop.SHADOW[0]})"] - d[f"v({loop.SHADOW[1]})"], 0.0, "both")
+    errs, times = [], []
+    for k in range(K_STEP - 4, edges):
+        tref = loop.T0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+        near = inj[np.abs(inj - tref - 0.2e-9) < 0.3e-9]
+        if near.size == 0:
+            raise meas.MeasureError(f"agree_on: no injection at REF edge {k}")
+        errs.append(sh[np.argmin(np.abs(sh - near[0]))] - tref)
+        times.append(tref)
+    return settling(errs, times, loop.T0 + K_STEP * TREF - 1e-12), errs
+
+
+def transistor_off(tr, u, z):
+    """Injection off, from the ring free at 750 MHz and DIV at the PFD's zero: DIV against
+    REFD, before and after."""
+    c, v = tr.c, tr.c.vdd
+    t_cp = loop.T0 + loop.K_CP * TREF
+    c0 = tr.vring_op + u
+    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+          f"v(vtrk)={tr.vring_op / 2}")
+    # where the free ring's DIV falls against REFD, with the pump off
+    pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
+        "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
+    d = spice.run(c, "agree_off_align", pre, ["v(pref)", "v(fbd)"], timeout_s=600)
+    t = d["x"]
+    r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
+    f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
+    if f.size == 0 or r.size == 0:
+        raise meas.MeasureError("agree_off: no DIV or REFD edge in alignment")
+    # REF moved so that DIV - REFD = z at the first DIV edge
+    move = (f[0] - r[np.argmin(np.abs(r - f[0]))] - z + TREF / 2) % TREF - TREF / 2
+    t0 = loop.T0 + move
+    if t0 < 0.05e-9:
+        t0 += TREF
+    edges = K_STEP + OFF_AFTER + 1
+    body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges)) + [
+        "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
+    d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S)
+    t = d["x"]
+    r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
+    f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
+    errs, times = [], []
+    for k in range(K_STEP - 4, edges):
+        tref = t0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+        rk = r[np.argmin(np.abs(r - tref))]
+        errs.append(f[np.argmin(np.abs(f - rk))] - rk)
+        times.append(tref)
+    return settling(errs, times, t0 + K_STEP * TREF - 1e-12), errs
+
+
+def model_run(p, band, inj):
+    """The model from its own equilibrium, given the same step: its settling constant."""
+    lp = Loop(p, seed=1, powered=True)
+    lp.set(bias_en=1, bias_su=0, preset=0, trk_en=0, cp_en=1, inj_en=inj, rstb=1, clk_en=1,
+           band=band, d=int(2 * N), trim=4)
+    lp.advance(SETTLE_ON_S if inj else SETTLE_OFF_S)
+    t_step = lp.next_ref_time() - TREF / 2
+    lp.advance(t_step)
+    lp.ref_phase_step(STEP)
+    after = ON_AFTER if inj else OFF_AFTER
+    lp.advance(t_step + (after + 0.5) * TREF)
+    if inj:
+        log = [(r[0], r[1]) for r in lp.inj_log if r[0] >= t_step - 4 * TREF]
+    else:
+        log = [(r[0], r[1]) for r in lp.pfd_log if r[0] >= t_step - 4 * TREF]
+    if len(log) < after:
+        raise meas.MeasureError(f"the model logged {len(log)} cycles after the step")
+    return settling([e for _, e in log], [t for t, _ in log], t_step)
+
+
+def main():
+    c = spice.Corner()
+    rec = {}
+    try:
+        p = mb.measure(c, rec)
+        band = rec["bands"][N]
+        rf = fit.fit_band(c, band, N, {"u": -p.vring / 2, "f": rec["f_mid"][band]}, "agree")
+        u = rf.u_for(N * FREF)
+        z = float(np.interp(0.0, p.cp_w, p.cp_x))
+        ton = loop.Transistor(c, N, band, rf, "agree_on")
+        ton.align(u)
+        toff = loop.Transistor(c, N, band, rf, "agree_off")
+        toff.t_rel, toff.vring_op = ton.t_rel, ton.vring_op
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            j_on = pool.submit(transistor_on, ton, u)
+            j_off = pool.submit(transistor_off, toff, u, z)
+            s_on, e_on = j_on.result()
+            s_off, e_off = j_off.result()
+        m_on = model_run(p, band, 1)
+        m_off = model_run(p, band, 0)
+    except (spice.SimError, meas.MeasureError, ValueError) as e:
+        spice.fail(str(e))
+    err_on = abs(m_on - s_on) / s_on * 100
+    err_off = abs(m_off - s_off) / s_off * 100
+    print(f"# injection on: transistors {s_on * 1e9:.3f} ns, model {m_on * 1e9:.3f} ns; "
+          f"errors (ps) {np.round(np.array(e_on) * 1e12, 1).tolist()}")
+    print(f"# injection off: transistors {s_off * 1e9:.3f} ns, model {m_off * 1e9:.3f} ns")
+    spice.figure("settle_error_pct", max(err_on, err_off))
+    spice.figure("settle_error_on_pct", err_on)
+    spice.figure("settle_error_off_pct", err_off)
+    spice.figure("settle_on_transistor_ns", s_on * 1e9)
+    spice.figure("settle_on_model_ns", m_on * 1e9)
+    spice.figure("settle_off_transistor_ns", s_off * 1e9)
+    spice.figure("settle_off_model_ns", m_off * 1e9)
+    spice.figure("cpu_s", loop.cpu_s())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+# wacmd benches: how they measure
+
+Each bench is a command bench of signoff/wacmd.toml (benches/NAME.py): it writes plain ngspice
+decks that include the corner's header and the cells, runs them (one ngspice thread each, a
+time-out on every run), measures, and prints its figures as `name = number`. Points of a bench
+go into few decks, as .control loops of alterparam, reset and the analysis
+(benches/wacmd/spice.py, run_points). The architecture ("wacmd: architecture, ports and
+budgets", section "Benches") defines what each measures; this page says how.
+
+## loop
+
+N = 7.5 in two runs, then N = 5.
+
+1. Fits, at the corner: the band search as the logic runs it, on the eight bands free-running at
+   the window's centre (binary search, then the upper neighbour, the nearer kept); four
+   free-running points of the chosen band with its loads (the buffer, the divider running, each
+   ring on its own wacmd_bias): f against u = CTRL - VRING (quadratic), the VTRK gain, the ring's
+   current from VRING, the clock-to-DIV from stage 1's crossing and the shadow's skew; the
+   injection's phase-response curve on the transistor ring and injector (12 pulse phases over
+   half a ring cycle and an unperturbed run), giving beta and the lock point.
+2. Settle run (benches/behavioural/ring_phase.spice): the ring and divider in the phase domain,
+   fitted above; bias, injector, PFD, pump, filter and trk transistors; the product's logic
+   (rtl/, through d_cosim on Icarus, benches/behavioural/settle_logic.sv) from its own reset
+   with the band override written, so that it hands over to PLL_ACQ (band chosen, PRESET just
+   released, RSTB pulsed), turns injection on after 16 PHERR-clear cycles and raises LOCKED
+   after 16 more. The run goes on 1.2 us after injection on. Figures: lock_settle_us (hand-over
+   to LOCKED), freq_error_settle_ppm (the ring's phase over the last 1 us), settle_slip_cycles.
+3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start (the
+   first pulse takes the ring's first crossing; RSTB released so that DIV's first rise lands on
+   an injected crossing, found in a short alignment run). The equilibrium line: open-loop counts
+   (CTRL and the pump's output held at VRING + u, the pump running 8 REF cycles before 8 are
+   counted), the first at the settle run's CTRL, each next one at the zero of a line through
+   the counts so far; the line through all three, weighted towards those nearest zero, gives the
+   zero and its slope. One more count at the zero with REFD moved +13 ps and one with -13 ps
+   (a replica injector fed with REF moved by the offset: no delay element) places those runs'
+   equilibria on the same slope. Three closed-loop runs, 0 and +-13 ps, each started at its
+   equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), 20 REF
+   cycles counted after 4. A run counts only if its own mean net pump charge is within
+   +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
+   run), spur_dbc (the worst run; a rectangular window of 20 REF periods, whole numbers of
+   carrier and reference cycles, 10 to 100 MHz offsets), power_mw (the 0 ps run), each run's
+   charge and CTRL drift, inj_offset_n75_ps (the 0 ps run's mean correction: stage 1's crossing
+   against the shadow's, less their free-running skew), the count (CLKOUT's rising edges in
+   every window of 2 REF periods), the line's slope and the correction's slope and per-injection
+   sign (rows loop_line_sign, loop_corr_sign, loop_corr_sign_each).
+4. N = 5: its band, fit and equilibrium line as above; inj_offset_n5_ps is the correction at the
+   line's zero.
+
+freq_error_ppm is the worse of the settle and transistor runs' errors.
+
+## ripple
+
+Bias, ring, injector, filter, trk and buffer; REF at 100 MHz; CTRL held at the bench's own lock
+point (a secant on free-running runs of the same deck); TIE of CLKOUT against the ideal grid with
+and without 20 mV peak 10 MHz on VDD; added_pp_ps is the peak to peak of the edge-by-edge
+difference. The count is checked right before and under ripple.
+
+## agree
+
+The model bench's measurements, then the whole transistor loop given a 100 ps REF phase step:
+injection on (30 REF cycles after the step; the error each REF cycle is the shadow's crossing at
+the injection against REF) and injection off from the ring free at 750 MHz with DIV at the PFD's
+zero (1 us; the error is DIV against REFD); the model, started at its own equilibria, given the
+same step. The settling constant is the sum of |error| over the cycles after the step times the
+REF period, per step, each run's error taken against its own settled level (its last 8 cycles).
+settle_error_pct is the worse of the two runs' differences.
+
+## model
+
+The loop model's parameters measured on the blocks at the corner (band curves, gains, df/dT,
+the phase-response curves at N = 7.5 and 5, the PFD and pump's charge against offset, the
+divider's delay, the filter, the trk, the ring's ISF and .noise), then the model for every N:
+pm_deg and bw_mhz (injection off, with the sampling delay and the measured charge slope),
+rj_rms_ps (an estimate), and the logic's lock and relock times around the model (cocotb).
+
+## aim
+
+The ring's fits and phase-response curve at N = 7.5, REFD's place against INJ's fall, and the
+PFD and pump's zero: replica_residual_ps = REFD - INJ's fall - (lock point + clock-to-DIV).
