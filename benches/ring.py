@@ -1,9 +1,12 @@
-"""Ring bench: tuning, gains, shadow skew and power of wacmd_ring.
+"""Ring bench: tuning, gains, settling, shadow skew and power of wacmd_ring.
 
 One deck a band: the ring on wacmd_bias, its points run one after another in a .control loop
 that alters the sources and the temperature (five CTRL points over the window, VDD -+50 mV,
 T -+10 K, and in band 4 VTRK at its ends). Bands 0 and 7 run first; the others' time steps
 come from them, and a point whose check fails (50 steps a cycle, enough cycles) runs again.
+Settling: eight runs from the operating point, each a band for 150 ns, then another band for
+150 ns, at one end of the window; every band is started once and switched to once. The
+frequency over 50-70 ns after the start or the change against 130-150 ns.
 Writes ring_tuning.csv and ring_tuning.png.
 """
 import csv
@@ -29,6 +32,15 @@ DV = 0.05                 # supply step, V
 DT = 10.0                 # temperature step, K
 CENTRE_BAND = 4
 CDIV = "6f"               # the divider's clock inputs on SHP and SHN
+SEG = 150e-9              # settling: each band's time in a run
+EARLY = (50e-9, 70e-9)    # settling: window after the start or the band change
+FINAL = (130e-9, 150e-9)  # settling: the settled window
+STEP_MARGIN = 1.03        # settling: step from 50 a cycle at this much over the band's f
+EDGE = 100e-12            # settling: the band bits' edges
+# settling runs (first band, second band, CTRL point): every band first once and second once,
+# the largest switches (all three bits), each at both ends of the window over the runs
+PAIRS = [(0, 7, "j0"), (7, 0, "j4"), (3, 4, "j4"), (4, 3, "j0"),
+         (1, 6, "j0"), (6, 1, "j4"), (2, 5, "j4"), (5, 2, "j0")]
 VECS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(xr.o5p)", "v(xr.o5n)", "v(shp)", "v(shn)",
         "i(vr)", "v(vrr)", "v(c)"]
 
@@ -176,6 +188,75 @@ def run_bands(c, bands, ports, guess_of):
         return dict(pool.map(one, bands))
 
 
+def settle_deck(c, ports):
+    """The ring and its rail with the band bits as two-step PWL sources and CTRL at a window
+    end, all from parameters (pa*, pb* the first and second band's bits, pcg and pco CTRL)."""
+    s = [f"Vdd vdd 0 {c.vdd:.6g}"]
+    if ports:
+        nets = {"VDD": "vdd", "VSS": "0", "EN": "vdd", "SU": "0", "VRING": "vr", "IREF": "iref"}
+        s.append("Xbias " + " ".join(nets[p] for p in ports) + " wacmd_bias")
+        s.append("XIRD iref iref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1")
+    else:
+        s.append("Bvr vr 0 V = v(vdd) - 0.2")
+    s.append(".param " + " ".join(f"pa{b}=0 pb{b}=0" for b in range(3)) + " pcg=0 pco=0.4")
+    s += ["Vr vr vrr 0", "Bc c 0 V = {pcg} * v(vrr) + {pco}", "Bt t 0 V = 0.5 * v(vrr)"]
+    s += [f"Vb{b} b{b} 0 PWL(0 {{pa{b}}} {SEG:.4g} {{pa{b}}} {SEG + EDGE:.4g} {{pb{b}}})"
+          for b in range(3)]
+    s.append("Xr vrr 0 c t b0 b1 b2 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
+    s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
+    return s
+
+
+def settle_runs(c, ports, res, pts):
+    """The settling runs in WORKERS decks; each run's step from the faster of its two bands
+    (measured in the band decks). Returns a list of (first band, second band, CTRL point,
+    settling % after the start, settling % after the change, [settled frequencies])."""
+    ctrl = {p["kind"]: p["ctrl"] for p in pts}
+    shares = [PAIRS[i::WORKERS] for i in range(WORKERS)]
+
+    def one(j):
+        name = f"ring_settle{j}"
+        lines, files, steps = [], [], []
+        for a, b, kind in shares[j]:
+            f_hi = max(res[a][kind]["f"], res[b][kind]["f"])
+            step = 1.0 / (STEPS_PER_CYCLE * STEP_MARGIN * f_hi)
+            data = os.path.join(c.dir, f"{name}_{a}{b}.dat")
+            if os.path.exists(data):
+                os.remove(data)
+            files.append(data)
+            steps.append(step)
+            lines += [f"alterparam pa{k}={c.vdd if (a >> k) & 1 else 0}" for k in range(3)]
+            lines += [f"alterparam pb{k}={c.vdd if (b >> k) & 1 else 0}" for k in range(3)]
+            lines += [f"alterparam pcg={ctrl[kind][0]:.6g}", f"alterparam pco={ctrl[kind][1]:.6g}",
+                      "reset", f"tran {step:.4g} {2 * SEG:.4g} 0 {step:.4g}",
+                      f"wrdata {data} v(o1p) v(o1n)", "destroy all"]
+        spice.run(c, name, "\n".join(settle_deck(c, ports)), control=lines,
+                  timeout_s=DECK_TIMEOUT_S)
+        out = []
+        for (a, b, kind), path, step in zip(shares[j], files, steps):
+            if not os.path.isfile(path):
+                raise spice.SimError(f"ngspice wrote no data for {name} run {a} -> {b}")
+            d = spice.read_wrdata(path)
+            e = meas.crossings(d["x"], d["v(o1p)"] - d["v(o1n)"], 0.0, "rise")
+            pct, fin = [], []
+            for k, band in enumerate((a, b)):
+                t0 = k * SEG
+                f1 = meas.mean_frequency(e, t0 + EARLY[0], t0 + EARLY[1])
+                f2 = meas.mean_frequency(e, t0 + FINAL[0], t0 + FINAL[1])
+                if 1.0 / (max(f1, f2) * step) < STEPS_PER_CYCLE:
+                    raise meas.MeasureError(f"settling run {a} -> {b}: band {band} at "
+                                            f"{f2 / 1e6:.1f} MHz, fewer than "
+                                            f"{STEPS_PER_CYCLE} steps a cycle")
+                pct.append(100 * abs(f1 / f2 - 1))
+                fin.append(f2)
+            out.append((a, b, kind, pct[0], pct[1], fin))
+        return out
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return [r for rs in pool.map(one, range(len(shares))) for r in rs]
+
+
 def nearest(a, b):
     """Each time of b minus the nearest time of a."""
     idx = np.clip(np.searchsorted(a, b), 1, a.size - 1)
@@ -271,6 +352,15 @@ def main():
         return min(((b, k) for b in range(8) for k in js),
                    key=lambda bk: abs(res[bk[0]][bk[1]]["f"] - f0))
 
+    # settling: (band, CTRL point, after a change, %), and the settled frequencies against
+    # the band decks' short points (which start from the operating point too)
+    settle, agree = [], []
+    for a, b, kind, pa, pb, fin in settle_runs(c, ports, res, points(c, 0)):
+        settle += [(a, kind, 0, pa), (b, kind, 1, pb)]
+        agree += [100 * abs(fin[0] / res[a][kind]["f"] - 1),
+                  100 * abs(fin[1] / res[b][kind]["f"] - 1)]
+    worst = max(settle, key=lambda r: r[3])
+
     b75, k75 = nearest_point(750e6)
     m75 = res[b75][k75]
     t75 = timing(m75)
@@ -321,6 +411,13 @@ def main():
     fig_(f"{sup}_worst_mhz_per_v", max(abs(x) for x in ksup) / 1e6)
     for b in range(8):
         fig_(f"dfdt_b{b}_ppm_per_k", 1e6 * dfdt[b])
+    fig_("settle_pct", worst[3])
+    fig_("settle_start_pct", max(r[3] for r in settle if not r[2]))
+    fig_("settle_change_pct", max(r[3] for r in settle if r[2]))
+    fig_("settle_worst_band", worst[0])
+    fig_("settle_worst_ctrl_v", res[worst[0]][worst[1]]["ctrl"])
+    fig_("settle_worst_after_change", worst[2])
+    fig_("settle_points_pct", max(agree))
     fig_("vtrk_range_pct", 100 * min(up, down))
     fig_("vtrk_up_pct", 100 * up)
     fig_("vtrk_down_pct", 100 * down)

@@ -4,9 +4,11 @@
 * stage 1 driven by O4 like it and never shorted; the shadow's buffer clocks the divider (SHP,
 * SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
 * latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
-* and three switched band legs (additive bands). Feet, band legs and the shifters' sinks come
-* from an in-cell constant-gm reference, so the legs barely move with VRING. An nMOS switch
-* across each stage's outputs takes INJ on stage 1 and VSS elsewhere (equal loads).
+* and three switched band legs (additive bands). The shifters' sinks come from an in-cell
+* constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
+* from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
+* change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
+* and VSS elsewhere (equal loads).
 * Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
 * shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
 * side, so the shadow carries stage 1's load and crosses with it.
@@ -16,27 +18,47 @@
 *
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
-* pMOS diode of the reference: lvt for headroom at the lowest VRING (1.51 V); L = 2 um for
-* output resistance (the current moves about 2 % per 50 mV of VRING)
-XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2
+* pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its
+* headroom at the lowest VRING (1.51 V); L = 2 um for output resistance
+XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
 * mirror output into the nMOS diode NB, same size as XCM3: 1:1
-XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2
-* nMOS diode of the reference (NB feeds the feet and the shifters' sinks): L = 2 um as they
+XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+* nMOS diode of the reference (NB feeds the shifters' sinks and PBL's copy): L = 2 um as they
 XCM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2
 * 4x wider degenerated nMOS: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
-XCM2 PB NB CGS VSS sky130_fd_pr__nfet_01v8 W=16 L=2
-* degeneration resistor about 4.3 kohm: sets the reference current (about 25 uA)
-XCR CGS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.62
+XCM2 X2 NB CGS VSS sky130_fd_pr__nfet_01v8 W=16 L=2
+* cascode of XCM2 on NB: holds XCM2's drain while PB follows VRING, so the current moves about
+* 1.3 % per 50 mV of VRING at ss_hot, not 2.4 %; lvt and W/L 16 for a small Vgs (XCM2 saturated)
+XCC2 PB NB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5
+* degeneration resistor about 3.8 kohm: sets the reference current (about 25 uA with the cascode)
+XCR CGS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.03
 * start-up: weak long pMOS pull-up (about 1 uA) holds SU high while the reference is off
 XSU1 SU VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=8
 * start-up: once NB is up this pulls SU low and ends the start-up current
 XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * start-up: injects current from PB into NB while SU is high (off in operation)
 XSU3 PB SU NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* wire load of a rail along the stages, floorplan sketch
+* wire load, floorplan sketch
 Cw_pb PB VSS 20f
 * wire load, floorplan sketch
 Cw_nb NB VSS 20f
+*
+* ---- copies of the reference: PBL for the band legs, NF for the feet ----
+* copy of NB's current into PBL: four units of XCM1, about 100 uA
+XBMN PBL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
+* the band legs' diode: four units of W 8, L 2 lvt at about 25 uA each, the gate voltage the
+* band legs are sized for, with four times a unit's gm (back within a few ns after a band
+* switches on and pulls its legs' gates down from VRING)
+XBMD PBL PBL VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 m=4
+* wire load of a rail along the stages, floorplan sketch
+Cw_pbl PBL VSS 20f
+* copy of PBL's current into NF: four units of XBMD's, about 100 uA
+XFMP NF PBL VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 m=4
+* the feet's diode: four units of XCM1 at four times its current, so that a foot of 22 units
+* takes 22x the reference, with four times XCM1's gm on the five feet (about 8 pF)
+XFMD NF NF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
+* wire load of a rail along the stages, floorplan sketch
+Cw_nf NF VSS 20f
 *
 * ---- level shifter CTRL -> BIAS (V-to-I from VRING, subtracted from a fixed sink) ----
 * sink: 5x the reference (about 120 uA), the most the tuning leg can take
@@ -62,42 +84,33 @@ XTSD TBIAS TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5
 * wire load, floorplan sketch
 Cw_tbias TBIAS VSS 20f
 *
-* ---- band gate steering: BGk = PB when Bk = 1 (legs on), VRING when Bk = 0 (legs off) ----
-* band 0 inverter (Bk is a VDD level; its output BB0 is a VRING level), minimum size
-XBP0 BB0 B0 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 0 inverter nMOS, minimum size
-XBN0 BB0 B0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-* band 0 pass: PB to the legs' gates when on (a gate node: no current, minimum size)
-XBG0 PB BB0 BG0 VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 0 pull-up: legs' gates to VRING when off (B0 = 0)
+* ---- band gate steering: BGk = PBL when Bk = 1 (legs on), VRING when Bk = 0 (legs off) ----
+* band 0 pass: nMOS on B0 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
+* level sat below its threshold and left the legs' gates floating
+XBG0 PBL B0 BG0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* band 0 pull-up: legs' gates to VRING when off (B0 = 0; off while B0 is at VDD)
 XBU0 BG0 B0 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * wire load, floorplan sketch
 Cw_bg0 BG0 VSS 20f
-* band 1 inverter (Bk is a VDD level; its output BB1 is a VRING level), minimum size
-XBP1 BB1 B1 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 1 inverter nMOS, minimum size
-XBN1 BB1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-* band 1 pass: PB to the legs' gates when on (a gate node: no current, minimum size)
-XBG1 PB BB1 BG1 VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 1 pull-up: legs' gates to VRING when off (B1 = 0)
+* band 1 pass: nMOS on B1 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
+* level sat below its threshold and left the legs' gates floating
+XBG1 PBL B1 BG1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* band 1 pull-up: legs' gates to VRING when off (B1 = 0; off while B1 is at VDD)
 XBU1 BG1 B1 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * wire load, floorplan sketch
 Cw_bg1 BG1 VSS 20f
-* band 2 inverter (Bk is a VDD level; its output BB2 is a VRING level), minimum size
-XBP2 BB2 B2 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 2 inverter nMOS, minimum size
-XBN2 BB2 B2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-* band 2 pass: PB to the legs' gates when on (a gate node: no current, minimum size)
-XBG2 PB BB2 BG2 VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* band 2 pull-up: legs' gates to VRING when off (B2 = 0)
+* band 2 pass: nMOS on B2 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
+* level sat below its threshold and left the legs' gates floating
+XBG2 PBL B2 BG2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* band 2 pull-up: legs' gates to VRING when off (B2 = 0; off while B2 is at VDD)
 XBU2 BG2 B2 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * wire load, floorplan sketch
 Cw_bg2 BG2 VSS 20f
 *
 * ---- stage 1 (injected; O4 -> O1 crossed, which inverts the ring): outputs O1P/O1N ----
-* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
-* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
-XF1 FT1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the diode
+XF1 FT1 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft1 FT1 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
@@ -116,7 +129,7 @@ XLN2_1 O1P O1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_1_O1P O1P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O1P: half the width of the diode XTSD
 XV_1_O1P O1P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O1P: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_1_O1P O1P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O1P: twice the unit width (binary weight)
 XB1_1_O1P O1P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -128,7 +141,7 @@ Cw_1_O1P O1P VSS 12f
 XT_1_O1N O1N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O1N: half the width of the diode XTSD
 XV_1_O1N O1N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O1N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O1N: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_1_O1N O1N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O1N: twice the unit width (binary weight)
 XB1_1_O1N O1N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -140,9 +153,9 @@ Cw_1_O1N O1N VSS 12f
 XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
 * ---- stage 2: outputs O2P/O2N ----
-* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
-* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
-XF2 FT2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the diode
+XF2 FT2 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft2 FT2 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
@@ -161,7 +174,7 @@ XLN2_2 O2P O2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_2_O2P O2P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O2P: half the width of the diode XTSD
 XV_2_O2P O2P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O2P: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_2_O2P O2P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O2P: twice the unit width (binary weight)
 XB1_2_O2P O2P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -173,7 +186,7 @@ Cw_2_O2P O2P VSS 12f
 XT_2_O2N O2N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O2N: half the width of the diode XTSD
 XV_2_O2N O2N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O2N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O2N: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_2_O2N O2N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O2N: twice the unit width (binary weight)
 XB1_2_O2N O2N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -185,9 +198,9 @@ Cw_2_O2N O2N VSS 12f
 XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
 * ---- stage 3: outputs O3P/O3N ----
-* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
-* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
-XF3 FT3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the diode
+XF3 FT3 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft3 FT3 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
@@ -206,7 +219,7 @@ XLN2_3 O3P O3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_3_O3P O3P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O3P: half the width of the diode XTSD
 XV_3_O3P O3P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O3P: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_3_O3P O3P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O3P: twice the unit width (binary weight)
 XB1_3_O3P O3P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -218,7 +231,7 @@ Cw_3_O3P O3P VSS 12f
 XT_3_O3N O3N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O3N: half the width of the diode XTSD
 XV_3_O3N O3N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O3N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O3N: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_3_O3N O3N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O3N: twice the unit width (binary weight)
 XB1_3_O3N O3N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -230,9 +243,9 @@ Cw_3_O3N O3N VSS 12f
 XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
 * ---- stage 4: outputs O4P/O4N ----
-* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
-* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
-XF4 FT4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the diode
+XF4 FT4 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft4 FT4 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
@@ -251,7 +264,7 @@ XLN2_4 O4P O4N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_4_O4P O4P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O4P: half the width of the diode XTSD
 XV_4_O4P O4P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O4P: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_4_O4P O4P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O4P: twice the unit width (binary weight)
 XB1_4_O4P O4P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -263,7 +276,7 @@ Cw_4_O4P O4P VSS 12f
 XT_4_O4N O4N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O4N: half the width of the diode XTSD
 XV_4_O4N O4N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O4N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O4N: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_4_O4N O4N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O4N: twice the unit width (binary weight)
 XB1_4_O4N O4N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -275,9 +288,9 @@ Cw_4_O4N O4N VSS 12f
 XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
 * ---- shadow stage (a copy of stage 1, never shorted): outputs O5P/O5N ----
-* foot: 22x the reference (at most about 550 uA), a light starve whose fixed limit
-* offsets the swing's supply sensitivity; L = 2 um as the reference's diode
-XF5 FT5 NB VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
+* offsets the swing's supply sensitivity; L = 2 um as the diode
+XF5 FT5 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
 * wire load, floorplan sketch
 Cw_ft5 FT5 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
@@ -296,7 +309,7 @@ XLN2_5 O5P O5N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3
 XT_5_O5P O5P BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O5P: half the width of the diode XTSD
 XV_5_O5P O5P TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O5P: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O5P: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_5_O5P O5P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O5P: twice the unit width (binary weight)
 XB1_5_O5P O5P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
@@ -308,7 +321,7 @@ Cw_5_O5P O5P VSS 12f
 XT_5_O5N O5N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O5N: half the width of the diode XTSD
 XV_5_O5N O5N TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-* band leg B0 of O5N: unit leg, W/L 0.43x XCM3's, the shorter L carrying more
+* band leg B0 of O5N: unit leg, W/L 0.43x an XBMD unit's, the shorter L carrying more
 XB0_5_O5N O5N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 * band leg B1 of O5N: twice the unit width (binary weight)
 XB1_5_O5N O5N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
