@@ -1,11 +1,11 @@
 * wacmd_cp: replica-matched charge pump
 *
-* A cascoded pMOS source (UP) and nMOS sink (DN), each Icp = D x 2 uA, are steered by
+* A cascoded pMOS source (UP) and nMOS sink (DN), each Icp = D x 1 uA, are steered by
 * transmission gates to OUT or to a dummy node DUM. A two-stage OTA holds DUM at OUT, so the
 * sources' drains never jump when switched; a fixed sink lets it carry a whole Icp either way,
 * and a feed-forward kick from the switch drives helps it through one-sided intervals. EN = 0
 * steers both sources to DUM. PRESET ties OUT and NZ to 0.444 x VDD (VRING/2) through two
-* switched dividers of about 1.1 kOhm each. Units: nMOS W=8 L=2 (2 uA), pMOS W=16 L=2; widths
+* switched dividers of about 1.1 kOhm each. Units: nMOS W=8 L=2 (1 uA), pMOS W=16 L=2; widths
 * carry the ratios (the kit's mult scales mismatch only).
 .subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ
 
@@ -13,12 +13,17 @@
 * cascode gate VBCN = VBN + 10 uA x 25 kOhm: 0.2 V over the main device's Vdsat (wide swing)
 * res_high_po 0.35 um x 23 um, ~25 kOhm at 10 uA: sets the mains' Vds ~0.2 V (saturated)
 XRN IREF VBN VSS sky130_fd_pr__res_high_po_0p35 L=23
-* reference cascode, 5 units (W = 5 x 8): L=0.5 is enough for a cascode; wide: low Vdsat
-XNCR VBN IREF NXR VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5
-* reference main device, 5 units of 2 uA (W = 5 x 8, L=2: area for match, low Vdsat ~0.12 V)
+* reference cascode, 10 units (W = 10 x 8): the legs' cascodes' density; L=0.5 is enough
+XNCR VBN IREF NXR VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5
+* reference main, half of 10 units of 1 uA: the reference twice as wide as the 2 uA unit's, so
+* the legs carry half for the same IREF (legs unchanged: their area and match kept); two
+* devices of W=40 (L=2: area for match) keep the width ratio to the legs, and the kit's
+* narrow-width error with it (one W=80 device gave Iup 1 % high)
 XNMR NXR VBN NSR VSS sky130_fd_pr__nfet_01v8 W=40 L=2
-* replica of the bit switch (always on): same drop as in the legs, 5 units (W = 5 x 4)
-XNSR NSR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
+* reference main, the other half, as XNMR
+XNMR2 NXR VBN NSR VSS sky130_fd_pr__nfet_01v8 W=40 L=2
+* replica of the bit switch (always on): same drop as in the legs, 10 units (W = 10 x 4)
+XNSR NSR VDD VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15
 
 * ---- nMOS sink legs, binary 1,2,4,8 units, drains joined at NN ----
 * D0 leg main, 1 unit
@@ -46,18 +51,18 @@ XNS3 NS3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15
 * D3 leg cascode, 8 units
 XNC3 NN IREF NX3 VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5
 
-* ---- pMOS reference: a 10 uA copy of IREF pulls on a self-biased pMOS cascode diode ----
-* nMOS copy of the reference, 5 units, cascoded like the legs (same Vds as the reference)
+* ---- pMOS reference: a 5 uA copy of IREF pulls on a self-biased pMOS cascode diode ----
+* nMOS copy of the reference, 5 units (5 uA), cascoded like the legs (same Vds as the reference)
 XNMP NXP VBN NSP VSS sky130_fd_pr__nfet_01v8 W=40 L=2
 * its always-on switch, as XNSR
 XNSP NSP VDD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15
 * its cascode, as XNCR
 XNCP VBCP IREF NXP VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5
-* res_high_po ~25 kOhm: VBCP = VBP - 0.2 V, the pMOS cascode's wide-swing bias
-XRP VBP VBCP VSS sky130_fd_pr__res_high_po_0p35 L=23
+* res_high_po ~50 kOhm: VBCP = VBP - 0.25 V at 5 uA, the pMOS cascode's wide-swing bias
+XRP VBP VBCP VSS sky130_fd_pr__res_high_po_0p35 L=46
 * pMOS reference cascode, 5 units (W = 5 x 16, L=0.5), wide for a low Vdsat
 XPCR VBP VBCP PXR VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5
-* pMOS reference main, 5 units of 2 uA (W = 5 x 16, L=2: pMOS is weaker, twice the nMOS width)
+* pMOS reference main, 5 units of 1 uA (W = 5 x 16, L=2: pMOS is weaker, twice the nMOS width)
 XPMR PXR VBP PSR VDD sky130_fd_pr__pfet_01v8 W=80 L=2
 * replica of the pMOS bit switch (always on), 5 units (W = 5 x 8)
 XPSR PSR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15
@@ -182,29 +187,31 @@ XGD15 GDP GDN VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
 XGD16 GDP GDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
 
 * ---- steering transmission gates: OUT spans 0.4..1.3 V, so both halves; low-Vt (regular
-*      devices dropped 0.3-0.5 V mid-window from body effect); W=1 keeps channel charge small ----
-* UP to OUT, nMOS half (on at GUN = 1), low-Vt W=1 L=0.15
-XSPON NP GUN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+*      devices dropped 0.3-0.5 V mid-window from body effect); small: little channel charge ----
+* UP to OUT, nMOS half (on at GUN = 1), low-Vt W=0.5 L=0.15: channel charge weighs twice against
+* Icp = 15 uA (W=1: nominal static error 6.8 ps at ff_cold, W=0.5: 5.0; W=2: sigma 1.6x)
+XSPON NP GUN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
 * UP to OUT, pMOS half (on at GUP = 0); L=0.35 is the low-Vt pMOS minimum
 XSPOP NP GUP OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
-* UP to DUM, nMOS half (on at GUP = 1)
-XSPDN NP GUP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* UP to DUM, nMOS half (on at GUP = 1), as XSPON
+XSPDN NP GUP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
 * UP to DUM, pMOS half (on at GUN = 0)
 XSPDP NP GUN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
-* DN from OUT, nMOS half (on at GDN = 1)
-XSNON NN GDN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* DN from OUT, nMOS half (on at GDN = 1), as XSPON
+XSNON NN GDN OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
 * DN from OUT, pMOS half (on at GDP = 0)
 XSNOP NN GDP OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
-* DN from DUM, nMOS half (on at GDP = 1)
-XSNDN NN GDP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
+* DN from DUM, nMOS half (on at GDP = 1), as XSPON
+XSNDN NN GDP DUM VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
 * DN from DUM, pMOS half (on at GDN = 0)
 XSNDP NN GDN DUM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
 
 * ---- OTA: unity-gain follower DUM = OUT, two stages (one stage left tens of mV of offset) ----
-* tail: 10 units of the nMOS main (20 uA) from VBN: gm and slew for the follower
-XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2
+* tail: 20 units of the nMOS main (20 uA) from VBN: gm and slew for the follower (10 uA, with a
+* 50 uA sink: DUM error 6.0 against 4.2 mV, nominal static error 4.1 against 2.5 ps at tt)
+XOT OTS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=2
 * input on DUM (feedback side), native 3.3 V nMOS: Vgs ~0.1 V, works down to OUT = 0.3 V;
-* W=64 L=0.9 (the longest binned L): 0.8 mV sigma (offset x steering-node C is charge each cycle)
+* W=64 L=0.9 (the longest binned L): 1.1 mV sigma (offset x steering-node C is charge each cycle)
 XOI1 OD1 DUM OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
 * input on OUT, as XOI1
 XOI2 OD2 OUT OTS VSS sky130_fd_pr__nfet_03v3_nvt W=64 L=0.9
@@ -216,15 +223,15 @@ XOL2 OD2 OD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2
 * second stage pMOS at 100 uA: L=0.5 keeps OD2's capacitance small (a W=128 L=2 device made the
 * follower slew-bound); W=60 puts OD2 at OD1 at the window's centre (offset within 2 mV)
 XO2P DUM OD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5
-* second stage sink, 50 units (100 uA) from VBN: sinks over 1.5 x the largest Icp (45 uA) and
-* sets XO2P's gm (the follower's step error is about Icp/gm)
-XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=2
+* second stage sink, 100 units (100 uA) from VBN: over 1.5 x the largest Icp (22.5 uA), and sets
+* XO2P's gm (the follower's step error is about Icp/gm); kept at 100 uA, as XOT
+XO2N DUM VBN VSS VSS sky130_fd_pr__nfet_01v8 W=800 L=2
 * feed-forward kick: GDN rises when DN conducts (UP's current then runs into DUM), GUP falls when
-* UP conducts; each MIM (~7 fF) steps OD2 by about what moves XO2P's current by Icp at D = 15,
-* and the two cancel when UP and DN switch together
-XOF1 GDN OD2 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+* UP conducts; each MIM (~3.5 fF) steps OD2 by about what moves XO2P's current by Icp at D = 15
+* (15 uA), and the two cancel when UP and DN switch together
+XOF1 GDN OD2 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 * feed-forward kick from GUP, as XOF1
-XOF2 GUP OD2 sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7
+XOF2 GUP OD2 sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 * Miller capacitor, MIM 10 x 10 um (~0.2 pF): unity gain below the output pole at every corner
 XOCC OD2 OCZ sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * nulling resistor ~2.3 kOhm, res_high_po 1.41 um: moves the Miller zero into the left half-plane
