@@ -14,7 +14,7 @@ Xring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN w
 Xdiv VDD VSS SHP SHN RSTB D0 D1 D2 D3 DIV wacmd_div
 * phase-frequency detector with the phase window
 Xpfd VDD VSS PREF FBD UP UPB DN DNB PHERR wacmd_pfd
-* pump, Icp = D x 2 uA; PRESET drives CP and C1's plate NZ
+* pump, Icp = D x 1 uA; PRESET drives CP and C1's plate NZ
 Xcp VDD VSS UP UPB DN DNB CP_EN PRESET D0 D1 D2 D3 IREF CPO NZ wacmd_cp
 * passive filter, capacitors to VRING
 Xlpf VRING CP CTRL NZ wacmd_lpf

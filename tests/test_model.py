@@ -248,7 +248,9 @@ def test_tracking_time_constant_as_written():
     g = p.icp(15) * kvco / (750e6 * p.beta)
     t = linear.tracking(p, n, slope=1.0)
     assert t["tau_us"] == pytest.approx((p.lpf_c1 / g + p.lpf_r * p.lpf_c1) * 1e6, rel=1e-9)
-    assert 2 < t["tau_us"] < 12
+    # the architecture's 2 to 12 us was written for Icp = D x 2 uA; the pump now gives D x 1 uA
+    # (the measured charge slope, review R5), which about doubles the first term
+    assert 4 < t["tau_us"] < 24
 
 
 def test_reference_noise_alone_by_hand():

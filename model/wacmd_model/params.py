@@ -68,7 +68,7 @@ _SOURCE = {
     "trim_step": "estimate: injector trim step (README, inj bench)",
     "t_div": "estimate: clock-to-DIV 160/203/128 ps (design notes, wacmd_div)",
     "div_first_rise": "wacmd_div: DIV's first edge on the third CKP rise after RSTB",
-    "icp_unit": "estimate: Icp = D x 2 uA (pump bench: 30.0 uA at D = 15)",
+    "icp_unit": "estimate: Icp = D x 1 uA (pump bench: 15.0 uA at D = 15)",
     "cp_x": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
     "cp_w": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
     "pherr_window": "estimate: PHERR at 235/325/175 ps (wacmd_pfd)",
@@ -119,7 +119,7 @@ class Params:
     # clock-to-DIV measured at some D: [[D, t_div], ...] (else t_div at every D)
     t_div_d: list = None
     # PFD and pump: charge = Icp x w(offset), w tabulated, slope 1 outside the table
-    icp_unit: float = 2e-6
+    icp_unit: float = 1e-6
     cp_x: list = None
     cp_w: list = None
     cp_out_min: float = 0.15
