@@ -89,7 +89,8 @@ def measure(c, rec):
     blocks = {}
 
     def chain_a():
-        pr = mf.pump_run(c, i_ring, p.vring, t_inj + 20e-12)
+        # FB swept about REFD's own place (from the curve's run: REFD after INJ's fall)
+        pr = mf.pump_run(c, i_ring, p.vring, t_inj + prc[n1]["refd_after_fall"])
         blocks["pump"] = pr
         blocks["inj"] = mf.inj_noise(c, pr["vring"], pr["slews"])
         blocks["pump_dc"] = mf.pump_dc(c, pr["vring"])

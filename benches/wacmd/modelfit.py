@@ -359,7 +359,7 @@ def pump_run(c, i_ring, vring, t_refd_guess, timeout_s=900):
             sel = (t >= a) & (t <= b)
             xs.append(xr)
             qs.append(float(np.trapezoid(d["i(vo)"][sel], t[sel])))
-            if 2 <= k <= 5:
+            if 1 <= k <= 3:
                 rdi.append(one(rd, "REFD") - one(inj, "INJ fall"))
         else:
             ph.append((xr, int(np.interp(b - 0.1e-9, t, d["v(pherr)"]) > v / 2)))
@@ -391,8 +391,9 @@ def pump_run(c, i_ring, vring, t_refd_guess, timeout_s=900):
         if tc.size == 0:
             raise meas.MeasureError(f"{node}: no {edge} in the first pulse")
         slews[node[2:-1].split(".")[-1]] = abs(float(np.interp(tc[0], t[sel][1:], np.diff(y) / np.diff(t[sel]))))
-    # REFD after INJ's fall: pairs 2 to 5 (the first follows the operating point, whose trim
-    # loads start charged), which must agree within 0.5 ps
+    # REFD after INJ's fall: pairs 1 to 3 (the first follows the operating point, whose trim
+    # loads start charged; from the fifth on, FB comes within 40 ps of REFD and the PFD's input
+    # kicks REFD back by up to 0.5 ps), which must agree within 0.5 ps
     if max(rdi) - min(rdi) > 0.5e-12:
         raise meas.MeasureError("REFD after INJ's fall moves from pair to pair: "
                                 + ", ".join(f"{v * 1e12:.2f}" for v in rdi) + " ps")
