@@ -123,6 +123,8 @@ def model_run(p, band, inj):
            band=band, d=int(2 * N), trim=4)
     lp.advance(SETTLE_ON_S if inj else SETTLE_OFF_S)
     t_step = lp.next_ref_time() - TREF / 2
+    while t_step < lp.t:
+        t_step += TREF
     lp.advance(t_step)
     lp.ref_phase_step(STEP)
     after = ON_AFTER if inj else OFF_AFTER
@@ -154,6 +156,8 @@ def main():
             j_off = pool.submit(transistor_off, toff, u, z)
             s_on, e_on = j_on.result()
             s_off, e_off = j_off.result()
+        print(f"# transistors: injection on {s_on * 1e9:.3f} ns, off {s_off * 1e9:.3f} ns; "
+              f"cpu {loop.cpu_s():.0f} s", flush=True)
         m_on = model_run(p, band, 1)
         m_off = model_run(p, band, 0)
     except (spice.SimError, meas.MeasureError, ValueError) as e:

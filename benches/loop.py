@@ -30,9 +30,9 @@ TREF = fit.TREF
 
 # settle run
 T0_SETTLE = 2e-9         # first REF edge
-SETTLE_MAX = 8e-6        # injection must be on by then
+SETTLE_MAX = 8e-6        # LOCKED must be set by then
 SETTLE_AFTER = 1.2e-6    # run on after injection on; the last 1 us is measured
-SETTLE_TIMEOUT_S = 1500
+SETTLE_TIMEOUT_S = 2400
 
 
 def bits(value, n):
@@ -125,7 +125,7 @@ class Settle:
                 "v(refd)", "v(div)", "i(vcpm)", "v(inj)", "v(xrp.held)", "v(xrp.prc)",
                 "v(preset)", "v(rstb)"]
         ctl = [
-            f"stop when v(injen) > {c.vdd / 2}",
+            f"stop when v(lk) > {c.vdd / 2}",
             f"tran 20p {SETTLE_MAX} 0 {tmax}",
             "let ton = time[length(time)-1]",
             f"let tend = ton + {SETTLE_AFTER}",
@@ -151,15 +151,23 @@ class Settle:
         if ho.size == 0:
             raise meas.MeasureError(f"settle run {self.tag}: the logic never left PRESET")
         t_h = ho[0]
-        on = meas.crossings(t, d["v(injen)"], c.vdd / 2, "rise")
-        if on.size == 0:
-            raise meas.MeasureError(f"settle run {self.tag}: injection never turned on within "
-                                    f"{SETTLE_MAX * 1e6:.0f} us (PHERR never clear 16 cycles)")
         lk = meas.crossings(t, d["v(lk)"], c.vdd / 2, "rise")
         if lk.size == 0:
-            raise meas.MeasureError(f"settle run {self.tag}: LOCKED never set")
+            raise meas.MeasureError(f"settle run {self.tag}: LOCKED never set within "
+                                    f"{SETTLE_MAX * 1e6:.0f} us")
+        # the injection's last turn-on before LOCKED (PHERR in INJ_ON sends the logic back
+        # to PLL_ACQ, which turns it on again); it stays on to the end
+        on = meas.crossings(t, d["v(injen)"], c.vdd / 2, "rise")
+        on = on[on < lk[0]]
+        if on.size == 0:
+            raise meas.MeasureError(f"settle run {self.tag}: LOCKED without injection on")
+        off = meas.crossings(t, d["v(injen)"], c.vdd / 2, "fall")
+        lk_off = meas.crossings(t, d["v(lk)"], c.vdd / 2, "fall")
+        if np.any(off > on[-1]) or np.any(lk_off > lk[0]):
+            raise meas.MeasureError(f"settle run {self.tag}: lock lost after LOCKED")
+        self.tries = int(on.size)
         t_end = t[-1]
-        if t_end - on[0] < 1.0e-6:
+        if t_end - on[-1] < 1.0e-6:
             raise meas.MeasureError(f"settle run {self.tag}: under 1 us after injection on")
         ta = t_end - 1.0e-6
         psi = d["v(psi)"]
@@ -168,7 +176,8 @@ class Settle:
         # no slip: the DIV phase against REF stays within a quarter ring cycle
         w = t >= ta
         slip = float(np.ptp(psi[w]))
-        return dict(t_h=t_h, t_on=on[0] - t_h, t_lock=lk[0] - t_h, ppm=ppm, slip=slip,
+        return dict(t_h=t_h, t_on=on[-1] - t_h, t_lock=lk[0] - t_h, tries=self.tries, ppm=ppm,
+                    slip=slip,
                     ctrl=float(np.mean(d["v(ctrl)"][w])),
                     u=float(np.mean(d["v(ctrl)"][w] - d["v(vring)"][w])),
                     vring=float(np.mean(d["v(vring)"][w])))
@@ -181,6 +190,7 @@ K_CP = 2.5               # the pump wakes half a REF period after it
 LINE_FROM, LINE_TO = 11, 19      # REF cycles counted in an open-loop run (8, after 8 pumped)
 RUN_FROM, RUN_TO = 5, 25         # REF cycles counted in a transistor run (20)
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
+LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is not a count)
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
 OFFSET = 13e-12          # the budgeted 3-sigma REFD-to-PFD offset (F4)
 Q_TOL = 0.1e-15          # a run counts only if its mean net charge is within this, C a cycle
@@ -189,6 +199,10 @@ ALIGN_TIMEOUT_S = 600
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 1200
 RUN_TIMEOUT_S = 1800
+
+
+class Slip(meas.MeasureError):
+    """DIV left REF in an open-loop count: the ring is out of its lock range at that CTRL."""
 
 
 class Transistor:
@@ -344,7 +358,7 @@ class Transistor:
             k = np.argmin(np.abs(f_e - tr))
             fb.append(f_e[k] - tr)
         if not fb or max(abs(x) for x in fb) > 0.3 * self.tring:
-            raise meas.MeasureError(f"{name}: DIV is not on REF at the PFD (FB - REF up to "
+            raise Slip(f"{name}: DIV is not on REF at the PFD (FB - REF up to "
                                     f"{max(fb, key=abs) * 1e12 if fb else float('nan'):+.0f} ps)")
         # the count: CLKOUT rising edges in every pair of REF periods
         ck = meas.crossings(t, d["v(clkout)"], c.vdd / 2, "rise")
@@ -392,26 +406,72 @@ def line_zero(us, qs):
 
 
 def equilibrium(tr, u_start, tag):
-    """The equilibrium line: an open-loop count at u_start, then each count at the zero of a
-    line through the counts so far (the first step from the architecture's gain,
-    Icp Kvco Tref / (f0 beta), doubled near zero), LINE_POINTS in all. Returns (counts, slope,
-    zero)."""
+    """The equilibrium line: an open-loop count at u_start, then each count at the zero of the
+    line through the two counts that bracket it (or, before a bracket, through the counts so
+    far; the first step from the architecture's gain, Icp Kvco Tref / (f0 beta), doubled near
+    zero), each step at most LINE_STEP_MAX; a count where DIV slips off REF is out of the lock
+    range, and the next is half-way back. LINE_POINTS good counts in all, at most LINE_TRIES
+    runs. Returns (counts, slope, zero): the line through the bracketing pair."""
     rf = tr.rf
-    gain = -2.0 * (tr.d * 2e-6) * rf.k1 * TREF / (tr.n * FREF * max(tr.beta, 0.3))
-    pts, u = [], u_start
-    for i in range(LINE_POINTS):
-        r = tr.open_loop(u, f"line_{tag}_{i}")
+    gain = -2.0 * (tr.d * 1e-6) * rf.k1 * TREF / (tr.n * FREF * max(tr.beta, 0.3))
+    pts, u, last_good = [], u_start, None
+    for i in range(LINE_TRIES):
+        if len(pts) >= LINE_POINTS:
+            break
+        try:
+            r = tr.open_loop(u, f"line_{tag}_{i}")
+        except Slip as e:
+            if last_good is None:
+                raise
+            print(f"# line {tag} {i}: u {u:.4f} V slips ({e}); back half-way", flush=True)
+            u = 0.5 * (u + last_good)
+            continue
         pts.append(r)
+        last_good = r["ctrl"]
         print(f"# line {tag} {i}: u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle, "
               f"correction {np.mean(r['corr']) * 1e12:+.1f} ps", flush=True)
-        if len(pts) == 1:
+        br = bracket(pts)
+        if br is not None:
+            slope, zero = line_zero([p["ctrl"] for p in br], [p["q"] for p in br])
+            step = zero - r["ctrl"]
+        elif len(pts) == 1:
             step = -r["q"] / gain
         else:
             slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
             step = zero - r["ctrl"]
         u = r["ctrl"] + float(np.clip(step, -LINE_STEP_MAX, LINE_STEP_MAX))
-    slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
+    if len(pts) < 2:
+        raise meas.MeasureError(f"line {tag}: fewer than two counts in lock")
+    br = bracket(pts) or sorted(pts, key=lambda p: abs(p["q"]))[:2]
+    slope, zero = line_zero([p["ctrl"] for p in br], [p["q"] for p in br])
     return pts, slope, zero
+
+
+def offset_zero(tr, u0, slope, tag, shift):
+    """The equilibrium with REFD moved by shift: a count at the line's zero with the offset in
+    place, then one at the zero that it and the line's slope give; the start is the zero of the
+    line through the two. Returns (u, counts)."""
+    a = tr.open_loop(u0, f"off_n75_{tag}_0", shift)
+    u1 = a["ctrl"] - a["q"] / slope
+    b = tr.open_loop(u1, f"off_n75_{tag}_1", shift)
+    for r in (a, b):
+        print(f"# offset {tag}: u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle",
+              flush=True)
+    if abs(b["ctrl"] - a["ctrl"]) < 1e-5:
+        return b["ctrl"], (a, b)
+    s2 = (b["q"] - a["q"]) / (b["ctrl"] - a["ctrl"])
+    # the local slope, unless noise gives it the wrong sign or a tenth of the line's
+    s2 = s2 if s2 < 0.1 * slope else slope
+    return b["ctrl"] - b["q"] / s2, (a, b)
+
+
+def bracket(pts):
+    """The counts nearest zero charge on either side of it, or None."""
+    pos = [p for p in pts if p["q"] > 0]
+    neg = [p for p in pts if p["q"] <= 0]
+    if not pos or not neg:
+        return None
+    return [min(pos, key=lambda p: p["q"]), max(neg, key=lambda p: p["q"])]
 
 
 def lock_plot(settle, run, path, corner):
@@ -503,10 +563,11 @@ def main():
             print(f"# line: zero {u0:.4f} V, slope {slope * 1e12:+.3f} fC/mV; cpu {cpu_s():.0f} s",
                   flush=True)
             with ThreadPoolExecutor(max_workers=2) as pool:
-                offs = list(pool.map(lambda sh: tr.open_loop(u0, f"off_n75_{sh[0]}", sh[1]),
+                offs = list(pool.map(lambda sh: offset_zero(tr, u0, slope, *sh),
                                      [("p13ps", OFFSET), ("m13ps", -OFFSET)]))
-            starts = {"0ps": (u0, None), "p13ps": (u0 - offs[0]["q"] / slope, OFFSET),
-                      "m13ps": (u0 - offs[1]["q"] / slope, -OFFSET)}
+            starts = {"0ps": (u0, None), "p13ps": (offs[0][0], OFFSET),
+                      "m13ps": (offs[1][0], -OFFSET)}
+            offs = [r for _, pair in offs for r in pair]
             with ThreadPoolExecutor(max_workers=3) as pool:
                 jobs = {k: pool.submit(tr.closed, u, f"run_n75_{k}", sh)
                         for k, (u, sh) in starts.items()}
@@ -532,6 +593,7 @@ def main():
     spice.figure("freq_error_transistor_ppm", trans)
     spice.figure("lock_settle_us", rs["t_lock"] * 1e6)
     spice.figure("settle_slip_cycles", rs["slip"])
+    spice.figure("settle_injection_tries", rs["tries"])
     for k, r in runs.items():
         spice.figure(f"charge_{k}_fc", r["q"] * 1e15)
         spice.figure(f"spur_{k}_dbc", r["spur"])

@@ -29,11 +29,14 @@ N = 7.5 in two runs, then N = 5.
    first pulse takes the ring's first crossing; RSTB released so that DIV's first rise lands on
    an injected crossing, found in a short alignment run). The equilibrium line: open-loop counts
    (CTRL and the pump's output held at VRING + u, the pump running 8 REF cycles before 8 are
-   counted), the first at the settle run's CTRL, each next one at the zero of a line through
-   the counts so far; the line through all three, weighted towards those nearest zero, gives the
-   zero and its slope. One more count at the zero with REFD moved +13 ps and one with -13 ps
-   (a replica injector fed with REF moved by the offset: no delay element) places those runs'
-   equilibria on the same slope. Three closed-loop runs, 0 and +-13 ps, each started at its
+   counted), the first at the settle run's CTRL, each next one at the zero of the line through
+   the two counts that bracket zero (before a bracket, through the counts so far), each step at
+   most 30 mV; a count in which DIV slips off REF is out of the lock range and is not counted,
+   the next is half-way back. Three counts; the bracketing pair gives the zero and the slope.
+   For +13 ps and -13 ps between REFD and the PFD (a replica injector fed with REF moved by the
+   offset: no delay element), a count at the zero with the offset in place, then one at the
+   zero it gives on the line's slope; the line through the two places that run's equilibrium.
+   Three closed-loop runs, 0 and +-13 ps, each started at its
    equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), 20 REF
    cycles counted after 4. A run counts only if its own mean net pump charge is within
    +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
