@@ -7,7 +7,9 @@ divider then runs from ideal complementary clocks of the ring's swing, DIV into 
 - unused states: each D from every state of its counter outside the count (.ic, RSTB high
   from t = 0), one divider in a .control loop at 1.1 x the ring's rate: every DIV edge from
   one DIV period on comes D half-cycles after the edge before it;
-- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power.
+- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power;
+- clock-to-DIV at each D with the real ring's shadow buffer driving CKP and CKN, at the ring's
+  fastest band (band 7, CTRL = VRING - 0.4) and its slowest (band 0, CTRL = 0.4).
 --f-clk HZ (by hand only) counts at HZ instead of the ring's rate.
 """
 import argparse
@@ -32,6 +34,9 @@ F_NOM = 750e6
 F_RING_MAX_SANE = 4e9  # a ring faster than this is a measurement fault
 MAX_JOBS = 2           # ngspice runs at a time (each one thread)
 TIMEOUT_S = 900        # each ngspice run; a run past it fails the bench
+TDIV_STEP = 5e-12      # the ring-driven clock-to-DIV runs: one step at both rates (<= T/200)
+TDIV_REL = 1.2e-9      # their RSTB release (the ring runs from its first cycle)
+CTRL_LO = 0.4          # the control window's bottom (the tracker's low flag)
 LOCKUP_SPAN = 3        # DIV periods run from an unused state: recovery, then >= 1 whole period
 # the counter's states in its count (q1 q2 q3 q4) at each modulus D // 2, as the cell counts
 # them after reset (0000 -> 1000 -> ...); every other state of the four flip-flops is a case
@@ -68,8 +73,38 @@ def is_stub(cell):
     return ("STUB" in text) or not devices
 
 
+def ring_lines(bias, vdd, k="", slow=False):
+    """One wacmd_ring (suffix k) on its own rail: band 7 at CTRL = VRING - 0.4, or with slow
+    band 0 at CTRL = CTRL_LO; shadow outputs SHP{k}, SHN{k}."""
+    lines = []
+    if bias:
+        # the real rail: IREF into a diode-connected nMOS, as the pump has it
+        lines += [f"Xbias{k} VDD 0 VDD 0 VRING{k} IREF{k} wacmd_bias",
+                  f"XMiref{k} IREF{k} IREF{k} 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
+    else:
+        lines += [f"Vring{k} VRING{k} 0 {{vdd-0.2}}"]
+    if slow:
+        lines += [f"Vctrl{k} CTRL{k} 0 {CTRL_LO}"]
+    else:
+        # CTRL = VRING - 0.4, referred to the rail as it is (an ideal buffer)
+        lines += [f"Vofs{k} VRING{k} CTRLR{k} 0.4", f"Ectrl{k} CTRL{k} 0 CTRLR{k} 0 1"]
+    b = "0" if slow else "{vdd}"
+    lines += [
+        f"Etrk{k} VTRK{k} 0 VRING{k} 0 0.5",
+        f"Vb0{k} B0{k} 0 {b}", f"Vb1{k} B1{k} 0 {b}", f"Vb2{k} B2{k} 0 {b}",
+        f"Vinj{k} INJ{k} 0 0",
+        f"Xring{k} VRING{k} 0 CTRL{k} VTRK{k} B0{k} B1{k} B2{k} INJ{k} O1P{k} O1N{k} O2P{k} "
+        f"O2N{k} O3P{k} O3N{k} O4P{k} O4N{k} SHP{k} SHN{k} wacmd_ring",
+        # a kick: the operating point is computed with stage 1 held apart, then released
+        f".ic v(O1P{k})={vdd - 0.2:.4g} v(O1N{k})=0",
+    ]
+    return lines
+
+
 def ring_frequency(c, netlist_text):
-    """Frequency of wacmd_ring's fastest band (band 7, CTRL at the window's top)."""
+    """Frequencies of wacmd_ring's fastest band (band 7, CTRL at the window's top) and its
+    slowest (band 0, CTRL at the bottom), two rings on their own rails in one deck; returns
+    (fastest, slowest, fastest's VRING, whether the rail is wacmd_bias)."""
     ring = subckt(netlist_text, "wacmd_ring")
     if ring is None:
         spice.fail("wacmd_ring is not in $SIGNOFF_NETLIST: the bench's cell list must hold it")
@@ -83,51 +118,102 @@ def ring_frequency(c, netlist_text):
         spice.fail(f"wacmd_ring's ports are {' '.join(ports)}, not the agreed "
                    f"{' '.join(want)}: update benches/div.py")
     bias = subckt(netlist_text, "wacmd_bias")
-    lines = ["Vdd VDD 0 {vdd}"]
-    if not is_stub(bias) and [p.upper() for p in bias[0]] == ["VDD", "VSS", "EN", "SU", "VRING",
+    if not is_stub(bias) and [p.upper() for p in bias[0]] != ["VDD", "VSS", "EN", "SU", "VRING",
                                                               "IREF"]:
-        # the real rail: IREF into a diode-connected nMOS, as the pump has it
-        lines += ["Xbias VDD 0 VDD 0 VRING IREF wacmd_bias",
-                  "XMiref IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
-        rail = "wacmd_bias"
-    elif not is_stub(bias):
         spice.fail("wacmd_bias is real but its ports are not VDD VSS EN SU VRING IREF: "
                    "update benches/div.py")
-    else:
-        lines += ["Vring VRING 0 {vdd-0.2}"]
-        rail = "ideal"
+    real = not is_stub(bias)
+    rail = "wacmd_bias" if real else "ideal"
     t_stop, t_from, step = 20e-9, 6e-9, 10e-12   # <= 10 ps: >= 50 steps a cycle up to 2 GHz
-    lines += [
-        # CTRL = VRING - 0.4 and VTRK = VRING/2, referred to the rail as it is (ideal buffers)
-        "Vofs VRING CTRLR 0.4",
-        "Ectrl CTRL 0 CTRLR 0 1",
-        "Etrk VTRK 0 VRING 0 0.5",
-        "Vb0 B0 0 {vdd}", "Vb1 B1 0 {vdd}", "Vb2 B2 0 {vdd}",
-        "Vinj INJ 0 0",
-        "Xring VRING 0 CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN wacmd_ring",
-        # a kick: the operating point is computed with stage 1 held apart, then released
-        ".ic v(O1P)={vdd-0.2} v(O1N)=0",
-        f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}",
-    ]
-    d = spice.run(c, "div_ring", "\n".join(lines), vectors=["v(shp)", "v(shn)", "v(vring)"],
+    lines = ["Vdd VDD 0 {vdd}", *ring_lines(real, c.vdd), *ring_lines(real, c.vdd, "S", True),
+             f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}"]
+    d = spice.run(c, "div_ring", "\n".join(lines),
+                  vectors=["v(shp)", "v(shn)", "v(vring)", "v(shps)", "v(shns)", "v(vrings)"],
                   timeout_s=TIMEOUT_S)
     t = d["x"]
-    diff = d["v(shp)"] - d["v(shn)"]
     sel = t >= t_from
-    vr = float(np.mean(d["v(vring)"][sel]))
-    swing = float(np.max(diff[sel]) - np.min(diff[sel]))
-    if swing < 0.5 * vr:
-        spice.fail(f"wacmd_ring does not oscillate (SHP-SHN swings {swing:.3g} V after "
-                   f"{t_from * 1e9:.0f} ns, VRING {vr:.3g} V): no test rate")
-    edges = meas.crossings(t, diff, 0.0, "rise")
-    f = meas.mean_frequency(edges, t_from, t_stop)
-    if not (1e8 < f < F_RING_MAX_SANE):
-        spice.fail(f"ring frequency {f:.4g} Hz is not plausible")
-    if 1.0 / f < 50 * step:
-        spice.fail(f"ring at {f / 1e9:.3g} GHz is faster than the run's 50 steps a cycle")
-    print(f"note: ring band 7 at CTRL = VRING-0.4 runs at {f / 1e6:.1f} MHz "
-          f"(VRING {rail}, {vr:.3f} V)", file=sys.stderr)
-    return f, vr
+    out = []
+    for k, what in (("", "band 7 at CTRL = VRING-0.4"), ("s", f"band 0 at CTRL = {CTRL_LO}")):
+        diff = d[f"v(shp{k})"] - d[f"v(shn{k})"]
+        vr = float(np.mean(d[f"v(vring{k})"][sel]))
+        swing = float(np.max(diff[sel]) - np.min(diff[sel]))
+        if swing < 0.5 * vr:
+            spice.fail(f"wacmd_ring ({what}) does not oscillate (SHP-SHN swings {swing:.3g} V "
+                       f"after {t_from * 1e9:.0f} ns, VRING {vr:.3g} V): no test rate")
+        # SHP's rise through VRING/2: at low rates SHP and SHN are both high for a while, and
+        # their difference wanders about zero there
+        edges = meas.crossings(t, d[f"v(shp{k})"], vr / 2, "rise")
+        f = meas.mean_frequency(edges, t_from, t_stop)
+        if not (1e8 < f < F_RING_MAX_SANE):
+            spice.fail(f"ring frequency {f:.4g} Hz ({what}) is not plausible")
+        if 1.0 / f < 50 * step:
+            spice.fail(f"ring at {f / 1e9:.3g} GHz is faster than the run's 50 steps a cycle")
+        print(f"note: ring {what} runs at {f / 1e6:.1f} MHz (VRING {rail}, {vr:.3f} V)",
+              file=sys.stderr)
+        out.append((f, vr))
+    return out[0][0], out[1][0], out[0][1], real
+
+
+def tdiv_run(c, name, real, slow, f_ring, d_values):
+    """Clock-to-DIV at each D with the real ring driving the divider: one ring (band 7 at the
+    window's top, or band 0 at its bottom) on its rail, its shadow buffer's SHP and SHN into
+    the divider's CKP and CKN, DIV into 15 fF; a .control loop over D (alterparam and reset),
+    RSTB released at TDIV_REL, run for two DIV edges. Returns per D the
+    list of t_div (s), from the last SHP or SHN rise through VRING/2 to DIV's rise through
+    VDD/2, over every DIV edge (odd D: CKP and CKN edges both)."""
+    vdd = c.vdd
+    period = 1.0 / f_ring
+    lines = [".param pd0=0 pd1=0 pd2=0 pd3=0", "Vdd VDD 0 {vdd}",
+             *[ln.replace("SHP", "CKP").replace("SHN", "CKN") for ln in ring_lines(real, vdd,
+                                                                                  slow=slow)],
+             f"Vrst RSTB 0 PWL(0 0 {TDIV_REL:.6g} 0 {TDIV_REL + 50e-12:.6g} {{vdd}})",
+             *[f"Vd{b} D{b} 0 {{vdd*pd{b}}}" for b in range(4)],
+             "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
+             f"Cload DIV 0 {CLOAD}"]
+    control, files = [], []
+    for i, D in enumerate(d_values):
+        # the first DIV edge within 4.5 cycles of the release, then one more DIV period
+        t_stop = TDIV_REL + (4.5 + D / 2 + 0.25) * period
+        data = os.path.join(c.dir, f"{name}_{i}.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        files.append((D, data))
+        control += [f"alterparam pd{b}={(D >> b) & 1}" for b in range(4)]
+        control += ["reset", f"tran {TDIV_STEP / 10:.4g} {t_stop:.12g} 0 {TDIV_STEP:.6g}",
+                    f"wrdata {data} v(ckp) v(ckn) v(div) v(vring)", "destroy all"]
+    spice.run(c, name, "\n".join(lines), timeout_s=TIMEOUT_S, control=control)
+    out = {}
+    for D, data in files:
+        if not os.path.isfile(data):
+            raise spice.SimError(f"ngspice wrote no data for D = {D} in {name}")
+        d = spice.read_wrdata(data)
+        t = d["x"]
+        vr = float(np.mean(d["v(vring)"][t > TDIV_REL]))
+        ckp = meas.crossings(t, d["v(ckp)"], vr / 2, "rise")
+        ckn = meas.crossings(t, d["v(ckn)"], vr / 2, "rise")
+        e50 = meas.crossings(t, d["v(div)"], vdd / 2, "rise")
+        e50 = e50[e50 > TDIV_REL]
+        if len(e50) < 2:
+            raise meas.MeasureError(f"{name}: D = {D} gave {len(e50)} DIV edges, 2 needed")
+        half = np.diff(e50) / (period / 2)
+        if np.any(np.abs(half - D) > 0.25):
+            raise meas.MeasureError(f"{name}: D = {D} counts " + ", ".join(
+                f"{h:.2f}" for h in half) + " half-cycles")
+        ck = np.sort(np.concatenate([ckp, ckn]))
+        tdiv, sides = [], set()
+        for e in e50:
+            prev = ck[ck < e]
+            if prev.size == 0:
+                raise meas.MeasureError(f"{name}: no clock edge before a DIV edge")
+            tdiv.append(e - prev[-1])
+            sides.add("P" if np.any(np.abs(ckp - prev[-1]) < 1e-15) else "N")
+        if max(tdiv) > 0.45 * period:
+            raise meas.MeasureError(f"{name}: D = {D} t_div {max(tdiv) * 1e12:.0f} ps is near "
+                                    "half a cycle: edge ambiguous")
+        if D % 2 and sides != {"P", "N"}:
+            raise meas.MeasureError(f"{name}: D = {D} set DIV from one clock only")
+        out[D] = tdiv
+    return out
 
 
 def clock_lines(period, vring, t0=0.0):
@@ -346,17 +432,19 @@ def main():
     if is_stub(subckt(netlist_text, "wacmd_div")):
         spice.fail("cells/wacmd_div.spice is a STUB")
     try:
+        f_ring, f_slow, vr_ring, real = ring_frequency(c, netlist_text)
         if args.f_clk is None:
-            f_ring, vring = ring_frequency(c, netlist_text)
+            vring = vr_ring
             f_max = 1.1 * f_ring
         else:
             print(f"note: --f-clk {args.f_clk:.4g}: by hand, not the ring's rate", file=sys.stderr)
-            f_ring = None
             f_max = args.f_clk
         cases = lockup_cases()
         halves = [cases[:len(cases) // 2], cases[len(cases) // 2:]]
-        # two single-threaded ngspice runs at a time (MAX_JOBS)
+        # two single-threaded ngspice runs at a time (MAX_JOBS); the longest first
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
+            fut_td = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, slow, f, D_VALUES)
+                      for tag, slow, f in (("b0", True, f_slow), ("b7", False, f_ring))]
             fut_lock = [pool.submit(lockup_run, c, f"div_lockup{k}", 1.0 / f_max, vring, h)
                         for k, h in enumerate(halves)]
             fut_max = pool.submit(divider_run, c, "div_count_fmax", 1.0 / f_max, D_VALUES,
@@ -368,6 +456,7 @@ def main():
             runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
             nom = fut_nom.result()
             lock = [r for fut in fut_lock for r in fut.result()]
+            tdr = {tag: fut.result() for tag, fut in zip(("b0", "b7"), fut_td)}
 
         # unused counter states: the right DIV period from one DIV period on
         lock_failed = 0
@@ -430,8 +519,11 @@ def main():
         i_avg = -np.trapezoid(d["i(vdd)"][p], t[p]) / (t[p][-1] - t[p][0])
         power = i_avg * vdd
 
-        if f_ring is not None:
+        # clock-to-DIV from the ring's shadow buffer at each D, at both ends of the ring's rates
+        ring_all = [x for tag in tdr for D in tdr[tag] for x in tdr[tag][D]]
+        if args.f_clk is None:
             spice.figure("fring_max_mhz", f_ring / 1e6)
+        spice.figure("fring_min_mhz", f_slow / 1e6)
         spice.figure("fclk_max_mhz", f_max / 1e6)
         spice.figure("div_errors", len(failed))
         spice.figure("lockup_cases", len(cases))
@@ -440,6 +532,10 @@ def main():
         spice.figure("tdiv_spread_ps", max(spreads) * 1e12)
         spice.figure("div_rise_ps", float(rise.max()) * 1e12)
         spice.figure("power_mw", power * 1e3)
+        for tag in ("b7", "b0"):
+            for D in D_VALUES:
+                spice.figure(f"tdiv_{tag}_d{D}_ps", float(np.mean(tdr[tag][D])) * 1e12)
+        spice.figure("tdiv_ring_spread_ps", (max(ring_all) - min(ring_all)) * 1e12)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
 

@@ -332,31 +332,32 @@ XPB5 PB Q2 pub VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 Cw27 PB VSS 1f
 
 * ================= WANT: toggles on each DIV rising edge when D0 = 1 ======================
-* FW is a TSPC flip-flop clocked by DIV: WANT <- D0 . NOT WANT (stage 1 makes NOR(D0B, WANT)
-* inverted), so WANT toggles just after each DIV edge, and the selector swaps within the next
-* clock cycle (one swap a DIV period). D0 = 0 holds WANT = 0 (CKP).
+* FW is a TSPC flip-flop clocked by DIVW (DIVI through two inverters, so that WANT's switching
+* at odd D does not load DIVI and move t_div): WANT <- D0 . NOT WANT (stage 1 makes
+* NOR(D0B, WANT) inverted), so WANT toggles just after each DIV edge, and the selector swaps
+* within the next clock cycle (one swap a DIV period). D0 = 0 holds WANT = 0 (CKP).
 * stage 1 pull-up on D0B, 1.0 (in series with WANT's pMOS and the clock pMOS)
 XFWA fwa D0B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * stage 1 pull-up on WANT, 1.0
 XFWB fwb WANT fwa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* stage 1 clock pMOS on DIV, 1.0
-XFWC XW DIVI fwb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* stage 1 clock pMOS on DIVW, 1.0
+XFWC XW DIVW fwb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 * stage 1 pull-down on D0B, min
 XFWD XW D0B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 1 pull-down on WANT, min
 XFWE XW WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* stage 2 precharge pMOS on DIV, min (DIV-rate flip-flop: small load on DIV)
-XFWF YW DIVI VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* stage 2 precharge pMOS on DIVW, min (DIV-rate flip-flop: small load on DIVW)
+XFWF YW DIVW VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * stage 2 evaluate nMOS on XW, 0.42 (two in series)
 XFWG YW XW fwc VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* stage 2 clock nMOS on DIV, 0.42
-XFWH fwc DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 2 clock nMOS on DIVW, 0.42
+XFWH fwc DIVW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * stage 3 pull-up on YW, 0.84
 XFWI WANT YW VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * stage 3 pull-down on YW, 0.42 (two in series)
 XFWJ WANT YW fwd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* stage 3 clock nMOS on DIV, 0.42
-XFWL fwd DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* stage 3 clock nMOS on DIVW, 0.42
+XFWL fwd DIVW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * keeper inverter WANTB = NOT WANT: min n (it also drives DN's NOR)
 XFWM WANTB WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * p 2x n: balanced edges
@@ -455,14 +456,16 @@ Cw42 RB VSS 0.5f
 * Set: DIVX falls as soon as CKP (or CKN) rises with its select and G (the t_div path, one
 * complex gate and the output inverter). Hold: DIV.RB.RSTB keeps DIVX low after the clock
 * falls. Reset: RB's low pulse (or RSTB = 0) lets DIVX rise, DIV falls.
-* set nMOS on CKP at the top (the last input to arrive), 1.5: fast fall of DIVX
-XOX1 DIVX CKP oxa VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* set nMOS on SELP, 1.5
-XOX2 oxa SELP oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* set nMOS on CKN at the top, 1.5: the mirror of XOX1 (equal t_div for CKN edges)
-XOX3 DIVX CKN oxb VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* set nMOS on SELN, 1.5
-XOX4 oxb SELN oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* The selects sit next to DIVX: the idle clock's device is cut off from DIVX, so its edge (the
+* ring's SHN falls up to a few hundred ps after SHP rises at low rates) does not move t_div.
+* set nMOS on CKP in the middle (the last input to arrive), 1.5: fast fall of DIVX
+XOX1 oxa CKP oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on SELP next to DIVX, 1.5
+XOX2 DIVX SELP oxa VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on CKN in the middle, 1.5: the mirror of XOX1 (equal t_div for CKN edges)
+XOX3 oxb CKN oxg VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* set nMOS on SELN next to DIVX, 1.5
+XOX4 DIVX SELN oxb VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * set nMOS on G, shared by both branches at the bottom, 2.0
 XOX5 oxg G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * hold nMOS on DIV, 0.42 (three in series: only holds, never races the set)
@@ -477,16 +480,18 @@ XOX9 DIVX DIVI oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XOX10 DIVX RB oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on RSTB, 0.84 (the global reset)
 XOX11 DIVX RSTB oxp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* then P(G) in parallel with [P(CKP) || P(SELP)] in series with [P(CKN) || P(SELN)]: 0.84 each
+* then P(G) in parallel with P(SELN).P(CKP) and P(SELP).P(CKN), the selects next to oxp: at a
+* set edge of either clock the same node (its branch's) goes with DIVX, the other branch is
+* cut off (one select is high), 0.84 each
 XOX12 oxp G VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELN, CKP's branch, 0.84
+XOX13 oxp SELN oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * pull-up on CKP, 0.84 (Vsg = 0.2 V when CKP is high: off)
-XOX13 oxp CKP oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* pull-up on SELP, 0.84
-XOX14 oxp SELP oxq VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* pull-up on CKN, 0.84 (the mirror of XOX13)
-XOX15 oxq CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-* pull-up on SELN, 0.84
-XOX16 oxq SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XOX16 oxq CKP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on SELP, CKN's branch, 0.84
+XOX14 oxp SELP oxr VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* pull-up on CKN, 0.84 (the mirror of XOX16)
+XOX15 oxr CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * reset pull-up straight from VDD on RSTB: min (0.42), DIV low within 0.37 ns of RSTB at ss_hot
 * (0.51 ns through XOX11 and XOX12 alone) for under 1 ps more clock-to-DIV
 XOX17 DIVX RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -499,11 +504,25 @@ Cw43 DIVX VSS 1f
 * wire load, floorplan sketch (inside the block; the route to the PFD is the integrator's)
 Cw44 DIVI VSS 1f
 
+* ---- DIVW: FW's clock, DIVI through two inverters (the same load on DIVI at every D)
+* first inverter n: min, a small fixed load on DIVI
+XDW1N dwb DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XDW1P dwb DIVI VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* second inverter n: min, drives FW's four clock gates (2.3 um)
+XDW2N DIVW dwb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* p 2x n: balanced edges
+XDW2P DIVW dwb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* wire load, floorplan sketch
+Cw46 dwb VSS 0.5f
+* wire load, floorplan sketch (DIVW to FW)
+Cw47 DIVW VSS 1f
+
 * ---- output delay: two inverters from the internal DIVI to the port DIV. The loop bench
 * found the PLL's aim ahead of the injection's lock point (the ring ran slow between
 * injections at the zero of the pump's charge, 748.2 MHz at tt, 746.5 MHz at ss_hot): DIV, the
 * PFD's FB, comes about 35 ps later at tt, more at ss_hot, where more was wanted. The counter
-* and the swap keep the undelayed DIVI.
+* and the swap keep the undelayed DIVI (the swap through DIVW).
 * first inverter n: DIVB's timed fall; W = 1.5 sets the added delay (about 35 ps at tt)
 XDB1N DIVB DIVI VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 * first inverter p: DIVB's rise, not timed
