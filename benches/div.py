@@ -159,7 +159,7 @@ def tdiv_run(c, name, real, slow, f_ring, d_values):
     window's top, or band 0 at its bottom) on its rail, its shadow buffer's SHP and SHN into
     the divider's CKP and CKN, DIV into 15 fF; a .control loop over D (alterparam and reset),
     RSTB released at TDIV_REL, run for two DIV edges. Returns per D the
-    list of t_div (s), from the last SHP or SHN rise through VRING/2 to DIV's rise through
+    list of t_div (s) (None where the divider miscounts), from the last SHP or SHN rise through VRING/2 to DIV's rise through
     VDD/2, over every DIV edge (odd D: CKP and CKN edges both)."""
     vdd = c.vdd
     period = 1.0 / f_ring
@@ -197,8 +197,11 @@ def tdiv_run(c, name, real, slow, f_ring, d_values):
             raise meas.MeasureError(f"{name}: D = {D} gave {len(e50)} DIV edges, 2 needed")
         half = np.diff(e50) / (period / 2)
         if np.any(np.abs(half - D) > 0.25):
-            raise meas.MeasureError(f"{name}: D = {D} counts " + ", ".join(
-                f"{h:.2f}" for h in half) + " half-cycles")
+            # a miscount from the ring's own clocks: counted, no t_div from this point
+            print(f"note: {name}: D = {D} miscounts from the ring's clocks: DIV intervals of "
+                  + ", ".join(f"{h:.2f}" for h in half) + " half-cycles", file=sys.stderr)
+            out[D] = None
+            continue
         ck = np.sort(np.concatenate([ckp, ckn]))
         tdiv, sides = [], set()
         for e in e50:
@@ -520,7 +523,8 @@ def main():
         power = i_avg * vdd
 
         # clock-to-DIV from the ring's shadow buffer at each D, at both ends of the ring's rates
-        ring_all = [x for tag in tdr for D in tdr[tag] for x in tdr[tag][D]]
+        ring_bad = [(tag, D) for tag in tdr for D in tdr[tag] if tdr[tag][D] is None]
+        ring_all = [x for tag in tdr for D in tdr[tag] if tdr[tag][D] for x in tdr[tag][D]]
         if args.f_clk is None:
             spice.figure("fring_max_mhz", f_ring / 1e6)
         spice.figure("fring_min_mhz", f_slow / 1e6)
@@ -532,10 +536,17 @@ def main():
         spice.figure("tdiv_spread_ps", max(spreads) * 1e12)
         spice.figure("div_rise_ps", float(rise.max()) * 1e12)
         spice.figure("power_mw", power * 1e3)
+        spice.figure("div_ring_errors", len(ring_bad))
         for tag in ("b7", "b0"):
             for D in D_VALUES:
-                spice.figure(f"tdiv_{tag}_d{D}_ps", float(np.mean(tdr[tag][D])) * 1e12)
-        spice.figure("tdiv_ring_spread_ps", (max(ring_all) - min(ring_all)) * 1e12)
+                if tdr[tag][D]:
+                    spice.figure(f"tdiv_{tag}_d{D}_ps", float(np.mean(tdr[tag][D])) * 1e12)
+        # the spread only when every point counted right (else some D has no t_div)
+        if not ring_bad:
+            spice.figure("tdiv_ring_spread_ps", (max(ring_all) - min(ring_all)) * 1e12)
+        else:
+            print("note: tdiv_ring_spread_ps not given: miscounts at "
+                  + ", ".join(f"{tag} D = {D}" for tag, D in ring_bad), file=sys.stderr)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
 
