@@ -20,7 +20,7 @@ from wacmd_model import Loop  # noqa: E402
 FREF, TREF = fit.FREF, fit.TREF
 N = 7.5
 STEP = 100e-12           # REF's phase step
-K_STEP = 8               # the first REF edge that comes STEP late
+K_STEP = 12              # the first REF edge that comes STEP late (the pump wakes at 8.5)
 ON_AFTER = 30            # REF cycles after the step, injection on
 OFF_AFTER = 100          # REF cycles after the step, injection off (1 us)
 TAIL = 8                 # the last cycles: each run's own settled error
@@ -56,7 +56,7 @@ def transistor_on(tr, u):
     """Injection on: the shadow's crossing at each injection against REF, before and after."""
     c, v = tr.c, tr.c.vdd
     edges = K_STEP + ON_AFTER + 1
-    t_cp = loop.T0 + loop.K_CP * TREF
+    t_cp = loop.T0 + loop.K_CP_RUN * TREF
     c0 = tr.vring_op + u
     body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, loop.T0, edges)) + [
         "Vcpm cpo cp 0",

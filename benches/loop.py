@@ -187,8 +187,14 @@ class Settle:
 T0 = 0.1e-9              # first REF rise; the first injection takes the ring's first crossing
 K_DIV = 2                # REF edge whose injected crossing DIV's first rise lands on
 K_CP = 2.5               # the pump wakes half a REF period after it
+# the operating point is solved at D = 15, the modulus set T_D later while RSTB holds the
+# divider (at D = 10, ff_cold, gmin and source stepping both fail on the whole PLL)
+T_D = 1e-9
 LINE_FROM, LINE_TO = 11, 19      # REF cycles counted in an open-loop run (8, after 8 pumped)
-RUN_FROM, RUN_TO = 5, 25         # REF cycles counted in a transistor run (20)
+K_CP_RUN = 8.5           # in a closed run the pump wakes once the injection has pulled the
+                         # ring's phase in (at ss_hot, beta 0.2, DIV starts 170 ps off REFD and
+                         # takes about 8 injections to come within 20 ps)
+RUN_FROM, RUN_TO = 11, 31        # REF cycles counted in a transistor run (20)
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
 LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is not a count)
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
@@ -233,7 +239,8 @@ class Transistor:
             "Vpre preset 0 0", f"Vtrk trken 0 {v * trk}", f"Vclk clken 0 {v}",
         ] + [f"Vb{i} b{i} 0 {v * b[i]}" for i in range(3)] \
           + [f"Vt{i} t{i} 0 {v * tr[i]}" for i in range(3)] \
-          + [f"Vd{i} d{i} 0 {v * dd[i]}" for i in range(4)] + [
+          + [f"Vd{i} d{i} 0 {v}" if dd[i] else
+             f"Vd{i} d{i} 0 PWL(0 {v} {T_D} {v} {T_D + 20e-12} 0)" for i in range(4)] + [
             "Xpll vdd 0 ref en su rstb injen cpen preset trken clken b0 b1 b2 d0 d1 d2 d3 "
             "t0 t1 t2 clkout div pherr chi clo refd pref fbd cpo cp ctrl vtrk vring wacmd_pll",
             "Cclk clkout 0 100f",
@@ -290,7 +297,9 @@ class Transistor:
                 raise meas.MeasureError(f"{self.tag}: DIV's first rise {err * 1e12:+.0f} ps from "
                                         "the injected crossing, not a whole ring cycle")
             if k == 0:
-                self.vring_op = float(d["v(vring)"][0])
+                # VRING with the ring running (its operating point, with the ring still, sits
+                # up to 1.6 mV higher at ss_hot)
+                self.vring_op = float(np.mean(d["v(vring)"][t > 0.5 * t[-1]]))
                 return
             t_r -= k * self.tring
         raise meas.MeasureError(f"{self.tag}: DIV could not be placed on the injected crossing")
@@ -315,7 +324,7 @@ class Transistor:
     def closed(self, u, name, shift=None):
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
         tracking integrator running), RUN_FROM..RUN_TO measured."""
-        t_cp = T0 + K_CP * TREF
+        t_cp = T0 + K_CP_RUN * TREF
         ta, tb = self.window(RUN_FROM, RUN_TO)
         c0 = self.vring_op + u
         body = "\n".join(self.controls(t_cp, 1, shift) + [

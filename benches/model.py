@@ -299,6 +299,18 @@ def report(c, p, rec, figs, locks):
     F("inj_l_dbc", p.inj_l_dbc)
     F("cp_in2_a2hz", p.cp_in2)
     F("bias_vn2_v2hz", p.bias_vn2)
+    F("bias_flicker_khz", p.bias_flicker_hz / 1e3)
+    # bias_vn2's three parts, each referred to CTRL at its N's operating point, at the two .noise
+    # frequencies: the tuning shifter (CTRL), the VTRK shifter (through kvtrk / kvco) and
+    # wacmd_bias's VRING (through kvring / kvco); bias_vn2 is fitted to their sum at N = 7.5
+    print(f"# bias parts referred to CTRL (V^2/Hz), lo = {mf.F_LO:.0e} Hz, hi = {mf.F_HI:.0e} Hz")
+    for n in PRC_NS:
+        nz = rec["blocks"][("noise", n)]
+        _, _, kvco = linear.operating_point(p, n, rec["bands"][n])
+        gain = dict(ctrl=1.0, vtrk=(p.kvtrk / kvco) ** 2, vring=(p.kvring / kvco) ** 2)
+        for k, g2 in gain.items():
+            F(f"bias_{k}_{tag(n)}_lo_v2hz", nz[k][0] * g2)
+            F(f"bias_{k}_{tag(n)}_hi_v2hz", nz[k][1] * g2)
     worst = {}
     for n in NS:
         f = figs[n]

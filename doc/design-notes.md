@@ -6,6 +6,124 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
 ## Release 0.2
 
+### wacmd_bias (review R16)
+- The start-up switch shorted the RC filter of the follower's reference, but VRING then took
+  over 1 us to come within 5 mV of final: the filter's slow pole after the release. Fix: start-up
+  branches, 31 units of the reference's resistor device switched in while SU = 1, so the
+  reference node sits at its final level when SU falls: VRING within 5 mV in 0.21 us at tt, no
+  step at release (bias bench, rows bias_startup_error and bias_release at every corner). The
+  logic's BIAS_WAIT became 50 REF cycles, as long as the bench's settling.
+
+### wacmd_div (review R17)
+- The divide-by-6 counter (D = 12, 13) was a Johnson counter with a lock-up cycle (010 and 101
+  map onto each other: DIV at 3 x REF, CTRL railed, band 0 chosen). Fix: every modulus
+  self-correcting, DIV set from state 1100 alone; the div bench starts the counter in every
+  unused state by .ic at every D = 10..15 (lockup rows, 0 failures at every corner).
+- The reset pull-up on DIVX came through the counter: DIV fell late after RSTB. Fix: the
+  pull-up straight from RSTB (DIV low within 0.37 ns at ss_hot).
+- Clock-to-DIV moved with the ring's rate (tt: 170.1 ps at D = 10 and 496 MHz, 167.1 ps at
+  D = 15 and 748 MHz). Cause: the CKN set device sat next to DIVX, and the ring's SHN stays high
+  90 ps (band 5) to 200 ps (band 1) after SHP rises, so its node loaded DIVX's fall. Fix: the
+  selects next to DIVX, the clock devices in the middle; over D = 10..15 at the ring's fastest
+  and slowest bands the spread went from 6.99 to 0.80 ps at tt (1.21 ps at ss_hot; div bench,
+  row div_tdiv_spread).
+- CKN set edges were about 1 ps slower than CKP edges (the series pull-up let a CKN edge
+  discharge one more node). Fix: two pull-up branches, P(SELN).P(CKP) and P(SELP).P(CKN).
+- D = 15 was about 1.5 ps slower than D = 10 at the same rate: WANT's flip-flop, clocked by
+  DIVI, switches only at odd D. Fix: it is clocked from DIVW, DIVI through two minimum
+  inverters.
+- Open, found by the div bench's new run on the real ring's clocks: at ff_cold with the ring at
+  band 0 and CTRL = 0.4 V (358.5 MHz), odd D counts one half-cycle short (D = 11 counts 9,
+  13 counts 11, 15 counts 13; row div_count_ring = 3). The cell before the change did the same
+  (D = 11, a deck of its own). Not traced yet: likely the select latches, which assume
+  complementary clocks, while SHP and SHN are both high for a while at that rate. Pending.
+- The whole PLL's operating point at D = 10 did not converge at ff_cold (gmin and source
+  stepping failed; the transient operating point ran over 10 minutes of one core where 15 s is
+  usual): the loop bench gave no figure there. At D = 15 it converges at once. Fix in the loop
+  and agree benches: the operating point at D = 15, the modulus set 1 ns in, while RSTB holds
+  the divider. The divider's DC state at D = 10 is not yet understood.
+
+### wacmd_ring (review R4, settling)
+- The shadow (the divider's clock) led stage 1 by 31 ps in free run: their loads differed.
+  Fix: the shadow's outputs drive the divider through a buffer whose input equals a stage's
+  input (O5P/O5N), and stage 1 carries the same dummy load; ring bench row ring_shadow_skew
+  (+-5 ps at every corner).
+- The ring's frequency crept for hundreds of ns after a start or a band change at ss_hot and
+  ff_cold (the in-cell reference and the feet's mirror moved with the ring's kicks), which
+  spoiled every free-running fit of the loop and model benches. Fix: a cascoded reference, the
+  feet and band legs on diode copies outside its loop, nMOS band passes: within 0.02 % by
+  50 ns (ring bench, row ring_settle).
+- VTRK range (project row ring_vtrk_range, >= 12 %), fourth attempt: with the new reference the
+  range is 4.42 % (tt), 3.92 % (ss_hot), 5.25 % (ff_cold), ring bench at each corner. Cause as
+  before (the V-to-I pMOS dies near VTRK = VRING - 0.65 V). The row stays pending with its
+  best figure.
+
+### wacmd_inj (review F3, after R4)
+- After the shadow's buffer (R4) the divider's clock-to-DIV from stage 1's crossing went from
+  about 160 to 297 ps (tt), and REFD came 251 ps early (aim bench). Fix: REFD is REF through
+  the pulse's own chain to D2's fall, then a replica of the path from stage 1's crossing to DIV
+  (the shadow buffer's output gate and the divider's set gate, an inverter, a three-high stack,
+  three inverters, on VRING): replica residual -1.9 ps (tt), -7.3 ps (ss_hot), -6.1 ps
+  (ff_cold) against +-8 ps (aim bench, `signoff sim signoff/wacmd.toml aim --corner ...`);
+  INJ-to-REFD sigma 1.44 ps over 30 samples at tt (inj_mm), against 2.33.
+- Open: the path from stage 1's crossing to DIV is 17.6 ps shorter at N = 5 than at N = 7.5
+  (model bench, tt), so the replica aims 17.8 ps off at N = 5 (model_aim_offset_n50) and the
+  loop bench's inj_offset_n5 read -22.3 ps at tt against +-20. Most of it (21 ps, tt) is in the
+  ring: stage 1's crossing to SHP/SHN takes 103.2 ps at band 1 (496 MHz) and 124.5 ps at band 5
+  (748 MHz); the shadow buffer trips on O5's falling edge while stage 1's differential crossing
+  follows the slow rise. The divider's own share (3 to 5 ps) is fixed (wacmd_div above).
+
+### wacmd_pfd and wacmd_cp (reviews R5, R15, R18)
+- R15: PRESET must bring CTRL off either rail fast. Fix: preset dividers of about 1.1 kOhm onto
+  OUT and NZ (the filter's C1 plate), asserted from reset (cppreset bench; start-up bench:
+  a count within 1 % by the first band-search window from either rail).
+- R18: the dummy-node OTA could not follow 5 ns DN-only or UP-only pulses. Fix: a faster OTA
+  with a 100 uA sink and a feed-forward kick from UP and DN (cpdum bench: DUM within 10 mV of
+  OUT).
+- R5: the charge's slope near zero offset is about twice Icp, so the loop's gain near lock was
+  twice the model's, and the bandwidth 3 to 4.8 MHz over corners (model bench) against the
+  budget's 1.3 to 2.1. Fix: Icp = D x 1 uA (rows cp_icp at 15 uA, cp_icp_d10 at 10 uA); the
+  model reads the measured charge curve.
+- pfdcp_3sigma (project row, +-15 ps, mean +- 3 sigma of 30 samples), third attempt, after the
+  halved Icp: -14.8...22.2 ps (tt), -12.0...25.4 ps (ss_hot), -7.2...19.6 ps (ff_cold), pfdcp
+  bench; still missed at every corner (22.7 ps worst). Cause: the same mismatch current now
+  weighs twice as much against the halved Icp. Stays pending with its figures. The dead zone
+  is 0 ps at every corner since the new drives (row pfd_deadzone met).
+
+### wacmd_trk (reviews R13, R15)
+- The CTRL window flags (CTRL_HI, CTRL_LO) came with the logic: two comparators against
+  bandgap-derived levels on VRING. Their references first mismatched by tens of mV. Fix: larger
+  bandgap mirrors and a low-Vt amplifier pair; flag start-up from copies 30 mV either side of
+  each level (trk bench, rows of each level and the flags' delay).
+- R15: VTRK started at a rail after power-up (its integrating capacitor to VSS only), which put
+  the ring outside its band at the first count. Fix: the capacitor split equally to VSS and
+  VRING, so VTRK holds VRING/2 from power-up (row trk_hold_powerup).
+
+### Logic (rtl/)
+- The loss-of-reference detector compared a REF Gray count sampled in the DIV domain in one
+  cycle; at DIV's fastest rate the compare missed its time. Fix: pipelined for the DIV rate.
+- A cocotb test that never ran counted as passed in the first bench. Fix: the logic bench counts
+  a test that did not run as failed.
+
+### Start-up and ripple benches (reviews R3, R14, R15, R16)
+- The ripple bench held a CTRL outside the injection's lock range at ss_hot and ff_cold. Fix:
+  its own lock point on its own deck (band search, secant on the count, drift check), the count
+  checked before and under ripple, added jitter edge by edge (ripple_jitter 8.9 ps tt, 12.9
+  ss_hot, 8.5 ff_cold, ripple bench).
+- The start-up bench first counted a ring still creeping from VTRK's rail (see wacmd_trk):
+  startup_count now 0.044 % (tt), 0.035 % (ss_hot), 0.012 % (ff_cold).
+
+### Model bench and model
+- The ring's ISF was first taken from kicks on a ring still settling, against a fit from
+  before the kicks: the kicks' phases read wrong by several ps at ss_hot and ff_cold. Fix: the
+  kicks against an unkicked run of the same ring, placed on its measured cycles.
+- With the new REFD the pump deck's REFD moved 0.5 ps from pair to pair: FB within 40 ps of
+  REFD kicks REFD back through the PFD's input. Fix: REFD after INJ's fall read on pairs 1 to 3,
+  where FB is 70 ps or more away.
+- Random jitter at N = 5, tt: 7.16 ps against 7 (model bench), almost all from the share of
+  pump, filter and bias (7.0 ps against its 2.5 budget; CTRL-referred noise with a flicker corner
+  near 56 MHz).
+
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
   apart: the time step follows every instance's edges, and none are in step (eight bands,
@@ -38,6 +156,25 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   251 ps early (aim bench, tt). Fix: REFD placed again (wacmd_inj); until then the loop bench
   was run with the PFD's reference moved 251 ps (a design aid, --aim-shift-ps, not used in
   sign-off).
+- With the new REFD (wacmd_inj), the equilibrium line at N = 5 stepped from -0.463 fC to
+  +1.479 fC in one 16 mV step at tt (the correction from -16 to -53 ps): the charge is far
+  from linear near the lock range's edge, and the next count slipped (DIV off REF). Fix: each
+  next count at the zero of the two counts that bracket zero, steps of at most 30 mV, and a
+  count that slips is not counted: the next is half-way back to the last good one.
+- The +-13 ps runs, started on the line's slope from one offset count, ran at -0.280 and
+  +0.163 fC a cycle against +-0.1 (loop bench, tt): near the zero the open-loop counts scatter
+  by about 0.1 fC from run to run, and the chord's slope is not the local one. Fix: a second
+  offset count at the zero the first gives, and the start from the line through the two.
+- At ss_hot the settle run gave no lock: the logic turned injection on after 16 PHERR-clear
+  cycles while the phase error was still slewing through the window (about 2 MHz off at
+  1.1 us), PHERR then sent it back to PLL_ACQ with a new RSTB pulse, and the bench stopped 1.2
+  us after the first turn-on. The product's logic did what it should (F9); the bench now runs
+  to LOCKED (within 8 us) and 1.2 us on, and prints the injection's tries
+  (settle_injection_tries: 2 at ss_hot, 1 at tt).
+- The 0.1 release's aim shift (--aim-shift-ps) is no longer used: with REFD placed by the
+  replica the loop bench at tt locks at 10.9 ppm in the worst of the three transistor runs,
+  spur -39.2 dBc, inj_offset_n75 -7.4 ps (`signoff sim signoff/wacmd.toml loop --corner tt`
+  on commit bdba904's cells, before the changes above).
 
 ## Release 0.1
 
