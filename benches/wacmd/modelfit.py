@@ -285,7 +285,7 @@ def inj_fall(prc, vring):
 CP_X = [x * 1e-12 for x in (-300, -200, -120, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70,
                             120, 200, 300)]
 PH_STEP = 40e-12
-PH_X = [-(150e-12 + k * PH_STEP) for k in range(6)]   # PHERR pairs, DN side (REFD late)
+PH_X = [-(70e-12 + k * PH_STEP) for k in range(8)]    # PHERR pairs, DN side (REFD late)
 # pairs 2.5 ns apart, REF high 0.3 ns: REFD falls about 1.1 ns after REF and must stay low
 # long enough for the PFD's precharge (at 2 ns and 0.8 ns, REF's side of the PFD answered about
 # 50 ps late). Pitch and start off round values: ngspice under trap stopped on a breakpoint at a

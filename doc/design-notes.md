@@ -122,7 +122,23 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   where FB is 70 ps or more away.
 - Random jitter at N = 5, tt: 7.16 ps against 7 (model bench), almost all from the share of
   pump, filter and bias (7.0 ps against its 2.5 budget; CTRL-referred noise with a flicker corner
-  near 56 MHz).
+  near 56 MHz). Cause: the flicker of the ring's in-cell reference diode (XCM1, W 4, L 2), about
+  80 % of the CTRL- and VTRK-referred shifter noise at 100 kHz, reaching both shifters' sinks
+  through NB (the model bench now prints the three parts; VRING's is negligible). Attempt 1: the
+  reference's nMOS side and its NB mirrors at L = 8 um (same W/L): 3.04 to 4.08 ps at tt, but
+  NB's 12 pF left the reference settling about 2.3 us after VRING's ramp, and df/dT rose 48 %:
+  rejected. Attempt 2: L = 4 um, currents retrimmed within 0.2 %: 3.76 to 5.15 ps at tt, 5.74 to
+  6.99 ps at ss_hot (model bench on that ring), every ring row but vtrk_range met, but the
+  ring's df/dT rose from 0.725 to 1.130 MHz/K at tt (the kit's long-L nMOS bin), so the locked
+  band holds only to 113.5 deg C at N = 5 (R6 wants 125): not taken into this release. Next:
+  the same reference with a degeneration of mixed temperature coefficient. The row stays
+  pending.
+- The model's estimate of that share is low: bias_vn2 is fitted as white plus 1/f through two
+  .noise points (100 kHz, 100 MHz) and misses the reference's thermal plateau below NB's pole
+  near 5 MHz; the CTRL and VTRK parts come from the same device and add in amplitude, not power.
+  A full-spectrum integration of the same .noise data (a scratch run, tt, N = 5) gave 11.1 ps
+  for the share where the bench's fit gives 7.0 (14.9 ps with the two parts in phase). Not yet
+  fixed in the model bench: random_jitter's figure is an estimate that reads low.
 
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
