@@ -297,9 +297,10 @@ class Transistor:
                 raise meas.MeasureError(f"{self.tag}: DIV's first rise {err * 1e12:+.0f} ps from "
                                         "the injected crossing, not a whole ring cycle")
             if k == 0:
-                # VRING with the ring running (its operating point, with the ring still, sits
-                # up to 1.6 mV higher at ss_hot)
-                self.vring_op = float(np.mean(d["v(vring)"][t > 0.5 * t[-1]]))
+                # VRING at the operating point (the ring still; 9.5 mV above its running level
+                # at ss_hot): the filter's capacitors hang on VRING, so CTRL - VRING set at the
+                # operating point holds as VRING settles
+                self.vring_op = float(d["v(vring)"][0])
                 return
             t_r -= k * self.tring
         raise meas.MeasureError(f"{self.tag}: DIV could not be placed on the injected crossing")
