@@ -20,7 +20,7 @@ from wacmd_model import Loop  # noqa: E402
 FREF, TREF = fit.FREF, fit.TREF
 N = 7.5
 STEP = 100e-12           # REF's phase step
-K_STEP = 12              # the first REF edge that comes STEP late (the pump wakes at 8.5)
+K_STEP = 20              # the first REF edge that comes STEP late (the pump wakes at 16.5)
 ON_AFTER = 30            # REF cycles after the step, injection on
 OFF_AFTER = 100          # REF cycles after the step, injection off (1 us)
 TAIL = 8                 # the last cycles: each run's own settled error
@@ -62,7 +62,8 @@ def transistor_on(tr, u):
         "Vcpm cpo cp 0",
         f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
         f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S)
+    d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
+                  options=loop.PLL_OPTIONS)
     t = d["x"]
     vr = float(np.mean(d["v(vring)"]))
     inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
@@ -89,7 +90,8 @@ def transistor_off(tr, u, z):
     # where the free ring's DIV falls against REFD, with the pump off
     pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_off_align", pre, ["v(pref)", "v(fbd)"], timeout_s=600)
+    d = spice.run(c, "agree_off_align", pre, ["v(pref)", "v(fbd)"], timeout_s=600,
+                  options=loop.PLL_OPTIONS)
     t = d["x"]
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
@@ -103,7 +105,8 @@ def transistor_off(tr, u, z):
     edges = K_STEP + OFF_AFTER + 1
     body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges)) + [
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S)
+    d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S,
+                  options=loop.PLL_OPTIONS)
     t = d["x"]
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")

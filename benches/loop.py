@@ -190,11 +190,17 @@ K_CP = 2.5               # the pump wakes half a REF period after it
 # the operating point is solved at D = 15, the modulus set T_D later while RSTB holds the
 # divider (at D = 10, ff_cold, gmin and source stepping both fail on the whole PLL)
 T_D = 1e-9
-LINE_FROM, LINE_TO = 11, 19      # REF cycles counted in an open-loop run (8, after 8 pumped)
-K_CP_RUN = 8.5           # in a closed run the pump wakes once the injection has pulled the
-                         # ring's phase in (at ss_hot, beta 0.2, DIV starts 170 ps off REFD and
-                         # takes about 8 injections to come within 20 ps)
-RUN_FROM, RUN_TO = 11, 31        # REF cycles counted in a transistor run (20)
+# the whole PLL's options: gmin 1e-10 S (not 1e-12), with which its operating point converges
+# at ff_cold (with 1e-12, gmin and source stepping both failed there and the transient
+# operating point ran past the time-out; 1e-10 S is 10 GOhm across each junction)
+PLL_OPTIONS = "method=trap gmin=1e-10"
+LINE_FROM, LINE_TO = 19, 27      # REF cycles counted in an open-loop run (8, after 16 pumped:
+                                 # at ss_hot, beta 0.2, the injection pulls the ring's phase in
+                                 # from about 180 ps over 15 REF cycles)
+K_CP_RUN = 16.5          # in a closed run the pump wakes once the injection has pulled the
+                         # ring's phase in (at ss_hot, beta 0.2, DIV starts 180 ps off REFD and
+                         # takes about 15 injections to come within 10 ps)
+RUN_FROM, RUN_TO = 19, 39        # REF cycles counted in a transistor run (20)
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
 LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is not a count)
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
@@ -203,7 +209,8 @@ Q_TOL = 0.1e-15          # a run counts only if its mean net charge is within th
 ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
-LINE_TIMEOUT_S = 1200
+LINE_TIMEOUT_S = 900
+NUDGE = 1e-3             # V: a held CTRL moved off a value where ngspice crawls
 RUN_TIMEOUT_S = 1800
 
 
@@ -284,7 +291,7 @@ class Transistor:
                 f".tran {self.step} {T0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
             d = spice.run(self.c, f"align_{self.tag}_{attempt}", body,
                           ["v(xpll.o1p)", "v(xpll.o1n)", "v(div)", "v(xpll.inj)", "v(vring)"],
-                          timeout_s=ALIGN_TIMEOUT_S)
+                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS)
             t = d["x"]
             o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
             x = o1[np.argmin(np.abs(o1 - x_est))]
@@ -310,7 +317,18 @@ class Transistor:
 
     def open_loop(self, u, name, shift=None):
         """CTRL (and the pump's output) held at VRING + u: the pump's net charge a REF cycle over
-        LINE_FROM..LINE_TO, and the run's data."""
+        LINE_FROM..LINE_TO, and the run's data. ngspice crawls at a few held CTRL values (at
+        ff_cold a count ran past 1200 s where 200 s is usual; 1 mV either side ran normally):
+        a count that times out is run again NUDGE higher (the count measures its own u)."""
+        try:
+            return self._open_loop(u, name, shift)
+        except spice.SimError as e:
+            if "timed out" not in str(e):
+                raise
+            print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
+            return self._open_loop(u + NUDGE, name + "_nudged", shift)
+
+    def _open_loop(self, u, name, shift=None):
         t_cp = T0 + K_CP * TREF
         ta, tb = self.window(LINE_FROM, LINE_TO)
         body = "\n".join(self.controls(t_cp, 0, shift) + [
@@ -318,7 +336,8 @@ class Transistor:
             f"Bcp cp 0 V = v(vring)+{u}", f"Bct ctrl 0 V = v(vring)+{u}",
             f".ic {self.kick()}",
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
-        d = spice.run(self.c, name, body, self.vectors() + ["i(vcm)"], timeout_s=LINE_TIMEOUT_S)
+        d = spice.run(self.c, name, body, self.vectors() + ["i(vcm)"], timeout_s=LINE_TIMEOUT_S,
+                      options=PLL_OPTIONS)
         d["i_pump"] = -d["i(vcm)"]
         return self.measure(d, ta, tb, LINE_TO - LINE_FROM, name)
 
@@ -334,6 +353,7 @@ class Transistor:
             f"v(vtrk)={self.vring_op / 2}",
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
         d = spice.run(self.c, name, body, self.vectors() + ["i(vcpm)", "i(vdd)", "v(clkout)"],
+                      options=PLL_OPTIONS,
                       timeout_s=RUN_TIMEOUT_S)
         d["i_pump"] = d["i(vcpm)"]
         r = self.measure(d, ta, tb, RUN_TO - RUN_FROM, name)

@@ -60,7 +60,8 @@ STOP = T_END + TOUT
 NWIN = (BEFORE + RIP_SETTLE + MEASURE) // 2
 assert 2 * NWIN == BEFORE + RIP_SETTLE + MEASURE
 # guards (not design limits): a run past its guard has stalled and the bench fails
-SHORT_TIMEOUT_S = 600
+SHORT_TIMEOUT_S = 300
+NUDGE = 1e-3                 # V: a secant point moved off a CTRL where ngspice crawls
 LONG_TIMEOUT_S = 1500
 
 
@@ -180,8 +181,18 @@ def lock_point(c, band, u1, vring):
     xs, ys = [], []
     u = u1
     for k in range(SECANT_RUNS):
-        f = free_running(c, f"secant{k}", inside(u), 200, FR_STOP, [(FR_FROM, FR_STOP)],
-                         SHORT_TIMEOUT_S)["f"][0]
+        try:
+            f = free_running(c, f"secant{k}", inside(u), 200, FR_STOP, [(FR_FROM, FR_STOP)],
+                             SHORT_TIMEOUT_S)["f"][0]
+        except spice.SimError as e:
+            if "timed out" not in str(e):
+                raise
+            # ngspice crawls at a few CTRL values (ff_cold: u = -0.72146 V ran past 600 s,
+            # 1 mV either side in 17 s); the point moved by NUDGE is as good a secant point
+            print(f"secant{k}: {e}; again {NUDGE * 1e3:.0f} mV up", file=sys.stderr)
+            u += NUDGE
+            f = free_running(c, f"secant{k}_nudged", inside(u), 200, FR_STOP,
+                             [(FR_FROM, FR_STOP)], SHORT_TIMEOUT_S)["f"][0]
         xs.append(u)
         ys.append(f)
         u = u + (FOUT - f) / (K_GUESS if len(xs) == 1 else slope(xs, ys))

@@ -1,38 +1,331 @@
-wacmd: cases from the second review of the plan
-===============================================
+wacmd: the project's review table
+=================================
 
-The second review read the plan and the specification; nothing was simulated. Both cases below
-concern the logic (sequencer, detectors), which release 0.2 builds; each was checked against
-the plan by reading it, and each held. The rule each adds is part of the logic's description
-in the project's review table, and each case stands on the pending list (logic-case-1,
-logic-case-2) until the logic and its test exist.
+Every finding of "wacmd: design review of the plan, before any circuit" (F1 to F12 on the plan,
+R1 to R18 on release 0.1) and the project's own cases: the failing case, its severity, the fix
+(or the reason for none), the test or run that answers it and its result. Severity: high (a
+binding row or the product's function fails), medium (a budget or a margin), low (cost or
+clarity). Results name their run; "not run" says so.
 
-Case 1: PLL_ACQ can hang after a change of N
---------------------------------------------
+Findings on the plan (F1 to F12)
+--------------------------------
 
-What holds for the plan: with CTRL at its rail the ring stops short of the new target, yet the
-32-cycle count still reads within one of 32, so the count shows no runaway; the phase keeps
-slipping, PHERR never stays clear for 16 cycles, and the sequencer waits in PLL_ACQ with CLKOUT
-gated. The band search needs "CTRL runs away", which the logic cannot see: it sees only DIV and
-PHERR. A smaller step can also lock outside the control window and be accepted.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
 
-Rule for the logic: two comparator flags of CTRL against the control window (above, below) go
-to the logic; PLL_ACQ leaves for BAND_SEARCH when either flag persists, or after a fixed number
-of REF cycles without 16 clear PHERR cycles. Test: a CFG write from N = 5 to N = 6.5 with the
-ring's measured gain, and a step that locks outside the window.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - F1
+     - The PFD aimed one ring stage away from the injected crossing (REFD replicated the
+       injector and divider, the divider was clocked from O4): spur about -18 dBc, offset moving
+       83 ps with N.
+     - high
+     - The divider is clocked by a shadow of stage 1 (never shorted), through a buffer whose
+       input is a stage's input (R4).
+     - Loop bench: inj_offset_n75_ps and inj_offset_n5_ps (project rows within +-20 ps); the
+       spur row.
+     - @F1@
+   * - F2
+     - No mechanism for a 20 MHz/V supply sensitivity: 60-110 ps pp from 20 mV at 10 MHz.
+     - high
+     - Ring, shadow and injector on VRING (native follower from an RC-filtered VDD), filter,
+       shifter and bands referred to VRING.
+     - Ring bench: kvdd of every band through wacmd_bias (rows ring_ksupply_bK, 150 MHz/V);
+       bias bench: rejection at 10 MHz (>= 20 dB); ripple bench: added_pp_ps.
+     - @F2@
+   * - F3
+     - The replica aimed at the pulse's centre; the injection locks near its trailing edge.
+     - high
+     - REFD replicates the delay to the phase-response curve's zero plus the clock-to-DIV.
+     - Aim bench: replica_residual_ps (row inj_replica_residual, +-8 ps, untrimmed); model
+       bench: prc_zero_ps and beta per corner.
+     - @F3@
+   * - F4
+     - The spur budget ignored the PFD and pump's offset.
+     - high
+     - One offset budget of 25 ps; PFD and pump designed to 15 ps 3 sigma.
+     - Loop bench: transistor runs at 0 and +-13 ps between REFD and the PFD (row spur, worst
+       run); pfdcp bench: 30 samples (row pfdcp_3sigma, +-15 ps).
+     - @F4@
+   * - F5
+     - Phase margin under 55 deg at the top of the bandwidth spread; mobility widens it.
+     - high
+     - IREF from a constant-gm reference on the filter's resistor, additive bands, zero and
+       poles placed with margin, PM computed with the sampling delay.
+     - Model bench: pm_deg and bw_mhz for every N at every corner (rows phase_margin,
+       bandwidth).
+     - @F5@
+   * - F6
+     - The band search could keep a band that cannot reach the target.
+     - high
+     - The chosen band's upper neighbour counted once more, the nearer kept.
+     - Logic bench: band search on each corner's band tables, the target just below the next
+       band's centre.
+     - @F6@
+   * - F7
+     - Drift after lock pushed CTRL out of the window; recovery overclocked the fabric.
+     - high
+     - wacmd_trk's slow CTRL-centring integrator on a VTRK leg; CLKOUT gated until LOCKED.
+     - Logic bench: the +-1 K/us sweep over -40 to 125 deg C around the model; obuf bench: no
+       runt pulse at enable; trk bench: slew at 0.2 V (row trk_slew).
+     - @F7@
+   * - F8
+     - Count-based lock and loss-of-reference fired at random (REF and DIV edges coincide).
+     - high
+     - Lock |count - 32| <= 1, loss >= 2 or PHERR; REF_LOST from a REF Gray counter sampled in
+       the DIV domain.
+     - Logic bench: synchronisers taking random values over 10^4 lock windows.
+     - @F8@
+   * - F9
+     - Injection enabled after a frequency-only test could capture the wrong crossing.
+     - high
+     - PLL_ACQ and LOCKED each need PHERR clear for 16 cycles.
+     - Logic bench: injection on at the worst and at random phases, around the model.
+     - @F9@
+   * - F10
+     - N and mode in different registers: a change passed through a forbidden pair.
+     - medium
+     - CFG = {mode, D} in one register; a refused write leaves the loop alone.
+     - Logic bench: every pair of CFG settings and bad writes.
+     - @F10@
+   * - F11
+     - The lock-time split could not hold its own windows.
+     - medium
+     - Lock and acquisition exits by 16 clear PHERR cycles.
+     - Model bench: lock_us at every corner and N (row lock_time).
+     - @F11@
+   * - F12
+     - Range margin thin against extraction.
+     - medium
+     - 10 % margin (fmin <= 450 MHz at ff_cold, fmax >= 825 MHz at ss_hot) and wire loads.
+     - Ring bench: fmin_mhz, fmax_mhz; the extracted ring in release 0.3.
+     - @F12@
 
-Status: not built yet (listed).
+Findings on release 0.1 (R1 to R18)
+-----------------------------------
 
-Case 2: loss of reference trips on a good reference when DIV runs fast
-----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
 
-What holds for the plan: REF_LOST sets on fewer than 4 REF counts in 8 DIV cycles, which a
-healthy reference gives whenever DIV runs above twice REF: at 2.6 x REF in band search, eight
-DIV cycles last about 3.1 REF periods and hold 3 counts. The sequencer then restarts the same
-band search and never locks.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The loop bench measured lock and spur on a loop still moving (CTRL 0.729 -> 0.750 V in
+       1.5 us; the +13 ps run slipped).
+     - high
+     - The two-run loop bench: a settle run with the ring and divider in the phase domain,
+       then transistor runs started at the equilibrium line's zero.
+     - Loop bench: rows lock_typical, lock, spur; each transistor run prints CTRL's drift.
+     - @R1@
+   * - R2
+     - CI would not fit a 2-core machine; a stalled transient held it 43 minutes.
+     - high
+     - The simulation budget: points in .control loops, a time-out on every run.
+     - The release run's CPU-minutes, per bench and in all, in the README.
+     - @R2@
+   * - R3
+     - The ripple bench held a CTRL outside the injection's lock range (ss_hot, ff_cold).
+     - high
+     - The bench finds its own lock point on its own deck and fails unless the count is
+       right.
+     - Ripple bench at every corner (rows ripple_jitter, ripple_count).
+     - @R3@
+   * - R4
+     - The shadow led stage 1 by 31 ps in free run.
+     - medium
+     - The shadow drives the divider through a buffer whose input equals a stage's input.
+     - Ring bench: shadow_skew_ps (row ring_shadow_skew, +-5 ps).
+     - @R4@
+   * - R5
+     - The PFD and pump's gain doubles near zero offset.
+     - medium
+     - The model takes the measured charge-against-offset curve.
+     - Model bench: pm_deg and bw_mhz from the measured curve.
+     - @R5@
+   * - R6
+     - Whether lock survives -40 to 125 deg C in one band was unknown.
+     - medium
+     - The ring bench measures df/dT of every band; the model sweeps temperature; the window
+       flags restart the loop in the neighbour band with CLKOUT gated.
+     - Ring bench: dfdt_bK_ppm_per_k; logic bench: the temperature sweep around the model.
+     - @R6@
+   * - R7
+     - PLL_ACQ could hang after a change of N; a lock outside the window was accepted.
+     - high
+     - wacmd_trk's window flags to the logic; PLL_ACQ leaves after 8 flagged cycles or 512
+       unclear ones.
+     - Logic bench: N = 5 -> 6.5 with the model's gains, and a lock outside the window; trk
+       bench: flag levels and delay.
+     - @R7@
+   * - R8
+     - REF_LOST tripped on a good reference whenever DIV ran above 2 x REF.
+     - high
+     - Fewer than 2 REF counts in 8 DIV cycles.
+     - Logic bench: a good REF with DIV at 1.1 x the fastest band-search rate.
+     - @R8@
+   * - R9
+     - A transistor run reports the spur of the point where it starts.
+     - high
+     - Offset runs placed by one count each with the offset in place; a run counts only if
+       its own mean net charge is within +-0.1 fC a cycle; the sign from the line's slope
+       and the corrections.
+     - Loop bench: charge of each run (rows loop_run_charge_*), line and correction signs
+       (rows loop_line_sign, loop_corr_sign, loop_corr_sign_each).
+     - @R9@
+   * - R10
+     - The 256-cycle PLL_ACQ time-out fired on ordinary acquisitions.
+     - high
+     - 512 cycles, then a full band search when no window flag is set.
+     - Logic bench: acquisitions from the band's worst offset; model bench: lock_us.
+     - @R10@
+   * - R11
+     - The simulation budget did not close.
+     - high
+     - A table of shares within 240 CPU-minutes; a phase-domain ring in the settle run;
+       grouped decks.
+     - The release run's CPU-minutes per bench.
+     - @R11@
+   * - R12
+     - The agreement's injection-off run started at the injection-on equilibrium.
+     - medium
+     - The off run starts at its own equilibrium (the ring free at 750 MHz, DIV at the PFD's
+       zero).
+     - Agree bench (row model_agreement).
+     - @R12@
+   * - R13
+     - In LOCKED the window flags were only status.
+     - high
+     - A flag held 8 REF cycles in LOCKED takes the loss-of-lock path.
+     - Logic bench: window-flag exits in PLL_ACQ and LOCKED; the temperature sweep.
+     - @R13@
+   * - R14
+     - The ripple row subtracted peak-to-peak values.
+     - medium
+     - Added jitter is the peak to peak of the edge-by-edge difference of the ripple and
+       quiet runs' TIE.
+     - Ripple bench; a known-answer test of the measurement (tests/test_ripple.py).
+     - @R14@
+   * - R15
+     - PRESET could not settle the filter within a band-search count.
+     - high
+     - PRESET drives CP and C1's plate NZ through about 1.1 kOhm each; VTRK held from reset
+       likewise.
+     - cppreset bench (rows cp_preset_tau, cp_preset_settle); trk bench (row
+       trk_hold_powerup); start-up bench: the first count from either rail (row
+       startup_count, 1 %).
+     - @R15@
+   * - R16
+     - VRING still rising 6-8 us after power-up.
+     - high
+     - Start-up branches switched in by SU during reset and BIAS_WAIT, with their own floor
+       copies, so VG's time constant drops without a step at release.
+     - Bias bench: VRING within 5 mV at BIAS_WAIT's end and after SU falls (rows
+       bias_startup_error, bias_release).
+     - @R16@
+   * - R17
+     - The divide-by-6 counter had a lock-up cycle.
+     - high
+     - A self-correcting next-state term for every modulus, DIV set from one state; RSTB
+       pulsed on every entry to PLL_ACQ.
+     - Div bench: every unused state at every D by .ic (row div_lockup).
+     - @R17@
+   * - R18
+     - The pump's dummy OTA could not sink the steered current.
+     - high
+     - An output stage with a 100 uA sink and a feed-forward kick from the switch drives.
+     - cpdum bench: 5 ns DN-only and UP-only pulses, DUM within 10 mV of OUT (row
+       cp_dum_follow).
+     - @R18@
 
-Rule for the logic: REF_LOST sets on fewer than 2 REF counts in 8 DIV cycles. Test: a good REF
-with DIV at 1.1 x the fastest band-search rate (the ring bench's fastest band at each corner,
-divided by the N searched).
+The project's own cases
+-----------------------
 
-Status: not built yet (listed).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1 (second review, case 1)
+     - PLL_ACQ could hang after a change of N: CTRL railed while the 32-cycle count read
+       within one of 32, and the logic could not see CTRL.
+     - high
+     - CTRL_HI and CTRL_LO from wacmd_trk to the logic; PLL_ACQ leaves on a held flag or the
+       time-out (the rule R7 gives).
+     - As R7.
+     - @P1@
+   * - P2 (second review, case 2)
+     - REF_LOST set on fewer than 4 REF counts in 8 DIV cycles, which a good REF gives at
+       2.6 x REF.
+     - high
+     - Fewer than 2 counts (the rule R8 gives).
+     - As R8.
+     - @P2@
+   * - P3
+     - The ring's frequency settled over hundreds of ns after a start or a band change (band
+       1, tt: +2.7 % over 280 ns), against the band search's 3 % count budget and the loop
+       bench's short runs.
+     - high
+     - @P3FIX@
+     - Ring bench: ring_settle_pct.
+     - @P3@
+   * - P4
+     - VTRK's hold from power-up took about 0.5 us once VRING passed 1 V: the first band
+       count read about 2 % low.
+     - medium
+     - The integrating capacitor split equally to VSS and VRING, so VTRK rides at VRING/2
+       through the ramp.
+     - trk bench (row trk_hold_powerup); start-up bench (row startup_count).
+     - @P4@
+   * - P5
+     - After the shadow's buffer (R4), REFD came 251 ps before the aim (tt): the settle run
+       slipped after injection on.
+     - high
+     - REFD placed again (wacmd_inj), untrimmed.
+     - Aim bench (row inj_replica_residual); loop bench.
+     - @P5@
+   * - P6
+     - On the ring's own clocks at ff_cold, band 0, CTRL = 0.4 V (358.5 MHz), odd D counts one
+       half-cycle short; the divider's rows used ideal complementary clocks and missed it.
+     - medium (below the operating range, reachable in acquisition)
+     - Not yet: the select latches assume complementary clocks (not traced).
+     - Div bench on the real ring's clocks (row div_count_ring).
+     - @P6@
+   * - P7
+     - The whole PLL's operating point at D = 10 did not converge at ff_cold (gmin and source
+       stepping failed; the transient operating point ran for over 10 minutes).
+     - medium (bench)
+     - The loop and agree benches solve the operating point at D = 15 and set the modulus
+       1 ns in, while RSTB holds the divider; the divider's DC state at D = 10 is open.
+     - Loop bench at ff_cold, N = 5.
+     - @P7@
+   * - P8
+     - The model's jitter estimate reads low: the bias and shifter noise is fitted through two
+       .noise points, missing the ring reference's thermal plateau below 5 MHz, and its CTRL
+       and VTRK parts add in power though they come from one device.
+     - high (random_jitter's figure)
+     - Not yet: the model to take the whole .noise spectrum, the two parts added in
+       amplitude; the ring reference's flicker lowered (design notes, wacmd_ring).
+     - Model bench (row random_jitter, model_rj_pump).
+     - @P8@
+   * - P9
+     - At ss_hot the logic turns injection on while the phase error still slews through the
+       PHERR window; PHERR then sends it back to PLL_ACQ.
+     - medium
+     - The logic's retry (F9) locks on the second try; the settle run runs to LOCKED.
+     - Loop bench's settle run (settle_injection_tries).
+     - @P9@

@@ -28,8 +28,8 @@ N = 7.5 in two runs, then N = 5.
 3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start (the
    first pulse takes the ring's first crossing; RSTB released so that DIV's first rise lands on
    an injected crossing, found in a short alignment run). The equilibrium line: open-loop counts
-   (CTRL and the pump's output held at VRING + u, the pump running 8 REF cycles before 8 are
-   counted), the first at the settle run's CTRL, each next one at the zero of the line through
+   (CTRL and the pump's output held at VRING + u, the pump running 16 REF cycles before 8 are
+   counted: at ss_hot the injection takes about 15 cycles to pull the ring's phase in), the first at the settle run's CTRL, each next one at the zero of the line through
    the two counts that bracket zero (before a bracket, through the counts so far), each step at
    most 30 mV; a count in which DIV slips off REF is out of the lock range and is not counted,
    the next is half-way back. Three counts; the bracketing pair gives the zero and the slope.
@@ -37,8 +37,9 @@ N = 7.5 in two runs, then N = 5.
    offset: no delay element), a count at the zero with the offset in place, then one at the
    zero it gives on the line's slope; the line through the two places that run's equilibrium.
    Three closed-loop runs, 0 and +-13 ps, each started at its
-   equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), 20 REF
-   cycles counted after 4. A run counts only if its own mean net pump charge is within
+   equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), the pump
+   woken at REF cycle 16.5 once the injection has pulled the phase in, 20 REF cycles counted
+   from cycle 19. A run counts only if its own mean net pump charge is within
    +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
    run), spur_dbc (the worst run; a rectangular window of 20 REF periods, whole numbers of
    carrier and reference cycles, 10 to 100 MHz offsets), power_mw (the 0 ps run), each run's
