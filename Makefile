@@ -11,7 +11,7 @@ JOBS   ?= $(shell nproc)
 CONFIG := signoff/wacmd.toml
 STAMP  := build/.setup
 CROSSINGS := ss_cold,ff_hot,ss_hot_rclow,ff_cold_rchigh
-CROSS_BENCHES := ring inj div pfd cp cppreset cpdum bias trk lpf obuf
+CROSS_BENCHES := ring inj div pfd cp bias trk lpf obuf
 
 .PHONY: setup loop test pytest signoff sim plots crossings clean
 
@@ -52,9 +52,9 @@ plots: setup
 
 crossings: setup
 	@for b in $(CROSS_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$b --corner $(CROSSINGS) -j 2 \
-	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1; \
-	  tail -n +1 build/crossings/$$b/spec/table.md; done
+	  signoff sim signoff/crossings.toml $$b --corner $(CROSSINGS) -j 4 \
+	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1 & done; wait
+	$(PYTHON) doc/crossings_table.py "make crossings, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

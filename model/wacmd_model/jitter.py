@@ -81,5 +81,5 @@ def random_jitter(p, n, band=None, f_lo=1e4, f_hi=50e6, points=600):
     to_ps = 1e12 / (2 * math.pi * f0)
     ps = {k: math.sqrt(_TRAPZ(v, f)) * to_ps for k, v in parts.items()}
     total = math.sqrt(sum(v * v for v in ps.values()))
-    return dict(rj_rms_ps=total, parts_ps=ps, band=b, ctrl=ctrl, beta=beta,
+    return dict(rj_rms_ps=total, parts_ps=ps, band=b, ctrl=ctrl, beta=beta, f=f, spectra=parts,
                 note="estimate: ISF and .noise inputs shaped by linear transfers")

@@ -100,6 +100,12 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   VRING, so VTRK holds VRING/2 from power-up (row trk_hold_powerup).
 
 ### Logic (rtl/)
+- After the pump's current was halved (R5), one cocotb case fails: at ss_hot, with the band
+  held 8.9 % below the target (half the widest band step plus the 3 % count error), PLL_ACQ
+  needs more than its 512-cycle time-out and the loop never locks within 30 us (the same case
+  passes at Icp = D x 2 uA: 373 cycles). Not yet repaired: the candidates are a pump current
+  raised during PLL_ACQ or a time-out scaled with the band's offset. logic_tests stays pending,
+  and with it the planted logic fault, which its row cannot judge until then.
 - The loss-of-reference detector compared a REF Gray count sampled in the DIV domain in one
   cycle; at DIV's fastest rate the compare missed its time. Fix: pipelined for the DIV rate.
 - A cocotb test that never ran counted as passed in the first bench. Fix: the logic bench counts
@@ -191,6 +197,30 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   replica the loop bench at tt locks at 10.9 ppm in the worst of the three transistor runs,
   spur -39.2 dBc, inj_offset_n75 -7.4 ps (`signoff sim signoff/wacmd.toml loop --corner tt`
   on commit bdba904's cells, before the changes above).
+
+- The closed runs at ss_hot did not sit at their equilibrium (-214 ppm and +0.53 fC a cycle in
+  the 0 ps run, CTRL drifting 3.3 mV): DIV starts about 180 ps off REFD and the injection, with
+  beta 0.2 there, takes about 15 REF cycles to pull the ring's phase in; the pump woke at 2.5
+  and later 8.5 cycles and integrated that transient, and the line's counts (cycles 11 to 19)
+  still saw it. Fix: the pump wakes at 16.5 cycles in a closed run, 20 cycles are counted from
+  19, and an open-loop count runs 16 pumped cycles before its 8 (LINE_FROM 19). Cost: 8 more
+  REF cycles in each of 13 runs a corner.
+- An attempt to start CTRL - VRING from VRING's running level (it sits 9.5 mV under its
+  operating point at ss_hot) put the closed runs 9.5 mV off (+2.5 fC a cycle): the filter's
+  capacitors hang on VRING, so the difference set at the operating point is what holds.
+  Reverted.
+- At ff_cold the whole PLL's operating point failed again, now at D = 15 in an open-loop count
+  (gmin and source stepping failed; the count ran past its 1200 s time-out in the first
+  release run of 0.2). Fix: gmin 1e-10 S (10 GOhm across each junction) in the transistor
+  runs, with which the same deck's operating point converges at once.
+- Open-loop counts at a few held CTRL values crawl in ngspice (ripple bench, ff_cold: u =
+  -0.72146 V ran past 600 s; 1 mV either side ran in 17 s), likely one of the blocks sitting
+  exactly at a trip point; not traced. Fix in both benches: a run that times out is run again
+  1 mV higher (the count measures its own CTRL), with shorter time-outs.
+- CPU: the first release run of 0.2 took 302 CPU-minutes and 45 minutes on 8 cores (`make
+  test`, commit 437f393), against the architecture's 240; the loop bench took 48 to 52
+  CPU-minutes a corner (share 30), the ripple bench 18 to 19 (share 15), and the agree bench
+  about 30 at tt (share 10). Not yet redesigned; the row stays pending (cpu-budget).
 
 ## Release 0.1
 
