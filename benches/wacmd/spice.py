@@ -7,6 +7,8 @@ simulation fails. Outside signoff (tests), the same variables may be set by hand
 """
 import os
 import re
+import resource
+import signal
 import subprocess
 import sys
 
@@ -86,11 +88,17 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
             ".end", ""]
     with open(deck, "w") as f:
         f.write("\n".join(text))
+    # the time-out counts ngspice's own CPU seconds (RLIMIT_CPU), so that a run's fate does
+    # not hang on how loaded the machine is; four times as much wall time is the backstop
+    def cpu_limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (int(timeout_s), int(timeout_s) + 5))
     try:
         p = subprocess.run(["ngspice", "-b", deck], cwd=corner.dir, capture_output=True,
-                           text=True, timeout=timeout_s)
+                           text=True, timeout=4 * timeout_s, preexec_fn=cpu_limit)
     except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice timed out on {name} after {timeout_s} s")
+        raise SimError(f"ngspice timed out on {name} after {4 * timeout_s} s of wall time")
+    if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SimError(f"ngspice timed out on {name} after {timeout_s} s of CPU")
     with open(log, "w") as f:
         f.write(p.stdout + "\n" + p.stderr)
     bad = [ln for ln in (p.stdout + "\n" + p.stderr).splitlines()
