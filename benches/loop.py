@@ -211,6 +211,8 @@ ALIGN_TIMEOUT_S = 600
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
 NUDGE = 1e-3             # V: a held CTRL moved off a value where ngspice crawls
+N5_STEP_MIN = 2e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
+                         # their charges differed by less than the counts' noise)
 RUN_TIMEOUT_S = 1800
 
 
@@ -435,7 +437,7 @@ def line_zero(us, qs):
     return float(slope), float(-icpt / slope)
 
 
-def equilibrium(tr, u_start, tag):
+def equilibrium(tr, u_start, tag, min_step=0.0):
     """The equilibrium line: an open-loop count at u_start, then each count at the zero of the
     line through the two counts that bracket it (or, before a bracket, through the counts so
     far; the first step from the architecture's gain, Icp Kvco Tref / (f0 beta), doubled near
@@ -469,6 +471,8 @@ def equilibrium(tr, u_start, tag):
         else:
             slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
             step = zero - r["ctrl"]
+        if abs(step) < min_step:
+            step = min_step if step >= 0 else -min_step
         u = r["ctrl"] + float(np.clip(step, -LINE_STEP_MAX, LINE_STEP_MAX))
     if len(pts) < 2:
         raise meas.MeasureError(f"line {tag}: fewer than two counts in lock")
@@ -546,7 +550,7 @@ def n5_offset(c):
     tr = Transistor(c, 5.0, band, rf, "n5")
     u_f = rf.u_for(5.0 * FREF)
     tr.align(u_f)
-    pts, slope, u0 = equilibrium(tr, u_f, "n5")
+    pts, slope, u0 = equilibrium(tr, u_f, "n5", min_step=N5_STEP_MIN)
     us = [p["ctrl"] for p in pts]
     w = 1.0 / (0.2e-15 + np.abs([p["q"] for p in pts]))
     corr = float(np.polyval(np.polyfit(us, [np.mean(p["corr"]) for p in pts], 1, w=w), u0))
@@ -602,7 +606,14 @@ def main():
                 jobs = {k: pool.submit(tr.closed, u, f"run_n75_{k}", sh)
                         for k, (u, sh) in starts.items()}
                 runs = {k: j.result() for k, j in jobs.items()}
-            r5 = job5.result()
+            try:
+                r5 = job5.result()
+            except meas.MeasureError as e:
+                # a measurement that finds nothing at N = 5 leaves inj_offset_n5_ps missing
+                # (its row fails); N = 7.5's figures stand. A failed simulation still fails
+                # the bench.
+                print(f"# N = 5: no figure: {e}", flush=True)
+                r5 = None
         for k, r in runs.items():
             sel = (r["data"]["x"] >= tr.window(RUN_FROM, RUN_TO)[0])
             drift = np.ptp(np.polyval(np.polyfit(r["data"]["x"][sel],
@@ -631,15 +642,17 @@ def main():
     spice.figure("spur_dbc", max(r["spur"] for r in runs.values()))
     spice.figure("power_mw", runs["0ps"]["power"] * 1e3)
     spice.figure("inj_offset_n75_ps", np.mean(runs["0ps"]["corr"]) * 1e12)
-    spice.figure("inj_offset_n5_ps", r5["corr"] * 1e12)
+    if r5 is not None:
+        spice.figure("inj_offset_n5_ps", r5["corr"] * 1e12)
     spice.figure("line_gain_fc_per_mv", -slope * 1e15 / 1e3)
     spice.figure("corr_gain_ps_per_mv", corr_gain * 1e12 / 1e3)
     spice.figure("corr_sign_errors", sign_errors)
     spice.figure("count_errors", sum(r["count_errors"] for r in list(runs.values()) + line + offs)
-                 + r5["count_errors"])
+                 + (r5["count_errors"] if r5 is not None else 0))
     spice.figure("band_n75", s.band)
     spice.figure("ctrl_n75_v", u0 + tr.vring_op)
-    spice.figure("band_n5", r5["band"])
+    if r5 is not None:
+        spice.figure("band_n5", r5["band"])
     spice.figure("beta_n75", s.beta)
     spice.figure("lock_point_n75_ps", s.x0 * 1e12)
     spice.figure("cpu_s", cpu_s())

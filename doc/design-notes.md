@@ -222,6 +222,24 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   CPU-minutes a corner (share 30), the ripple bench 18 to 19 (share 15), and the agree bench
   about 30 at tt (share 10). Not yet redesigned; the row stays pending (cpu-budget).
 
+- The +13 ps run at tt started 10 mV off its equilibrium in the release run (+1.19 fC a cycle,
+  spur -31.8 dBc against -32): its two offset counts, 2 mV apart, differed by only 0.08 fC
+  (count noise near 0.1 fC), so their secant's slope was a fifth of the line's, and the start
+  extrapolated far. The guard (a secant slope under a tenth of the line's is refused) let it
+  through. Next: the second step on the line's own slope, and a third count when the two
+  disagree. spur and the runs' charge rows stay pending.
+- The agree bench, after the loop bench's changes (the pump woken at 16.5 cycles, gmin), reads
+  26.0 % at tt and 62.2 % at ss_hot against 20 (8.7 % at tt before them): with injection off
+  the transistor loop settles in 164 ns (tt) and 297 ns (ss_hot) after the step, the model in
+  122 and 112 ns. Not yet traced; the injection-on runs agree within 16 % (tt) and 28 %
+  (ss_hot). Pending.
+
+- In the release run the loop bench gave no figure at ff_cold: N = 5's three counts lay 0.5 to
+  1 mV apart, their charges (+0.082, +0.004, +0.084 fC) differed by less than the counts'
+  noise, and the line through them rose with CTRL, which fails the bench. Fix, not yet seen in
+  a whole run: N = 5's counts at least 2 mV apart, and a measurement that finds nothing at
+  N = 5 leaves only inj_offset_n5 without a figure (a failed simulation still fails the bench).
+
 ## Release 0.1
 
 ### Loop bench (benches/loop.py) on the behavioural blocks
