@@ -3,10 +3,13 @@
 
 Writes the README's table of results from a sign-off run's spec/values.csv: every row of
 signoff/wacmd.toml and its included files, its figure at each corner (the range when a bench
-printed several, e.g. one for each N or sample), and signoff's verdict against its limits.
+printed several, e.g. one for each N or sample), and the verdict against its limits. A row
+that errored at some corner has no values there; its figures at the other corners are read
+from the bench's own prints in the same run (spec/BENCH/CORNER/command.log).
 Usage: python3 doc/results_table.py BUILD/spec/values.csv "RUN" [README.md]
 """
 import csv
+import fnmatch
 import os
 import re
 import sys
@@ -60,7 +63,8 @@ def limit(s):
     return "printed"
 
 
-def table(values_csv):
+def load_values(values_csv):
+    """{row: {corner: [values]}} from values.csv, with the bench prints' fallback."""
     vals = {}
     with open(values_csv, newline="") as f:
         for r in csv.DictReader(f):
@@ -72,6 +76,31 @@ def table(values_csv):
             except ValueError:
                 raise SystemExit(f"error: {values_csv}: value '{r['value']}' of {r['row']}")
             vals.setdefault(r["row"], {}).setdefault(m.group(1), []).append(v)
+    # a row that errored at some corner has no values in values.csv: take its figure from the
+    # bench's own prints at each corner (spec/BENCH/CORNER/command.log, "name = number")
+    spec_dir = os.path.dirname(values_csv)
+    for s in rows():
+        fig = s.get("figure", "")
+        if "." not in fig or s["name"] in vals and len(vals[s["name"]]) == len(CORNERS):
+            continue
+        bench, key = fig.split(".", 1)
+        for c in s.get("corners", CORNERS):
+            if c in vals.get(s["name"], {}):
+                continue
+            log = os.path.join(spec_dir, bench, c, "command.log")
+            if not os.path.isfile(log):
+                continue
+            with open(log) as f:
+                got = [float(m.group(1)) for m in
+                       (re.match(rf"{re.escape(key)} = ([-+0-9.eE]+)$", ln.strip()) for ln in f)
+                       if m]
+            if got:
+                vals.setdefault(s["name"], {})[c] = got
+    return vals
+
+
+def table(values_csv):
+    vals = load_values(values_csv)
     pend = pending()
     lines = ["| Row (limit) | tt | ss_hot | ff_cold | Verdict |", "|---|---|---|---|---|"]
     for s in rows():
@@ -88,13 +117,16 @@ def table(values_csv):
             if (lo is not None and min(v) < lo) or (hi is not None and max(v) > hi):
                 ok = False
         key = f"wacmd:spec:{name}"
+        listed = any(fnmatch.fnmatchcase(key, k) for k in pend)
+        gone = [c for c in s.get("corners", CORNERS) if not vals.get(name, {}).get(c)]
         if not seen:
-            verdict = "no figure" + (" (pending)" if key in pend else "")
+            verdict = "no figure"
         elif ok:
-            verdict = "met"
+            verdict = "met" + (f"; no figure at {', '.join(gone)}" if gone else "")
         else:
             verdict = "missed" + (", stretch" if s.get("stretch") else "") + \
-                (" (pending)" if key in pend else "")
+                (f"; no figure at {', '.join(gone)}" if gone else "")
+        verdict += " (pending)" if listed else ""
         lines.append(f"| {name} ({limit(s)}) | " + " | ".join(cells) + f" | {verdict} |")
     return lines
 

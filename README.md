@@ -31,6 +31,134 @@ signoff/pending lists each, with every figure not yet met.
 RESULTS_INTRO
 
 <!-- results: written by doc/results_table.py from the run named below -->
+
+Run: make test, commit eb8a3b2, 2026-12-21.
+
+| Row (limit) | tt | ss_hot | ff_cold | Verdict |
+|---|---|---|---|---|
+| lock_typical (≤ 100 ppm) | 55 |  |  | met |
+| lock (≤ 100 ppm) | 55 | 70.33 |  | met; no figure at ff_cold |
+| range_low (≤ 500 MHz) | 388.1 | 402.6 | 358.7 | met |
+| range_high (≥ 750 MHz) | 941 | 847.7 | 1016 | met |
+| band_overlap (≥ 10 %) | 53.05 | 49.66 | 57.19 | met |
+| ripple_jitter (≤ 25 ps) | 6.831 | 10.15 | 6.592 | met |
+| spur (≤ -32 dBc) | -31.78 | -45.52 |  | missed; no figure at ff_cold (pending) |
+| static_phase_error (-50 to 50 ps) | -14.47…20.87 | -17.27…22.74 | -9.948…20.82 | met |
+| random_jitter (≤ 7 ps) | 5.208…7.155 | 7.544…9.458 | 4.168…6.8 | missed (pending) |
+| phase_margin (≥ 55 deg) | 74.89…75.59 | 72.4…74.47 | 74.6…74.84 | met |
+| bandwidth (1 to 3 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | met |
+| lock_time (≤ 10 us) | 6.19 | 6.22 | 5.39 | met |
+| power (≤ 12 mW) | 4.839 |  |  | met |
+| model_agreement (≤ 20 %) | 25.98 | 62.18 | 38.74 | missed (pending) |
+| logic_tests (≤ 0) | 1 |  |  | missed (pending) |
+| flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
+| flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
+| flow_drc (≤ 0) |  |  |  | no figure (pending) |
+| ripple_jitter_stretch (≤ 15 ps) | 6.831 | 10.15 | 6.592 | met |
+| relock_time (≤ 3 us) | 9.13 | 10.38 | 6.75 | missed, stretch |
+| logic_area (printed) |  |  |  | no figure |
+| ring_shadow_skew (-5 to 5 ps) | 1.865 | 2.704 | 1.478 | met |
+| ring_kvco_ratio (≤ 1.5) | 1.235 | 1.321 | 1.142 | met |
+| ring_kvco_b0 (100 to 300 MHz/V) | 197.1 | 169.4 | 219.8 | met |
+| ring_kvco_b7 (100 to 300 MHz/V) | 159.6 | 128.2 | 192.6 | met |
+| ring_ksupply_b0 (-150 to 150 MHz/V) | 68.58 | 74.64 | 104.5 | met |
+| ring_ksupply_b1 (-150 to 150 MHz/V) | 57.94 | 71.46 | 86.3 | met |
+| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.19 | 70.34 | 58.84 | met |
+| ring_ksupply_b3 (-150 to 150 MHz/V) | 40.46 | 71.78 | 47.34 | met |
+| ring_ksupply_b4 (-150 to 150 MHz/V) | 35.22 | 72.56 | 41.14 | met |
+| ring_ksupply_b5 (-150 to 150 MHz/V) | 32.66 | 77.99 | 25.71 | met |
+| ring_ksupply_b6 (-150 to 150 MHz/V) | 32.17 | 85.62 | 16.4 | met |
+| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.86 | 95.02 | 9.739 | met |
+| ring_settle (≤ 0.1 %) | 0.01329 | 0.01107 | 0.009151 | met |
+| ring_vtrk_range (≥ 12 %) | 4.415 | 3.922 | 5.249 | missed (pending) |
+| ring_power (≤ 5 mW) | 3.057 |  |  | met |
+| inj_width (80 to 150 ps) | 114.4 | 134.6 | 93.63 | met |
+| inj_trim_step (4 to 12 ps) | 7.318 | 9.705 | 5.111 | met |
+| inj_off (≤ 100 mV) | 75.45 | 79.06 | 71.17 | met |
+| inj_power (≤ 0.5 mW) | 0.08175 |  |  | met |
+| inj_refd_mismatch (≤ 2.33 ps) | 1.435 |  |  | met |
+| inj_width_mismatch (80 to 150 ps) | 109.6…118.1 |  |  | met |
+| inj_replica_residual (-8 to 8 ps) | -1.978 | -7.352 | -3.756 | met |
+| div_count (≤ 0) | 0 | 0 | 0 | met |
+| div_lockup (≤ 0) | 0 | 0 | 0 | met |
+| div_lockup_cases (≥ 60) | 60 | 60 | 60 | met |
+| div_power (≤ 1.2 mW) | 0.1944 |  |  | met |
+| div_edge (≤ 100 ps) | 44.82 | 51.82 | 39.86 | met |
+| div_count_ring (≤ 0) | 0 | 0 | 3 | missed (pending) |
+| div_tdiv_spread (≤ 6 ps) | 0.7995 | 1.21 |  | met; no figure at ff_cold (pending) |
+| pfdcp_3sigma (-15 to 15 ps) | -14.47…20.87 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
+| pfd_deadzone (≤ 2 ps) | 0 | 0 | 0 | met |
+| pfd_monotonic (≤ 0) | 0 | 0 | 0 | met |
+| pfd_reset_width (≤ 150 ps) | 101.4 | 130.4 | 77.41 | met |
+| pfd_pherr_threshold (150 to 350 ps) | 235 | 315 | 165 | met |
+| pfd_pherr_checks (≤ 0) | 0 | 0 | 0 | met |
+| pfd_power (≤ 0.1 mW) | 0.05418 |  |  | met |
+| cp_mismatch (≤ 3 %) | 0.6074 | 0.6529 | 0.6466 | met |
+| cp_icp (14.25 to 15.75 uA) | 15.02 | 15.01 | 15.04 | met |
+| cp_icp_d10 (9.5 to 10.5 uA) | 10 | 10.01 | 10 | met |
+| cp_tristate_leak (≤ 10 nA) | 0.01188 | 3.16 | 0.003535 | met |
+| cp_preset_low (≥ 0.6 V) | 0.7988 | 0.7626 | 0.8327 | met |
+| cp_preset_error (-40 to 40 mV) | -1.212 | 7.613 | -12.31 | met |
+| cp_power (≤ 0.4 mW) | 0.31 |  |  | met |
+| cp_preset_tau (≤ 100 ns) | 69.16 | 90.91 | 51.05 | met |
+| cp_preset_settle (≤ 500 ns) | 326.1 | 440 | 224.3 | met |
+| cp_preset_final (-40 to 40 mV) | -1.212 | 7.613 | -12.31 | met |
+| cp_nz_leak (≤ 10 nA) | 0.009883 | 3.158 | 0.001355 | met |
+| cp_dum_follow (≤ 10 mV) | 4.266 | 5.527 | 3.113 | met |
+| bias_rejection (≥ 20 dB) | 22.45 | 22.44 | 22.41 | met |
+| bias_startup_error (≤ 5 mV) | 0.06878 | 0.1627 | 0.03905 | met |
+| bias_release (≤ 5 mV) | 0.659 | 0.6876 | 0.6389 | met |
+| bias_startup_iref (≤ 1.5 us) | 0.8311 | 0.8334 | 0.8121 | met |
+| bias_vring_drop (0.15 to 0.3 V) | 0.2507 | 0.2194 | 0.275 | met |
+| bias_vring_drop_5ma (≤ 0.3 V) | 0.2628 | 0.2313 | 0.2868 | met |
+| bias_vring_drop_1ma (≥ 0.15 V) | 0.2168 | 0.1852 | 0.2407 | met |
+| bias_iref_enable (≤ 500 ns) | 0.1198 | 0.156 | 0.1 | met |
+| bias_iref (8 to 12 uA) | 10.1 | 10.22 | 10.35 | met |
+| bias_iref_off (≤ 100 nA) | 0.2069 | 5.87 | 0.0331 | met |
+| bias_power (≤ 1.0 mW) | 0.1024 | 0.09613 | 0.1129 | met |
+| trk_vtrk_top (≥ 0 V) | 0.3 | 0.2998 | 0.3 | met |
+| trk_vtrk_bottom (≥ 0 V) | 0.3 | 0.3 | 0.3 | met |
+| trk_offset (-20 to 20 mV) | 1.32 | 1.251 | 1.343 | met |
+| trk_offset_worst (≤ 20 mV) | 2.843 | 2.397 | 3.231 | met |
+| trk_hold (-20 to 20 mV) | -0.01122 | -0.02177 | -0.007459 | met |
+| trk_hold_powerup (-5 to 5 mV) | -0.5747 | -0.7938 | -1.72 | met |
+| trk_unity_gain (≤ 3 kHz) | 1.658 | 2.53 | 1.534 | met |
+| trk_powerup (≥ 0.1 mV/us) | 7.039 | 7.006 | 7.525 | met |
+| trk_slew (≥ 4 mV/us) | 4.701 | 4.992 | 4.54 | met |
+| trk_flag_hi (-20 to 20 mV) | -2.65 | -3.654 | 0.3774 | met |
+| trk_flag_lo (-20 to 20 mV) | -1.255 | -0.6016 | -3.001 | met |
+| trk_flag_delay (≤ 10 ns) | 4.31 | 5.088 | 3.656 | met |
+| trk_power (≤ 0.1 mW) | 0.06954 |  |  | met |
+| lpf_zero (≤ 0.25 MHz) | 0.1741 | 0.1294 | 0.2354 | met |
+| lpf_pole2 (≥ 10 MHz) | 19.19 | 14.15 | 26.16 | met |
+| lpf_pole3 (≥ 40 MHz) | 143 | 105.5 | 195 | met |
+| obuf_duty (≤ 5 %) | 0.2663 | 0.5168 | 1.079 | met |
+| obuf_runt (≤ 0) | 0 | 0 | 0 | met |
+| obuf_off (≤ 0) | 0 | 0 | 0 | met |
+| obuf_power (≤ 2.0 mW) | 0.4513 |  |  | met |
+| obuf_ripple_share (≤ 2 ps) | 5.798 | 7.571 | 4.035 | missed, stretch |
+| inj_offset_n75 (-20 to 20 ps) | -8.8 | -2.69 |  | met; no figure at ff_cold (pending) |
+| inj_offset_n5 (-20 to 20 ps) | -22.73 | -14 |  | missed; no figure at ff_cold (pending) |
+| loop_run_charge_0ps (-0.1 to 0.1 fC) | 0.06076 | 0.3561 |  | missed; no figure at ff_cold (pending) |
+| loop_run_charge_p13ps (-0.1 to 0.1 fC) | 1.187 | 0.1435 |  | missed; no figure at ff_cold (pending) |
+| loop_run_charge_m13ps (-0.1 to 0.1 fC) | -0.364 | 0.1659 |  | missed; no figure at ff_cold (pending) |
+| loop_count (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
+| loop_line_sign (≥ 0 fC/mV) | 0.2032 | 0.4703 |  | met; no figure at ff_cold (pending) |
+| loop_corr_sign (≥ 0 ps/mV) | 1.68 | 0.9945 |  | met; no figure at ff_cold (pending) |
+| loop_corr_sign_each (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
+| loop_settle_slip (≤ 0.25 cycles) | 0.003593 | 0.01048 |  | met; no figure at ff_cold (pending) |
+| ripple_count (≤ 0) | 0 | 0 | 0 | met |
+| startup_count (≤ 1 %) | 0.0428 | 0.04001 | 0.01006 | met |
+| model_beta (0.3 to 0.8) | 0.5981…0.8912 | 0.1907…0.6262 | 1.085…1.345 | missed (pending) |
+| model_prc_residual (-8 to 8 ps) | -1.152…17.75 | -10.45…6.113 | -3.591…8.733 | missed (pending) |
+| model_pm_budget (≥ 62 deg) | 74.89…75.59 | 72.4…74.47 | 74.6…74.84 | met |
+| model_bw_budget (1.3 to 2.1 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | missed (pending) |
+| model_rj_ring (≤ 4.5 ps) | 1.979 | 4.318 | 1.277 | met |
+| model_rj_injector (≤ 2.5 ps) | 0.1458 | 0.1201 | 0.4389 | met |
+| model_rj_pump (≤ 2.5 ps) | 6.998 | 8.413 | 6.63 | missed (pending) |
+| model_rj_reference (≤ 0.6 ps) | 0.4512 | 0.3397 | 0.7213 | missed (pending) |
+| model_aim_offset (-12 to 12 ps) | 0.9438…19.84 | -3.72…12.84 | -5.556…6.768 | missed (pending) |
+
 <!-- end of results -->
 
 RESULTS_AFTER
@@ -49,7 +177,14 @@ CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
-RUNTIME
+Run time: the release run (commit eb8a3b2) took 96 minutes on 8 cores and 590 CPU-minutes
+(user plus system, as `time` prints it for .ci/run), against the architecture's 240: on a
+2-core machine it would not fit CI's 120 minutes, and on 8 cores it came within 24 minutes of
+them. By bench, from the benches' own prints in that run (CPU-minutes, all corners): loop 149 (tt and ss_hot; the ff_cold run, which stopped at N = 5, counts in the last figure), agree 114 (3 corners), model 19 (3 corners), ripple 69 (3 corners), ring 23 (3 corners), every other bench, pytest and the faults 216.
+That run also lost about 30 minutes of wall time to loop counts that ran past wall-clock
+time-outs on the loaded machine; time-outs now count each run's own CPU seconds. The loop,
+agree and ripple benches are over their shares; the overrun stands in signoff/pending
+(cpu-budget). One ngspice thread a run; every run has a time-out.
 
 ## Sign-off
 
