@@ -88,15 +88,22 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
             ".end", ""]
     with open(deck, "w") as f:
         f.write("\n".join(text))
-    # the time-out counts ngspice's own CPU seconds (RLIMIT_CPU), so that a run's fate does
-    # not hang on how loaded the machine is; four times as much wall time is the backstop
-    def cpu_limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (int(timeout_s), int(timeout_s) + 5))
+    # the time-out counts ngspice's own CPU seconds (RLIMIT_CPU, set on the child once it runs:
+    # no preexec_fn, which is unsafe in the benches' threads), so that a run's fate does not hang
+    # on how loaded the machine is; four times as much wall time is the backstop
+    proc = subprocess.Popen(["ngspice", "-b", deck], cwd=corner.dir, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
     try:
-        p = subprocess.run(["ngspice", "-b", deck], cwd=corner.dir, capture_output=True,
-                           text=True, timeout=4 * timeout_s, preexec_fn=cpu_limit)
+        resource.prlimit(proc.pid, resource.RLIMIT_CPU, (int(timeout_s), int(timeout_s) + 5))
+    except ProcessLookupError:
+        pass
+    try:
+        out, err = proc.communicate(timeout=4 * timeout_s)
     except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
         raise SimError(f"ngspice timed out on {name} after {4 * timeout_s} s of wall time")
+    p = subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
     if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise SimError(f"ngspice timed out on {name} after {timeout_s} s of CPU")
     with open(log, "w") as f:
