@@ -28,7 +28,22 @@ signoff/pending lists each, with every figure not yet met.
 
 ## Results
 
-RESULTS_INTRO
+All figures below come from one run, the release run: `make test` (pytest, then `signoff run
+signoff/wacmd.toml -j 8`) in a fresh clone of commit eb8a3b2 on 2026-12-21, on this project's
+8-core machine. Every figure is a schematic's (the blocks' SPICE netlists with floorplan wire
+loads; no layout is extracted yet), from transistor benches, except the rows of the loop model
+(random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows), which the
+model bench computes from parameters it measures on the transistors at that corner, and
+logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band or
+sample that the bench prints; the verdict is against the row's limit in that run.
+
+That run ended SIGNOFF FAIL. Every failure but the loop bench's at ff_cold was on the pending
+list; the loop bench stopped there at N = 5 (a line through three counts 0.5 to 1 mV apart rose
+with CTRL), which left lock, inj_offset_n75 and the loop bench's own checks without a figure
+at ff_cold. That step is repaired since (commit 072c833), not yet seen in a whole run; the
+pending list covers the loop bench's checks and inj_offset_n75 at ff_cold, and lock at ff_cold
+is still to be seen. Figures of rows that errored at ff_cold are the bench's own prints at tt
+and ss_hot in the same run.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
@@ -161,7 +176,17 @@ Run: make test, commit eb8a3b2, 2026-12-21.
 
 <!-- end of results -->
 
-RESULTS_AFTER
+How each bench measures: doc/benches.md. The loop's rows come from the loop bench's settle run
+(freq_error_settle_ppm, lock_settle_us) and its three transistor runs (0 and ±13 ps between
+REFD and the PFD: freq_error_transistor_ppm is the worst of them, spur the worst, power the
+0 ps run's); lock and lock_typical take the worse of the two. The block rows are the
+architecture's budgets (doc/blocks.md).
+
+Plots, from the release run: doc/plots/loop_lock.png (CTRL and frequency against time in the
+settle run and in the 0 ps transistor run, tt), doc/plots/ring_tuning.png (every band at the
+three corners), doc/plots/phase_noise.png (the loop model's phase noise by source at N = 7.5,
+each corner; an estimate). Written by the loop bench itself, benches/ring_plot.py and
+benches/pn_plot.py from that run's folders.
 
 ## Run it
 
