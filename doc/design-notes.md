@@ -240,6 +240,10 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   a whole run: N = 5's counts at least 2 mV apart, and a measurement that finds nothing at
   N = 5 leaves only inj_offset_n5 without a figure (a failed simulation still fails the bench).
 
+- The CPU time-out was first set in subprocess's preexec_fn, which Python warns can deadlock a
+  child started from a threaded program (the loop and agree benches run ngspice from
+  threads). Fix: the limit set on the running child with prlimit.
+
 ## Release 0.1
 
 ### Loop bench (benches/loop.py) on the behavioural blocks
