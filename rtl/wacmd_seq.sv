@@ -90,6 +90,7 @@ module wacmd_seq #(
   logic [3:0] div_now, div_step;
   logic [6:0] off, off_a;
   logic       hi_held, lo_held, is_locked, counting;
+  logic       same_band;        // PLL_ACQ under an override: a flag's step gives this band back
   logic [2:0] mid;
 
   assign div_now   = div_gray_s ^ (div_gray_s >> 1) ^ (div_gray_s >> 2) ^ (div_gray_s >> 3);
@@ -100,6 +101,7 @@ module wacmd_seq #(
   assign lo_held   = (lo_run == 4'd8) && !hi_held;
   assign is_locked = (state == S_LOCKED) || (state == S_CLK_EN);
   assign counting  = (state == S_PLL_ACQ) || (state == S_INJ_ON) || is_locked;
+  assign same_band = (state == S_PLL_ACQ) && band_ovr && (band_ovr_val == band);
 
   always_comb begin
     state_n       = state;
@@ -225,8 +227,10 @@ module wacmd_seq #(
           end
         end
         S_PLL_ACQ, S_INJ_ON, S_LOCKED, S_CLK_EN: begin
-          if (hi_held || lo_held) begin
-            // CTRL has run to the window's edge: the neighbour band, after a preset
+          if ((hi_held || lo_held) && !same_band) begin
+            // CTRL has run to the window's edge: the neighbour band, after a preset. Under an
+            // override PLL_ACQ keeps acquiring: a preset into the same band would replay the
+            // same transient; no lock while a flag is set, and the time-out still applies
             set_lost_lock = is_locked;
             enter         = 1'b1;
             if (band_ovr) begin

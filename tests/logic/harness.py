@@ -174,10 +174,13 @@ class Tb:
                 self.log.append((self.k, self.state(), o))
             for w in self.watch:
                 w(self, o)
-            if self.plant is not None:
-                for t, name, v in self.plant.step(tk, o):
+            plant = self.plant
+            if plant is not None:
+                for t, name, v in plant.step(tk, o):
                     if t > now_ps():
                         await Timer(t - now_ps(), unit="ps")
+                    if self.plant is not plant:
+                        break             # reset with a new plant: the old one's edges dropped
                     getattr(self.dut, name).value = v
             self.k += 1
 

@@ -100,12 +100,37 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   VRING, so VTRK holds VRING/2 from power-up (row trk_hold_powerup).
 
 ### Logic (rtl/)
-- After the pump's current was halved (R5), one cocotb case fails: at ss_hot, with the band
-  held 8.9 % below the target (half the widest band step plus the 3 % count error), PLL_ACQ
-  needs more than its 512-cycle time-out and the loop never locks within 30 us (the same case
-  passes at Icp = D x 2 uA: 373 cycles). Not yet repaired: the candidates are a pump current
-  raised during PLL_ACQ or a time-out scaled with the band's offset. logic_tests stays pending,
-  and with it the planted logic fault, which its row cannot judge until then.
+- After the pump's current was halved (R5), one cocotb case failed: at ss_hot, band 1 held by
+  override 8.9 % below the target (half the widest band step plus the 3 % count error), the
+  loop never locked within 30 us. It was first read as PLL_ACQ running past its 512-cycle
+  time-out; it was not. Scratch runs of that case (not kept): PLL_ACQ left after 101 cycles on
+  CTRL_HI held 8 cycles and, the band being held, was preset into the same band, replaying the
+  same transient every 144 cycles; with the time-out set to 9999 cycles it still never locked
+  in 150 us. Cause, on the loop model alone (PLL_ACQ's controls from the same start, the flags
+  not acted on, 40 seeds): the ring is within 0.1 % of the target after 66 cycles with DIV
+  9.0 ns behind REFD (the PFD slipped on the way); pulling that lag in is the loop's slow
+  settling (tail time constant about 91 cycles, near R C1), and on the way the ring overshoots
+  to 754.3 MHz: CTRL 1.117 V against the window's top at 1.110 V (750 MHz needs 1.084 V), above
+  it for 48 cycles. Left alone, the 16th clear PHERR cycle comes at cycle 437 to 443, the flag
+  set on every seed: the time is the lag's pull-in, not CTRL's slew (66 cycles) nor PHERR's
+  window (the last 28). The other worst starts on the model: tt 332 and 353 cycles, ss_hot 456
+  (band 2 held 8.9 % above the target), ff_cold 259 and 298, none flagged. At Icp = D x 2 uA the
+  failing start settles in 369 cycles with CTRL at most 1.086 V, hence its pass before R5.
+  Fix (wacmd_seq): in PLL_ACQ under a band override, a held flag whose step would give back the
+  same band no longer presets: PLL_ACQ keeps acquiring, still needs 16 clear PHERR cycles with
+  no flag set, and still leaves on its 512-cycle time-out. Without an override the flag takes
+  the neighbour band as before (R7); the flag path from INJ_ON, LOCKED and CLK_EN (R13) is
+  unchanged. Logic bench after the fix (working tree on commit 91243aa): 24 of 24 pass, that
+  case PLL_ACQ 444 cycles (68 short of the time-out), LOCKED 5.57 us, every other figure as
+  before; synthesis clean, 858 cells, 9172.5 um2 (870 cells, 9161.3 um2 before). With the
+  planted logic fault (the loss-of-reference window) the same bench gives failures = 1
+  (test_fast_div_keeps_ref).
+  Not taken: a pump current raised in PLL_ACQ (a circuit change), a time-out scaled with the
+  band's offset (the time-out was never reached).
+- The logic harness applied a replaced plant's last edges after a reset: a case run after one
+  that ended with CTRL_HI high started with CTRL_HI stuck high (a scratch run's next case left
+  PLL_ACQ after 9 cycles). Fix: a replaced plant's edges are dropped. No case of the suite
+  depended on it (the bench's figures unchanged).
 - The loss-of-reference detector compared a REF Gray count sampled in the DIV domain in one
   cycle; at DIV's fastest rate the compare missed its time. Fix: pipelined for the DIV rate.
 - A cocotb test that never ran counted as passed in the first bench. Fix: the logic bench counts
