@@ -4,7 +4,8 @@
 #                    pending list
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
-#   make crossings   the block benches at the crossings of the corners (outside CI)
+#   make crossings   the block benches at the crossings of the corners (outside CI), one
+#                    bench at a time on CROSS_JOBS cores (default 2)
 
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
@@ -12,6 +13,8 @@ CONFIG := signoff/wacmd.toml
 STAMP  := build/.setup
 CROSSINGS := ss_cold,ff_hot,ss_hot_rclow,ff_cold_rchigh
 CROSS_BENCHES := ring inj div pfd cp bias trk lpf obuf
+# cores for make crossings; ring and div run two ngspice decks a corner, so half as many corners
+CROSS_JOBS ?= 2
 
 .PHONY: setup loop test pytest signoff sim plots crossings clean
 
@@ -50,10 +53,15 @@ plots: setup
 	  "signoff sim $(CONFIG) ring --corner tt,ss_hot,ff_cold, commit $$(git rev-parse --short HEAD)" \
 	  build/plots/spec/ring/*/ring_tuning.csv
 
+# signoff sim exits non-zero for a missed row as well as a failed run: the table's script reads
+# the logs, writes doc/crossings.md and fails when a run failed or a bench left no values
 crossings: setup
 	@for b in $(CROSS_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$b --corner $(CROSSINGS) -j 4 \
-	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1 & done; wait
+	  j=$(CROSS_JOBS); case $$b in ring|div) j=$$(( (j + 1) / 2 ));; esac; \
+	  echo "crossings: $$b, -j $$j, log build/crossings_$$b.log"; \
+	  signoff sim signoff/crossings.toml $$b --corner $(CROSSINGS) -j $$j \
+	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1; \
+	done; true
 	$(PYTHON) doc/crossings_table.py "make crossings, commit $$(git rev-parse --short HEAD)"
 
 clean:
