@@ -20,7 +20,9 @@ from wacmd_model import Loop  # noqa: E402
 FREF, TREF = fit.FREF, fit.TREF
 N = 7.5
 STEP = 100e-12           # REF's phase step
-K_STEP = 20              # the first REF edge that comes STEP late (the pump wakes at 16.5)
+STEP_AFTER = 3.5         # injection on: the first late REF edge this long after the pump
+                         # wakes (once the injection has pulled the ring in; loop bench)
+K_STEP_OFF = 8           # injection off: the first late REF edge (the pump wakes at 2.5)
 ON_AFTER = 30            # REF cycles after the step, injection on
 OFF_AFTER = 100          # REF cycles after the step, injection off (1 us)
 TAIL = 8                 # the last cycles: each run's own settled error
@@ -29,11 +31,11 @@ SETTLE_OFF_S = 20e-6     # the same, injection off
 RUN_TIMEOUT_S = 2400
 
 
-def ref_source(v, t0, edges):
-    """REF rising at t0 + k TREF, STEP later from edge K_STEP on (a PWL of 50 ps edges)."""
+def ref_source(v, t0, edges, k_step):
+    """REF rising at t0 + k TREF, STEP later from edge k_step on (a PWL of 50 ps edges)."""
     pts = ["0 0"]
     for k in range(edges):
-        t = t0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+        t = t0 + k * TREF + (STEP if k >= k_step else 0.0)
         pts += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {v}", f"{t + TREF / 2:.6e} {v}",
                 f"{t + TREF / 2 + 50e-12:.6e} 0"]
     return "VREF ref 0 PWL(" + " ".join(pts) + ")"
@@ -55,10 +57,12 @@ def settling(errors, times, t_step):
 def transistor_on(tr, u):
     """Injection on: the shadow's crossing at each injection against REF, before and after."""
     c, v = tr.c, tr.c.vdd
-    edges = K_STEP + ON_AFTER + 1
-    t_cp = loop.T0 + loop.K_CP_RUN * TREF
+    k_step = int(tr.k_cp_run + STEP_AFTER)
+    edges = k_step + ON_AFTER + 1
+    t_cp = loop.T0 + tr.k_cp_run * TREF
     c0 = tr.vring_op + u
-    body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, loop.T0, edges)) + [
+    body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, loop.T0, edges,
+                                                                        k_step)) + [
         "Vcpm cpo cp 0",
         f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
         f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
@@ -69,30 +73,41 @@ def transistor_on(tr, u):
     inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
     sh = meas.crossings(t, d[f"v({loop.SHADOW[0]})"] - d[f"v({loop.SHADOW[1]})"], 0.0, "both")
     errs, times = [], []
-    for k in range(K_STEP - 4, edges):
-        tref = loop.T0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+    for k in range(k_step - 4, edges):
+        tref = loop.T0 + k * TREF + (STEP if k >= k_step else 0.0)
         near = inj[np.abs(inj - tref - 0.2e-9) < 0.3e-9]
         if near.size == 0:
             raise meas.MeasureError(f"agree_on: no injection at REF edge {k}")
         errs.append(sh[np.argmin(np.abs(sh - near[0]))] - tref)
         times.append(tref)
-    return settling(errs, times, loop.T0 + K_STEP * TREF - 1e-12), errs
+    return settling(errs, times, loop.T0 + k_step * TREF - 1e-12), errs
 
 
 def transistor_off(tr, u, z):
     """Injection off, from the ring free at 750 MHz and DIV at the PFD's zero: DIV against
-    REFD, before and after."""
+    REFD, before and after. The free ring's frequency on this deck (the pump off) is measured
+    first and CTRL moved by the error over Kvco, once (at ss_hot, from the fit's CTRL, DIV
+    drifted 7 ps a REF cycle before the step, about 700 ppm, and settled through it)."""
     c, v = tr.c, tr.c.vdd
     t_cp = loop.T0 + loop.K_CP * TREF
-    c0 = tr.vring_op + u
-    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
-          f"v(vtrk)={tr.vring_op / 2}")
-    # where the free ring's DIV falls against REFD, with the pump off
-    pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
-        "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_off_align", pre, ["v(pref)", "v(fbd)"], timeout_s=600,
-                  options=loop.PLL_OPTIONS)
-    t = d["x"]
+    fn = N * FREF
+    for attempt in range(2):
+        c0 = tr.vring_op + u
+        ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+              f"v(vtrk)={tr.vring_op / 2}")
+        # the free ring's frequency, and where its DIV falls against REFD, with the pump off
+        pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
+            "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
+        d = spice.run(c, f"agree_off_align{attempt}", pre,
+                      ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"], timeout_s=600,
+                      options=loop.PLL_OPTIONS)
+        t = d["x"]
+        o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
+        f_free = meas.mean_frequency(o1, loop.T0 + 1.5 * TREF, t[-1])
+        print(f"# injection off, start {attempt}: u {u:.4f} V, the free ring "
+              f"{(f_free / fn - 1) * 1e6:+.0f} ppm", flush=True)
+        if attempt == 0:
+            u += (fn - f_free) / tr.rf.k1
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     if f.size == 0 or r.size == 0:
@@ -102,8 +117,9 @@ def transistor_off(tr, u, z):
     t0 = loop.T0 + move
     if t0 < 0.05e-9:
         t0 += TREF
-    edges = K_STEP + OFF_AFTER + 1
-    body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges)) + [
+    edges = K_STEP_OFF + OFF_AFTER + 1
+    body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
+                                                                        K_STEP_OFF)) + [
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
     d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S,
                   options=loop.PLL_OPTIONS)
@@ -111,12 +127,12 @@ def transistor_off(tr, u, z):
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     errs, times = [], []
-    for k in range(K_STEP - 4, edges):
-        tref = t0 + k * TREF + (STEP if k >= K_STEP else 0.0)
+    for k in range(K_STEP_OFF - 4, edges):
+        tref = t0 + k * TREF + (STEP if k >= K_STEP_OFF else 0.0)
         rk = r[np.argmin(np.abs(r - tref))]
         errs.append(f[np.argmin(np.abs(f - rk))] - rk)
         times.append(tref)
-    return settling(errs, times, t0 + K_STEP * TREF - 1e-12), errs
+    return settling(errs, times, t0 + K_STEP_OFF * TREF - 1e-12), errs
 
 
 def model_run(p, band, inj):
@@ -151,6 +167,7 @@ def main():
         u = rf.u_for(N * FREF)
         z = float(np.interp(0.0, p.cp_w, p.cp_x))
         ton = loop.Transistor(c, N, band, rf, "agree_on")
+        ton.set_beta(p.beta_at(N))
         ton.align(u)
         toff = loop.Transistor(c, N, band, rf, "agree_off")
         toff.t_rel, toff.vring_op = ton.t_rel, ton.vring_op

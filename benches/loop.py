@@ -194,13 +194,14 @@ T_D = 1e-9
 # at ff_cold (with 1e-12, gmin and source stepping both failed there and the transient
 # operating point ran past the time-out; 1e-10 S is 10 GOhm across each junction)
 PLL_OPTIONS = "method=trap gmin=1e-10"
-LINE_FROM, LINE_TO = 19, 27      # REF cycles counted in an open-loop run (8, after 16 pumped:
-                                 # at ss_hot, beta 0.2, the injection pulls the ring's phase in
-                                 # from about 180 ps over 15 REF cycles)
-K_CP_RUN = 16.5          # in a closed run the pump wakes once the injection has pulled the
-                         # ring's phase in (at ss_hot, beta 0.2, DIV starts 180 ps off REFD and
-                         # takes about 15 injections to come within 10 ps)
-RUN_FROM, RUN_TO = 19, 39        # REF cycles counted in a transistor run (20)
+# waits in REF cycles, from the injection's pull-in: DIV starts up to E0_PULL off its lock
+# point (180 ps seen at ss_hot, beta 0.2) and each injection leaves (1 - beta) of the error;
+# pulled in once within E_PULL (14.2 cycles at beta 0.19, 4.3 at 0.5)
+E0_PULL = 200e-12
+E_PULL = 10e-12
+PUMPED = 8               # an open-loop count starts after 8 cycles with the pump running
+LINE_CYCLES = 8          # REF cycles counted in an open-loop run
+RUN_CYCLES = 20          # REF cycles counted in a transistor run
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
 LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is not a count)
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
@@ -213,7 +214,7 @@ LINE_TIMEOUT_S = 900
 NUDGE = 1e-3             # V: a held CTRL moved off a value where ngspice crawls
 N5_STEP_MIN = 2e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
                          # their charges differed by less than the counts' noise)
-RUN_TIMEOUT_S = 1800
+RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
 class Slip(meas.MeasureError):
@@ -231,7 +232,20 @@ class Transistor:
         self.step = self.tring / 50
         self.t_rel = None
         self.vring_op = None
-        self.beta = 0.6
+        self.set_beta(0.2)
+
+    def set_beta(self, beta):
+        """The runs' waits from the injection's strength: the pull-in, then in an open-loop
+        count PUMPED cycles of the pump (awake from K_CP) before LINE_CYCLES counted; in a
+        closed run the pump wakes once pulled in, and RUN_CYCLES are counted from 2.5 later."""
+        self.beta = beta
+        rest = min(max(abs(1.0 - beta), 0.05), 0.95)
+        self.k_pull = float(np.log(E0_PULL / E_PULL) / -np.log(rest))
+        self.line_from = int(np.ceil(max(K_CP + PUMPED, K_DIV + self.k_pull + 2)))
+        self.line_to = self.line_from + LINE_CYCLES
+        self.k_cp_run = max(K_CP, np.ceil(K_DIV + self.k_pull) + 0.5)
+        self.run_from = int(self.k_cp_run + 2.5)
+        self.run_to = self.run_from + RUN_CYCLES
 
     def controls(self, t_cp, trk, shift, inj=1, ref=None):
         """The PLL's sources: REF a pulse train from T0 unless ref gives its source line, the
@@ -319,7 +333,7 @@ class Transistor:
 
     def open_loop(self, u, name, shift=None):
         """CTRL (and the pump's output) held at VRING + u: the pump's net charge a REF cycle over
-        LINE_FROM..LINE_TO, and the run's data. ngspice crawls at a few held CTRL values (at
+        the count's window, and the run's data. ngspice crawls at a few held CTRL values (at
         ff_cold a count ran past 1200 s where 200 s is usual; 1 mV either side ran normally):
         a count that times out is run again NUDGE higher (the count measures its own u)."""
         try:
@@ -332,7 +346,7 @@ class Transistor:
 
     def _open_loop(self, u, name, shift=None):
         t_cp = T0 + K_CP * TREF
-        ta, tb = self.window(LINE_FROM, LINE_TO)
+        ta, tb = self.window(self.line_from, self.line_to)
         body = "\n".join(self.controls(t_cp, 0, shift) + [
             f"Bcpo cpx 0 V = v(vring)+{u}", "Vcm cpx cpo 0",
             f"Bcp cp 0 V = v(vring)+{u}", f"Bct ctrl 0 V = v(vring)+{u}",
@@ -341,13 +355,24 @@ class Transistor:
         d = spice.run(self.c, name, body, self.vectors() + ["i(vcm)"], timeout_s=LINE_TIMEOUT_S,
                       options=PLL_OPTIONS)
         d["i_pump"] = -d["i(vcm)"]
-        return self.measure(d, ta, tb, LINE_TO - LINE_FROM, name)
+        return self.measure(d, ta, tb, LINE_CYCLES, name)
 
     def closed(self, u, name, shift=None):
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
-        tracking integrator running), RUN_FROM..RUN_TO measured."""
-        t_cp = T0 + K_CP_RUN * TREF
-        ta, tb = self.window(RUN_FROM, RUN_TO)
+        tracking integrator running), RUN_CYCLES measured. A run that crawls in ngspice (at
+        ff_cold a 0 ps run from the line's zero ran past 1200 CPU-seconds; the same deck from
+        1 mV higher took 294) is run again from NUDGE higher: the loop settles from either."""
+        try:
+            return self._closed(u, name, shift)
+        except spice.SimError as e:
+            if "timed out" not in str(e):
+                raise
+            print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
+            return self._closed(u + NUDGE, name + "_nudged", shift)
+
+    def _closed(self, u, name, shift=None):
+        t_cp = T0 + self.k_cp_run * TREF
+        ta, tb = self.window(self.run_from, self.run_to)
         c0 = self.vring_op + u
         body = "\n".join(self.controls(t_cp, 1, shift) + [
             "Vcpm cpo cp 0",
@@ -358,7 +383,7 @@ class Transistor:
                       options=PLL_OPTIONS,
                       timeout_s=RUN_TIMEOUT_S)
         d["i_pump"] = d["i(vcpm)"]
-        r = self.measure(d, ta, tb, RUN_TO - RUN_FROM, name)
+        r = self.measure(d, ta, tb, RUN_CYCLES, name)
         t = d["x"]
         sel = (t >= ta) & (t <= tb)
         r["power"] = -float(np.trapezoid(d["i(vdd)"][sel], t[sel])) / (tb - ta) * self.c.vdd
@@ -482,21 +507,12 @@ def equilibrium(tr, u_start, tag, min_step=0.0):
 
 
 def offset_zero(tr, u0, slope, tag, shift):
-    """The equilibrium with REFD moved by shift: a count at the line's zero with the offset in
-    place, then one at the zero that it and the line's slope give; the start is the zero of the
-    line through the two. Returns (u, counts)."""
-    a = tr.open_loop(u0, f"off_n75_{tag}_0", shift)
-    u1 = a["ctrl"] - a["q"] / slope
-    b = tr.open_loop(u1, f"off_n75_{tag}_1", shift)
-    for r in (a, b):
-        print(f"# offset {tag}: u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle",
-              flush=True)
-    if abs(b["ctrl"] - a["ctrl"]) < 1e-5:
-        return b["ctrl"], (a, b)
-    s2 = (b["q"] - a["q"]) / (b["ctrl"] - a["ctrl"])
-    # the local slope, unless noise gives it the wrong sign or a tenth of the line's
-    s2 = s2 if s2 < 0.1 * slope else slope
-    return b["ctrl"] - b["q"] / s2, (a, b)
+    """The equilibrium with REFD moved by shift: one count at the line's zero with the offset
+    in place, which places its own zero on the line's slope. Returns (u, counts)."""
+    a = tr.open_loop(u0, f"off_n75_{tag}", shift)
+    print(f"# offset {tag}: u {a['ctrl']:.4f} V, charge {a['q'] * 1e15:+.3f} fC a cycle",
+          flush=True)
+    return a["ctrl"] - a["q"] / slope, (a,)
 
 
 def bracket(pts):
@@ -542,12 +558,14 @@ def lock_plot(settle, run, path, corner):
     fig.savefig(path, dpi=80)
 
 
-def n5_offset(c):
-    """N = 5: the band, its fit, its phase-response curve's beta, and the injection's correction
-    at the zero of the equilibrium line."""
+def n5_offset(c, beta):
+    """N = 5: the band, its fit, and the injection's correction at the zero of the equilibrium
+    line. Its waits take N = 7.5's beta, at most 0.5: beta is larger at N = 5 (up to 1.35,
+    model bench), where up to 1.5 it leaves less of the error than 0.5 does."""
     band, _, pc = fit.choose_band(c, 5.0, "n5")
     rf = fit.fit_band(c, band, 5.0, pc, "n5")
     tr = Transistor(c, 5.0, band, rf, "n5")
+    tr.set_beta(min(beta, 0.5))
     u_f = rf.u_for(5.0 * FREF)
     tr.align(u_f)
     pts, slope, u0 = equilibrium(tr, u_f, "n5", min_step=N5_STEP_MIN)
@@ -582,9 +600,9 @@ def main():
             spice.figure("lock_settle_us", rs["t_lock"] * 1e6)
             return
         with ThreadPoolExecutor(max_workers=1) as side:
-            job5 = side.submit(n5_offset, c)
+            job5 = side.submit(n5_offset, c, s.beta)
             tr = Transistor(c, 7.5, s.band, s.rf, "n75")
-            tr.beta = s.beta
+            tr.set_beta(s.beta)
             tr.align(rs["u"])
             line, slope, u0 = equilibrium(tr, rs["u"], "n75")
             uq = [r["ctrl"] for r in line]
@@ -615,7 +633,7 @@ def main():
                 print(f"# N = 5: no figure: {e}", flush=True)
                 r5 = None
         for k, r in runs.items():
-            sel = (r["data"]["x"] >= tr.window(RUN_FROM, RUN_TO)[0])
+            sel = (r["data"]["x"] >= tr.window(tr.run_from, tr.run_to)[0])
             drift = np.ptp(np.polyval(np.polyfit(r["data"]["x"][sel],
                                                  r["data"]["v(ctrl)"][sel], 1),
                                       r["data"]["x"][sel]))

@@ -10,7 +10,8 @@ VTRK at mid-range.
 Lock point, on this deck with injection off: the band search at the window's centre, then a
 secant to 750 MHz on short free-running runs at 200 steps a cycle (each run placed by the last).
 The ring's bias nodes may settle for microseconds from the operating point, so the last step
-is taken on a free-running run as long as the locked ones, over their measured window.
+is taken on a free-running run as long as the locked ones, over their measured window (50 steps
+a cycle, the frequency rule, scaled to 200 by one short run at both).
 Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
 every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
 CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
@@ -159,8 +160,9 @@ def choose_band(c):
 def lock_point(c, band, u1, vring):
     """u = CTRL - VRING at which the band runs free at 750 MHz over the measured window: a
     secant on free-running runs at 200 steps a cycle (a Newton step on the architecture's Kvco
-    first), short ones until within COARSE_PPM, then one as long as the locked runs. Its early
-    window is one more point of the curve, and its measured window gives the last step.
+    first), short ones until within COARSE_PPM, then one as long as the locked runs at 50 steps
+    a cycle, scaled to 200 by a short run at 50 on the last secant point. Its early window is
+    one more point of the curve, and its measured window gives the last step.
     Returns (u, Kvco, the long run's frequencies over the two windows)."""
     lo, hi = 0.4 - vring, -0.4
 
@@ -201,8 +203,15 @@ def lock_point(c, band, u1, vring):
     else:
         raise meas.MeasureError(f"the secant left {abs(ys[-1] / FOUT - 1) * 1e6:.0f} ppm "
                                 f"after {SECANT_RUNS} runs")
-    long = free_running(c, "long", inside(u), 200, STOP, [(FR_FROM, FR_STOP), (T_MEAS, T_END)],
-                        LONG_TIMEOUT_S)["f"]
+    # the long run at the frequency rule's 50 steps a cycle, scaled by the ratio of the two
+    # step sizes' frequencies at the last secant point (the locked runs take 200)
+    coarse = free_running(c, "secant_50", inside(xs[-1]), 50, FR_STOP, [(FR_FROM, FR_STOP)],
+                          SHORT_TIMEOUT_S)["f"][0]
+    ratio = ys[-1] / coarse
+    long = [f * ratio for f in free_running(c, "long", inside(u), 50, STOP,
+                                            [(FR_FROM, FR_STOP), (T_MEAS, T_END)],
+                                            LONG_TIMEOUT_S)["f"]]
+    print(f"steps: 200 a cycle run {(ratio - 1) * 1e6:+.0f} ppm faster than 50", file=sys.stderr)
     xs.append(u)
     ys.append(long[0])
     # Kvco over the runs' whole span

@@ -28,18 +28,21 @@ N = 7.5 in two runs, then N = 5.
 3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start (the
    first pulse takes the ring's first crossing; RSTB released so that DIV's first rise lands on
    an injected crossing, found in a short alignment run). The equilibrium line: open-loop counts
-   (CTRL and the pump's output held at VRING + u, the pump running 16 REF cycles before 8 are
-   counted: at ss_hot the injection takes about 15 cycles to pull the ring's phase in), the first at the settle run's CTRL, each next one at the zero of the line through
+   (CTRL and the pump's output held at VRING + u, 8 REF cycles counted once the injection has
+   pulled DIV in and the pump has run 8 cycles: the pull-in is the cycles that take a 200 ps
+   error to 10 ps at (1 - beta) an injection, beta from the settle run's fit, 13 at ss_hot's
+   0.2, 3 at tt's 0.65), the first at the settle run's CTRL, each next one at the zero of the line through
    the two counts that bracket zero (before a bracket, through the counts so far), each step at
    most 30 mV; a count in which DIV slips off REF is out of the lock range and is not counted,
    the next is half-way back. Three counts; the bracketing pair gives the zero and the slope.
    For +13 ps and -13 ps between REFD and the PFD (a replica injector fed with REF moved by the
-   offset: no delay element), a count at the zero with the offset in place, then one at the
-   zero it gives on the line's slope; the line through the two places that run's equilibrium.
+   offset: no delay element), one count at the zero with the offset in place, which places that
+   run's equilibrium on the line's slope.
    Three closed-loop runs, 0 and +-13 ps, each started at its
    equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), the pump
-   woken at REF cycle 16.5 once the injection has pulled the phase in, 20 REF cycles counted
-   from cycle 19. A run counts only if its own mean net pump charge is within
+   woken once the injection has pulled DIV in (the same pull-in; REF cycle 16.5 at ss_hot,
+   5.5 at tt), 20 REF cycles counted from 2.5 cycles later. A run that crawls in ngspice past
+   its time-out is run again 1 mV up. A run counts only if its own mean net pump charge is within
    +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
    run), spur_dbc (the worst run; a rectangular window of 20 REF periods, whole numbers of
    carrier and reference cycles, 10 to 100 MHz offsets), power_mw (the 0 ps run), each run's
@@ -47,15 +50,17 @@ N = 7.5 in two runs, then N = 5.
    against the shadow's, less their free-running skew), the count (CLKOUT's rising edges in
    every window of 2 REF periods), the line's slope and the correction's slope and per-injection
    sign (rows loop_line_sign, loop_corr_sign, loop_corr_sign_each).
-4. N = 5: its band, fit and equilibrium line as above; inj_offset_n5_ps is the correction at the
-   line's zero.
+4. N = 5: its band, fit and equilibrium line as above (the waits from N = 7.5's beta, at most
+   0.5); inj_offset_n5_ps is the correction at the line's zero.
 
 freq_error_ppm is the worse of the settle and transistor runs' errors.
 
 ## ripple
 
 Bias, ring, injector, filter, trk and buffer; REF at 100 MHz; CTRL held at the bench's own lock
-point (a secant on free-running runs of the same deck); TIE of CLKOUT against the ideal grid with
+point (a secant on free-running runs of the same deck at 200 steps a cycle, then one run as
+long as the locked ones at 50 steps a cycle, scaled by the ratio of the two step sizes'
+frequencies on one short run); TIE of CLKOUT against the ideal grid with
 and without 20 mV peak 10 MHz on VDD; added_pp_ps is the peak to peak of the edge-by-edge
 difference. The count is checked right before and under ripple.
 
@@ -63,8 +68,11 @@ difference. The count is checked right before and under ripple.
 
 The model bench's measurements, then the whole transistor loop given a 100 ps REF phase step:
 injection on (30 REF cycles after the step; the error each REF cycle is the shadow's crossing at
-the injection against REF) and injection off from the ring free at 750 MHz with DIV at the PFD's
-zero (1 us; the error is DIV against REFD); the model, started at its own equilibria, given the
+the injection against REF; the step 3.5 REF cycles after the pump wakes, which is once the
+injection has pulled DIV in, as in the loop bench) and injection off from the ring free at
+750 MHz with DIV at the PFD's zero (the free ring's frequency on the same deck measured with the
+pump off and CTRL moved by its error over Kvco, once; the step at REF edge 8; 1 us; the error is
+DIV against REFD); the model, started at its own equilibria, given the
 same step. The settling constant is the sum of |error| over the cycles after the step times the
 REF period, per step, each run's error taken against its own settled level (its last 8 cycles).
 settle_error_pct is the worse of the two runs' differences.

@@ -246,6 +246,34 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   test`, commit 437f393), against the architecture's 240; the loop bench took 48 to 52
   CPU-minutes a corner (share 30), the ripple bench 18 to 19 (share 15), and the agree bench
   about 30 at tt (share 10). Not yet redesigned; the row stays pending (cpu-budget).
+- CPU, first redesign after the release run's 590 CPU-minutes (dev runs `signoff sim
+  signoff/wacmd.toml BENCH --corner C` on the working tree after commit 89313a0, on a machine
+  shared with other runs): (1) the transistor runs' waits from the fitted beta: the injection
+  pulls DIV in from 200 ps to 10 ps at (1 - beta) an injection, then a count waits 8 pumped
+  cycles; at tt (beta 0.65) a count runs 19.5 REF cycles instead of 27.5 and a closed run 28.5
+  instead of 39.5, at ss_hot (beta 0.20) a count starts one cycle sooner and a closed run is
+  as before; (2) one offset count for each of
+  +-13 ps, as the architecture gives it, instead of two; (3) the ripple bench's long
+  free-running run at the frequency rule's 50 steps a cycle, scaled by one short run at both
+  (200 steps ran 2107 ppm faster at tt); (4) the agree bench's injection-off step at REF edge 8
+  instead of 20 (its pump wakes at 2.5) and its injection-on step 3.5 cycles after the pump
+  wakes, from the same waits. Results: loop bench 39.6 CPU-minutes at tt and 51.2 at ss_hot
+  (lock 9.1 and 77.1 ppm, spur -39.1 and -44.9 dBc, the runs' charges +0.060 / -0.196 / +0.200
+  and +0.354 / +0.176 / -0.049 fC a cycle for 0 / +13 / -13 ps); ripple bench at tt 17.1 ->
+  11.9 CPU-minutes with added_pp 6.83 -> 6.82 ps and detune 28 -> 14 ppm; agree bench at tt
+  26.3 CPU-minutes (about 38 before) with settle_error 13.7 % (26.0 % in the release run; the
+  injection-off run settles in 115.6 ns against the model's 121.5). Still over the shares
+  (loop 30 a corner, agree 10, ripple 15): by the loop bench's own CPU prints the fits take
+  about 3 CPU-minutes and the settle run 5.5 (tt) to 8.5 (ff_cold) before any transistor
+  run. cpu-budget stays pending.
+- Tried in the same redesign and reverted: N = 5 from two counts. At tt they lay 2.7 mV apart
+  on the flat part of the charge curve (-0.472 and -0.456 fC a cycle), did not bracket zero,
+  and the line through them put the zero 80 mV away: inj_offset_n5 -80.8 ps. Back to three
+  counts (the third steps up to 30 mV towards the zero).
+- At ff_cold the 0 ps closed run from the line's zero crawled in ngspice (stopped past 1200
+  CPU-seconds); the same deck from 1 mV higher ran in 294 s. Fix: a closed run that times out
+  (now at 600 CPU-seconds) is run again 1 mV up, as the open-loop counts are; the loop settles
+  from either. Cause not traced.
 
 - The +13 ps run at tt started 10 mV off its equilibrium in the release run (+1.19 fC a cycle,
   spur -31.8 dBc against -32): its two offset counts, 2 mV apart, differed by only 0.08 fC
