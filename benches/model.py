@@ -148,7 +148,6 @@ def assemble(c, p, rec):
         isf = blocks[("isf", n)]
         l1m, fc = mf.ring_phase_noise(isf, blocks[("noise", n)], n * FREF)
         ring_rows.append([n, l1m, fc])
-    noise1 = blocks[("noise", n1)]
     lpf = blocks["lpf"][0]
     p = p.replace(
         t_inj=rec["t_inj"], inj_width=float(dn[0] - up[0]),
@@ -166,14 +165,16 @@ def assemble(c, p, rec):
         ring_l1m_dbc=ring_rows[0][1], ring_flicker_hz=ring_rows[0][2],
         ring_noise_n=ring_rows, inj_l_dbc=l_inj, ref_l_dbc=REF_L_DBC,
         cp_in2=cp_w * duty, cp_flicker_hz=cp_fc)
-    # bias, shifters and VRING, referred to CTRL at N = 7.5's operating point
-    _, _, kvco = linear.operating_point(p, n1, bands[n1])
-    s_lo = (noise1["ctrl"][0] + noise1["vtrk"][0] * (p.kvtrk / kvco) ** 2
-            + noise1["vring"][0] * (p.kvring / kvco) ** 2)
-    s_hi = (noise1["ctrl"][1] + noise1["vtrk"][1] * (p.kvtrk / kvco) ** 2
-            + noise1["vring"][1] * (p.kvring / kvco) ** 2)
-    b_w, b_fc = mf.white_flicker(s_lo, s_hi)
-    p = p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc)
+    # bias, shifters and VRING referred to CTRL at each measured N's operating point, over
+    # the .noise sweep; bias_vn2 (white plus 1/f through two of its points, N = 7.5) is kept
+    # for reference only: the jitter integrates the sweep
+    rows = []
+    for n in PRC_NS:
+        f, s = bias_spectrum(p, rec, n)
+        rows.append([n, [float(v) for v in f], [float(v) for v in s]])
+    f, s = bias_spectrum(p, rec, n1)
+    b_w, b_fc = mf.white_flicker(mf.at_freq(f, s, mf.F_LO), mf.at_freq(f, s, mf.F_HI))
+    p = p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc, bias_noise_n=rows)
     for key, how in (
             ("ring_ctrl", "band transients, CTRL stepped over the window, VTRK mid"),
             ("ring_f", "band transients, CTRL stepped over the window, VTRK mid"),
@@ -196,10 +197,31 @@ def assemble(c, p, rec):
             ("tau_vring_su", "wacmd_bias start-up with the ring's current"),
             ("tau_vring", "wacmd_bias start-up without the start-up switch"),
             ("kvring", "the ring's supply points against VRING"),
-            ("noise", "estimate: ISF kicks and .noise at bias points (ring), .noise of pump, "
-                      "shifters, bias and injector stages")):
+            ("noise", "estimate: ISF kicks and .noise at bias points (ring), .noise of pump "
+                      "and injector stages, .noise sweeps of the shifters (coherent) and bias "
+                      "at N = 7.5 and 5 (bias_noise_n)")):
         src[key] = f"{where}: {how}"
     return p.replace(source=src)
+
+
+def bias_parts(p, rec, n):
+    """The shifters' and VRING's noise at N referred to CTRL (V^2/Hz on the sweep): dict f,
+    ctrl, vtrk, cross (the two shifters' coherent term), vring, total."""
+    nz = rec["blocks"][("noise", n)]
+    _, _, kvco = linear.operating_point(p, n, rec["bands"][n])
+    sh = nz["shifters"]
+    w = p.kvtrk / kvco
+    total_sh, _ = mf.shifter_noise(sh, w)
+    ctrl = sh["sx"] / sh["ax"] ** 2
+    vtrk = w * w * sh["sy"] / sh["ay"] ** 2
+    vring = nz["vring"]["s"] * (p.kvring / kvco) ** 2
+    return dict(f=sh["f"], ctrl=ctrl, vtrk=vtrk, cross=total_sh - ctrl - vtrk, vring=vring,
+                total=total_sh + vring)
+
+
+def bias_spectrum(p, rec, n):
+    d = bias_parts(p, rec, n)
+    return d["f"], d["total"]
 
 
 def model_figures(p, rec):
@@ -300,17 +322,27 @@ def report(c, p, rec, figs, locks):
     F("cp_in2_a2hz", p.cp_in2)
     F("bias_vn2_v2hz", p.bias_vn2)
     F("bias_flicker_khz", p.bias_flicker_hz / 1e3)
-    # bias_vn2's three parts, each referred to CTRL at its N's operating point, at the two .noise
-    # frequencies: the tuning shifter (CTRL), the VTRK shifter (through kvtrk / kvco) and
-    # wacmd_bias's VRING (through kvring / kvco); bias_vn2 is fitted to their sum at N = 7.5
-    print(f"# bias parts referred to CTRL (V^2/Hz), lo = {mf.F_LO:.0e} Hz, hi = {mf.F_HI:.0e} Hz")
+    # the bias noise's parts, each referred to CTRL at its N's operating point, read on the
+    # .noise sweep: the tuning shifter (CTRL), the VTRK shifter (through kvtrk / kvco), their
+    # coherent term (the devices both share, as the reference's NB), wacmd_bias's VRING
+    # (through kvring / kvco) and the total the jitter integrates; the two shifters' correlation
+    print(f"# bias parts referred to CTRL (V^2/Hz), lo = {mf.F_LO:.0e} Hz, hi = {mf.F_HI:.0e} Hz; "
+          "the jitter integrates the whole sweep "
+          f"({mf.SWEEP_LO:.0e} to {mf.SWEEP_HI:.0e} Hz, {mf.SWEEP_DEC} points a decade)")
     for n in PRC_NS:
-        nz = rec["blocks"][("noise", n)]
-        _, _, kvco = linear.operating_point(p, n, rec["bands"][n])
-        gain = dict(ctrl=1.0, vtrk=(p.kvtrk / kvco) ** 2, vring=(p.kvring / kvco) ** 2)
-        for k, g2 in gain.items():
-            F(f"bias_{k}_{tag(n)}_lo_v2hz", nz[k][0] * g2)
-            F(f"bias_{k}_{tag(n)}_hi_v2hz", nz[k][1] * g2)
+        d = bias_parts(p, rec, n)
+        for k in ("ctrl", "vtrk", "cross", "vring", "total"):
+            F(f"bias_{k}_{tag(n)}_lo_v2hz", mf.at_freq(d["f"], np.abs(d[k]), mf.F_LO)
+              * np.sign(np.interp(mf.F_LO, d["f"], d[k])))
+            F(f"bias_{k}_{tag(n)}_hi_v2hz", mf.at_freq(d["f"], np.abs(d[k]), mf.F_HI)
+              * np.sign(np.interp(mf.F_HI, d["f"], d[k])))
+        for f0, name in ((1e6, "1m"), (1e7, "10m")):
+            F(f"bias_total_{tag(n)}_{name}_v2hz", mf.at_freq(d["f"], d["total"], f0))
+        sh = rec["blocks"][("noise", n)]["shifters"]
+        F(f"bias_corr_{tag(n)}_lo", mf.at_freq(sh["f"], np.abs(sh["cxy"]), mf.F_LO)
+          * np.sign(np.interp(mf.F_LO, sh["f"], sh["cxy"]))
+          / math.sqrt(mf.at_freq(sh["f"], sh["sx"], mf.F_LO)
+                      * mf.at_freq(sh["f"], sh["sy"], mf.F_LO)))
     worst = {}
     for n in NS:
         f = figs[n]
@@ -327,7 +359,8 @@ def report(c, p, rec, figs, locks):
         F(f"hold_lo_{tag(n)}_c", lo)
         F(f"hold_hi_{tag(n)}_c", hi)
     print("# rj_rms_ps is an estimate: the ring's ISF (charge kicks) and .noise densities at "
-          "bias points, shaped by the loop's linear transfers with injection on")
+          "bias points, the bias and shifters' .noise sweep, shaped by the loop's linear "
+          "transfers with injection on")
     for n in NS:
         rj = figs[n]["rj"]
         F("rj_rms_ps", rj["rj_rms_ps"])

@@ -135,3 +135,28 @@ def test_pherr_window_from_a_sweep():
         mf.pherr_window([(-150e-12, 0), (-190e-12, 0)])
     with pytest.raises(meas.MeasureError):
         mf.pherr_window([(-150e-12, 1), (-190e-12, 0)])
+
+
+def test_shifter_noise_adds_one_source_in_amplitude():
+    # one source seen at both outputs (x = a n, y = b n): the coherent sum is (a/ax + w b/ay)^2
+    f = np.array([1e4, 1e5, 1e6])
+    a, b, ax, ay, w, s_n = 2.0, 3.0, 0.2, 0.25, 0.5, 1e-15
+    sx, sy, sxy = a * a * s_n * np.ones(3), b * b * s_n * np.ones(3), (a + b) ** 2 * s_n
+    sh = dict(f=f, sx=sx, sy=sy, cxy=(sxy - sx - sy) / 2, ax=ax, ay=ay)
+    coh, power = mf.shifter_noise(sh, w)
+    assert coh == pytest.approx((a / ax + w * b / ay) ** 2 * s_n * np.ones(3), rel=1e-12)
+    assert power == pytest.approx(((a / ax) ** 2 + (w * b / ay) ** 2) * s_n * np.ones(3),
+                                  rel=1e-12)
+
+
+def test_bias_noise_read_on_the_sweep_and_between_n():
+    f = [1e3, 1e5, 1e7]
+    p = Params.nominal("tt").replace(bias_noise_n=[[7.5, f, [1e-10, 1e-12, 1e-14]],
+                                                   [5.0, f, [4e-10, 4e-12, 4e-14]]])
+    assert p.bias_noise_at(7.5, [1e4])[0] == pytest.approx(1e-11, rel=1e-9)
+    assert p.bias_noise_at(5.0, [1e6])[0] == pytest.approx(4e-13, rel=1e-9)
+    assert p.bias_noise_at(6.25, [1e5])[0] == pytest.approx(2e-12, rel=1e-9)
+    assert p.bias_noise_at(8.0, [1e5])[0] == pytest.approx(1e-12, rel=1e-9)
+    q = p.replace(bias_noise_n=None)
+    assert q.bias_noise_at(5.0, [1e5])[0] == pytest.approx(q.bias_vn2 * (1 + q.bias_flicker_hz
+                                                                          / 1e5))

@@ -461,6 +461,9 @@ def _op(path):
 
 
 F_LO, F_HI = 1e5, 1e8           # .noise frequencies: flicker and white parts
+# the shifters' and VRING's .noise sweep: 10 kHz .. 50 MHz (the jitter's band) and a decade
+# beyond each end, 20 points a decade (NB's pole and the flicker's bend both inside)
+SWEEP_LO, SWEEP_HI, SWEEP_DEC = 1e3, 1e9, 20
 NOISE_IN = "Vnin nin 0 0 AC 1\nRnin nin 0 1k"    # .noise's input where only its output counts
 
 
@@ -646,11 +649,14 @@ def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, timeout_s=600):
     tuning and VTRK shifters' outputs (BIAS, TBIAS) held at one phase's values by ideal sources
     (the shadow and its buffer follow),
     the noise current into O1P (through a noiseless 1-ohm transresistance) at F_LO and F_HI,
-    NOISE_PHASES phases in a .control loop (default solver, not KLU). Then, with nothing held:
-    the shifters' noise at VRING - BIAS referred to CTRL and at VRING - TBIAS referred to
-    VTRK, and wacmd_bias's VRING noise with the ring's current as its load.
-    Returns dict s_i[j] = (S at F_LO, S at F_HI) (A^2/Hz), ctrl_in, vtrk_in, vring (V^2/Hz
-    pairs)."""
+    NOISE_PHASES phases in a .control loop (default solver, not KLU). Then, with nothing held,
+    over SWEEP_DEC points a decade from SWEEP_LO to SWEEP_HI: the shifters' output noise at
+    VRING - BIAS (x), at VRING - TBIAS (y) and at their sum (one .noise each, so that every
+    device's two contributions add as they do: the in-cell reference's NB feeds both sinks),
+    CTRL -> x and VTRK -> y (.ac), and wacmd_bias's VRING noise with the ring's current as its
+    load. Returns dict s_i[j] = (S at F_LO, S at F_HI) (A^2/Hz); shifters: dict f (Hz), sx,
+    sy (V^2/Hz), cxy (Re of the cross-spectrum, V^2/Hz), ax, ay (V/V, signed, at SWEEP_LO);
+    vring: dict f, s (V^2/Hz)."""
     v = c.vdd
     p = fit.params(v, band, (u, 1.0), dvtrk_ctrl)
     par = {f"f{n}": 0.0 for n in RING_NODES}
@@ -679,23 +685,58 @@ def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, timeout_s=600):
         path = os.path.join(c.dir, f"rnoise_{tag}_{j}.dat")
         files.append(path)
         ctl += [f"wrdata {path} onoise_spectrum", "destroy all"]
-    extra = {"ctrl": "noise v(vr, x2.bias) Vc", "vtrk": "noise v(vr, x2.tbias) Vt",
+    # the shifters' two outputs and their sum (noiseless controlled sources)
+    lines += ["Esx sx 0 vr x2.bias 1", "Esy sy 0 vr x2.tbias 1", "Esa sa 0 vr x2.bias 1",
+              "Ess ss sa vr x2.tbias 1"]
+    sweep = f"dec {SWEEP_DEC} {SWEEP_LO:g} {SWEEP_HI:g}"
+    extra = {"x": "noise v(sx) Vc", "y": "noise v(sy) Vt", "xy": "noise v(ss) Vc",
              "vring": "noise v(vrb) Vnin"}
     for k, cmd in extra.items():
         path = os.path.join(c.dir, f"rnoise_{tag}_{k}.dat")
-        ctl += [f"{cmd} lin 2 {F_LO} {F_HI}", "setplot noise1",
-                f"wrdata {path} {'inoise_spectrum' if k != 'vring' else 'onoise_spectrum'}",
+        ctl += [f"{cmd} {sweep}", "setplot noise1", f"wrdata {path} onoise_spectrum",
                 "destroy all"]
+    # CTRL -> x and VTRK -> y (each shifter sees only its own input)
+    gains = os.path.join(c.dir, f"rnoise_{tag}_gain.dat")
+    ctl += [f"ac {sweep}", f"wrdata {gains} v(sx) v(sy)", "destroy all"]
     spice.run(c, f"rnoise_{tag}", "\n".join(lines), control=ctl, timeout_s=timeout_s,
               options="sparse")
     out = dict(s_i={})
     for j, path in enumerate(files):
         d = spice.read_wrdata(path)
         out["s_i"][j] = _two(d, "onoise_spectrum")
+    sp = {}
     for k in extra:
         d = spice.read_wrdata(os.path.join(c.dir, f"rnoise_{tag}_{k}.dat"))
-        out[k] = _two(d, "inoise_spectrum" if k != "vring" else "onoise_spectrum")
+        sp[k] = (d["x"], np.abs(np.real(d["onoise_spectrum"])))
+        if not np.all(sp[k][1] > 0):
+            raise meas.MeasureError(f"ring noise {tag}: no noise density at {k}")
+    f = sp["x"][0]
+    if any(sp[k][0].size != f.size or not np.allclose(sp[k][0], f) for k in extra):
+        raise meas.MeasureError(f"ring noise {tag}: the sweeps' frequencies differ")
+    g = spice.read_wrdata(gains)
+    ax, ay = (float(np.real(g[k][0])) for k in ("v(sx)", "v(sy)"))
+    if not (ax > 0 and ay > 0):
+        raise meas.MeasureError(f"ring noise {tag}: a shifter's gain is not positive "
+                                f"({ax:.3g}, {ay:.3g})")
+    sx, sy = sp["x"][1], sp["y"][1]
+    out["shifters"] = dict(f=f, sx=sx, sy=sy, cxy=(sp["xy"][1] - sx - sy) / 2, ax=ax, ay=ay)
+    out["vring"] = dict(f=f, s=sp["vring"][1])
     return out
+
+
+def shifter_noise(sh, w):
+    """The shifters' noise referred to CTRL (V^2/Hz on sh["f"]), VTRK weighted w = Kvtrk / Kvco
+    against CTRL: x / ax + w y / ay, each device's two paths in amplitude (the cross-spectrum),
+    and the same with the two parts added in power (the old reading, for comparison)."""
+    a = sh["sx"] / sh["ax"] ** 2
+    b = w * w * sh["sy"] / sh["ay"] ** 2
+    cross = 2 * w * sh["cxy"] / (sh["ax"] * sh["ay"])
+    return np.maximum(a + b + cross, 0.0), a + b
+
+
+def at_freq(f, s, f0):
+    """A density on the sweep f read at f0 (log-log)."""
+    return float(np.exp(np.interp(math.log(f0), np.log(f), np.log(s))))
 
 
 def ring_phase_noise(isf, noise, f0, nodes=8):

@@ -149,6 +149,9 @@ class Params:
     cp_flicker_hz: float = 1e5
     bias_vn2: float = 1e-16
     bias_flicker_hz: float = 1e5
+    # the bias and shifters' CTRL-referred noise measured at some N over a sweep:
+    # [[N, [f (Hz), ...], [S (V^2/Hz), ...]], ...] (else bias_vn2 and bias_flicker_hz)
+    bias_noise_n: list = None
     source: dict = None
 
     # ---- construction and files ----
@@ -283,6 +286,25 @@ class Params:
         l1 = float(np.interp(n, ns, [r[1] for r in rows]))
         fc = float(np.exp(np.interp(n, ns, [math.log(max(r[2], 1.0)) for r in rows])))
         return l1, fc
+
+    def bias_noise_at(self, n, f):
+        """The bias and shifters' CTRL-referred noise (V^2/Hz) at N and frequencies f: each
+        measured sweep read log-log (its end values beyond it), linear in N (log S) between the
+        measured N, the nearest outside them; white plus 1/f from bias_vn2 when none."""
+        f = np.asarray(f, float)
+        if not self.bias_noise_n:
+            return self.bias_vn2 * (1 + self.bias_flicker_hz / f)
+        rows = sorted(self.bias_noise_n, key=lambda r: r[0])
+        ns = [float(r[0]) for r in rows]
+        logs = [np.interp(np.log(f), np.log(np.asarray(r[1], float)),
+                          np.log(np.asarray(r[2], float))) for r in rows]
+        if n <= ns[0] or len(ns) == 1:
+            return np.exp(logs[0])
+        if n >= ns[-1]:
+            return np.exp(logs[-1])
+        j = next(i for i in range(len(ns)) if ns[i] > n)
+        a = (n - ns[j - 1]) / (ns[j] - ns[j - 1])
+        return np.exp((1 - a) * logs[j - 1] + a * logs[j])
 
     def cp_slope0(self):
         """Slope of w(x) at zero offset (1 = Icp; review R5: about 2)."""

@@ -84,6 +84,10 @@ the phase-response curves at N = 7.5 and 5, the PFD and pump's charge against of
 divider's delay, the filter, the trk, the ring's ISF and .noise), then the model for every N:
 pm_deg and bw_mhz (injection off, with the sampling delay and the measured charge slope),
 rj_rms_ps (an estimate), and the logic's lock and relock times around the model (cocotb).
+The bias and shifters' noise is a .noise sweep (1 kHz to 1 GHz, 20 points a decade) at
+N = 7.5 and 5, referred to CTRL; the tuning and VTRK shifters' outputs and their sum are swept
+apart so that a device both share (the ring's reference) adds in amplitude; the jitter
+integrates the sweep (bias_total_*, bias_corr_* print its parts).
 
 ## aim
 

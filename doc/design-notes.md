@@ -168,8 +168,16 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   .noise points (100 kHz, 100 MHz) and misses the reference's thermal plateau below NB's pole
   near 5 MHz; the CTRL and VTRK parts come from the same device and add in amplitude, not power.
   A full-spectrum integration of the same .noise data (a scratch run, tt, N = 5) gave 11.1 ps
-  for the share where the bench's fit gives 7.0 (14.9 ps with the two parts in phase). Not yet
-  fixed in the model bench: random_jitter's figure is an estimate that reads low.
+  for the share where the bench's fit gives 7.0 (14.9 ps with the two parts in phase). Fix: the
+  bench sweeps the shifters' and VRING's .noise from 1 kHz to 1 GHz, 20 points a decade, at
+  N = 7.5 and 5, the tuning and VTRK shifters' outputs and their sum apart (so each device's
+  two paths add in amplitude: the two parts correlate 0.97 at 100 kHz), refers them to CTRL
+  with the shifters' low-frequency gains, and the model integrates that sweep, shaped by the
+  loop as before. At tt (`signoff sim signoff/wacmd.toml model --corner tt`, same cells) the
+  share at N = 5 went from 7.00 to 13.82 ps and random_jitter from 7.16 to 13.90 ps (N = 5.5 to
+  7.5: 11.04, 12.06, 10.49, 10.45, 11.66 ps, against 5.68 to 6.08 before); the same sweep added
+  in power gives 10.5 ps for the share. Still an estimate (linear transfers, the ring stopped
+  at its operating point); it no longer reads low for this share.
 
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
