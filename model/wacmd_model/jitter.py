@@ -8,10 +8,11 @@ shaped by its transfer with injection on and integrated from 10 kHz to 50 MHz:
   reference: ref_l_dbc (-150 dBc/Hz flat), the same path as the injector
   pump, filter, bias: the pump's current noise cp_in2 (A^2/Hz, flicker below cp_flicker_hz),
              the filter's resistors 4kT/R, the bias and level shifters' CTRL-referred noise
-             (V^2/Hz: the model bench's .noise sweep at the nearest measured N, bias_noise_n,
-             else white plus 1/f from bias_vn2); CTRL's noise through the filter with the tracking loop closed (the pump's
-             conductance G with injection on), then Kvco^2 S_v / f^2 of free-running phase,
-             high-passed by the injection like the ring's
+             (V^2/Hz: the model bench's .noise sweep, linear in N between the measured N,
+             bias_noise_n; else white plus 1/f from bias_vn2); CTRL's noise through the
+             filter with the tracking loop closed (the pump's conductance G with injection
+             on), then Kvco^2 S_v / f^2 of free-running phase, high-passed by the injection
+             like the ring's
 with z = exp(j 2 pi f Tref); the ring's transfer is that of the crossing just before the next
 pulse (the worst edge of a period). The inputs come from the model bench (ISF coefficients and
 .noise densities); until then they are the Params estimates.
