@@ -29,7 +29,7 @@ signoff/pending lists each, with every figure not yet met.
 ## Results
 
 All figures below come from one run, the release run: `make test` (pytest, then `signoff run
-signoff/wacmd.toml -j 8`) in a fresh clone of commit eb8a3b2 on 2026-12-21, on this project's
+signoff/wacmd.toml -j 8`) in a fresh clone of commit be923f1 on 2026-12-21, on this project's
 8-core machine. Every figure is a schematic's (the blocks' SPICE netlists with floorplan wire
 loads; no layout is extracted yet), from transistor benches, except the rows of the loop model
 (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows), which the
@@ -37,39 +37,37 @@ model bench computes from parameters it measures on the transistors at that corn
 logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band or
 sample that the bench prints; the verdict is against the row's limit in that run.
 
-That run ended SIGNOFF FAIL. Every failure but the loop bench's at ff_cold was on the pending
-list; the loop bench stopped there at N = 5 (a line through three counts 0.5 to 1 mV apart rose
-with CTRL), which left lock, inj_offset_n75 and the loop bench's own checks without a figure
-at ff_cold. That step is repaired since (commit 072c833), not yet seen in a whole run; the
-pending list covers the loop bench's checks and inj_offset_n75 at ff_cold, and lock at ff_cold
-is still to be seen. Figures of rows that errored at ff_cold are the bench's own prints at tt
-and ss_hot in the same run.
+That run ended SIGNOFF OPEN: every row that failed is on the pending list, with its reason, and
+the three planted faults were caught. The loop locks at every corner: 9.1 ppm (tt), 77.1 ppm
+(ss_hot) and 21.5 ppm (ff_cold), the worse of the settle run and the three transistor runs.
+random_jitter is the model's estimate, now integrated over the whole .noise sweep of the ring's
+shifters; it read low in earlier releases (7.16 ps at worst, against 13.9 ps now at tt).
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-Run: make test, commit eb8a3b2, 2026-12-21.
+Run: make test, commit be923f1, 2026-12-21.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
-| lock_typical (≤ 100 ppm) | 55 |  |  | met |
-| lock (≤ 100 ppm) | 55 | 70.33 |  | met; no figure at ff_cold |
+| lock_typical (≤ 100 ppm) | 9.105 |  |  | met |
+| lock (≤ 100 ppm) | 9.105 | 77.07 | 21.52 | met |
 | range_low (≤ 500 MHz) | 388.1 | 402.6 | 358.7 | met |
 | range_high (≥ 750 MHz) | 941 | 847.7 | 1016 | met |
 | band_overlap (≥ 10 %) | 53.05 | 49.66 | 57.19 | met |
-| ripple_jitter (≤ 25 ps) | 6.831 | 10.15 | 6.592 | met |
-| spur (≤ -32 dBc) | -31.78 | -45.52 |  | missed; no figure at ff_cold (pending) |
+| ripple_jitter (≤ 25 ps) | 6.82 | 10.14 | 6.599 | met |
+| spur (≤ -32 dBc) | -39.14 | -44.94 | -33.1 | met |
 | static_phase_error (-50 to 50 ps) | -14.47…20.87 | -17.27…22.74 | -9.948…20.82 | met |
-| random_jitter (≤ 7 ps) | 5.208…7.155 | 7.544…9.458 | 4.168…6.8 | missed (pending) |
+| random_jitter (≤ 7 ps) | 10.45…13.9 | 15.51…18.44 | 8.133…10.99 | missed (pending) |
 | phase_margin (≥ 55 deg) | 74.89…75.59 | 72.4…74.47 | 74.6…74.84 | met |
 | bandwidth (1 to 3 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | met |
 | lock_time (≤ 10 us) | 6.19 | 6.22 | 5.39 | met |
-| power (≤ 12 mW) | 4.839 |  |  | met |
-| model_agreement (≤ 20 %) | 25.98 | 62.18 | 38.74 | missed (pending) |
-| logic_tests (≤ 0) | 1 |  |  | missed (pending) |
+| power (≤ 12 mW) | 4.838 |  |  | met |
+| model_agreement (≤ 20 %) | 144.8 | 29.94 | 47.26 | missed (pending) |
+| logic_tests (≤ 0) | 0 |  |  | met |
 | flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_drc (≤ 0) |  |  |  | no figure (pending) |
-| ripple_jitter_stretch (≤ 15 ps) | 6.831 | 10.15 | 6.592 | met |
+| ripple_jitter_stretch (≤ 15 ps) | 6.82 | 10.14 | 6.599 | met |
 | relock_time (≤ 3 us) | 9.13 | 10.38 | 6.75 | missed, stretch |
 | logic_area (printed) |  |  |  | no figure |
 | ring_shadow_skew (-5 to 5 ps) | 1.865 | 2.704 | 1.478 | met |
@@ -152,16 +150,16 @@ Run: make test, commit eb8a3b2, 2026-12-21.
 | obuf_off (≤ 0) | 0 | 0 | 0 | met |
 | obuf_power (≤ 2.0 mW) | 0.4513 |  |  | met |
 | obuf_ripple_share (≤ 2 ps) | 5.798 | 7.571 | 4.035 | missed, stretch |
-| inj_offset_n75 (-20 to 20 ps) | -8.8 | -2.69 |  | met; no figure at ff_cold (pending) |
-| inj_offset_n5 (-20 to 20 ps) | -22.73 | -14 |  | missed; no figure at ff_cold (pending) |
-| loop_run_charge_0ps (-0.1 to 0.1 fC) | 0.06076 | 0.3561 |  | missed; no figure at ff_cold (pending) |
-| loop_run_charge_p13ps (-0.1 to 0.1 fC) | 1.187 | 0.1435 |  | missed; no figure at ff_cold (pending) |
-| loop_run_charge_m13ps (-0.1 to 0.1 fC) | -0.364 | 0.1659 |  | missed; no figure at ff_cold (pending) |
-| loop_count (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
-| loop_line_sign (≥ 0 fC/mV) | 0.2032 | 0.4703 |  | met; no figure at ff_cold (pending) |
-| loop_corr_sign (≥ 0 ps/mV) | 1.68 | 0.9945 |  | met; no figure at ff_cold (pending) |
-| loop_corr_sign_each (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
-| loop_settle_slip (≤ 0.25 cycles) | 0.003593 | 0.01048 |  | met; no figure at ff_cold (pending) |
+| inj_offset_n75 (-20 to 20 ps) | -9.013 | -2.686 | -12.46 | met (pending) |
+| inj_offset_n5 (-20 to 20 ps) | -23.7 | -13.71 | -21.87 | missed (pending) |
+| loop_run_charge_0ps (-0.1 to 0.1 fC) | 0.05967 | 0.3542 | 0.006182 | missed (pending) |
+| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.1962 | 0.1755 | 0.1984 | missed (pending) |
+| loop_run_charge_m13ps (-0.1 to 0.1 fC) | 0.1995 | -0.04932 | 0.1071 | missed (pending) |
+| loop_count (≤ 0) | 0 | 0 | 0 | met (pending) |
+| loop_line_sign (≥ 0 fC/mV) | 0.1962 | 0.4683 | 0.08874 | met (pending) |
+| loop_corr_sign (≥ 0 ps/mV) | 1.691 | 0.9877 | 0.9143 | met (pending) |
+| loop_corr_sign_each (≤ 0) | 0 | 0 | 0 | met (pending) |
+| loop_settle_slip (≤ 0.25 cycles) | 0.003593 | 0.01048 | 0.002937 | met (pending) |
 | ripple_count (≤ 0) | 0 | 0 | 0 | met |
 | startup_count (≤ 1 %) | 0.0428 | 0.04001 | 0.01006 | met |
 | model_beta (0.3 to 0.8) | 0.5981…0.8912 | 0.1907…0.6262 | 1.085…1.345 | missed (pending) |
@@ -170,7 +168,7 @@ Run: make test, commit eb8a3b2, 2026-12-21.
 | model_bw_budget (1.3 to 2.1 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | missed (pending) |
 | model_rj_ring (≤ 4.5 ps) | 1.979 | 4.318 | 1.277 | met |
 | model_rj_injector (≤ 2.5 ps) | 0.1458 | 0.1201 | 0.4389 | met |
-| model_rj_pump (≤ 2.5 ps) | 6.998 | 8.413 | 6.63 | missed (pending) |
+| model_rj_pump (≤ 2.5 ps) | 13.82 | 17.92 | 10.88 | missed (pending) |
 | model_rj_reference (≤ 0.6 ps) | 0.4512 | 0.3397 | 0.7213 | missed (pending) |
 | model_aim_offset (-12 to 12 ps) | 0.9438…19.84 | -3.72…12.84 | -5.556…6.768 | missed (pending) |
 
@@ -202,14 +200,18 @@ CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
-Run time: the release run (commit eb8a3b2) took 96 minutes on 8 cores and 590 CPU-minutes
-(user plus system, as `time` prints it for .ci/run), against the architecture's 240: on a
-2-core machine it would not fit CI's 120 minutes, and on 8 cores it came within 24 minutes of
-them. By bench, from the benches' own prints in that run (CPU-minutes, all corners): loop 149 (tt and ss_hot; the ff_cold run, which stopped at N = 5, counts in the last figure), agree 114 (3 corners), model 19 (3 corners), ripple 69 (3 corners), ring 23 (3 corners), every other bench, pytest and the faults 216.
-That run also lost about 30 minutes of wall time to loop counts that ran past wall-clock
-time-outs on the loaded machine; time-outs now count each run's own CPU seconds. The loop,
-agree and ripple benches are over their shares; the overrun stands in signoff/pending
-(cpu-budget). One ngspice thread a run; every run has a time-out.
+Run time: the release run (commit be923f1) took 82 minutes on 8 cores (for about its first 20
+minutes the machine also ran two other jobs) and 479 CPU-minutes (user plus system, as `time`
+prints it for .ci/run), against the architecture's 240 (590 CPU-minutes
+in the run before, commit eb8a3b2): on a 2-core machine it would not fit CI's 120 minutes. By
+bench, from the benches' own prints in that run (CPU-minutes, all corners): loop 195 (58.6 tt,
+60.4 ss_hot, 76.4 ff_cold), agree 103, ripple 57, ring 22, model 19; every other bench, pytest
+and the faults 83. The sign-off runs 8 benches at once and the loop and agree benches up to 4
+ngspice runs each, so the machine was oversubscribed for most of the run and these CPU figures
+include the cost of sharing cores (the loop bench alone at tt, on a machine less loaded, took
+39.6). The loop, agree and ripple benches are over their shares; the overrun stands in
+signoff/pending (cpu-budget). One ngspice thread a run; every run has a time-out on its own
+CPU seconds.
 
 ## Sign-off
 
@@ -231,4 +233,4 @@ PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pen
 | benches/ | one bench a block, the loop, ripple, start-up, aim, model and agree benches (Python command benches writing plain ngspice decks), benches/wacmd/ (running ngspice, measuring, fitting), benches/behavioural/ (the settle run's phase-domain ring and its logic wrapper) |
 | signoff/ | wacmd.toml (the configuration), the locked limits, benches/BLOCK.toml (each bench and its rows), crossings.toml, pending |
 | tests/ | pytest (measurements on known waveforms in tests/cases/, the leaf-cell rule, the bench runner, the model), tests/logic/ (cocotb), tests/faults/ (the planted faults) |
-| doc/ | blocks.md (ports and budgets), benches.md (how each bench measures), design-notes.md, design_review.rst (the review table), crossings.md, plots/, results_table.py |
+| doc/ | blocks.md (ports and budgets), benches.md (how each bench measures), design-notes.md, design_review.rst (the review table), crossings.md (with crossings_table.py, its generator), plots/, results_table.py (writes the results table above), review_figures.py (rewrites the review table's quoted figures from a run) |

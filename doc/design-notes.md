@@ -178,6 +178,50 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   7.5: 11.04, 12.06, 10.49, 10.45, 11.66 ps, against 5.68 to 6.08 before); the same sweep added
   in power gives 10.5 ps for the share. Still an estimate (linear transfers, the ring stopped
   at its operating point); it no longer reads low for this share.
+- Random jitter, attempt 3 (the reference's flicker, judged by the estimate above). What: every
+  flicker-critical device of the ring's reference and its copies a series pair of L = 2 um units
+  (the bin the rest of the cell uses, unlike attempts 1 and 2; the lower unit runs in triode and
+  degenerates the upper), and the shifters' sinks and PBL's copy moved off NB onto a diode of
+  their own (NS, a pair at twice the reference's current) fed by a pMOS copy of PB, outside the
+  reference's loop. Why: in the beta multiplier the diode's flicker came out on NB as about
+  three times its own noise voltage (once as the device, twice through the loop's current); on
+  NS only the current's part arrives. The pairs' current rose faster with temperature, so the
+  degeneration became 1 kohm of poly in series with 2.9 kohm of n-diffusion (24 squares,
+  1.4e-3/K against the poly's 0.5e-3/K). Rejected on the way: pairs of the old widths (W 4 and
+  16) lifted NB by 0.2 V and left XCM4 little headroom, so the current moved with VRING
+  (ring_ksupply 143 to 206 MHz/V at ss_hot against 150, ring_settle 0.114 % against 0.1, ring
+  bench); the pairs are now W 8 and 32 (NB near 0.9 V as before). The pMOS pairs' 8 pF on PB
+  left the reference off for about 0.5 us after VRING's ramp (scratch start-up deck); fix: SU's
+  sense on NS (on NB it let go before the pairs conducted) and a pull-down on PB while SU is
+  high (XSU4): PBL within 1 mV 0.24 us after the ramp (0.19 us before). Figures, old cells
+  against new (`signoff sim signoff/wacmd.toml model|ring|startup --corner ...`): random_jitter
+  at tt, N = 5, 5.5, 6, 6.5, 7, 7.5: 13.90, 11.04, 12.06, 10.49, 10.45, 11.66 ps -> 5.94, 4.75,
+  5.23, 5.28, 5.25, 5.08 ps (the share of pump, filter and bias, worst 13.82 -> 5.75 ps); at
+  ss_hot: 16.15, 15.79, 15.51, 15.61, 15.94, 18.44 -> 6.83, 6.60, 6.61, 6.62, 6.85, 8.09 ps
+  (share 17.92 -> 7.63 ps; N = 7.5 runs in band 6 with beta 0.20, under the 0.3 the budget
+  assumes). df/dT at tt 0.725 -> 0.504 MHz/K (model bench; ring bench band 4: 1033 -> 717
+  ppm/K), at ss_hot 0.296 -> 0.071 MHz/K. Ring bench at tt, ss_hot, ff_cold: every row met
+  before is met (worst ring_ksupply 97.2 MHz/V at ss_hot against 95.0 before; ring_settle 0.040,
+  0.033, 0.015 % against 0.013, 0.011, 0.009 %; ring_power 3.14 mW against 3.06 at tt);
+  vtrk_range 4.44, 3.77, 5.52 % (pending as before). Start-up bench: startup_count 0.043, 0.039,
+  0.011 % at tt, ss_hot, ff_cold (0.044, 0.035, 0.012 % in the release run). At ff_cold
+  random_jitter 10.99 -> 4.88 ps and df/dT 1.907 -> 1.444 MHz/K, but the ring runs 3.4 % slower
+  there (band 0 and 1 centres 452.4 and 530.6 -> 436.9 and 512.8 MHz: the pairs and the
+  n-diffusion spread over corners unlike the old reference), which moves N = 5 within band 1:
+  model_aim_offset at ff_cold 6.8 -> 15.1 ps against +-12 (already missed at tt and ss_hot: 19.8
+  -> 15.4 and 12.8 -> 13.3 ps) and model_prc_residual 8.7 -> 17.0 ps; at ss_hot prc_residual
+  went -10.5 -> -7.1 ps (met). Verdict: not taken into release 0.2: the release run had begun
+  on the old cell, and the loop, ripple, agree and div benches have not run on the new one.
+  The netlist, for the next attempt to start from: XCM3 and XCM4 pairs of pfet_01v8_lvt W 64,
+  L 2; XCM1 a pair of nfet_01v8 W 8, L 2; XCM2 a pair of W 32, L 2; XCR high_po_0p35 L 0.945
+  in series with XCRN res_generic_nd W 1, L 24; NS from a pair of pfet_01v8_lvt W 128, L 2
+  into a diode pair of W 8, L 2; XBMN a pair of W 14.95, XLSI of W 20 and XTSI of W 12 (L 2)
+  from NS; XSU2's gate on NS; XSU4 (nfet W 1, L 0.5) pulling PB down while SU is high. random_jitter is met at tt (5.94 ps) and ff_cold and still missed at ss_hot, N = 7.5
+  (8.09 ps, where the injection is weak: model_beta); the share's 2.5 ps budget is missed
+  everywhere (5.75 ps tt). Next: the ff_cold current back (the n-diffusion's share against the
+  pairs' widths), then NS at a higher current and the pMOS pairs longer. What is left at 1 MHz
+  (scratch .noise, tt): the reference's nMOS pair about 30 %, its pMOS pairs about 40 %, NS's
+  diode and copy the rest.
 
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
@@ -282,6 +326,15 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   CPU-seconds); the same deck from 1 mV higher ran in 294 s. Fix: a closed run that times out
   (now at 600 CPU-seconds) is run again 1 mV up, as the open-loop counts are; the loop settles
   from either. Cause not traced.
+- The agree bench's injection-off run, started now at the CTRL where the ring runs free at
+  750 MHz on its own deck (at ss_hot the fit's CTRL had left it 780 ppm off, at tt 303 ppm:
+  DIV drifted through the step and the drift counted as settling), reads 144.8 % at tt, 29.9 %
+  at ss_hot and 47.3 % at ff_cold in the release run at be923f1 (26.0, 62.2 and 38.7 % at
+  eb8a3b2). At tt the transistor loop slews the 100 ps step out at about 7 ps a REF cycle and
+  stops 8.6 ps from where it started, in 12 cycles (49.6 ns), where the model settles in 121.5
+  ns: the earlier agreement at tt (115.6 against 121.5 ns in a dev run) was the drift's. Not
+  yet traced: the pump's charge against a large offset, or a dead band near zero, are the
+  candidates. model_agreement stays pending.
 
 - The +13 ps run at tt started 10 mV off its equilibrium in the release run (+1.19 fC a cycle,
   spur -31.8 dBc against -32): its two offset counts, 2 mV apart, differed by only 0.08 fC
@@ -297,9 +350,10 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
 - In the release run the loop bench gave no figure at ff_cold: N = 5's three counts lay 0.5 to
   1 mV apart, their charges (+0.082, +0.004, +0.084 fC) differed by less than the counts'
-  noise, and the line through them rose with CTRL, which fails the bench. Fix, not yet seen in
-  a whole run: N = 5's counts at least 2 mV apart, and a measurement that finds nothing at
-  N = 5 leaves only inj_offset_n5 without a figure (a failed simulation still fails the bench).
+  noise, and the line through them rose with CTRL, which fails the bench. Fix: N = 5's counts
+  at least 2 mV apart, and a measurement that finds nothing at N = 5 leaves only inj_offset_n5
+  without a figure (a failed simulation still fails the bench). In the release run at be923f1
+  the bench gave every figure at ff_cold: lock 21.5 ppm, inj_offset_n5 -21.9 ps.
 
 - The CPU time-out was first set in subprocess's preexec_fn, which Python warns can deadlock a
   child started from a threaded program (the loop and agree benches run ngspice from
