@@ -217,6 +217,17 @@ N5_STEP_MIN = 2e-3       # V: N = 5's counts at least this far apart (at ff_cold
 RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
+def nudged(run, u, name, shift):
+    """run(u, name, shift), and once more from NUDGE higher if ngspice ran past its time-out."""
+    try:
+        return run(u, name, shift)
+    except spice.SimError as e:
+        if "timed out" not in str(e):
+            raise
+        print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
+        return run(u + NUDGE, name + "_nudged", shift)
+
+
 class Slip(meas.MeasureError):
     """DIV left REF in an open-loop count: the ring is out of its lock range at that CTRL."""
 
@@ -336,13 +347,7 @@ class Transistor:
         the count's window, and the run's data. ngspice crawls at a few held CTRL values (at
         ff_cold a count ran past 1200 s where 200 s is usual; 1 mV either side ran normally):
         a count that times out is run again NUDGE higher (the count measures its own u)."""
-        try:
-            return self._open_loop(u, name, shift)
-        except spice.SimError as e:
-            if "timed out" not in str(e):
-                raise
-            print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
-            return self._open_loop(u + NUDGE, name + "_nudged", shift)
+        return nudged(self._open_loop, u, name, shift)
 
     def _open_loop(self, u, name, shift=None):
         t_cp = T0 + K_CP * TREF
@@ -362,13 +367,7 @@ class Transistor:
         tracking integrator running), RUN_CYCLES measured. A run that crawls in ngspice (at
         ff_cold a 0 ps run from the line's zero ran past 1200 CPU-seconds; the same deck from
         1 mV higher took 294) is run again from NUDGE higher: the loop settles from either."""
-        try:
-            return self._closed(u, name, shift)
-        except spice.SimError as e:
-            if "timed out" not in str(e):
-                raise
-            print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
-            return self._closed(u + NUDGE, name + "_nudged", shift)
+        return nudged(self._closed, u, name, shift)
 
     def _closed(self, u, name, shift=None):
         t_cp = T0 + self.k_cp_run * TREF
