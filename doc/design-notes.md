@@ -144,6 +144,19 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 - The start-up bench first counted a ring still creeping from VTRK's rail (see wacmd_trk):
   startup_count now 0.044 % (tt), 0.035 % (ss_hot), 0.012 % (ff_cold).
 
+### Crossings of the corners (make crossings, commit 91243aa; table and causes in doc/crossings.md)
+- 24 of 74 block rows missed at the crossings, none mended yet (pending, crossings). The range:
+  range_low 655 MHz at ss_hot_rclow, range_high 710 MHz at ff_cold_rchigh, with bias_iref,
+  trk_unity_gain, trk_slew and ring_kvco_ratio: the ring's in-cell reference current goes as
+  1/(mu R^2), and the specification's corners pair high R with hot and low R with cold, so the
+  two partly cancel there and add at the crossings. ring_ksupply up to 477 MHz/V
+  (ss_hot_rclow: the larger current takes the cascode's headroom). inj_width 175 ps at ss_cold
+  (the injector's gates slowest slow and cold at 1.71 V). Leakage at ff_hot (pump tri-state
+  99 nA, bias_iref_off 162 nA). bias_vring_drop 0.3025 V at ss_cold.
+- div_count_ring traced further: on ideal clocks at ff_cold_rchigh's 229 MHz the divider counts
+  right; on the ring's own clocks SHP and SHN are both above VRING/2 for 0.57 ns after each
+  edge, and the fast divider at ff and -40 deg C acts within the overlap. Not yet mended.
+
 ### Model bench and model
 - The ring's ISF was first taken from kicks on a ring still settling, against a fit from
   before the kicks: the kicks' phases read wrong by several ps at ss_hot and ff_cold. Fix: the
