@@ -345,9 +345,12 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   at ss_hot and 47.3 % at ff_cold in the release run at be923f1 (26.0, 62.2 and 38.7 % at
   eb8a3b2). At tt the transistor loop slews the 100 ps step out at about 7 ps a REF cycle and
   stops 8.6 ps from where it started, in 12 cycles (49.6 ns), where the model settles in 121.5
-  ns: the earlier agreement at tt (115.6 against 121.5 ns in a dev run) was the drift's. Not
-  yet traced: the pump's charge against a large offset, or a dead band near zero, are the
-  candidates. model_agreement stays pending.
+  ns: the earlier agreement at tt (115.6 against 121.5 ns in a dev run) was the drift's. Read
+  off that run's DIV - REFD: before the step it had not settled (3 to 16 ps over the 7 cycles
+  the pump ran, the step now at REF edge 8), and after it the loop rests at -8.6 ps, not at the
+  pump bench's zero where DIV was placed. Not yet traced; next: the step later again (edge 20)
+  and DIV placed at the loop's own zero, then the pump's charge against a large offset.
+  model_agreement stays pending.
 
 - The +13 ps run at tt started 10 mV off its equilibrium in the release run (+1.19 fC a cycle,
   spur -31.8 dBc against -32): its two offset counts, 2 mV apart, differed by only 0.08 fC
