@@ -355,3 +355,14 @@ The project's own cases
      - Not yet: recorded with their causes (doc/crossings.md); pending (crossings).
      - make crossings, outside CI.
      - Run once on commit 91243aa (doc/crossings.md); not mended.
+   * - P12
+     - The PFD's phase window reads clear when DIV leads REFD by more than REFD's low time
+       (about 4.2 ns): the window's clock gets no edge from DIV and samples after the PFD's
+       reset. An acquisition that passes there turns injection on and declares lock falsely.
+     - high (a false lock, then its loss)
+     - Not yet: the window's sample clock must also take DIV's edge while REFD is high. The
+       release's acquisitions do not reach the zone (design notes, loop bench); pending.
+     - Loop bench's settle run at ff_cold on a rejected ring candidate (commit ec1449a), PFD
+       nodes saved.
+     - PHERR clear for 56 cycles while DIV led REFD by 5.2 to 5.6 ns; LOCKED, then lock lost
+       (`signoff sim signoff/wacmd.toml loop --corner ff_cold`, commit ec1449a); not mended.

@@ -235,6 +235,37 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   pairs' widths), then NS at a higher current and the pMOS pairs longer. What is left at 1 MHz
   (scratch .noise, tt): the reference's nMOS pair about 30 %, its pMOS pairs about 40 %, NS's
   diode and copy the rest.
+- Random jitter, attempt 3, on the loop, divider, ripple and agree benches (`signoff sim
+  signoff/wacmd.toml BENCH --corner C` on commit ec1449a, the candidate applied to a89bf7c).
+  Rejected: met rows became missed. At ss_hot lock read 115.1 ppm against 100 (77.1 in the
+  release run): no count error and DIV on REF, but the transistor runs' 20 cycles catch CLKOUT's
+  phase still settling (the 0 ps run's halves -222 and +2 ppm, against -142 and +18). Cause, as
+  far as traced: the candidate ring's frequency moves -59.5 MHz/V with VRING (CTRL held to it,
+  20 mV step on the ring alone at tt) against -25.6 for the release ring, with a 0.4 MHz
+  overshoot and a tail of about 100 ns (NS creeps 0.1 mV over 350 ns; the device not found);
+  the model bench's kvring -109 -> -158 MHz/V says the same. At tt the settle deck's start
+  did not converge (below). At ff_cold the slower ring took band 5 instead of 4, the settle run
+  acquired from 0.18 V below PRESET's CTRL, and the logic lost lock after LOCKED: the PFD's
+  blind zone (below). Other figures: spur -41.0 dBc and inj_offset_n5 -14.0 ps at ss_hot;
+  div_count_ring 3 at ff_cold as before (band 0 on the ring's clocks 342.0 MHz, was 358.5);
+  ripple_jitter 11.75 (ss_hot) and 7.59 ps (ff_cold), against 10.14 and 6.60, met;
+  model_agreement at tt 48.1 % (injection off 230.6 ns against the model's 119.7; injection on
+  25.0 %, was 13.7 %). Next: a reference whose current does not follow VRING (NS's copy
+  cascoded as PB's, or the pairs' headroom back), then the loop bench again.
+- The loop bench's settle deck, commit ec1449a at tt: ngspice stopped at time 0 ("Too many
+  analog/event-driven solution alternations", on the tracking block's window flags) when the
+  fitted ring current into VRING was 2.03 to 2.038 mA; the same deck converged at 1.98 to 2.02
+  and 2.04 to 2.12 mA (copies of the deck, the current swept). Cause: the start of the
+  co-simulation with the logic sits on a knife-edge of the digital flags' alternation, not a
+  property of the ring. Not mended: the deck's start needs the flags' inputs settled before
+  the logic reads them.
+- The PFD's phase window (F9) is blind when DIV leads REFD by more than REFD's low time (about
+  4.2 ns): DIV then rises while REFD is still high, the window's clock gets no edge from DIV and
+  rises only 0.42 ns after the next REF edge, after the PFD's reset has cleared X, so PHERR
+  samples 0 (the candidate's settle run at ff_cold, PFD nodes saved: PHERR clear for 56 cycles
+  while DIV led by 5.2 to 5.6 ns; injection on, LOCKED, then lock lost). The release's
+  acquisitions never reached that zone, but the window is the release's. Not mended: the
+  window's sample clock must also take DIV's edge while REFD is high (review table, P12).
 
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
