@@ -4,6 +4,34 @@ Each design failure met while building wacmd: what failed, its cause, its fix; a
 at a limit still missed. Newest release first; within a release, block by block. A figure names
 the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
+## Release 0.3
+
+### wacmd_ring drawn (layout/wacmd_ring.tcl)
+- First layout (`signoff sim signoff/ring.toml ring --corner ss_hot`, commit 3a36fbb): fmax
+  378.3 MHz on the extracted ring. Cause: the OP and ON tracks ran the whole stage width in
+  four channels side by side with risers 1 um apart: 39 fF of wiring on each output, 11 fF of it
+  P-N coupling, 57 to 61 fF on O4. Fix: OP on one side of the stage's centre and ON on the
+  other, the rails between them, risers 4 um apart: 30 fF and 3.4 fF of coupling; fmax 540.1
+  (tt), 482.4 (ss_hot), 577.0 MHz (ff_cold) (`signoff run signoff/ring.toml`, commit aedd22c).
+- The foot in a row of its own (commit b12ec9d): about 26 fF an output (O4 37 fF, its return
+  wire to stage 1 and the shadow), fmax 580.9, 517.1, 622.6 MHz. The shadow then led by 5.04
+  (tt) and 5.48 ps (ss_hot), outside +-5: its wire to its buffer was shorter than a stage's.
+  Fix (commit 0dddbe2): the buffer's inputs where a stage's are; skew -3.9, -4.1, -3.6 ps.
+- LVS lost the band-gate rails after a channel was reordered (the top level copied the rails'
+  heights by hand); fix: the stage records its rails' heights and the top level reads them.
+  LVS shorted the buffer's inner nets to VSS (a channel's last track on the next one's first);
+  fix: that channel one track lower. Magic's via1 rule (via.5a) on stubs that ended flush with
+  a via; fix: stubs run 0.04 um past it.
+- range_high_extracted (>= 750 MHz at every corner), missed, no redesign attempt yet: 580.9,
+  517.1, 622.6 MHz at commit 0dddbe2. Cause: the schematic carried 12 fF a stage output and no
+  drain junctions (no AD/AS on its devices). At ss_hot, band 7 at the top of the window: the
+  schematic with no wire loads 1229 MHz, the extracted netlist with its wiring removed 1010 MHz
+  (the junctions, about 18 %), the whole extraction 483 MHz (one deck each on the extraction of
+  commit aedd22c). Reaching 750 MHz at ss_hot with these sizes wants about 12 fF an output
+  (f as 1/C): a denser stage (shared wells and diffusions, outputs on local metal) or a ring
+  sized for its drawn loads, then the loop refitted from the extracted oscillator gain. The
+  full-PLL benches keep the schematic with its floorplan wire loads until then.
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
