@@ -5,10 +5,10 @@
 * SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
 * latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
 * and three switched band legs (additive bands). The shifters' sinks come from an in-cell
-* constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
-* from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
-* change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
-* and VSS elsewhere (equal loads).
+* constant-gm reference, cascoded so that it barely moves with VRING, through a diode copy of it
+* outside its loop (NS); the feet and the band legs from further copies, so that the ring's kicks
+* at its start and at a band change die within tens of ns. An nMOS switch across each stage's
+* outputs takes INJ on stage 1 and VSS elsewhere (equal loads).
 * Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
 * shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
 * side, so the shadow carries stage 1's load and crosses with it.
@@ -18,34 +18,73 @@
 *
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
-* pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its
-* headroom at the lowest VRING (1.51 V); L = 2 um for output resistance
-XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
-* mirror output into the nMOS diode NB, same size as XCM3: 1:1
-XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
-* nMOS diode of the reference (NB feeds the shifters' sinks and PBL's copy): L = 2 um as they
-XCM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2
-* 4x wider degenerated nMOS: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
-XCM2 X2 NB CGS VSS sky130_fd_pr__nfet_01v8 W=16 L=2
+* Every flicker-critical device of the reference and its copies is a series pair of L = 2 um
+* units (the bin the rest of the cell uses; an L = 4 or 8 um device moves df/dT): the lower unit
+* runs in triode and degenerates the upper, about a quarter of one unit's flicker current.
+* pMOS diode of the reference: a pair of lvt W 64, L 2 (W/L 16 as one W 32 unit, so the same
+* Vsg of about 0.7 V leaves XCC2 its headroom at the lowest VRING); a pair for its flicker
+XCM3A CM3_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
+* upper unit of the pMOS diode
+XCM3B PB PB CM3_1 VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
+* mirror output into the nMOS diode NB, a pair as XCM3: 1:1
+XCM4A CM4_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
+* upper unit of XCM4
+XCM4B NB PB CM4_1 VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
+* nMOS diode of the reference (NB): a pair of W 8, L 2 units, W/L as the single W 4 unit before
+* so that NB stays near 0.9 V (with W 4 units NB rose 0.2 V and left XCM4 little headroom: the
+* current then moved with VRING); NB now feeds only the reference's own devices, so its
+* flicker reaches the sinks through the current alone, not also as NB's voltage
+XCM1A NB NB CM1_1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* lower unit of XCM1
+XCM1B CM1_1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* 4x wider degenerated nMOS pair: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
+XCM2A X2 NB CM2_1 VSS sky130_fd_pr__nfet_01v8 W=32 L=2
+* lower unit of XCM2, the same as XCM1's
+XCM2B CM2_1 NB CGS VSS sky130_fd_pr__nfet_01v8 W=32 L=2
 * cascode of XCM2 on NB: holds XCM2's drain while PB follows VRING, so the current moves about
 * 1.3 % per 50 mV of VRING at ss_hot, not 2.4 %; lvt and W/L 16 for a small Vgs (XCM2 saturated)
 XCC2 PB NB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5
-* degeneration resistor about 3.8 kohm: sets the reference current (about 25 uA with the cascode)
-XCR CGS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.03
+* degeneration resistor, about 1 kohm of poly in series with XCRN: the trim of the current
+* (about 25 uA, the sinks' currents at tt as before)
+XCR CGS CGR VSS sky130_fd_pr__res_high_po_0p35 L=0.945
+* n-diffusion part of the degeneration, about 2.9 kohm (24 squares): its larger temperature
+* coefficient (1.4e-3/K against the poly's 0.5e-3) takes back the steeper rise with temperature
+* of the paired reference's current, so df/dT stays at or below the single-unit reference's
+XCRN CGR VSS VSS sky130_fd_pr__res_generic_nd W=1 L=24
 * start-up: weak long pMOS pull-up (about 1 uA) holds SU high while the reference is off
 XSU1 SU VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=8
-* start-up: once NB is up this pulls SU low and ends the start-up current
-XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+* start-up: once NS is up (current flows in the reference) this pulls SU low and ends the
+* start-up current; on NB it let go before the paired reference conducted
+XSU2 SU NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * start-up: injects current from PB into NB while SU is high (off in operation)
 XSU3 PB SU NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* start-up: pulls PB down while SU is high; PB carries about 8 pF of the pMOS pairs, which the
+* reference's own current slewed too slowly (off in operation)
+XSU4 PB SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * wire load, floorplan sketch
 Cw_pb PB VSS 20f
 * wire load, floorplan sketch
 Cw_nb NB VSS 20f
 *
+* ---- the reference's copy NS for the shifters' sinks and PBL, outside the reference's loop ----
+* pMOS copy of PB into NS: a pair as XCM3, twice its width: about 50 uA
+XCM5A CM5_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=128 L=2
+* upper unit of XCM5
+XCM5B NS PB CM5_1 VRING sky130_fd_pr__pfet_01v8_lvt W=128 L=2
+* nMOS diode NS: a pair of W 8, L 2 units at twice the reference's current (half its relative
+* flicker), the unit the sinks and XBMN are ratioed to
+XNSA NS NS NS_1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* lower unit of XNS
+XNSB NS_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* wire load, floorplan sketch
+Cw_ns NS VSS 20f
+*
 * ---- copies of the reference: PBL for the band legs, NF for the feet ----
-* copy of NB's current into PBL: four units of XCM1, about 100 uA
-XBMN PBL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
+* copy of NS's current into PBL: a pair of W 14.95, about 100 uA (1.87 x XNS, not 2: the pairs'
+* lower output conductance against the single units before, trimmed to PBL's current at tt)
+XBMNA PBL NS BMN_1 VSS sky130_fd_pr__nfet_01v8 W=14.95 L=2
+* lower unit of XBMN
+XBMNB BMN_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=14.95 L=2
 * the band legs' diode: four units of W 8, L 2 lvt at about 25 uA each, the gate voltage the
 * band legs are sized for, with four times a unit's gm (back within a few ns after a band
 * switches on and pulls its legs' gates down from VRING)
@@ -61,8 +100,11 @@ XFMD NF NF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
 Cw_nf NF VSS 20f
 *
 * ---- level shifter CTRL -> BIAS (V-to-I from VRING, subtracted from a fixed sink) ----
-* sink: 5x the reference (about 120 uA), the most the tuning leg can take
-XLSI BIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2
+* sink: 5x the reference (about 120 uA), the most the tuning leg can take; a pair of W 20, L 2
+* units from NS (2.5 x XNS), a quarter of one unit's flicker
+XLSIA BIAS NS LSI_1 VSS sky130_fd_pr__nfet_01v8 W=20 L=2
+* lower unit of XLSI
+XLSIB LSI_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2
 * V-to-I resistor about 6 kohm from VRING: sets Kvco (I = (VRING-CTRL-Vsg)/R)
 XLSR VRING LSS VSS sky130_fd_pr__res_high_po_0p35 L=6.45
 * V-to-I pMOS, lvt and wide with its body on its source: small Vsg, so it conducts over the window
@@ -73,8 +115,10 @@ XLSD BIAS BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5
 Cw_bias BIAS VSS 20f
 *
 * ---- VTRK -> TBIAS, the same shifter, smaller ----
-* sink: 3x the reference (about 75 uA), the most the VTRK leg can take
-XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
+* sink: 3x the reference (about 75 uA), the most the VTRK leg can take; a pair from NS as XLSI
+XTSIA TBIAS NS TSI_1 VSS sky130_fd_pr__nfet_01v8 W=12 L=2
+* lower unit of XTSI
+XTSIB TSI_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
 * V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops near VTRK = VRING - 0.65 V)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 * V-to-I pMOS, as XLSP
