@@ -4,6 +4,9 @@
 #                    pending list
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
+#   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic)
+#   make layout-plot doc/plots/ring_layout.png from the built GDS
+#   make ring        the drawn ring's sign-off (signoff run signoff/ring.toml)
 #   make crossings   the block benches at the crossings of the corners (outside CI), one
 #                    bench at a time on CROSS_JOBS cores (default 2)
 
@@ -16,7 +19,7 @@ CROSS_BENCHES := ring inj div pfd cp bias trk lpf obuf
 # cores for make crossings; ring and div run two ngspice decks a corner, so half as many corners
 CROSS_JOBS ?= 2
 
-.PHONY: setup loop test pytest signoff sim plots crossings clean
+.PHONY: setup loop test pytest signoff sim plots crossings clean layout layout-plot ring
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -63,6 +66,23 @@ crossings: setup
 	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1; \
 	done; true
 	$(PYTHON) doc/crossings_table.py "make crossings, commit $$(git rev-parse --short HEAD)"
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RING_GDS := build/gds/wacmd_ring.gds
+
+layout: $(RING_GDS)
+$(RING_GDS): layout/wacmd_ring.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \
+	  || { tail -20 build/gds/wacmd_ring.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@ (build/gds/wacmd_ring.log)"; exit 1; }
+
+layout-plot: $(RING_GDS)
+	$(PYTHON) layout/plot_layout.py $(RING_GDS) doc/plots/ring_layout.png \
+	  "make layout-plot, commit $$(git rev-parse --short HEAD)"
+
+ring: setup layout
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,416 @@
+# wacmd_ring layout
+# Magic batch script: draws the ring from the kit's device generators and writes
+# build/gds/wacmd_ring.gds. Run from the project's root (make layout).
+#
+# Floorplan: the reference, its copies and the shifters (cell ring_bias) at the left end; the
+# four ring stages and the shadow (cell ring_stage, drawn once, placed five times) in a row; the
+# shadow's buffer (cell ring_buf) at the right end. In each cell the devices stand in rows; a
+# device's strips and gates go straight up or down on metal1 to horizontal metal2 tracks in the
+# channels beside its row; metal3 risers join a net's tracks; metal4 runs between cells.
+# Units: um; Magic's internal grid is 5 nm.
+
+snap internal
+set GDS build/gds/wacmd_ring.gds
+
+proc i {v} {return [expr {int(round($v * 200.0))}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+# metal1 stub, 0.26 wide
+proc m1v {x y1 y2} {rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]}
+proc v1 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc v2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+}
+proc v3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# tracks: T(channel,net) is the track's y; X(channel,net) collects the x of what lands on it
+proc chan {ch y0 nets} {
+    global T
+    set y $y0
+    foreach n $nets {set T($ch,$n) $y; set y [expr {$y + 0.7}]}
+}
+proc land {ch net x} {
+    global T X
+    if {![info exists T($ch,$net)]} {error "no track for $net in channel $ch"}
+    lappend X($ch,$net) $x
+    return $T($ch,$net)
+}
+# a stub from (x, y0) on metal1 to the net's track, with its via
+proc stub {ch net x y0} {
+    set y [land $ch $net $x]
+    if {$y > $y0} {m1v $x $y0 [expr {$y + 0.17}]} else {m1v $x [expr {$y - 0.17}] $y0}
+    v1 $x $y
+}
+# paint every track of this cell from its first to its last landing, and forget them
+proc tracks {} {
+    global T X
+    foreach key [array names X] {
+        set xs [lsort -real $X($key)]
+        set y $T($key)
+        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+    }
+    array unset X
+    array unset T
+}
+# a metal3 riser at x joining the net's tracks in the channels named
+proc riser {x net chans {ylo ""} {yhi ""}} {
+    global T
+    set ys {}
+    foreach ch $chans {set y [land $ch $net $x]; v2 $x $y; lappend ys $y}
+    if {$ylo ne ""} {lappend ys $ylo}
+    if {$yhi ne ""} {lappend ys $yhi}
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.2}]
+}
+# a metal4 wire at y from x1 to x2, with vias to the risers at both ends
+proc m4h {y x1 x2} {
+    rect metal4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.17}]
+    v3 $x1 $y
+    v3 $x2 $y
+}
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    label $name c $layer
+    port make
+}
+
+# One device from the kit's generator, its bounding box's left edge at xl and its centre at
+# height yc; flip 0: strips up to channel sd, gates down to channel g; flip 1: the other way.
+# strips: the net of each source/drain strip from the left; body: the net its guard ring ties to.
+# Returns the right edge.
+set NDEV 0
+proc dev {type w l nf xl yc flip sd g strips gate body} {
+    global NDEV
+    set nm d[incr NDEV]
+    if {[llength $strips] != $nf + 1} {error "device $nm: $nf fingers need [expr {$nf + 1}] strips"}
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $nm w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 \
+        viagl 100 full_metal 1
+    select cell $nm
+    if {$flip} {upsidedown; select clear; select cell $nm}
+    place_at $xl $yc
+    set b [box values]
+    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 400.0}]
+    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 400.0}]
+    set xc [expr {$xl + $hw}]
+    set s [expr {$flip ? -1 : 1}]
+    set p [expr {$l + 0.29}]
+    set k 0
+    foreach n $strips {
+        stub $sd $n [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$yc + $s * $w / 2.0}]
+        incr k
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        stub $g $gate [expr {$xc + ($j + 0.5 - $nf / 2.0) * $p}] [expr {$yc - $s * ($w / 2.0 + 0.13)}]
+    }
+    # guard ring: its left side's metal1 to the body's track on the strips' side
+    stub $sd $body [expr {$xc - $hw + 0.265}] [expr {$yc + $s * ($hh - 0.45)}]
+    select clear
+    return [expr {$xl + 2 * $hw}]
+}
+# move the selection so that its box's left edge is at xl and its centre at yc
+proc place_at {xl yc} {
+    set b [box values]
+    set dx [expr {[i $xl] - [lindex $b 0]}]
+    set dy [expr {[i $yc] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+# a resistor, vertical: top terminal to channel up, bottom to channel dn; head: the distance
+# from the body's end to its contact's centre
+proc res {type w l xl yc up dn top bot body head} {
+    global NDEV
+    set nm d[incr NDEV]
+    box 0 0 0 0
+    if {$type eq "res_high_po_0p35"} {
+        magic::gencell sky130::sky130_fd_pr__$type $nm l $l guard 1 viagl 100
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$type $nm w $w l $l guard 1 viagl 100
+    }
+    select cell $nm
+    place_at $xl $yc
+    set b [box values]
+    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 400.0}]
+    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 400.0}]
+    set xc [expr {$xl + $hw}]
+    stub $up $top $xc [expr {$yc + $l / 2.0 + $head}]
+    stub $dn $bot $xc [expr {$yc - $l / 2.0 - $head}]
+    stub $dn $body [expr {$xc - $hw + 0.265}] [expr {$yc - $hh + 0.45}]
+    select clear
+    return [expr {$xl + 2 * $hw}]
+}
+# move the selection so that its box's lower-left corner is at (x, y)
+proc place_ll {x y} {
+    set b [box values]
+    set dx [expr {[i $x] - [lindex $b 0]}]
+    set dy [expr {[i $y] - [lindex $b 1]}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+proc newcell {name} {
+    cellname create $name
+    load $name
+    box 0 0 0 0
+}
+proc endcell {name} {
+    global BB
+    tracks
+    select top cell
+    set BB($name) [box values]
+    select clear
+
+}
+# an instance of a finished cell with its origin at (x, y)
+proc inst {cell x y} {
+    global BB
+    box 0 0 0 0
+    getcell $cell
+    place_ll [expr {$x + [lindex $BB($cell) 0] / 200.0}] [expr {$y + [lindex $BB($cell) 1] / 200.0}]
+    select clear
+}
+
+# ------------------------------------------------------------------------------------------
+# ring_stage: one latch delay cell with its legs, foot and injection switch (gate SG).
+# Rows: nMOS (flipped: gates up) at y 9.5, pMOS at y 28.8. Channels: D under the nMOS (their
+# strips), C over them (their gates), B under the pMOS (their gates), A over them (their strips).
+# VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails.
+set SW 33.0
+newcell ring_stage
+chan D 0.5  {VSS FT OP ON}
+chan C 16.4 {IN1 IN2 OP ON SG NF}
+chan B 20.6 {OP ON BG2 BG1 BG0 TBIAS BIAS}
+chan A 32.7 {VRING OP ON}
+set pl pfet_01v8_lvt
+set yP 28.8
+set x 0.7
+set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {VRING OP} BG2 VRING]
+set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
+set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {VRING OP} BG0 VRING]
+set x [dev $pl 2 0.5 1 $x $yP 0 A B {VRING OP} TBIAS VRING]
+set x [dev $pl 5 0.5 1 $x $yP 0 A B {VRING OP} BIAS VRING]
+set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A B {VRING OP} ON VRING]
+set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A B {ON VRING} OP VRING]
+set x [dev $pl 5 0.5 1 $x $yP 0 A B {ON VRING} BIAS VRING]
+set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
+set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
+set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
+set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
+set yN 9.5
+set x 0.7
+# injection switch (SG: INJ on stage 1, VSS elsewhere)
+set x [dev nfet_01v8 2 0.15 1 $x $yN 1 D C {OP ON} SG VSS]
+set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {OP FT} IN2 VSS]
+# foot, W 88 as 8 fingers of 11
+set x [dev nfet_01v8 11 2 8 $x $yN 1 D C {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT ON} IN1 VSS]
+set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {ON VSS} OP VSS]
+riser 1.0 IN1 C 4.5
+riser 2.0 IN2 C 4.5
+riser 3.0 SG C 0.1
+riser [expr {$SW - 2}] OP {D C B A}
+riser [expr {$SW - 1}] ON {D C B A}
+foreach {ch n} {A VRING D VSS C NF B BIAS B TBIAS B BG0 B BG1 B BG2} {land $ch $n 0; land $ch $n $SW}
+endcell ring_stage
+
+# ------------------------------------------------------------------------------------------
+# ring_dum: two dummy cell inputs (gates on a stage's outputs, drains and sources at VSS),
+# placed under stages 1, 2 and the shadow in the stage's frame; its risers meet the stage's.
+newcell ring_dum
+chan U -1.4 {ON OP}
+chan V -8.5 {VSS}
+set x [expr {$SW - 8.2}]
+set x [dev nfet_01v8 4 0.3 1 $x -5.1 1 V U {VSS VSS} OP VSS]
+set x [dev nfet_01v8 4 0.3 1 [expr {$x + 0.3}] -5.1 1 V U {VSS VSS} ON VSS]
+riser [expr {$SW - 2}] OP U "" 2.2
+riser [expr {$SW - 1}] ON U "" 2.8
+riser [expr {$SW - 9}] VSS V "" 0.5
+v2 [expr {$SW - 9}] 0.5
+endcell ring_dum
+
+# ------------------------------------------------------------------------------------------
+# ring_buf: the shadow's buffer, in the stage's frame (VRING and VSS rails at the same heights)
+set BW 24.0
+newcell ring_buf
+chan D -2.3 {SHP SHN BGP BGN VSS BFN BFP}
+chan C 16.4 {O5P O5N BFN BFP BGN BGP}
+chan B 20.6 {VSS BFN BFP BGN BGP}
+chan A 32.7 {VRING BFN BFP BGN BGP SHN SHP}
+set x 3.0
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {VSS BFN} O5P VSS]
+set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {VSS BGN} BFN VSS]
+set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {VSS SHN} BGN VSS]
+set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {SHP VSS} BGP VSS]
+set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {BGP VSS} BFP VSS]
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {BFP VSS} O5N VSS]
+set x 3.0
+set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {VRING BFN} VSS VRING]
+set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {VRING BGN} BFN VRING]
+set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {VRING SHN} BGN VRING]
+set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
+set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
+set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
+riser 1.0 O5P C 4.5
+riser 2.0 O5N C 4.5
+set x 16.5
+foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
+riser $x SHN {D A}; set x [expr {$x + 1}]
+riser $x SHP {D A}; set x [expr {$x + 1}]
+riser $x VSS {D B}
+foreach {ch n} {A VRING D VSS} {land $ch $n 0; land $ch $n $BW}
+endcell ring_buf
+
+# ------------------------------------------------------------------------------------------
+# ring_bias: the constant-gm reference, its copies, the two shifters and the band steering.
+# Rows from the bottom: N2 (flipped; with the resistors), N1, P2 (flipped; the shifters' pMOS
+# in their own wells), P1 (the reference's pMOS pairs). Channels: e | N2 | f g | N1 | h i | P2
+# | j k | P1 | l.
+newcell ring_bias
+chan e 0.5 {VSS SU PB NB NF BIAS LSI_1 TBIAS TSI_1 PBL BG0 BG1 BG2 CGR LSS TSS}
+chan f 38.8 {NS SU NF B0 B1 B2 CGS CGR VRING}
+chan g 45.1 {NB NS}
+chan h 56.8 {VSS NB CM1_1 X2 CM2_1 CGS PB NS NS_1 PBL BMN_1}
+chan i 64.5 {VRING PBL NF SU BIAS TBIAS BG0 BG1 BG2 LSS TSS}
+chan j 82.7 {PBL VSS BIAS TBIAS B0 B1 B2 CTRL VTRK}
+chan k 89.0 {PB}
+chan l 108.1 {VRING CM3_1 PB CM4_1 NB CM5_1 NS}
+set n nfet_01v8
+set x 19.0
+set y 24.9
+# N2: start-up switches, the feet's diode, the shifters' sinks, band passes, resistors
+set x [dev $n 1 0.5 1 $x $y 1 e f {SU VSS} NS VSS]
+set x [dev $n 0.42 0.5 1 $x $y 1 e f {PB NB} SU VSS]
+set x [dev $n 1 0.5 1 $x $y 1 e f {PB VSS} SU VSS]
+# XFMD: m = 4 units of W 4, drawn as 4 fingers
+set x [dev $n 4 2 4 $x $y 1 e f {NF VSS NF VSS NF} NF VSS]
+# XLSIA, XLSIB: W 20 as 4 fingers of 5
+set x [dev $n 5 2 4 $x $y 1 e f {BIAS LSI_1 BIAS LSI_1 BIAS} NS VSS]
+set x [dev $n 5 2 4 $x $y 1 e f {VSS LSI_1 VSS LSI_1 VSS} NS VSS]
+# XTSIA, XTSIB: W 12 as 2 fingers of 6
+set x [dev $n 6 2 2 $x $y 1 e f {TBIAS TSI_1 TBIAS} NS VSS]
+set x [dev $n 6 2 2 $x $y 1 e f {VSS TSI_1 VSS} NS VSS]
+set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG0} B0 VSS]
+set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG1} B1 VSS]
+set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG2} B2 VSS]
+set x [res res_high_po_0p35 0.35 0.945 [expr {$x + 0.5}] $y f e CGS CGR VSS 1.0]
+set x [res res_generic_nd 1 24 $x $y f e CGR VSS VSS 0.27]
+set x [res res_high_po_0p35 0.35 6.45 $x $y f e VRING LSS VSS 1.0]
+set x [res res_high_po_0p35 0.35 12.9 $x $y f e VRING TSS VSS 1.0]
+# N1: the reference's nMOS pairs and cascode, NS's diode, PBL's copy
+set x 19.0
+set y 51.3
+set x [dev $n 4 2 2 $x $y 0 h g {NB CM1_1 NB} NB VSS]
+set x [dev $n 4 2 2 $x $y 0 h g {VSS CM1_1 VSS} NB VSS]
+set x [dev $n 8 2 4 $x $y 0 h g {X2 CM2_1 X2 CM2_1 X2} NB VSS]
+set x [dev $n 8 2 4 $x $y 0 h g {CGS CM2_1 CGS CM2_1 CGS} NB VSS]
+set x [dev nfet_01v8_lvt 4 0.5 2 $x $y 0 h g {PB X2 PB} NB VSS]
+set x [dev $n 4 2 2 $x $y 0 h g {NS NS_1 NS} NS VSS]
+set x [dev $n 4 2 2 $x $y 0 h g {VSS NS_1 VSS} NS VSS]
+# XBMNA, XBMNB: W 14.95 as 5 fingers of 2.99
+set x [dev $n 2.99 2 5 $x $y 0 h g {PBL BMN_1 PBL BMN_1 PBL BMN_1} NS VSS]
+set x [dev $n 2.99 2 5 $x $y 0 h g {BMN_1 VSS BMN_1 VSS BMN_1 VSS} NS VSS]
+# P2: PBL's and NF's pMOS, start-up pull-up, the shifters' diodes, band pull-ups; the V-to-I
+# pMOS each in its own well (body on its source)
+set p pfet_01v8_lvt
+set x 19.0
+set y 77.1
+# XBMD, XFMP: m = 4 units of W 8, drawn as 4 fingers
+set x [dev $p 8 2 4 $x $y 1 i j {VRING PBL VRING PBL VRING} PBL VRING]
+set x [dev $p 8 2 4 $x $y 1 i j {VRING NF VRING NF VRING} PBL VRING]
+set x [dev pfet_01v8 0.42 8 1 $x $y 1 i j {VRING SU} VSS VRING]
+set x [dev $p 4 0.5 2 $x $y 1 i j {VRING BIAS VRING} BIAS VRING]
+set x [dev $p 4 0.5 1 $x $y 1 i j {VRING TBIAS} TBIAS VRING]
+set x [dev pfet_01v8 1 0.15 1 $x $y 1 i j {VRING BG0} B0 VRING]
+set x [dev pfet_01v8 1 0.15 1 $x $y 1 i j {VRING BG1} B1 VRING]
+set x [dev pfet_01v8 1 0.15 1 $x $y 1 i j {VRING BG2} B2 VRING]
+set x [dev $p 4 0.5 4 [expr {$x + 1.5}] $y 1 i j {LSS BIAS LSS BIAS LSS} CTRL LSS]
+set x [dev $p 4 0.5 4 [expr {$x + 1.5}] $y 1 i j {TSS TBIAS TSS TBIAS TSS} VTRK TSS]
+# P1: the reference's pMOS pairs (W 64 as 4 fingers of 16, W 128 as 8)
+set x 19.0
+set y 98.6
+set x [dev $p 16 2 4 $x $y 0 l k {VRING CM3_1 VRING CM3_1 VRING} PB VRING]
+set x [dev $p 16 2 4 $x $y 0 l k {CM3_1 PB CM3_1 PB CM3_1} PB VRING]
+set x [dev $p 16 2 4 $x $y 0 l k {VRING CM4_1 VRING CM4_1 VRING} PB VRING]
+set x [dev $p 16 2 4 $x $y 0 l k {CM4_1 NB CM4_1 NB CM4_1} PB VRING]
+set x [dev $p 16 2 8 $x $y 0 l k {VRING CM5_1 VRING CM5_1 VRING CM5_1 VRING CM5_1 VRING} PB VRING]
+set x [dev $p 16 2 8 $x $y 0 l k {CM5_1 NS CM5_1 NS CM5_1 NS CM5_1 NS CM5_1} PB VRING]
+set BIASW [expr {$x + 0.7}]
+# risers, one net a column
+set x 1.0
+foreach {net chans} {
+    VRING {l i f} VSS {e h j} PB {l k h e} NB {l h g e} NS {l h g f} CGS {h f} CGR {e f}
+    PBL {i j h e} NF {i e f} SU {i e f} BIAS {i j e} TBIAS {i j e} BG0 {i e} BG1 {i e}
+    BG2 {i e} LSS {i e} TSS {i e} B0 {j f} B1 {j f} B2 {j f} CTRL {j} VTRK {j}} {
+    set RX($net) $x
+    riser $x $net $chans 85.0
+    set x [expr {$x + 0.8}]
+}
+endcell ring_bias
+
+# ------------------------------------------------------------------------------------------
+# wacmd_ring: the bias cell at the left (its bottom at y = -10), a gap where its outputs come
+# down to the stages' rails, stages 1-4 and the shadow at pitch SW, the buffer at the right.
+newcell wacmd_ring
+set YB -10.0
+inst ring_bias 0 $YB
+set X0 [expr {ceil($BIASW) + 9.0}]
+for {set k 1} {$k <= 5} {incr k} {
+    set XS($k) [expr {$X0 + ($k - 1) * $SW}]
+    inst ring_stage $XS($k) 0
+}
+set XB [expr {$X0 + 5 * $SW}]
+inst ring_buf $XB 0
+foreach k {1 2 5} {inst ring_dum $XS($k) 0}
+# the bias cell's outputs: metal4 from its risers to one riser each in the gap, metal2 from
+# there along the rail's height into stage 1
+set xg [expr {ceil($BIASW) + 1.0}]
+set ym 40.0
+foreach {net yr} {VRING 32.7 VSS 0.5 NF 19.9 BIAS 24.8 TBIAS 24.1 BG0 23.4 BG1 22.7 BG2 22.0} {
+    m4h $ym $RX($net) $xg
+    rect metal3 [expr {$xg - 0.17}] [expr {$yr - 0.2}] [expr {$xg + 0.17}] [expr {$ym + 0.2}]
+    v2 $xg $yr
+    rect metal2 [expr {$xg - 0.2}] [expr {$yr - 0.15}] [expr {$X0 + 0.2}] [expr {$yr + 0.15}]
+    set ym [expr {$ym + 1.0}]
+    set xg [expr {$xg + 0.8}]
+}
+pin VRING metal2 [expr {$X0 - 0.5}] 32.7
+pin VSS metal2 [expr {$X0 - 0.5}] 0.5
+foreach net {CTRL VTRK B0 B1 B2} {pin $net metal3 $RX($net) [expr {$YB + 85.5}]}
+# injection switch gates: INJ on stage 1, VSS on the others and the shadow
+rect metal3 [expr {$XS(1) + 3.0 - 0.17}] -1.6 [expr {$XS(1) + 3.0 + 0.17}] 0.3
+pin INJ metal3 [expr {$XS(1) + 3.0}] -1.3
+for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + 3.0}] 0.5}
+# the ring: Ok -> stage k+1 on metal4 at heights 5 (P) and 6 (N); O4 back to stage 1 crossed
+# (O4N -> IN1, O4P -> IN2) at 7 and 8, and to the shadow crossed alike at 5 and 6
+for {set k 1} {$k <= 3} {incr k} {
+    set a [expr {$XS($k) + $SW}]
+    set b $XS([expr {$k + 1}])
+    m4h 5.0 [expr {$a - 2}] [expr {$b + 1}]
+    m4h 6.0 [expr {$a - 1}] [expr {$b + 2}]
+    pin O${k}P metal4 [expr {$a - 0.5}] 5.0
+    pin O${k}N metal4 [expr {$a + 0.5}] 6.0
+}
+set a [expr {$XS(4) + $SW}]
+m4h 7.0 [expr {$a - 1}] [expr {$XS(1) + 1}]
+m4h 8.0 [expr {$a - 2}] [expr {$XS(1) + 2}]
+m4h 5.0 [expr {$a - 1}] [expr {$XS(5) + 1}]
+m4h 6.0 [expr {$a - 2}] [expr {$XS(5) + 2}]
+pin O4N metal4 [expr {$a - 5}] 7.0
+pin O4P metal4 [expr {$a - 5}] 8.0
+# the shadow's outputs to its buffer
+m4h 5.0 [expr {$XB - 2}] [expr {$XB + 1}]
+m4h 6.0 [expr {$XB - 1}] [expr {$XB + 2}]
+pin SHN metal3 [expr {$XB + 20.5}] 10.0
+pin SHP metal3 [expr {$XB + 21.5}] 10.0
+select top cell
+file mkdir [file dirname $GDS]
+gds write $GDS
+puts "wrote $GDS"
+# batch run (make layout) ends here; a session that sets KEEP stays open
+if {![info exists KEEP]} {quit -noprompt}
