@@ -179,16 +179,24 @@ proc inst {cell x y} {
 # ring_stage: one latch delay cell with its legs, foot and injection switch (gate SG).
 # Rows: nMOS (flipped: gates up) at y 9.5, pMOS at y 28.8. Channels: D under the nMOS (their
 # strips), C over them (their gates), B under the pMOS (their gates), A over them (their strips).
-# VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails.
-set SW 33.0
+# VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails. The OP side
+# stands left of the centre, the ON side right of it; OP and ON share A's output track (OP
+# left, ON right) and are kept apart by a rail elsewhere; their risers stand 4 um apart.
+set SW 34.0
+set XIN1 12.5
+set XOP 14.5
+set XIN2 16.5
+set XON 18.5
+set XSG 20.5
 newcell ring_stage
-chan D 0.5  {VSS FT OP ON}
-chan C 16.4 {IN1 IN2 OP ON SG NF}
-chan B 20.6 {OP ON BG2 BG1 BG0 TBIAS BIAS}
-chan A 32.7 {VRING OP ON}
+chan D 0.5  {VSS OP FT ON}
+chan C 16.4 {IN1 OP SG ON IN2 NF}
+chan B 20.6 {OP BG2 ON BG1 BG0 TBIAS BIAS}
+chan A 32.7 {VRING OP}
+set T(A,ON) $T(A,OP)
 set pl pfet_01v8_lvt
 set yP 28.8
-set x 0.7
+set x 2.3
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {VRING OP} BG2 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {VRING OP} BG0 VRING]
@@ -202,21 +210,27 @@ set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
 set yN 9.5
-set x 0.7
+set x 0.6
+# foot: W 88 as two halves of 4 fingers of 11, one each side of the input pair
+set x [dev nfet_01v8 11 2 4 $x $yN 1 D C {VSS FT VSS FT VSS} NF VSS]
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT OP} IN2 VSS]
+set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
 # injection switch (SG: INJ on stage 1, VSS elsewhere)
 set x [dev nfet_01v8 2 0.15 1 $x $yN 1 D C {OP ON} SG VSS]
-set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
-set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {OP FT} IN2 VSS]
-# foot, W 88 as 8 fingers of 11
-set x [dev nfet_01v8 11 2 8 $x $yN 1 D C {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
-set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT ON} IN1 VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {ON VSS} OP VSS]
-riser 1.0 IN1 C 4.5
-riser 2.0 IN2 C 4.5
-riser 3.0 SG C 0.1
-riser [expr {$SW - 2}] OP {D C B A}
-riser [expr {$SW - 1}] ON {D C B A}
-foreach {ch n} {A VRING D VSS C NF B BIAS B TBIAS B BG0 B BG1 B BG2} {land $ch $n 0; land $ch $n $SW}
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {ON FT} IN1 VSS]
+set x [dev nfet_01v8 11 2 4 $x $yN 1 D C {VSS FT VSS FT VSS} NF VSS]
+riser $XIN1 IN1 C 3.5
+riser $XIN2 IN2 C 3.5
+riser $XSG SG C 0.1
+riser $XOP OP {D C B A}
+riser $XON ON {D C B A}
+# the rails, through the cell; RY keeps their heights for the top level
+foreach {ch n} {A VRING D VSS C NF B BIAS B TBIAS B BG0 B BG1 B BG2} {
+    land $ch $n 0
+    land $ch $n $SW
+    set RY($n) $T($ch,$n)
+}
 endcell ring_stage
 
 # ------------------------------------------------------------------------------------------
@@ -225,13 +239,13 @@ endcell ring_stage
 newcell ring_dum
 chan U -1.4 {ON OP}
 chan V -8.5 {VSS}
-set x [expr {$SW - 8.2}]
+set x 13.0
 set x [dev nfet_01v8 4 0.3 1 $x -5.1 1 V U {VSS VSS} OP VSS]
 set x [dev nfet_01v8 4 0.3 1 [expr {$x + 0.3}] -5.1 1 V U {VSS VSS} ON VSS]
-riser [expr {$SW - 2}] OP U "" 2.2
-riser [expr {$SW - 1}] ON U "" 2.8
-riser [expr {$SW - 9}] VSS V "" 0.5
-v2 [expr {$SW - 9}] 0.5
+riser $XOP OP U "" 1.5
+riser $XON ON U "" 3.0
+riser 22.5 VSS V "" 0.5
+v2 22.5 0.5
 endcell ring_dum
 
 # ------------------------------------------------------------------------------------------
@@ -256,8 +270,8 @@ set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {VRING SHN} BGN VRING]
 set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
-riser 1.0 O5P C 4.5
-riser 2.0 O5N C 4.5
+riser 1.0 O5P C 3.5
+riser 2.0 O5N C 3.5
 set x 16.5
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
@@ -371,7 +385,8 @@ foreach k {1 2 5} {inst ring_dum $XS($k) 0}
 # there along the rail's height into stage 1
 set xg [expr {ceil($BIASW) + 1.0}]
 set ym 40.0
-foreach {net yr} {VRING 32.7 VSS 0.5 NF 19.9 BIAS 24.8 TBIAS 24.1 BG0 23.4 BG1 22.7 BG2 22.0} {
+foreach net {VRING VSS NF BIAS TBIAS BG0 BG1 BG2} {
+    set yr $RY($net)
     m4h $ym $RX($net) $xg
     rect metal3 [expr {$xg - 0.17}] [expr {$yr - 0.2}] [expr {$xg + 0.17}] [expr {$ym + 0.2}]
     v2 $xg $yr
@@ -379,33 +394,32 @@ foreach {net yr} {VRING 32.7 VSS 0.5 NF 19.9 BIAS 24.8 TBIAS 24.1 BG0 23.4 BG1 2
     set ym [expr {$ym + 1.0}]
     set xg [expr {$xg + 0.8}]
 }
-pin VRING metal2 [expr {$X0 - 0.5}] 32.7
-pin VSS metal2 [expr {$X0 - 0.5}] 0.5
+pin VRING metal2 [expr {$X0 - 0.5}] $RY(VRING)
+pin VSS metal2 [expr {$X0 - 0.5}] $RY(VSS)
 foreach net {CTRL VTRK B0 B1 B2} {pin $net metal3 $RX($net) [expr {$YB + 85.5}]}
 # injection switch gates: INJ on stage 1, VSS on the others and the shadow
-rect metal3 [expr {$XS(1) + 3.0 - 0.17}] -1.6 [expr {$XS(1) + 3.0 + 0.17}] 0.3
-pin INJ metal3 [expr {$XS(1) + 3.0}] -1.3
-for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + 3.0}] 0.5}
-# the ring: Ok -> stage k+1 on metal4 at heights 5 (P) and 6 (N); O4 back to stage 1 crossed
-# (O4N -> IN1, O4P -> IN2) at 7 and 8, and to the shadow crossed alike at 5 and 6
+rect metal3 [expr {$XS(1) + $XSG - 0.17}] -1.6 [expr {$XS(1) + $XSG + 0.17}] 0.3
+pin INJ metal3 [expr {$XS(1) + $XSG}] -1.3
+for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + $XSG}] 0.5}
+# the ring on metal4: Ok -> stage k+1 at heights 4 (OkP -> IN1) and 7 (OkN -> IN2), each one
+# stage pitch long; O4 back to stage 1 and on to the shadow, crossed (O4N -> IN1 at 10, O4P ->
+# IN2 at 13), one wire each from stage 1 to the shadow
 for {set k 1} {$k <= 3} {incr k} {
-    set a [expr {$XS($k) + $SW}]
     set b $XS([expr {$k + 1}])
-    m4h 5.0 [expr {$a - 2}] [expr {$b + 1}]
-    m4h 6.0 [expr {$a - 1}] [expr {$b + 2}]
-    pin O${k}P metal4 [expr {$a - 0.5}] 5.0
-    pin O${k}N metal4 [expr {$a + 0.5}] 6.0
+    m4h 4.0 [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
+    m4h 7.0 [expr {$XS($k) + $XON}] [expr {$b + $XIN2}]
+    pin O${k}P metal4 $b 4.0
+    pin O${k}N metal4 $b 7.0
 }
-set a [expr {$XS(4) + $SW}]
-m4h 7.0 [expr {$a - 1}] [expr {$XS(1) + 1}]
-m4h 8.0 [expr {$a - 2}] [expr {$XS(1) + 2}]
-m4h 5.0 [expr {$a - 1}] [expr {$XS(5) + 1}]
-m4h 6.0 [expr {$a - 2}] [expr {$XS(5) + 2}]
-pin O4N metal4 [expr {$a - 5}] 7.0
-pin O4P metal4 [expr {$a - 5}] 8.0
+m4h 10.0 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
+v3 [expr {$XS(4) + $XON}] 10.0
+m4h 13.0 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
+v3 [expr {$XS(4) + $XOP}] 13.0
+pin O4N metal4 $XS(5) 10.0
+pin O4P metal4 $XS(5) 13.0
 # the shadow's outputs to its buffer
-m4h 5.0 [expr {$XB - 2}] [expr {$XB + 1}]
-m4h 6.0 [expr {$XB - 1}] [expr {$XB + 2}]
+m4h 4.0 [expr {$XS(5) + $XOP}] [expr {$XB + 1}]
+m4h 7.0 [expr {$XS(5) + $XON}] [expr {$XB + 2}]
 pin SHN metal3 [expr {$XB + 20.5}] 10.0
 pin SHP metal3 [expr {$XB + 21.5}] 10.0
 select top cell
