@@ -181,7 +181,8 @@ proc inst {cell x y} {
 # strips), C over them (their gates), B under the pMOS (their gates), A over them (their strips).
 # VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails. The OP side
 # stands left of the centre, the ON side right of it; OP and ON share A's output track (OP
-# left, ON right) and are kept apart by a rail elsewhere; their risers stand 4 um apart.
+# left, ON right) and are kept apart by a rail elsewhere, their tracks next to the rows; their
+# risers stand 4 um apart.
 set SW 34.0
 set XIN1 12.5
 set XOP 14.5
@@ -190,9 +191,9 @@ set XON 18.5
 set XSG 20.5
 newcell ring_stage
 chan D 0.5  {VSS OP FT ON}
-chan C 16.4 {IN1 OP SG ON IN2 NF}
-chan B 20.6 {OP BG2 ON BG1 BG0 TBIAS BIAS}
-chan A 32.7 {VRING OP}
+chan C 16.4 {OP SG ON NF IN1 IN2}
+chan B 20.6 {BG2 BG1 BG0 TBIAS OP BIAS ON}
+chan A 32.7 {VRING - OP}
 set T(A,ON) $T(A,OP)
 set pl pfet_01v8_lvt
 set yP 28.8
