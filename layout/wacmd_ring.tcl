@@ -177,26 +177,32 @@ proc inst {cell x y} {
 
 # ------------------------------------------------------------------------------------------
 # ring_stage: one latch delay cell with its legs, foot and injection switch (gate SG).
-# Rows: nMOS (flipped: gates up) at y 9.5, pMOS at y 28.8. Channels: D under the nMOS (their
-# strips), C over them (their gates), B under the pMOS (their gates), A over them (their strips).
+# Rows from the bottom: the foot (gates down to the NF rail in G, strips up to E), the small
+# nMOS (flipped: strips down to D, gates up to C), the pMOS (gates down to B, strips up to A).
 # VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails. The OP side
 # stands left of the centre, the ON side right of it; OP and ON share A's output track (OP
-# left, ON right) and are kept apart by a rail elsewhere, their tracks next to the rows; their
-# risers stand 4 um apart.
+# left, ON right), are kept apart by a rail or FT elsewhere, and their tracks lie next to the
+# rows; their risers stand 4 um apart. The foot has its own row so that the outputs' rows and
+# risers stay short.
 set SW 34.0
 set XIN1 12.5
 set XOP 14.5
 set XIN2 16.5
 set XON 18.5
 set XSG 20.5
+set yF 7.5
+set yN 21.5
+set yP 36.6
 newcell ring_stage
-chan D 0.5  {VSS OP FT ON}
-chan C 16.4 {OP SG ON NF IN1 IN2}
-chan B 20.6 {BG2 BG1 BG0 TBIAS OP BIAS ON}
-chan A 32.7 {VRING - OP}
+chan G 0.5  {NF}
+chan E 14.5 {VSS FT}
+chan D 15.9 {VSS OP FT ON}
+chan C 24.9 {OP SG ON IN1 IN2}
+chan B 28.4 {BG2 BG1 BG0 TBIAS OP BIAS ON}
+chan A 40.5 {VRING - OP}
 set T(A,ON) $T(A,OP)
+array set STY [array get T]
 set pl pfet_01v8_lvt
-set yP 28.8
 set x 2.3
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {VRING OP} BG2 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
@@ -210,53 +216,52 @@ set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
-set yN 9.5
-set x 0.6
-# foot: W 88 as two halves of 4 fingers of 11, one each side of the input pair
-set x [dev nfet_01v8 11 2 4 $x $yN 1 D C {VSS FT VSS FT VSS} NF VSS]
+set x 11.4
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT OP} IN2 VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
 # injection switch (SG: INJ on stage 1, VSS elsewhere)
 set x [dev nfet_01v8 2 0.15 1 $x $yN 1 D C {OP ON} SG VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {ON VSS} OP VSS]
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {ON FT} IN1 VSS]
-set x [dev nfet_01v8 11 2 4 $x $yN 1 D C {VSS FT VSS FT VSS} NF VSS]
-riser $XIN1 IN1 C 3.5
-riser $XIN2 IN2 C 3.5
-riser $XSG SG C 0.1
+# foot: W 88 as 8 fingers of 11
+set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
+riser $XIN1 IN1 C 18.5
+riser $XIN2 IN2 C 18.5 29.2
+riser $XSG SG C 15.4
 riser $XOP OP {D C B A}
 riser $XON ON {D C B A}
+riser 22.5 FT {E D}
+riser 24.5 VSS {E D}
 # the rails, through the cell; RY keeps their heights for the top level
-foreach {ch n} {A VRING D VSS C NF B BIAS B TBIAS B BG0 B BG1 B BG2} {
+foreach {ch n} {A VRING D VSS E VSS G NF B BIAS B TBIAS B BG0 B BG1 B BG2} {
     land $ch $n 0
     land $ch $n $SW
     set RY($n) $T($ch,$n)
 }
+set RY(VSS) $T(D,VSS)
 endcell ring_stage
 
 # ------------------------------------------------------------------------------------------
-# ring_dum: two dummy cell inputs (gates on a stage's outputs, drains and sources at VSS),
-# placed under stages 1, 2 and the shadow in the stage's frame; its risers meet the stage's.
+# ring_dum: two dummy cell inputs (gates on a stage's outputs, drains and sources at VSS), in
+# the stage's frame beside its small nMOS, on the stage's tracks (under stages 1, 2 and the
+# shadow)
 newcell ring_dum
-chan U -1.4 {ON OP}
-chan V -8.5 {VSS}
-set x 13.0
-set x [dev nfet_01v8 4 0.3 1 $x -5.1 1 V U {VSS VSS} OP VSS]
-set x [dev nfet_01v8 4 0.3 1 [expr {$x + 0.3}] -5.1 1 V U {VSS VSS} ON VSS]
-riser $XOP OP U "" 1.5
-riser $XON ON U "" 3.0
-riser 22.5 VSS V "" 0.5
-v2 22.5 0.5
+foreach key {D,VSS C,OP C,ON} {set T($key) $STY($key)}
+set x 23.2
+set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {VSS VSS} OP VSS]
+set x [dev nfet_01v8 4 0.3 1 [expr {$x + 0.3}] $yN 1 D C {VSS VSS} ON VSS]
+land C OP $XOP
+land C ON $XON
 endcell ring_dum
 
 # ------------------------------------------------------------------------------------------
 # ring_buf: the shadow's buffer, in the stage's frame (VRING and VSS rails at the same heights)
 set BW 24.0
 newcell ring_buf
-chan D -2.3 {SHP SHN BGP BGN VSS BFN BFP}
-chan C 16.4 {O5P O5N BFN BFP BGN BGP}
-chan B 20.6 {VSS BFN BFP BGN BGP}
-chan A 32.7 {VRING BFN BFP BGN BGP SHN SHP}
+chan D [expr {$STY(D,VSS) - 2.8}] {SHP SHN BGP BGN VSS BFN BFP}
+chan C [expr {$STY(C,OP) - 0.7}] {O5P O5N BFN BFP BGN BGP}
+chan B $STY(B,BG2) {VSS BFN BFP BGN BGP}
+chan A $STY(A,VRING) {VRING BFN BFP BGN BGP SHN SHP}
 set x 3.0
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {VSS BFN} O5P VSS]
 set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {VSS BGN} BFN VSS]
@@ -271,8 +276,8 @@ set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {VRING SHN} BGN VRING]
 set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
-riser 1.0 O5P C 3.5
-riser 2.0 O5N C 3.5
+riser 1.0 O5P C 18.5
+riser 2.0 O5N C 18.5
 set x 16.5
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
@@ -385,7 +390,7 @@ foreach k {1 2 5} {inst ring_dum $XS($k) 0}
 # the bias cell's outputs: metal4 from its risers to one riser each in the gap, metal2 from
 # there along the rail's height into stage 1
 set xg [expr {ceil($BIASW) + 1.0}]
-set ym 40.0
+set ym 44.0
 foreach net {VRING VSS NF BIAS TBIAS BG0 BG1 BG2} {
     set yr $RY($net)
     m4h $ym $RX($net) $xg
@@ -399,30 +404,29 @@ pin VRING metal2 [expr {$X0 - 0.5}] $RY(VRING)
 pin VSS metal2 [expr {$X0 - 0.5}] $RY(VSS)
 foreach net {CTRL VTRK B0 B1 B2} {pin $net metal3 $RX($net) [expr {$YB + 85.5}]}
 # injection switch gates: INJ on stage 1, VSS on the others and the shadow
-rect metal3 [expr {$XS(1) + $XSG - 0.17}] -1.6 [expr {$XS(1) + $XSG + 0.17}] 0.3
-pin INJ metal3 [expr {$XS(1) + $XSG}] -1.3
-for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + $XSG}] 0.5}
-# the ring on metal4: Ok -> stage k+1 at heights 4 (OkP -> IN1) and 7 (OkN -> IN2), each one
-# stage pitch long; O4 back to stage 1 and on to the shadow, crossed (O4N -> IN1 at 10, O4P ->
-# IN2 at 13), one wire each from stage 1 to the shadow
+pin INJ metal3 [expr {$XS(1) + $XSG}] 20.0
+for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + $XSG}] $RY(VSS)}
+# the ring on metal4 over the small nMOS: Ok -> stage k+1 at heights 19 (OkP -> IN1) and 22
+# (OkN -> IN2), each one stage pitch long; O4 back to stage 1 and on to the shadow, crossed
+# (O4N -> IN1 at 25, O4P -> IN2 at 29), one wire each from stage 1 to the shadow
 for {set k 1} {$k <= 3} {incr k} {
     set b $XS([expr {$k + 1}])
-    m4h 4.0 [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
-    m4h 7.0 [expr {$XS($k) + $XON}] [expr {$b + $XIN2}]
-    pin O${k}P metal4 $b 4.0
-    pin O${k}N metal4 $b 7.0
+    m4h 19.0 [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
+    m4h 22.0 [expr {$XS($k) + $XON}] [expr {$b + $XIN2}]
+    pin O${k}P metal4 $b 19.0
+    pin O${k}N metal4 $b 22.0
 }
-m4h 10.0 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
-v3 [expr {$XS(4) + $XON}] 10.0
-m4h 13.0 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
-v3 [expr {$XS(4) + $XOP}] 13.0
-pin O4N metal4 $XS(5) 10.0
-pin O4P metal4 $XS(5) 13.0
+m4h 25.0 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
+v3 [expr {$XS(4) + $XON}] 25.0
+m4h 29.0 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
+v3 [expr {$XS(4) + $XOP}] 29.0
+pin O4N metal4 $XS(5) 25.0
+pin O4P metal4 $XS(5) 29.0
 # the shadow's outputs to its buffer
-m4h 4.0 [expr {$XS(5) + $XOP}] [expr {$XB + 1}]
-m4h 7.0 [expr {$XS(5) + $XON}] [expr {$XB + 2}]
-pin SHN metal3 [expr {$XB + 20.5}] 10.0
-pin SHP metal3 [expr {$XB + 21.5}] 10.0
+m4h 19.0 [expr {$XS(5) + $XOP}] [expr {$XB + 1}]
+m4h 22.0 [expr {$XS(5) + $XON}] [expr {$XB + 2}]
+pin SHN metal3 [expr {$XB + 20.5}] 30.0
+pin SHP metal3 [expr {$XB + 21.5}] 30.0
 select top cell
 file mkdir [file dirname $GDS]
 gds write $GDS
