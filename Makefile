@@ -72,7 +72,7 @@ RING_GDS := build/gds/wacmd_ring.gds
 
 layout: $(RING_GDS)
 $(RING_GDS): layout/wacmd_ring.tcl
-	@mkdir -p build/gds
+	@mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \
 	  || { tail -20 build/gds/wacmd_ring.log; exit 1; }
 	@test -s $@ || { echo "error: magic wrote no $@ (build/gds/wacmd_ring.log)"; exit 1; }

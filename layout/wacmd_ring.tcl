@@ -276,9 +276,10 @@ set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {VRING SHN} BGN VRING]
 set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
-riser 1.0 O5P C 18.5
-riser 2.0 O5N C 18.5
-set x 16.5
+# the shadow's outputs come in where a stage's inputs do, so that they carry a stage's wire
+riser $XIN1 O5P C 18.5
+riser $XIN2 O5N C 18.5
+set x 17.5
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
 riser $x SHP {D A}; set x [expr {$x + 1}]
@@ -423,10 +424,10 @@ v3 [expr {$XS(4) + $XOP}] 29.0
 pin O4N metal4 $XS(5) 25.0
 pin O4P metal4 $XS(5) 29.0
 # the shadow's outputs to its buffer
-m4h 19.0 [expr {$XS(5) + $XOP}] [expr {$XB + 1}]
-m4h 22.0 [expr {$XS(5) + $XON}] [expr {$XB + 2}]
-pin SHN metal3 [expr {$XB + 20.5}] 30.0
-pin SHP metal3 [expr {$XB + 21.5}] 30.0
+m4h 19.0 [expr {$XS(5) + $XOP}] [expr {$XB + $XIN1}]
+m4h 22.0 [expr {$XS(5) + $XON}] [expr {$XB + $XIN2}]
+pin SHN metal3 [expr {$XB + 21.5}] 30.0
+pin SHP metal3 [expr {$XB + 22.5}] 30.0
 select top cell
 file mkdir [file dirname $GDS]
 gds write $GDS
