@@ -4,7 +4,8 @@
 #                    pending list
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
-#   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic)
+#   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic),
+#                    and its LVS schematic build/lvs/wacmd_ring.spice (no wire loads)
 #   make layout-plot doc/plots/ring_layout.png from the built GDS
 #   make ring        the drawn ring's sign-off (signoff run signoff/ring.toml)
 #   make crossings   the block benches at the crossings of the corners (outside CI), one
@@ -70,7 +71,13 @@ crossings: setup
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/gds/wacmd_ring.gds
 
-layout: $(RING_GDS)
+RING_LVS := build/lvs/wacmd_ring.spice
+
+# the ring's LVS schematic: cells/wacmd_ring.spice without its floorplan wire loads (Cw_*)
+layout: $(RING_GDS) $(RING_LVS)
+$(RING_LVS): cells/wacmd_ring.spice
+	@mkdir -p build/lvs
+	sed '/^Cw_/d' $< > $@
 $(RING_GDS): layout/wacmd_ring.tcl
 	@mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \

@@ -5,114 +5,86 @@
 * SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
 * latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
 * and three switched band legs (additive bands). The shifters' sinks come from an in-cell
-* constant-gm reference, cascoded so that it barely moves with VRING, through a diode copy of it
-* outside its loop (NS); the feet and the band legs from further copies, so that the ring's kicks
-* at its start and at a band change die within tens of ns. An nMOS switch across each stage's
-* outputs takes INJ on stage 1 and VSS elsewhere (equal loads).
+* constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
+* from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
+* change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
+* and VSS elsewhere (equal loads).
 * Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
 * shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
 * side, so the shadow carries stage 1's load and crosses with it.
 * Against the architecture's text: one current-mode shifter per control (no BIAS/BIASN pair).
-* Drawn (layout/wacmd_ring.tcl): no wire loads here, extraction gives them; stages in a row,
-* the reference and the shifters at one end, the shadow's buffer at the other.
+* Drawn (layout/wacmd_ring.tcl): stages in a row, the reference and the shifters at one end, the
+* shadow's buffer at the other. The Cw lines are the floorplan's wire loads, kept for the benches
+* that simulate this schematic; the drawn ring's LVS netlist leaves them out (extraction gives
+* them).
 *
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
-* Every flicker-critical device of the reference and its copies is a series pair of L = 2 um
-* units (the bin the rest of the cell uses; an L = 4 or 8 um device moves df/dT): the lower unit
-* runs in triode and degenerates the upper, about a quarter of one unit's flicker current.
-* pMOS diode of the reference: a pair of lvt W 64, L 2 (W/L 16 as one W 32 unit, so the same
-* Vsg of about 0.7 V leaves XCC2 its headroom at the lowest VRING); a pair for its flicker
-XCM3A CM3_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
-* upper unit of the pMOS diode
-XCM3B PB PB CM3_1 VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
-* mirror output into the nMOS diode NB, a pair as XCM3: 1:1
-XCM4A CM4_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
-* upper unit of XCM4
-XCM4B NB PB CM4_1 VRING sky130_fd_pr__pfet_01v8_lvt W=64 L=2
-* nMOS diode of the reference (NB): a pair of W 8, L 2 units, W/L as the single W 4 unit before
-* so that NB stays near 0.9 V (with W 4 units NB rose 0.2 V and left XCM4 little headroom: the
-* current then moved with VRING); NB now feeds only the reference's own devices, so its
-* flicker reaches the sinks through the current alone, not also as NB's voltage
-XCM1A NB NB CM1_1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2
-* lower unit of XCM1
-XCM1B CM1_1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2
-* 4x wider degenerated nMOS pair: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
-XCM2A X2 NB CM2_1 VSS sky130_fd_pr__nfet_01v8 W=32 L=2
-* lower unit of XCM2, the same as XCM1's
-XCM2B CM2_1 NB CGS VSS sky130_fd_pr__nfet_01v8 W=32 L=2
+* pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its
+* headroom at the lowest VRING (1.51 V); L = 2 um for output resistance
+XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+* mirror output into the nMOS diode NB, same size as XCM3: 1:1
+XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2
+* nMOS diode of the reference (NB feeds the shifters' sinks and PBL's copy): L = 2 um as they
+XCM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2
+* 4x wider degenerated nMOS: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
+XCM2 X2 NB CGS VSS sky130_fd_pr__nfet_01v8 W=16 L=2
 * cascode of XCM2 on NB: holds XCM2's drain while PB follows VRING, so the current moves about
 * 1.3 % per 50 mV of VRING at ss_hot, not 2.4 %; lvt and W/L 16 for a small Vgs (XCM2 saturated)
 XCC2 PB NB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5
-* degeneration resistor, about 1 kohm of poly in series with XCRN: the trim of the current
-* (about 25 uA, the sinks' currents at tt as before)
-XCR CGS CGR VSS sky130_fd_pr__res_high_po_0p35 L=0.945
-* n-diffusion part of the degeneration, about 2.9 kohm (24 squares): its larger temperature
-* coefficient (1.4e-3/K against the poly's 0.5e-3) takes back the steeper rise with temperature
-* of the paired reference's current, so df/dT stays at or below the single-unit reference's
-XCRN CGR VSS VSS sky130_fd_pr__res_generic_nd W=1 L=24
+* degeneration resistor about 3.8 kohm: sets the reference current (about 25 uA with the cascode)
+XCR CGS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.03
 * start-up: weak long pMOS pull-up (about 1 uA) holds SU high while the reference is off
 XSU1 SU VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=8
-* start-up: once NS is up (current flows in the reference) this pulls SU low and ends the
-* start-up current; on NB it let go before the paired reference conducted
-XSU2 SU NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+* start-up: once NB is up this pulls SU low and ends the start-up current
+XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * start-up: injects current from PB into NB while SU is high (off in operation)
 XSU3 PB SU NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-* start-up: pulls PB down while SU is high; PB carries about 8 pF of the pMOS pairs, which the
-* reference's own current slewed too slowly (off in operation)
-XSU4 PB SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
-*
-* ---- the reference's copy NS for the shifters' sinks and PBL, outside the reference's loop ----
-* pMOS copy of PB into NS: a pair as XCM3, twice its width: about 50 uA
-XCM5A CM5_1 PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=128 L=2
-* upper unit of XCM5
-XCM5B NS PB CM5_1 VRING sky130_fd_pr__pfet_01v8_lvt W=128 L=2
-* nMOS diode NS: a pair of W 8, L 2 units at twice the reference's current (half its relative
-* flicker), the unit the sinks and XBMN are ratioed to
-XNSA NS NS NS_1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2
-* lower unit of XNS
-XNSB NS_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2
+* wire load, floorplan sketch
+Cw_pb PB VSS 20f
+* wire load, floorplan sketch
+Cw_nb NB VSS 20f
 *
 * ---- copies of the reference: PBL for the band legs, NF for the feet ----
-* copy of NS's current into PBL: a pair of W 14.95, about 100 uA (1.87 x XNS, not 2: the pairs'
-* lower output conductance against the single units before, trimmed to PBL's current at tt)
-XBMNA PBL NS BMN_1 VSS sky130_fd_pr__nfet_01v8 W=14.95 L=2
-* lower unit of XBMN
-XBMNB BMN_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=14.95 L=2
+* copy of NB's current into PBL: four units of XCM1, about 100 uA
+XBMN PBL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
 * the band legs' diode: four units of W 8, L 2 lvt at about 25 uA each, the gate voltage the
 * band legs are sized for, with four times a unit's gm (back within a few ns after a band
 * switches on and pulls its legs' gates down from VRING)
 XBMD PBL PBL VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 m=4
+* wire load of a rail along the stages, floorplan sketch
+Cw_pbl PBL VSS 20f
 * copy of PBL's current into NF: four units of XBMD's, about 100 uA
 XFMP NF PBL VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 m=4
 * the feet's diode: four units of XCM1 at four times its current, so that a foot of 22 units
 * takes 22x the reference, with four times XCM1's gm on the five feet (about 8 pF)
 XFMD NF NF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 m=4
+* wire load of a rail along the stages, floorplan sketch
+Cw_nf NF VSS 20f
 *
 * ---- level shifter CTRL -> BIAS (V-to-I from VRING, subtracted from a fixed sink) ----
-* sink: 5x the reference (about 120 uA), the most the tuning leg can take; a pair of W 20, L 2
-* units from NS (2.5 x XNS), a quarter of one unit's flicker
-XLSIA BIAS NS LSI_1 VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-* lower unit of XLSI
-XLSIB LSI_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2
+* sink: 5x the reference (about 120 uA), the most the tuning leg can take
+XLSI BIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2
 * V-to-I resistor about 6 kohm from VRING: sets Kvco (I = (VRING-CTRL-Vsg)/R)
 XLSR VRING LSS VSS sky130_fd_pr__res_high_po_0p35 L=6.45
 * V-to-I pMOS, lvt and wide with its body on its source: small Vsg, so it conducts over the window
 XLSP BIAS CTRL LSS LSS sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5
 * diode of the tuning mirror: takes sink - V-to-I current, which rises with CTRL
 XLSD BIAS BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5
+* wire load, floorplan sketch
+Cw_bias BIAS VSS 20f
 *
 * ---- VTRK -> TBIAS, the same shifter, smaller ----
-* sink: 3x the reference (about 75 uA), the most the VTRK leg can take; a pair from NS as XLSI
-XTSIA TBIAS NS TSI_1 VSS sky130_fd_pr__nfet_01v8 W=12 L=2
-* lower unit of XTSI
-XTSIB TSI_1 NS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
+* sink: 3x the reference (about 75 uA), the most the VTRK leg can take
+XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2
 * V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops near VTRK = VRING - 0.65 V)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 * V-to-I pMOS, as XLSP
 XTSP TBIAS VTRK TSS TSS sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5
 * diode of the VTRK mirror
 XTSD TBIAS TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5
+* wire load, floorplan sketch
+Cw_tbias TBIAS VSS 20f
 *
 * ---- band gate steering: BGk = PBL when Bk = 1 (legs on), VRING when Bk = 0 (legs off) ----
 * band 0 pass: nMOS on B0 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
@@ -120,21 +92,29 @@ XTSD TBIAS TBIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5
 XBG0 PBL B0 BG0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * band 0 pull-up: legs' gates to VRING when off (B0 = 0; off while B0 is at VDD)
 XBU0 BG0 B0 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* wire load, floorplan sketch
+Cw_bg0 BG0 VSS 20f
 * band 1 pass: nMOS on B1 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
 * level sat below its threshold and left the legs' gates floating
 XBG1 PBL B1 BG1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * band 1 pull-up: legs' gates to VRING when off (B1 = 0; off while B1 is at VDD)
 XBU1 BG1 B1 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* wire load, floorplan sketch
+Cw_bg1 BG1 VSS 20f
 * band 2 pass: nMOS on B2 (a VDD level), about 1 kohm at 1.1 V over PBL; a pMOS pass at PBL's
 * level sat below its threshold and left the legs' gates floating
 XBG2 PBL B2 BG2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * band 2 pull-up: legs' gates to VRING when off (B2 = 0; off while B2 is at VDD)
 XBU2 BG2 B2 VRING VRING sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* wire load, floorplan sketch
+Cw_bg2 BG2 VSS 20f
 *
 * ---- stage 1 (injected; O4 -> O1 crossed, which inverts the ring): outputs O1P/O1N ----
 * foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
 * offsets the swing's supply sensitivity; L = 2 um as the diode
 XF1 FT1 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* wire load, floorplan sketch
+Cw_ft1 FT1 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_1 O1N O4N FT1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
@@ -157,6 +137,8 @@ XB0_1_O1P O1P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_1_O1P O1P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O1P: four times the unit width (binary weight)
 XB2_1_O1P O1P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_1_O1P O1P VSS 12f
 * tuning leg of O1N: 5/8 of the diode XLSD's width, sets Kvco
 XT_1_O1N O1N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O1N: half the width of the diode XTSD
@@ -167,6 +149,8 @@ XB0_1_O1N O1N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_1_O1N O1N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O1N: four times the unit width (binary weight)
 XB2_1_O1N O1N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_1_O1N O1N VSS 12f
 * injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate INJ)
 XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
@@ -174,6 +158,8 @@ XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
 * offsets the swing's supply sensitivity; L = 2 um as the diode
 XF2 FT2 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* wire load, floorplan sketch
+Cw_ft2 FT2 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_2 O2N O1P FT2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
@@ -196,6 +182,8 @@ XB0_2_O2P O2P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_2_O2P O2P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O2P: four times the unit width (binary weight)
 XB2_2_O2P O2P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_2_O2P O2P VSS 12f
 * tuning leg of O2N: 5/8 of the diode XLSD's width, sets Kvco
 XT_2_O2N O2N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O2N: half the width of the diode XTSD
@@ -206,6 +194,8 @@ XB0_2_O2N O2N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_2_O2N O2N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O2N: four times the unit width (binary weight)
 XB2_2_O2N O2N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_2_O2N O2N VSS 12f
 * injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
@@ -213,6 +203,8 @@ XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
 * offsets the swing's supply sensitivity; L = 2 um as the diode
 XF3 FT3 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* wire load, floorplan sketch
+Cw_ft3 FT3 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_3 O3N O2P FT3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
@@ -235,6 +227,8 @@ XB0_3_O3P O3P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_3_O3P O3P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O3P: four times the unit width (binary weight)
 XB2_3_O3P O3P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_3_O3P O3P VSS 12f
 * tuning leg of O3N: 5/8 of the diode XLSD's width, sets Kvco
 XT_3_O3N O3N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O3N: half the width of the diode XTSD
@@ -245,6 +239,8 @@ XB0_3_O3N O3N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_3_O3N O3N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O3N: four times the unit width (binary weight)
 XB2_3_O3N O3N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_3_O3N O3N VSS 12f
 * injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
@@ -252,6 +248,8 @@ XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
 * offsets the swing's supply sensitivity; L = 2 um as the diode
 XF4 FT4 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* wire load, floorplan sketch
+Cw_ft4 FT4 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_4 O4N O3P FT4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
@@ -274,6 +272,8 @@ XB0_4_O4P O4P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_4_O4P O4P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O4P: four times the unit width (binary weight)
 XB2_4_O4P O4P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_4_O4P O4P VSS 12f
 * tuning leg of O4N: 5/8 of the diode XLSD's width, sets Kvco
 XT_4_O4N O4N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O4N: half the width of the diode XTSD
@@ -284,6 +284,8 @@ XB0_4_O4N O4N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_4_O4N O4N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O4N: four times the unit width (binary weight)
 XB2_4_O4N O4N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_4_O4N O4N VSS 12f
 * injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's)
 XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
@@ -291,6 +293,8 @@ XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * foot: 22 units of NF's diode (at most about 550 uA), a light starve whose fixed limit
 * offsets the swing's supply sensitivity; L = 2 um as the diode
 XF5 FT5 NF VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=2
+* wire load, floorplan sketch
+Cw_ft5 FT5 VSS 3f
 * input pair: twice the minimum L (flicker noise), W = 4 um for speed at ss_hot
 XN1_5 O5N O4N FT5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 * input pair, other side
@@ -313,6 +317,8 @@ XB0_5_O5P O5P BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_5_O5P O5P BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O5P: four times the unit width (binary weight)
 XB2_5_O5P O5P BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_5_O5P O5P VSS 12f
 * tuning leg of O5N: 5/8 of the diode XLSD's width, sets Kvco
 XT_5_O5N O5N BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5
 * VTRK leg of O5N: half the width of the diode XTSD
@@ -323,6 +329,8 @@ XB0_5_O5N O5N BG0 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=0.86 L=0.5
 XB1_5_O5N O5N BG1 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=1.72 L=0.5
 * band leg B2 of O5N: four times the unit width (binary weight)
 XB2_5_O5N O5N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=3.44 L=0.5
+* wire load of a stage output, floorplan sketch (15 um pitch)
+Cw_5_O5N O5N VSS 12f
 * injection switch: W = 2 at minimum L, the lowest on-resistance for the short (gate VSS, as stage 1's off)
 XS5 O5P VSS O5N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 *
@@ -338,6 +346,10 @@ XBI2 BFP O5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3
 XBL1 BFN VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15
 * load of the SHP side, the same
 XBL2 BFP VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* wire load, floorplan sketch (local)
+Cw_bfn BFN VSS 2f
+* wire load, floorplan sketch (local)
+Cw_bfp BFP VSS 2f
 * first inverter pMOS: small (W = 1.5, twice the nMOS), a light load on the pseudo-nMOS node
 XBA1P BGN BFN VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
 * first inverter nMOS
@@ -346,6 +358,10 @@ XBA1N BGN BFN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
 XBA2P BGP BFP VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
 * first inverter of the SHP side, nMOS
 XBA2N BGP BFP VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
+* wire load, floorplan sketch (local)
+Cw_bgn BGN VSS 1f
+* wire load, floorplan sketch (local)
+Cw_bgp BGP VSS 1f
 * output inverter pMOS: W = 3 drives the divider's clock input (about 6 fF) and the wire with
 * 60-70 ps edges at every corner
 XBO1P SHN BGN VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15
@@ -355,6 +371,10 @@ XBO1N SHN BGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
 XBO2P SHP BGP VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15
 * output inverter of SHP, nMOS
 XBO2N SHP BGP VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
+* wire load to the divider beside the shadow, floorplan sketch
+Cw_shp SHP VSS 10f
+* wire load to the divider beside the shadow, floorplan sketch
+Cw_shn SHN VSS 10f
 *
 * ---- dummy cell inputs: O1, O2 and O5 carry one cell input beyond their next stage ----
 * dummy input of O1P: an input-pair nMOS of the same size, drain and source at VSS

@@ -290,52 +290,46 @@ endcell ring_buf
 # ------------------------------------------------------------------------------------------
 # ring_bias: the constant-gm reference, its copies, the two shifters and the band steering.
 # Rows from the bottom: N2 (flipped; with the resistors), N1, P2 (flipped; the shifters' pMOS
-# in their own wells), P1 (the reference's pMOS pairs). Channels: e | N2 | f g | N1 | h i | P2
-# | j k | P1 | l.
+# in their own wells), P1 (the reference's pMOS). Channels: e | N2 | f g | N1 | h i | P2 | j k
+# | P1 | l.
 newcell ring_bias
-chan e 0.5 {VSS SU PB NB NF BIAS LSI_1 TBIAS TSI_1 PBL BG0 BG1 BG2 CGR LSS TSS}
-chan f 38.8 {NS SU NF B0 B1 B2 CGS CGR VRING}
-chan g 45.1 {NB NS}
-chan h 56.8 {VSS NB CM1_1 X2 CM2_1 CGS PB NS NS_1 PBL BMN_1}
+chan e 0.5 {VSS SU PB NB NF BIAS TBIAS PBL BG0 BG1 BG2 LSS TSS}
+chan f 38.8 {NB SU NF B0 B1 B2 CGS VRING}
+chan g 45.1 {NB}
+chan h 56.8 {VSS NB X2 CGS PB PBL}
 chan i 64.5 {VRING PBL NF SU BIAS TBIAS BG0 BG1 BG2 LSS TSS}
 chan j 82.7 {PBL VSS BIAS TBIAS B0 B1 B2 CTRL VTRK}
 chan k 89.0 {PB}
-chan l 108.1 {VRING CM3_1 PB CM4_1 NB CM5_1 NS}
+chan l 100.2 {VRING PB NB}
 set n nfet_01v8
 set x 19.0
 set y 24.9
 # N2: start-up switches, the feet's diode, the shifters' sinks, band passes, resistors
-set x [dev $n 1 0.5 1 $x $y 1 e f {SU VSS} NS VSS]
+set x [dev $n 1 0.5 1 $x $y 1 e f {SU VSS} NB VSS]
 set x [dev $n 0.42 0.5 1 $x $y 1 e f {PB NB} SU VSS]
-set x [dev $n 1 0.5 1 $x $y 1 e f {PB VSS} SU VSS]
 # XFMD: m = 4 units of W 4, drawn as 4 fingers
 set x [dev $n 4 2 4 $x $y 1 e f {NF VSS NF VSS NF} NF VSS]
-# XLSIA, XLSIB: W 20 as 4 fingers of 5
-set x [dev $n 5 2 4 $x $y 1 e f {BIAS LSI_1 BIAS LSI_1 BIAS} NS VSS]
-set x [dev $n 5 2 4 $x $y 1 e f {VSS LSI_1 VSS LSI_1 VSS} NS VSS]
-# XTSIA, XTSIB: W 12 as 2 fingers of 6
-set x [dev $n 6 2 2 $x $y 1 e f {TBIAS TSI_1 TBIAS} NS VSS]
-set x [dev $n 6 2 2 $x $y 1 e f {VSS TSI_1 VSS} NS VSS]
+# XLSI: W 20 as 4 fingers of 5
+set x [dev $n 5 2 4 $x $y 1 e f {BIAS VSS BIAS VSS BIAS} NB VSS]
+# XTSI: W 12 as 2 fingers of 6
+set x [dev $n 6 2 2 $x $y 1 e f {TBIAS VSS TBIAS} NB VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG0} B0 VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG1} B1 VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG2} B2 VSS]
-set x [res res_high_po_0p35 0.35 0.945 [expr {$x + 0.5}] $y f e CGS CGR VSS 1.0]
-set x [res res_generic_nd 1 24 $x $y f e CGR VSS VSS 0.27]
+set x [res res_high_po_0p35 0.35 4.03 [expr {$x + 0.5}] $y f e CGS VSS VSS 1.0]
 set x [res res_high_po_0p35 0.35 6.45 $x $y f e VRING LSS VSS 1.0]
 set x [res res_high_po_0p35 0.35 12.9 $x $y f e VRING TSS VSS 1.0]
-# N1: the reference's nMOS pairs and cascode, NS's diode, PBL's copy
+set BIASW $x
+# N1: the reference's nMOS and cascode, PBL's copy
 set x 19.0
 set y 51.3
-set x [dev $n 4 2 2 $x $y 0 h g {NB CM1_1 NB} NB VSS]
-set x [dev $n 4 2 2 $x $y 0 h g {VSS CM1_1 VSS} NB VSS]
-set x [dev $n 8 2 4 $x $y 0 h g {X2 CM2_1 X2 CM2_1 X2} NB VSS]
-set x [dev $n 8 2 4 $x $y 0 h g {CGS CM2_1 CGS CM2_1 CGS} NB VSS]
+set x [dev $n 4 2 1 $x $y 0 h g {NB VSS} NB VSS]
+# XCM2: W 16 as 2 fingers of 8
+set x [dev $n 8 2 2 $x $y 0 h g {X2 CGS X2} NB VSS]
 set x [dev nfet_01v8_lvt 4 0.5 2 $x $y 0 h g {PB X2 PB} NB VSS]
-set x [dev $n 4 2 2 $x $y 0 h g {NS NS_1 NS} NS VSS]
-set x [dev $n 4 2 2 $x $y 0 h g {VSS NS_1 VSS} NS VSS]
-# XBMNA, XBMNB: W 14.95 as 5 fingers of 2.99
-set x [dev $n 2.99 2 5 $x $y 0 h g {PBL BMN_1 PBL BMN_1 PBL BMN_1} NS VSS]
-set x [dev $n 2.99 2 5 $x $y 0 h g {BMN_1 VSS BMN_1 VSS BMN_1 VSS} NS VSS]
+# XBMN: m = 4 units of W 4, drawn as 4 fingers
+set x [dev $n 4 2 4 $x $y 0 h g {PBL VSS PBL VSS PBL} NB VSS]
+set BIASW [expr {max($BIASW, $x)}]
 # P2: PBL's and NF's pMOS, start-up pull-up, the shifters' diodes, band pull-ups; the V-to-I
 # pMOS each in its own well (body on its source)
 set p pfet_01v8_lvt
@@ -352,20 +346,17 @@ set x [dev pfet_01v8 1 0.15 1 $x $y 1 i j {VRING BG1} B1 VRING]
 set x [dev pfet_01v8 1 0.15 1 $x $y 1 i j {VRING BG2} B2 VRING]
 set x [dev $p 4 0.5 4 [expr {$x + 1.5}] $y 1 i j {LSS BIAS LSS BIAS LSS} CTRL LSS]
 set x [dev $p 4 0.5 4 [expr {$x + 1.5}] $y 1 i j {TSS TBIAS TSS TBIAS TSS} VTRK TSS]
-# P1: the reference's pMOS pairs (W 64 as 4 fingers of 16, W 128 as 8)
+set BIASW [expr {max($BIASW, $x)}]
+# P1: the reference's pMOS (W 32 as 4 fingers of 8, the height of P2's)
 set x 19.0
-set y 98.6
-set x [dev $p 16 2 4 $x $y 0 l k {VRING CM3_1 VRING CM3_1 VRING} PB VRING]
-set x [dev $p 16 2 4 $x $y 0 l k {CM3_1 PB CM3_1 PB CM3_1} PB VRING]
-set x [dev $p 16 2 4 $x $y 0 l k {VRING CM4_1 VRING CM4_1 VRING} PB VRING]
-set x [dev $p 16 2 4 $x $y 0 l k {CM4_1 NB CM4_1 NB CM4_1} PB VRING]
-set x [dev $p 16 2 8 $x $y 0 l k {VRING CM5_1 VRING CM5_1 VRING CM5_1 VRING CM5_1 VRING} PB VRING]
-set x [dev $p 16 2 8 $x $y 0 l k {CM5_1 NS CM5_1 NS CM5_1 NS CM5_1 NS CM5_1} PB VRING]
-set BIASW [expr {$x + 0.7}]
+set y 94.6
+set x [dev $p 8 2 4 $x $y 0 l k {VRING PB VRING PB VRING} PB VRING]
+set x [dev $p 8 2 4 $x $y 0 l k {VRING NB VRING NB VRING} PB VRING]
+set BIASW [expr {max($BIASW, $x) + 0.7}]
 # risers, one net a column
 set x 1.0
 foreach {net chans} {
-    VRING {l i f} VSS {e h j} PB {l k h e} NB {l h g e} NS {l h g f} CGS {h f} CGR {e f}
+    VRING {l i f} VSS {e h j} PB {l k h e} NB {l h g f e} CGS {h f}
     PBL {i j h e} NF {i e f} SU {i e f} BIAS {i j e} TBIAS {i j e} BG0 {i e} BG1 {i e}
     BG2 {i e} LSS {i e} TSS {i e} B0 {j f} B1 {j f} B2 {j f} CTRL {j} VTRK {j}} {
     set RX($net) $x
