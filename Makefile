@@ -4,6 +4,10 @@
 #                    pending list
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
+#   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic),
+#                    and its LVS schematic build/lvs/wacmd_ring.spice (no wire loads)
+#   make layout-plot doc/plots/ring_layout.png from the built GDS
+#   make ring        the drawn ring's sign-off (signoff run signoff/ring.toml)
 #   make crossings   the block benches at the crossings of the corners (outside CI), one
 #                    bench at a time on CROSS_JOBS cores (default 2)
 
@@ -16,7 +20,7 @@ CROSS_BENCHES := ring inj div pfd cp bias trk lpf obuf
 # cores for make crossings; ring and div run two ngspice decks a corner, so half as many corners
 CROSS_JOBS ?= 2
 
-.PHONY: setup loop test pytest signoff sim plots crossings clean
+.PHONY: setup loop test pytest signoff sim plots crossings clean layout layout-plot ring
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -63,6 +67,29 @@ crossings: setup
 	    --out build/crossings/$$b > build/crossings_$$b.log 2>&1; \
 	done; true
 	$(PYTHON) doc/crossings_table.py "make crossings, commit $$(git rev-parse --short HEAD)"
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RING_GDS := build/gds/wacmd_ring.gds
+
+RING_LVS := build/lvs/wacmd_ring.spice
+
+# the ring's LVS schematic: cells/wacmd_ring.spice without its floorplan wire loads (Cw_*)
+layout: $(RING_GDS) $(RING_LVS)
+$(RING_LVS): cells/wacmd_ring.spice
+	@mkdir -p build/lvs
+	sed '/^Cw_/d' $< > $@
+$(RING_GDS): layout/wacmd_ring.tcl
+	@mkdir -p build/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \
+	  || { tail -20 build/gds/wacmd_ring.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@ (build/gds/wacmd_ring.log)"; exit 1; }
+
+layout-plot: $(RING_GDS)
+	$(PYTHON) layout/plot_layout.py $(RING_GDS) doc/plots/ring_layout.png \
+	  "make layout-plot, commit $$(git rev-parse --short HEAD)"
+
+ring: setup layout
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

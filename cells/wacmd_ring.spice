@@ -13,8 +13,10 @@
 * shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
 * side, so the shadow carries stage 1's load and crosses with it.
 * Against the architecture's text: one current-mode shifter per control (no BIAS/BIASN pair).
-* Wire loads Cw from a floorplan sketch: stages in a row at 15 um pitch, the reference and the
-* shifters at one end, the shadow's buffer at the other next to the divider.
+* Drawn (layout/wacmd_ring.tcl): stages in a row, the reference and the shifters at one end, the
+* shadow's buffer at the other. The Cw lines are the floorplan's wire loads, kept for the benches
+* that simulate this schematic; the drawn ring's LVS netlist leaves them out (extraction gives
+* them).
 *
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
