@@ -243,7 +243,7 @@ endcell ring_stage
 
 # ------------------------------------------------------------------------------------------
 # ring_dum: two dummy cell inputs (gates on a stage's outputs, drains and sources at VSS), in
-# the stage's frame beside its small nMOS, on the stage's tracks (under stages 1, 2 and the
+# the stage's frame beside its small nMOS, on the stage's tracks (placed on stages 1, 2 and the
 # shadow)
 newcell ring_dum
 foreach key {D,VSS C,OP C,ON} {set T($key) $STY($key)}
@@ -319,6 +319,7 @@ set x [dev $n 6 2 2 $x $y 1 e f {VSS TSI_1 VSS} NS VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG0} B0 VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG1} B1 VSS]
 set x [dev $n 1 0.15 1 $x $y 1 e f {PBL BG2} B2 VSS]
+# XCR: L 0.945 comes out 0.95 on the generator's 10 nm grid
 set x [res res_high_po_0p35 0.35 0.945 [expr {$x + 0.5}] $y f e CGS CGR VSS 1.0]
 set x [res res_generic_nd 1 24 $x $y f e CGR VSS VSS 0.27]
 set x [res res_high_po_0p35 0.35 6.45 $x $y f e VRING LSS VSS 1.0]
