@@ -75,6 +75,7 @@ $(RING_GDS): layout/wacmd_ring.tcl
 	@mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \
 	  || { tail -20 build/gds/wacmd_ring.log; exit 1; }
+	@if grep -q '^Error' build/gds/wacmd_ring.log; then grep '^Error' build/gds/wacmd_ring.log; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "error: magic wrote no $@ (build/gds/wacmd_ring.log)"; exit 1; }
 
 layout-plot: $(RING_GDS)
