@@ -243,7 +243,7 @@ endcell ring_stage
 
 # ------------------------------------------------------------------------------------------
 # ring_dum: two dummy cell inputs (gates on a stage's outputs, drains and sources at VSS), in
-# the stage's frame beside its small nMOS, on the stage's tracks (under stages 1, 2 and the
+# the stage's frame beside its small nMOS, on the stage's tracks (placed on stages 1, 2 and the
 # shadow)
 newcell ring_dum
 foreach key {D,VSS C,OP C,ON} {set T($key) $STY($key)}
