@@ -1,7 +1,7 @@
 # wacmd: set-up, the closed loop, the tests and the sign-off
 #   make loop        the loop bench at tt: prints its figures, writes doc/plots/loop_lock.png
 #   make test        pytest, then the sign-off (signoff run signoff/wacmd.toml), then the
-#                    pending list
+#                    pending list, then the drawn ring's sign-off (make ring)
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
 #   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic),
@@ -46,7 +46,7 @@ signoff: setup
 	  if grep -q '^SIGNOFF FAIL' build/signoff.log || [ $$status -ne 0 ]; then \
 	    echo "sign-off failed"; exit 1; fi
 
-test: pytest signoff
+test: pytest signoff ring
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt) --out build/sim/$(BENCH)
@@ -68,6 +68,7 @@ crossings: setup
 	done; true
 	$(PYTHON) doc/crossings_table.py "make crossings, commit $$(git rev-parse --short HEAD)"
 
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_GDS := build/gds/wacmd_ring.gds
 
@@ -79,6 +80,7 @@ $(RING_LVS): cells/wacmd_ring.spice
 	@mkdir -p build/lvs
 	sed '/^Cw_/d' $< > $@
 $(RING_GDS): layout/wacmd_ring.tcl
+	@test -f $(MAGICRC) || { echo "error: no $(MAGICRC): set PDK_ROOT to the kit's root"; exit 1; }
 	@mkdir -p build/gds && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wacmd_ring.tcl < /dev/null > build/gds/wacmd_ring.log 2>&1 \
 	  || { tail -20 build/gds/wacmd_ring.log; exit 1; }
@@ -90,7 +92,11 @@ layout-plot: $(RING_GDS)
 	  "make layout-plot, commit $$(git rev-parse --short HEAD)"
 
 ring: setup layout
-	signoff run signoff/ring.toml
+	@echo "signoff run signoff/ring.toml -j $(JOBS)"
+	@signoff run signoff/ring.toml -j $(JOBS) > build/ring.log 2>&1; status=$$?; \
+	  cat build/ring.log; \
+	  if grep -q '^SIGNOFF FAIL' build/ring.log || [ $$status -ne 0 ]; then \
+	    echo "the drawn ring's sign-off failed"; exit 1; fi
 
 clean:
 	rm -rf build
