@@ -67,7 +67,7 @@ def transistor_on(tr, u):
         f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
         f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
     d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS)
+                  options=loop.PLL_OPTIONS, save=tr.vectors())
     t = d["x"]
     vr = float(np.mean(d["v(vring)"]))
     inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
@@ -86,34 +86,39 @@ def transistor_on(tr, u):
 def transistor_off(tr, u, z):
     """Injection off, from the ring free at 750 MHz and DIV at the PFD's zero: DIV against
     REFD, before and after. The free ring's frequency on this deck (the pump off) is measured
-    first and CTRL moved by the error over Kvco, once (at ss_hot, from the fit's CTRL, DIV
-    drifted 7 ps a REF cycle before the step, about 700 ppm, and settled through it)."""
+    in one short run and CTRL moved by the error over Kvco (at ss_hot, from the fit's CTRL, DIV
+    drifted 7 ps a REF cycle before the step, about 700 ppm, and settled through it); DIV's
+    first rise at the moved CTRL is that run's, its time from the ring's start scaled by the
+    frequency's change (a second run at the moved CTRL read 0 ppm at tt)."""
     c, v = tr.c, tr.c.vdd
     t_cp = loop.T0 + loop.K_CP * TREF
     fn = N * FREF
-    for attempt in range(2):
-        c0 = tr.vring_op + u
-        ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
-              f"v(vtrk)={tr.vring_op / 2}")
-        # the free ring's frequency, and where its DIV falls against REFD, with the pump off
-        pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
-            "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
-        d = spice.run(c, f"agree_off_align{attempt}", pre,
-                      ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"], timeout_s=600,
-                      options=loop.PLL_OPTIONS)
-        t = d["x"]
-        o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
-        f_free = meas.mean_frequency(o1, loop.T0 + 1.5 * TREF, t[-1])
-        print(f"# injection off, start {attempt}: u {u:.4f} V, the free ring "
-              f"{(f_free / fn - 1) * 1e6:+.0f} ppm", flush=True)
-        if attempt == 0:
-            u += (fn - f_free) / tr.rf.k1
+    c0 = tr.vring_op + u
+    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+          f"v(vtrk)={tr.vring_op / 2}")
+    # the free ring's frequency, and where its DIV falls against REFD, with the pump off
+    pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
+        "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
+    vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"]
+    d = spice.run(c, "agree_off_align", pre, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
+                  save=vecs)
+    t = d["x"]
+    o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
+    f_free = meas.mean_frequency(o1, loop.T0 + 1.5 * TREF, t[-1])
+    u_free = u + (fn - f_free) / tr.rf.k1
+    print(f"# injection off: u {u:.4f} V, the free ring {(f_free / fn - 1) * 1e6:+.0f} ppm; "
+          f"start at u {u_free:.4f} V", flush=True)
+    c0 = tr.vring_op + u_free
+    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+          f"v(vtrk)={tr.vring_op / 2}")
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     if f.size == 0 or r.size == 0:
         raise meas.MeasureError("agree_off: no DIV or REFD edge in alignment")
+    # DIV's first rise at fn: the ring's cycles from its start (the kick at 0) f_free / fn long
+    f0 = f[0] * f_free / fn
     # REF moved so that DIV - REFD = z at the first DIV edge
-    move = (f[0] - r[np.argmin(np.abs(r - f[0]))] - z + TREF / 2) % TREF - TREF / 2
+    move = (f0 - r[np.argmin(np.abs(r - f0))] - z + TREF / 2) % TREF - TREF / 2
     t0 = loop.T0 + move
     if t0 < 0.05e-9:
         t0 += TREF
@@ -122,7 +127,7 @@ def transistor_off(tr, u, z):
                                                                         K_STEP_OFF)) + [
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
     d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS)
+                  options=loop.PLL_OPTIONS, save=["v(pref)", "v(fbd)"])
     t = d["x"]
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
@@ -161,7 +166,7 @@ def main():
     c = spice.Corner()
     rec = {}
     try:
-        p = mb.measure(c, rec)
+        p = mb.measure(c, rec, ns=(N,), noise=False)
         band = rec["bands"][N]
         rf = fit.fit_band(c, band, N, {"u": -p.vring / 2, "f": rec["f_mid"][band]}, "agree")
         u = rf.u_for(N * FREF)
@@ -186,7 +191,8 @@ def main():
     err_off = abs(m_off - s_off) / s_off * 100
     print(f"# injection on: transistors {s_on * 1e9:.3f} ns, model {m_on * 1e9:.3f} ns; "
           f"errors (ps) {np.round(np.array(e_on) * 1e12, 1).tolist()}")
-    print(f"# injection off: transistors {s_off * 1e9:.3f} ns, model {m_off * 1e9:.3f} ns")
+    print(f"# injection off: transistors {s_off * 1e9:.3f} ns, model {m_off * 1e9:.3f} ns; "
+          f"DIV - REFD (ps) {np.round(np.array(e_off) * 1e12, 1).tolist()}")
     spice.figure("settle_error_pct", max(err_on, err_off))
     spice.figure("settle_error_on_pct", err_on)
     spice.figure("settle_error_off_pct", err_off)

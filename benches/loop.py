@@ -137,7 +137,7 @@ class Settle:
         if os.path.exists(data):
             os.remove(data)
         spice.run(c, f"settle_{self.tag}", self.deck(), (), timeout_s=SETTLE_TIMEOUT_S,
-                  options="method=trap xtrtol=7", control=ctl)
+                  options="method=trap xtrtol=7", control=ctl, save=vecs)
         if not os.path.isfile(data):
             raise spice.SimError(f"settle run {self.tag} wrote no data")
         d = spice.read_wrdata(data)
@@ -316,9 +316,9 @@ class Transistor:
                 f"Bct ctrl 0 V = v(vring)+{u}",
                 f".ic {self.kick()}",
                 f".tran {self.step} {T0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
-            d = spice.run(self.c, f"align_{self.tag}_{attempt}", body,
-                          ["v(xpll.o1p)", "v(xpll.o1n)", "v(div)", "v(xpll.inj)", "v(vring)"],
-                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS)
+            vecs = ["v(xpll.o1p)", "v(xpll.o1n)", "v(div)", "v(xpll.inj)", "v(vring)"]
+            d = spice.run(self.c, f"align_{self.tag}_{attempt}", body, vecs,
+                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS, save=vecs)
             t = d["x"]
             o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
             x = o1[np.argmin(np.abs(o1 - x_est))]
@@ -357,8 +357,9 @@ class Transistor:
             f"Bcp cp 0 V = v(vring)+{u}", f"Bct ctrl 0 V = v(vring)+{u}",
             f".ic {self.kick()}",
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
-        d = spice.run(self.c, name, body, self.vectors() + ["i(vcm)"], timeout_s=LINE_TIMEOUT_S,
-                      options=PLL_OPTIONS)
+        vecs = self.vectors() + ["i(vcm)"]
+        d = spice.run(self.c, name, body, vecs, timeout_s=LINE_TIMEOUT_S, options=PLL_OPTIONS,
+                      save=vecs)
         d["i_pump"] = -d["i(vcm)"]
         return self.measure(d, ta, tb, LINE_CYCLES, name)
 
@@ -378,9 +379,9 @@ class Transistor:
             f".ic {self.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
             f"v(vtrk)={self.vring_op / 2}",
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
-        d = spice.run(self.c, name, body, self.vectors() + ["i(vcpm)", "i(vdd)", "v(clkout)"],
-                      options=PLL_OPTIONS,
-                      timeout_s=RUN_TIMEOUT_S)
+        vecs = self.vectors() + ["i(vcpm)", "i(vdd)"]
+        d = spice.run(self.c, name, body, vecs, options=PLL_OPTIONS, timeout_s=RUN_TIMEOUT_S,
+                      save=vecs)
         d["i_pump"] = d["i(vcpm)"]
         r = self.measure(d, ta, tb, RUN_CYCLES, name)
         t = d["x"]

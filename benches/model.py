@@ -38,7 +38,7 @@ def cpu_s():
     return r.ru_utime + r.ru_stime + mf.cpu_s()
 
 
-def ring(c, nom, rec):
+def ring(c, nom, rec, ns=PRC_NS):
     """Band curves and the ring's gains; the bands the search picks; the PRC bands' fits."""
     f_top = [1.3 * max(row) for row in nom.ring_f]
     f_low = [0.85 * min(row) for row in nom.ring_f]
@@ -59,29 +59,32 @@ def ring(c, nom, rec):
     f_mid = [p.ring_freq(b, p.mid) for b in range(8)]
     bands = {n: mf.search_band(f_mid, n * FREF) for n in NS}
     rec.update(sweep=sw, f_mid=f_mid, bands=bands, vring=vring)
-    fits = {n: mf.BandFit(sw["points"][bands[n]]) for n in PRC_NS}
+    fits = {n: mf.BandFit(sw["points"][bands[n]]) for n in ns}
     return p, fits
 
 
-def measure(c, rec):
-    """Every parameter the model takes from the transistors at this corner."""
+def measure(c, rec, ns=PRC_NS, noise=True):
+    """Every parameter the model takes from the transistors at this corner; with ns one N and
+    noise False (the agree bench), the injection's curve and clock-to-DIV at that N only and
+    none of the noise runs: the model's edge-by-edge loop at that N reads nothing else."""
     nom = Params.nominal(c.name if c.name in CORNERS else "tt")
     cpu = rec.setdefault("cpu", {})
+    rec["ns"], rec["noise"] = tuple(ns), noise
     t0 = cpu_s()
-    p, fits = ring(c, nom, rec)
+    p, fits = ring(c, nom, rec, ns)
     cpu["ring"] = cpu_s() - t0
     bands = rec["bands"]
-    n1, n2 = PRC_NS
+    n1 = ns[0]
     # clock-to-DIV at D = 2N, then the phase-response curves, two runs side by side
     td = mf.side_by_side([
         (lambda n=n: mf.clock_to_div(c, bands[n], fits[n].u_for(n * FREF), int(2 * n),
-                                     tag(n))) for n in PRC_NS])
-    for n, r in zip(PRC_NS, td):
+                                     tag(n))) for n in ns])
+    for n, r in zip(ns, td):
         fits[n].t_div = r["t_div"]
         fits[n].skew = r.get("skew")
     cpu["t_div"] = cpu_s() - t0 - cpu["ring"]
-    prc = dict(zip(PRC_NS, mf.side_by_side([
-        (lambda n=n: fit.prc_run(c, bands[n], fits[n], n, tag(n), decks=1)) for n in PRC_NS])))
+    prc = dict(zip(ns, mf.side_by_side([
+        (lambda n=n: fit.prc_run(c, bands[n], fits[n], n, tag(n), decks=1)) for n in ns])))
     cpu["prc"] = cpu_s() - t0 - cpu["ring"] - cpu["t_div"]
     t_inj = mf.inj_fall(prc[n1], prc[n1]["vring"])
     i_ring = fits[n1].i0
@@ -92,21 +95,22 @@ def measure(c, rec):
         # FB swept about REFD's own place (from the curve's run: REFD after INJ's fall)
         pr = mf.pump_run(c, i_ring, p.vring, t_inj + prc[n1]["refd_after_fall"])
         blocks["pump"] = pr
-        blocks["inj"] = mf.inj_noise(c, pr["vring"], pr["slews"])
+        if noise:
+            blocks["inj"] = mf.inj_noise(c, pr["vring"], pr["slews"])
         blocks["pump_dc"] = mf.pump_dc(c, pr["vring"])
         blocks["lpf"] = mf.lpf_values(c, p.vring)
         blocks["trk"] = mf.trk_run(c, p.vring)
         blocks["su"] = mf.bias_startup(c, i_ring)
 
     def chain_b():
-        for n in PRC_NS:
+        for n in ns:
             rf = fits[n]
             u = rf.u_for(n * FREF)
             isf = mf.isf_run(c, bands[n], u, rf.vring, rf.f_of(u), tag(n))
             blocks[("isf", n)] = isf
             blocks[("noise", n)] = mf.ring_noise(c, bands[n], u, rf.vring, 0.0, isf, tag(n),
                                                  i_ring)
-    mf.side_by_side([chain_a, chain_b])
+    mf.side_by_side([chain_a, chain_b] if noise else [chain_a])
     cpu["blocks_noise"] = cpu_s() - t0 - sum(cpu.values())
     rec.update(prc=prc, fits=fits, blocks=blocks, t_inj=t_inj)
     return assemble(c, p, rec)
@@ -115,12 +119,13 @@ def measure(c, rec):
 def assemble(c, p, rec):
     """The Params of this corner from the measurements."""
     prc, fits, blocks, bands = rec["prc"], rec["fits"], rec["blocks"], rec["bands"]
-    n1 = PRC_NS[0]
+    ns = rec.get("ns", PRC_NS)
+    n1 = ns[0]
     src = dict(p.source or {})
     where = f"model bench at {c.name}"
     # injection
     tabs = {}
-    for n in PRC_NS:
+    for n in ns:
         x0, beta = fit.prc_zero(prc[n]["x"], prc[n]["delta"])
         order = np.argsort(prc[n]["x"])
         tabs[n] = dict(x=[float(v) for v in prc[n]["x"][order]],
@@ -141,40 +146,23 @@ def assemble(c, p, rec):
     # noise
     duty = float(np.mean(pr["reset"])) / p.tref
     cp_w, cp_fc = mf.white_flicker(*dc["noise"])
-    sigma_inj, inj_parts = blocks["inj"]
-    l_inj = 10 * math.log10((2 * math.pi * FREF) ** 2 * sigma_inj ** 2 / FREF)
-    ring_rows = []
-    for n in PRC_NS:
-        isf = blocks[("isf", n)]
-        l1m, fc = mf.ring_phase_noise(isf, blocks[("noise", n)], n * FREF)
-        ring_rows.append([n, l1m, fc])
     lpf = blocks["lpf"][0]
     p = p.replace(
         t_inj=rec["t_inj"], inj_width=float(dn[0] - up[0]),
         prc_x=tabs[n1]["x"], prc_c=tabs[n1]["c"], prc_half_period=tabs[n1]["th"],
-        prc_n=list(PRC_NS), prc_xn=[tabs[n]["x"] for n in PRC_NS],
-        prc_cn=[tabs[n]["c"] for n in PRC_NS], prc_thn=[tabs[n]["th"] for n in PRC_NS],
+        prc_n=list(ns), prc_xn=[tabs[n]["x"] for n in ns],
+        prc_cn=[tabs[n]["c"] for n in ns], prc_thn=[tabs[n]["th"] for n in ns],
         t_refd=t_refd, t_div=fits[n1].t_div,
-        t_div_d=[[int(2 * n), fits[n].t_div] for n in PRC_NS],
+        t_div_d=[[int(2 * n), fits[n].t_div] for n in ns],
         icp_unit=icp15 / 15, cp_x=[float(v) for v in pr["x"]], cp_w=[float(v) for v in w],
         pherr_window=mf.pherr_window(pr["pherr"]),
         lpf_r=lpf["r"], lpf_c1=lpf["c1"], lpf_c2=lpf["c2"], lpf_r3=lpf["r3"],
         lpf_c3=lpf["c3"],
         ki_trk=blocks["trk"]["ki"], tau_trk_hold=blocks["trk"]["tau_hold"],
         tau_vring_su=blocks["su"]["tau_su"], tau_vring=blocks["su"]["tau"],
-        ring_l1m_dbc=ring_rows[0][1], ring_flicker_hz=ring_rows[0][2],
-        ring_noise_n=ring_rows, inj_l_dbc=l_inj, ref_l_dbc=REF_L_DBC,
-        cp_in2=cp_w * duty, cp_flicker_hz=cp_fc)
-    # bias, shifters and VRING referred to CTRL at each measured N's operating point, over
-    # the .noise sweep; bias_vn2 (white plus 1/f through two of its points, N = 7.5) is kept
-    # for reference only: the jitter integrates the sweep
-    rows = []
-    for n in PRC_NS:
-        f, s = bias_spectrum(p, rec, n)
-        rows.append([n, [float(v) for v in f], [float(v) for v in s]])
-    f, s = bias_spectrum(p, rec, n1)
-    b_w, b_fc = mf.white_flicker(mf.at_freq(f, s, mf.F_LO), mf.at_freq(f, s, mf.F_HI))
-    p = p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc, bias_noise_n=rows)
+        ref_l_dbc=REF_L_DBC, cp_in2=cp_w * duty, cp_flicker_hz=cp_fc)
+    if rec.get("noise", True):
+        p = noise_params(p, rec, ns)
     for key, how in (
             ("ring_ctrl", "band transients, CTRL stepped over the window, VTRK mid"),
             ("ring_f", "band transients, CTRL stepped over the window, VTRK mid"),
@@ -201,7 +189,35 @@ def assemble(c, p, rec):
                       "and injector stages, .noise sweeps of the shifters (coherent) and bias "
                       "at N = 7.5 and 5 (bias_noise_n)")):
         src[key] = f"{where}: {how}"
+    if not rec.get("noise", True):
+        src["noise"] = f"{where}: not measured (the agree bench's loop reads no noise)"
     return p.replace(source=src)
+
+
+def noise_params(p, rec, ns):
+    """The noise parameters: the injector's, the ring's at each N (ISF and .noise) and the
+    bias and shifters' CTRL-referred sweep."""
+    blocks = rec["blocks"]
+    n1 = ns[0]
+    sigma_inj, _ = blocks["inj"]
+    l_inj = 10 * math.log10((2 * math.pi * FREF) ** 2 * sigma_inj ** 2 / FREF)
+    ring_rows = []
+    for n in ns:
+        isf = blocks[("isf", n)]
+        l1m, fc = mf.ring_phase_noise(isf, blocks[("noise", n)], n * FREF)
+        ring_rows.append([n, l1m, fc])
+    p = p.replace(ring_l1m_dbc=ring_rows[0][1], ring_flicker_hz=ring_rows[0][2],
+                  ring_noise_n=ring_rows, inj_l_dbc=l_inj)
+    # bias, shifters and VRING referred to CTRL at each measured N's operating point, over
+    # the .noise sweep; bias_vn2 (white plus 1/f through two of its points, N = 7.5) is kept
+    # for reference only: the jitter integrates the sweep
+    rows = []
+    for n in ns:
+        f, s = bias_spectrum(p, rec, n)
+        rows.append([n, [float(v) for v in f], [float(v) for v in s]])
+    f, s = bias_spectrum(p, rec, n1)
+    b_w, b_fc = mf.white_flicker(mf.at_freq(f, s, mf.F_LO), mf.at_freq(f, s, mf.F_HI))
+    return p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc, bias_noise_n=rows)
 
 
 def bias_parts(p, rec, n):

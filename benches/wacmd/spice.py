@@ -55,7 +55,8 @@ _ERR = re.compile(r"(^|\s)(error|fatal|singular matrix|timestep too small|"
 _IGNORE = re.compile(r"(warning|no error|error\s*=\s*0)", re.I)
 
 
-def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", control=None):
+def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", control=None,
+        save=None):
     """Write deck NAME.sp in the corner's folder and run it in ngspice, one thread.
 
     body holds the circuit and the analysis lines (e.g. '.tran ...'); the header, the cells and a
@@ -65,6 +66,8 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
     control, when given, is a list of .control lines that replaces the default 'run' and
     'wrdata' (for loops of alterparam/reset/tran); it may write its own files in the folder,
     and vectors should then be empty.
+    save, when given, is the list of vectors ngspice keeps (.save): the rest are not stored at
+    each time point, which costs CPU on a large deck and changes no value.
     """
     deck = os.path.join(corner.dir, f"{name}.sp")
     data = os.path.join(corner.dir, f"{name}.dat")
@@ -77,6 +80,7 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
             f".include {corner.netlist}",
             f".options {options}" if options else "",
             body,
+            f".save {' '.join(save)}" if save else "",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -134,7 +138,7 @@ def run_points(corner, name, body, points, analysis, vectors, timeout_s=3600,
         files.append(data)
         ctl += [f"alterparam {key}={val}" for key, val in p.items()]
         ctl += ["reset", analysis, f"wrdata {data} {' '.join(vectors)}", "destroy all"]
-    run(corner, name, body, (), timeout_s=timeout_s, options=options, control=ctl)
+    run(corner, name, body, (), timeout_s=timeout_s, options=options, control=ctl, save=vectors)
     out = []
     for data in files:
         if not os.path.isfile(data):
