@@ -67,7 +67,7 @@ def transistor_on(tr, u):
         f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
         f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
     d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS, save=tr.vectors())
+                  options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
     t = d["x"]
     vr = float(np.mean(d["v(vring)"]))
     inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
@@ -101,7 +101,7 @@ def transistor_off(tr, u, z):
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
     vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"]
     d = spice.run(c, "agree_off_align", pre, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
-                  save=vecs)
+                  save=vecs, optran=False)
     t = d["x"]
     o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
     f_free = meas.mean_frequency(o1, loop.T0 + 1.5 * TREF, t[-1])
@@ -127,7 +127,7 @@ def transistor_off(tr, u, z):
                                                                         K_STEP_OFF)) + [
         "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
     d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS, save=["v(pref)", "v(fbd)"])
+                  options=loop.PLL_OPTIONS, save=["v(pref)", "v(fbd)"], optran=False)
     t = d["x"]
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")

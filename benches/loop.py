@@ -53,9 +53,11 @@ class Settle:
 
     def fit(self):
         c, n, tag = self.c, self.n, self.tag
-        self.band, self.bands, pc = fit.choose_band(c, n, tag)
+        # the bands at the window centre do not depend on N: N = 5 takes the same points
+        self.band_pts = fit.band_points(c, tag, decks=2)
+        self.band, self.bands, pc = fit.choose_band(c, n, tag, self.band_pts)
         self.rf = fit.fit_band(c, self.band, n, pc, tag)
-        self.prc = fit.prc_run(c, self.band, self.rf, n, tag)
+        self.prc = fit.prc_run(c, self.band, self.rf, n, tag, decks=2)
         self.coef, self.prc_rms = fit.prc_series(self.prc["theta"], self.prc["delta"])
         self.x0, self.beta = fit.prc_zero(self.prc["x"], self.prc["delta"])
         self.area = fit.pulse_area(self.prc["inj_t"], self.prc["inj_v"], self.prc["vring"])
@@ -211,18 +213,19 @@ ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
-NUDGE = 1e-3             # V: a held CTRL moved off a value where ngspice crawls
+NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
 N5_STEP_MIN = 2e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
                          # their charges differed by less than the counts' noise)
 RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
 def nudged(run, u, name, shift):
-    """run(u, name, shift), and once more from NUDGE higher if ngspice ran past its time-out."""
+    """run(u, name, shift), and once more from NUDGE higher if ngspice found no operating point
+    (or ran past its time-out)."""
     try:
         return run(u, name, shift)
     except spice.SimError as e:
-        if "timed out" not in str(e):
+        if not isinstance(e, spice.NoOperatingPoint) and "timed out" not in str(e):
             raise
         print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
         return run(u + NUDGE, name + "_nudged", shift)
@@ -318,7 +321,8 @@ class Transistor:
                 f".tran {self.step} {T0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
             vecs = ["v(xpll.o1p)", "v(xpll.o1n)", "v(div)", "v(xpll.inj)", "v(vring)"]
             d = spice.run(self.c, f"align_{self.tag}_{attempt}", body, vecs,
-                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS, save=vecs)
+                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS, save=vecs,
+                          optran=False)
             t = d["x"]
             o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
             x = o1[np.argmin(np.abs(o1 - x_est))]
@@ -344,9 +348,9 @@ class Transistor:
 
     def open_loop(self, u, name, shift=None):
         """CTRL (and the pump's output) held at VRING + u: the pump's net charge a REF cycle over
-        the count's window, and the run's data. ngspice crawls at a few held CTRL values (at
-        ff_cold a count ran past 1200 s where 200 s is usual; 1 mV either side ran normally):
-        a count that times out is run again NUDGE higher (the count measures its own u)."""
+        the count's window, and the run's data. At a few held CTRL values ngspice's operating
+        point misses (Newton, gmin and source stepping) where 1 mV either side it does not:
+        such a count is run again NUDGE higher (the count measures its own u)."""
         return nudged(self._open_loop, u, name, shift)
 
     def _open_loop(self, u, name, shift=None):
@@ -359,15 +363,15 @@ class Transistor:
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcm)"]
         d = spice.run(self.c, name, body, vecs, timeout_s=LINE_TIMEOUT_S, options=PLL_OPTIONS,
-                      save=vecs)
+                      save=vecs, optran=False)
         d["i_pump"] = -d["i(vcm)"]
         return self.measure(d, ta, tb, LINE_CYCLES, name)
 
     def closed(self, u, name, shift=None):
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
-        tracking integrator running), RUN_CYCLES measured. A run that crawls in ngspice (at
-        ff_cold a 0 ps run from the line's zero ran past 1200 CPU-seconds; the same deck from
-        1 mV higher took 294) is run again from NUDGE higher: the loop settles from either."""
+        tracking integrator running), RUN_CYCLES measured. A run whose operating point ngspice
+        misses (at ff_cold, the 0 ps run from the line's zero in two runs of the bench) is run
+        again from NUDGE higher: the loop settles from either."""
         return nudged(self._closed, u, name, shift)
 
     def _closed(self, u, name, shift=None):
@@ -381,7 +385,7 @@ class Transistor:
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcpm)", "i(vdd)"]
         d = spice.run(self.c, name, body, vecs, options=PLL_OPTIONS, timeout_s=RUN_TIMEOUT_S,
-                      save=vecs)
+                      save=vecs, optran=False)
         d["i_pump"] = d["i(vcpm)"]
         r = self.measure(d, ta, tb, RUN_CYCLES, name)
         t = d["x"]
@@ -558,11 +562,12 @@ def lock_plot(settle, run, path, corner):
     fig.savefig(path, dpi=80)
 
 
-def n5_offset(c, beta):
-    """N = 5: the band, its fit, and the injection's correction at the zero of the equilibrium
-    line. Its waits take N = 7.5's beta, at most 0.5: beta is larger at N = 5 (up to 1.35,
-    model bench), where up to 1.5 it leaves less of the error than 0.5 does."""
-    band, _, pc = fit.choose_band(c, 5.0, "n5")
+def n5_offset(c, beta, band_pts):
+    """N = 5: the band (from the settle run's band points), its fit, and the injection's
+    correction at the zero of the equilibrium line. Its waits take N = 7.5's beta, at most
+    0.5: beta is larger at N = 5 (up to 1.35, model bench), where up to 1.5 it leaves less of
+    the error than 0.5 does."""
+    band, _, pc = fit.choose_band(c, 5.0, "n5", band_pts)
     rf = fit.fit_band(c, band, 5.0, pc, "n5")
     tr = Transistor(c, 5.0, band, rf, "n5")
     tr.set_beta(min(beta, 0.5))
@@ -600,7 +605,7 @@ def main():
             spice.figure("lock_settle_us", rs["t_lock"] * 1e6)
             return
         with ThreadPoolExecutor(max_workers=1) as side:
-            job5 = side.submit(n5_offset, c, s.beta)
+            job5 = side.submit(n5_offset, c, s.beta, s.band_pts)
             tr = Transistor(c, 7.5, s.band, s.rf, "n75")
             tr.set_beta(s.beta)
             tr.align(rs["u"])

@@ -138,12 +138,20 @@ def free_running(c, name, cases, stop=20e-9, t_from=6e-9, step=20e-12, divider=F
     return out
 
 
-def choose_band(c, n, tag):
+def band_points(c, tag, decks=4):
+    """The eight bands free running at the window centre (D = 15): one point each."""
+    return free_running(c, f"bands_{tag}", [(b, (0.0, 0.5), 0.0) for b in range(8)],
+                        decks=decks)
+
+
+def choose_band(c, n, tag, res=None):
     """The band search as the logic runs it, on the eight bands free running at the window
-    centre: a binary search for the highest band whose centre is below the target, then its
-    upper neighbour, the nearer kept (F6). Returns (band, {band: f}, the band's point)."""
+    centre (band_points, run here unless res gives them): a binary search for the highest
+    band whose centre is below the target, then its upper neighbour, the nearer kept (F6).
+    Returns (band, {band: f}, the band's point)."""
     target = n * FREF
-    res = free_running(c, f"bands_{tag}", [(b, (0.0, 0.5), 0.0) for b in range(8)], decks=4)
+    if res is None:
+        res = band_points(c, tag)
     f = {b: r["f"] for b, r in enumerate(res)}
     lo, hi = 0, 7
     while lo < hi:

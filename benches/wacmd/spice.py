@@ -11,12 +11,26 @@ import resource
 import signal
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
 
+# ngspice runs at a time from one bench's threads: $WACMD_NGSPICE_JOBS when set (a machine
+# shared with other benches), else as many as the bench starts
+_JOBS = os.environ.get("WACMD_NGSPICE_JOBS", "")
+if _JOBS and not (_JOBS.isdigit() and int(_JOBS) > 0):
+    print(f"error: WACMD_NGSPICE_JOBS is {_JOBS!r}, not a positive whole number", file=sys.stderr)
+    sys.exit(1)
+_SLOTS = threading.BoundedSemaphore(int(_JOBS)) if _JOBS else None
+
+
 class SimError(RuntimeError):
     """A simulation failed or a measurement found nothing."""
+
+
+class NoOperatingPoint(SimError):
+    """ngspice found no operating point (Newton, gmin and source stepping all failed)."""
 
 
 def fail(msg):
@@ -56,7 +70,7 @@ _IGNORE = re.compile(r"(warning|no error|error\s*=\s*0)", re.I)
 
 
 def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", control=None,
-        save=None):
+        save=None, optran=True):
     """Write deck NAME.sp in the corner's folder and run it in ngspice, one thread.
 
     body holds the circuit and the analysis lines (e.g. '.tran ...'); the header, the cells and a
@@ -68,6 +82,9 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
     and vectors should then be empty.
     save, when given, is the list of vectors ngspice keeps (.save): the rest are not stored at
     each time point, which costs CPU on a large deck and changes no value.
+    optran False turns off ngspice's last resort for an operating point that Newton, gmin and
+    source stepping all miss (a transient of 10 us from zero, which on a whole PLL runs for
+    hours): the run then fails at once with NoOperatingPoint.
     """
     deck = os.path.join(corner.dir, f"{name}.sp")
     data = os.path.join(corner.dir, f"{name}.dat")
@@ -86,12 +103,21 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=9",
+            "" if optran else "optran 1 1 1 0 0 0",
             *(control if control is not None else
               ["run", f"wrdata {data} {vec}" if vec else ""]),
             ".endc",
             ".end", ""]
     with open(deck, "w") as f:
         f.write("\n".join(text))
+    if _SLOTS is None:
+        return _run(corner, name, deck, data, log, vec, timeout_s)
+    with _SLOTS:
+        return _run(corner, name, deck, data, log, vec, timeout_s)
+
+
+def _run(corner, name, deck, data, log, vec, timeout_s):
+    """ngspice on the written deck, its checks, and its data."""
     # the time-out counts ngspice's own CPU seconds (RLIMIT_CPU, set on the child once it runs:
     # no preexec_fn, which is unsafe in the benches' threads), so that a run's fate does not hang
     # on how loaded the machine is; four times as much wall time is the backstop
@@ -114,6 +140,8 @@ def run(corner, name, body, vectors=(), timeout_s=3600, options="method=trap", c
         f.write(p.stdout + "\n" + p.stderr)
     bad = [ln for ln in (p.stdout + "\n" + p.stderr).splitlines()
            if _ERR.search(ln) and not _IGNORE.search(ln)]
+    if "operating point could not be simulated" in p.stdout + p.stderr:
+        raise NoOperatingPoint(f"ngspice found no operating point for {name} (see {log})")
     if p.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {name} (see {log}): " + "; ".join(bad[:3]))
     if not vec:
