@@ -13,6 +13,9 @@
 
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
+# ngspice runs at a time from one bench (benches/wacmd/spice.py): two, so that the sign-off's
+# JOBS benches put about 2 x JOBS decks on the machine, not the 20 to 25 of up to 5 a bench
+export WACMD_NGSPICE_JOBS ?= 2
 CONFIG := signoff/wacmd.toml
 STAMP  := build/.setup
 CROSSINGS := ss_cold,ff_hot,ss_hot_rclow,ff_cold_rchigh
