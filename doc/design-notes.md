@@ -390,6 +390,33 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   (loop 30 a corner, agree 10, ripple 15): by the loop bench's own CPU prints the fits take
   about 3 CPU-minutes and the settle run 5.5 (tt) to 8.5 (ff_cold) before any transistor
   run. cpu-budget stays pending.
+- CPU, second redesign: the agree bench (commit 62fd7d2). It measured every model parameter at
+  both N, noise included, though its model run reads only N = 7.5's parameters and no noise;
+  now it measures only those, and takes one injection-off pre-run instead of two (the
+  corrected CTRL from the first, DIV's first rise scaled by f_free/fn). The PLL decks keep only
+  the vectors they read. `signoff sim signoff/wacmd.toml agree --corner tt`, commits a89bf7c and
+  62fd7d2: 27.0 -> 20.8 CPU-minutes, on a machine whose load fell during the second run; the
+  removed decks account for about 2.5 of it (noise chain 66 s, N = 5's curve 38 s, the second
+  pre-run 40 s). settle_error 144.83 -> 144.23 % (DIV 11.2 ps from REFD at the start where the
+  second pre-run put it at 3.4 ps; both reach 14 to 16 ps before the step and end at -8.19 ps).
+  What is left is the 1 us injection-off run (about 950 CPU-seconds at tt) and the 30-cycle
+  injection-on run (about 335): about 80 % of the bench, set by what the bench must run.
+- CPU, third redesign: the loop bench (commit f00746d). The ff_cold crawl: when Newton, gmin
+  and source stepping all missed the whole PLL's operating point, ngspice fell back to a 10 us
+  transient from zero (its log: "Transient op started"), which on the whole PLL runs for hours,
+  until the time-out. Fix: that fallback is off in the PLL decks (optran 1 1 1 0 0 0); a missed
+  operating point fails in seconds and is run again 1 mV up. Why it misses is not traced: the
+  same deck converged at the first gmin stepping in 4 of 4 runs alone (270 to 277 CPU-seconds).
+  The eight bands at the window centre are simulated once for both N, in two decks instead of
+  four, the curve's points in two instead of three (each deck spends about 14 s reading the
+  kit's models); the data are bit-identical. `WACMD_NGSPICE_JOBS=2 signoff sim
+  signoff/wacmd.toml loop --corner tt`, commit f00746d: every figure equal to the run at
+  a89bf7c (9.105 ppm, spur -39.14 dBc, inj_offset_n5 -23.70 ps), 49.6 -> 41.7 CPU-minutes, of
+  which about 100 s are the fits and N = 5's bands and the rest a quieter machine. A bench now
+  runs at most $WACMD_NGSPICE_JOBS decks at once (the Makefile sets 2): the sign-off had put 20
+  to 25 decks of 0.7 to 0.9 GB each on 8 cores and 24 GiB. What stays over the shares: the
+  loop's 14 whole-PLL transient runs (about 33 CPU-minutes at tt) and the agree bench's two
+  long runs (about 21); the whole PLL's time point is what costs.
 - Tried in the same redesign and reverted: N = 5 from two counts. At tt they lay 2.7 mV apart
   on the flat part of the charge curve (-0.472 and -0.456 fC a cycle), did not bracket zero,
   and the line through them put the zero 80 mV away: inj_offset_n5 -80.8 ps. Back to three
