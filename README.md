@@ -8,12 +8,15 @@ stage 1's outputs and realigns the ring, and a PLL holds the ring's free-running
 N x 100 MHz so that the injection corrects little. The logic (rtl/, SystemVerilog) powers it
 up, searches the band, acquires, turns injection on, declares lock and watches for its loss.
 
-This is release 0.2: the nine leaf blocks in SKY130 transistors (one hand-written SPICE
-subcircuit each in cells/, kit devices only), the logic, the edge-by-edge loop model (model/)
-with its parameters measured on the transistors at each corner, cocotb on Icarus closing the
-logic around the model, and a bench for each block and for the whole loop. Not built yet: the
-logic through the OpenROAD flow and the ring's layout (releases 0.3 and 1.0), the datasheet;
-signoff/pending lists each, with every figure not yet met.
+This is release 0.2, with release 0.3 begun: the nine leaf blocks in SKY130 transistors (one
+hand-written SPICE subcircuit each in cells/, kit devices only), the logic, the edge-by-edge
+loop model (model/) with its parameters measured on the transistors at each corner, cocotb on
+Icarus closing the logic around the model, a bench for each block and for the whole loop, and
+the ring drawn (layout/wacmd_ring.tcl, Magic), DRC and LVS clean and extracted. The extracted
+ring is far slower than its schematic and misses its range (below, "The drawn ring"), so the
+PLL's benches still simulate the ring's schematic with its floorplan wire loads. Not built
+yet: the ring sized for its drawn loads, the logic through the OpenROAD flow (release 1.0),
+the datasheet; signoff/pending lists each, with every figure not yet met.
 
 ```
  VDD ─► wacmd_bias ─► VRING (quiet ring rail), IREF ───────────────────────────────┐
@@ -188,12 +191,13 @@ benches/pn_plot.py from that run's folders.
 
 ## Run it
 
-On a fresh machine of this project's kind (Python 3.11, ngspice, Icarus Verilog, Yosys and
-`signoff` on the PATH, the SKY130 kit under $PDK_ROOT), from the project's root:
+On a fresh machine of this project's kind (Python 3.11, ngspice, Icarus Verilog, Yosys, Magic,
+Netgen, KLayout and `signoff` on the PATH, the SKY130 kit under $PDK_ROOT), from the project's root:
 
     make loop     # set-up, then the loop bench at N = 7.5, tt: prints the loop's figures and
                   # writes the lock transient, doc/plots/loop_lock.png
-    make test     # set-up, then pytest, the whole sign-off and the pending list
+    make test     # set-up, then pytest, the whole sign-off, the pending list and the drawn
+                  # ring's sign-off (its layout built first: make layout)
 
 Both install the Python packages of requirements.txt first (`make setup`). `make test` is what
 CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring CORNER=tt`.
@@ -219,8 +223,11 @@ The project needs `signoff`, the sign-off tool of this workplace (`signoff help`
 runs `signoff run signoff/wacmd.toml`, which compares the locked limits
 (signoff/wacmd.limits.toml, signoff/ring.limits.toml) with the specification's own copies
 itself, runs every bench at every corner, judges each row and plants the three faults listed
-in signoff/wacmd.toml in copies of the project. Its last line is the verdict, and only SIGNOFF
-PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending list
+in signoff/wacmd.toml in copies of the project. Then `signoff run signoff/ring.toml` judges the
+drawn ring: DRC (the kit's KLayout deck and Magic's full rules), LVS (Netgen, against the ring's
+schematic without its floorplan wire loads, build/lvs/), extraction, the ring bench on the
+extracted ring at every corner, and the layout's planted fault. Each run's last line is its
+verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints; SIGNOFF FAIL fails CI.
 
 ## Layout of the project
@@ -228,9 +235,10 @@ PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pen
 | Folder | What |
 |---|---|
 | cells/ | the nine leaf blocks, kit devices only, each size's reason beside it; wacmd_pll.spice ties them |
+| layout/ | wacmd_ring.tcl (the ring drawn in Magic from the kit's device generators; `make layout` builds it into build/), plot_layout.py (the layout's plot) |
 | rtl/ | the logic: sequencer, band search, lock and loss detectors, crossings, registers |
 | model/ | the edge-by-edge loop model (wacmd_model), its linear analysis and jitter estimate |
 | benches/ | one bench a block, the loop, ripple, start-up, aim, model and agree benches (Python command benches writing plain ngspice decks), benches/wacmd/ (running ngspice, measuring, fitting), benches/behavioural/ (the settle run's phase-domain ring and its logic wrapper) |
-| signoff/ | wacmd.toml (the configuration), the locked limits, benches/BLOCK.toml (each bench and its rows), crossings.toml, pending |
+| signoff/ | wacmd.toml (the configuration), ring.toml (the drawn ring's), the locked limits, benches/BLOCK.toml (each bench and its rows), crossings.toml, pending |
 | tests/ | pytest (measurements on known waveforms in tests/cases/, the leaf-cell rule, the bench runner, the model), tests/logic/ (cocotb), tests/faults/ (the planted faults) |
 | doc/ | blocks.md (ports and budgets), benches.md (how each bench measures), design-notes.md, design_review.rst (the review table), crossings.md (with crossings_table.py, its generator), plots/, results_table.py (writes the results table above), review_figures.py (rewrites the review table's quoted figures from a run) |
