@@ -32,23 +32,24 @@ the datasheet; signoff/pending lists each, with every figure not yet met.
 ## Results
 
 All figures below come from one run, the release run: `make test` (pytest, then `signoff run
-signoff/wacmd.toml -j 8`) in a fresh clone of commit be923f1 on 2026-12-21, on this project's
-8-core machine. Every figure is a schematic's (the blocks' SPICE netlists with floorplan wire
-loads; no layout is extracted yet), from transistor benches, except the rows of the loop model
-(random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows), which the
-model bench computes from parameters it measures on the transistors at that corner, and
-logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band or
-sample that the bench prints; the verdict is against the row's limit in that run.
+signoff/wacmd.toml -j 8`, then `signoff run signoff/ring.toml -j 8`) in a fresh clone of commit
+406d36a on 2026-12-21, on this project's 8-core machine. Every figure in this table is a
+schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's extracted
+figures are in "The drawn ring", below), from transistor benches, except the rows of the loop
+model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows),
+which the model bench computes from parameters it measures on the transistors at that corner,
+and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band
+or sample that the bench prints; the verdict is against the row's limit in that run.
 
-That run ended SIGNOFF OPEN: every row that failed is on the pending list, with its reason, and
-the three planted faults were caught. The loop locks at every corner: 9.1 ppm (tt), 77.1 ppm
-(ss_hot) and 21.5 ppm (ff_cold), the worse of the settle run and the three transistor runs.
-random_jitter is the model's estimate, now integrated over the whole .noise sweep of the ring's
-shifters; it read low in earlier releases (7.16 ps at worst, against 13.9 ps now at tt).
+Both sign-offs ended SIGNOFF OPEN: every row that failed is on the pending list, with its
+reason, and the four planted faults (three in signoff/wacmd.toml, one in the layout) were
+caught. The loop locks at every corner: 9.1 ppm (tt), 77.1 ppm (ss_hot) and 21.5 ppm (ff_cold),
+the worse of the settle run and the three transistor runs. random_jitter is the model's
+estimate, integrated over the whole .noise sweep of the ring's shifters.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-Run: make test, commit be923f1, 2026-12-21.
+Run: make test, commit 406d36a, 2026-12-21.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
@@ -65,7 +66,7 @@ Run: make test, commit be923f1, 2026-12-21.
 | bandwidth (1 to 3 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | met |
 | lock_time (≤ 10 us) | 6.19 | 6.22 | 5.39 | met |
 | power (≤ 12 mW) | 4.838 |  |  | met |
-| model_agreement (≤ 20 %) | 144.8 | 29.94 | 47.26 | missed (pending) |
+| model_agreement (≤ 20 %) | 144.2 | 27.9 | 47.26 | missed (pending) |
 | logic_tests (≤ 0) | 0 |  |  | met |
 | flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
@@ -189,6 +190,29 @@ three corners), doc/plots/phase_noise.png (the loop model's phase noise by sourc
 each corner; an estimate). Written by the loop bench itself, benches/ring_plot.py and
 benches/pn_plot.py from that run's folders.
 
+## The drawn ring
+
+The ring with its injection switches, shifters and reference is drawn in layout/wacmd_ring.tcl
+(Magic, the kit's device generators, hand-placed and hand-wired): one stage cell placed five
+times in a row (stages 1 to 4 and the shadow), the reference, shifters and band steering at the
+left end, the shadow's buffer at the right. From the release run's `signoff run
+signoff/ring.toml` (make test, commit 406d36a): DRC clean in the kit's KLayout deck and Magic's
+full rules, LVS matched (135 devices), 1310 fF of wiring, area 28359 um2 (row ring_area, the
+bounding box; 279.4 x 101.5 um), the planted layout fault caught by LVS. Every figure below is
+the extracted ring's, from the ring bench:
+
+| Row (limit) | tt | ss_hot | ff_cold | Verdict |
+|---|---|---|---|---|
+| range_high_extracted (≥ 750 MHz) | 525.8 | 469.9 | 574.5 | missed (pending) |
+| lowest frequency, band 0 (the review's ≤ 450 MHz at ff_cold) | 191.7 | 196.8 | 181.9 | met |
+| ring_area (printed) | 28359 um2 | | | reported |
+
+The drawn ring runs at 0.55 to 0.57 of the schematic's speed: each stage output carries about
+26 fF of wiring (O4 37 fF) and its drains' junctions, against the schematic's 12 fF and no
+junctions (design notes, wacmd_ring drawn). Until the ring is sized for its drawn loads, the
+PLL's benches simulate the schematic with its floorplan wire loads. Plot: doc/plots/ring_layout.png
+(layout/plot_layout.py, from the release run's GDS).
+
 ## Run it
 
 On a fresh machine of this project's kind (Python 3.11, ngspice, Icarus Verilog, Yosys, Magic,
@@ -204,18 +228,18 @@ CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
-Run time: the release run (commit be923f1) took 82 minutes on 8 cores (for about its first 20
-minutes the machine also ran two other jobs) and 479 CPU-minutes (user plus system, as `time`
-prints it for .ci/run), against the architecture's 240 (590 CPU-minutes
-in the run before, commit eb8a3b2): on a 2-core machine it would not fit CI's 120 minutes. By
-bench, from the benches' own prints in that run (CPU-minutes, all corners): loop 195 (58.6 tt,
-60.4 ss_hot, 76.4 ff_cold), agree 103, ripple 57, ring 22, model 19; every other bench, pytest
-and the faults 83. The sign-off runs 8 benches at once and the loop and agree benches up to 4
-ngspice runs each, so the machine was oversubscribed for most of the run and these CPU figures
-include the cost of sharing cores (the loop bench alone at tt, on a machine less loaded, took
-39.6). The loop, agree and ripple benches are over their shares; the overrun stands in
-signoff/pending (cpu-budget). One ngspice thread a run; every run has a time-out on its own
-CPU seconds.
+Run time: the release run (make test in a fresh clone of commit 406d36a, .ci/run) took 78
+minutes on 8 cores and 499 CPU-minutes (user plus system, as `time` prints it for .ci/run),
+against the architecture's 240 (479 at be923f1, 590 at eb8a3b2): on a 2-core machine it would
+not fit CI's 120 minutes. By bench, from the benches' own prints in that run (CPU-minutes, all
+corners): loop 191 (53.3 tt, 59.9 ss_hot, 77.6 ff_cold), agree 100, ripple 50, ring 21, model
+17; the drawn ring's sign-off 28 (its ring bench on the extracted ring 27.6); every other bench,
+pytest and the faults 92. The sign-off runs 8 benches at once, each at most 2 ngspice runs
+($WACMD_NGSPICE_JOBS, set by the Makefile), so the machine was fully loaded for most of the run
+and these CPU figures include the cost of sharing cores (the loop bench alone at tt, on a
+quieter machine, took 41.7). The loop, agree and ripple benches are over their shares after
+three recorded redesigns (design notes, loop bench); the overrun stands in signoff/pending
+(cpu-budget). One ngspice thread a run; every run has a time-out on its own CPU seconds.
 
 ## Sign-off
 
