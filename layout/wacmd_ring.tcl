@@ -58,6 +58,14 @@ proc tracks {} {
     array unset X
     array unset T
 }
+# a strip onto the net's track in channel ch, laid across the row (RCH names it while a row is
+# drawn): a via on the strip itself, no stub
+set RCH ""
+proc inrow {ch net x} {
+    set y [land $ch $net $x]
+    m1v $x [expr {$y - 0.2}] [expr {$y + 0.2}]
+    v1 $x $y
+}
 # a metal3 riser at x joining the net's tracks in the channels named
 proc riser {x net chans {ylo ""} {yhi ""}} {
     global T
@@ -86,7 +94,7 @@ proc pin {name layer x y} {
 # Returns the right edge.
 set NDEV 0
 proc dev {type w l nf xl yc flip sd g strips gate body} {
-    global NDEV
+    global NDEV T RCH
     set nm d[incr NDEV]
     if {[llength $strips] != $nf + 1} {error "device $nm: $nf fingers need [expr {$nf + 1}] strips"}
     box 0 0 0 0
@@ -103,7 +111,8 @@ proc dev {type w l nf xl yc flip sd g strips gate body} {
     set p [expr {$l + 0.29}]
     set k 0
     foreach n $strips {
-        stub $sd $n [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$yc + $s * $w / 2.0}]
+        set xk [expr {$xc + ($k - $nf / 2.0) * $p}]
+        if {$RCH ne "" && [info exists T($RCH,$n)]} {inrow $RCH $n $xk} else {stub $sd $n $xk [expr {$yc + $s * $w / 2.0}]}
         incr k
     }
     for {set j 0} {$j < $nf} {incr j} {
@@ -199,10 +208,13 @@ chan E 14.5 {VSS FT}
 chan D 15.9 {VSS OP FT ON}
 chan C 24.9 {OP SG ON IN1 IN2}
 chan B 28.4 {BG2 BG1 BG0 TBIAS OP BIAS ON}
-chan A 40.5 {VRING - OP}
-set T(A,ON) $T(A,OP)
+chan A 40.5 {VRING}
+# the pMOS drains' track across their row, above the small latch pMOS's gate contact
+set T(R,OP) [expr {$yP + 0.3}]
+set T(R,ON) $T(R,OP)
 array set STY [array get T]
 set pl pfet_01v8_lvt
+set RCH R
 set x 2.3
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {VRING OP} BG2 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
@@ -216,6 +228,7 @@ set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
+set RCH ""
 set x 11.4
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT OP} IN2 VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
@@ -228,8 +241,8 @@ set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF V
 riser $XIN1 IN1 C 18.5
 riser $XIN2 IN2 C 18.5 29.2
 riser $XSG SG C 15.4
-riser $XOP OP {D C B A}
-riser $XON ON {D C B A}
+riser $XOP OP {D C B R}
+riser $XON ON {D C B R}
 riser 22.5 FT {E D}
 riser 24.5 VSS {E D}
 # the rails, through the cell; RY keeps their heights for the top level
