@@ -58,12 +58,12 @@ proc tracks {} {
     array unset X
     array unset T
 }
-# a strip onto the net's track in channel ch, laid across the row (RCH names it while a row is
-# drawn): a via on the strip itself, no stub
+# a strip (centre yc) onto the net's track in channel ch, laid across the row (RCH names it while
+# a row is drawn): a via on the strip itself or a short jog from it
 set RCH ""
-proc inrow {ch net x} {
+proc inrow {ch net x yc} {
     set y [land $ch $net $x]
-    m1v $x [expr {$y - 0.2}] [expr {$y + 0.2}]
+    m1v $x [expr {min($y - 0.2, $yc)}] [expr {max($y + 0.2, $yc)}]
     v1 $x $y
 }
 # a metal3 riser at x joining the net's tracks in the channels named
@@ -112,7 +112,7 @@ proc dev {type w l nf xl yc flip sd g strips gate body} {
     set k 0
     foreach n $strips {
         set xk [expr {$xc + ($k - $nf / 2.0) * $p}]
-        if {$RCH ne "" && [info exists T($RCH,$n)]} {inrow $RCH $n $xk} else {stub $sd $n $xk [expr {$yc + $s * $w / 2.0}]}
+        if {$RCH ne "" && [info exists T($RCH,$n)]} {inrow $RCH $n $xk $yc} else {stub $sd $n $xk [expr {$yc + $s * $w / 2.0}]}
         incr k
     }
     for {set j 0} {$j < $nf} {incr j} {
@@ -205,7 +205,7 @@ set yP 36.6
 newcell ring_stage
 chan G 0.5  {NF}
 chan E 14.5 {VSS FT}
-chan D 15.9 {VSS OP FT ON}
+chan D 15.9 {VSS - FT}
 chan C 24.9 {OP SG ON IN1 IN2}
 chan B 28.4 {BG2 BG1 BG0 TBIAS OP BIAS ON}
 chan A 40.5 {VRING}
@@ -228,7 +228,11 @@ set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
-set RCH ""
+# the nMOS drains' tracks across their row, below the small latch nMOS's gate contacts; ON's
+# lower, as the switch has a drain on each
+set T(Q,OP) [expr {$yN - 0.3}]
+set T(Q,ON) [expr {$yN - 0.9}]
+set RCH Q
 set x 11.4
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {FT OP} IN2 VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
@@ -236,13 +240,14 @@ set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {VSS OP} ON VSS]
 set x [dev nfet_01v8 2 0.15 1 $x $yN 1 D C {OP ON} SG VSS]
 set x [dev nfet_01v8 0.42 0.3 1 $x $yN 1 D C {ON VSS} OP VSS]
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {ON FT} IN1 VSS]
+set RCH ""
 # foot: W 88 as 8 fingers of 11
 set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
 riser $XIN1 IN1 C 18.5
 riser $XIN2 IN2 C 18.5 29.2
 riser $XSG SG C 15.4
-riser $XOP OP {D C B R}
-riser $XON ON {D C B R}
+riser $XOP OP {Q C B R} 19.0
+riser $XON ON {Q C B R}
 riser 22.5 FT {E D}
 riser 24.5 VSS {E D}
 # the rails, through the cell; RY keeps their heights for the top level
