@@ -93,12 +93,14 @@ proc pin {name layer x y} {
 # strips: the net of each source/drain strip from the left; body: the net its guard ring ties to.
 # Returns the right edge.
 set NDEV 0
+# GUARD 0: no guard ring of its own (a row in a shared well with its own tap)
+set GUARD 1
 proc dev {type w l nf xl yc flip sd g strips gate body} {
-    global NDEV T RCH
+    global NDEV T RCH GUARD
     set nm d[incr NDEV]
     if {[llength $strips] != $nf + 1} {error "device $nm: $nf fingers need [expr {$nf + 1}] strips"}
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $nm w $w l $l nf $nf m 1 guard 1 topc 0 botc 1 \
+    magic::gencell sky130::sky130_fd_pr__$type $nm w $w l $l nf $nf m 1 guard $GUARD topc 0 botc 1 \
         viagl 100 full_metal 1
     select cell $nm
     if {$flip} {upsidedown; select clear; select cell $nm}
@@ -119,7 +121,7 @@ proc dev {type w l nf xl yc flip sd g strips gate body} {
         stub $g $gate [expr {$xc + ($j + 0.5 - $nf / 2.0) * $p}] [expr {$yc - $s * ($w / 2.0 + 0.13)}]
     }
     # guard ring: its left side's metal1 to the body's track on the strips' side
-    stub $sd $body [expr {$xc - $hw + 0.265}] [expr {$yc + $s * ($hh - 0.45)}]
+    if {$GUARD} {stub $sd $body [expr {$xc - $hw + 0.265}] [expr {$yc + $s * ($hh - 0.45)}]}
     select clear
     return [expr {$xl + 2 * $hw}]
 }
@@ -130,6 +132,16 @@ proc place_at {xl yc} {
     set dy [expr {[i $yc] - ([lindex $b 1] + [lindex $b 3]) / 2}]
     if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
     if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+# a row's shared n-well from x1 to x2 and y1 up to its n-tap, a strip at height yt under the
+# VRING track (the pMOS sources' stubs end on its metal1)
+proc ntaprow {x1 x2 y1 yt} {
+    rect nwell $x1 $y1 $x2 [expr {$yt + 0.5}]
+    rect nsubdiff [expr {$x1 + 0.3}] [expr {$yt - 0.25}] [expr {$x2 - 0.3}] [expr {$yt + 0.25}]
+    rect nsubdiffcont [expr {$x1 + 0.45}] [expr {$yt - 0.085}] [expr {$x2 - 0.45}] [expr {$yt + 0.085}]
+    rect locali [expr {$x1 + 0.37}] [expr {$yt - 0.17}] [expr {$x2 - 0.37}] [expr {$yt + 0.17}]
+    rect viali [expr {$x1 + 0.45}] [expr {$yt - 0.085}] [expr {$x2 - 0.45}] [expr {$yt + 0.085}]
+    rect metal1 [expr {$x1 + 0.37}] [expr {$yt - 0.2}] [expr {$x2 - 0.37}] [expr {$yt + 0.2}]
 }
 # a resistor, vertical: top terminal to channel up, bottom to channel dn; head: the distance
 # from the body's end to its contact's centre
@@ -193,7 +205,7 @@ proc inst {cell x y} {
 # left, ON right), are kept apart by a rail or FT elsewhere, and their tracks lie next to the
 # rows; their risers stand 4 um apart. The foot has its own row so that the outputs' rows and
 # risers stay short.
-set SW 34.0
+set SW 21.0
 set XIN1 12.5
 set XOP 14.5
 set XIN2 16.5
@@ -215,7 +227,9 @@ set T(R,ON) $T(R,OP)
 array set STY [array get T]
 set pl pfet_01v8_lvt
 set RCH R
-set x 2.3
+set GUARD 0
+set xP 8.06
+set x $xP
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {VRING OP} BG2 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {VRING OP} BG0 VRING]
@@ -228,6 +242,8 @@ set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
 set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {ON VRING} BG1 VRING]
 set x [dev $pl 3.44 0.5 1 $x $yP 0 A B {ON VRING} BG2 VRING]
+set GUARD 1
+ntaprow $xP $x [expr {$yP - 3.5}] $T(A,VRING)
 # the nMOS drains' tracks across their row, below the small latch nMOS's gate contacts; ON's
 # lower, as the switch has a drain on each
 set T(Q,OP) [expr {$yN - 0.3}]
@@ -274,20 +290,22 @@ endcell ring_dum
 
 # ------------------------------------------------------------------------------------------
 # ring_buf: the shadow's buffer, in the stage's frame (VRING and VSS rails at the same heights)
-set BW 24.0
+# BX: its devices' offset, which clears the shadow's dummies at the stage pitch
+set BX 5.5
+set BW [expr {24.0 + $BX}]
 newcell ring_buf
 chan D [expr {$STY(D,VSS) - 2.8}] {SHP SHN BGP BGN VSS BFN BFP}
 chan C [expr {$STY(C,OP) - 0.7}] {O5P O5N BFN BFP BGN BGP}
 chan B $STY(B,BG2) {VSS BFN BFP BGN BGP}
 chan A $STY(A,VRING) {VRING BFN BFP BGN BGP SHN SHP}
-set x 3.0
+set x [expr {3.0 + $BX}]
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {VSS BFN} O5P VSS]
 set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {VSS BGN} BFN VSS]
 set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {VSS SHN} BGN VSS]
 set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {SHP VSS} BGP VSS]
 set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {BGP VSS} BFP VSS]
 set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {BFP VSS} O5N VSS]
-set x 3.0
+set x [expr {3.0 + $BX}]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {VRING BFN} VSS VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {VRING BGN} BFN VRING]
 set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {VRING SHN} BGN VRING]
@@ -297,7 +315,7 @@ set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
 # the shadow's outputs come in where a stage's inputs do, so that they carry a stage's wire
 riser $XIN1 O5P C 18.5
 riser $XIN2 O5N C 18.5
-set x 17.5
+set x [expr {17.5 + $BX}]
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
 riser $x SHP {D A}; set x [expr {$x + 1}]
@@ -435,8 +453,8 @@ pin O4P metal4 $XS(5) 29.0
 # the shadow's outputs to its buffer
 m4h 19.0 [expr {$XS(5) + $XOP}] [expr {$XB + $XIN1}]
 m4h 22.0 [expr {$XS(5) + $XON}] [expr {$XB + $XIN2}]
-pin SHN metal3 [expr {$XB + 21.5}] 30.0
-pin SHP metal3 [expr {$XB + 22.5}] 30.0
+pin SHN metal3 [expr {$XB + $BX + 21.5}] 30.0
+pin SHP metal3 [expr {$XB + $BX + 22.5}] 30.0
 select top cell
 file mkdir [file dirname $GDS]
 gds write $GDS
