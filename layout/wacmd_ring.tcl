@@ -210,6 +210,12 @@ set XIN1 12.5
 set XOP 14.5
 set XIN2 16.5
 set XON 18.5
+# metal4 heights: Ok -> stage k+1 (OkP at YP, OkN at YN) and O4's return (O4N at YR1, O4P at
+# YR2), just beside the inputs' tracks in C, so that the inputs' risers stay short
+set YP 26.0
+set YN 29.0
+set YR1 24.5
+set YR2 30.5
 set XSG 20.5
 set yF 7.5
 set yN 21.5
@@ -259,10 +265,10 @@ set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {ON FT} IN1 VSS]
 set RCH ""
 # foot: W 88 as 8 fingers of 11
 set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
-riser $XIN1 IN1 C 18.5
-riser $XIN2 IN2 C 18.5 29.2
+riser $XIN1 IN1 C $YR1
+riser $XIN2 IN2 C $YR2
 riser $XSG SG C 15.4
-riser $XOP OP {Q C B R} 19.0
+riser $XOP OP {Q C B R}
 riser $XON ON {Q C B R}
 riser 22.5 FT {E D}
 riser 24.5 VSS {E D}
@@ -295,16 +301,17 @@ set BX 5.5
 set BW [expr {24.0 + $BX}]
 newcell ring_buf
 chan D [expr {$STY(D,VSS) - 2.8}] {SHP SHN BGP BGN VSS BFN BFP}
-chan C [expr {$STY(C,OP) - 0.7}] {O5P O5N BFN BFP BGN BGP}
+chan C [expr {$STY(C,OP) - 0.7}] {BFN BFP BGN BGP O5P O5N}
 chan B $STY(B,BG2) {VSS BFN BFP BGN BGP}
 chan A $STY(A,VRING) {VRING BFN BFP BGN BGP SHN SHP}
-set x [expr {3.0 + $BX}]
-set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {VSS BFN} O5P VSS]
-set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {VSS BGN} BFN VSS]
-set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {VSS SHN} BGN VSS]
-set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {SHP VSS} BGP VSS]
+# the input devices where a stage's stand (O5N's where IN2's, O5P's where IN1's), their gates
+# on the heights of IN2's and IN1's tracks, so that the shadow's outputs carry a stage's wire
+set x [dev nfet_01v8 4 0.3 1 11.4 $yN 1 D C {BFP VSS} O5N VSS]
 set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {BGP VSS} BFP VSS]
-set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {BFP VSS} O5N VSS]
+set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {SHP VSS} BGP VSS]
+set x [dev nfet_01v8 1.5 0.15 1 $x $yN 1 D C {VSS SHN} BGN VSS]
+set x [dev nfet_01v8 4 0.3 1 20.29 $yN 1 D C {VSS BFN} O5P VSS]
+set x [dev nfet_01v8 0.75 0.15 1 $x $yN 1 D C {VSS BGN} BFN VSS]
 set x [expr {3.0 + $BX}]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {VRING BFN} VSS VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {VRING BGN} BFN VRING]
@@ -313,8 +320,8 @@ set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
 # the shadow's outputs come in where a stage's inputs do, so that they carry a stage's wire
-riser $XIN1 O5P C 18.5
-riser $XIN2 O5N C 18.5
+riser $XIN1 O5P C $YR1
+riser $XIN2 O5N C $YR2
 set x [expr {17.5 + $BX}]
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
@@ -439,20 +446,20 @@ for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + $XSG}] $RY(VSS)}
 # (O4N -> IN1 at 25, O4P -> IN2 at 29), one wire each from stage 1 to the shadow
 for {set k 1} {$k <= 3} {incr k} {
     set b $XS([expr {$k + 1}])
-    m4h 19.0 [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
-    m4h 22.0 [expr {$XS($k) + $XON}] [expr {$b + $XIN2}]
-    pin O${k}P metal4 $b 19.0
-    pin O${k}N metal4 $b 22.0
+    m4h $YP [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
+    m4h $YN [expr {$XS($k) + $XON}] [expr {$b + $XIN2}]
+    pin O${k}P metal4 $b $YP
+    pin O${k}N metal4 $b $YN
 }
-m4h 25.0 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
-v3 [expr {$XS(4) + $XON}] 25.0
-m4h 29.0 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
-v3 [expr {$XS(4) + $XOP}] 29.0
-pin O4N metal4 $XS(5) 25.0
-pin O4P metal4 $XS(5) 29.0
+m4h $YR1 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
+v3 [expr {$XS(4) + $XON}] $YR1
+m4h $YR2 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
+v3 [expr {$XS(4) + $XOP}] $YR2
+pin O4N metal4 $XS(5) $YR1
+pin O4P metal4 $XS(5) $YR2
 # the shadow's outputs to its buffer
-m4h 19.0 [expr {$XS(5) + $XOP}] [expr {$XB + $XIN1}]
-m4h 22.0 [expr {$XS(5) + $XON}] [expr {$XB + $XIN2}]
+m4h $YP [expr {$XS(5) + $XOP}] [expr {$XB + $XIN1}]
+m4h $YN [expr {$XS(5) + $XON}] [expr {$XB + $XIN2}]
 pin SHN metal3 [expr {$XB + $BX + 21.5}] 30.0
 pin SHP metal3 [expr {$XB + $BX + 22.5}] 30.0
 select top cell
