@@ -210,12 +210,13 @@ set XIN1 12.5
 set XOP 14.5
 set XIN2 16.5
 set XON 18.5
-# metal4 heights: Ok -> stage k+1 (OkP at YP, OkN at YN) and O4's return (O4N at YR1, O4P at
-# YR2), just beside the inputs' tracks in C, so that the inputs' risers stay short
+# metal4 heights of Ok -> stage k+1 (OkP at YP, OkN at YN), just beside the inputs' tracks in
+# C, so that the inputs' risers stay short; O4's return (O4N at YR1, O4P at YR2) 5 um from them,
+# which only stage 1's and the shadow's risers reach
 set YP 26.0
 set YN 29.0
-set YR1 24.5
-set YR2 30.5
+set YR1 21.0
+set YR2 34.0
 set XSG 20.5
 set yF 7.5
 set yN 21.5
@@ -265,8 +266,8 @@ set x [dev nfet_01v8 4 0.3 1 $x $yN 1 D C {ON FT} IN1 VSS]
 set RCH ""
 # foot: W 88 as 8 fingers of 11
 set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF VSS]
-riser $XIN1 IN1 C $YR1
-riser $XIN2 IN2 C $YR2
+riser $XIN1 IN1 C $YP
+riser $XIN2 IN2 C $YN
 riser $XSG SG C 15.4
 riser $XOP OP {Q C B R}
 riser $XON ON {Q C B R}
@@ -320,8 +321,8 @@ set x [dev pfet_01v8 3 0.15 1 $x $yP 0 A B {SHP VRING} BGP VRING]
 set x [dev pfet_01v8 1.5 0.15 1 $x $yP 0 A B {BGP VRING} BFP VRING]
 set x [dev pfet_01v8 2 0.15 1 $x $yP 0 A B {BFP VRING} VSS VRING]
 # the shadow's outputs come in where a stage's inputs do, so that they carry a stage's wire
-riser $XIN1 O5P C $YR1
-riser $XIN2 O5N C $YR2
+riser $XIN1 O5P C $YP
+riser $XIN2 O5N C $YN
 set x [expr {17.5 + $BX}]
 foreach n {BFN BFP BGN BGP} {riser $x $n {D C B A}; set x [expr {$x + 1}]}
 riser $x SHN {D A}; set x [expr {$x + 1}]
@@ -455,6 +456,11 @@ m4h $YR1 [expr {$XS(1) + $XIN1}] [expr {$XS(5) + $XIN1}]
 v3 [expr {$XS(4) + $XON}] $YR1
 m4h $YR2 [expr {$XS(1) + $XIN2}] [expr {$XS(5) + $XIN2}]
 v3 [expr {$XS(4) + $XOP}] $YR2
+# the inputs' risers of stage 1 and the shadow down (IN1) and up (IN2) to the return wires
+foreach k {1 5} {
+    rect metal3 [expr {$XS($k) + $XIN1 - 0.17}] [expr {$YR1 - 0.2}] [expr {$XS($k) + $XIN1 + 0.17}] $YP
+    rect metal3 [expr {$XS($k) + $XIN2 - 0.17}] $YN [expr {$XS($k) + $XIN2 + 0.17}] [expr {$YR2 + 0.2}]
+}
 pin O4N metal4 $XS(5) $YR1
 pin O4P metal4 $XS(5) $YR2
 # the shadow's outputs to its buffer
