@@ -6,7 +6,8 @@
 # four ring stages and the shadow (cell ring_stage, drawn once, placed five times) in a row; the
 # shadow's buffer (cell ring_buf) at the right end. In each cell the devices stand in rows; a
 # device's strips and gates go straight up or down on metal1 to horizontal metal2 tracks in the
-# channels beside its row; metal3 risers join a net's tracks; metal4 runs between cells.
+# channels beside its row, or (a stage's outputs) onto a metal2 track laid across the row;
+# metal3 risers join a net's tracks; metal4 runs between cells.
 # Units: um; Magic's internal grid is 5 nm.
 
 snap internal
@@ -199,12 +200,13 @@ proc inst {cell x y} {
 # ------------------------------------------------------------------------------------------
 # ring_stage: one latch delay cell with its legs, foot and injection switch (gate SG).
 # Rows from the bottom: the foot (gates down to the NF rail in G, strips up to E), the small
-# nMOS (flipped: strips down to D, gates up to C), the pMOS (gates down to B, strips up to A).
+# nMOS (flipped: strips down to D, gates up to C), the pMOS in one n-well with one n-tap under
+# the VRING track (gates down to B, sources up to A). The outputs' drains take a via onto a
+# track laid across their row (Q for the nMOS, R for the pMOS), not a stub to a channel.
 # VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails. The OP side
-# stands left of the centre, the ON side right of it; OP and ON share A's output track (OP
-# left, ON right), are kept apart by a rail or FT elsewhere, and their tracks lie next to the
-# rows; their risers stand 4 um apart. The foot has its own row so that the outputs' rows and
-# risers stay short.
+# stands left of the centre, the ON side right of it, kept apart by a rail or FT in the
+# channels; their risers stand 4 um apart. The foot has its own row so that the outputs' rows
+# and risers stay short.
 set SW 21.0
 set XIN1 12.5
 set XOP 14.5
@@ -297,7 +299,7 @@ endcell ring_dum
 
 # ------------------------------------------------------------------------------------------
 # ring_buf: the shadow's buffer, in the stage's frame (VRING and VSS rails at the same heights)
-# BX: its devices' offset, which clears the shadow's dummies at the stage pitch
+# BX: the offset of its pMOS and its risers, which clears the shadow's dummies at the stage pitch
 set BX 5.5
 set BW [expr {24.0 + $BX}]
 newcell ring_buf
@@ -442,9 +444,9 @@ foreach net {CTRL VTRK B0 B1 B2} {pin $net metal3 $RX($net) [expr {$YB + 85.5}]}
 # injection switch gates: INJ on stage 1, VSS on the others and the shadow
 pin INJ metal3 [expr {$XS(1) + $XSG}] 20.0
 for {set k 2} {$k <= 5} {incr k} {v2 [expr {$XS($k) + $XSG}] $RY(VSS)}
-# the ring on metal4 over the small nMOS: Ok -> stage k+1 at heights 19 (OkP -> IN1) and 22
-# (OkN -> IN2), each one stage pitch long; O4 back to stage 1 and on to the shadow, crossed
-# (O4N -> IN1 at 25, O4P -> IN2 at 29), one wire each from stage 1 to the shadow
+# the ring on metal4 over the small nMOS: Ok -> stage k+1 at heights YP (OkP -> IN1) and YN
+# (OkN -> IN2), each about one stage pitch long; O4 back to stage 1 and on to the shadow,
+# crossed (O4N -> IN1 at YR1, O4P -> IN2 at YR2), one wire each from stage 1 to the shadow
 for {set k 1} {$k <= 3} {incr k} {
     set b $XS([expr {$k + 1}])
     m4h $YP [expr {$XS($k) + $XOP}] [expr {$b + $XIN1}]
