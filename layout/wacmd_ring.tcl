@@ -201,8 +201,9 @@ proc inst {cell x y} {
 # ring_stage: one latch delay cell with its legs, foot and injection switch (gate SG).
 # Rows from the bottom: the foot (gates down to the NF rail in G, strips up to E), the small
 # nMOS (flipped: strips down to D, gates up to C), the pMOS in one n-well with one n-tap under
-# the VRING track (gates down to B, sources up to A). The outputs' drains take a via onto a
-# track laid across their row (Q for the nMOS, R for the pMOS), not a stub to a channel.
+# the VRING track (gates down to B, the latch pMOS's to L just under the row, sources up to A).
+# The outputs' drains take a via onto a track laid across their row (Q for the nMOS, R for the
+# pMOS), not a stub to a channel.
 # VRING, VSS, NF, BIAS, TBIAS and the band gates run through every stage as rails. The OP side
 # stands left of the centre, the ON side right of it, kept apart by a rail or FT in the
 # channels; their risers stand 4 um apart. The foot has its own row so that the outputs' rows
@@ -228,7 +229,10 @@ chan G 0.5  {NF}
 chan E 14.5 {VSS FT}
 chan D 15.9 {VSS - FT}
 chan C 24.9 {OP SG ON IN1 IN2}
-chan B 28.4 {BG2 BG1 BG0 TBIAS OP BIAS ON}
+chan B 28.4 {BG2 BG1 BG0 TBIAS - BIAS -}
+# the latch pMOS's gates on tracks just under their row
+set T(L,OP) [expr {$yP - 1.2}]
+set T(L,ON) [expr {$yP - 1.8}]
 chan A 40.5 {VRING}
 # the pMOS drains' track across their row, above the small latch pMOS's gate contact
 set T(R,OP) [expr {$yP + 0.3}]
@@ -244,8 +248,8 @@ set x [dev $pl 1.72 0.5 1 $x $yP 0 A B {VRING OP} BG1 VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {VRING OP} BG0 VRING]
 set x [dev $pl 2 0.5 1 $x $yP 0 A B {VRING OP} TBIAS VRING]
 set x [dev $pl 5 0.5 1 $x $yP 0 A B {VRING OP} BIAS VRING]
-set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A B {VRING OP} ON VRING]
-set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A B {ON VRING} OP VRING]
+set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A L {VRING OP} ON VRING]
+set x [dev pfet_01v8 0.42 0.3 1 $x $yP 0 A L {ON VRING} OP VRING]
 set x [dev $pl 5 0.5 1 $x $yP 0 A B {ON VRING} BIAS VRING]
 set x [dev $pl 2 0.5 1 $x $yP 0 A B {ON VRING} TBIAS VRING]
 set x [dev $pl 0.86 0.5 1 $x $yP 0 A B {ON VRING} BG0 VRING]
@@ -271,8 +275,8 @@ set x [dev nfet_01v8 11 2 8 7.0 $yF 0 E G {VSS FT VSS FT VSS FT VSS FT VSS} NF V
 riser $XIN1 IN1 C $YP
 riser $XIN2 IN2 C $YN
 riser $XSG SG C 15.4
-riser $XOP OP {Q C B R}
-riser $XON ON {Q C B R}
+riser $XOP OP {Q C L R}
+riser $XON ON {Q C L R}
 riser 22.5 FT {E D}
 riser 24.5 VSS {E D}
 # the rails, through the cell; RY keeps their heights for the top level
