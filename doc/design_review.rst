@@ -106,7 +106,7 @@ Findings on the plan (F1 to F12)
      - medium
      - 10 % margin (fmin <= 450 MHz at ff_cold, fmax >= 825 MHz at ss_hot) and wire loads.
      - Ring bench: fmin_mhz, fmax_mhz; the extracted ring in release 0.3.
-     - range_low 388 (tt), 403 (ss_hot), 359 (ff_cold), MHz; met; range_high 941 (tt), 848 (ss_hot), 1.02e+03 (ff_cold), MHz; met; band_overlap 53 (tt), 49.7 (ss_hot), 57.2 (ff_cold), %; met (make test, commit 406d36a, 2026-12-21); on the extracted ring (signoff run signoff/ring.toml in the same make test): fmax 525.8 MHz (tt), 469.9 (ss_hot), 574.5 (ff_cold) against the review's 825 at ss_hot, missed; fmin 181.9 MHz at ff_cold, within 450 (pending: range_high_extracted, review-F12-extracted).
+     - range_low 388 (tt), 403 (ss_hot), 359 (ff_cold), MHz; met; range_high 941 (tt), 848 (ss_hot), 1.02e+03 (ff_cold), MHz; met; band_overlap 53 (tt), 49.7 (ss_hot), 57.2 (ff_cold), %; met (make test, commit 406d36a, 2026-12-21); on the extracted ring (signoff run signoff/ring.toml -j 3, commit 3d55e61, the denser stage): fmax 642.0 MHz (tt), 569.6 (ss_hot), 706.2 (ff_cold) against the review's 825 at ss_hot, missed; fmin 227.3 MHz at ff_cold, within 450 (pending: range_high_extracted, review-F12-extracted).
 
 Findings on release 0.1 (R1 to R18)
 -----------------------------------

@@ -13,7 +13,7 @@ hand-written SPICE subcircuit each in cells/, kit devices only), the logic, the 
 loop model (model/) with its parameters measured on the transistors at each corner, cocotb on
 Icarus closing the logic around the model, a bench for each block and for the whole loop, and
 the ring drawn (layout/wacmd_ring.tcl, Magic), DRC and LVS clean and extracted. The extracted
-ring is far slower than its schematic and misses its range (below, "The drawn ring"), so the
+ring is much slower than its schematic and misses its range (below, "The drawn ring"), so the
 PLL's benches still simulate the ring's schematic with its floorplan wire loads. Not built
 yet: the ring sized for its drawn loads, the logic through the OpenROAD flow (release 1.0),
 the datasheet; signoff/pending lists each, with every figure not yet met.
@@ -194,24 +194,28 @@ benches/pn_plot.py from that run's folders.
 
 The ring with its injection switches, shifters and reference is drawn in layout/wacmd_ring.tcl
 (Magic, the kit's device generators, hand-placed and hand-wired): one stage cell placed five
-times in a row (stages 1 to 4 and the shadow), the reference, shifters and band steering at the
-left end, the shadow's buffer at the right. From the release run's `signoff run
-signoff/ring.toml` (make test, commit 406d36a): DRC clean in the kit's KLayout deck and Magic's
-full rules, LVS matched (135 devices), 1310 fF of wiring, area 28359 um2 (row ring_area, the
-bounding box; 279.4 x 101.5 um), the planted layout fault caught by LVS. Every figure below is
-the extracted ring's, from the ring bench:
+times in a row at a 21 um pitch (stages 1 to 4 and the shadow), the reference, shifters and
+band steering at the left end, the shadow's buffer at the right. From `signoff run
+signoff/ring.toml -j 3` on commit 3d55e61 (the layout of this commit; the release run at
+406d36a judged an earlier, less dense drawing of the same devices): DRC clean in the kit's
+KLayout deck and Magic's full rules, LVS matched (135 devices), 1179 fF of wiring, area 22320
+um2 (row ring_area, the bounding box), the planted layout fault caught by LVS. Every figure
+below is the extracted ring's, from the ring bench:
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
-| range_high_extracted (≥ 750 MHz) | 525.8 | 469.9 | 574.5 | missed (pending) |
-| lowest frequency, band 0 (the review's ≤ 450 MHz at ff_cold) | 191.7 | 196.8 | 181.9 | met |
-| ring_area (printed) | 28359 um2 | | | reported |
+| range_high_extracted (≥ 750 MHz) | 642.0 | 569.6 | 706.2 | missed (pending) |
+| lowest frequency, band 0 (the review's ≤ 450 MHz at ff_cold) | 237.7 | 242.2 | 227.3 | met |
+| shadow skew (-5 to 5 ps) | 2.00 | 2.93 | 1.34 | met |
+| ring_area (printed) | 22320 um2 | | | reported |
 
-The drawn ring runs at 0.55 to 0.57 of the schematic's speed: each stage output carries about
-26 fF of wiring (O4 37 fF) and its drains' junctions, against the schematic's 12 fF and no
-junctions (design notes, wacmd_ring drawn). Until the ring is sized for its drawn loads, the
-PLL's benches simulate the schematic with its floorplan wire loads. Plot: doc/plots/ring_layout.png
-(layout/plot_layout.py, from the release run's GDS).
+In the release run (make test, commit 406d36a) the earlier drawing gave 525.8, 469.9 and 574.5
+MHz and 28359 um2. The drawn ring runs at 0.67 to 0.70 of the schematic's speed: each stage
+output carries 15 to 17 fF of wiring (O4, which returns to stage 1, 24 to 25 fF) and its
+drains' junctions, against the schematic's 12 fF and no junctions; layout alone will not reach
+the row (design notes, wacmd_ring drawn). Until the ring is sized for its drawn loads, the PLL's
+benches simulate the schematic with its floorplan wire loads. Plot: doc/plots/ring_layout.png
+(make layout-plot, from the GDS of commit 3d55e61).
 
 ## Run it
 

@@ -22,15 +22,38 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   LVS shorted the buffer's inner nets to VSS (a channel's last track on the next one's first);
   fix: that channel one track lower. Magic's via1 rule (via.5a) on stubs that ended flush with
   a via; fix: stubs run 0.04 um past it.
-- range_high_extracted (>= 750 MHz at every corner), missed, no redesign attempt yet: 580.9,
-  517.1, 622.6 MHz at commit 0dddbe2. Cause: the schematic carried 12 fF a stage output and no
-  drain junctions (no AD/AS on its devices). At ss_hot, band 7 at the top of the window: the
-  schematic with no wire loads 1229 MHz, the extracted netlist with its wiring removed 1010 MHz
-  (the junctions, about 18 %), the whole extraction 483 MHz (one deck each on the extraction of
-  commit aedd22c). Reaching 750 MHz at ss_hot with these sizes wants about 12 fF an output
-  (f as 1/C): a denser stage (shared wells and diffusions, outputs on local metal) or a ring
-  sized for its drawn loads, then the loop refitted from the extracted oscillator gain. The
-  full-PLL benches keep the schematic with its floorplan wire loads until then.
+- range_high_extracted (>= 750 MHz at every corner), missed: 525.8 (tt), 469.9 (ss_hot), 574.5
+  MHz (ff_cold) in the release run (make test, commit 406d36a; 580.9, 517.1, 622.6 MHz on the
+  rejected reference candidate at commit 0dddbe2). Cause: the schematic carried 12 fF a stage
+  output and no drain junctions (no AD/AS on its devices). At ss_hot, band 7 at the top of the
+  window: the schematic with no wire loads 1229 MHz, the extracted netlist with its wiring
+  removed 1010 MHz (the junctions, about 18 %), the whole extraction 483 MHz (one deck each on
+  the extraction of commit aedd22c). The full-PLL benches keep the schematic with its
+  floorplan wire loads until the ring meets its range drawn.
+- range_high_extracted, attempt 1: a denser stage, the devices and sizes unchanged. Where the
+  wiring sat (O2P's 26.3 fF, a copy of the layout with its risers cut, extracted): the pMOS
+  drains 7.6 fF (3.5 inside the device strips), the nMOS drains 4.5, the latch and dummy gates
+  about 5, the wire to the next stage about 6. Fixes, each extracted and run at ss_hot
+  (`signoff sim signoff/ring.toml ring --corner ss_hot`): the pMOS drains by a via on each
+  strip to one metal2 track across the row (496.7 MHz, commit c9ed273); the nMOS drains alike;
+  the stage's pMOS in one shared n-well with one tap strip instead of a guard ring a device,
+  the stage pitch 34 -> 21 um (543.0 MHz, commit 47acedc); the stage-to-stage metal4 beside the
+  inputs' tracks, so the input risers are about 2 um, not 9 (556.3 MHz); O4's return 5 um
+  from the ring's other metal4; the latch pMOS gates on two tracks under their row. Result
+  (`signoff run signoff/ring.toml -j 3`, commit 3d55e61): O1 to O3 15 to 17 fF, O4 24 to 25
+  fF, 1179 fF of wiring in all, 22320 um2, fmax 642.0 (tt), 569.6 (ss_hot), 706.2 MHz
+  (ff_cold), fmin 237.7, 242.2, 227.3 MHz, shadow skew 2.00, 2.93, 1.34 ps, DRC and LVS clean.
+  Failed on the way: via pads too close to the latch pMOS's gate contact (met1.2; fix: the
+  track 0.3 um above the row's centre with its own pad); a riser that no longer reached its
+  metal4 (metal3 area, via3 enclosure); at the 21 um pitch the buffer's devices overlapped the
+  shadow's dummies (LVS lost O5P/O5N; fix: the buffer 5.5 um right); the shadow led stage 1 by
+  4.73 to 4.87 ps at ss_hot when O5 carried 2 fF less than O1 (fix: the buffer's inputs where
+  a stage's stand, O4's returns 5 um away); O4's return on metal5 raised O4 (metal5's 1.6 um
+  minimum width) and was dropped. Analysis: over five ss_hot runs, 1/f fits f = 28360 MHz fF
+  / (31.6 fF + Cw), Cw the mean wiring on O1 to O4 (18.2 fF now): 750 MHz wants about 6 fF and
+  825 about 3, and about 6 fF of the rest lies inside the devices' strips. Layout alone will
+  not reach the row; next: the ring sized for its drawn loads, then the loop refitted from
+  the extracted oscillator gain.
 
 ## Release 0.2
 
