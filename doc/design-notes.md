@@ -54,6 +54,23 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   825 about 3, and about 6 fF of the rest lies inside the devices' strips. Layout alone will
   not reach the row; next: the ring sized for its drawn loads, then the loop refitted from
   the extracted oscillator gain.
+- range_high_extracted, analysis for attempt 2 (the ring sized for its drawn loads; nothing
+  drawn yet). On copies of the release drawing's extraction (commit 91b877e), one free-running
+  point a deck as the ring bench's, ss_hot band 7 at the top of the window: the whole
+  extraction 468.5 MHz, its wiring removed 926.4, its junctions removed 520.7, both 1154.0. The
+  wiring is about half of the switched capacitance, so scaling every device by k tends to 926
+  MHz (825 wants k near 8) and the power grows with it (legs and feet x2: 728.4 MHz, 5.46 mW at
+  tt). The input pair's gate is the largest gate load: L 0.3 -> 0.15 alone gives 593.3 MHz.
+  Proposed: the pairs, the dummies and the shadow buffer's inputs at L 0.15 (W 4; kept equal
+  for the shadow's load), the tuning legs x1.4, the tracking legs x1.75, the band legs and the
+  feet x2, the latch as it is. benches/ring.py on the scaled copy (the kit's models, the copy's
+  junctions scaled with W): fmax 883.8 (ss_hot), 1031.3 (tt), 1219.2 MHz (ff_cold), fmin 330.8
+  MHz at ff_cold, Kvco 134 to 256 MHz/V, kvco_ratio 1.18 to 1.29, overlap 38.4 % or more, 4.16
+  mW at tt near 753 MHz. Costs: the supply gain about doubles (kvdd 106.4 MHz/V at ss_hot, 27.5
+  before, band 7), Kvco at ff_cold up to 256 against the loop filter's 180 (the loop bench to
+  run again), the pairs' flicker about 3 dB up, shadow skew -6.2 ps at ss_hot on the copy. The
+  denser drawing (commit 3d55e61) leaves more margin; the sizing is to be drawn, extracted and
+  run through the ring, ripple and loop benches.
 
 ## Release 0.2
 
