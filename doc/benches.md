@@ -93,3 +93,12 @@ integrates the sweep (bias_total_*, bias_corr_* print its parts).
 
 The ring's fits and phase-response curve at N = 7.5, REFD's place against INJ's fall, and the
 PFD and pump's zero: replica_residual_ps = REFD - INJ's fall - (lock point + clock-to-DIV).
+
+## ring, on the drawn ring (signoff/ring.toml)
+
+The same bench (benches/ring.py) in the drawn ring's configuration: signoff builds nothing, so
+`make layout` first writes build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl and
+build/lvs/wacmd_ring.spice (the schematic without its Cw_* floorplan wire loads, the netlist
+LVS compares); signoff then runs DRC, LVS and a capacitance extraction and hands the bench the
+extracted ring in place of the schematic, with wacmd_bias (not drawn) as its schematic. Its
+figure ring.fmax_mhz is the row range_high_extracted.
