@@ -42,12 +42,18 @@ loop: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# one sign-off run, CONFIG and its log: the log printed, then MORE; fails on SIGNOFF FAIL or a
+# non-zero exit
+define signoff_run
+	@echo "signoff run $(1) -j $(JOBS)"
+	@signoff run $(1) -j $(JOBS) > $(2) 2>&1; status=$$?; \
+	  cat $(2); $(3) \
+	  if grep -q '^SIGNOFF FAIL' $(2) || [ $$status -ne 0 ]; then \
+	    echo "sign-off of $(1) failed"; exit 1; fi
+endef
+
 signoff: setup
-	@echo "signoff run $(CONFIG) -j $(JOBS)"
-	@signoff run $(CONFIG) -j $(JOBS) > build/signoff.log 2>&1; status=$$?; \
-	  cat build/signoff.log; echo; echo "== signoff/pending =="; cat signoff/pending; \
-	  if grep -q '^SIGNOFF FAIL' build/signoff.log || [ $$status -ne 0 ]; then \
-	    echo "sign-off failed"; exit 1; fi
+	$(call signoff_run,$(CONFIG),build/signoff.log,echo; echo "== signoff/pending =="; cat signoff/pending;)
 
 test: pytest signoff ring
 
@@ -95,11 +101,7 @@ layout-plot: $(RING_GDS)
 	  "make layout-plot, commit $$(git rev-parse --short HEAD)"
 
 ring: setup layout
-	@echo "signoff run signoff/ring.toml -j $(JOBS)"
-	@signoff run signoff/ring.toml -j $(JOBS) > build/ring.log 2>&1; status=$$?; \
-	  cat build/ring.log; \
-	  if grep -q '^SIGNOFF FAIL' build/ring.log || [ $$status -ne 0 ]; then \
-	    echo "the drawn ring's sign-off failed"; exit 1; fi
+	$(call signoff_run,signoff/ring.toml,build/ring.log,)
 
 clean:
 	rm -rf build
