@@ -3,7 +3,7 @@
 One deck a band: the ring on wacmd_bias, its points run one after another in a .control loop
 that alters the sources and the temperature (five CTRL points over the window, VDD -+50 mV,
 T -+10 K, and in band 4 VTRK at its ends). Bands 0 and 7 run first; the others' time steps
-come from them, and a point whose check fails (50 steps a cycle, enough cycles) runs again.
+come from them, and a point whose check fails (50.37 steps a cycle, enough cycles) runs again.
 Settling: eight runs from the operating point, each a band for 150 ns, then another band for
 150 ns, at one end of the window; every band is started once and switched to once. The
 frequency over 50-70 ns after the start or the change against 130-150 ns.
@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from wacmd import meas, spice  # noqa: E402
 
 _trapz = getattr(np, "trapezoid", None) or np.trapz
-STEPS_PER_CYCLE = 50      # transient rule for frequency
+STEPS_PER_CYCLE = 50.37   # transient rule for frequency, never a whole number (review R19)
 SKIP = 4                  # start-up cycles left out
 CYCLES = 12               # cycles measured
 MARGIN = 0.12             # frequency guess margin either way, interpolated bands

@@ -8,10 +8,11 @@ CTRL move with the filter's capacitors (to VRING) as in the loop. The integrator
 VTRK at mid-range.
 
 Lock point, on this deck with injection off: the band search at the window's centre, then a
-secant to 750 MHz on short free-running runs at 200 steps a cycle (each run placed by the last).
+secant to 750 MHz on short free-running runs at 200.37 steps a cycle (each run placed by the
+last), the locked runs' step (never a whole number a locked cycle: review R19).
 The ring's bias nodes may settle for microseconds from the operating point, so the last step
-is taken on a free-running run as long as the locked ones, over their measured window (50 steps
-a cycle, the frequency rule, scaled to 200 by one short run at both).
+is taken on a free-running run as long as the locked ones, over their measured window (50.37
+steps a cycle, the frequency rule, scaled to 200.37 by one short run at both).
 Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
 every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
 CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
@@ -112,6 +113,11 @@ def body(vdd, p):
     ])
 
 
+# steps a cycle: never a whole number a locked ring cycle (review R19)
+STEPS_FREQ = 50.37
+STEPS_JITTER = 200.37
+
+
 def step(per_cycle):
     return TOUT / per_cycle
 
@@ -139,7 +145,8 @@ def choose_band(c):
     def at(band):
         if band not in seen:
             pt = params(c.vdd, band, (0.0, 0.5), False)
-            seen[band] = free_running(c, f"band{band}", pt, 50, FR_STOP, [(FR_FROM, FR_STOP)],
+            seen[band] = free_running(c, f"band{band}", pt, STEPS_FREQ, FR_STOP,
+                                      [(FR_FROM, FR_STOP)],
                                       SHORT_TIMEOUT_S)
         return seen[band]["f"][0]
 
@@ -159,9 +166,10 @@ def choose_band(c):
 
 def lock_point(c, band, u1, vring):
     """u = CTRL - VRING at which the band runs free at 750 MHz over the measured window: a
-    secant on free-running runs at 200 steps a cycle (a Newton step on the architecture's Kvco
-    first), short ones until within COARSE_PPM, then one as long as the locked runs at 50 steps
-    a cycle, scaled to 200 by a short run at 50 on the last secant point. Its early window is
+    secant on free-running runs at the locked runs' step, STEPS_JITTER a cycle (a Newton step on
+    the architecture's Kvco first), short ones until within COARSE_PPM, then one as long as the
+    locked runs at STEPS_FREQ a cycle, scaled to STEPS_JITTER by a short run at STEPS_FREQ on the
+    last secant point. Its early window is
     one more point of the curve, and its measured window gives the last step.
     Returns (u, Kvco, the long run's frequencies over the two windows)."""
     lo, hi = 0.4 - vring, -0.4
@@ -184,8 +192,8 @@ def lock_point(c, band, u1, vring):
     u = u1
     for k in range(SECANT_RUNS):
         try:
-            f = free_running(c, f"secant{k}", inside(u), 200, FR_STOP, [(FR_FROM, FR_STOP)],
-                             SHORT_TIMEOUT_S)["f"][0]
+            f = free_running(c, f"secant{k}", inside(u), STEPS_JITTER, FR_STOP,
+                             [(FR_FROM, FR_STOP)], SHORT_TIMEOUT_S)["f"][0]
         except spice.SimError as e:
             if "timed out" not in str(e):
                 raise
@@ -193,7 +201,7 @@ def lock_point(c, band, u1, vring):
             # 1 mV either side in 17 s); the point moved by NUDGE is as good a secant point
             print(f"secant{k}: {e}; again {NUDGE * 1e3:.0f} mV up", file=sys.stderr)
             u += NUDGE
-            f = free_running(c, f"secant{k}_nudged", inside(u), 200, FR_STOP,
+            f = free_running(c, f"secant{k}_nudged", inside(u), STEPS_JITTER, FR_STOP,
                              [(FR_FROM, FR_STOP)], SHORT_TIMEOUT_S)["f"][0]
         xs.append(u)
         ys.append(f)
@@ -203,15 +211,16 @@ def lock_point(c, band, u1, vring):
     else:
         raise meas.MeasureError(f"the secant left {abs(ys[-1] / FOUT - 1) * 1e6:.0f} ppm "
                                 f"after {SECANT_RUNS} runs")
-    # the long run at the frequency rule's 50 steps a cycle, scaled by the ratio of the two
-    # step sizes' frequencies at the last secant point (the locked runs take 200)
-    coarse = free_running(c, "secant_50", inside(xs[-1]), 50, FR_STOP, [(FR_FROM, FR_STOP)],
-                          SHORT_TIMEOUT_S)["f"][0]
+    # the long run at the frequency rule's STEPS_FREQ a cycle, scaled by the ratio of the two
+    # step sizes' frequencies at the last secant point (the locked runs take STEPS_JITTER)
+    coarse = free_running(c, "secant_50", inside(xs[-1]), STEPS_FREQ, FR_STOP,
+                          [(FR_FROM, FR_STOP)], SHORT_TIMEOUT_S)["f"][0]
     ratio = ys[-1] / coarse
-    long = [f * ratio for f in free_running(c, "long", inside(u), 50, STOP,
+    long = [f * ratio for f in free_running(c, "long", inside(u), STEPS_FREQ, STOP,
                                             [(FR_FROM, FR_STOP), (T_MEAS, T_END)],
                                             LONG_TIMEOUT_S)["f"]]
-    print(f"steps: 200 a cycle run {(ratio - 1) * 1e6:+.0f} ppm faster than 50", file=sys.stderr)
+    print(f"steps: {STEPS_JITTER} a cycle run {(ratio - 1) * 1e6:+.0f} ppm faster than "
+          f"{STEPS_FREQ}", file=sys.stderr)
     xs.append(u)
     ys.append(long[0])
     # Kvco over the runs' whole span
@@ -225,7 +234,7 @@ def lock_point(c, band, u1, vring):
 
 def locked(c, band, u, amp, name):
     pt = params(c.vdd, band, (u, 1.0), True, amp)
-    h = step(200)
+    h = step(STEPS_JITTER)
     return spice.run(c, name, body(c.vdd, pt) + f"\n.tran {h} {STOP} 0 {h}",
                      ["v(clkout)", "v(vring)", "v(ctrl)"], timeout_s=LONG_TIMEOUT_S)
 

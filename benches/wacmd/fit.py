@@ -15,12 +15,24 @@ from . import meas, spice
 
 FREF = 100e6
 TREF = 1.0 / FREF
+# uniform time steps a ring cycle: never a whole number, or the integration error itself
+# injection-locks the ring to the time grid (review R19); about 50 for frequency, 200 for jitter
+STEPS_FREQ = 50.37
+STEPS_JITTER = 200.37
 # the shadow stage's own outputs (before its buffer) in a deck of ring_lines()
 SHADOW = ("xr.o5p", "xr.o5n")
 
 
 def bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
+
+
+def ring_step(f, per_cycle=STEPS_FREQ):
+    """The time step of a transient that holds a ring at (or locked to) f: per_cycle steps a
+    cycle, a number that is not whole (review R19)."""
+    if float(per_cycle).is_integer():
+        raise ValueError(f"{per_cycle} steps a ring cycle is a whole number (review R19)")
+    return 1.0 / (per_cycle * f)
 
 
 def switch_size(netlist):
@@ -95,14 +107,17 @@ def split_runs(c, name, lines, pts, analysis, vecs, decks, timeout_s):
     return out
 
 
-def free_running(c, name, cases, stop=20e-9, t_from=6e-9, step=20e-12, divider=False,
+def free_running(c, name, cases, stop=20e-9, t_from=6e-9, step=None, divider=False,
                  decks=2, d=15, timeout_s=900):
     """Free-running points of the ring with its loads, one run a case of (band, ctrl, dvtrk)
-    in a .control loop. Returns a list of dicts: f (Hz), vring (V), u (CTRL - VRING), i_ring
+    in a .control loop, on the step of the runs that use them: STEPS_FREQ a cycle of D/2 x FREF
+    unless step gives it. Returns a list of dicts: f (Hz), vring (V), u (CTRL - VRING), i_ring
     (A, mean current into the ring from VRING), and with divider=True t_div (s, DIV's rise
     after the stage-1 crossing that clocked it, through the shadow, its buffer and the
     divider)."""
     v = c.vdd
+    if step is None:
+        step = ring_step(d / 2 * FREF)
     pts = [params(v, band, ctrl, dvtrk, d) for band, ctrl, dvtrk in cases]
     lines = supplies(v) + [declare(pts[0])]
     if divider:
@@ -139,7 +154,8 @@ def free_running(c, name, cases, stop=20e-9, t_from=6e-9, step=20e-12, divider=F
 
 
 def band_points(c, tag, decks=4):
-    """The eight bands free running at the window centre (D = 15): one point each."""
+    """The eight bands free running at the window centre (D = 15, the step of a 750 MHz run):
+    one point each, for the band choice (the logic's counts resolve 3 %)."""
     return free_running(c, f"bands_{tag}", [(b, (0.0, 0.5), 0.0) for b in range(8)],
                         decks=decks)
 
@@ -202,7 +218,8 @@ class RingFit:
 def fit_band(c, band, n, f_centre_point, tag, du=0.06, dvtrk=0.1):
     """Free-running points of the chosen band around the CTRL that gives N x FREF (the
     centre's point and a first Kvco guess place them), one more with VTRK moved; the divider
-    runs at D = 2N in each, for t_div. Returns a RingFit."""
+    runs at D = 2N in each, for t_div, on the step of the transistor runs at N. Returns a
+    RingFit."""
     target = n * FREF
     u_c = f_centre_point["u"]
     u_t = u_c + (target - f_centre_point["f"]) / 180e6
@@ -241,7 +258,8 @@ def prc_run(c, band, fit, n, tag, npts=12, t_first=4e-9, decks=3):
         "Xi vr 0 ref hi hi lo lo inj refd wacmd_inj",
         "Crd refd 0 5f",
     ]
-    step = tr / 50
+    # the step of the transistor runs at N, whose injection this curve models
+    step = ring_step(n * FREF)
     stop = t_first + tr / 2 + 8 * tr
     res = split_runs(c, f"prc_{tag}", lines, pts, f"tran {step} {stop} 0 {step}",
                      ["v(o1p)", "v(o1n)", "v(inj)", "v(refd)"], decks, 1200)
