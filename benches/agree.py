@@ -26,6 +26,8 @@ K_STEP_OFF = 8           # injection off: the first late REF edge (the pump wake
 ON_AFTER = 30            # REF cycles after the step, injection on
 OFF_AFTER = 100          # REF cycles after the step, injection off (1 us)
 TAIL = 8                 # the last cycles: each run's own settled error
+Q_TOL = 0.1e-15          # the injection-off run counts only if its net pump charge over its
+                         # last TAIL cycles is within this a cycle (C), as the loop bench's runs
 SETTLE_ON_S = 60e-6      # the model's run to its equilibrium before the step, injection on
 SETTLE_OFF_S = 20e-6     # the same, injection off
 RUN_TIMEOUT_S = 2400
@@ -56,31 +58,36 @@ def settling(errors, times, t_step):
 
 def transistor_on(tr, u):
     """Injection on: the shadow's crossing at each injection against REF, before and after."""
-    c, v = tr.c, tr.c.vdd
     k_step = int(tr.k_cp_run + STEP_AFTER)
     edges = k_step + ON_AFTER + 1
-    t_cp = loop.T0 + tr.k_cp_run * TREF
-    c0 = tr.vring_op + u
-    body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, loop.T0, edges,
-                                                                        k_step)) + [
-        "Vcpm cpo cp 0",
-        f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} v(vtrk)={tr.vring_op / 2}",
-        f".tran {tr.step} {loop.T0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_on", body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
+
+    def run(u, name, _):
+        v = tr.c.vdd
+        t_cp = tr.t0 + tr.k_cp_run * TREF
+        c0 = tr.vring_op + u
+        body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, tr.t0, edges,
+                                                                            k_step)) + [
+            "Vcpm cpo cp 0",
+            f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+            f"v(vtrk)={tr.vring_op / 2}",
+            f".tran {tr.step} {tr.t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
+        return spice.run(tr.c, name, body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
+                         options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
+
+    d = loop.nudged(run, u, "agree_on", None)
     t = d["x"]
     vr = float(np.mean(d["v(vring)"]))
     inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
     sh = meas.crossings(t, d[f"v({loop.SHADOW[0]})"] - d[f"v({loop.SHADOW[1]})"], 0.0, "both")
     errs, times = [], []
     for k in range(k_step - 4, edges):
-        tref = loop.T0 + k * TREF + (STEP if k >= k_step else 0.0)
+        tref = tr.t0 + k * TREF + (STEP if k >= k_step else 0.0)
         near = inj[np.abs(inj - tref - 0.2e-9) < 0.3e-9]
         if near.size == 0:
             raise meas.MeasureError(f"agree_on: no injection at REF edge {k}")
         errs.append(sh[np.argmin(np.abs(sh - near[0]))] - tref)
         times.append(tref)
-    return settling(errs, times, loop.T0 + k_step * TREF - 1e-12), errs
+    return settling(errs, times, tr.t0 + k_step * TREF - 1e-12), errs
 
 
 def transistor_off(tr, u, z):
@@ -91,26 +98,32 @@ def transistor_off(tr, u, z):
     first rise at the moved CTRL is that run's, its time from the ring's start scaled by the
     frequency's change (a second run at the moved CTRL read 0 ppm at tt)."""
     c, v = tr.c, tr.c.vdd
-    t_cp = loop.T0 + loop.K_CP * TREF
+    t_cp = tr.t0 + loop.K_CP * TREF
     fn = N * FREF
-    c0 = tr.vring_op + u
-    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
-          f"v(vtrk)={tr.vring_op / 2}")
+
+    def ic(u):
+        c0 = tr.vring_op + u
+        return (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+                f"v(vtrk)={tr.vring_op / 2}")
     # the free ring's frequency, and where its DIV falls against REFD, with the pump off
-    pre = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
-        "Vcpm cpo cp 0", ic, f".tran {tr.step} {loop.T0 + 3.6 * TREF} 0 {tr.step}"])
     vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"]
-    d = spice.run(c, "agree_off_align", pre, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
-                  save=vecs, optran=False)
+
+    def pre(u, name, _):
+        body = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
+            "Vcpm cpo cp 0", ic(u), f".tran {tr.step} {tr.t0 + 3.6 * TREF} 0 {tr.step}"])
+        d = spice.run(c, name, body, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
+                      save=vecs, optran=False)
+        d["u"] = u
+        return d
+
+    d = loop.nudged(pre, u, "agree_off_align", None)
+    u = d["u"]
     t = d["x"]
     o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
-    f_free = meas.mean_frequency(o1, loop.T0 + 1.5 * TREF, t[-1])
+    f_free = meas.mean_frequency(o1, tr.t0 + 1.5 * TREF, t[-1])
     u_free = u + (fn - f_free) / tr.rf.k1
     print(f"# injection off: u {u:.4f} V, the free ring {(f_free / fn - 1) * 1e6:+.0f} ppm; "
           f"start at u {u_free:.4f} V", flush=True)
-    c0 = tr.vring_op + u_free
-    ic = (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
-          f"v(vtrk)={tr.vring_op / 2}")
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     if f.size == 0 or r.size == 0:
@@ -119,16 +132,25 @@ def transistor_off(tr, u, z):
     f0 = f[0] * f_free / fn
     # REF moved so that DIV - REFD = z at the first DIV edge
     move = (f0 - r[np.argmin(np.abs(r - f0))] - z + TREF / 2) % TREF - TREF / 2
-    t0 = loop.T0 + move
+    t0 = tr.t0 + move
     if t0 < 0.05e-9:
         t0 += TREF
     edges = K_STEP_OFF + OFF_AFTER + 1
-    body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
-                                                                        K_STEP_OFF)) + [
-        "Vcpm cpo cp 0", ic, f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-    d = spice.run(c, "agree_off", body, ["v(pref)", "v(fbd)"], timeout_s=RUN_TIMEOUT_S,
-                  options=loop.PLL_OPTIONS, save=["v(pref)", "v(fbd)"], optran=False)
+    vecs = ["v(pref)", "v(fbd)", "i(vcpm)"]
+
+    def run(u, name, _):
+        body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
+                                                                            K_STEP_OFF)) + [
+            "Vcpm cpo cp 0", ic(u), f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
+        return spice.run(c, name, body, vecs, timeout_s=RUN_TIMEOUT_S,
+                         options=loop.PLL_OPTIONS, save=vecs, optran=False)
+
+    d = loop.nudged(run, u_free, "agree_off", None)
     t = d["x"]
+    # the run's own net pump charge over its last TAIL cycles, a cycle
+    ta, tb = t0 + (edges - 0.5 - TAIL) * TREF, t0 + (edges - 0.5) * TREF
+    sel = (t >= ta) & (t <= tb)
+    q_tail = float(np.trapezoid(d["i(vcpm)"][sel], t[sel])) / TAIL
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     errs, times = [], []
@@ -137,7 +159,7 @@ def transistor_off(tr, u, z):
         rk = r[np.argmin(np.abs(r - tref))]
         errs.append(f[np.argmin(np.abs(f - rk))] - rk)
         times.append(tref)
-    return settling(errs, times, t0 + K_STEP_OFF * TREF - 1e-12), errs
+    return settling(errs, times, t0 + K_STEP_OFF * TREF - 1e-12), errs, q_tail
 
 
 def model_run(p, band, inj):
@@ -168,19 +190,22 @@ def main():
     try:
         p = mb.measure(c, rec, ns=(N,), noise=False)
         band = rec["bands"][N]
-        rf = fit.fit_band(c, band, N, {"u": -p.vring / 2, "f": rec["f_mid"][band]}, "agree")
+        # the band's fit from the model bench's own measurement (its points, clock-to-DIV
+        # and the shadow's skew), not a second one
+        rf = rec["fits"][N]
         u = rf.u_for(N * FREF)
         z = float(np.interp(0.0, p.cp_w, p.cp_x))
         ton = loop.Transistor(c, N, band, rf, "agree_on")
         ton.set_beta(p.beta_at(N))
+        ton.x0 = fit.prc_zero(rec["prc"][N]["x"], rec["prc"][N]["delta"])[0]
         ton.align(u)
         toff = loop.Transistor(c, N, band, rf, "agree_off")
-        toff.t_rel, toff.vring_op = ton.t_rel, ton.vring_op
+        toff.t0, toff.t_rel, toff.vring_op = ton.t0, ton.t_rel, ton.vring_op
         with ThreadPoolExecutor(max_workers=2) as pool:
             j_on = pool.submit(transistor_on, ton, u)
             j_off = pool.submit(transistor_off, toff, u, z)
             s_on, e_on = j_on.result()
-            s_off, e_off = j_off.result()
+            s_off, e_off, q_off = j_off.result()
         print(f"# transistors: injection on {s_on * 1e9:.3f} ns, off {s_off * 1e9:.3f} ns; "
               f"cpu {loop.cpu_s():.0f} s", flush=True)
         m_on = model_run(p, band, 1)
@@ -193,7 +218,10 @@ def main():
           f"errors (ps) {np.round(np.array(e_on) * 1e12, 1).tolist()}")
     print(f"# injection off: transistors {s_off * 1e9:.3f} ns, model {m_off * 1e9:.3f} ns; "
           f"DIV - REFD (ps) {np.round(np.array(e_off) * 1e12, 1).tolist()}")
+    print(f"# injection off: net pump charge over the last {TAIL} cycles "
+          f"{q_off * 1e15:+.3f} fC a cycle (the run counts within +-{Q_TOL * 1e15:g})")
     spice.figure("settle_error_pct", max(err_on, err_off))
+    spice.figure("off_charge_fc", q_off * 1e15)
     spice.figure("settle_error_on_pct", err_on)
     spice.figure("settle_error_off_pct", err_off)
     spice.figure("settle_on_transistor_ns", s_on * 1e9)

@@ -186,7 +186,11 @@ class Settle:
 
 
 # transistor run
-T0 = 0.1e-9              # first REF rise; the first injection takes the ring's first crossing
+T0 = 0.1e-9              # REF's first rise at the latest: then moved (align) so that the first
+                         # injection meets the ring's first rising crossing at its lock point
+PLACE_TOL = 5e-12        # the first injection's crossing within this of the lock point (the
+                         # crossings read on a run's grid scatter by a few ps as REF moves)
+ALIGN_TRIES = 6
 K_DIV = 2                # REF edge whose injected crossing DIV's first rise lands on
 K_CP = 2.5               # the pump wakes half a REF period after it
 # the operating point is solved at D = 15, the modulus set T_D later while RSTB holds the
@@ -196,12 +200,16 @@ T_D = 1e-9
 # at ff_cold (with 1e-12, gmin and source stepping both failed there and the transient
 # operating point ran past the time-out; 1e-10 S is 10 GOhm across each junction)
 PLL_OPTIONS = "method=trap gmin=1e-10"
-# waits in REF cycles, from the injection's pull-in: DIV starts up to E0_PULL off its lock
-# point (180 ps seen at ss_hot, beta 0.2) and each injection leaves (1 - beta) of the error;
-# pulled in once within E_PULL (14.2 cycles at beta 0.19, 4.3 at 0.5)
-E0_PULL = 200e-12
+# waits in REF cycles, from the injection's pull-in: the first injection meets the ring at
+# its lock point (align), so DIV starts up to E0_PULL off it (the ring's drift from its start
+# and the count's CTRL away from the aligned one; 180 ps at ss_hot, beta 0.2, before REF was
+# placed) and each injection leaves (1 - beta) of the error; pulled in once within E_PULL
+E0_PULL = 30e-12
 E_PULL = 10e-12
-PUMPED = 8               # an open-loop count starts after 8 cycles with the pump running
+PUMPED = 4               # an open-loop count starts at least 4 cycles after the pump wakes,
+STEADY_SLACK = 10        # and at most this many cycles later: at the first window whose
+STEADY_Q = 0.02e-15      # charge a cycle moves by at most this (C) a REF cycle, along the
+                         # least-squares line through its periods' charges (review R27)
 LINE_CYCLES = 8          # REF cycles counted in an open-loop run
 RUN_CYCLES = 20          # REF cycles counted in a transistor run
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
@@ -214,8 +222,11 @@ ALIGN_TIMEOUT_S = 600
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
 NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
-N5_STEP_MIN = 2e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
-                         # their charges differed by less than the counts' noise)
+N5_STEP_MIN = 5e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
+                         # and at tt, 2.4 mV apart, their charges differed by less than the
+                         # counts' scatter)
+N5_LINE_CYCLES = 16      # REF cycles counted at N = 5, where the injection's phase wanders by
+                         # up to 25 ps from cycle to cycle (tt) and the charge a cycle with it
 RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
@@ -243,7 +254,12 @@ class Transistor:
         self.c, self.n, self.band, self.rf, self.tag = c, n, band, fit_, tag
         self.d = int(round(2 * n))
         self.tring = 1.0 / (n * FREF)
-        self.step = self.tring / 50
+        # not a whole number of steps a locked ring cycle (review R19): the fits' step too
+        self.step = fit.ring_step(n * FREF)
+        self.period = 2 if self.d % 2 else 1     # REF cycles of the injections' pattern
+        self.line_cycles = LINE_CYCLES
+        self.t0 = T0
+        self.x0 = None           # the injection's lock point (s after INJ's fall)
         self.t_rel = None
         self.vring_op = None
         self.set_beta(0.2)
@@ -256,7 +272,8 @@ class Transistor:
         rest = min(max(abs(1.0 - beta), 0.05), 0.95)
         self.k_pull = float(np.log(E0_PULL / E_PULL) / -np.log(rest))
         self.line_from = int(np.ceil(max(K_CP + PUMPED, K_DIV + self.k_pull + 2)))
-        self.line_to = self.line_from + LINE_CYCLES
+        self.line_to = self.line_from + self.line_cycles
+        self.line_last = self.line_to + STEADY_SLACK
         self.k_cp_run = max(K_CP, np.ceil(K_DIV + self.k_pull) + 0.5)
         self.run_from = int(self.k_cp_run + 2.5)
         self.run_to = self.run_from + RUN_CYCLES
@@ -269,7 +286,7 @@ class Transistor:
         lines = [
             f".include {PLL}",
             f"VDD vdd 0 {v}",
-            ref or f"VREF ref 0 PULSE(0 {v} {T0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+            ref or f"VREF ref 0 PULSE(0 {v} {self.t0} 50p 50p {TREF / 2 - 50e-12} {TREF})",
             f"VRSTB rstb 0 PWL(0 0 {self.t_rel} 0 {self.t_rel + 20e-12} {v})",
             f"Ven en 0 {v}", "Vsu su 0 0", f"Vinj injen 0 {v * inj}",
             f"Vcpen cpen 0 PWL(0 0 {t_cp} 0 {t_cp + 20e-12} {v})",
@@ -292,7 +309,8 @@ class Transistor:
             # shift: an exact offset between REFD and the PFD, with no delay element
             _, wsw, lsw = fit.switch_size(c.netlist)
             lines += [
-                f"VREF2 ref2 0 PULSE(0 {v} {T0 + shift} 50p 50p {TREF / 2 - 50e-12} {TREF})",
+                f"VREF2 ref2 0 PULSE(0 {v} {self.t0 + shift} 50p 50p {TREF / 2 - 50e-12} "
+                f"{TREF})",
                 "Xinj2 vring 0 ref2 injen t0 t1 t2 inj2 pref wacmd_inj",
                 "Bmid2 mid2 0 V = 0.5*v(vring)",
                 f"Xsw2 mid2 inj2 mid2 0 sky130_fd_pr__nfet_01v8 W={wsw} L={lsw}",
@@ -300,30 +318,40 @@ class Transistor:
         return lines
 
     def kick(self):
-        """Stage 1 low during the operating point: the first injection takes its rising
-        crossing, and every injection at an even REF edge does; the PFD starts clean."""
+        """Stage 1 and the shadow low during the operating point: the first injection takes
+        stage 1's first rising crossing, and every injection at an even REF edge does; the
+        shadow, driven by O4 as stage 1 is and started alike, crosses where stage 1 would
+        without the pulse from the start; the PFD starts clean."""
         v = self.c.vdd
-        return (f"v(xpll.o1p)=0 v(xpll.o1n)={v - 0.25} v(xpll.xpfd.ub)={v} "
-                f"v(xpll.xpfd.db)={v}")
+        return (f"v(xpll.o1p)=0 v(xpll.o1n)={v - 0.25} v({SHADOW[0]})=0 "
+                f"v({SHADOW[1]})={v - 0.25} v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}")
 
     def align(self, u):
-        """Place RSTB's release so that DIV's first rise comes on the injected crossing of REF
-        edge K_DIV: a short run of the whole PLL with the pump off, then a whole number of ring
-        cycles of correction."""
-        x_est = T0 + K_DIV * TREF + 0.2e-9
-        t_r = x_est - 2.25 * self.tring
-        for attempt in range(3):
-            self.t_rel = t_r
-            body = "\n".join(self.controls(1.0, 0, None) + [
-                f"Bcpo cpo 0 V = v(vring)+{u}", f"Bcp cp 0 V = v(vring)+{u}",
-                f"Bct ctrl 0 V = v(vring)+{u}",
-                f".ic {self.kick()}",
-                f".tran {self.step} {T0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
-            vecs = ["v(xpll.o1p)", "v(xpll.o1n)", "v(div)", "v(xpll.inj)", "v(vring)"]
-            d = spice.run(self.c, f"align_{self.tag}_{attempt}", body, vecs,
-                          timeout_s=ALIGN_TIMEOUT_S, options=PLL_OPTIONS, save=vecs,
-                          optran=False)
+        """REF's first edge placed so that the first injection meets the ring at its lock point
+        (the injection's fall x0 before stage 1's unperturbed crossing, read on the shadow),
+        then RSTB's release so that DIV's first rise comes on the injected crossing of REF edge
+        K_DIV: short runs of the whole PLL with the pump off, each correcting both (review R27).
+        A run whose operating point ngspice misses is run again from NUDGE higher."""
+        if self.x0 is None:
+            raise meas.MeasureError(f"{self.tag}: no lock point to align the injection to")
+        k_acc = 0
+        prev = None              # the last run's (REF's edge, error)
+        for attempt in range(ALIGN_TRIES):
+            x_est = self.t0 + K_DIV * TREF + 0.2e-9
+            self.t_rel = x_est - 2.25 * self.tring - k_acc * self.tring
+            d = nudged(self._align_run, u, f"align_{self.tag}_{attempt}", None)
             t = d["x"]
+            vr = float(np.mean(d["v(vring)"]))
+            # the first injection against the lock point
+            inj = meas.crossings(t, d["v(xpll.inj)"], vr / 2, "fall")
+            inj = inj[inj > self.t0]
+            sh = meas.crossings(t, d[f"v({SHADOW[0]})"] - d[f"v({SHADOW[1]})"], 0.0, "rise")
+            if inj.size == 0 or sh.size == 0:
+                raise meas.MeasureError(f"{self.tag}: no injection or shadow crossing in "
+                                        "alignment")
+            aim = inj[0] + self.x0
+            e = sh[np.argmin(np.abs(sh + self.rf.skew - aim))] + self.rf.skew - aim
+            # DIV's first rise against the injected crossing of edge K_DIV
             o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
             x = o1[np.argmin(np.abs(o1 - x_est))]
             dv = meas.crossings(t, d["v(div)"], self.c.vdd / 2, "rise")
@@ -334,17 +362,47 @@ class Transistor:
             if abs(err - k * self.tring) > 0.25 * self.tring:
                 raise meas.MeasureError(f"{self.tag}: DIV's first rise {err * 1e12:+.0f} ps from "
                                         "the injected crossing, not a whole ring cycle")
-            if k == 0:
+            print(f"# align {self.tag} {attempt}: REF at {self.t0 * 1e12:.1f} ps, first "
+                  f"injection {e * 1e12:+.1f} ps from the lock point, DIV {k:+d} ring cycles; "
+                  f"cpu {cpu_s():.0f} s", flush=True)
+            if abs(e) <= PLACE_TOL and k == 0:
                 # VRING at the operating point (the ring still; 9.5 mV above its running level
                 # at ss_hot): the filter's capacitors hang on VRING, so CTRL - VRING set at the
                 # operating point holds as VRING settles
                 self.vring_op = float(d["v(vring)"][0])
                 return
-            t_r -= k * self.tring
-        raise meas.MeasureError(f"{self.tag}: DIV could not be placed on the injected crossing")
+            # REF later by the error over its slope: about -1 a REF move (the crossing still),
+            # up to -2 near the lock point, where the pulse's kick on VRING moves the shadow's
+            # crossing too: a secant on the last two runs once REF moves by less than a cycle
+            slope = -1.0
+            if prev is not None and abs(self.t0 - prev[0]) > 0.1e-12 \
+                    and abs(self.t0 - prev[0]) < 0.25 * self.tring:
+                slope = float(np.clip((e - prev[1]) / (self.t0 - prev[0]), -3.0, -0.3))
+            prev = (self.t0, e)
+            t0 = self.t0 - e / slope
+            # earlier than T0 allows takes the next rising crossing
+            while t0 > T0:
+                t0 -= self.tring
+            while t0 < T0 - self.tring + 1e-15:
+                t0 += self.tring
+            self.t0 = t0 + self.tring if t0 < 0.05e-9 else t0
+            k_acc += k
+        raise meas.MeasureError(f"{self.tag}: the first injection and DIV could not be placed "
+                                f"in {ALIGN_TRIES} runs")
+
+    def _align_run(self, u, name, shift=None):
+        body = "\n".join(self.controls(1.0, 0, shift) + [
+            f"Bcpo cpo 0 V = v(vring)+{u}", f"Bcp cp 0 V = v(vring)+{u}",
+            f"Bct ctrl 0 V = v(vring)+{u}",
+            f".ic {self.kick()}",
+            f".tran {self.step} {self.t0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
+        vecs = ["v(xpll.o1p)", "v(xpll.o1n)", f"v({SHADOW[0]})", f"v({SHADOW[1]})", "v(div)",
+                "v(xpll.inj)", "v(vring)"]
+        return spice.run(self.c, name, body, vecs, timeout_s=ALIGN_TIMEOUT_S,
+                         options=PLL_OPTIONS, save=vecs, optran=False)
 
     def window(self, a, b):
-        return T0 + (a - 0.5) * TREF, T0 + (b - 0.5) * TREF
+        return self.t0 + (a - 0.5) * TREF, self.t0 + (b - 0.5) * TREF
 
     def open_loop(self, u, name, shift=None):
         """CTRL (and the pump's output) held at VRING + u: the pump's net charge a REF cycle over
@@ -354,18 +412,48 @@ class Transistor:
         return nudged(self._open_loop, u, name, shift)
 
     def _open_loop(self, u, name, shift=None):
-        t_cp = T0 + K_CP * TREF
-        ta, tb = self.window(self.line_from, self.line_to)
+        t_cp = self.t0 + K_CP * TREF
+        _, t_last = self.window(self.line_from, self.line_last)
         body = "\n".join(self.controls(t_cp, 0, shift) + [
             f"Bcpo cpx 0 V = v(vring)+{u}", "Vcm cpx cpo 0",
             f"Bcp cp 0 V = v(vring)+{u}", f"Bct ctrl 0 V = v(vring)+{u}",
             f".ic {self.kick()}",
-            f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
+            f".tran {self.step} {t_last + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcm)"]
         d = spice.run(self.c, name, body, vecs, timeout_s=LINE_TIMEOUT_S, options=PLL_OPTIONS,
                       save=vecs, optran=False)
         d["i_pump"] = -d["i(vcm)"]
-        return self.measure(d, ta, tb, LINE_CYCLES, name)
+        start, qs, steady = self.steady_start(d)
+        ta, tb = self.window(start, start + self.line_cycles)
+        r = self.measure(d, ta, tb, self.line_cycles, name)
+        r.update(start=start, q_periods=qs, steady=steady)
+        return r
+
+    def period_charges(self, d, a, b):
+        """The pump's net charge a REF cycle over each period of the injections' pattern
+        from REF cycle a to b (C)."""
+        t, i = d["x"], d["i_pump"]
+        out = []
+        for k in range(a, b, self.period):
+            ta, tb = self.window(k, k + self.period)
+            sel = (t >= ta) & (t <= tb)
+            out.append(float(np.trapezoid(i[sel], t[sel])) / self.period)
+        return np.array(out)
+
+    def steady_start(self, d):
+        """The first REF cycle from line_from (in steps of the pattern's period) from which the
+        cycles counted have a steady charge: the least-squares line through their periods'
+        charges moves by at most STEADY_Q a REF cycle (review R27). Returns (the cycle, the
+        counted periods' charges, True), or the last window and False when none is steady."""
+        m = self.line_cycles // self.period
+        q = self.period_charges(d, self.line_from, self.line_last)
+        x = np.arange(m) * self.period
+        for j in range(q.size - m + 1):
+            w = q[j:j + m]
+            if abs(np.polyfit(x, w, 1)[0]) <= STEADY_Q:
+                return self.line_from + j * self.period, w, True
+        j = q.size - m
+        return self.line_from + j * self.period, q[j:], False
 
     def closed(self, u, name, shift=None):
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
@@ -375,7 +463,7 @@ class Transistor:
         return nudged(self._closed, u, name, shift)
 
     def _closed(self, u, name, shift=None):
-        t_cp = T0 + self.k_cp_run * TREF
+        t_cp = self.t0 + self.k_cp_run * TREF
         ta, tb = self.window(self.run_from, self.run_to)
         c0 = self.vring_op + u
         body = "\n".join(self.controls(t_cp, 1, shift) + [
@@ -388,6 +476,7 @@ class Transistor:
                       save=vecs, optran=False)
         d["i_pump"] = d["i(vcpm)"]
         r = self.measure(d, ta, tb, RUN_CYCLES, name)
+        r["q_periods"] = self.period_charges(d, self.run_from, self.run_to)
         t = d["x"]
         sel = (t >= ta) & (t <= tb)
         r["power"] = -float(np.trapezoid(d["i(vdd)"][sel], t[sel])) / (tb - ta) * self.c.vdd
@@ -489,8 +578,7 @@ def equilibrium(tr, u_start, tag, min_step=0.0):
             continue
         pts.append(r)
         last_good = r["ctrl"]
-        print(f"# line {tag} {i}: u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle, "
-              f"correction {np.mean(r['corr']) * 1e12:+.1f} ps", flush=True)
+        print(f"# line {tag} {i}: {count_text(r)}; cpu {cpu_s():.0f} s", flush=True)
         br = bracket(pts)
         if br is not None:
             slope, zero = line_zero([p["ctrl"] for p in br], [p["q"] for p in br])
@@ -514,9 +602,17 @@ def offset_zero(tr, u0, slope, tag, shift):
     """The equilibrium with REFD moved by shift: one count at the line's zero with the offset
     in place, which places its own zero on the line's slope. Returns (u, counts)."""
     a = tr.open_loop(u0, f"off_n75_{tag}", shift)
-    print(f"# offset {tag}: u {a['ctrl']:.4f} V, charge {a['q'] * 1e15:+.3f} fC a cycle",
-          flush=True)
+    print(f"# offset {tag}: {count_text(a)}; cpu {cpu_s():.0f} s", flush=True)
     return a["ctrl"] - a["q"] / slope, (a,)
+
+
+def count_text(r):
+    """An open-loop count for the progress log: its CTRL, charge, correction, and its window
+    with the charge of each period counted."""
+    qs = " ".join(f"{q * 1e15:+.3f}" for q in r["q_periods"])
+    return (f"u {r['ctrl']:.4f} V, charge {r['q'] * 1e15:+.3f} fC a cycle, correction "
+            f"{np.mean(r['corr']) * 1e12:+.1f} ps; counted from REF cycle {r['start']} "
+            f"({'steady' if r['steady'] else 'NOT steady'}), fC a cycle by period: {qs}")
 
 
 def bracket(pts):
@@ -543,7 +639,7 @@ def lock_plot(settle, run, path, corner):
     dr = run["data"]
     tr = dr["x"]
     e = meas.crossings(tr, dr["v(clkout)"], settle.c.vdd / 2, "rise")
-    tw = np.arange(T0 + 2.5 * TREF, tr[-1] - 2 * TREF, 2 * TREF)
+    tw = np.arange(run["t0"] + 2.5 * TREF, tr[-1] - 2 * TREF, 2 * TREF)
     f_t = [(np.sum((e >= a) & (e < a + 2 * TREF))) / (2 * TREF) for a in tw]
     fig, ax = plt.subplots(2, 2, figsize=(8, 4.2), sharex="col")
     ax[0, 0].plot(t * 1e6, d["v(ctrl)"] * 1e3, lw=0.6)
@@ -562,23 +658,31 @@ def lock_plot(settle, run, path, corner):
     fig.savefig(path, dpi=80)
 
 
-def n5_offset(c, beta, band_pts):
-    """N = 5: the band (from the settle run's band points), its fit, and the injection's
-    correction at the zero of the equilibrium line. Its waits take N = 7.5's beta, at most
-    0.5: beta is larger at N = 5 (up to 1.35, model bench), where up to 1.5 it leaves less of
-    the error than 0.5 does."""
+def n5_offset(c, band_pts):
+    """N = 5: the band (from the settle run's band points), its fit, the injection's curve
+    (its lock point, where REF's first edge is placed, and beta), and the injection's
+    correction at the zero of the equilibrium line. Its waits take beta at most 0.5: beta is
+    larger at N = 5 (up to 1.35, model bench), where up to 1.5 it leaves less of the error than
+    0.5 does."""
     band, _, pc = fit.choose_band(c, 5.0, "n5", band_pts)
     rf = fit.fit_band(c, band, 5.0, pc, "n5")
+    prc = fit.prc_run(c, band, rf, 5.0, "n5", decks=2)
+    x0, beta = fit.prc_zero(prc["x"], prc["delta"])
+    print(f"# N = 5 fits: band {band}, f0 {rf.f0 / 1e6:.2f} MHz, Kvco {rf.k1 / 1e6:.1f} MHz/V, "
+          f"lock point {x0 * 1e12:+.1f} ps, beta {beta:.3f}; cpu {cpu_s():.0f} s", flush=True)
     tr = Transistor(c, 5.0, band, rf, "n5")
+    tr.line_cycles = N5_LINE_CYCLES
     tr.set_beta(min(beta, 0.5))
+    tr.x0 = x0
     u_f = rf.u_for(5.0 * FREF)
     tr.align(u_f)
     pts, slope, u0 = equilibrium(tr, u_f, "n5", min_step=N5_STEP_MIN)
     us = [p["ctrl"] for p in pts]
     w = 1.0 / (0.2e-15 + np.abs([p["q"] for p in pts]))
     corr = float(np.polyval(np.polyfit(us, [np.mean(p["corr"]) for p in pts], 1, w=w), u0))
-    return dict(band=band, u0=u0, slope=slope, corr=corr,
-                count_errors=sum(p["count_errors"] for p in pts))
+    return dict(band=band, u0=u0, slope=slope, corr=corr, beta=beta,
+                count_errors=sum(p["count_errors"] for p in pts),
+                unsteady=sum(not p["steady"] for p in pts))
 
 
 def main():
@@ -605,9 +709,10 @@ def main():
             spice.figure("lock_settle_us", rs["t_lock"] * 1e6)
             return
         with ThreadPoolExecutor(max_workers=1) as side:
-            job5 = side.submit(n5_offset, c, s.beta, s.band_pts)
+            job5 = side.submit(n5_offset, c, s.band_pts)
             tr = Transistor(c, 7.5, s.band, s.rf, "n75")
             tr.set_beta(s.beta)
+            tr.x0 = s.x0
             tr.align(rs["u"])
             line, slope, u0 = equilibrium(tr, rs["u"], "n75")
             uq = [r["ctrl"] for r in line]
@@ -643,11 +748,13 @@ def main():
                                                  r["data"]["v(ctrl)"][sel], 1),
                                       r["data"]["x"][sel]))
             r["drift"] = float(drift)
+            r["t0"] = tr.t0
+            qs = " ".join(f"{q * 1e15:+.3f}" for q in r["q_periods"])
             print(f"# run {k}: start u {starts[k][0]:.4f} V, charge {r['q'] * 1e15:+.3f} fC a "
                   f"cycle, f {r['f'] / 1e6:.5f} MHz ({r['ppm']:+.2f} ppm), spur {r['spur']:.1f} "
                   f"dBc at {r['spur_off'] / 1e6:+.0f} MHz, correction "
-                  f"{np.mean(r['corr']) * 1e12:+.1f} ps, CTRL drift {drift * 1e3:.2f} mV",
-                  flush=True)
+                  f"{np.mean(r['corr']) * 1e12:+.1f} ps, CTRL drift {drift * 1e3:.2f} mV; "
+                  f"fC a cycle by period: {qs}; cpu {cpu_s():.0f} s", flush=True)
         lock_plot(s, runs["0ps"], os.path.join(c.dir, "loop_lock.png"), c.name)
     except (spice.SimError, meas.MeasureError) as e:
         spice.fail(str(e))
@@ -672,6 +779,9 @@ def main():
     spice.figure("corr_sign_errors", sign_errors)
     spice.figure("count_errors", sum(r["count_errors"] for r in list(runs.values()) + line + offs)
                  + (r5["count_errors"] if r5 is not None else 0))
+    # open-loop counts whose charge never held steady within the bench's slack (review R27)
+    spice.figure("unsteady_counts", sum(not r["steady"] for r in line + offs)
+                 + (r5["unsteady"] if r5 is not None else 0))
     spice.figure("band_n75", s.band)
     spice.figure("ctrl_n75_v", u0 + tr.vring_op)
     if r5 is not None:
