@@ -1,5 +1,6 @@
 # wacmd: set-up, the closed loop, the tests and the sign-off
-#   make loop        the loop bench at tt: prints its figures, writes doc/plots/loop_lock.png
+#   make loop        the loop bench at tt, its progress as it runs: prints its figures and
+#                    misses, writes doc/plots/loop_lock.png
 #   make test        pytest, then the sign-off (signoff run signoff/wacmd.toml), then the
 #                    pending list, then the drawn ring's sign-off (make ring)
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
@@ -34,10 +35,10 @@ $(STAMP): requirements.txt
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@mkdir -p build && touch $@
 
+# the main job: the bench's progress as it runs, its figures and misses at the end; all the
+# machine's cores (one ngspice thread a run); fails only when the bench fails to run
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt --out build/loop
-	@cp build/loop/spec/loop/tt/loop_lock.png doc/plots/loop_lock.png
-	@echo "lock transient: doc/plots/loop_lock.png"
+	$(PYTHON) benches/loop_job.py --config $(CONFIG) --corner tt --out build/loop --jobs $(shell nproc)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

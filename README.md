@@ -222,13 +222,16 @@ benches simulate the schematic with its floorplan wire loads. Plot: doc/plots/ri
 On a fresh machine of this project's kind (Python 3.11, ngspice, Icarus Verilog, Yosys, Magic,
 Netgen, KLayout and `signoff` on the PATH, the SKY130 kit under $PDK_ROOT), from the project's root:
 
-    make loop     # set-up, then the loop bench at N = 7.5, tt: prints the loop's figures and
-                  # writes the lock transient, doc/plots/loop_lock.png
+    make loop     # set-up, then the loop bench at N = 7.5 and 5, tt, on all the machine's
+                  # cores: prints its progress as it runs (fits, settle run, each count and
+                  # closed run with its CPU so far), then its figures, the rows it missed and
+                  # the lock transient's path, doc/plots/loop_lock.png
     make test     # set-up, then pytest, the whole sign-off, the pending list and the drawn
                   # ring's sign-off (its layout built first: make layout)
 
-Both install the Python packages of requirements.txt first (`make setup`). `make test` is what
-CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring CORNER=tt`.
+Both install the Python packages of requirements.txt first (`make setup`). `make loop` fails
+only when the bench fails to run; a missed row is printed with its figure (benches/loop_job.py;
+the run's folder is build/loop). `make test` is what CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring CORNER=tt`.
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
