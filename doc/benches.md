@@ -7,6 +7,14 @@ go into few decks, as .control loops of alterparam, reset and the analysis
 (benches/wacmd/spice.py, run_points). The architecture ("wacmd: architecture, ports and
 budgets", section "Benches") defines what each measures; this page says how.
 
+Time steps: every transient that holds a free-running or locked ring (the ring, ripple, loop,
+model and agree benches) runs on a uniform maximum step that does not divide the ring's period
+locked at N x 100 MHz: 50.37 steps a cycle for frequency, 200.37 for jitter (fit.ring_step). A
+whole number of steps a cycle, with REF's edges restarting the step sequence every period,
+injection-locks the ring to the time grid (the review's R19). Every free-running frequency that
+a transistor run uses (the band fits, the phase-response curve, the ripple bench's secant) is
+measured on the step of the runs that use it.
+
 ## loop
 
 N = 7.5 in two runs, then N = 5.
@@ -17,7 +25,9 @@ N = 7.5 in two runs, then N = 5.
    ring on its own wacmd_bias): f against u = CTRL - VRING (quadratic), the VTRK gain, the ring's
    current from VRING, the clock-to-DIV from stage 1's crossing and the shadow's skew; the
    injection's phase-response curve on the transistor ring and injector (12 pulse phases over
-   half a ring cycle and an unperturbed run), giving beta and the lock point.
+   half a ring cycle and an unperturbed run), giving beta and the lock point. The bands at the
+   window's centre run on a 750 MHz run's step (they choose the band); the band's points and
+   the curve on the step of the transistor runs at that N.
 2. Settle run (benches/behavioural/ring_phase.spice): the ring and divider in the phase domain,
    fitted above; bias, injector, PFD, pump, filter and trk transistors; the product's logic
    (rtl/, through d_cosim on Icarus, benches/behavioural/settle_logic.sv) from its own reset
@@ -25,13 +35,21 @@ N = 7.5 in two runs, then N = 5.
    released, RSTB pulsed), turns injection on after 16 PHERR-clear cycles and raises LOCKED
    after 16 more. The run goes on 1.2 us after injection on. Figures: lock_settle_us (hand-over
    to LOCKED), freq_error_settle_ppm (the ring's phase over the last 1 us), settle_slip_cycles.
-3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start (the
-   first pulse takes the ring's first crossing; RSTB released so that DIV's first rise lands on
-   an injected crossing, found in a short alignment run). The equilibrium line: open-loop counts
-   (CTRL and the pump's output held at VRING + u, 8 REF cycles counted once the injection has
-   pulled DIV in and the pump has run 8 cycles: the pull-in is the cycles that take a 200 ps
-   error to 10 ps at (1 - beta) an injection, beta from the settle run's fit, 13 at ss_hot's
-   0.2, 3 at tt's 0.65), the first at the settle run's CTRL, each next one at the zero of the line through
+3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start. Stage
+   1 and the shadow start low (.ic), so the shadow crosses where stage 1 would without the
+   pulse from the ring's first cycle. Alignment (short runs with the pump off, at most six):
+   REF's first edge is moved so that the first injection meets stage 1's first rising crossing
+   at the lock point (the crossing, read on the shadow less its free-running skew, the lock
+   point after INJ's fall; within 2 ps), and RSTB is released so that DIV's first rise lands
+   on the injected crossing of REF edge 2 (the review's R27). The equilibrium line: open-loop
+   counts (CTRL and the pump's output held at VRING + u; the pump wakes at REF cycle 2.5; the
+   count starts at the first REF cycle, from the later of 4 cycles after the pump wakes and the
+   injection's pull-in (a 30 ps start error to 10 ps at (1 - beta) an injection), whose 8
+   counted cycles (16 at N = 5) hold a steady charge: the least-squares line through the
+   charges a cycle of each period of the injections' pattern (2 REF cycles at N = 7.5) moves
+   by at most 0.02 fC a REF cycle; at most 10 cycles later. Each count prints its charge
+   by period; a count with no steady window counts its last one and is printed (row
+   loop_count_steady)), the first at the settle run's CTRL, each next one at the zero of the line through
    the two counts that bracket zero (before a bracket, through the counts so far), each step at
    most 30 mV; a count in which DIV slips off REF is out of the lock range and is not counted,
    the next is half-way back. Three counts; the bracketing pair gives the zero and the slope.
@@ -40,9 +58,10 @@ N = 7.5 in two runs, then N = 5.
    run's equilibrium on the line's slope.
    Three closed-loop runs, 0 and +-13 ps, each started at its
    equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), the pump
-   woken once the injection has pulled DIV in (the same pull-in; REF cycle 16.5 at ss_hot,
-   5.5 at tt), 20 REF cycles counted from 2.5 cycles later. A run that crawls in ngspice past
-   its time-out is run again 1 mV up. A run counts only if its own mean net pump charge is within
+   woken once the injection has pulled DIV in (the same pull-in), 20 REF cycles counted from
+   2.5 cycles later, each run printing its charge by period. Every whole-PLL run (alignment,
+   counts, closed runs, and the agree bench's) whose operating point ngspice misses, or that
+   crawls past its time-out, is run again 1 mV up. A run counts only if its own mean net pump charge is within
    +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
    run), spur_dbc (the worst run; a rectangular window of 20 REF periods, whole numbers of
    carrier and reference cycles, 10 to 100 MHz offsets), power_mw (the 0 ps run), each run's
@@ -50,23 +69,26 @@ N = 7.5 in two runs, then N = 5.
    against the shadow's, less their free-running skew), the count (CLKOUT's rising edges in
    every window of 2 REF periods), the line's slope and the correction's slope and per-injection
    sign (rows loop_line_sign, loop_corr_sign, loop_corr_sign_each).
-4. N = 5: its band, fit and equilibrium line as above (the waits from N = 7.5's beta, at most
-   0.5); inj_offset_n5_ps is the correction at the line's zero.
+4. N = 5: its band, fit, phase-response curve (for the lock point and beta) and equilibrium
+   line as above (the waits from its beta, at most 0.5; 16 cycles a count, the counts at least
+   5 mV apart); inj_offset_n5_ps is the correction at the line's zero.
 
 freq_error_ppm is the worse of the settle and transistor runs' errors.
 
 ## ripple
 
 Bias, ring, injector, filter, trk and buffer; REF at 100 MHz; CTRL held at the bench's own lock
-point (a secant on free-running runs of the same deck at 200 steps a cycle, then one run as
-long as the locked ones at 50 steps a cycle, scaled by the ratio of the two step sizes'
-frequencies on one short run); TIE of CLKOUT against the ideal grid with
+point (a secant on free-running runs of the same deck at the locked runs' 200.37 steps a cycle,
+then one run as long as the locked ones at 50.37 steps a cycle, scaled by the ratio of the two
+step sizes' frequencies on one short run); TIE of CLKOUT against the ideal grid with
 and without 20 mV peak 10 MHz on VDD; added_pp_ps is the peak to peak of the edge-by-edge
 difference. The count is checked right before and under ripple.
 
 ## agree
 
-The model bench's measurements, then the whole transistor loop given a 100 ps REF phase step:
+The model bench's measurements at N = 7.5 (its band fit, clock-to-DIV, shadow skew and
+phase-response curve serve the transistor runs too: no second fit), then the whole transistor
+loop, aligned as the loop bench's runs are, given a 100 ps REF phase step:
 injection on (30 REF cycles after the step; the error each REF cycle is the shadow's crossing at
 the injection against REF; the step 3.5 REF cycles after the pump wakes, which is once the
 injection has pulled DIV in, as in the loop bench) and injection off from the ring free at
@@ -75,7 +97,9 @@ pump off and CTRL moved by its error over Kvco, once; the step at REF edge 8; 1 
 DIV against REFD); the model, started at its own equilibria, given the
 same step. The settling constant is the sum of |error| over the cycles after the step times the
 REF period, per step, each run's error taken against its own settled level (its last 8 cycles).
-settle_error_pct is the worse of the two runs' differences.
+settle_error_pct is the worse of the two runs' differences. The injection-off run counts only
+if its own net pump charge over its last 8 cycles is within +-0.1 fC a cycle (off_charge_fc,
+row agree_off_run_charge), as the loop bench's runs.
 
 ## model
 
