@@ -66,6 +66,10 @@ DVTRK = 0.1                     # VTRK step (V)
 DVDD = 0.05                     # supply step (V)
 DTEMP = 10.0                    # temperature step (K)
 TRK_BAND = 4                    # the band of the VTRK, supply and temperature points
+# time steps a ring cycle: not whole numbers, since a whole number of uniform steps a cycle
+# injection-locks the ring to the time grid (review R19); the checks guard 50
+RING_STEPS = 50.37              # band transients (at f_top)
+ISF_STEPS = 200.37              # the ISF runs
 
 
 def _pwl(name, node, params, edge):
@@ -132,7 +136,7 @@ def ring_sweep(c, f_top, f_low, timeout_s=1200):
         iters.append(dict(band=TRK_BAND, segs=[(kind, dx)], params=p,
                           temp=c.temp + (dx if kind == "temp" else 0.0)))
     for it in iters:
-        it["step"] = min(25e-12, 1.0 / (50 * f_top[it["band"]]))
+        it["step"] = min(25e-12, 1.0 / (RING_STEPS * f_top[it["band"]]))
         it["seg"] = seg_length(f_low[it["band"]])
         it["params"]["pseg"] = it["seg"]
         stop = T_START + len(it["segs"]) * it["seg"]
@@ -573,7 +577,7 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     free running; ISF_KICKS small charge kicks into O1P, ISF_GAP cycles apart, stepping over
     one cycle of the same run without kicks, which runs first (the ring settles for tens of ns
     after its start, more at ss_hot and ff_cold: the kicked run's crossings are taken against
-    it); 200 steps a cycle. Each kick's shift comes from a least-squares fit of the
+    it); ISF_STEPS steps a cycle. Each kick's shift comes from a least-squares fit of the
     crossings' differences to one step a kick (crossings within ISF_SKIP cycles after a kick
     left out). Returns dict theta (kick phase after O1P - O1N's rise, cycles), h (s/C, + =
     later), f (Hz), fit_rms (s), and one cycle of the unkicked run's waveforms at its end
@@ -584,7 +588,7 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     p = fit.params(v, band, (u, 1.0), 0.0)
     lines = fit.supplies(v) + [fit.declare(p)] + \
         [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")]
-    step = tr / 200
+    step = tr / ISF_STEPS
     tran = f".tran {step:.4g} {stop:.6e} 0 {step:.4g}"
     vecs = [f"v({n})" for n in RING_NODES] + ["v(xr.bias)", "v(xr.tbias)"]
 
