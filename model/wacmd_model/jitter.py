@@ -7,12 +7,13 @@ shaped by its transfer with injection on and integrated from 10 kHz to 50 MHz:
   injector:  inj_l_dbc, flat, referred to REF: N^2 times, low-passed beta / |1 - (1-beta) z^-1|
   reference: ref_l_dbc (-150 dBc/Hz flat), the same path as the injector
   pump, filter, bias: the pump's current noise cp_in2 (A^2/Hz, flicker below cp_flicker_hz),
-             the filter's resistors 4kT/R, the bias and level shifters' CTRL-referred noise
-             (V^2/Hz: the model bench's .noise sweep, linear in N between the measured N,
-             bias_noise_n; else white plus 1/f from bias_vn2); CTRL's noise through the
-             filter with the tracking loop closed (the pump's conductance G with injection
-             on), then Kvco^2 S_v / f^2 of free-running phase, high-passed by the injection
-             like the ring's
+             the filter's resistors 4kT/R, the bias's noise: referred to the ring's
+             frequency through every line that reaches the stages (Hz^2/Hz: the model
+             bench's .noise sweep, linear in N between the measured N, bias_fnoise_n), taken
+             at CTRL as S_f / Kvco^2; else CTRL-referred (V^2/Hz, bias_noise_n; else white
+             plus 1/f from bias_vn2); CTRL's noise through the filter with the tracking loop
+             closed (the pump's conductance G with injection on), then Kvco^2 S_v / f^2 of
+             free-running phase, high-passed by the injection like the ring's
 with z = exp(j 2 pi f Tref); the ring's transfer is that of the crossing just before the next
 pulse (the worst edge of a period). The inputs come from the model bench (ISF coefficients and
 .noise densities); until then they are the Params estimates.
@@ -31,9 +32,10 @@ def _l_to_s(l_dbc):
     return 2 * 10 ** (l_dbc / 10)
 
 
-def ctrl_noise(p, f, g, t_kelvin, n=None):
-    """CTRL's noise (V^2/Hz) from the pump, R, R3 and the bias (its figure at N), tracking loop
-    closed by the pump's conductance g (A/V, from CTRL back into CP)."""
+def ctrl_noise(p, f, g, t_kelvin, n=None, kvco=None):
+    """CTRL's noise (V^2/Hz) from the pump, R, R3 and the bias (its figure at N; the
+    frequency-referred sweep over kvco^2 when the Params hold one), tracking loop closed by
+    the pump's conductance g (A/V, from CTRL back into CP)."""
     f = np.asarray(f, float)
     s = 2j * np.pi * f
     out = np.zeros_like(f)
@@ -53,8 +55,14 @@ def ctrl_noise(p, f, g, t_kelvin, n=None):
         out[k] = v
     # bias and level shifter at CTRL, corrected by the tracking loop like the pump's noise
     loop = np.array([1 / abs(1 + g * _z_ctrl(p, sk)) ** 2 for sk in s])
-    bias = (p.bias_vn2 * (1 + p.bias_flicker_hz / f) if n is None
-            else p.bias_noise_at(n, f))
+    if n is None:
+        bias = p.bias_vn2 * (1 + p.bias_flicker_hz / f)
+    elif p.bias_fnoise_n:
+        if not kvco:
+            raise ValueError("the bias's frequency-referred noise needs Kvco at N")
+        bias = p.bias_fnoise_at(n, f) / kvco ** 2
+    else:
+        bias = p.bias_noise_at(n, f)
     out = out + bias * loop
     return out
 
@@ -78,7 +86,7 @@ def random_jitter(p, n, band=None, f_lo=1e4, f_hi=50e6, points=600):
     s_ref = n * n * _l_to_s(p.ref_l_dbc) * np.ones_like(f)
     g = linear.tracking(p, n, b)["g_s"]
     t_kelvin = p.temp0 + 273.15
-    s_v = ctrl_noise(p, f, g, t_kelvin, n)
+    s_v = ctrl_noise(p, f, g, t_kelvin, n, kvco)
     s_cp = kvco ** 2 * s_v / f ** 2
     parts = dict(ring=s_ring * h_hp, injector=s_inj * h_lp, reference=s_ref * h_lp,
                  pump_filter_bias=s_cp * h_hp)

@@ -152,6 +152,10 @@ class Params:
     # the bias and shifters' CTRL-referred noise measured at some N over a sweep:
     # [[N, [f (Hz), ...], [S (V^2/Hz), ...]], ...] (else bias_vn2 and bias_flicker_hz)
     bias_noise_n: list = None
+    # the bias's noise referred to the ring's frequency, every line that reaches the stages
+    # and VRING, measured at some N over a sweep: [[N, [f (Hz), ...], [S (Hz^2/Hz), ...]],
+    # ...]; taken before bias_noise_n when given
+    bias_fnoise_n: list = None
     source: dict = None
 
     # ---- construction and files ----
@@ -294,17 +298,14 @@ class Params:
         f = np.asarray(f, float)
         if not self.bias_noise_n:
             return self.bias_vn2 * (1 + self.bias_flicker_hz / f)
-        rows = sorted(self.bias_noise_n, key=lambda r: r[0])
-        ns = [float(r[0]) for r in rows]
-        logs = [np.interp(np.log(f), np.log(np.asarray(r[1], float)),
-                          np.log(np.asarray(r[2], float))) for r in rows]
-        if n <= ns[0] or len(ns) == 1:
-            return np.exp(logs[0])
-        if n >= ns[-1]:
-            return np.exp(logs[-1])
-        j = next(i for i in range(len(ns)) if ns[i] > n)
-        a = (n - ns[j - 1]) / (ns[j] - ns[j - 1])
-        return np.exp((1 - a) * logs[j - 1] + a * logs[j])
+        return _sweeps_at(self.bias_noise_n, n, f)
+
+    def bias_fnoise_at(self, n, f):
+        """The bias's noise referred to the ring's frequency (Hz^2/Hz) at N and frequencies f,
+        read as bias_noise_at reads its sweeps; None when not measured."""
+        if not self.bias_fnoise_n:
+            return None
+        return _sweeps_at(self.bias_fnoise_n, n, np.asarray(f, float))
 
     def cp_slope0(self):
         """Slope of w(x) at zero offset (1 = Icp; review R5: about 2)."""
@@ -379,6 +380,23 @@ class BandCurve:
             else:
                 hi = m
         return 0.5 * (lo + hi)
+
+
+def _sweeps_at(sweeps, n, f):
+    """Densities measured at some N over sweeps ([[N, f, S], ...]) at N and frequencies f:
+    each sweep read log-log (its end values beyond it), linear in N (log S) between the
+    measured N, the nearest outside them."""
+    rows = sorted(sweeps, key=lambda r: r[0])
+    ns = [float(r[0]) for r in rows]
+    logs = [np.interp(np.log(f), np.log(np.asarray(r[1], float)),
+                      np.log(np.asarray(r[2], float))) for r in rows]
+    if n <= ns[0] or len(ns) == 1:
+        return np.exp(logs[0])
+    if n >= ns[-1]:
+        return np.exp(logs[-1])
+    j = next(i for i in range(len(ns)) if ns[i] > n)
+    a = (n - ns[j - 1]) / (ns[j] - ns[j - 1])
+    return np.exp((1 - a) * logs[j - 1] + a * logs[j])
 
 
 def _normalised(x, c, th):
