@@ -108,8 +108,11 @@ def measure(c, rec, ns=PRC_NS, noise=True):
             u = rf.u_for(n * FREF)
             isf = mf.isf_run(c, bands[n], u, rf.vring, rf.f_of(u), tag(n))
             blocks[("isf", n)] = isf
+            # each line's df/dV, then the lines' noise referred through them (review R20)
+            gains = mf.line_gains(c, bands[n], u, rf.vring, isf["f"], tag(n))
+            blocks[("lines", n)] = gains
             blocks[("noise", n)] = mf.ring_noise(c, bands[n], u, rf.vring, 0.0, isf, tag(n),
-                                                 i_ring)
+                                                 i_ring, gains)
     mf.side_by_side([chain_a, chain_b] if noise else [chain_a])
     cpu["blocks_noise"] = cpu_s() - t0 - sum(cpu.values())
     rec.update(prc=prc, fits=fits, blocks=blocks, t_inj=t_inj)
@@ -185,9 +188,12 @@ def assemble(c, p, rec):
             ("tau_vring_su", "wacmd_bias start-up with the ring's current"),
             ("tau_vring", "wacmd_bias start-up without the start-up switch"),
             ("kvring", "the ring's supply points against VRING"),
-            ("noise", "estimate: ISF kicks and .noise at bias points (ring), .noise of pump "
-                      "and injector stages, .noise sweeps of the shifters (coherent) and bias "
-                      "at N = 7.5 and 5 (bias_noise_n)")):
+            ("noise", "estimate: ISF kicks and .noise at bias points (ring, its bias lines "
+                      "held), .noise of pump and injector stages; the bias: .noise sweeps at "
+                      "N = 7.5 and 5 of every line that reaches the stages referred to the "
+                      "ring's frequency through each line's df/dV (DC currents into the lines "
+                      "of the free-running ring, closed on NB), and of VRING through kvring "
+                      "(bias_fnoise_n)")):
         src[key] = f"{where}: {how}"
     if not rec.get("noise", True):
         src["noise"] = f"{where}: not measured (the agree bench's loop reads no noise)"
@@ -196,7 +202,7 @@ def assemble(c, p, rec):
 
 def noise_params(p, rec, ns):
     """The noise parameters: the injector's, the ring's at each N (ISF and .noise) and the
-    bias and shifters' CTRL-referred sweep."""
+    bias's sweep referred to the ring's frequency."""
     blocks = rec["blocks"]
     n1 = ns[0]
     sigma_inj, _ = blocks["inj"]
@@ -208,36 +214,30 @@ def noise_params(p, rec, ns):
         ring_rows.append([n, l1m, fc])
     p = p.replace(ring_l1m_dbc=ring_rows[0][1], ring_flicker_hz=ring_rows[0][2],
                   ring_noise_n=ring_rows, inj_l_dbc=l_inj)
-    # bias, shifters and VRING referred to CTRL at each measured N's operating point, over
-    # the .noise sweep; bias_vn2 (white plus 1/f through two of its points, N = 7.5) is kept
-    # for reference only: the jitter integrates the sweep
+    # the bias lines and VRING referred to the ring's frequency at each measured N, over the
+    # .noise sweep; bias_vn2 (CTRL-referred at N = 7.5's Kvco, white plus 1/f through two of
+    # its points) is kept for reference only: the jitter integrates the sweep
     rows = []
     for n in ns:
-        f, s = bias_spectrum(p, rec, n)
-        rows.append([n, [float(v) for v in f], [float(v) for v in s]])
-    f, s = bias_spectrum(p, rec, n1)
-    b_w, b_fc = mf.white_flicker(mf.at_freq(f, s, mf.F_LO), mf.at_freq(f, s, mf.F_HI))
-    return p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc, bias_noise_n=rows)
+        d = bias_parts(p, rec, n)
+        rows.append([n, [float(v) for v in d["f"]], [float(v) for v in d["total"]]])
+    d = bias_parts(p, rec, n1)
+    _, _, kvco = linear.operating_point(p, n1, rec["bands"][n1])
+    s = d["total"] / kvco ** 2
+    b_w, b_fc = mf.white_flicker(mf.at_freq(d["f"], s, mf.F_LO),
+                                 mf.at_freq(d["f"], s, mf.F_HI))
+    return p.replace(bias_vn2=b_w, bias_flicker_hz=b_fc, bias_noise_n=None,
+                     bias_fnoise_n=rows)
 
 
 def bias_parts(p, rec, n):
-    """The shifters' and VRING's noise at N referred to CTRL (V^2/Hz on the sweep): dict f,
-    ctrl, vtrk, cross (the two shifters' coherent term), vring, total."""
+    """The bias's noise at N referred to the ring's frequency (Hz^2/Hz on the sweep): dict f,
+    lines (every line that reaches the stages, through each line's df/dV, in amplitude),
+    vring (wacmd_bias's VRING through kvring), total."""
     nz = rec["blocks"][("noise", n)]
-    _, _, kvco = linear.operating_point(p, n, rec["bands"][n])
-    sh = nz["shifters"]
-    w = p.kvtrk / kvco
-    total_sh, _ = mf.shifter_noise(sh, w)
-    ctrl = sh["sx"] / sh["ax"] ** 2
-    vtrk = w * w * sh["sy"] / sh["ay"] ** 2
-    vring = nz["vring"]["s"] * (p.kvring / kvco) ** 2
-    return dict(f=sh["f"], ctrl=ctrl, vtrk=vtrk, cross=total_sh - ctrl - vtrk, vring=vring,
-                total=total_sh + vring)
-
-
-def bias_spectrum(p, rec, n):
-    d = bias_parts(p, rec, n)
-    return d["f"], d["total"]
+    lines = nz["lines"]["s"]
+    vring = nz["vring"]["s"] * p.kvring ** 2
+    return dict(f=nz["lines"]["f"], lines=lines, vring=vring, total=lines + vring)
 
 
 def model_figures(p, rec):
@@ -338,27 +338,45 @@ def report(c, p, rec, figs, locks):
     F("cp_in2_a2hz", p.cp_in2)
     F("bias_vn2_v2hz", p.bias_vn2)
     F("bias_flicker_khz", p.bias_flicker_hz / 1e3)
-    # the bias noise's parts, each referred to CTRL at its N's operating point, read on the
-    # .noise sweep: the tuning shifter (CTRL), the VTRK shifter (through kvtrk / kvco), their
-    # coherent term (the devices both share, as the reference's NB), wacmd_bias's VRING
-    # (through kvring / kvco) and the total the jitter integrates; the two shifters' correlation
-    print(f"# bias parts referred to CTRL (V^2/Hz), lo = {mf.F_LO:.0e} Hz, hi = {mf.F_HI:.0e} Hz; "
-          "the jitter integrates the whole sweep "
+    # each line's df/dV at its N's band and CTRL (DC currents into the free-running ring's
+    # lines, + and -), NB's own df/dV and each line's part of it (the closure on NB)
+    print("# bias lines: df/dV of each line that reaches the stages (MHz/V); knb: NB's df/dV "
+          "measured, knb_LINE: each line's part of it; lines_closure: the parts' sum against "
+          f"NB's (at most {mf.LINE_CLOSURE:.0%})")
+    for n in PRC_NS:
+        t = tag(n)
+        g = rec["blocks"][("lines", n)]
+        for m in g["lines"]:
+            F(f"kline_{m}_{t}_mhz_per_v", g["k"][m] / 1e6)
+        dv_nb = g["runs"][mf.LINE_SOURCE][0][mf.LINE_SOURCE]
+        cl = g["closure"]
+        F(f"knb_{t}_mhz_per_v", cl["df"] / dv_nb / 1e6)
+        for m in g["lines"]:
+            F(f"knb_{m}_{t}_mhz_per_v", cl["parts"][m] / dv_nb / 1e6)
+        F(f"lines_closure_{t}_pct", 100 * cl["error"])
+    # the bias noise referred to the ring's frequency, read on the .noise sweep: every line
+    # (in amplitude), wacmd_bias's VRING (through kvring) and the total the jitter integrates;
+    # each line alone and the sinks alone (BIAS and TBIAS, all the bench took before review
+    # R20) at lo and hi; lines_over_sinks: the two in amplitude at lo
+    print(f"# bias noise referred to the ring's frequency (Hz^2/Hz), lo = {mf.F_LO:.0e} Hz, "
+          f"hi = {mf.F_HI:.0e} Hz; the jitter integrates the whole sweep "
           f"({mf.SWEEP_LO:.0e} to {mf.SWEEP_HI:.0e} Hz, {mf.SWEEP_DEC} points a decade)")
     for n in PRC_NS:
+        t = tag(n)
         d = bias_parts(p, rec, n)
-        for k in ("ctrl", "vtrk", "cross", "vring", "total"):
-            F(f"bias_{k}_{tag(n)}_lo_v2hz", mf.at_freq(d["f"], np.abs(d[k]), mf.F_LO)
-              * np.sign(np.interp(mf.F_LO, d["f"], d[k])))
-            F(f"bias_{k}_{tag(n)}_hi_v2hz", mf.at_freq(d["f"], np.abs(d[k]), mf.F_HI)
-              * np.sign(np.interp(mf.F_HI, d["f"], d[k])))
+        for k in ("lines", "vring", "total"):
+            F(f"bias_{k}_{t}_lo_hz2hz", mf.at_freq(d["f"], d[k], mf.F_LO))
+            F(f"bias_{k}_{t}_hi_hz2hz", mf.at_freq(d["f"], d[k], mf.F_HI))
         for f0, name in ((1e6, "1m"), (1e7, "10m")):
-            F(f"bias_total_{tag(n)}_{name}_v2hz", mf.at_freq(d["f"], d["total"], f0))
-        sh = rec["blocks"][("noise", n)]["shifters"]
-        F(f"bias_corr_{tag(n)}_lo", mf.at_freq(sh["f"], np.abs(sh["cxy"]), mf.F_LO)
-          * np.sign(np.interp(mf.F_LO, sh["f"], sh["cxy"]))
-          / math.sqrt(mf.at_freq(sh["f"], sh["sx"], mf.F_LO)
-                      * mf.at_freq(sh["f"], sh["sy"], mf.F_LO)))
+            F(f"bias_total_{t}_{name}_hz2hz", mf.at_freq(d["f"], d["total"], f0))
+        nl = rec["blocks"][("noise", n)]["lines"]
+        for m, (lo, hi) in nl["parts"].items():
+            F(f"bias_line_{m}_{t}_lo_hz2hz", lo)
+            F(f"bias_line_{m}_{t}_hi_hz2hz", hi)
+        F(f"bias_sinks_{t}_lo_hz2hz", nl["sinks"][0])
+        F(f"bias_sinks_{t}_hi_hz2hz", nl["sinks"][1])
+        F(f"bias_lines_over_sinks_{t}_lo",
+          math.sqrt(mf.at_freq(d["f"], d["lines"], mf.F_LO) / nl["sinks"][0]))
     worst = {}
     for n in NS:
         f = figs[n]
@@ -375,8 +393,8 @@ def report(c, p, rec, figs, locks):
         F(f"hold_lo_{tag(n)}_c", lo)
         F(f"hold_hi_{tag(n)}_c", hi)
     print("# rj_rms_ps is an estimate: the ring's ISF (charge kicks) and .noise densities at "
-          "bias points, the bias and shifters' .noise sweep, shaped by the loop's linear "
-          "transfers with injection on")
+          "bias points, the bias lines' .noise sweep referred to the ring's frequency, shaped "
+          "by the loop's linear transfers with injection on")
     for n in NS:
         rj = figs[n]["rj"]
         F("rj_rms_ps", rj["rj_rms_ps"])

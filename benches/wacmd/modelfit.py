@@ -68,7 +68,7 @@ DTEMP = 10.0                    # temperature step (K)
 TRK_BAND = 4                    # the band of the VTRK, supply and temperature points
 # time steps a ring cycle: not whole numbers, since a whole number of uniform steps a cycle
 # injection-locks the ring to the time grid (review R19); the checks guard 50
-RING_STEPS = 50.37              # band transients (at f_top)
+RING_STEPS = 50.37              # band transients (at f_top) and the lines' runs
 ISF_STEPS = 200.37              # the ISF runs
 
 
@@ -570,6 +570,12 @@ ISF_START = 1.0e-9              # crossings used from here
 ISF_SKIP = 1.0                  # cycles after a kick whose crossings are not used
 NOISE_PHASES = 10               # bias points over one cycle for .noise
 RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
+# the nodes of wacmd_ring that carry its bias to the stages' current devices: the tuning
+# shifter's output (the tuning legs; its sink XLSI on NB), the VTRK shifter's (the VTRK legs;
+# XTSI on NB), the band legs' gates (PBL's copy of NB through the switches XBG0..XBG2) and the
+# feet's (NF, PBL's copy); NB, the in-cell reference's diode, is their common source
+LINE_NODES = ("bias", "tbias", "bg0", "bg1", "bg2", "nf")
+LINE_SOURCE = "nb"
 
 
 def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
@@ -581,7 +587,7 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     crossings' differences to one step a kick (crossings within ISF_SKIP cycles after a kick
     left out). Returns dict theta (kick phase after O1P - O1N's rise, cycles), h (s/C, + =
     later), f (Hz), fit_rms (s), and one cycle of the unkicked run's waveforms at its end
-    (bias points for .noise)."""
+    (bias points for .noise: the ring's outputs and every line of LINE_NODES)."""
     v = c.vdd
     tr = 1.0 / f_est
     stop = (ISF_CYCLES0 + ISF_GAP * ISF_KICKS + 2.5) * tr
@@ -590,7 +596,7 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
         [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")]
     step = tr / ISF_STEPS
     tran = f".tran {step:.4g} {stop:.6e} 0 {step:.4g}"
-    vecs = [f"v({n})" for n in RING_NODES] + ["v(xr.bias)", "v(xr.tbias)"]
+    vecs = [f"v({n})" for n in RING_NODES] + [f"v(xr.{n})" for n in LINE_NODES]
 
     def edges(d, kind):
         e = meas.crossings(d["x"], d["v(o1p)"] - d["v(o1n)"], 0.0, kind)
@@ -641,101 +647,240 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
     for j in range(NOISE_PHASES):
         tj = t1 - t_per + j * t_per / NOISE_PHASES
         bias[j] = {n: float(np.interp(tj, t, dr[f"v({n})"])) for n in RING_NODES}
-        bias[j]["bias"] = float(np.interp(tj, t, dr["v(xr.bias)"]))
-        bias[j]["tbias"] = float(np.interp(tj, t, dr["v(xr.tbias)"]))
+        bias[j].update({n: float(np.interp(tj, t, dr[f"v(xr.{n})"])) for n in LINE_NODES})
     return dict(theta=np.array(theta), h=np.asarray(shifts) / ISF_Q, f=1.0 / t_per,
                 fit_rms=float(np.sqrt(np.mean(resid ** 2))), bias=bias,
                 bias_theta=[j / NOISE_PHASES for j in range(NOISE_PHASES)])
 
 
-def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, timeout_s=600):
-    """.noise at the cycle's bias points: the bare ring with its eight ring outputs and the
-    tuning and VTRK shifters' outputs (BIAS, TBIAS) held at one phase's values by ideal sources
-    (the shadow and its buffer follow),
-    the noise current into O1P (through a noiseless 1-ohm transresistance) at F_LO and F_HI,
-    NOISE_PHASES phases in a .control loop (default solver, not KLU). Then, with nothing held,
-    over SWEEP_DEC points a decade from SWEEP_LO to SWEEP_HI: the shifters' output noise at
-    VRING - BIAS (x), at VRING - TBIAS (y) and at their sum (one .noise each, so that every
-    device's two contributions add as they do: the in-cell reference's NB feeds both sinks),
-    CTRL -> x and VTRK -> y (.ac), and wacmd_bias's VRING noise with the ring's current as its
-    load. Returns dict s_i[j] = (S at F_LO, S at F_HI) (A^2/Hz); shifters: dict f (Hz), sx,
-    sy (V^2/Hz), cxy (Re of the cross-spectrum, V^2/Hz), ax, ay (V/V, signed, at SWEEP_LO);
-    vring: dict f, s (V^2/Hz)."""
+# ---- the ring's bias lines referred to its frequency (review R20) -----------------------------
+
+# the DC current into each node (A), + and - in two runs: about 0.5 % of the ring's frequency
+# at tt, band 5 (NB's node is about 20 kohm, inside the reference's loop)
+LINE_I = {"bias": 2e-6, "tbias": 2e-6, "bg": 1e-6, "nf": 6e-6, "nb": 0.06e-6}
+LINE_START = 4e-9               # crossings used from here (the ring's start from its .ic kick)
+LINE_SPAN = 8e-9                # and over at least this long
+LINE_CYCLES = 6                 # and at least this many cycles
+LINE_DF_MAX = 0.02              # a run moves the ring by at most this share (a small signal)
+LINE_DV_MIN = 1e-4              # the current moves its own node by at least this (V)
+LINE_CLOSURE = 0.02             # the lines' parts against NB's own response: within this share
+
+
+def bias_lines(band):
+    """The lines that reach the stages in this band: BIAS, TBIAS, the band legs' gates of the
+    bits that are on, NF."""
+    return (["bias", "tbias"] + [f"bg{k}" for k, on in enumerate(fit.bits(band, 3)) if on]
+            + ["nf"])
+
+
+def refer_lines(runs, lines, source=LINE_SOURCE, tol=LINE_CLOSURE):
+    """Each line's df/dV from small disturbances of the lines and of their common source.
+    runs[node] = (dv, df): the change of every node's voltage (dict, V) and of the ring's
+    frequency (Hz) for a small current into node. The gains k solve df = sum_i k_i dv_i over
+    the runs into the lines (each run moves the other lines too: the partials come out of
+    the whole set, in any order of the lines); the run into the source is the closure: the
+    lines' parts sum_i k_i dv_i must give its df within tol, else MeasureError (a line that
+    reaches the stages and is not listed would read low). Returns (k {line: Hz/V}, closure:
+    dict df (Hz), total (Hz, the lines' sum), parts {line: Hz}, error (total / df - 1))."""
+    lines = list(lines)
+    if not lines or len(set(lines)) != len(lines) or source in lines:
+        raise ValueError(f"the lines must be distinct and exclude the source: {lines}")
+    absent = [n for n in lines + [source] if n not in runs]
+    if absent:
+        raise meas.MeasureError(f"no disturbance run into {', '.join(absent)}")
+    for n in lines + [source]:
+        lost = [m for m in lines if m not in runs[n][0]]
+        if lost:
+            raise meas.MeasureError(f"the run into {n} did not read {', '.join(lost)}")
+    a = np.array([[runs[n][0][m] for m in lines] for n in lines], float)
+    b = np.array([runs[n][1] for n in lines], float)
+    if not np.all(np.isfinite(a)) or not np.all(np.isfinite(b)):
+        raise meas.MeasureError("a line's run read no number")
+    cond = np.linalg.cond(a)
+    if not cond < 1e4:
+        raise meas.MeasureError(f"the lines' runs do not tell the lines apart (condition "
+                                f"{cond:.3g})")
+    k = np.linalg.solve(a, b)
+    dv, df = runs[source]
+    if not abs(df) > 0:
+        raise meas.MeasureError(f"the run into {source} did not move the ring")
+    parts = {m: float(km * dv[m]) for m, km in zip(lines, k)}
+    total = float(sum(parts.values()))
+    err = total / df - 1
+    if not abs(err) <= tol:
+        raise meas.MeasureError(
+            f"the lines {', '.join(lines)} account for {total / df:.1%} of the ring's response "
+            f"to {source} ({total / 1e6:.4g} of {df / 1e6:.4g} MHz; at most {tol:.0%} off): a "
+            "line that reaches the stages is missing")
+    return ({m: float(km) for m, km in zip(lines, k)},
+            dict(df=float(df), total=total, parts=parts, error=float(err)))
+
+
+def _lsq_frequency(t, diff, a, b):
+    """The frequency from every crossing of diff through zero in [a, b]: one period and an
+    intercept for the rising and one for the falling crossings (least squares); and the first
+    and last rising crossings (whole periods between them)."""
+    r = meas.crossings(t, diff, 0.0, "rise")
+    fl = meas.crossings(t, diff, 0.0, "fall")
+    r = r[(r >= a) & (r <= b)]
+    fl = fl[(fl >= a) & (fl <= b)]
+    if r.size < 3 or fl.size < 3:
+        raise meas.MeasureError(f"{r.size} rising and {fl.size} falling crossings in "
+                                f"{(b - a) * 1e9:.1f} ns")
+    k = np.concatenate([np.arange(r.size), np.arange(fl.size)])
+    m = np.stack([k, np.r_[np.ones(r.size), np.zeros(fl.size)],
+                  np.r_[np.zeros(r.size), np.ones(fl.size)]], axis=1)
+    sol = np.linalg.lstsq(m, np.r_[r, fl], rcond=None)[0]
+    return 1.0 / float(sol[0]), float(r[0]), float(r[-1])
+
+
+def line_gains(c, band, u, vring, f_est, tag, lines=None, timeout_s=600):
+    """Each line's df/dV on the transistor ring: the ring with its buffer on an ideal VRING
+    (as isf_run), band and CTRL = VRING + u, VTRK at VRING/2, free running; a DC current of
+    LINE_I into one node at a time (each line, then NB), + and - in two runs (so a run's
+    second-order part cancels), one .control loop; from LINE_START over at least LINE_SPAN
+    and LINE_CYCLES, the ring's frequency (a least-squares line through O1P - O1N's
+    crossings) and each node's mean over whole periods. RING_STEPS steps a cycle at f_est.
+    The gains and the closure on NB from refer_lines. Returns dict lines, k (Hz/V), closure,
+    f (Hz, the runs' mean), runs (as refer_lines takes them), i (A)."""
     v = c.vdd
+    lines = bias_lines(band) if lines is None else list(lines)
+    nodes = lines + [LINE_SOURCE]
+    cur = {n: LINE_I["bg" if n.startswith("bg") else n] for n in nodes}
+    zero = {f"pi{n}": 0.0 for n in nodes}
+    p = fit.params(v, band, (u, 1.0), 0.0, **zero)
+    body = fit.supplies(v) + [fit.declare(p)] + \
+        [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")]
+    body += [f"Ii{n} 0 xr.{n} DC {{pi{n}}}" for n in nodes]
+    step = 1.0 / (RING_STEPS * f_est)
+    stop = LINE_START + max(LINE_SPAN, LINE_CYCLES / f_est)
+    pts = [dict(zero, **{f"pi{n}": sgn * cur[n]}) for n in nodes for sgn in (1, -1)]
+    vecs = ["v(o1p)", "v(o1n)"] + [f"v(xr.{n})" for n in nodes]
+    data = spice.run_points(c, f"lines_{tag}", "\n".join(body), pts,
+                            f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", vecs,
+                            timeout_s=timeout_s)
+    reads = []
+    for k, d in enumerate(data):
+        t = d["x"]
+        f, r0, r1 = _lsq_frequency(t, d["v(o1p)"] - d["v(o1n)"], LINE_START, stop)
+        if f * step > 1 / 50:
+            raise meas.MeasureError(f"lines {tag}, run {k}: {f / 1e6:.0f} MHz, under 50 steps "
+                                    "a cycle")
+        sel = (t > r0) & (t < r1)
+        out = dict(f=f)
+        for n in nodes:
+            y = d[f"v(xr.{n})"]
+            tw = np.concatenate([[r0], t[sel], [r1]])
+            out[n] = float(np.trapezoid(np.interp(tw, t, y), tw) / (r1 - r0))
+        reads.append(out)
+    f0 = float(np.mean([r["f"] for r in reads]))
+    runs = {}
+    for i, n in enumerate(nodes):
+        hi, lo = reads[2 * i], reads[2 * i + 1]
+        dv = {m: (hi[m] - lo[m]) / 2 for m in nodes}
+        df = (hi["f"] - lo["f"]) / 2
+        if not dv[n] > LINE_DV_MIN:
+            raise meas.MeasureError(f"lines {tag}: {cur[n] * 1e6:.3g} uA into {n} moved it "
+                                    f"{dv[n] * 1e3:.3g} mV (at least {LINE_DV_MIN * 1e3:g})")
+        if abs(df) > LINE_DF_MAX * f0:
+            raise meas.MeasureError(f"lines {tag}: {cur[n] * 1e6:.3g} uA into {n} moved the "
+                                    f"ring {abs(df) / f0:.2%} (at most {LINE_DF_MAX:.0%})")
+        runs[n] = (dv, df)
+    k, closure = refer_lines(runs, lines)
+    return dict(lines=lines, k=k, closure=closure, f=f0, runs=runs, i=cur)
+
+
+def referral_source(name, node, k, prefix):
+    """A noiseless behavioural source: v(node) = sum_i k_i v(prefix.line_i) / 1e9 (the lines
+    referred to the ring's frequency, in GHz, so that every device's paths to the lines add in
+    amplitude in a .noise of v(node))."""
+    terms = [f"({k[m] * 1e-9:.9g})*v({prefix}.{m})" for m in k]
+    if not terms:
+        raise ValueError("no line to refer")
+    return f"{name} {node} 0 V = " + " + ".join(terms)
+
+
+def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, gains, timeout_s=600):
+    """.noise at the cycle's bias points: the bare ring with its eight ring outputs and every
+    line of the referral (gains from line_gains: BIAS, TBIAS, the band legs' gates, NF) held
+    at one phase's values by ideal sources (the shadow and its buffer follow; the lines' noise
+    is the bias's share, not the ring's), the noise current into O1P (through a noiseless
+    1-ohm transresistance) at F_LO and F_HI, NOISE_PHASES phases in a .control loop (default
+    solver, not KLU). Then, with nothing held, over SWEEP_DEC points a decade from SWEEP_LO to
+    SWEEP_HI: the lines referred to the ring's frequency, f_n = sum_i k_i v(line_i) (one
+    .noise on a noiseless behavioural source, so that the reference's NB, which feeds every
+    line, adds in amplitude), and wacmd_bias's VRING noise with the ring's current as its
+    load; at F_LO and F_HI each line's part alone and the sinks' (BIAS and TBIAS, the lines the
+    bench took before review R20). Returns dict s_i[j] = (S at F_LO, S at F_HI) (A^2/Hz);
+    lines: dict f (Hz), s (Hz^2/Hz), parts {line: (S at F_LO, F_HI)}, sinks (S at F_LO,
+    F_HI); vring: dict f, s (V^2/Hz)."""
+    v = c.vdd
+    k = gains["k"]
+    lines = list(gains["lines"])
     p = fit.params(v, band, (u, 1.0), dvtrk_ctrl)
     par = {f"f{n}": 0.0 for n in RING_NODES}
-    par.update(fbias=0.0, ftbias=0.0)
-    lines = fit.supplies(v) + [fit.declare(p), fit.declare(par), f"Vvr vr 0 {vring:.6g}",
-                               "Vb0 b0 0 {pb0}", "Vb1 b1 0 {pb1}", "Vb2 b2 0 {pb2}",
-                               "Vc c 0 {pca + pcb*" + f"{vring:.6g}" + "} AC 1",
-                               "Vt t 0 {" + f"{vring / 2:.6g}" + " + pdt} AC 1", NOISE_IN]
+    par.update({f"f{n}": 0.0 for n in lines})
+    body = fit.supplies(v) + [fit.declare(p), fit.declare(par), f"Vvr vr 0 {vring:.6g}",
+                              "Vb0 b0 0 {pb0}", "Vb1 b1 0 {pb1}", "Vb2 b2 0 {pb2}",
+                              "Vc c 0 {pca + pcb*" + f"{vring:.6g}" + "} AC 1",
+                              "Vt t 0 {" + f"{vring / 2:.6g}" + " + pdt} AC 1", NOISE_IN]
     # held ring
-    lines.append("X1 vr 0 c t b0 b1 b2 lo " + " ".join(f"h{n}" for n in RING_NODES)
-                 + " hshp hshn wacmd_ring")
-    lines += [f"Vh{n} h{n} 0 {{f{n}}}" for n in RING_NODES]
-    lines += ["Vhb x1.bias 0 {fbias}", "Vht x1.tbias 0 {ftbias}", "Hs s 0 Vho1p 1"]
-    # free ring (stopped at its operating point) for the shifters, and the bias cell
-    lines += ["X2 vr 0 c t b0 b1 b2 lo " + " ".join(f"g{n}" for n in RING_NODES)
-              + " gshp gshn wacmd_ring",
-              "Xb vdd 0 hi lo vrb irb wacmd_bias", f"Ib vrb 0 {i_load:.6g}",
-              "Rirb irb 0 70k"]
+    body.append("X1 vr 0 c t b0 b1 b2 lo " + " ".join(f"h{n}" for n in RING_NODES)
+                + " hshp hshn wacmd_ring")
+    body += [f"Vh{n} h{n} 0 {{f{n}}}" for n in RING_NODES]
+    body += [f"Vl{n} x1.{n} 0 {{f{n}}}" for n in lines]
+    body.append("Hs s 0 Vho1p 1")
+    # free ring (stopped at its operating point) for the lines, and the bias cell
+    body += ["X2 vr 0 c t b0 b1 b2 lo " + " ".join(f"g{n}" for n in RING_NODES)
+             + " gshp gshn wacmd_ring",
+             "Xb vdd 0 hi lo vrb irb wacmd_bias", f"Ib vrb 0 {i_load:.6g}",
+             "Rirb irb 0 70k"]
+    # the lines referred (GHz), each line alone, and the sinks alone
+    body.append(referral_source("Bfl", "fl", k, "x2"))
+    body += [referral_source(f"Bf{m}", f"f_{m}", {m: k[m]}, "x2") for m in lines]
+    sinks = {m: k[m] for m in ("bias", "tbias") if m in k}
+    body.append(referral_source("Bfs", "fs", sinks, "x2"))
     ctl = ["set sqrnoise"]
     files = []
     for j in range(NOISE_PHASES):
         b = isf["bias"][j]
-        ctl += [f"alterparam f{n}={b[n]:.6g}" for n in RING_NODES]
-        ctl += [f"alterparam fbias={b['bias']:.6g}", f"alterparam ftbias={b['tbias']:.6g}",
-                "reset", f"noise v(s) Vnin lin 2 {F_LO} {F_HI}", "setplot noise1"]
+        ctl += [f"alterparam f{n}={b[n]:.6g}" for n in RING_NODES + tuple(lines)]
+        ctl += ["reset", f"noise v(s) Vnin lin 2 {F_LO} {F_HI}", "setplot noise1"]
         path = os.path.join(c.dir, f"rnoise_{tag}_{j}.dat")
         files.append(path)
         ctl += [f"wrdata {path} onoise_spectrum", "destroy all"]
-    # the shifters' two outputs and their sum (noiseless controlled sources)
-    lines += ["Esx sx 0 vr x2.bias 1", "Esy sy 0 vr x2.tbias 1", "Esa sa 0 vr x2.bias 1",
-              "Ess ss sa vr x2.tbias 1"]
     sweep = f"dec {SWEEP_DEC} {SWEEP_LO:g} {SWEEP_HI:g}"
-    extra = {"x": "noise v(sx) Vc", "y": "noise v(sy) Vt", "xy": "noise v(ss) Vc",
-             "vring": "noise v(vrb) Vnin"}
-    for k, cmd in extra.items():
-        path = os.path.join(c.dir, f"rnoise_{tag}_{k}.dat")
-        ctl += [f"{cmd} {sweep}", "setplot noise1", f"wrdata {path} onoise_spectrum",
-                "destroy all"]
-    # CTRL -> x and VTRK -> y (each shifter sees only its own input)
-    gains = os.path.join(c.dir, f"rnoise_{tag}_gain.dat")
-    ctl += [f"ac {sweep}", f"wrdata {gains} v(sx) v(sy)", "destroy all"]
-    spice.run(c, f"rnoise_{tag}", "\n".join(lines), control=ctl, timeout_s=timeout_s,
+    two = f"lin 2 {F_LO} {F_HI}"
+    runs = {"lines": f"noise v(fl) Vc {sweep}", "vring": f"noise v(vrb) Vnin {sweep}",
+            "sinks": f"noise v(fs) Vc {two}"}
+    runs.update({f"part_{m}": f"noise v(f_{m}) Vc {two}" for m in lines})
+    for key, cmd in runs.items():
+        path = os.path.join(c.dir, f"rnoise_{tag}_{key}.dat")
+        ctl += [cmd, "setplot noise1", f"wrdata {path} onoise_spectrum", "destroy all"]
+    spice.run(c, f"rnoise_{tag}", "\n".join(body), control=ctl, timeout_s=timeout_s,
               options="sparse")
     out = dict(s_i={})
     for j, path in enumerate(files):
         d = spice.read_wrdata(path)
         out["s_i"][j] = _two(d, "onoise_spectrum")
     sp = {}
-    for k in extra:
-        d = spice.read_wrdata(os.path.join(c.dir, f"rnoise_{tag}_{k}.dat"))
-        sp[k] = (d["x"], np.abs(np.real(d["onoise_spectrum"])))
-        if not np.all(sp[k][1] > 0):
-            raise meas.MeasureError(f"ring noise {tag}: no noise density at {k}")
-    f = sp["x"][0]
-    if any(sp[k][0].size != f.size or not np.allclose(sp[k][0], f) for k in extra):
+    for key in ("lines", "vring"):
+        d = spice.read_wrdata(os.path.join(c.dir, f"rnoise_{tag}_{key}.dat"))
+        sp[key] = (d["x"], np.abs(np.real(d["onoise_spectrum"])))
+        if not np.all(sp[key][1] > 0):
+            raise meas.MeasureError(f"ring noise {tag}: no noise density at {key}")
+    f = sp["lines"][0]
+    if sp["vring"][0].size != f.size or not np.allclose(sp["vring"][0], f):
         raise meas.MeasureError(f"ring noise {tag}: the sweeps' frequencies differ")
-    g = spice.read_wrdata(gains)
-    ax, ay = (float(np.real(g[k][0])) for k in ("v(sx)", "v(sy)"))
-    if not (ax > 0 and ay > 0):
-        raise meas.MeasureError(f"ring noise {tag}: a shifter's gain is not positive "
-                                f"({ax:.3g}, {ay:.3g})")
-    sx, sy = sp["x"][1], sp["y"][1]
-    out["shifters"] = dict(f=f, sx=sx, sy=sy, cxy=(sp["xy"][1] - sx - sy) / 2, ax=ax, ay=ay)
+
+    def two_points(key):
+        d = spice.read_wrdata(os.path.join(c.dir, f"rnoise_{tag}_{key}.dat"))
+        lo, hi = _two(d, "onoise_spectrum")
+        return lo * 1e18, hi * 1e18
+    out["lines"] = dict(f=f, s=sp["lines"][1] * 1e18, sinks=two_points("sinks"),
+                        parts={m: two_points(f"part_{m}") for m in lines})
     out["vring"] = dict(f=f, s=sp["vring"][1])
     return out
-
-
-def shifter_noise(sh, w):
-    """The shifters' noise referred to CTRL (V^2/Hz on sh["f"]), VTRK weighted w = Kvtrk / Kvco
-    against CTRL: x / ax + w y / ay, each device's two paths in amplitude (the cross-spectrum),
-    and the same with the two parts added in power (the old reading, for comparison)."""
-    a = sh["sx"] / sh["ax"] ** 2
-    b = w * w * sh["sy"] / sh["ay"] ** 2
-    cross = 2 * w * sh["cxy"] / (sh["ax"] * sh["ay"])
-    return np.maximum(a + b + cross, 0.0), a + b
 
 
 def at_freq(f, s, f0):
