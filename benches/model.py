@@ -342,7 +342,7 @@ def report(c, p, rec, figs, locks):
     # lines, + and -), NB's own df/dV and each line's part of it (the closure on NB)
     print("# bias lines: df/dV of each line that reaches the stages (MHz/V); knb: NB's df/dV "
           "measured, knb_LINE: each line's part of it; lines_closure: the parts' sum against "
-          f"NB's (at most {mf.LINE_CLOSURE:.0%})")
+          f"NB's (at most {mf.LINE_CLOSURE:.0%}); lines_steps: the runs' time steps a cycle")
     for n in PRC_NS:
         t = tag(n)
         g = rec["blocks"][("lines", n)]
@@ -354,6 +354,7 @@ def report(c, p, rec, figs, locks):
         for m in g["lines"]:
             F(f"knb_{m}_{t}_mhz_per_v", cl["parts"][m] / dv_nb / 1e6)
         F(f"lines_closure_{t}_pct", 100 * cl["error"])
+        F(f"lines_steps_{t}", g["steps"])
     # the bias noise referred to the ring's frequency, read on the .noise sweep: every line
     # (in amplitude), wacmd_bias's VRING (through kvring) and the total the jitter integrates;
     # each line alone and the sinks alone (BIAS and TBIAS, all the bench took before review

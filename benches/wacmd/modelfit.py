@@ -68,7 +68,7 @@ DTEMP = 10.0                    # temperature step (K)
 TRK_BAND = 4                    # the band of the VTRK, supply and temperature points
 # time steps a ring cycle: not whole numbers, since a whole number of uniform steps a cycle
 # injection-locks the ring to the time grid (review R19); the checks guard 50
-RING_STEPS = 50.37              # band transients (at f_top) and the lines' runs
+RING_STEPS = 50.37              # band transients (at f_top)
 ISF_STEPS = 200.37              # the ISF runs
 
 
@@ -655,15 +655,22 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
 
 # ---- the ring's bias lines referred to its frequency (review R20) -----------------------------
 
-# the DC current into each node (A), + and - in two runs: about 0.5 % of the ring's frequency
-# at tt, band 5 (NB's node is about 20 kohm, inside the reference's loop)
-LINE_I = {"bias": 2e-6, "tbias": 2e-6, "bg": 1e-6, "nf": 6e-6, "nb": 0.06e-6}
+# the DC current into each node (A), + and - in two runs: at most about 0.35 % of the ring's
+# frequency at tt and ff_cold, N = 5 and 7.5 (NB's node is about 20 kohm, inside the
+# reference's loop)
+LINE_I = {"bias": 0.7e-6, "tbias": 0.8e-6, "bg": 0.6e-6, "nf": 6e-6, "nb": 0.03e-6}
 LINE_START = 4e-9               # crossings used from here (the ring's start from its .ic kick)
-LINE_SPAN = 8e-9                # and over at least this long
-LINE_CYCLES = 6                 # and at least this many cycles
-LINE_DF_MAX = 0.02              # a run moves the ring by at most this share (a small signal)
+LINE_SPAN = 5e-9                # and over at least this long
+LINE_CYCLES = 4                 # and at least this many cycles (4 to 12 ns agreed within 0.5 %)
+LINE_DF_MAX = 0.005             # a run moves the ring by at most this share (a small signal)
 LINE_DV_MIN = 1e-4              # the current moves its own node by at least this (V)
 LINE_CLOSURE = 0.02             # the lines' parts against NB's own response: within this share
+# the runs take ISF_STEPS steps a cycle of the ISF's frequency, at least LINE_STEPS_MIN of
+# their own: at about 50 the time grid moves the ring's frequency by about 1e-4 as the steps a
+# cycle go from one whole number to the next (review R19), and the central differences of BIAS
+# and NB read 0.5 to 6 % low at 50.2 to 50.8 steps a cycle; at 200.6 and 400.3 they agreed
+# within 0.04 % (tt, N = 5), at 1.5 times the CPU of 50
+LINE_STEPS_MIN = 190
 
 
 def bias_lines(band):
@@ -740,9 +747,10 @@ def line_gains(c, band, u, vring, f_est, tag, lines=None, timeout_s=600):
     LINE_I into one node at a time (each line, then NB), + and - in two runs (so a run's
     second-order part cancels), one .control loop; from LINE_START over at least LINE_SPAN
     and LINE_CYCLES, the ring's frequency (a least-squares line through O1P - O1N's
-    crossings) and each node's mean over whole periods. RING_STEPS steps a cycle at f_est.
-    The gains and the closure on NB from refer_lines. Returns dict lines, k (Hz/V), closure,
-    f (Hz, the runs' mean), runs (as refer_lines takes them), i (A)."""
+    crossings) and each node's mean over whole periods. ISF_STEPS steps a cycle at f_est. The
+    gains and the closure on NB from refer_lines. Returns dict lines, k (Hz/V), closure, f
+    (Hz, the runs' mean), steps (a cycle, the runs' mean), runs (as refer_lines takes them),
+    i (A)."""
     v = c.vdd
     lines = bias_lines(band) if lines is None else list(lines)
     nodes = lines + [LINE_SOURCE]
@@ -752,22 +760,22 @@ def line_gains(c, band, u, vring, f_est, tag, lines=None, timeout_s=600):
     body = fit.supplies(v) + [fit.declare(p)] + \
         [ln for ln in fit.ring_lines(v, vring=vring) if ln.split()[0] not in ("Xd", "Cdv")]
     body += [f"Ii{n} 0 xr.{n} DC {{pi{n}}}" for n in nodes]
-    step = 1.0 / (RING_STEPS * f_est)
     stop = LINE_START + max(LINE_SPAN, LINE_CYCLES / f_est)
     pts = [dict(zero, **{f"pi{n}": sgn * cur[n]}) for n in nodes for sgn in (1, -1)]
     vecs = ["v(o1p)", "v(o1n)"] + [f"v(xr.{n})" for n in nodes]
+    step = 1.0 / (ISF_STEPS * f_est)
     data = spice.run_points(c, f"lines_{tag}", "\n".join(body), pts,
-                            f"tran {step:.4g} {stop:.5e} 0 {step:.4g}", vecs,
+                            f"tran {step:.6g} {stop:.5e} 0 {step:.6g}", vecs,
                             timeout_s=timeout_s)
     reads = []
     for k, d in enumerate(data):
         t = d["x"]
         f, r0, r1 = _lsq_frequency(t, d["v(o1p)"] - d["v(o1n)"], LINE_START, stop)
-        if f * step > 1 / 50:
-            raise meas.MeasureError(f"lines {tag}, run {k}: {f / 1e6:.0f} MHz, under 50 steps "
-                                    "a cycle")
+        if f * step > 1 / LINE_STEPS_MIN:
+            raise meas.MeasureError(f"lines {tag}, run {k}: {f / 1e6:.0f} MHz, under "
+                                    f"{LINE_STEPS_MIN} steps a cycle")
         sel = (t > r0) & (t < r1)
-        out = dict(f=f)
+        out = dict(f=f, steps=1.0 / (f * step))
         for n in nodes:
             y = d[f"v(xr.{n})"]
             tw = np.concatenate([[r0], t[sel], [r1]])
@@ -784,10 +792,11 @@ def line_gains(c, band, u, vring, f_est, tag, lines=None, timeout_s=600):
                                     f"{dv[n] * 1e3:.3g} mV (at least {LINE_DV_MIN * 1e3:g})")
         if abs(df) > LINE_DF_MAX * f0:
             raise meas.MeasureError(f"lines {tag}: {cur[n] * 1e6:.3g} uA into {n} moved the "
-                                    f"ring {abs(df) / f0:.2%} (at most {LINE_DF_MAX:.0%})")
+                                    f"ring {abs(df) / f0:.2%} (at most {LINE_DF_MAX:.1%})")
         runs[n] = (dv, df)
     k, closure = refer_lines(runs, lines)
-    return dict(lines=lines, k=k, closure=closure, f=f0, runs=runs, i=cur)
+    return dict(lines=lines, k=k, closure=closure, f=f0,
+                steps=float(np.mean([r["steps"] for r in reads])), runs=runs, i=cur)
 
 
 def referral_source(name, node, k, prefix):
