@@ -661,7 +661,7 @@ def isf_run(c, band, u, vring, f_est, tag, timeout_s=900):
 LINE_I = {"bias": 0.7e-6, "tbias": 0.8e-6, "bg": 0.6e-6, "nf": 6e-6, "nb": 0.03e-6}
 LINE_START = 4e-9               # crossings used from here (the ring's start from its .ic kick)
 LINE_SPAN = 5e-9                # and over at least this long
-LINE_CYCLES = 4                 # and at least this many cycles (4 to 12 ns agreed within 0.5 %)
+LINE_CYCLES = 4                 # and at least this many cycles (4 to 8 ns agreed within 1 %)
 LINE_DF_MAX = 0.005             # a run moves the ring by at most this share (a small signal)
 LINE_DV_MIN = 1e-4              # the current moves its own node by at least this (V)
 LINE_CLOSURE = 0.02             # the lines' parts against NB's own response: within this share
@@ -669,7 +669,7 @@ LINE_CLOSURE = 0.02             # the lines' parts against NB's own response: wi
 # their own: at about 50 the time grid moves the ring's frequency by about 1e-4 as the steps a
 # cycle go from one whole number to the next (review R19), and the central differences of BIAS
 # and NB read 0.5 to 6 % low at 50.2 to 50.8 steps a cycle; at 200.6 and 400.3 they agreed
-# within 0.04 % (tt, N = 5), at 1.5 times the CPU of 50
+# within 0.04 % (tt, N = 5)
 LINE_STEPS_MIN = 190
 
 
