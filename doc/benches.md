@@ -84,10 +84,28 @@ the phase-response curves at N = 7.5 and 5, the PFD and pump's charge against of
 divider's delay, the filter, the trk, the ring's ISF and .noise), then the model for every N:
 pm_deg and bw_mhz (injection off, with the sampling delay and the measured charge slope),
 rj_rms_ps (an estimate), and the logic's lock and relock times around the model (cocotb).
-The bias and shifters' noise is a .noise sweep (1 kHz to 1 GHz, 20 points a decade) at
-N = 7.5 and 5, referred to CTRL; the tuning and VTRK shifters' outputs and their sum are swept
-apart so that a device both share (the ring's reference) adds in amplitude; the jitter
-integrates the sweep (bias_total_*, bias_corr_* print its parts).
+The bias's noise is referred to the ring's frequency through every line that reaches the
+stages: BIAS (the tuning legs; the tuning shifter's sink on NB), TBIAS (the VTRK legs; the VTRK
+shifter's sink on NB), the band legs' gates BG0..BG2 of the bits that are on (PBL's copy of NB
+through the band switches) and NF (the feet, PBL's copy). At N = 7.5 and 5, in the band and at
+the CTRL of that N, the ring with its buffer on an ideal VRING runs free (9 to 12 ns, 200.37
+steps a cycle: at about 50 the time grid moved these small differences by several %) with a
+small DC current into one node at a time, + and - (each line, then NB; one .control loop, 8 to
+14 runs); the frequency is a least-squares line through every crossing of O1P - O1N after 4 ns,
+each node's voltage its mean over whole periods. Each line's df/dV (kline_*) solves df = sum_i
+k_i dV_i over the lines' runs. The run into NB is the closure: the lines' parts sum_i k_i dV_i
+must give NB's own df within 2 % (lines_closure_*), else the bench fails: a line left out would
+read low. Then one .noise sweep (1 kHz to 1 GHz, 20 points a decade) of a noiseless behavioural
+source sum_i k_i v(line_i) on the ring stopped at its operating point, so that every device's
+paths to the lines (the reference's NB feeds them all) add in amplitude, plus wacmd_bias's
+VRING through kvring; the model integrates that frequency-referred sweep (bias_fnoise_n),
+linear in N between the two. Each line alone and the sinks alone (BIAS and TBIAS, what the
+bench took before finding R20 of "Review of release 0.2 and the first drawn ring") are read at
+100 kHz and 100 MHz (bias_line_*, bias_sinks_*, bias_lines_over_sinks_*). The ring's own .noise
+at its bias points holds every line at its value, so that the lines' noise counts in the bias's
+share only. The ring's band transients take 1/(50.37 f_top) steps and the ISF runs
+1/(200.37 f): a whole number of uniform steps a cycle injection-locks the ring to the time grid
+(the same review, R19).
 
 ## aim
 

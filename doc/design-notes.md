@@ -335,6 +335,71 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   acquisitions never reached that zone, but the window is the release's. Not mended: the
   window's sample clock must also take DIV's edge while REFD is high (review table, P12).
 
+- The model bench undercounted the reference's noise (finding R20 of "Review of release 0.2
+  and the first drawn ring"): it referred only the shifters' outputs (VRING - BIAS, VRING -
+  TBIAS) to CTRL, but NB also reaches the stages through PBL's copy on the band legs' gates
+  and through NF on the feet, in phase. Fix (commits 37699d5 and 446ec5d): at N = 7.5 and 5,
+  in that N's band and at its CTRL, the ring with its buffer on an ideal VRING runs free with
+  a small DC current, + and -, into one node at a time (BIAS, TBIAS, the band legs' gates BGk
+  of the bits that are on, NF, then NB); each line's df/dV solves df = sum k_i dV_i over the
+  lines' runs, and the run into NB must give NB's own df/dV from the lines' parts within 2 %
+  (else the bench fails). One .noise of a noiseless behavioural source sum k_i v(line_i) on
+  the ring stopped at its operating point refers every device's paths to the lines in
+  amplitude; the model integrates that frequency-referred sweep (Params.bias_fnoise_n; the
+  pump's and the filter's parts as before). The ring's held .noise (its ISF share) now holds
+  every line, where it held BIAS and TBIAS only: PBL and NF were free there, and their noise
+  came into the ring's share as eight independent node currents (a scratch copy of the
+  .noise deck of the run on 6ab92ce at tt, N = 7.5, with BG0, BG2 and NF also held at their
+  means: the noise current into O1P at 100 kHz fell to 3 to 95 % of its value, by phase); it
+  now counts once, in the bias's share. Figures (`signoff sim signoff/wacmd.toml
+  model --corner C --out build/sim/model_C`, WACMD_NGSPICE_JOBS=2, commit 446ec5d, against
+  the same on 6ab92ce):
+  - df/dV of each line, MHz/V, N = 7.5 and N = 5 (kline_*): tt, band 5: BIAS -977, TBIAS
+    -447, BG0 -195, BG2 -812, NF +93; band 1: -1055, -506, BG0 -221, NF +48. ss_hot, band 6:
+    -736, -313, BG1 -273, BG2 -551, NF +81; band 1: -872, -388, BG0 -160, NF +36. ff_cold,
+    band 4: -1281, -543, BG2 -1052, NF +120; band 1: -1180, -579, BG0 -275, NF +61.
+  - NB's df/dV (knb_*): 3800 and 3068 MHz/V at tt (N = 7.5, 5), 2702 and 2263 at ss_hot, 4686
+    and 3780 at ff_cold; through the sinks (BIAS and TBIAS) 2423, 2744, 1643, 2038, 3128 and
+    3351 of them, through the band legs and feet the rest. The lines' parts gave NB's own
+    within -0.05 to +0.12 % (lines_closure_*).
+  - At 100 kHz the lines read 1.56 (tt), 1.64 (ss_hot) and 1.49 (ff_cold) times the sinks
+    alone in amplitude at N = 7.5, 1.11 to 1.13 at N = 5 (band 1: one band bit on).
+  - random_jitter, N = 5, 5.5, 6, 6.5, 7, 7.5: tt 13.90, 11.04, 12.06, 10.49, 10.45, 11.66 ->
+    16.43, 16.87, 16.85, 14.71, 15.42, 17.88 ps; ss_hot 16.15, 15.79, 15.51, 15.61, 15.94,
+    18.44 -> 18.84, 19.31, 20.18, 21.44, 23.22, 28.60 ps; ff_cold 10.99, 9.24, 10.44, 10.20,
+    8.15, 8.13 -> 12.76, 12.62, 12.29, 12.25, 12.59, 12.34 ps. model_rj_pump 13.82 -> 17.83
+    (tt), 17.92 -> 28.50 (ss_hot), 10.88 -> 12.67 ps (ff_cold); model_rj_ring 1.98 -> 1.41,
+    4.32 -> 2.36, 1.28 -> 1.26 ps (the ring's flicker corner at N = 7.5 2789 -> 100 kHz at tt,
+    1763 -> 8 kHz at ss_hot). Both rows stay pending; the filter that meets them comes with the
+    ring's redesign.
+  - Missing lines (scratch runs of the bench's line_gains at tt, band 5, N = 7.5's CTRL): the
+    lines without BG0 and BG2 gave 66.2 % of NB's response, without BG0 96.9 %, without BIAS
+    57.5 %: each failed. Without NF they passed (-0.7 %): NF follows PBL, whose band legs'
+    gains then take NF's part of NB's response (2.4 %); NF's own devices' noise is 0.06 % of
+    the lines' at 100 kHz (bias_line_nf_n75_lo 302 of 532235 Hz^2/Hz, tt). The closure cannot
+    tell a line that depends only on listed ones; the bench lists NF.
+  - The lines' runs first took 50.37 steps a cycle of the ISF's frequency, and the ring's
+    time grid moved the central differences: with +-0.7 uA on BIAS and +-0.03 uA on NB at
+    50.2 to 50.8 steps a cycle their slopes read 0.5 to 6 % low, at 60.5 6 to 7 % high,
+    against 200.6 and 400.3 steps a cycle, which agreed within 0.04 % (scratch runs at tt, band
+    1, N = 5's CTRL); at 50.0 steps a cycle +-0.5 uA on BIAS read 12 % below the same at 50.37
+    (band 5). At 50.37 steps a cycle the bench at tt ran N = 5's runs at 50.02 to 50.95 steps
+    a cycle. They now take 200.37 steps a cycle, currents that move the ring by at most about
+    0.35 %, and the crossings from 4 ns over at least 5 ns and 4 cycles (windows of 4 to 8 ns
+    starting at 3 to 6 ns agreed within 1 %).
+  - CPU: the lines' two decks take 43 to 45 CPU-seconds a corner (each rerun alone: 25.6 +
+    19.7 s at tt; at 50.37 steps a cycle and 12 to 16 ns they took 15.1 + 12.8 s); the bench's
+    cpu_s went 178 -> 210 s (tt), 178 -> 200 (ss_hot), 210 -> 240 (ff_cold).
+- The ring's band transients now step at 1/(50.37 f_top) and the ISF runs at 1/(200.37 f),
+  where they took whole numbers (finding R19 of the same review). On the model bench (commit
+  446ec5d against 6ab92ce, as above) the phase-response curve at ss_hot, N = 7.5, moved most:
+  prc_zero -38.74 -> -39.48 ps, prc_residual -10.45 -> -9.70 ps, aim_offset -3.72 -> -2.97
+  ps; at ff_cold, N = 7.5, prc_residual -3.59 -> -3.74 ps; bandwidth at ff_cold 1.5909 ->
+  1.5933 MHz; the other rows by at most 0.002 ps, 0.0002 deg and 0.01 us. The steps a cycle are set on a guess of the frequency,
+  not the ring's own: the band points run at 50.37 f_top / f steps a cycle, which passes
+  through whole numbers, and the ISF runs ran at 198.77 to 202.44 steps a cycle (f from the
+  band's fit, 0.1 to 1 % off the ISF ring's own), 200.97 at tt, N = 7.5; not mended here.
+
 ### Loop bench, rebuilt as the architecture gives it (settle run and transistor run)
 - Free-running rings side by side in one deck cost three times as much as the same points run
   apart: the time step follows every instance's edges, and none are in step (eight bands,
