@@ -186,8 +186,8 @@ class Settle:
 
 
 # transistor run
-T0 = 0.1e-9              # REF's first rise at the latest: then moved (align) so that the first
-                         # injection meets the ring's first rising crossing at its lock point
+T0 = 0.1e-9              # REF's first rise before alignment, which moves it so that the first
+                         # injection meets a rising crossing of stage 1 at its lock point
 PLACE_TOL = 5e-12        # the first injection's crossing within this of the lock point (the
                          # crossings read on a run's grid scatter by a few ps as REF moves)
 ALIGN_TRIES = 6
@@ -318,18 +318,17 @@ class Transistor:
         return lines
 
     def kick(self):
-        """Stage 1 and the shadow low during the operating point: the first injection takes
-        stage 1's first rising crossing, and every injection at an even REF edge does; the
-        shadow, driven by O4 as stage 1 is and started alike, crosses where stage 1 would
-        without the pulse from the start; the PFD starts clean."""
+        """Stage 1 low during the operating point: the injections at even REF edges take its
+        rising crossings; the PFD starts clean."""
         v = self.c.vdd
-        return (f"v(xpll.o1p)=0 v(xpll.o1n)={v - 0.25} v({SHADOW[0]})=0 "
-                f"v({SHADOW[1]})={v - 0.25} v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}")
+        return (f"v(xpll.o1p)=0 v(xpll.o1n)={v - 0.25} v(xpll.xpfd.ub)={v} "
+                f"v(xpll.xpfd.db)={v}")
 
     def align(self, u):
         """REF's first edge placed so that the first injection meets the ring at its lock point
-        (the injection's fall x0 before stage 1's unperturbed crossing, read on the shadow),
-        then RSTB's release so that DIV's first rise comes on the injected crossing of REF edge
+        (the injection's fall x0 before stage 1's unperturbed crossing, read on the shadow: it
+        follows stage 1 from its own first crossing, one ring cycle after the start, and is
+        never shorted), then RSTB's release so that DIV's first rise comes on the injected crossing of REF edge
         K_DIV: short runs of the whole PLL with the pump off, each correcting both (review R27).
         A run whose operating point ngspice misses is run again from NUDGE higher."""
         if self.x0 is None:
@@ -380,12 +379,12 @@ class Transistor:
                 slope = float(np.clip((e - prev[1]) / (self.t0 - prev[0]), -3.0, -0.3))
             prev = (self.t0, e)
             t0 = self.t0 - e / slope
-            # earlier than T0 allows takes the next rising crossing
-            while t0 > T0:
+            # within the first two ring cycles: too early takes the next rising crossing
+            while t0 >= 0.05e-9 + 2 * self.tring:
                 t0 -= self.tring
-            while t0 < T0 - self.tring + 1e-15:
+            while t0 < 0.05e-9:
                 t0 += self.tring
-            self.t0 = t0 + self.tring if t0 < 0.05e-9 else t0
+            self.t0 = t0
             k_acc += k
         raise meas.MeasureError(f"{self.tag}: the first injection and DIV could not be placed "
                                 f"in {ALIGN_TRIES} runs")

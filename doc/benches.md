@@ -35,12 +35,13 @@ N = 7.5 in two runs, then N = 5.
    released, RSTB pulsed), turns injection on after 16 PHERR-clear cycles and raises LOCKED
    after 16 more. The run goes on 1.2 us after injection on. Figures: lock_settle_us (hand-over
    to LOCKED), freq_error_settle_ppm (the ring's phase over the last 1 us), settle_slip_cycles.
-3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start. Stage
-   1 and the shadow start low (.ic), so the shadow crosses where stage 1 would without the
-   pulse from the ring's first cycle. Alignment (short runs with the pump off, at most six):
-   REF's first edge is moved so that the first injection meets stage 1's first rising crossing
-   at the lock point (the crossing, read on the shadow less its free-running skew, the lock
-   point after INJ's fall; within 2 ps), and RSTB is released so that DIV's first rise lands
+3. Transistor run, all nine blocks (cells/wacmd_pll.spice), injection on from the start, stage
+   1 started low (.ic). Alignment (short runs with the pump off, at most six): REF's first
+   edge is moved, within the ring's first two cycles, so that the first injection meets a
+   rising crossing of stage 1 at the lock point (the crossing read on the shadow, which
+   follows stage 1 from its own first crossing and is never shorted, less their free-running
+   skew; the lock point after INJ's fall; within 5 ps, a secant on the last two runs), and
+   RSTB is released so that DIV's first rise lands
    on the injected crossing of REF edge 2 (the review's R27). The equilibrium line: open-loop
    counts (CTRL and the pump's output held at VRING + u; the pump wakes at REF cycle 2.5; the
    count starts at the first REF cycle, from the later of 4 cycles after the pump wakes and the

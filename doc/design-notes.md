@@ -72,6 +72,74 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   denser drawing (commit 3d55e61) leaves more margin; the sizing is to be drawn, extracted and
   run through the ring, ripple and loop benches.
 
+### Benches: the time grid, the loop's counts, the main job (reviews R19, R27)
+- The time grid (finding R19 of "Review of release 0.2 and the first drawn ring"): every
+  transient that holds a free-running or locked ring ran a whole number of uniform steps a
+  locked ring cycle (50, or 200 for jitter), which with REF's edges restarting the step sequence
+  every period injection-locks the ring to the grid. Fix (commit 094a252): 50.37 and 200.37
+  steps a cycle of N x 100 MHz in the ring, ripple, loop, model and agree benches
+  (fit.ring_step, which refuses a whole number); the band fits and the phase-response curve on
+  the step of the transistor runs at that N, the ripple bench's secant on its locked runs'
+  200.37. Side by side at tt, old step against new:
+  - One open-loop count of the loop bench (a scratch driver on benches/loop.py at commit
+    7291c00, the same fits, alignment and CTRL, u = -0.8370 V, the line's zero at 50.37; only
+    the transistor run's step changed): at 50 steps a cycle +0.055 fC a cycle and a mean
+    correction of -9.5 ps, at 50.37 +0.010 fC and -8.1 ps. The 0.045 fC is 0.27 mV of CTRL on
+    the line's 0.169 fC/mV.
+  - The ripple bench (`signoff sim signoff/wacmd.toml ripple --corner tt`, commit 6ab92ce
+    against the working tree of 094a252): added_pp_ps 6.820 -> 6.887, the quiet run's own TIE
+    0.570 -> 0.816 ps pp, its lock point CTRL 0.72283 -> 0.72323 V, detune 14 -> 74 ppm; the
+    free-running ring at 50 steps a cycle ran 748.339 MHz and at 50.37 748.516 MHz on the same
+    CTRL (the 200 and 200.37 runs 751.571 and 751.579 MHz): at 50.1 steps a cycle the grid
+    held the free ring 236 ppm slow, as the review's 300 ppm lock range says.
+- The loop bench's alignment now places REF as well as RSTB (finding R27): REF's first edge
+  is moved, within the ring's first two cycles, so that the first injection's fall comes the
+  lock point before a rising crossing of stage 1, read on the shadow less its skew (the shadow
+  follows stage 1 from its own first crossing, one ring cycle after the start, and is never
+  shorted).
+  Before, the first injection met the ring 145 to 179 ps from its lock point (`signoff sim
+  signoff/wacmd.toml loop --corner C` on the working tree before commit 7291c00, with the
+  alignment's first version, each first alignment run: tt -179.0 ps, ss_hot -177.7, ff_cold
+  -145.2), and the counts waited out a pull-in of up to 14 cycles at
+  ss_hot's beta of 0.2. Met on the way:
+  - The error responds to REF's move with a slope of -1 to -2, not -1: near the lock point
+    the pulse's kick on VRING moves the shadow's crossing too, and at tt a plain step
+    alternated -4.2, +4.2, -4.2 ps for six runs (scratch driver, tt). Fix: a secant on the
+    last two runs once REF moves by less than a quarter cycle.
+  - The crossings read on a run's grid scatter by a few ps as REF moves (at tt 1.7 ps of REF
+    moved the error from +3.1 to -4.2 ps): the placement is taken within 5 ps, not 2.
+  - The shadow was first started low with stage 1 (.ic), so that it would cross with stage 1
+    from the ring's first cycle: at ff_cold, N = 5, the whole PLL's operating point then
+    failed at u and at u + 1 mV under signoff's ngspice settings, and the bench stopped
+    (`signoff sim signoff/wacmd.toml loop --corner ff_cold`, working tree before commit
+    7291c00); the same deck without the shadow's .ic converged. Fix: no .ic on the shadow,
+    and the first injection on a crossing after the shadow's own first one.
+- A count now starts only where its charge is steady (finding R27): the pump's charge a cycle
+  over each period of the injections' pattern (2 REF cycles at N = 7.5), the count at the
+  first window from 4 cycles after the pump wakes (and the shorter pull-in) whose least-squares
+  line moves by at most 0.02 fC a REF cycle, at most 10 cycles later; each count prints its
+  charges by period, a count with no steady window is printed and counted (row
+  loop_count_steady). A first version asked the line's change over the whole window to stay
+  within 0.02 fC: at ss_hot five of eight counts never met it (VRING and the ring's bias still
+  creep at the end of a 20-cycle run: -0.776 to -0.804 fC over a count, 0.0035 fC a cycle),
+  where the review's failing case moved 0.054 fC a cycle; the rate is what tells a pull-in
+  from the slow creep.
+- N = 5's counts at tt found no line (the same runs: "N = 5: no figure: the net charge does
+  not fall as CTRL rises", slope +0.012 fC/mV): the injection's phase there wanders from cycle
+  to cycle (the shadow's crossing 15 to 41 ps after INJ's fall, corrections -8 to -17 ps, a
+  count's charge a cycle -0.19 to -0.77 fC: the curve is steep where the PFD's aim puts it,
+  inj_offset_n5), and two counts 2.4 mV apart read -0.419 and -0.448 fC. Fix: N = 5's counts
+  over 16 cycles and at least 5 mV apart.
+- In the same runs the three closed runs' charges met +-0.1 fC a cycle at tt (+0.019, -0.053,
+  +0.084) and ss_hot (+0.040, -0.043, -0.089), where the release run read up to 0.354; the
+  closed runs at ss_hot still start 0.25 fC off for their first 3 periods (they keep their
+  20 counted cycles).
+- `make loop` as a new user runs it (the issue's case: 21 min 43 s with no output after its
+  first line, then exit 2 on missed rows, and no plot): benches/loop_job.py runs `signoff sim`
+  with as many ngspice runs at once as the machine has cores, prints the bench's progress
+  lines as they come (each with its CPU so far), then its figures, the rows it missed and the
+  plot's path, and fails only when the bench did not run to its end.
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
