@@ -188,11 +188,12 @@ def main():
     c = spice.Corner()
     rec = {}
     try:
-        p = mb.measure(c, rec, ns=(N,), noise=False)
+        # the band's fit on the transistor runs' step (review R19); the model's clock-to-DIV
+        # and the shadow's skew come from it, with no run of their own (review R27)
+        p = mb.measure(c, rec, ns=(N,), noise=False, band_fit=lambda n, band: fit.fit_band(
+            c, band, n, {"u": -rec["vring"] / 2, "f": rec["f_mid"][band]}, "agree"))
         band = rec["bands"][N]
-        # the band's fit from the model bench's own measurement (its points, clock-to-DIV
-        # and the shadow's skew), not a second one
-        rf = rec["fits"][N]
+        rf = rec["band_fit"][N]
         u = rf.u_for(N * FREF)
         z = float(np.interp(0.0, p.cp_w, p.cp_x))
         ton = loop.Transistor(c, N, band, rf, "agree_on")

@@ -222,6 +222,7 @@ ALIGN_TIMEOUT_S = 600
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
 NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
+NUDGES = (0.0, NUDGE, -NUDGE, 2 * NUDGE)   # (at ff_cold, N = 5, u and u + 1 mV both missed)
 N5_STEP_MIN = 5e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
                          # and at tt, 2.4 mV apart, their charges differed by less than the
                          # counts' scatter)
@@ -231,15 +232,17 @@ RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
 def nudged(run, u, name, shift):
-    """run(u, name, shift), and once more from NUDGE higher if ngspice found no operating point
-    (or ran past its time-out)."""
-    try:
-        return run(u, name, shift)
-    except spice.SimError as e:
-        if not isinstance(e, spice.NoOperatingPoint) and "timed out" not in str(e):
-            raise
-        print(f"# {name}: {e}; again {NUDGE * 1e3:.0f} mV up", flush=True)
-        return run(u + NUDGE, name + "_nudged", shift)
+    """run(u, name, shift), and again from NUDGE higher, lower, then twice higher while
+    ngspice finds no operating point (or runs past its time-out)."""
+    for k, du in enumerate(NUDGES):
+        try:
+            return run(u + du, name + ("" if k == 0 else f"_nudged{k}"), shift)
+        except spice.SimError as e:
+            if not isinstance(e, spice.NoOperatingPoint) and "timed out" not in str(e):
+                raise
+            if k + 1 == len(NUDGES):
+                raise
+            print(f"# {name}: {e}; again {NUDGES[k + 1] * 1e3:+.0f} mV", flush=True)
 
 
 class Slip(meas.MeasureError):

@@ -63,10 +63,13 @@ def ring(c, nom, rec, ns=PRC_NS):
     return p, fits
 
 
-def measure(c, rec, ns=PRC_NS, noise=True):
+def measure(c, rec, ns=PRC_NS, noise=True, band_fit=None):
     """Every parameter the model takes from the transistors at this corner; with ns one N and
     noise False (the agree bench), the injection's curve and clock-to-DIV at that N only and
-    none of the noise runs: the model's edge-by-edge loop at that N reads nothing else."""
+    none of the noise runs: the model's edge-by-edge loop at that N reads nothing else.
+    band_fit, when given, is called as band_fit(n, band) for a fit of the chosen band that
+    measures the clock-to-DIV and the shadow's skew itself (the agree bench's fit.fit_band,
+    which its transistor runs use): they are taken from it, with no run of their own."""
     nom = Params.nominal(c.name if c.name in CORNERS else "tt")
     cpu = rec.setdefault("cpu", {})
     rec["ns"], rec["noise"] = tuple(ns), noise
@@ -76,9 +79,13 @@ def measure(c, rec, ns=PRC_NS, noise=True):
     bands = rec["bands"]
     n1 = ns[0]
     # clock-to-DIV at D = 2N, then the phase-response curves, two runs side by side
-    td = mf.side_by_side([
-        (lambda n=n: mf.clock_to_div(c, bands[n], fits[n].u_for(n * FREF), int(2 * n),
-                                     tag(n))) for n in ns])
+    if band_fit is None:
+        td = mf.side_by_side([
+            (lambda n=n: mf.clock_to_div(c, bands[n], fits[n].u_for(n * FREF), int(2 * n),
+                                         tag(n))) for n in ns])
+    else:
+        rec["band_fit"] = {n: band_fit(n, bands[n]) for n in ns}
+        td = [{"t_div": rec["band_fit"][n].t_div, "skew": rec["band_fit"][n].skew} for n in ns]
     for n, r in zip(ns, td):
         fits[n].t_div = r["t_div"]
         fits[n].skew = r.get("skew")
