@@ -221,6 +221,7 @@ ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
+VRING_DROP = 0.25        # V: VRING below VDD, about (the bias's row: 0.15 to 0.3 V)
 NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
 NUDGES = (0.0, NUDGE, -NUDGE, 2 * NUDGE)   # (at ff_cold, N = 5, u and u + 1 mV both missed)
 N5_STEP_MIN = 5e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
@@ -321,11 +322,14 @@ class Transistor:
         return lines
 
     def kick(self):
-        """Stage 1 low during the operating point: the injections at even REF edges take its
-        rising crossings; the PFD starts clean."""
+        """Stage 1 held 0.2 V apart about mid-rail during the operating point, O1P low, so the
+        ring starts; the PFD starts clean. (Held at 0 and VDD - 0.25 V, O1N sat at or above
+        VRING at ff_cold, 0.275 V under VDD, and the whole PLL's operating point missed in most
+        decks there.)"""
         v = self.c.vdd
-        return (f"v(xpll.o1p)=0 v(xpll.o1n)={v - 0.25} v(xpll.xpfd.ub)={v} "
-                f"v(xpll.xpfd.db)={v}")
+        mid = (v - VRING_DROP) / 2
+        return (f"v(xpll.o1p)={mid - 0.1:.4g} v(xpll.o1n)={mid + 0.1:.4g} "
+                f"v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}")
 
     def align(self, u):
         """REF's first edge placed so that the first injection meets the ring at its lock point
