@@ -200,10 +200,15 @@ def main():
         ton.set_beta(p.beta_at(N))
         ton.x0 = fit.prc_zero(rec["prc"][N]["x"], rec["prc"][N]["delta"])[0]
         ton.align(u)
+        # injection on from its own equilibrium: the zero of the loop bench's line of open-loop
+        # counts (the ring free at 750 MHz sits about 8 mV off it at tt)
+        _, _, u_on = loop.equilibrium(ton, u, "agree")
+        print(f"# injection on: equilibrium u {u_on:.4f} V (the free ring's {u:.4f} V); "
+              f"cpu {loop.cpu_s():.0f} s", flush=True)
         toff = loop.Transistor(c, N, band, rf, "agree_off")
         toff.t0, toff.t_rel, toff.vring_op = ton.t0, ton.t_rel, ton.vring_op
         with ThreadPoolExecutor(max_workers=2) as pool:
-            j_on = pool.submit(transistor_on, ton, u)
+            j_on = pool.submit(transistor_on, ton, u_on)
             j_off = pool.submit(transistor_off, toff, u, z)
             s_on, e_on = j_on.result()
             s_off, e_off, q_off = j_off.result()

@@ -90,7 +90,8 @@ difference. The count is checked right before and under ripple.
 The model bench's measurements at N = 7.5 (its band fit, clock-to-DIV, shadow skew and
 phase-response curve serve the transistor runs too: no second fit), then the whole transistor
 loop, aligned as the loop bench's runs are, given a 100 ps REF phase step:
-injection on (30 REF cycles after the step; the error each REF cycle is the shadow's crossing at
+injection on from its own equilibrium (the zero of the loop bench's line of open-loop counts;
+30 REF cycles after the step; the error each REF cycle is the shadow's crossing at
 the injection against REF; the step 3.5 REF cycles after the pump wakes, which is once the
 injection has pulled DIV in, as in the loop bench) and injection off from the ring free at
 750 MHz with DIV at the PFD's zero (the free ring's frequency on the same deck measured with the

@@ -134,6 +134,25 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   +0.084) and ss_hot (+0.040, -0.043, -0.089), where the release run read up to 0.354; the
   closed runs at ss_hot still start 0.25 fC off for their first 3 periods (they keep their
   20 counted cycles).
+- The whole PLL's operating point missed in most decks at ff_cold (loop and agree benches on
+  commits 7291c00 to e21e77d: align, line and agree decks, often at u and u + 1 mV both, and
+  the loop bench stopped). Cause: the ring's start-up kick held O1P at 0 and O1N at VDD - 0.25
+  V during the operating point, and at ff_cold VRING sits 0.275 V under VDD: O1N was held
+  above the ring's rail. Scratch copies of the failed decks (ff_cold, signoff's ngspice
+  settings): without the kick, or with O1P and O1N held 0.2 V apart about VRING/2, the
+  operating point converged; with O1N at VDD - 0.4 V one of two still missed; gmin 1e-9 and
+  more gmin or source steps did not help. Fix (commit ff4f09a): the kick 0.2 V
+  about mid-rail; the ring still starts within its first cycle, O1P rising first. The
+  release's unexplained misses at ff_cold (design notes, loop bench, the third CPU redesign)
+  were likely the same. A missed operating point is also tried at u + 1, u - 1 and u + 2 mV.
+- The agree bench first took its band fit from the model bench's CTRL sweep (finding R27's
+  "reuses its own band fit"): that sweep steps CTRL through the window in one transient at
+  the top band's step, and at tt its fit put 750 MHz where the ring on the loop's deck ran
+  4777 ppm slow (`signoff sim signoff/wacmd.toml agree --corner tt`, the working tree before
+  commit a0fce47); the injection-off run then started about 800 ppm off and settled in 581 ns
+  against the model's 122 (79 %). Fix: the agree bench's own fit.fit_band, on the transistor
+  runs' step, as before; the model's clock-to-DIV and the shadow's skew now come from it, so
+  the agree bench runs no clock-to-DIV deck of its own.
 - `make loop` as a new user runs it (the issue's case: 21 min 43 s with no output after its
   first line, then exit 2 on missed rows, and no plot): benches/loop_job.py runs `signoff sim`
   with as many ngspice runs at once as the machine has cores, prints the bench's progress
