@@ -16,9 +16,11 @@ Bpsi 0 PSI I = {f0} + {k1}*(v(CTRL,VRING)-{u0}) + {k2}*(v(CTRL,VRING)-{u0})**2
 + + {kt}*(v(VTRK)-0.5*v(VRING)) - {n*fref}
 + - v(held)*1e-12*{fnom}*max(0, min(1, 2*v(INJ)/v(VRING)-1))/{area}
 * the correction (ps) the curve gives at the sample's phase, held exactly once INJ passes
-* (HOLD + 0.05) x VRING
+* (HOLD + 0.05) x VRING; at the operating point (time 0, no pulse) it tracks: a hold there
+* would leave HELD with no DC path whenever a Newton step takes INJ over the level
 Bprc prc 0 V = PRCEXPR
-Bheld 0 held I = max(0, min(1, 20*({hold}+0.05-v(INJ)/v(VRING))))*(v(prc)-v(held))
+Bheld 0 held I = (time > 0 ? max(0, min(1, 20*({hold}+0.05-v(INJ)/v(VRING)))) : 1)
++ *(v(prc)-v(held))
 Cheld held 0 5p
 * the shadow's phase: the ring's, half a ring cycle and the clock-to-DIV time later
 Adly PSI psid dlym
