@@ -138,8 +138,10 @@ class Settle:
         ]
         if os.path.exists(data):
             os.remove(data)
+        # no transient operating point: it would run the bridges and the logic through its
+        # pseudo-transient before time 0; a missed operating point fails at once
         spice.run(c, f"settle_{self.tag}", self.deck(), (), timeout_s=SETTLE_TIMEOUT_S,
-                  options="method=trap xtrtol=7", control=ctl, save=vecs)
+                  options="method=trap xtrtol=7", control=ctl, save=vecs, optran=False)
         if not os.path.isfile(data):
             raise spice.SimError(f"settle run {self.tag} wrote no data")
         d = spice.read_wrdata(data)
