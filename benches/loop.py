@@ -85,6 +85,7 @@ class Settle:
                         f"-Psettle_logic.BAND={self.band}"] + RTL + [SETTLE_LOGIC], check=True)
         _, wsw, lsw = fit.switch_size(c.netlist)
         dd = bits(self.d, 4)
+        vf = self.rf.vring / 2
         lines = [
             f".include {path}",
             f"VDD vdd 0 {v}",
@@ -115,7 +116,10 @@ class Settle:
             "Alog [dref ddiv dph dhi dlo] [dpre dcp dinj dtrk drst dlk] logm",
             "Ada [dpre dcp dinj dtrk drst dlk] [preset cpen injen trken rstb lk] dab",
             "Rpre preset 0 1meg", "Rlk lk 0 1meg", "Rrst rstb 0 1meg",
-            f".ic v(psi)=0 v(xpfd.ub)={v} v(xpfd.db)={v}",
+            # the filter at VRING/2, where PRESET takes it from the first REF edge: with the pump
+            # off and PRESET low at time 0 it has no DC path but leakage
+            f".ic v(psi)=0 v(xpfd.ub)={v} v(xpfd.db)={v} v(cp)={vf:.6g} v(ctrl)={vf:.6g} "
+            f"v(nz)={vf:.6g}",
         ]
         return "\n".join(lines)
 
