@@ -326,7 +326,8 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   and 2.04 to 2.12 mA (copies of the deck, the current swept). Cause: the start of the
   co-simulation with the logic sits on a knife-edge of the digital flags' alternation, not a
   property of the ring. Not mended: the deck's start needs the flags' inputs settled before
-  the logic reads them.
+  the logic reads them. (Mended since: "Loop bench, rebuilt as the architecture gives it", the
+  settle deck's start.)
 - The PFD's phase window (F9) is blind when DIV leads REFD by more than REFD's low time (about
   4.2 ns): DIV then rises while REFD is still high, the window's clock gets no edge from DIV and
   rises only 0.42 ns after the next REF edge, after the PFD's reset has cleared X, so PHERR
@@ -500,6 +501,45 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 - The CPU time-out was first set in subprocess's preexec_fn, which Python warns can deadlock a
   child started from a threaded program (the loop and agree benches run ngspice from
   threads). Fix: the limit set on the running child with prlimit.
+
+- The settle deck's start (the note on commit ec1449a under "Model bench and model"). On the
+  cells at 6ab92ce the deck at tt, N = 7.5 stopped at time 0 ("Too many analog/event-driven
+  solution alternations", naming the flags' bridge outputs) for 9 of 41 ring currents from
+  1.980 to 2.060 mA in 2 uA steps (1.986, 1.990 to 1.996, 2.002, 2.020, 2.052 and 2.054 mA; the
+  fitted 1.984 started), and at its fitted current at N = 5, 6 and 6.5 (tt; every N started at
+  ss_hot and ff_cold). Cause: none of these decks found its operating point by Newton, gmin or
+  source stepping, and ngspice fell back on its transient operating point, a 10 us
+  pseudo-transient that runs the event side too (16 of the 32 decks that started got their
+  operating point that way); in a deck that stopped, the alternations of the analog and event
+  solutions ran it 12 times, and ngspice gave up with the flags' outputs still changing. Two
+  things made the operating point fragile: with the pump off and PRESET low at time 0, the
+  filter's CP, NZ and CTRL had no DC path but the switches' leakage (CTRL at 1.60 V at tt,
+  above the window, 0.945 V at ff_cold), and whether gmin stepping converged on them turned on
+  trifles (an unrelated resistor and current source added to one deck flipped it); and the
+  phase-domain ring's sample of its curve (HELD) is held through a conductance exactly zero
+  once INJ passes (HOLD + 0.05) x VRING, which Newton's first steps crossed (INJ 0.60 V on a
+  VRING of 1.85 V): a singular matrix. Fix: the filter starts at VRING/2 (.ic, VRING from the
+  fit), where PRESET takes it from the first REF edge; HELD tracks at the operating point (time
+  0, no pulse; the transient is unchanged); and the settle run turns the transient operating
+  point off, as the PLL decks do, so that a missed one fails at once. With HELD's fix alone
+  (5ae95af) ff_cold still missed the operating point at 13 of 66 currents (-2 to +2 % of the
+  fit's, N = 5 to 7.5). Runs at 5d3db8b (Settle(c, N, tag).fit() and its deck, cut short and
+  the ring current set by a driver outside the repository; SIGNOFF_* from `signoff sim
+  signoff/wacmd.toml loop --corner C`): every deck found its operating point by gmin stepping
+  and started: the 41 currents (20 ns), the 9 that had stopped (300 ns), N = 5 to 7.5 in half
+  steps at tt, ss_hot and ff_cold at the fitted current (300 ns, 12 to 27 CPU-seconds each) and
+  at 11 currents from -2 to +2 % of it (20 ns). The whole settle run at N = 7.5, tt (same
+  driver): freq_error_settle -1.428 ppm at 6ab92ce, -1.427 with HELD's fix and no transient
+  operating point (5ae95af), -1.721 with the filter's start (5d3db8b); lock_settle 2.780, 2.780
+  and 2.820 us; 169, 159 and 200 CPU-seconds. The filter's start moved them: the old CTRL,
+  above the window, held VTRK at 0.787 V against 0.783 now (still 0.785 against 0.782 at 2 us)
+  and ran the ring fast until PRESET had pulled CTRL in, so that the ring's phase at the
+  hand-over (603 ns) stood at 10.23 cycles against 7.64; acquisition then took 4 REF cycles
+  longer. At ff_cold, N = 7.5: -0.167 and -0.136 ppm, 1.93 and 1.88 us (6ab92ce and 5d3db8b;
+  251 and 277 CPU-seconds). The whole run at N = 5, tt (5d3db8b, 93 CPU-seconds) started and
+  set LOCKED 0.53 us after the hand-over, but at 1.99 us (absolute) injection and LOCKED went
+  off and RSTB was pulsed: the bench reports lock lost after LOCKED. Not traced; the settle run
+  at N = 5 is not part of the loop bench.
 
 ## Release 0.1
 
