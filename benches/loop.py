@@ -227,7 +227,9 @@ ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
-VRING_DROP = 0.25        # V: VRING below VDD, about (the bias's row: 0.15 to 0.3 V)
+# the ring's start: 200 uA out of O1P for 50 ps (10 fC) from the operating point, O1P falls
+# first and the injections at even REF edges take its rising crossings
+KICK = "Ikick xpll.o1p 0 PWL(0 0 10p 200u 60p 200u 70p 0)"
 NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
 NUDGES = (0.0, NUDGE, -NUDGE, 2 * NUDGE)   # (at ff_cold, N = 5, u and u + 1 mV both missed)
 N5_STEP_MIN = 5e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
@@ -309,6 +311,7 @@ class Transistor:
             "t0 t1 t2 clkout div pherr chi clo refd pref fbd cpo cp ctrl vtrk vring wacmd_pll",
             "Cclk clkout 0 100f",
             "Vfbd div fbd 0",
+            KICK,
         ]
         if shift is not None or AIM_SHIFT:
             shift = (shift or 0.0) + AIM_SHIFT
@@ -328,14 +331,11 @@ class Transistor:
         return lines
 
     def kick(self):
-        """Stage 1 held 0.2 V apart about mid-rail during the operating point, O1P low, so the
-        ring starts; the PFD starts clean. (Held at 0 and VDD - 0.25 V, O1N sat at or above
-        VRING at ff_cold, 0.275 V under VDD, and the whole PLL's operating point missed in most
-        decks there.)"""
+        """The PFD starts clean (its inner nodes at the operating point). The ring is started
+        by KICK's pulse out of O1P, from its own balanced operating point: stage 1 held apart
+        there by .ic made the whole PLL's operating point miss in most decks at ff_cold."""
         v = self.c.vdd
-        mid = (v - VRING_DROP) / 2
-        return (f"v(xpll.o1p)={mid - 0.1:.4g} v(xpll.o1n)={mid + 0.1:.4g} "
-                f"v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}")
+        return f"v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}"
 
     def align(self, u):
         """REF's first edge placed so that the first injection meets the ring at its lock point

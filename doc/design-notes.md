@@ -139,12 +139,15 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   the loop bench stopped). Cause: the ring's start-up kick held O1P at 0 and O1N at VDD - 0.25
   V during the operating point, and at ff_cold VRING sits 0.275 V under VDD: O1N was held
   above the ring's rail. Scratch copies of the failed decks (ff_cold, signoff's ngspice
-  settings): without the kick, or with O1P and O1N held 0.2 V apart about VRING/2, the
-  operating point converged; with O1N at VDD - 0.4 V one of two still missed; gmin 1e-9 and
-  more gmin or source steps did not help. Fix (commit ff4f09a): the kick 0.2 V
-  about mid-rail; the ring still starts within its first cycle, O1P rising first. The
-  release's unexplained misses at ff_cold (design notes, loop bench, the third CPU redesign)
-  were likely the same. A missed operating point is also tried at u + 1, u - 1 and u + 2 mV.
+  settings): without the kick the operating point converged in every deck tried; with O1N
+  at VDD - 0.4 V one of two still missed; gmin 1e-9 and more gmin or source steps did not
+  help. A kick of O1P and O1N 0.2 V apart about VRING/2 (commit ff4f09a) still missed at
+  every nudge in the agree bench's first alignment at ff_cold (0.1 V apart converged, a
+  knife-edge again). Fix: no .ic on the ring; from its own balanced operating point, a pulse
+  of 200 uA out of O1P for 50 ps starts it (its first rising crossing 0.14 ns later, the
+  shadow in step from its own first crossing, scratch copy of that deck). The release's
+  unexplained misses at ff_cold (design notes, loop bench, the third CPU redesign) were
+  likely the same. A missed operating point is also tried at u + 1, u - 1 and u + 2 mV.
 - The agree bench first took its band fit from the model bench's CTRL sweep (finding R27's
   "reuses its own band fit"): that sweep steps CTRL through the window in one transient at
   the top band's step, and at tt its fit put 750 MHz where the ring on the loop's deck ran
