@@ -61,18 +61,19 @@ def transistor_on(tr, u):
     k_step = int(tr.k_cp_run + STEP_AFTER)
     edges = k_step + ON_AFTER + 1
 
-    def run(u, name, _):
+    def run(u, name, _, kick):
         v = tr.c.vdd
         t_cp = tr.t0 + tr.k_cp_run * TREF
         c0 = tr.vring_op + u
         body = "\n".join(tr.controls(t_cp, 0, None, inj=1, ref=ref_source(v, tr.t0, edges,
                                                                             k_step)) + [
             "Vcpm cpo cp 0",
-            f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+            f".ic {tr.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
             f"v(vtrk)={tr.vring_op / 2}",
             f".tran {tr.step} {tr.t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-        return spice.run(tr.c, name, body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
-                         options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
+        d = spice.run(tr.c, name, body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
+                      options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
+        return loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
 
     d = loop.nudged(run, u, "agree_on", None)
     t = d["x"]
@@ -101,18 +102,19 @@ def transistor_off(tr, u, z):
     t_cp = tr.t0 + loop.K_CP * TREF
     fn = N * FREF
 
-    def ic(u):
+    def ic(u, kick):
         c0 = tr.vring_op + u
-        return (f".ic {tr.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+        return (f".ic {tr.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
                 f"v(vtrk)={tr.vring_op / 2}")
     # the free ring's frequency, and where its DIV falls against REFD, with the pump off
     vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"]
 
-    def pre(u, name, _):
+    def pre(u, name, _, kick):
         body = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
-            "Vcpm cpo cp 0", ic(u), f".tran {tr.step} {tr.t0 + 3.6 * TREF} 0 {tr.step}"])
+            "Vcpm cpo cp 0", ic(u, kick), f".tran {tr.step} {tr.t0 + 3.6 * TREF} 0 {tr.step}"])
         d = spice.run(c, name, body, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
                       save=vecs, optran=False)
+        loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
         d["u"] = u
         return d
 
@@ -138,12 +140,13 @@ def transistor_off(tr, u, z):
     edges = K_STEP_OFF + OFF_AFTER + 1
     vecs = ["v(pref)", "v(fbd)", "i(vcpm)"]
 
-    def run(u, name, _):
+    def run(u, name, _, kick):
         body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
                                                                             K_STEP_OFF)) + [
-            "Vcpm cpo cp 0", ic(u), f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-        return spice.run(c, name, body, vecs, timeout_s=RUN_TIMEOUT_S,
-                         options=loop.PLL_OPTIONS, save=vecs, optran=False)
+            "Vcpm cpo cp 0", ic(u, kick), f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
+        d = spice.run(c, name, body, vecs, timeout_s=RUN_TIMEOUT_S,
+                      options=loop.PLL_OPTIONS, save=vecs, optran=False)
+        return loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
 
     d = loop.nudged(run, u_free, "agree_off", None)
     t = d["x"]

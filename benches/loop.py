@@ -227,9 +227,11 @@ ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
 LINE_TIMEOUT_S = 900
-# the ring's start: 200 uA out of O1P for 50 ps (10 fC) from the operating point, O1P falls
-# first and the injections at even REF edges take its rising crossings
-KICK = "Ikick xpll.o1p 0 PWL(0 0 10p 200u 60p 200u 70p 0)"
+# the ring's start: stage 1 held by .ic during the operating point, O1P low (O1P, O1N), as
+# (VDD - VRING_DROP) / 2 plus these, V; the second for a deck whose operating point misses with
+# the first (at ff_cold VRING sits 0.275 V under VDD, near the first's O1N)
+VRING_DROP = 0.25
+KICKS = ((None, -0.25), (-0.05, 0.05))
 NUDGE = 1e-3             # V: a held CTRL moved off a value where the operating point misses
 NUDGES = (0.0, NUDGE, -NUDGE, 2 * NUDGE)   # (at ff_cold, N = 5, u and u + 1 mV both missed)
 N5_STEP_MIN = 5e-3       # V: N = 5's counts at least this far apart (at ff_cold, 0.5 mV apart,
@@ -240,18 +242,36 @@ N5_LINE_CYCLES = 16      # REF cycles counted at N = 5, where the injection's ph
 RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 
+class NoStart(spice.SimError):
+    """The ring did not run from its start (it can stay at its balanced point)."""
+
+
+def check_started(d, key, t_from, vdd, name):
+    """Half the DIV edges expected after RSTB's release at least, or NoStart."""
+    t = d["x"]
+    want = int((t[-1] - t_from) / TREF)
+    got = meas.crossings(t, d[key], vdd / 2, "rise").size
+    if want >= 2 and got < want // 2:
+        raise NoStart(f"{name}: {got} DIV edges where {want} were due: the ring did not start")
+    return d
+
+
 def nudged(run, u, name, shift):
-    """run(u, name, shift), and again from NUDGE higher, lower, then twice higher while
-    ngspice finds no operating point (or runs past its time-out)."""
-    for k, du in enumerate(NUDGES):
+    """run(u, name, shift, kick), and again with the ring's other start, then from NUDGE
+    higher, lower, then twice higher, while ngspice finds no operating point (or runs past its
+    time-out)."""
+    tries = [(du, k) for du in NUDGES for k in range(len(KICKS))]
+    for j, (du, k) in enumerate(tries):
         try:
-            return run(u + du, name + ("" if k == 0 else f"_nudged{k}"), shift)
+            return run(u + du, name + ("" if j == 0 else f"_nudged{j}"), shift, k)
         except spice.SimError as e:
-            if not isinstance(e, spice.NoOperatingPoint) and "timed out" not in str(e):
+            if not isinstance(e, (spice.NoOperatingPoint, NoStart)) \
+                    and "timed out" not in str(e):
                 raise
-            if k + 1 == len(NUDGES):
+            if j + 1 == len(tries):
                 raise
-            print(f"# {name}: {e}; again {NUDGES[k + 1] * 1e3:+.0f} mV", flush=True)
+            print(f"# {name}: {e}; again at {tries[j + 1][0] * 1e3:+.0f} mV, ring start "
+                  f"{tries[j + 1][1]}", flush=True)
 
 
 class Slip(meas.MeasureError):
@@ -311,7 +331,6 @@ class Transistor:
             "t0 t1 t2 clkout div pherr chi clo refd pref fbd cpo cp ctrl vtrk vring wacmd_pll",
             "Cclk clkout 0 100f",
             "Vfbd div fbd 0",
-            KICK,
         ]
         if shift is not None or AIM_SHIFT:
             shift = (shift or 0.0) + AIM_SHIFT
@@ -330,12 +349,17 @@ class Transistor:
             ]
         return lines
 
-    def kick(self):
-        """The PFD starts clean (its inner nodes at the operating point). The ring is started
-        by KICK's pulse out of O1P, from its own balanced operating point: stage 1 held apart
-        there by .ic made the whole PLL's operating point miss in most decks at ff_cold."""
+    def kick(self, k=0):
+        """Stage 1 held during the operating point, O1P low, so that the ring starts when it is
+        let go (KICKS[k]: O1P at 0 and O1N at VDD - 0.25 V, or 0.1 V apart about mid-rail);
+        the PFD starts clean."""
         v = self.c.vdd
-        return f"v(xpll.xpfd.ub)={v} v(xpll.xpfd.db)={v}"
+        mid = (v - VRING_DROP) / 2
+        lo, hi = KICKS[k]
+        o1p = 0.0 if lo is None else mid + lo
+        o1n = v + hi if lo is None else mid + hi
+        return (f"v(xpll.o1p)={o1p:.4g} v(xpll.o1n)={o1n:.4g} v(xpll.xpfd.ub)={v} "
+                f"v(xpll.xpfd.db)={v}")
 
     def align(self, u):
         """REF's first edge placed so that the first injection meets the ring at its lock point
@@ -402,16 +426,17 @@ class Transistor:
         raise meas.MeasureError(f"{self.tag}: the first injection and DIV could not be placed "
                                 f"in {ALIGN_TRIES} runs")
 
-    def _align_run(self, u, name, shift=None):
+    def _align_run(self, u, name, shift=None, kick=0):
         body = "\n".join(self.controls(1.0, 0, shift) + [
             f"Bcpo cpo 0 V = v(vring)+{u}", f"Bcp cp 0 V = v(vring)+{u}",
             f"Bct ctrl 0 V = v(vring)+{u}",
-            f".ic {self.kick()}",
+            f".ic {self.kick(kick)}",
             f".tran {self.step} {self.t0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
         vecs = ["v(xpll.o1p)", "v(xpll.o1n)", f"v({SHADOW[0]})", f"v({SHADOW[1]})", "v(div)",
                 "v(xpll.inj)", "v(vring)"]
-        return spice.run(self.c, name, body, vecs, timeout_s=ALIGN_TIMEOUT_S,
-                         options=PLL_OPTIONS, save=vecs, optran=False)
+        d = spice.run(self.c, name, body, vecs, timeout_s=ALIGN_TIMEOUT_S,
+                      options=PLL_OPTIONS, save=vecs, optran=False)
+        return check_started(d, "v(div)", self.t_rel, self.c.vdd, name)
 
     def window(self, a, b):
         return self.t0 + (a - 0.5) * TREF, self.t0 + (b - 0.5) * TREF
@@ -423,17 +448,18 @@ class Transistor:
         such a count is run again NUDGE higher (the count measures its own u)."""
         return nudged(self._open_loop, u, name, shift)
 
-    def _open_loop(self, u, name, shift=None):
+    def _open_loop(self, u, name, shift=None, kick=0):
         t_cp = self.t0 + K_CP * TREF
         _, t_last = self.window(self.line_from, self.line_last)
         body = "\n".join(self.controls(t_cp, 0, shift) + [
             f"Bcpo cpx 0 V = v(vring)+{u}", "Vcm cpx cpo 0",
             f"Bcp cp 0 V = v(vring)+{u}", f"Bct ctrl 0 V = v(vring)+{u}",
-            f".ic {self.kick()}",
+            f".ic {self.kick(kick)}",
             f".tran {self.step} {t_last + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcm)"]
         d = spice.run(self.c, name, body, vecs, timeout_s=LINE_TIMEOUT_S, options=PLL_OPTIONS,
                       save=vecs, optran=False)
+        check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = -d["i(vcm)"]
         start, qs, steady = self.steady_start(d)
         ta, tb = self.window(start, start + self.line_cycles)
@@ -474,18 +500,19 @@ class Transistor:
         again from NUDGE higher: the loop settles from either."""
         return nudged(self._closed, u, name, shift)
 
-    def _closed(self, u, name, shift=None):
+    def _closed(self, u, name, shift=None, kick=0):
         t_cp = self.t0 + self.k_cp_run * TREF
         ta, tb = self.window(self.run_from, self.run_to)
         c0 = self.vring_op + u
         body = "\n".join(self.controls(t_cp, 1, shift) + [
             "Vcpm cpo cp 0",
-            f".ic {self.kick()} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
+            f".ic {self.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
             f"v(vtrk)={self.vring_op / 2}",
             f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcpm)", "i(vdd)"]
         d = spice.run(self.c, name, body, vecs, options=PLL_OPTIONS, timeout_s=RUN_TIMEOUT_S,
                       save=vecs, optran=False)
+        check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = d["i(vcpm)"]
         r = self.measure(d, ta, tb, RUN_CYCLES, name)
         r["q_periods"] = self.period_charges(d, self.run_from, self.run_to)
@@ -515,6 +542,8 @@ class Transistor:
         r_e = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
         f_e = meas.crossings(t, d["v(fbd)"], c.vdd / 2, "rise")
         r_e = r_e[(r_e >= ta) & (r_e <= tb)]
+        if f_e.size == 0:
+            raise Slip(f"{name}: no DIV edge (the divider or the ring did not run)")
         fb = []
         for tr in r_e:
             k = np.argmin(np.abs(f_e - tr))
