@@ -2,7 +2,8 @@ wacmd: the project's review table
 =================================
 
 Every finding of "wacmd: design review of the plan, before any circuit" (F1 to F12 on the plan,
-R1 to R18 on release 0.1) and the project's own cases: the failing case, its severity, the fix
+R1 to R18 on release 0.1, R19 to R34 on release 0.2 and the first drawn ring) and the project's
+own cases: the failing case, its severity, the fix
 (or the reason for none), the test or run that answers it and its result. Severity: high (a
 binding row or the product's function fails), medium (a budget or a margin), low (cost or
 clarity). Results name their run; "not run" says so. The figures quoted from a sign-off run
@@ -254,6 +255,186 @@ Findings on release 0.1 (R1 to R18)
      - cpdum bench: 5 ns DN-only and UP-only pulses, DUM within 10 mV of OUT (row
        cp_dum_follow).
      - cp_dum_follow 4.27 (tt), 5.53 (ss_hot), 3.11 (ff_cold), mV; met (make test, commit 406d36a, 2026-12-21).
+
+Findings on release 0.2 and the first drawn ring (R19 to R34)
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R19
+     - The whole-PLL transients locked the ring to the time grid: a whole number of uniform
+       steps a locked ring cycle (50), REF's edges restarting the step sequence every period;
+       the agree bench's injection-off run at tt stopped 8.6 ps from REFD while the pump still
+       delivered charge (49.8 ns against the model's 121.5).
+     - high (model_agreement, and every transistor figure of a locked ring)
+     - Every ring, ripple, loop, model and agree transient that holds a free-running or locked
+       ring runs at 50.37 steps a locked cycle for frequency and 200.37 for jitter
+       (fit.ring_step refuses a whole number); every free-running frequency a transistor run
+       uses is measured on that run's step; the agree bench's injection-off run counts only
+       if its net charge over its last 8 cycles is within +-0.1 fC a cycle (row
+       agree_off_run_charge).
+     - One loop count and the ripple bench at tt at both steps (design notes, loop bench);
+       agree bench at every corner (row model_agreement).
+     - @R19@
+   * - R20
+     - The model bench took the shifters' noise at BIAS and TBIAS only; NB also reaches the
+       ring through the band legs' copy and the feet, in phase: the reference's share read
+       low by 1.45 to 1.63 in amplitude.
+     - high (random_jitter read low)
+     - The bench refers the bias's noise to the ring's frequency through every line that
+       reaches the stages (BIAS, TBIAS, the band legs' gates, NF): each line's df/dV measured
+       on the free ring with small currents into each node, solved together, and closed on
+       NB (the lines' parts must give NB's own df/dV within 2 %, else the bench fails); one
+       .noise of the frequency-referred sum, which the model integrates; the ring's held
+       .noise holds every line, so their noise counts once.
+     - Model bench at every corner (rows random_jitter, model_rj_pump; figures kline_*,
+       knb_*, lines_closure_*); a known-answer pytest of the referral (two correlated lines
+       of unequal gain in both orders, a missing line, which fails; an ngspice toy circuit).
+     - At 100 kHz the lines read 1.56 (tt), 1.64 (ss_hot), 1.49 (ff_cold) times the sinks
+       alone at N = 7.5; closure within -0.05 to +0.12 %; random_jitter 10.45-13.90 ->
+       14.71-17.88 ps (tt), 15.51-18.44 -> 18.84-28.60 (ss_hot), 8.13-10.99 -> 12.25-12.76
+       (ff_cold), missed; model_rj_pump 17.8, 28.5, 12.7 ps, missed (`signoff sim
+       signoff/wacmd.toml model --corner C`, commit 446ec5d); the test passes (make pytest);
+       a missing NF passes the closure (NF follows PBL), leaving out the band legs or BIAS
+       fails it (design notes, model bench). Pending until the ring's filtered line
+       (R21).
+   * - R21
+     - Most of the reference's share is thermal noise below NB's 5 MHz pole: larger devices
+       cannot meet the budget.
+     - high (random_jitter)
+     - Not built yet: the mirror gates that feed the stages on a line filtered from the
+       in-cell reference by an RC of about 4 kHz, with the ring's redesign; pending
+       (review-R21-bias-filter).
+     - The model bench's random_jitter at every corner; the start-up bench; ring_settle and
+       ring_ksupply.
+     - Not run (not built).
+   * - R22
+     - The ring's resize for its drawn loads breaks the shadow skew (-6.2 ps at ss_hot) and
+       weakens the injection against the same switch.
+     - high (range on the drawn ring, spur, jitter)
+     - Not built yet: the resize with the shadow buffer's load rebalanced and the injection
+       switch sized with the legs; pending (review-R22-resize).
+     - signoff run signoff/ring.toml (range, skew); model_beta at every corner and N.
+     - Not run (not built).
+   * - R23
+     - The PFD's phase window is blind when one input rises while the other is high (P12):
+       in the RTL around the model with the window clocked as the transistors clock it, 21 of
+       90 locks from reset and 48 of 63 relocks passed through INJ_ON with DIV 5.5-8.5 ns off.
+     - high (a false lock)
+     - Not built yet: the window started from the PFD's own pulse, the model's PHERR clocked
+       the same way, the divider released near REFD; pending (review-P12-pherr-blind).
+     - A pfd bench case, DIV 1 % slow and fast for 100 cycles at D = 10 and 13, every corner;
+       cocotb lock from reset and the change-of-N chain.
+     - Not run (not built).
+   * - R24
+     - The spur margin at ff_cold is over-injection times aim offset: with the pfdcp bench's
+       3 sigma of 20.9 ps the spur is about -31 dBc (-31.05 dBc measured at +21 ps).
+     - high (spur under mismatch)
+     - Not built yet: beta within 0.3-0.8 at every corner and band, the PFD and pump's
+       3 sigma back toward 15 ps; pending (review-R24-beta, with model_beta and
+       pfdcp_3sigma).
+     - model_beta; a recorded closed transistor run at ff_cold, N = 7.5, +21 ps.
+     - Not run (not built).
+   * - R25
+     - The divider's select latches take their clock from the other ring clock: odd D counts
+       D - 2 when SHP and SHN overlap 0.4 ns or more (ff_cold, D = 11).
+     - high (a lock at the wrong frequency)
+     - Not built yet: each select latch clocked from a local inverter of its own clock;
+       pending (review-R25-div-latches, with div_count_ring).
+     - The div bench's ring-clock run at band 0 and band 1 at ff_cold; the divider alone with
+       0.6 ns of overlap at every odd D.
+     - Not run (not built).
+   * - R26
+     - A relock after a change of N runs PLL_ACQ and a band step per band crossed, not a full
+       band search: 3.9 to 9.0 us at tt (the pending reason said otherwise).
+     - medium (stretch row relock_time)
+     - Not built yet: the band predicted from the last lock's count, no RSTB on a mode-only
+       write; pending (row-relock_time, its reason corrected).
+     - relock_time from the model bench.
+     - Not run (not built).
+   * - R27
+     - The loop bench's counts at ss_hot started before the pull-in had ended (charge moving
+       -2.32 to -1.94 fC a cycle over a count), and the cost floor came from an old per-ns
+       figure.
+     - medium (the runs' charges, CPU)
+     - Each injection-on run starts with REF placed so that the first injection meets the
+       ring at its lock point (alignment runs); a count starts at the first window whose charge
+       a cycle moves by at most 0.02 fC a REF cycle along its least-squares line (row
+       loop_count_steady)
+       and prints its charge by period; the agree bench reuses the model bench's band fit;
+       every whole-PLL run retries a missed operating point 1 mV up; the per-ns cost measured
+       again on an idle machine.
+     - Loop bench at every corner (counts' charges by period, rows loop_run_charge_*,
+       loop_count_steady); a 300 ns whole-PLL deck at tt (README, run time).
+     - @R27@
+   * - R28
+     - The bias line's bypass would load NB with 20 pF, and BIAS_WAIT would end before the
+       line settles.
+     - high (lock time, band search)
+     - Not built yet: the line driven by its own copy of NB's diode while FAST is high,
+       BIAS_WAIT from the start-up bench's measured settling; pending
+       (review-R28-fast-line).
+     - The start-up bench at every corner; lock_time with the measured wait.
+     - Not run (not built).
+   * - R29
+     - A divider released near REFD meets a PFD that still holds UP: 9.6-9.8 ns of lag read
+       in 35-40 % of releases.
+     - high (acquisition)
+     - Not built yet: RSTB also resets the PFD, CP_EN low until DIV's first edge, the count
+       from the first shadow crossing after a REFD; pending (review-R29-pfd-release).
+     - cocotb on the model, the ring's phase at entry stepped over one cycle; a pfd bench
+       case, FB low for one REF period then an edge 0.3 ns before REFD.
+     - Not run (not built).
+   * - R30
+     - The relock's band prediction has nothing to predict from: the last count reads 31-33
+       whatever the band; VTRK walks back to mid-range.
+     - medium (stretch row relock_time)
+     - Not built yet: VTRK held through a relock, one 32-count window at the new D, a step of
+       its error over the band step the last recount measured; pending
+       (review-R30-relock-band).
+     - relock_time at ss_hot and ff_cold for 5 -> 7.5 and 7.5 -> 5, VTRK at either end.
+     - Not run (not built).
+   * - R31
+     - Under the +-1 K/us ramp the filtered bias line lags 40 us, and the model cannot see it.
+     - medium (lock over temperature)
+     - Not built yet (comes with R21's line): the ring bench measures NB's temperature
+       coefficient, the model's ring lags that term by the line's RC; pending
+       (review-R31-line-lag).
+     - The ring bench at -40, 27 and 125 deg C with the line held; R6's ramp on the model.
+     - Not run (not built).
+   * - R32
+     - The drawn ring's row can never pass while its bench lists an undrawn block
+       ("wacmd_bias has no layout yet").
+     - high (range_high_extracted unjudgeable)
+     - Not built yet: the analog configuration's bench runs the drawn ring alone, VRING from a
+       bench source at VDD - 0.3 V; pending (review-R32-ring-bench).
+     - signoff run signoff/ring.toml.
+     - Not run (not built).
+   * - R33
+     - The ring's range holds only where the corners pair the resistor with the temperature
+       (bands 655-1145 MHz at ss_hot_rclow, 229-710 MHz at ff_cold_rchigh).
+     - high (range at the crossings)
+     - Not built yet: the resized ring's current free of the resistor's corner and the
+       temperature, or bands that reach 500-750 MHz across the crossings; pending
+       (crossings).
+     - make crossings on the new ring.
+     - Run once on commit 91243aa (doc/crossings.md); not mended.
+   * - R34
+     - No schematic carries junction areas: every drain and source junction is missing from
+       every simulation.
+     - high (every block's speed and margins optimistic)
+     - Not built yet: AD, AS, PD and PS on every device from the kit's generator's geometry;
+       pending (review-R34-junctions).
+     - A pytest over cells/; the block benches' rows.
+     - Not run (not built).
 
 The project's own cases
 -----------------------

@@ -248,6 +248,15 @@ quieter machine, took 41.7). The loop, agree and ripple benches are over their s
 three recorded redesigns (design notes, loop bench); the overrun stands in signoff/pending
 (cpu-budget). One ngspice thread a run; every run has a time-out on its own CPU seconds.
 
+The whole PLL's cost a simulated ns, measured again (review R27) on one closed-loop deck of
+all nine blocks at tt, N = 7.5, with the machine otherwise idle (no other ngspice running; a
+scratch driver on benches/loop.py's deck, commit 1958999, 2026-12-22): the 300 ns deck took
+96.3 CPU-seconds and a 10 ns deck of the same circuit 10.3, so 0.297 s a simulated ns past
+its set-up (0.321 s a ns for the whole 300 ns deck) at the new step of 50.37 a ring cycle;
+at the old 50 (the same driver on commit 6ab92ce's deck, idle too) 90.2 and 9.5 s (0.278 s a
+ns). The architecture's figures
+were 0.73 s (release 0.1) and 0.35 s (release 0.2, under load).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`): `make test`

@@ -61,8 +61,11 @@ N = 7.5 in two runs, then N = 5.
    equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), the pump
    woken once the injection has pulled DIV in (the same pull-in), 20 REF cycles counted from
    2.5 cycles later, each run printing its charge by period. Every whole-PLL run (alignment,
-   counts, closed runs, and the agree bench's) whose operating point ngspice misses, or that
-   crawls past its time-out, is run again 1 mV up. A run counts only if its own mean net pump charge is within
+   counts, closed runs, and the agree bench's) starts the ring by holding stage 1 during the
+   operating point (O1P at 0, O1N at VDD - 0.25 V); one whose operating point ngspice misses,
+   that crawls past its time-out, or whose ring did not start (fewer than half the DIV edges
+   due) runs again with stage 1 held 0.1 V apart about mid-rail, then both at CTRL + 1, - 1
+   and + 2 mV. A run counts only if its own mean net pump charge is within
    +-0.1 fC a cycle (rows loop_run_charge_*). Figures: freq_error_transistor_ppm (the worse
    run), spur_dbc (the worst run; a rectangular window of 20 REF periods, whole numbers of
    carrier and reference cycles, 10 to 100 MHz offsets), power_mw (the 0 ps run), each run's

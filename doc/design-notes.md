@@ -134,20 +134,27 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   +0.084) and ss_hot (+0.040, -0.043, -0.089), where the release run read up to 0.354; the
   closed runs at ss_hot still start 0.25 fC off for their first 3 periods (they keep their
   20 counted cycles).
-- The whole PLL's operating point missed in most decks at ff_cold (loop and agree benches on
+- The whole PLL's operating point missed in many decks at ff_cold (loop and agree benches on
   commits 7291c00 to e21e77d: align, line and agree decks, often at u and u + 1 mV both, and
-  the loop bench stopped). Cause: the ring's start-up kick held O1P at 0 and O1N at VDD - 0.25
-  V during the operating point, and at ff_cold VRING sits 0.275 V under VDD: O1N was held
-  above the ring's rail. Scratch copies of the failed decks (ff_cold, signoff's ngspice
-  settings): without the kick the operating point converged in every deck tried; with O1N
-  at VDD - 0.4 V one of two still missed; gmin 1e-9 and more gmin or source steps did not
-  help. A kick of O1P and O1N 0.2 V apart about VRING/2 (commit ff4f09a) still missed at
-  every nudge in the agree bench's first alignment at ff_cold (0.1 V apart converged, a
-  knife-edge again). Fix: no .ic on the ring; from its own balanced operating point, a pulse
-  of 200 uA out of O1P for 50 ps starts it (its first rising crossing 0.14 ns later, the
-  shadow in step from its own first crossing, scratch copy of that deck). The release's
-  unexplained misses at ff_cold (design notes, loop bench, the third CPU redesign) were
-  likely the same. A missed operating point is also tried at u + 1, u - 1 and u + 2 mV.
+  the loop bench stopped). The ring's start-up kick holds O1P at 0 and O1N at VDD - 0.25 V
+  during the operating point, and at ff_cold VRING sits 0.275 V under VDD: O1N is held above
+  the ring's rail there. Scratch copies of the failed decks (signoff's ngspice settings):
+  - Without the kick the operating point converged in every deck tried, but the ring need not
+    run: from its balanced point, a pulse of 200 to 300 uA out of O1P (and into O1N) for 50 to
+    100 ps left the tt count at u = -0.8355 V with no ring cycle (the differential chattering
+    at two time steps from 3.4 ns on), as did O1P alone held at 0 (commit 92e9224 used the
+    pulse; its loop bench at tt stopped there on a count with no DIV edge).
+  - O1N at VDD - 0.3 or VDD - 0.4 V: the operating point still missed in three of four
+    decks at ff_cold (tt ran).
+  - O1P and O1N held 0.1 V apart about VRING/2: converged in three of four at ff_cold and
+    the ring ran there, but left the same tt count stuck; 0.2 V apart (commit ff4f09a) missed
+    at every nudge in the agree bench's first alignment at ff_cold.
+  - gmin 1e-9, or more gmin or source steps: no help.
+  Fix (the loop and agree benches, commit 1958999): the release's kick first; a deck
+  whose operating point misses runs again with stage 1 held 0.1 V apart about mid-rail, then
+  both at CTRL + 1, - 1 and + 2 mV; a run whose ring did not start (fewer than half the DIV
+  edges due) is taken as one more miss. The release's unexplained misses at ff_cold (the
+  third CPU redesign, below) were likely the held O1N.
 - The agree bench first took its band fit from the model bench's CTRL sweep (finding R27's
   "reuses its own band fit"): that sweep steps CTRL through the window in one transient at
   the top band's step, and at tt its fit put 750 MHz where the ring on the loop's deck ran
