@@ -33,6 +33,10 @@ T0_SETTLE = 2e-9         # first REF edge
 SETTLE_MAX = 8e-6        # LOCKED must be set by then
 SETTLE_AFTER = 1.2e-6    # run on after injection on; the last 1 us is measured
 SETTLE_TIMEOUT_S = 2400
+SETTLE_TRIES = 3         # compiles of the logic for d_cosim: one in a few meets ngspice with no
+                         # ports ("mismatched XSPICE/co-simulator input counts: 5/0") and drives
+                         # nothing; the run checks PRESET at SETTLE_CHECK and stops there
+SETTLE_CHECK = 100e-9
 
 
 def bits(value, n):
@@ -42,6 +46,9 @@ def bits(value, n):
 def cpu_s():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
+
+
+CO_SIM_DEAD = "the logic's co-simulation drove nothing (PRESET low)"
 
 
 class Settle:
@@ -77,10 +84,10 @@ class Settle:
                  hold=fit.HOLD, phs=phs)
         return path, " ".join(f"{k}={v:.9g}" for k, v in p.items())
 
-    def deck(self):
+    def deck(self, attempt=0):
         c, v = self.c, self.c.vdd
         path, pars = self.ring_model()
-        vvp = os.path.join(c.dir, "settle_logic.vvp")
+        vvp = os.path.join(c.dir, f"settle_logic_{attempt}.vvp")
         subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "settle_logic",
                         f"-Psettle_logic.BAND={self.band}"] + RTL + [SETTLE_LOGIC], check=True)
         _, wsw, lsw = fit.switch_size(c.netlist)
@@ -131,8 +138,16 @@ class Settle:
                 "v(refd)", "v(div)", "i(vcpm)", "v(inj)", "v(xrp.held)", "v(xrp.prc)",
                 "v(preset)", "v(rstb)"]
         ctl = [
-            f"stop when v(lk) > {c.vdd / 2}",
+            # the logic drives PRESET high from its reset: else its co-simulation has no ports
+            f"stop when time > {SETTLE_CHECK}",
             f"tran 20p {SETTLE_MAX} 0 {tmax}",
+            f"if vecmax(v(preset)) < {c.vdd / 2}",
+            f"  echo \"error: {CO_SIM_DEAD}\"",
+            "  quit",
+            "end",
+            "delete all",
+            f"stop when v(lk) > {c.vdd / 2}",
+            "resume",
             "let ton = time[length(time)-1]",
             f"let tend = ton + {SETTLE_AFTER}",
             "delete all",
@@ -140,12 +155,21 @@ class Settle:
             "resume",
             f"wrdata {data} {' '.join(vecs)}",
         ]
-        if os.path.exists(data):
-            os.remove(data)
         # no transient operating point: it would run the bridges and the logic through its
         # pseudo-transient before time 0; a missed operating point fails at once
-        spice.run(c, f"settle_{self.tag}", self.deck(), (), timeout_s=SETTLE_TIMEOUT_S,
-                  options="method=trap xtrtol=7", control=ctl, save=vecs, optran=False)
+        for attempt in range(SETTLE_TRIES):
+            if os.path.exists(data):
+                os.remove(data)
+            try:
+                spice.run(c, f"settle_{self.tag}", self.deck(attempt), (),
+                          timeout_s=SETTLE_TIMEOUT_S, options="method=trap xtrtol=7",
+                          control=ctl, save=vecs, optran=False)
+                break
+            except spice.SimError as e:
+                if CO_SIM_DEAD not in str(e) or attempt + 1 == SETTLE_TRIES:
+                    raise
+                print(f"# settle run {self.tag}: {CO_SIM_DEAD}; the logic compiled again",
+                      flush=True)
         if not os.path.isfile(data):
             raise spice.SimError(f"settle run {self.tag} wrote no data")
         d = spice.read_wrdata(data)
