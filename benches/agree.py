@@ -91,6 +91,19 @@ def transistor_on(tr, u):
     return settling(errs, times, tr.t0 + k_step * TREF - 1e-12), errs
 
 
+def bias_vg(c, i_load):
+    """The gate of wacmd_bias's VRING follower (its RC-filtered node VG) with the running ring's
+    current drawn from VRING: the level its regulation settles to over microseconds after the
+    ring starts, at which the injection-off run starts it (review R19: the run must sit at its
+    own equilibrium)."""
+    v = c.vdd
+    body = "\n".join([f"VDD vdd 0 {v}", f"Ven en 0 {v}", "Vsu su 0 0", "Vir ir 0 0.7",
+                      "Xb vdd 0 en su vr ir wacmd_bias", f"Iload vr 0 {i_load:.6g}",
+                      f".dc Iload {i_load:.6g} {i_load + 2e-6:.6g} 1e-6"])
+    d = spice.run(c, "agree_bias_vg", body, ["v(xb.vg)", "v(vr)"], timeout_s=300)
+    return float(d["v(xb.vg)"][0]), float(d["v(vr)"][0])
+
+
 def transistor_off(tr, u, z):
     """Injection off, from the ring free at 750 MHz and DIV at the PFD's zero: DIV against
     REFD, before and after. The free ring's frequency on this deck (the pump off) is measured
@@ -101,13 +114,19 @@ def transistor_off(tr, u, z):
     c, v = tr.c, tr.c.vdd
     t_cp = tr.t0 + loop.K_CP * TREF
     fn = N * FREF
+    # VRING's follower started where its regulation settles with the ring running: from the
+    # operating point (the ring still) it creeps about 1 mV a us for microseconds, and the
+    # loop tracks it at +0.3 fC a cycle (tt) to the end of the run
+    vg, vr_run = bias_vg(c, tr.rf.i0)
+    print(f"# injection off: VRING's follower gate {vg:.4f} V (VRING {vr_run:.4f} V with the "
+          f"ring's {tr.rf.i0 * 1e3:.3f} mA)", flush=True)
 
     def ic(u, kick):
         c0 = tr.vring_op + u
         return (f".ic {tr.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
-                f"v(vtrk)={tr.vring_op / 2}")
+                f"v(vtrk)={tr.vring_op / 2} v(xpll.xbias.vg)={vg:.6g}")
     # the free ring's frequency, and where its DIV falls against REFD, with the pump off
-    vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)"]
+    vecs = ["v(pref)", "v(fbd)", "v(xpll.o1p)", "v(xpll.o1n)", "v(vring)"]
 
     def pre(u, name, _, kick):
         body = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
@@ -138,7 +157,7 @@ def transistor_off(tr, u, z):
     if t0 < 0.05e-9:
         t0 += TREF
     edges = K_STEP_OFF + OFF_AFTER + 1
-    vecs = ["v(pref)", "v(fbd)", "i(vcpm)"]
+    vecs = ["v(pref)", "v(fbd)", "i(vcpm)", "v(vring)"]
 
     def run(u, name, _, kick):
         body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
@@ -154,6 +173,9 @@ def transistor_off(tr, u, z):
     ta, tb = t0 + (edges - 0.5 - TAIL) * TREF, t0 + (edges - 0.5) * TREF
     sel = (t >= ta) & (t <= tb)
     q_tail = float(np.trapezoid(d["i(vcpm)"][sel], t[sel])) / TAIL
+    vr = d["v(vring)"]
+    print(f"# injection off: VRING {np.interp(t0 + 2 * TREF, t, vr):.5f} V after the ring's "
+          f"start, {np.mean(vr[sel]):.5f} V over the last {TAIL} cycles", flush=True)
     r = meas.crossings(t, d["v(pref)"], np.max(d["v(pref)"]) / 2, "rise")
     f = meas.crossings(t, d["v(fbd)"], v / 2, "rise")
     errs, times = [], []
