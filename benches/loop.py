@@ -33,10 +33,8 @@ T0_SETTLE = 2e-9         # first REF edge
 SETTLE_MAX = 8e-6        # LOCKED must be set by then
 SETTLE_AFTER = 1.2e-6    # run on after injection on; the last 1 us is measured
 SETTLE_TIMEOUT_S = 2400
-SETTLE_TRIES = 3         # compiles of the logic for d_cosim: one in a few meets ngspice with no
-                         # ports ("mismatched XSPICE/co-simulator input counts: 5/0") and drives
-                         # nothing; the run checks PRESET at SETTLE_CHECK and stops there
-SETTLE_CHECK = 100e-9
+SETTLE_CHECK = 100e-9    # the logic has driven PRESET high by then (from its reset), or the run
+                         # stops: a co-simulation with no ports drives nothing
 
 
 def bits(value, n):
@@ -84,10 +82,10 @@ class Settle:
                  hold=fit.HOLD, phs=phs)
         return path, " ".join(f"{k}={v:.9g}" for k, v in p.items())
 
-    def deck(self, attempt=0):
+    def deck(self):
         c, v = self.c, self.c.vdd
         path, pars = self.ring_model()
-        vvp = os.path.join(c.dir, f"settle_logic_{attempt}.vvp")
+        vvp = os.path.join(c.dir, "settle_logic.vvp")
         subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "settle_logic",
                         f"-Psettle_logic.BAND={self.band}"] + RTL + [SETTLE_LOGIC], check=True)
         _, wsw, lsw = fit.switch_size(c.netlist)
@@ -119,7 +117,10 @@ class Settle:
             f".model adb adc_bridge(in_low={v / 2} in_high={v / 2} rise_delay=1p fall_delay=1p)",
             f".model dab dac_bridge(out_low=0 out_high={v} t_rise=50p t_fall=50p)",
             "Aad [ref div pherr chi clo] [dref ddiv dph dhi dlo] adb",
-            f'.model logm d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+            # the compiled logic by its name in the run's folder, ngspice's working folder:
+            # ngspice lowercases the deck, sim_args too, so a full path with a capital letter
+            # names no file and the co-simulation has no ports
+            '.model logm d_cosim simulation="ivlng" sim_args=["settle_logic.vvp"]',
             "Alog [dref ddiv dph dhi dlo] [dpre dcp dinj dtrk drst dlk] logm",
             "Ada [dpre dcp dinj dtrk drst dlk] [preset cpen injen trken rstb lk] dab",
             "Rpre preset 0 1meg", "Rlk lk 0 1meg", "Rrst rstb 0 1meg",
@@ -157,19 +158,10 @@ class Settle:
         ]
         # no transient operating point: it would run the bridges and the logic through its
         # pseudo-transient before time 0; a missed operating point fails at once
-        for attempt in range(SETTLE_TRIES):
-            if os.path.exists(data):
-                os.remove(data)
-            try:
-                spice.run(c, f"settle_{self.tag}", self.deck(attempt), (),
-                          timeout_s=SETTLE_TIMEOUT_S, options="method=trap xtrtol=7",
-                          control=ctl, save=vecs, optran=False)
-                break
-            except spice.SimError as e:
-                if CO_SIM_DEAD not in str(e) or attempt + 1 == SETTLE_TRIES:
-                    raise
-                print(f"# settle run {self.tag}: {CO_SIM_DEAD}; the logic compiled again",
-                      flush=True)
+        if os.path.exists(data):
+            os.remove(data)
+        spice.run(c, f"settle_{self.tag}", self.deck(), (), timeout_s=SETTLE_TIMEOUT_S,
+                  options="method=trap xtrtol=7", control=ctl, save=vecs, optran=False)
         if not os.path.isfile(data):
             raise spice.SimError(f"settle run {self.tag} wrote no data")
         d = spice.read_wrdata(data)

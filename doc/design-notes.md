@@ -163,6 +163,17 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   against the model's 122 (79 %). Fix: the agree bench's own fit.fit_band, on the transistor
   runs' step, as before; the model's clock-to-DIV and the shadow's skew now come from it, so
   the agree bench runs no clock-to-DIV deck of its own.
+- The settle run at all three corners ran 8 us with PRESET low and stopped on "the logic
+  never left PRESET" (`signoff sim signoff/wacmd.toml loop --corner C --out
+  /work/runs/loopF_C`, commit 1958999): ngspice's log read "mismatched XSPICE/co-simulator
+  input counts: 5/0" and "output counts: 6/0", so the logic's co-simulation had no ports and
+  drove nothing. Cause: ngspice lowercases the deck, the d_cosim model's sim_args too, and
+  the compiled logic was named by its full path, which held a capital letter (the run
+  folder's name): it named no file. Scratch copies: the same file by a path in lower case
+  ran, by the capitalised one failed every time, by its name alone in the run's folder ran.
+  Fix: the deck names the compiled logic relative to the run's folder (ngspice's working
+  folder), and the settle run stops at 100 ns with an error when PRESET has not risen (the
+  logic drives it high from its reset), not 8 us later.
 - `make loop` as a new user runs it (the issue's case: 21 min 43 s with no output after its
   first line, then exit 2 on missed rows, and no plot): benches/loop_job.py runs `signoff sim`
   with as many ngspice runs at once as the machine has cores, prints the bench's progress
