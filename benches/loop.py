@@ -477,7 +477,8 @@ class Transistor:
                       save=vecs, optran=False)
         check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = -d["i(vcm)"]
-        start, qs, steady = self.steady_start(d)
+        start, qs, steady = self.steady_start(d, self.line_from, self.line_last,
+                                              self.line_cycles)
         ta, tb = self.window(start, start + self.line_cycles)
         r = self.measure(d, ta, tb, self.line_cycles, name)
         r.update(start=start, q_periods=qs, steady=steady)
@@ -494,20 +495,21 @@ class Transistor:
             out.append(float(np.trapezoid(i[sel], t[sel])) / self.period)
         return np.array(out)
 
-    def steady_start(self, d):
-        """The first REF cycle from line_from (in steps of the pattern's period) from which the
-        cycles counted have a steady charge: the least-squares line through their periods'
-        charges moves by at most STEADY_Q a REF cycle (review R27). Returns (the cycle, the
-        counted periods' charges, True), or the last window and False when none is steady."""
-        m = self.line_cycles // self.period
-        q = self.period_charges(d, self.line_from, self.line_last)
+    def steady_start(self, d, first, last, cycles):
+        """The first REF cycle from first (in steps of the pattern's period, up to last) from
+        which the cycles counted have a steady charge: the least-squares line through their
+        periods' charges moves by at most STEADY_Q a REF cycle (review R27). Returns (the
+        cycle, the counted periods' charges, True), or the last window and False when none is
+        steady."""
+        m = cycles // self.period
+        q = self.period_charges(d, first, last)
         x = np.arange(m) * self.period
         for j in range(q.size - m + 1):
             w = q[j:j + m]
             if abs(np.polyfit(x, w, 1)[0]) <= STEADY_Q:
-                return self.line_from + j * self.period, w, True
+                return first + j * self.period, w, True
         j = q.size - m
-        return self.line_from + j * self.period, q[j:], False
+        return first + j * self.period, q[j:], False
 
     def closed(self, u, name, shift=None):
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
@@ -518,20 +520,24 @@ class Transistor:
 
     def _closed(self, u, name, shift=None, kick=0):
         t_cp = self.t0 + self.k_cp_run * TREF
-        ta, tb = self.window(self.run_from, self.run_to)
+        _, t_last = self.window(self.run_from, self.run_to + STEADY_SLACK)
         c0 = self.vring_op + u
         body = "\n".join(self.controls(t_cp, 1, shift) + [
             "Vcpm cpo cp 0",
             f".ic {self.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
             f"v(vtrk)={self.vring_op / 2}",
-            f".tran {self.step} {tb + 0.5 * TREF} 0 {self.step}"])
+            f".tran {self.step} {t_last + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcpm)", "i(vdd)"]
         d = spice.run(self.c, name, body, vecs, options=PLL_OPTIONS, timeout_s=RUN_TIMEOUT_S,
                       save=vecs, optran=False)
         check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = d["i(vcpm)"]
+        # the run's count starts once its charge is steady, as an open-loop count's (R27)
+        start, qs, steady = self.steady_start(d, self.run_from, self.run_to + STEADY_SLACK,
+                                              RUN_CYCLES)
+        ta, tb = self.window(start, start + RUN_CYCLES)
         r = self.measure(d, ta, tb, RUN_CYCLES, name)
-        r["q_periods"] = self.period_charges(d, self.run_from, self.run_to)
+        r.update(q_periods=qs, start=start, steady=steady)
         t = d["x"]
         sel = (t >= ta) & (t <= tb)
         r["power"] = -float(np.trapezoid(d["i(vdd)"][sel], t[sel])) / (tb - ta) * self.c.vdd
@@ -800,14 +806,16 @@ def main():
                 print(f"# N = 5: no figure: {e}", flush=True)
                 r5 = None
         for k, r in runs.items():
-            sel = (r["data"]["x"] >= tr.window(tr.run_from, tr.run_to)[0])
+            ta, tb = tr.window(r["start"], r["start"] + RUN_CYCLES)
+            sel = (r["data"]["x"] >= ta) & (r["data"]["x"] <= tb)
             drift = np.ptp(np.polyval(np.polyfit(r["data"]["x"][sel],
                                                  r["data"]["v(ctrl)"][sel], 1),
                                       r["data"]["x"][sel]))
             r["drift"] = float(drift)
             r["t0"] = tr.t0
             qs = " ".join(f"{q * 1e15:+.3f}" for q in r["q_periods"])
-            print(f"# run {k}: start u {starts[k][0]:.4f} V, charge {r['q'] * 1e15:+.3f} fC a "
+            print(f"# run {k}: start u {starts[k][0]:.4f} V, counted from REF cycle {r['start']} "
+                  f"({'steady' if r['steady'] else 'NOT steady'}), charge {r['q'] * 1e15:+.3f} fC a "
                   f"cycle, f {r['f'] / 1e6:.5f} MHz ({r['ppm']:+.2f} ppm), spur {r['spur']:.1f} "
                   f"dBc at {r['spur_off'] / 1e6:+.0f} MHz, correction "
                   f"{np.mean(r['corr']) * 1e12:+.1f} ps, CTRL drift {drift * 1e3:.2f} mV; "
@@ -837,7 +845,8 @@ def main():
     spice.figure("count_errors", sum(r["count_errors"] for r in list(runs.values()) + line + offs)
                  + (r5["count_errors"] if r5 is not None else 0))
     # open-loop counts whose charge never held steady within the bench's slack (review R27)
-    spice.figure("unsteady_counts", sum(not r["steady"] for r in line + offs)
+    spice.figure("unsteady_counts",
+                 sum(not r["steady"] for r in list(runs.values()) + line + offs)
                  + (r5["unsteady"] if r5 is not None else 0))
     spice.figure("band_n75", s.band)
     spice.figure("ctrl_n75_v", u0 + tr.vring_op)

@@ -60,7 +60,8 @@ N = 7.5 in two runs, then N = 5.
    Three closed-loop runs, 0 and +-13 ps, each started at its
    equilibrium (filter nodes, VTRK at mid-range, the tracking integrator running), the pump
    woken once the injection has pulled DIV in (the same pull-in), 20 REF cycles counted from
-   2.5 cycles later, each run printing its charge by period. Every whole-PLL run (alignment,
+   the first steady window (as a count's, from 2.5 cycles after the pump wakes, at most 10
+   cycles later), each run printing its charge by period. Every whole-PLL run (alignment,
    counts, closed runs, and the agree bench's) starts the ring by holding stage 1 during the
    operating point (O1P at 0, O1N at VDD - 0.25 V); one whose operating point ngspice misses,
    that crawls past its time-out, or whose ring did not start (fewer than half the DIV edges
