@@ -283,7 +283,13 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
        agree_off_run_charge).
      - One loop count and the ripple bench at tt at both steps (design notes, loop bench);
        agree bench at every corner (row model_agreement).
-     - @R19@
+     - At tt, old step against new: one open-loop count +0.055 -> +0.010 fC a cycle,
+       correction -9.5 -> -8.1 ps; the ripple bench's added_pp_ps 6.820 -> 6.887 ps, its free
+       ring at 50 steps a cycle held 236 ppm slow by the grid (design notes, benches).
+       model_agreement 14.6 (tt), 23.4 (ss_hot), 71.5 (ff_cold), %; missed;
+       agree_off_run_charge 0.171 (tt), 0.52 (ss_hot), -0.612 (ff_cold), fC; missed (`signoff
+       sim signoff/wacmd.toml agree --corner C`, commit 851113e); pending, traced as far as
+       the design notes say.
    * - R20
      - The model bench took the shifters' noise at BIAS and TBIAS only; NB also reaches the
        ring through the band legs' copy and the feet, in phase: the reference's share read
@@ -374,7 +380,12 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
        again on an idle machine.
      - Loop bench at every corner (counts' charges by period, rows loop_run_charge_*,
        loop_count_steady); a 300 ns whole-PLL deck at tt (README, run time).
-     - @R27@
+     - The first injection met the ring 145-179 ps from its lock point before, within 5 ps
+       now (alignment prints); the counts' charges by period printed and steady (row
+       loop_count_steady); the closed runs' charges within +-0.1 fC a cycle at tt and ss_hot
+       on the first version (design notes, benches); the whole PLL's cost 0.297 s a simulated
+       ns at the new step past its set-up, 0.321 s a ns for the whole 300 ns deck, idle
+       (README, run time).
    * - R28
      - The bias line's bypass would load NB with 20 pF, and BIAS_WAIT would end before the
        line settles.

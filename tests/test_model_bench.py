@@ -13,19 +13,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from wacmd_model import Loop, Params, jitter, linear  # noqa: E402
 from wacmd import meas, spice  # noqa: E402
 from wacmd import modelfit as mf  # noqa: E402
-
-
-class FakeCorner:
-    """A corner for decks of ideal elements: no kit, no cells."""
-
-    def __init__(self, tmp):
-        self.name = "tt"
-        self.vdd = 1.8
-        self.dir = str(tmp)
-        self.header = os.path.join(str(tmp), "header.spice")
-        self.netlist = os.path.join(str(tmp), "cells.spice")
-        open(self.header, "w").write("* no kit\n")
-        open(self.netlist, "w").write("* no cells\n")
+from fakes import FakeCorner  # noqa: E402
 
 
 def sine_table(f, beta, x0, n=48):

@@ -9,17 +9,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from wacmd import spice  # noqa: E402
-
-
-class FakeCorner:
-    def __init__(self, tmp):
-        self.name = "tt"
-        self.vdd = 1.8
-        self.dir = str(tmp)
-        self.header = os.path.join(str(tmp), "header.spice")
-        self.netlist = os.path.join(str(tmp), "cells.spice")
-        open(self.header, "w").write(".param vdd=1.8\n")
-        open(self.netlist, "w").write("* no cells\n")
+from fakes import FakeCorner  # noqa: E402
 
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")

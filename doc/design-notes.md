@@ -174,6 +174,29 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   Fix: the deck names the compiled logic relative to the run's folder (ngspice's working
   folder), and the settle run stops at 100 ns with an error when PRESET has not risen (the
   logic drives it high from its reset), not 8 us later.
+- The agree bench on the new step (`signoff sim signoff/wacmd.toml agree --corner C`, tt,
+  ss_hot, ff_cold): model_agreement 21.4 % (tt) and 22.1 % (ss_hot) on commit a0fce47,
+  against 144.2 and 27.9 % in the release run. The injection-on run started at the ring's
+  free-running CTRL, 8 mV from its injection-on equilibrium at tt (-0.8307 against
+  -0.8364 V): its lock phase drifted 6 ps over the run and counted as settling. Fix (commit
+  51e59d6): the loop bench's line of three open-loop counts gives the equilibrium and the
+  run starts there: 14.6 % at tt (commit 851113e). The injection-off run's VRING crept up
+  about 1 mV a us after the ring's start (scratch copy of the tt run with VRING saved: 1.5612
+  V after the start, 1.5621 V 1 us later, the loop tracking it at +0.3 fC a cycle); its
+  follower's gate now starts where the bias settles with the ring's current (a DC run of
+  wacmd_bias with the fit's ring current as its load; commit 851113e): VRING flat within
+  0.2 mV, the off run's error at tt 7.2 -> 2.0 %, its last 8 cycles' charge +0.283 -> +0.171
+  fC. Still missed: ss_hot 23.4 % (injection off; the loop still in its tail 1 us after the
+  step, +0.52 fC a cycle, its zero near 0.13 MHz) and ff_cold 71.5 % (injection off: DIV
+  holds about 131 ps off REFD for ten cycles after the step while the pump delivers -2.5 fC
+  a cycle, then recovers slowly; injection on 35.0 %); not traced further. The off run's
+  charge row (agree_off_run_charge) is missed at every corner: +0.171, +0.520, -0.612 fC.
+- A closed run at ss_hot read -101.45 ppm against 100 (`signoff sim signoff/wacmd.toml loop
+  --corner ss_hot`, commit 61cb47a; 59 ppm on the working tree before commit 7291c00): its
+  charge a period went -0.64, -0.47, -0.25, -0.05, +0.06 fC over the first five periods of
+  its 20 counted cycles, a start transient counted as lock. Fix (commit 756a06c): a closed
+  run's count starts once its charge is steady, as an open-loop count's (up to 10 cycles
+  later).
 - `make loop` as a new user runs it (the issue's case: 21 min 43 s with no output after its
   first line, then exit 2 on missed rows, and no plot): benches/loop_job.py runs `signoff sim`
   with as many ngspice runs at once as the machine has cores, prints the bench's progress
