@@ -31,63 +31,69 @@ the datasheet; signoff/pending lists each, with every figure not yet met.
 
 ## Results
 
-All figures below come from one run, the release run: `make test` (pytest, then `signoff run
-signoff/wacmd.toml -j 8`, then `signoff run signoff/ring.toml -j 8`) in a fresh clone of commit
-406d36a on 2026-12-21, on this project's 8-core machine. Every figure in this table is a
-schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's extracted
-figures are in "The drawn ring", below), from transistor benches, except the rows of the loop
-model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows),
-which the model bench computes from parameters it measures on the transistors at that corner,
-and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band
-or sample that the bench prints; the verdict is against the row's limit in that run.
+All figures below come from one run: `.ci/run` (pytest, then `signoff run signoff/wacmd.toml
+-j 8`) in a fresh clone of commit e9566ed on 2026-12-22, on this project's 8-core machine,
+with the benches' transients on a time step that does not divide the locked ring period
+(50.37 and 200.37 steps a cycle, the review's R19), the model bench's bias noise referred to
+the ring's frequency through every line that reaches the stages (R20) and the loop bench's
+counts started at the lock point and where their charge is steady (R27). Every figure in this
+table is a schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's
+extracted figures are in "The drawn ring", below), from transistor benches, except the rows of
+the loop model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_*
+rows), which the model bench computes from parameters it measures on the transistors at that
+corner, and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over
+N, band or sample that the bench prints; the verdict is against the row's limit in that run.
 
-Both sign-offs ended SIGNOFF OPEN: every row that failed is on the pending list, with its
-reason, and the four planted faults (three in signoff/wacmd.toml, one in the layout) were
-caught. The loop locks at every corner: 9.1 ppm (tt), 77.1 ppm (ss_hot) and 21.5 ppm (ff_cold),
-the worse of the settle run and the three transistor runs. random_jitter is the model's
-estimate, integrated over the whole .noise sweep of the ring's shifters.
+That run ended SIGNOFF FAIL on two rows that the pending list did not yet hold, spur (-31.7
+dBc at ff_cold, from the +13 ps run started off its own equilibrium) and inj_replica_residual
+(-8.7 ps at tt, -12.2 ps at ss_hot, moved by the new time step); both are now listed with
+their causes (signoff/pending), and every other failed row was already listed there. Its three
+planted faults were caught. The loop locks at every corner: 9.5 ppm (tt), 57.9 ppm (ss_hot)
+and 18.6 ppm (ff_cold), the worse of the settle run and the three transistor runs.
+random_jitter is the model's estimate, the reference's noise now referred through every line:
+12.2 to 28.6 ps against 7 (pending, the ring's filtered bias line is the fix).
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-Run: make test, commit 406d36a, 2026-12-21.
+Run: make test (.ci/run) in a fresh clone of commit e9566ed, 2026-12-22.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
-| lock_typical (≤ 100 ppm) | 9.105 |  |  | met |
-| lock (≤ 100 ppm) | 9.105 | 77.07 | 21.52 | met |
+| lock_typical (≤ 100 ppm) | 9.509 |  |  | met |
+| lock (≤ 100 ppm) | 9.509 | 57.88 | 18.57 | met |
 | range_low (≤ 500 MHz) | 388.1 | 402.6 | 358.7 | met |
 | range_high (≥ 750 MHz) | 941 | 847.7 | 1016 | met |
-| band_overlap (≥ 10 %) | 53.05 | 49.66 | 57.19 | met |
-| ripple_jitter (≤ 25 ps) | 6.82 | 10.14 | 6.599 | met |
-| spur (≤ -32 dBc) | -39.14 | -44.94 | -33.1 | met |
+| band_overlap (≥ 10 %) | 53.09 | 49.65 | 57.28 | met |
+| ripple_jitter (≤ 25 ps) | 6.887 | 10.13 | 6.812 | met |
+| spur (≤ -32 dBc) | -38.99 | -47.4 | -31.7 | missed (pending) |
 | static_phase_error (-50 to 50 ps) | -14.47…20.87 | -17.27…22.74 | -9.948…20.82 | met |
-| random_jitter (≤ 7 ps) | 10.45…13.9 | 15.51…18.44 | 8.133…10.99 | missed (pending) |
-| phase_margin (≥ 55 deg) | 74.89…75.59 | 72.4…74.47 | 74.6…74.84 | met |
-| bandwidth (1 to 3 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | met |
+| random_jitter (≤ 7 ps) | 13.76…17.82 | 18.92…28.58 | 12.18…12.73 | missed (pending) |
+| phase_margin (≥ 55 deg) | 74.9…75.59 | 72.4…74.47 | 74.63…74.85 | met |
+| bandwidth (1 to 3 MHz) | 1.522…1.911 | 1.787…2.249 | 1.574…2.086 | met |
 | lock_time (≤ 10 us) | 6.19 | 6.22 | 5.39 | met |
 | power (≤ 12 mW) | 4.838 |  |  | met |
-| model_agreement (≤ 20 %) | 144.2 | 27.9 | 47.26 | missed (pending) |
+| model_agreement (≤ 20 %) | 14.62 | 23.44 | 71.47 | missed (pending) |
 | logic_tests (≤ 0) | 0 |  |  | met |
 | flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_drc (≤ 0) |  |  |  | no figure (pending) |
-| ripple_jitter_stretch (≤ 15 ps) | 6.82 | 10.14 | 6.599 | met |
-| relock_time (≤ 3 us) | 9.13 | 10.38 | 6.75 | missed, stretch |
+| ripple_jitter_stretch (≤ 15 ps) | 6.887 | 10.13 | 6.812 | met |
+| relock_time (≤ 3 us) | 9.3 | 10.37 | 6.75 | missed, stretch |
 | logic_area (printed) |  |  |  | no figure |
-| ring_shadow_skew (-5 to 5 ps) | 1.865 | 2.704 | 1.478 | met |
-| ring_kvco_ratio (≤ 1.5) | 1.235 | 1.321 | 1.142 | met |
-| ring_kvco_b0 (100 to 300 MHz/V) | 197.1 | 169.4 | 219.8 | met |
-| ring_kvco_b7 (100 to 300 MHz/V) | 159.6 | 128.2 | 192.6 | met |
-| ring_ksupply_b0 (-150 to 150 MHz/V) | 68.58 | 74.64 | 104.5 | met |
-| ring_ksupply_b1 (-150 to 150 MHz/V) | 57.94 | 71.46 | 86.3 | met |
-| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.19 | 70.34 | 58.84 | met |
-| ring_ksupply_b3 (-150 to 150 MHz/V) | 40.46 | 71.78 | 47.34 | met |
-| ring_ksupply_b4 (-150 to 150 MHz/V) | 35.22 | 72.56 | 41.14 | met |
-| ring_ksupply_b5 (-150 to 150 MHz/V) | 32.66 | 77.99 | 25.71 | met |
-| ring_ksupply_b6 (-150 to 150 MHz/V) | 32.17 | 85.62 | 16.4 | met |
-| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.86 | 95.02 | 9.739 | met |
-| ring_settle (≤ 0.1 %) | 0.01329 | 0.01107 | 0.009151 | met |
-| ring_vtrk_range (≥ 12 %) | 4.415 | 3.922 | 5.249 | missed (pending) |
+| ring_shadow_skew (-5 to 5 ps) | 1.881 | 2.705 | 1.482 | met |
+| ring_kvco_ratio (≤ 1.5) | 1.235 | 1.321 | 1.14 | met |
+| ring_kvco_b0 (100 to 300 MHz/V) | 197 | 169.4 | 219.8 | met |
+| ring_kvco_b7 (100 to 300 MHz/V) | 159.6 | 128.2 | 192.7 | met |
+| ring_ksupply_b0 (-150 to 150 MHz/V) | 68.63 | 74.66 | 105 | met |
+| ring_ksupply_b1 (-150 to 150 MHz/V) | 60.22 | 70.23 | 87.06 | met |
+| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.17 | 70.33 | 56.06 | met |
+| ring_ksupply_b3 (-150 to 150 MHz/V) | 40.52 | 71.8 | 47.52 | met |
+| ring_ksupply_b4 (-150 to 150 MHz/V) | 35.2 | 72.57 | 35.98 | met |
+| ring_ksupply_b5 (-150 to 150 MHz/V) | 32.23 | 78.24 | 24.4 | met |
+| ring_ksupply_b6 (-150 to 150 MHz/V) | 32.1 | 85.14 | 16.22 | met |
+| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.84 | 94.99 | 9.792 | met |
+| ring_settle (≤ 0.1 %) | 0.01165 | 0.00903 | 0.008134 | met |
+| ring_vtrk_range (≥ 12 %) | 4.42 | 3.924 | 5.248 | missed (pending) |
 | ring_power (≤ 5 mW) | 3.057 |  |  | met |
 | inj_width (80 to 150 ps) | 114.4 | 134.6 | 93.63 | met |
 | inj_trim_step (4 to 12 ps) | 7.318 | 9.705 | 5.111 | met |
@@ -95,14 +101,14 @@ Run: make test, commit 406d36a, 2026-12-21.
 | inj_power (≤ 0.5 mW) | 0.08175 |  |  | met |
 | inj_refd_mismatch (≤ 2.33 ps) | 1.435 |  |  | met |
 | inj_width_mismatch (80 to 150 ps) | 109.6…118.1 |  |  | met |
-| inj_replica_residual (-8 to 8 ps) | -1.978 | -7.352 | -3.756 | met |
+| inj_replica_residual (-8 to 8 ps) | -8.711 | -12.22 | -6.904 | missed (pending) |
 | div_count (≤ 0) | 0 | 0 | 0 | met |
 | div_lockup (≤ 0) | 0 | 0 | 0 | met |
 | div_lockup_cases (≥ 60) | 60 | 60 | 60 | met |
 | div_power (≤ 1.2 mW) | 0.1944 |  |  | met |
 | div_edge (≤ 100 ps) | 44.82 | 51.82 | 39.86 | met |
 | div_count_ring (≤ 0) | 0 | 0 | 3 | missed (pending) |
-| div_tdiv_spread (≤ 6 ps) | 0.7995 | 1.21 |  | met; no figure at ff_cold (pending) |
+| div_tdiv_spread (≤ 6 ps) |  |  |  | no figure (pending) |
 | pfdcp_3sigma (-15 to 15 ps) | -14.47…20.87 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
 | pfd_deadzone (≤ 2 ps) | 0 | 0 | 0 | met |
 | pfd_monotonic (≤ 0) | 0 | 0 | 0 | met |
@@ -154,27 +160,29 @@ Run: make test, commit 406d36a, 2026-12-21.
 | obuf_off (≤ 0) | 0 | 0 | 0 | met |
 | obuf_power (≤ 2.0 mW) | 0.4513 |  |  | met |
 | obuf_ripple_share (≤ 2 ps) | 5.798 | 7.571 | 4.035 | missed, stretch |
-| inj_offset_n75 (-20 to 20 ps) | -9.013 | -2.686 | -12.46 | met (pending) |
-| inj_offset_n5 (-20 to 20 ps) | -23.7 | -13.71 | -21.87 | missed (pending) |
-| loop_run_charge_0ps (-0.1 to 0.1 fC) | 0.05967 | 0.3542 | 0.006182 | missed (pending) |
-| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.1962 | 0.1755 | 0.1984 | missed (pending) |
-| loop_run_charge_m13ps (-0.1 to 0.1 fC) | 0.1995 | -0.04932 | 0.1071 | missed (pending) |
+| inj_offset_n75 (-20 to 20 ps) | -8.278 | -1.734 | -12.12 | met (pending) |
+| inj_offset_n5 (-20 to 20 ps) |  |  |  | no figure (pending) |
+| loop_run_charge_0ps (-0.1 to 0.1 fC) | -0.00527 | 0.04989 | -0.01722 | met (pending) |
+| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.2533 | 0.0466 | 0.2756 | missed (pending) |
+| loop_run_charge_m13ps (-0.1 to 0.1 fC) | 0.1791 | -0.231 | -0.01184 | missed (pending) |
+| loop_count_steady (≤ 0) | 0 | 1 | 0 | missed (pending) |
 | loop_count (≤ 0) | 0 | 0 | 0 | met (pending) |
-| loop_line_sign (≥ 0 fC/mV) | 0.1962 | 0.4683 | 0.08874 | met (pending) |
-| loop_corr_sign (≥ 0 ps/mV) | 1.691 | 0.9877 | 0.9143 | met (pending) |
+| loop_line_sign (≥ 0 fC/mV) | 0.212 | 0.4238 | 0.04901 | met (pending) |
+| loop_corr_sign (≥ 0 ps/mV) | 0.9375 | 1.087 | 0.7747 | met (pending) |
 | loop_corr_sign_each (≤ 0) | 0 | 0 | 0 | met (pending) |
-| loop_settle_slip (≤ 0.25 cycles) | 0.003593 | 0.01048 | 0.002937 | met (pending) |
+| loop_settle_slip (≤ 0.25 cycles) | 0.005055 | 0.02225 | 0.003906 | met (pending) |
 | ripple_count (≤ 0) | 0 | 0 | 0 | met |
-| startup_count (≤ 1 %) | 0.0428 | 0.04001 | 0.01006 | met |
-| model_beta (0.3 to 0.8) | 0.5981…0.8912 | 0.1907…0.6262 | 1.085…1.345 | missed (pending) |
-| model_prc_residual (-8 to 8 ps) | -1.152…17.75 | -10.45…6.113 | -3.591…8.733 | missed (pending) |
-| model_pm_budget (≥ 62 deg) | 74.89…75.59 | 72.4…74.47 | 74.6…74.84 | met |
-| model_bw_budget (1.3 to 2.1 MHz) | 1.525…1.915 | 1.789…2.249 | 1.591…2.112 | missed (pending) |
-| model_rj_ring (≤ 4.5 ps) | 1.979 | 4.318 | 1.277 | met |
-| model_rj_injector (≤ 2.5 ps) | 0.1458 | 0.1201 | 0.4389 | met |
-| model_rj_pump (≤ 2.5 ps) | 13.82 | 17.92 | 10.88 | missed (pending) |
-| model_rj_reference (≤ 0.6 ps) | 0.4512 | 0.3397 | 0.7213 | missed (pending) |
-| model_aim_offset (-12 to 12 ps) | 0.9438…19.84 | -3.72…12.84 | -5.556…6.768 | missed (pending) |
+| startup_count (≤ 1 %) | 0.04265 | 0.03995 | 0.01038 | met |
+| model_beta (0.3 to 0.8) | 0.6015…1.151 | 0.1912…0.6221 | 1.106…1.354 | missed (pending) |
+| model_prc_residual (-8 to 8 ps) | -4.324…19.95 | -14.14…-5.158 | -9.537…4.559 | missed (pending) |
+| model_pm_budget (≥ 62 deg) | 74.9…75.59 | 72.4…74.47 | 74.63…74.85 | met |
+| model_bw_budget (1.3 to 2.1 MHz) | 1.522…1.911 | 1.787…2.249 | 1.574…2.086 | missed (pending) |
+| model_rj_ring (≤ 4.5 ps) | 1.353 | 2.356 | 1.258 | met |
+| model_rj_injector (≤ 2.5 ps) | 0.1899 | 0.1193 | 0.4427 | met |
+| model_rj_pump (≤ 2.5 ps) | 17.77 | 28.48 | 12.63 | missed (pending) |
+| model_rj_reference (≤ 0.6 ps) | 0.5861 | 0.3381 | 0.7285 | missed (pending) |
+| model_aim_offset (-12 to 12 ps) | -2.071…22.2 | -7.489…1.489 | -11.51…2.586 | missed (pending) |
+| agree_off_run_charge (-0.1 to 0.1 fC) | 0.1715 | 0.5197 | -0.6119 | missed (pending) |
 
 <!-- end of results -->
 

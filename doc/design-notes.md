@@ -197,6 +197,23 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   its 20 counted cycles, a start transient counted as lock. Fix (commit 756a06c): a closed
   run's count starts once its charge is steady, as an open-loop count's (up to 10 cycles
   later).
+- The clean-clone run (`.ci/run`, commit e9566ed) met lock at every corner (9.5, 57.9, 18.6
+  ppm) but missed two rows that the release run had met:
+  - spur at ff_cold, -31.70 dBc against -32, from the +13 ps run: it started 7.2 mV off its
+    own equilibrium (its own charge +0.276 fC a cycle: by R9's rule it does not count). The
+    equilibrium line's slope at ff_cold read 0.049 fC/mV (0.089 in the release run), from two
+    counts 2.8 mV apart near the zero where the charge curve flattens, and the offset run's
+    start, one count's charge over that slope, overshot. The 0 and -13 ps runs give -40.2
+    and -38.1 dBc. Not mended: the offset runs want the line's local slope (a count each
+    side of the offset's own zero); pending.
+  - inj_replica_residual, -8.71 ps (tt) and -12.22 ps (ss_hot) against +-8 (-1.98 and -7.35
+    in the release run): the aim bench's band fit now runs at 50.37 steps a cycle of N x 100
+    MHz, 26.5 ps at N = 7.5 where it took 20 ps. A scratch run of the aim bench at tt with the
+    fit back at 20 ps (`signoff sim signoff/wacmd.toml aim --corner tt`, a copy of commit
+    9fd7d6a with that one change) gave -4.48 ps: clock-to-DIV 297.1 against 300.5 ps and the
+    lock point -23.9 against -23.0 ps. So about 4 ps is clock-to-DIV timed on the coarser
+    step, the rest the phase-response curve off the time grid. Not mended: the clock-to-DIV
+    is to be timed on a finer step than the frequency it is fitted with; pending.
 - `make loop` as a new user runs it (the issue's case: 21 min 43 s with no output after its
   first line, then exit 2 on missed rows, and no plot): benches/loop_job.py runs `signoff sim`
   with as many ngspice runs at once as the machine has cores, prints the bench's progress
