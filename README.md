@@ -208,7 +208,10 @@ signoff/ring.toml -j 3` on commit 3d55e61 (the layout of this commit; the releas
 406d36a judged an earlier, less dense drawing of the same devices): DRC clean in the kit's
 KLayout deck and Magic's full rules, LVS matched (135 devices), 1179 fF of wiring, area 22320
 um2 (row ring_area, the bounding box), the planted layout fault caught by LVS. Every figure
-below is the extracted ring's, from the ring bench:
+below is the extracted ring's, from the ring bench. `make ring` in a fresh clone of commit
+e9566ed (the ring bench on its new time step, 50.37 steps a cycle: the review's R19) gave the
+same within 0.4 MHz and 0.02 ps: fmax 642.0, 569.6, 706.2 MHz, fmin 237.7, 242.2, 227.0 MHz,
+shadow skew 1.98, 2.93, 1.34 ps; SIGNOFF OPEN, DRC and LVS clean, the fault caught.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
@@ -243,17 +246,20 @@ the run's folder is build/loop). `make test` is what CI runs (.ci/run). One benc
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
-Run time: the release run (make test in a fresh clone of commit 406d36a, .ci/run) took 78
-minutes on 8 cores and 499 CPU-minutes (user plus system, as `time` prints it for .ci/run),
-against the architecture's 240 (479 at be923f1, 590 at eb8a3b2): on a 2-core machine it would
-not fit CI's 120 minutes. By bench, from the benches' own prints in that run (CPU-minutes, all
-corners): loop 191 (53.3 tt, 59.9 ss_hot, 77.6 ff_cold), agree 100, ripple 50, ring 21, model
-17; the drawn ring's sign-off 28 (its ring bench on the extracted ring 27.6); every other bench,
-pytest and the faults 92. The sign-off runs 8 benches at once, each at most 2 ngspice runs
+Run time: `.ci/run` in a fresh clone of commit e9566ed (2026-12-22, 8 cores, nothing else
+running) took 54.2 minutes and 342.8 CPU-minutes (user plus system, as `time` prints it) up to
+the end of the wacmd sign-off, which ended SIGNOFF FAIL on the two rows named above, so `make`
+stopped before the drawn ring's sign-off; that one (`make ring` in the same clone) took 3.3
+minutes and 17.3 CPU-minutes more and ended SIGNOFF OPEN: about 360 CPU-minutes in all,
+against the architecture's 240 (499 in the release run at 406d36a on a loaded machine, 479 at
+be923f1, 590 at eb8a3b2). By bench, from the benches' own prints in that run (CPU-minutes, all
+corners): loop 139.4 (42.6 tt, 38.4 ss_hot, 58.4 ff_cold), agree 77.9 (23.7, 22.7, 31.5),
+ripple 31.6, ring 15.6, model 14.3; the drawn ring's sign-off 17.3; every other bench, pytest
+and the faults about 64. The sign-off runs 8 benches at once, each at most 2 ngspice runs
 ($WACMD_NGSPICE_JOBS, set by the Makefile), so the machine was fully loaded for most of the run
-and these CPU figures include the cost of sharing cores (the loop bench alone at tt, on a
-quieter machine, took 41.7). The loop, agree and ripple benches are over their shares after
-three recorded redesigns (design notes, loop bench); the overrun stands in signoff/pending
+and these CPU figures include the cost of sharing cores. On a 2-core machine the run would not
+fit CI's 120 minutes. The loop, agree and ripple benches are over their shares after three
+recorded redesigns (design notes, loop bench); the overrun stands in signoff/pending
 (cpu-budget). One ngspice thread a run; every run has a time-out on its own CPU seconds.
 
 The whole PLL's cost a simulated ns, measured again (review R27) on one closed-loop deck of
