@@ -383,7 +383,7 @@ class Transistor:
         follows stage 1 from its own first crossing, one ring cycle after the start, and is
         never shorted), then RSTB's release so that DIV's first rise comes on the injected crossing of REF edge
         K_DIV: short runs of the whole PLL with the pump off, each correcting both (review R27).
-        A run whose operating point ngspice misses is run again from NUDGE higher."""
+        A run whose operating point ngspice misses is tried again (nudged)."""
         if self.x0 is None:
             raise meas.MeasureError(f"{self.tag}: no lock point to align the injection to")
         k_acc = 0
@@ -461,7 +461,7 @@ class Transistor:
         """CTRL (and the pump's output) held at VRING + u: the pump's net charge a REF cycle over
         the count's window, and the run's data. At a few held CTRL values ngspice's operating
         point misses (Newton, gmin and source stepping) where 1 mV either side it does not:
-        such a count is run again NUDGE higher (the count measures its own u)."""
+        such a count is tried again (nudged; the count measures its own u)."""
         return nudged(self._open_loop, u, name, shift)
 
     def _open_loop(self, u, name, shift=None, kick=0):
@@ -515,7 +515,7 @@ class Transistor:
         """The closed loop started at VRING + u (filter's nodes there, VTRK at mid-range, the
         tracking integrator running), RUN_CYCLES measured. A run whose operating point ngspice
         misses (at ff_cold, the 0 ps run from the line's zero in two runs of the bench) is run
-        again from NUDGE higher: the loop settles from either."""
+        again (nudged): the loop settles from either."""
         return nudged(self._closed, u, name, shift)
 
     def _closed(self, u, name, shift=None, kick=0):
