@@ -192,11 +192,12 @@ REFD and the PFD: freq_error_transistor_ppm is the worst of them, spur the worst
 0 ps run's); lock and lock_typical take the worse of the two. The block rows are the
 architecture's budgets (doc/blocks.md).
 
-Plots, from the release run: doc/plots/loop_lock.png (CTRL and frequency against time in the
-settle run and in the 0 ps transistor run, tt), doc/plots/ring_tuning.png (every band at the
-three corners), doc/plots/phase_noise.png (the loop model's phase noise by source at N = 7.5,
-each corner; an estimate). Written by the loop bench itself, benches/ring_plot.py and
-benches/pn_plot.py from that run's folders.
+Plots: doc/plots/loop_lock.png (CTRL and frequency against time in the settle run and in the
+0 ps transistor run, tt; written by the loop bench in `make loop` on a fresh clone of commit
+17e8a30, 2026-12-22, whose figures equal the run above), doc/plots/ring_tuning.png (every band
+at the three corners) and doc/plots/phase_noise.png (the loop model's phase noise by source at
+N = 7.5, each corner; an estimate), both from the release run at 406d36a and not yet redrawn:
+written by benches/ring_plot.py and benches/pn_plot.py from that run's folders.
 
 ## The drawn ring
 
