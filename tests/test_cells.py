@@ -106,3 +106,71 @@ def test_the_check_finds_a_bad_cell():
     faults = leaf_faults(os.path.join(ROOT, "tests", "cases", "bad_cell.spice"))
     assert any(f.startswith("not a kit device: B1") for f in faults)
     assert any(f.startswith("not a kit device: R1") for f in faults)
+
+
+# Junctions (design review, finding R34): the kit's xschem device symbols give a MOS device's
+# drain and source areas and perimeters from W and nf with 0.29 um of diffusion beyond the gate.
+DIFF_UM = 0.29
+
+
+def kit_junctions(w, nf=1):
+    """AD, AS, PD, PS as the kit's symbols compute them (um^2, um; .option scale=1u)."""
+    return {
+        "ad": int((nf + 1) / 2) * w / nf * DIFF_UM,
+        "as": int((nf + 2) / 2) * w / nf * DIFF_UM,
+        "pd": 2 * int((nf + 1) / 2) * (w / nf + DIFF_UM),
+        "ps": 2 * int((nf + 2) / 2) * (w / nf + DIFF_UM),
+    }
+
+
+def junction_faults(path):
+    """Each MOS instance of a cell file must give AD, AS, PD and PS, each within 0.1 % (the
+    written rounding) of the kit's geometry for its W and nf."""
+    faults = []
+    for ln in logical_lines(path):
+        words = ln.split()
+        if not ln.upper().startswith("X") or not any(
+                re.match(r"sky130_fd_pr__[np]fet", w) for w in words):
+            continue
+        p = {}
+        for w in words:
+            if "=" in w:
+                k, v = w.split("=", 1)
+                p[k.lower()] = v
+        try:
+            want = kit_junctions(float(p["w"]), int(p.get("nf", "1")))
+        except (KeyError, ValueError) as err:
+            faults.append(f"{words[0]}: no numeric W or nf ({err})")
+            continue
+        for key, val in want.items():
+            if key not in p:
+                faults.append(f"{words[0]}: no {key.upper()}")
+                continue
+            try:
+                got = float(p[key])
+            except ValueError:
+                faults.append(f"{words[0]}: {key.upper()}={p[key]} is not a number")
+                continue
+            if abs(got - val) > 1e-3 * val + 1e-4:
+                faults.append(f"{words[0]}: {key.upper()}={got}, the kit's geometry gives {val:.4f}")
+    return faults
+
+
+@pytest.mark.parametrize("cell,path", library_cells())
+def test_every_mos_gives_its_junctions(cell, path):
+    assert junction_faults(path) == []
+
+
+def test_the_junction_check_finds_missing_and_wrong_areas():
+    faults = junction_faults(os.path.join(ROOT, "tests", "cases", "bad_junctions.spice"))
+    assert any(f.startswith("XN1: no AD") for f in faults)
+    assert any(f.startswith("XP1: PS=") for f in faults)
+    assert not any(f.startswith("XN2") for f in faults)
+    assert any(f.startswith("XN3: AD=") for f in faults)
+
+
+def test_kit_junctions_with_fingers():
+    # two fingers of W 2: one shared drain (AD 0.29), two sources (AS 0.58)
+    j = kit_junctions(2.0, 2)
+    assert (round(j["ad"], 4), round(j["as"], 4)) == (0.29, 0.58)
+    assert (round(j["pd"], 4), round(j["ps"], 4)) == (2.58, 5.16)
