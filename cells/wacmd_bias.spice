@@ -1,11 +1,4 @@
 * wacmd_bias: quiet ring rail and pump reference
-*
-* VRING: a native follower whose gate VG sits on an RC-filtered copy of VDD (corner ~80 kHz).
-* A drop-floor pair pulls VG down through the filter resistor when VRING comes near 11/12 VDD.
-* Start-up (SU = 1): 31 more copies of the resistor's branch and of the floor pair switch in
-* beside the originals. VG settles 32 times faster, to the same DC value, so it does not move
-* when SU falls.
-* IREF: a pMOS constant-gm reference on res_high_po; EN = 0 opens its output switch.
 .subckt wacmd_bias VDD VSS EN SU VRING IREF
 
 * ---- EN and SU inverters (on VDD) ----

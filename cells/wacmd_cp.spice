@@ -1,12 +1,4 @@
 * wacmd_cp: replica-matched charge pump
-*
-* A cascoded pMOS source (UP) and nMOS sink (DN), each Icp = D x 1 uA, are steered by
-* transmission gates to OUT or to a dummy node DUM. A two-stage OTA holds DUM at OUT, so the
-* sources' drains never jump when switched; a fixed sink lets it carry a whole Icp either way,
-* and a feed-forward kick from the switch drives helps it through one-sided intervals. EN = 0
-* steers both sources to DUM. PRESET ties OUT and NZ to 0.444 x VDD (VRING/2) through two
-* switched dividers of about 1.1 kOhm each. Units: nMOS W=8 L=2 (1 uA), pMOS W=16 L=2; widths
-* carry the ratios (the kit's mult scales mismatch only).
 .subckt wacmd_cp VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ
 
 * ---- nMOS reference: IREF (10 uA) into a self-biased cascode diode ----

@@ -1,14 +1,4 @@
 * wacmd_lpf: passive loop filter
-*
-* The pump's current into CP sees R in series with C1 (integrator and zero) and C2 across them
-* (first ripple pole); R3 and C3 make a second pole from CP to CTRL. Every capacitor returns to
-* VRING, so CTRL moves with the ring's rail. NZ, C1's top plate, is brought out for the pump's
-* preset. res_high_po and cap_mim_m3_1 move R x C1 by about -26 %/+35 % over corners: C1 keeps
-* the zero low enough at ff_cold, C2, C3 and R3 the poles high enough at ss_hot.
-*
-* Values as parameters: R and R3 are res_high_po_1p41 lengths, C1 a count of 30 x 30 um MIM
-* units, C2 and C3 sides of square MIM units. The resistors' bodies sit on VRING (an n-well
-* shield), so the block has no VSS.
 .subckt wacmd_lpf VRING CP CTRL NZ
 * R = 14.0 kOhm at tt
 .param lpf_r_l = 59.5

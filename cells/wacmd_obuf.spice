@@ -1,10 +1,4 @@
 * wacmd_obuf: output clock buffer
-*
-* Two equal inverters take the ring's O3P and O3N; a weaker cross-coupled pair across their
-* outputs makes CK and CKB cross together, so CK keeps the input's crossing and duty cycle.
-* Two flip-flops retime EN (FF1 on CK's rise, FF2 on its fall), so the gate ENL changes only
-* while CK is low: OUT = CK AND ENL starts and stops with whole pulses. A dummy NAND2 on CKB
-* matches CK's load. All devices at minimum L, for speed.
 .subckt wacmd_obuf VDD VSS INP INN EN OUT
 
 * ---- input stage: one inverter per ring output (equal ring loading), cross-coupled --------

@@ -1,7 +1,4 @@
-* wacmd PLL top level
-* Ties the nine leaf blocks (not a leaf: decks .include it after the cells). A chip's top level
-* ties REFD to PREF, DIV to FBD and CPO to CP; the loop bench puts its REFD-to-PFD offset between
-* the first pair and counts the pump's own charge between the last. Port table: doc/blocks.md.
+* wacmd_pll: PLL top level
 .subckt wacmd_pll VDD VSS REF EN SU RSTB INJ_EN CP_EN PRESET TRK_EN CLK_EN B0 B1 B2 D0 D1 D2 D3
 + T0 T1 T2 CLKOUT DIV PHERR CTRL_HI CTRL_LO REFD PREF FBD CPO CP CTRL VTRK VRING
 * quiet ring rail and pump reference current

@@ -1,23 +1,4 @@
 * wacmd_ring: latch ring, shadow stage and its buffer
-*
-* Four differential latch delay cells in a ring (O1..O4) and a shadow stage (O5), a copy of
-* stage 1 driven by O4 like it and never shorted; the shadow's buffer clocks the divider (SHP,
-* SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
-* latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
-* and three switched band legs (additive bands). The shifters' sinks come from an in-cell
-* constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
-* from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
-* change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
-* and VSS elsewhere (equal loads).
-* Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
-* shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
-* side, so the shadow carries stage 1's load and crosses with it.
-* Against the architecture's text: one current-mode shifter per control (no BIAS/BIASN pair).
-* Drawn (layout/wacmd_ring.tcl): stages in a row, the reference and the shifters at one end, the
-* shadow's buffer at the other. The Cw lines are the floorplan's wire loads, kept for the benches
-* that simulate this schematic; the drawn ring's LVS netlist leaves them out (extraction gives
-* them).
-*
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
 * pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its

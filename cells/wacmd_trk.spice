@@ -1,13 +1,4 @@
 * wacmd_trk: CTRL-centring integrator and window flags
-*
-* Integrator: a weak-inversion symmetrical OTA integrates CTRL - VRING/2 onto a 20 pF capacitor
-* (VTRK). Its tail is 1/12 of a weak-inversion constant-gm core, so ki = Gm/C moves with R and C
-* only. Two offset pairs add output current past |CTRL - VRING/2| ~ 0.16 V (slew). EN = 0 ties
-* VTRK to the VRING/2 divider; everything else keeps running. The capacitor is split equally to
-* VSS and VRING, so VTRK rides at VRING/2 from power-up before the hold conducts.
-* Flags: a current-mode bandgap (pnp pair 1:8, res_high_po) sets a current IBG whose drop across
-* matched resistors gives REFL = 0.4 V above VSS and REFH = 0.4 V below VRING. Two comparators
-* (pMOS pair at REFL, nMOS pair at REFH) drive nMOS stages loaded by pMOS sources on VDD.
 .subckt wacmd_trk VRING VSS VDD CTRL VTRK EN CTRL_HI CTRL_LO
 
 * ---- EN inverter (on VRING; EN at VDD keeps the pMOS off) ----
