@@ -1,9 +1,4 @@
-#!/usr/bin/env python3
-"""Agree bench
-
-The model bench's measurements at this corner, then the whole transistor loop given a 100 ps
-REF phase step, injection on and injection off, against the model started alike.
-"""
+"""Agree bench: the model against the transistor loop"""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

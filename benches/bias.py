@@ -1,17 +1,4 @@
-"""Bias bench: VRING follower, start-up switch and IREF.
-
-One deck holds five copies of wacmd_bias side by side, each on its own supply. VRING carries a
-ring-like 3.5 mA load; IREF drives the pump's input (nMOS diode W 4 L 2) through a 1 kohm sense
-resistor (a 0 V source's current decays for microseconds under trap after a fast edge).
-  XD1, XD0  DC load sweep with EN = 1 and EN = 0 (SU = 0): drops, IREF, IREF off, power.
-            XD1 at 3.5 mA is also the start-up's final value (its operating point, SU = 0).
-  XS        start-up: VDD 0 -> vdd in 1 us, reset released at the ramp's end; EN and SU high
-            from t = 0, as the sequencer holds them in reset; SU falls BIAS_WAIT after the
-            release (the sequencer's RESET state adds one more REF period).
-  XE        VDD up, EN steps 0 -> 1: IREF's time to 90 %.
-  XR        20 mV peak 10 MHz on VDD and a 3.5 mA pp 750 MHz square load: rejection from the
-            10 MHz components.
-"""
+"""Bias bench: VRING follower, start-up switch and IREF."""
 import os
 import sys
 

@@ -1,12 +1,4 @@
-#!/usr/bin/env python3
-"""cp bench: DC figures of wacmd_cp.
-
-One operating point of many copies, each with its own ideal 10 uA IREF and an ideal source on OUT
-at 0.4 V, VRING/2 or VRING - 0.4 (VRING = vdd - 0.2). Iup is sourced into OUT with UP alone, Idn
-sunk with DN alone. Prints icp_ua (D = 15, centre), icp_d10_ua, cp_mismatch_pct (worst
-|Iup - Idn| / mean), the currents, tristate_leak_na (EN = 0), preset_v and preset_error_mv
-(PRESET = 1, OUT unloaded; against VRING/2) and power_mw (EN = 1, idle, D = 15, with IREF at VDD).
-"""
+"""cp bench: DC figures of wacmd_cp."""
 import os
 import sys
 

@@ -1,12 +1,4 @@
-#!/usr/bin/env python3
-"""cppreset bench: the pump's preset settling the loop filter.
-
-wacmd_cp with wacmd_lpf (EN = 0, VRING an ideal vdd - 0.2): CP, NZ and CTRL start at 0 V in one
-copy and at VRING in another; PRESET rises at 10 ns. Prints preset_tau_ns (NZ covering 63.2 % of
-its step, the worse start), preset_settle_ns (CTRL and NZ within 1 % of the step for good),
-preset_final_error_mv (final CTRL - VRING/2, the worse start), preset_spread_mv (the starts'
-final CTRL apart) and nz_leak_na (PRESET = 0, EN = 1, NZ held at 0.4 V, VRING/2, VRING - 0.4).
-"""
+"""cppreset bench: the pump's preset settling the loop filter."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
-#!/usr/bin/env python3
-"""Loop bench
-
-N = 7.5 in two runs, as the architecture's "Benches" (loop) gives them: the settle run (ring and
-divider in the phase domain, fitted here, every other block transistors) and the transistor
-run (all nine blocks, started at its equilibrium); then N = 5. Method: doc/benches.md.
-"""
+"""Loop bench"""
 import argparse
 import os
 import resource

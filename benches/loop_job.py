@@ -1,10 +1,4 @@
-#!/usr/bin/env python3
-"""Loop job
-
-`make loop`: the loop bench at one corner through `signoff sim`, its progress printed as it
-runs, then its figures, the rows it missed and the lock plot's path. Exits non-zero only when
-the bench itself fails to run (a missed row is a figure, not a failure).
-"""
+"""Loop job (make loop)"""
 import argparse
 import os
 import re

@@ -1,11 +1,4 @@
-#!/usr/bin/env python3
-"""lpf bench: poles and zero of wacmd_lpf.
-
-One .ac run: 1 A into CP, VRING at AC ground, CTRL unloaded. R, C1, C2, R3 and C3 are fitted to
-the impedance at CP and the transimpedance to CTRL at once (a 1 TOhm bench resistor gives the
-operating point). Prints the elements, zero_mhz = 1/(2 pi R C1), p2_mhz and p3_mhz (the
-transimpedance's poles), the simple RC poles and fit_err_pct; a fit worse than 3 % fails.
-"""
+"""lpf bench: poles and zero of wacmd_lpf."""
 import os
 import sys
 

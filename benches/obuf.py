@@ -1,13 +1,4 @@
-#!/usr/bin/env python3
-"""obuf bench: the output buffer alone.
-
-An ideal differential clock, 0..VRING (vdd - 0.2), 60 ps edges, into wacmd_obuf with 100 fF on
-OUT. Duty cycle at 500, 750 and 1200 MHz (duty_err_pct, the worst), delay, power and input
-capacitance at 750 MHz; EN toggled at 7 rising and 7 falling clock phases at 750 and 1200 MHz
-(runt_count, en_latency_max_cycles); EN = 0 (off_pulses, power_off_mw); VDD +-20 mV with the
-inputs unchanged (kvdd_rise_ps_per_v, kvdd_fall_ps_per_v, and ripple_tie_pp_est_ps = the larger
-|kvdd| x 40 mV, a quasi-static estimate of the buffer's share of the ripple row).
-"""
+"""obuf bench: the output buffer alone."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
-#!/usr/bin/env python3
-"""Phase noise by source
-
-The loop model's phase noise at N = 7.5 by source (ring, injector, reference; pump, filter
-and bias), injection on, from the model bench's parameter files of one run, a panel a corner.
-Usage: python3 benches/pn_plot.py OUT.png "RUN" params_tt.json [params_ss_hot.json ...]
-"""
+"""Phase noise plot by source"""
 import os
 import sys
 
@@ -18,7 +12,8 @@ from wacmd_model.params import Params  # noqa: E402
 
 def main():
     if len(sys.argv) < 4:
-        raise SystemExit(__doc__.strip().splitlines()[-1])
+        raise SystemExit('usage: python3 benches/pn_plot.py OUT.png "RUN" params_tt.json '
+                         '[params_ss_hot.json ...]')
     out, run, files = sys.argv[1], sys.argv[2], sys.argv[3:]
     for f in files:
         if not os.path.isfile(f):

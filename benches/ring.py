@@ -1,14 +1,4 @@
-"""Ring bench: tuning, gains, settling, shadow skew and power of wacmd_ring.
-
-One deck a band: the ring on wacmd_bias, its points run one after another in a .control loop
-that alters the sources and the temperature (five CTRL points over the window, VDD -+50 mV,
-T -+10 K, and in band 4 VTRK at its ends). Bands 0 and 7 run first; the others' time steps
-come from them, and a point whose check fails (50.37 steps a cycle, enough cycles) runs again.
-Settling: eight runs from the operating point, each a band for 150 ns, then another band for
-150 ns, at one end of the window; every band is started once and switched to once. The
-frequency over 50-70 ns after the start or the change against 130-150 ns.
-Writes ring_tuning.csv and ring_tuning.png.
-"""
+"""Ring bench: tuning, gains and settling of wacmd_ring."""
 import csv
 import os
 import resource

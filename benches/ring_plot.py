@@ -1,8 +1,4 @@
-"""Ring tuning plot: every band at each corner, from the ring bench's CSV files.
-
-Usage: python3 benches/ring_plot.py OUT.png RUN_LABEL CSV [CSV ...]
-RUN_LABEL, the run that wrote the CSV files, goes into the title.
-"""
+"""Ring tuning plot: every band at each corner."""
 import csv
 import sys
 
@@ -16,8 +12,8 @@ ORDER = ["ss_hot", "tt", "ff_cold"]
 
 def main():
     if len(sys.argv) < 4:
-        print(__doc__, file=sys.stderr)
-        sys.exit(1)
+        raise SystemExit("usage: python3 benches/ring_plot.py OUT.png RUN_LABEL CSV [CSV ...]\n"
+                         "RUN_LABEL, the run that wrote the CSV files, goes into the title")
     out, label, paths = sys.argv[1], sys.argv[2], sys.argv[3:]
     data = {}
     for path in paths:

@@ -1,27 +1,4 @@
-#!/usr/bin/env python3
-"""Ripple bench: CLKOUT's added jitter under 20 mV peak, 10 MHz on VDD
-
-Bias, ring, injector, filter, tracking integrator and buffer at N = 7.5, REF at 100 MHz. The
-divider, PFD and pump are left out and the loop is open: the pump's side of the filter (CP) is
-held at the lock point through 10 MOhm, because a pump is a current source, so at 10 MHz CP and
-CTRL move with the filter's capacitors (to VRING) as in the loop. The integrator's EN = 0 holds
-VTRK at mid-range.
-
-Lock point, on this deck with injection off: the band search at the window's centre, then a
-secant to 750 MHz on short free-running runs at 200.37 steps a cycle (each run placed by the
-last), the locked runs' step (never a whole number a locked cycle: review R19).
-The ring's bias nodes may settle for microseconds from the operating point, so the last step
-is taken on a free-running run as long as the locked ones, over their measured window (50.37
-steps a cycle, the frequency rule, scaled to 200.37 by one short run at both).
-Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
-every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
-CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
-
-Figures: added_pp_ps, pp_quiet_ps, pp_ripple_ps, vring_ripple_mv (VRING's 10 MHz part, peak
-to peak), ctrl_v, band, count_errors; for information f_free_mhz (the long run's early window),
-drift_mhz (from there to the measured window), detune_ppm (the quiet run's ring between injections, from the median
-spacing of its edges: zero at the lock point) and cpu_min.
-"""
+"""Ripple bench: CLKOUT's added jitter under supply ripple"""
 import os
 import resource
 import sys

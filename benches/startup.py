@@ -1,16 +1,4 @@
-#!/usr/bin/env python3
-"""startup bench: power-up to the band search's first count.
-
-VDD ramps 0 -> vdd in 1 us and reset is released at the ramp's end; the bias's SU stays high
-through BIAS_WAIT (50 REF periods), PRESET from reset, the pump off, VTRK held. The filter's
-capacitors (to VRING) start with the charge a railed loop leaves: none (CTRL at VRING) or
-VRING's (CTRL at 0 V). wacmd_bias, wacmd_cp, wacmd_lpf and wacmd_trk are transistors; the ring
-is its current into VRING and its frequency f(CTRL - VRING, VTRK), from free-running points of
-band 4 (the search's first): the window's centre, +-0.1 V, and VTRK 0.1 and 0.3 V below mid.
-The count is DIV's edges (N = 7.5) in the first count window, f integrated; the settled count
-is f at the operating point of the same blocks with SU low, in the same deck. Prints
-count_error_pct (the worse start), and VRING's, CTRL's and VTRK's errors at the window's start.
-"""
+"""startup bench: power-up to the band search's first count."""
 import os
 import sys
 

@@ -1,13 +1,4 @@
-"""Trk bench: CTRL-centring integrator and window flags.
-
-Copies of wacmd_trk side by side; VRING an ideal source at vdd - 0.2 V.
-  trk_dc        offset points with VTRK held at 0.3 V, VRING/2, VRING - 0.3 V; hold; window ends
-  trk_flagramp  CTRL ramps across each flag's level, EN = 1 and 0: set and clear levels
-  trk_tran      ki (CTRL at the zero +-10 mV); slews (centre +-0.2 V, window ends)
-  trk_flags     CTRL steps 30 mV past each level: delays
-  trk_hold, trk_powerup  VTRK back to VRING/2 after EN falls; start-up from a supply ramp,
-                        EN = 1 (the integrator runs) and EN = 0 (VTRK held from power-up)
-"""
+"""Trk bench: CTRL-centring integrator and window flags."""
 import os
 import sys
 

@@ -1,12 +1,4 @@
 * Phase-domain ring and divider
-* The loop bench's settle run: the ring as its phase psi (ring cycles, less N fref t), which
-* runs at f(CTRL, VTRK) and takes the measured phase-response curve P(theta) at each injection:
-* theta is the ring's phase when INJ rises through HOLD x VRING, a fixed time phs/(N fref) after
-* each REF edge, so P(psi + phs) moves only with psi; it is held through the pulse and spread
-* over it. The divider counts half-cycles of the shadow (the ring's phase half a cycle earlier);
-* RSTB low holds DIV low, and after its release DIV rises on the shadow's third rising crossing
-* and every N cycles after, t_tot after the crossing. Parameters come from the fits of the same
-* bench at the same corner.
 .subckt wacmd_ring_phase VRING CTRL VTRK INJ DIV VDD PSI RSTB
 + n=7.5 fref=100e6 f0=750e6 k1=190e6 k2=0 u0=-0.8 kt=90e6 i0=1.4e-3 ki=0
 + area=1e-10 fnom=750e6 tdly=0.8n ttot=0.16n hold=0.2 kdiv=40 phs=0

@@ -1,8 +1,5 @@
-`timescale 1ns/1ps
 // Settle run's logic
-// The product's logic (rtl/) as the settle run drives it: its own power-on reset, then the band
-// override written (the band the bench chose), so the sequencer goes from a short BIAS_WAIT
-// through one count window with PRESET held to PLL_ACQ: the hand-over the settle run starts at.
+`timescale 1ns/1ps
 module settle_logic #(
   parameter logic [2:0] BAND = 3'd4
 ) (

@@ -1,9 +1,4 @@
-"""Ring and injection fits
-
-The transistor ring's free-running points, its band choice, its injection phase-response curve
-and the injection model fitted to it: what the loop bench's settle run and the model bench
-take from the transistors at their corner. Each call simulates; nothing is cached.
-"""
+"""Ring and injection fits"""
 import os
 import re
 import sys

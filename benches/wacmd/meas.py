@@ -1,6 +1,4 @@
-"""Waveform measurements shared by the benches: crossings, period, time-interval error, spur,
-and the bounded bisection used by the zero-charge searches. Each function raises
-MeasureError when the waveform does not hold what it looks for: no figure is made up."""
+"""Waveform measurements shared by the benches."""
 import numpy as np
 
 

@@ -1,9 +1,4 @@
-"""Model bench measurements
-
-The loop model's parameters measured on the transistor blocks at one corner: the ring's band
-curves, gains and drifts, the pump's charge curve, the filter, the tracking integrator and the
-noise inputs of the random-jitter estimate. Each call simulates; nothing is cached.
-"""
+"""Model bench measurements"""
 import math
 import os
 import resource

@@ -1,10 +1,4 @@
-"""Run ngspice decks for a bench and read their results.
-
-A bench is either a plain deck run by `signoff`, or a Python command bench that writes its own
-decks. A command bench includes $SIGNOFF_HEADER (models, corner, temperature, vdd) and
-$SIGNOFF_NETLIST (the cells) in each deck, works in $SIGNOFF_DIR and exits non-zero when a
-simulation fails. Outside signoff (tests), the same variables may be set by hand.
-"""
+"""Run ngspice decks for a bench and read their results."""
 import os
 import re
 import resource

@@ -17,7 +17,9 @@ measured on the step of the runs that use it.
 
 ## loop
 
-N = 7.5 in two runs, then N = 5.
+N = 7.5 in two runs, as the architecture's "Benches" (loop) gives them: the settle run
+(ring and divider in the phase domain, fitted here, every other block transistors) and the
+transistor run (all nine blocks, started at its equilibrium); then N = 5.
 
 1. Fits, at the corner: the band search as the logic runs it, on the eight bands free-running at
    the window's centre (binary search, then the upper neighbour, the nearer kept); four
@@ -80,6 +82,25 @@ N = 7.5 in two runs, then N = 5.
 
 freq_error_ppm is the worse of the settle and transistor runs' errors.
 
+The settle run's ring and divider (benches/behavioural/ring_phase.spice): the ring as its phase
+psi (ring cycles, less N fref t), which runs at f(CTRL, VTRK) and takes the measured
+phase-response curve P(theta) at each injection: theta is the ring's phase when INJ rises
+through HOLD x VRING, a fixed time phs/(N fref) after each REF edge, so P(psi + phs) moves only
+with psi; it is held through the pulse and spread over it. The divider counts half-cycles of
+the shadow (the ring's phase half a cycle earlier); RSTB low holds DIV low, and after its
+release DIV rises on the shadow's third rising crossing and every N cycles after, t_tot after
+the crossing. Parameters come from the fits of the same bench at the same corner.
+
+The settle run's logic (benches/behavioural/settle_logic.sv): the product's logic (rtl/) as the
+settle run drives it: its own power-on reset, then the band override written (the band the
+bench chose), so the sequencer goes from a short BIAS_WAIT through one count window with PRESET
+held to PLL_ACQ: the hand-over the settle run starts at.
+
+`make loop` (benches/loop_job.py): the loop bench at one corner through `signoff sim`, its
+progress printed as it runs, then its figures, the rows it missed and the lock plot's path. It
+exits non-zero only when the bench itself fails to run (a missed row is a figure, not a
+failure).
+
 ## ripple
 
 Bias, ring, injector, filter, trk and buffer; REF at 100 MHz; CTRL held at the bench's own lock
@@ -88,6 +109,27 @@ then one run as long as the locked ones at 50.37 steps a cycle, scaled by the ra
 step sizes' frequencies on one short run); TIE of CLKOUT against the ideal grid with
 and without 20 mV peak 10 MHz on VDD; added_pp_ps is the peak to peak of the edge-by-edge
 difference. The count is checked right before and under ripple.
+
+At N = 7.5, with the divider, PFD and pump left out, the loop is open: the pump's side of the
+filter (CP) is held at the lock point through 10 MOhm, because a pump is a current source, so at
+10 MHz CP and CTRL move with the filter's capacitors (to VRING) as in the loop. The
+integrator's EN = 0 holds VTRK at mid-range.
+
+Lock point, on this deck with injection off: the band search at the window's centre, then a
+secant to 750 MHz on short free-running runs at 200.37 steps a cycle (each run placed by the
+last), the locked runs' step (never a whole number a locked cycle: the review's R19). The ring's
+bias nodes may settle for microseconds from the operating point, so the last step is taken on a
+free-running run as long as the locked ones, over their measured window (50.37 steps a cycle,
+the frequency rule, scaled to 200.37 by one short run at both).
+
+Then a quiet and a rippled run, the same until the ripple starts: the count (15 CLKOUT edges
+every 2 REF periods) before and under ripple, else the bench fails; the time-interval error of
+CLKOUT's rising edges over 3 ripple periods, the two runs' edges paired (the review's R14).
+
+Figures: added_pp_ps, pp_quiet_ps, pp_ripple_ps, vring_ripple_mv (VRING's 10 MHz part, peak to
+peak), ctrl_v, band, count_errors; for information f_free_mhz (the long run's early window),
+drift_mhz (from there to the measured window), detune_ppm (the quiet run's ring between
+injections, from the median spacing of its edges: zero at the lock point) and cpu_min.
 
 ## agree
 
@@ -150,3 +192,139 @@ build/lvs/wacmd_ring.spice (the schematic without its Cw_* floorplan wire loads,
 LVS compares); signoff then runs DRC, LVS and a capacitance extraction and hands the bench the
 extracted ring in place of the schematic, with wacmd_bias (not drawn) as its schematic. Its
 figure ring.fmax_mhz is the row range_high_extracted.
+
+## ring
+
+One deck a band: the ring on wacmd_bias, its points run one after another in a .control loop
+that alters the sources and the temperature (five CTRL points over the window, VDD -+50 mV,
+T -+10 K, and in band 4 VTRK at its ends). Bands 0 and 7 run first; the others' time steps
+come from them, and a point whose check fails (50.37 steps a cycle, enough cycles) runs again.
+Settling: eight runs from the operating point, each a band for 150 ns, then another band for
+150 ns, at one end of the window; every band is started once and switched to once. The
+frequency over 50-70 ns after the start or the change against 130-150 ns. Writes
+ring_tuning.csv and ring_tuning.png.
+
+`make plots` draws every band at each corner from the bench's CSV files
+(benches/ring_plot.py OUT.png RUN_LABEL CSV ...; RUN_LABEL, the run that wrote the CSV files,
+goes into the title).
+
+## bias
+
+One deck holds five copies of wacmd_bias side by side, each on its own supply. VRING carries a
+ring-like 3.5 mA load; IREF drives the pump's input (nMOS diode W 4 L 2) through a 1 kohm sense
+resistor (a 0 V source's current decays for microseconds under trap after a fast edge).
+
+- XD1, XD0: DC load sweep with EN = 1 and EN = 0 (SU = 0): drops, IREF, IREF off, power. XD1 at
+  3.5 mA is also the start-up's final value (its operating point, SU = 0).
+- XS: start-up: VDD 0 -> vdd in 1 us, reset released at the ramp's end; EN and SU high from
+  t = 0, as the sequencer holds them in reset; SU falls BIAS_WAIT after the release (the
+  sequencer's RESET state adds one more REF period).
+- XE: VDD up, EN steps 0 -> 1: IREF's time to 90 %.
+- XR: 20 mV peak 10 MHz on VDD and a 3.5 mA pp 750 MHz square load: rejection from the 10 MHz
+  components.
+
+## trk
+
+Copies of wacmd_trk side by side; VRING an ideal source at vdd - 0.2 V.
+
+- trk_dc: offset points with VTRK held at 0.3 V, VRING/2, VRING - 0.3 V; hold; window ends.
+- trk_flagramp: CTRL ramps across each flag's level, EN = 1 and 0: set and clear levels.
+- trk_tran: ki (CTRL at the zero +-10 mV); slews (centre +-0.2 V, window ends).
+- trk_flags: CTRL steps 30 mV past each level: delays.
+- trk_hold, trk_powerup: VTRK back to VRING/2 after EN falls; start-up from a supply ramp,
+  EN = 1 (the integrator runs) and EN = 0 (VTRK held from power-up).
+
+## lpf
+
+One .ac run: 1 A into CP, VRING at AC ground, CTRL unloaded. R, C1, C2, R3 and C3 are fitted to
+the impedance at CP and the transimpedance to CTRL at once (a 1 TOhm bench resistor gives the
+operating point). Prints the elements, zero_mhz = 1/(2 pi R C1), p2_mhz and p3_mhz (the
+transimpedance's poles), the simple RC poles and fit_err_pct; a fit worse than 3 % fails.
+
+## cp
+
+DC figures of wacmd_cp: one operating point of many copies, each with its own ideal 10 uA IREF
+and an ideal source on OUT at 0.4 V, VRING/2 or VRING - 0.4 (VRING = vdd - 0.2). Iup is sourced
+into OUT with UP alone, Idn sunk with DN alone. Prints icp_ua (D = 15, centre), icp_d10_ua,
+cp_mismatch_pct (worst |Iup - Idn| / mean), the currents, tristate_leak_na (EN = 0), preset_v
+and preset_error_mv (PRESET = 1, OUT unloaded; against VRING/2) and power_mw (EN = 1, idle,
+D = 15, with IREF at VDD).
+
+## cppreset
+
+wacmd_cp with wacmd_lpf (EN = 0, VRING an ideal vdd - 0.2): CP, NZ and CTRL start at 0 V in one
+copy and at VRING in another; PRESET rises at 10 ns. Prints preset_tau_ns (NZ covering 63.2 % of
+its step, the worse start), preset_settle_ns (CTRL and NZ within 1 % of the step for good),
+preset_final_error_mv (final CTRL - VRING/2, the worse start), preset_spread_mv (the starts'
+final CTRL apart) and nz_leak_na (PRESET = 0, EN = 1, NZ held at 0.4 V, VRING/2, VRING - 0.4).
+
+## obuf
+
+An ideal differential clock, 0..VRING (vdd - 0.2), 60 ps edges, into wacmd_obuf with 100 fF on
+OUT. Duty cycle at 500, 750 and 1200 MHz (duty_err_pct, the worst), delay, power and input
+capacitance at 750 MHz; EN toggled at 7 rising and 7 falling clock phases at 750 and 1200 MHz
+(runt_count, en_latency_max_cycles); EN = 0 (off_pulses, power_off_mw); VDD +-20 mV with the
+inputs unchanged (kvdd_rise_ps_per_v, kvdd_fall_ps_per_v, and ripple_tie_pp_est_ps = the larger
+|kvdd| x 40 mV, a quasi-static estimate of the buffer's share of the ripple row).
+
+## startup
+
+Power-up to the band search's first count. VDD ramps 0 -> vdd in 1 us and reset is released at
+the ramp's end; the bias's SU stays high through BIAS_WAIT (50 REF periods), PRESET from reset,
+the pump off, VTRK held. The filter's capacitors (to VRING) start with the charge a railed loop
+leaves: none (CTRL at VRING) or VRING's (CTRL at 0 V). wacmd_bias, wacmd_cp, wacmd_lpf and
+wacmd_trk are transistors; the ring is its current into VRING and its frequency
+f(CTRL - VRING, VTRK), from free-running points of band 4 (the search's first): the window's
+centre, +-0.1 V, and VTRK 0.1 and 0.3 V below mid. The count is DIV's edges (N = 7.5) in the
+first count window, f integrated; the settled count is f at the operating point of the same
+blocks with SU low, in the same deck. Prints count_error_pct (the worse start), and VRING's,
+CTRL's and VTRK's errors at the window's start.
+
+## Shared support (benches/wacmd/)
+
+- spice.py runs ngspice decks for a bench and reads their results. A bench is either a plain
+  deck run by `signoff`, or a Python command bench that writes its own decks. A command bench
+  includes $SIGNOFF_HEADER (models, corner, temperature, vdd) and $SIGNOFF_NETLIST (the cells)
+  in each deck, works in $SIGNOFF_DIR and exits non-zero when a simulation fails. Outside
+  signoff (tests), the same variables may be set by hand.
+- meas.py holds the waveform measurements shared by the benches: crossings, period,
+  time-interval error, spur, and the bounded bisection used by the zero-charge searches. Each
+  function raises MeasureError when the waveform does not hold what it looks for: no figure is
+  made up.
+- fit.py: the transistor ring's free-running points, its band choice, its injection
+  phase-response curve and the injection model fitted to it: what the loop bench's settle run
+  and the model bench take from the transistors at their corner. Each call simulates; nothing
+  is cached.
+- modelfit.py: the loop model's parameters measured on the transistor blocks at one corner: the
+  ring's band curves, gains and drifts, the pump's charge curve, the filter, the tracking
+  integrator and the noise inputs of the random-jitter estimate. Each call simulates; nothing
+  is cached.
+
+## Plots and tables
+
+- benches/pn_plot.py OUT.png "RUN" params_tt.json [params_ss_hot.json ...]: the loop model's
+  phase noise at N = 7.5 by source (ring, injector, reference; pump, filter and bias),
+  injection on, from the model bench's parameter files of one run, a panel a corner.
+- layout/plot_layout.py GDS PNG "run that built the GDS" (`make layout-plot`): reads the GDS
+  with the klayout module, flattens the top cell and draws the wells, diffusion, poly and the
+  four metals used, each merged, with matplotlib.
+- doc/results_table.py BUILD/spec/values.csv "RUN" [README.md]: writes the README's table of
+  results from a sign-off run's spec/values.csv: every row of signoff/wacmd.toml and its
+  included files, its figure at each corner (the range when a bench printed several, e.g. one
+  for each N or sample), and the verdict against its limits. A row that errored at some corner
+  has no values there; its figures at the other corners are read from the bench's own prints in
+  the same run (spec/BENCH/CORNER/command.log).
+- doc/crossings_table.py "RUN" [BUILD_DIR] (`make crossings`): writes doc/crossings.md from the
+  runs (build/crossings/BENCH/spec/values.csv and build/crossings_BENCH.log): every row of
+  signoff/wacmd.toml whose figure a bench of the run prints, at each crossing of the corners,
+  and whether it meets its limit. A row that signoff did not judge there (a row that the run's
+  configuration did not hold, or a run that ended in error) is read from the bench's own prints
+  at that crossing (spec/BENCH/CORNER/command.log) and marked. The text after the end marker of
+  an existing doc/crossings.md (the causes, written by hand) is kept. It exits non-zero, after
+  writing, when a bench left no values or a run failed at some crossing.
+- doc/review_figures.py BUILD/spec/values.csv "make test, commit X, DATE" OLD_RUN: rewrites the
+  figures that doc/design_review.rst quotes from a sign-off run ("ROW a (tt), b (ss_hot), c
+  (ff_cold), UNIT; met" or "missed", a range written "a to b") from another run's
+  spec/values.csv, read as doc/results_table.py reads it, and the run's name in each "(make
+  test, commit ...)" that names the old one. A quoted row with no figure in the new run is an
+  error and nothing is written.
