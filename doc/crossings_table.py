@@ -1,16 +1,4 @@
-#!/usr/bin/env python3
-"""Crossings table
-
-Writes doc/crossings.md from `make crossings`' runs (build/crossings/BENCH/spec/values.csv and
-build/crossings_BENCH.log): every row of signoff/wacmd.toml whose figure a bench of the run
-prints, at each crossing of the corners, and whether it meets its limit. A row that signoff did
-not judge there (a row that the run's configuration did not hold, or a run that ended in
-error) is read from the bench's own prints at that crossing
-(spec/BENCH/CORNER/command.log) and marked. The text after the end marker of an existing
-doc/crossings.md (the causes, written by hand) is kept. Exits non-zero, after writing, when a
-bench left no values or a run failed at some crossing.
-Usage: python3 doc/crossings_table.py "RUN" [BUILD_DIR]
-"""
+"""Crossings table"""
 import csv
 import fnmatch
 import os
@@ -63,7 +51,7 @@ def prints(spec_dir, bench, corner, key):
 
 def main():
     if len(sys.argv) not in (2, 3):
-        raise SystemExit(__doc__.strip().splitlines()[-1])
+        raise SystemExit('usage: python3 doc/crossings_table.py "RUN" [BUILD_DIR]')
     run = sys.argv[1]
     build = sys.argv[2] if len(sys.argv) == 3 else os.path.join(rt.ROOT, "build", "crossings")
     if not os.path.isdir(build):

@@ -1,13 +1,4 @@
-#!/usr/bin/env python3
-"""Results table
-
-Writes the README's table of results from a sign-off run's spec/values.csv: every row of
-signoff/wacmd.toml and its included files, its figure at each corner (the range when a bench
-printed several, e.g. one for each N or sample), and the verdict against its limits. A row
-that errored at some corner has no values there; its figures at the other corners are read
-from the bench's own prints in the same run (spec/BENCH/CORNER/command.log).
-Usage: python3 doc/results_table.py BUILD/spec/values.csv "RUN" [README.md]
-"""
+"""Results table"""
 import csv
 import fnmatch
 import os
@@ -133,7 +124,8 @@ def table(values_csv):
 
 def main():
     if len(sys.argv) not in (3, 4):
-        raise SystemExit(__doc__.strip().splitlines()[-1])
+        raise SystemExit('usage: python3 doc/results_table.py BUILD/spec/values.csv "RUN" '
+                         '[README.md]')
     values_csv, run = sys.argv[1], sys.argv[2]
     if not os.path.isfile(values_csv):
         raise SystemExit(f"error: no such file: {values_csv}")

@@ -1,13 +1,4 @@
-#!/usr/bin/env python3
-"""Review table's figures
-
-Rewrites the figures that doc/design_review.rst quotes from a sign-off run ("ROW a (tt), b
-(ss_hot), c (ff_cold), UNIT; met" or "missed", a range written "a to b") from another run's
-spec/values.csv, read as doc/results_table.py reads it, and the run's name in each "(make test,
-commit ...)" that names the old one. A quoted row with no figure in the new run is an error and
-nothing is written.
-Usage: python3 doc/review_figures.py BUILD/spec/values.csv "make test, commit X, DATE" OLD_RUN
-"""
+"""Review table's figures"""
 import os
 import re
 import sys
@@ -51,7 +42,8 @@ def clause(m, vals, spec):
 
 def main():
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__.strip().splitlines()[-1])
+        raise SystemExit('usage: python3 doc/review_figures.py BUILD/spec/values.csv '
+                         '"make test, commit X, DATE" OLD_RUN')
     values_csv, run, old = sys.argv[1:]
     if not os.path.isfile(values_csv):
         raise SystemExit(f"error: no such file: {values_csv}")

@@ -1,9 +1,4 @@
-"""Ring layout plot: a PNG of the drawn wacmd_ring from its GDS.
-
-Usage: python3 layout/plot_layout.py GDS PNG "run that built the GDS"
-Reads the GDS with the klayout module, flattens the top cell and draws the wells, diffusion,
-poly and the four metals used, each merged, with matplotlib.
-"""
+"""Ring layout plot from its GDS"""
 import sys
 
 import klayout.db as db

@@ -1,18 +1,9 @@
 # wacmd_ring layout
-# Magic batch script: draws the ring from the kit's device generators and writes
-# build/gds/wacmd_ring.gds. Run from the project's root (make layout).
-#
-# Floorplan: the reference, its copies and the shifters (cell ring_bias) at the left end; the
-# four ring stages and the shadow (cell ring_stage, drawn once, placed five times) in a row; the
-# shadow's buffer (cell ring_buf) at the right end. In each cell the devices stand in rows; a
-# device's strips and gates go straight up or down on metal1 to horizontal metal2 tracks in the
-# channels beside its row, or (a stage's outputs) onto a metal2 track laid across the row;
-# metal3 risers join a net's tracks; metal4 runs between cells.
-# Units: um; Magic's internal grid is 5 nm.
 
 snap internal
 set GDS build/gds/wacmd_ring.gds
 
+# um to Magic's internal grid of 5 nm
 proc i {v} {return [expr {int(round($v * 200.0))}]}
 proc rect {layer x1 y1 x2 y2} {
     box values [i $x1] [i $y1] [i $x2] [i $y2]

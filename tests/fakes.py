@@ -1,7 +1,4 @@
-"""Test fakes
-
-A corner for decks of ideal elements: no kit, no cells.
-"""
+"""Test fakes: a corner for decks of ideal elements, no kit and no cells."""
 import os
 
 

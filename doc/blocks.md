@@ -57,6 +57,16 @@ shadow's buffer at the other. The schematic's Cw lines are the floorplan's wire 
 the benches that simulate the schematic; the drawn ring's LVS netlist leaves them out
 (extraction gives them).
 
+The layout script (layout/wacmd_ring.tcl, a Magic batch script run from the project's root by
+make layout) draws the ring from the kit's device generators and writes
+build/gds/wacmd_ring.gds. Floorplan: the reference, its copies and the shifters (cell ring_bias)
+at the left end; the four ring stages and the shadow (cell ring_stage, drawn once, placed five
+times) in a row; the shadow's buffer (cell ring_buf) at the right end. In each cell the devices
+stand in rows; a device's strips and gates go straight up or down on metal1 to horizontal
+metal2 tracks in the channels beside its row, or (a stage's outputs) onto a metal2 track laid
+across the row; metal3 risers join a net's tracks; metal4 runs between cells. Units: um;
+Magic's internal grid is 5 nm.
+
 ### wacmd_cp
 
 A cascoded pMOS source (UP) and nMOS sink (DN), each Icp = D x 1 uA, are steered by
