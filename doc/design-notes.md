@@ -220,6 +220,76 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### Junction areas (review R34)
+- Commit e71bcb2 gave every MOS device of cells/ its AD, AS, PD and PS (the kit's symbol
+  geometry; finding R34 of "Review of release 0.2 and the first drawn ring"). The block benches
+  of the ring, bias, trk, lpf, obuf, cp, cppreset and startup ran again at each corner, one
+  bench and corner at a time (`WACMD_NGSPICE_JOBS=2 signoff sim signoff/wacmd.toml BENCH
+  --corner C --out build/sim/BENCH_C`, commit e71bcb2), against the clean-clone CI run at commit
+  1412afc, the last before the junctions (its spec/BENCH/CORNER/command.log). What moved, tt /
+  ss_hot / ff_cold:
+
+  | Figure (row) | CI run at 1412afc | Run at e71bcb2 | Limit |
+  |---|---|---|---|
+  | ring fmax_mhz (range_high) | 941.0 / 847.7 / 1016.3 | 815.7 / **725.2** / 895.3 MHz | >= 750 |
+  | ring fmin_mhz (range_low) | 388.1 / 402.6 / 358.7 | 332.5 / 339.8 / 312.6 MHz | <= 500 |
+  | ring overlap_pct (band_overlap) | 53.09 / 49.65 / 57.28 | 53.12 / 49.72 / 57.20 % | >= 10 |
+  | ring kvco, band 0 (ring_kvco_b0) | 197.0 / 169.4 / 219.8 | 170.9 / 145.1 / 193.6 MHz/V | 100 .. 300 |
+  | ring kvco, band 7 (ring_kvco_b7) | 159.6 / 128.2 / 192.7 | 140.8 / 112.8 / 171.8 MHz/V | 100 .. 300 |
+  | ring kvco_ratio | 1.235 / 1.321 / 1.140 | 1.214 / 1.286 / 1.129 | <= 1.5 |
+  | ring ksupply, worst band (ring_ksupply_b*) | 68.6 / 95.0 / 105.0 | 64.8 / 81.9 / 97.0 MHz/V | +-150 |
+  | ring settle_pct (ring_settle) | 0.0116 / 0.0090 / 0.0081 | 0.0151 / 0.0072 / 0.0154 % | <= 0.1 |
+  | ring vtrk_range_pct (ring_vtrk_range, pending) | 4.42 / 3.92 / 5.25 | 4.52 / 4.01 / 5.31 % | >= 12 |
+  | ring power_mw near 750 MHz (ring_power), its band | 3.06 b4 / 2.79 b5 / 3.37 b4 | 3.37 b6 / 3.08 b7 at 725 MHz / 3.70 b7 | <= 5 |
+  | ring shadow skew, worst (ring_shadow_skew) | 2.63 / 2.96 / 2.56 | 2.53 / 2.86 / 2.52 ps | +-5 |
+  | ring buf_delay_ps (shadow's buffer) | 182.4 / 202.2 / 168.3 | 190.0 / 219.2 / 170.9 ps | |
+  | obuf duty_err_pct (obuf_duty) | 0.266 / 0.517 / 1.079 | 0.286 / 0.509 / 1.130 % | <= 5 |
+  | obuf tpd_ps | 198.7 / 248.2 / 159.9 | 211.7 / 267.2 / 168.7 ps | |
+  | obuf power_mw (obuf_power) | 0.451 / 0.411 / 0.498 | 0.483 / 0.444 / 0.528 mW | <= 2 |
+  | obuf ripple_tie_pp_est_ps (obuf_ripple_share, stretch, missed before) | 5.80 / 7.57 / 4.03 | 6.29 / 8.31 / 4.34 ps | <= 2 |
+  | bias startup_settle_us | 0.2105 / 0.2035 / 0.1945 | 0.2105 / 0.2025 / 0.1945 us | |
+  | bias startup_iref_us (bias_startup_iref) | 0.831 / 0.833 / 0.812 | 0.836 / 0.839 / 0.817 us | <= 1.5 |
+  | bias iref_en_ns (bias_iref_enable) | 0.120 / 0.156 / 0.100 | 0.121 / 0.156 / 0.100 ns | <= 500 |
+  | bias startup_error_mv (bias_startup_error) | 0.069 / 0.163 / 0.039 | 0.072 / 0.056 / 0.040 mV | <= 5 |
+  | bias release_dev_mv (bias_release) | 0.659 / 0.688 / 0.639 | 0.561 / 0.613 / 0.581 mV | <= 5 |
+  | bias iref_ripple_pct | 0.350 / 0.320 / 0.371 | 0.557 / 0.520 / 0.571 % | |
+  | startup f_settled_mhz (band 4, the window's centre) | 705.4 / 658.3 / 731.1 | 611.0 / 562.0 / 643.8 MHz | |
+  | startup count_error_pct (startup_count) | 0.043 / 0.040 / 0.010 | 0.037 / 0.006 / 0.041 % | <= 1 |
+  | trk flag_delay_ns (trk_flag_delay) | 4.31 / 5.09 / 3.66 | 5.59 / 6.71 / 4.59 ns | <= 10 |
+
+  The ring's bands, fmin .. fmax over the control window (ring_tuning.csv of each run, MHz):
+
+  | Band | tt, 1412afc | tt, e71bcb2 | ss_hot, 1412afc | ss_hot, e71bcb2 | ff_cold, 1412afc | ff_cold, e71bcb2 |
+  |---|---|---|---|---|---|---|
+  | 0 | 388.1 .. 539.8 | 332.5 .. 464.2 | 402.6 .. 523.3 | 339.8 .. 443.1 | 358.7 .. 542.2 | 312.6 .. 474.3 |
+  | 1 | 455.1 .. 602.8 | 390.3 .. 519.0 | 457.6 .. 574.0 | 386.7 .. 486.6 | 433.6 .. 616.4 | 378.3 .. 539.9 |
+  | 2 | 523.7 .. 667.1 | 450.2 .. 574.9 | 515.8 .. 627.6 | 436.5 .. 532.8 | 510.0 .. 690.8 | 446.1 .. 605.6 |
+  | 3 | 587.6 .. 726.5 | 505.7 .. 626.8 | 567.2 .. 674.7 | 480.8 .. 573.6 | 585.5 .. 762.4 | 512.6 .. 669.3 |
+  | 4 | 640.8 .. 776.2 | 551.7 .. 670.2 | 615.5 .. 719.1 | 522.3 .. 612.1 | 642.6 .. 816.1 | 563.0 .. 716.8 |
+  | 5 | 701.5 .. 831.9 | 604.9 .. 719.3 | 663.3 .. 762.5 | 563.7 .. 650.0 | 715.8 .. 884.4 | 627.8 .. 777.6 |
+  | 6 | 762.7 .. 888.7 | 658.6 .. 769.2 | 713.2 .. 807.8 | 607.1 .. 689.7 | 787.8 .. 951.5 | 691.7 .. 837.2 |
+  | 7 | 819.9 .. 941.0 | 708.9 .. 815.7 | 757.7 .. 847.7 | 646.0 .. 725.2 | 857.7 .. 1016.3 | 754.0 .. 895.3 |
+
+  Every band slowed by 13.3 to 14.3 % (tt), 14.5 to 15.6 % (ss_hot), 11.9 to 12.9 % (ff_cold),
+  and Kvco with it (10.8 to 14.4 %): the drains' junctions load every stage output. The
+  overlap, which is a ratio, stayed. The ring draws about 10 % more from VRING at the band
+  that now gives 750 MHz (ring_current_ma 1.955 -> 2.162 mA at tt). The buffer is 5 to 8 %
+  slower and its duty error moved by at most 0.05 points (1.13 % at ff_cold against 5), so it
+  was not resized. The trk's flag delay is 26 to 32 % longer. The bias's start-up times moved by
+  under 1 %, and its drops, IREF, rejection and power by under 0.2 %. lpf (no MOS device), cp
+  and cppreset moved by under 1 %, apart from figures near zero (the pump's tri-state and NZ
+  leakage at ss_hot, 3.16 -> 3.33 and 3.16 -> 3.34 nA against 10; the presets' spread, a few
+  uV).
+- Rows the junctions now miss: range_high at ss_hot, 725.2 MHz against 750 (847.7 in the CI
+  run at 1412afc); tt (815.7) and ff_cold (895.3) still meet it. No band reaches 750 MHz at
+  ss_hot any more (band 7 tops out at 725.2), so the loop has no band for N = 7.5 there until
+  the ring is redesigned; the review's 825 MHz at ss_hot (finding F12) is missed as well. Every other row of these benches
+  met before is still met; ring_vtrk_range and the stretch row obuf_ripple_share were missed
+  before and still are. Not mended here (the ring is redesigned for its loads in a later
+  issue, review R22); range_high is pending. The whole-PLL benches (loop, ripple, model,
+  agree) and the inj, aim, div, pfd, pfdcp and cpdum benches were not run here; the ring's Kvco, 10.8 to
+  14.4 % lower, moves the loop's bandwidth with it.
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
