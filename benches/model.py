@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench
-
-The loop model's parameters measured on the transistor blocks at this corner (a Params file in
-$SIGNOFF_DIR), then the model for N = 5 .. 7.5: phase margin and bandwidth with injection off,
-random jitter (an estimate), and the RTL's lock and relock times around the model (cocotb).
-"""
+"""model bench: the loop model from the blocks' measurements"""
 import json
 import math
 import os
@@ -434,18 +429,28 @@ def report(c, p, rec, figs, locks):
         times.append(us)
         F(f"lock_{tag(r['n'])}_us", us)
     F("lock_us", max(times))
+    # each relock from its CFG write to LOCKED, and its parts: the count at the new D (to the
+    # first PLL_ACQ), the acquisition with any band steps (to the last INJ_ON), the injection's
+    # clear cycles (to LOCKED); the chain, then the changes across the range with VTRK at
+    # either end of its range (review R30)
     times = []
-    for r in locks["relock"]:
+    cases = [(r, f"relock_{tag(r['n_old'])}_{tag(r['n'])}") for r in locks["relock"]]
+    cases += [(r, f"relock_{tag(r['n_old'])}_{tag(r['n'])}_vtrk_{r['vtrk']}")
+              for r in locks.get("relock_vtrk", [])]
+    for r, name in cases:
         us = r["us"]
+        vt = f" VTRK {r['vtrk_v']:.3f} V" if "vtrk_v" in r else ""
         if us is None:
             us = lk["relock_us"]
-            print(f"# no relock from N = {r['n_old']} to {r['n']} within the {us:.0f} us run: "
-                  f"{r['error']}")
+            print(f"# no relock from N = {r['n_old']} to {r['n']}{vt} within the {us:.0f} us "
+                  f"run: {r['error']}")
         else:
-            print(f"# relock N = {r['n_old']} -> {r['n']}: band {r['band_old']} -> "
+            print(f"# relock N = {r['n_old']} -> {r['n']}{vt}: band {r['band_old']} -> "
                   f"{r['band']}, {r['states']}")
+            for part in ("count", "acq", "inj"):
+                F(f"{name}_{part}_us", r[f"{part}_us"])
         times.append(us)
-        F(f"relock_{tag(r['n_old'])}_{tag(r['n'])}_us", us)
+        F(f"{name}_us", us)
     if times:
         F("relock_us", max(times))
     else:

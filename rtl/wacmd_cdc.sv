@@ -1,31 +1,5 @@
-`timescale 1ns/1ps
 // wacmd_cdc: clock-domain crossings and the loss-of-reference detector
-//
-// Domains: REF (clk_ref, 100 MHz) and DIV (div, 0.5 to 2.6 x REF, asynchronous to REF), plus
-// the asynchronous inputs rst_n, pherr, ctrl_hi and ctrl_lo. Every crossing is one of these:
-//
-//   #  signal             from -> to          synchroniser
-//   1  rst_n              async -> REF        wacmd_rst_sync: asynchronous assert, release on the
-//                                             2nd REF edge
-//   2  rst_n              async -> DIV        wacmd_rst_sync: asynchronous assert, release on the
-//                                             2nd DIV edge
-//   3  div_gray[3:0]      DIV -> REF          wacmd_sync2 on each bit; a Gray count (one bit
-//                                             changes a DIV edge), bit-to-bit skew below one
-//                                             DIV period (flow: max delay)
-//   4  ref_gray[3:0]      REF -> DIV          wacmd_sync2 on each bit; a Gray count, as 3
-//   5  ref_lost           DIV -> REF          wacmd_rst_sync clearing ref_ok: drops at once,
-//                                             rises on the 2nd REF edge after ref_lost clears
-//   6  pherr              async -> REF        wacmd_sync2
-//   7  ctrl_hi            async -> REF        wacmd_sync2
-//   8  ctrl_lo            async -> REF        wacmd_sync2
-//
-// The DIV count reaches the REF domain only through 3, the REF count the DIV domain only
-// through 4. ref_lost leaves as a status output directly (a DIV-domain register): with REF
-// gone the REF domain has no clock.
-//
-// Loss of reference (R8): the DIV domain counts the REF Gray count's steps over 8 DIV cycles;
-// fewer than 2 sets ref_lost, 2 or more clears it. At 2.86 x REF (1.1 x the fastest band
-// search) 8 DIV cycles still hold 2.8 REF periods, so at least 2 steps.
+`timescale 1ns/1ps
 module wacmd_cdc (
   input  logic       clk_ref,
   input  logic       div,

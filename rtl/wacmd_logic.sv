@@ -1,10 +1,5 @@
-`timescale 1ns/1ps
 // wacmd_logic: the PLL's control logic
-//
-// REF domain except the DIV-domain counters in wacmd_cdc. `ref` is a SystemVerilog keyword:
-// the port is the escaped identifier \ref (named "ref" in the netlist and in simulators).
-// CP_EN, INJ_EN, CLK_EN and LOCKED are registered and then gated by ref_ok, which drops
-// directly when the DIV domain finds the reference lost (R8).
+`timescale 1ns/1ps
 module wacmd_logic #(
   parameter int BIAS_WAIT_CYCLES   = 50,
   parameter int SETTLE_CYCLES      = 10,
@@ -41,7 +36,7 @@ module wacmd_logic #(
   logic [3:0] div_gray_s;
   logic       pherr_s, hi_s, lo_s;
   logic [1:0] mode, clk_policy;
-  logic       cfg_changed, enable, band_ovr;
+  logic       cfg_changed, d_changed, enable, band_ovr;
   logic [2:0] band_ovr_val;
   logic       cp_en_q, inj_en_q, clk_en_q, locked_q;
   logic [3:0] state;
@@ -58,7 +53,7 @@ module wacmd_logic #(
 
   wacmd_regs u_regs (
     .clk(clk_ref), .rst_n(ref_rst_n), .addr, .wdata, .we, .rdata,
-    .d, .mode, .cfg_changed, .enable, .band_ovr, .clk_policy, .band_ovr_val, .trim,
+    .d, .mode, .cfg_changed, .d_changed, .enable, .band_ovr, .clk_policy, .band_ovr_val, .trim,
     .locked, .band, .state, .count, .hi_now(hi_f), .lo_now(lo_f),
     .set_lost_lock, .set_ref_lost, .set_cal_fail, .set_hi, .set_lo
   );
@@ -69,7 +64,7 @@ module wacmd_logic #(
     .CAL_RETRY_CYCLES(CAL_RETRY_CYCLES)
   ) u_seq (
     .clk(clk_ref), .rst_n(ref_rst_n), .ref_ok, .div_gray_s, .pherr_s, .hi_s, .lo_s,
-    .enable, .band_ovr, .band_ovr_val, .clk_policy, .mode, .cfg_changed,
+    .enable, .band_ovr, .band_ovr_val, .clk_policy, .mode, .d, .cfg_changed, .d_changed,
     .bias_en, .bias_su, .preset, .trk_en, .cp_en(cp_en_q), .inj_en(inj_en_q), .rstb,
     .clk_en(clk_en_q), .locked(locked_q), .band,
     .state, .count, .hi_f, .lo_f,

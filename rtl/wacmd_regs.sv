@@ -1,48 +1,5 @@
-`timescale 1ns/1ps
 // wacmd_regs: register block
-//
-// REF domain, 3-bit address, 8-bit data; a write takes effect on the REF edge that samples we,
-// a read returns on the REF edge after addr is set (rdata is registered).
-//
-// addr name   bits  field        reset access effect while locked
-// 0    CFG    3:0   d            15    rw     an accepted write that changes {mode, d}
-//             5:4   mode         1     rw     relocks once: PLL_ACQ in the same band (band
-//             7:6   -            0     r      search only if the window flags or the
-//                                             time-out say so); writing the value in use
-//                                             does nothing
-//                   mode: 0 integer N (d even), 1 half-integral N (d odd), 2 injection off
-//                   (any d), 3 refused. d = 2N, 10..15.
-//                   Refused writes: d outside 10..15, odd d in integer mode, even d in
-//                   half-integral mode, mode 3. A refused write changes nothing, leaves the
-//                   loop undisturbed and sets STATUS.cfg_err.
-// 1    CTRL   0     enable       1     rw     0: the loop stops (state OFF, bias off)
-//             1     band_ovr     0     rw     1: band searches are skipped, BAND.band used;
-//                                             takes effect at the next band search
-//             3:2   clk_policy   0     rw     CLK_EN: 0 and 3 on in state CLK_EN only,
-//                                             1 always off, 2 always on (bring-up); at once
-//             6:4   -            0     r
-//             7     clear        0     w      1: clears the sticky flags of STATUS and
-//                                             STATE; reads 0
-// 2    BAND   2:0   band         4     rw     override band; at the next band search
-//             7:3   -            0     r
-// 3    TRIM   2:0   trim         4     rw     REFD trim, at once (about 8 ps a step)
-//             7:3   -            0     r
-// 4    STATUS 0     locked       0     r      live: state LOCKED or CLK_EN
-//             1     lost_lock    0     r      sticky: left LOCKED or CLK_EN unasked
-//             2     ref_lost     0     r      sticky: the reference was lost
-//             3     cfg_err      0     r      sticky: a CFG write was refused
-//             6:4   band         4     r      live: band in use
-//             7     cal_fail     0     r      sticky: no band reaches the target
-// 5    STATE  3:0   state        0     r      live: sequencer state (wacmd_seq)
-//             4     ctrl_hi      0     r      sticky: CTRL above the window (filtered)
-//             5     ctrl_lo      0     r      sticky: CTRL below the window (filtered)
-//             6     hi_now       0     r      live: CTRL above the window (filtered)
-//             7     lo_now       0     r      live: CTRL below the window (filtered)
-// 6    COUNT  6:0   count        0     r      live: DIV edges in the last 32-cycle window
-//             7     -            0     r
-// 7    -      7:0   -            0     r
-//
-// Writes to read-only fields and addresses are ignored.
+`timescale 1ns/1ps
 module wacmd_regs (
   input  logic       clk,
   input  logic       rst_n,
@@ -54,6 +11,7 @@ module wacmd_regs (
   output logic [3:0] d,
   output logic [1:0] mode,
   output logic       cfg_changed,   // pulse: an accepted CFG write changed {mode, d}
+  output logic       d_changed,     // pulse: it changed d
   output logic       enable,
   output logic       band_ovr,
   output logic [1:0] clk_policy,
@@ -96,6 +54,7 @@ module wacmd_regs (
       d            <= 4'd15;
       mode         <= 2'd1;
       cfg_changed  <= 1'b0;
+      d_changed    <= 1'b0;
       enable       <= 1'b1;
       band_ovr     <= 1'b0;
       clk_policy   <= 2'd0;
@@ -103,10 +62,12 @@ module wacmd_regs (
       trim         <= 3'd4;
     end else begin
       cfg_changed <= 1'b0;
+      d_changed   <= 1'b0;
       if (wr_cfg && cfg_ok) begin
         d           <= new_d;
         mode        <= new_mode;
         cfg_changed <= (new_d != d) || (new_mode != mode);
+        d_changed   <= (new_d != d);
       end
       if (wr_ctrl) begin
         enable     <= wdata[0];

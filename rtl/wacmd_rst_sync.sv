@@ -1,6 +1,5 @@
-`timescale 1ns/1ps
 // wacmd_rst_sync: reset synchroniser
-// Asserts at once (asynchronous clear), releases on the second clk edge after the clear ends.
+`timescale 1ns/1ps
 module wacmd_rst_sync (
   input  logic clk,
   input  logic clr,     // asynchronous, active high

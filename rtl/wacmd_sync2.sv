@@ -1,6 +1,5 @@
-`timescale 1ns/1ps
 // wacmd_sync2: two-flop synchroniser
-// One bit into the clk domain. Each instance is a listed crossing (wacmd_cdc).
+`timescale 1ns/1ps
 module wacmd_sync2 #(
   parameter logic RESET_VALUE = 1'b0
 ) (

@@ -111,22 +111,95 @@ def test_injection_off_corrects_nothing():
 
 
 # ---- divider ----
-def test_divider_first_edge_and_period():
+@pytest.mark.parametrize("first_half", [None, 4])
+def test_divider_first_edge_and_period(first_half):
+    # RSTB reaches the divider rstb_delay() after the logic sets it (just after REFD); the count
+    # starts on the next CKP rise, DIV's first rise one whole count (D half-cycles) after it,
+    # or first_half half-cycles (4: the divider at e71bcb2, the third CKP rise)
     f = 700e6
-    p = flat_ring(Params.nominal("tt"), f)
+    p = flat_ring(Params.nominal("tt"), f).replace(div_first_half=first_half)
     lp = Loop(p, seed=1, powered=True)
     lp.set(bias_en=1, d=13)
     lp.phi_s = 0.25
     lp.advance(1e-9)
     lp.set(rstb=1)
-    t_rel, phi_rel = lp.t, lp.phi_s
+    t_set, phi_set = lp.t, lp.phi_s
     ev = lp.advance(200e-9)
+    t_rel = t_set + lp.rstb_delay()
+    phi_rel = phi_set + f * lp.rstb_delay()
     rises = [t for t, n, v in ev if n == "div" and v == 1]
-    first = (math.floor(phi_rel) + p.div_first_rise - phi_rel) / f + t_rel + p.t_div
+    half = 13 if first_half is None else first_half
+    first = (math.floor(phi_rel) + 1 + half / 2 - phi_rel) / f + t_rel + p.t_div
     assert rises[0] == pytest.approx(first, abs=1e-15)
     assert np.allclose(np.diff(rises), 6.5 / f, rtol=1e-9)
     assert all(n in ("div", "pherr", "ctrl_hi", "ctrl_lo") for _, n, _ in ev)
     assert [e[0] for e in ev] == sorted(e[0] for e in ev)
+
+
+# ---- PFD and its phase window (the window contract of review R23, R29) ----
+def pherr_after(events, t):
+    """PHERR's value just after t from a time-ordered event list (1 before any event)."""
+    v = 1
+    for te, name, val in events:
+        if name == "pherr" and te <= t:
+            v = val
+    return v
+
+
+@pytest.mark.parametrize("d", [10, 13])
+@pytest.mark.parametrize("speed", [0.99, 1.01])
+def test_pherr_sampled_after_every_pulse(d, speed):
+    # DIV 1 % slow or fast against REFD for 120 cycles: its offset walks
+    # through a whole period; every pulse is sampled pherr_window after it starts, and PHERR
+    # then reads 1 after a pulse longer than the window and 0 after a shorter one (either
+    # value within the synchroniser's window)
+    p = Params.nominal("tt")
+    f = d / 2 * p.fref * speed
+    p = flat_ring(p, f)
+    lp = Loop(p, seed=5, powered=True)
+    lp.set(bias_en=1, d=d, cp_en=0, inj_en=0)
+    lp.advance(3e-9)
+    lp.set(rstb=1)
+    ev = lp.advance(1.2e-6 + 5e-9)
+    pulses = [r for r in lp.pulse_log if r[3] == "reset"]
+    assert len(pulses) >= 118
+    w, tw = p.sync_window, p.pherr_window
+    for t0, t1, side, _ in pulses[:-1]:
+        wide = t1 - t0
+        got = pherr_after(ev, t0 + tw + w + 1e-15)
+        if abs(wide - tw) > w:
+            assert got == int(wide > tw), f"pulse {wide * 1e12:.0f} ps at {t0 * 1e9:.2f} ns"
+    wides = [r[1] - r[0] for r in pulses]
+    assert min(wides) < 0.1 * p.tref and max(wides) > 0.7 * p.tref
+
+
+def test_rstb_clears_the_pfd_and_sets_pherr():
+    # RSTB low: UP, DN and the latch cleared, PHERR 1, REFD ignored; the release just after
+    # a REFD: that REFD sets nothing, DIV's first edge comes one count on, just after the
+    # next REFD (a lag shorter than a ring cycle and clock-to-DIV)
+    p = Params.nominal("tt")
+    f = 7.5 * p.fref
+    p = flat_ring(p, f)
+    for k in range(16):
+        lp = Loop(p, seed=6 + k, powered=True)
+        lp.set(bias_en=1, d=15, cp_en=0, inj_en=0)
+        assert pherr_after(lp.advance(25e-9), 25e-9) == 1
+        assert lp.pfd == 0 and not lp.pulse_log
+        lp.phi_s += k / 16
+        lp.set(rstb=1)                  # at t = 25 ns, between REF edges: the next REFD counts
+        ev = lp.advance(30e-9)
+        lp.advance(lp.next_ref_time())
+        t_ref = lp.t
+        lp.set(rstb=0)                  # low at this REF edge, released at the next one
+        lp.advance(t_ref + p.tref)
+        assert lp.pfd == 0
+        lp.set(rstb=1)
+        ev = lp.advance(t_ref + 6 * p.tref)
+        first = [r for r in lp.pulse_log if r[0] > t_ref + p.tref][0]
+        t_refd = t_ref + 2 * p.tref + lp.rstb_delay() - p.rstb_after_refd
+        assert first[2] == 1 and first[0] == pytest.approx(t_refd, abs=1e-15)
+        assert first[1] - first[0] < 1 / f + p.t_div + p.rstb_after_refd
+        assert pherr_after(ev, t_ref + p.tref + lp.rstb_delay()) == 1
 
 
 def test_synchroniser_random_within_its_window():

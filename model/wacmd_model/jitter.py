@@ -1,23 +1,4 @@
-"""wacmd_model random jitter: an estimate, not a simulation of noise.
-
-Each source's phase noise (single-sided, rad^2/Hz at the ring's frequency f0 = N fref) is
-shaped by its transfer with injection on and integrated from 10 kHz to 50 MHz:
-  ring:      L(f) = ring_l1m_dbc at 1 MHz, 1/f^2, and 1/f^3 below ring_flicker_hz;
-             high-passed by the injection, |1 - z^-1| / |1 - (1 - beta) z^-1|
-  injector:  inj_l_dbc, flat, referred to REF: N^2 times, low-passed beta / |1 - (1-beta) z^-1|
-  reference: ref_l_dbc (-150 dBc/Hz flat), the same path as the injector
-  pump, filter, bias: the pump's current noise cp_in2 (A^2/Hz, flicker below cp_flicker_hz),
-             the filter's resistors 4kT/R, the bias's noise: referred to the ring's
-             frequency through every line that reaches the stages (Hz^2/Hz: the model
-             bench's .noise sweep, linear in N between the measured N, bias_fnoise_n), taken
-             at CTRL as S_f / Kvco^2; else CTRL-referred (V^2/Hz, bias_noise_n; else white
-             plus 1/f from bias_vn2); CTRL's noise through the filter with the tracking loop
-             closed (the pump's conductance G with injection on), then Kvco^2 S_v / f^2 of
-             free-running phase, high-passed by the injection like the ring's
-with z = exp(j 2 pi f Tref); the ring's transfer is that of the crossing just before the next
-pulse (the worst edge of a period). The inputs come from the model bench (ISF coefficients and
-.noise densities); until then they are the Params estimates.
-"""
+"""wacmd_model random jitter, an estimate"""
 import math
 
 import numpy as np

@@ -1,12 +1,4 @@
-"""wacmd_model linear analysis: the open loop with injection off, and the tracking loop.
-
-Open loop, injection off, DIV phase against REF phase:
-    L(s) = dq/dx * Z(s) * Kvco / (N s) * exp(-s Tref / 2)
-dq/dx is the measured charge curve's slope at zero (review R5: about 2 Icp), Z the filter's
-transimpedance from the pump's current to CTRL, Kvco the band's slope at the CTRL where it runs
-at N fref, exp(-s Tref/2) the PFD's sampling delay. Tracking loop with injection on (the
-architecture, "The loop"): G = dq/dx Kvco / (f0 beta), tau = C1 / G + R C1.
-"""
+"""wacmd_model linear analysis"""
 import math
 
 import numpy as np

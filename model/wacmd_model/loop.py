@@ -1,13 +1,4 @@
-"""wacmd_model loop: the PLL edge by edge in time.
-
-Between events the ring's phase (ring cycles) advances at f(CTRL, VTRK, band, VDD, T) and the
-filter moves by its exact solution. Events: REF edges; the injection pulse at REF + t_inj,
-which moves the ring's phase by the PRC; REFD at REF + t_refd; the shadow's crossings (the
-ring's phase before the last correction) counted by the divider, DIV at crossing + t_div; the
-PFD's edges, its pump current while UP or DN is high and the rest of the measured charge at
-its reset; the PHERR sample; the window flags.
-Stage 1 and the shadow cross at whole and half ring cycles of phase (CKP rises at whole ones).
-"""
+"""wacmd_model loop: the PLL edge by edge"""
 import bisect
 import heapq
 import math
@@ -58,17 +49,22 @@ class Loop:
         self.ref_offset = 0.0
         self.ref_k = 0
         self.ref_next = 0.0
+        # RSTB as the divider and the PFD see it (the logic's RSTB, rstb_delay() later)
+        self.rstb = 0
+        self._rstb_gen = 0
         # divider
         self.div = 0
         self.div_rise = None
         self.div_fall = None
         self._div_gen = 0
-        # PFD: 0 idle, +1 UP, -1 DN
+        # PFD: 0 idle, +1 UP, -1 DN; the window's latch (the pulse whose sample is pending)
         self.pfd = 0
         self.pfd_t0 = 0.0
         self.pfd_id = 0
         self._pfd_end = {}
-        self.pherr = 0
+        self.latch = None
+        self._latch_gen = 0
+        self.pherr = 1                       # RSTB low sets PHERR
         self.ctrl_hi = 0
         self.ctrl_lo = 0
         # events
@@ -80,8 +76,10 @@ class Loop:
         self.last_offset = None
         self.last_inj = None
         self.pfd_log = []                    # (t at reset, DIV - REFD (s), charge (C))
+        self.pulse_log = []                  # (t start, t end, +1 UP / -1 DN, how it ended)
         self.inj_log = []                    # (t, crossing - lock point (s), correction (s))
         self.charge = 0.0                    # pump charge delivered since start (C)
+        self._emit(0.0, "pherr", 1)
 
     # ---- inputs ----
     def set(self, **kw):
@@ -100,18 +98,45 @@ class Loop:
             self.z = self._m.to_modal(x)
         if old["bias_en"] and not self.inp["bias_en"]:
             self.deficit = self.p.vring
-        if old["rstb"] and not self.inp["rstb"]:
-            self._div_gen += 1
-            self.div_rise = self.div_fall = None
-            if self.div:
-                self.div = 0
-                self._emit(self.t, "div", 0)
-        if not old["rstb"] and self.inp["rstb"]:
-            self._release_divider()
+        if self.inp["rstb"] != old["rstb"]:
+            self._rstb_gen += 1
+            self._push(self.t + self.rstb_delay(), "rstb", (self._rstb_gen, self.inp["rstb"]))
         if self.inp["band"] != old["band"]:
             self._update_drift()
         if self.inp["d"] != old["d"]:
             self._load_prc()
+
+    def rstb_delay(self):
+        """The logic's RSTB edge (at a REF edge) to the divider and the PFD: just after REFD
+        (rstb_after_refd), so that the count starts on the first shadow crossing after a REFD
+        and the PFD misses that REFD (the architecture's release, review R29)."""
+        p = self.p
+        return p.t_refd + p.trim_step * (self.inp["trim"] - p.trim_mid) + p.rstb_after_refd
+
+    def _rstb(self, v):
+        """RSTB reaches the divider and the PFD. Low: DIV held low, UP, DN and the window's
+        latch cleared, PHERR set. High: the divider counts from the next selected clock edge,
+        the PFD runs."""
+        t = self.t
+        self.rstb = v
+        if not v:
+            self._div_gen += 1
+            self.div_rise = self.div_fall = None
+            if self.div:
+                self.div = 0
+                self._emit(t, "div", 0)
+            if self.pfd:
+                self._pfd_end[self.pfd_id] = t
+                self._pfd_end.pop(self.pfd_id - 8, None)
+                self.pulse_log.append((self.pfd_t0, t, self.pfd, "rstb"))
+                self.pfd = 0
+            self.latch = None
+            self._latch_gen += 1
+            if not self.pherr:
+                self.pherr = 1
+                self._emit(t, "pherr", 1)
+        else:
+            self._release_divider()
 
     def _load_prc(self):
         """The PRC table and clock-to-DIV for the present D."""
@@ -350,19 +375,29 @@ class Loop:
             if data == self._div_gen and self.div:
                 self.div = 0
                 self._emit(t, "div", 0)
+        elif kind == "rstb":
+            gen, v = data
+            if gen == self._rstb_gen and v != self.rstb:
+                self._rstb(v)
         elif kind == "pherr_sample":
-            self._push(t + self.p.sync_window, "pherr_decide", (data, t))
+            # the window's sample: UP OR DN now (the pulse that set the latch, or a later one)
+            gen, pid = data
+            if gen == self._latch_gen:
+                cur = self.pfd_id if self.pfd else None
+                self._push(t + self.p.sync_window, "pherr_decide", (gen, pid, t, cur))
         elif kind == "pherr_decide":
-            pid, ts = data
+            gen, pid, ts, cur = data
+            if gen != self._latch_gen:
+                return
+            self.latch = None
             w = self.p.sync_window
-            if pid == self.pfd_id and self.pfd:
-                val = 1
+            if cur is not None:
+                # high at the sample; an end within the synchroniser's window: either value
+                te = self._pfd_end.get(cur, math.inf)
+                val = self.rng.randint(0, 1) if te - ts < w else 1
             else:
-                te = self._pfd_end.get(pid, -math.inf)
-                if abs(te - ts) < w:
-                    val = self.rng.randint(0, 1)
-                else:
-                    val = int(te > ts)
+                te = self._pfd_end.get(self.pfd_id, -math.inf)
+                val = self.rng.randint(0, 1) if ts - te < w else 0
             if val != self.pherr:
                 self.pherr = val
                 self._emit(t, "pherr", val)
@@ -383,7 +418,9 @@ class Loop:
             self._push(t + self._t_div, "div_fall", self._div_gen)
 
     def _release_divider(self):
-        """RSTB rises: DIV's first edge on the div_first_rise-th CKP rise (whole phase)."""
+        """RSTB rises at the divider: the count starts on the next CKP rise (whole phase; one
+        within the synchroniser's window either side may or may not count), DIV's first rise
+        div_first_half shadow half-cycles after it (None: D, one whole count)."""
         phi = self.phi_s
         k = math.floor(phi)
         f = self._freq(self.ctrl())
@@ -394,7 +431,8 @@ class Loop:
                 base = k + self.rng.randint(0, 1)
             elif (phi - k) / f < w:
                 base = k - self.rng.randint(0, 1)
-        self.div_rise = base + self.p.div_first_rise
+        first = self.p.div_first_half
+        self.div_rise = base + 1 + (self._d() if first is None else first) / 2
         self.div_fall = None
 
     def _prc(self, x, th):
@@ -431,16 +469,24 @@ class Loop:
             self.sync_at = sync
 
     def _pfd_edge(self, side):
-        """side +1: REFD (UP), -1: DIV (DN)."""
+        """side +1: REFD (UP), -1: DIV (DN). Held clear while RSTB is low. A pulse (UP or DN
+        from both low) sets the window's latch unless it is set already: PHERR takes UP OR DN
+        pherr_window later (the latch then clears) and holds it until the next sample."""
+        if not self.rstb:
+            return
         t = self.t
         if self.pfd == 0:
             self.pfd = side
             self.pfd_t0 = t
             self.pfd_id += 1
-            self._push(t + self.p.pherr_window, "pherr_sample", self.pfd_id)
+            if self.latch is None:
+                self.latch = self.pfd_id
+                self._push(t + self.p.pherr_window, "pherr_sample",
+                           (self._latch_gen, self.pfd_id))
         elif self.pfd == -side:
             # reset: offset x = DIV - REFD; the charge beyond Icp x comes as one impulse
             x = (t - self.pfd_t0) if side == -1 else -(t - self.pfd_t0)
+            self.pulse_log.append((self.pfd_t0, t, self.pfd, "reset"))
             self.pfd = 0
             self._pfd_end[self.pfd_id] = t
             self._pfd_end.pop(self.pfd_id - 8, None)

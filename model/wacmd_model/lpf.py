@@ -1,12 +1,4 @@
-"""wacmd_model filter: exact solution of the passive loop filter between events.
-
-Nodes (volts above VRING/2): CP (C2), NZ (C1 through R), CTRL (C3 through R3); the pump's
-current u enters CP; PRESET ties CP and NZ to VRING/2 through preset_r each.
-    C dx/dt = -G x + e_cp u
-In modal coordinates z = V^-1 x each mode is one exponential, so a segment of constant u is
-    z(h) = z e^(lh) + b u E1,   int_0^h z = z E1 + b u E2,
-    E1 = (e^(lh) - 1)/l,   E2 = (E1 - h)/l   (h and h^2/2 for l = 0).
-"""
+"""wacmd_model loop filter, solved exactly between events"""
 import math
 
 import numpy as np

@@ -1,9 +1,4 @@
-"""wacmd_model parameters: one corner's measured (or estimated) loop figures.
-
-Every field is a first estimate from release 0.1 (the design notes, the README's table and the
-release run's tuning plot) until the model bench measures it at the corner; `source` says where
-each estimate comes from. Times in s, frequencies in Hz, voltages in V, charges in C.
-"""
+"""wacmd_model parameters of one corner"""
 import bisect
 import dataclasses
 import json
@@ -67,7 +62,12 @@ _SOURCE = {
     "t_refd": "estimate: the replica's aim, t_inj + lock point + t_div (untrimmed residual 0)",
     "trim_step": "estimate: injector trim step (README, inj bench)",
     "t_div": "estimate: clock-to-DIV 160/203/128 ps (design notes, wacmd_div)",
-    "div_first_rise": "wacmd_div: DIV's first edge on the third CKP rise after RSTB",
+    "div_first_half": "the architecture's release (review R29): DIV's first edge one whole count "
+                      "(D shadow half-cycles) after the first selected clock edge after RSTB "
+                      "(wacmd_div at e71bcb2: the third CKP rise, 4)",
+    "rstb_after_refd": "the architecture's release (review R29): RSTB reaches the divider and "
+                       "the PFD after REFD (the logic's flop alone: 0.20 to 0.64 ns after REF, "
+                       "kit liberty clock-to-Q, against REFD's 0.37 to 0.56 ns)",
     "icp_unit": "estimate: Icp = D x 1 uA (pump bench: 15.0 uA at D = 15)",
     "cp_x": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
     "cp_w": "estimate: charge curve with about 2 x Icp slope near zero (review R5)",
@@ -115,7 +115,11 @@ class Params:
     trim_step: float = 6.0e-12
     trim_mid: int = 4
     t_div: float = 160e-12
-    div_first_rise: int = 3
+    # DIV's first rise in shadow half-cycles after the first selected clock edge after RSTB's
+    # rise (None: D, one whole count); RSTB's edges reach the divider and the PFD this long
+    # after REFD
+    div_first_half: int = None
+    rstb_after_refd: float = 50e-12
     # clock-to-DIV measured at some D: [[D, t_div], ...] (else t_div at every D)
     t_div_d: list = None
     # PFD and pump: charge = Icp x w(offset), w tabulated, slope 1 outside the table

@@ -1,10 +1,4 @@
-"""wacmd_model sequencer: a plain Python start-up sequence for the model's own tests.
-
-Not the RTL (the lock and relock rows are the RTL's on the model): it runs once a REF period,
-reads DIV's edges and PHERR at each REF edge and sets the inputs, as the architecture's logic
-does: RESET -> BIAS_WAIT -> BAND_SEARCH (binary search, then the chosen band against its upper
-neighbour) -> PLL_ACQ (leaves on 16 PHERR-clear cycles) -> INJ_ON -> LOCKED (16 more).
-"""
+"""wacmd_model sequencer for the model's own tests"""
 
 COUNT_CYCLES = 32
 CLEAR_CYCLES = 16
@@ -34,6 +28,7 @@ class Sequencer:
         self.divs = 0
         self.pherr = 0
         self.flags = (0, 0)
+        self.wait_div = False      # CP_EN low until DIV's first edge after a release
         self.history = []          # (t, state)
 
     def _enter(self, state):
@@ -71,6 +66,9 @@ class Sequencer:
         elif s in ("PLL_ACQ", "INJ_ON", "LOCKED"):
             if s == "PLL_ACQ" and self.n == 1:
                 lp.set(rstb=1)
+            elif self.wait_div and seen:
+                lp.set(cp_en=1)
+                self.wait_div = False
             self.clear = self.clear + 1 if not self.pherr else 0
             flag = self.flags[0] or self.flags[1]
             self.flag_n = self.flag_n + 1 if flag else 0
@@ -126,7 +124,8 @@ class Sequencer:
         self._acq_start()
 
     def _acq_start(self):
-        self.lp.set(preset=0, cp_en=1, inj_en=0, clk_en=0, rstb=0)
+        self.lp.set(preset=0, cp_en=0, inj_en=0, clk_en=0, rstb=0)
+        self.wait_div = True
         self.clear = 0
         self.flag_n = 0
         self._enter("PLL_ACQ")

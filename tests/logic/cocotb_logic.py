@@ -1,4 +1,4 @@
-"""wacmd_logic tests without the loop model: sequencer, registers, detectors, band search."""
+"""wacmd_logic tests on a band-table plant"""
 import os
 import random
 
@@ -69,8 +69,8 @@ def hold_watch(key, bad):
 @cocotb.test()
 async def test_reset_and_startup(dut):
     """No X or Z on any output in reset or after; RESET, BIAS_WAIT (50 cycles, SU on),
-    BAND_SEARCH, PLL_ACQ (RSTB pulse), INJ_ON, LOCKED, CLK_EN drive the outputs as the
-    architecture lists them."""
+    BAND_SEARCH, PLL_ACQ (RSTB pulse, CP_EN low until DIV's first edge), INJ_ON, LOCKED,
+    CLK_EN drive the outputs as the architecture lists them."""
     tb = Tb(dut, wide(random.Random(11)))
     tb.record = True
     await tb.start()
@@ -92,8 +92,8 @@ async def test_reset_and_startup(dut):
                             clk_en=0, locked=0),
         S_BAND_SEARCH: dict(bias_en=1, bias_su=0, preset=1, trk_en=0, cp_en=0, inj_en=0, rstb=1,
                             clk_en=0, locked=0),
-        S_PLL_ACQ:     dict(bias_en=1, bias_su=0, preset=0, trk_en=0, cp_en=1, inj_en=0,
-                            clk_en=0, locked=0),
+        S_PLL_ACQ:     dict(bias_en=1, bias_su=0, preset=0, trk_en=0, inj_en=0, clk_en=0,
+                            locked=0),
         S_INJ_ON:      dict(preset=0, trk_en=0, cp_en=1, inj_en=1, rstb=1, clk_en=0, locked=0),
         S_LOCKED:      dict(preset=0, trk_en=1, cp_en=1, inj_en=1, rstb=1, clk_en=0, locked=1),
         S_CLK_EN:      dict(preset=0, trk_en=1, cp_en=1, inj_en=1, rstb=1, clk_en=1, locked=1),
@@ -104,6 +104,11 @@ async def test_reset_and_startup(dut):
                 assert o[key] == v, f"{STATE_NAMES[s]} cycle {k}: {key} = {o[key]}, expected {v}"
     acq = [o["rstb"] for k, o in seen[S_PLL_ACQ]]
     assert acq[0] == 0 and all(acq[1:]), f"RSTB in PLL_ACQ: {acq[:4]}..., expected one low cycle"
+    # R29: CP_EN low from the release until DIV's first edge is through the synchroniser (DIV
+    # one count after the release, 2 flops, then the count's step): 4 to 6 cycles, then high
+    cp = [o["cp_en"] for k, o in seen[S_PLL_ACQ]]
+    low = cp.index(1) if 1 in cp else len(cp)
+    assert 4 <= low <= 6 and all(cp[low:]), f"CP_EN in PLL_ACQ: {cp[:8]}..."
 
 
 # ---- registers ------------------------------------------------------------------------------
@@ -175,12 +180,18 @@ def euler_circuit(n):
 
 @cocotb.test()
 async def test_cfg_pairs_locked(dut):
-    """F10: locked, every ordered pair of CFG settings: one write, one relock (PLL_ACQ, INJ_ON,
-    LOCKED, CLK_EN, no band search), D and injection as asked; the value in use and every
-    kind of bad write leave the loop undisturbed (CLK_EN stays high) and set cfg_err."""
+    """F10: locked, every ordered pair of CFG settings: one write, one relock, D and injection
+    as asked: a change of D counts once at the new D in the band in use (BAND_SEARCH), steps
+    the band and relocks (PLL_ACQ, INJ_ON, LOCKED, CLK_EN: R30); a change of the mode alone
+    relocks in place with RSTB left high (R23). The value in use and every kind of bad write
+    leave the loop undisturbed (CLK_EN stays high) and set cfg_err."""
     cfgs = valid_cfgs()
     rng = random.Random(12)
-    tb = await boot(dut, wide(rng), config=cfgs[0])
+    # bands 40 MHz apart (so that the search's recount measures a band step), each reaching
+    # every N over its control range
+    centres = [450.0 + 40 * k for k in range(8)]
+    plant = BandLoop(rng, centres, span=0.3)
+    tb = await boot(dut, plant, config=cfgs[0])
     await lock(tb)
     bad = [0x09, 0x00, 0x0B, 0x1C, 0x3F, 0x19, 0x2F & 0x27]
     walk = euler_circuit(len(cfgs))
@@ -188,6 +199,7 @@ async def test_cfg_pairs_locked(dut):
     problems = []
     cur = cfgs[walk[0]]
     visited = set()
+    predicted = []                 # (band kept after a change of N, the nearest centre's)
 
     async def undisturbed(v, expect_err):
         k0 = tb.now_k()
@@ -212,20 +224,44 @@ async def test_cfg_pairs_locked(dut):
                 await undisturbed(b, 1)
         new = cfgs[i]
         k0 = tb.now_k()
+        w, resets = hold_watch("rstb", 0)
+        tb.watch.append(w)
         await tb.write(CFG, new)
         for _ in range(2000):
             await tb.cycles(1)
             if tb.state() == S_CLK_EN and tb.now_k() - k0 > 8:
                 break
+        tb.watch.remove(w)
         seq = tb.states_since(k0)
-        if seq != [S_PLL_ACQ, S_INJ_ON, S_LOCKED, S_CLK_EN]:
-            problems.append(f"{cur:#04x} -> {new:#04x}: states {names(seq)}")
+        relock = [S_PLL_ACQ, S_INJ_ON, S_LOCKED, S_CLK_EN]
+        if (new ^ cur) & 15:
+            tr = [(k, st) for k, st in tb.trace if k > k0]
+            count = tr[1][0] - tr[0][0] if len(tr) > 1 else None
+            # the count, then its band step worked out one subtraction a cycle (1 to 8)
+            if seq != [S_BAND_SEARCH] + relock or len(resets) != 1 or count is None or \
+                    not SETTLE + WINDOW + 2 <= count <= SETTLE + WINDOW + 9:
+                problems.append(f"{cur:#04x} -> {new:#04x}: states {names(seq)}, RSTB low "
+                                f"{len(resets)} cycles, the count {count} cycles")
+            f_new = (new & 15) / 2 * FREF / 1e6
+            best = min(range(8), key=lambda b: abs(centres[b] - f_new))
+            predicted.append((tb.outs["band"], best))
+            # the band step from one count against the search's measured step: within one
+            # band of the nearest centre (each count reads within one)
+            if abs(tb.outs["band"] - best) > 1:
+                problems.append(f"{cur:#04x} -> {new:#04x}: band {tb.outs['band']}, the "
+                                f"nearest centre's {best}")
+        elif seq != relock or resets:
+            problems.append(f"{cur:#04x} -> {new:#04x} (mode only): states {names(seq)}, RSTB "
+                            f"low {len(resets)} cycles")
         o = tb.outs
         if o["d"] != new & 15 or o["inj_en"] != int((new >> 4) != M_NOINJ):
             problems.append(f"{cur:#04x} -> {new:#04x}: d {o['d']}, inj_en {o['inj_en']}")
         cur = new
         if len(problems) > 10:
             break
+    exact = sum(b == w for b, w in predicted)
+    dut._log.info(f"figure: relock band steps (R30) on 40 MHz bands: {exact} of "
+                  f"{len(predicted)} on the nearest centre, the rest one band off")
     assert not problems, "; ".join(problems[:10])
 
 
@@ -602,7 +638,9 @@ async def test_enable_and_clk_policy(dut):
     await tb.write(CTRL, 0x09)                      # policy 2: CLKOUT on
     await tb.write(CFG, cfg(M_INT, 10))
     await tb.cycles(3)
-    assert tb.outs["clk_en"] == 1 and tb.state() == S_PLL_ACQ
+    # a change of N relocks through a count at the new D (R30; on this plant every band runs
+    # at 600 MHz, the search measures no band step, and the relock searches in full)
+    assert tb.outs["clk_en"] == 1 and tb.state() == S_BAND_SEARCH
     await tb.write(CTRL, 0x01)
     await tb.cycles(3)
     assert tb.outs["clk_en"] == 0

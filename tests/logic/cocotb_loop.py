@@ -1,4 +1,4 @@
-"""wacmd_logic closed around the loop model (model/wacmd_model), at each corner's parameters."""
+"""wacmd_logic tests around the loop model"""
 import os
 import random
 import sys
@@ -6,13 +6,16 @@ import sys
 import cocotb
 
 from harness import (BAND, CFG, CONTROLS, CTRL, FREF, M_HALF, M_INT, ROOT, S_BAND_SEARCH,
-                     S_CLK_EN, S_LOCKED, S_PLL_ACQ, STATE_NAMES, STATUS, TREF, Tb)
+                     S_CLK_EN, S_INJ_ON, S_LOCKED, S_PLL_ACQ, STATE_NAMES, STATUS, TREF, Tb)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from wacmd_model import CORNERS, Loop, Params  # noqa: E402
 
 LOCK_US = 10.0                # the specification's lock time from reset
 DETECT = 2 + 4 + 8 + 1        # cycles from a window flag to its action: sync, filter, hold
+OFF_S = 1e-9                  # DIV further than this from REFD while LOCKED (R23)
+SEEDS = 5                     # seeds of each lock from reset (R23)
+CHAIN = (7.0, 6.5, 6.0, 5.5, 5.0, 6.5, 7.5)   # changes of N from N = 7.5 (R23, R26)
 
 
 def params(corner):
@@ -38,6 +41,8 @@ class ModelPlant:
         self.origin = None
         self.flag_run = 0             # REF cycles the model's window flag has been set
         self.window = p.sync_window * 1e12
+        self.force_pherr = None       # 0 or 1: PHERR to the RTL forced (the model's dropped)
+        self.sent_pherr = 0           # PHERR as the RTL last got it
 
     def step(self, tk, o):
         lp = self.lp
@@ -52,10 +57,21 @@ class ModelPlant:
         out = []
         t_next = tk + TREF
         for t, name, v in evs:
+            if name == "pherr" and self.force_pherr is not None:
+                continue
             tp = self.origin + t * 1e12
             if abs(tp - t_next) < self.window:
                 tp = t_next + (1 if self.rng.random() < 0.5 else -1)
             out.append((int(round(tp)), name, v))
+        # a forced PHERR (or the model's again once the force ends), mid-cycle
+        want = lp.pherr if self.force_pherr is None else self.force_pherr
+        if self.force_pherr is not None or want != self.sent_pherr:
+            out = [e for e in out if e[1] != "pherr"]
+            if want != self.sent_pherr:
+                out.append((tk + TREF // 2, "pherr", want))
+        for _, name, v in out:
+            if name == "pherr":
+                self.sent_pherr = v
         out.sort(key=lambda e: e[0])
         return out
 
@@ -66,6 +82,27 @@ def window_guard(plant, bad):
     def w(tb, o):
         if (o["locked"] or o["clk_en"]) and plant.flag_run > DETECT:
             bad.append((tb.k, plant.flag_run, round(plant.lp.ctrl(), 3)))
+    return w
+
+
+def off_tally(plant, tally, key, examples=None):
+    """A watch: each cycle with LOCKED high in which the model's DIV is more than OFF_S from
+    REFD (a PFD pulse of the model longer than that ended in it, or one open that long at its
+    end) adds one to tally[key]; the first few go to examples as (k, us, pulse ns)."""
+    st = dict(n=len(plant.lp.pulse_log), locked=0)
+
+    def w(tb, o):
+        lp = plant.lp
+        new = lp.pulse_log[st["n"]:]
+        st["n"] = len(lp.pulse_log)
+        wide = max([t1 - t0 for t0, t1, _, _ in new] +
+                   [lp.t - lp.pfd_t0 if lp.pfd else 0.0])
+        if st["locked"] and wide > OFF_S:
+            tally[key] = tally.get(key, 0) + 1
+            if examples is not None and len(examples) < 4:
+                examples.append((tb.k, round(lp.t * 1e6, 2), round(wide * 1e9, 2)))
+        st["locked"] = o["locked"]
+    tally.setdefault(key, 0)
     return w
 
 
@@ -257,9 +294,10 @@ async def test_model_injection_phase(dut):
 
 @cocotb.test()
 async def test_model_n5_to_n65(dut):
-    """R7 (second review, case 1): locked at N = 5, CFG to N = 6.5: one relock, through
-    neighbour bands or a search if the flags or the time-out say so, never hanging in
-    PLL_ACQ; CLK_EN again with CTRL inside the window; never locked outside it."""
+    """R7 (second review, case 1): locked at N = 5, CFG to N = 6.5: one relock (a count at the
+    new D, the band step it gives, then PLL_ACQ; neighbour bands or a search if the flags or
+    the time-out say so), never hanging in PLL_ACQ; CLK_EN again with CTRL inside the window;
+    never locked outside it."""
     tb = await start(dut)
     problems = []
     for corner in CORNERS:
@@ -277,7 +315,9 @@ async def test_model_n5_to_n65(dut):
         seq = tb.states_since(k0)
         t_re = ([k for k, s in tb.trace if s == S_LOCKED][-1] - k0) / 100
         c = plant.lp.ctrl()
-        if seq[0] != S_PLL_ACQ or bad or not (p.ctrl_margin <= c <= p.vring - p.ctrl_margin):
+        # R30: the relock starts with one count at the new D in the band in use (BAND_SEARCH)
+        if seq[:2] != [S_BAND_SEARCH, S_PLL_ACQ] or bad or \
+                not (p.ctrl_margin <= c <= p.vring - p.ctrl_margin):
             problems.append(f"{corner}: {names(seq)}, CTRL {c:.3f} V, outside {bad[:2]}")
         dut._log.info(f"figure: relock_us {corner} N 5 -> 6.5: {t_re:.2f} (band {b5} -> "
                       f"{tb.outs['band']}, {len(seq)} states)")
@@ -376,3 +416,155 @@ async def test_model_temperature_sweep(dut):
         dut._log.info(f"figure: temperature sweep {corner}: bands {bands_seen}, "
                       f"{lost} relocks, {seq.count(S_BAND_SEARCH)} band steps or searches")
     assert not problems, "; ".join(problems)
+
+
+# ---- the PFD's release (R29) ----------------------------------------------------------------
+
+@cocotb.test()
+async def test_model_release_phase(dut):
+    """R29: locked at N = 5, 6.5 and 7.5 at each corner, lock lost (PHERR forced for 10
+    cycles) 16 times, the ring's phase stepped by 1/16 of a cycle more each time as RSTB
+    rises: from the release to INJ_ON no PFD pulse is longer than a ring cycle (the review's
+    bound). Beyond a ring cycle plus the synchroniser's window, clock-to-DIV and RSTB's lag
+    after REFD (the architecture's release: DIV's first edge one count after the first
+    shadow crossing after RSTB) the release is broken (a hard failure)."""
+    tb = await start(dut)
+    problems, hard = [], []
+    for corner in CORNERS:
+        p = params(corner)
+        for n in (5.0, 6.5, 7.5):
+            t_ring = 1 / (n * FREF)
+            bound = t_ring + p.sync_window + p.t_div_at(int(2 * n)) + p.rstb_after_refd
+            plant = ModelPlant(p, seed=1100 + int(2 * n))
+            await lock_from_reset(tb, plant, config=cfg_for(n))
+            await tb.cycles(100)
+            firsts, longest = [], []
+            for j in range(16):
+                rel = []
+
+                def on_release(tb, o, plant=plant, j=j, rel=rel):
+                    if o["rstb"] and not rel and plant.lp.inp["rstb"] == 0:
+                        plant.lp.phi_s += j / 16
+                        rel.append(plant.lp.t)
+                tb.watch = [on_release]
+                plant.force_pherr = 1
+                await tb.until_state(S_PLL_ACQ, 40)
+                plant.force_pherr = None
+                await tb.until_state(S_INJ_ON, 1000)
+                tb.watch = []
+                lp = plant.lp
+                pulses = [(t1 - t0, side) for t0, t1, side, _ in lp.pulse_log if t0 >= rel[0]]
+                first = pulses[0][0] * pulses[0][1]
+                worst = max(w for w, _ in pulses)
+                firsts.append(first)
+                longest.append(worst)
+                note = (f"{corner} N={n} phase {j}/16: a pulse of {worst * 1e9:.2f} ns (ring "
+                        f"cycle {t_ring * 1e9:.2f} ns), the first {first * 1e9:+.2f} ns")
+                if worst > bound:
+                    hard.append(note + f" (bound {bound * 1e9:.2f} ns)")
+                elif worst > t_ring:
+                    problems.append(note)
+                await tb.until_state(S_CLK_EN, 2000)
+                await tb.cycles(40)
+            dut._log.info(f"figure: release {corner} N={n}: DIV's first edge against REFD "
+                          f"{min(firsts) * 1e9:+.2f} to {max(firsts) * 1e9:+.2f} ns over 16 "
+                          f"phases, longest pulse {max(longest) * 1e9:.2f} ns (ring cycle "
+                          f"{t_ring * 1e9:.2f} ns), "
+                          f"{sum(w > t_ring for w in longest)} phases over a ring cycle")
+    assert not hard, ("hard bound: " + "; ".join(hard[:8]) + f" ({len(hard)} in all)")
+    assert not problems, ("review R29's bound: " + "; ".join(problems[:8]) +
+                          f" ({len(problems)} in all)")
+
+
+# ---- no lock claimed while DIV is off REFD (R23) -------------------------------------------
+
+@cocotb.test()
+async def test_model_lock_from_reset_seeds(dut):
+    """R23: lock from reset at every N and corner, 5 seeds each: each locks, never outside
+    the window; the LOCKED cycles with DIV more than 1 ns off REFD (through 100 cycles after
+    CLK_EN) are counted (value locked_off_cycles_reset, judged by the row logic_locked_off)."""
+    tb = await start(dut)
+    problems = []
+    tally, examples = {}, []
+    times = []
+    for corner in CORNERS:
+        p = params(corner)
+        for d in range(10, 16):
+            n = d / 2
+            for seed in range(SEEDS):
+                plant = ModelPlant(p, seed=1200 + 10 * d + seed)
+                bad, ex = [], []
+                tb.watch = [window_guard(plant, bad),
+                            off_tally(plant, tally, (corner, n), ex)]
+                try:
+                    t_lock, _, seq = await lock_from_reset(tb, plant, config=cfg_for(n))
+                    await tb.cycles(100)
+                    times.append(t_lock)
+                except AssertionError as e:
+                    problems.append(f"{corner} N={n} seed {seed}: no lock ({e})")
+                tb.watch = []
+                if bad:
+                    problems.append(f"{corner} N={n} seed {seed}: locked outside the window "
+                                    f"{bad[:2]}")
+                if ex:
+                    examples.append(f"{corner} N={n} seed {seed}: {ex}")
+    total = sum(tally.values())
+    for (corner, n), v in sorted(tally.items()):
+        if v:
+            dut._log.info(f"figure: locked off {corner} N={n}: {v} cycles")
+    for e in examples[:8]:
+        dut._log.info(f"figure: locked off (cycle, us, pulse ns): {e}")
+    dut._log.info(f"figure: locks from reset: {len(times)} of {3 * 6 * SEEDS}, LOCKED "
+                  f"{min(times):.2f} to {max(times):.2f} us")
+    dut._log.info(f"value: locked_off_cycles_reset = {total}")
+    assert not problems, "; ".join(problems[:8]) + f" ({len(problems)} in all)"
+
+
+@cocotb.test()
+async def test_model_change_of_n_chain(dut):
+    """R23, R26: at each corner, locked at N = 7.5, then 7 -> 6.5 -> 6 -> 5.5 -> 5 -> 6.5 ->
+    7.5, each CFG write after 100 cycles of CLK_EN: each relocks with CTRL inside the window,
+    never locked outside it; the LOCKED cycles with DIV more than 1 ns off REFD are counted
+    (value locked_off_cycles_chain, judged by the row logic_locked_off)."""
+    tb = await start(dut)
+    problems = []
+    tally, examples = {}, []
+    for corner in CORNERS:
+        p = params(corner)
+        plant = ModelPlant(p, seed=1300)
+        bad = []
+        tb.watch = [window_guard(plant, bad), off_tally(plant, tally, (corner, 7.5), examples)]
+        await lock_from_reset(tb, plant, config=cfg_for(7.5))
+        await tb.cycles(100)
+        n_old = 7.5
+        parts = []
+        for n in CHAIN:
+            tb.watch[1] = off_tally(plant, tally, (corner, n_old, n), examples)
+            k0 = tb.now_k()
+            b0 = tb.outs["band"]
+            await tb.write(CFG, cfg_for(n))
+            await tb.cycles(3)
+            try:
+                await tb.until_state(S_CLK_EN, 4000)
+            except AssertionError as e:
+                problems.append(f"{corner} N {n_old} -> {n}: {e}")
+                break
+            await tb.cycles(100)
+            t_re = ([k for k, s in tb.trace if s == S_LOCKED and k > k0][-1] - k0) / 100
+            c = plant.lp.ctrl()
+            if not (p.ctrl_margin <= c <= p.vring - p.ctrl_margin):
+                problems.append(f"{corner} N {n_old} -> {n}: CTRL {c:.3f} V")
+            parts.append(f"{n_old}->{n} {t_re:.2f} us (band {b0} -> {tb.outs['band']}, "
+                         f"{len(tb.states_since(k0))} states)")
+            n_old = n
+        tb.watch = []
+        if bad:
+            problems.append(f"{corner}: locked outside the window {bad[:2]}")
+        dut._log.info(f"figure: chain {corner}: " + "; ".join(parts))
+    for (corner, *ns), v in sorted(tally.items(), key=str):
+        if v:
+            dut._log.info(f"figure: locked off {corner} {ns}: {v} cycles")
+    for e in examples[:8]:
+        dut._log.info(f"figure: locked off (cycle, us, pulse ns): {e}")
+    dut._log.info(f"value: locked_off_cycles_chain = {sum(tally.values())}")
+    assert not problems, "; ".join(problems[:8]) + f" ({len(problems)} in all)"

@@ -1,15 +1,11 @@
-"""wacmd_logic around the loop model with the model bench's measured parameters.
-
-Run by the model bench (benches/model.py), not by the logic bench: the parameters come from
-the file named by WACMD_MODEL_PARAMS; the lock and relock times go to WACMD_MODEL_OUT (JSON).
-"""
+"""wacmd_logic lock and relock times for the model bench"""
 import json
 import os
 import sys
 
 import cocotb
 
-from harness import CFG, ROOT, S_CLK_EN, S_LOCKED, STATE_NAMES, Tb
+from harness import CFG, ROOT, S_CLK_EN, S_INJ_ON, S_LOCKED, S_PLL_ACQ, STATE_NAMES, Tb
 from cocotb_loop import ModelPlant, cfg_for, lock_from_reset
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -19,10 +15,40 @@ NS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5)
 RELOCKS = (7.0, 6.5, 6.0, 5.5, 5.0, 6.5, 7.5)   # from N = 7.5, one change after another
 LOCK_MAX_US = 40.0            # a lock not reached by then is recorded as none
 RELOCK_MAX_CYCLES = 4000
+# R30: relocks across the range with VTRK at either end of its range when CFG is written
+VTRK_CASES = ((5.0, 7.5), (7.5, 5.0))
+VTRK_SETTLE_CYCLES = 200      # after VTRK is put at its end, before the write (CLK_EN again)
 
 
 def names(states):
     return [STATE_NAMES[s] for s in states]
+
+
+def parts(trace, k0):
+    """A relock's parts (us) from its CFG write at REF edge k0: the count at the new D up to
+    the first PLL_ACQ, the acquisition (band steps included) up to the last INJ_ON, the
+    injection's 16 cycles up to LOCKED."""
+    tr = [(k, s) for k, s in trace if k > k0]
+    acq = [k for k, s in tr if s == S_PLL_ACQ][0]
+    inj = [k for k, s in tr if s == S_INJ_ON][-1]
+    lock = [k for k, s in tr if s == S_LOCKED][-1]
+    return dict(count_us=(acq - k0) / 100, acq_us=(inj - acq) / 100, inj_us=(lock - inj) / 100)
+
+
+async def relock(tb, n, n_old):
+    """CFG written for N = n; the relock's record (us None when CLK_EN is not reached)."""
+    k0 = tb.now_k()
+    b0 = tb.outs["band"]
+    await tb.write(CFG, cfg_for(n))
+    await tb.cycles(3)
+    try:
+        await tb.until_state(S_CLK_EN, RELOCK_MAX_CYCLES)
+    except AssertionError as e:
+        return dict(n_old=n_old, n=n, us=None, band_old=b0, error=str(e))
+    locks = [k for k, s in tb.trace if s == S_LOCKED and k > k0]
+    return dict(n_old=n_old, n=n, us=(locks[-1] - k0) / 100, band_old=b0,
+                band=tb.outs["band"], states=names(tb.states_since(k0)),
+                **parts(tb.trace, k0))
 
 
 @cocotb.test()
@@ -61,21 +87,31 @@ async def test_model_bench_lock_and_relock(dut):
         return
     n_old = 7.5
     for n in RELOCKS:
-        k0 = tb.now_k()
-        b0 = tb.outs["band"]
-        await tb.write(CFG, cfg_for(n))
-        await tb.cycles(3)
-        try:
-            await tb.until_state(S_CLK_EN, RELOCK_MAX_CYCLES)
-            locks = [k for k, s in tb.trace if s == S_LOCKED and k > k0]
-            res["relock"].append(dict(n_old=n_old, n=n, us=(locks[-1] - k0) / 100,
-                                      band_old=b0, band=tb.outs["band"],
-                                      states=names(tb.states_since(k0))))
-        except AssertionError as e:
-            res["relock"].append(dict(n_old=n_old, n=n, us=None, error=str(e)))
-            dut._log.info(f"figure: relock {res['relock'][-1]}")
+        r = await relock(tb, n, n_old)
+        res["relock"].append(r)
+        dut._log.info(f"figure: relock {r}")
+        if r["us"] is None:
             break
-        dut._log.info(f"figure: relock {res['relock'][-1]}")
         n_old = n
+    # R30: VTRK at either end of its range (put there while locked, CLK_EN again), then the
+    # change of N across the range
+    res["relock_vtrk"] = []
+    lim = p.vring / 2 - p.vtrk_margin
+    for i, (n_old, n) in enumerate(VTRK_CASES):
+        for end in (-1, 1):
+            plant = ModelPlant(p, seed=950 + 2 * i + (end > 0))
+            r = dict(n_old=n_old, n=n, vtrk="high" if end > 0 else "low", us=None)
+            try:
+                await lock_from_reset(tb, plant, config=cfg_for(n_old), max_us=LOCK_MAX_US)
+                plant.lp.vtrk = end * lim
+                await tb.cycles(VTRK_SETTLE_CYCLES)
+                await tb.until_state(S_CLK_EN, RELOCK_MAX_CYCLES)
+                r["vtrk_v"] = plant.lp.state()["vtrk"]
+                r.update(await relock(tb, n, n_old))
+                r["vtrk_locked_v"] = plant.lp.state()["vtrk"]
+            except AssertionError as e:
+                r["error"] = f"no lock at N = {n_old} with VTRK at its end: {e}"
+            res["relock_vtrk"].append(r)
+            dut._log.info(f"figure: relock with VTRK at its end {r}")
     with open(out, "w") as fh:
         json.dump(res, fh, indent=1)

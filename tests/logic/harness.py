@@ -1,9 +1,4 @@
-"""wacmd_logic test harness: clock, registers, and the analog side played edge by edge.
-
-A plant (a simple band-table loop here, or the project's loop model) is stepped once a REF
-period: the RTL's outputs are read just after each REF edge, handed to the plant, and the
-edges it returns (div, pherr, ctrl_hi, ctrl_lo) are driven at their times.
-"""
+"""wacmd_logic test harness"""
 import heapq
 import json
 import math

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""cocotb runner for wacmd_logic on Icarus.
-
-python3 tests/logic/run.py [--out DIR] [--tests NAME,...] [--windows N]
-Prints one line a test and `tests = N`, `failures = N`; exits 0 when the suite ran.
-"""
+"""cocotb runner for wacmd_logic on Icarus."""
 import argparse
 import os
 import re
@@ -49,7 +45,8 @@ def run(out, tests=None, windows=None, modules=None, rtl=None):
         bad = case.find("failure")
         if bad is None:
             bad = case.find("error")
-        msg = "" if bad is None else (bad.get("message") or "failed")
+        msg = "" if bad is None else (bad.get("error_msg") or bad.get("message") or "failed")
+        msg = msg.splitlines()[0] if msg else msg
         if case.find("skipped") is not None:
             if tests:
                 continue                    # not selected
