@@ -335,11 +335,19 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
        in the RTL around the model with the window clocked as the transistors clock it, 21 of
        90 locks from reset and 48 of 63 relocks passed through INJ_ON with DIV 5.5-8.5 ns off.
      - high (a false lock)
-     - Not built yet: the window started from the PFD's own pulse, the model's PHERR clocked
-       the same way, the divider released near REFD; pending (review-P12-pherr-blind).
+     - Logic and model (commit 4dfb6d4): the model's PHERR takes UP OR DN pherr_window after
+       each pulse's start and holds it to the next sample (the window's latch), RSTB clears the
+       PFD and sets PHERR; no RSTB pulse on a CFG write that changes only the mode. The window
+       in the PFD: not built yet, pending (review-P12-pherr-blind).
      - A pfd bench case, DIV 1 % slow and fast for 100 cycles at D = 10 and 13, every corner;
-       cocotb lock from reset and the change-of-N chain.
-     - Not run (not built).
+       cocotb lock from reset at every N and corner (5 seeds) and the change-of-N chain at each
+       corner, the LOCKED cycles with DIV more than 1 ns off REFD counted (row
+       logic_locked_off); a pytest of the model's window, DIV 1 % slow and fast at D = 10
+       and 13.
+     - Logic and model: 90 of 90 locks and 21 of 21 relocks, locked_off_cycles 0; met
+       (`signoff sim signoff/wacmd.toml logic`, commit 4dfb6d4); the pytest passes. The RTL
+       of e71bcb2 around the same model also gives 0: the off-REFD locks came from the blind
+       window (design notes, logic and model).
    * - R24
      - The spur margin at ff_cold is over-injection times aim offset: with the pfdcp bench's
        3 sigma of 20.9 ps the spur is about -31 dBc (-31.05 dBc measured at +21 ps).
@@ -362,10 +370,17 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - A relock after a change of N runs PLL_ACQ and a band step per band crossed, not a full
        band search: 3.9 to 9.0 us at tt (the pending reason said otherwise).
      - medium (stretch row relock_time)
-     - Not built yet: the band predicted from the last lock's count, no RSTB on a mode-only
-       write; pending (row-relock_time, its reason corrected).
-     - relock_time from the model bench.
-     - Not run (not built).
+     - A change of N counts once at the new D in the band in use and steps the band by that
+       count (R30), then PLL_ACQ; no RSTB on a mode-only write (commit 4dfb6d4).
+     - relock_time from the model bench (the chain 7.5 -> 7 -> ... -> 5 -> 6.5 -> 7.5, and
+       5 -> 7.5 and 7.5 -> 5 with VTRK at either end of its range), each relock with its
+       parts.
+     - relock_time 5.52 (tt), 3.05 (ff_cold), us; missed (`signoff sim signoff/wacmd.toml
+       model --corner C`, commit 4dfb6d4; 9.13 and 6.75 at 1412afc); no figure at ss_hot,
+       where the model bench stops at this commit (the top band does not reach 750 MHz);
+       4.25 us there around the CI run's parameters of 1412afc. 0.5 us of count, 0.17 of
+       INJ_ON and 1.2 to 4.9 of PLL_ACQ: the acquisition from the window's centre misses;
+       pending (row-relock_time).
    * - R27
      - The loop bench's counts at ss_hot started before the pull-in had ended (charge moving
        -2.32 to -1.94 fC a cycle over a count), and the cost floor came from an old per-ns
@@ -399,20 +414,37 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - A divider released near REFD meets a PFD that still holds UP: 9.6-9.8 ns of lag read
        in 35-40 % of releases.
      - high (acquisition)
-     - Not built yet: RSTB also resets the PFD, CP_EN low until DIV's first edge, the count
-       from the first shadow crossing after a REFD; pending (review-R29-pfd-release).
-     - cocotb on the model, the ring's phase at entry stepped over one cycle; a pfd bench
-       case, FB low for one REF period then an edge 0.3 ns before REFD.
-     - Not run (not built).
+     - Logic and model (commit 4dfb6d4): CP_EN low from each release until DIV's first edge
+       (RTL); RSTB clears the model's PFD and reaches it and the divider 50 ps after REFD, the
+       count from the first shadow crossing after it, DIV's first edge one whole count on
+       (model). The PFD's RSTB and the divider's count in transistors: not built yet, pending
+       (review-R29-pfd-release).
+     - cocotb on the model (test_model_release_phase): N = 5, 6.5, 7.5 at each corner, the
+       ring's phase at entry stepped over one cycle in 16 steps, every PFD pulse from the
+       release to INJ_ON against a ring cycle; a pfd bench case, FB low for one REF period
+       then an edge 0.3 ns before REFD.
+     - Logic and model: DIV's first edge +0.21 to +2.22 ns behind REFD (2.43 to 5.78 with the
+       release of e71bcb2), a short lag in every phase; 24 of 144 phases past a ring cycle by
+       at most 0.24 ns (clock-to-DIV and RSTB's lag after REFD); missed, a listed miss (row
+       logic_misses; `signoff sim signoff/wacmd.toml logic`, commit 4dfb6d4; design notes,
+       logic and model).
    * - R30
      - The relock's band prediction has nothing to predict from: the last count reads 31-33
        whatever the band; VTRK walks back to mid-range.
      - medium (stretch row relock_time)
-     - Not built yet: VTRK held through a relock, one 32-count window at the new D, a step of
-       its error over the band step the last recount measured; pending
-       (review-R30-relock-band).
-     - relock_time at ss_hot and ff_cold for 5 -> 7.5 and 7.5 -> 5, VTRK at either end.
-     - Not run (not built).
+     - VTRK held through a relock (trk EN high after a lock until a full search), one 32-count
+       window at the new D in the band in use with CTRL preset, a step of its error over the
+       counts per band the last full search measured (its band-4 count against the recount
+       farther from it; the recount's pair alone put 4 of 120 relocks two bands off), then
+       PLL_ACQ (commit 4dfb6d4).
+     - relock_time at ss_hot and ff_cold for 5 -> 7.5 and 7.5 -> 5, VTRK at either end (the
+       model bench); cocotb: every CFG pair's relock on 40 MHz bands within one band of the
+       nearest centre.
+     - ff_cold 2.45 to 2.92 us (VTRK 0.31 and 1.33 V), tt 3.36 to 4.86 us (model bench,
+       commit 4dfb6d4); ss_hot 3.45 to 4.25 us around the CI run's parameters of 1412afc;
+       VTRK within 12 mV of its end through the relock; 99 of 120 CFG-pair relocks on the
+       nearest centre, the rest one off (the logic bench, commit 4dfb6d4). Built; relock_time
+       itself missed (R26).
    * - R31
      - Under the +-1 K/us ramp the filtered bias line lags 40 us, and the model cannot see it.
      - medium (lock over temperature)

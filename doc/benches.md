@@ -137,6 +137,18 @@ share only. The ring's band transients take 1/(50.37 f_top) steps and the ISF ru
 1/(200.37 f): a whole number of uniform steps a cycle injection-locks the ring to the time grid
 (the same review, R19).
 
+The parameters go to params_CORNER.json in $SIGNOFF_DIR. The lock and relock times come from
+tests/logic/cocotb_model_bench.py, run by this bench (not by the logic bench): its parameters
+are the file named by WACMD_MODEL_PARAMS, its results go to WACMD_MODEL_OUT (JSON). Lock from
+reset at every N (lock_nXX_us, lock_us); then, from N = 7.5, the chain 7 -> 6.5 -> 6 -> 5.5 ->
+5 -> 6.5 -> 7.5, each timed from its CFG write to LOCKED (relock_nXX_nYY_us); then 5 -> 7.5
+and 7.5 -> 5 with VTRK at either end of its range (review R30; relock_nXX_nYY_vtrk_low_us and
+_high_us): locked at the first N, VTRK put at VRING/2 -/+ (VRING/2 - 0.3 V), 200 cycles and
+CLK_EN again, then the write. Each relock prints its parts: _count_us from the write to the
+first PLL_ACQ (the write, the settle, the count at the new D and its band step), _acq_us to the
+last INJ_ON (the acquisition, with any band steps), _inj_us to LOCKED. relock_us is the worst
+of them all.
+
 ## aim
 
 The ring's fits and phase-response curve at N = 7.5, REFD's place against INJ's fall, and the
@@ -150,3 +162,41 @@ build/lvs/wacmd_ring.spice (the schematic without its Cw_* floorplan wire loads,
 LVS compares); signoff then runs DRC, LVS and a capacitance extraction and hands the bench the
 extracted ring in place of the schematic, with wacmd_bias (not drawn) as its schematic. Its
 figure ring.fmax_mhz is the row range_high_extracted.
+
+## logic
+
+benches/logic.py synthesises rtl/ with Yosys (read_slang built in) against sky130_fd_sc_hd (tt)
+and runs the cocotb suite (tests/logic/run.py: Icarus, one process, fixed seeds) in
+$SIGNOFF_DIR, else build/logic. A simulation that writes no results, a synthesis error or a
+latch fails the bench (exit 1, no figure). `python3 tests/logic/run.py [--out DIR] [--tests
+NAME,...] [--windows N]` runs the suite alone and prints one line a test and `tests = N`,
+`failures = N`; it exits 0 when the suite ran, and a test that never ran counts as failed.
+
+The harness (tests/logic/harness.py) steps a plant once a REF period: the RTL's outputs are
+read just after each REF edge, handed to the plant (a simple band-table loop, or the project's
+loop model at each corner's nominal parameters), and the edges it returns (div, pherr,
+ctrl_hi, ctrl_lo) are driven at their times. An edge of the model within its sync_window
+before a REF edge lands on either side of it at random (seeded). Cases around the model for
+reviews R23 and R29:
+
+- test_model_release_phase: locked at N = 5, 6.5 and 7.5 at each corner, lock lost 16 times
+  (PHERR forced for 10 cycles), the ring's phase stepped by 1/16 of a cycle more each time as
+  RSTB rises; every PFD pulse from the release to INJ_ON against a ring cycle (the review's
+  bound) and against a ring cycle plus sync_window, clock-to-DIV and RSTB's lag after REFD
+  (the architecture's release: beyond it a hard failure). Prints DIV's first edge against
+  REFD over the 16 phases.
+- test_model_lock_from_reset_seeds: lock from reset at every N and corner, 5 seeds each,
+  through 100 cycles after CLK_EN.
+- test_model_change_of_n_chain: at each corner, locked at N = 7.5, then 7 -> 6.5 -> 6 -> 5.5 ->
+  5 -> 6.5 -> 7.5, each write after 100 cycles of CLK_EN.
+
+The last two count the cycles with LOCKED high in which the model's DIV is more than 1 ns from
+REFD (a PFD pulse longer than that ended in the cycle, or one open that long at its end); the
+suite logs them as `value: locked_off_cycles_reset = N` and `..._chain`, and the bench prints
+both and their sum, locked_off_cycles (row logic_locked_off, at most 0; no sum without both).
+
+Listed misses: a case that fails for a recorded cause stays in the suite, listed in
+benches/logic.py (MISSES) with the failure message it must give and the cause. It prints as
+`# miss` and counts in misses (row logic_misses, at most 0), never in failures (row
+logic_tests); a listed case that fails with another message, or passes, counts in failures.
+

@@ -31,3 +31,211 @@ and "Budgets"); each block's own rows stand in signoff/benches/BLOCK.toml.
 | wacmd_bias | 1.0 mW with the VRING follower; VRING rejection >= 20 dB at 10 MHz; VRING within 5 mV of final before BIAS_WAIT ends |
 | wacmd_trk | 0.1 mW (tt); unity gain <= 3 kHz; VTRK 0.3 .. VRING - 0.3 V; window flags at 0.4 V and VRING - 0.4 V |
 | wacmd_obuf | 2.0 mW (tt, 100 fF); duty 50 +- 5 %; no runt pulse on enable; ripple share 2 ps |
+
+## How each block works
+
+### Logic
+
+rtl/, SystemVerilog, synthesised on sky130_fd_sc_hd (the logic bench runs Yosys). REF domain
+except the DIV-domain counters in wacmd_cdc. `ref` is a SystemVerilog keyword: wacmd_logic's
+port is the escaped identifier \ref (named "ref" in the netlist and in simulators). CP_EN,
+INJ_EN, CLK_EN and LOCKED are registered and then gated by ref_ok, which drops directly when
+the DIV domain finds the reference lost (R8).
+
+**Sequencer (wacmd_seq).** DIV edges are counted in 32-cycle windows from the synchronised Gray
+count, after SETTLE_CYCLES (10) when the band or D has just changed. BAND_SEARCH is a full
+search (binary, then the chosen band and its upper neighbour counted again, the count nearer 32
+kept: F6), a step to a neighbour band (CTRL re-centred by PRESET for one window, then PLL_ACQ),
+or a relock's count (below). Outputs are registered, decoded from the next state.
+
+- The divider's release (R29). RSTB is low for one REF cycle as PLL_ACQ is entered and rises on
+  the next REF edge; it also clears the PFD (UP, DN and the window's latch; PHERR reads 1).
+  CP_EN stays low from that entry until a DIV step is seen three cycles or more after RSTB's
+  low cycle: by then a DIV edge from before the release is through the two-flop synchroniser,
+  and DIV's first edge after it is the one counted. With the count starting on the first
+  shadow crossing after RSTB (and RSTB past REFD), DIV's first edge comes one whole count
+  later, a short lag behind the next REFD.
+- A change of N while counting (R30). One count at the new D in the band in use, CTRL preset to
+  the window's centre and VTRK held (BAND_SEARCH, phase P_RELOCK: settle, count, then the band
+  step worked out one subtraction a cycle, 1 to 8 cycles), then PLL_ACQ with the divider's
+  release. The step: k = round(|count - 32| D span / step_den), at most 7, down when the count
+  reads above 32, the band clamped to 0..7. step_den and span come from the last full search:
+  the count difference between its first count (band 4) and the recount farther from band 4
+  (the kept band, or its upper neighbour), over the bands between them (1 to 4), times the D
+  they were counted at (counts go as 1/D). The recount's adjacent pair alone reads 2 to 3
+  counts a band, each count within one (design notes, "Logic and model"). |count - 32| is
+  taken at most 31 (beyond it k is 7 for any step the ring can have), the count difference at
+  most 63. No step measured (the two counts equal or reversed) or a band override: a full
+  search, or, under the override, PLL_ACQ in the band given.
+- A change of the mode alone while counting: PLL_ACQ in place, RSTB left high, CP_EN left on
+  (R23). A CFG write during a full search restarts it only when D changes.
+- VTRK (wacmd_trk's EN, R30): high in LOCKED and CLK_EN, and held high through a relock after
+  any lock (a change of N, a loss of lock, a flag's band step); low (VTRK to mid-range) in
+  reset, BIAS_WAIT, OFF, CAL_FAIL and a full band search.
+
+**Registers (wacmd_regs).** REF domain, 3-bit address, 8-bit data; a write takes effect on the
+REF edge that samples we, a read returns on the REF edge after addr is set (rdata is
+registered). Writes to read-only fields and addresses are ignored.
+
+```
+addr name   bits  field        reset access effect while locked
+0    CFG    3:0   d            15    rw     a write that changes d relocks once: one count at
+            5:4   mode         1     rw     the new d in the band in use, the band stepped by
+            7:6   -            0     r      its error, then PLL_ACQ (band search only if no
+                                            band step was measured, or the window flags or
+                                            the time-out say so); a write that changes only
+                                            the mode relocks in place (PLL_ACQ, divider not
+                                            reset); writing the value in use does nothing
+                  mode: 0 integer N (d even), 1 half-integral N (d odd), 2 injection off
+                  (any d), 3 refused. d = 2N, 10..15.
+                  Refused writes: d outside 10..15, odd d in integer mode, even d in
+                  half-integral mode, mode 3. A refused write changes nothing, leaves the
+                  loop undisturbed and sets STATUS.cfg_err.
+1    CTRL   0     enable       1     rw     0: the loop stops (state OFF, bias off)
+            1     band_ovr     0     rw     1: band searches are skipped, BAND.band used;
+                                            takes effect at the next band search
+            3:2   clk_policy   0     rw     CLK_EN: 0 and 3 on in state CLK_EN only,
+                                            1 always off, 2 always on (bring-up); at once
+            6:4   -            0     r
+            7     clear        0     w      1: clears the sticky flags of STATUS and
+                                            STATE; reads 0
+2    BAND   2:0   band         4     rw     override band; at the next band search
+            7:3   -            0     r
+3    TRIM   2:0   trim         4     rw     REFD trim, at once (about 8 ps a step)
+            7:3   -            0     r
+4    STATUS 0     locked       0     r      live: state LOCKED or CLK_EN
+            1     lost_lock    0     r      sticky: left LOCKED or CLK_EN unasked
+            2     ref_lost     0     r      sticky: the reference was lost
+            3     cfg_err      0     r      sticky: a CFG write was refused
+            6:4   band         4     r      live: band in use
+            7     cal_fail     0     r      sticky: no band reaches the target
+5    STATE  3:0   state        0     r      live: sequencer state (wacmd_seq; a relock's
+                                            count reads BAND_SEARCH)
+            4     ctrl_hi      0     r      sticky: CTRL above the window (filtered)
+            5     ctrl_lo      0     r      sticky: CTRL below the window (filtered)
+            6     hi_now       0     r      live: CTRL above the window (filtered)
+            7     lo_now       0     r      live: CTRL below the window (filtered)
+6    COUNT  6:0   count        0     r      live: DIV edges in the last 32-cycle window
+            7     -            0     r
+7    -      7:0   -            0     r
+```
+
+The map is unchanged by reviews R23 and R30; CFG's effect while locked is as above (before: any
+accepted change relocked in PLL_ACQ in the same band with an RSTB pulse).
+
+**Crossings (wacmd_cdc).** Domains: REF (clk_ref, 100 MHz) and DIV (div, 0.5 to 2.6 x REF,
+asynchronous to REF), plus the asynchronous inputs rst_n, pherr, ctrl_hi and ctrl_lo. Every
+crossing is one of these:
+
+```
+#  signal             from -> to          synchroniser
+1  rst_n              async -> REF        wacmd_rst_sync: asynchronous assert, release on the
+                                          2nd REF edge
+2  rst_n              async -> DIV        wacmd_rst_sync: asynchronous assert, release on the
+                                          2nd DIV edge
+3  div_gray[3:0]      DIV -> REF          wacmd_sync2 on each bit; a Gray count (one bit
+                                          changes a DIV edge), bit-to-bit skew below one
+                                          DIV period (flow: max delay)
+4  ref_gray[3:0]      REF -> DIV          wacmd_sync2 on each bit; a Gray count, as 3
+5  ref_lost           DIV -> REF          wacmd_rst_sync clearing ref_ok: drops at once,
+                                          rises on the 2nd REF edge after ref_lost clears
+6  pherr              async -> REF        wacmd_sync2
+7  ctrl_hi            async -> REF        wacmd_sync2
+8  ctrl_lo            async -> REF        wacmd_sync2
+```
+
+The DIV count reaches the REF domain only through 3, the REF count the DIV domain only through
+4. ref_lost leaves as a status output directly (a DIV-domain register): with REF gone the REF
+domain has no clock. Loss of reference (R8): the DIV domain counts the REF Gray count's steps
+over 8 DIV cycles; fewer than 2 sets ref_lost, 2 or more clears it. At 2.86 x REF (1.1 x the
+fastest band search) 8 DIV cycles still hold 2.8 REF periods, so at least 2 steps.
+wacmd_rst_sync asserts at once (asynchronous clear) and releases on the second clk edge after
+the clear ends; wacmd_sync2 takes one bit into the clk domain, each instance a listed crossing.
+
+### Model
+
+model/wacmd_model, Python: the loop edge by edge in time (loop.py), its parameters
+(params.py), its linear analysis (linear.py), the filter's exact solution (lpf.py), the random
+jitter's estimate (jitter.py), and a plain sequencer for the model's own tests (sequencer.py).
+
+```
+from wacmd_model import Params, Loop
+p = Params.nominal("tt")            # or Params.load(path); p.save(path)
+lp = Loop(p, seed=1)
+lp.set(bias_en=1, bias_su=1, preset=1, trk_en=0, cp_en=0, inj_en=0, rstb=0, clk_en=0,
+       band=4, d=15, trim=4)
+ev = lp.advance(t_end)              # [(t, "div" | "pherr" | "ctrl_hi" | "ctrl_lo", value)]
+```
+
+**Loop (loop.py).** Between events the ring's phase (ring cycles) advances at f(CTRL, VTRK,
+band, VDD, T) and the filter moves by its exact solution. Events: REF edges; the injection
+pulse at REF + t_inj, which moves the ring's phase by the PRC; REFD at REF + t_refd; the
+shadow's crossings (the ring's phase before the last correction) counted by the divider, DIV at
+crossing + t_div; the PFD's edges, its pump current while UP or DN is high and the rest of the
+measured charge at its reset; the PHERR sample; RSTB at the divider and the PFD; the window
+flags. Stage 1 and the shadow cross at whole and half ring cycles of phase (CKP rises at whole
+ones).
+
+- The PFD's window (the window contract of reviews R23 and R29): a pulse (UP or DN from both
+  low) sets the window's latch unless it is set already; pherr_window after that pulse's start
+  PHERR takes UP OR DN (either value when the pulse ends within sync_window of the sample) and
+  holds it until the next sample; the latch then clears. PHERR is 1 for the cycle after a pulse
+  longer than the window and 0 after a shorter one, on every cycle, whichever input came first.
+  A pulse's length in the model is |DIV - REFD| (the reset is instantaneous), and
+  pherr_window is the offset at which the transistor PFD's PHERR trips (the model bench's PFD
+  sweep), so the two agree. The PFD's state is kept as the transistors keep it: UP stays high
+  across a second REFD until DIV comes.
+- RSTB: the logic's RSTB (set at a REF edge) reaches the divider and the PFD rstb_after_refd
+  after REFD's edge of that REF cycle (50 ps: the architecture's release, the count from the
+  first shadow crossing after a REFD, needs RSTB there after REFD; the logic's flip-flop alone
+  gives 0.20 to 0.64 ns after REF, the kit's sky130_fd_sc_hd__dfrtp_1 clock-to-Q at 3.5 fF,
+  against REFD's 0.37 to 0.56 ns, so the path to the blocks must add the rest). Low: DIV held
+  low, UP, DN and the latch cleared, PHERR 1, REFD and DIV ignored by the PFD. Rising: the
+  divider counts from the next CKP rise (one within sync_window either side may or may not
+  count), DIV's first rise div_first_half shadow half-cycles after it (None: D, one whole count,
+  as the architecture's release gives it; the divider at e71bcb2 rises on the third CKP rise,
+  4), then every D half-cycles.
+
+**Parameters (params.py).** Every field is a first estimate from release 0.1 (the design notes,
+the README's table and the release run's tuning plot) until the model bench measures it at the
+corner; `source` says where each estimate comes from. Times in s, frequencies in Hz, voltages
+in V, charges in C.
+
+**Filter (lpf.py).** Nodes (volts above VRING/2): CP (C2), NZ (C1 through R), CTRL (C3 through
+R3); the pump's current u enters CP; PRESET ties CP and NZ to VRING/2 through preset_r each.
+C dx/dt = -G x + e_cp u. In modal coordinates z = V^-1 x each mode is one exponential, so a
+segment of constant u is z(h) = z e^(lh) + b u E1, int_0^h z = z E1 + b u E2, with
+E1 = (e^(lh) - 1)/l, E2 = (E1 - h)/l (h and h^2/2 for l = 0).
+
+**Linear analysis (linear.py).** Open loop, injection off, DIV phase against REF phase:
+L(s) = dq/dx Z(s) Kvco / (N s) exp(-s Tref / 2). dq/dx is the measured charge curve's slope at
+zero (review R5: about 2 Icp), Z the filter's transimpedance from the pump's current to CTRL,
+Kvco the band's slope at the CTRL where it runs at N fref, exp(-s Tref/2) the PFD's sampling
+delay. Tracking loop with injection on (the architecture, "The loop"): G = dq/dx Kvco /
+(f0 beta), tau = C1 / G + R C1.
+
+**Random jitter (jitter.py),** an estimate, not a simulation of noise. Each source's phase
+noise (single-sided, rad^2/Hz at the ring's frequency f0 = N fref) is shaped by its transfer
+with injection on and integrated from 10 kHz to 50 MHz:
+
+- ring: L(f) = ring_l1m_dbc at 1 MHz, 1/f^2, and 1/f^3 below ring_flicker_hz; high-passed by
+  the injection, |1 - z^-1| / |1 - (1 - beta) z^-1|;
+- injector: inj_l_dbc, flat, referred to REF: N^2 times, low-passed beta / |1 - (1-beta) z^-1|;
+- reference: ref_l_dbc (-150 dBc/Hz flat), the same path as the injector;
+- pump, filter, bias: the pump's current noise cp_in2 (A^2/Hz, flicker below cp_flicker_hz),
+  the filter's resistors 4kT/R, the bias's noise: referred to the ring's frequency through
+  every line that reaches the stages (Hz^2/Hz: the model bench's .noise sweep, linear in N
+  between the measured N, bias_fnoise_n), taken at CTRL as S_f / Kvco^2; else CTRL-referred
+  (V^2/Hz, bias_noise_n; else white plus 1/f from bias_vn2); CTRL's noise through the filter
+  with the tracking loop closed (the pump's conductance G with injection on), then
+  Kvco^2 S_v / f^2 of free-running phase, high-passed by the injection like the ring's;
+
+with z = exp(j 2 pi f Tref); the ring's transfer is that of the crossing just before the next
+pulse (the worst edge of a period). The inputs come from the model bench (ISF coefficients and
+.noise densities); until then they are the Params estimates.
+
+**Sequencer (sequencer.py).** Not the RTL (the lock and relock rows are the RTL's on the
+model): it runs once a REF period, reads DIV's edges and PHERR at each REF edge and sets the
+inputs, as the architecture's logic does: RESET -> BIAS_WAIT -> BAND_SEARCH (binary search,
+then the chosen band against its upper neighbour) -> PLL_ACQ (RSTB low for one cycle, CP_EN on
+at DIV's first edge after it; leaves on 16 PHERR-clear cycles) -> INJ_ON -> LOCKED (16 more).

@@ -220,6 +220,75 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### Logic and model: the PFD's release and the relock (reviews R23, R26, R29, R30)
+- The model's PHERR read better than the transistors': it sampled UP OR DN pherr_window after
+  each pulse, while the drawn PFD's window was clocked by NOR(REFD, DIV) and went blind when one
+  input rose while the other was high (R23, in "Review of release 0.2 and the first drawn
+  ring"); and RSTB never reached the model's PFD, so a REFD while RSTB held DIV low set UP
+  until DIV's first edge (R29). Fix (model, commit 4dfb6d4), the window contract the PFD is
+  being built to: a pulse sets the window's latch, PHERR takes UP OR DN pherr_window after the
+  pulse's start and holds it to the next sample, RSTB low clears UP, DN and the latch and sets
+  PHERR; RSTB reaches the divider and the PFD 50 ps after REFD (rstb_after_refd), and DIV's
+  first edge comes one whole count (D half-cycles) after the first CKP rise after it
+  (div_first_half). pytest: DIV 1 % slow and fast against REFD for 120 cycles at D = 10 and
+  13, every pulse read right; 16 release phases, the release's REFD ignored.
+- The release as it was: the RTL of e71bcb2 around that model set to the divider of e71bcb2
+  (DIV on the third CKP rise, div_first_half 4) and RSTB at the REF edge (a scratch copy, the
+  same cocotb case test_model_release_phase): DIV's first edge 2.43 to 5.78 ns behind REFD
+  over 16 phases at N = 5, 6.5 and 7.5 and every corner, all 144 past a ring cycle (R23's 3.4 to
+  5.5 ns). With the logic and model of 4dfb6d4 (the logic bench, `signoff sim
+  signoff/wacmd.toml logic --out build/sim/logic`, commit 4dfb6d4): +0.21 to +2.22 ns, a lag
+  in every phase, none past a ring cycle plus clock-to-DIV, RSTB's 50 ps and the synchroniser's
+  window; 24 of 144 phases past a ring cycle itself, by at most 0.24 ns (the review's bound:
+  a listed miss, row logic_misses). Cause: DIV's first edge lags REFD by the first shadow
+  crossing's distance after RSTB (0 to a ring cycle), plus clock-to-DIV, plus RSTB's lag after
+  REFD, so the lags span one ring cycle from about 0.2 to 0.3 ns. Not mended, with two reasons
+  recorded: DIV's first edge one selected clock edge earlier (D - 2 half-cycles; a scratch
+  copy of the working tree before 4dfb6d4) gives -1.87 to +0.22 ns, none past a ring cycle, but reads mostly
+  as a lead, where the architecture's release asks for a short lag; and with RSTB 0.2 ns ahead
+  of REFD instead of 50 ps behind it (the logic's flip-flop alone gives RSTB 0.20 to 0.64 ns
+  after REF, the kit's dfrtp_1 clock-to-Q, against REFD's 0.37 to 0.56 ns) the D - 2 count's
+  first pulse reads 8.0 to 10.0 ns, R29's slipped pairing, while the whole count's reads 9.9
+  to 12.0 ns, a REFD-to-first-DIV pulse that CP_EN, low until DIV's first edge, keeps off the
+  filter. Either way RSTB must reach the PFD after REFD: the PFD's and divider's side.
+- The relock before (R26): any accepted CFG write relocked in PLL_ACQ in the same band with an
+  RSTB pulse and VTRK walking to mid-range, and crossed bands one flag step at a time. The
+  logic bench's 5 -> 6.5 case (test_model_n5_to_n65, `python3 tests/logic/run.py`, commit
+  e71bcb2): 9.08 (tt), 9.75 (ss_hot), 7.62 us (ff_cold). Fix (RTL, commit 4dfb6d4): a change
+  of D counts once at the new D in the band in use (CTRL preset, VTRK held), steps the band by
+  the count's error over the counts per band that the last full search measured, then PLL_ACQ
+  with the release; a change of the mode alone relocks with the divider running and no RSTB
+  pulse. The same case: 3.02, 4.57, 2.64 us (the logic bench, commit 4dfb6d4).
+- The band step from the recount's pair alone (the kept band and its upper neighbour) read 2 to
+  3 counts a band, each count within one, and mispredicted: on test_cfg_pairs_locked's 40 MHz
+  bands 39 of 120 relocks landed on the nearest centre and 4 two bands off (a step read as 1
+  count; `python3 tests/logic/run.py --tests test_cfg_pairs_locked`, working tree before
+  4dfb6d4). Fix: the search's first count (band 4) against the recount farther from it, over
+  the 1 to 4 bands between them: 99 of 120 on the nearest centre, the rest one band off (the
+  logic bench, commit 4dfb6d4). The step, a rounded division worked out one subtraction a
+  cycle (1 to 8 cycles), and the rest of the release took the synthesis from 858 cells,
+  9172.5 um2 (design notes, Release 0.2, "Logic") to 1627 cells, 14823 um2; the division done
+  at once took 1631 cells on the recount's pair alone (a scratch synthesis).
+- relock_time (stretch, 3 us) on the model bench at 4dfb6d4 (`WACMD_NGSPICE_JOBS=2 signoff sim
+  signoff/wacmd.toml model --corner C --out build/sim/model_C`): tt 5.52 us (5 -> 6.5, the
+  predicted band one off: one flag step; the chain 2.92 to 5.52, VTRK at either end of its
+  range 3.36 to 4.86), ff_cold 3.05 us (the chain 1.88 to 3.05, VTRK 2.45 to 2.92). Each relock
+  is 0.47 to 0.52 us of count and step, 0.17 us of INJ_ON, and 1.24 to 4.87 us of PLL_ACQ: the
+  acquisition from the window's centre, 1.2 to 4.2 us with no band step, is what misses. At ss_hot
+  the model bench stops at this commit ("the band never reaches 750.0 MHz": the ring's top band
+  with the junctions of e71bcb2 does not reach N = 7.5's 750 MHz); the same cocotb case
+  around the model bench's ss_hot parameters of the CI run at 1412afc (their div_first_rise
+  key dropped, the release as at 4dfb6d4; `python3 tests/logic/run.py --modules
+  cocotb_model_bench` with WACMD_MODEL_PARAMS, commit 4dfb6d4): 4.25 us (5 -> 7.5 with VTRK at
+  its top), the chain 2.20 to 3.76. VTRK moved at most 12 mV from its end through any of these
+  relocks (it walked to mid-range before).
+- No LOCKED cycle with DIV more than 1 ns off REFD: 90 locks from reset (every N and corner, 5
+  seeds) and 21 changes of N (the chain at each corner), locked_off_cycles 0 (the logic bench,
+  commit 4dfb6d4). The RTL of e71bcb2 around the same model gives 0 too (the scratch copy
+  above): R23's off-REFD locks came from the blind window, which the model no longer has.
+- The logic bench read no failure message (cocotb writes it as error_msg): every failure
+  printed "failed". Fix: tests/logic/run.py reads error_msg, the first line printed.
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
