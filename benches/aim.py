@@ -43,7 +43,7 @@ def refd_rise(c, vring):
         f"Vref ref 0 PULSE(0 {v} {T_REF} 50p 50p {fit.TREF / 2 - 50e-12} {fit.TREF})",
         "Xi vr 0 ref hi lo lo hi inj refd wacmd_inj",
         "Cinj inj 0 10f",
-        "Xp vdd 0 refd lo up upb dn dnb ph wacmd_pfd",
+        "Xp vdd 0 refd lo vdd up upb dn dnb ph wacmd_pfd",
         f".tran 2p {T_REF + 2.5 * fit.TREF} 0 2p",
     ]
     d = spice.run(c, "refd_aim", "\n".join(lines), vectors=["v(refd)"], timeout_s=300)

@@ -58,7 +58,7 @@ def main():
     vecs = []
     for j, v in enumerate(volts):
         lines += [f"VO{j} out{j} 0 {v:.6g}", f"IREF{j} vdd iref{j} 10u",
-                  f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
+                  f"XPFD{j} vdd 0 ref fb vdd up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
                   f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} nz{j} wacmd_cp",
                   # the PFD's latches are bistable at the operating point: start them idle
                   f".ic v(xpfd{j}.ub)={c.vdd:.4g} v(xpfd{j}.db)={c.vdd:.4g}"]

@@ -103,7 +103,7 @@ class Settle:
             # INJ's load: the ring's injection switch, its outputs crossing at mid-rail
             "Bmid mid 0 V = 0.5*v(vring)",
             f"Xsw mid inj mid 0 sky130_fd_pr__nfet_01v8 W={wsw} L={lsw}",
-            "Xpfd vdd 0 pref div up upb dn dnb pherr wacmd_pfd",
+            "Xpfd vdd 0 pref div rstb up upb dn dnb pherr wacmd_pfd",
         ] + (["Vpref refd pref 0"] if not AIM_SHIFT else [
             f"VREF2 ref2 0 PULSE(0 {v} {T0_SETTLE + AIM_SHIFT} 50p 50p {TREF / 2 - 50e-12} {TREF})",
             "Xinj2 vring 0 ref2 injen t0 t1 t2 inj2 pref wacmd_inj",

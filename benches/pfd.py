@@ -50,7 +50,7 @@ def main():
             f"VFB fb 0 pwl({pwl(offs, 'vdd', 1, pitch)})",
             "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
             f"VO out 0 {vring / 2:.6g}",
-            "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
+            "XPFD vdd 0 ref fb vdd up upb dn dnb pherr wacmd_pfd",
             "XCP vcp 0 up upb dn dnb en pr d d d d iref out nz wacmd_cp",
             # the PFD's output latches are bistable at the operating point: start them idle
             f".ic v(xpfd.ub)={c.vdd:.4g} v(xpfd.db)={c.vdd:.4g}",

@@ -47,7 +47,7 @@ def charges(c, tag, volts, offsets):
              f"VFB fb 0 pwl({pwl(offsets, 'vdd', 1)})",
              "VEN en 0 {vdd}", "VPR pr 0 0", "VD d 0 {vdd}",
              "VO out 0 {pout}", "IREF vdd iref 10u",
-             "XPFD vdd 0 ref fb up upb dn dnb pherr wacmd_pfd",
+             "XPFD vdd 0 ref fb vdd up upb dn dnb pherr wacmd_pfd",
              "XCP vdd 0 up upb dn dnb en pr d d d d iref out nz wacmd_cp",
              # the PFD's output latches are bistable at the operating point (.nodeset did not
              # hold): .ic starts them idle (UP = DN = 0), as after a reset, so the pump starts settled

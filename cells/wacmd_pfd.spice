@@ -1,13 +1,5 @@
 * wacmd_pfd: tri-state PFD with a phase window
-*
-* UP rises on REF's rising edge, DN on FB's; when both are high, RST (a NOR of the flip-flops'
-* inner nodes) clears them after about 100 ps, longer than the pump's switch turn-on (no dead
-* zone). UPB and DNB come through transmission gates matched to the output inverters. PHERR:
-* UP OR DN, sampled by a static flip-flop at the earlier input edge delayed by five inverters,
-* is high when a pulse outlasts the window (about 165-315 ps over corners).
-* Each flip-flop: node A is charged while the input and RST are low and discharged by RST;
-* node B (not UP) falls on the input edge while A is high and rises when A falls.
-.subckt wacmd_pfd VDD VSS REF FB UP UPB DN DNB PHERR
+.subckt wacmd_pfd VDD VSS REF FB RSTB UP UPB DN DNB PHERR
 
 * ---- input buffers: two inverters each, the same on REF and FB but for XRI1N (equal delay) ----
 * REF high is only VDD-0.2: the first inverter's pMOS is then at Vsg 0.2 V (off); its nMOS wins
@@ -37,8 +29,9 @@ XUA1 UN1 R VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=
 XUA2 UA RST UN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * discharge of A by RST; 1.5 um: part of the reset path, kept fast
 XUA3 UA RST VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
-* pull-up of B when A falls (ends the UP pulse); 4 um: fast reset, beats the weak keeper
-XUB1 UB UA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* pull-up of B when A falls (ends the UP pulse); 6 um: fast reset, beats the weak keeper (4 um
+* gave a 151 ps reset at ss_hot once the junctions were in, against 150)
+XUB1 UB UA VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * pull-down of B: input high AND A high; 2 um each (series pair) sets UP fast on the edge
 XUB2 UB R UN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * second device of the series pull-down, gated by A
@@ -64,7 +57,7 @@ XDA2 DA RST DN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD
 * as XUA3
 XDA3 DA RST VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
 * as XUB1
-XDB1 DB DA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XDB1 DB DA VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * as XUB2
 XDB2 DB F DN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * as XUB3
@@ -82,72 +75,93 @@ XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.
 * as XUT2
 XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* ---- reset: RST = NOR(B_up, B_dn) = UP AND DN, taken from the flip-flops' own nodes ----
-* three gate delays (NOR, A falls, B rises) make the reset pulse: ~100 ps at tt
-* NOR series pull-up pMOS (B_up input); 4 um: the two series pMOS drive four gates on RST
+* ---- reset: RST = UP AND DN (NOR of the flip-flops' inner nodes) OR NOT RSTB ----
+* three gate delays (RST rises, A falls, B rises) make the reset pulse
+* series pull-up pMOS (B_up input); 4 um: the two series pMOS drive four gates on RST (5.5 um cut
+* the reset more but a faster RST raised the charge's slope near zero from 27 to 43 uA, review R5)
 XRN1 RN1 UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* NOR series pull-up pMOS (B_dn input), same size
+* series pull-up pMOS (B_dn input), same size
 XRN2 RST DB RN1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* NOR pull-down nMOS (B_up input); 1 um: RST's fall only re-arms the flip-flops
-XRN3 RST UB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* NOR pull-down nMOS (B_dn input)
-XRN4 RST DB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* RSTB low holds RST high (UP, DN cleared, their A nodes held low); min size: a static level
+XRN7 RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pull-down nMOS (B_up input); 1 um: RST's fall only re-arms the flip-flops
+XRN3 RST UB RN3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* pull-down nMOS (B_dn input)
+XRN4 RST DB RN3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* RSTB's foot under both pull-downs; 2 um, their sum, so RST falls as fast as without it
+XRN6 RN3 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
-* ---- phase window: X = UP OR DN, CK = (REF OR FB) delayed, PHERR = X sampled at CK's rise ----
+* ---- phase window: the PFD's pulse X = UP OR DN sets a latch; the latch's edge, delayed by
+* the line, samples X into PHERR and then clears the latch ----
 * NOR pull-up series pMOS (UP input); 2 um: XB rises as fast as it falls, so X is not stretched
 XWN1 WN1 UP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * NOR pull-up series pMOS (DN input)
 XWN2 XB DN WN1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* NOR pull-down nMOS (UP input); min size
+* NOR pull-down nMOS (UP input); min size: the same load on UP as on DN
 XWN3 XB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * NOR pull-down nMOS (DN input)
 XWN4 XB DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* X = UP OR DN, the flip-flop's data; min-size inverter
+* X = UP OR DN, the latch's set and the flip-flop's data; 2:1 inverter
 XWX1 X XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * data inverter nMOS
 XWX2 X XB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* the delay line starts from the input edges, NOR(R, F), not from UP OR DN: those last only the
-* ~100 ps reset pulse at lock, which the slow line swallowed (CK never rose, PHERR stuck once set)
-* NOR(R, F) series pull-up pMOS (R input), 2 um: symmetric edges
-XWE1 WE1 R VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* NOR(R, F) series pull-up pMOS (F input)
-XWE2 RFB F WE1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* NOR(R, F) pull-down nMOS (R input), min size
-XWE3 RFB R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* NOR(R, F) pull-down nMOS (F input), min size
-XWE4 RFB F VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* window delay line: four inverters with 0.35 um channels and one of 0.25 um (slow, low power),
-* RFB to CK (= the earlier input edge, late): X is sampled at CK's rise
-XWD1P W1 RFB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* delay nMOS, 0.35 um channel
-XWD1N W1 RFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* delay stage 2
-XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* delay stage 2 nMOS
-XWD2N W2 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* delay stage 3
-XWD3P W3 W2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* delay stage 3 nMOS
-XWD3N W3 W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* delay stage 4
-XWD4P W4 W3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* delay stage 4 nMOS
-XWD4N W4 W3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* delay stage 5 gives CK; L=0.5 sets the window (L=0.25 let PHERR set at 105 ps at ff_cold,
-* L=0.35 at 135)
-XWD5P CK W4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* delay stage 5 nMOS, L=0.5
-XWD5N CK W4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* window latch, the PFD's own flip-flop again: WA is charged while X and CLR are low and
+* discharged by CLR; WB falls on X's rise while WA is high (the latch set), rises when WA falls.
+* Set only by a rise of X: cleared while X is still high, it stays clear until X falls.
+* precharge of WA, X input; min size, as the flip-flops' A: WA carries a fifth of A's gate
+* load, so the latch re-arms before the PFD can make its next pulse
+XLA1 LN1 X VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* precharge of WA, CLR input (no fight with the discharge), min size
+XLA2 WA CLR LN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* discharge of WA by CLR; min size: the clear has a line's delay to act
+XLA3 WA CLR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pull-up of WB when WA falls (clears the latch); 0.84 um against the weak keeper
+XLB1 WB WA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* pull-down of WB: X high AND WA high; 0.84 um each, so the ~75 ps pulse at lock (ff_cold) sets it
+XLB2 WB X LN2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* second device of the series pull-down, gated by WA
+XLB3 LN2 WA VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* weak keeper of WB high (latch clear): long L, min W, overridden by the set
+XLK1 WB W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* weak keeper of WB low (latch set): long L, min W, overridden by the clear
+XLK2 WB W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* window delay line, WB to CK (CK rises Tw after X rises): three inverters, the first at min L
+* (it drives the keepers), the others with 0.5 um channels: slow, low power (five inverters put
+* the threshold at about 350 ps at tt; three with 0.35 um channels at about 120 ps)
+* stage 1, pMOS: W1 rises as the latch sets
+XWD1P W1 WB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* stage 1 nMOS, min size
+XWD1N W1 WB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 2 pMOS, 0.5 um channel
+XWD2P W2 W1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* stage 2 nMOS: its fall of W2 sets the window; 0.46 um centres it in 150-350 ps over corners
+* (0.42: 178-338 ps, 0.5: 170-312)
+XWD2N W2 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.46 L=0.5 AD=0.1334 AS=0.1334 PD=1.5 PS=1.5
+* stage 3 pMOS gives CK's rise, 0.5 um channel
+XWD3P CK W2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* stage 3 nMOS, 0.5 um channel
+XWD3N CK W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * CKB = not CK: restores a sharp edge and is the flip-flop's complementary clock; min size
 XWC1 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * clock inverter nMOS
 XWC2 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-
 * CKD = not CKB: a sharp clock for the flip-flop (CK itself has the delay line's slow edge;
 * with slow clock edges the master's input and feedback gates overlapped and M hung mid-rail)
 XWC3 CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * sharp clock inverter nMOS, min size
 XWC4 CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* CLR = NAND(CKB, RSTB): clears the latch once CK has risen (the sample is taken), or while
+* RSTB is low; min sizes, it drives two min gates. pMOS on CKB
+XCL1 CLR CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pMOS on RSTB
+XCL2 CLR RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on CKB
+XCL3 CLR CKB CL1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on RSTB
+XCL4 CL1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
 * static master-slave flip-flop, positive edge: master open while CK low, slave while CK high
 * master input gate (open at CK low), min size
 XFM1 X CKB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -170,10 +184,15 @@ XFM8 MF CKB M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1
 XFS1 MB CKD S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave input gate pMOS
 XFS2 MB CKB S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* slave inverter S -> SB, min size
+* slave gate SB = NAND(S, RSTB): RSTB low makes SB high, so the feedback holds S low (PHERR 1)
+* after the release; pMOS on S, 2:1 as the master's inverter
 XFS3 SB S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* slave inverter nMOS
-XFS4 SB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pMOS on RSTB, min size (a static level)
+XFS9 SB RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on S, min size
+XFS4 SB S FS1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on RSTB, min size
+XFS10 FS1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback inverter SB -> SF, min size (as XFM5)
 XFS5 SF SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback inverter nMOS, min size
@@ -182,10 +201,14 @@ XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=
 XFS7 SF CKB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback gate pMOS
 XFS8 SF CKD S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* PHERR output inverter (S = not X sampled): drives the logic's synchroniser, 2:1 sizing
+* PHERR = NAND(S, RSTB) (S = not X sampled): drives the logic's synchroniser; 1 um pMOS on S
 XFO1 PHERR S VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* PHERR output nMOS
-XFO2 PHERR S VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+* pMOS on RSTB: PHERR high at once while RSTB is low; min size (a static level)
+XFO3 PHERR RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on S; 1 um, twice the inverter's 0.5 for the two-high stack
+XFO2 PHERR S FO1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* series nMOS on RSTB, as XFO2
+XFO4 FO1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * wire loads, floorplan sketch: PFD outputs run ~30 um to the pump, reset net spans both halves
 * wire load, floorplan sketch

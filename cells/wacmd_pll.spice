@@ -13,7 +13,7 @@ Xring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN w
 * divide by D half-cycles of the shadow
 Xdiv VDD VSS SHP SHN RSTB D0 D1 D2 D3 DIV wacmd_div
 * phase-frequency detector with the phase window
-Xpfd VDD VSS PREF FBD UP UPB DN DNB PHERR wacmd_pfd
+Xpfd VDD VSS PREF FBD RSTB UP UPB DN DNB PHERR wacmd_pfd
 * pump, Icp = D x 1 uA; PRESET drives CP and C1's plate NZ
 Xcp VDD VSS UP UPB DN DNB CP_EN PRESET D0 D1 D2 D3 IREF CPO NZ wacmd_cp
 * passive filter, capacitors to VRING

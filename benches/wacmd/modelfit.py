@@ -336,7 +336,7 @@ def pump_run(c, i_ring, vring, t_refd_guess, timeout_s=900):
         "Xi vr 0 ref hi lo lo hi inj refd wacmd_inj",
         "Bmid mid 0 V = 0.5*v(vr)",
         f"Xsw mid inj mid 0 sky130_fd_pr__nfet_01v8 W={wsw} L={lsw}",
-        "Xpfd vdd 0 refd fb up upb dn dnb pherr wacmd_pfd",
+        "Xpfd vdd 0 refd fb hi up upb dn dnb pherr wacmd_pfd",
         "Xcp vdd 0 up upb dn dnb hi lo hi hi hi hi ir out nz wacmd_cp",
         f"Vo out 0 {vring / 2:.6g}",
         f".ic v(xpfd.ub)={v} v(xpfd.db)={v}",

@@ -11,7 +11,7 @@ and "Budgets"); each block's own rows stand in signoff/benches/BLOCK.toml.
 | wacmd_ring | VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN | VRING | B0..B2 at VDD levels; INJ 0..VRING; outputs 0..VRING |
 | wacmd_inj | VRING VSS REF EN T0 T1 T2 INJ REFD | VRING | REF, EN, T0..T2 at VDD levels; INJ, REFD 0..VRING |
 | wacmd_div | VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV | VDD | CKP, CKN 0..VRING; RSTB (active low), D0..D3 (D = 2N = 10..15), DIV at VDD levels |
-| wacmd_pfd | VDD VSS REF FB UP UPB DN DNB PHERR | VDD | REF 0..VRING (REFD); FB, outputs at VDD levels |
+| wacmd_pfd | VDD VSS REF FB RSTB UP UPB DN DNB PHERR | VDD | REF 0..VRING (REFD); FB, RSTB (active low, the divider's), outputs at VDD levels |
 | wacmd_cp | VDD VSS UP UPB DN DNB EN PRESET D0 D1 D2 D3 IREF OUT NZ | VDD | IREF: 10 uA sourced into the pin; OUT to the filter's CP; NZ to C1's top plate |
 | wacmd_lpf | VRING CP CTRL NZ | none (passive) | capacitors return to VRING |
 | wacmd_bias | VDD VSS EN SU VRING IREF | VDD | EN, SU (start-up switch, on during reset and BIAS_WAIT) at VDD levels |
@@ -31,3 +31,27 @@ and "Budgets"); each block's own rows stand in signoff/benches/BLOCK.toml.
 | wacmd_bias | 1.0 mW with the VRING follower; VRING rejection >= 20 dB at 10 MHz; VRING within 5 mV of final before BIAS_WAIT ends |
 | wacmd_trk | 0.1 mW (tt); unity gain <= 3 kHz; VTRK 0.3 .. VRING - 0.3 V; window flags at 0.4 V and VRING - 0.4 V |
 | wacmd_obuf | 2.0 mW (tt, 100 fF); duty 50 +- 5 %; no runt pulse on enable; ripple share 2 ps |
+
+## How each block works
+
+### wacmd_pfd
+
+UP rises on REF's rising edge, DN on FB's; when both are high, RST (a NOR of the flip-flops'
+inner nodes) clears them after about 100 ps, longer than the pump's switch turn-on (no dead
+zone). UPB and DNB come through transmission gates matched to the output inverters. Each
+flip-flop: node A is charged while the input and RST are low and discharged by RST; node B (not
+UP) falls on the input edge while A is high and rises when A falls.
+
+Phase window (review R23): the PFD's own pulse starts it. X = UP OR DN; its rise from both low
+sets a latch built as the flip-flops are (WA charged while X and CLR are low, WB falling on X's
+rise while WA is high). WB's fall runs through three inverters (the last two with 0.5 um
+channels) to CK; at CK's rise, Tw after X's rise, a static master-slave flip-flop takes X, and
+PHERR holds that value until the next sample. CLR = NAND(CKB, RSTB) then clears the latch,
+which sets again only on X's next rise from low, so each pulse is sampled once, whichever input
+leads and whatever DIV's duty: PHERR is 1 for the cycle after a pulse longer than the window
+and 0 after a shorter one. The pfd bench's pherr_threshold_ps is Tw read as an input offset.
+
+RSTB (review R29), low: RST is held high, so UP and DN clear and their A nodes stay low (an
+input that is high at the release sets nothing until its next rise); CLR is held high (the latch
+clear); PHERR, a NAND of the slave's node and RSTB, goes high, and the slave's own gate
+SB = NAND(S, RSTB) makes its feedback hold PHERR high after the release until the first sample.
