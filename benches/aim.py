@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Aim bench
-
-Where REFD comes against the injection's lock point, untrimmed (review F1, F3), at N = 7.5:
-the band the logic would choose, the ring's free-running fit with the divider's clock-to-DIV
-(t_div, from stage 1's crossing), the phase-response curve and its zero x0 (the unperturbed
-crossing after INJ's fall), and REFD at TRIM code 4 driving the PFD's input, all on the fitted
-VRING. REFD should rise x0 + t_div after INJ's fall; the PFD and pump's own zero is printed
-apart.
-"""
+"""aim bench: REFD against the injection's lock point, untrimmed."""
 import os
 import sys
 import threading

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""cpdum bench: the pump's dummy node through one-sided pulses.
-
-wacmd_pfd drives wacmd_cp (D = 15); three copies hold OUT at 0.4 V, VRING/2 and VRING - 0.4.
-REF and FB come 5 ns apart at a 10 ns pitch, twice with FB early (DN alone), twice with
-REF early (UP alone). While one side conducts alone, the other's current runs into DUM; when a
-switch turns from DUM to OUT, DUM should sit at OUT. Prints dum_error_mv, the worst |DUM - OUT|
-where UP or DN rises (each pulse's first and late edges), dum_error_dn_mv, dum_error_up_mv and
-dum_error_first_mv by kind of edge, and dum_peak_mv during the pulses.
-"""
+"""cpdum bench: the pump's dummy node through one-sided pulses."""
 import os
 import sys
 

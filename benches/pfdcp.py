@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""pfdcp bench: static phase error of wacmd_pfd and wacmd_cp.
-
-A run is one mismatch sample, one part: one PFD and one pump (D = 15, ideal 10 uA IREF) with OUT
-held at 0.4 V, VRING/2 and VRING - 0.4 in turn (a .control loop; the sample's mismatch stays).
-REF (0..VRING) and FB come in pairs 1.5 ns apart: a zero-offset pair sets the state, then
-REF - FB = -25 and +25 ps; the net charge into OUT around each pair gives charge against
-offset, and its zero the static error (a wider pair at +-150 ps if the zero lies outside).
-Prints static_error_ps (the worst of the three, signed), the three errors and charge_gain_ua.
-"""
+"""pfdcp bench: static phase error of wacmd_pfd and wacmd_cp."""
 import os
 import sys
 

@@ -142,6 +142,13 @@ share only. The ring's band transients take 1/(50.37 f_top) steps and the ISF ru
 The ring's fits and phase-response curve at N = 7.5, REFD's place against INJ's fall, and the
 PFD and pump's zero: replica_residual_ps = REFD - INJ's fall - (lock point + clock-to-DIV).
 
+Where REFD comes against the injection's lock point, untrimmed (review F1, F3), at N = 7.5:
+the band the logic would choose, the ring's free-running fit with the divider's clock-to-DIV
+(t_div, from stage 1's crossing), the phase-response curve and its zero x0 (the unperturbed
+crossing after INJ's fall), and REFD at TRIM code 4 driving the PFD's input (its RSTB high), all
+on the fitted VRING. REFD should rise x0 + t_div after INJ's fall; the PFD and pump's own zero
+is printed apart.
+
 ## ring, on the drawn ring (signoff/ring.toml)
 
 The same bench (benches/ring.py) in the drawn ring's configuration: signoff builds nothing, so
@@ -150,3 +157,59 @@ build/lvs/wacmd_ring.spice (the schematic without its Cw_* floorplan wire loads,
 LVS compares); signoff then runs DRC, LVS and a capacitance extraction and hands the bench the
 extracted ring in place of the schematic, with wacmd_bias (not drawn) as its schematic. Its
 figure ring.fmax_mhz is the row range_high_extracted.
+
+## pfd
+
+wacmd_pfd with wacmd_cp: dead zone, reset, phase window, RSTB and power (benches/pfd.py; rows
+pfd_* in signoff/benches/pfdcp.toml). Five decks, two at a time.
+
+- Charge against offset: the PFD drives the pump (D = 15, OUT held at VRING/2, RSTB high); edge
+  pairs 1.5 ns apart, each with its own REF - FB offset, after a zero-offset pair. Charge against
+  offset (-50..50 ps): nonmonotonic_count, deadzone_ps (steps within +-20 ps under half the
+  outer gain), gain_shortfall_ps, gain_min_pct. reset_ps: the wider of UP and DN at zero
+  offset. power_mw: the PFD's energy over one zero-offset pair at 100 MHz.
+- Threshold: a second run, pairs 3 ns apart: pherr_threshold_ps (first offset of a 110..350 ps
+  sweep that sets PHERR, less half a step) and pherr_fail_count (PHERR set at +-100 ps or clear
+  at +-400 ps).
+- Slip runs (review R23), one deck for each DIV duty, D = 10 (DIV high 6 of 10 shadow
+  half-cycles, the divider's 3 of 5 CK cycles) and D = 13 (9 of 13: 4.5 of 6.5), each with two
+  PFDs: REF at 100 MHz (0..VDD - 0.2, high 6.1 ns, the middle of REFD's 5.9-6.3 ns in the
+  review) against DIV 1 % slow (period 10 ns / 0.99) and 1 % fast (10 ns / 1.01), FB's first
+  edge 50 ps after REF's, for 100 REF cycles, so that the offset walks once through a whole
+  period. Each run starts from RSTB low (released at 1 ns; no .ic). The pump is left out (it
+  would cost three times the CPU): UP and DN carry 3 fF, UPB and DNB 4 fF for its input gates;
+  steps of up to 50 ps (at tt, D = 10, the same judgement as 10 ps steps). Each pulse of UP OR
+  DN from both low is judged: its offset is from the input edge that started it (the one whose
+  output rose) to the other input's next edge; its window samples are the rises of the PFD's
+  internal clock CK (xpfd.ck) before the next pulse, and PHERR is read 0.5 ns after its sample.
+  A failure is a pulse with no sample or more than one, PHERR 0 after a pulse whose offset is
+  beyond pherr_threshold_ps (this run's), or 1 after one inside it; offsets within 30 ps of the
+  threshold are not judged. Figures: pherr_slip_fail_count, pherr_slip_judged_count,
+  pherr_slip_dontcare_count, and each run's failures and pulses.
+- RSTB run (review R29), PFD and pump: a zero-offset pair (PHERR 0), then REF alone (a stale
+  UP); RSTB falls 0.25 ns after that REF edge (before the window samples the pulse), stays low
+  through the next REF edge with FB held low, and rises 5 ns after it, with REF high; then FB
+  comes 0.3 ns before each of three REF edges. rstb_fail_count: UP high, DN high or PHERR low
+  from 1 ns after RSTB's fall to its rise. rstb_longest_pulse_ns: the longest UP or DN pulse
+  after the release, which reads the 0.3 ns lead plus the reset; a stale UP would last about
+  9.7 ns.
+
+## pfdcp
+
+Static phase error of wacmd_pfd and wacmd_cp (benches/pfdcp.py). A run is one mismatch sample,
+one part: one PFD (RSTB high) and one pump (D = 15, ideal 10 uA IREF) with OUT held at 0.4 V,
+VRING/2 and VRING - 0.4 in turn (a .control loop; the sample's mismatch stays). REF (0..VRING)
+and FB come in pairs 1.5 ns apart: a zero-offset pair sets the state, then REF - FB = -25 and
++25 ps; the net charge into OUT around each pair gives charge against offset, and its zero the
+static error (a wider pair at +-150 ps if the zero lies outside). Prints static_error_ps (the
+worst of the three, signed), the three errors and charge_gain_ua.
+
+## cpdum
+
+The pump's dummy node through one-sided pulses (benches/cpdum.py). wacmd_pfd (RSTB high) drives
+wacmd_cp (D = 15); three copies hold OUT at 0.4 V, VRING/2 and VRING - 0.4. REF and FB come
+5 ns apart at a 10 ns pitch, twice with FB early (DN alone), twice with REF early (UP alone).
+While one side conducts alone, the other's current runs into DUM; when a switch turns from DUM
+to OUT, DUM should sit at OUT. Prints dum_error_mv, the worst |DUM - OUT| where UP or DN rises
+(each pulse's first and late edges), dum_error_dn_mv, dum_error_up_mv and dum_error_first_mv by
+kind of edge, and dum_peak_mv during the pulses.
