@@ -220,6 +220,85 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### wacmd_pfd: the junctions, the window from the PFD's pulse, RSTB (reviews R34, R23, R29)
+Runs: the clean-clone CI run at commit 1412afc (before the junctions); "junctions" is
+`WACMD_NGSPICE_JOBS=2 signoff sim signoff/wacmd.toml BENCH --corner C -j 2` for BENCH = pfd,
+cpdum, pfdcp at each corner C on a copy of commit e71bcb2 (the junctions alone); "redesign" is
+the same command on commit c7e44e9. pfdcp: mean and mean +- 3 sigma of its 30 samples.
+
+| Figure (corner) | CI, 1412afc | junctions, e71bcb2 | redesign, c7e44e9 |
+|---|---|---|---|
+| reset_ps (tt / ss_hot / ff_cold) | 101.4 / 130.4 / 77.4 | 115.0 / 150.9 / 86.2 | 105.8 / 140.5 / 77.7 |
+| pherr_threshold_ps | 235 / 315 / 165 | 235 / 325 / 165 | 225 / 325 / 175 |
+| power_mw (tt) | 0.0542 | 0.0622 | 0.0637 |
+| charge_gain_ua (pfd bench) | 25.0 / 33.1 / 22.7 | 22.7 / 28.1 / 21.2 | 24.0 / 29.8 / 23.3 |
+| deadzone_ps, nonmonotonic_count | 0, 0 at each | 0, 0 at each | 0, 0 at each |
+| static error mean, tt | 3.2 (-14.5...20.9) | 1.6 (-20.0...23.2) | 2.0 (-21.6...25.6) |
+| static error mean, ss_hot | 2.7 (-17.3...22.7) | -0.9 (-24.6...22.8) | 1.0 (-25.3...27.2) |
+| static error mean, ff_cold | 5.4 (-9.9...20.8) | 5.1 (-13.4...23.5) | 5.3 (-16.3...26.8) |
+| cpdum dum_error_mv | 4.27 / 5.53 / 3.11 | 4.24 / 5.20 / 3.10 | 4.24 / 5.21 / 3.09 |
+| pherr_slip_fail_count (of 390 judged) | no case | no case | 0 / 0 / 0 |
+| rstb_longest_pulse_ns, rstb_fail_count | no port | no port | 0.415, 0 / 0.452, 0 / 0.386, 0 |
+
+- The junctions alone lengthened the reset by 11-16 % (ss_hot 150.9 ps, over the row's 150),
+  raised the PFD's power 15 % at tt, widened the static error's sigma from 5.9 to 7.2 ps (tt;
+  6.7 to 7.9 ss_hot, 5.1 to 6.2 ff_cold) and lowered the charge's slope; the threshold moved
+  10 ps at ss_hot only, the dummy node's error by at most 0.33 mV.
+- pfd_reset_width at ss_hot (junctions, 150.9 ps). Cause: the reset runs RST up, A down, B up,
+  and each of those nodes now carries its devices' drain junctions, B the most (its 4 um
+  pull-up). Attempts (scratch decks of the pfd bench's zero-offset pairs, nodes probed): RST's
+  series pull-ups 4 to 5.5 um gave 136 ps, but the charge's slope at +-25 ps (pfdcp's pairs,
+  tt, no mismatch) rose from 27 to 43 uA and its zero from 0.7 to 2.6 ps: a faster RST ends
+  the two sides before the late side has settled (the R5 effect); rejected. The output
+  inverters' nMOS 1 to 1.5 um gave 137 ps and moved the zero to 2.0 ps (UP against UPB);
+  rejected. Fix: B's pull-up (XUB1, XDB1) 4 to 6 um: 140 ps at ss_hot, slope 29.9 uA, zero
+  0.75 ps.
+- The window (R23). The old sample clock, NOR(REF, FB) through the line, has no edge when one
+  input rises while the other is high. Now UP OR DN sets a latch of the flip-flops' own kind,
+  its edge runs through the line to CK, the flip-flop samples UP OR DN, and CK clears the latch,
+  which sets again only on the next rise from both low (doc/blocks.md). First cut, the old
+  five-inverter line from the latch: PHERR never set between 110 and 350 ps at tt (the pfd
+  bench's error): the latch and UP OR DN add four gate delays; CK came 571 ps after UP OR DN
+  rose (threshold about 350 ps). Three inverters with 0.35 um channels: 100-140 ps (tt); with
+  0.5 um channels in the last two: 220-240 / 320-340 / 160-180 ps (tt / ss_hot / ff_cold,
+  scratch sweeps at 20 ps steps), and 234 / 338 / 178 ps after B's 6 um pull-up (4 ps steps;
+  a shorter reset shortens the pulse). The second stage's nMOS 0.42 to 0.46 um centred it in
+  the row's 150-350 ps: 230 / 322 / 174 ps (0.5 um: 226 / 312 / 170).
+- The slip case's first decks (each PFD with its pump, steps of at most 10 ps) took 5.5 CPU-
+  minutes each at tt, four decks a corner. The pump left out for capacitors standing for its
+  input gates and steps of up to 50 ps: 35-40 s a deck, the same judgement as 10 ps steps at
+  tt, D = 10 (0 failures, 97 and 98 pulses judged, 2 each not). The whole pfd bench now takes
+  2 min 23 s of user time at tt (77 s on two cores) against 46 s at e71bcb2 (`time signoff
+  sim signoff/wacmd.toml pfd --corner tt`).
+- The case finds R23 in the old cell: e71bcb2's wacmd_pfd (RSTB added as an unused port) in
+  the slip decks at ff_cold, judged against 165 ps: 59, 60, 68 and 60 failures of 98 judged
+  pulses (D = 10 slow and fast, D = 13 slow and fast; scratch run on the bench's decks).
+- RSTB: UP clears 0.34 / 0.44 / 0.26 ns after RSTB falls (tt / ss_hot / ff_cold, the
+  redesign's RSTB runs), PHERR rises after 0.14 / 0.17 / 0.11 ns: RSTB pulls RST up through a
+  min-size pMOS, kept small so as not to load the reset node; the logic holds RSTB low for
+  whole REF cycles, so the bench's check starts 1 ns after the fall.
+- The PFD's own wrap near a period (scratch, ss_hot, the bench's slip deck with DIV 0.2 %
+  slow from a REF lead of 9.15 ns): from a lead of about 9.29 ns, A's precharge (two min pMOS
+  in series) is not done when the next REF edge comes, so UP starts late (0.64 ns at 9.33 ns),
+  and at 9.35 ns the edge is lost: the PFD reads FB leading by 0.63 ns instead, still beyond
+  the window (PHERR 1 throughout, one sample a pulse). B's 6 um pull-up loads A and brought
+  the wrap in from about 9.45 ns (a variant with RST's pull-ups at 5.5 um and B's at 4 um).
+  Not changed: PHERR reads right across it, as long as the reset and A's precharge outlast
+  the window. In the redesign's 1 % runs the longest pulses judged were 9.26-9.44 ns at
+  ss_hot (9.46-9.65 tt, 9.65 ff_cold), the shortest gap between pulses 692 ps (519 tt, 399
+  ff_cold).
+- pfdcp_3sigma stays missed (pending). A sample's mismatch draws are not tied to the devices:
+  one unconnected device added at the head of e71bcb2's wacmd_pfd moved the first six samples'
+  static errors at tt from 11.8, 5.8, -1.2, -2.2, 6.9, -5.3 to 12.9, 8.3, -4.2, -3.1, -9.3,
+  4.5 ps (scratch, `--samples 6`), so the 30-sample spreads above move by more than the design
+  does. With 100 samples (`signoff sim
+  signoff/wacmd.toml pfdcp --corner C -j 2 --samples 100`), junctions (e71bcb2) against the
+  redesign (c7e44e9): tt -23.5...23.6 (sigma 7.86) against -20.9...21.7 (7.10); ss_hot
+  -28.1...23.0 (8.52) against -25.4...22.7 (8.03); ff_cold -16.1...24.6 (6.78) against
+  -14.8...23.9 (6.44): the window and the reset's fix do not widen it.
+- Not rerun here: the loop and agree benches. Their whole-PLL decks hold the PFD cleared until
+  their RSTB rises (before, a REF edge before the divider's release could leave a stale UP).
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
