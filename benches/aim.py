@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Aim bench
-
-Where REFD comes against the injection's lock point, untrimmed (review F1, F3), at N = 7.5:
-the band the logic would choose, the ring's free-running fit with the divider's clock-to-DIV
-(t_div, from stage 1's crossing), the phase-response curve and its zero x0 (the unperturbed
-crossing after INJ's fall), and REFD at TRIM code 4 driving the PFD's input, all on the fitted
-VRING. REFD should rise x0 + t_div after INJ's fall; the PFD and pump's own zero is printed
-apart.
-"""
+"""aim bench: REFD against the injection's lock point, untrimmed."""
 import os
 import sys
 import threading
@@ -43,7 +35,7 @@ def refd_rise(c, vring):
         f"Vref ref 0 PULSE(0 {v} {T_REF} 50p 50p {fit.TREF / 2 - 50e-12} {fit.TREF})",
         "Xi vr 0 ref hi lo lo hi inj refd wacmd_inj",
         "Cinj inj 0 10f",
-        "Xp vdd 0 refd lo up upb dn dnb ph wacmd_pfd",
+        "Xp vdd 0 refd lo vdd up upb dn dnb ph wacmd_pfd",
         f".tran 2p {T_REF + 2.5 * fit.TREF} 0 2p",
     ]
     d = spice.run(c, "refd_aim", "\n".join(lines), vectors=["v(refd)"], timeout_s=300)

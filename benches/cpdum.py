@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""cpdum bench: the pump's dummy node through one-sided pulses.
-
-wacmd_pfd drives wacmd_cp (D = 15); three copies hold OUT at 0.4 V, VRING/2 and VRING - 0.4.
-REF and FB come 5 ns apart at a 10 ns pitch, twice with FB early (DN alone), twice with
-REF early (UP alone). While one side conducts alone, the other's current runs into DUM; when a
-switch turns from DUM to OUT, DUM should sit at OUT. Prints dum_error_mv, the worst |DUM - OUT|
-where UP or DN rises (each pulse's first and late edges), dum_error_dn_mv, dum_error_up_mv and
-dum_error_first_mv by kind of edge, and dum_peak_mv during the pulses.
-"""
+"""cpdum bench: the pump's dummy node through one-sided pulses."""
 import os
 import sys
 
@@ -58,7 +50,7 @@ def main():
     vecs = []
     for j, v in enumerate(volts):
         lines += [f"VO{j} out{j} 0 {v:.6g}", f"IREF{j} vdd iref{j} 10u",
-                  f"XPFD{j} vdd 0 ref fb up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
+                  f"XPFD{j} vdd 0 ref fb vdd up{j} upb{j} dn{j} dnb{j} pherr{j} wacmd_pfd",
                   f"XCP{j} vdd 0 up{j} upb{j} dn{j} dnb{j} en pr d d d d iref{j} out{j} nz{j} wacmd_cp",
                   # the PFD's latches are bistable at the operating point: start them idle
                   f".ic v(xpfd{j}.ub)={c.vdd:.4g} v(xpfd{j}.db)={c.vdd:.4g}"]
