@@ -474,10 +474,19 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - No schematic carries junction areas: every drain and source junction is missing from
        every simulation.
      - high (every block's speed and margins optimistic)
-     - Not built yet: AD, AS, PD and PS on every device from the kit's generator's geometry;
-       pending (review-R34-junctions).
-     - A pytest over cells/; the block benches' rows.
-     - Not run (not built).
+     - Every MOS device in cells/ gives AD, AS, PD and PS from the kit's xschem device
+       symbols' geometry (0.29 um of diffusion beyond the gate, nf = 1: AD = AS = 0.29 W,
+       PD = PS = 2 (W + 0.29)), commit e71bcb2.
+     - A pytest over cells/ (each MOS instance's four values against that geometry, and a
+       bad case in tests/cases); the block benches at every corner against the CI run at
+       1412afc (design notes, "Junction areas").
+     - The pytest passes (make pytest). Every ring band 12 to 16 % slower: range_high
+       815.7 (tt), 725.2 (ss_hot), 895.3 (ff_cold), MHz, missed at ss_hot, so the loop,
+       ripple, aim, agree and model benches give no figure at ss_hot until the ring's
+       redesign (review R22); the PFD's reset 150.9 ps at ss_hot, mended by B's pull-up
+       (140.5 ps); the buffer's duty error 0.29 to 1.13 %, met; the divider's margin and the
+       injector's width in the design notes (`signoff sim signoff/wacmd.toml BENCH --corner
+       C`, commits e71bcb2 and the branches merged after it).
 
 The project's own cases
 -----------------------
