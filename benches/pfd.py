@@ -25,7 +25,8 @@ DIV_HIGH = {10: 6 / 10, 13: 9 / 13}
 SLIP = {"slow": 1 / 0.99, "fast": 1 / 1.01}   # DIV's period over REF's
 N_SLIP = 100             # REF cycles a slip run
 T_REL = 1.0e-9           # RSTB's release: the runs start from the PFD's own reset, no .ic
-T_S0 = 2.0e-9            # first REF edge of a slip run
+T_S0 = 5.0e-9            # first REF edge of a slip or RSTB run: after the PFD's own release
+                         # (RSTB's rise at T_REL and the release's delay, up to ~3 ns)
 X0_SLIP = 50e-12         # FB's first edge after REF's: offsets then sweep a whole period
 DONT_CARE = 30e-12       # offsets within this of the threshold are not judged
 READ_AFTER = 0.5e-9      # PHERR read this long after its sample (CK's rise)
@@ -36,6 +37,16 @@ RSTB_FALL = 0.25e-9      # after REF's edge: UP has risen, the window has not sa
 RSTB_CLEAR = 1e-9        # RSTB low has cleared UP and DN and set PHERR within this: the logic
                          # holds it low for whole REF cycles, so the PFD's reset node is not
                          # loaded with a fast RSTB path
+# RSTB released early (review R29): the logic's RSTB rises 0.20-0.64 ns after REF (dfrtp_1's
+# clock-to-Q over corners), REFD 0.37-0.56 ns; here RSTB rises each of RSTB_LEADS before a REFD
+# edge: 0.2 ns, and 0.5 ns, more than REFD's largest lag behind RSTB (0.36 ns; with no delay on
+# the release the PFD passes at 0.2 and 0.3 ns at tt but holds a 10.6 ns UP at 0.5 ns). DIV's
+# first edge comes one REF period later, DIV_EARLY before or DIV_LATE after the next REFD
+RSTB_LEADS = (0.2e-9, 0.5e-9)
+DIV_EARLY = 0.3e-9
+DIV_LATE = 0.5e-9
+PULSE_SLACK = 0.3e-9     # a pulse lasts its input offset plus the reset (at most 150 ps,
+                         # pfd_reset_width) and the edges: longer than offset + this fails
 
 
 def pwl(offsets, high, shift, pitch=PITCH):
@@ -174,6 +185,68 @@ def rstb_run(c):
     return longest, fails
 
 
+def rstb_early_run(c, lead):
+    """RSTB released LEAD before a REFD edge: a pair at zero offset, RSTB low from 3 ns after
+    it through the next REF edge, up LEAD before the one after; two PFDs, DIV's first edge
+    DIV_EARLY before (E) or DIV_LATE after (L) the next REFD. Returns (release delay: RSTB's rise
+    to RST's fall, longest UP or DN pulse after RSTB's rise, failures: a pulse longer than its
+    offset plus PULSE_SLACK, UP or DN high or PHERR low from RSTB_CLEAR after RSTB's fall to the
+    release)."""
+    ref = [T_S0 + k * T_REF for k in range(6)]
+    t_low = ref[0] + 3e-9
+    t_rel = ref[2] - lead
+    t_stop = ref[-1] + 2e-9
+    offs = {"e": -DIV_EARLY, "l": DIV_LATE}
+    lines = ["VDD vdd 0 {vdd}",
+             f"VRST rstb 0 pwl(0 0 {T_REL:.6e} 0 {T_REL + TR:.6e} {{vdd}} {t_low:.6e} {{vdd}} "
+             f"{t_low + TR:.6e} 0 {t_rel:.6e} 0 {t_rel + TR:.6e} {{vdd}})",
+             f"VREF ref 0 pwl({edges_pwl(ref, 'vdd-0.2', REF_HIGH)})"]
+    vecs = []
+    for tag, off in offs.items():
+        fb = ref[:1] + [r + off for r in ref[3:]]
+        lines += [f"VFB{tag} fb{tag} 0 pwl({edges_pwl(fb, 'vdd', DIV_HIGH[10] * T_REF)})",
+                  f"XPFD{tag} vdd 0 ref fb{tag} rstb up{tag} upb{tag} dn{tag} dnb{tag} pherr{tag} "
+                  "wacmd_pfd",
+                  # the pump's input gates, as in the slip runs
+                  f"CU{tag} up{tag} 0 3f", f"CUB{tag} upb{tag} 0 4f",
+                  f"CD{tag} dn{tag} 0 3f", f"CDB{tag} dnb{tag} 0 4f"]
+        vecs += [f"v(up{tag})", f"v(dn{tag})", f"v(pherr{tag})", f"v(xpfd{tag}.rst)"]
+    lines.append(f".tran 2p {t_stop:.6e} 0 10p")
+    d = spice.run(c, f"pfd_rstb_early_{lead / 1e-12:.0f}ps", "\n".join(lines), vectors=vecs)
+    t = d["x"]
+    half = c.vdd / 2
+    t_rise = t_rel + TR / 2
+    delay, longest, fails = 0.0, 0.0, 0
+    for tag, off in offs.items():
+        f_rst = meas.crossings(t, d[f"v(xpfd{tag}.rst)"], half, "fall")
+        f_rst = f_rst[f_rst > t_rise]
+        if f_rst.size == 0:
+            raise meas.MeasureError(f"RSTB early run {tag}, lead {lead:.3g} s: RST never falls "
+                                    "after RSTB's rise")
+        rel = f_rst[0]
+        delay = max(delay, rel - t_rise)
+        held = (t > t_low + RSTB_CLEAR) & (t < rel)
+        fails += int(np.any(d[f"v(up{tag})"][held] > half))
+        fails += int(np.any(d[f"v(dn{tag})"][held] > half))
+        fails += int(np.any(d[f"v(pherr{tag})"][held] < half))
+        worst = 0.0
+        for name in (f"v(up{tag})", f"v(dn{tag})"):
+            v = d[name]
+            r = meas.crossings(t, v, half, "rise")
+            f = meas.crossings(t, v, half, "fall")
+            r = r[r > t_rise]
+            first = (name == f"v(dn{tag})") == (off < 0)     # the pulses DIV's offset makes
+            if first and r.size < 3:
+                raise meas.MeasureError(f"RSTB early run {tag}, lead {lead:.3g} s: {r.size} "
+                                        f"{name} pulses, not 3")
+            for tr in r:
+                ff = f[f > tr]
+                worst = max(worst, (ff[0] if ff.size else t[-1]) - tr)
+        fails += int(worst > abs(off) + PULSE_SLACK)
+        longest = max(longest, worst)
+    return delay, longest, fails
+
+
 def main():
     c = spice.Corner()
     vring = c.vdd - 0.2
@@ -206,9 +279,14 @@ def main():
                           vectors=["v(pherr)"])
         jslip = {dd: pool.submit(slip_deck, c, dd) for dd in DIV_HIGH}
         jrst = pool.submit(rstb_run, c)
+        jearly = [pool.submit(rstb_early_run, c, lead) for lead in RSTB_LEADS]
         d, dph = jd.result(), jph.result()
         slips = {dd: j.result() for dd, j in jslip.items()}
         rst_longest, rst_fails = jrst.result()
+        early = [j.result() for j in jearly]
+    rel_delay = max(e[0] for e in early)
+    early_longest = max(e[1] for e in early)
+    early_fails = sum(e[2] for e in early)
     t = d["x"]
     half = c.vdd / 2
 
@@ -289,7 +367,10 @@ def main():
         spice.figure(f"pherr_slip_fail_d{dd}_{tag}", f)
         spice.figure(f"pherr_slip_pulses_d{dd}_{tag}", n)
     spice.figure("rstb_longest_pulse_ns", rst_longest * 1e9)
-    spice.figure("rstb_fail_count", rst_fails)
+    spice.figure("rstb_fail_count", rst_fails + early_fails)
+    spice.figure("rstb_early_longest_pulse_ns", early_longest * 1e9)
+    spice.figure("rstb_early_fail_count", early_fails)
+    spice.figure("release_delay_ns", rel_delay * 1e9)
 
 
 if __name__ == "__main__":

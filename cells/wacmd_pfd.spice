@@ -75,21 +75,50 @@ XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.
 * as XUT2
 XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* ---- reset: RST = UP AND DN (NOR of the flip-flops' inner nodes) OR NOT RSTB ----
+* ---- release: RSTD, the PFD's own reset, falls one NAND and one inverter after RSTB falls and
+* rises only a delay after RSTB rises, so the REFD edge that comes with the logic's release finds
+* the PFD still held (review R29); RSTB drives only this section
+* stage 1, RD1 = not RSTB; pMOS min size: RD1 back high at once when RSTB falls
+XRD1P RD1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 1 nMOS, min W, 2.5 um channel: its weak pull-down discharges XRD2P's long gate slowly,
+* half of the delay (L 2.5 for both long devices: release 1.23/1.83/2.77 ns at ff_cold/tt/ss_hot;
+* 2 for both: 0.92-2.11 ns; 3 for both: 1.59-3.52 ns)
+XRD1N RD1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 2 pMOS, min W, 2.5 um channel: the load of stage 1 (its gate) and a weak pull-up of RD2,
+* the other half of the delay
+XRD2P RD2 RD1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 2 nMOS, min size: RD2 back low at once when RSTB falls
+XRD2N RD2 RD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* RSTN = NAND(RSTB, RD2): rises as soon as RSTB falls, falls once RD2 has risen; 2:1 sizes at
+* twice the minimum, so it drives the output inverter's 3 um of gate fast. pMOS on RSTB
+XRD3P RSTN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* pMOS on RD2
+XRD4P RSTN RD2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* series nMOS on RSTB
+XRD3N RSTN RSTB RDN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* series nMOS on RD2
+XRD4N RDN RD2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* RSTD = not RSTN; 2:1, 2 um pMOS: drives the 5.5 um of gate that RSTB drove before (RST, CLR,
+* the slave's and PHERR's NANDs), the clear 75-120 ps after RSTB's fall over corners
+XRD5P RSTD RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* RSTD inverter nMOS
+XRD5N RSTD RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* ---- reset: RST = UP AND DN (NOR of the flip-flops' inner nodes) OR NOT RSTD ----
 * three gate delays (RST rises, A falls, B rises) make the reset pulse
 * series pull-up pMOS (B_up input); 4 um: the two series pMOS drive four gates on RST (5.5 um cut
 * the reset more but a faster RST raised the charge's slope near zero from 27 to 43 uA, review R5)
 XRN1 RN1 UB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * series pull-up pMOS (B_dn input), same size
 XRN2 RST DB RN1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* RSTB low holds RST high (UP, DN cleared, their A nodes held low); min size: a static level
-XRN7 RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* RSTD low holds RST high (UP, DN cleared, their A nodes held low); min size: a static level
+XRN7 RST RSTD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * pull-down nMOS (B_up input); 1 um: RST's fall only re-arms the flip-flops
 XRN3 RST UB RN3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * pull-down nMOS (B_dn input)
 XRN4 RST DB RN3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* RSTB's foot under both pull-downs; 2 um, their sum, so RST falls as fast as without it
-XRN6 RN3 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* RSTD's foot under both pull-downs; 2 um, their sum, so RST falls as fast as without it
+XRN6 RN3 RSTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * ---- phase window: the PFD's pulse X = UP OR DN sets a latch; the latch's edge, delayed by
 * the line, samples X into PHERR and then clears the latch ----
@@ -152,15 +181,15 @@ XWC2 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD
 XWC3 CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * sharp clock inverter nMOS, min size
 XWC4 CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* CLR = NAND(CKB, RSTB): clears the latch once CK has risen (the sample is taken), or while
-* RSTB is low; min sizes, it drives two min gates. pMOS on CKB
+* CLR = NAND(CKB, RSTD): clears the latch once CK has risen (the sample is taken), or while
+* RSTD is low; min sizes, it drives two min gates. pMOS on CKB
 XCL1 CLR CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* pMOS on RSTB
-XCL2 CLR RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pMOS on RSTD
+XCL2 CLR RSTD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * series nMOS on CKB
 XCL3 CLR CKB CL1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* series nMOS on RSTB
-XCL4 CL1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on RSTD
+XCL4 CL1 RSTD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * static master-slave flip-flop, positive edge: master open while CK low, slave while CK high
 * master input gate (open at CK low), min size
@@ -184,15 +213,15 @@ XFM8 MF CKB M VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1
 XFS1 MB CKD S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave input gate pMOS
 XFS2 MB CKB S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* slave gate SB = NAND(S, RSTB): RSTB low makes SB high, so the feedback holds S low (PHERR 1)
+* slave gate SB = NAND(S, RSTD): RSTD low makes SB high, so the feedback holds S low (PHERR 1)
 * after the release; pMOS on S, 2:1 as the master's inverter
 XFS3 SB S VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* pMOS on RSTB, min size (a static level)
-XFS9 SB RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pMOS on RSTD, min size (a static level)
+XFS9 SB RSTD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * series nMOS on S, min size
 XFS4 SB S FS1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* series nMOS on RSTB, min size
-XFS10 FS1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* series nMOS on RSTD, min size
+XFS10 FS1 RSTD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback inverter SB -> SF, min size (as XFM5)
 XFS5 SF SB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback inverter nMOS, min size
@@ -201,14 +230,14 @@ XFS6 SF SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=
 XFS7 SF CKB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * slave feedback gate pMOS
 XFS8 SF CKD S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* PHERR = NAND(S, RSTB) (S = not X sampled): drives the logic's synchroniser; 1 um pMOS on S
+* PHERR = NAND(S, RSTD) (S = not X sampled): drives the logic's synchroniser; 1 um pMOS on S
 XFO1 PHERR S VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* pMOS on RSTB: PHERR high at once while RSTB is low; min size (a static level)
-XFO3 PHERR RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* pMOS on RSTD: PHERR high at once while RSTD is low; min size (a static level)
+XFO3 PHERR RSTD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * series nMOS on S; 1 um, twice the inverter's 0.5 for the two-high stack
 XFO2 PHERR S FO1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* series nMOS on RSTB, as XFO2
-XFO4 FO1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* series nMOS on RSTD, as XFO2
+XFO4 FO1 RSTD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * wire loads, floorplan sketch: PFD outputs run ~30 um to the pump, reset net spans both halves
 * wire load, floorplan sketch

@@ -161,7 +161,7 @@ figure ring.fmax_mhz is the row range_high_extracted.
 ## pfd
 
 wacmd_pfd with wacmd_cp: dead zone, reset, phase window, RSTB and power (benches/pfd.py; rows
-pfd_* in signoff/benches/pfdcp.toml). Five decks, two at a time.
+pfd_* in signoff/benches/pfdcp.toml). Seven decks, two at a time.
 
 - Charge against offset: the PFD drives the pump (D = 15, OUT held at VRING/2, RSTB high); edge
   pairs 1.5 ns apart, each with its own REF - FB offset, after a zero-offset pair. Charge against
@@ -176,7 +176,8 @@ pfd_* in signoff/benches/pfdcp.toml). Five decks, two at a time.
   PFDs: REF at 100 MHz (0..VDD - 0.2, high 6.1 ns, the middle of REFD's 5.9-6.3 ns in the
   review) against DIV 1 % slow (period 10 ns / 0.99) and 1 % fast (10 ns / 1.01), FB's first
   edge 50 ps after REF's, for 100 REF cycles, so that the offset walks once through a whole
-  period. Each run starts from RSTB low (released at 1 ns; no .ic). The pump is left out (it
+  period. Each run starts from RSTB low (released at 1 ns; no .ic), its first REF edge at 5 ns,
+  after the PFD's own release (RSTB's rise plus the release delay). The pump is left out (it
   would cost three times the CPU): UP and DN carry 3 fF, UPB and DNB 4 fF for its input gates;
   steps of up to 50 ps (at tt, D = 10, the same judgement as 10 ps steps). Each pulse of UP OR
   DN from both low is judged: its offset is from the input edge that started it (the one whose
@@ -193,6 +194,16 @@ pfd_* in signoff/benches/pfdcp.toml). Five decks, two at a time.
   from 1 ns after RSTB's fall to its rise. rstb_longest_pulse_ns: the longest UP or DN pulse
   after the release, which reads the 0.3 ns lead plus the reset; a stale UP would last about
   9.7 ns.
+- RSTB released early (review R29), two decks, RSTB rising 0.2 ns (the logic's fastest RSTB)
+  and 0.5 ns (more than REFD's largest lag behind RSTB, 0.36 ns) before a REFD edge, each deck
+  with two PFDs (no pump; the slip runs' capacitors): a zero-offset pair, RSTB low from 3 ns
+  after it through the next REF edge, and DIV's first edge one REF period after the release,
+  0.3 ns before the next REFD in one PFD and 0.5 ns after it in the other, then at REF's
+  period. release_delay_ns: RSTB's rise to the PFD's RST falling (xpfd.rst), the longest.
+  rstb_early_longest_pulse_ns: the longest UP or DN pulse after RSTB's rise. Each PFD fails
+  (rstb_early_fail_count, added into rstb_fail_count) on UP high, DN high or PHERR low from
+  1 ns after RSTB's fall to the release, or a pulse longer than DIV's offset plus 0.3 ns; a
+  REFD that set UP at the release would give a pulse of about 10 ns.
 
 ## pfdcp
 

@@ -55,3 +55,13 @@ RSTB (review R29), low: RST is held high, so UP and DN clear and their A nodes s
 input that is high at the release sets nothing until its next rise); CLR is held high (the latch
 clear); PHERR, a NAND of the slave's node and RSTB, goes high, and the slave's own gate
 SB = NAND(S, RSTB) makes its feedback hold PHERR high after the release until the first sample.
+
+The release (review R29): RSTB itself drives only a delay section that makes RSTD, the reset the
+rest of the PFD sees (RST, CLR and the two NANDs above take RSTD where they took RSTB). RSTD =
+RSTB AND RD2, where RD2 follows RSTB through two inverters with a weak 2.5 um long device on
+the release's edge (stage 1's nMOS, stage 2's pMOS, whose long gate is stage 1's load): RSTD
+falls one NAND and one inverter after RSTB falls, and rises about 1.2-2.8 ns (ff_cold to
+ss_hot) after RSTB rises. The logic releases RSTB from a REF-clocked flip-flop, up to 0.36 ns
+before REFD's edge; that REFD then finds the PFD still held (REF high at the release sets
+nothing), and DIV's first edge, a divider count later, meets a running PFD. PHERR stays high
+until RSTD rises.
