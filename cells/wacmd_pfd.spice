@@ -75,35 +75,6 @@ XDT1 DB VDD DNB VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.
 * as XUT2
 XDT2 DB VSS DNB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* ---- release: RSTD, the PFD's own reset, falls one NAND and one inverter after RSTB falls and
-* rises only a delay after RSTB rises, so the REFD edge that comes with the logic's release finds
-* the PFD still held (review R29); RSTB drives only this section
-* stage 1, RD1 = not RSTB; pMOS min size: RD1 back high at once when RSTB falls
-XRD1P RD1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* stage 1 nMOS, min W, 2.5 um channel: its weak pull-down discharges XRD2P's long gate slowly,
-* half of the delay (L 2.5 for both long devices: release 1.23/1.83/2.77 ns at ff_cold/tt/ss_hot;
-* 2 for both: 0.92-2.11 ns; 3 for both: 1.59-3.52 ns)
-XRD1N RD1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* stage 2 pMOS, min W, 2.5 um channel: the load of stage 1 (its gate) and a weak pull-up of RD2,
-* the other half of the delay
-XRD2P RD2 RD1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* stage 2 nMOS, min size: RD2 back low at once when RSTB falls
-XRD2N RD2 RD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* RSTN = NAND(RSTB, RD2): rises as soon as RSTB falls, falls once RD2 has risen; 2:1 sizes at
-* twice the minimum, so it drives the output inverter's 3 um of gate fast. pMOS on RSTB
-XRD3P RSTN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* pMOS on RD2
-XRD4P RSTN RD2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* series nMOS on RSTB
-XRD3N RSTN RSTB RDN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* series nMOS on RD2
-XRD4N RDN RD2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* RSTD = not RSTN; 2:1, 2 um pMOS: drives the 5.5 um of gate that RSTB drove before (RST, CLR,
-* the slave's and PHERR's NANDs), the clear 75-120 ps after RSTB's fall over corners
-XRD5P RSTD RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* RSTD inverter nMOS
-XRD5N RSTD RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-
 * ---- reset: RST = UP AND DN (NOR of the flip-flops' inner nodes) OR NOT RSTD ----
 * three gate delays (RST rises, A falls, B rises) make the reset pulse
 * series pull-up pMOS (B_up input); 4 um: the two series pMOS drive four gates on RST (5.5 um cut
@@ -252,4 +223,33 @@ Cw4 DNB VSS 2f
 Cw5 RST VSS 1f
 * wire load, floorplan sketch
 Cw6 PHERR VSS 5f
+
+* ---- release: RSTD, the PFD's own reset, falls one NAND and one inverter after RSTB falls and
+* rises only a delay after RSTB rises, so the REFD edge that comes with the logic's release finds
+* the PFD still held (review R29); RSTB drives only this section
+* stage 1, RD1 = not RSTB; pMOS min size: RD1 back high at once when RSTB falls
+XRD1P RD1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 1 nMOS, min W, 2.5 um channel: its weak pull-down discharges XRD2P's long gate slowly,
+* half of the delay (L 2.5 for both long devices: release 1.23/1.83/2.77 ns at ff_cold/tt/ss_hot;
+* 2 for both: 0.92-2.11 ns; 3 for both: 1.59-3.52 ns)
+XRD1N RD1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 2 pMOS, min W, 2.5 um channel: the load of stage 1 (its gate) and a weak pull-up of RD2,
+* the other half of the delay
+XRD2P RD2 RD1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* stage 2 nMOS, min size: RD2 back low at once when RSTB falls
+XRD2N RD2 RD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* RSTN = NAND(RSTB, RD2): rises as soon as RSTB falls, falls once RD2 has risen; 2:1 sizes at
+* twice the minimum, so it drives the output inverter's 3 um of gate fast. pMOS on RSTB
+XRD3P RSTN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* pMOS on RD2
+XRD4P RSTN RD2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* series nMOS on RSTB
+XRD3N RSTN RSTB RDN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* series nMOS on RD2
+XRD4N RDN RD2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* RSTD = not RSTN; 2:1, 2 um pMOS: drives the 5.5 um of gate that RSTB drove before (RST, CLR,
+* the slave's and PHERR's NANDs), the clear 75-120 ps after RSTB's fall over corners
+XRD5P RSTD RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* RSTD inverter nMOS
+XRD5N RSTD RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 .ends wacmd_pfd
