@@ -220,6 +220,36 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### wacmd_pfd: the release after REFD (review R29)
+
+- What failed: the logic releases RSTB from a REF-clocked flip-flop, 0.20-0.64 ns after REF
+  (dfrtp_1's clock-to-Q over corners), and REFD rises 0.37-0.56 ns after REF, so RSTB can lead
+  REFD by up to 0.36 ns. At commit c7e44e9 RSTB drove the PFD's reset directly (RST fell
+  0.031 ns after RSTB's rise at tt), so a REFD that came after it set UP until DIV's first edge.
+  A scratch run of the new RSTB-early case on a copy of c7e44e9 with the new pfd bench (its
+  rstb_early_run at tt, RSTB leading REFD by 0.2, 0.3, 0.5 and 1.0 ns) passed at 0.2 and 0.3 ns
+  (A had not charged before REFD) but held a 10.6 ns UP at 0.5 and 1.0 ns.
+- Fix: RSTB drives only a release section; the rest of the PFD takes RSTD = RSTB AND RD2, RD2
+  being RSTB through two inverters whose release edge goes through a min-W, 2.5 um device
+  (stage 1's nMOS, stage 2's pMOS, whose gate is stage 1's load). RSTD falls one NAND and one
+  inverter after RSTB (75-120 ps over corners in a scratch deck); PHERR stays high while RSTD is
+  low. Channel length tried in a scratch deck (RSTB's rise to RST's fall, ff_cold/tt/ss_hot):
+  2 um 0.92/1.36/2.11 ns, 2.5 um 1.23/1.83/2.77 ns (kept), 3 um 1.59/2.36/3.52 ns.
+- The pfd bench gained two decks, RSTB 0.2 and 0.5 ns before a REFD edge, DIV's first edge a
+  REF period later 0.3 ns before or 0.5 ns after the next REFD, and the row pfd_release_delay
+  (0.72-4 ns). `signoff sim signoff/wacmd.toml pfd --corner C --out build/sim/pfd_C`
+  (WACMD_NGSPICE_JOBS=2; ss_hot and ff_cold on commit 65fc4d0, tt on c7ae98f, which only moves
+  the section to the end of the cell): release_delay_ns 1.231 (ff_cold), 1.827 (tt), 2.766
+  (ss_hot); rstb_early_longest_pulse_ns 0.573, 0.599, 0.632; rstb_fail_count 0 at each;
+  rstb_longest_pulse_ns 0.386, 0.415, 0.452; the other rows as before (tt: every figure within
+  0.01 of the copy of c7e44e9 but the release delay).
+- Static error: `signoff sim signoff/wacmd.toml pfdcp --corner tt` gave 3 sigma 25.61 ps on
+  c7e44e9 and 21.41 ps on c7ae98f. The move is the mismatch draws, not the circuit: c7e44e9's
+  cell with the same twelve devices appended, driving nothing, gave 21.41 ps (21.40797 against
+  21.40767), and the pfd bench's nominal charge gain is 24.048 against 24.047 uA. Any device
+  added to the PFD reshuffles the 30 samples; pfdcp_3sigma stays pending. On c7ae98f the same
+  command gave 3 sigma -23.10 ps at ss_hot and 22.64 ps at ff_cold (no run of c7e44e9 there).
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
