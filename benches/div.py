@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""wacmd_div bench: count, unused states, timing and power.
-
-The real wacmd_ring (band 7, CTRL = VRING - 0.4, on wacmd_bias) gives the fastest rate; the
-divider then runs from ideal complementary clocks of the ring's swing, DIV into 15 fF:
-- count: each D = 10..15 from reset, 8 DIV periods, at 1.1 x the ring's rate and at 500 MHz;
-- unused states: each D from every state of its counter outside the count (.ic, RSTB high
-  from t = 0), one divider in a .control loop at 1.1 x the ring's rate: every DIV edge from
-  one DIV period on comes D half-cycles after the edge before it;
-- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power;
-- clock-to-DIV at each D with the real ring's shadow buffer driving CKP and CKN, at the ring's
-  fastest band (band 7, CTRL = VRING - 0.4) and its slowest (band 0, CTRL = 0.4).
---f-clk HZ (by hand only) counts at HZ instead of the ring's rate.
-"""
+"""wacmd_div bench"""
 import argparse
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -38,6 +26,9 @@ TDIV_STEP = 5e-12      # the ring-driven clock-to-DIV runs: one step at both rat
 TDIV_REL = 1.2e-9      # their RSTB release (the ring runs from its first cycle)
 CTRL_LO = 0.4          # the control window's bottom (the tracker's low flag)
 LOCKUP_SPAN = 3        # DIV periods run from an unused state: recovery, then >= 1 whole period
+OVERLAPS = (0.2e-9, 0.4e-9, 0.6e-9)   # CKP and CKN both high after each rise (review R25)
+ODD_D = (11, 13, 15)   # the values that swap CKP and CKN
+MARGIN_ROUNDS = 5      # --margin: rounds of the search, two rates a round (a third each)
 # the counter's states in its count (q1 q2 q3 q4) at each modulus D // 2, as the cell counts
 # them after reset (0000 -> 1000 -> ...); every other state of the four flip-flops is a case
 COUNT_STATES = {5: ("1000", "1100", "0110", "0011", "0001"),
@@ -73,9 +64,14 @@ def is_stub(cell):
     return ("STUB" in text) or not devices
 
 
-def ring_lines(bias, vdd, k="", slow=False):
+def ring_lines(bias, vdd, k="", slow=False, band=None, ctrl=None):
     """One wacmd_ring (suffix k) on its own rail: band 7 at CTRL = VRING - 0.4, or with slow
-    band 0 at CTRL = CTRL_LO; shadow outputs SHP{k}, SHN{k}."""
+    band 0 at CTRL = CTRL_LO; band (0..7) and ctrl ("top", "mid" or "low": VRING - 0.4, the
+    window's centre VRING/2, or CTRL_LO) set any other point; shadow outputs SHP{k}, SHN{k}."""
+    if band is None:
+        band = 0 if slow else 7
+    if ctrl is None:
+        ctrl = "low" if slow else "top"
     lines = []
     if bias:
         # the real rail: IREF into a diode-connected nMOS, as the pump has it
@@ -83,15 +79,20 @@ def ring_lines(bias, vdd, k="", slow=False):
                   f"XMiref{k} IREF{k} IREF{k} 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1"]
     else:
         lines += [f"Vring{k} VRING{k} 0 {{vdd-0.2}}"]
-    if slow:
+    if ctrl == "low":
         lines += [f"Vctrl{k} CTRL{k} 0 {CTRL_LO}"]
-    else:
+    elif ctrl == "mid":
+        # the window's centre, (CTRL_LO + VRING - CTRL_LO) / 2, on the rail as it is
+        lines += [f"Ectrl{k} CTRL{k} 0 VRING{k} 0 0.5"]
+    elif ctrl == "top":
         # CTRL = VRING - 0.4, referred to the rail as it is (an ideal buffer)
         lines += [f"Vofs{k} VRING{k} CTRLR{k} 0.4", f"Ectrl{k} CTRL{k} 0 CTRLR{k} 0 1"]
-    b = "0" if slow else "{vdd}"
+    else:
+        raise ValueError(f"ctrl {ctrl!r} is not top, mid or low")
+    bits = ["{vdd}" if (band >> b) & 1 else "0" for b in range(3)]
     lines += [
         f"Etrk{k} VTRK{k} 0 VRING{k} 0 0.5",
-        f"Vb0{k} B0{k} 0 {b}", f"Vb1{k} B1{k} 0 {b}", f"Vb2{k} B2{k} 0 {b}",
+        f"Vb0{k} B0{k} 0 {bits[0]}", f"Vb1{k} B1{k} 0 {bits[1]}", f"Vb2{k} B2{k} 0 {bits[2]}",
         f"Vinj{k} INJ{k} 0 0",
         f"Xring{k} VRING{k} 0 CTRL{k} VTRK{k} B0{k} B1{k} B2{k} INJ{k} O1P{k} O1N{k} O2P{k} "
         f"O2N{k} O3P{k} O3N{k} O4P{k} O4N{k} SHP{k} SHN{k} wacmd_ring",
@@ -101,10 +102,18 @@ def ring_lines(bias, vdd, k="", slow=False):
     return lines
 
 
+# ring points the bench runs the divider from: tag -> (band, CTRL, words)
+RING_POINTS = {"b7": (7, "top", "band 7 at CTRL = VRING-0.4"),
+               "b0": (0, "low", f"band 0 at CTRL = {CTRL_LO}"),
+               "b0c": (0, "mid", "band 0 at the window's centre (CTRL = VRING/2)"),
+               "b1": (1, "low", f"band 1 at CTRL = {CTRL_LO}")}
+
+
 def ring_frequency(c, netlist_text):
-    """Frequencies of wacmd_ring's fastest band (band 7, CTRL at the window's top) and its
-    slowest (band 0, CTRL at the bottom), two rings on their own rails in one deck; returns
-    (fastest, slowest, fastest's VRING, whether the rail is wacmd_bias)."""
+    """Frequencies of wacmd_ring at each of RING_POINTS (band 7 at the window's top, the
+    fastest; band 0 at its bottom, the slowest; band 0 at its centre and band 1 at its bottom,
+    where the shadow's outputs overlap most), one ring a point on its own rail in one deck;
+    returns ({tag: (frequency, VRING)}, whether the rail is wacmd_bias)."""
     ring = subckt(netlist_text, "wacmd_ring")
     if ring is None:
         spice.fail("wacmd_ring is not in $SIGNOFF_NETLIST: the bench's cell list must hold it")
@@ -125,15 +134,21 @@ def ring_frequency(c, netlist_text):
     real = not is_stub(bias)
     rail = "wacmd_bias" if real else "ideal"
     t_stop, t_from, step = 20e-9, 6e-9, 10e-12   # <= 10 ps: >= 50 steps a cycle up to 2 GHz
-    lines = ["Vdd VDD 0 {vdd}", *ring_lines(real, c.vdd), *ring_lines(real, c.vdd, "S", True),
-             f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}"]
-    d = spice.run(c, "div_ring", "\n".join(lines),
-                  vectors=["v(shp)", "v(shn)", "v(vring)", "v(shps)", "v(shns)", "v(vrings)"],
-                  timeout_s=TIMEOUT_S)
+    # suffixes: "" and "S" as the bench has always named the fastest and slowest rings
+    sfx = {"b7": "", "b0": "S", "b0c": "C", "b1": "L"}
+    lines = ["Vdd VDD 0 {vdd}"]
+    vectors = []
+    for tag, (band, ctrl, _) in RING_POINTS.items():
+        k = sfx[tag]
+        lines += ring_lines(real, c.vdd, k, band=band, ctrl=ctrl)
+        vectors += [f"v(shp{k.lower()})", f"v(shn{k.lower()})", f"v(vring{k.lower()})"]
+    lines.append(f".tran {step / 10:.4g} {t_stop:.4g} 0 {step:.4g}")
+    d = spice.run(c, "div_ring", "\n".join(lines), vectors=vectors, timeout_s=TIMEOUT_S)
     t = d["x"]
     sel = t >= t_from
-    out = []
-    for k, what in (("", "band 7 at CTRL = VRING-0.4"), ("s", f"band 0 at CTRL = {CTRL_LO}")):
+    out = {}
+    for tag, (_, _, what) in RING_POINTS.items():
+        k = sfx[tag].lower()
         diff = d[f"v(shp{k})"] - d[f"v(shn{k})"]
         vr = float(np.mean(d[f"v(vring{k})"][sel]))
         swing = float(np.max(diff[sel]) - np.min(diff[sel]))
@@ -150,30 +165,32 @@ def ring_frequency(c, netlist_text):
             spice.fail(f"ring at {f / 1e9:.3g} GHz is faster than the run's 50 steps a cycle")
         print(f"note: ring {what} runs at {f / 1e6:.1f} MHz (VRING {rail}, {vr:.3f} V)",
               file=sys.stderr)
-        out.append((f, vr))
-    return out[0][0], out[1][0], out[0][1], real
+        out[tag] = (f, vr)
+    return out, real
 
 
-def tdiv_run(c, name, real, slow, f_ring, d_values):
-    """Clock-to-DIV at each D with the real ring driving the divider: one ring (band 7 at the
-    window's top, or band 0 at its bottom) on its rail, its shadow buffer's SHP and SHN into
-    the divider's CKP and CKN, DIV into 15 fF; a .control loop over D (alterparam and reset),
-    RSTB released at TDIV_REL, run for two DIV edges. Returns per D the
-    list of t_div (s) (None where the divider miscounts), from the last SHP or SHN rise through VRING/2 to DIV's rise through
-    VDD/2, over every DIV edge (odd D: CKP and CKN edges both)."""
+def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
+    """Clock-to-DIV at each D with the real ring driving the divider: one ring at the point
+    RING_POINTS[tag] on its rail, its shadow buffer's SHP and SHN into the divider's CKP and
+    CKN, DIV into 15 fF; a .control loop over D (alterparam and reset), RSTB released at
+    TDIV_REL, run for n_div + 1 DIV edges (odd D: n_div = 2 takes both swaps). Returns per D the list of t_div (s) (None where the
+    divider miscounts), from the last SHP or SHN rise through VRING/2 to DIV's rise through
+    VDD/2, over every DIV edge (odd D: CKP and CKN edges both), and per D the DIV intervals in
+    half-cycles of the ring."""
+    band, ctrl, _ = RING_POINTS[tag]
     vdd = c.vdd
     period = 1.0 / f_ring
     lines = [".param pd0=0 pd1=0 pd2=0 pd3=0", "Vdd VDD 0 {vdd}",
-             *[ln.replace("SHP", "CKP").replace("SHN", "CKN") for ln in ring_lines(real, vdd,
-                                                                                  slow=slow)],
+             *[ln.replace("SHP", "CKP").replace("SHN", "CKN")
+               for ln in ring_lines(real, vdd, band=band, ctrl=ctrl)],
              f"Vrst RSTB 0 PWL(0 0 {TDIV_REL:.6g} 0 {TDIV_REL + 50e-12:.6g} {{vdd}})",
              *[f"Vd{b} D{b} 0 {{vdd*pd{b}}}" for b in range(4)],
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
              f"Cload DIV 0 {CLOAD}"]
     control, files = [], []
     for i, D in enumerate(d_values):
-        # the first DIV edge within 4.5 cycles of the release, then one more DIV period
-        t_stop = TDIV_REL + (4.5 + D / 2 + 0.25) * period
+        # the first DIV edge within 4.5 cycles of the release, then n_div more DIV periods
+        t_stop = TDIV_REL + (4.5 + n_div * D / 2 + 0.25) * period
         data = os.path.join(c.dir, f"{name}_{i}.dat")
         if os.path.exists(data):
             os.remove(data)
@@ -182,7 +199,7 @@ def tdiv_run(c, name, real, slow, f_ring, d_values):
         control += ["reset", f"tran {TDIV_STEP / 10:.4g} {t_stop:.12g} 0 {TDIV_STEP:.6g}",
                     f"wrdata {data} v(ckp) v(ckn) v(div) v(vring)", "destroy all"]
     spice.run(c, name, "\n".join(lines), timeout_s=TIMEOUT_S, control=control)
-    out = {}
+    out, counts = {}, {}
     for D, data in files:
         if not os.path.isfile(data):
             raise spice.SimError(f"ngspice wrote no data for D = {D} in {name}")
@@ -193,9 +210,14 @@ def tdiv_run(c, name, real, slow, f_ring, d_values):
         ckn = meas.crossings(t, d["v(ckn)"], vr / 2, "rise")
         e50 = meas.crossings(t, d["v(div)"], vdd / 2, "rise")
         e50 = e50[e50 > TDIV_REL]
-        if len(e50) < 2:
-            raise meas.MeasureError(f"{name}: D = {D} gave {len(e50)} DIV edges, 2 needed")
         half = np.diff(e50) / (period / 2)
+        counts[D] = half
+        if len(e50) < n_div + 1:
+            # DIV stopped or counts long: a miscount (no t_div from this point)
+            print(f"note: {name}: D = {D} gave {len(e50)} DIV edges, {n_div + 1} due",
+                  file=sys.stderr)
+            out[D] = None
+            continue
         if np.any(np.abs(half - D) > 0.25):
             # a miscount from the ring's own clocks: counted, no t_div from this point
             print(f"note: {name}: D = {D} miscounts from the ring's clocks: DIV intervals of "
@@ -216,38 +238,56 @@ def tdiv_run(c, name, real, slow, f_ring, d_values):
         if D % 2 and sides != {"P", "N"}:
             raise meas.MeasureError(f"{name}: D = {D} set DIV from one clock only")
         out[D] = tdiv
-    return out
+    return out, counts
 
 
-def clock_lines(period, vring, t0=0.0):
-    """Ideal complementary clocks, 0..vring: CKP = vring/2 (1 + tanh(k sin(w t))), rising
-    through vring/2 at k*T, with a 20-80% rise of 0.6 EDGE (that of a 0-100% linear EDGE);
-    CKN = vring - CKP, rising at k*T + T/2. Smooth sources set no breakpoints: with PULSE
-    edges, trap runs here stopped now and then at an edge's corner ("timestep too small",
-    a step of 5e-23 s left short of the breakpoint)."""
+def clock_lines(period, vring, t0=0.0, ovl=0.0):
+    """Ideal clocks, 0..vring. With ovl = 0, complementary: CKP = vring/2 (1 + tanh(k sin(w t))),
+    rising through vring/2 at k*T, with a 20-80% rise of 0.6 EDGE (that of a 0-100% linear
+    EDGE); CKN = vring - CKP, rising at k*T + T/2. With ovl > 0 each clock is high for T/2 + ovl
+    and low for T/2 - ovl (SHP and SHN both high for ovl after each rise, as the ring's shadow
+    is at low rates): CKP = vring/2 (1 + tanh(k (sin(w (t - t0) - p) + sin p))), p = pi ovl / T,
+    rising at t0 + k*T and falling at t0 + k*T + T/2 + ovl, the same 20-80% edge; CKN the same
+    half a period later. Smooth sources set no breakpoints: with PULSE edges, trap runs here
+    stopped now and then at an edge's corner ("timestep too small", a step of 5e-23 s left
+    short of the breakpoint)."""
     w = 2 * np.pi / period
     k = 2 * np.arctanh(0.6) / (w * 0.6 * EDGE)
-    return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * (time - {t0:.6g}))))",
-            f"Vckr CKR 0 {vring:.6g}",
-            "Eckn CKN CKR CKP 0 -1"]
+    if ovl <= 0:
+        return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * (time - {t0:.6g}))))",
+                f"Vckr CKR 0 {vring:.6g}",
+                "Eckn CKN CKR CKP 0 -1"]
+    ph = np.pi * ovl / period
+    if not 0 < ph < np.pi / 2:
+        raise ValueError(f"an overlap of {ovl * 1e9:.3g} ns leaves no low phase at "
+                         f"{1e-6 / period:.1f} MHz")
+    c = np.sin(ph)
+    k = k / np.cos(ph)               # the same slope through vring/2 as the complementary clock
+    if k * (1 - c) < 3:
+        raise ValueError(f"an overlap of {ovl * 1e9:.3g} ns at {1e-6 / period:.1f} MHz leaves the "
+                         "clocks short of their low level")
+    arg = f"{w:.12g} * (time - {t0:.6g}) - {ph:.12g}"
+    return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * (sin({arg}) + {c:.12g})))",
+            f"Bckn CKN 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * ({c:.12g} - sin({arg}))))"]
 
 
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.12g} {v}" for t, v in points) + ")"
 
 
-def plan_segments(period, d_values, n_periods):
+def plan_segments(period, d_values, n_periods, ovl=0.0):
     """Each D: RSTB low for >= 1 ns (whole cycles), released mid-way in CKP's low phase, then
-    long enough for the first DIV edge and n_periods more. Every control edge sits a quarter
-    cycle away from the clock's edges (coincident breakpoints of two sources stop ngspice).
+    long enough for the first DIV edge and n_periods more. Every control edge sits mid-way in a
+    clock phase, away from the clock's edges (coincident breakpoints of two sources stop
+    ngspice); ovl, the clocks' overlap (clock_lines), moves the middles by ovl / 2.
     Returns a list of dicts with the times in seconds."""
     segs = []
     k = 0                                   # cycle index where the segment's reset starts
     n_rst = max(2, int(np.ceil(1e-9 / period)))
     for d in d_values:
-        t_rst = (k + 0.25) * period          # mid CKP-high phase
-        t_bits = (k + 1.25) * period         # D changes while RSTB is low
-        t_rel = (k + n_rst + 0.75) * period  # mid CKP-low phase
+        t_rst = (k + 0.25) * period + ovl / 2          # mid CKP-high phase
+        t_bits = (k + 1.25) * period + ovl / 2         # D changes while RSTB is low
+        t_rel = (k + n_rst + 0.75) * period + ovl / 2  # mid CKP-low phase
         # first DIV edge on the third CKP rise after release (2.25 cycles; the fourth at a high
         # rate or a late release): room for it, then n_periods of D/2 cycles
         t_end = t_rel + 4.5 * period + n_periods * d * period / 2
@@ -256,9 +296,10 @@ def plan_segments(period, d_values, n_periods):
     return segs
 
 
-def divider_run(c, name, period, d_values, steps, n_periods, vring):
-    """One deck: the divider at one clock rate, D stepping through d_values with a reset each."""
-    segs = plan_segments(period, d_values, n_periods)
+def divider_run(c, name, period, d_values, steps, n_periods, vring, ovl=0.0, step=None):
+    """One deck: the divider at one clock rate, D stepping through d_values with a reset each;
+    ovl, the clocks' overlap (clock_lines); step, the largest time step (period / steps)."""
+    segs = plan_segments(period, d_values, n_periods, ovl)
     t_stop = segs[-1]["t_end"]
     tr = 50e-12   # edges of the static control inputs
     rst = [(0, 0)]
@@ -274,12 +315,13 @@ def divider_run(c, name, period, d_values, steps, n_periods, vring):
                     t0 = s["t_bits"]           # while RSTB is low
                     bits[b] += [(t0, v0), (t0 + tr, v1)]
         rst += [(s["t_rel"], 0), (s["t_rel"] + tr, "{vdd}")]
-    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period, vring),
+    step = period / steps if step is None else step
+    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period, vring, ovl=ovl),
              f"Vrst RSTB 0 {pwl(rst)}",
              *[f"Vd{b} D{b} 0 {pwl(bits[b])}" for b in range(4)],
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
              f"Cload DIV 0 {CLOAD}",
-             f".tran {period / steps / 10:.4g} {t_stop:.12g} 0 {period / steps:.6g}"]
+             f".tran {step / 10:.4g} {t_stop:.12g} 0 {step:.6g}"]
     d = spice.run(c, name, "\n".join(lines), vectors=["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"],
                   timeout_s=TIMEOUT_S)
     return d, segs
@@ -327,6 +369,62 @@ def check_segment(d, seg, period, vdd, vring, n_periods):
     if tdiv.max() > 0.45 * period:
         errs.append(f"t_div {tdiv.max() * 1e12:.0f} ps is near half a cycle: edge ambiguous")
     return errs, tdiv
+
+
+def overlap_period(f_max, ovl):
+    """The period of the overlap runs: each clock low for half of 1.1 x the fastest band's
+    period (the shortest low phase the band search gives the divider) and high for that plus
+    ovl. A 0.6 ns overlap does not fit in the fastest rate's own period (0.8 to 1 ns)."""
+    return 1.0 / f_max + 2 * ovl
+
+
+def miscounts(d, seg, period, vdd, n_periods):
+    """Miscounted DIV periods of one D segment: DIV intervals other than D half-cycles, DIV
+    periods due and missing (n_periods after the first edge), and a first edge later than 4
+    cycles after RSTB rises; with a note of what was seen."""
+    t, div = d["x"], d["v(div)"]
+    D = seg["D"]
+    win = (t > seg["t_rel"]) & (t <= seg["t_end"])
+    e50 = meas.crossings(t[win], div[win], 0.5 * vdd, "rise")
+    if len(e50) == 0:
+        return n_periods + 1, "no DIV edge"
+    half = np.diff(e50) / (period / 2)
+    bad = int(np.count_nonzero(np.abs(half - D) > 0.25))
+    n = bad + max(0, n_periods - len(half))
+    first = (e50[0] - seg["t_rel"]) / period
+    if first > 4:
+        n += 1
+    return n, (f"first DIV edge {first:.2f} cycles after RSTB, intervals "
+               + ", ".join(f"{h:.2f}" for h in half) + " half-cycles")
+
+
+def margin_search(c, f_ring, vring):
+    """--margin (by hand): the highest clock rate at which every D = 10..15 counts right (as
+    the div_count run, ideal complementary clocks, N_PERIODS periods each) between 0.8 and 3 x
+    the fastest band, two rates a round at a third and two thirds of the interval; returns
+    (highest rate that counted, lowest that miscounted)."""
+    lo, hi = 0.8 * f_ring, 3.0 * f_ring
+    for r in range(MARGIN_ROUNDS):
+        fs = [lo + (hi - lo) / 3, lo + 2 * (hi - lo) / 3]
+        with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
+            futs = [pool.submit(divider_run, c, f"div_margin{r}_{i}", 1.0 / f, D_VALUES,
+                                STEPS_COUNT, N_PERIODS, vring) for i, f in enumerate(fs)]
+            res = [fut.result() for fut in futs]
+        ok = []
+        for f, (d, segs) in zip(fs, res):
+            errs = [e for seg in segs
+                    for e in check_segment(d, seg, 1.0 / f, c.vdd, vring, N_PERIODS)[0]]
+            ok.append(not errs)
+            print(f"note: margin round {r}: {f / 1e6:.1f} MHz ({f / f_ring:.3f} x the fastest "
+                  f"band) " + ("counts" if not errs else "miscounts: " + errs[0]),
+                  file=sys.stderr)
+        if ok[1]:
+            lo = fs[1]
+        elif ok[0]:
+            lo, hi = fs[0], fs[1]
+        else:
+            hi = fs[0]
+    return lo, hi
 
 
 def lockup_cases():
@@ -426,6 +524,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--f-clk", type=float, default=None,
                     help="by hand only: count at this clock rate (Hz) instead of 1.1 x the ring")
+    ap.add_argument("--margin", action="store_true",
+                    help="by hand only: search the highest rate at which every D counts, "
+                    "against the ring's fastest band; nothing else runs")
     args = ap.parse_args()
     c = spice.Corner()
     vdd = c.vdd
@@ -435,7 +536,16 @@ def main():
     if is_stub(subckt(netlist_text, "wacmd_div")):
         spice.fail("cells/wacmd_div.spice is a STUB")
     try:
-        f_ring, f_slow, vr_ring, real = ring_frequency(c, netlist_text)
+        rates, real = ring_frequency(c, netlist_text)
+        f_ring, vr_ring = rates["b7"]
+        f_slow = rates["b0"][0]
+        if args.margin:
+            lo, hi = margin_search(c, f_ring, vr_ring)
+            spice.figure("fring_max_mhz", f_ring / 1e6)
+            spice.figure("fclk_limit_mhz", lo / 1e6)
+            spice.figure("fclk_fail_mhz", hi / 1e6)
+            spice.figure("div_margin", lo / f_ring)
+            return
         if args.f_clk is None:
             vring = vr_ring
             f_max = 1.1 * f_ring
@@ -446,8 +556,15 @@ def main():
         halves = [cases[:len(cases) // 2], cases[len(cases) // 2:]]
         # two single-threaded ngspice runs at a time (MAX_JOBS); the longest first
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-            fut_td = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, slow, f, D_VALUES)
-                      for tag, slow, f in (("b0", True, f_slow), ("b7", False, f_ring))]
+            fut_td = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, tag, rates[tag][0],
+                                  D_VALUES) for tag in ("b0", "b7")]
+            # the low bands, where the shadow's outputs overlap most: both swaps (review R25)
+            fut_lo = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, tag, rates[tag][0],
+                                  D_VALUES, 2) for tag in ("b0c", "b1")]
+            # CKP and CKN overlapping, every odd D, each clock's low phase that of f_max
+            fut_ovl = [pool.submit(divider_run, c, f"div_overlap{round(o * 1e12)}",
+                                   overlap_period(f_max, o), ODD_D, STEPS_COUNT, N_PERIODS,
+                                   vring, o, 1.0 / f_max / STEPS_COUNT) for o in OVERLAPS]
             fut_lock = [pool.submit(lockup_run, c, f"div_lockup{k}", 1.0 / f_max, vring, h)
                         for k, h in enumerate(halves)]
             fut_max = pool.submit(divider_run, c, "div_count_fmax", 1.0 / f_max, D_VALUES,
@@ -459,7 +576,23 @@ def main():
             runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
             nom = fut_nom.result()
             lock = [r for fut in fut_lock for r in fut.result()]
-            tdr = {tag: fut.result() for tag, fut in zip(("b0", "b7"), fut_td)}
+            tdr = {tag: fut.result()[0] for tag, fut in zip(("b0", "b7"), fut_td)}
+            low = {tag: fut.result()[1] for tag, fut in zip(("b0c", "b1"), fut_lo)}
+            ovl_runs = [fut.result() for fut in fut_ovl]
+
+        # CKP and CKN overlapping: miscounted DIV periods
+        ovl_bad = 0
+        for o, (d, segs) in zip(OVERLAPS, ovl_runs):
+            period = overlap_period(f_max, o)
+            for seg in segs:
+                n, what = miscounts(d, seg, period, vdd, N_PERIODS)
+                ovl_bad += n
+                print(f"note: overlap {o * 1e9:.1f} ns at {1e-6 / period:.1f} MHz, D = "
+                      f"{seg['D']}: {n} miscounted DIV periods ({what})", file=sys.stderr)
+
+        # the low bands from the ring's own clocks: the DIV interval farthest from D
+        low_bad = [(tag, D) for tag in low for D in D_VALUES
+                   if len(low[tag][D]) < 2 or np.any(np.abs(low[tag][D] - D) > 0.25)]
 
         # unused counter states: the right DIV period from one DIV period on
         lock_failed = 0
@@ -537,6 +670,15 @@ def main():
         spice.figure("div_rise_ps", float(rise.max()) * 1e12)
         spice.figure("power_mw", power * 1e3)
         spice.figure("div_ring_errors", len(ring_bad))
+        spice.figure("overlap_fclk_mhz", 1e-6 / overlap_period(f_max, OVERLAPS[-1]))
+        spice.figure("overlap_miscounts", ovl_bad)
+        for tag in ("b0c", "b1"):
+            spice.figure(f"fring_{tag}_mhz", rates[tag][0] / 1e6)
+            for D in D_VALUES:
+                h = low[tag][D]
+                spice.figure(f"count_{tag}_d{D}",
+                             float(h[np.argmax(np.abs(h - D))]) if len(h) else 0.0)
+        spice.figure("div_ring_low_errors", len(low_bad))
         for tag in ("b7", "b0"):
             for D in D_VALUES:
                 if tdr[tag][D]:

@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Bench inj: wacmd_inj, the injection pulse generator and its REFD replica.
-
-One transient at the corner (from signoff's environment), nine copies of the cell side by side,
-each on its own ideal VRING source (vdd - 0.2 until wacmd_bias is real) and its own loads:
-  - copies k0..k7: EN = 1, trim codes 0..7 (T2 T1 T0 binary);
-  - copy off: EN = 0, trim code 4 (INJ must stay low, REFD must still run).
-All are driven by one REF: 100 MHz, 50 ps edges (0..VDD), 0..vdd levels. Loads: INJ drives the
-gate of a kit nMOS W = 4 L = 0.15 (the ring's injection switch, source and drain at VRING/2,
-where stage 1's outputs cross) plus 10 fF of wire; REFD drives 5 fF (the PFD's REF input).
-
-Printed figures (code 4 copy unless said; all REF rise at VDD/2 to the edge at VRING/2):
-  inj_width_ps, inj_delay_ps, inj_fall_ps, refd_delay_ps, refd_minus_injfall_ps,
-  inj_peak_pct   (INJ's highest point over the measured periods, % of VRING),
-  trim_step_ps   (REFD delay at code 7 minus code 0, over 7: the mean step),
-  trim_min_step_ps (smallest step between adjacent codes: monotonic if > 0),
-  inj_off_pp_mv  (INJ of the EN = 0 copy, peak to peak after the first REF edge),
-  refd_en_off_delta_ps (REFD delay with EN = 0 minus with EN = 1),
-  power_mw       (mean VRING current of the code 4 copy x VRING, over whole REF periods).
-Each edge figure is the mean over the last two REF periods, which must agree within 0.5 ps;
-INJ must pulse and REFD rise exactly once a REF period, or the bench fails.
-
-`inj.py mismatch` (bench inj_mm, run once a mismatch sample by signoff's samples rows): one copy,
-EN = 1, code 4, same loads and REF; prints refd_minus_injfall_ps and inj_width_ps only.
-"""
+"""wacmd_inj bench"""
 import os
 import sys
 

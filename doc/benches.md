@@ -150,3 +150,54 @@ build/lvs/wacmd_ring.spice (the schematic without its Cw_* floorplan wire loads,
 LVS compares); signoff then runs DRC, LVS and a capacitance extraction and hands the bench the
 extracted ring in place of the schematic, with wacmd_bias (not drawn) as its schematic. Its
 figure ring.fmax_mhz is the row range_high_extracted.
+
+## div
+
+The real wacmd_ring (band 7, CTRL = VRING - 0.4, on wacmd_bias) gives the fastest rate; the
+divider then runs from ideal complementary clocks of the ring's swing, DIV into 15 fF:
+- count: each D = 10..15 from reset, 8 DIV periods, at 1.1 x the ring's rate and at 500 MHz;
+- unused states: each D from every state of its counter outside the count (.ic, RSTB high
+  from t = 0), one divider in a .control loop at 1.1 x the ring's rate: every DIV edge from
+  one DIV period on comes D half-cycles after the edge before it;
+- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power;
+- clock-to-DIV at each D with the real ring's shadow buffer driving CKP and CKN, at the ring's
+  fastest band (band 7, CTRL = VRING - 0.4) and its slowest (band 0, CTRL = 0.4);
+- the same on the ring's own clocks at band 0 at the window's centre (CTRL = VRING/2) and at
+  band 1 at CTRL = 0.4, where SHP and SHN overlap most, each D for two DIV periods (both swaps
+  at odd D): count_b0c_dD and count_b1_dD print the DIV interval farthest from D in
+  half-cycles, div_ring_low_errors the (point, D) that miscount (review R25);
+- CKP and CKN overlapping (each high for T/2 + ovl, both high for ovl after each rise) by 0.2,
+  0.4 and 0.6 ns at D = 11, 13 and 15, 8 DIV periods from reset: each clock's low phase is
+  that of 1.1 x the fastest band (the shortest the band search gives the divider), its period
+  that one's plus twice the overlap (a 0.6 ns overlap does not fit in the fastest rate's own
+  0.8 to 1 ns period); overlap_miscounts counts the DIV periods off D half-cycles or missing
+  (review R25), overlap_fclk_mhz gives the 0.6 ns run's rate.
+--f-clk HZ (by hand only) counts at HZ instead of the ring's rate. --margin (by hand only) runs
+the ring's fastest band and then the count at every D on ideal clocks at rates between 0.8 and
+3 x that band, two rates a round over five rounds, each keeping the third that holds the edge
+between counting and miscounting: fclk_limit_mhz (the highest rate that counted),
+fclk_fail_mhz, div_margin (fclk_limit over the fastest band). By hand a bench runs with
+signoff's variables set as a `signoff sim` run of it sets them (benches/wacmd/spice.py).
+
+## inj
+
+One transient at the corner (from signoff's environment), nine copies of the cell side by side,
+each on its own ideal VRING source (vdd - 0.2 until wacmd_bias is real) and its own loads:
+copies k0..k7: EN = 1, trim codes 0..7 (T2 T1 T0 binary); copy off: EN = 0, trim code 4 (INJ
+must stay low, REFD must still run). All are driven by one REF: 100 MHz, 50 ps edges (0..VDD).
+Loads: INJ drives the gate of a kit nMOS W = 4 L = 0.15 (the ring's injection switch, source
+and drain at VRING/2, where stage 1's outputs cross) plus 10 fF of wire; REFD drives 5 fF (the
+PFD's REF input).
+
+Printed figures (code 4 copy unless said; all REF rise at VDD/2 to the edge at VRING/2):
+inj_width_ps, inj_delay_ps, inj_fall_ps, refd_delay_ps, refd_minus_injfall_ps, inj_peak_pct
+(INJ's highest point over the measured periods, % of VRING), trim_step_ps (REFD delay at code 7
+minus code 0, over 7: the mean step), trim_min_step_ps (smallest step between adjacent codes:
+monotonic if > 0), inj_off_pp_mv (INJ of the EN = 0 copy, peak to peak after the first REF
+edge), refd_en_off_delta_ps (REFD delay with EN = 0 minus with EN = 1), power_mw (mean VRING
+current of the code 4 copy x VRING, over whole REF periods). Each edge figure is the mean over
+the last two REF periods, which must agree within 0.5 ps; INJ must pulse and REFD rise exactly
+once a REF period, or the bench fails.
+
+`inj.py mismatch` (bench inj_mm, run once a mismatch sample by signoff's samples rows): one
+copy, EN = 1, code 4, same loads and REF; prints refd_minus_injfall_ps and inj_width_ps only.
