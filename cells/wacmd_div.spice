@@ -1,13 +1,4 @@
 * wacmd_div: TSPC feedback divider
-* Divides the ring's shadow clock by D/2, D = 2N = 10..15. A break-before-make selector passes
-* CKP or CKN as CK to a four-flop TSPC shift counter (q1 -> q2 -> q3 -> q4) of modulus 5, 6 or 7
-* (D2 D1 = 01, 10, 11), q1 <- NOR(q3, F) with F = q2, q2.q4 or q4: every unused state returns
-* to the count within five clocks. For odd D the selector swaps CKP and CKN once a DIV period
-* (WANT toggles on DIV), so one CK interval lasts 1.5 cycles.
-* DIV is set straight from the selected ring clock by one complex gate in the cycle after state
-* 1100 (G, latched while CK is low; no unused state sets it), the same path for every D and
-* both clocks, and is reset in state 0001; two inverters then delay it for the loop's alignment.
-* RSTB = 0 holds CK low and clears the counter, WANT and DIV. D3 is not used (1 at D = 10..15).
 
 .subckt wacmd_div VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV
 
@@ -60,7 +51,26 @@ Cw3 NN VSS 1f
 * wire load, floorplan sketch (CK tree to four flip-flops and the G latch)
 Cw4 CK VSS 6f
 
-* ---- SELP latch: transparent while CKP is low (pMOS on CKP, nMOS on CKN), SELP = NOR(LP, RST)
+* ---- local clock inverters: each select latch is clocked from its own clock alone (review R25:
+* a latch clocked from the other clock too conducted while SHP and SHN were both high)
+* CKPB = NOT CKP, n min (0.42): with the p below, the gate widths of the two SELN latch
+* devices that CKP no longer drives (n 0.42, p 0.42); its output swinging against CKP still
+* adds 0.38-0.39 fF to CKP (6.49 -> 6.87 fF at tt), as much to CKN, and the injector's replica
+* loads follow it
+XIP1 CKPB CKP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* p min (0.42), not 2x n: a small load on CKP; it drives only two minimum gates (CKPB's rise
+* opens the latch's nMOS half, about half a cycle before it is needed)
+XIP2 CKPB CKP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* CKNB = NOT CKN: the mirror of XIP1 (equal CKP and CKN loads)
+XIN1 CKNB CKN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* p min, as XIP2
+XIN2 CKNB CKN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* wire load, floorplan sketch (the inverter beside its latch)
+Cw48 CKPB VSS 0.5f
+* wire load, floorplan sketch
+Cw49 CKNB VSS 0.5f
+
+* ---- SELP latch: transparent while CKP is low (pMOS on CKP, nMOS on CKPB), SELP = NOR(LP, RST)
 * DP = NOR(WANT, SELN): series pMOS 1.0 (two in series, static-rate), min nMOS
 XDP1 DP WANT dpm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * second series pMOS of the NOR, same size
@@ -73,15 +83,15 @@ XDP4 DP SELN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 P
 XLP1 lpa DP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * its clock pMOS on CKP (on while CKP is low), 0.84: small load on CKP
 XLP2 LP CKP lpa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* its clock nMOS on CKN (on while CKN is high = CKP low), min: small load on CKN
-XLP3 LP CKN lpb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its clock nMOS on CKPB (on while CKP is low), min: a small load on CKPB
+XLP3 LP CKPB lpb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * nMOS on DP, min
 XLP4 lpb DP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * feedback clocked inverter LP = NOT SELP while CKP is high (holds; in reset it clears the
 * latch): min sizes, a keeper
 XLP5 lpc SELP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* its clock pMOS on CKN (on while CKP is high), min
-XLP6 LP CKN lpc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its clock pMOS on CKPB (on while CKP is high), min
+XLP6 LP CKPB lpc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * its clock nMOS on CKP, min
 XLP7 LP CKP lpd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * nMOS on SELP, min
@@ -101,7 +111,7 @@ Cw6 LP VSS 0.5f
 * wire load, floorplan sketch
 Cw7 SELP VSS 1f
 
-* ---- SELN latch: the mirror, transparent while CKN is low (pMOS on CKN, nMOS on CKP)
+* ---- SELN latch: the mirror, transparent while CKN is low (pMOS on CKN, nMOS on CKNB)
 * DN = NOR(WANTB, SELP): series pMOS 1.0 (two in series, static-rate)
 XDN1 DN WANTB dnm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * second series pMOS of the NOR, same size
@@ -114,14 +124,14 @@ XDN4 DN SELP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 P
 XLN1 lna DN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * its clock pMOS on CKN, as XLP2 (equal CKP/CKN loads)
 XLN2 LN CKN lna VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* its clock nMOS on CKP, as XLP3
-XLN3 LN CKP lnb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its clock nMOS on CKNB, as XLP3
+XLN3 LN CKNB lnb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * nMOS on DN, min
 XLN4 lnb DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * feedback keeper LN = NOT SELN while CKN is high, min sizes
 XLN5 lnc SELN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* its clock pMOS on CKP, min
-XLN6 LN CKP lnc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its clock pMOS on CKNB, min
+XLN6 LN CKNB lnc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * its clock nMOS on CKN, min
 XLN7 LN CKN lnd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * nMOS on SELN, min

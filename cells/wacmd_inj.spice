@@ -1,16 +1,4 @@
 * wacmd_inj: injection pulse and REFD replica
-*
-* INJ: on each REF rise, a pulse from REF's rise (REF gates PB directly) to D2's fall, REF
-* delayed by three inverting stages whose one slow edge is a pMOS (D1's rise), the edge that
-* spreads least over the corners in this kit. EN = 0 holds INJ low.
-* REFD: REF through the same chain to D2's fall (the pulse's trailing edge, near which the
-* injection locks), then a replica of the path from stage 1's crossing to DIV: the gates of the
-* ring's shadow-buffer output and of the divider's set path (an inverter, a three-high stack,
-* three inverters), on VRING, sized so that the chain follows that path over the corners and
-* matches well. TRIM (T2 T1 T0, code 4 nominal) switches binary-weighted MIM loads onto X.
-* REFD is not gated by EN: the PFD needs it with injection off.
-* Inputs at VDD levels: a pMOS on VRING with its gate at VDD has Vgs = +0.2 V, i.e. off.
-* Wire loads Cw from a floorplan sketch of a 40 um x 15 um block, about 0.1 fF/um plus fan-out.
 
 .subckt wacmd_inj VRING VSS REF EN T0 T1 T2 INJ REFD
 
@@ -104,10 +92,19 @@ XLD1 VSS SHR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 
 XLD2 VRING SHR VRING VRING sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * the SELP latch's clock pMOS (W = 0.84), twice
 XLD3 VRING SHR VRING VRING sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-* the SELN latch's clock nMOS (W = 0.42), twice
-XLD4 VSS SHR VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-* the SELN keeper's clock pMOS (W = 0.42), twice
-XLD5 VRING SHR VRING VRING sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* the divider's CKPB inverter, as an inverter: its output swings against SHR, so its gate loads
+* SHR more than a tied device would. The divider's CKP load grew 0.38-0.39 fF with it (6.49 ->
+* 6.87 fF at tt); n and p W = 1.03 (not twice 0.42) make the replica's loads grow twice that,
+* 0.75-0.77 fF at every corner; its nMOS
+XLD4 SKB SHR VSS VSS sky130_fd_pr__nfet_01v8 W=1.03 L=0.15 AD=0.2987 AS=0.2987 PD=2.64 PS=2.64
+* its pMOS, W = 1.03 (on VRING: the divider's is on VDD)
+XLD5 SKB SHR VRING VRING sky130_fd_pr__pfet_01v8 W=1.03 L=0.15 AD=0.2987 AS=0.2987 PD=2.64 PS=2.64
+* CKPB's loads, twice: the SELP latch's clock nMOS (W = 0.42)
+XLD7 VSS SKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* and its keeper's clock pMOS (W = 0.42)
+XLD8 VRING SKB VRING VRING sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* wire load: twice the divider's 0.5 fF on CKPB
+Cw_skb SKB VSS 1f
 * the output gate's pull-up on CKP (W = 0.84), twice
 XLD6 VRING SHR VRING VRING sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 

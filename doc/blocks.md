@@ -31,3 +31,40 @@ and "Budgets"); each block's own rows stand in signoff/benches/BLOCK.toml.
 | wacmd_bias | 1.0 mW with the VRING follower; VRING rejection >= 20 dB at 10 MHz; VRING within 5 mV of final before BIAS_WAIT ends |
 | wacmd_trk | 0.1 mW (tt); unity gain <= 3 kHz; VTRK 0.3 .. VRING - 0.3 V; window flags at 0.4 V and VRING - 0.4 V |
 | wacmd_obuf | 2.0 mW (tt, 100 fF); duty 50 +- 5 %; no runt pulse on enable; ripple share 2 ps |
+
+## How each block works
+
+### wacmd_div
+
+Divides the ring's shadow clock by D/2, D = 2N = 10..15. A break-before-make selector passes CKP
+or CKN as CK to a four-flop TSPC shift counter (q1 -> q2 -> q3 -> q4) of modulus 5, 6 or 7
+(D2 D1 = 01, 10, 11), q1 <- NOR(q3, F) with F = q2, q2.q4 or q4: every unused state returns to
+the count within five clocks. For odd D the selector swaps CKP and CKN once a DIV period (WANT
+toggles on DIV), so one CK interval lasts 1.5 cycles. Each select latch is clocked from its own
+clock alone, the SELP latch from CKP and a local inverter of it (CKPB), the SELN latch from CKN
+and CKNB: the latch is open only while its own clock is low, so SHP and SHN overlapping (both
+high for up to about 0.6 ns after each edge at the low bands) cannot open the closed latch and
+move the swap (review R25). The two inverters are minimum devices whose gates replace, on each
+clock, the two the other latch used to put there; with the inverter's output swinging against
+its input, each clock's load grew 0.38-0.39 fF (6.49 to 6.87 fF at tt), CKP and CKN alike, and
+the injector's replica of that load grew twice as much.
+DIV is set straight from the selected ring clock by one complex gate in the cycle after state
+1100 (G, latched while CK is low; no unused state sets it), the same path for every D and both
+clocks, and is reset in state 0001; two inverters then delay it for the loop's alignment.
+RSTB = 0 holds CK low and clears the counter, WANT and DIV; the count starts on the first
+selected clock edge after RSTB rises. D3 is not used (1 at D = 10..15).
+
+### wacmd_inj
+
+INJ: on each REF rise, a pulse from REF's rise (REF gates PB directly) to D2's fall, REF delayed
+by three inverting stages whose one slow edge is a pMOS (D1's rise), the edge that spreads least
+over the corners in this kit. EN = 0 holds INJ low.
+REFD: REF through the same chain to D2's fall (the pulse's trailing edge, near which the
+injection locks), then a replica of the path from stage 1's crossing to DIV: the gates of the
+ring's shadow-buffer output and of the divider's set path (an inverter, a three-high stack,
+three inverters), on VRING, sized so that the chain follows that path over the corners and
+matches well; the replica's shadow output carries twice the divider's gate loads on CKP (XLD1
+to XLD6). TRIM (T2 T1 T0, code 4 nominal) switches binary-weighted MIM loads onto X. REFD is not
+gated by EN: the PFD needs it with injection off.
+Inputs at VDD levels: a pMOS on VRING with its gate at VDD has Vgs = +0.2 V, i.e. off.
+Wire loads Cw from a floorplan sketch of a 40 um x 15 um block, about 0.1 fF/um plus fan-out.
