@@ -241,7 +241,7 @@ def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
     return out, counts
 
 
-def clock_lines(period, vring, t0=0.0, ovl=0.0):
+def clock_lines(period, vring, t0=0.0, ovl=0.0, sense=False):
     """Ideal clocks, 0..vring. With ovl = 0, complementary: CKP = vring/2 (1 + tanh(k sin(w t))),
     rising through vring/2 at k*T, with a 20-80% rise of 0.6 EDGE (that of a 0-100% linear
     EDGE); CKN = vring - CKP, rising at k*T + T/2. With ovl > 0 each clock is high for T/2 + ovl
@@ -250,9 +250,17 @@ def clock_lines(period, vring, t0=0.0, ovl=0.0):
     rising at t0 + k*T and falling at t0 + k*T + T/2 + ovl, the same 20-80% edge; CKN the same
     half a period later. Smooth sources set no breakpoints: with PULSE edges, trap runs here
     stopped now and then at an edge's corner ("timestep too small", a step of 5e-23 s left
-    short of the breakpoint)."""
+    short of the breakpoint). sense: the complementary clocks drive CKP and CKN through 0 V
+    sources Vsp and Vsn, whose currents give the charge each clock puts into the divider."""
     w = 2 * np.pi / period
     k = 2 * np.arctanh(0.6) / (w * 0.6 * EDGE)
+    if ovl <= 0 and sense:
+        return [f"Bckp CKPS 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * (time - {t0:.6g}))))",
+                f"Vckr CKR 0 {vring:.6g}",
+                "Eckn CKNS CKR CKPS 0 -1",
+                "Vsp CKPS CKP 0", "Vsn CKNS CKN 0"]
+    if sense:
+        raise ValueError("sense is for the complementary clocks only")
     if ovl <= 0:
         return [f"Bckp CKP 0 V = {vring / 2:.6g} * (1 + tanh({k:.6g} * sin({w:.12g} * (time - {t0:.6g}))))",
                 f"Vckr CKR 0 {vring:.6g}",
@@ -296,9 +304,11 @@ def plan_segments(period, d_values, n_periods, ovl=0.0):
     return segs
 
 
-def divider_run(c, name, period, d_values, steps, n_periods, vring, ovl=0.0, step=None):
+def divider_run(c, name, period, d_values, steps, n_periods, vring, ovl=0.0, step=None,
+                sense=False):
     """One deck: the divider at one clock rate, D stepping through d_values with a reset each;
-    ovl, the clocks' overlap (clock_lines); step, the largest time step (period / steps)."""
+    ovl, the clocks' overlap (clock_lines); step, the largest time step (period / steps);
+    sense, the clocks' currents (clock_lines) saved as i(vsp) and i(vsn)."""
     segs = plan_segments(period, d_values, n_periods, ovl)
     t_stop = segs[-1]["t_end"]
     tr = 50e-12   # edges of the static control inputs
@@ -316,13 +326,14 @@ def divider_run(c, name, period, d_values, steps, n_periods, vring, ovl=0.0, ste
                     bits[b] += [(t0, v0), (t0 + tr, v1)]
         rst += [(s["t_rel"], 0), (s["t_rel"] + tr, "{vdd}")]
     step = period / steps if step is None else step
-    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period, vring, ovl=ovl),
+    lines = ["Vdd VDD 0 {vdd}", *clock_lines(period, vring, ovl=ovl, sense=sense),
              f"Vrst RSTB 0 {pwl(rst)}",
              *[f"Vd{b} D{b} 0 {pwl(bits[b])}" for b in range(4)],
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
              f"Cload DIV 0 {CLOAD}",
              f".tran {step / 10:.4g} {t_stop:.12g} 0 {step:.6g}"]
-    d = spice.run(c, name, "\n".join(lines), vectors=["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"],
+    vectors = ["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"] + (["i(vsp)", "i(vsn)"] if sense else [])
+    d = spice.run(c, name, "\n".join(lines), vectors=vectors,
                   timeout_s=TIMEOUT_S)
     return d, segs
 
@@ -558,9 +569,10 @@ def main():
         with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
             fut_td = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, tag, rates[tag][0],
                                   D_VALUES) for tag in ("b0", "b7")]
-            # the low bands, where the shadow's outputs overlap most: both swaps (review R25)
+            # the low bands, where the shadow's outputs overlap most: both swaps at every odd D
+            # (review R25)
             fut_lo = [pool.submit(tdiv_run, c, f"div_tdiv_{tag}", real, tag, rates[tag][0],
-                                  D_VALUES, 2) for tag in ("b0c", "b1")]
+                                  ODD_D, 2) for tag in ("b0c", "b1")]
             # CKP and CKN overlapping, every odd D, each clock's low phase that of f_max
             fut_ovl = [pool.submit(divider_run, c, f"div_overlap{round(o * 1e12)}",
                                    overlap_period(f_max, o), ODD_D, STEPS_COUNT, N_PERIODS,
@@ -572,7 +584,7 @@ def main():
             fut_low = pool.submit(divider_run, c, "div_count_f500", 1.0 / F_LOW, D_VALUES,
                                   STEPS_COUNT, N_PERIODS, vring)
             fut_nom = pool.submit(divider_run, c, "div_nom", 1.0 / F_NOM, [15], STEPS_TIMING, 4,
-                                  vring)
+                                  vring, sense=True)
             runs = [("fmax", f_max, fut_max.result()), ("f500", F_LOW, fut_low.result())]
             nom = fut_nom.result()
             lock = [r for fut in fut_lock for r in fut.result()]
@@ -591,7 +603,7 @@ def main():
                       f"{seg['D']}: {n} miscounted DIV periods ({what})", file=sys.stderr)
 
         # the low bands from the ring's own clocks: the DIV interval farthest from D
-        low_bad = [(tag, D) for tag in low for D in D_VALUES
+        low_bad = [(tag, D) for tag in low for D in ODD_D
                    if len(low[tag][D]) < 2 or np.any(np.abs(low[tag][D] - D) > 0.25)]
 
         # unused counter states: the right DIV period from one DIV period on
@@ -654,6 +666,18 @@ def main():
             raise meas.MeasureError("power window holds too few points")
         i_avg = -np.trapezoid(d["i(vdd)"][p], t[p]) / (t[p][-1] - t[p][0])
         power = i_avg * vdd
+        # each clock's load: the charge it puts into the divider over a rising edge (a quarter
+        # period either side of its crossing) over VRING, mean over the power window's edges
+        loads = {}
+        for ck, ivec in (("ckp", "i(vsp)"), ("ckn", "i(vsn)")):
+            q = []
+            for tc in meas.crossings(t, d[f"v({ck})"], vring / 2, "rise"):
+                if t0 <= tc - period / 4 and tc + period / 4 <= t1:
+                    s = (t >= tc - period / 4) & (t <= tc + period / 4)
+                    q.append(np.trapezoid(d[ivec][s], t[s]))
+            if len(q) < 4:
+                raise meas.MeasureError(f"{ck.upper()}'s load: {len(q)} edges in the window")
+            loads[ck] = float(np.mean(q)) / vring
 
         # clock-to-DIV from the ring's shadow buffer at each D, at both ends of the ring's rates
         ring_bad = [(tag, D) for tag in tdr for D in tdr[tag] if tdr[tag][D] is None]
@@ -669,12 +693,14 @@ def main():
         spice.figure("tdiv_spread_ps", max(spreads) * 1e12)
         spice.figure("div_rise_ps", float(rise.max()) * 1e12)
         spice.figure("power_mw", power * 1e3)
+        spice.figure("ckp_load_ff", loads["ckp"] * 1e15)
+        spice.figure("ckn_load_ff", loads["ckn"] * 1e15)
         spice.figure("div_ring_errors", len(ring_bad))
         spice.figure("overlap_fclk_mhz", 1e-6 / overlap_period(f_max, OVERLAPS[-1]))
         spice.figure("overlap_miscounts", ovl_bad)
         for tag in ("b0c", "b1"):
             spice.figure(f"fring_{tag}_mhz", rates[tag][0] / 1e6)
-            for D in D_VALUES:
+            for D in ODD_D:
                 h = low[tag][D]
                 spice.figure(f"count_{tag}_d{D}",
                              float(h[np.argmax(np.abs(h - D))]) if len(h) else 0.0)

@@ -159,13 +159,16 @@ divider then runs from ideal complementary clocks of the ring's swing, DIV into 
 - unused states: each D from every state of its counter outside the count (.ic, RSTB high
   from t = 0), one divider in a .control loop at 1.1 x the ring's rate: every DIV edge from
   one DIV period on comes D half-cycles after the edge before it;
-- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power;
+- D = 15 at 750 MHz: clock-to-DIV (CKP or CKN at VRING/2 to DIV at VDD/2), rise time, power,
+  and each clock's load on the ring's shadow (ckp_load_ff, ckn_load_ff: the charge the clock
+  puts into the divider over its rising edge, a quarter period either side, over VRING);
 - clock-to-DIV at each D with the real ring's shadow buffer driving CKP and CKN, at the ring's
   fastest band (band 7, CTRL = VRING - 0.4) and its slowest (band 0, CTRL = 0.4);
-- the same on the ring's own clocks at band 0 at the window's centre (CTRL = VRING/2) and at
-  band 1 at CTRL = 0.4, where SHP and SHN overlap most, each D for two DIV periods (both swaps
-  at odd D): count_b0c_dD and count_b1_dD print the DIV interval farthest from D in
-  half-cycles, div_ring_low_errors the (point, D) that miscount (review R25);
+- the count on the ring's own clocks at band 0 at the window's centre (CTRL = VRING/2) and at
+  band 1 at CTRL = 0.4, where SHP and SHN overlap most, at each odd D (the values that swap)
+  for two DIV periods (both swaps): count_b0c_dD and count_b1_dD print the DIV interval
+  farthest from D in half-cycles, div_ring_low_errors the (point, D) that miscount (review
+  R25);
 - CKP and CKN overlapping (each high for T/2 + ovl, both high for ovl after each rise) by 0.2,
   0.4 and 0.6 ns at D = 11, 13 and 15, 8 DIV periods from reset: each clock's low phase is
   that of 1.1 x the fastest band (the shortest the band search gives the divider), its period
