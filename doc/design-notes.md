@@ -220,6 +220,81 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### wacmd_div and wacmd_inj: the select latches (review R25) and what the junctions moved (R34)
+Runs named below: the clean-clone CI run at commit 1412afc (before the junctions); `signoff
+sim signoff/wacmd.toml BENCH --corner C` at commit e71bcb2 (the junctions alone); the same
+with the div bench of commit 481651a on the cells of e71bcb2 (the new overlap cases, the old
+divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim) and 84667df
+(div, the bench's final form; its cells are 7ac3958's). Figures tt / ss_hot / ff_cold.
+- R25's failing case, shown on the old divider (div bench of 481651a, cells of e71bcb2,
+  ff_cold): CKP and CKN ideal, each high for half a period plus the overlap and low for half of
+  1.1 x the fastest band's period (985.2 MHz): at 0.2 ns (706.7 MHz) every odd D counts right;
+  at 0.4 ns (551.0 MHz) and 0.6 ns (451.5 MHz) D = 11 counts 9 half-cycles, 13 counts 11 and
+  15 counts 13 on every DIV period (overlap_miscounts = 56). On the ring's own clocks
+  div_count_ring = 3 at band 0, CTRL = 0.4 V (312.3 MHz with the junctions; SHP and SHN both
+  above VRING/2 for 375 ps after each rise), while band 0 at the window's centre (408.4 MHz,
+  263 ps) and band 1 at CTRL = 0.4 V (378.5 MHz, 292 ps) counted right at every D. Cause
+  (the review's): the closed SELN latch's nMOS half took its clock from CKP, so while both
+  clocks were high it pulled LN down and the swap came a cycle early.
+- Fix (7ac3958): each select latch clocked from its own clock alone, the SELP latch from CKP
+  and CKPB = NOT CKP, the SELN latch from CKN and CKNB, each inverter n and p W = 0.42 beside
+  its latch. With it (84667df): overlap_miscounts 0 at every corner (0.6 ns at 432.2 / 407.7 /
+  451.5 MHz), div_count_ring 0 at every corner (ff_cold no longer pending), div_count_ring_low
+  0 (every odd D on band 0's centre and band 1 at CTRL = 0.4 V, two DIV periods each),
+  div_count 0, div_lockup 0 of 60, div_tdiv_spread 1.05 / 1.60 / 0.93 ps, div_edge 48.1 /
+  56.4 / 42.5 ps, power 0.233 mW at tt (0.223 before: the two inverters).
+- The inverters' gates replace, on each clock, the two the other latch put there (n 0.42,
+  p 0.42), but with the inverter's output swinging against its input each clock's load on the
+  ring's shadow grew 0.38-0.39 fF: CKP 6.49 -> 6.87 fF (tt), 6.49 -> 6.87 (ss_hot), 6.62 ->
+  7.01 (ff_cold), CKN alike (by hand: a deck of ideal 750 MHz complementary clocks into the
+  divider at D = 15 through 0 V sources, the charge over each rising edge over VRING, on the
+  div bench's corner headers; the bench now prints it from its 750 MHz run: ckp_load_ff 6.88 /
+  6.86 / 7.04, ckn_load_ff 6.91 / 6.89 / 7.07 at 84667df). The clock-to-DIV from the ring's
+  shadow (band 7, D = 15) moved 203.7 -> 204.6 / 268.9 -> 269.8 / 157.2 -> 158.0 ps, from
+  ideal clocks (750 MHz) +0.1 to +0.3 ps.
+- The injector's replica loads (XLD1 to XLD6 on SHR, twice the divider's CKP gates): with the
+  old XLD4 and XLD5 (tied dummies for the SELN latch's two CKP devices) turned into twice the
+  CKPB inverter (n and p 0.84, its output loaded as CKPB), the replica's loads grew only 0.26
+  fF (9.65 -> 9.91 fF at tt, same deck on the XLD devices alone), against twice the divider's
+  0.38: the old dummies had counted the latch's stacked devices fully. Sized to n and p 1.03:
+  9.65 -> 10.41 / 9.80 -> 10.55 / 9.70 -> 10.47 fF, +0.76 / +0.75 / +0.77 against twice the
+  divider's +0.76 / +0.77 / +0.78. What it gives in the aim bench (inj_replica_residual):
+  -17.22 / none / -17.95 ps at e71bcb2; the new divider with the old replica -18.50 / none /
+  -19.47 (a copy of 7ac3958 with e71bcb2's wacmd_inj); with the rebalanced replica -17.22 /
+  none / -18.40 (7ac3958): the replica follows the divider's new load within 0.5 ps. Still
+  missed (pending with these figures): see the junctions below. Found while counting: XOX16's
+  gate (the output gate's pull-up on CKP) stands twice in the replica (XLD6 and XRX4) and
+  XLP7's (the SELP keeper's clock nMOS on CKP) not at all; left, as the replica's sizes are
+  set by its aim as a whole.
+- What the junctions moved (CI run at 1412afc against e71bcb2): the ring's fastest band (band
+  7, CTRL = VRING - 0.4) 941.7 -> 816.1 / 848.4 -> 725.6 / 1016.9 -> 895.7 MHz; the divider's
+  clock-to-DIV at 750 MHz 163.3 -> 186.8 / 210.7 -> 248.0 / 131.0 -> 146.2 ps, power 0.194 ->
+  0.223 mW (tt), DIV's rise 44.8 -> 48.2 / 51.8 -> 56.4 / 39.9 -> 42.5 ps; the divider's CKP
+  load 6.44 -> 6.49 / 6.39 -> 6.49 / 6.53 -> 6.62 fF (the deck above on 1412afc's cell); the
+  replica's XLD loads not at all (9.65 / 9.80 / 9.70 fF: tied devices). The divider's margin
+  at the fastest band (`python3 benches/div.py --margin`, by hand with signoff's variables set
+  as a `signoff sim` run of the div bench sets them, the cells of each commit concatenated;
+  the highest rate at which every D counts, over the fastest band): 2.28 / 1.52 / 2.21 x
+  (2152 / 1291 / 2251 MHz) at 1412afc, 2.05 / 1.52 / 2.25 x (1673 / 1104 / 2015 MHz) at
+  e71bcb2, 2.05 / 1.80 / 2.25 x (1673 / 1301 / 2015 MHz) with the new divider (84667df), so
+  1.1 x holds with room at every corner. At ss_hot the old divider's limit is a swap a cycle
+  late (D = 15 counts 17 half-cycles every other period at 1110.7 MHz); the new one counts
+  there and is held at 1.80 x by the bench's own guard (clock-to-DIV over 0.45 of a cycle),
+  not by a miscount. The injector (inj bench): width 114.4 -> 118.9 / 134.6 -> 141.3 / 93.6 ->
+  96.7 ps (80 to 150 met), REFD after INJ's fall 250.7 -> 283.9 / 329.9 -> 380.8 / 188.5 ->
+  209.4 ps, trim step 7.32 -> 7.52 / 9.71 -> 9.97 / 5.11 -> 5.24 ps, power 0.082 -> 0.094 mW
+  (tt); at 7ac3958 the same but REFD's delay +1.2 / +1.5 / +1.0 ps (the replica's new load).
+  The aim (inj_replica_residual) -8.71 / -12.22 / -6.90 -> -17.22 / none / -17.95 ps: clock-
+  to-DIV from stage 1's crossing +49.8 ps (tt) and +30.0 ps (ff_cold), REFD after INJ's fall
+  only +35.1 and +24.6, the lock point -6.2 and +5.7 ps; at ss_hot the bench stops ("the fitted
+  band never reaches 750.0 MHz": with the junctions no band reaches 750 MHz at the window's
+  top there), and at tt it now picks band 7 (band 5 before). Not mended here: the replica is
+  to be set again on the ring resized for its loads (review R22); pending.
+- The div bench's new cases cost: one corner ran 3 min 9 s at e71bcb2 and 4 min 47 s at
+  84667df (two ngspice runs at a time; the low bands' ring-clock decks about 70 s each at odd
+  D only, where they first ran every D for 134 and 144 s at tt, and the three overlap decks
+  93 s), about 10 CPU-minutes more over the three corners (cpu-budget pending).
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
