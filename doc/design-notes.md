@@ -290,6 +290,9 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   band never reaches 750.0 MHz": with the junctions no band reaches 750 MHz at the window's
   top there), and at tt it now picks band 7 (band 5 before). Not mended here: the replica is
   to be set again on the ring resized for its loads (review R22); pending.
+- INJ-to-REFD mismatch with the rebalanced replica (`signoff sim signoff/wacmd.toml inj_mm
+  --corner tt -j 2`, commit 5eef110, cells of 7ac3958): sigma 1.28 ps over 30 samples (1.44 in
+  the CI run at 1412afc; row 2.33), width 113.8 to 122.8 ps (109.6 to 118.1).
 - The div bench's new cases cost: one corner ran 3 min 9 s at e71bcb2 and 4 min 47 s at
   84667df (two ngspice runs at a time; the low bands' ring-clock decks about 70 s each at odd
   D only, where they first ran every D for 134 and 144 s at tt, and the three overlap decks
