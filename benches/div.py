@@ -29,8 +29,9 @@ LOCKUP_SPAN = 3        # DIV periods run from an unused state: recovery, then >=
 OVERLAPS = (0.2e-9, 0.4e-9, 0.6e-9)   # CKP and CKN both high after each rise (review R25)
 ODD_D = (11, 13, 15)   # the values that swap CKP and CKN
 MARGIN_ROUNDS = 5      # --margin: rounds of the search, two rates a round (a third each)
-# the counter's states in its count (q1 q2 q3 q4) at each modulus D // 2, as the cell counts
-# them after reset (0000 -> 1000 -> ...); every other state of the four flip-flops is a case
+# the counter's states in its count (q1 q2 q3 q4) at each modulus D // 2, from 1000; every
+# other state of the four flip-flops is a case (the reset state, 1101 at /5 and 0100 at /6 and
+# /7, is one of them)
 COUNT_STATES = {5: ("1000", "1100", "0110", "0011", "0001"),
                 6: ("1000", "1100", "1110", "0111", "0011", "0001"),
                 7: ("1000", "1100", "1110", "0111", "0011", "0001", "0000")}
@@ -175,8 +176,8 @@ def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
     CKN, DIV into 15 fF; a .control loop over D (alterparam and reset), RSTB released at
     TDIV_REL, run for n_div + 1 DIV edges (odd D: n_div = 2 takes both swaps). Returns per D the list of t_div (s) (None where the
     divider miscounts), from the last SHP or SHN rise through VRING/2 to DIV's rise through
-    VDD/2, over every DIV edge (odd D: CKP and CKN edges both), and per D the DIV intervals in
-    half-cycles of the ring."""
+    VDD/2, over every DIV edge (odd D: CKP and CKN edges both), per D the DIV intervals in
+    half-cycles of the ring, and per D first_period's result from the release."""
     band, ctrl, _ = RING_POINTS[tag]
     vdd = c.vdd
     period = 1.0 / f_ring
@@ -189,17 +190,18 @@ def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
              f"Cload DIV 0 {CLOAD}"]
     control, files = [], []
     for i, D in enumerate(d_values):
-        # the first DIV edge within 4.5 cycles of the release, then n_div more DIV periods
-        t_stop = TDIV_REL + (4.5 + n_div * D / 2 + 0.25) * period
+        # the first DIV edge D half-cycles after the first CK rise (within a cycle of the
+        # release), then n_div more DIV periods
+        t_stop = TDIV_REL + (1.5 + (n_div + 1) * D / 2 + 0.25) * period
         data = os.path.join(c.dir, f"{name}_{i}.dat")
         if os.path.exists(data):
             os.remove(data)
         files.append((D, data))
         control += [f"alterparam pd{b}={(D >> b) & 1}" for b in range(4)]
         control += ["reset", f"tran {TDIV_STEP / 10:.4g} {t_stop:.12g} 0 {TDIV_STEP:.6g}",
-                    f"wrdata {data} v(ckp) v(ckn) v(div) v(vring)", "destroy all"]
+                    f"wrdata {data} v(ckp) v(ckn) v(div) v(vring) v(xdut.ck)", "destroy all"]
     spice.run(c, name, "\n".join(lines), timeout_s=TIMEOUT_S, control=control)
-    out, counts = {}, {}
+    out, counts, firsts = {}, {}, {}
     for D, data in files:
         if not os.path.isfile(data):
             raise spice.SimError(f"ngspice wrote no data for D = {D} in {name}")
@@ -212,6 +214,8 @@ def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
         e50 = e50[e50 > TDIV_REL]
         half = np.diff(e50) / (period / 2)
         counts[D] = half
+        firsts[D] = first_period(t, d["v(ckp)"], d["v(ckn)"], d["v(xdut.ck)"], d["v(div)"],
+                                 TDIV_REL, vdd, vr)
         if len(e50) < n_div + 1:
             # DIV stopped or counts long: a miscount (no t_div from this point)
             print(f"note: {name}: D = {D} gave {len(e50)} DIV edges, {n_div + 1} due",
@@ -238,7 +242,7 @@ def tdiv_run(c, name, real, tag, f_ring, d_values, n_div=1):
         if D % 2 and sides != {"P", "N"}:
             raise meas.MeasureError(f"{name}: D = {D} set DIV from one clock only")
         out[D] = tdiv
-    return out, counts
+    return out, counts, firsts
 
 
 def clock_lines(period, vring, t0=0.0, ovl=0.0, sense=False):
@@ -296,9 +300,10 @@ def plan_segments(period, d_values, n_periods, ovl=0.0):
         t_rst = (k + 0.25) * period + ovl / 2          # mid CKP-high phase
         t_bits = (k + 1.25) * period + ovl / 2         # D changes while RSTB is low
         t_rel = (k + n_rst + 0.75) * period + ovl / 2  # mid CKP-low phase
-        # first DIV edge on the third CKP rise after release (2.25 cycles; the fourth at a high
-        # rate or a late release): room for it, then n_periods of D/2 cycles
-        t_end = t_rel + 4.5 * period + n_periods * d * period / 2
+        # first DIV edge D half-cycles after the first CK rise (a quarter cycle after the
+        # release; a cycle later at a high rate or a late release): room for it, then
+        # n_periods of D/2 cycles
+        t_end = t_rel + (1.5 + d / 2) * period + n_periods * d * period / 2
         segs.append(dict(D=d, t_rst=t_rst, t_bits=t_bits, t_rel=t_rel, t_end=t_end))
         k = int(np.ceil(t_end / period))     # t_end is never on a clock edge (half cycles + 0.25)
     return segs
@@ -332,10 +337,37 @@ def divider_run(c, name, period, d_values, steps, n_periods, vring, ovl=0.0, ste
              "Xdut VDD 0 CKP CKN RSTB D0 D1 D2 D3 DIV wacmd_div",
              f"Cload DIV 0 {CLOAD}",
              f".tran {step / 10:.4g} {t_stop:.12g} 0 {step:.6g}"]
-    vectors = ["v(ckp)", "v(ckn)", "v(div)", "i(vdd)"] + (["i(vsp)", "i(vsn)"] if sense else [])
+    vectors = (["v(ckp)", "v(ckn)", "v(div)", "i(vdd)", "v(rstb)", "v(xdut.ck)"]
+               + (["i(vsp)", "i(vsn)"] if sense else []))
     d = spice.run(c, name, "\n".join(lines), vectors=vectors,
                   timeout_s=TIMEOUT_S)
     return d, segs
+
+
+def first_period(t, ckp, ckn, ck, div, t_rel, vdd, vring):
+    """DIV's first two edges after a release at t_rel, counted in half-cycles of the ring from
+    the first selected clock rise: the clock rise (CKP or CKN through VRING/2) that starts the
+    divider's first CK rise after t_rel (CK through VDD/2), to the clock rise that sets DIV's
+    first rising edge (the last one before DIV crosses VDD/2), and to the one that sets its
+    second; a half-cycle is one rise of CKP or CKN. Returns (first, second, t_ck1, t_div1)
+    or None when there is no CK rise or fewer than two DIV edges."""
+    rises = np.sort(np.concatenate([meas.crossings(t, ckp, vring / 2, "rise"),
+                                    meas.crossings(t, ckn, vring / 2, "rise")]))
+    ck1 = meas.crossings(t, ck, vdd / 2, "rise")
+    ck1 = ck1[ck1 > t_rel]
+    e50 = meas.crossings(t, div, vdd / 2, "rise")
+    e50 = e50[e50 > t_rel]
+    if len(ck1) == 0 or len(e50) < 2:
+        return None
+    src = rises[rises < ck1[0]]
+    if src.size == 0:
+        raise meas.MeasureError("no clock rise before the first CK rise")
+    t_src = src[-1]
+    counts = []
+    for e in e50[:2]:
+        t_set = rises[rises < e][-1]
+        counts.append(int(np.count_nonzero((rises > t_src) & (rises <= t_set))))
+    return counts[0], counts[1], t_src, e50[0]
 
 
 def check_segment(d, seg, period, vdd, vring, n_periods):
@@ -357,8 +389,11 @@ def check_segment(d, seg, period, vdd, vring, n_periods):
     if len(e50) < n_periods + 1:
         errs.append(f"only {len(e50)} DIV edges after reset, {n_periods + 1} needed")
         return errs, []
-    if e50[0] - seg["t_rel"] > 4 * period:
-        errs.append(f"first DIV edge {(e50[0] - seg['t_rel']) / period:.2f} cycles after reset")
+    fp = first_period(t, d["v(ckp)"], d["v(ckn)"], d["v(xdut.ck)"], div, seg["t_rel"], vdd,
+                      vring)
+    if fp is None or fp[0] != D:
+        errs.append("first DIV period " + ("not seen" if fp is None else
+                                          f"{fp[0]} half-cycles from the first CK rise"))
     half = np.diff(e50) / (period / 2)
     bad = np.abs(half - D) > 0.25
     if bad.any():
@@ -389,10 +424,10 @@ def overlap_period(f_max, ovl):
     return 1.0 / f_max + 2 * ovl
 
 
-def miscounts(d, seg, period, vdd, n_periods):
+def miscounts(d, seg, period, vdd, vring, n_periods):
     """Miscounted DIV periods of one D segment: DIV intervals other than D half-cycles, DIV
-    periods due and missing (n_periods after the first edge), and a first edge later than 4
-    cycles after RSTB rises; with a note of what was seen."""
+    periods due and missing (n_periods after the first edge), and a first period (first_period)
+    other than D half-cycles; with a note of what was seen."""
     t, div = d["x"], d["v(div)"]
     D = seg["D"]
     win = (t > seg["t_rel"]) & (t <= seg["t_end"])
@@ -402,10 +437,12 @@ def miscounts(d, seg, period, vdd, n_periods):
     half = np.diff(e50) / (period / 2)
     bad = int(np.count_nonzero(np.abs(half - D) > 0.25))
     n = bad + max(0, n_periods - len(half))
-    first = (e50[0] - seg["t_rel"]) / period
-    if first > 4:
+    fp = first_period(t, d["v(ckp)"], d["v(ckn)"], d["v(xdut.ck)"], div, seg["t_rel"], vdd,
+                      vring)
+    if fp is None or fp[0] != D:
         n += 1
-    return n, (f"first DIV edge {first:.2f} cycles after RSTB, intervals "
+    return n, (f"first DIV period {fp[0] if fp else '-'} half-cycles from the first CK rise, "
+               "intervals "
                + ", ".join(f"{h:.2f}" for h in half) + " half-cycles")
 
 
@@ -452,13 +489,14 @@ def lockup_cases():
 
 def lockup_run(c, name, period, vring, cases):
     """One deck, one divider: a .control loop over the cases (alterparam and reset), each
-    started by .ic in its unused counter state (selector on CKP, WANT and DIV low) with RSTB
+    started by .ic in its unused counter state (selector on CKP, WANT, NF and DIV low) with RSTB
     high from t = 0, and run for LOCKUP_SPAN DIV periods. CKP starts mid-way through its low
     phase, so CK is low at t = 0 and its first edge comes a quarter cycle on."""
     # each node's level as a fraction of vdd, from the case's parameters q1..q4
     nodes = {"q1": "q1", "q1b": "1-q1", "q2": "q2", "q2b": "1-q2", "q3": "q3", "q3b": "1-q3",
              "q4": "q4", "q4b": "1-q4",
-             "seln": "0", "ln": "1", "want": "0", "wantb": "1", "divi": "0", "divx": "1"}
+             "seln": "0", "ln": "1", "want": "0", "wantb": "1", "divi": "0", "divx": "1",
+             "nf": "0", "nfb": "1"}
     ic = " ".join(f"v(xl.{n})={{vdd*({e})}}" for n, e in nodes.items())
     lines = [".param q1=0 q2=0 q3=0 q4=0 b0=0 b1=0 b2=0",
              "Vdd VDD 0 {vdd}", *clock_lines(period, vring, t0=period / 4),
@@ -590,14 +628,42 @@ def main():
             lock = [r for fut in fut_lock for r in fut.result()]
             tdr = {tag: fut.result()[0] for tag, fut in zip(("b0", "b7"), fut_td)}
             low = {tag: fut.result()[1] for tag, fut in zip(("b0c", "b1"), fut_lo)}
+            ring_first = {tag: fut.result()[2]
+                          for tag, fut in zip(("b0", "b7", "b0c", "b1"), fut_td + fut_lo)}
             ovl_runs = [fut.result() for fut in fut_ovl]
+
+        # the release (review R29): DIV's first two edges in half-cycles from the first
+        # selected clock rise after RSTB, every D of every run from reset
+        rel = []    # (run, D, first, second)
+        for tag, f, (d, segs) in [(tag, f, r) for tag, f, r in runs] + [
+                (f"overlap{round(o * 1e12)}ps", 0, r) for o, r in zip(OVERLAPS, ovl_runs)]:
+            for seg in segs:
+                fp = first_period(d["x"], d["v(ckp)"], d["v(ckn)"], d["v(xdut.ck)"], d["v(div)"],
+                                  seg["t_rel"], vdd, vring)
+                rel.append((tag, seg["D"], fp))
+        for tag in ring_first:
+            for D, fp in ring_first[tag].items():
+                rel.append((f"ring_{tag}", D, fp))
+        first_err = 0
+        for tag, D, fp in rel:
+            if fp is None:
+                err = D     # no first period seen: as far off as a whole period
+            else:
+                err = max(abs(fp[0] - D), abs(fp[1] - fp[0] - D))
+            first_err = max(first_err, err)
+            print(f"note: release {tag} D = {D}: DIV's first edge "
+                  + ("not seen" if fp is None else
+                     f"{fp[0]} half-cycles, its second {fp[1]}, from the first selected clock "
+                     f"rise ({(fp[3] - fp[2]) * 1e9:.3f} ns to DIV's first edge)"),
+                  file=sys.stderr)
+        fmax_first = {D: fp for tag, D, fp in rel if tag == "fmax"}
 
         # CKP and CKN overlapping: miscounted DIV periods
         ovl_bad = 0
         for o, (d, segs) in zip(OVERLAPS, ovl_runs):
             period = overlap_period(f_max, o)
             for seg in segs:
-                n, what = miscounts(d, seg, period, vdd, N_PERIODS)
+                n, what = miscounts(d, seg, period, vdd, vring, N_PERIODS)
                 ovl_bad += n
                 print(f"note: overlap {o * 1e9:.1f} ns at {1e-6 / period:.1f} MHz, D = "
                       f"{seg['D']}: {n} miscounted DIV periods ({what})", file=sys.stderr)
@@ -653,6 +719,14 @@ def main():
             spice.fail("D = 15 at 750 MHz: " + "; ".join(errs))
         spreads.append(tdiv.max() - tdiv.min())
         t, div = d["x"], d["v(div)"]
+        # the release: RSTB through VDD/2 to DIV's first rise, and the first period in ns from
+        # the first selected clock rise
+        r_rel = meas.crossings(t, d["v(rstb)"], vdd / 2, "rise")
+        r_rel = r_rel[r_rel > seg["t_rel"] - period / 4]
+        fp_nom = first_period(t, d["v(ckp)"], d["v(ckn)"], d["v(xdut.ck)"], div, seg["t_rel"],
+                              vdd, vring)
+        if len(r_rel) == 0 or fp_nom is None:
+            spice.fail("D = 15 at 750 MHz: no release or no first DIV edge seen")
         win = (t > seg["t_rel"]) & (t <= seg["t_end"])
         r20 = meas.crossings(t[win], div[win], 0.2 * vdd, "rise")
         r80 = meas.crossings(t[win], div[win], 0.8 * vdd, "rise")
@@ -696,6 +770,12 @@ def main():
         spice.figure("ckp_load_ff", loads["ckp"] * 1e15)
         spice.figure("ckn_load_ff", loads["ckn"] * 1e15)
         spice.figure("div_ring_errors", len(ring_bad))
+        spice.figure("div_first_period_err", first_err)
+        for D in D_VALUES:
+            fp = fmax_first.get(D)
+            spice.figure(f"div_first_d{D}", fp[0] if fp else 0)
+        spice.figure("div_first_ns", (fp_nom[3] - fp_nom[2]) * 1e9)
+        spice.figure("div_first_from_rstb_ns", (fp_nom[3] - r_rel[0]) * 1e9)
         spice.figure("overlap_fclk_mhz", 1e-6 / overlap_period(f_max, OVERLAPS[-1]))
         spice.figure("overlap_miscounts", ovl_bad)
         for tag in ("b0c", "b1"):

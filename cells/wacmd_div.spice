@@ -71,12 +71,12 @@ Cw48 CKPB VSS 0.5f
 Cw49 CKNB VSS 0.5f
 
 * ---- SELP latch: transparent while CKP is low (pMOS on CKP, nMOS on CKPB), SELP = NOR(LP, RST)
-* DP = NOR(WANT, SELN): series pMOS 1.0 (two in series, static-rate), min nMOS
-XDP1 DP WANT dpm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* DP = NOR(WE, SELN): series pMOS 1.0 (two in series, static-rate), min nMOS
+XDP1 DP WE dpm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * second series pMOS of the NOR, same size
 XDP2 dpm SELN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * NOR pull-down, min
-XDP3 DP WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XDP3 DP WE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * NOR pull-down, min
 XDP4 DP SELN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * forward clocked inverter LP = NOT DP while CKP is low: pMOS on DP, 0.84 (two in series)
@@ -112,12 +112,12 @@ Cw6 LP VSS 0.5f
 Cw7 SELP VSS 1f
 
 * ---- SELN latch: the mirror, transparent while CKN is low (pMOS on CKN, nMOS on CKNB)
-* DN = NOR(WANTB, SELP): series pMOS 1.0 (two in series, static-rate)
-XDN1 DN WANTB dnm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* DN = NOR(WEB, SELP): series pMOS 1.0 (two in series, static-rate)
+XDN1 DN WEB dnm VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * second series pMOS of the NOR, same size
 XDN2 dnm SELP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * NOR pull-down, min
-XDN3 DN WANTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XDN3 DN WEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * NOR pull-down, min
 XDN4 DN SELP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * forward clocked inverter LN = NOT DN while CKN is low: pMOS on DN, as XLP1
@@ -189,8 +189,16 @@ XF1N Q1 Q1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD
 XF1O Q1B Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * weak feedback pMOS, L = 1: as XF1O
 XF1P Q1B Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* reset pMOS 0.84: Q1B = 1 while RSTB = 0 (CK held low), beats the weak keeper
-XF1R Q1B RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* reset to q1 = NOT D2 (Q1B = D2) while RSTB = 0 (CK held low), the reset state 1101 at /5,
+* 0100 at /6 and /7 (review R29: DIV's first edge a whole count after the first CK rise)
+* reset pMOS on RSTB, 0.84 (two in series): Q1B = 1 at D2 = 1, beats the weak keeper
+XF1R Q1B RSTB f1r VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* its series pMOS on D2B (on at D2 = 1), 0.84, as XF1R
+XF1S f1r D2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* reset nMOS on RST, 0.42 (two in series): Q1B = 0 at D2 = 0; the keeper is weaker still (L 1)
+XF1T Q1B RST f1s VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its series nMOS on D2B (on at D2 = 0), 0.42, as XF1T
+XF1U f1s D2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * wire load, floorplan sketch
 Cw11 X1 VSS 0.5f
 * wire load, floorplan sketch
@@ -227,8 +235,9 @@ XF2N Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD
 XF2O Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * weak feedback pMOS, L = 1: as XF2O
 XF2P Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* reset nMOS 0.42: Q2 = 0 while RST = 1 (CK held low), beats the weak keeper
-XF2R Q2 RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* reset pMOS 0.84: Q2 = 1 while RSTB = 0 (CK held low; review R29's reset state), beats the
+* weak keeper as XF3R does
+XF2R Q2 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * wire load, floorplan sketch
 Cw15 X2 VSS 0.5f
 * wire load, floorplan sketch
@@ -303,8 +312,15 @@ XF4N Q4B Q4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD
 XF4O Q4 Q4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * weak feedback pMOS, L = 1: as XF4O
 XF4P Q4 Q4B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* reset nMOS 0.42: Q4 = 0 while RST = 1 (CK held low), beats the weak keeper
-XF4R Q4 RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* reset to q4 = NOT D2 while RSTB = 0 (CK held low), as F1 (review R29's reset state)
+* reset nMOS on RST, 0.42 (two in series): Q4 = 0 at D2 = 1, beats the weak keeper (L 1)
+XF4R Q4 RST f4r VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* its series nMOS on D2 (on at D2 = 1), 0.42, as XF4R
+XF4S f4r D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* reset pMOS on RSTB, 0.84 (two in series): Q4 = 1 at D2 = 0
+XF4T Q4 RSTB f4s VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* its series pMOS on D2 (on at D2 = 0), 0.84, as XF4T
+XF4U f4s D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * wire load, floorplan sketch
 Cw23 X4 VSS 0.5f
 * wire load, floorplan sketch
@@ -368,7 +384,7 @@ XFWI WANT YW VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 P
 XFWJ WANT YW fwd VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * stage 3 clock nMOS on DIVW, 0.42
 XFWL fwd DIVW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* keeper inverter WANTB = NOT WANT: min n (it also drives DN's NOR)
+* keeper inverter WANTB = NOT WANT: min n (it also drives WE's gate)
 XFWM WANTB WANT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * p 2x n: balanced edges
 XFWN WANTB WANT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
@@ -386,6 +402,57 @@ Cw32 YW VSS 0.5f
 Cw33 WANT VSS 1f
 * wire load, floorplan sketch
 Cw34 WANTB VSS 1f
+
+* ================= WE: the selector's want, WANT swapped once at the first CK rise ==========
+* NF (0 in reset) is set by the first CK rise after RSTB rises when D0 = 1, and WE = WANT XOR
+* NF: at odd D the selector swaps within the first period as it does after each DIV edge, so
+* that the first period, counted from the first CK rise, is D half-cycles (review R29). At
+* even D NF stays 0 and WE = WANT = 0.
+* reset pMOS on RSTB, 0.84: NFB = 1 while RSTB = 0, beats the weak keeper
+XNF1 NFB RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* set nMOS on CK next to NFB, 0.84 (three in series, each against the weak L = 1 keeper)
+XNF2 NFB CK nfs1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* set nMOS on D0 (odd D only), 0.84
+XNF3 nfs1 D0 nfs2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* set nMOS on RSTB, 0.84: no fight with XNF1 while CK falls at the start of a reset
+XNF4 nfs2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* NF = NOT NFB: min n (static after the first CK rise)
+XNF5 NF NFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* p 2x n: balanced edges
+XNF6 NF NFB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* weak keeper nMOS, L = 1: holds NFB low once set
+XNF7 NFB NF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* weak keeper pMOS, L = 1: holds NFB high after the release until the first CK rise
+XNF8 NFB NF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* WEB = NOT(WANT.NFB + WANTB.NF) (= WANT XNOR NF): nMOS on WANT, 0.84 (two in series)
+XWE1 WEB WANT wen1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* nMOS on NFB, 0.84
+XWE2 wen1 NFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* nMOS on WANTB, 0.84
+XWE3 WEB WANTB wen2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* nMOS on NF, 0.84
+XWE4 wen2 NF VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* pull-up P(WANT) || P(NFB), then P(WANTB) || P(NF): 1.0 each (two in series), the swap's
+* path one complex gate longer
+XWE5 wep WANT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* pull-up on NFB, parallel to XWE5, 1.0
+XWE6 wep NFB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* pull-up on WANTB in series, 1.0
+XWE7 WEB WANTB wep VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* pull-up on NF, parallel to XWE7, 1.0
+XWE8 WEB NF wep VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* WE = NOT WEB: min n, it drives DP's NOR as WANT did
+XWE9 WE WEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* p 2x n: balanced edges
+XWE10 WE WEB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* wire load, floorplan sketch
+Cw50 NFB VSS 0.5f
+* wire load, floorplan sketch
+Cw51 NF VSS 0.5f
+* wire load, floorplan sketch (WEB to DN's NOR)
+Cw52 WEB VSS 1f
+* wire load, floorplan sketch (WE to DP's NOR)
+Cw53 WE VSS 1f
 
 * ================= DIV output: set straight from the selected ring clock ===================
 * SET: DIV rises on the rising edge of CKP (SELP = 1) or of CKN (SELN = 1) in the cycle where

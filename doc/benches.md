@@ -175,6 +175,16 @@ divider then runs from ideal complementary clocks of the ring's swing, DIV into 
   that one's plus twice the overlap (a 0.6 ns overlap does not fit in the fastest rate's own
   0.8 to 1 ns period); overlap_miscounts counts the DIV periods off D half-cycles or missing
   (review R25), overlap_fclk_mhz gives the 0.6 ns run's rate.
+- the release (review R29), in every run from reset above (ideal clocks at 1.1 x the fastest
+  band and at 500 MHz at every D, the overlapping clocks at odd D, the ring's shadow at bands
+  7 and 0 at every D and at the two low points at odd D): DIV's first two edges counted in
+  half-cycles of the ring from the first selected clock rise after RSTB rises (the CKP or CKN
+  rise that starts the divider's first CK rise, CK the internal xdut.ck) to the clock rise
+  that sets each DIV edge, a half-cycle one rise of CKP or CKN. div_first_period_err is the
+  worst of |first - D| and |second - first - D| (a first edge not seen counts D);
+  div_first_dD the first at 1.1 x the fastest band; div_first_ns the first period in ns at
+  D = 15 at 750 MHz, div_first_from_rstb_ns from RSTB's rise there. The count runs also
+  count a first period other than D as an error (div_errors, overlap_miscounts).
 --f-clk HZ (by hand only) counts at HZ instead of the ring's rate. --margin (by hand only) runs
 the ring's fastest band and then the count at every D on ideal clocks at rates between 0.8 and
 3 x that band, two rates a round over five rounds, each keeping the third that holds the edge

@@ -51,8 +51,16 @@ the injector's replica of that load grew twice as much.
 DIV is set straight from the selected ring clock by one complex gate in the cycle after state
 1100 (G, latched while CK is low; no unused state sets it), the same path for every D and both
 clocks, and is reset in state 0001; two inverters then delay it for the loop's alignment.
-RSTB = 0 holds CK low and clears the counter, WANT and DIV; the count starts on the first
-selected clock edge after RSTB rises. D3 is not used (1 at D = 10..15).
+RSTB = 0 holds CK low, clears WANT, NF and DIV at once, and sets the counter to 1101 at /5
+(D2 = 0) or 0100 at /6 and /7 (q1 = q4 = NOT D2, q2 = 1, q3 = 0): unused states whose path
+enters the count so that DIV's first edge comes on the (D/2 + 1)-th CK rise, a whole count
+after the first selected clock rise after RSTB rises, as if that rise had been a DIV edge
+(review R29). At odd D the first period needs the swap's half cycle too: a flag NF, cleared by
+RSTB, is set by the first CK rise when D0 = 1, and the selector takes WE = WANT XOR NF (one
+complex gate and an inverter after WANT), so the first CK rise swaps the clocks as a DIV edge
+does; NF then stays set and WE toggles with WANT. So the first period is D half-cycles of the
+ring, counted from the first selected clock rise, and DIV's first edge lands about one REF
+period after a release made just after a REFD. D3 is not used (1 at D = 10..15).
 
 ### wacmd_inj
 
