@@ -220,6 +220,48 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   lines as they come (each with its CPU so far), then its figures, the rows it missed and the
   plot's path, and fails only when the bench did not run to its end.
 
+### wacmd_div: the first edge after a release (review R29)
+
+- What failed: DIV's first rising edge came on the third CK rise after RSTB rose, 4 half-cycles
+  of the ring after the first selected clock rise at every D (the counter's reset state 0000
+  reaches 1100 in two CK rises and DIV is set on the next), 2.4-6.2 ns after it; a release
+  made just after a REFD then gives the PFD a long lag that it reads for many cycles.
+  The old divider's release, measured by the new release case (a scratch copy of commit
+  039b875 with cells/wacmd_div.spice from commit 84667df, the bench's NF `.ic` and its
+  first-period error checks taken out so that it runs to its figures; `signoff sim
+  signoff/wacmd.toml div --corner tt --out build/sim/div_tt_old`): div_first_dD = 4 at every
+  D, its second edge at 4 + D half-cycles, div_first_period_err = 11 (the row missed),
+  div_first_ns = 2.854, div_first_from_rstb_ns = 3.162; from the first selected clock rise to
+  DIV's first edge 2.419 ns at 1.1 x the fastest band, 4.203 ns at 500 MHz, 2.650 ns (band 7)
+  and 6.225 ns (band 0) on the ring's shadow.
+- Cause: the reset state sits two CK rises from 1100 in the count; and at odd D nothing swaps
+  the clocks before the first DIV edge, so even a reset state a whole count from 1100 gives
+  D - 1 half-cycles.
+- Fix (commit 039b875): RSTB sets the counter to a state outside the count whose path reaches
+  1100 in D/2 CK rises, so that DIV rises on the (D/2 + 1)-th: 1101 at /5, 0100 at /6 and /7
+  (no one state does it at all three moduli: a table of every state's rises to 1100 gave
+  6 / 6 / 7 for 1101 and 5 / 7 / 8 for 0100, against 6 / 7 / 8 wanted). So q1 = q4 = NOT D2,
+  q2 = 1, q3 = 0 in reset: F1's and F4's reset became a series pair each way on D2 / D2B,
+  F2's an RSTB pMOS. At odd D a flag NF (cleared by RSTB, set by the first CK rise when
+  D0 = 1) and WE = WANT XOR NF into the selector swap the clocks at the first CK rise as at a
+  DIV edge. The transitions of the count are unchanged, so every unused state returns as
+  before (R17); RSTB still clears DIV, WANT and the selects at once.
+- A first try failed at every odd D (intervals of D - 1 half-cycles, no swap at all, and
+  D + 1 for the first period at even D at 1.1 x the fastest band): its internal nodes `nfb`
+  and `web` were the same nodes as NFB and WEB (SPICE names are not case-sensitive), so NFB
+  fell as soon as RSTB rose and WEB was tied low through NF. Renamed (nfs1, nfs2, wen1, wen2,
+  wep) before the commit.
+- Result (`signoff sim signoff/wacmd.toml div --corner C --out build/sim/div_C`, commit
+  039b875; the tt run on the working tree before that commit, with the same cell and bench):
+  every div row met at tt, ss_hot and ff_cold; div_first_period_err = 0 and div_first_dD = D
+  at every D and corner, DIV's second edge 2D half-cycles from the first selected clock rise
+  in every run from reset. div_first_ns (D = 15 at 750 MHz) 10.187 / 10.249 / 10.146 ns,
+  div_first_from_rstb_ns 10.495 / 10.557 / 10.455 ns (tt / ss_hot / ff_cold). Beside the old
+  divider at tt (the scratch run above): power_mw 0.2326 -> 0.2375, tdiv_ps 186.89 -> 186.95,
+  tdiv_spread_ps 1.67 -> 1.36, tdiv_ring_spread_ps 1.05 -> 1.33; ckp_load_ff 6.878 -> 6.915
+  and ckn_load_ff 6.913 -> 6.876, the two swapped within 0.003 fF (not traced; the selected
+  clock at the window's edges now differs by the first swap).
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
