@@ -338,7 +338,8 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - Logic and model (commit 4dfb6d4): the model's PHERR takes UP OR DN pherr_window after
        each pulse's start and holds it to the next sample (the window's latch), RSTB clears the
        PFD and sets PHERR; no RSTB pulse on a CFG write that changes only the mode. The window
-       in the PFD: not built yet, pending (review-P12-pherr-blind).
+       in the PFD (commit e257a33): a rise of UP OR DN from both low sets a latch, whose edge
+       through three inverters samples UP OR DN into PHERR, then clears it.
      - A pfd bench case, DIV 1 % slow and fast for 100 cycles at D = 10 and 13, every corner;
        cocotb lock from reset at every N and corner (5 seeds) and the change-of-N chain at each
        corner, the LOCKED cycles with DIV more than 1 ns off REFD counted (row
@@ -347,7 +348,11 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - Logic and model: 90 of 90 locks and 21 of 21 relocks, locked_off_cycles 0; met
        (`signoff sim signoff/wacmd.toml logic`, commit 4dfb6d4); the pytest passes. The RTL
        of e71bcb2 around the same model also gives 0: the off-REFD locks came from the blind
-       window (design notes, logic and model).
+       window (design notes, logic and model). PFD: pfd_pherr_slip 0 failures of 390 judged
+       pulses (tt, ss_hot, ff_cold); met; the cell of e71bcb2 in the same decks at ff_cold
+       fails 59 to 68 of 98 a run; pfd_pherr_threshold 225 (tt), 325 (ss_hot), 175 (ff_cold),
+       ps; met (`signoff sim signoff/wacmd.toml pfd --corner C`, commits c7e44e9, c7ae98f;
+       design notes, wacmd_pfd).
    * - R24
      - The spur margin at ff_cold is over-injection times aim offset: with the pfdcp bench's
        3 sigma of 20.9 ps the spur is about -31 dBc (-31.05 dBc measured at +21 ps).
@@ -361,11 +366,17 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - The divider's select latches take their clock from the other ring clock: odd D counts
        D - 2 when SHP and SHN overlap 0.4 ns or more (ff_cold, D = 11).
      - high (a lock at the wrong frequency)
-     - Not built yet: each select latch clocked from a local inverter of its own clock;
-       pending (review-R25-div-latches, with div_count_ring).
-     - The div bench's ring-clock run at band 0 and band 1 at ff_cold; the divider alone with
-       0.6 ns of overlap at every odd D.
-     - Not run (not built).
+     - Each select latch clocked from a local inverter of its own clock (CKPB, CKNB, minimum
+       size), the injector's replica load following the divider's new CKP input (commit
+       7ac3958).
+     - The div bench's ring-clock run at band 0's centre and band 1 at CTRL 0.4 V (row
+       div_count_ring_low); the divider alone with 0.2, 0.4 and 0.6 ns of overlap at D = 11,
+       13, 15 (row div_count_overlap), every corner.
+     - The divider of e71bcb2 at ff_cold: D = 11, 13, 15 count 2 short at 0.4 and 0.6 ns,
+       56 miscounts; the new one: overlap_miscounts 0, div_ring_low_errors 0, div_ring_errors
+       0 (tt, ss_hot, ff_cold); met (`signoff sim signoff/wacmd.toml div --corner C`, commit
+       84667df); inj_replica_residual -17.22 (tt), -18.40 ps (ff_cold), missed, moved by the
+       junctions, not by the divider (design notes, wacmd_div).
    * - R26
      - A relock after a change of N runs PLL_ACQ and a band step per band crossed, not a full
        band search: 3.9 to 9.0 us at tt (the pending reason said otherwise).
@@ -417,8 +428,10 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - Logic and model (commit 4dfb6d4): CP_EN low from each release until DIV's first edge
        (RTL); RSTB clears the model's PFD and reaches it and the divider 50 ps after REFD, the
        count from the first shadow crossing after it, DIV's first edge one whole count on
-       (model). The PFD's RSTB and the divider's count in transistors: not built yet, pending
-       (review-R29-pfd-release).
+       (model). Transistors: RSTB clears the PFD at once and releases it 1.2 to 2.8 ns after
+       it rises, after REFD (commits e257a33, c7ae98f); the divider's first DIV edge one
+       whole count after the first selected clock rise after RSTB (reset state by D2, the
+       swap's flag NF; commit 039b875).
      - cocotb on the model (test_model_release_phase): N = 5, 6.5, 7.5 at each corner, the
        ring's phase at entry stepped over one cycle in 16 steps, every PFD pulse from the
        release to INJ_ON against a ring cycle; a pfd bench case, FB low for one REF period
@@ -427,7 +440,12 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
        release of e71bcb2), a short lag in every phase; 24 of 144 phases past a ring cycle by
        at most 0.24 ns (clock-to-DIV and RSTB's lag after REFD); missed, a listed miss (row
        logic_misses; `signoff sim signoff/wacmd.toml logic`, commit 4dfb6d4; design notes,
-       logic and model).
+       logic and model). pfd bench: a stale UP cleared, the first pulse after the release
+       0.39 to 0.45 ns (row pfd_rstb_release, 0.6), RSTB 0.2 and 0.5 ns before REFD 0.57 to
+       0.63 ns, release delay 1.23 (ff_cold), 1.83 (tt), 2.77 (ss_hot), ns; met (commit
+       c7ae98f); div bench: div_first_period_err 0 at every D and corner; met (commit 039b875).
+       The model still places RSTB 50 ps after REFD for both, where the transistors now
+       release the PFD later; not rerun around the merged cells.
    * - R30
      - The relock's band prediction has nothing to predict from: the last count reads 31-33
        whatever the band; VTRK walks back to mid-range.
