@@ -118,13 +118,13 @@ def judge_slip(c, data, ref, fb, tag, thr):
         nxt = rises[k + 1] if k + 1 < rises.size else t[-1]
         lead_up = np.interp(tr + 5e-12, t, up) >= np.interp(tr + 5e-12, t, dn)
         a, b = (ref, fb) if lead_up else (fb, ref)
-        lead = a[a <= tr]
-        if lead.size == 0:
+        first = a[a <= tr]
+        if first.size == 0:
             raise meas.MeasureError(f"slip run {tag}: a pulse at {tr:.4e} s before any edge")
-        other = b[b >= lead[-1] - 1e-12]
+        other = b[b >= first[-1] - 1e-12]
         if other.size == 0:
             raise meas.MeasureError(f"slip run {tag}: a pulse at {tr:.4e} s never ends")
-        off = other[0] - lead[-1]
+        off = other[0] - first[-1]
         if abs(off - thr) < DONT_CARE:
             dont += 1
             continue
@@ -185,16 +185,16 @@ def rstb_run(c):
     return longest, fails
 
 
-def rstb_early_run(c, lead):
-    """RSTB released LEAD before a REFD edge: a pair at zero offset, RSTB low from 3 ns after
-    it through the next REF edge, up LEAD before the one after; two PFDs, DIV's first edge
+def rstb_early_run(c, ahead):
+    """RSTB released AHEAD before a REFD edge: a pair at zero offset, RSTB low from 3 ns after
+    it through the next REF edge, up AHEAD before the one after; two PFDs, DIV's first edge
     DIV_EARLY before (E) or DIV_LATE after (L) the next REFD. Returns (release delay: RSTB's rise
     to RST's fall, longest UP or DN pulse after RSTB's rise, failures: a pulse longer than its
     offset plus PULSE_SLACK, UP or DN high or PHERR low from RSTB_CLEAR after RSTB's fall to the
     release)."""
     ref = [T_S0 + k * T_REF for k in range(6)]
     t_low = ref[0] + 3e-9
-    t_rel = ref[2] - lead
+    t_rel = ref[2] - ahead
     t_stop = ref[-1] + 2e-9
     offs = {"e": -DIV_EARLY, "l": DIV_LATE}
     lines = ["VDD vdd 0 {vdd}",
@@ -212,7 +212,7 @@ def rstb_early_run(c, lead):
                   f"CD{tag} dn{tag} 0 3f", f"CDB{tag} dnb{tag} 0 4f"]
         vecs += [f"v(up{tag})", f"v(dn{tag})", f"v(pherr{tag})", f"v(xpfd{tag}.rst)"]
     lines.append(f".tran 2p {t_stop:.6e} 0 10p")
-    d = spice.run(c, f"pfd_rstb_early_{lead / 1e-12:.0f}ps", "\n".join(lines), vectors=vecs)
+    d = spice.run(c, f"pfd_rstb_early_{ahead / 1e-12:.0f}ps", "\n".join(lines), vectors=vecs)
     t = d["x"]
     half = c.vdd / 2
     t_rise = t_rel + TR / 2
@@ -221,7 +221,7 @@ def rstb_early_run(c, lead):
         f_rst = meas.crossings(t, d[f"v(xpfd{tag}.rst)"], half, "fall")
         f_rst = f_rst[f_rst > t_rise]
         if f_rst.size == 0:
-            raise meas.MeasureError(f"RSTB early run {tag}, lead {lead:.3g} s: RST never falls "
+            raise meas.MeasureError(f"RSTB early run {tag}, ahead {ahead:.3g} s: RST never falls "
                                     "after RSTB's rise")
         rel = f_rst[0]
         delay = max(delay, rel - t_rise)
@@ -237,7 +237,7 @@ def rstb_early_run(c, lead):
             r = r[r > t_rise]
             first = (name == f"v(dn{tag})") == (off < 0)     # the pulses DIV's offset makes
             if first and r.size < 3:
-                raise meas.MeasureError(f"RSTB early run {tag}, lead {lead:.3g} s: {r.size} "
+                raise meas.MeasureError(f"RSTB early run {tag}, ahead {ahead:.3g} s: {r.size} "
                                         f"{name} pulses, not 3")
             for tr in r:
                 ff = f[f > tr]
@@ -279,7 +279,7 @@ def main():
                           vectors=["v(pherr)"])
         jslip = {dd: pool.submit(slip_deck, c, dd) for dd in DIV_HIGH}
         jrst = pool.submit(rstb_run, c)
-        jearly = [pool.submit(rstb_early_run, c, lead) for lead in RSTB_LEADS]
+        jearly = [pool.submit(rstb_early_run, c, ahead) for ahead in RSTB_LEADS]
         d, dph = jd.result(), jph.result()
         slips = {dd: j.result() for dd, j in jslip.items()}
         rst_longest, rst_fails = jrst.result()
