@@ -15,11 +15,15 @@ module settle_logic #(
   output logic rstb,
   output logic locked
 );
-  logic       rst_n = 1'b0;
+  // high for the first 0.1 ns so that its fall is an event: the DIV domain, with no DIV clock
+  // while RSTB is low, is cleared only by that edge (a reset low from time 0 leaves it unknown)
+  logic       rst_n = 1'b1;
   logic [2:0] addr  = 3'd0;
   logic [7:0] wdata = 8'd0;
   logic       we    = 1'b0;
   integer     k     = 0;
+
+  initial #0.1 rst_n = 1'b0;
 
   // reset for two REF cycles, then BAND and CTRL (enable, band override) written
   always @(posedge ref_i) begin
