@@ -583,6 +583,26 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   and ckn_load_ff 6.913 -> 6.876, the two swapped within 0.003 fF (not traced; the selected
   clock at the window's edges now differs by the first swap).
 
+### Loop bench: the settle run after the release's merges (review R29)
+- On the merged PFD, divider and logic the loop bench at tt stopped with "settle run n75: LOCKED
+  never set within 8 us" (`signoff sim signoff/wacmd.toml loop --corner tt`, commits 3ab905e and
+  fde270b). Cause: in the settle run's co-simulation CP_EN was unknown, and its bridge drove the
+  pump's EN at 0.9 V, where the pump's steering gates switched late and weak: DIV held 0.30 ns
+  ahead of REFD with a net charge of -0.3 fC a cycle, PHERR stayed set and PLL_ACQ timed out
+  (a copy of the run's deck with CP_EN and the pump's gates saved, 2.5 us). CP_EN is now held low
+  until DIV's first edge (R29), a term built from the DIV domain's count; the bench's logic
+  wrapper held reset low from time 0, so the reset synchroniser of the DIV domain (no DIV clock
+  while RSTB is low) never saw an edge and that count stayed unknown. Fix (commit a764c29): the
+  wrapper's reset starts high and falls at 0.1 ns, an edge that clears both domains; the same
+  deck then sets LOCKED 1.51 us after PRESET falls. A chip's flops clear on the reset's level, so
+  the product's logic is unchanged; the logic bench drives its reset with edges and never had it.
+- The junction areas (commit e71bcb2) changed the device lines that the planted faults
+  bias_su_polarity and cp_d3_weight edit, and the file heads moved the layout script's lines, so
+  those patches no longer applied; they were made again on the new files (commits b85be64,
+  b1c078c). In the CI run at fde270b bias_su_polarity was caught; cp_d3_weight could not be
+  judged, its row (bandwidth) having no figure at ss_hot without it (listed in signoff/pending);
+  the drawn ring's sign-off, which holds the layout fault, did not run after that failure.
+
 ## Release 0.2
 
 ### wacmd_bias (review R16)
