@@ -66,8 +66,7 @@ def transistor_on(tr, u):
             f".ic {tr.kick(kick)} v(cp)={c0} v(ctrl)={c0} v(xpll.nz)={c0} "
             f"v(vtrk)={tr.vring_op / 2}",
             f".tran {tr.step} {tr.t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-        d = spice.run(tr.c, name, body, tr.vectors(), timeout_s=RUN_TIMEOUT_S,
-                      options=loop.PLL_OPTIONS, save=tr.vectors(), optran=False)
+        d = loop.pll_run(tr.c, name, body, tr.vectors(), RUN_TIMEOUT_S, tr.vectors())
         return loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
 
     d = loop.nudged(run, u, "agree_on", None)
@@ -126,8 +125,7 @@ def transistor_off(tr, u, z):
     def pre(u, name, _, kick):
         body = "\n".join(tr.controls(1.0, 0, None, inj=0) + [
             "Vcpm cpo cp 0", ic(u, kick), f".tran {tr.step} {tr.t0 + 3.6 * TREF} 0 {tr.step}"])
-        d = spice.run(c, name, body, vecs, timeout_s=600, options=loop.PLL_OPTIONS,
-                      save=vecs, optran=False)
+        d = loop.pll_run(c, name, body, vecs, 600, vecs)
         loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
         d["u"] = u
         return d
@@ -158,8 +156,7 @@ def transistor_off(tr, u, z):
         body = "\n".join(tr.controls(t_cp, 0, None, inj=0, ref=ref_source(v, t0, edges,
                                                                             K_STEP_OFF)) + [
             "Vcpm cpo cp 0", ic(u, kick), f".tran {tr.step} {t0 + (edges - 0.5) * TREF} 0 {tr.step}"])
-        d = spice.run(c, name, body, vecs, timeout_s=RUN_TIMEOUT_S,
-                      options=loop.PLL_OPTIONS, save=vecs, optran=False)
+        d = loop.pll_run(c, name, body, vecs, RUN_TIMEOUT_S, vecs)
         return loop.check_started(d, "v(fbd)", tr.t_rel, v, name)
 
     d = loop.nudged(run, u_free, "agree_off", None)

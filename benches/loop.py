@@ -1,6 +1,7 @@
 """Loop bench"""
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -233,6 +234,7 @@ LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
 OFFSET = 13e-12          # the budgeted 3-sigma REFD-to-PFD offset (F4)
 Q_TOL = 0.1e-15          # a run counts only if its mean net charge is within this, C a cycle
+OP_TIMEOUT_S = 600         # CPU s, a seed's operating point
 ALIGN_TIMEOUT_S = 600
 # design aid only (--aim-shift-ps): the PFD's reference moved by this in every run
 AIM_SHIFT = 0.0
@@ -254,6 +256,80 @@ RUN_TIMEOUT_S = 600        # CPU s (a closed run took 294 at ff_cold)
 
 class NoStart(spice.SimError):
     """The ring did not run from its start (it can stay at its balanced point)."""
+
+
+# ---- the whole PLL's operating point, seeded (ff_cold) ----------------------------------------
+# Since the divider's reset state follows D2 (review R29) ngspice misses the whole PLL's
+# operating point at ff_cold from every nudge and start: Newton, gmin and source stepping all
+# fail, though the divider alone and the PLL without it each converge. At DC the divider meets
+# the rest only at gates (SHP, SHN) and ideal sources, so the two solved apart are the whole
+# solution; given as .nodeset, the whole deck converges from it.
+NODE_LINE = re.compile(r"^\s*(?:v\()?([^\s()#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def _op_values(path):
+    """Node voltages from ngspice's `print all` of an operating point."""
+    out = {}
+    with open(path) as f:
+        for ln in f:
+            m = NODE_LINE.match(ln)
+            if m:
+                out[m.group(1).lower()] = float(m.group(2))
+    if not out:
+        raise spice.SimError(f"no node voltages in {path}")
+    return out
+
+
+def _op(c, name, body, options):
+    """One operating point; its node voltages."""
+    path = os.path.join(c.dir, f"{name}.op")
+    if os.path.exists(path):
+        os.remove(path)
+    spice.run(c, name, body, (), timeout_s=OP_TIMEOUT_S, options=options, optran=False,
+              control=["op", "set width=400", f"print all > {path}"])
+    return _op_values(path)
+
+
+def seed(c, name, body, options):
+    """.nodeset lines for a whole-PLL deck: the PLL with its divider taken out (DIV tied low
+    through 1 MOhm), then the divider alone with SHP, SHN, RSTB and D at that solution's
+    values."""
+    with open(PLL) as f:
+        pll = f.read()
+    if not re.search(r"^Xdiv ", pll, re.M):
+        raise spice.SimError(f"{PLL} has no Xdiv line to take out")
+    nodiv = os.path.join(c.dir, "wacmd_pll_nodiv.spice")
+    with open(nodiv, "w") as f:
+        f.write(re.sub(r"^Xdiv [^\n]*", "Rdiv DIV VSS 1e6", pll, flags=re.M))
+    lines = [ln for ln in body.replace(f".include {PLL}", f".include {nodiv}").splitlines()
+             if not ln.lower().startswith(".tran")]
+    rest = _op(c, f"{name}_seed_pll", "\n".join(lines), options)
+    try:
+        ins = {k: rest[k] for k in ("vdd", "xpll.shp", "xpll.shn", "rstb", "d0", "d1", "d2",
+                                    "d3")}
+    except KeyError as e:
+        raise spice.SimError(f"{name}: the seed's operating point has no node {e}") from None
+    div = _op(c, f"{name}_seed_div", "\n".join([
+        f"VDD vdd 0 {ins['vdd']:.6g}", f"VCKP ckp 0 {ins['xpll.shp']:.6g}",
+        f"VCKN ckn 0 {ins['xpll.shn']:.6g}", f"VRSTB rstb 0 {ins['rstb']:.6g}",
+    ] + [f"Vd{i} d{i} 0 {ins[f'd{i}']:.6g}" for i in range(4)] + [
+        "Xdiv vdd 0 ckp ckn rstb d0 d1 d2 d3 div wacmd_div"]), options)
+    vals = dict(rest)
+    vals.update({f"xpll.{k}": v for k, v in div.items() if k.startswith("xdiv.")})
+    items = [f"v({k})={v:.6g}" for k, v in vals.items()]
+    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def pll_run(c, name, body, vectors, timeout_s, save):
+    """A whole-PLL deck; when ngspice misses its operating point, again from a seed."""
+    try:
+        return spice.run(c, name, body, vectors, timeout_s=timeout_s, options=PLL_OPTIONS,
+                         save=save, optran=False)
+    except spice.NoOperatingPoint as e:
+        print(f"# {name}: {e}; again from a seeded operating point", flush=True)
+    ns = seed(c, name, body, PLL_OPTIONS)
+    return spice.run(c, f"{name}_seeded", body + "\n" + "\n".join(ns), vectors,
+                     timeout_s=timeout_s, options=PLL_OPTIONS, save=save, optran=False)
 
 
 def check_started(d, key, t_from, vdd, name):
@@ -384,7 +460,9 @@ class Transistor:
         prev = None              # the last run's (REF's edge, error)
         for attempt in range(ALIGN_TRIES):
             x_est = self.t0 + K_DIV * TREF + 0.2e-9
-            self.t_rel = x_est - 2.25 * self.tring - k_acc * self.tring
+            # DIV's first rise a whole count (N ring cycles) after the first selected clock
+            # rise that follows the release (review R29), that one about 2.25 cycles after it
+            self.t_rel = x_est - (2.25 + self.n) * self.tring - k_acc * self.tring
             d = nudged(self._align_run, u, f"align_{self.tag}_{attempt}", None)
             t = d["x"]
             vr = float(np.mean(d["v(vring)"]))
@@ -444,8 +522,7 @@ class Transistor:
             f".tran {self.step} {self.t0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
         vecs = ["v(xpll.o1p)", "v(xpll.o1n)", f"v({SHADOW[0]})", f"v({SHADOW[1]})", "v(div)",
                 "v(xpll.inj)", "v(vring)"]
-        d = spice.run(self.c, name, body, vecs, timeout_s=ALIGN_TIMEOUT_S,
-                      options=PLL_OPTIONS, save=vecs, optran=False)
+        d = pll_run(self.c, name, body, vecs, ALIGN_TIMEOUT_S, vecs)
         return check_started(d, "v(div)", self.t_rel, self.c.vdd, name)
 
     def window(self, a, b):
@@ -467,8 +544,7 @@ class Transistor:
             f".ic {self.kick(kick)}",
             f".tran {self.step} {t_last + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcm)"]
-        d = spice.run(self.c, name, body, vecs, timeout_s=LINE_TIMEOUT_S, options=PLL_OPTIONS,
-                      save=vecs, optran=False)
+        d = pll_run(self.c, name, body, vecs, LINE_TIMEOUT_S, vecs)
         check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = -d["i(vcm)"]
         start, qs, steady = self.steady_start(d, self.line_from, self.line_last,
@@ -522,8 +598,7 @@ class Transistor:
             f"v(vtrk)={self.vring_op / 2}",
             f".tran {self.step} {t_last + 0.5 * TREF} 0 {self.step}"])
         vecs = self.vectors() + ["i(vcpm)", "i(vdd)"]
-        d = spice.run(self.c, name, body, vecs, options=PLL_OPTIONS, timeout_s=RUN_TIMEOUT_S,
-                      save=vecs, optran=False)
+        d = pll_run(self.c, name, body, vecs, RUN_TIMEOUT_S, vecs)
         check_started(d, "v(fbd)", self.t_rel, self.c.vdd, name)
         d["i_pump"] = d["i(vcpm)"]
         # the run's count starts once its charge is steady, as an open-loop count's (R27)
