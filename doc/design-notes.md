@@ -596,6 +596,26 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   wrapper's reset starts high and falls at 0.1 ns, an edge that clears both domains; the same
   deck then sets LOCKED 1.51 us after PRESET falls. A chip's flops clear on the reset's level, so
   the product's logic is unchanged; the logic bench drives its reset with edges and never had it.
+- With the settle run mended, the loop bench's transistor runs at tt stopped in their
+  alignment: "n75: DIV's first rise +7367 ps from the injected crossing, not a whole ring
+  cycle" (the agree bench the same, +7365 ps). Cause: the alignment released RSTB about 2.25
+  ring cycles before the crossing that DIV's first rise should meet, as for the old divider;
+  DIV's first rise now comes a whole count later (R29's divider), 7.5 ring cycles at N = 7.5,
+  which lands on the other half cycle. Fix (commit 8f34079): the release a whole count (N ring
+  cycles) earlier.
+- At ff_cold every whole-PLL deck of the loop bench missed its operating point, from every
+  nudge of CTRL and both ring starts ("ngspice found no operating point for
+  align_n75_0_nudged7", and the N = 5 decks likewise). Cause, found on copies of the deck's
+  operating point: the divider's new reset devices (Q1B = D2 through two devices in series, Q2
+  set high), either one alone, with the same decks converging on the divider before that
+  change (7ac3958) and with its old resets; KLU or a larger pivot threshold helped one deck and
+  not the others, and neither did gmin, rshunt, more iterations, a .nodeset of every divider
+  node or an .ic of its state. The divider alone converges (true gmin stepping), and so does
+  the PLL without it; at DC the divider meets the rest only at gates and ideal sources, so the
+  two solutions together are the whole one. Fix (commit 8f34079): when ngspice misses a
+  whole-PLL deck's operating point, the benches solve the PLL with its divider taken out, then
+  the divider alone at that solution's SHP, SHN, RSTB and D, and run the deck again with both as
+  .nodeset (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed try).
 - The junction areas (commit e71bcb2) changed the device lines that the planted faults
   bias_su_polarity and cp_d3_weight edit, and the file heads moved the layout script's lines, so
   those patches no longer applied; they were made again on the new files (commits b85be64,
