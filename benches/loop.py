@@ -208,7 +208,8 @@ T0 = 0.1e-9              # REF's first rise before alignment, which moves it so 
 PLACE_TOL = 5e-12        # the first injection's crossing within this of the lock point (the
                          # crossings read on a run's grid scatter by a few ps as REF moves)
 ALIGN_TRIES = 6
-K_DIV = 2                # REF edge whose injected crossing DIV's first rise lands on
+K_DIV = 2                # REF edge whose injected crossing DIV's first rise lands on (at even
+                         # D; the next at odd D, self.k_div)
 K_CP = 2.5               # the pump wakes half a REF period after it
 # the operating point is solved at D = 15, the modulus set T_D later while RSTB holds the
 # divider (at D = 10, ff_cold, gmin and source stepping both fail on the whole PLL)
@@ -375,6 +376,9 @@ class Transistor:
         # not a whole number of steps a locked ring cycle (review R19): the fits' step too
         self.step = fit.ring_step(n * FREF)
         self.period = 2 if self.d % 2 else 1     # REF cycles of the injections' pattern
+        # at odd D the divider counts from a rise of SHP and its first DIV edge comes D half
+        # cycles later, on SHN: an odd REF edge's crossing, which is stage 1's falling one
+        self.k_div = K_DIV + self.d % 2
         self.line_cycles = LINE_CYCLES
         self.t0 = T0
         self.x0 = None           # the injection's lock point (s after INJ's fall)
@@ -389,10 +393,10 @@ class Transistor:
         self.beta = beta
         rest = min(max(abs(1.0 - beta), 0.05), 0.95)
         self.k_pull = float(np.log(E0_PULL / E_PULL) / -np.log(rest))
-        self.line_from = int(np.ceil(max(K_CP + PUMPED, K_DIV + self.k_pull + 2)))
+        self.line_from = int(np.ceil(max(K_CP + PUMPED, self.k_div + self.k_pull + 2)))
         self.line_to = self.line_from + self.line_cycles
         self.line_last = self.line_to + STEADY_SLACK
-        self.k_cp_run = max(K_CP, np.ceil(K_DIV + self.k_pull) + 0.5)
+        self.k_cp_run = max(K_CP, np.ceil(self.k_div + self.k_pull) + 0.5)
         self.run_from = int(self.k_cp_run + 2.5)
         self.run_to = self.run_from + RUN_CYCLES
 
@@ -452,17 +456,17 @@ class Transistor:
         (the injection's fall x0 before stage 1's unperturbed crossing, read on the shadow: it
         follows stage 1 from its own first crossing, one ring cycle after the start, and is
         never shorted), then RSTB's release so that DIV's first rise comes on the injected crossing of REF edge
-        K_DIV: short runs of the whole PLL with the pump off, each correcting both (review R27).
+        k_div: short runs of the whole PLL with the pump off, each correcting both (review R27).
         A run whose operating point ngspice misses is tried again (nudged)."""
         if self.x0 is None:
             raise meas.MeasureError(f"{self.tag}: no lock point to align the injection to")
         k_acc = 0
         prev = None              # the last run's (REF's edge, error)
         for attempt in range(ALIGN_TRIES):
-            x_est = self.t0 + K_DIV * TREF + 0.2e-9
-            # DIV's first rise a whole count (N ring cycles) after the first selected clock
-            # rise that follows the release (review R29), that one about 2.25 cycles after it
-            self.t_rel = x_est - (2.25 + self.n) * self.tring - k_acc * self.tring
+            x_est = self.t0 + self.k_div * TREF + 0.2e-9
+            # DIV's first rise a whole count (N ring cycles) after the first rise of SHP that
+            # follows the release (review R29): the release half a cycle before that rise
+            self.t_rel = x_est - (self.n + 0.5) * self.tring - k_acc * self.tring
             d = nudged(self._align_run, u, f"align_{self.tag}_{attempt}", None)
             t = d["x"]
             vr = float(np.mean(d["v(vring)"]))
@@ -475,8 +479,10 @@ class Transistor:
                                         "alignment")
             aim = inj[0] + self.x0
             e = sh[np.argmin(np.abs(sh + self.rf.skew - aim))] + self.rf.skew - aim
-            # DIV's first rise against the injected crossing of edge K_DIV
-            o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, "rise")
+            # DIV's first rise against the injected crossing of edge k_div (stage 1 falling
+            # there when that edge is a half ring cycle off REF's first)
+            edge = "rise" if (self.k_div * self.n) % 1 == 0 else "fall"
+            o1 = meas.crossings(t, d["v(xpll.o1p)"] - d["v(xpll.o1n)"], 0.0, edge)
             x = o1[np.argmin(np.abs(o1 - x_est))]
             dv = meas.crossings(t, d["v(div)"], self.c.vdd / 2, "rise")
             if dv.size == 0:
@@ -519,7 +525,7 @@ class Transistor:
             f"Bcpo cpo 0 V = v(vring)+{u}", f"Bcp cp 0 V = v(vring)+{u}",
             f"Bct ctrl 0 V = v(vring)+{u}",
             f".ic {self.kick(kick)}",
-            f".tran {self.step} {self.t0 + (K_DIV + 1.4) * TREF} 0 {self.step}"])
+            f".tran {self.step} {self.t0 + (self.k_div + 1.4) * TREF} 0 {self.step}"])
         vecs = ["v(xpll.o1p)", "v(xpll.o1n)", f"v({SHADOW[0]})", f"v({SHADOW[1]})", "v(div)",
                 "v(xpll.inj)", "v(vring)"]
         d = pll_run(self.c, name, body, vecs, ALIGN_TIMEOUT_S, vecs)
