@@ -601,8 +601,13 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   cycle" (the agree bench the same, +7365 ps). Cause: the alignment released RSTB about 2.25
   ring cycles before the crossing that DIV's first rise should meet, as for the old divider;
   DIV's first rise now comes a whole count later (R29's divider), 7.5 ring cycles at N = 7.5,
-  which lands on the other half cycle. Fix (commit 8f34079): the release a whole count (N ring
-  cycles) earlier.
+  which lands on the other half cycle. A release a whole count earlier (commit 8f34079) left
+  the agree bench's DIV -2013 ps off: at odd D the divider counts from a rise of SHP and its
+  first edge, D half cycles later, comes on SHN, half a ring cycle off every even REF edge's
+  injected crossing. Fix (commit a706607): at odd D DIV's first rise is aimed at the next (odd)
+  REF edge, whose injected crossing is stage 1's falling one, and the release comes half a ring
+  cycle before the rise of SHP a whole count before it; the pump wakes and the counts start a
+  REF cycle later to match.
 - At ff_cold every whole-PLL deck of the loop bench missed its operating point, from every
   nudge of CTRL and both ring starts ("ngspice found no operating point for
   align_n75_0_nudged7", and the N = 5 decks likewise). Cause, found on copies of the deck's
