@@ -233,6 +233,7 @@ RUN_CYCLES = 20          # REF cycles counted in a transistor run
 LINE_POINTS = 3          # open-loop counts of the equilibrium line
 LINE_TRIES = 5           # open-loop runs for them at most (a run out of lock is not a count)
 LINE_STEP_MAX = 0.03     # largest CTRL step between them, V
+LINE_STEP_MIN = 2e-3     # smallest, once LINE_POINTS counts have not bracketed the zero, V
 OFFSET = 13e-12          # the budgeted 3-sigma REFD-to-PFD offset (F4)
 Q_TOL = 0.1e-15          # a run counts only if its mean net charge is within this, C a cycle
 OP_TIMEOUT_S = 600         # CPU s, a seed's operating point
@@ -704,7 +705,8 @@ def equilibrium(tr, u_start, tag, min_step=0.0):
     gain = -2.0 * (tr.d * 1e-6) * rf.k1 * TREF / (tr.n * FREF * max(tr.beta, 0.3))
     pts, u, last_good = [], u_start, None
     for i in range(LINE_TRIES):
-        if len(pts) >= LINE_POINTS:
+        # LINE_POINTS counts, and more (up to LINE_TRIES runs) until two bracket the zero
+        if len(pts) >= LINE_POINTS and bracket(pts) is not None:
             break
         try:
             r = tr.open_loop(u, f"line_{tag}_{i}")
@@ -726,8 +728,11 @@ def equilibrium(tr, u_start, tag, min_step=0.0):
         else:
             slope, zero = line_zero([p["ctrl"] for p in pts], [p["q"] for p in pts])
             step = zero - r["ctrl"]
-        if abs(step) < min_step:
-            step = min_step if step >= 0 else -min_step
+        # past LINE_POINTS with no bracket the counts' curvature near zero can stall the steps
+        # (ff_cold, N = 7.5: 0.5 mV apart and 0.004 fC between them): at least LINE_STEP_MIN
+        floor = max(min_step, LINE_STEP_MIN if len(pts) >= LINE_POINTS else 0.0)
+        if abs(step) < floor:
+            step = floor if step >= 0 else -floor
         u = r["ctrl"] + float(np.clip(step, -LINE_STEP_MAX, LINE_STEP_MAX))
     if len(pts) < 2:
         raise meas.MeasureError(f"line {tag}: fewer than two counts in lock")
@@ -741,7 +746,13 @@ def offset_zero(tr, u0, slope, tag, shift):
     in place, which places its own zero on the line's slope. Returns (u, counts)."""
     a = tr.open_loop(u0, f"off_n75_{tag}", shift)
     print(f"# offset {tag}: {count_text(a)}; cpu {cpu_s():.0f} s", flush=True)
-    return a["ctrl"] - a["q"] / slope, (a,)
+    if slope <= 0:
+        # a line of the wrong sign (its own row, loop_line_sign, fails) points away from the
+        # zero: the closed run starts at the line's zero instead
+        print(f"# offset {tag}: the line's slope {slope * 1e12:+.3f} fC/mV is not positive; "
+              "the closed run starts at its zero", flush=True)
+        return u0, (a,)
+    return a["ctrl"] - float(np.clip(a["q"] / slope, -LINE_STEP_MAX, LINE_STEP_MAX)), (a,)
 
 
 def count_text(r):
