@@ -621,6 +621,16 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   whole-PLL deck's operating point, the benches solve the PLL with its divider taken out, then
   the divider alone at that solution's SHP, SHN, RSTB and D, and run the deck again with both as
   .nodeset (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed try).
+- The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
+  on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
+  ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
+  (-0.358, -0.043, -0.039 fC a cycle at u -0.8716, -0.8751, -0.8756 V), the last step only 0.5
+  mV; the line through the two nearest zero had a slope of the wrong sign (-0.008 fC/mV), and
+  the offset runs' starts, each its count's charge over that slope, put the -13 ps run's CTRL
+  117 mV high, out of the lock range. Fix (commit 4b24448): the line counts on (up to its five
+  runs) until two counts bracket its zero, at least 2 mV apart once three have not; an offset
+  run's start moves at most the line's largest step from its count, and starts at the line's
+  zero when the slope is not positive (its own row, loop_line_sign, reports that).
 - The junction areas (commit e71bcb2) changed the device lines that the planted faults
   bias_su_polarity and cp_d3_weight edit, and the file heads moved the layout script's lines, so
   those patches no longer applied; they were made again on the new files (commits b85be64,
