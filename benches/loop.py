@@ -265,7 +265,8 @@ class NoStart(spice.SimError):
 # operating point at ff_cold from every nudge and start: Newton, gmin and source stepping all
 # fail, though the divider alone and the PLL without it each converge. At DC the divider meets
 # the rest only at gates (SHP, SHN) and ideal sources, so the two solved apart are the whole
-# solution; given as .nodeset, the whole deck converges from it.
+# solution: given as .ic (held through the operating point; as .nodeset, released, Newton still
+# missed it on some decks), the transient starts from it.
 NODE_LINE = re.compile(r"^\s*(?:v\()?([^\s()#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -293,7 +294,7 @@ def _op(c, name, body, options):
 
 
 def seed(c, name, body, options):
-    """.nodeset lines for a whole-PLL deck: the PLL with its divider taken out (DIV tied low
+    """.ic lines for a whole-PLL deck: the PLL with its divider taken out (DIV tied low
     through 1 MOhm), then the divider alone with SHP, SHN, RSTB and D at that solution's
     values."""
     with open(PLL) as f:
@@ -319,7 +320,7 @@ def seed(c, name, body, options):
     vals = dict(rest)
     vals.update({f"xpll.{k}": v for k, v in div.items() if k.startswith("xdiv.")})
     items = [f"v({k})={v:.6g}" for k, v in vals.items()]
-    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
 def pll_run(c, name, body, vectors, timeout_s, save):
@@ -746,12 +747,8 @@ def offset_zero(tr, u0, slope, tag, shift):
     in place, which places its own zero on the line's slope. Returns (u, counts)."""
     a = tr.open_loop(u0, f"off_n75_{tag}", shift)
     print(f"# offset {tag}: {count_text(a)}; cpu {cpu_s():.0f} s", flush=True)
-    if slope <= 0:
-        # a line of the wrong sign (its own row, loop_line_sign, fails) points away from the
-        # zero: the closed run starts at the line's zero instead
-        print(f"# offset {tag}: the line's slope {slope * 1e12:+.3f} fC/mV is not positive; "
-              "the closed run starts at its zero", flush=True)
-        return u0, (a,)
+    # at most the line's largest step from the count: a line nearly flat near its zero (its
+    # two nearest counts 0.5 mV and 0.004 fC apart) would put the start out of the lock range
     return a["ctrl"] - float(np.clip(a["q"] / slope, -LINE_STEP_MAX, LINE_STEP_MAX)), (a,)
 
 

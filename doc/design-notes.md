@@ -619,8 +619,12 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   the PLL without it; at DC the divider meets the rest only at gates and ideal sources, so the
   two solutions together are the whole one. Fix (commit 8f34079): when ngspice misses a
   whole-PLL deck's operating point, the benches solve the PLL with its divider taken out, then
-  the divider alone at that solution's SHP, SHN, RSTB and D, and run the deck again with both as
-  .nodeset (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed try).
+  the divider alone at that solution's SHP, SHN, RSTB and D, and run the deck again with both
+  (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed try). Given
+  as .nodeset, Newton still missed some decks once the seed was released (the loop bench at
+  ff_cold, commit 4b24448: line_n5_2 at every nudge); given as .ic, held through the operating
+  point, the transient starts from it, and a copy of that deck's seeded run converged at once
+  (commit after 4b24448).
 - The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
   on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
   ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
