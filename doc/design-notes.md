@@ -624,7 +624,7 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   as .nodeset, Newton still missed some decks once the seed was released (the loop bench at
   ff_cold, commit 4b24448: line_n5_2 at every nudge); given as .ic, held through the operating
   point, the transient starts from it, and a copy of that deck's seeded run converged at once
-  (commit after 4b24448).
+  (commit fde61c3).
 - The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
   on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
   ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
@@ -632,9 +632,12 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   mV; the line through the two nearest zero had a slope of the wrong sign (-0.008 fC/mV), and
   the offset runs' starts, each its count's charge over that slope, put the -13 ps run's CTRL
   117 mV high, out of the lock range. Fix (commit 4b24448): the line counts on (up to its five
-  runs) until two counts bracket its zero, at least 2 mV apart once three have not; an offset
-  run's start moves at most the line's largest step from its count, and starts at the line's
-  zero when the slope is not positive (its own row, loop_line_sign, reports that).
+  runs) until two counts bracket its zero, at least 2 mV apart once three have not, and an
+  offset run's start moves at most the line's largest step (30 mV) from its count. That commit
+  also started an offset run at the line's zero when the line's slope was not positive, which
+  every line's is in the bench's sign (charge falls as CTRL rises): all the +-13 ps runs started
+  at the zero; the guard was removed (commit fde61c3). With the bracket, the ff_cold run's line
+  is -0.039 fC at -0.8756 V and +0.475 fC at -0.8776 V (0.257 fC/mV, loop_line_sign).
 - The junction areas (commit e71bcb2) changed the device lines that the planted faults
   bias_su_polarity and cp_d3_weight edit, and the file heads moved the layout script's lines, so
   those patches no longer applied; they were made again on the new files (commits b85be64,
