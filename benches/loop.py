@@ -265,8 +265,8 @@ class NoStart(spice.SimError):
 # operating point at ff_cold from every nudge and start: Newton, gmin and source stepping all
 # fail, though the divider alone and the PLL without it each converge. At DC the divider meets
 # the rest only at gates (SHP, SHN) and ideal sources, so the two solved apart are the whole
-# solution: given as .ic (held through the operating point; as .nodeset, released, Newton still
-# missed it on some decks), the transient starts from it.
+# solution; given as .nodeset, the whole deck converges from it on most decks (the nudges
+# remain for the rest).
 NODE_LINE = re.compile(r"^\s*(?:v\()?([^\s()#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -294,7 +294,7 @@ def _op(c, name, body, options):
 
 
 def seed(c, name, body, options):
-    """.ic lines for a whole-PLL deck: the PLL with its divider taken out (DIV tied low
+    """.nodeset lines for a whole-PLL deck: the PLL with its divider taken out (DIV tied low
     through 1 MOhm), then the divider alone with SHP, SHN, RSTB and D at that solution's
     values."""
     with open(PLL) as f:
@@ -320,7 +320,7 @@ def seed(c, name, body, options):
     vals = dict(rest)
     vals.update({f"xpll.{k}": v for k, v in div.items() if k.startswith("xdiv.")})
     items = [f"v({k})={v:.6g}" for k, v in vals.items()]
-    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
 def pll_run(c, name, body, vectors, timeout_s, save):

@@ -620,11 +620,13 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   two solutions together are the whole one. Fix (commit 8f34079): when ngspice misses a
   whole-PLL deck's operating point, the benches solve the PLL with its divider taken out, then
   the divider alone at that solution's SHP, SHN, RSTB and D, and run the deck again with both
-  (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed try). Given
-  as .nodeset, Newton still missed some decks once the seed was released (the loop bench at
-  ff_cold, commit 4b24448: line_n5_2 at every nudge); given as .ic, held through the operating
-  point, the transient starts from it, and a copy of that deck's seeded run converged at once
-  (commit fde61c3).
+  as .nodeset (a copy of the N = 5 line deck at ff_cold then ran through, 204 s with the failed
+  try). Newton still misses some decks from the seed (the loop bench at ff_cold, commit
+  4b24448: line_n5_2 at five of the eight nudges; the agree bench's injection-on run at all
+  eight, so that bench gives no figure at ff_cold); the nudges remain for those. Held as .ic
+  instead (commit fde61c3) the operating point converged at once, but the agree bench's aligned
+  run then gave 7 ring crossings in 44 ns and no DIV edge ("the ring did not start"): reverted
+  to .nodeset (commit after fde61c3); the .ic seed's stall is not traced.
 - The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
   on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
   ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
