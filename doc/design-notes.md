@@ -626,7 +626,7 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   eight, so that bench gives no figure at ff_cold); the nudges remain for those. Held as .ic
   instead (commit fde61c3) the operating point converged at once, but the agree bench's aligned
   run then gave 7 ring crossings in 44 ns and no DIV edge ("the ring did not start"): reverted
-  to .nodeset (commit after fde61c3); the .ic seed's stall is not traced.
+  to .nodeset (commit c1e420f); the .ic seed's stall is not traced.
 - The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
   on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
   ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
