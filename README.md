@@ -32,157 +32,168 @@ the datasheet; signoff/pending lists each, with every figure not yet met.
 ## Results
 
 All figures below come from one run: `.ci/run` (pytest, then `signoff run signoff/wacmd.toml
--j 8`) in a fresh clone of commit e9566ed on 2026-12-22, on this project's 8-core machine,
+-j 8`) in a fresh clone of commit b948f92 on 2026-12-22, on this project's 8-core machine,
 with the benches' transients on a time step that does not divide the locked ring period
-(50.37 and 200.37 steps a cycle, the review's R19), the model bench's bias noise referred to
-the ring's frequency through every line that reaches the stages (R20) and the loop bench's
-counts started at the lock point and where their charge is steady (R27). Every figure in this
-table is a schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's
-extracted figures are in "The drawn ring", below), from transistor benches, except the rows of
-the loop model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_*
-rows), which the model bench computes from parameters it measures on the transistors at that
-corner, and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over
-N, band or sample that the bench prints; the verdict is against the row's limit in that run.
+(the review's R19), every MOS device with its junction areas (R34), the PFD's window started by
+its own pulse and cleared by RSTB (R23, R29), the divider's select latches on their own clocks
+and its first edge a whole count after a release (R25, R29). Every figure in this table is a
+schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's extracted
+figures are in "The drawn ring", below), from transistor benches, except the rows of the loop
+model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows),
+which the model bench computes from parameters it measures on the transistors at that corner,
+and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N,
+band or sample that the bench prints; the verdict is against the row's limit in that run.
 
-That run ended SIGNOFF FAIL on two rows that the pending list did not yet hold, spur (-31.7
-dBc at ff_cold, from the +13 ps run started off its own equilibrium) and inj_replica_residual
-(-8.7 ps at tt, -12.2 ps at ss_hot, moved by the new time step); both are now listed with
-their causes (signoff/pending), and every other failed row was already listed there. Its three
-planted faults were caught. The loop locks at every corner: 9.5 ppm (tt), 57.9 ppm (ss_hot)
-and 18.6 ppm (ff_cold), the worse of the settle run and the three transistor runs.
-random_jitter is the model's estimate, the reference's noise now referred through every line:
-12.2 to 28.6 ps against 7 (pending, the ring's filtered bias line is the fix).
+That run ended SIGNOFF OPEN for both configurations: every failed row and the one planted
+fault that could not be judged are on the pending list (signoff/pending). With the junction
+areas the ring's bands are 12 to 16 % slower and none reaches 750 MHz at ss_hot (725.2 MHz),
+so the loop, ripple, aim, agree and model benches stop there and give no figure at ss_hot
+until the ring is resized for its drawn loads (the next release's work); the planted pump-weight
+fault, judged by the bandwidth row, waits on the same. The loop locks at tt and ff_cold: 17.4
+and 5.5 ppm, the worse of the settle run and the three transistor runs. random_jitter is the
+model's estimate, the reference's noise referred through every line: 14.0 to 24.1 ps against 7
+(pending, the ring's filtered bias line is the fix).
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-Run: make test (.ci/run) in a fresh clone of commit e9566ed, 2026-12-22.
+Run: make test (.ci/run) in a fresh clone of commit b948f92, 2026-12-22.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
-| lock_typical (≤ 100 ppm) | 9.509 |  |  | met |
-| lock (≤ 100 ppm) | 9.509 | 57.88 | 18.57 | met |
-| range_low (≤ 500 MHz) | 388.1 | 402.6 | 358.7 | met |
-| range_high (≥ 750 MHz) | 941 | 847.7 | 1016 | met |
-| band_overlap (≥ 10 %) | 53.09 | 49.65 | 57.28 | met |
-| ripple_jitter (≤ 25 ps) | 6.887 | 10.13 | 6.812 | met |
-| spur (≤ -32 dBc) | -38.99 | -47.4 | -31.7 | missed (pending) |
-| static_phase_error (-50 to 50 ps) | -14.47…20.87 | -17.27…22.74 | -9.948…20.82 | met |
-| random_jitter (≤ 7 ps) | 13.76…17.82 | 18.92…28.58 | 12.18…12.73 | missed (pending) |
-| phase_margin (≥ 55 deg) | 74.9…75.59 | 72.4…74.47 | 74.63…74.85 | met |
-| bandwidth (1 to 3 MHz) | 1.522…1.911 | 1.787…2.249 | 1.574…2.086 | met |
-| lock_time (≤ 10 us) | 6.19 | 6.22 | 5.39 | met |
-| power (≤ 12 mW) | 4.838 |  |  | met |
-| model_agreement (≤ 20 %) | 14.62 | 23.44 | 71.47 | missed (pending) |
+| lock_typical (≤ 100 ppm) | 17.42 |  |  | met |
+| lock (≤ 100 ppm) | 17.42 |  | 5.487 | met; no figure at ss_hot (pending) |
+| range_low (≤ 500 MHz) | 332.5 | 339.8 | 312.6 | met |
+| range_high (≥ 750 MHz) | 815.7 | 725.2 | 895.3 | missed (pending) |
+| band_overlap (≥ 10 %) | 53.12 | 49.72 | 57.2 | met |
+| ripple_jitter (≤ 25 ps) | 9.555 |  | 6.133 | met; no figure at ss_hot (pending) |
+| spur (≤ -32 dBc) | -58.45 |  | -43.65 | met; no figure at ss_hot (pending) |
+| static_phase_error (-50 to 50 ps) | -19.31…21.41 | -23.1…22.69 | -12…22.64 | met |
+| random_jitter (≤ 7 ps) | 15.85…24.11 |  | 14.02…15.26 | missed; no figure at ss_hot (pending) |
+| phase_margin (≥ 55 deg) | 75.57…75.66 |  | 74.37…74.84 | met; no figure at ss_hot (pending) |
+| bandwidth (1 to 3 MHz) | 1.29…1.544 |  | 1.366…1.711 | met; no figure at ss_hot (pending) |
+| lock_time (≤ 10 us) | 5.79 |  | 5.27 | met; no figure at ss_hot (pending) |
+| power (≤ 12 mW) | 5.325 |  |  | met |
+| model_agreement (≤ 20 %) | 28.87 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
 | logic_tests (≤ 0) | 0 |  |  | met |
 | flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_drc (≤ 0) |  |  |  | no figure (pending) |
-| ripple_jitter_stretch (≤ 15 ps) | 6.887 | 10.13 | 6.812 | met |
-| relock_time (≤ 3 us) | 9.3 | 10.37 | 6.75 | missed, stretch |
+| ripple_jitter_stretch (≤ 15 ps) | 9.555 |  | 6.133 | met; no figure at ss_hot |
+| relock_time (≤ 3 us) | 5.59 |  | 3.03 | missed, stretch; no figure at ss_hot |
 | logic_area (printed) |  |  |  | no figure |
-| ring_shadow_skew (-5 to 5 ps) | 1.881 | 2.705 | 1.482 | met |
-| ring_kvco_ratio (≤ 1.5) | 1.235 | 1.321 | 1.14 | met |
-| ring_kvco_b0 (100 to 300 MHz/V) | 197 | 169.4 | 219.8 | met |
-| ring_kvco_b7 (100 to 300 MHz/V) | 159.6 | 128.2 | 192.7 | met |
-| ring_ksupply_b0 (-150 to 150 MHz/V) | 68.63 | 74.66 | 105 | met |
-| ring_ksupply_b1 (-150 to 150 MHz/V) | 60.22 | 70.23 | 87.06 | met |
-| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.17 | 70.33 | 56.06 | met |
-| ring_ksupply_b3 (-150 to 150 MHz/V) | 40.52 | 71.8 | 47.52 | met |
-| ring_ksupply_b4 (-150 to 150 MHz/V) | 35.2 | 72.57 | 35.98 | met |
-| ring_ksupply_b5 (-150 to 150 MHz/V) | 32.23 | 78.24 | 24.4 | met |
-| ring_ksupply_b6 (-150 to 150 MHz/V) | 32.1 | 85.14 | 16.22 | met |
-| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.84 | 94.99 | 9.792 | met |
-| ring_settle (≤ 0.1 %) | 0.01165 | 0.00903 | 0.008134 | met |
-| ring_vtrk_range (≥ 12 %) | 4.42 | 3.924 | 5.248 | missed (pending) |
-| ring_power (≤ 5 mW) | 3.057 |  |  | met |
-| inj_width (80 to 150 ps) | 114.4 | 134.6 | 93.63 | met |
-| inj_trim_step (4 to 12 ps) | 7.318 | 9.705 | 5.111 | met |
-| inj_off (≤ 100 mV) | 75.45 | 79.06 | 71.17 | met |
-| inj_power (≤ 0.5 mW) | 0.08175 |  |  | met |
-| inj_refd_mismatch (≤ 2.33 ps) | 1.435 |  |  | met |
-| inj_width_mismatch (80 to 150 ps) | 109.6…118.1 |  |  | met |
-| inj_replica_residual (-8 to 8 ps) | -8.711 | -12.22 | -6.904 | missed (pending) |
+| ring_shadow_skew (-5 to 5 ps) | 1.884 | 2.859 | 1.343 | met |
+| ring_kvco_ratio (≤ 1.5) | 1.214 | 1.286 | 1.129 | met |
+| ring_kvco_b0 (100 to 300 MHz/V) | 170.9 | 145.1 | 193.6 | met |
+| ring_kvco_b7 (100 to 300 MHz/V) | 140.8 | 112.8 | 171.8 | met |
+| ring_ksupply_b0 (-150 to 150 MHz/V) | 64.79 | 69.03 | 96.97 | met |
+| ring_ksupply_b1 (-150 to 150 MHz/V) | 50.81 | 68.42 | 78.8 | met |
+| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.38 | 65.63 | 65.01 | met |
+| ring_ksupply_b3 (-150 to 150 MHz/V) | 41.45 | 66.33 | 42.89 | met |
+| ring_ksupply_b4 (-150 to 150 MHz/V) | 39.67 | 66.63 | 38.63 | met |
+| ring_ksupply_b5 (-150 to 150 MHz/V) | 34.59 | 69.99 | 29.37 | met |
+| ring_ksupply_b6 (-150 to 150 MHz/V) | 33.27 | 75.08 | 21.22 | met |
+| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.61 | 81.92 | 15.29 | met |
+| ring_settle (≤ 0.1 %) | 0.01514 | 0.007231 | 0.01545 | met |
+| ring_vtrk_range (≥ 12 %) | 4.522 | 4.011 | 5.312 | missed (pending) |
+| ring_power (≤ 5 mW) | 3.375 |  |  | met |
+| inj_width (80 to 150 ps) | 118.9 | 141.3 | 96.72 | met |
+| inj_trim_step (4 to 12 ps) | 7.547 | 10.04 | 5.27 | met |
+| inj_off (≤ 100 mV) | 64.95 | 64.27 | 63.79 | met |
+| inj_power (≤ 0.5 mW) | 0.0952 |  |  | met |
+| inj_refd_mismatch (≤ 2.33 ps) | 1.282 |  |  | met |
+| inj_width_mismatch (80 to 150 ps) | 113.8…122.8 |  |  | met |
+| inj_replica_residual (-8 to 8 ps) | -17.33 |  | -18.56 | missed; no figure at ss_hot (pending) |
 | div_count (≤ 0) | 0 | 0 | 0 | met |
 | div_lockup (≤ 0) | 0 | 0 | 0 | met |
 | div_lockup_cases (≥ 60) | 60 | 60 | 60 | met |
-| div_power (≤ 1.2 mW) | 0.1944 |  |  | met |
-| div_edge (≤ 100 ps) | 44.82 | 51.82 | 39.86 | met |
-| div_count_ring (≤ 0) | 0 | 0 | 3 | missed (pending) |
-| div_tdiv_spread (≤ 6 ps) |  |  |  | no figure (pending) |
-| pfdcp_3sigma (-15 to 15 ps) | -14.47…20.87 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
+| div_power (≤ 1.2 mW) | 0.2375 |  |  | met |
+| div_edge (≤ 100 ps) | 48.14 | 56.36 | 42.54 | met |
+| div_count_ring (≤ 0) | 0 | 0 | 0 | met |
+| div_tdiv_spread (≤ 6 ps) | 1.329 | 2.106 | 1.073 | met |
+| div_count_overlap (≤ 0) | 0 | 0 | 0 | met |
+| div_count_ring_low (≤ 0) | 0 | 0 | 0 | met |
+| div_first_period (≤ 0) | 0 | 0 | 0 | met |
+| pfdcp_3sigma (-15 to 15 ps) | -19.31…21.41 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
 | pfd_deadzone (≤ 2 ps) | 0 | 0 | 0 | met |
 | pfd_monotonic (≤ 0) | 0 | 0 | 0 | met |
-| pfd_reset_width (≤ 150 ps) | 101.4 | 130.4 | 77.41 | met |
-| pfd_pherr_threshold (150 to 350 ps) | 235 | 315 | 165 | met |
+| pfd_reset_width (≤ 150 ps) | 105.8 | 140.5 | 77.69 | met |
+| pfd_pherr_threshold (150 to 350 ps) | 225 | 325 | 175 | met |
 | pfd_pherr_checks (≤ 0) | 0 | 0 | 0 | met |
-| pfd_power (≤ 0.1 mW) | 0.05418 |  |  | met |
-| cp_mismatch (≤ 3 %) | 0.6074 | 0.6529 | 0.6466 | met |
+| pfd_pherr_slip (≤ 0) | 0 | 0 | 0 | met |
+| pfd_pherr_slip_judged (≥ 380) | 390 | 390 | 390 | met |
+| pfd_rstb_release (≤ 0.6 ns) | 0.4149 | 0.452 | 0.3859 | met |
+| pfd_rstb_checks (≤ 0) | 0 | 0 | 0 | met |
+| pfd_release_delay (0.72 to 4 ns) | 1.827 | 2.766 | 1.231 | met |
+| pfd_power (≤ 0.1 mW) | 0.06375 |  |  | met |
+| cp_mismatch (≤ 3 %) | 0.6074 | 0.6549 | 0.6466 | met |
 | cp_icp (14.25 to 15.75 uA) | 15.02 | 15.01 | 15.04 | met |
 | cp_icp_d10 (9.5 to 10.5 uA) | 10 | 10.01 | 10 | met |
-| cp_tristate_leak (≤ 10 nA) | 0.01188 | 3.16 | 0.003535 | met |
+| cp_tristate_leak (≤ 10 nA) | 0.01189 | 3.332 | 0.003535 | met |
 | cp_preset_low (≥ 0.6 V) | 0.7988 | 0.7626 | 0.8327 | met |
 | cp_preset_error (-40 to 40 mV) | -1.212 | 7.613 | -12.31 | met |
 | cp_power (≤ 0.4 mW) | 0.31 |  |  | met |
-| cp_preset_tau (≤ 100 ns) | 69.16 | 90.91 | 51.05 | met |
-| cp_preset_settle (≤ 500 ns) | 326.1 | 440 | 224.3 | met |
-| cp_preset_final (-40 to 40 mV) | -1.212 | 7.613 | -12.31 | met |
-| cp_nz_leak (≤ 10 nA) | 0.009883 | 3.158 | 0.001355 | met |
-| cp_dum_follow (≤ 10 mV) | 4.266 | 5.527 | 3.113 | met |
-| bias_rejection (≥ 20 dB) | 22.45 | 22.44 | 22.41 | met |
-| bias_startup_error (≤ 5 mV) | 0.06878 | 0.1627 | 0.03905 | met |
-| bias_release (≤ 5 mV) | 0.659 | 0.6876 | 0.6389 | met |
-| bias_startup_iref (≤ 1.5 us) | 0.8311 | 0.8334 | 0.8121 | met |
-| bias_vring_drop (0.15 to 0.3 V) | 0.2507 | 0.2194 | 0.275 | met |
-| bias_vring_drop_5ma (≤ 0.3 V) | 0.2628 | 0.2313 | 0.2868 | met |
-| bias_vring_drop_1ma (≥ 0.15 V) | 0.2168 | 0.1852 | 0.2407 | met |
-| bias_iref_enable (≤ 500 ns) | 0.1198 | 0.156 | 0.1 | met |
-| bias_iref (8 to 12 uA) | 10.1 | 10.22 | 10.35 | met |
-| bias_iref_off (≤ 100 nA) | 0.2069 | 5.87 | 0.0331 | met |
-| bias_power (≤ 1.0 mW) | 0.1024 | 0.09613 | 0.1129 | met |
-| trk_vtrk_top (≥ 0 V) | 0.3 | 0.2998 | 0.3 | met |
-| trk_vtrk_bottom (≥ 0 V) | 0.3 | 0.3 | 0.3 | met |
-| trk_offset (-20 to 20 mV) | 1.32 | 1.251 | 1.343 | met |
-| trk_offset_worst (≤ 20 mV) | 2.843 | 2.397 | 3.231 | met |
-| trk_hold (-20 to 20 mV) | -0.01122 | -0.02177 | -0.007459 | met |
-| trk_hold_powerup (-5 to 5 mV) | -0.5747 | -0.7938 | -1.72 | met |
-| trk_unity_gain (≤ 3 kHz) | 1.658 | 2.53 | 1.534 | met |
-| trk_powerup (≥ 0.1 mV/us) | 7.039 | 7.006 | 7.525 | met |
-| trk_slew (≥ 4 mV/us) | 4.701 | 4.992 | 4.54 | met |
-| trk_flag_hi (-20 to 20 mV) | -2.65 | -3.654 | 0.3774 | met |
-| trk_flag_lo (-20 to 20 mV) | -1.255 | -0.6016 | -3.001 | met |
-| trk_flag_delay (≤ 10 ns) | 4.31 | 5.088 | 3.656 | met |
+| cp_preset_tau (≤ 100 ns) | 69.21 | 90.97 | 51.07 | met |
+| cp_preset_settle (≤ 500 ns) | 326 | 440 | 225.4 | met |
+| cp_preset_final (-40 to 40 mV) | -1.213 | 7.613 | -12.31 | met |
+| cp_nz_leak (≤ 10 nA) | 0.009891 | 3.342 | 0.001355 | met |
+| cp_dum_follow (≤ 10 mV) | 4.245 | 5.205 | 3.092 | met |
+| bias_rejection (≥ 20 dB) | 22.44 | 22.44 | 22.4 | met |
+| bias_startup_error (≤ 5 mV) | 0.07206 | 0.05558 | 0.04004 | met |
+| bias_release (≤ 5 mV) | 0.5609 | 0.6128 | 0.581 | met |
+| bias_startup_iref (≤ 1.5 us) | 0.8359 | 0.8392 | 0.8169 | met |
+| bias_vring_drop (0.15 to 0.3 V) | 0.2507 | 0.2195 | 0.275 | met |
+| bias_vring_drop_5ma (≤ 0.3 V) | 0.2628 | 0.2315 | 0.2868 | met |
+| bias_vring_drop_1ma (≥ 0.15 V) | 0.2168 | 0.1854 | 0.2407 | met |
+| bias_iref_enable (≤ 500 ns) | 0.1206 | 0.156 | 0.1 | met |
+| bias_iref (8 to 12 uA) | 10.1 | 10.23 | 10.35 | met |
+| bias_iref_off (≤ 100 nA) | 0.2069 | 5.901 | 0.0331 | met |
+| bias_power (≤ 1.0 mW) | 0.1024 | 0.09629 | 0.1129 | met |
+| trk_vtrk_top (≥ 0 V) | 0.3 | 0.2997 | 0.3 | met |
+| trk_vtrk_bottom (≥ 0 V) | 0.3 | 0.2999 | 0.3 | met |
+| trk_offset (-20 to 20 mV) | 1.32 | 1.28 | 1.343 | met |
+| trk_offset_worst (≤ 20 mV) | 2.843 | 2.435 | 3.231 | met |
+| trk_hold (-20 to 20 mV) | -0.01122 | -0.02361 | -0.007459 | met |
+| trk_hold_powerup (-5 to 5 mV) | -0.7033 | -0.7603 | -1.73 | met |
+| trk_unity_gain (≤ 3 kHz) | 1.657 | 2.64 | 1.534 | met |
+| trk_powerup (≥ 0.1 mV/us) | 7.038 | 7.154 | 7.524 | met |
+| trk_slew (≥ 4 mV/us) | 4.701 | 5.187 | 4.539 | met |
+| trk_flag_hi (-20 to 20 mV) | -2.681 | -3.854 | 0.3962 | met |
+| trk_flag_lo (-20 to 20 mV) | -1.298 | -0.5337 | -3.03 | met |
+| trk_flag_delay (≤ 10 ns) | 5.591 | 6.707 | 4.593 | met |
 | trk_power (≤ 0.1 mW) | 0.06954 |  |  | met |
 | lpf_zero (≤ 0.25 MHz) | 0.1741 | 0.1294 | 0.2354 | met |
 | lpf_pole2 (≥ 10 MHz) | 19.19 | 14.15 | 26.16 | met |
 | lpf_pole3 (≥ 40 MHz) | 143 | 105.5 | 195 | met |
-| obuf_duty (≤ 5 %) | 0.2663 | 0.5168 | 1.079 | met |
+| obuf_duty (≤ 5 %) | 0.2862 | 0.5091 | 1.13 | met |
 | obuf_runt (≤ 0) | 0 | 0 | 0 | met |
 | obuf_off (≤ 0) | 0 | 0 | 0 | met |
-| obuf_power (≤ 2.0 mW) | 0.4513 |  |  | met |
-| obuf_ripple_share (≤ 2 ps) | 5.798 | 7.571 | 4.035 | missed, stretch |
-| inj_offset_n75 (-20 to 20 ps) | -8.278 | -1.734 | -12.12 | met (pending) |
-| inj_offset_n5 (-20 to 20 ps) |  |  |  | no figure (pending) |
-| loop_run_charge_0ps (-0.1 to 0.1 fC) | -0.00527 | 0.04989 | -0.01722 | met (pending) |
-| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.2533 | 0.0466 | 0.2756 | missed (pending) |
-| loop_run_charge_m13ps (-0.1 to 0.1 fC) | 0.1791 | -0.231 | -0.01184 | missed (pending) |
-| loop_count_steady (≤ 0) | 0 | 1 | 0 | missed (pending) |
-| loop_count (≤ 0) | 0 | 0 | 0 | met (pending) |
-| loop_line_sign (≥ 0 fC/mV) | 0.212 | 0.4238 | 0.04901 | met (pending) |
-| loop_corr_sign (≥ 0 ps/mV) | 0.9375 | 1.087 | 0.7747 | met (pending) |
-| loop_corr_sign_each (≤ 0) | 0 | 0 | 0 | met (pending) |
-| loop_settle_slip (≤ 0.25 cycles) | 0.005055 | 0.02225 | 0.003906 | met (pending) |
-| ripple_count (≤ 0) | 0 | 0 | 0 | met |
-| startup_count (≤ 1 %) | 0.04265 | 0.03995 | 0.01038 | met |
-| model_beta (0.3 to 0.8) | 0.6015…1.151 | 0.1912…0.6221 | 1.106…1.354 | missed (pending) |
-| model_prc_residual (-8 to 8 ps) | -4.324…19.95 | -14.14…-5.158 | -9.537…4.559 | missed (pending) |
-| model_pm_budget (≥ 62 deg) | 74.9…75.59 | 72.4…74.47 | 74.63…74.85 | met |
-| model_bw_budget (1.3 to 2.1 MHz) | 1.522…1.911 | 1.787…2.249 | 1.574…2.086 | missed (pending) |
-| model_rj_ring (≤ 4.5 ps) | 1.353 | 2.356 | 1.258 | met |
-| model_rj_injector (≤ 2.5 ps) | 0.1899 | 0.1193 | 0.4427 | met |
-| model_rj_pump (≤ 2.5 ps) | 17.77 | 28.48 | 12.63 | missed (pending) |
-| model_rj_reference (≤ 0.6 ps) | 0.5861 | 0.3381 | 0.7285 | missed (pending) |
-| model_aim_offset (-12 to 12 ps) | -2.071…22.2 | -7.489…1.489 | -11.51…2.586 | missed (pending) |
-| agree_off_run_charge (-0.1 to 0.1 fC) | 0.1715 | 0.5197 | -0.6119 | missed (pending) |
+| obuf_power (≤ 2.0 mW) | 0.483 |  |  | met |
+| obuf_ripple_share (≤ 2 ps) | 6.292 | 8.314 | 4.342 | missed, stretch |
+| inj_offset_n75 (-20 to 20 ps) | -1.51 |  | -5.485 | met; no figure at ss_hot (pending) |
+| inj_offset_n5 (-20 to 20 ps) | -12.24 |  | -18.26 | met; no figure at ss_hot (pending) |
+| loop_run_charge_0ps (-0.1 to 0.1 fC) | -0.09024 |  | -0.08117 | met; no figure at ss_hot (pending) |
+| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.1463 |  | -0.1638 | missed; no figure at ss_hot (pending) |
+| loop_run_charge_m13ps (-0.1 to 0.1 fC) | -0.1541 |  | 0.1278 | missed; no figure at ss_hot (pending) |
+| loop_count_steady (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
+| loop_count (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
+| loop_line_sign (≥ 0 fC/mV) | 0.3289 |  | 0.2569 | met; no figure at ss_hot (pending) |
+| loop_corr_sign (≥ 0 ps/mV) | 1.116 |  | 0.9313 | met; no figure at ss_hot (pending) |
+| loop_corr_sign_each (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
+| loop_settle_slip (≤ 0.25 cycles) | 0.00175 |  | 0.002001 | met; no figure at ss_hot (pending) |
+| logic_locked_off (≤ 0 cycles) | 0 |  |  | met |
+| logic_misses (≤ 0 cases) | 1 |  |  | missed (pending) |
+| ripple_count (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
+| startup_count (≤ 1 %) | 0.03717 | 0.0062 | 0.03937 | met |
+| model_beta (0.3 to 0.8) | 0.3575…0.869 |  | 0.8115…1.143 | missed; no figure at ss_hot (pending) |
+| model_prc_residual (-8 to 8 ps) | -16.75…-8.98 |  | -23.44…-11.66 | missed; no figure at ss_hot (pending) |
+| model_pm_budget (≥ 62 deg) | 75.57…75.66 |  | 74.37…74.84 | met; no figure at ss_hot (pending) |
+| model_bw_budget (1.3 to 2.1 MHz) | 1.29…1.544 |  | 1.366…1.711 | missed; no figure at ss_hot (pending) |
+| model_rj_ring (≤ 4.5 ps) | 1.513 |  | 1.152 | met; no figure at ss_hot (pending) |
+| model_rj_injector (≤ 2.5 ps) | 0.1374 |  | 0.3298 | met; no figure at ss_hot (pending) |
+| model_rj_pump (≤ 2.5 ps) | 24.06 |  | 15.21 | missed; no figure at ss_hot (pending) |
+| model_rj_reference (≤ 0.6 ps) | 0.4411 |  | 0.5812 | met; no figure at ss_hot (pending) |
+| model_aim_offset (-12 to 12 ps) | -11.06…-3.289 |  | -24.15…-12.38 | missed; no figure at ss_hot (pending) |
+| agree_off_run_charge (-0.1 to 0.1 fC) | -0.09208 |  |  | met; no figure at ss_hot, ff_cold (pending) |
 
 <!-- end of results -->
 
@@ -247,21 +258,18 @@ the run's folder is build/loop). `make test` is what CI runs (.ci/run). One benc
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
 doc/crossings.md) and `make plots` (the ring's tuning curves).
 
-Run time: `.ci/run` in a fresh clone of commit e9566ed (2026-12-22, 8 cores, nothing else
-running) took 54.2 minutes and 342.8 CPU-minutes (user plus system, as `time` prints it) up to
-the end of the wacmd sign-off, which ended SIGNOFF FAIL on the two rows named above, so `make`
-stopped before the drawn ring's sign-off; that one (`make ring` in the same clone) took 3.3
-minutes and 17.3 CPU-minutes more and ended SIGNOFF OPEN: about 360 CPU-minutes in all,
-against the architecture's 240 (499 in the release run at 406d36a on a loaded machine, 479 at
-be923f1, 590 at eb8a3b2). By bench, from the benches' own prints in that run (CPU-minutes, all
-corners): loop 139.4 (42.6 tt, 38.4 ss_hot, 58.4 ff_cold), agree 77.9 (23.7, 22.7, 31.5),
-ripple 31.6, ring 15.6, model 14.3; the drawn ring's sign-off 17.3; every other bench, pytest
-and the faults about 64. The sign-off runs 8 benches at once, each at most 2 ngspice runs
-($WACMD_NGSPICE_JOBS, set by the Makefile), so the machine was fully loaded for most of the run
-and these CPU figures include the cost of sharing cores. On a 2-core machine the run would not
-fit CI's 120 minutes. The loop, agree and ripple benches are over their shares after three
-recorded redesigns (design notes, loop bench); the overrun stands in signoff/pending
-(cpu-budget). One ngspice thread a run; every run has a time-out on its own CPU seconds.
+Run time: `.ci/run` in a fresh clone of commit b948f92 (2026-12-22, 8 cores, nothing else
+running) took 54.2 minutes and 311.4 CPU-minutes (user plus system, as `time` prints it), the
+drawn ring's sign-off included, against the architecture's 240 (about 360 at e9566ed, 499 in
+the release run at 406d36a on a loaded machine). It ran no loop, ripple, aim, agree or model
+figure at ss_hot (those benches stop there, above), so a run with them would cost more. By
+bench, from the benches' own prints in that run (CPU-minutes): loop 106.6 (39.9 tt, 66.7
+ff_cold, where ngspice misses most whole-PLL operating points and each is solved again from a
+seed: design notes, loop bench), agree 23.2 (tt; at ff_cold it stopped), model 10.1. The
+sign-off runs 8 benches at once, each at most 2 ngspice runs ($WACMD_NGSPICE_JOBS, set by the
+Makefile), so these CPU figures include the cost of sharing cores. On a 2-core machine the run
+would not fit CI's 120 minutes. The overrun stands in signoff/pending (cpu-budget). One
+ngspice thread a run; every run has a time-out on its own CPU seconds.
 
 The whole PLL's cost a simulated ns, measured again (review R27) on one closed-loop deck of
 all nine blocks at tt, N = 7.5, with the machine otherwise idle (no other ngspice running; a
