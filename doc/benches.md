@@ -418,7 +418,7 @@ pfd_* in signoff/benches/pfdcp.toml). Seven decks, two at a time.
   through the next REF edge with FB held low, and rises 5 ns after it, with REF high; then FB
   comes 0.3 ns before each of three REF edges. rstb_fail_count: UP high, DN high or PHERR low
   from 1 ns after RSTB's fall to its rise. rstb_longest_pulse_ns: the longest UP or DN pulse
-  after the release, which reads the 0.3 ns lead plus the reset; a stale UP would last about
+  after the release, which reads the 0.3 ns advance plus the reset; a stale UP would last about
   9.7 ns.
 - RSTB released early (review R29), two decks, RSTB rising 0.2 ns (the logic's fastest RSTB)
   and 0.5 ns (more than REFD's largest lag behind RSTB, 0.36 ns) before a REFD edge, each deck

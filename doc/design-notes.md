@@ -314,7 +314,7 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   REFD, so the lags span one ring cycle from about 0.2 to 0.3 ns. Not mended, with two reasons
   recorded: DIV's first edge one selected clock edge earlier (D - 2 half-cycles; a scratch
   copy of the working tree before 4dfb6d4) gives -1.87 to +0.22 ns, none past a ring cycle, but reads mostly
-  as a lead, where the architecture's release asks for a short lag; and with RSTB 0.2 ns ahead
+  as an advance, where the architecture's release asks for a short lag; and with RSTB 0.2 ns ahead
   of REFD instead of 50 ps behind it (the logic's flip-flop alone gives RSTB 0.20 to 0.64 ns
   after REF, the kit's dfrtp_1 clock-to-Q, against REFD's 0.37 to 0.56 ns) the D - 2 count's
   first pulse reads 8.0 to 10.0 ns, R29's slipped pairing, while the whole count's reads 9.9
@@ -415,7 +415,7 @@ the same command on commit c7e44e9. pfdcp: mean and mean +- 3 sigma of its 30 sa
   min-size pMOS, kept small so as not to load the reset node; the logic holds RSTB low for
   whole REF cycles, so the bench's check starts 1 ns after the fall.
 - The PFD's own wrap near a period (scratch, ss_hot, the bench's slip deck with DIV 0.2 %
-  slow from a REF lead of 9.15 ns): from a lead of about 9.29 ns, A's precharge (two min pMOS
+  slow from REF ahead by 9.15 ns): from REF ahead by about 9.29 ns, A's precharge (two min pMOS
   in series) is not done when the next REF edge comes, so UP starts late (0.64 ns at 9.33 ns),
   and at 9.35 ns the edge is lost: the PFD reads FB leading by 0.63 ns instead, still beyond
   the window (PHERR 1 throughout, one sample a pulse). B's 6 um pull-up loads A and brought
@@ -438,7 +438,7 @@ the same command on commit c7e44e9. pfdcp: mean and mean +- 3 sigma of its 30 sa
 ### wacmd_pfd: the release after REFD (review R29)
 
 - What failed: the logic releases RSTB from a REF-clocked flip-flop, 0.20-0.64 ns after REF
-  (dfrtp_1's clock-to-Q over corners), and REFD rises 0.37-0.56 ns after REF, so RSTB can lead
+  (dfrtp_1's clock-to-Q over corners), and REFD rises 0.37-0.56 ns after REF, so RSTB can come before
   REFD by up to 0.36 ns. At commit c7e44e9 RSTB drove the PFD's reset directly (RST fell
   0.031 ns after RSTB's rise at tt), so a REFD that came after it set UP until DIV's first edge.
   A scratch run of the new RSTB-early case on a copy of c7e44e9 with the new pfd bench (its
