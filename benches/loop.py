@@ -301,7 +301,8 @@ def seed(c, name, body, options):
         pll = f.read()
     if not re.search(r"^Xdiv ", pll, re.M):
         raise spice.SimError(f"{PLL} has no Xdiv line to take out")
-    nodiv = os.path.join(c.dir, "wacmd_pll_nodiv.spice")
+    # a file of the run's own: the benches' threads seed their decks at once
+    nodiv = os.path.join(c.dir, f"{name}_pll_nodiv.spice")
     with open(nodiv, "w") as f:
         f.write(re.sub(r"^Xdiv [^\n]*", "Rdiv DIV VSS 1e6", pll, flags=re.M))
     lines = [ln for ln in body.replace(f".include {PLL}", f".include {nodiv}").splitlines()
