@@ -627,6 +627,10 @@ divider); the same at commit 7ac3958 (the new divider and replica: div, inj, aim
   instead (commit fde61c3) the operating point converged at once, but the agree bench's aligned
   run then gave 7 ring crossings in 44 ns and no DIV edge ("the ring did not start"): reverted
   to .nodeset (commit c1e420f); the .ic seed's stall is not traced.
+- Reading the seeded operating point again: every seed wrote the same copy of the PLL without
+  its divider, while the loop bench's threads (N = 5 beside N = 7.5's runs) can seed at once,
+  so one could read the copy while another rewrote it; not seen in a run. Each seeded run now
+  writes its own copy (commit 4139434, after the clean-clone run at b948f92).
 - The loop bench at ff_cold then stopped in its -13 ps closed run: "run_n75_m13ps: DIV is not
   on REF at the PFD (FB - REF up to -4056 ps)" (`signoff sim signoff/wacmd.toml loop --corner
   ff_cold`, commit a706607). Cause: the equilibrium line's three counts all had negative charge
