@@ -6,7 +6,8 @@
 #   make sim BENCH=ring CORNER=tt   one bench at one corner, while designing
 #   make plots       the ring's tuning curves at the three corners (doc/plots/ring_tuning.png)
 #   make layout      the ring's layout: build/gds/wacmd_ring.gds from layout/wacmd_ring.tcl (Magic),
-#                    and its LVS schematic build/lvs/wacmd_ring.spice (no wire loads)
+#                    and its LVS schematic build/lvs/wacmd_ring.spice (the drawn schematic,
+#                    no wire loads)
 #   make layout-plot doc/plots/ring_layout.png from the built GDS
 #   make ring        the drawn ring's sign-off (signoff run signoff/ring.toml)
 #   make crossings   the block benches at the crossings of the corners (outside CI), one
@@ -84,9 +85,10 @@ RING_GDS := build/gds/wacmd_ring.gds
 
 RING_LVS := build/lvs/wacmd_ring.spice
 
-# the ring's LVS schematic: cells/wacmd_ring.spice without its floorplan wire loads (Cw_*)
+# the ring's LVS schematic: the schematic the layout draws (layout/wacmd_ring_drawn.spice, release
+# 0.2's ring until the redesign is drawn) without its floorplan wire loads (Cw_*)
 layout: $(RING_GDS) $(RING_LVS)
-$(RING_LVS): cells/wacmd_ring.spice
+$(RING_LVS): layout/wacmd_ring_drawn.spice
 	@mkdir -p build/lvs
 	sed '/^Cw_/d' $< > $@
 $(RING_GDS): layout/wacmd_ring.tcl
