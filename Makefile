@@ -10,6 +10,8 @@
 #                    no wire loads)
 #   make layout-plot doc/plots/ring_layout.png from the built GDS
 #   make ring        the drawn ring's sign-off (signoff run signoff/ring.toml)
+#   make spur-aim    the loop bench at ff_cold with the PFD's reference 21 ps off (outside CI;
+#                    design review, R24), all the machine's cores
 #   make crossings   the block benches at the crossings of the corners (outside CI), one
 #                    bench at a time on CROSS_JOBS cores (default 2)
 
@@ -25,7 +27,7 @@ CROSS_BENCHES := ring inj div pfd cp bias trk lpf obuf
 # cores for make crossings; ring and div run two ngspice decks a corner, so half as many corners
 CROSS_JOBS ?= 2
 
-.PHONY: setup loop test pytest signoff sim plots crossings clean layout layout-plot ring
+.PHONY: setup loop spur-aim test pytest signoff sim plots crossings clean layout layout-plot ring
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -40,6 +42,11 @@ $(STAMP): requirements.txt
 # machine's cores (one ngspice thread a run); fails only when the bench fails to run
 loop: setup
 	$(PYTHON) benches/loop_job.py --config $(CONFIG) --corner tt --out build/loop --jobs $(shell nproc)
+
+# the spur at the pump's 3-sigma offset (R24), recorded in the design notes
+spur-aim: setup
+	$(PYTHON) benches/loop_job.py --config signoff/spur_aim.toml --corner ff_cold --out build/spur_aim \
+	  --plot build/spur_aim_lock.png --jobs $(shell nproc)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
