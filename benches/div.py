@@ -95,7 +95,7 @@ def ring_lines(bias, vdd, k="", slow=False, band=None, ctrl=None):
         f"Etrk{k} VTRK{k} 0 VRING{k} 0 0.5",
         f"Vb0{k} B0{k} 0 {bits[0]}", f"Vb1{k} B1{k} 0 {bits[1]}", f"Vb2{k} B2{k} 0 {bits[2]}",
         f"Vinj{k} INJ{k} 0 0",
-        f"Xring{k} VRING{k} 0 CTRL{k} VTRK{k} B0{k} B1{k} B2{k} INJ{k} O1P{k} O1N{k} O2P{k} "
+        f"Xring{k} VRING{k} 0 CTRL{k} VTRK{k} B0{k} B1{k} B2{k} INJ{k} 0 O1P{k} O1N{k} O2P{k} "
         f"O2N{k} O3P{k} O3N{k} O4P{k} O4N{k} SHP{k} SHN{k} wacmd_ring",
         # a kick: the operating point is computed with stage 1 held apart, then released
         f".ic v(O1P{k})={vdd - 0.2:.4g} v(O1N{k})=0",
@@ -122,8 +122,8 @@ def ring_frequency(c, netlist_text):
         spice.fail("cells/wacmd_ring.spice is still a STUB: the divider's test rate "
                    "(1.1 x the ring's fastest band) cannot be measured; no fallback rate")
     ports = [p.upper() for p in ring[0]]
-    want = ["VRING", "VSS", "CTRL", "VTRK", "B0", "B1", "B2", "INJ", "O1P", "O1N", "O2P", "O2N",
-            "O3P", "O3N", "O4P", "O4N", "SHP", "SHN"]
+    want = ["VRING", "VSS", "CTRL", "VTRK", "B0", "B1", "B2", "INJ", "FAST", "O1P", "O1N", "O2P",
+            "O2N", "O3P", "O3N", "O4P", "O4N", "SHP", "SHN"]
     if ports != want:
         spice.fail(f"wacmd_ring's ports are {' '.join(ports)}, not the agreed "
                    f"{' '.join(want)}: update benches/div.py")

@@ -89,7 +89,7 @@ def deck_body(c, band, ports):
     s += ["Vcg cg 0 0.5", "Vco co 0 0", "Vtg tg 0 0.5", "Vto to 0 0",
           "Bc c 0 V = v(cg) * v(vrr) + v(co)", "Bt t 0 V = v(tg) * v(vrr) + v(to)"]
     s += [f"Vb{b} b{b} 0 {bits[b]}" for b in range(3)]
-    s.append("Xr vrr 0 c t b0 b1 b2 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s.append("Xr vrr 0 c t b0 b1 b2 0 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
     s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
     s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
     return s
@@ -192,7 +192,7 @@ def settle_deck(c, ports):
     s += ["Vr vr vrr 0", "Bc c 0 V = {pcg} * v(vrr) + {pco}", "Bt t 0 V = 0.5 * v(vrr)"]
     s += [f"Vb{b} b{b} 0 PWL(0 {{pa{b}}} {SEG:.4g} {{pa{b}}} {SEG + EDGE:.4g} {{pb{b}}})"
           for b in range(3)]
-    s.append("Xr vrr 0 c t b0 b1 b2 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s.append("Xr vrr 0 c t b0 b1 b2 0 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
     s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
     s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
     return s

@@ -76,7 +76,7 @@ def body(vdd, p):
         "Xinj vring 0 ref injen lo lo t2 inj refd wacmd_inj",
         # the PFD's REF input
         "Cpfd refd 0 5f",
-        "Xring vring 0 ctrl vtrk b0 b1 b2 inj o1p o1n o2p o2n o3p o3n o4p o4n shp shn "
+        "Xring vring 0 ctrl vtrk b0 b1 b2 inj lo o1p o1n o2p o2n o3p o3n o4p o4n shp shn "
         "wacmd_ring",
         "Xlpf vring cp ctrl nz wacmd_lpf",
         # the pump's side held at the point through 10 MOhm

@@ -5,8 +5,8 @@
 Xbias VDD VSS EN SU VRING IREF wacmd_bias
 * injection pulse and its REFD replica, on VRING
 Xinj VRING VSS REF INJ_EN T0 T1 T2 INJ REFD wacmd_inj
-* ring, shadow stage and level shifter
-Xring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN wacmd_ring
+* ring, shadow stage and level shifter; its bias line's fast drive on the bias's start-up (SU)
+Xring VRING VSS CTRL VTRK B0 B1 B2 INJ SU O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN wacmd_ring
 * divide by D half-cycles of the shadow
 Xdiv VDD VSS SHP SHN RSTB D0 D1 D2 D3 DIV wacmd_div
 * phase-frequency detector with the phase window

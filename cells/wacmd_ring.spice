@@ -1,5 +1,5 @@
 * wacmd_ring: latch ring, shadow stage and its buffer
-.subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
+.subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ FAST O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
 * ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
 * pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its
 * headroom at the lowest VRING (1.51 V); L = 2 um for output resistance
@@ -26,9 +26,43 @@ Cw_pb PB VSS 20f
 * wire load, floorplan sketch
 Cw_nb NB VSS 20f
 *
+* ---- NBF: NB filtered by an RC of about 4 kHz, the gates of the mirrors that feed the stages ----
+* Most of the reference's noise is thermal below NB's own pole (design review, R21): the sinks
+* and the band legs' copy take NB through this RC, which passes no DC current (NBF = NB).
+* filter resistor about 2 Mohm: xhigh_po, the least area for the resistance (tau 40 us)
+XLR NB NBF VSS sky130_fd_pr__res_xhigh_po_0p35 L=270
+* filter capacitor about 20 pF, 2,600 um2: lvt nMOS (inverted at NB's level) on VSS, the mirrors'
+XLC VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 AD=2.9 AS=2.9 PD=20.58 PS=20.58 m=26
+*
+* ---- FAST: while high (reset, BIAS_WAIT) a copy of the reference drives NBF (R28) ----
+* The copy is switched at its gate, which carries no current: on, its drain sits at its diode's
+* level as XCM4's at NB's, so the diode settles at NB's voltage. The switches at NB's level
+* (about 0.85 V) are lvt nMOS: a VDD gate leaves standard devices little overdrive there.
+* FAST's inverse at VRING's level (FAST at VDD, above VRING, holds the pMOS off): minimum
+XFIP FASTB FAST VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* the inverter's nMOS: minimum, it drives one small gate
+XFIN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* gate pass PB -> PG while FAST is high: no DC current, so no drop; small
+XFG PB FAST PG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* PG to VRING while FAST is low: the copy off (FAST at VDD, above VRING, holds it off); small
+XFU PG FAST VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* copy of the reference's pMOS XCM4: two units, about 50 uA, slews 20 pF in about 0.3 us
+XFP FD PG VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2 AD=9.28 AS=9.28 PD=64.58 PS=64.58 m=4
+* the copy's diode: two units of XCM1 at twice its current, NB's density and so NB's voltage
+XFD FD FD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4
+* line switch, first half: the diode to FM while FAST is high; W 2 for the 50 uA slew
+XFS1 FD FAST FM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* line switch, second half: FM to NBF; W 2, about 1 kohm, and under 0.1 mV of charge on 20 pF
+XFS2 FM FAST NBF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* dummy of XFS2 on NBF, gate FASTB: takes back the charge XFS2 leaves on the line as it opens
+XFX NBF FASTB NBF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* holds FM at NB while FAST is low: the open XFS2 then has no voltage across it and leaks
+* nothing into the 2 Mohm (at 125 C); it never joins NB to the copy (FASTB lags FAST)
+XFH FM FASTB NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+*
 * ---- copies of the reference: PBL for the band legs, NF for the feet ----
-* copy of NB's current into PBL: four units of XCM1, about 100 uA
-XBMN PBL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4
+* copy of NB's current into PBL (gate on NBF): four units of XCM1, about 100 uA
+XBMN PBL NBF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4
 * the band legs' diode: four units of W 8, L 2 lvt at about 25 uA each, the gate voltage the
 * band legs are sized for, with four times a unit's gm (back within a few ns after a band
 * switches on and pulls its legs' gates down from VRING)
@@ -45,7 +79,7 @@ Cw_nf NF VSS 20f
 *
 * ---- level shifter CTRL -> BIAS (V-to-I from VRING, subtracted from a fixed sink) ----
 * sink: 5x the reference (about 120 uA), the most the tuning leg can take
-XLSI BIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+XLSI BIAS NBF VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 * V-to-I resistor about 6 kohm from VRING: sets Kvco (I = (VRING-CTRL-Vsg)/R)
 XLSR VRING LSS VSS sky130_fd_pr__res_high_po_0p35 L=6.45
 * V-to-I pMOS, lvt and wide with its body on its source: small Vsg, so it conducts over the window
@@ -57,7 +91,7 @@ Cw_bias BIAS VSS 20f
 *
 * ---- VTRK -> TBIAS, the same shifter, smaller ----
 * sink: 3x the reference (about 75 uA), the most the VTRK leg can take
-XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 AD=3.48 AS=3.48 PD=24.58 PS=24.58
+XTSI TBIAS NBF VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 * V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops near VTRK = VRING - 0.65 V)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
 * V-to-I pMOS, as XLSP

@@ -9,7 +9,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 # the architecture's ports ("Blocks and ports"), in order
 PORTS = {
-    "wacmd_ring": "VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN",
+    "wacmd_ring": "VRING VSS CTRL VTRK B0 B1 B2 INJ FAST O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN",
     "wacmd_inj": "VRING VSS REF EN T0 T1 T2 INJ REFD",
     "wacmd_div": "VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV",
     "wacmd_pfd": "VDD VSS REF FB RSTB UP UPB DN DNB PHERR",

@@ -56,7 +56,7 @@ def ring_lines(vdd, inj="lo", rstb="lo", vring=None):
         "Vm vr vrr 0",
         "Bc c 0 V = {pca} + {pcb}*v(vr)",
         "Bt t 0 V = 0.5*v(vr) + {pdt}",
-        f"Xr vrr 0 c t b0 b1 b2 {inj} o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring",
+        f"Xr vrr 0 c t b0 b1 b2 {inj} lo o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring",
         "Xo vdd 0 o3p o3n lo obo wacmd_obuf",
         f"Xd vdd 0 shp shn {rstb} d0 d1 d2 d3 dv wacmd_div",
         "Cdv dv 0 10f",

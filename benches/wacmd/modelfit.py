@@ -829,13 +829,13 @@ def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, gains, timeout_s
                               "Vc c 0 {pca + pcb*" + f"{vring:.6g}" + "} AC 1",
                               "Vt t 0 {" + f"{vring / 2:.6g}" + " + pdt} AC 1", NOISE_IN]
     # held ring
-    body.append("X1 vr 0 c t b0 b1 b2 lo " + " ".join(f"h{n}" for n in RING_NODES)
+    body.append("X1 vr 0 c t b0 b1 b2 lo lo " + " ".join(f"h{n}" for n in RING_NODES)
                 + " hshp hshn wacmd_ring")
     body += [f"Vh{n} h{n} 0 {{f{n}}}" for n in RING_NODES]
     body += [f"Vl{n} x1.{n} 0 {{f{n}}}" for n in lines]
     body.append("Hs s 0 Vho1p 1")
     # free ring (stopped at its operating point) for the lines, and the bias cell
-    body += ["X2 vr 0 c t b0 b1 b2 lo " + " ".join(f"g{n}" for n in RING_NODES)
+    body += ["X2 vr 0 c t b0 b1 b2 lo lo " + " ".join(f"g{n}" for n in RING_NODES)
              + " gshp gshn wacmd_ring",
              "Xb vdd 0 hi lo vrb irb wacmd_bias", f"Ib vrb 0 {i_load:.6g}",
              "Rirb irb 0 70k"]

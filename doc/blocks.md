@@ -8,7 +8,7 @@ and "Budgets"); each block's own rows stand in signoff/benches/BLOCK.toml.
 
 | Block | Ports, in order | Supply | Levels |
 |---|---|---|---|
-| wacmd_ring | VRING VSS CTRL VTRK B0 B1 B2 INJ O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN | VRING | B0..B2 at VDD levels; INJ 0..VRING; outputs 0..VRING |
+| wacmd_ring | VRING VSS CTRL VTRK B0 B1 B2 INJ FAST O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN | VRING | B0..B2 and FAST at VDD levels; INJ 0..VRING; outputs 0..VRING |
 | wacmd_inj | VRING VSS REF EN T0 T1 T2 INJ REFD | VRING | REF, EN, T0..T2 at VDD levels; INJ, REFD 0..VRING |
 | wacmd_div | VDD VSS CKP CKN RSTB D0 D1 D2 D3 DIV | VDD | CKP, CKN 0..VRING; RSTB (active low), D0..D3 (D = 2N = 10..15), DIV at VDD levels |
 | wacmd_pfd | VDD VSS REF FB RSTB UP UPB DN DNB PHERR | VDD | REF 0..VRING (REFD); FB, RSTB (active low, the divider's), outputs at VDD levels |
