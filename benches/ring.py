@@ -32,7 +32,7 @@ EDGE = 100e-12            # settling: the band bits' edges
 PAIRS = [(0, 7, "j0"), (7, 0, "j4"), (3, 4, "j4"), (4, 3, "j0"),
          (1, 6, "j0"), (6, 1, "j4"), (2, 5, "j4"), (5, 2, "j0")]
 VECS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(xr.o5p)", "v(xr.o5n)", "v(shp)", "v(shn)",
-        "i(vr)", "v(vrr)", "v(c)"]
+        "i(vr)", "v(vrr)", "v(c)", "v(xr.nb)"]
 
 
 def bias_ports(netlist):
@@ -127,7 +127,7 @@ def measure(d):
     span = tt[-1] - tt[0]
     return dict(f=CYCLES / (e[-1] - e[0]), i=_trapz(d["i(vr)"][win], tt) / span,
                 vring=_trapz(d["v(vrr)"][win], tt) / span, ctrl=_trapz(d["v(c)"][win], tt) / span,
-                t0=e[0], t1=e[-1], d=d), e.size
+                nb=_trapz(d["v(xr.nb)"][win], tt) / span, t0=e[0], t1=e[-1], d=d), e.size
 
 
 def run_band(c, band, ports, pts, guesses, tag=""):
@@ -334,6 +334,8 @@ def main():
     ksup = [(res[b]["sup_hi"]["f"] - res[b]["sup_lo"]["f"]) / (2 * DV) for b in range(8)]
     dfdt = [(res[b]["t_hi"]["f"] - res[b]["t_lo"]["f"]) / (2 * DT) / res[b]["j2"]["f"]
             for b in range(8)]
+    # NB's temperature coefficient: the filtered line lags it by its RC under a ramp (R31)
+    nb_tc = (res[CENTRE_BAND]["t_hi"]["nb"] - res[CENTRE_BAND]["t_lo"]["nb"]) / (2 * DT)
     f_mid = res[CENTRE_BAND]["j2"]["f"]
     up = (res[CENTRE_BAND]["trk_hi"]["f"] - f_mid) / f_mid
     down = (f_mid - res[CENTRE_BAND]["trk_lo"]["f"]) / f_mid
@@ -401,6 +403,8 @@ def main():
     fig_(f"{sup}_worst_mhz_per_v", max(abs(x) for x in ksup) / 1e6)
     for b in range(8):
         fig_(f"dfdt_b{b}_ppm_per_k", 1e6 * dfdt[b])
+    fig_("nb_tc_mv_per_k", nb_tc * 1e3)
+    fig_("nb_v", res[CENTRE_BAND]["j2"]["nb"])
     fig_("settle_pct", worst[3])
     fig_("settle_start_pct", max(r[3] for r in settle if not r[2]))
     fig_("settle_change_pct", max(r[3] for r in settle if r[2]))

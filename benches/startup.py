@@ -9,7 +9,8 @@ from wacmd import spice, meas, fit  # noqa: E402
 
 TREF = 10e-9
 T_REL = 1e-6                  # reset release, the ramp's end
-T_SU = T_REL + 50 * TREF      # BIAS_WAIT ends (the reset synchroniser's cycles left out: earlier)
+BIAS_WAIT = 150               # the logic's BIAS_WAIT_CYCLES: the ring's bias line settles (R28)
+T_SU = T_REL + BIAS_WAIT * TREF   # BIAS_WAIT ends (the reset synchroniser's cycles left out: earlier)
 # the first window: SETTLE_CYCLES (10) after BIAS_WAIT, less the DIV count's two-flop
 # synchroniser and its step register, so DIV's edges from 8 to 40 REF periods after SU falls
 W0, W1 = T_SU + 8 * TREF, T_SU + 40 * TREF
@@ -19,6 +20,15 @@ BAND, N = 4, 7.5
 DU = 0.1                      # fit points: CTRL +-0.1 V about the window's centre ...
 DVTRK = (-0.1, -0.3)          # ... and VTRK below mid, where it lags at power-up
 TIMEOUT_S = 600
+# the ring's bias line NBF (design review, R21 and R28): FAST (the bias's SU) high from power-up
+# through BIAS_WAIT drives it from a copy of the reference; then only NB's 40 us RC does
+LINE_AT = (1e-6, 40e-6)       # the free-running counts this long after FAST falls
+LINE_READ = 50e-9             # the line's error read this long after FAST falls (its switch's
+                              # charge on it, not yet its RC's relaxation: 0.1 %)
+LINE_TOL = 2e-4               # the line "settled": within this of its final value (V)
+LINE_STEP = 20e-9             # the power-up run's longest step (the ring stopped: INJ high)
+LINE_FROM = 6e-9              # the free-running runs' crossings from here ...
+LINE_STOP = 40e-9             # ... to their end
 
 
 def quad(x, y):
@@ -76,8 +86,87 @@ def blocks(tag, vdd, su, ic=None):
     return lines
 
 
+def line_settle(c):
+    """The ring's bias line from power-up: VDD ramps to vdd in T_REL, wacmd_bias gives VRING
+    with its SU and the ring's FAST on the same signal, high to T_SU; the ring in BAND at the
+    window's centre, stopped by INJ held high (stage 1 shorted: the reference, the line and the
+    stages' current as when running, no cycle to step). NB's value at the run's end is the
+    line's final value (the RC passes no DC current). Returns dict t, nb, nbf, vr, final."""
+    v = c.vdd
+    t_end = T_SU + LINE_AT[-1] + 1e-6
+    ramp = f"PWL(0 0 {T_REL:.6g} {v})"
+    su = f"PWL(0 0 {T_REL:.6g} {v} {T_SU:.6g} {v} {T_SU + 1e-10:.6g} 0)"
+    b = fit.bits(BAND, 3)
+    lines = [f"VDD vdd 0 {ramp}", f"VSU su 0 {su}",
+             "Xb vdd 0 vdd su vr ir wacmd_bias", "Vir ir 0 0.7",
+             *(f"Vb{k} b{k} 0 {ramp if on else 0}" for k, on in enumerate(b)),
+             "Bc c 0 V = 0.5*v(vr)", "Bt t 0 V = 0.5*v(vr)",
+             "Xr vr 0 c t b0 b1 b2 vdd su o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring",
+             f".tran 1n {t_end:.6g} 0 {LINE_STEP:g}"]
+    vecs = ["v(xr.nb)", "v(xr.nbf)", "v(vr)", "v(o1p)", "v(o1n)"]
+    d = spice.run(c, "line", "\n".join(lines), vecs, timeout_s=TIMEOUT_S)
+    t = d["x"]
+    if t[-1] < t_end * 0.999:
+        raise meas.MeasureError("the line's run ended early")
+    late = t > T_SU
+    if np.ptp(d["v(o1p)"][late] - d["v(o1n)"][late]) > 0.1:
+        raise meas.MeasureError("the ring ran in the line's run (INJ high should stop it)")
+    return dict(t=t, nb=d["v(xr.nb)"], nbf=d["v(xr.nbf)"], vr=d["v(vr)"],
+                final=float(d["v(xr.nb)"][-1]))
+
+
+def line_counts(c, ln):
+    """The free-running ring (its loads as in the loop) on an ideal VRING and with NBF held,
+    each at its value LINE_AT after FAST falls in the power-up run: the band search's count
+    (32 REF periods at D = 2N) at each."""
+    v = c.vdd
+    pts = []
+    for dt in LINE_AT:
+        x = T_SU + dt
+        pts.append(fit.params(v, BAND, (0.0, 0.5), 0.0, d=int(round(2 * N)),
+                              pvr=float(np.interp(x, ln["t"], ln["vr"])),
+                              pl=float(np.interp(x, ln["t"], ln["nbf"]))))
+    body = fit.supplies(v) + [fit.declare(pts[0])] + \
+        fit.ring_lines(v, vring="{pvr}") + ["Vl xr.nbf 0 {pl}"]
+    step = fit.ring_step(N * fit.FREF)
+    data = spice.run_points(c, "line_count", "\n".join(body), pts,
+                            f"tran {step:.6g} {LINE_STOP:g} 0 {step:.6g}",
+                            ["v(o1p)", "v(o1n)"], timeout_s=TIMEOUT_S)
+    counts = []
+    for k, d in enumerate(data):
+        e = meas.crossings(d["x"], d["v(o1p)"] - d["v(o1n)"], 0.0, "rise")
+        e = e[e >= LINE_FROM]
+        if e.size < 8:
+            raise meas.MeasureError(f"line count {k}: {e.size} cycles, the ring did not run")
+        counts.append(meas.mean_frequency(e) * 32 * TREF / N)
+    return counts
+
+
+def line_figures(c):
+    ln = line_settle(c)
+    t, err = ln["t"], ln["nbf"] - ln["final"]
+    before = (t > T_REL) & (t < T_SU)
+    out = np.nonzero(before & (np.abs(err) > LINE_TOL))[0]
+    # the line's settling from the ramp's end: the last time before FAST falls that it is
+    # still out of LINE_TOL (the whole wait when it never comes in)
+    settled = (t[out[-1]] if out.size else T_REL) - T_REL
+    e_fall = float(np.interp(T_SU + LINE_READ, t, err))
+    c1, c40 = line_counts(c, ln)
+    spice.figure("line_final_mv", ln["final"] * 1e3)
+    spice.figure("line_settled_us", settled * 1e6)
+    spice.figure("line_wait_us", (T_SU - T_REL) * 1e6)
+    spice.figure("line_error_mv", e_fall * 1e3)
+    for dt in LINE_AT:
+        spice.figure(f"line_error_{dt * 1e6:.0f}us_mv",
+                     float(np.interp(T_SU + dt, t, err)) * 1e3)
+    spice.figure("line_count_1us", c1)
+    spice.figure("line_count_40us", c40)
+    spice.figure("line_count_drift_pct", abs(c1 - c40) / c40 * 100)
+
+
 def main():
     c = spice.Corner()
+    line_figures(c)
     v = c.vdd
     r = ring_fit(c)
     ramp = f"PWL(0 0 {T_REL:.6g} {v})"
