@@ -9,7 +9,7 @@ from wacmd import spice, meas, fit  # noqa: E402
 
 TREF = 10e-9
 T_REL = 1e-6                  # reset release, the ramp's end
-BIAS_WAIT = 150               # the logic's BIAS_WAIT_CYCLES: the ring's bias line settles (R28)
+BIAS_WAIT = 250               # the logic's BIAS_WAIT_CYCLES: the ring's bias line settles (R28)
 T_SU = T_REL + BIAS_WAIT * TREF   # BIAS_WAIT ends (the reset synchroniser's cycles left out: earlier)
 # the first window: SETTLE_CYCLES (10) after BIAS_WAIT, less the DIV count's two-flop
 # synchroniser and its step register, so DIV's edges from 8 to 40 REF periods after SU falls
@@ -23,6 +23,7 @@ TIMEOUT_S = 600
 # the ring's bias line NBF (design review, R21 and R28): FAST (the bias's SU) high from power-up
 # through BIAS_WAIT drives it from a copy of the reference; then only NB's 40 us RC does
 LINE_AT = (1e-6, 40e-6)       # the free-running counts this long after FAST falls
+LINE_END = 200e-6             # the run's end after FAST falls: 5 RCs, the line's final value
 LINE_READ = 50e-9             # the line's error read this long after FAST falls (its switch's
                               # charge on it, not yet its RC's relaxation: 0.1 %)
 LINE_TOL = 2e-4               # the line "settled": within this of its final value (V)
@@ -90,10 +91,12 @@ def line_settle(c):
     """The ring's bias line from power-up: VDD ramps to vdd in T_REL, wacmd_bias gives VRING
     with its SU and the ring's FAST on the same signal, high to T_SU; the ring in BAND at the
     window's centre, stopped by INJ held high (stage 1 shorted: the reference, the line and the
-    stages' current as when running, no cycle to step). NB's value at the run's end is the
-    line's final value (the RC passes no DC current). Returns dict t, nb, nbf, vr, final."""
+    stages' current as when running, no cycle to step). The line's value LINE_END after FAST
+    falls is its final value (within 1 % of what is left: its switch's junctions leak through
+    the RC at 125 C, so it is not quite NB's). Returns dict t, nb, nbf, vr, final, offset (the
+    line against NB at the end)."""
     v = c.vdd
-    t_end = T_SU + LINE_AT[-1] + 1e-6
+    t_end = T_SU + LINE_END
     ramp = f"PWL(0 0 {T_REL:.6g} {v})"
     su = f"PWL(0 0 {T_REL:.6g} {v} {T_SU:.6g} {v} {T_SU + 1e-10:.6g} 0)"
     b = fit.bits(BAND, 3)
@@ -112,7 +115,8 @@ def line_settle(c):
     if np.ptp(d["v(o1p)"][late] - d["v(o1n)"][late]) > 0.1:
         raise meas.MeasureError("the ring ran in the line's run (INJ high should stop it)")
     return dict(t=t, nb=d["v(xr.nb)"], nbf=d["v(xr.nbf)"], vr=d["v(vr)"],
-                final=float(d["v(xr.nb)"][-1]))
+                final=float(d["v(xr.nbf)"][-1]),
+                offset=float(d["v(xr.nbf)"][-1] - d["v(xr.nb)"][-1]))
 
 
 def line_counts(c, ln):
@@ -153,6 +157,7 @@ def line_figures(c):
     e_fall = float(np.interp(T_SU + LINE_READ, t, err))
     c1, c40 = line_counts(c, ln)
     spice.figure("line_final_mv", ln["final"] * 1e3)
+    spice.figure("line_offset_mv", ln["offset"] * 1e3)
     spice.figure("line_settled_us", settled * 1e6)
     spice.figure("line_wait_us", (T_SU - T_REL) * 1e6)
     spice.figure("line_error_mv", e_fall * 1e3)

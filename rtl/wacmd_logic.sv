@@ -1,7 +1,7 @@
 // wacmd_logic: the PLL's control logic
 `timescale 1ns/1ps
 module wacmd_logic #(
-  parameter int BIAS_WAIT_CYCLES   = 150,
+  parameter int BIAS_WAIT_CYCLES   = 250,
   parameter int SETTLE_CYCLES      = 10,
   parameter int ACQ_TIMEOUT_CYCLES = 512,
   parameter int CAL_TOL            = 8,

@@ -1,7 +1,7 @@
 // wacmd_seq: start-up sequencer, band search and lock detection
 `timescale 1ns/1ps
 module wacmd_seq #(
-  parameter int BIAS_WAIT_CYCLES   = 150,   // 1.5 us: the ring's bias line settled (R28; start-up bench)
+  parameter int BIAS_WAIT_CYCLES   = 250,   // 2.5 us: the ring's bias line settled (R28; start-up bench)
   parameter int SETTLE_CYCLES      = 10,    // after a band change, before a count window
   parameter int ACQ_TIMEOUT_CYCLES = 512,   // PLL_ACQ without 16 clear cycles (R10)
   parameter int CAL_TOL            = 8,     // kept count further than this from 32: no band

@@ -9,7 +9,7 @@ ACQ_TIMEOUT = 512
 class Sequencer:
     """Drives a Loop. mode: "half" / "int" (injection on) or "off" (injection off)."""
 
-    def __init__(self, lp, d=15, mode="half", bias_wait=150):
+    def __init__(self, lp, d=15, mode="half", bias_wait=250):
         self.lp = lp
         self.d = d
         self.mode = mode

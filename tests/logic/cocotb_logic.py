@@ -12,7 +12,7 @@ from harness import (BAND, BandLoop, CFG, COUNT, CTRL, FREF, FixedDiv, M_HALF, M
 
 LOCK_CYCLES = 3000            # reset to CLK_EN on the band-table loop, at most
 ACQ_TIMEOUT = 512
-BIAS_WAIT = 150
+BIAS_WAIT = 250
 WINDOW = 32
 SETTLE = 10
 SEARCH_WINDOWS = 5            # 3 binary steps, then the chosen band and its upper neighbour
@@ -68,7 +68,7 @@ def hold_watch(key, bad):
 
 @cocotb.test()
 async def test_reset_and_startup(dut):
-    """No X or Z on any output in reset or after; RESET, BIAS_WAIT (150 cycles, SU on),
+    """No X or Z on any output in reset or after; RESET, BIAS_WAIT (250 cycles, SU on),
     BAND_SEARCH, PLL_ACQ (RSTB pulse, CP_EN low until DIV's first edge), INJ_ON, LOCKED,
     CLK_EN drive the outputs as the architecture lists them."""
     tb = Tb(dut, wide(random.Random(11)))
