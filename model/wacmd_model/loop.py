@@ -24,6 +24,8 @@ class Loop:
         self.inp = dict(bias_en=0, bias_su=0, preset=1, trk_en=0, cp_en=0, inj_en=0, rstb=0,
                         clk_en=0, band=4, d=15, trim=p.trim_mid)
         self.temp = p.temp0
+        self.temp_line = p.temp0             # the temperature NB had, as the filtered line holds it
+        self._t_line = 0.0
         self.vdd = p.vdd0
         self.mid = p.vring / 2
         self._modes = {0: Modes(p, False), 1: Modes(p, True)}
@@ -154,8 +156,17 @@ class Loop:
         self._t_div = p.t_div_at(d)
 
     def set_temperature(self, temp):
+        self._follow_line()
         self.temp = float(temp)
         self._update_drift()
+
+    def _follow_line(self):
+        """The ring's bias line (NB through its RC, review R21) lags NB's temperature term by
+        line_tau, first order, the temperature held since the last call (R31)."""
+        dt = self.t - self._t_line
+        if dt > 0 and self.p.line_tau > 0:
+            self.temp_line += (self.temp - self.temp_line) * (1 - math.exp(-dt / self.p.line_tau))
+        self._t_line = self.t
 
     def set_supply(self, vdd):
         self.vdd = float(vdd)
@@ -183,6 +194,9 @@ class Loop:
         """advance() through the REF edge due now (if any) to the next one (or one Tref
         while REF is off)."""
         tr = self.p.tref
+        if self.p.line_dfdt and abs(self.temp - self.temp_line) > 1e-6:
+            self._follow_line()
+            self._update_drift()
         if not self.ref_on:
             return self.advance(self.t + tr)
         t1 = self.ref_next
@@ -193,7 +207,10 @@ class Loop:
     # ---- the ring ----
     def _update_drift(self):
         p = self.p
-        self._drift = p.kvdd * (self.vdd - p.vdd0) + p.dfdt * (self.temp - p.temp0)
+        # dfdt is the quasi-static drift, the line at NB's value; while the line lags, the ring
+        # runs line_dfdt per kelvin of the lag off it (slower while heating: NB rises with T)
+        self._drift = (p.kvdd * (self.vdd - p.vdd0) + p.dfdt * (self.temp - p.temp0)
+                       + p.line_dfdt * (self.temp_line - self.temp))
 
     def running(self):
         return bool(self.inp["bias_en"]) and self.deficit < self.p.vring / 2

@@ -43,6 +43,10 @@ _CORNER = {
                 4.4e-12),
 }
 
+# per corner: the ring's bias line, df/dT through NB (Hz/K) = NB's gain on the ring (model
+# bench, knb at N = 7.5) x NB's temperature coefficient; its RC 2.0 Mohm x 20 pF (review R31)
+_LINE = {"tt": 3.575e9 * 0.318e-3, "ss_hot": 3.575e9 * 0.309e-3, "ff_cold": 4.674e9 * 0.497e-3}
+
 # DIV high time in shadow half-cycles for D = 10..15 (the divider: 3 of 5, 4 of 6, 4 of 7 CK
 # cycles, plus the half cycle for odd D)
 _DIV_HIGH = {10: 6, 11: 7, 12: 8, 13: 9, 14: 8, 15: 9}
@@ -54,6 +58,9 @@ _SOURCE = {
     "kvtrk": "estimate: VTRK range 4.6/3.5/5.9 % over VRING/2 - 0.3 V (ring bench)",
     "kvdd": "estimate: ring kvdd through wacmd_bias, worst band (README)",
     "dfdt": "estimate: ring slows 8-20 % from -40 to 125 C (review F7)",
+    "line_dfdt": "estimate: knb 3575/4674 MHz/V at tt/ff_cold (model bench, b948f92; ss_hot: "
+                 "tt's) x NB's 0.318/0.309/0.497 mV/K (a DC sweep of the cell, +-10 K)",
+    "line_tau": "estimate: the line's RC, about 2.0 Mohm x 20 pF (wacmd_ring)",
     "ki_trk": "estimate: trk_fu 0.84-1.38 kHz (design notes, wacmd_trk)",
     "tau_trk_hold": "estimate: hold settles in 1.6-2.7 us to 20 mV from 0.5 V (wacmd_trk)",
     "t_inj": "estimate: REF to INJ's rise, not measured yet",
@@ -93,6 +100,9 @@ class Params:
     kvtrk: float = 69e6
     kvdd: float = 66e6
     dfdt: float = -0.6e6
+    # the ring's bias line: df per kelvin of NB's temperature term (Hz/K) and its RC (s), R31
+    line_dfdt: float = 0.0
+    line_tau: float = 40e-6
     f_min: float = 10e6
     # tracking integrator
     ki_trk: float = 6.5e3
@@ -182,7 +192,7 @@ class Params:
         cw = cx + xe * np.tanh(cx / xe)
         p = cls(corner=corner, vdd0=vdd, temp0=temp, vring=vring,
                 ring_ctrl=list(ctrl), ring_f=[[v * 1e6 for v in row] for row in fmhz],
-                kvtrk=kvtrk, kvdd=kvdd, dfdt=dfdt, ki_trk=ki, t_inj=t_inj, inj_width=width,
+                kvtrk=kvtrk, kvdd=kvdd, dfdt=dfdt, line_dfdt=_LINE[corner], ki_trk=ki, t_inj=t_inj, inj_width=width,
                 prc_x=[float(v) for v in xs], prc_c=[float(v) for v in cs],
                 prc_half_period=th, t_refd=t_inj + x0 + t_div, trim_step=trim, t_div=t_div,
                 cp_x=[float(v) for v in cx], cp_w=[float(v) for v in cw],
