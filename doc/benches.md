@@ -289,7 +289,7 @@ inputs unchanged (kvdd_rise_ps_per_v, kvdd_fall_ps_per_v, and ripple_tie_pp_est_
 ## startup
 
 Power-up to the band search's first count. VDD ramps 0 -> vdd in 1 us and reset is released at
-the ramp's end; the bias's SU stays high through BIAS_WAIT (50 REF periods), PRESET from reset,
+the ramp's end; the bias's SU stays high through BIAS_WAIT (250 REF periods), PRESET from reset,
 the pump off, VTRK held. The filter's capacitors (to VRING) start with the charge a railed loop
 leaves: none (CTRL at VRING) or VRING's (CTRL at 0 V). wacmd_bias, wacmd_cp, wacmd_lpf and
 wacmd_trk are transistors; the ring is its current into VRING and its frequency
@@ -298,6 +298,17 @@ centre, +-0.1 V, and VTRK 0.1 and 0.3 V below mid. The count is DIV's edges (N =
 first count window, f integrated; the settled count is f at the operating point of the same
 blocks with SU low, in the same deck. Prints count_error_pct (the worse start), and VRING's,
 CTRL's and VTRK's errors at the window's start.
+
+The ring's bias line (review R21, R28): a second power-up run, the same ramp and SU, wacmd_bias
+giving VRING to the transistor ring (band 4, CTRL and VTRK at VRING/2) with FAST = SU and INJ
+held high (stage 1 shorted: the ring stopped, its reference, line and stages' current as when
+running), to 200 us after FAST falls (5 of the line's RCs: its final value, which the switch's
+junction leakage puts under NB's at 125 C). Prints line_error_mv (NBF 50 ns after FAST falls,
+the switch's charge included, against its final value; row startup_line, +-0.2 mV),
+line_settled_us (from the ramp's end, the last time NBF is out of 0.2 mV before FAST falls),
+line_offset_mv (NBF - NB at the end), and the band search's count of the free-running ring
+(its loads as in the loop, an ideal VRING and NBF held at the power-up run's values) 1 us and
+40 us after FAST falls, line_count_drift_pct their difference (row startup_line_count, 0.1 %).
 
 ## Shared support (benches/wacmd/)
 
