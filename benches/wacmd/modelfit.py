@@ -566,9 +566,11 @@ ISF_SKIP = 1.0                  # cycles after a kick whose crossings are not us
 NOISE_PHASES = 10               # bias points over one cycle for .noise
 RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
 # the nodes of wacmd_ring that carry its bias to the stages' current devices: the tuning
-# shifter's output (the tuning legs; its sink XLSI on NB), the VTRK shifter's (the VTRK legs;
-# XTSI on NB), the band legs' gates (PBL's copy of NB through the switches XBG0..XBG2) and the
-# feet's (NF, PBL's copy); NB, the in-cell reference's diode, is their common source
+# shifter's output (the tuning legs; its sink XLSI on NBF), the VTRK shifter's (the VTRK legs;
+# XTSI on NBF), the band legs' gates (PBL's copy of NBF through the switches XBG0..XBG2) and
+# the feet's (NF, PBL's copy); NB, the in-cell reference's diode, is their common source, through
+# NBF, its RC of about 4 kHz (review R21): the .noise runs on the cell, so the lines' noise is
+# NB's filtered, and the DC closure on NB holds (the RC passes no DC current)
 LINE_NODES = ("bias", "tbias", "bg0", "bg1", "bg2", "nf")
 LINE_SOURCE = "nb"
 
