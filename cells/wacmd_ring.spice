@@ -31,7 +31,7 @@ Cw_nb NB VSS 20f
 * and the band legs' copy take NB through this RC, which passes no DC current (NBF = NB).
 * filter resistor about 2 Mohm: xhigh_po, the least area for the resistance (tau 40 us)
 XLR NB NBF VSS sky130_fd_pr__res_xhigh_po_0p35 L=270
-* filter capacitor about 20 pF, 2,600 um2: lvt nMOS (inverted at NB's level) on VSS, the mirrors'
+* filter capacitor about 20 pF in 2,600 um2: lvt nMOS, inverted at NB's level, on VSS as the mirrors
 XLC VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 AD=2.9 AS=2.9 PD=20.58 PS=20.58 m=26
 *
 * ---- FAST: while high (reset, BIAS_WAIT) a copy of the reference drives NBF (R28) ----
@@ -46,11 +46,11 @@ XFIN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.121
 XFG PB FAST PG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * PG to VRING while FAST is low: the copy off (FAST at VDD, above VRING, holds it off); small
 XFU PG FAST VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* copy of the reference's pMOS XCM4: two units, about 50 uA, slews 20 pF in about 0.3 us
+* copy of the reference's pMOS XCM4: four units, about 100 uA, slews 20 pF in about 0.2 us
 XFP FD PG VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2 AD=9.28 AS=9.28 PD=64.58 PS=64.58 m=4
-* the copy's diode: two units of XCM1 at twice its current, NB's density and so NB's voltage
+* the copy's diode: four units of XCM1 at four times its current: NB's density and voltage
 XFD FD FD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4
-* line switch, first half: the diode to FM while FAST is high; W 2 for the 50 uA slew
+* line switch, first half: the diode to FM while FAST is high; W 4 for the 100 uA slew
 XFS1 FD FAST FM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * line switch, second half: FM to NBF; minimum W: its junction's leakage on the 2 Mohm (about
 * 0.1 mV at 125 C with its dummy; W 4 gave 0.3 mV), its charge on 20 pF; slows the line's tail
