@@ -566,9 +566,11 @@ ISF_SKIP = 1.0                  # cycles after a kick whose crossings are not us
 NOISE_PHASES = 10               # bias points over one cycle for .noise
 RING_NODES = ("o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n")
 # the nodes of wacmd_ring that carry its bias to the stages' current devices: the tuning
-# shifter's output (the tuning legs; its sink XLSI on NB), the VTRK shifter's (the VTRK legs;
-# XTSI on NB), the band legs' gates (PBL's copy of NB through the switches XBG0..XBG2) and the
-# feet's (NF, PBL's copy); NB, the in-cell reference's diode, is their common source
+# shifter's output (the tuning legs; its sink XLSI on NBF), the VTRK shifter's (the VTRK legs;
+# XTSI on NBF), the band legs' gates (PBL's copy of NBF through the switches XBG0..XBG2) and
+# the feet's (NF, PBL's copy); NB, the in-cell reference's diode, is their common source, through
+# NBF, its RC of about 4 kHz (review R21): the .noise runs on the cell, so the lines' noise is
+# NB's filtered, and the DC closure on NB holds (the RC passes no DC current)
 LINE_NODES = ("bias", "tbias", "bg0", "bg1", "bg2", "nf")
 LINE_SOURCE = "nb"
 
@@ -829,13 +831,13 @@ def ring_noise(c, band, u, vring, dvtrk_ctrl, isf, tag, i_load, gains, timeout_s
                               "Vc c 0 {pca + pcb*" + f"{vring:.6g}" + "} AC 1",
                               "Vt t 0 {" + f"{vring / 2:.6g}" + " + pdt} AC 1", NOISE_IN]
     # held ring
-    body.append("X1 vr 0 c t b0 b1 b2 lo " + " ".join(f"h{n}" for n in RING_NODES)
+    body.append("X1 vr 0 c t b0 b1 b2 lo lo " + " ".join(f"h{n}" for n in RING_NODES)
                 + " hshp hshn wacmd_ring")
     body += [f"Vh{n} h{n} 0 {{f{n}}}" for n in RING_NODES]
     body += [f"Vl{n} x1.{n} 0 {{f{n}}}" for n in lines]
     body.append("Hs s 0 Vho1p 1")
     # free ring (stopped at its operating point) for the lines, and the bias cell
-    body += ["X2 vr 0 c t b0 b1 b2 lo " + " ".join(f"g{n}" for n in RING_NODES)
+    body += ["X2 vr 0 c t b0 b1 b2 lo lo " + " ".join(f"g{n}" for n in RING_NODES)
              + " gshp gshn wacmd_ring",
              "Xb vdd 0 hi lo vrb irb wacmd_bias", f"Ib vrb 0 {i_load:.6g}",
              "Rirb irb 0 70k"]
