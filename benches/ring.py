@@ -55,6 +55,32 @@ def bias_ports(netlist):
     return ports
 
 
+RING_NETS = {"VRING": "vrr", "VSS": "0", "CTRL": "c", "VTRK": "t", "B0": "b0", "B1": "b1",
+             "B2": "b2", "INJ": "0", "FAST": "0"}
+RING_OUTS = ("O1P", "O1N", "O2P", "O2N", "O3P", "O3N", "O4P", "O4N", "SHP", "SHN")
+
+
+def ring_line(netlist):
+    """The ring's instance, tied by port name: the drawn ring of release 0.2 has no FAST."""
+    ports = None
+    for ln in open(netlist).read().splitlines():
+        words = ln.split()
+        if ports is not None:
+            if not words or words[0] != "+":
+                break
+            ports += [w.upper() for w in words[1:] if "=" not in w]
+        elif words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "wacmd_ring":
+            ports = [w.upper() for w in words[2:] if "=" not in w]
+    if ports is None:
+        raise spice.SimError("wacmd_ring is not in the netlist")
+    nets = dict(RING_NETS, **{o: o.lower() for o in RING_OUTS})
+    unknown = [p for p in ports if p not in nets]
+    missing = [p for p in nets if p not in ports and p != "FAST"]
+    if unknown or missing:
+        raise spice.SimError("wacmd_ring's ports are not the bench's: " + " ".join(ports))
+    return "Xr " + " ".join(nets[p] for p in ports) + " wacmd_ring"
+
+
 def points(c, band):
     """The runs of a band's deck: dicts of kind, CTRL and VTRK as (gain, offset) on VRING,
     supply step and temperature."""
@@ -89,7 +115,7 @@ def deck_body(c, band, ports):
     s += ["Vcg cg 0 0.5", "Vco co 0 0", "Vtg tg 0 0.5", "Vto to 0 0",
           "Bc c 0 V = v(cg) * v(vrr) + v(co)", "Bt t 0 V = v(tg) * v(vrr) + v(to)"]
     s += [f"Vb{b} b{b} 0 {bits[b]}" for b in range(3)]
-    s.append("Xr vrr 0 c t b0 b1 b2 0 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s.append(ring_line(c.netlist))
     s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
     s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
     return s
@@ -192,7 +218,7 @@ def settle_deck(c, ports):
     s += ["Vr vr vrr 0", "Bc c 0 V = {pcg} * v(vrr) + {pco}", "Bt t 0 V = 0.5 * v(vrr)"]
     s += [f"Vb{b} b{b} 0 PWL(0 {{pa{b}}} {SEG:.4g} {{pa{b}}} {SEG + EDGE:.4g} {{pb{b}}})"
           for b in range(3)]
-    s.append("Xr vrr 0 c t b0 b1 b2 0 0 o1p o1n o2p o2n o3p o3n o4p o4n shp shn wacmd_ring")
+    s.append(ring_line(c.netlist))
     s += [f"Cdp shp 0 {CDIV}", f"Cdn shn 0 {CDIV}"]
     s.append(f".ic v(o1p)={c.vdd - 0.2:.4g} v(o1n)=0")
     return s
