@@ -56,7 +56,7 @@ XLSD BIAS BIAS VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32
 Cw_bias BIAS VSS 95f
 *
 * ---- VTRK -> TBIAS, the same shifter, smaller ----
-* sink: 3x the reference (about 75 uA), the most the VTRK leg can take
+* sink: 3x the reference (about 75 uA), the most the VTRK legs can take
 XTSI TBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 * V-to-I resistor about 12 kohm: sets the VTRK gain (its pMOS stops near VTRK = VRING - 0.65 V)
 XTSR VRING TSS VSS sky130_fd_pr__res_high_po_0p35 L=12.9
@@ -136,8 +136,24 @@ XB2_1_O1N O1N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=6.88 L=0.5 AD=1.9952
 * counted twice (20.0), plus 4.3 for the pMOS strips x1.71 and 1.2 for risers x1.3
 * over the taller row, all x1.19 (the factor that gives the drawn ring's fmax on the old sizes)
 Cw_1_O1N O1N VSS 30.3f
-* injection switch: W = 2 at minimum L, scaled with the legs (gate INJ)
-XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* injection switch: W = 0.75 at minimum L (gate INJ), the short of band 0: beta 0.3-0.8 there
+* at every corner (model bench); the band switches below add to it as the band legs grow
+XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* band 0's injection switch: W = 0.42, 1x the unit (binary, as the band legs), gate INJ,
+* in series with XSE0_1 (twice the width of the short it adds)
+XSB0_1 O1P INJ SB0_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* band 0's enable of XSB0_1, gate B0 (a VDD level): the short grows with the band legs
+XSE0_1 SB0_1 B0 O1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* band 1's injection switch: W = 0.84, 2x the unit (binary, as the band legs), gate INJ,
+* in series with XSE1_1 (twice the width of the short it adds)
+XSB1_1 O1P INJ SB1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* band 1's enable of XSB1_1, gate B1 (a VDD level): the short grows with the band legs
+XSE1_1 SB1_1 B1 O1N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* band 2's injection switch: W = 1.68, 4x the unit (binary, as the band legs), gate INJ,
+* in series with XSE2_1 (twice the width of the short it adds)
+XSB2_1 O1P INJ SB2_1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* band 2's enable of XSB2_1, gate B2 (a VDD level): the short grows with the band legs
+XSE2_1 SB2_1 B2 O1N VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 *
 * ---- stage 2: outputs O2P/O2N ----
 * foot: 44 units of NF's diode (at most about 1100 uA), a light starve whose fixed
@@ -185,8 +201,20 @@ XB2_2_O2N O2N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=6.88 L=0.5 AD=1.9952
 * counted twice (20.0), plus 4.3 for the pMOS strips x1.71 and 1.2 for risers x1.3
 * over the taller row, all x1.19 (the factor that gives the drawn ring's fmax on the old sizes)
 Cw_2_O2N O2N VSS 30.3f
-* injection switch's twin: W = 2, gate at VSS, stage 1's load
-XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* injection switch's twin: W = 0.75, gate at VSS, stage 1's load
+XS2 O2P VSS O2N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* twin of XSB0_1, gate at VSS: stage 1's load
+XSB0_2 O2P VSS SB0_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSE0_1, gate B0 as it: stage 1's load
+XSE0_2 SB0_2 B0 O2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSB1_1, gate at VSS: stage 1's load
+XSB1_2 O2P VSS SB1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSE1_1, gate B1 as it: stage 1's load
+XSE1_2 SB1_2 B1 O2N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSB2_1, gate at VSS: stage 1's load
+XSB2_2 O2P VSS SB2_2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* twin of XSE2_1, gate B2 as it: stage 1's load
+XSE2_2 SB2_2 B2 O2N VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 *
 * ---- stage 3: outputs O3P/O3N ----
 * foot: 44 units of NF's diode (at most about 1100 uA), a light starve whose fixed
@@ -234,8 +262,20 @@ XB2_3_O3N O3N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=6.88 L=0.5 AD=1.9952
 * counted twice (18.1), plus 4.3 for the pMOS strips x1.71 and 1.2 for risers x1.3
 * over the taller row, all x1.19 (the factor that gives the drawn ring's fmax on the old sizes)
 Cw_3_O3N O3N VSS 28.0f
-* injection switch's twin: W = 2, gate at VSS, stage 1's load
-XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* injection switch's twin: W = 0.75, gate at VSS, stage 1's load
+XS3 O3P VSS O3N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* twin of XSB0_1, gate at VSS: stage 1's load
+XSB0_3 O3P VSS SB0_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSE0_1, gate B0 as it: stage 1's load
+XSE0_3 SB0_3 B0 O3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSB1_1, gate at VSS: stage 1's load
+XSB1_3 O3P VSS SB1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSE1_1, gate B1 as it: stage 1's load
+XSE1_3 SB1_3 B1 O3N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSB2_1, gate at VSS: stage 1's load
+XSB2_3 O3P VSS SB2_3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* twin of XSE2_1, gate B2 as it: stage 1's load
+XSE2_3 SB2_3 B2 O3N VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 *
 * ---- stage 4: outputs O4P/O4N ----
 * foot: 44 units of NF's diode (at most about 1100 uA), a light starve whose fixed
@@ -283,8 +323,20 @@ XB2_4_O4N O4N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=6.88 L=0.5 AD=1.9952
 * counted twice (27.9), plus 4.3 for the pMOS strips x1.71 and 1.2 for risers x1.3
 * over the taller row, all x1.19 (the factor that gives the drawn ring's fmax on the old sizes)
 Cw_4_O4N O4N VSS 39.7f
-* injection switch's twin: W = 2, gate at VSS, stage 1's load
-XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* injection switch's twin: W = 0.75, gate at VSS, stage 1's load
+XS4 O4P VSS O4N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* twin of XSB0_1, gate at VSS: stage 1's load
+XSB0_4 O4P VSS SB0_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSE0_1, gate B0 as it: stage 1's load
+XSE0_4 SB0_4 B0 O4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSB1_1, gate at VSS: stage 1's load
+XSB1_4 O4P VSS SB1_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSE1_1, gate B1 as it: stage 1's load
+XSE1_4 SB1_4 B1 O4N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSB2_1, gate at VSS: stage 1's load
+XSB2_4 O4P VSS SB2_4 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* twin of XSE2_1, gate B2 as it: stage 1's load
+XSE2_4 SB2_4 B2 O4N VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 *
 * ---- shadow stage (a copy of stage 1, never shorted): outputs O5P/O5N ----
 * foot: 44 units of NF's diode (at most about 1100 uA), a light starve whose fixed
@@ -332,8 +384,20 @@ XB2_5_O5N O5N BG2 VRING VRING sky130_fd_pr__pfet_01v8_lvt W=6.88 L=0.5 AD=1.9952
 * counted twice (19.5), plus 4.3 for the pMOS strips x1.71 and 1.2 for risers x1.3
 * over the taller row, all x1.19 (the factor that gives the drawn ring's fmax on the old sizes)
 Cw_5_O5N O5N VSS 29.7f
-* injection switch's twin: W = 2, gate at VSS, stage 1's load
-XS5 O5P VSS O5N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* injection switch's twin: W = 0.75, gate at VSS, stage 1's load
+XS5 O5P VSS O5N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+* twin of XSB0_1, gate at VSS: stage 1's load
+XSB0_5 O5P VSS SB0_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSE0_1, gate B0 as it: stage 1's load
+XSE0_5 SB0_5 B0 O5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* twin of XSB1_1, gate at VSS: stage 1's load
+XSB1_5 O5P VSS SB1_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSE1_1, gate B1 as it: stage 1's load
+XSE1_5 SB1_5 B1 O5N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* twin of XSB2_1, gate at VSS: stage 1's load
+XSB2_5 O5P VSS SB2_5 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* twin of XSE2_1, gate B2 as it: stage 1's load
+XSE2_5 SB2_5 B2 O5N VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 *
 * ---- shadow buffer: O5P/O5N -> SHP/SHN, the divider's CKP/CKN ----
 * Each side: one input device on a shadow output, a pseudo-nMOS load, two inverters. A side trips
@@ -342,36 +406,36 @@ XS5 O5P VSS O5N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 P
 XBI1 BFN O5P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * input of the SHP side, the same
 XBI2 BFP O5N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* load: W = 2 at minimum L (about 0.4 mA on): the input trips it near the crossing level and it
-* pulls up in about 40 ps; the input device at full gate voltage holds it under 0.1 V
-XBL1 BFN VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* load: W = 3 at minimum L: the input trips it near the crossing level and it pulls up its
+* drawn node (about 12 fF of wiring) in about 40 ps; the input device at full gate voltage holds it low
+XBL1 BFN VSS VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
 * load of the SHP side, the same
-XBL2 BFP VSS VRING VRING sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XBL2 BFP VSS VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
 * wire load of BFN: its wiring in the drawn ring's extraction, 12.1 fF
 Cw_bfn BFN VSS 12f
 * wire load of BFP: its wiring in the drawn ring's extraction, 13.6 fF
 Cw_bfp BFP VSS 14f
-* first inverter pMOS: small (W = 1.5, twice the nMOS), a light load on the pseudo-nMOS node
-XBA1P BGN BFN VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
+* first inverter pMOS: W = 4, twice the nMOS, sized for its drawn output node (about 14 fF)
+XBA1P BGN BFN VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * first inverter nMOS
-XBA1N BGN BFN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+XBA1N BGN BFN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * first inverter of the SHP side, pMOS
-XBA2P BGP BFP VRING VRING sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
+XBA2P BGP BFP VRING VRING sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * first inverter of the SHP side, nMOS
-XBA2N BGP BFP VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+XBA2N BGP BFP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * wire load of BGN: its wiring in the drawn ring's extraction, 13.6 fF
 Cw_bgn BGN VSS 14f
 * wire load of BGP: its wiring in the drawn ring's extraction, 15.0 fF
 Cw_bgp BGP VSS 15f
-* output inverter pMOS: W = 3 drives the divider's clock input (about 6 fF) and the wire with
-* 60-70 ps edges at every corner
-XBO1P SHN BGN VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
+* output inverter pMOS: W = 6 drives the divider's clock input (about 6 fF) and the drawn wire
+* (about 15 fF) with 60-70 ps edges
+XBO1P SHN BGN VRING VRING sky130_fd_pr__pfet_01v8 W=6 L=0.15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * output inverter nMOS: half the pMOS
-XBO1N SHN BGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
+XBO1N SHN BGN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
 * output inverter of SHP, pMOS
-XBO2P SHP BGP VRING VRING sky130_fd_pr__pfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XBO2P SHP BGP VRING VRING sky130_fd_pr__pfet_01v8 W=6 L=0.15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * output inverter of SHP, nMOS
-XBO2N SHP BGP VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
+XBO2N SHP BGP VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 AD=0.87 AS=0.87 PD=6.58 PS=6.58
 * wire load of SHP: its wiring in the drawn ring's extraction, 11.2 fF with its 3.8 fF to SHN
 * counted twice
 Cw_shp SHP VSS 15f
