@@ -139,16 +139,16 @@ Cw_1_O1N O1N VSS 30.3f
 * injection switch: W = 0.75 at minimum L (gate INJ), the short of band 0: beta 0.3-0.8 there
 * at every corner (model bench); the band switches below add to it as the band legs grow
 XS1 O1P INJ O1N VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
-* band 0's injection switch: W = 0.42, 1x the unit (binary, as the band legs), gate INJ,
+* band 0's injection switch: W = 0.42, the unit, the minimum W, gate INJ,
 * in series with XSE0_1 (twice the width of the short it adds)
 XSB0_1 O1P INJ SB0_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * band 0's enable of XSB0_1, gate B0 (a VDD level): the short grows with the band legs
 XSE0_1 SB0_1 B0 O1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* band 1's injection switch: W = 0.84, 2x the unit (binary, as the band legs), gate INJ,
+* band 1's injection switch: W = 0.74, 1.76x the unit (2x trimmed: beta at ff_cold, band 3), gate INJ,
 * in series with XSE1_1 (twice the width of the short it adds)
-XSB1_1 O1P INJ SB1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSB1_1 O1P INJ SB1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * band 1's enable of XSB1_1, gate B1 (a VDD level): the short grows with the band legs
-XSE1_1 SB1_1 B1 O1N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSE1_1 SB1_1 B1 O1N VSS sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * band 2's injection switch: W = 1.68, 4x the unit (binary, as the band legs), gate INJ,
 * in series with XSE2_1 (twice the width of the short it adds)
 XSB2_1 O1P INJ SB2_1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
@@ -208,9 +208,9 @@ XSB0_2 O2P VSS SB0_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=
 * twin of XSE0_1, gate B0 as it: stage 1's load
 XSE0_2 SB0_2 B0 O2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * twin of XSB1_1, gate at VSS: stage 1's load
-XSB1_2 O2P VSS SB1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSB1_2 O2P VSS SB1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSE1_1, gate B1 as it: stage 1's load
-XSE1_2 SB1_2 B1 O2N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSE1_2 SB1_2 B1 O2N VSS sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSB2_1, gate at VSS: stage 1's load
 XSB2_2 O2P VSS SB2_2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * twin of XSE2_1, gate B2 as it: stage 1's load
@@ -269,9 +269,9 @@ XSB0_3 O3P VSS SB0_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=
 * twin of XSE0_1, gate B0 as it: stage 1's load
 XSE0_3 SB0_3 B0 O3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * twin of XSB1_1, gate at VSS: stage 1's load
-XSB1_3 O3P VSS SB1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSB1_3 O3P VSS SB1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSE1_1, gate B1 as it: stage 1's load
-XSE1_3 SB1_3 B1 O3N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSE1_3 SB1_3 B1 O3N VSS sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSB2_1, gate at VSS: stage 1's load
 XSB2_3 O3P VSS SB2_3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * twin of XSE2_1, gate B2 as it: stage 1's load
@@ -330,9 +330,9 @@ XSB0_4 O4P VSS SB0_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=
 * twin of XSE0_1, gate B0 as it: stage 1's load
 XSE0_4 SB0_4 B0 O4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * twin of XSB1_1, gate at VSS: stage 1's load
-XSB1_4 O4P VSS SB1_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSB1_4 O4P VSS SB1_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSE1_1, gate B1 as it: stage 1's load
-XSE1_4 SB1_4 B1 O4N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSE1_4 SB1_4 B1 O4N VSS sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSB2_1, gate at VSS: stage 1's load
 XSB2_4 O4P VSS SB2_4 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * twin of XSE2_1, gate B2 as it: stage 1's load
@@ -391,9 +391,9 @@ XSB0_5 O5P VSS SB0_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1218 AS=
 * twin of XSE0_1, gate B0 as it: stage 1's load
 XSE0_5 SB0_5 B0 O5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * twin of XSB1_1, gate at VSS: stage 1's load
-XSB1_5 O5P VSS SB1_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSB1_5 O5P VSS SB1_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSE1_1, gate B1 as it: stage 1's load
-XSE1_5 SB1_5 B1 O5N VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XSE1_5 SB1_5 B1 O5N VSS sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 AD=0.2146 AS=0.2146 PD=2.06 PS=2.06
 * twin of XSB2_1, gate at VSS: stage 1's load
 XSB2_5 O5P VSS SB2_5 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * twin of XSE2_1, gate B2 as it: stage 1's load
