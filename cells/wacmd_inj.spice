@@ -126,6 +126,10 @@ XRX6 dxp VRING VRING VRING sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 AD=0.9744 AS=0.
 XRX7 DXR VSS VSS VSS sky130_fd_pr__nfet_01v8 W=3.84 L=0.15 AD=1.1136 AS=1.1136 PD=8.26 PS=8.26
 * wire load: twice the divider's 1 fF
 Cw_dxr DXR VSS 2f
+* aim load (resized ring): the shadow buffer's drawn wiring slowed the ring's clock-to-DIV;
+* a MIM on DXR (about 11 fF) puts REFD back on it. MIM: its value follows the corners as
+* that delay does (+21 / +35 / +56 ps at ff_cold / tt / ss_hot)
+XCD DXR VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=1.5
 
 * ---- replica of the divider's output inverters: DIR, DBR, REFD (DIVI, DIVB, DIV)
 * DIR p: twice the divider's W = 3 (DIVI's timed rise)
