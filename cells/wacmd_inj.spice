@@ -65,8 +65,9 @@ Cw6 J1 VSS 0.5f
 * and follows its trailing edge over the corners. K1 low from REF's fall on: no glitch.
 * K1 n: K1's fall after REF's fall, not timed; minimum
 XMK1N K1 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* K1 p: K1's timed rise on D2's fall; W = 5: fast, a light load on D2 (driven by W = 8)
-XMK1P K1 D2 VRING VRING sky130_fd_pr__pfet_01v8 W=5 L=0.15 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+* K1 p: K1's timed rise on D2's fall; W = 5.5: fast, a light load on D2 (driven by W = 8); with
+* the DXR MIM below it sets the aim's split over the corners (tt against ss_hot)
+XMK1P K1 D2 VRING VRING sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 AD=1.595 AS=1.595 PD=11.58 PS=11.58
 * wire load, floorplan sketch
 Cw9 K1 VSS 1f
 * X n: X's timed fall into the trim load; L = 0.3 for match (a small nMOS at L = 0.15
@@ -127,9 +128,9 @@ XRX7 DXR VSS VSS VSS sky130_fd_pr__nfet_01v8 W=3.84 L=0.15 AD=1.1136 AS=1.1136 P
 * wire load: twice the divider's 1 fF
 Cw_dxr DXR VSS 2f
 * aim load (resized ring): the shadow buffer's drawn wiring slowed the ring's clock-to-DIV;
-* a MIM on DXR (about 11 fF) puts REFD back on it. MIM: its value follows the corners as
-* that delay does (+21 / +35 / +56 ps at ff_cold / tt / ss_hot)
-XCD DXR VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=1.5
+* a MIM on DXR (about 13 fF) puts REFD back on it; a MIM's value follows the cap corners (high at
+* ss_hot, low at ff_cold), as the drawn wiring's does
+XCD DXR VSS sky130_fd_pr__cap_mim_m3_1 W=3.75 L=1.5
 
 * ---- replica of the divider's output inverters: DIR, DBR, REFD (DIVI, DIVB, DIV)
 * DIR p: twice the divider's W = 3 (DIVI's timed rise)
