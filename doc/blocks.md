@@ -41,7 +41,11 @@ stage 1 driven by O4 like it and never shorted; the shadow's buffer clocks the d
 SHN). Each cell: an nMOS input pair pulling down through a starving foot, a weak cross-coupled
 latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBIAS, from VTRK)
 and three switched band legs (additive bands). The shifters' sinks come from an in-cell
-constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
+reference without a resistor (design review, R33): a weak-inversion pair puts kT/q ln 8 across
+an nMOS in triode held at a fixed overdrive by its own diode, so the current follows neither
+res_high_po's corner nor the threshold, and rises a little with temperature (as mu T^2); the
+core runs at 3.1 uA and a copy of eight units gives the nMOS diode NB about 25 uA, cascoded so
+that it barely moves with VRING; the feet and the band legs
 from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
 change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
 and VSS elsewhere (equal loads).
