@@ -1,26 +1,49 @@
 * wacmd_ring: latch ring, shadow stage and its buffer
 .subckt wacmd_ring VRING VSS CTRL VTRK B0 B1 B2 INJ FAST O1P O1N O2P O2N O3P O3N O4P O4N SHP SHN
-* ---- constant-gm reference (beta multiplier): about 25 uA, set by R and the nMOS beta ----
-* pMOS diode of the reference: lvt, W/L 16 for a small Vsg (about 0.7 V), which leaves XCC2 its
-* headroom at the lowest VRING (1.51 V); L = 2 um for output resistance
-XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-* mirror output into the nMOS diode NB, same size as XCM3: 1:1
-XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-* nMOS diode of the reference (NB feeds the shifters' sinks and PBL's copy): L = 2 um as they
+* ---- reference without a resistor: about 25 uA, set by the nMOS betas and kT/q (review R33) ----
+* core: XCA and XCM2 (8x) in weak inversion put kT/q ln 8 (about 54 mV at 27 C) on XCR, an nMOS in
+* triode whose gate XCD holds at a fixed overdrive, so I = 2n a (bR^2/bD) (kT/q ln 8)^2: no
+* resistor's corner, and a mild rise with temperature (mu T^2) that offsets the stages' slowing hot
+* core pMOS diode, the unit of every copy on PB: lvt for a small Vsg, W/L 4 at the core's 3.1 uA;
+* L = 2 um: PB's gate area (the core's slow node) a quarter of L = 4's, NB's current moving with
+* VRING as the resistor reference's did (4.5 mV of NB per 100 mV at ss_hot)
+XCM3 PB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* copy into the nMOS diode NB: 8 units of XCM3, about 25 uA, as the old reference gave
+XCM4 NB PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8
+* copy into the core's diode XCA, one unit: the core's 3.1 uA
+XCM5 NC PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* copy into XCD, 4 units (12.5 uA): a = 4 sets XCD's overdrive near 0.3 V (strong inversion)
+XCM6 G PB VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=4
+* nMOS diode NB (feeds the shifters' sinks and PBL's copy): L = 2 um as they, unchanged
 XCM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* 4x wider degenerated nMOS: K = 4 sets I = 2(1-1/sqrt K)^2/(beta R^2)
-XCM2 X2 NB CGS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-* cascode of XCM2 on NB: holds XCM2's drain while PB follows VRING, so the current moves about
-* 1.3 % per 50 mV of VRING at ss_hot, not 2.4 %; lvt and W/L 16 for a small Vgs (XCM2 saturated)
+* core diode: 8 units W/L 10, weak inversion (about 0.1 of the specific current) at 3.1 uA
+XCA NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58 m=8
+* 8x XCA on the same gate, source on XCR: weak inversion gives kT/q ln 8 across XCR
+XCM2 X2 NC CGS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58 m=64
+* cascode of XCM2 on NB: holds XCM2's drain while PB follows VRING; lvt, W/L 16 for a small Vgs
 XCC2 PB NB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-* degeneration resistor about 3.8 kohm: sets the reference current (about 25 uA with the cascode)
-XCR CGS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4.03
+* the core's resistor, an nMOS in triode (about 60 mV on it) with XCD's gate: W/L 0.68 sets 3.1 uA;
+* L = 4 um as XCD so that their thresholds match
+XCR CGS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=4 AD=0.783 AS=0.783 PD=5.98 PS=5.98
+* gate of XCR: diode at 12.5 uA, W/L 1, overdrive about 0.3 V; L = 4 um as XCR
+XCD G G VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * start-up: weak long pMOS pull-up (about 1 uA) holds SU high while the reference is off
 XSU1 SU VSS VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* start-up: once NB is up this pulls SU low and ends the start-up current
-XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* start-up: injects current from PB into NB while SU is high (off in operation)
-XSU3 PB SU NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* start-up detector on NB: W/L 0.1 outruns XSU1 only near NB's settled level (about 0.8 V), so the
+* kick holds until the current is most of the way up; ends at SU about 0.13 V at every corner
+XSU2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* SU squared up by two minimum inverters at VRING's level: the kick all on or all off, never
+* half on from a slow SU
+XSI1P SUB SU VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* the first inverter's nMOS: minimum
+XSI1N SUB SU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* the second inverter's pMOS: minimum, it drives one small gate
+XSI2P SUK SUB VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* the second inverter's nMOS: minimum
+XSI2N SUK SUB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* start-up kick: pulls PB (every copy's gate) down while SUK is high, tens of uA, so PB's gate area
+* is charged by the kick, not by the core's 3.1 uA (off in operation)
+XSU3 PB SUK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * wire load, floorplan sketch
 Cw_pb PB VSS 20f
 * wire load, floorplan sketch
@@ -46,11 +69,12 @@ XFIN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.121
 XFG PB FAST PG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * PG to VRING while FAST is low: the copy off (FAST at VDD, above VRING, holds it off); small
 XFU PG FAST VRING VRING sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-* copy of the reference's pMOS XCM4: four units, about 100 uA, slews 20 pF in about 0.2 us
-XFP FD PG VRING VRING sky130_fd_pr__pfet_01v8_lvt W=32 L=2 AD=9.28 AS=9.28 PD=64.58 PS=64.58 m=4
-* the copy's diode: four units of XCM1 at four times its current: NB's density and voltage
-XFD FD FD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4
-* line switch, first half: the diode to FM while FAST is high; W 4 for the 100 uA slew
+* copy of the reference's pMOS XCM4: 16 exact units, about 50 uA, slews 20 pF in about 0.4 us;
+* 32 units (100 uA) put three times the core's gate area on PB and the core settled 1 us later
+XFP FD PG VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16
+* the copy's diode: two units of XCM1 at twice its current: NB's density and voltage
+XFD FD FD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=2
+* line switch, first half: the diode to FM while FAST is high; W 4, small against the diode's 1/gm
 XFS1 FD FAST FM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * line switch, second half: FM to NBF; minimum W: its junction's leakage on the 2 Mohm (about
 * 0.1 mV at 125 C with its dummy; W 4 gave 0.3 mV), its charge on 20 pF; slows the line's tail
