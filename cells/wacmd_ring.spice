@@ -76,11 +76,12 @@ XFP FD PG VRING VRING sky130_fd_pr__pfet_01v8_lvt W=8 L=2 AD=2.32 AS=2.32 PD=16.
 XFD FD FD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=2
 * line switch, first half: the diode to FM while FAST is high; W 4, small against the diode's 1/gm
 XFS1 FD FAST FM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* line switch, second half: FM to NBF; minimum W: its junction's leakage on the 2 Mohm (about
-* 0.1 mV at 125 C with its dummy; W 4 gave 0.3 mV), its charge on 20 pF; slows the line's tail
-XFS2 FM FAST NBF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* line switch, second half: FM to NBF; W 2: the line's tail against the half current of the
+* 16-unit copy (W 1 left the line 0.9 mV short at ss_hot); its junction's leakage on the 2 Mohm
+* (about 0.1 mV at 125 C for W 1 with its dummy, 0.3 mV for W 4) and its charge on 20 pF
+XFS2 FM FAST NBF VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * dummy of XFS2 on NBF, gate FASTB, its size: takes back the charge XFS2 leaves as it opens
-XFX NBF FASTB NBF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XFX NBF FASTB NBF VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * holds FM at NB while FAST is low: the open XFS2 then has no voltage across it and leaks
 * nothing into the 2 Mohm (at 125 C); it never joins NB to the copy (FASTB lags FAST)
 XFH FM FASTB NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
