@@ -6,6 +6,172 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
 ## Release 0.3
 
+### wacmd_ring redesigned: its drawn loads, its filtered bias line, its injection (reviews R21, R22, R24, R28, R31)
+- Drawn loads estimated before drawing (R22, R34). The drawing of release 0.2 extracted at
+  ss_hot (`make layout`, then `signoff sim signoff/ring.toml ring --corner ss_hot`, commit
+  db74116): fmax 569.6 MHz, its shadow buffer 436.7 ps (219.2 on the schematic in the CI run at
+  b948f92). Wiring per net, every capacitor on the net with coupling once: O1P 16.3, O1N 17.1,
+  O2P 16.2, O2N 17.1, O3P 14.9, O3N 15.4, O4P 23.6, O4N 25.1, O5P 16.1, O5N 16.7 fF (2.7 to 2.9
+  fF of it P-N coupling); FT 17.0; BG0-2 78.6 to 85.4; PBL 71.6; NF 175.3; BIAS 94.7; TBIAS
+  97.8; the buffer's nodes 11.2 to 15.0 fF. Each output's wiring with its P-N coupling counted
+  again (it switches the other way) gave 607.4 MHz on the old sizes at ss_hot, band 7, against
+  the drawn 569.6; times 1.19 it predicts the drawn figure, and the outputs' Cw keep that
+  factor. For the new sizes each output adds the pMOS drains' strips (13.4 -> 23.0 um of pMOS on
+  an output) and longer risers over the taller row: 27 to 40 fF an output. The rails and the
+  buffer take their extracted values. Each Cw's comment gives its source.
+- Attempt 1 at range_high with the drawn loads: the sizing the notes below proposed (pairs,
+  dummies and the buffer's inputs at L 0.15; tuning legs 5 -> 7 um, VTRK legs 2 -> 3.5, band
+  legs x2, feet 88 -> 176; the latch as it was), commit 3f655f6, ring bench (`signoff sim
+  signoff/wacmd.toml ring --corner C`): fmax 1100.5 (tt), 953.0 (ss_hot, before the rails'
+  loads), 1293.1 MHz (ff_cold), every ring row met but ring_vtrk_range. Failed in the model
+  bench at tt: the shadow buffer on its drawn loads took 316.9 ps (190.0 before), clock-to-DIV
+  508.6 ps against 349.6, the phase-response curve's aim -169.8 ps, no lock. Fix: the buffer
+  sized for its drawn nodes: its load 2 -> 3 um, first inverter 4/2, output inverter 6/3 (217.4
+  ps at tt; 5/2.5 and 8/4 gave 216.6, for more static current); its input stays a stage's
+  input for the shadow's load. Smaller feet (132, 110 units) lowered the supply gain at ss_hot
+  band 7 only from 141 to 139 and 135 MHz/V: the band legs' current sets it; the feet stay x2.
+- Injection strength (R22, R24). With the old W 2 short on the new legs, beta at tt was 0.371
+  (N = 7.5) and 0.801 (N = 5): too strong where the legs are weakest. The short now grows with
+  the band legs: band 0's switch, plus one series pair (a switch on INJ and an enable on Bk)
+  per band bit, binary as the legs; stages 2 to 5 carry twins (switch gate at VSS, enable on
+  Bk) for equal loads and junctions. Regular nMOS switches (band 0 1.3 um, steps 0.275 um):
+  beta 0.108 (N = 7.5) and 0.135 (N = 5) at ss_hot, far under 0.3 (`signoff sim
+  signoff/wacmd.toml model --corner ss_hot`). Cause: the short's overdrive at the outputs'
+  common level, near VRING/2 with its gate at VRING, is small at ss and 125 C: its strength per
+  um referred to beta is about 4.6 times lower than at tt and 6.8 times lower than at ff_cold,
+  while the legs hold their current through the reference; a linear fit over the three corners
+  asks band steps of 1.2 um or more at ss_hot and at most 0.36 um at ff_cold. lvt switches raise
+  ss_hot about 1.5 times against ff_cold: 0.167 / 0.177 at ss_hot, 0.816 / 0.749 at ff_cold.
+  Kept (commit 5707f0f, then band 1's pair 0.84 -> 0.74 um at 8f03426): band 0's lvt switch
+  0.75 um, pairs 0.42, 0.74, 1.68 um. model_beta (N = 5 / 7.5): 0.308 / 0.461 (tt), 0.168 /
+  0.164 (ss_hot, missed), 0.745 / 0.797 (ff_cold) (model bench at 5707f0f for tt and ss_hot,
+  8f03426 for ff_cold). model_rj_ring 1.76, 2.54, 1.20 ps, met. Not mended: a short whose
+  strength follows the legs' current over the corners (the spread is 4.6 against the row's 2.7).
+- Ring bench on the resized ring (`signoff sim signoff/wacmd.toml ring --corner C`, commit
+  5707f0f; tt / ss_hot / ff_cold): fmin 388.5 / 387.4 / 382.2 MHz; fmax 1044.4 / 908.2 /
+  1222.2 MHz (the architecture's 825 at ss_hot met); overlap 40.7 / 37.5 / 45.0 %; Kvco band 0
+  200.3 / 165.8 / 251.9, band 7 154.5 / 121.7 / 197.9 MHz/V; kvco_ratio 1.30 / 1.36 / 1.27;
+  worst ksupply 90.3 (b0) / 137.7 (b7) / 121.0 (b0) MHz/V; shadow skew -0.04 / 0.13 / -0.02 ps;
+  settle 0.037 / 0.024 / 0.037 %; power 4.37 / 4.11 / 4.70 mW; ring_vtrk_range 4.51 / 4.18 /
+  5.11 % (missed, as before); the buffer 216.6 / 247.9 / 189.0 ps. The div bench at ff_cold
+  (commit 8f03426) meets every row with band 7's top at 1226.3 MHz.
+- Moved by the resize, not mended in the ring: clock-to-DIV 368.5 ps at tt (349.6 before),
+  476.1 (ss_hot), 277.9 (ff_cold); model_aim_offset -33.2 ps at tt (-11.1 before), -37.3, -26.6;
+  model_prc_residual -39.4, -65.1, -26.1 ps (model bench at 5707f0f and 8f03426). The injector's
+  replica follows (wacmd_inj below).
+- The filtered bias line (R21). The shifters' sinks XLSI, XTSI and the band legs' copy XBMN
+  (so PBL and NF) take their gates from NBF: NB through about 2.0 Mohm of xhigh_po (0.35 x 270
+  um) with about 20 pF of lvt nMOS (2,600 um2), about 4 kHz, 40 us; no DC current, NBF = NB
+  (.ac at tt: 2.60 Mohm and 21.4 pF gave 2.86 kHz; 2.0 Mohm and 20 pF about 4 kHz).
+- The line's FAST drive (R28). While FAST (the logic's bias start-up output, SU at the top
+  level) is high, a copy of the reference's pMOS into its own diode at NB's current density
+  drives NBF through two switches; NB never drives the line. Attempt 1: the copy switched by an
+  nMOS in its drain: at NB's level (0.85 V) a VDD gate left it 0.2 V of overdrive, the copy's
+  pMOS went into triode and the line fell 77 mV short when FAST fell (tt), 161 mV (ss_hot). Fix:
+  the copy switched at its gate, which carries no current: 3 uV (tt). Attempt 2: two units and
+  standard switches settled with a 0.25 us tail at ss_hot (4.1 kohm a switch against the
+  diode's 4.3 kohm). Fix: lvt switches, copy and diode four units: within 0.2 mV 0.7, 1.0, 0.5 us
+  after the ramp (tt, ss_hot, ff_cold). Attempt 3: the switch left -0.16 mV (tt) on the line as
+  it opened. Fix: a dummy on FASTB the switch's size: +0.02 mV. Attempt 4 (`signoff sim
+  signoff/wacmd.toml startup --corner ss_hot`, commit 4a1ebe6): the line drifted 0.19 mV within
+  40 us of FAST's fall: the switch's and dummy's junctions leak about 140 pA at 125 C through
+  the 2 Mohm. Fix: switch and dummy at W 1 (0.099 mV at ss_hot), and the bench takes the line's
+  own final value 200 us after FAST falls; the tail is then slower (2.01 us after the ramp at
+  ss_hot), so BIAS_WAIT is 250 REF cycles (2.5 us; 0.5 before).
+- Start-up bench (`signoff sim signoff/wacmd.toml startup --corner C`, commit 956f6dd; tt /
+  ss_hot / ff_cold): the line 50 ns after FAST falls against its final value -0.033 / -0.010 /
+  -0.025 mV (row startup_line, 0.2 mV); free-running counts 1 us and 40 us after it 0.024 /
+  0.020 / 0.018 % apart (row startup_line_count, 0.1 %), mostly VRING's own step as SU falls;
+  the line settled 0.98 / 2.01 / 0.60 us after the ramp. startup_count stays met.
+- Mismatch of the FAST copy, not in any bench (an operating point with FAST high at tt, the
+  kit's mismatch on, 16 seeds): the copy's diode sits off NB by a mean of +0.06 mV, sigma 3.1
+  mV, worst 5.0 mV. The line keeps that when FAST falls and relaxes over 40 us: at 3.6 GHz/V,
+  3 mV is 11 MHz (1.5 %) under the band search. Open (pending, review-R28-line-mismatch): a last
+  part of BIAS_WAIT with the copy off and NBF joined to NB (20 pF x 5 mV is 0.1 pC on NB, not
+  18 pC), which needs a second phase from the logic or the cell; or larger devices.
+- Model bench with the line (commits 956f6dd and 283a9b9, on the ring before the resize):
+  random_jitter 24.11 -> 3.04 ps (tt), 15.04 -> 2.56 ps (ff_cold); model_rj_pump 24.06 -> 2.62
+  ps (tt, row 2.5, missed), 13.96 -> 2.19 (ff_cold); the bias lines' noise at 100 kHz, N =
+  7.5, tt, 470,843 -> 5,075 Hz^2/Hz; the referral's closure within 0.21 %; lock_time 5.79 ->
+  7.76 us (tt) with the longer BIAS_WAIT. The ring bench at tt moved by a few tenths of a percent
+  (fmax 815.7 -> 817.0 MHz; the line's 20 pF keeps the stages' ripple off the sinks' gates).
+- NB's temperature (R31): +0.325 (tt), +0.325 (ss_hot), +0.500 mV/K (ff_cold), the ring bench's
+  nb_tc_mv_per_k. The model's ring lags that term by the line's 40 us, first order (1.14 MHz/K
+  at tt, 1.10 at ss_hot with tt's gain from NB, 2.32 at ff_cold). Under the architecture's +-1
+  K/us sweep the logic bench's relocks a sweep go 2 -> 27 (tt), 33 -> 42 (ss_hot), 0 -> 21
+  (ff_cold) (`signoff sim signoff/wacmd.toml logic --corner tt`, commit 283a9b9), CLK_EN never
+  high with CTRL outside the window. At 0.25 K/us (the test's rate edited in a copy, not
+  committed): 1 / 2 / 2; the datasheet is to rate 0.25 K/us (R31's remedy).
+- The range at the crossings of the corners (R33), attempts on the reference (on the ring
+  before the resize; `signoff sim signoff/crossings.toml ring --corner C` and the ring bench at
+  the three corners). Before (commit db74116): fmin 263.3 (ss_cold) to 556.0 MHz
+  (ss_hot_rclow), fmax 623.3 (ff_cold_rchigh) to 1003.3 (ff_hot); spread over the seven
+  corners 2.80 (fmin) and 1.61 (fmax); NB's current 15.6 to 41.2 uA. The same ring on an ideal
+  25 uA: 1.39 and 1.21. A reference without a resistor: XCA and XCM2 (8 times) in weak
+  inversion put kT/q ln 8 on XCR, an nMOS in triode whose gate a diode XCD holds at a fixed
+  overdrive: I = 2 n a (bR^2/bD)(kT/q ln 8)^2, no resistor and no threshold, rising mildly hot.
+  Attempt 1 (core 12.5 uA): spreads 1.257 / 1.241, but only +6 % from ss_cold to ss_hot (the
+  pair in moderate inversion) and NB moving 1.7 to 2.9 % per 100 mV of VDD (the copies' L 2 um).
+  Attempt 2 (core 6.25 uA, L 4): 1.157 / 1.225, still 1.8 to 3.2 % per 100 mV. Attempt 3 (core
+  3.1 uA, copies W 16 L 4, commit 747b59d): NB 21.4 to 29.4 uA over the seven corners; range_low,
+  range_high, band_overlap and ring_ksupply met at all seven (ss_hot_rclow 346.0 to 767.9 MHz,
+  ksupply 25 to 40 MHz/V against 323 to 411; ff_cold_rchigh 353.9 to 903.8 MHz); spreads 1.26
+  / 1.18. It failed on its start-up: NB reaches 0.85 V (of 0.874) only 3.2 us (tt) to 3.8 us
+  (ff_hot) after power-up, against about 1 us before (the kick ends as NB passes XSU2's
+  threshold, and the core's own loop settles slowly with several pF on PB at 3.1 uA); and
+  ring_kvco_b7 96.95 MHz/V at ss_cold (row 100). XCR/XCD mismatch counts about three times
+  (I ~ W^3), not run. Not taken into the product yet: see below.
+
+- The range at the crossings, attempts 4 and 5 (R33): the resistorless reference moved into the
+  resized ring with the filtered line (commits c75ee10 and 09e4722): its pMOS copies W 8 L 2 (a
+  quarter of the gate area on PB, which had kept the core slow), the kick pulling PB to VSS and
+  held until NB nears 0.8 V (XSU2 W 0.42 L 4, SU squared up by two inverters: a longer XSU2 alone
+  left the kick half on at ff_cold), the FAST copy 16 units of XCM4. NB settled within 1 mV 2.0 to
+  2.6 us from power-up. Failed: the W 8 L 2 copies let NB follow VRING about twice as much (4.0
+  against 2.1 mV per 100 mV at ff_cold): ring_ksupply b0 165.3 and b1 156.7 MHz/V at ff_cold, b6
+  151.0 and b7 154.5 at ss_cold; startup_line -0.250 (tt) and -0.322 mV (ff_cold) as VRING steps
+  when SU falls; band_overlap -0.03 % at ss_cold; range_low 507.5 MHz at ff_hot; model_rj_pump
+  3.64 ps at tt (the copies' flicker below the line's pole, not separated) (`signoff sim
+  signoff/wacmd.toml ring|startup|model --corner C`, `signoff sim signoff/crossings.toml ring
+  --corner C`). The start-up path was sensitive: small changes flipped whether the kick
+  overshot. Not taken: the product keeps the constant-gm reference, and R33 stays open (pending,
+  crossings) with the best figures of attempt 3 above. Next: a cascode on each copy (fast
+  core and NB flat against VRING), and a smaller VRING step as SU falls.
+- The injector's replica after the resize (wacmd_inj; design review F1, R25). REFD came early by
+  about 34 / 62 / 24 ps (tt / ss_hot / ff_cold): the shadow buffer's drawn wiring and sizes are
+  not in the replica, and the ring's clock-to-DIV grew about 2.5 times more at ss_hot than at
+  ff_cold. No gate delay tried on the replica (capacitance on K1, X, SHR, DBR or DXR; a
+  pseudo-nMOS copy of the buffer's stage; long-L devices; an lvt follower) spread more than 1.9
+  times between ss_hot and ff_cold. The kit's MIM is 11.5 % high at ss_hot and 11 % low at
+  ff_cold, as the drawn wiring's capacitance is: on DXR it spreads about 2.7 times. Attempt 1
+  (commit 41f635b, MIM 3.4 x 1.5 um): inj_replica_residual 4.71 / 2.19 / -4.38 ps,
+  model_prc_residual 8.10 at tt (missed by 0.1). Attempt 2 (commit 821883c: K1's pMOS 5 ->
+  5.5 um, the MIM 3.75 x 1.5 um, about 13 fF): inj_replica_residual 2.99 / 2.91 / -7.48 ps,
+  model_prc_residual 6.49 and 2.35 / -7.09 and 4.60 / -2.93 and -5.26 ps (N = 7.5, 5), met;
+  model_aim_offset 13.30 / 26.88 and 38.58 / -5.71 ps, missed at tt and ss_hot; the inj rows met
+  (width 119.4 / 141.9 / 97.1 ps); inj_mm sigma 1.74 ps at tt (1.28 before, row 2.33) (`signoff
+  sim signoff/wacmd.toml aim|model|inj|inj_mm --corner C`). At ss_hot aim_offset less
+  prc_residual is the model bench's pump offset, cp_zero 34.0 ps (6.8 at tt, -0.5 at ff_cold;
+  the aim bench's PFD alone 0.73 ps): with prc_residual within 8 ps, aim_offset stays 19.7 ps or
+  more there; traced to the pump's deck in the model bench, not further.
+- The loop bench at tt on the resized ring with the line, before the replica's change (`signoff
+  sim signoff/wacmd.toml loop --corner tt`, commit 6c144f8): lock 52.0 ppm, spur -38.2 dBc,
+  inj_offset_n75 -0.2 ps, n5 -5.2 ps, power 6.52 mW, the line's slope 0.222 fC/mV, lock point
+  -32.6 ps (the aim's offset above); the runs' charges -0.39, -0.39, -0.21 fC a cycle (missed,
+  as listed); 47 CPU-minutes.
+- The start-up bench on the resized ring with the line (`signoff sim signoff/wacmd.toml startup
+  --corner C`, commit 808d229): startup_line -0.323 mV (tt), -0.309 mV (ss_hot) against 0.2, and
+  startup_line_count 0.165 and 0.129 %, against -0.033 and -0.010 mV, 0.024 and 0.020 % on the
+  ring before the resize. Cause: when the bias's start-up ends, VRING steps by several mV and NB
+  follows it; FAST is the same signal (SU), so the line meets NB's step only over its 40 us. The
+  resized ring draws more from the rail, and the step grew. Fix, not built: SU ends with RESET
+  and FAST with BIAS_WAIT (a logic output of its own), so the copy tracks the step. At ff_cold
+  the bench stopped twice with "only 0 edges in the window": one of its free-running fit points
+  (band 4, CTRL 0.1 V above the window's centre) stays static from its start, O1P at VRING and
+  O1N at 0 for 20 ns; the same deck run by hand outside the bench oscillates. An operating point
+  of that point without the start's .ic finds the ring in a common-mode state (stages 1 and 3
+  both outputs at 0.16 V, 2 and 4 at 1.49 V). Not traced: whether the resized ring has a static
+  state a start can reach is open.
 ### wacmd_ring drawn (layout/wacmd_ring.tcl)
 - First layout (`signoff sim signoff/ring.toml ring --corner ss_hot`, commit 3a36fbb): fmax
   378.3 MHz on the extracted ring. Cause: the OP and ON tracks ran the whole stage width in
