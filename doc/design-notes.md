@@ -6,7 +6,7 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
 
 ## Release 0.3
 
-### wacmd_ring redesigned: its drawn loads, its filtered bias line, its injection (reviews R21, R22, R24, R28, R31)
+### wacmd_ring redesigned: its drawn loads, its filtered bias line, its injection (reviews R21, R22, R24, R28, R31, R33)
 - Drawn loads estimated before drawing (R22, R34). The drawing of release 0.2 extracted at
   ss_hot (`make layout`, then `signoff sim signoff/ring.toml ring --corner ss_hot`, commit
   db74116): fmax 569.6 MHz, its shadow buffer 436.7 ps (219.2 on the schematic in the CI run at
