@@ -80,7 +80,7 @@ Findings on the plan (F1 to F12)
    * - F8
      - Count-based lock and loss-of-reference fired at random (REF and DIV edges coincide).
      - high
-     - Lock |count - 32| <= 1, loss >= 2 or PHERR; REF_LOST from a REF Gray counter sampled in
+     - Lock \|count - 32\| <= 1, loss >= 2 or PHERR; REF_LOST from a REF Gray counter sampled in
        the DIV domain.
      - Logic bench: synchronisers taking random values over 10^4 lock windows.
      - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
@@ -316,20 +316,31 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - Most of the reference's share is thermal noise below NB's 5 MHz pole: larger devices
        cannot meet the budget.
      - high (random_jitter)
-     - Not built yet: the mirror gates that feed the stages on a line filtered from the
-       in-cell reference by an RC of about 4 kHz, with the ring's redesign; pending
-       (review-R21-bias-filter).
-     - The model bench's random_jitter at every corner; the start-up bench; ring_settle and
-       ring_ksupply.
-     - Not run (not built).
+     - The sinks XLSI, XTSI and the band legs' copy XBMN take their gates from NBF: NB through
+       about 2.0 Mohm of xhigh_po and 20 pF of lvt nMOS (about 4 kHz, 40 us), no DC current
+       (commit be8eabc).
+     - The model bench's random_jitter and model_rj_pump at every corner; the ring bench
+       (ring_ksupply, ring_settle) at tt.
+     - On the ring before the resize (`signoff sim signoff/wacmd.toml model --corner C`,
+       commits 956f6dd and 283a9b9): random_jitter 24.11 -> 3.04 ps (tt), 15.04 -> 2.56 ps
+       (ff_cold), met; model_rj_pump 24.06 -> 2.62 ps (tt, missed), 13.96 -> 2.19 (ff_cold);
+       the bias lines' noise at 100 kHz 470,843 -> 5,075 Hz^2/Hz; the ring's DC and supply gain
+       within a few tenths of a percent (design notes, wacmd_ring redesigned).
    * - R22
      - The ring's resize for its drawn loads breaks the shadow skew (-6.2 ps at ss_hot) and
        weakens the injection against the same switch.
      - high (range on the drawn ring, spur, jitter)
-     - Not built yet: the resize with the shadow buffer's load rebalanced and the injection
-       switch sized with the legs; pending (review-R22-resize).
-     - signoff run signoff/ring.toml (range, skew); model_beta at every corner and N.
-     - Not run (not built).
+     - The ring resized on wire loads estimated from the drawing's extraction (pairs at L
+       0.15, tuning legs x1.4, VTRK legs x1.75, band legs and feet x2); the shadow buffer sized
+       for its drawn nodes, its inputs a stage's; the injection's short grown with the band
+       legs (commits 3f655f6, 5707f0f, 8f03426).
+     - The ring bench at every corner (range, skew, ring_ksupply for every band); the model
+       bench's model_beta at every corner and N; the div bench at ff_cold.
+     - `signoff sim signoff/wacmd.toml ring --corner C`, commit 5707f0f: fmax 1044.4 (tt),
+       908.2 (ss_hot), 1222.2 MHz (ff_cold), the review's 825 at ss_hot met; fmin 382.2 MHz at
+       ff_cold; shadow skew -0.04 to 0.13 ps; worst ksupply 137.7 MHz/V (ss_hot, band 7); every
+       ring row met but ring_vtrk_range (pending). The drawing is release 0.2's until the
+       redesign is drawn (its own finding, R32's configuration). model_beta: see R24.
    * - R23
      - The PFD's phase window is blind when one input rises while the other is high (P12):
        in the RTL around the model with the window clocked as the transistors clock it, 21 of
@@ -353,14 +364,18 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
        fails 59 to 68 of 98 a run; pfd_pherr_threshold 225 (tt), 325 (ss_hot), 175 (ff_cold), ps; met (`signoff sim signoff/wacmd.toml pfd --corner C`, commits c7e44e9, c7ae98f;
        design notes, wacmd_pfd).
    * - R24
-     - The spur margin at ff_cold is over-injection times aim offset: with the pfdcp bench's
-       3 sigma of 20.9 ps the spur is about -31 dBc (-31.05 dBc measured at +21 ps).
-     - high (spur under mismatch)
-     - Not built yet: beta within 0.3-0.8 at every corner and band, the PFD and pump's
-       3 sigma back toward 15 ps; pending (review-R24-beta, with model_beta and
-       pfdcp_3sigma).
-     - model_beta; a recorded closed transistor run at ff_cold, N = 7.5, +21 ps.
-     - Not run (not built).
+     - The spur margin at ff_cold is over-injection times aim offset; beta 1.09 to 1.35 at
+       ff_cold against the budget's 0.8.
+     - high (spur)
+     - The short grows with the legs: an lvt switch for band 0 and a band-enabled series pair
+       per band bit, binary, twins on the other stages (commits 5707f0f, 8f03426); `make
+       spur-aim`, the loop bench at ff_cold with the PFD's reference 21 ps off (outside CI).
+     - The model bench's model_beta at every corner and N; the recorded closed run.
+     - model_beta (N = 5 / 7.5) 0.308 / 0.461 (tt), 0.745 / 0.797 (ff_cold), met; 0.168 / 0.164
+       at ss_hot, missed: the short's overdrive near VRING/2 is 4.6 times weaker at ss_hot
+       against tt and 6.8 times against ff_cold, more spread than the row's 2.7 allows (model
+       bench, commits 5707f0f and 8f03426; design notes). The spur-aim run is not made yet;
+       pending (review-R24-beta, wacmd:spec:model_beta).
    * - R25
      - The divider's select latches take their clock from the other ring clock: odd D counts
        D - 2 when SHP and SHN overlap 0.4 ns or more (ff_cold, D = 11).
@@ -415,11 +430,18 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - The bias line's bypass would load NB with 20 pF, and BIAS_WAIT would end before the
        line settles.
      - high (lock time, band search)
-     - Not built yet: the line driven by its own copy of NB's diode while FAST is high,
-       BIAS_WAIT from the start-up bench's measured settling; pending
-       (review-R28-fast-line).
-     - The start-up bench at every corner; lock_time with the measured wait.
-     - Not run (not built).
+     - While FAST (SU at the top level: RESET and BIAS_WAIT) is high, a four-unit copy of the
+       reference's pMOS, switched at its gate, feeds its own diode at NB's density, which drives
+       NBF through lvt switches with a charge dummy; BIAS_WAIT 250 REF cycles (2.5 us) from the
+       start-up bench (commits be8eabc, 956f6dd).
+     - The start-up bench at every corner (rows startup_line, startup_line_count); lock_time.
+     - Before the resize (`signoff sim signoff/wacmd.toml startup --corner C`, commit 956f6dd):
+       the line -0.033 (tt), -0.010 (ss_hot), -0.025 mV (ff_cold) from its final value when FAST
+       falls, the counts 0.024, 0.020, 0.018 % apart, met; lock_time 7.76 us (tt). On the
+       resized ring (commit 808d229): -0.323 and -0.309 mV, 0.165 and 0.129 %, missed (VRING's
+       step as SU falls reaches NB; FAST is SU), no figure at ff_cold (a fit point of the bench
+       stays static); the copy's mismatch (sigma 3.1 mV, not in a bench) is open; pending
+       (wacmd:spec:startup_line*, review-R28-line-mismatch).
    * - R29
      - A divider released near REFD meets a PFD that still holds UP: 9.6-9.8 ns of lag read
        in 35-40 % of releases.
@@ -465,11 +487,15 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
    * - R31
      - Under the +-1 K/us ramp the filtered bias line lags 40 us, and the model cannot see it.
      - medium (lock over temperature)
-     - Not built yet (comes with R21's line): the ring bench measures NB's temperature
-       coefficient, the model's ring lags that term by the line's RC; pending
-       (review-R31-line-lag).
-     - The ring bench at -40, 27 and 125 deg C with the line held; R6's ramp on the model.
-     - Not run (not built).
+     - The ring bench prints NB's temperature coefficient (nb_tc_mv_per_k); the model's ring
+       lags that term by the line's 40 us, first order (commit 283a9b9).
+     - The logic bench's temperature sweep on the model with the lag.
+     - NB +0.325 (tt), +0.325 (ss_hot), +0.500 mV/K (ff_cold) (ring bench, before the resize);
+       relocks a sweep at 1 K/us 2 -> 27 (tt), 33 -> 42 (ss_hot), 0 -> 21 (ff_cold), CLK_EN never
+       high with CTRL outside the window; 1 to 2 at 0.25 K/us (the test's rate edited in a copy)
+       (`signoff sim signoff/wacmd.toml logic --corner tt`, commit 283a9b9). The ring bench with
+       the line held at its 85 C value not run; the datasheet's rating waits for the datasheet;
+       pending (review-R31-line-lag).
    * - R32
      - The drawn ring's row can never pass while its bench lists an undrawn block
        ("wacmd_bias has no layout yet").
@@ -482,11 +508,22 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - The ring's range holds only where the corners pair the resistor with the temperature
        (bands 655-1145 MHz at ss_hot_rclow, 229-710 MHz at ff_cold_rchigh).
      - high (range at the crossings)
-     - Not built yet: the resized ring's current free of the resistor's corner and the
-       temperature, or bands that reach 500-750 MHz across the crossings; pending
-       (crossings).
-     - make crossings on the new ring.
-     - Run once on commit 91243aa (doc/crossings.md); not mended.
+     - Tried, not taken: a reference without a resistor (kT/q ln 8 on an nMOS in triode),
+       five recorded attempts (design notes, wacmd_ring redesigned); the product keeps the
+       constant-gm reference; pending (crossings).
+     - The ring bench at the four crossings (`signoff sim signoff/crossings.toml ring --corner
+       C`) and at the three corners.
+     - Attempt 3 (commit 747b59d, on the ring before the resize): range_low, range_high,
+       band_overlap and ring_ksupply met at all seven corners (spread of fmin 2.80 -> 1.26, fmax
+       1.61 -> 1.18), but NB took 3.2 to 3.8 us to start; attempts 4 and 5 in the resized ring
+       (commits c75ee10, 09e4722) started in 2.0 to 2.6 us but missed ring_ksupply at ff_cold
+       (165.3 MHz/V) and ss_cold, startup_line and model_rj_pump. The resized ring with the
+       constant-gm reference at the crossings: fmin 296.1 / 654.3 / 648.1 / 217.0 MHz and
+       fmax 782.6 / 1384.5 / 1277.6 / 853.3 MHz at ss_cold / ff_hot / ss_hot_rclow /
+       ff_cold_rchigh; range_low missed at ff_hot and ss_hot_rclow, band_overlap 5.1 % at
+       ss_hot_rclow, ring_ksupply up to 315.5 (ff_hot) and 526.2 MHz/V (ss_hot_rclow),
+       ring_kvco_ratio 1.547 at ff_hot; range_high met at all four (`signoff sim
+       signoff/crossings.toml ring --corner C`, commit 808d229); pending (crossings).
    * - R34
      - No schematic carries junction areas: every drain and source junction is missing from
        every simulation.

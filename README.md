@@ -12,11 +12,13 @@ This is release 0.2, with release 0.3 begun: the nine leaf blocks in SKY130 tran
 hand-written SPICE subcircuit each in cells/, kit devices only), the logic, the edge-by-edge
 loop model (model/) with its parameters measured on the transistors at each corner, cocotb on
 Icarus closing the logic around the model, a bench for each block and for the whole loop, and
-the ring drawn (layout/wacmd_ring.tcl, Magic), DRC and LVS clean and extracted. The extracted
-ring is much slower than its schematic and misses its range (below, "The drawn ring"), so the
-PLL's benches still simulate the ring's schematic with its floorplan wire loads. Not built
-yet: the ring sized for its drawn loads, the logic through the OpenROAD flow (release 1.0),
-the datasheet; signoff/pending lists each, with every figure not yet met.
+the ring redesigned on its schematic for its drawn loads (each output's wire load estimated from
+the drawing's extraction), with its bias line filtered and its injection grown with its bands.
+The drawing (layout/wacmd_ring.tcl, Magic) is still release 0.2's ring, DRC and LVS clean
+against the schematic it draws and extracted; it misses its range (below, "The drawn ring"), so
+the PLL's benches simulate the redesigned schematic. Not built yet: the redesign drawn (the
+next release), the logic through the OpenROAD flow (release 1.0), the datasheet;
+signoff/pending lists each, with every figure not yet met.
 
 ```
  VDD ─► wacmd_bias ─► VRING (quiet ring rail), IREF ───────────────────────────────┐
@@ -32,27 +34,29 @@ the datasheet; signoff/pending lists each, with every figure not yet met.
 ## Results
 
 All figures below come from one run: `.ci/run` (pytest, then `signoff run signoff/wacmd.toml
--j 8`) in a fresh clone of commit b948f92 on 2026-12-22, on this project's 8-core machine,
+-j 8`) in a fresh clone of commit 79d898e on 2026-12-22, on this project's 8-core machine,
 with the benches' transients on a time step that does not divide the locked ring period
 (the review's R19), every MOS device with its junction areas (R34), the PFD's window started by
 its own pulse and cleared by RSTB (R23, R29), the divider's select latches on their own clocks
-and its first edge a whole count after a release (R25, R29). Every figure in this table is a
-schematic's (the blocks' SPICE netlists with floorplan wire loads; the drawn ring's extracted
-figures are in "The drawn ring", below), from transistor benches, except the rows of the loop
-model (random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows),
-which the model bench computes from parameters it measures on the transistors at that corner,
-and logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N,
-band or sample that the bench prints; the verdict is against the row's limit in that run.
+and its first edge a whole count after a release (R25, R29), and the ring redesigned for its
+drawn loads with its filtered bias line and its injection grown with its bands (R21, R22, R24,
+R28). Every figure in this table is a schematic's (the blocks' SPICE netlists with estimated
+wire loads, the ring's from its drawing's extraction; the drawn ring's extracted figures are
+in "The drawn ring", below), from transistor benches, except the rows of the loop model
+(random_jitter, phase_margin, bandwidth, lock_time, relock_time and the model_* rows), which
+the model bench computes from parameters it measures on the transistors at that corner, and
+logic_tests (cocotb on Icarus around the model). A range ("a…b") is the spread over N, band or
+sample that the bench prints; the verdict is against the row's limit in that run.
 
-That run ended SIGNOFF OPEN for both configurations: every failed row and the one planted
-fault that could not be judged are on the pending list (signoff/pending). With the junction
-areas the ring's bands are 12 to 16 % slower and none reaches 750 MHz at ss_hot (725.2 MHz),
-so the loop, ripple, aim, agree and model benches stop there and give no figure at ss_hot
-until the ring is resized for its drawn loads (the next release's work); the planted pump-weight
-fault, judged by the bandwidth row, waits on the same. The loop locks at tt and ff_cold: 17.4
-and 5.5 ppm, the worse of the settle run and the three transistor runs. random_jitter is the
-model's estimate, the reference's noise referred through every line: 14.0 to 24.1 ps against 7
-(pending, the ring's filtered bias line is the fix).
+In that run the ring reaches 1049.0 (tt), 911.8 (ss_hot) and 1227.7 MHz (ff_cold) and
+390 MHz or less at the bottom, so every bench runs at ss_hot again: the loop locks at 40.3
+(tt) and 76.3 ppm (ss_hot), spur -45.7 and -45.4 dBc. random_jitter, the model's estimate
+with the bias line filtered, is 2.9 to 4.1 ps (tt), 3.9 to 4.7 (ss_hot) and 2.4 to 3.4 ps
+(ff_cold) against 7 (14.0 to 24.1 ps before the line). Among what is still missed, each on the
+pending list with its figure: beta at ss_hot (0.17 against 0.3), the aim at tt and ss_hot,
+the start-up bench's new line rows on the resized ring (a fix is on a branch, see the design
+notes), model_agreement, ring_vtrk_range, and the ring's range at the crossings of the corners
+(not in this run: design review R33).
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
@@ -236,9 +240,12 @@ In the release run (make test, commit 406d36a) the earlier drawing gave 525.8, 4
 MHz and 28359 um2. The drawn ring runs at 0.67 to 0.70 of the schematic's speed: each stage
 output carries 15 to 17 fF of wiring (O4, which returns to stage 1, 24 to 25 fF) and its
 drains' junctions, against the schematic's 12 fF and no junctions; layout alone will not reach
-the row (design notes, wacmd_ring drawn). Until the ring is sized for its drawn loads, the PLL's
-benches simulate the schematic with its floorplan wire loads. Plot: doc/plots/ring_layout.png
-(make layout-plot, from the GDS of commit 3d55e61).
+the row (design notes, wacmd_ring drawn). The ring's schematic has since been redesigned for
+these loads (design notes, wacmd_ring redesigned); the drawing is still release 0.2's ring, and
+its LVS reference is the schematic it draws (layout/wacmd_ring_drawn.spice), so the figures
+above are release 0.2's drawn ring, and the PLL's benches simulate the redesigned schematic
+with its estimated drawn wire loads. Plot: doc/plots/ring_layout.png (make layout-plot, from
+the GDS of commit 3d55e61).
 
 ## Run it
 
@@ -256,7 +263,8 @@ Both install the Python packages of requirements.txt first (`make setup`). `make
 only when the bench fails to run; a missed row is printed with its figure (benches/loop_job.py;
 the run's folder is build/loop). `make test` is what CI runs (.ci/run). One bench at one corner while designing: `make sim BENCH=ring CORNER=tt`.
 Outside CI: `make crossings` (the block benches at the crossings of the corners, results in
-doc/crossings.md) and `make plots` (the ring's tuning curves).
+doc/crossings.md), `make spur-aim` (the loop bench at ff_cold with the PFD's reference 21 ps
+off, the pump's 3-sigma: the design review's R24) and `make plots` (the ring's tuning curves).
 
 Run time: `.ci/run` in a fresh clone of commit b948f92 (2026-12-22, 8 cores, nothing else
 running) took 54.2 minutes and 311.4 CPU-minutes (user plus system, as `time` prints it), the
@@ -287,8 +295,8 @@ runs `signoff run signoff/wacmd.toml`, which compares the locked limits
 (signoff/wacmd.limits.toml, signoff/ring.limits.toml) with the specification's own copies
 itself, runs every bench at every corner, judges each row and plants the three faults listed
 in signoff/wacmd.toml in copies of the project. Then `signoff run signoff/ring.toml` judges the
-drawn ring: DRC (the kit's KLayout deck and Magic's full rules), LVS (Netgen, against the ring's
-schematic without its floorplan wire loads, build/lvs/), extraction, the ring bench on the
+drawn ring: DRC (the kit's KLayout deck and Magic's full rules), LVS (Netgen, against the
+schematic the drawing draws, layout/wacmd_ring_drawn.spice, without its wire loads, build/lvs/), extraction, the ring bench on the
 extracted ring at every corner, and the layout's planted fault. Each run's last line is its
 verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints; SIGNOFF FAIL fails CI.

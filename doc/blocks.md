@@ -43,8 +43,16 @@ latch, and pMOS current legs from VRING: tuning (BIAS, from CTRL), tracking (TBI
 and three switched band legs (additive bands). The shifters' sinks come from an in-cell
 constant-gm reference, cascoded so that it barely moves with VRING; the feet and the band legs
 from diode copies of it outside its loop, so that the ring's kicks at its start and at a band
-change die within tens of ns. An nMOS switch across each stage's outputs takes INJ on stage 1
-and VSS elsewhere (equal loads).
+change die within tens of ns. The sinks and the band legs' copy take their gates from NBF, the
+reference's NB through an RC of about 4 kHz (2 Mohm of xhigh_po, 20 pF of MOS), which keeps the
+reference's thermal noise below NB's pole off the stages (design review, R21); while FAST is
+high (RESET and BIAS_WAIT, the logic's bias start-up signal) a copy of the reference's pMOS into
+its own diode at NB's current density drives NBF, so NB never charges the 20 pF (R28). The
+injection's short grows with the band legs: an lvt nMOS switch across stage 1's outputs on INJ
+for band 0, and for each band bit a series pair (a switch on INJ and an enable on Bk), binary as
+the legs; stages 2 to 5 carry the same devices with their switches' gates at VSS (equal loads).
+Sized for the drawn loads (R22): the pairs at L 0.15, the legs and feet about twice release
+0.2's, and each output's wire load from the drawing's extraction, scaled with the new sizes.
 
 Every output carries one cell input beyond its next stage (O3 the output buffer, O4 the
 shadow, O1, O2 and O5 a dummy), and the shadow's buffer has a stage's input device on each
@@ -52,10 +60,11 @@ side, so the shadow carries stage 1's load and crosses with it.
 
 Against the architecture's text: one current-mode shifter per control (no BIAS/BIASN pair).
 
-Drawn (layout/wacmd_ring.tcl): stages in a row, the reference and the shifters at one end, the
-shadow's buffer at the other. The schematic's Cw lines are the floorplan's wire loads, kept for
-the benches that simulate the schematic; the drawn ring's LVS netlist leaves them out
-(extraction gives them).
+Drawn (layout/wacmd_ring.tcl): release 0.2's ring, not yet the redesign above: stages in a
+row, the reference and the shifters at one end, the shadow's buffer at the other. Its LVS
+reference is the schematic it draws (layout/wacmd_ring_drawn.spice) without its Cw lines. The
+schematic's Cw lines are the estimated drawn wire loads, kept for the benches that simulate the
+schematic (extraction gives them on a drawn cell).
 
 The layout script (layout/wacmd_ring.tcl, a Magic batch script run from the project's root by
 make layout) draws the ring from the kit's device generators and writes

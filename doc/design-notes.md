@@ -137,6 +137,13 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   overshot. Not taken: the product keeps the constant-gm reference, and R33 stays open (pending,
   crossings) with the best figures of attempt 3 above. Next: a cascode on each copy (fast
   core and NB flat against VRING), and a smaller VRING step as SU falls.
+- The resized ring with the constant-gm reference at the crossings of the corners (`signoff sim
+  signoff/crossings.toml ring --corner C`, commit 808d229; ss_cold / ff_hot / ss_hot_rclow /
+  ff_cold_rchigh): fmin 296.1 / 654.3 / 648.1 / 217.0 MHz, fmax 782.6 / 1384.5 / 1277.6 / 853.3
+  MHz, overlap 17.3 / 15.7 / 5.1 / 50.7 %, worst ring_ksupply 68.3 / 315.5 / 526.2 / 138.2
+  MHz/V, kvco_ratio 1.22 / 1.55 / 1.35 / 1.15. The resize mended range_high at ss_cold and
+  ff_cold_rchigh (748.6 and 710.2 before); range_low at ff_hot and ss_hot_rclow, the overlap at
+  ss_hot_rclow and the supply gain at both stay missed (R33 open).
 - The injector's replica after the resize (wacmd_inj; design review F1, R25). REFD came early by
   about 34 / 62 / 24 ps (tt / ss_hot / ff_cold): the shadow buffer's drawn wiring and sizes are
   not in the replica, and the ring's clock-to-DIV grew about 2.5 times more at ss_hot than at
@@ -170,8 +177,14 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   (band 4, CTRL 0.1 V above the window's centre) stays static from its start, O1P at VRING and
   O1N at 0 for 20 ns; the same deck run by hand outside the bench oscillates. An operating point
   of that point without the start's .ic finds the ring in a common-mode state (stages 1 and 3
-  both outputs at 0.16 V, 2 and 4 at 1.49 V). Not traced: whether the resized ring has a static
-  state a start can reach is open.
+  both outputs at 0.16 V, 2 and 4 at 1.49 V). Traced as far as this: the stuck run's initial
+  transient solution (with the start's .ic, the bench's ngspice settings, ngbehavior=hsa) holds
+  NBF at 0.558 V while NB is 0.862 V, 150 nA through the line's 2 Mohm that no device takes, so
+  the sinks starve, BIAS sits at VRING and the tuning legs are off; a plain operating point of
+  the same deck, the same deck without its .ic, and the same deck with gmin 1e-15 all give NBF =
+  NB within 0.3 mV, and the last oscillates. So the miss is the solver's on the line's
+  high-impedance node, not the ring's; the benches' fix (a smaller gmin, or the line's value
+  given to the start) is not built or run on the other benches yet.
 ### wacmd_ring drawn (layout/wacmd_ring.tcl)
 - First layout (`signoff sim signoff/ring.toml ring --corner ss_hot`, commit 3a36fbb): fmax
   378.3 MHz on the extracted ring. Cause: the OP and ON tracks ran the whole stage width in
