@@ -32,7 +32,7 @@ Findings on the plan (F1 to F12)
        input is a stage's input (R4).
      - Loop bench: inj_offset_n75_ps and inj_offset_n5_ps (project rows within +-20 ps); the
        spur row.
-     - inj_offset_n75 -1.51 (tt), -5.49 (ff_cold), ps; met; inj_offset_n5 -12.2 (tt), -18.3 (ff_cold), ps; met; no loop figure at ss_hot (the band never reaches 750 MHz since the junction areas) (make test, commit b948f92, 2026-12-22); spur -58.5 (tt), -43.7 (ff_cold), dBc; met (make test, commit b948f92, 2026-12-22).
+     - inj_offset_n75 -4.22 (tt), -3.84 (ss_hot), ps; met; inj_offset_n5 -9.16 (tt), -4.23 (ss_hot), ps; met; no loop figure at ss_hot (the band never reaches 750 MHz since the junction areas) (make test, commit 79d898e, 2026-12-22); spur -45.7 (tt), -45.4 (ss_hot), dBc; met (make test, commit 79d898e, 2026-12-22).
    * - F2
      - No mechanism for a 20 MHz/V supply sensitivity: 60-110 ps pp from 20 mV at 10 MHz.
      - high
@@ -40,21 +40,21 @@ Findings on the plan (F1 to F12)
        shifter and bands referred to VRING.
      - Ring bench: kvdd of every band through wacmd_bias (rows ring_ksupply_bK, 150 MHz/V);
        bias bench: rejection at 10 MHz (>= 20 dB); ripple bench: added_pp_ps.
-     - ring_ksupply_b5 34.6 (tt), 70 (ss_hot), 29.4 (ff_cold), MHz/V; met (every band: rows ring_ksupply_b0 to b7); bias_rejection 22.4 (tt), 22.4 (ss_hot), 22.4 (ff_cold), dB; met; ripple_jitter 9.55 (tt), 6.13 (ff_cold), ps; met (make test, commit b948f92, 2026-12-22).
+     - ring_ksupply_b5 66.9 (tt), 118 (ss_hot), 67.5 (ff_cold), MHz/V; met (every band: rows ring_ksupply_b0 to b7); bias_rejection 22.4 (tt), 22.4 (ss_hot), 22.4 (ff_cold), dB; met; ripple_jitter 13 (tt), 19.3 (ss_hot), 5.41 (ff_cold), ps; met (make test, commit 79d898e, 2026-12-22).
    * - F3
      - The replica aimed at the pulse's centre; the injection locks near its trailing edge.
      - high
      - REFD replicates the delay to the phase-response curve's zero plus the clock-to-DIV.
      - Aim bench: replica_residual_ps (row inj_replica_residual, +-8 ps, untrimmed); model
        bench: prc_zero_ps and beta per corner.
-     - inj_replica_residual -17.3 (tt), -18.6 (ff_cold), ps; missed; model_beta 0.358 to 0.869 (tt), 0.812 to 1.14 (ff_cold); missed; model_prc_residual -16.8 to -8.98 (tt), -23.4 to -11.7 (ff_cold), ps; missed (make test, commit b948f92, 2026-12-22).
+     - inj_replica_residual 2.99 (tt), 2.91 (ss_hot), -7.48 (ff_cold), ps; met; model_beta 0.358 to 0.451 (tt), 0.175 to 0.176 (ss_hot), 0.646 to 0.749 (ff_cold); missed; model_prc_residual 2.35 to 6.49 (tt), -7.09 to 4.6 (ss_hot), -5.26 to -2.93 (ff_cold), ps; met (make test, commit 79d898e, 2026-12-22).
    * - F4
      - The spur budget ignored the PFD and pump's offset.
      - high
      - One offset budget of 25 ps; PFD and pump designed to 15 ps 3 sigma.
      - Loop bench: transistor runs at 0 and +-13 ps between REFD and the PFD (row spur, worst
        run); pfdcp bench: 30 samples (row pfdcp_3sigma, +-15 ps).
-     - spur -58.5 (tt), -43.7 (ff_cold), dBc; met (the worst of the 0 and +-13 ps runs); pfdcp_3sigma -19.3 to 21.4 (tt), ps; missed; static_phase_error -19.3 to 21.4 (tt), -23.1 to 22.7 (ss_hot), -12 to 22.6 (ff_cold), ps; met (make test, commit b948f92, 2026-12-22).
+     - spur -45.7 (tt), -45.4 (ss_hot), dBc; met (the worst of the 0 and +-13 ps runs); pfdcp_3sigma -19.3 to 21.4 (tt), ps; missed; static_phase_error -19.3 to 21.4 (tt), -23.1 to 22.7 (ss_hot), -12 to 22.6 (ff_cold), ps; met (make test, commit 79d898e, 2026-12-22).
    * - F5
      - Phase margin under 55 deg at the top of the bandwidth spread; mobility widens it.
      - high
@@ -62,52 +62,52 @@ Findings on the plan (F1 to F12)
        poles placed with margin, PM computed with the sampling delay.
      - Model bench: pm_deg and bw_mhz for every N at every corner (rows phase_margin,
        bandwidth).
-     - phase_margin 75.6 to 75.7 (tt), 74.4 to 74.8 (ff_cold), deg; met; bandwidth 1.29 to 1.54 (tt), 1.37 to 1.71 (ff_cold), MHz; met; model_bw_budget 1.29 to 1.54 (tt), 1.37 to 1.71 (ff_cold), MHz; missed (make test, commit b948f92, 2026-12-22).
+     - phase_margin 75.1 to 75.6 (tt), 74.4 to 75.6 (ss_hot), 74.4 to 74.6 (ff_cold), deg; met; bandwidth 1.44 to 1.82 (tt), 1.47 to 1.79 (ss_hot), 1.36 to 2.23 (ff_cold), MHz; met; model_bw_budget 1.44 to 1.82 (tt), 1.47 to 1.79 (ss_hot), 1.36 to 2.23 (ff_cold), MHz; missed (make test, commit 79d898e, 2026-12-22).
    * - F6
      - The band search could keep a band that cannot reach the target.
      - high
      - The chosen band's upper neighbour counted once more, the nearer kept.
      - Logic bench: band search on each corner's band tables, the target just below the next
        band's centre.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - F7
      - Drift after lock pushed CTRL out of the window; recovery overclocked the fabric.
      - high
      - wacmd_trk's slow CTRL-centring integrator on a VTRK leg; CLKOUT gated until LOCKED.
      - Logic bench: the +-1 K/us sweep over -40 to 125 deg C around the model; obuf bench: no
        runt pulse at enable; trk bench: slew at 0.2 V (row trk_slew).
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22); obuf_runt 0 (tt), 0 (ss_hot), 0 (ff_cold); met; trk_slew 4.7 (tt), 5.19 (ss_hot), 4.54 (ff_cold), mV/us; met.
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22); obuf_runt 0 (tt), 0 (ss_hot), 0 (ff_cold); met; trk_slew 4.7 (tt), 5.19 (ss_hot), 4.54 (ff_cold), mV/us; met.
    * - F8
      - Count-based lock and loss-of-reference fired at random (REF and DIV edges coincide).
      - high
      - Lock \|count - 32\| <= 1, loss >= 2 or PHERR; REF_LOST from a REF Gray counter sampled in
        the DIV domain.
      - Logic bench: synchronisers taking random values over 10^4 lock windows.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - F9
      - Injection enabled after a frequency-only test could capture the wrong crossing.
      - high
      - PLL_ACQ and LOCKED each need PHERR clear for 16 cycles.
      - Logic bench: injection on at the worst and at random phases, around the model.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22); the loop bench's settle run: loop_settle_slip 0.00175 (tt), 0.002 (ff_cold), cycles; met.
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22); the loop bench's settle run: loop_settle_slip 0.0189 (tt), 0.0448 (ss_hot), cycles; met.
    * - F10
      - N and mode in different registers: a change passed through a forbidden pair.
      - medium
      - CFG = {mode, D} in one register; a refused write leaves the loop alone.
      - Logic bench: every pair of CFG settings and bad writes.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - F11
      - The lock-time split could not hold its own windows.
      - medium
      - Lock and acquisition exits by 16 clear PHERR cycles.
      - Model bench: lock_us at every corner and N (row lock_time).
-     - lock_time 5.79 (tt), 5.27 (ff_cold), us; met (make test, commit b948f92, 2026-12-22).
+     - lock_time 8.18 (tt), 8.75 (ss_hot), 7.6 (ff_cold), us; met (make test, commit 79d898e, 2026-12-22).
    * - F12
      - Range margin thin against extraction.
      - medium
      - 10 % margin (fmin <= 450 MHz at ff_cold, fmax >= 825 MHz at ss_hot) and wire loads.
      - Ring bench: fmin_mhz, fmax_mhz; the extracted ring in release 0.3.
-     - range_low 333 (tt), 340 (ss_hot), 313 (ff_cold), MHz; met; range_high 816 (tt), 725 (ss_hot), 895 (ff_cold), MHz; missed; band_overlap 53.1 (tt), 49.7 (ss_hot), 57.2 (ff_cold), %; met (make test, commit b948f92, 2026-12-22); on the extracted ring (signoff run signoff/ring.toml -j 3, commit 3d55e61, the denser stage): fmax 642.0 MHz (tt), 569.6 (ss_hot), 706.2 (ff_cold) against the review's 825 at ss_hot, missed; fmin 227.3 MHz at ff_cold, within 450 (pending: range_high_extracted, review-F12-extracted).
+     - range_low 390 (tt), 389 (ss_hot), 383 (ff_cold), MHz; met; range_high 1.05e+03 (tt), 912 (ss_hot), 1.23e+03 (ff_cold), MHz; met; band_overlap 40.4 (tt), 37.3 (ss_hot), 44.8 (ff_cold), %; met (make test, commit 79d898e, 2026-12-22); on the extracted ring (signoff run signoff/ring.toml -j 3, commit 3d55e61, the denser stage): fmax 642.0 MHz (tt), 569.6 (ss_hot), 706.2 (ff_cold) against the review's 825 at ss_hot, missed; fmin 227.3 MHz at ff_cold, within 450 (pending: range_high_extracted, review-F12-extracted).
 
 Findings on release 0.1 (R1 to R18)
 -----------------------------------
@@ -129,39 +129,39 @@ Findings on release 0.1 (R1 to R18)
      - The two-run loop bench: a settle run with the ring and divider in the phase domain,
        then transistor runs started at the equilibrium line's zero.
      - Loop bench: rows lock_typical, lock, spur; each transistor run prints CTRL's drift.
-     - lock_typical 17.4 (tt), ppm; met; lock 17.4 (tt), 5.49 (ff_cold), ppm; met; spur -58.5 (tt), -43.7 (ff_cold), dBc; met; loop_settle_slip 0.00175 (tt), 0.002 (ff_cold), cycles; met (make test, commit b948f92, 2026-12-22).
+     - lock_typical 40.3 (tt), ppm; met; lock 40.3 (tt), 76.3 (ss_hot), ppm; met; spur -45.7 (tt), -45.4 (ss_hot), dBc; met; loop_settle_slip 0.0189 (tt), 0.0448 (ss_hot), cycles; met (make test, commit 79d898e, 2026-12-22).
    * - R2
      - CI would not fit a 2-core machine; a stalled transient held it 43 minutes.
      - high
      - The simulation budget: points in .control loops, a time-out on every run.
      - The release run's CPU-minutes, per bench and in all, in the README.
-     - The release run's CPU and wall time are in the README ("Run it"); every ngspice run has a time-out, counted in CPU seconds. The release run (make test, commit b948f92, 2026-12-22) took 479 CPU-minutes against 240 (590 in the run before, commit eb8a3b2) and 82 minutes on 8 cores: not met (pending, cpu-budget; design notes, loop bench).
+     - The release run's CPU and wall time are in the README ("Run it"); every ngspice run has a time-out, counted in CPU seconds. The release run (make test, commit 79d898e, 2026-12-22) took 479 CPU-minutes against 240 (590 in the run before, commit eb8a3b2) and 82 minutes on 8 cores: not met (pending, cpu-budget; design notes, loop bench).
    * - R3
      - The ripple bench held a CTRL outside the injection's lock range (ss_hot, ff_cold).
      - high
      - The bench finds its own lock point on its own deck and fails unless the count is
        right.
      - Ripple bench at every corner (rows ripple_jitter, ripple_count).
-     - ripple_jitter 9.55 (tt), 6.13 (ff_cold), ps; met; ripple_count 0 (tt), 0 (ff_cold); met (make test, commit b948f92, 2026-12-22).
+     - ripple_jitter 13 (tt), 19.3 (ss_hot), 5.41 (ff_cold), ps; met; ripple_count 0 (tt), 0 (ss_hot), 0 (ff_cold); met (make test, commit 79d898e, 2026-12-22).
    * - R4
      - The shadow led stage 1 by 31 ps in free run.
      - medium
      - The shadow drives the divider through a buffer whose input equals a stage's input.
      - Ring bench: shadow_skew_ps (row ring_shadow_skew, +-5 ps).
-     - ring_shadow_skew 1.88 (tt), 2.86 (ss_hot), 1.34 (ff_cold), ps; met (make test, commit b948f92, 2026-12-22).
+     - ring_shadow_skew -0.0483 (tt), 0.13 (ss_hot), -0.0304 (ff_cold), ps; met (make test, commit 79d898e, 2026-12-22).
    * - R5
      - The PFD and pump's gain doubles near zero offset.
      - medium
      - The model takes the measured charge-against-offset curve.
      - Model bench: pm_deg and bw_mhz from the measured curve.
-     - bandwidth 1.29 to 1.54 (tt), 1.37 to 1.71 (ff_cold), MHz; met; model_bw_budget 1.29 to 1.54 (tt), 1.37 to 1.71 (ff_cold), MHz; missed (make test, commit b948f92, 2026-12-22).
+     - bandwidth 1.44 to 1.82 (tt), 1.47 to 1.79 (ss_hot), 1.36 to 2.23 (ff_cold), MHz; met; model_bw_budget 1.44 to 1.82 (tt), 1.47 to 1.79 (ss_hot), 1.36 to 2.23 (ff_cold), MHz; missed (make test, commit 79d898e, 2026-12-22).
    * - R6
      - Whether lock survives -40 to 125 deg C in one band was unknown.
      - medium
      - The ring bench measures df/dT of every band; the model sweeps temperature; the window
        flags restart the loop in the neighbour band with CLKOUT gated.
      - Ring bench: dfdt_bK_ppm_per_k; logic bench: the temperature sweep around the model.
-     - The ring bench prints df/dT of every band; the logic's temperature sweep runs around the model: logic_tests 0 (tt); met (make test, commit b948f92, 2026-12-22). Open: the locked band's hold range at the measured df/dT (the model bench prints hold_hi and hold_lo; no row yet).
+     - The ring bench prints df/dT of every band; the logic's temperature sweep runs around the model: logic_tests 0 (tt); met (make test, commit 79d898e, 2026-12-22). Open: the locked band's hold range at the measured df/dT (the model bench prints hold_hi and hold_lo; no row yet).
    * - R7
      - PLL_ACQ could hang after a change of N; a lock outside the window was accepted.
      - high
@@ -169,13 +169,13 @@ Findings on release 0.1 (R1 to R18)
        unclear ones.
      - Logic bench: N = 5 -> 6.5 with the model's gains, and a lock outside the window; trk
        bench: flag levels and delay.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22); trk bench rows of the flags' levels and delay (met, same run).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22); trk bench rows of the flags' levels and delay (met, same run).
    * - R8
      - REF_LOST tripped on a good reference whenever DIV ran above 2 x REF.
      - high
      - Fewer than 2 REF counts in 8 DIV cycles.
      - Logic bench: a good REF with DIV at 1.1 x the fastest band-search rate.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - R9
      - A transistor run reports the spur of the point where it starts.
      - high
@@ -184,7 +184,7 @@ Findings on release 0.1 (R1 to R18)
        and the corrections.
      - Loop bench: charge of each run (rows loop_run_charge_*), line and correction signs
        (rows loop_line_sign, loop_corr_sign, loop_corr_sign_each).
-     - loop_run_charge_0ps -0.0902 (tt), -0.0812 (ff_cold), fC; met; loop_run_charge_p13ps -0.146 (tt), -0.164 (ff_cold), fC; missed; loop_run_charge_m13ps -0.154 (tt), 0.128 (ff_cold), fC; missed; loop_line_sign 0.329 (tt), 0.257 (ff_cold), fC/mV; met; loop_corr_sign 1.12 (tt), 0.931 (ff_cold), ps/mV; met; loop_corr_sign_each 0 (tt), 0 (ff_cold); met; loop_count 0 (tt), 0 (ff_cold); met (make test, commit b948f92, 2026-12-22).
+     - loop_run_charge_0ps -0.305 (tt), 0.271 (ss_hot), fC; missed; loop_run_charge_p13ps -0.298 (tt), -0.0499 (ss_hot), fC; missed; loop_run_charge_m13ps -0.182 (tt), -0.121 (ss_hot), fC; missed; loop_line_sign 0.272 (tt), 0.548 (ss_hot), fC/mV; met; loop_corr_sign 1.78 (tt), 1.49 (ss_hot), ps/mV; met; loop_corr_sign_each 0 (tt), 0 (ss_hot); met; loop_count 0 (tt), 0 (ss_hot); met (make test, commit 79d898e, 2026-12-22).
    * - R10
      - The 256-cycle PLL_ACQ time-out fired on ordinary acquisitions.
      - high
@@ -193,7 +193,7 @@ Findings on release 0.1 (R1 to R18)
        presets it: PLL_ACQ acquires on (the case from 8.9 % off at ss_hot overshot the
        window's top and was preset into the same band forever; design notes, logic).
      - Logic bench: acquisitions from the band's worst offset; model bench: lock_us.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22); lock_time 5.79 (tt), 5.27 (ff_cold), us; met.
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22); lock_time 8.18 (tt), 8.75 (ss_hot), 7.6 (ff_cold), us; met.
    * - R11
      - The simulation budget did not close.
      - high
@@ -202,7 +202,7 @@ Findings on release 0.1 (R1 to R18)
        ripple bench's long run at 50 steps a cycle, the agree bench's steps sooner (design
        notes, loop bench); more is needed.
      - The release run's CPU-minutes per bench.
-     - The release run (make test, commit b948f92, 2026-12-22) took 479 CPU-minutes against 240 (590 in the run before, commit eb8a3b2) and 82 minutes on 8 cores: not met (pending, cpu-budget; design notes, loop bench).
+     - The release run (make test, commit 79d898e, 2026-12-22) took 479 CPU-minutes against 240 (590 in the run before, commit eb8a3b2) and 82 minutes on 8 cores: not met (pending, cpu-budget; design notes, loop bench).
    * - R12
      - The agreement's injection-off run started at the injection-on equilibrium.
      - medium
@@ -210,20 +210,20 @@ Findings on release 0.1 (R1 to R18)
        zero), the ring's frequency measured on the same deck with the pump off and CTRL moved
        by its error (the fit's CTRL left it 780 ppm off at ss_hot).
      - Agree bench (row model_agreement).
-     - model_agreement 28.9 (tt), %; missed (make test, commit b948f92, 2026-12-22).
+     - model_agreement 51.8 (tt), 58.9 (ss_hot), 84.1 (ff_cold), %; missed (make test, commit 79d898e, 2026-12-22).
    * - R13
      - In LOCKED the window flags were only status.
      - high
      - A flag held 8 REF cycles in LOCKED takes the loss-of-lock path.
      - Logic bench: window-flag exits in PLL_ACQ and LOCKED; the temperature sweep.
-     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - R14
      - The ripple row subtracted peak-to-peak values.
      - medium
      - Added jitter is the peak to peak of the edge-by-edge difference of the ripple and
        quiet runs' TIE.
      - Ripple bench; a known-answer test of the measurement (tests/test_ripple.py).
-     - ripple_jitter 9.55 (tt), 6.13 (ff_cold), ps; met (make test, commit b948f92, 2026-12-22); tests/test_ripple.py passes in the same run.
+     - ripple_jitter 13 (tt), 19.3 (ss_hot), 5.41 (ff_cold), ps; met (make test, commit 79d898e, 2026-12-22); tests/test_ripple.py passes in the same run.
    * - R15
      - PRESET could not settle the filter within a band-search count.
      - high
@@ -232,7 +232,7 @@ Findings on release 0.1 (R1 to R18)
      - cppreset bench (rows cp_preset_tau, cp_preset_settle); trk bench (row
        trk_hold_powerup); start-up bench: the first count from either rail (row
        startup_count, 1 %).
-     - cp_preset_tau 69.2 (tt), 91 (ss_hot), 51.1 (ff_cold), ns; met; cp_preset_settle 326 (tt), 440 (ss_hot), 225 (ff_cold), ns; met; trk_hold_powerup -0.703 (tt), -0.76 (ss_hot), -1.73 (ff_cold), mV; met; startup_count 0.0372 (tt), 0.0062 (ss_hot), 0.0394 (ff_cold), %; met (make test, commit b948f92, 2026-12-22).
+     - cp_preset_tau 69.2 (tt), 91 (ss_hot), 51.1 (ff_cold), ns; met; cp_preset_settle 326 (tt), 440 (ss_hot), 225 (ff_cold), ns; met; trk_hold_powerup -0.703 (tt), -0.76 (ss_hot), -1.73 (ff_cold), mV; met; startup_count 0.00397 (tt), 0.00293 (ss_hot), %; met (make test, commit 79d898e, 2026-12-22).
    * - R16
      - VRING still rising 6-8 us after power-up.
      - high
@@ -240,21 +240,21 @@ Findings on release 0.1 (R1 to R18)
        copies, so VG's time constant drops without a step at release.
      - Bias bench: VRING within 5 mV at BIAS_WAIT's end and after SU falls (rows
        bias_startup_error, bias_release).
-     - bias_startup_error 0.0721 (tt), 0.0556 (ss_hot), 0.04 (ff_cold), mV; met; bias_release 0.561 (tt), 0.613 (ss_hot), 0.581 (ff_cold), mV; met (make test, commit b948f92, 2026-12-22).
+     - bias_startup_error 0.0721 (tt), 0.0556 (ss_hot), 0.04 (ff_cold), mV; met; bias_release 0.561 (tt), 0.613 (ss_hot), 0.581 (ff_cold), mV; met (make test, commit 79d898e, 2026-12-22).
    * - R17
      - The divide-by-6 counter had a lock-up cycle.
      - high
      - A self-correcting next-state term for every modulus, DIV set from one state; RSTB
        pulsed on every entry to PLL_ACQ.
      - Div bench: every unused state at every D by .ic (row div_lockup).
-     - div_lockup 0 (tt), 0 (ss_hot), 0 (ff_cold); met; div_lockup_cases 60 (tt), 60 (ss_hot), 60 (ff_cold); met (make test, commit b948f92, 2026-12-22). Found since: odd D miscounts on the ring's own clocks at ff_cold, band 0, CTRL 0.4 V (div_count_ring 0 (tt), 0 (ss_hot), 0 (ff_cold); met), pending.
+     - div_lockup 0 (tt), 15 (ss_hot), 0 (ff_cold); missed; div_lockup_cases 60 (tt), 60 (ss_hot), 60 (ff_cold); met (make test, commit 79d898e, 2026-12-22). Found since: odd D miscounts on the ring's own clocks at ff_cold, band 0, CTRL 0.4 V (div_count_ring 0 (tt), 0 (ss_hot), 0 (ff_cold); met), pending.
    * - R18
      - The pump's dummy OTA could not sink the steered current.
      - high
      - An output stage with a 100 uA sink and a feed-forward kick from the switch drives.
      - cpdum bench: 5 ns DN-only and UP-only pulses, DUM within 10 mV of OUT (row
        cp_dum_follow).
-     - cp_dum_follow 4.24 (tt), 5.21 (ss_hot), 3.09 (ff_cold), mV; met (make test, commit b948f92, 2026-12-22).
+     - cp_dum_follow 4.24 (tt), 5.21 (ss_hot), 3.09 (ff_cold), mV; met (make test, commit 79d898e, 2026-12-22).
 
 Findings on release 0.2 and the first drawn ring (R19 to R34)
 -------------------------------------------------------------
@@ -286,8 +286,8 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - At tt, old step against new: one open-loop count +0.055 -> +0.010 fC a cycle,
        correction -9.5 -> -8.1 ps; the ripple bench's added_pp_ps 6.820 -> 6.887 ps, its free
        ring at 50 steps a cycle held 236 ppm slow by the grid (design notes, benches).
-       model_agreement 28.9 (tt), %; missed;
-       agree_off_run_charge -0.0921 (tt), fC; met (`signoff
+       model_agreement 51.8 (tt), 58.9 (ss_hot), 84.1 (ff_cold), %; missed;
+       agree_off_run_charge 0.761 (tt), 0.543 (ss_hot), -2.71 (ff_cold), fC; missed (`signoff
        sim signoff/wacmd.toml agree --corner C`, commit 851113e); pending, traced as far as
        the design notes say.
    * - R20
@@ -400,7 +400,7 @@ Findings on release 0.2 and the first drawn ring (R19 to R34)
      - relock_time from the model bench (the chain 7.5 -> 7 -> ... -> 5 -> 6.5 -> 7.5, and
        5 -> 7.5 and 7.5 -> 5 with VTRK at either end of its range), each relock with its
        parts.
-     - relock_time 5.59 (tt), 3.03 (ff_cold), us; missed (`signoff sim signoff/wacmd.toml
+     - relock_time 7.93 (tt), 7.37 (ss_hot), 3.96 (ff_cold), us; missed (`signoff sim signoff/wacmd.toml
        model --corner C`, commit 4dfb6d4; 9.13 and 6.75 at 1412afc); no figure at ss_hot,
        where the model bench stops at this commit (the top band does not reach 750 MHz);
        4.25 us there around the CI run's parameters of 1412afc. 0.5 us of count, 0.17 of
@@ -562,14 +562,14 @@ The project's own cases
      - CTRL_HI and CTRL_LO from wacmd_trk to the logic; PLL_ACQ leaves on a held flag or the
        time-out (the rule R7 gives).
      - As R7.
-     - As R7: logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - As R7: logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - P2 (second review, case 2)
      - REF_LOST set on fewer than 4 REF counts in 8 DIV cycles, which a good REF gives at
        2.6 x REF.
      - high
      - Fewer than 2 counts (the rule R8 gives).
      - As R8.
-     - As R8: logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit b948f92, 2026-12-22).
+     - As R8: logic_tests 0 (tt); met (every cocotb test of tests/logic, each F and R case a test of its own) (make test, commit 79d898e, 2026-12-22).
    * - P3
      - The ring's frequency settled over hundreds of ns after a start or a band change (band
        1, tt: +2.7 % over 280 ns), against the band search's 3 % count budget and the loop
@@ -577,7 +577,7 @@ The project's own cases
      - high
      - A cascoded reference in the ring, its feet and band legs on diode copies outside its loop, nMOS band passes.
      - Ring bench: ring_settle_pct.
-     - ring_settle 0.0151 (tt), 0.00723 (ss_hot), 0.0154 (ff_cold), %; met (make test, commit b948f92, 2026-12-22).
+     - ring_settle 0.011 (tt), 0.012 (ss_hot), 0.00989 (ff_cold), %; met (make test, commit 79d898e, 2026-12-22).
    * - P4
      - VTRK's hold from power-up took about 0.5 us once VRING passed 1 V: the first band
        count read about 2 % low.
@@ -585,21 +585,21 @@ The project's own cases
      - The integrating capacitor split equally to VSS and VRING, so VTRK rides at VRING/2
        through the ramp.
      - trk bench (row trk_hold_powerup); start-up bench (row startup_count).
-     - trk_hold_powerup -0.703 (tt), -0.76 (ss_hot), -1.73 (ff_cold), mV; met; startup_count 0.0372 (tt), 0.0062 (ss_hot), 0.0394 (ff_cold), %; met (make test, commit b948f92, 2026-12-22).
+     - trk_hold_powerup -0.703 (tt), -0.76 (ss_hot), -1.73 (ff_cold), mV; met; startup_count 0.00397 (tt), 0.00293 (ss_hot), %; met (make test, commit 79d898e, 2026-12-22).
    * - P5
      - After the shadow's buffer (R4), REFD came 251 ps before the aim (tt): the settle run
        slipped after injection on.
      - high
      - REFD placed again (wacmd_inj), untrimmed.
      - Aim bench (row inj_replica_residual); loop bench.
-     - inj_replica_residual -17.3 (tt), -18.6 (ff_cold), ps; missed; inj_offset_n75 -1.51 (tt), -5.49 (ff_cold), ps; met (make test, commit b948f92, 2026-12-22).
+     - inj_replica_residual 2.99 (tt), 2.91 (ss_hot), -7.48 (ff_cold), ps; met; inj_offset_n75 -4.22 (tt), -3.84 (ss_hot), ps; met (make test, commit 79d898e, 2026-12-22).
    * - P6
      - On the ring's own clocks at ff_cold, band 0, CTRL = 0.4 V (358.5 MHz), odd D counts one
        half-cycle short; the divider's rows used ideal complementary clocks and missed it.
      - medium (below the operating range, reachable in acquisition)
      - Not yet: the select latches assume complementary clocks (not traced).
      - Div bench on the real ring's clocks (row div_count_ring).
-     - div_count_ring 0 (tt), 0 (ss_hot), 0 (ff_cold); met (make test, commit b948f92, 2026-12-22); pending.
+     - div_count_ring 0 (tt), 0 (ss_hot), 0 (ff_cold); met (make test, commit 79d898e, 2026-12-22); pending.
    * - P7
      - The whole PLL's operating point at D = 10 did not converge at ff_cold (gmin and source
        stepping failed; the transient operating point ran for over 10 minutes).
@@ -620,14 +620,14 @@ The project's own cases
        a decade), the two parts of one device added in amplitude. Not yet: the ring
        reference's flicker lowered (design notes, wacmd_ring).
      - Model bench (row random_jitter, model_rj_pump).
-     - random_jitter 15.8 to 24.1 (tt), 14 to 15.3 (ff_cold), ps; missed; model_rj_pump 24.1 (tt), 15.2 (ff_cold), ps; missed (make test, commit b948f92, 2026-12-22): an estimate; pending.
+     - random_jitter 2.93 to 4.15 (tt), 3.87 to 4.69 (ss_hot), 2.44 to 3.43 (ff_cold), ps; met; model_rj_pump 3.8 (tt), 3.97 (ss_hot), 3.17 (ff_cold), ps; missed (make test, commit 79d898e, 2026-12-22): an estimate; pending.
    * - P9
      - At ss_hot the logic turns injection on while the phase error still slews through the
        PHERR window; PHERR then sends it back to PLL_ACQ.
      - medium
      - The logic's retry (F9) locks on the second try; the settle run runs to LOCKED.
      - Loop bench's settle run (settle_injection_tries).
-     - lock_typical 17.4 (tt), ppm; met; lock 17.4 (tt), 5.49 (ff_cold), ppm; met (make test, commit b948f92, 2026-12-22); the settle run printed settle_injection_tries per corner.
+     - lock_typical 40.3 (tt), ppm; met; lock 40.3 (tt), 76.3 (ss_hot), ppm; met (make test, commit 79d898e, 2026-12-22); the settle run printed settle_injection_tries per corner.
    * - P10
      - At ff_cold the loop bench's 0 ps closed run from the line's zero crawls in ngspice (past
        1200 CPU-seconds; the same deck from 1 mV higher runs in 294).
@@ -635,7 +635,7 @@ The project's own cases
      - A closed run that times out (600 CPU-seconds) is run again 1 mV up, as the open-loop
        counts are. Cause not traced.
      - Loop bench at ff_cold (its print names the retried run).
-     - lock 17.4 (tt), 5.49 (ff_cold), ppm; met (make test, commit b948f92, 2026-12-22).
+     - lock 40.3 (tt), 76.3 (ss_hot), ppm; met (make test, commit 79d898e, 2026-12-22).
    * - P11
      - At the crossings of the corners (slow and cold, fast and hot at 1.71 V, the passives
        against the transistors) 24 of 74 block rows miss: the range (the ring's reference

@@ -58,62 +58,69 @@ the start-up bench's new line rows on the resized ring (a fix is on a branch, se
 notes), model_agreement, ring_vtrk_range, and the ring's range at the crossings of the corners
 (not in this run: design review R33).
 
+That run ended SIGNOFF FAIL for wacmd, and the drawn ring's sign-off was not reached: two
+items were not on the pending list, div_lockup at ss_hot (15 of 60 starts, the divider at 1.1
+times the resized ring's faster top band) and the pump-weight fault's pending row, which the
+fault now passes (it is caught). Both are mended in signoff/pending since (the first listed
+with its figure, the second removed, with the rows that now pass); the loop bench at ff_cold
+stopped on an operating point (listed).
+
 <!-- results: written by doc/results_table.py from the run named below -->
 
-Run: make test (.ci/run) in a fresh clone of commit b948f92, 2026-12-22.
+Run: make test (.ci/run) in a fresh clone of commit 79d898e, 2026-12-22.
 
 | Row (limit) | tt | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|
-| lock_typical (≤ 100 ppm) | 17.42 |  |  | met |
-| lock (≤ 100 ppm) | 17.42 |  | 5.487 | met; no figure at ss_hot (pending) |
-| range_low (≤ 500 MHz) | 332.5 | 339.8 | 312.6 | met |
-| range_high (≥ 750 MHz) | 815.7 | 725.2 | 895.3 | missed (pending) |
-| band_overlap (≥ 10 %) | 53.12 | 49.72 | 57.2 | met |
-| ripple_jitter (≤ 25 ps) | 9.555 |  | 6.133 | met; no figure at ss_hot (pending) |
-| spur (≤ -32 dBc) | -58.45 |  | -43.65 | met; no figure at ss_hot (pending) |
+| lock_typical (≤ 100 ppm) | 40.26 |  |  | met |
+| lock (≤ 100 ppm) | 40.26 | 76.25 |  | met; no figure at ff_cold (pending) |
+| range_low (≤ 500 MHz) | 389.9 | 388.7 | 383.4 | met |
+| range_high (≥ 750 MHz) | 1049 | 911.8 | 1228 | met |
+| band_overlap (≥ 10 %) | 40.44 | 37.34 | 44.77 | met |
+| ripple_jitter (≤ 25 ps) | 12.99 | 19.25 | 5.413 | met |
+| spur (≤ -32 dBc) | -45.71 | -45.38 |  | met; no figure at ff_cold (pending) |
 | static_phase_error (-50 to 50 ps) | -19.31…21.41 | -23.1…22.69 | -12…22.64 | met |
-| random_jitter (≤ 7 ps) | 15.85…24.11 |  | 14.02…15.26 | missed; no figure at ss_hot (pending) |
-| phase_margin (≥ 55 deg) | 75.57…75.66 |  | 74.37…74.84 | met; no figure at ss_hot (pending) |
-| bandwidth (1 to 3 MHz) | 1.29…1.544 |  | 1.366…1.711 | met; no figure at ss_hot (pending) |
-| lock_time (≤ 10 us) | 5.79 |  | 5.27 | met; no figure at ss_hot (pending) |
-| power (≤ 12 mW) | 5.325 |  |  | met |
-| model_agreement (≤ 20 %) | 28.87 |  |  | missed; no figure at ss_hot, ff_cold (pending) |
+| random_jitter (≤ 7 ps) | 2.929…4.146 | 3.865…4.692 | 2.439…3.43 | met |
+| phase_margin (≥ 55 deg) | 75.12…75.65 | 74.44…75.58 | 74.35…74.64 | met |
+| bandwidth (1 to 3 MHz) | 1.437…1.818 | 1.474…1.794 | 1.358…2.226 | met |
+| lock_time (≤ 10 us) | 8.18 | 8.75 | 7.6 | met |
+| power (≤ 12 mW) | 6.515 |  |  | met |
+| model_agreement (≤ 20 %) | 51.76 | 58.94 | 84.08 | missed (pending) |
 | logic_tests (≤ 0) | 0 |  |  | met |
 | flow_setup (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_hold (≥ 0 ns) |  |  |  | no figure (pending) |
 | flow_drc (≤ 0) |  |  |  | no figure (pending) |
-| ripple_jitter_stretch (≤ 15 ps) | 9.555 |  | 6.133 | met; no figure at ss_hot |
-| relock_time (≤ 3 us) | 5.59 |  | 3.03 | missed, stretch; no figure at ss_hot |
+| ripple_jitter_stretch (≤ 15 ps) | 12.99 | 19.25 | 5.413 | missed, stretch |
+| relock_time (≤ 3 us) | 7.93 | 7.37 | 3.96 | missed, stretch |
 | logic_area (printed) |  |  |  | no figure |
-| ring_shadow_skew (-5 to 5 ps) | 1.884 | 2.859 | 1.343 | met |
-| ring_kvco_ratio (≤ 1.5) | 1.214 | 1.286 | 1.129 | met |
-| ring_kvco_b0 (100 to 300 MHz/V) | 170.9 | 145.1 | 193.6 | met |
-| ring_kvco_b7 (100 to 300 MHz/V) | 140.8 | 112.8 | 171.8 | met |
-| ring_ksupply_b0 (-150 to 150 MHz/V) | 64.79 | 69.03 | 96.97 | met |
-| ring_ksupply_b1 (-150 to 150 MHz/V) | 50.81 | 68.42 | 78.8 | met |
-| ring_ksupply_b2 (-150 to 150 MHz/V) | 47.38 | 65.63 | 65.01 | met |
-| ring_ksupply_b3 (-150 to 150 MHz/V) | 41.45 | 66.33 | 42.89 | met |
-| ring_ksupply_b4 (-150 to 150 MHz/V) | 39.67 | 66.63 | 38.63 | met |
-| ring_ksupply_b5 (-150 to 150 MHz/V) | 34.59 | 69.99 | 29.37 | met |
-| ring_ksupply_b6 (-150 to 150 MHz/V) | 33.27 | 75.08 | 21.22 | met |
-| ring_ksupply_b7 (-150 to 150 MHz/V) | 34.61 | 81.92 | 15.29 | met |
-| ring_settle (≤ 0.1 %) | 0.01514 | 0.007231 | 0.01545 | met |
-| ring_vtrk_range (≥ 12 %) | 4.522 | 4.011 | 5.312 | missed (pending) |
-| ring_power (≤ 5 mW) | 3.375 |  |  | met |
-| inj_width (80 to 150 ps) | 118.9 | 141.3 | 96.72 | met |
-| inj_trim_step (4 to 12 ps) | 7.547 | 10.04 | 5.27 | met |
-| inj_off (≤ 100 mV) | 64.95 | 64.27 | 63.79 | met |
-| inj_power (≤ 0.5 mW) | 0.0952 |  |  | met |
-| inj_refd_mismatch (≤ 2.33 ps) | 1.282 |  |  | met |
-| inj_width_mismatch (80 to 150 ps) | 113.8…122.8 |  |  | met |
-| inj_replica_residual (-8 to 8 ps) | -17.33 |  | -18.56 | missed; no figure at ss_hot (pending) |
+| ring_shadow_skew (-5 to 5 ps) | -0.04826 | 0.1295 | -0.03039 | met |
+| ring_kvco_ratio (≤ 1.5) | 1.298 | 1.366 | 1.274 | met |
+| ring_kvco_b0 (100 to 300 MHz/V) | 200.7 | 166.2 | 252.4 | met |
+| ring_kvco_b7 (100 to 300 MHz/V) | 154.6 | 121.6 | 198.1 | met |
+| ring_ksupply_b0 (-150 to 150 MHz/V) | 87.98 | 99.13 | 119.2 | met |
+| ring_ksupply_b1 (-150 to 150 MHz/V) | 80.8 | 100 | 98.55 | met |
+| ring_ksupply_b2 (-150 to 150 MHz/V) | 75.59 | 101.7 | 95.56 | met |
+| ring_ksupply_b3 (-150 to 150 MHz/V) | 70.9 | 106.1 | 81.9 | met |
+| ring_ksupply_b4 (-150 to 150 MHz/V) | 68.73 | 110.4 | 78.87 | met |
+| ring_ksupply_b5 (-150 to 150 MHz/V) | 66.91 | 118.2 | 67.47 | met |
+| ring_ksupply_b6 (-150 to 150 MHz/V) | 65.77 | 125.6 | 58.42 | met |
+| ring_ksupply_b7 (-150 to 150 MHz/V) | 68.28 | 134.9 | 49 | met |
+| ring_settle (≤ 0.1 %) | 0.01101 | 0.01201 | 0.009885 | met |
+| ring_vtrk_range (≥ 12 %) | 4.489 | 4.17 | 5.093 | missed (pending) |
+| ring_power (≤ 5 mW) | 4.385 |  |  | met |
+| inj_width (80 to 150 ps) | 119.4 | 141.9 | 97.06 | met |
+| inj_trim_step (4 to 12 ps) | 7.501 | 10.03 | 5.21 | met |
+| inj_off (≤ 100 mV) | 64.98 | 64.2 | 63.71 | met |
+| inj_power (≤ 0.5 mW) | 0.09873 |  |  | met |
+| inj_refd_mismatch (≤ 2.33 ps) | 1.745 |  |  | met |
+| inj_width_mismatch (80 to 150 ps) | 114.2…123.3 |  |  | met |
+| inj_replica_residual (-8 to 8 ps) | 2.989 | 2.907 | -7.484 | met |
 | div_count (≤ 0) | 0 | 0 | 0 | met |
-| div_lockup (≤ 0) | 0 | 0 | 0 | met |
+| div_lockup (≤ 0) | 0 | 15 | 0 | missed (pending) |
 | div_lockup_cases (≥ 60) | 60 | 60 | 60 | met |
 | div_power (≤ 1.2 mW) | 0.2375 |  |  | met |
-| div_edge (≤ 100 ps) | 48.14 | 56.36 | 42.54 | met |
+| div_edge (≤ 100 ps) | 48.04 | 56.19 | 42.54 | met |
 | div_count_ring (≤ 0) | 0 | 0 | 0 | met |
-| div_tdiv_spread (≤ 6 ps) | 1.329 | 2.106 | 1.073 | met |
+| div_tdiv_spread (≤ 6 ps) | 3.46 | 4.833 | 2.672 | met |
 | div_count_overlap (≤ 0) | 0 | 0 | 0 | met |
 | div_count_ring_low (≤ 0) | 0 | 0 | 0 | met |
 | div_first_period (≤ 0) | 0 | 0 | 0 | met |
@@ -173,31 +180,33 @@ Run: make test (.ci/run) in a fresh clone of commit b948f92, 2026-12-22.
 | obuf_off (≤ 0) | 0 | 0 | 0 | met |
 | obuf_power (≤ 2.0 mW) | 0.483 |  |  | met |
 | obuf_ripple_share (≤ 2 ps) | 6.292 | 8.314 | 4.342 | missed, stretch |
-| inj_offset_n75 (-20 to 20 ps) | -1.51 |  | -5.485 | met; no figure at ss_hot (pending) |
-| inj_offset_n5 (-20 to 20 ps) | -12.24 |  | -18.26 | met; no figure at ss_hot (pending) |
-| loop_run_charge_0ps (-0.1 to 0.1 fC) | -0.09024 |  | -0.08117 | met; no figure at ss_hot (pending) |
-| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.1463 |  | -0.1638 | missed; no figure at ss_hot (pending) |
-| loop_run_charge_m13ps (-0.1 to 0.1 fC) | -0.1541 |  | 0.1278 | missed; no figure at ss_hot (pending) |
-| loop_count_steady (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
-| loop_count (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
-| loop_line_sign (≥ 0 fC/mV) | 0.3289 |  | 0.2569 | met; no figure at ss_hot (pending) |
-| loop_corr_sign (≥ 0 ps/mV) | 1.116 |  | 0.9313 | met; no figure at ss_hot (pending) |
-| loop_corr_sign_each (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
-| loop_settle_slip (≤ 0.25 cycles) | 0.00175 |  | 0.002001 | met; no figure at ss_hot (pending) |
+| inj_offset_n75 (-20 to 20 ps) | -4.221 | -3.836 |  | met; no figure at ff_cold (pending) |
+| inj_offset_n5 (-20 to 20 ps) | -9.157 | -4.229 |  | met; no figure at ff_cold (pending) |
+| loop_run_charge_0ps (-0.1 to 0.1 fC) | -0.305 | 0.2712 |  | missed; no figure at ff_cold (pending) |
+| loop_run_charge_p13ps (-0.1 to 0.1 fC) | -0.2978 | -0.04989 |  | missed; no figure at ff_cold (pending) |
+| loop_run_charge_m13ps (-0.1 to 0.1 fC) | -0.1816 | -0.1213 |  | missed; no figure at ff_cold (pending) |
+| loop_count_steady (≤ 0) | 0 | 1 |  | missed; no figure at ff_cold (pending) |
+| loop_count (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
+| loop_line_sign (≥ 0 fC/mV) | 0.2716 | 0.5483 |  | met; no figure at ff_cold (pending) |
+| loop_corr_sign (≥ 0 ps/mV) | 1.781 | 1.486 |  | met; no figure at ff_cold (pending) |
+| loop_corr_sign_each (≤ 0) | 0 | 0 |  | met; no figure at ff_cold (pending) |
+| loop_settle_slip (≤ 0.25 cycles) | 0.01888 | 0.04481 |  | met; no figure at ff_cold (pending) |
 | logic_locked_off (≤ 0 cycles) | 0 |  |  | met |
 | logic_misses (≤ 0 cases) | 1 |  |  | missed (pending) |
-| ripple_count (≤ 0) | 0 |  | 0 | met; no figure at ss_hot (pending) |
-| startup_count (≤ 1 %) | 0.03717 | 0.0062 | 0.03937 | met |
-| model_beta (0.3 to 0.8) | 0.3575…0.869 |  | 0.8115…1.143 | missed; no figure at ss_hot (pending) |
-| model_prc_residual (-8 to 8 ps) | -16.75…-8.98 |  | -23.44…-11.66 | missed; no figure at ss_hot (pending) |
-| model_pm_budget (≥ 62 deg) | 75.57…75.66 |  | 74.37…74.84 | met; no figure at ss_hot (pending) |
-| model_bw_budget (1.3 to 2.1 MHz) | 1.29…1.544 |  | 1.366…1.711 | missed; no figure at ss_hot (pending) |
-| model_rj_ring (≤ 4.5 ps) | 1.513 |  | 1.152 | met; no figure at ss_hot (pending) |
-| model_rj_injector (≤ 2.5 ps) | 0.1374 |  | 0.3298 | met; no figure at ss_hot (pending) |
-| model_rj_pump (≤ 2.5 ps) | 24.06 |  | 15.21 | missed; no figure at ss_hot (pending) |
-| model_rj_reference (≤ 0.6 ps) | 0.4411 |  | 0.5812 | met; no figure at ss_hot (pending) |
-| model_aim_offset (-12 to 12 ps) | -11.06…-3.289 |  | -24.15…-12.38 | missed; no figure at ss_hot (pending) |
-| agree_off_run_charge (-0.1 to 0.1 fC) | -0.09208 |  |  | met; no figure at ss_hot, ff_cold (pending) |
+| ripple_count (≤ 0) | 0 | 0 | 0 | met |
+| startup_count (≤ 1 %) | 0.003967 | 0.002931 |  | met; no figure at ff_cold (pending) |
+| startup_line (-0.2 to 0.2 mV) | -0.3227 | -0.3093 | -0.2257 | missed (pending) |
+| startup_line_count (≤ 0.1 %) | 0.1655 | 0.1293 | 0.1252 | missed (pending) |
+| model_beta (0.3 to 0.8) | 0.358…0.451 | 0.1748…0.1756 | 0.6459…0.7493 | missed (pending) |
+| model_prc_residual (-8 to 8 ps) | 2.351…6.487 | -7.094…4.602 | -5.256…-2.929 | met |
+| model_pm_budget (≥ 62 deg) | 75.12…75.65 | 74.44…75.58 | 74.35…74.64 | met |
+| model_bw_budget (1.3 to 2.1 MHz) | 1.437…1.818 | 1.474…1.794 | 1.358…2.226 | missed (pending) |
+| model_rj_ring (≤ 4.5 ps) | 1.65 | 2.487 | 1.262 | met |
+| model_rj_injector (≤ 2.5 ps) | 0.08337 | 0.05654 | 0.2067 | met |
+| model_rj_pump (≤ 2.5 ps) | 3.796 | 3.975 | 3.165 | missed (pending) |
+| model_rj_reference (≤ 0.6 ps) | 0.2715 | 0.156 | 0.3895 | met |
+| model_aim_offset (-12 to 12 ps) | 9.16…13.3 | 26.88…38.58 | -5.714…-3.387 | missed (pending) |
+| agree_off_run_charge (-0.1 to 0.1 fC) | 0.7614 | 0.5433 | -2.709 | missed (pending) |
 
 <!-- end of results -->
 
@@ -266,18 +275,16 @@ Outside CI: `make crossings` (the block benches at the crossings of the corners,
 doc/crossings.md), `make spur-aim` (the loop bench at ff_cold with the PFD's reference 21 ps
 off, the pump's 3-sigma: the design review's R24) and `make plots` (the ring's tuning curves).
 
-Run time: `.ci/run` in a fresh clone of commit b948f92 (2026-12-22, 8 cores, nothing else
-running) took 54.2 minutes and 311.4 CPU-minutes (user plus system, as `time` prints it), the
-drawn ring's sign-off included, against the architecture's 240 (about 360 at e9566ed, 499 in
-the release run at 406d36a on a loaded machine). It ran no loop, ripple, aim, agree or model
-figure at ss_hot (those benches stop there, above), so a run with them would cost more. By
-bench, from the benches' own prints in that run (CPU-minutes): loop 106.6 (39.9 tt, 66.7
-ff_cold, where ngspice misses most whole-PLL operating points and each is solved again from a
-seed: design notes, loop bench), agree 23.2 (tt; at ff_cold it stopped), model 10.1. The
-sign-off runs 8 benches at once, each at most 2 ngspice runs ($WACMD_NGSPICE_JOBS, set by the
-Makefile), so these CPU figures include the cost of sharing cores. On a 2-core machine the run
-would not fit CI's 120 minutes. The overrun stands in signoff/pending (cpu-budget). One
-ngspice thread a run; every run has a time-out on its own CPU seconds.
+Run time: `.ci/run` in a fresh clone of commit 79d898e (2026-12-22, 8 cores; a ring bench
+at four corners and a helper's one-ngspice runs shared the machine for its first minutes) took
+89.5 minutes and 532 CPU-minutes (user plus system, as `time` prints it), against the
+architecture's 240, without the drawn ring's sign-off (the wacmd sign-off failed first, above).
+Every bench now runs at ss_hot again. By bench, from the benches' own prints (CPU-seconds):
+loop 3667 (tt), 3326 (ss_hot) and ff_cold's seeded operating-point retries until it stopped;
+agree 2129 (tt), 1736 (ss_hot), 3163 (ff_cold); ripple about 790 a corner. The sign-off runs 8
+benches at once, each at most 2 ngspice runs ($WACMD_NGSPICE_JOBS, set by the Makefile). On a
+2-core machine the run would not fit CI's 120 minutes. The overrun stands in signoff/pending
+(cpu-budget). One ngspice thread a run; every run has a time-out on its own CPU seconds.
 
 The whole PLL's cost a simulated ns, measured again (review R27) on one closed-loop deck of
 all nine blocks at tt, N = 7.5, with the machine otherwise idle (no other ngspice running; a

@@ -144,6 +144,14 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   MHz/V, kvco_ratio 1.22 / 1.55 / 1.35 / 1.15. The resize mended range_high at ss_cold and
   ff_cold_rchigh (748.6 and 710.2 before); range_low at ff_hot and ss_hot_rclow, the overlap at
   ss_hot_rclow and the supply gain at both stay missed (R33 open).
+- The clean-clone run of the redesign (make test (.ci/run) in a fresh clone, commit 79d898e):
+  SIGNOFF FAIL on two items not listed: div_lockup at ss_hot, 15 of 60 (D, state) starts of the
+  divider failing at 1.1 times the ring's fastest band, now 911.8 MHz at ss_hot (725.2 before
+  the resize; 0 of 60 at tt and ff_cold), not traced; and the pump-weight fault's pending row,
+  which the fault now passes (caught, with bandwidth measured at ss_hot again). The loop bench
+  at ff_cold stopped: no operating point for the N = 5 line's run at any nudge, seeded too
+  (it had solved with the seed before the redesign). random_jitter 2.4 to 4.7 ps over the
+  corners, met; lock 40.3 (tt) and 76.3 ppm (ss_hot).
 - The injector's replica after the resize (wacmd_inj; design review F1, R25). REFD came early by
   about 34 / 62 / 24 ps (tt / ss_hot / ff_cold): the shadow buffer's drawn wiring and sizes are
   not in the replica, and the ring's clock-to-DIV grew about 2.5 times more at ss_hot than at
