@@ -276,7 +276,7 @@ doc/crossings.md), `make spur-aim` (the loop bench at ff_cold with the PFD's ref
 off, the pump's 3-sigma: the design review's R24) and `make plots` (the ring's tuning curves).
 
 Run time: `.ci/run` in a fresh clone of commit 79d898e (2026-12-22, 8 cores; a ring bench
-at four corners and a helper's one-ngspice runs shared the machine for its first minutes) took
+at four corners and other one-ngspice runs shared the machine for its first minutes) took
 89.5 minutes and 532 CPU-minutes (user plus system, as `time` prints it), against the
 architecture's 240, without the drawn ring's sign-off (the wacmd sign-off failed first, above).
 Every bench now runs at ss_hot again. By bench, from the benches' own prints (CPU-seconds):
