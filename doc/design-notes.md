@@ -193,6 +193,13 @@ the run that made it (a `signoff sim` or `signoff run` command at a corner).
   NB within 0.3 mV, and the last oscillates. So the miss is the solver's on the line's
   high-impedance node, not the ring's; the benches' fix (a smaller gmin, or the line's value
   given to the start) is not built or run on the other benches yet.
+- The line's start-up rows mended on branch ring-fast (commits 784540a, 9204ddd; not merged:
+  it came after the clean-clone run and the loop bench has not run on it): the logic's own FAST
+  output, high in RESET and all of BIAS_WAIT, with SU high in RESET and BIAS_WAIT's first 50
+  cycles, so that the copy tracks VRING's step before FAST falls; wacmd_pll gets a FAST port.
+  Start-up bench (`signoff sim signoff/wacmd.toml startup --corner C`): startup_line -0.0062
+  (tt) and -0.0180 mV (ss_hot), startup_line_count 0.0164 and 0.0067 %, met; ff_cold stops at
+  the fit point above; the logic bench at tt passes its tests (27, 0 failures).
 ### wacmd_ring drawn (layout/wacmd_ring.tcl)
 - First layout (`signoff sim signoff/ring.toml ring --corner ss_hot`, commit 3a36fbb): fmax
   378.3 MHz on the extracted ring. Cause: the OP and ON tracks ran the whole stage width in
